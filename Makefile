@@ -1,0 +1,36 @@
+PYTHON ?= python3.11
+VENV := .venv
+ROWGM := $(VENV)/bin/rowgm
+POINT := designs/ota/point.toml
+VIEWS := build/views/ota/ota.spice build/views/ota/ota.params.spice build/gds/ota.gds
+
+.PHONY: all install views accept signoff test clean
+
+all: views
+
+install: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --no-cache-dir --upgrade pip
+	$(VENV)/bin/pip install --quiet --no-cache-dir -e '.[test]'
+	touch $@
+
+views: $(VIEWS)
+
+$(VIEWS) &: $(VENV)/.installed $(POINT) $(wildcard rowgm/*.py rowgm/layout/*.py)
+	$(ROWGM) views --point $(POINT)
+
+# copies the small views into designs/ for committing
+accept: views
+	cp build/views/ota/ota.spice designs/ota/ota.spice
+
+signoff: views
+	signoff run signoff/ota.toml
+
+test: views
+	$(VENV)/bin/python -m pytest -q
+	signoff run signoff/ota.toml
+
+clean:
+	rm -rf build

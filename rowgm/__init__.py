@@ -1,0 +1,1 @@
+"""Sizes and draws the amplifier of a switched-RC delta-sigma modulator on SKY130."""

@@ -1,0 +1,50 @@
+"""rowgm's command line."""
+
+import argparse
+import sys
+from pathlib import Path
+
+from . import netlist, point as points
+
+
+def _write_all(files):
+    """Write every (path, text or bytes) only once all of them are made, so that a failure leaves nothing half done."""
+    for path, content in files:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        temporary = path.with_name(path.name + ".part")
+        if isinstance(content, bytes):
+            temporary.write_bytes(content)
+        else:
+            temporary.write_text(content)
+    for path, _ in files:
+        path.with_name(path.name + ".part").replace(path)
+
+
+def views(args):
+    from .layout import ota as layout
+
+    design = points.read(args.point)
+    views_folder = Path(args.build) / "views" / design.cell
+    gds = layout.gds_bytes(design)
+    _write_all([
+        (views_folder / f"{design.cell}.spice", netlist.schematic(design)),
+        (views_folder / f"{design.cell}.params.spice", netlist.parameters(design)),
+        (Path(args.build) / "gds" / f"{design.cell}.gds", gds),
+    ])
+    print(f"views of {design.cell} from {design.source} in {views_folder} and {args.build}/gds")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="rowgm")
+    commands = parser.add_subparsers(dest="command", required=True)
+    step = commands.add_parser("views", help="schematic netlist and layout from the committed design point")
+    step.add_argument("--point", default="designs/ota/point.toml")
+    step.add_argument("--build", default="build")
+    step.set_defaults(run=views)
+    args = parser.parse_args(argv)
+    try:
+        args.run(args)
+    except points.PointError as error:
+        print(f"rowgm {args.command}: {error}", file=sys.stderr)
+        return 2
+    return 0

@@ -1,0 +1,1 @@
+"""gdstk generators for the kit's devices, and the amplifier's layout."""

@@ -1,0 +1,132 @@
+"""Reads and checks a design point (designs/ota/point.toml)."""
+
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import circuit
+
+KITS = {"sky130A": {
+    "nfet": "sky130_fd_pr__nfet_01v8_lvt",
+    "pfet": "sky130_fd_pr__pfet_01v8_lvt",
+    "mim": "sky130_fd_pr__cap_mim_m3_1",
+}}
+LEAST_LENGTH = {"nfet": 0.15, "pfet": 0.35}
+LEAST_FINGER_WIDTH = 0.42
+POWER_DOWN_LENGTH = 0.5
+LEAST_MIM_SIDE = 2.0
+GRID = 0.005
+
+
+class PointError(ValueError):
+    """A design point that can't be drawn. The message names the key."""
+
+
+@dataclass(frozen=True)
+class Transistor:
+    name: str
+    kind: str
+    fingers: int
+    width: float  # of one finger, um
+    length: float
+
+
+@dataclass(frozen=True)
+class Capacitor:
+    name: str
+    width: float
+    length: float
+
+
+@dataclass(frozen=True)
+class Point:
+    cell: str
+    kit: str
+    vicm: float
+    ibias_ua: float
+    finger_width: float
+    transistors: dict
+    capacitors: dict
+    source: str
+
+    def model(self, kind):
+        return KITS[self.kit][kind]
+
+
+def _number(table, key, where, positive=True):
+    if key not in table:
+        raise PointError(f"{where}{key}: missing")
+    value = table[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise PointError(f"{where}{key}: {value!r} is not a number")
+    if positive and value <= 0:
+        raise PointError(f"{where}{key}: {value} must be above zero")
+    return float(value)
+
+
+def _on_grid(value, key):
+    if abs(value / GRID - round(value / GRID)) > 1e-6:
+        raise PointError(f"{key}: {value} is off the {GRID * 1000:g} nm grid")
+
+
+def parse(text, source="design point"):
+    try:
+        table = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise PointError(f"{source}: not TOML ({error})") from None
+
+    for key in ("cell", "kit"):
+        if not isinstance(table.get(key), str):
+            raise PointError(f"{key}: missing" if key not in table else f"{key}: {table[key]!r} is not a name")
+    if table["kit"] not in KITS:
+        raise PointError(f"kit: {table['kit']} is not a kit that rowgm draws (known: {', '.join(KITS)})")
+    if table["cell"] != "ota":
+        raise PointError(f"cell: {table['cell']} has no topology in rowgm (known: ota)")
+    vicm = _number(table, "vicm", "")
+    ibias = _number(table, "ibias_ua", "")
+    finger_width = _number(table, "finger_width", "")
+    _on_grid(finger_width, "finger_width")
+    if finger_width < LEAST_FINGER_WIDTH:
+        raise PointError(f"finger_width: {finger_width} is under the kit's least width {LEAST_FINGER_WIDTH}")
+
+    entries = table.get("device")
+    if not isinstance(entries, dict):
+        raise PointError("device: missing")
+    if unknown := sorted(set(entries) - set(circuit.BY_NAME)):
+        raise PointError(f"device.{unknown[0]}: not a device of the amplifier")
+
+    transistors, capacitors = {}, {}
+    for device in circuit.DEVICES:
+        where = f"device.{device.name}."
+        entry = entries.get(device.name)
+        if not isinstance(entry, dict):
+            raise PointError(f"device.{device.name}: missing")
+        if entry.get("type") != device.kind:
+            raise PointError(f"{where}type: {entry.get('type', 'missing')!r}, the topology has {device.kind}")
+        if device.kind == "mim":
+            width, length = (_number(entry, key, where) for key in ("width", "length"))
+            for key, value in (("width", width), ("length", length)):
+                _on_grid(value, where + key)
+                if value < LEAST_MIM_SIDE:
+                    raise PointError(f"{where}{key}: {value} is under the kit's least side {LEAST_MIM_SIDE}")
+            capacitors[device.name] = Capacitor(device.name, width, length)
+            continue
+        fingers = _number(entry, "fingers", where)
+        if fingers != int(fingers):
+            raise PointError(f"{where}fingers: {fingers} is not a whole number")
+        length = _number(entry, "length", where)
+        _on_grid(length, where + "length")
+        if length < LEAST_LENGTH[device.kind]:
+            raise PointError(f"{where}length: {length} is under {LEAST_LENGTH[device.kind]} for the {device.kind}")
+        if device.blocks_in_power_down and length < POWER_DOWN_LENGTH:
+            raise PointError(f"{where}length: {length} is under {POWER_DOWN_LENGTH}, and the device stands off across a supply path in power-down")
+        transistors[device.name] = Transistor(device.name, device.kind, int(fingers), finger_width, length)
+    return Point(table["cell"], table["kit"], vicm, ibias, finger_width, transistors, capacitors, source)
+
+
+def read(path):
+    path = Path(path)
+    if not path.is_file():
+        raise PointError(f"{path}: no such design point")
+    return parse(path.read_text(), str(path))

@@ -1,0 +1,45 @@
+# rowgm
+
+rowgm sizes and draws the amplifier of a switched-RC delta-sigma audio modulator on SKY130 at 1.2 V, after "A 0.6-V 82-dB Delta-Sigma Audio ADC Using Switched-RC Integrators" (IEEE JSSC, 2005). The amplifier is a two-stage opamp with a pfet-input folded-cascode first stage, an nfet common-source second stage, Miller compensation with a nulling resistor, and a power-down pin. rowgm writes its schematic netlist and its layout (gdstk) from a design point, and the block is signed off over corners and mismatch by `signoff`.
+
+## Set-up
+
+On a fresh clone:
+
+    make        # installs into .venv and builds the views of the default design
+    make test   # builds the views, runs the tests and the whole sign-off
+
+## Tools
+
+The project needs these tools on PATH, and sky130A under `$PDK_ROOT`:
+
+| tool | used for |
+|---|---|
+| python3.11 | the package, in .venv (gdstk, NumPy, pytest from PyPI) |
+| ngspice | the benches |
+| Magic, Netgen, KLayout | DRC, extraction and LVS, run by signoff |
+| signoff | the project's sign-off (`signoff run signoff/ota.toml`) |
+
+Only a sign-off run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending, the one list of what is not yet met or not yet built.
+
+## Commands
+
+| command | reads | writes |
+|---|---|---|
+| `rowgm views` | designs/ota/point.toml | build/views/ota/ota.spice, ota.params.spice, build/gds/ota.gds |
+| `make accept` | build/views/ota/ota.spice | designs/ota/ota.spice (committed, held equal by sign-off's rebuilt check) |
+| `make signoff` | the views, benches/ | build/signoff/ota/ |
+
+A design point with a missing key, a value of the wrong sign, a length under the kit's least, or a kit that rowgm does not draw stops `rowgm views` with a message that names the key, and nothing is written.
+
+## Layout of the repository
+
+| path | content |
+|---|---|
+| rowgm/ | the package: topology, design-point reader, netlister, command line |
+| rowgm/layout/ | gdstk generators for the kit's devices and the amplifier's layout |
+| designs/ota/ | the design point and the committed schematic netlist |
+| benches/ | ngspice decks run by signoff |
+| signoff/ | the sign-off configuration, the locked specification and the pending list |
+| docs/ | the first-cut hand calculation and the review table |
+| tests/ | pytest, with tests/cases for inputs written here and tests/fixtures for files taken from elsewhere |
