@@ -8,7 +8,7 @@ PORTS = ("VDD", "VSS", "INP", "INN", "OUT", "IBIAS", "PD")
 @dataclass(frozen=True)
 class Device:
     name: str
-    kind: str  # nfet, pfet or mim
+    kind: str  # nfet, pfet, xhrpoly or mim
     drain: str
     gate: str
     source: str
@@ -32,7 +32,9 @@ DEVICES = (
     pfet("minvp", "pdb", "PD", "VDD", "power-down inverter", blocks=True),
 
     # reference and bias lines
-    nfet("msw", "IBIAS", "pdb", "vbn", "IBIAS switch", blocks=True),
+    # an nfet switch here would sit on the reference diode with its gate drive cut by vbn and its body effect,
+    # and at ss_cold it ran below threshold, so the switch is a pfet fed from the pin
+    pfet("msw", "vbn", "PD", "IBIAS", "IBIAS switch", blocks=True),
     nfet("mref", "vbn", "vbn", "VSS", "reference diode"),
     nfet("moffbn", "vbn", "PD", "VSS", "vbn pull-down"),
     nfet("mbp", "vbp", "vbn", "VSS", "sink for the pfet bias diode", blocks=True),
@@ -64,7 +66,8 @@ DEVICES = (
     nfet("m7", "OUT", "ob", "VSS", "second stage driver", blocks=True),
     pfet("m8", "OUT", "vbp", "VDD", "second stage current source"),
     pfet("moffout", "OUT", "pdb", "VDD", "output pull-up"),
-    nfet("mrz", "ob", "pdb", "cz", "nulling resistor, in triode"),
+    # an nfet in triode here had 0.5 V of gate drive at ss_cold and read about 0.7 MOhm, so Rz is xhigh_po poly
+    Device("rz", "xhrpoly", "ob", "", "cz", "VSS", "nulling resistor"),
     # a capacitor keeps its top plate (met4) in drain and its bottom plate (met3) in source
     Device("cc", "mim", "cz", "", "OUT", "", "compensation capacitor"),
 )

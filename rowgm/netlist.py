@@ -17,6 +17,11 @@ def instances(point):
             lines.append(f"X{device.name} {device.drain} {device.source} {point.model('mim')} "
                          f"w={_size(capacitor.width)} l={_size(capacitor.length)}")
             continue
+        if device.kind == "xhrpoly":
+            resistor = point.resistors[device.name]
+            lines.append(f"X{device.name} {device.drain} {device.source} {device.bulk} "
+                         f"{point.model('xhrpoly', resistor.width)} l={_size(resistor.length)}")
+            continue
         transistor = point.transistors[device.name]
         terminals = f"{device.drain} {device.gate} {device.source} {device.bulk}"
         for finger in range(transistor.fingers):

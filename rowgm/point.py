@@ -11,7 +11,9 @@ KITS = {"sky130A": {
     "nfet": "sky130_fd_pr__nfet_01v8_lvt",
     "pfet": "sky130_fd_pr__pfet_01v8_lvt",
     "mim": "sky130_fd_pr__cap_mim_m3_1",
+    "xhrpoly": "sky130_fd_pr__res_xhigh_po_{width}",
 }}
+RESISTOR_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
 LEAST_LENGTH = {"nfet": 0.15, "pfet": 0.35}
 LEAST_FINGER_WIDTH = 0.42
 POWER_DOWN_LENGTH = 0.5
@@ -40,6 +42,13 @@ class Capacitor:
 
 
 @dataclass(frozen=True)
+class Resistor:
+    name: str
+    width: float
+    length: float
+
+
+@dataclass(frozen=True)
 class Point:
     cell: str
     kit: str
@@ -48,10 +57,11 @@ class Point:
     finger_width: float
     transistors: dict
     capacitors: dict
+    resistors: dict
     source: str
 
-    def model(self, kind):
-        return KITS[self.kit][kind]
+    def model(self, kind, width=None):
+        return KITS[self.kit][kind].format(width=f"{width:.2f}".replace(".", "p") if width else "")
 
 
 def _number(table, key, where, positive=True):
@@ -96,7 +106,7 @@ def parse(text, source="design point"):
     if unknown := sorted(set(entries) - set(circuit.BY_NAME)):
         raise PointError(f"device.{unknown[0]}: not a device of the amplifier")
 
-    transistors, capacitors = {}, {}
+    transistors, capacitors, resistors = {}, {}, {}
     for device in circuit.DEVICES:
         where = f"device.{device.name}."
         entry = entries.get(device.name)
@@ -112,6 +122,13 @@ def parse(text, source="design point"):
                     raise PointError(f"{where}{key}: {value} is under the kit's least side {LEAST_MIM_SIDE}")
             capacitors[device.name] = Capacitor(device.name, width, length)
             continue
+        if device.kind == "xhrpoly":
+            width, length = (_number(entry, key, where) for key in ("width", "length"))
+            if width not in RESISTOR_WIDTHS:
+                raise PointError(f"{where}width: {width} is not one of the kit's widths {RESISTOR_WIDTHS}")
+            _on_grid(length, where + "length")
+            resistors[device.name] = Resistor(device.name, width, length)
+            continue
         fingers = _number(entry, "fingers", where)
         if fingers != int(fingers):
             raise PointError(f"{where}fingers: {fingers} is not a whole number")
@@ -122,7 +139,7 @@ def parse(text, source="design point"):
         if device.blocks_in_power_down and length < POWER_DOWN_LENGTH:
             raise PointError(f"{where}length: {length} is under {POWER_DOWN_LENGTH}, and the device stands off across a supply path in power-down")
         transistors[device.name] = Transistor(device.name, device.kind, int(fingers), finger_width, length)
-    return Point(table["cell"], table["kit"], vicm, ibias, finger_width, transistors, capacitors, source)
+    return Point(table["cell"], table["kit"], vicm, ibias, finger_width, transistors, capacitors, resistors, source)
 
 
 def read(path):

@@ -1,0 +1,329 @@
+"""Rows of nfet_01v8_lvt and pfet_01v8_lvt fingers with shared diffusion, their contacts, rails and tap.
+
+Poly fingers are vertical. Every finger has its own poly contact just off the diffusion, on the side of its gate
+net's rail, and a li1 stripe from there to that rail. Every source/drain column has a li1 stripe from the diffusion
+to its net's rail. Rails are horizontal met1, one per net, above ("top") or below ("bottom") the diffusion, and an
+mcon joins a stripe only to its own rail. The tap runs under the bulk net's rail, the outermost one below.
+"""
+
+from dataclasses import dataclass, field
+
+from .rules import RULE, snap_down, snap_up
+from .shapes import LayoutError, Shapes
+
+LEAST_LENGTH = {"nfet": 150, "pfet": RULE["poly.1b"]}
+IMPLANT = {"nfet": ("nsdm", "psdm"), "pfet": ("psdm", "nsdm")}
+
+CONTACT = RULE["licon.1"]
+RAIL_WIDTH = RULE["via.1a"] + 2 * RULE["via.4a"]
+RAIL_PITCH = RAIL_WIDTH + RULE["m1.2"]
+# a gate stripe and a column stripe both carry mcons on a rail; 5 nm covers a licon that can't sit centred
+STRIPE_CENTRES = CONTACT + max(RULE["li.3"], RULE["ct.2"]) + 5
+END_CONTACT = RULE["licon.5c"] + CONTACT // 2
+
+PAD_CONTACT = max(RULE["licon.14"], RULE["licon.9+psd.5a"])
+PAD_WIDTH = CONTACT + 2 * RULE["licon.8a"]
+PAD_INNER = PAD_CONTACT - RULE["licon.8a"]
+PAD_OUTER = PAD_CONTACT + CONTACT + RULE["licon.8a"]
+NPC_INNER = PAD_CONTACT - RULE["licon.15"]
+NPC_OUTER = PAD_CONTACT + CONTACT + RULE["licon.15"]
+RAIL_START = snap_up(PAD_CONTACT + CONTACT - (RAIL_WIDTH - CONTACT) // 2)
+RAIL_OVERHANG = 300
+
+TAP_HALF = CONTACT // 2 + 85
+TAP_CONTACT_PITCH = 4 * CONTACT
+
+SIDES = ("top", "bottom")
+
+
+@dataclass(frozen=True)
+class Finger:
+    device: str
+    gate: str
+    left: str
+    right: str
+    length: int
+    dummy: bool = False
+
+    def __post_init__(self):
+        if self.dummy and not self.gate == self.left == self.right:
+            raise LayoutError(f"dummy of {self.device}: gate {self.gate}, source/drain {self.left} and "
+                              f"{self.right} must all be one net, or LVS keeps it as a device")
+
+
+@dataclass
+class Row:
+    name: str
+    kind: str
+    shapes: Shapes
+    rails: dict            # net -> (y0, y1)
+    span: tuple            # x0, x1 that every rail covers
+    sides: dict            # net -> top or bottom
+    bulk: str
+    well: tuple = None     # (net, box) for pfet rows
+    fingers: dict = field(default_factory=dict)
+    dummies: int = 0
+
+    @property
+    def box(self):
+        return self.shapes.bbox()
+
+    def cell(self):
+        return self.shapes.cell(self.name)
+
+
+def fingers(device, count, drain, gate, source, length):
+    """One device's fingers, source first, sources and drains alternating."""
+    drawn = []
+    for index in range(count):
+        left, right = (source, drain) if index % 2 == 0 else (drain, source)
+        drawn.append(Finger(device, gate, left, right, length))
+    return drawn
+
+
+def dummy(net, length, device="dummy"):
+    return Finger(device, net, net, net, length, dummy=True)
+
+
+def interdigitated(first, second, source, length, dummies=True):
+    """Two devices with a common source, in pairs of fingers that share a drain, in ABBA order.
+
+    first and second are (device, fingers, drain, gate). A device with an odd count puts its last finger at an end
+    of the row, and the dummy at that end is tied to its drain.
+    """
+    (name_a, count_a, drain_a, gate_a), (name_b, count_b, drain_b, gate_b) = first, second
+    pairs = {"a": count_a // 2, "b": count_b // 2}
+    unit = {"a": [Finger(name_a, gate_a, source, drain_a, length), Finger(name_a, gate_a, drain_a, source, length)],
+            "b": [Finger(name_b, gate_b, source, drain_b, length), Finger(name_b, gate_b, drain_b, source, length)]}
+    order, pattern = [], "abba"
+    index = 0
+    while pairs["a"] or pairs["b"]:
+        pick = pattern[index % 4]
+        if not pairs[pick]:
+            pick = "b" if pick == "a" else "a"
+        order.append(pick)
+        pairs[pick] -= 1
+        index += 1
+
+    drawn = []
+    if count_a % 2:
+        drawn.append(Finger(name_a, gate_a, drain_a, source, length))
+    for pick in order:
+        drawn.extend(unit[pick])
+    if count_b % 2:
+        drawn.append(Finger(name_b, gate_b, source, drain_b, length))
+    if dummies and drawn:
+        drawn = [dummy(drawn[0].left, length, name_a)] + drawn + [dummy(drawn[-1].right, length, name_b)]
+    return drawn
+
+
+def _column_width(*lengths):
+    """Gate to gate across one contacted column."""
+    least = max([CONTACT + 2 * RULE["licon.11"]] + [2 * STRIPE_CENTRES - length for length in lengths])
+    return -(-least // 10) * 10
+
+
+def _assign_sides(islands, bulk, sides):
+    assigned = dict(sides or {})
+    if assigned.get(bulk, "bottom") != "bottom":
+        raise LayoutError(f"bulk net {bulk}: its rail is the tap's, which is at the bottom")
+    assigned[bulk] = "bottom"
+    for island in islands:
+        for finger in island:
+            assigned.setdefault(finger.gate, "top")
+    for island in islands:
+        for finger in island:
+            for net in (finger.left, finger.right):
+                if net not in assigned:
+                    counts = {side: list(assigned.values()).count(side) for side in SIDES}
+                    assigned[net] = "top" if counts["top"] < counts["bottom"] - 1 else "bottom"
+    unknown = {net: side for net, side in assigned.items() if side not in SIDES}
+    if unknown:
+        raise LayoutError(f"rail sides must be top or bottom: {unknown}")
+    return assigned
+
+
+def _check(kind, islands, width):
+    if kind not in IMPLANT:
+        raise LayoutError(f"{kind}: rows are nfet or pfet")
+    if width < RULE["difftap.2"] or width % 5:
+        raise LayoutError(f"finger width {width} nm is under {RULE['difftap.2']} nm or off the grid")
+    if not any(islands):
+        raise LayoutError("a row needs at least one finger")
+    for island in islands:
+        for finger in island:
+            if finger.length < LEAST_LENGTH[kind] or finger.length % 5:
+                raise LayoutError(f"{finger.device}: length {finger.length} nm is under {LEAST_LENGTH[kind]} nm "
+                                  f"for the {kind} or off the grid")
+        for before, after in zip(island, island[1:]):
+            if before.right != after.left:
+                raise LayoutError(f"{before.device} and {after.device} share a column but give it the nets "
+                                  f"{before.right} and {after.left}")
+
+
+def _place(islands):
+    """Column centres (x, net) and fingers (x, finger) of every island, and the islands' diffusion spans."""
+    columns, gates, spans = [], [], []
+    x = 0
+    for island in islands:
+        if not island:
+            continue
+        left = x
+        centre = left + END_CONTACT
+        for index, finger in enumerate(island):
+            before = _column_width(finger.length) if index == 0 else _column_width(island[index - 1].length,
+                                                                                   finger.length)
+            columns.append((centre, finger.left))
+            gate = centre + before // 2
+            gates.append((gate, finger))
+            after = _column_width(finger.length) if index == len(island) - 1 else _column_width(
+                finger.length, island[index + 1].length)
+            centre = gate + finger.length + after // 2
+        columns.append((centre, island[-1].right))
+        right = centre + END_CONTACT
+        spans.append((left, right))
+        x = right + RULE["difftap.3"]
+    return columns, gates, spans
+
+
+def _outward(side, width, distance):
+    """y of a point `distance` outside the diffusion on a side."""
+    return width + distance if side == "top" else -distance
+
+
+def _span(side, width, near, far):
+    a, b = _outward(side, width, near), _outward(side, width, far)
+    return min(a, b), max(a, b)
+
+
+def _tap_distance(kind, padded):
+    """Least distance from the diffusion edge to the tap's centre line."""
+    least = max(RULE["difftap.3"], RULE["nsd.5a"] + RULE["nsd.7"]) + TAP_HALF
+    least = max(least, RULE["nsd.7"] + RULE["nsd.5b"] + TAP_HALF)
+    if padded:
+        least = max(least,
+                    PAD_OUTER + RULE["poly.5"] + TAP_HALF,
+                    NPC_OUTER + RULE["licon.13"] + CONTACT // 2,
+                    PAD_CONTACT + CONTACT + RULE["licon.14"] + TAP_HALF)
+        if kind == "nfet":
+            least = max(least, PAD_CONTACT + CONTACT + RULE["licon.9"] + RULE["nsd.5b"] + TAP_HALF)
+    return least
+
+
+def row(name, kind, islands, width, bulk, sides=None):
+    """Draw a row. islands are lists of Finger, each a run of shared diffusion; width is one finger's, in nm."""
+    islands = [list(island) for island in islands if island]
+    _check(kind, islands, width)
+    sides = _assign_sides(islands, bulk, sides)
+    shapes = Shapes()
+    columns, gates, spans = _place(islands)
+    x0, x1 = spans[0][0], spans[-1][1]
+
+    # rails, one slot per net and side, the tap's outermost below
+    order = {side: [] for side in SIDES}
+    for _, net in columns:
+        if net != bulk and net not in order[sides[net]]:
+            order[sides[net]].append(net)
+    for _, finger in gates:
+        if finger.gate != bulk and finger.gate not in order[sides[finger.gate]]:
+            order[sides[finger.gate]].append(finger.gate)
+    padded = {side: any(sides[finger.gate] == side for _, finger in gates) for side in SIDES}
+    centre_of_slot = [RAIL_START + RAIL_WIDTH // 2 + slot * RAIL_PITCH for slot in range(64)]
+    least_tap = _tap_distance(kind, padded["bottom"])
+    tap_slot = max(len(order["bottom"]), next(slot for slot, centre in enumerate(centre_of_slot)
+                                                if centre >= least_tap))
+    distance = {}
+    for side in SIDES:
+        for slot, net in enumerate(order[side]):
+            distance[net] = centre_of_slot[slot]
+    distance[bulk] = centre_of_slot[tap_slot]
+
+    rail_x0, rail_x1 = x0 - RAIL_OVERHANG, x1 + RAIL_OVERHANG
+    rails = {}
+    for net, reach in distance.items():
+        centre = _outward(sides[net], width, reach)
+        rails[net] = (centre - RAIL_WIDTH // 2, centre + RAIL_WIDTH // 2)
+        shapes.add("met1", rail_x0, rails[net][0], rail_x1, rails[net][1])
+
+    def stripe(x_left, net, y_from):
+        """A li1 stripe from y_from to the net's rail, with its mcon there unless the rail is the tap's."""
+        side = sides[net]
+        centre = _outward(side, width, distance[net])
+        far = centre + CONTACT // 2 if side == "top" else centre - CONTACT // 2
+        shapes.add("li", x_left, y_from, x_left + CONTACT, far)
+        if net != bulk:
+            shapes.add("mcon", x_left, centre - CONTACT // 2, x_left + CONTACT, centre + CONTACT // 2)
+
+    # diffusion and source/drain columns
+    count = (width - 2 * RULE["licon.5c"] + RULE["licon.2"]) // (2 * CONTACT)
+    first = snap_down((width - (2 * count - 1) * CONTACT) // 2)
+    low, high = first - RULE["li.5"], first + (2 * count - 1) * CONTACT + RULE["li.5"]
+    for left, right in spans:
+        shapes.add("diff", left, 0, right, width)
+    for centre, net in columns:
+        for index in range(count):
+            y = first + index * 2 * CONTACT
+            shapes.add("licon", centre - CONTACT // 2, y, centre + CONTACT // 2, y + CONTACT)
+        stripe(centre - CONTACT // 2, net, low if sides[net] == "top" else high)
+
+    # gates, each with its own poly contact
+    for gate, finger in gates:
+        side = sides[finger.gate]
+        poly_y0, poly_y1 = _span(side, width, -width - RULE["poly.8"], PAD_OUTER)
+        shapes.add("poly", gate, poly_y0, gate + finger.length, poly_y1)
+        widen = snap_up(-(-(PAD_WIDTH - finger.length) // 2)) if finger.length < PAD_WIDTH else 0
+        pad_left, pad_right = gate - widen, gate + finger.length + widen
+        if widen:
+            pad_y0, pad_y1 = _span(side, width, PAD_INNER, PAD_OUTER)
+            shapes.add("poly", pad_left, pad_y0, pad_right, pad_y1)
+        contact_left = pad_left + snap_down((pad_right - pad_left - CONTACT) // 2)
+        contact_y0, contact_y1 = _span(side, width, PAD_CONTACT, PAD_CONTACT + CONTACT)
+        shapes.add("licon", contact_left, contact_y0, contact_left + CONTACT, contact_y1)
+        stripe(contact_left, finger.gate, _outward(side, width, PAD_CONTACT - RULE["li.5"]))
+    for side in SIDES:
+        if padded[side]:
+            lefts = [gate for gate, finger in gates if sides[finger.gate] == side]
+            rights = [gate + finger.length for gate, finger in gates if sides[finger.gate] == side]
+            y0, y1 = _span(side, width, NPC_INNER, NPC_OUTER)
+            shapes.add("npc", min(lefts) - PAD_WIDTH, y0, max(rights) + PAD_WIDTH, y1)
+
+    # tap under the bulk rail
+    tap_centre = _outward("bottom", width, distance[bulk])
+    shapes.add("tap", x0, tap_centre - TAP_HALF, x1, tap_centre + TAP_HALF)
+    shapes.add("li", x0, tap_centre - CONTACT // 2, x1, tap_centre + CONTACT // 2)
+    x = x0 + RULE["licon.7"]
+    tapped = 0
+    while x + CONTACT + RULE["licon.7"] <= x1:
+        shapes.add("licon", x, tap_centre - CONTACT // 2, x + CONTACT, tap_centre + CONTACT // 2)
+        via = x + TAP_CONTACT_PITCH // 2
+        if via + CONTACT <= x1:
+            shapes.add("mcon", via, tap_centre - CONTACT // 2, via + CONTACT, tap_centre + CONTACT // 2)
+            tapped += 1
+        x += TAP_CONTACT_PITCH
+    if not tapped:
+        raise LayoutError(f"{name}: the tap is too short for a contact")
+
+    # implants, threshold and well
+    device_implant, tap_implant = IMPLANT[kind]
+    enclosure = RULE["nsd.5a"]
+    shapes.add(device_implant, x0 - enclosure, -enclosure, x1 + enclosure, width + enclosure)
+    shapes.add(tap_implant, x0 - RULE["nsd.5b"], tap_centre - TAP_HALF - RULE["nsd.5b"],
+               x1 + RULE["nsd.5b"], tap_centre + TAP_HALF + RULE["nsd.5b"])
+    lvtn = RULE["lvtn.4b"]
+    shapes.add("lvtn", x0 - lvtn, -lvtn, x1 + lvtn, width + lvtn)
+    well = None
+    if kind == "pfet":
+        around = lvtn + RULE["lvtn.10"]
+        box = (min(x0 - around, x0 - RULE["difftap.10"]),
+               tap_centre - TAP_HALF - RULE["difftap.10"],
+               max(x1 + around, x1 + RULE["difftap.10"]),
+               width + around)
+        shapes.add("nwell", *box)
+        well = (bulk, box)
+
+    counted = {}
+    for _, finger in gates:
+        if not finger.dummy:
+            counted[finger.device] = counted.get(finger.device, 0) + 1
+    return Row(name, kind, shapes, rails, (rail_x0, rail_x1), sides, bulk, well, counted,
+               sum(finger.dummy for _, finger in gates))
