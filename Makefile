@@ -27,10 +27,12 @@ accept: views
 
 signoff: views
 	signoff run signoff/ota.toml
+	$(ROWGM) substrate
 
 test: views
 	$(VENV)/bin/python -m pytest -q
 	signoff run signoff/ota.toml
+	$(ROWGM) substrate
 
 clean:
 	rm -rf build

@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import netlist, point as points
+from . import netlist, point as points, substrate
 
 
 def _write_all(files):
@@ -34,6 +34,16 @@ def views(args):
     print(f"views of {design.cell} from {design.source} in {views_folder} and {args.build}/gds")
 
 
+def substrates(args):
+    problems = substrate.check(args.schematic, args.extracted)
+    for problem in problems:
+        print(f"rowgm substrate: {problem}", file=sys.stderr)
+    if problems:
+        return 1
+    print(f"poly resistors of {args.extracted}: third terminals as in {args.schematic}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="rowgm")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -41,10 +51,13 @@ def main(argv=None):
     step.add_argument("--point", default="designs/ota/point.toml")
     step.add_argument("--build", default="build")
     step.set_defaults(run=views)
+    step = commands.add_parser("substrate", help="poly resistors' third terminals in the extracted netlist")
+    step.add_argument("--schematic", default="build/views/ota/ota.spice")
+    step.add_argument("--extracted", default="build/signoff/ota/netlists/ota.spice")
+    step.set_defaults(run=substrates)
     args = parser.parse_args(argv)
     try:
-        args.run(args)
-    except points.PointError as error:
+        return args.run(args) or 0
+    except (points.PointError, substrate.SubstrateError) as error:
         print(f"rowgm {args.command}: {error}", file=sys.stderr)
         return 2
-    return 0

@@ -1,7 +1,246 @@
+"""The amplifier's layout: rows of fingers stacked in one column, a met2 channel on their left with a track a net,
+and the resistor and the compensation capacitor below the rows."""
+
+import tempfile
+from pathlib import Path
+
 import gdstk
+
+from .. import circuit
+from . import mos
+from .rules import PRECISION, RULE, UNIT, snap_up
+from .shapes import Block, LayoutError, Shapes, nm
+
+ROW_TARGET = 50_000
+ROW_GAP = 1_300
+BLOCK_GAP = 1_500
+
+TRACK_WIDTH = RULE["via.1a"] + 2 * RULE["m2.4"]
+TRACK_PITCH = TRACK_WIDTH + 340
+CHANNEL_GAP = 1_000
+TRACK_END = 300
+PIN_LENGTH = 1_000
+
+VIA = RULE["via.1a"]
+VIA_END = RULE["via.5a"]
+
+# tracks from the rows outwards; nodes that carry the signal sit between quiet ones, and the folding nodes,
+# which swing in opposite phase, never side by side
+CHANNEL = ("VDD", "VSS", "INP", "vbp", "INN", "vbn", "tail", "vcn", "fa", "vcp", "fb", "pdb", "oa", "PD", "ob",
+           "IBIAS", "OUT", "cz", "pa", "pb")
+
+# interdigitated with dummies, as matched pairs with a common source
+MATCHED = (("m1", "m2"), ("m3a", "m3b"), ("m5a", "m5b"))
+
+
+class Plan:
+    """Rows in stacking order, each as (name, kind, bulk, islands), with the wells they share."""
+
+    def __init__(self, point):
+        self.point = point
+        self.rows = []
+        self.wells = {}
+
+    def fingers(self, name, count=None):
+        device = circuit.BY_NAME[name]
+        transistor = self.point.transistors[name]
+        count = transistor.fingers if count is None else count
+        return mos.fingers(name, count, device.drain, device.gate, device.source, nm(transistor.length))
+
+    def matched(self, first, second, well=None):
+        a, b = circuit.BY_NAME[first], circuit.BY_NAME[second]
+        if a.source != b.source or a.bulk != b.bulk or a.kind != b.kind:
+            raise LayoutError(f"{first} and {second} need one source, bulk and kind to be interdigitated")
+        count_a = self.point.transistors[first].fingers
+        count_b = self.point.transistors[second].fingers
+        length = nm(self.point.transistors[first].length)
+        if length != nm(self.point.transistors[second].length):
+            raise LayoutError(f"{first} and {second} are matched but differ in length")
+        rows = 1
+        while True:
+            split_a, split_b = _split(count_a, rows), _split(count_b, rows)
+            drawn = [mos.interdigitated((first, na, a.drain, a.gate), (second, nb, b.drain, b.gate), a.source, length)
+                     for na, nb in zip(split_a, split_b)]
+            if max(_island_length(island) for island in drawn) <= ROW_TARGET or rows >= max(count_a, count_b):
+                break
+            rows += 1
+        # drains on opposite sides, so that their rails don't run side by side
+        sides = {a.drain: "top", b.drain: "bottom"}
+        for index, island in enumerate(drawn):
+            self.add(f"{first}{second}_{index}", a.kind, a.bulk, [island], well, sides)
+
+    def single(self, name, well=None):
+        device = circuit.BY_NAME[name]
+        count = self.point.transistors[name].fingers
+        rows = 1
+        while True:
+            islands = [self.fingers(name, part) for part in _split(count, rows)]
+            if max(_island_length(island) for island in islands) <= ROW_TARGET or rows >= count:
+                break
+            rows += 1
+        for index, island in enumerate(islands):
+            self.add(f"{name}_{index}", device.kind, device.bulk, [island], well)
+
+    def packed(self, names, label, well=None):
+        """Small devices of one kind and bulk, an island each, packed into rows up to the target length."""
+        kinds = {(circuit.BY_NAME[name].kind, circuit.BY_NAME[name].bulk) for name in names}
+        if len(kinds) != 1:
+            raise LayoutError(f"{label}: {', '.join(names)} differ in kind or bulk and can't share a row")
+        kind, bulk = kinds.pop()
+        current, length, index = [], 0, 0
+        for name in names:
+            island = self.fingers(name)
+            size = _island_length(island)
+            if current and length + RULE["difftap.3"] + size > ROW_TARGET:
+                self.add(f"{label}_{index}", kind, bulk, current, well)
+                current, length, index = [], 0, index + 1
+            current.append(island)
+            length += size + (RULE["difftap.3"] if len(current) > 1 else 0)
+        if current:
+            self.add(f"{label}_{index}", kind, bulk, current, well)
+
+    def add(self, name, kind, bulk, islands, well, sides=None):
+        self.rows.append((name, kind, bulk, islands, sides))
+        if well is not None:
+            self.wells.setdefault(well, []).append(name)
+
+
+def _split(count, parts):
+    return [count // parts + (1 if index < count % parts else 0) for index in range(parts)]
+
+
+def _island_length(island):
+    _, _, spans = mos._place([island])
+    return spans[-1][1] - spans[0][0]
+
+
+def plan(point):
+    drawn = Plan(point)
+    drawn.matched("m1", "m2", well="pair")
+
+    drawn.single("mtail", well="vdd")
+    drawn.matched("m5a", "m5b", well="vdd")
+    drawn.packed(["m6a", "m6b"], "m6", well="vdd")
+    drawn.packed(["minvp", "msw", "mbpd", "moffbp", "mcn", "mcpd", "moffcp", "moffoa", "moffout"], "pbias",
+                 well="vdd")
+    drawn.single("m8", well="vdd")
+
+    drawn.matched("m3a", "m3b")
+    drawn.packed(["m4a", "m4b"], "m4")
+    drawn.packed(["minvn", "mref", "moffbn", "mbp", "mcnd", "moffcn", "mcp", "moffob"], "nbias")
+    drawn.single("m7")
+
+    placed = {name for _, _, _, islands, _ in drawn.rows for island in islands for finger in island
+              if not finger.dummy for name in [finger.device]}
+    missing = [device.name for device in circuit.DEVICES if device.kind in ("nfet", "pfet") and device.name not in placed]
+    if missing:
+        raise LayoutError(f"no row holds {', '.join(missing)}")
+    return drawn
+
+
+class Channel:
+    """Vertical met2 tracks left of the rows, one a net, and met1 from every port to its track."""
+
+    def __init__(self, nets, right):
+        self.x = {}
+        for index, net in enumerate(nets):
+            self.x[net] = right - CHANNEL_GAP - TRACK_WIDTH // 2 - index * TRACK_PITCH
+        self.reach = {}
+        self.left = right - CHANNEL_GAP - (len(nets) - 1) * TRACK_PITCH - TRACK_WIDTH
+
+    def connect(self, shapes, net, x_start, y0, y1):
+        if net not in self.x:
+            raise LayoutError(f"net {net} has no track in the channel")
+        if y1 - y0 < TRACK_WIDTH:
+            raise LayoutError(f"port of {net} at y {y0} is under a via pad tall")
+        via_y0 = y0 + (y1 - y0 - VIA) // 10 * 5
+        via_x0 = self.x[net] - VIA // 2
+        via_x0 -= via_x0 % 5
+        shapes.add("met1", via_x0 - VIA_END, y0, x_start, y1)
+        shapes.add("via", via_x0, via_y0, via_x0 + VIA, via_y0 + VIA)
+        low, high = self.reach.get(net, (via_y0, via_y0 + VIA))
+        self.reach[net] = (min(low, via_y0), max(high, via_y0 + VIA))
+
+    def draw(self, shapes, pins):
+        for net, (low, high) in self.reach.items():
+            x0 = self.x[net] - TRACK_WIDTH // 2
+            x0 -= x0 % 5
+            y0, y1 = low - TRACK_END, high + TRACK_END
+            shapes.add("met2", x0, y0, x0 + TRACK_WIDTH, y1)
+            if net in pins:
+                box = (x0, y1 - PIN_LENGTH, x0 + TRACK_WIDTH, y1)
+                shapes.label("met2", net, x0 + TRACK_WIDTH // 2 // 5 * 5, y1 - PIN_LENGTH // 2, box)
+        absent = [net for net in pins if net not in self.reach]
+        if absent:
+            raise LayoutError(f"pins {', '.join(absent)} reach no device")
+
+
+def _blocks(point):
+    from .mim import mim
+    from .xhrpoly import xhrpoly
+
+    blocks = []
+    for device in circuit.DEVICES:
+        if device.kind == "xhrpoly":
+            resistor = point.resistors[device.name]
+            block = xhrpoly(device.name, nm(resistor.width), nm(resistor.length))
+            blocks.append((block, {"r0": device.drain, "r1": device.source}))
+        elif device.kind == "mim":
+            capacitor = point.capacitors[device.name]
+            block = mim(device.name, nm(capacitor.width), nm(capacitor.length))
+            blocks.append((block, {"c0": device.drain, "c1": device.source}))
+    return blocks
+
+
+def draw(point):
+    """The whole amplifier as flat shapes."""
+    drawn = plan(point)
+    rows = [mos.row(name, kind, islands, nm(point.finger_width), bulk, sides)
+            for name, kind, bulk, islands, sides in drawn.rows]
+    blocks = _blocks(point)
+    nets = circuit.nets()
+    channel = Channel([net for net in CHANNEL if net in nets] + [net for net in nets if net not in CHANNEL], 0)
+    top = Shapes()
+
+    # rows, top down, left edges on x = 0
+    y = 0
+    boxes = {}
+    for row in rows:
+        x0, y0, x1, y1 = row.box
+        dx, dy = -x0, y - y1
+        top.merge(row.shapes, dx, dy)
+        boxes[row.name] = (x0 + dx, y0 + dy, x1 + dx, y1 + dy)
+        for net, (rail_y0, rail_y1) in row.rails.items():
+            channel.connect(top, net, row.span[0] + dx, rail_y0 + dy, rail_y1 + dy)
+        y = y0 + dy - ROW_GAP
+        if row.well is not None:
+            well_x0, well_y0, well_x1, well_y1 = row.well[1]
+            boxes[row.name] += ((well_x0 + dx, well_y0 + dy, well_x1 + dx, well_y1 + dy),)
+
+    # one well a group, the gaps between its rows filled
+    for well, names in drawn.wells.items():
+        wells = [boxes[name][4] for name in names]
+        top.add("nwell", min(box[0] for box in wells), min(box[1] for box in wells),
+                max(box[2] for box in wells), max(box[3] for box in wells))
+
+    # resistor and capacitor below the rows
+    y -= BLOCK_GAP - ROW_GAP
+    for block, nets in blocks:
+        x0, y0, x1, y1 = block.box
+        dx, dy = -x0, y - y1
+        top.merge(block.shapes, dx, dy)
+        for port, (port_x0, port_y0, _, port_y1) in block.ports.items():
+            channel.connect(top, nets[port], port_x0 + dx, port_y0 + dy, port_y1 + dy)
+        y = y0 + dy - BLOCK_GAP
+
+    channel.draw(top, circuit.PORTS)
+    return top
 
 
 def gds_bytes(point):
-    library = gdstk.Library(unit=1e-6, precision=5e-9)
-    library.new_cell(point.cell)
-    return b""
+    library = gdstk.Library(unit=UNIT, precision=PRECISION)
+    library.add(draw(point).cell(point.cell))
+    with tempfile.TemporaryDirectory() as folder:
+        path = Path(folder) / f"{point.cell}.gds"
+        library.write_gds(str(path))
+        return path.read_bytes()

@@ -29,6 +29,8 @@ LAYERS = {
     "npc": (95, 20),
     "lvtn": (125, 44),
     "hvtp": (78, 44),
+    "polyres": (66, 13),
+    "urpm": (79, 20),
 }
 
 # text labels and pin shapes, by the metal they name
@@ -128,6 +130,16 @@ RULE = {
     "capm.8": 140,         # capm to via2, Magic's 0.1 plus via2.4
     # Magic's capm to unrelated met3, which is capm.2b plus capm.3
     "capm.11": 1340,
+    # precision poly resistor
+    "licon.1b": 190,       # slotted licon width, exact
+    "licon.1c": 2000,      # slotted licon length, exact
+    "licon.2c": 510,       # slotted licon spacing along their long sides
+    "rpm.1a": 1270,        # rpm and urpm width
+    "rpm.2": 840,          # rpm and urpm spacing
+    "rpm.3": 200,          # urpm enclosure of the resistor
+    "rpm.4": 110,          # psdm enclosure of the resistor
+    "rpm.5": 95,           # npc enclosure of the resistor, also its maximum (npc.5)
+    "poly.9": 480,         # poly resistor to other poly or diffusion
 }
 
 

@@ -35,6 +35,15 @@ class Shapes:
             raise LayoutError(f"label {text} at ({x}, {y}) nm is off the {GRID} nm grid")
         self.labels.append((metal, text, x, y, box))
 
+    def merge(self, other, dx, dy):
+        """Copy another set of shapes in, moved by (dx, dy)."""
+        for layer, items in other.boxes.items():
+            for x0, y0, x1, y1 in items:
+                self.add(layer, x0 + dx, y0 + dy, x1 + dx, y1 + dy)
+        for metal, text, x, y, box in other.labels:
+            moved = None if box is None else (box[0] + dx, box[1] + dy, box[2] + dx, box[3] + dy)
+            self.label(metal, text, x + dx, y + dy, moved)
+
     def bbox(self, layers=None):
         boxes = [box for layer, items in self.boxes.items() if layers is None or layer in layers for box in items]
         if not boxes:

@@ -1,0 +1,88 @@
+from pathlib import Path
+
+import gdstk
+import pytest
+
+from rowgm import circuit, point as points
+from rowgm.layout import ota
+from rowgm.layout.rules import GRID, LABELS, PINS
+from rowgm.layout.shapes import LayoutError, Shapes
+
+POINT = Path(__file__).resolve().parents[1] / "designs" / "ota" / "point.toml"
+
+
+@pytest.fixture(scope="module")
+def design():
+    return points.read(POINT)
+
+
+@pytest.fixture(scope="module")
+def drawn(design):
+    return ota.draw(design)
+
+
+def test_every_box_on_the_grid(drawn):
+    assert all(value % GRID == 0 for items in drawn.boxes.values() for box in items for value in box)
+
+
+def test_every_layer_of_the_devices_present(drawn):
+    needed = {"nwell", "diff", "tap", "poly", "licon", "li", "mcon", "met1", "via", "met2", "via2", "met3",
+              "via3", "met4", "capm", "nsdm", "psdm", "npc", "lvtn"}
+    assert needed <= set(drawn.boxes)
+
+
+def test_every_finger_placed_once(design):
+    planned = ota.plan(design)
+    counted = {}
+    for _, _, _, islands, _ in planned.rows:
+        for island in islands:
+            for finger in island:
+                if not finger.dummy:
+                    counted[finger.device] = counted.get(finger.device, 0) + 1
+    assert counted == {name: transistor.fingers for name, transistor in design.transistors.items()}
+
+
+def test_pair_in_its_own_well(design):
+    planned = ota.plan(design)
+    pair_rows = planned.wells["pair"]
+    assert pair_rows and all(name.startswith("m1m2") for name in pair_rows)
+    kinds = {name: (kind, bulk) for name, kind, bulk, _, _ in planned.rows}
+    assert all(kinds[name] == ("pfet", "tail") for name in pair_rows)
+    assert all(kinds[name][1] == "VDD" for name in planned.wells["vdd"])
+
+
+def test_every_pin_labelled_on_metal_in_the_top_cell(design, tmp_path):
+    path = tmp_path / "ota.gds"
+    path.write_bytes(ota.gds_bytes(design))
+    library = gdstk.read_gds(str(path))
+    top = library.top_level()
+    assert [cell.name for cell in top] == ["ota"]
+    labels = {(label.text, label.layer, label.texttype) for label in top[0].labels}
+    pins = {(polygon.layer, polygon.datatype) for polygon in top[0].polygons}
+    for port in circuit.PORTS:
+        assert (port, *LABELS["met2"]) in labels
+    assert PINS["met2"] in pins
+
+
+def test_a_device_left_out_of_the_rows_is_refused(design, monkeypatch):
+    single = ota.Plan.single
+    monkeypatch.setattr(ota.Plan, "single", lambda plan, name, well=None: None if name == "m7" else single(plan, name, well))
+    with pytest.raises(LayoutError, match="m7"):
+        ota.plan(design)
+
+
+def test_a_port_under_a_via_pad_is_refused():
+    channel = ota.Channel(["VDD"], 0)
+    with pytest.raises(LayoutError, match="via pad"):
+        channel.connect(Shapes(), "VDD", 0, 0, 255)
+    with pytest.raises(LayoutError, match="no track"):
+        channel.connect(Shapes(), "nonet", 0, 0, 260)
+
+
+def test_channel_holds_every_net_once():
+    assert sorted(ota.CHANNEL) == sorted(circuit.nets())
+
+
+def test_folding_nodes_apart_in_the_channel():
+    assert abs(ota.CHANNEL.index("fa") - ota.CHANNEL.index("fb")) > 1
+    assert abs(ota.CHANNEL.index("oa") - ota.CHANNEL.index("ob")) > 1
