@@ -1,92 +1,178 @@
 # Amplifier first cut
 
-designs/ota/point.toml holds a hand-sized point for the folded-cascode amplifier of rowgm/circuit.py. It was sized against the schematic benches at 1.2 V, VICM = 0.45 V and a 2 pF load, and it meets the gain, unity-gain frequency, phase margin, quiescent and power-down rows at tt, ss and ff. At ss_cold the phase margin fails, because the nulling resistor mrz is cut off there. That is a limit of the topology, described under Limits, and no size within the topology mends it.
+designs/ota/point.toml holds a hand-sized point for the folded-cascode amplifier of rowgm/circuit.py. The pfet input pair (m1, m2) folds into the nfet sinks m3a and m3b and the nfet cascodes m4a and m4b, and a low-voltage pfet cascode mirror (m5, m6) turns the first stage's output single-ended at ob. The second stage is m7 with the current source m8. Compensation is a 25 x 25 um MIM capacitor (cc) in series with rz, a sky130_fd_pr__res_xhigh_po_1p41 of l = 2.8 um, from ob to OUT. The point was sized against the schematic benches at 1.2 V, VICM = 0.45 V and a 2 pF load. On the schematic it meets the gain, unity-gain frequency, phase margin, load, quiescent and power-down rows at tt, ss, ss_cold and ff.
+
+Figures marked "hand" come from the formulas in this document, evaluated with the gm, gds and capacitances of the simulated operating point. Every other figure (currents, gm/ID, node voltages, leakage and the sign-off figures) is simulated.
 
 ## Currents and mirror ratios
 
-Every current is mirrored from the 5 uA reference at IBIAS. The nfet family (gate vbn) and the pfet family (gate vbp) each use one length, L = 1 um, so that the finger ratios hold across the corners. The designed currents follow from the finger ratios. The simulated currents at tt differ by 5 to 10 % because each copy sits at another drain voltage than its diode.
+Every current is mirrored from the 5 uA reference at IBIAS. The nfet family (gate vbn, diode mref) and the pfet family (gate vbp, diode mbpd) each use L = 1 um, so the designed currents follow from the finger ratios. The simulated currents below are from the ac bench's operating point at tt, with OUT at 0.6 V.
 
-| branch | devices | fingers | designed | simulated at tt |
-|---|---|---|---|---|
-| reference | mref | 24 | 5 uA | 4.99 uA |
-| folding sinks | m3a, m3b | 120 each | 25 uA each | 23.3 uA each |
-| pfet bias diode | mbp to mbpd | 12 to 6 | 2.5 uA | 2.67 uA |
-| pfet cascode bias | mcp to mcpd | 6 to 1 | 1.25 uA | 1.21 uA |
-| tail | mtail, from mbpd | 48 | 20 uA | 21.7 uA |
-| nfet cascode bias | mcn to mcnd | 6 to 1 | 2.5 uA | 2.53 uA |
-| second stage | m8, from mbpd | 132 | 55 uA | 59.8 uA |
-| folded branches | m4, m5, m6 | 20 each | 15 uA each | 12.4 uA each |
+| branch | devices | fingers | ratio | designed (uA) | simulated at tt (uA) |
+|---|---|---|---|---|---|
+| reference | msw into mref | 4, 24 | 1 | 5 | 4.88 |
+| pfet bias diode | mbp from mref, into mbpd | 12 : 24 | 1/2 | 2.5 | 2.62 |
+| pfet cascode bias diode | mcp from mref, into mcpd | 6 : 24 | 1/4 | 1.25 | 1.19 |
+| folding sinks | m3a, m3b from mref | 120 : 24 each | 5 | 25 each | 22.7 each |
+| tail | mtail from mbpd | 48 : 6 | 8 | 20 | 21.2 |
+| nfet cascode bias diode | mcn from mbpd, into mcnd | 6 : 6 | 1 | 2.5 | 2.48 |
+| second stage | m8 from mbpd | 132 : 6 | 22 | 55 | 58.6 |
+| folded branches | m4, m5, m6 | 20 each | sink less half the tail | 15 each | 12.1 each |
 
-The sinks carry at least the whole tail current (23.3 uA against 21.7 uA at tt, 22.2 uA against 22.1 uA at ff), so that the first stage can slew at Itail/Cc without starving a folded branch. The quiescent current adds up to 5 + 2.5 + 2.5 + 1.25 + 2 x 25 + 55 = 116 uA by design and 119.4 uA in simulation.
+The copies of the nfet family differ from their ratios by their drain voltages. The sinks sit at 0.29 V of VDS against the 0.48 V of mref and give 4.66 times the reference instead of 5, while mbp sits at 0.68 V and gives 2.62 uA instead of 2.44 uA. The tail and m8 follow mbpd and run 6 % above their design values. The folded branches carry what the sinks leave, 22.7 - 10.6 = 12.1 uA at tt. A sink carries at least the whole tail current at every corner (22.7 against 21.2 uA at tt, 22.9 against 20.4 at ss, 19.1 against 15.2 at ss_cold), so a slewing first stage does not starve a folded branch. At ff the two are equal to within 0.03 uA (21.80 against 21.77 uA).
+
+The reference is 4.53 uA at ss_cold. msw runs in triode and drops 0.15 V (ff) to 0.24 V (ss_cold), so the IBIAS pin sits at 0.79 V at ss_cold. That leaves the bench's feeding pfet 0.35 V of VSD, and it delivers 4.53 uA where it would give 4.81 uA into 0.55 V.
 
 ## Inversion levels
 
-| device | L (um) | fingers | gm/ID at tt (1/V) | reason |
+The gm/ID values are for one finger at the ac bench's operating point. The margin is the least VDS - VDSAT of the group over the four corners.
+
+| devices | L (um) | fingers | gm/ID at tt (1/V) | gm/ID over corners | least margin (V) | reason |
+|---|---|---|---|---|---|---|
+| m1, m2 | 0.35 | 256 each | 18.7 | 17.4 (ss) to 22.2 (ss_cold) | 0.24 (ss) | gm for the unity-gain frequency, a low VSG for the tail at ss_cold, area for the offset row |
+| mref, mbp, mcp, m3a, m3b | 1 | 24, 12, 6, 120 each | 22 | 19.1 to 25.9 | 0.15 (m3, ss_cold) | weak inversion keeps the sinks' VDSAT under 70 mV, so that fa and fb can sit low |
+| mbpd, mcn, mtail, m8 | 1 | 6, 6, 48, 132 | 11 | 10.1 to 14.5 | 0.08 (mcn, ss) | VDSAT of 0.10 to 0.16 V, for the tail at ss_cold and the output swing |
+| m4a, m4b | 0.5 | 20 each | 21 | 18.4 to 24.4 | 0.14 (m4a, ss_cold) | the folding node's pole |
+| m5a, m5b | 1 | 20 each | 9.6 | 8.6 to 11.6 | 0.08 (m5b, ss_cold) | low gm, for the offset and noise of the mirror |
+| m6a, m6b | 0.5 | 20 each | 12.3 | 10.9 to 15.2 | 0.11 (m6a, ss) | VDSAT within the low-voltage cascode's budget |
+| m7 | 0.5 | 60 | 19.3 | 17.2 to 22.7 | 0.47 (ss), 0.35 in the follower | gm7 for the second pole |
+| mcnd | 8 | 1 | 4.5 | 3.9 to 6.0 | diode | sets vcn, 0.83 to 0.90 V |
+| mcpd | 2.5 | 1 | 5.6 | 5.2 to 7.3 | diode | sets vcp, 0.22 to 0.47 V |
+
+The least margins are those of mcn at ss (0.08 V) and of the low-voltage mirror at ss_cold (0.08 V for m5b). The mirror's margin is small because VSG(m5) must cover the VDSAT of both m5 and m6. At ss_cold every pfet's |VTH| is about 0.24 V above its tt value. The pair's VSG then rises to 0.40 V, and the tail sits at 0.85 V, which leaves 0.29 V across mtail.
+
+| node (V) | tt | ss | ss_cold | ff |
 |---|---|---|---|---|
-| m1, m2 | 0.35 | 256 each | 18.6 | gm for the unity-gain frequency, low VSG for the tail headroom, area for the offset row |
-| mref, m3, mbp, mcp | 1 | 24, 120, 12, 6 | 22 | vbn must stay low for the IBIAS switch (see Limits) |
-| mtail, m8, mbpd, mcn | 1 | 48, 132, 6, 6 | 11 | 0.11 to 0.15 V of VDSsat, for the tail at ss_cold and the output swing |
-| m4a, m4b | 0.5 | 20 each | 21 | the folding node's pole |
-| m5a, m5b | 1 | 20 each | 9.5 | low gm, for the offset and noise of the mirror |
-| m6a, m6b | 0.5 | 20 each | 12 | VDSsat under the low-voltage cascode budget |
-| m7 | 0.5 | 60 | 19 | gm2 for the phase margin |
+| vbn | 0.479 | 0.466 | 0.551 | 0.501 |
+| IBIAS | 0.639 | 0.636 | 0.787 | 0.652 |
+| tail | 0.620 | 0.617 | 0.849 | 0.645 |
+| fa, fb | 0.29 | 0.32 | 0.19 | 0.24 |
+| ob | 0.552 | 0.547 | 0.618 | 0.566 |
 
-The pair's gm/ID is 17.4 at ss, 22.0 at ss_cold and 20.1 at ff. The point has 1386 fingers with 883 um2 of gate area, most of them in the pair (512), the sinks (240), msw (192) and m8 (132).
+The point has 1182 fingers with 781 um2 of gate area. Most of them are in the pair (512), the sinks (240) and m8 (132).
 
-## Unity-gain frequency and slew
+## Compensation components
 
-Cc is a 25 x 25 um MIM capacitor. The kit's model gives 2 fF/um2 on (w + 0.15 um)(l + 0.15 um), so Cc is 1.265 pF nominal, 1.42 pF with cap high (ss, ss_cold) and 1.12 pF with cap low (ff).
+The kit's cap_mim_m3_1 model gives Cc = Ca (w + dw)(l + dw), with Ca = 2.0 fF/um2 and dw = 0.15 um nominal. Ca and dw are 2.23 fF/um2 and 0.245 um with cap high, and 1.78 fF/um2 and 0.055 um with cap low. Cc is therefore 1.265 pF at tt, 1.421 pF at ss and ss_cold and 1.117 pF at ff, and an AC run of the model gives the same values. The model has no temperature term.
 
-gm1 is 18.6 x 10.8 uA = 201 uS at tt, and gm1/(2 pi Cc) = 25 MHz. The simulated crossing is 23.0 MHz, lower because of the second pole. The first stage's slew figure is Itail/Cc = 21.7 uA / 1.265 pF = 17.1 V/us at tt, and the second stage's is (I2 - Itail)/CL = (59.8 - 21.7) uA / 2 pF = 19 V/us. The slew bench itself is not built yet, so neither figure was simulated.
+The kit's res_xhigh_po model is the sum of a body and two heads. The body is rs (l - 0.0592)/weff, with weff = w - 0.056 = 1.354 um. Its sheet resistance rs is 2000 ohm/sq, moved by 300 ohm/sq (15 %) with the res corner. Each head is 188.2/(weff + 1.41) = 68.1 ohm for a width of 0.69 um or more, scaled by 1.125 with res high and 0.875 with res low. The body's temperature coefficients are tc1 = -1.47e-3 - 5e-7 rs (-2.47e-3/K at 2000 ohm/sq) and tc2 = 2.7e-6, and the heads' are -4.3e-4 and -1.3e-5, all about tnom = 25 C. The sign-off runs load these models from libs.tech/combined. libs.tech/ngspice holds an older xhigh_po model with other coefficients, which the sign-off does not load.
 
-## Phase margin
+ngspice applies no temperature coefficient to a resistor whose value is an expression of node voltages, which is how the model writes the body (google/skywater-pdk issue 169). In simulation the body is therefore flat over temperature and only the heads move. The simulated figures of this document include that error. The last row of the table shows the hand value with the body's coefficients applied.
 
-The output pole lies near gm2/(2 pi CL). With gm2 = 1.15 mS at tt that is 92 MHz, or four times the unity-gain frequency, less the drain capacitance at OUT. mrz has 16 fingers of 1 x 0.5 um in triode with its gate at VDD. At tt it gives Rz = 3.0 kOhm against 1/gm2 = 0.87 kOhm, which puts the compensation zero in the left half-plane at 1/(2 pi Cc (Rz - 1/gm2)) = 59 MHz. At ff Rz falls to 1.5 kOhm and 1/gm2 to 0.74 kOhm, and the zero moves out to about 190 MHz, so ff has the lowest margin of the working corners (68.5 degrees). At ss Rz rises to 7.5 kOhm, and the early zero lifts both the crossing (46 MHz) and the margin (88 degrees).
-
-## Headroom at ss_cold
-
-At ss, -40 C and 1.14 V every pfet's |VGS| is about 0.2 V larger than at tt, and the saturation margins (VDS - VDSsat) are smallest there.
-
-| node or device | tt | ss | ss_cold | ff |
+| Rz (ohm) | tt | ss | ss_cold | ff |
 |---|---|---|---|---|
-| tail (V) | 0.621 | 0.619 | 0.851 | 0.646 |
-| mtail margin (V) | 0.43 | 0.36 | 0.18 | 0.49 |
-| fa, fb (V) | 0.29 | 0.32 | 0.20 | 0.24 |
-| m3 margin (V) | 0.23 | 0.25 | 0.15 | 0.20 |
-| m4 margin, least (V) | 0.19 | 0.14 | 0.13 | 0.27 |
-| m5 margin, least (V) | 0.12 | 0.10 | 0.08 | 0.14 |
-| m6 margin, least (V) | 0.13 | 0.11 | 0.20 | 0.18 |
-| m7 margin (V) | 0.52 | 0.47 | 0.51 | 0.57 |
-| m8 margin (V) | 0.46 | 0.41 | 0.46 | 0.50 |
-| mcn margin (V) | 0.18 | 0.08 | 0.19 | 0.31 |
+| sheet resistance (ohm/sq) | 2000 | 2300 | 2300 | 1700 |
+| body at 25 C | 4048 | 4656 | 4656 | 3441 |
+| two heads at 25 C | 136 | 153 | 153 | 119 |
+| simulated (ngspice operating point) | 4183 | 4796 | 4803 | 3556 |
+| hand, with the body's temperature coefficients | 4165 | 4111 | 5651 | 4115 |
 
-These values are from the ac bench's operating point (OUT at VDD/2). In the op bench's follower (OUT at 0.45 V) the m7 margin is 0.35 V or more. The pair's VSG at ss_cold is 0.40 V, which leaves 0.29 V across mtail.
+## Gain, unity-gain frequency and phase margin
 
-The cascode gates track their devices. vcn comes from mcnd, one 1 x 8 um finger at 2.5 uA, and sets fa at 0.29 V at tt and 0.20 V at ss_cold. vcp comes from mcpd, one 1 x 2.5 um finger at 1.2 uA, and leaves 0.29 V across m5 at tt and 0.23 V at ss_cold. The low-voltage cascode mirror has the least margin of the amplifier, because VSG(m5) must hold both VDSsat(m5) and VDSsat(m6) with the margins.
+The hand model uses these quantities.
 
-## Power-down current
+| quantity | expression |
+|---|---|
+| share of the pair's current that reaches the cascode | k = (gm4 + gmb4) / (gm4 + gmb4 + gds1 + gds3) |
+| DC gain | k gm1 Rout1 gm7 / (gds7 + gds8), Rout1 = [(1 + (gm4 + gmb4)/gds4) / (gds1 + gds3)] in parallel with [(1 + (gm6 + gmb6)/gds6) / gds5] |
+| single-pole crossing | f0 = k gm1 / (2 pi Cc) |
+| second pole | p2 = gm7 Cc / (2 pi (C1 C2 + Cc (C1 + C2))) |
+| zero, left half-plane | z = 1 / (2 pi Cc (Rz - 1/gm7)) |
+| pole of Rz | p3 = 1 / (2 pi Rz C1) |
+| mirror pole, with its zero at twice the pole | pmir = gm5 / (2 pi Coa) |
+| folding pole | pf = (gm4 + gmb4) / (2 pi Cfold) |
+| unity-gain frequency | fu = f0 sqrt(1 + (fu/z)^2) / sqrt((1 + (fu/p2)^2)(1 + (fu/p3)^2)), solved by iteration |
+| phase margin | 90 - atan(fu/p2) + atan(fu/z) - atan(fu/p3) - atan(fu/pmir) + atan(fu/(2 pmir)) - atan(fu/pf) degrees |
 
-With PD asserted, msw opens the IBIAS path, vbn and vcn are pulled to VSS, vbp, vcp and oa to VDD, ob to VSS and OUT to VDD. Current can then flow only through off devices. At ff, 85 C and 1.26 V the simulated total is 0.143 uA. The largest paths there are m5b and m6b in series into ob (53 nA), minvp (49 nA), mcn (28 nA), mtail (6 nA) and msw (6 nA). The msw figure is small because its 192 fingers have L = 0.5 um and stand off from the IBIAS pin, which the bench's mirror pulls to VDD.
+C1 is the capacitance at ob, about 0.17 pF. Most of it is the gate of m7 (0.16 pF), and the drains of m4b and m6b add the rest. C2 is about 2.05 pF at OUT, which is the 2 pF load plus the drains of m7 and m8. Cfold is 0.14 to 0.15 pF at each folding node, and Coa is 0.18 to 0.19 pF at the mirror's gate. Each node capacitance is a sum of the kit model's terminal capacitances, and each of those was taken from an AC run of one finger biased at its operating point. m1 has a gm/gds of only 11 at L = 0.35 um (19 at ss_cold), so k is 0.91 to 0.94 and 6 to 9 % of the signal current is lost at the folding nodes.
 
-## Schematic figures
+| corner | gm1 (uS) | k | f0 (MHz) | gm7 (mS) | 1/gm7 (ohm) | Rz (ohm) | z (MHz) | p2 (MHz) | p3 (MHz) | pmir (MHz) | pf (MHz) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 197.8 | 0.914 | 22.7 | 1.13 | 884 | 4183 | 38.1 | 72.0 | 220 | 102 | 325 |
+| ss | 177.3 | 0.916 | 18.2 | 0.97 | 1031 | 4796 | 29.7 | 62.4 | 191 | 93 | 291 |
+| ss_cold | 169.7 | 0.941 | 17.9 | 1.04 | 961 | 4803 | 29.1 | 66.9 | 190 | 121 | 334 |
+| ff | 218.3 | 0.912 | 28.4 | 1.34 | 749 | 3556 | 50.7 | 83.5 | 253 | 113 | 353 |
 
-Command: `signoff sim signoff/ota.toml op ac --schematic`, on the netlist that `rowgm views` writes from designs/ota/point.toml. Commit: see the note below the table.
+Rz is 4.6 to 5.0 times 1/gm7, so the zero lies in the left half-plane, at 1.4 to 1.7 times the unity-gain frequency. It lifts the crossing above f0 by 9 to 17 % and adds 31 to 36 degrees of phase there. The second pole lies 2.7 to 3.4 times above the crossing. Rz was lengthened from 1.3 to 2.8 um for the phase margin of the extracted netlist. With 1.3 um the schematic's margin at ff was 70.7 degrees.
+
+| corner | gain hand (dB) | gain simulated (dB) | fu hand (MHz) | fu simulated (MHz) | margin hand (deg) | margin simulated (deg) |
+|---|---|---|---|---|---|---|
+| tt | 82.1 | 82.6 | 25.6 | 25.2 | 86.2 | 91.1 |
+| ss | 78.2 | 78.7 | 21.0 | 20.5 | 90.0 | 94.6 |
+| ss_cold | 79.3 | 79.7 | 20.9 | 20.0 | 93.6 | 98.6 |
+| ff | 84.8 | 85.4 | 30.9 | 30.4 | 81.6 | 87.0 |
+
+The hand gain is within 0.6 dB and the hand crossing within 5 % of the simulation. The hand margin is about 5 degrees low at every corner, so it is the safer figure. With the body's temperature coefficients applied to Rz (the last row of the Rz table), the hand margins become 86.1, 86.2, 97.5 and 84.5 degrees. The ss margin falls by 4 degrees, because Rz is lower at 85 C, and the cold corners gain margin. No row comes near its limit either way.
+
+## Slew
+
+The slew bench is not written yet, so these figures are by hand only. The first stage slews at Itail/Cc and the second stage at (I8 - Itail)/CL, with the ac bench's currents and CL = 2 pF.
+
+| corner | Itail (uA) | Itail/Cc (V/us) | I8 (uA) | (I8 - Itail)/CL (V/us) |
+|---|---|---|---|---|
+| tt | 21.2 | 16.8 | 58.6 | 18.7 |
+| ss | 20.4 | 14.3 | 56.5 | 18.1 |
+| ss_cold | 15.2 | 10.7 | 45.8 | 15.3 |
+| ff | 21.8 | 19.5 | 60.1 | 19.2 |
+
+At ss_cold the first stage's figure is only 7 % above the 10 V/us row. The tail is 24 % under its design value there for three reasons. The reference is 9 % low, mbp copies it 5 % low, and mtail gives 7.1 times the current of mbpd instead of 8 because it has 0.29 V of VSD against the diode's 0.71 V.
+
+## Power-down
+
+With PD asserted, minvn pulls pdb low and msw opens the IBIAS path. moffbn, moffcn and moffob pull vbn, vcn and ob to VSS. moffbp, moffcp and moffoa pull vbp, vcp and oa to VDD, and moffout pulls OUT to VDD. Current can then flow only through an off device. The table lists the device that stands off in each path and its leakage at ff, 85 C and 1.26 V, where the simulated total is 0.306 uA (0.169 uA at the IBIAS pin and 0.138 uA at VDD).
+
+| path | stands off | L (um) | leakage (nA) |
+|---|---|---|---|
+| IBIAS pin into vbn and moffbn | msw (gate at PD) | 0.5 | 169 |
+| VDD through m5b into ob and moffob | m6b (gate vcp at VDD) | 0.5 | 53 |
+| VDD into pdb and minvn | minvp | 0.5 | 49 |
+| VDD into vcn and moffcn | mcn (gate vbp at VDD) | 1 | 28 |
+| VDD through mtail, tail, fa and fb to VSS | m3a, m3b (gate vbn at VSS) | 1 | 6 |
+| OUT, held at VDD by moffout, to VSS | m7 (gate ob at VSS) | 0.5 | 2 |
+| vbp and vcp to VSS | mbp, mcp (gate vbn at VSS) | 1 | under 1 |
+
+OUT is pulled to VDD and not to VSS. If OUT were at VSS, m8 would hold the whole supply at VSG = 0. msw shows what a pfet leaks in that state at ff, 85 C and 1.26 V (42 nA a finger at L = 0.5 um), and m8 has 132 fingers. With OUT at VDD, m8 has no VSD and the off m7 stands off instead. The tail, fa, fb and pb float in power-down and are held only by leakage.
+
+msw is a pfet with its source at the pin and its gate at PD. An earlier nfet switch sat between the pin and the mref diode with its gate at VDD. Its source was at vbn, so its gate drive was cut by vbn and by its body effect. At ss_cold it ran below threshold (vbn 0.553 V against a threshold of 0.71 V) and needed 192 fingers. In operation the pfet's VSG equals the pin voltage, which rises until the switch carries the reference, so four fingers suffice. The cost is the drop of 0.15 to 0.24 V at the pin, described under the reference current.
+
+Rz is poly for a similar reason. The earlier nulling resistor was an nfet in triode (mrz) with its gate at VDD and its channel at ob, which sits at VGS(m7), 0.62 V at ss_cold. That left mrz 0.5 V of gate drive against a threshold near 0.72 V. It read about 0.7 MOhm and practically disconnected Cc, which gave a phase margin of -29 degrees at ss_cold. The poly resistor is 3.6 to 4.8 kOhm at every corner in simulation.
+
+The simulated power-down current over the row's at list is given below in uA.
+
+| corner | -40 C, 1.14 V | -40 C, 1.26 V | 85 C, 1.14 V | 85 C, 1.26 V |
+|---|---|---|---|---|
+| tt | 0.0002 | 0.0023 | 0.048 | 0.050 |
+| ss, ss_cold | 0.0002 | 0.0002 | 0.0070 | 0.0074 |
+| ff | 0.0004 | 0.0004 | 0.292 | 0.306 |
+
+Figures under about 0.01 uA are at the simulator's tolerance. The tt point at -40 C and 1.26 V once read -0.009 uA with a netlist that differed only in Rz, although Rz carries no current in power-down.
+
+## Quiescent budget
+
+The quiescent current counts the VDD and IBIAS pins. The simulated currents are from the op bench's follower, with OUT at 0.45 V, so m8 carries more than in the ac bench.
+
+| branch | devices | designed (uA) | tt (uA) | ss (uA) | ss_cold (uA) | ff (uA) |
+|---|---|---|---|---|---|---|
+| reference, IBIAS pin | msw, mref | 5 | 4.88 | 4.82 | 4.53 | 4.91 |
+| pfet bias diode | mbpd, mbp | 2.5 | 2.62 | 2.54 | 2.16 | 2.68 |
+| pfet cascode bias diode | mcpd, mcp | 1.25 | 1.19 | 1.16 | 0.97 | 1.21 |
+| nfet cascode bias diode | mcn, mcnd | 2.5 | 2.48 | 2.28 | 1.92 | 2.61 |
+| first stage, tail and folded branches | m3a, m3b | 50 | 45.46 | 45.89 | 38.29 | 43.58 |
+| second stage | m8, m7 | 55 | 60.29 | 57.82 | 47.22 | 62.24 |
+| total | | 116.25 | 116.92 | 114.50 | 95.09 | 117.24 |
+
+Over the power-down row's at list, the op bench's quiescent current reaches 133.8 uA at ff, 85 C and 1.26 V. The quiescent row itself is held only at the four corners.
+
+## Schematic results
+
+The figures below were made with `signoff sim signoff/ota.toml op ac --schematic` at commit ea1588e, on the netlist that `rowgm views` writes from designs/ota/point.toml (equal to designs/ota/ota.spice).
 
 | corner | gain (dB) | ugf (MHz) | pm (deg) | cl (pF) | iq (uA) | ipd (uA) |
 |---|---|---|---|---|---|---|
-| tt | 82.5 | 23.0 | 81.7 | 2 | 119.4 | 0.0016 |
-| ss | 78.5 | 46.2 | 88.2 | 2 | 117.7 | 0.0057 |
-| ss_cold | 79.5 | 96.0 | -28.9 | 2 | 100.0 | 0.0004 |
-| ff | 85.4 | 26.7 | 68.5 | 2 | 119.4 | 0.0005 |
+| limit | at least 60 | at least 10 | at least 60 | at least 2 | at most 150 | at most 1 |
+| tt | 82.6 | 25.2 | 91.1 | 2 | 116.9 | 0.0023 |
+| ss | 78.7 | 20.5 | 94.6 | 2 | 114.5 | 0.0070 |
+| ss_cold | 79.7 | 20.0 | 98.6 | 2 | 95.1 | 0.0002 |
+| ff | 85.4 | 30.4 | 87.0 | 2 | 117.2 | 0.0004 |
 
-Note: the commit is added here when this design point lands.
-
-Over the power-down row's at list (-40 and 85 C, 1.14 and 1.26 V at each corner), ipd is at most 0.143 uA (ff, 85 C, 1.26 V). The same runs print iq, which reaches 135.2 uA at ff, 85 C and 1.26 V. The quiescent row holds only at the four corners.
-
-## Limits
-
-Both limits come from stacking two nfet thresholds, one with body effect, under 1.14 V at -40 C in the ss corner.
-
-The nulling resistor mrz has its gate at pdb (VDD) and its channel at ob, which sits at VGS(m7), 0.62 V at ss_cold. mrz then has 0.52 V of VGS against a threshold near 0.72 V, and Rz is about 0.7 MOhm. The Miller capacitor is practically disconnected, which gives the ss_cold crossing of 96 MHz and the phase margin of -29 degrees. One finger of mrz is about 11 MOhm there, so a few kOhm would take thousands of fingers, and a lower ob would take a much larger m7. A pfet with its gate at VSS does better there, about 0.45 MOhm a finger, which is still hundreds of fingers. In a scratch copy of the netlist with an ideal 2 kOhm resistor in place of mrz, the same point gave 17.4 MHz and 78 degrees at ss_cold, and 17.5 to 27.3 MHz with about 74 degrees at the other corners. That run only shows that the rest of the sizing holds. It is not a design. The compensation needs a change of topology, for example Rz in res_xhigh_po, which the architecture names as the other option.
-
-The IBIAS switch msw sits between the pin and the mref diode, with its gate at VDD and its source at vbn. At ss_cold vbn is 0.553 V and msw's threshold is 0.71 V, so msw runs below threshold. It carries the reference only because it has 192 fingers and because the vbn family runs at 0.21 uA a finger to hold vbn low. The drop across msw is then 54 mV, and the reference current is within 1 % of the value with msw shorted (4.77 uA against 4.81 uA, where the bench's own mirror delivers 4.8 uA). This works, but it costs the 192 switch fingers and 240 sink fingers. A switch that does not stack on the diode's VGS would remove both costs.
+The operating points, node voltages and device capacitances above come from ngspice runs outside the project, at the same commit. Each run uses the ac bench's circuit (OUT at VDD/2) or the op bench's follower (OUT at VICM) with the corner's model header from the sign-off run, and prints the first finger of every device after `op`, with one thread. Their quiescent currents equal the op bench's to 0.01 uA.

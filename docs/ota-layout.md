@@ -1,0 +1,57 @@
+# Amplifier layout
+
+`rowgm views` draws the amplifier from designs/ota/point.toml as one flat cell, ota, in build/gds/ota.gds. The transistors are placed in horizontal rows stacked in one column. A routing channel of vertical met2 tracks, one a net, runs along the left side of the rows, and the nulling resistor and the compensation capacitor sit below the last row. Every pin is a met2 label with a pin shape at the top end of its track.
+
+## Rows
+
+A row is a run of 1 um fingers of one device type with shared source and drain diffusion. Every finger has its own poly contact just off the diffusion, and every source or drain column has a li1 stripe to its net's met1 rail. Rails run the full length of the row, above and below the diffusion, one a net. The tap runs under the outermost rail below, which is the bulk net's. Rows are cut at 50 um of diffusion, so the large devices take several rows.
+
+| rows | devices | well |
+|---|---|---|
+| 8 | m1 and m2, interdigitated with a dummy at each end | own n-well, tied to tail |
+| 2 | mtail | shared n-well, tied to VDD |
+| 2 | m5a and m5b, interdigitated with dummies | shared n-well |
+| 1 | m6a, m6b | shared n-well |
+| 1 | minvp, msw, mbpd, moffbp, mcn, mcpd, moffcp, moffoa, moffout | shared n-well |
+| 4 | m8 | shared n-well |
+| 7 | m3a and m3b, interdigitated with dummies | substrate, tapped to VSS |
+| 1 | m4a, m4b | substrate |
+| 2 | minvn, mref, moffbn, mbp, mcnd, moffcn, mcp, moffob | substrate |
+| 1 | m7 | substrate |
+
+The matched pairs (m1 and m2, m3a and m3b, m5a and m5b) are interdigitated in pairs of fingers in ABBA order. Each end of such a row has a dummy whose gate, source and drain are all on one net, so that LVS drops it. The two drains of a pair are railed on opposite sides of the row, because the first layout put both drain rails of the pair and of the sinks side by side, and the folding nodes, which swing in opposite phase, coupled through 114 fF.
+
+The wells of the rows in one group are merged into one rectangle. The pair's well is 1.3 um from the VDD well, more than the 1.27 um that unmerged wells need.
+
+## Channel
+
+Each rail is extended in met1 across the channel to its net's track, with one via. The tracks are 260 nm wide on a 600 nm pitch. From the rows outwards they are VDD, VSS, INP, vbp, INN, vbn, tail, vcn, fa, vcp, fb, pdb, oa, PD, ob, IBIAS, OUT, cz, pa and pb, so that each of the folding nodes and the first stage's outputs sits between quiet tracks.
+
+## Resistor and capacitor
+
+Rz is one sky130_fd_pr__res_xhigh_po_1p41 with a vertical body of 2.8 um and a 2.16 um head at each end, each head holding two 0.19 x 2 um contact slots. It sits on the substrate, so its third terminal is VSS. Sign-off's LVS compares the resistor by its two ends only, so `rowgm substrate` compares the third terminal of every poly resistor in Magic's extracted netlist with the schematic. The pending list keeps this open as a tool row.
+
+Cc is a 25 x 25 um cap_mim_m3_1. The top plate is contacted through a via3 array to a met4 plate and brought down beside the capacitor to met1, at a met3 pad 1.34 um from the capm. The bottom plate is reached through a met3 tab on its left side.
+
+## Results
+
+The figures below are from `make test` at commit ea1588e. DRC has no marker in the kit's KLayout deck or in Magic's full rules, and LVS matches 1184 devices and 7 ports.
+
+| figure | value |
+|---|---|
+| bounding box | 62.9 x 173.7 um, 10929 um2 |
+| transistor fingers | 1182, with 34 dummies |
+| wiring capacitance (Magic, c only) | 1631 fF |
+
+| corner | gain (dB) | unity-gain frequency (MHz) | phase margin (deg) | quiescent current (uA) |
+|---|---|---|---|---|
+| tt | 82.6 | 22.9 | 77.4 | 116.9 |
+| ss | 78.7 | 18.8 | 81.6 | 114.5 |
+| ss_cold | 79.7 | 18.5 | 87.1 | 95.1 |
+| ff | 85.4 | 27.4 | 72.6 | 117.2 |
+
+The power-down current is at most 0.306 uA over its 16 points (ff, 85 C, 1.26 V). The bounding box misses the 5000 um2 stretch row, which stays in the pending list.
+
+The first layout, with Rz at 1.3 um and the drain rails side by side, had a phase margin of 56.6 degrees at ff on the extracted netlist, against 70.7 degrees on the schematic. That run was made on the working tree before commit ea1588e. Removing the wiring capacitance of fa and fb from the extracted netlist alone brought back 9 degrees, and all wiring 11 degrees. Separating the drain rails and the tracks recovered 1.8 degrees. Lengthening Rz from 1.3 to 2.8 um, from 1.97 to 4.18 kOhm at tt (an ngspice operating point of the kit's model), moves the compensation zero 1/(2 pi Cc (Rz - 1/gm7)) from about 125 MHz to about 40 MHz by hand, with 1/gm7 taken as 0.95 kOhm. By the same hand estimate the zero stays above the unity-gain frequency at every corner (about 26 MHz at ss_cold, where Rz and Cc are largest), and the extracted runs give the margins in the table.
+
+In power-down the tail, the folding nodes and the mirror sources are held only by leakage. At tt, -40 C and 1.14 V the op bench's power-down point converges only through ngspice's transient operating point, which sign-off notes. The wake bench, which is not written yet, will show whether these nodes need their own pull devices.
