@@ -56,9 +56,9 @@ DEVICES = (
     nfet("m4a", "oa", "vcn", "fa", "nfet cascode, mirror input side"),
     nfet("m4b", "ob", "vcn", "fb", "nfet cascode, output side"),
     pfet("m5a", "pa", "oa", "VDD", "pfet mirror, input side"),
-    pfet("m5b", "pb", "oa", "VDD", "pfet mirror, output side"),
+    pfet("m5b", "pb", "oa", "VDD", "pfet mirror, output side", blocks=True),
     pfet("m6a", "oa", "vcp", "pa", "pfet cascode, mirror input side"),
-    pfet("m6b", "ob", "vcp", "pb", "pfet cascode, output side"),
+    pfet("m6b", "ob", "vcp", "pb", "pfet cascode, output side", blocks=True),
     pfet("moffoa", "oa", "pdb", "VDD", "mirror gate pull-up"),
     nfet("moffob", "ob", "PD", "VSS", "first-stage output pull-down"),
 

@@ -21,7 +21,7 @@ Every current is mirrored from the 5 uA reference at IBIAS. The nfet family (gat
 
 The copies of the nfet family differ from their ratios by their drain voltages. The sinks sit at 0.29 V of VDS against the 0.48 V of mref and give 4.66 times the reference instead of 5, while mbp sits at 0.68 V and gives 2.62 uA instead of 2.44 uA. The tail and m8 follow mbpd and run 6 % above their design values. The folded branches carry what the sinks leave, 22.7 - 10.6 = 12.1 uA at tt. A sink carries at least the whole tail current at every corner (22.7 against 21.2 uA at tt, 22.9 against 20.4 at ss, 19.1 against 15.2 at ss_cold), so a slewing first stage does not starve a folded branch. At ff the two are equal to within 0.03 uA (21.80 against 21.77 uA).
 
-The reference is 4.53 uA at ss_cold. msw runs in triode and drops 0.15 V (ff) to 0.24 V (ss_cold), so the IBIAS pin sits at 0.79 V at ss_cold. That leaves the bench's feeding pfet 0.35 V of VSD, and it delivers 4.53 uA where it would give 4.81 uA into 0.55 V.
+The reference is 4.53 uA at ss_cold. msw runs in triode and drops 0.15 V (ff) to 0.24 V (ss_cold), so the IBIAS pin sits at 0.79 V at ss_cold. That leaves the bench's feeding pfet 0.35 V of VSD, and it delivers 4.53 uA where it would give 4.81 uA into 0.55 V. A wider switch lowers the drop but leaks more in power-down, about 33 nA a finger at ff, 85 C and 1.26 V. With 8 and 12 fingers the schematic's quiescent current at ss_cold rose from 95.1 to 96.6 and 97.2 uA, and the power-down current at ff, 85 C and 1.26 V from 0.306 to 0.438 and 0.547 uA (`signoff sim signoff/ota.toml op --schematic` on copies of commit 704d4b8 with msw changed). The point keeps four fingers.
 
 ## Inversion levels
 
@@ -57,7 +57,7 @@ The kit's cap_mim_m3_1 model gives Cc = Ca (w + dw)(l + dw), with Ca = 2.0 fF/um
 
 The kit's res_xhigh_po model is the sum of a body and two heads. The body is rs (l - 0.0592)/weff, with weff = w - 0.056 = 1.354 um. Its sheet resistance rs is 2000 ohm/sq, moved by 300 ohm/sq (15 %) with the res corner. Each head is 188.2/(weff + 1.41) = 68.1 ohm for a width of 0.69 um or more, scaled by 1.125 with res high and 0.875 with res low. The body's temperature coefficients are tc1 = -1.47e-3 - 5e-7 rs (-2.47e-3/K at 2000 ohm/sq) and tc2 = 2.7e-6, and the heads' are -4.3e-4 and -1.3e-5, all about tnom = 25 C. The sign-off runs load these models from libs.tech/combined. libs.tech/ngspice holds an older xhigh_po model with other coefficients, which the sign-off does not load.
 
-ngspice applies no temperature coefficient to a resistor whose value is an expression of node voltages, which is how the model writes the body (google/skywater-pdk issue 169). In simulation the body is therefore flat over temperature and only the heads move. The simulated figures of this document include that error. The last row of the table shows the hand value with the body's coefficients applied.
+ngspice applies no temperature coefficient to a resistor whose value is an expression of node voltages, which is how the model writes the body. A run of two such resistors at two temperatures showed the body unchanged. In simulation the body is therefore flat over temperature and only the heads move. The simulated figures of this document include that error. The last row of the table shows the hand value with the body's coefficients applied.
 
 | Rz (ohm) | tt | ss | ss_cold | ff |
 |---|---|---|---|---|

@@ -35,7 +35,7 @@ Cc is a 25 x 25 um cap_mim_m3_1. The top plate is contacted through a via3 array
 
 ## Results
 
-The figures below are from `make test` at commit ea1588e. DRC has no marker in the kit's KLayout deck or in Magic's full rules, and LVS matches 1184 devices and 7 ports.
+The figures below are from `bash .ci/run` (which runs `make test`) on a clean clone at commit 704d4b8. DRC has no marker in the kit's KLayout deck or in Magic's full rules, and LVS matches 1184 devices and 7 ports.
 
 | figure | value |
 |---|---|
@@ -52,6 +52,6 @@ The figures below are from `make test` at commit ea1588e. DRC has no marker in t
 
 The power-down current is at most 0.306 uA over its 16 points (ff, 85 C, 1.26 V). The bounding box misses the 5000 um2 stretch row, which stays in the pending list.
 
-The first layout, with Rz at 1.3 um and the drain rails side by side, had a phase margin of 56.6 degrees at ff on the extracted netlist, against 70.7 degrees on the schematic. That run was made on the working tree before commit ea1588e. Removing the wiring capacitance of fa and fb from the extracted netlist alone brought back 9 degrees, and all wiring 11 degrees. Separating the drain rails and the tracks recovered 1.8 degrees. Lengthening Rz from 1.3 to 2.8 um, from 1.97 to 4.18 kOhm at tt (an ngspice operating point of the kit's model), moves the compensation zero 1/(2 pi Cc (Rz - 1/gm7)) from about 125 MHz to about 40 MHz by hand, with 1/gm7 taken as 0.95 kOhm. By the same hand estimate the zero stays above the unity-gain frequency at every corner (about 26 MHz at ss_cold, where Rz and Cc are largest), and the extracted runs give the margins in the table.
+The first layout, with Rz at 1.3 um and the drain rails side by side, had a phase margin of 56.6 degrees at ff on the extracted netlist, against 70.7 degrees on the schematic. That figure is from `signoff run signoff/ota.toml` on a copy of the working tree on top of commit 717090e, and that first layout was never committed. ngspice runs of the ac bench at ff on edited copies of its extracted netlist showed where the margin went. Removing the wiring capacitance of fa and fb alone brought back 9 degrees, and removing all wiring 11 degrees. Separating the drain rails and the tracks recovered 1.8 degrees. Lengthening Rz from 1.3 to 2.8 um, from 1.97 to 4.18 kOhm at tt (an ngspice operating point of the kit's model), moves the compensation zero 1/(2 pi Cc (Rz - 1/gm7)) from about 125 MHz to about 40 MHz by hand, with 1/gm7 taken as 0.95 kOhm. By the same hand estimate the zero stays above the unity-gain frequency at every corner (about 26 MHz at ss_cold, where Rz and Cc are largest), and the extracted runs give the margins in the table.
 
 In power-down the tail, the folding nodes and the mirror sources are held only by leakage. At tt, -40 C and 1.14 V the op bench's power-down point converges only through ngspice's transient operating point, which sign-off notes. The wake bench, which is not written yet, will show whether these nodes need their own pull devices.
