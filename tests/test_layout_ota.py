@@ -86,3 +86,9 @@ def test_channel_holds_every_net_once():
 def test_folding_nodes_apart_in_the_channel():
     assert abs(ota.CHANNEL.index("fa") - ota.CHANNEL.index("fb")) > 1
     assert abs(ota.CHANNEL.index("oa") - ota.CHANNEL.index("ob")) > 1
+
+
+def test_library_stamp_is_fixed(design):
+    stream = ota.gds_bytes(design)
+    # the library's first date, right after the HEADER record and the BGNLIB record's own header
+    assert int.from_bytes(stream[10:12], "big") == 70

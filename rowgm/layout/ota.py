@@ -1,6 +1,7 @@
 """The amplifier's layout: rows of fingers stacked in one column, a met2 channel on their left with a track a net,
 and the resistor and the compensation capacitor below the rows."""
 
+import datetime
 import tempfile
 from pathlib import Path
 
@@ -8,8 +9,8 @@ import gdstk
 
 from .. import circuit
 from . import mos
-from .rules import PRECISION, RULE, UNIT, snap_up
-from .shapes import Block, LayoutError, Shapes, nm
+from .rules import PRECISION, RULE, UNIT
+from .shapes import LayoutError, Shapes, nm
 
 ROW_TARGET = 50_000
 ROW_GAP = 1_300
@@ -130,8 +131,8 @@ def plan(point):
     drawn.packed(["minvn", "mref", "moffbn", "mbp", "mcnd", "moffcn", "mcp", "moffob"], "nbias")
     drawn.single("m7")
 
-    placed = {name for _, _, _, islands, _ in drawn.rows for island in islands for finger in island
-              if not finger.dummy for name in [finger.device]}
+    placed = {finger.device for _, _, _, islands, _ in drawn.rows for island in islands for finger in island
+              if not finger.dummy}
     missing = [device.name for device in circuit.DEVICES if device.kind in ("nfet", "pfet") and device.name not in placed]
     if missing:
         raise LayoutError(f"no row holds {', '.join(missing)}")
@@ -146,7 +147,6 @@ class Channel:
         for index, net in enumerate(nets):
             self.x[net] = right - CHANNEL_GAP - TRACK_WIDTH // 2 - index * TRACK_PITCH
         self.reach = {}
-        self.left = right - CHANNEL_GAP - (len(nets) - 1) * TRACK_PITCH - TRACK_WIDTH
 
     def connect(self, shapes, net, x_start, y0, y1):
         if net not in self.x:
@@ -242,5 +242,6 @@ def gds_bytes(point):
     library.add(draw(point).cell(point.cell))
     with tempfile.TemporaryDirectory() as folder:
         path = Path(folder) / f"{point.cell}.gds"
-        library.write_gds(str(path))
+        # a fixed stamp, so that the same point gives the same bytes
+        library.write_gds(str(path), timestamp=datetime.datetime(1970, 1, 1))
         return path.read_bytes()
