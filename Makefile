@@ -27,12 +27,12 @@ accept: views
 
 signoff: views
 	signoff run signoff/ota.toml
-	$(ROWGM) substrate
+	$(ROWGM) resistors
 
 test: views
 	$(VENV)/bin/python -m pytest -q
 	signoff run signoff/ota.toml
-	$(ROWGM) substrate
+	$(ROWGM) resistors
 
 clean:
 	rm -rf build

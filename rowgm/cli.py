@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import netlist, point as points, substrate
+from . import netlist, point as points, resistors
 
 
 def _write_all(files):
@@ -34,13 +34,13 @@ def views(args):
     print(f"views of {design.cell} from {design.source} in {views_folder} and {args.build}/gds")
 
 
-def substrates(args):
-    problems = substrate.check(args.schematic, args.extracted)
+def compare_resistors(args):
+    problems = resistors.check(args.schematic, args.extracted)
     for problem in problems:
-        print(f"rowgm substrate: {problem}", file=sys.stderr)
+        print(f"rowgm resistors: {problem}", file=sys.stderr)
     if problems:
         return 1
-    print(f"poly resistors of {args.extracted}: third terminals as in {args.schematic}")
+    print(f"poly resistors of {args.extracted}: third terminals and lengths as in {args.schematic}")
     return 0
 
 
@@ -51,13 +51,13 @@ def main(argv=None):
     step.add_argument("--point", default="designs/ota/point.toml")
     step.add_argument("--build", default="build")
     step.set_defaults(run=views)
-    step = commands.add_parser("substrate", help="poly resistors' third terminals in the extracted netlist")
+    step = commands.add_parser("resistors", help="poly resistors' third terminals and lengths in the extracted netlist")
     step.add_argument("--schematic", default="build/views/ota/ota.spice")
     step.add_argument("--extracted", default="build/signoff/ota/netlists/ota.spice")
-    step.set_defaults(run=substrates)
+    step.set_defaults(run=compare_resistors)
     args = parser.parse_args(argv)
     try:
         return args.run(args) or 0
-    except (points.PointError, substrate.SubstrateError) as error:
+    except (points.PointError, resistors.ResistorError) as error:
         print(f"rowgm {args.command}: {error}", file=sys.stderr)
         return 2

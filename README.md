@@ -20,7 +20,7 @@ The project needs these tools on PATH, and sky130A under `$PDK_ROOT`:
 | Magic, Netgen, KLayout | DRC, extraction and LVS, run by signoff |
 | signoff | the project's sign-off (`signoff run signoff/ota.toml`) |
 
-Only a sign-off run whose last line is SIGNOFF PASS is signed off. Sign-off's LVS matches a res_xhigh_po resistor by its two ends only, so `make test` follows it with `rowgm substrate`, which compares the resistor's third terminal in the extracted netlist with the schematic. SIGNOFF OPEN means that every failure is listed in signoff/pending, the one list of what is not yet met or not yet built.
+Only a sign-off run whose last line is SIGNOFF PASS is signed off. Sign-off's LVS matches a res_xhigh_po resistor by its two ends only and does not compare its body, so `make test` follows it with `rowgm resistors`, which compares each poly resistor's third terminal and length (within 1 %) in the extracted netlist with the schematic. SIGNOFF OPEN means that every failure is listed in signoff/pending, the one list of what is not yet met or not yet built.
 
 ## Commands
 
@@ -28,8 +28,8 @@ Only a sign-off run whose last line is SIGNOFF PASS is signed off. Sign-off's LV
 |---|---|---|
 | `rowgm views` | designs/ota/point.toml | build/views/ota/ota.spice, ota.params.spice, build/gds/ota.gds |
 | `make accept` | build/views/ota/ota.spice | designs/ota/ota.spice (committed, held equal by sign-off's rebuilt check) |
-| `make signoff` | the views, benches/ | build/signoff/ota/, then `rowgm substrate` |
-| `rowgm substrate` | build/views/ota/ota.spice, build/signoff/ota/netlists/ota.spice | nothing; exits 1 when a poly resistor's third terminal differs between the schematic and the extracted netlist |
+| `make signoff` | the views, benches/ | build/signoff/ota/, then `rowgm resistors` |
+| `rowgm resistors` | build/views/ota/ota.spice, build/signoff/ota/netlists/ota.spice | nothing; exits 1 when a poly resistor's third terminal or length differs between the schematic and the extracted netlist |
 
 A design point with a missing key, a value of the wrong sign, a length under the kit's least, or a kit that rowgm does not draw stops `rowgm views` with a message that names the key, and nothing is written.
 
@@ -37,7 +37,7 @@ A design point with a missing key, a value of the wrong sign, a length under the
 
 | path | content |
 |---|---|
-| rowgm/ | the package: topology, design-point reader, netlister, substrate check, command line |
+| rowgm/ | the package: topology, design-point reader, netlister, resistor check, command line |
 | rowgm/layout/ | gdstk generators (rows of nfet_01v8_lvt and pfet_01v8_lvt fingers, cap_mim_m3_1, res_xhigh_po) and the amplifier's layout |
 | designs/ota/ | the design point and the committed schematic netlist |
 | benches/ | ngspice decks run by signoff |

@@ -29,7 +29,7 @@ Each rail is extended in met1 across the channel to its net's track, with one vi
 
 ## Resistor and capacitor
 
-Rz is one sky130_fd_pr__res_xhigh_po_1p41 with a vertical body of 2.8 um and a 2.16 um head at each end, each head holding two 0.19 x 2 um contact slots. It sits on the substrate, so its third terminal is VSS. Sign-off's LVS compares the resistor by its two ends only, so `rowgm substrate` compares the third terminal of every poly resistor in Magic's extracted netlist with the schematic. The pending list keeps this open as a tool row.
+Rz is one sky130_fd_pr__res_xhigh_po_1p41 with a vertical body of 2.8 um and a 2.16 um head at each end, each head holding two 0.19 x 2 um contact slots. It sits on the substrate, so its third terminal is VSS. Sign-off's LVS compares the resistor by its two ends only and not its body, so `rowgm resistors` compares the third terminal and the length of every poly resistor in Magic's extracted netlist with the schematic. The pending list keeps this open as a tool row.
 
 Cc is a 25 x 25 um cap_mim_m3_1. The top plate is contacted through a via3 array to a met4 plate and brought down beside the capacitor to met1, at a met3 pad 1.34 um from the capm. The bottom plate is reached through a met3 tab on its left side.
 
