@@ -13,7 +13,9 @@ from .rules import PRECISION, RULE, UNIT
 from .shapes import LayoutError, Shapes, nm
 
 ROW_TARGET = 50_000
-ROW_GAP = 1_300
+# rows of one well or of the substrate sit close; wells of two nets need nwell.2a between them
+ROW_GAP = 400
+GROUP_GAP = 1_300
 BLOCK_GAP = 1_500
 
 TRACK_WIDTH = RULE["via.1a"] + 2 * RULE["m2.4"]
@@ -203,9 +205,14 @@ def draw(point):
     top = Shapes()
 
     # rows, top down, left edges on x = 0
+    group = {name: well for well, names in drawn.wells.items() for name in names}
     y = 0
     boxes = {}
+    before = None
     for row in rows:
+        if before is not None and group.get(row.name) != group.get(before):
+            y -= GROUP_GAP - ROW_GAP
+        before = row.name
         x0, y0, x1, y1 = row.box
         dx, dy = -x0, y - y1
         top.merge(row.shapes, dx, dy)
