@@ -1,8 +1,11 @@
-* the two-pole amplifier with nothing driving OUT, so the ac bench cannot find an operating point
 .subckt ota VDD VSS INP INN OUT IBIAS PD
 emid mid VSS VDD VSS 0.5
+
+* first pole
 gfirst mid first INP INN {model_gain/1meg}
 rfirst first mid 1meg
-cfirst first mid {1/(2*pi*model_pole_hz*1meg)}
+cfirst first mid {model_cfirst}
+
+* the buffer is left out, so nothing drives OUT and the ac bench has no operating point there
 rbias IBIAS VSS 10k
 .ends

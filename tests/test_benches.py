@@ -1,0 +1,213 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests/cases/benches"
+PARAMS_INCLUDE = ".include build/views/ota/ota.params.spice\n"
+
+FIRST_STAGE_OHMS = 1e6
+LOAD_FARADS = 2e-12
+
+AC_FIGURES = ("gain_db", "ugf_mhz", "pm_deg", "cl_pf")
+OP_FIGURES = ("iq_ua", "ipd_ua")
+
+# gain, first pole and second pole in Hz
+AC_CASES = {
+    "margin_above_60": (3000, 8e3, 37.5e6),
+    "margin_below_60": (3000, 8e3, 34.5e6),
+    "ugf_above_10": (3000, 3.5e3, 40e6),
+    "ugf_below_10": (3000, 3.4e3, 40e6),
+    "gain_below_0db": (0.5, 8e3, 37.5e6),
+}
+
+# pin currents in A, PD low then PD high
+OP_CASES = {
+    "vdd_larger": {"vdd_on": 40e-6, "ibias_on": 2e-6, "vdd_off": 0.6e-6, "ibias_off": 0.05e-6},
+    "ibias_larger": {"vdd_on": 1.5e-6, "ibias_on": 4e-6, "vdd_off": 0.1e-6, "ibias_off": 0.3e-6},
+}
+
+
+class FigureError(Exception):
+    pass
+
+
+def figures(log, names):
+    printed = {}
+    for name, value in re.findall(r"(?m)^(\w+) = (\S+)\s*$", log):
+        printed.setdefault(name, []).append(value)
+
+    values = {}
+    for name in names:
+        found = printed.get(name, [])
+        if len(found) != 1:
+            raise FigureError(f"{name} printed {len(found)} times, expected once")
+        try:
+            values[name] = float(found[0])
+        except ValueError:
+            raise FigureError(f"{name} = {found[0]} is not a number") from None
+        if not math.isfinite(values[name]):
+            raise FigureError(f"{name} = {found[0]} is not finite")
+    return values
+
+
+def two_pole(gain, first_hz, second_hz):
+    # |A(jf)| = 1 with A = gain / ((1 + jf/f1) (1 + jf/f2)) gives
+    # f^4 + (f1^2 + f2^2) f^2 - f1^2 f2^2 (gain^2 - 1) = 0, a quadratic in f^2
+    gain_db = 20 * math.log10(gain)
+    if gain <= 1:
+        return gain_db, 0.0, 0.0
+    squares = first_hz**2 + second_hz**2
+    product = first_hz**2 * second_hz**2 * (gain**2 - 1)
+    ugf = math.sqrt((math.sqrt(squares**2 + 4 * product) - squares) / 2)
+    margin = 180 - math.degrees(math.atan(ugf / first_hz) + math.atan(ugf / second_hz))
+    return gain_db, ugf / 1e6, margin
+
+
+def ac_params(gain, first_hz, second_hz):
+    return {
+        "model_gain": gain,
+        "model_cfirst": 1 / (2 * math.pi * first_hz * FIRST_STAGE_OHMS),
+        "model_rout": 1 / (2 * math.pi * second_hz * LOAD_FARADS),
+    }
+
+
+def deck(library, bench, model, params):
+    text = (ROOT / "benches" / f"{bench}.sp").read_text()
+    assert text.count(PARAMS_INCLUDE) == 1, f"{bench}.sp no longer includes the parameter view"
+    header = [
+        f".lib {library} tt",
+        ".param vdd=1.2",
+        ".temp 27",
+        ".param vicm=0.45",
+        ".param ibias=5u",
+        *(f".param {name}={value!r}" for name, value in params.items()),
+        f".include {CASES / model}",
+    ]
+    return text.replace(PARAMS_INCLUDE, "\n".join(header) + "\n")
+
+
+def simulate(folder, text):
+    (folder / "bench.sp").write_text(text)
+    result = subprocess.run(
+        ["ngspice", "-b", "bench.sp"], cwd=folder, capture_output=True, text=True, timeout=300
+    )
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    return log
+
+
+@pytest.fixture(scope="module")
+def library():
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH, so the benches cannot run")
+    if "PDK_ROOT" not in os.environ:
+        pytest.fail("PDK_ROOT is not set, so the sky130A models cannot be found")
+    path = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    if not path.is_file():
+        pytest.fail(f"{path} is missing")
+    return path
+
+
+@pytest.fixture(scope="module")
+def runs(library, tmp_path_factory):
+    decks = {}
+    for name, case in AC_CASES.items():
+        decks[name] = deck(library, "ac", "two_pole.spice", ac_params(*case))
+    for name, currents in OP_CASES.items():
+        params = {f"model_{key}": value for key, value in currents.items()}
+        decks[name] = deck(library, "op", "supply_currents.spice", params)
+    decks["floating_output"] = deck(
+        library, "ac", "floating_output.spice", ac_params(*AC_CASES["margin_above_60"])
+    )
+
+    # every run loads the kit for several seconds, so two run side by side
+    executor = ThreadPoolExecutor(max_workers=2)
+    futures = {
+        name: executor.submit(simulate, tmp_path_factory.mktemp(name), text)
+        for name, text in decks.items()
+    }
+    yield futures
+    executor.shutdown(cancel_futures=True)
+
+
+def measured(runs, name, names):
+    log = runs[name].result()
+    assert "Error" not in log, log[-2000:]
+    return figures(log, names)
+
+
+@pytest.mark.parametrize("name", AC_CASES)
+def test_ac_matches_hand(runs, name):
+    gain_db, ugf_mhz, pm_deg = two_pole(*AC_CASES[name])
+    values = measured(runs, name, AC_FIGURES)
+
+    assert values["gain_db"] == pytest.approx(gain_db, abs=0.05)
+    assert values["ugf_mhz"] == pytest.approx(ugf_mhz, rel=0.005)
+    assert values["pm_deg"] == pytest.approx(pm_deg, abs=0.5)
+
+    # model_rout and the bench's load set the second pole, so the margin also shows that the load sits on OUT
+    assert values["cl_pf"] == pytest.approx(LOAD_FARADS * 1e12, rel=1e-6)
+
+
+@pytest.mark.parametrize("name, above", [("margin_above_60", True), ("margin_below_60", False)])
+def test_phase_margin_side_of_60(runs, name, above):
+    assert (two_pole(*AC_CASES[name])[2] > 60) == above
+    assert (measured(runs, name, AC_FIGURES)["pm_deg"] > 60) == above
+
+
+@pytest.mark.parametrize("name, above", [("ugf_above_10", True), ("ugf_below_10", False)])
+def test_ugf_side_of_10(runs, name, above):
+    assert (two_pole(*AC_CASES[name])[1] > 10) == above
+    assert (measured(runs, name, AC_FIGURES)["ugf_mhz"] > 10) == above
+
+
+def test_gain_below_0db_fails_ugf_and_margin(runs):
+    values = measured(runs, "gain_below_0db", AC_FIGURES)
+    assert values["gain_db"] < 0
+    assert values["ugf_mhz"] == 0
+    assert values["pm_deg"] == 0
+
+
+@pytest.mark.parametrize("name", OP_CASES)
+def test_op_sums_vdd_and_ibias(runs, name):
+    currents = OP_CASES[name]
+    values = measured(runs, name, OP_FIGURES)
+    assert values["iq_ua"] == pytest.approx((currents["vdd_on"] + currents["ibias_on"]) * 1e6, rel=0.01)
+    assert values["ipd_ua"] == pytest.approx((currents["vdd_off"] + currents["ibias_off"]) * 1e6, rel=0.01)
+
+
+def test_floating_output_raises(runs):
+    # ngspice exits with 0 here and the deck still prints ugf_mhz = 0 and pm_deg = 0, so only the missing
+    # gain_db shows that the run failed
+    log = runs["floating_output"].result()
+    assert "Error" in log
+    with pytest.raises(FigureError, match="gain_db printed 0 times"):
+        figures(log, AC_FIGURES)
+
+
+def test_parser_reads_figures():
+    log = "No. of Data Rows : 361\ngain_db = 6.954241e+01\nugf_mhz = 2.095033e+01\n"
+    assert figures(log, ("gain_db", "ugf_mhz")) == {"gain_db": 69.54241, "ugf_mhz": 20.95033}
+
+
+@pytest.mark.parametrize(
+    "log, message",
+    [
+        ("gain_db = 6.9e+01\n", "ugf_mhz printed 0 times"),
+        ("", "gain_db printed 0 times"),
+        ("gain_db = 6.9e+01\nugf_mhz = 1.0e+01\nugf_mhz = 2.0e+01\n", "ugf_mhz printed 2 times"),
+        ("gain_db = 6.9e+01\nugf_mhz = 1.0e+01.5\n", "not a number"),
+        ("gain_db = nan\nugf_mhz = 1.0e+01\n", "not finite"),
+        ("Error: gain_db = vdb(out)\nugf_mhz = 1.0e+01\n", "gain_db printed 0 times"),
+    ],
+)
+def test_parser_refuses(log, message):
+    with pytest.raises(FigureError, match=message):
+        figures(log, ("gain_db", "ugf_mhz"))

@@ -21,7 +21,7 @@ A row is a run of 1 um fingers of one device type with shared source and drain d
 
 The matched pairs (m1 and m2, m3a and m3b, m5a and m5b) are interdigitated in pairs of fingers in ABBA order. Each end of such a row has a dummy whose gate, source and drain are all on one net, so that LVS drops it. The two drains of a pair are railed on opposite sides of the row, because the first layout put both drain rails of the pair and of the sinks side by side, and the folding nodes, which swing in opposite phase, coupled through 114 fF.
 
-The wells of the rows in one group are merged into one rectangle. The pair's well is 1.3 um from the VDD well, more than the 1.27 um that unmerged wells need.
+The wells of the rows in one group are merged into one rectangle. Rows of one group are placed 0.4 um apart, and the three groups (the pair's well, the VDD well and the substrate) 1.3 um apart, so that the pair's well clears the VDD well by more than the 1.27 um that unmerged wells need.
 
 ## Channel
 
@@ -35,23 +35,23 @@ Cc is a 25 x 25 um cap_mim_m3_1. The top plate is contacted through a via3 array
 
 ## Results
 
-The figures below are from `bash .ci/run` (which runs `make test`) on a clean clone at commit 704d4b8. DRC has no marker in the kit's KLayout deck or in Magic's full rules, and LVS matches 1184 devices and 7 ports.
+The figures below are from `bash .ci/run` (which runs `make test`) on a clean clone at commit 358e2ce. DRC has no marker in the kit's KLayout deck or in Magic's full rules, and LVS matches 1184 devices and 7 ports.
 
 | figure | value |
 |---|---|
-| bounding box | 62.9 x 173.7 um, 10929 um2 |
+| bounding box | 62.9 x 150.3 um, 9457 um2 |
 | transistor fingers | 1182, with 34 dummies |
-| wiring capacitance (Magic, c only) | 1631 fF |
+| wiring capacitance (Magic, c only) | 1559 fF |
 
 | corner | gain (dB) | unity-gain frequency (MHz) | phase margin (deg) | quiescent current (uA) |
 |---|---|---|---|---|
-| tt | 82.6 | 22.9 | 77.4 | 116.9 |
-| ss | 78.7 | 18.8 | 81.6 | 114.5 |
-| ss_cold | 79.7 | 18.5 | 87.1 | 95.1 |
+| tt | 82.6 | 23.0 | 77.4 | 116.9 |
+| ss | 78.7 | 18.9 | 81.6 | 114.5 |
+| ss_cold | 79.7 | 18.6 | 87.2 | 95.1 |
 | ff | 85.4 | 27.4 | 72.6 | 117.2 |
 
-The power-down current is at most 0.306 uA over its 16 points (ff, 85 C, 1.26 V). The bounding box misses the 5000 um2 stretch row, which stays in the pending list.
+The power-down current is at most 0.306 uA over its 16 points (ff, 85 C, 1.26 V). Over -40 and 85 C and 1.14 and 1.26 V at every corner, the gain falls to 64.9 dB and the unity-gain frequency to 18.5 MHz (both at ff, 85 C, 1.26 V), and the phase margin to 71.1 degrees (ff, 85 C, 1.14 V). The bounding box misses the 5000 um2 stretch row, which stays in the pending list.
 
-The first layout, with Rz at 1.3 um and the drain rails side by side, had a phase margin of 56.6 degrees at ff on the extracted netlist, against 70.7 degrees on the schematic. That figure is from `signoff run signoff/ota.toml` on a copy of the working tree on top of commit 717090e, and that first layout was never committed. ngspice runs of the ac bench at ff on edited copies of its extracted netlist showed where the margin went. Removing the wiring capacitance of fa and fb alone brought back 9 degrees, and removing all wiring 11 degrees. Separating the drain rails and the tracks recovered 1.8 degrees. Lengthening Rz from 1.3 to 2.8 um, from 1.97 to 4.18 kOhm at tt (an ngspice operating point of the kit's model), moves the compensation zero 1/(2 pi Cc (Rz - 1/gm7)) from about 125 MHz to about 40 MHz by hand, with 1/gm7 taken as 0.95 kOhm. By the same hand estimate the zero stays above the unity-gain frequency at every corner (about 26 MHz at ss_cold, where Rz and Cc are largest), and the extracted runs give the margins in the table.
+The first layout, with Rz at 1.3 um and the drain rails side by side, had a phase margin of 56.6 degrees at ff on the extracted netlist, against 70.7 degrees on the schematic. That figure is from `signoff run signoff/ota.toml` on a copy of the working tree on top of commit 717090e, and that first layout was never committed. ngspice runs of the ac bench at ff on edited copies of its extracted netlist showed where the margin went. Removing the wiring capacitance of fa and fb alone brought back 9 degrees, and removing all wiring 11 degrees. Separating the drain rails and the tracks recovered 1.8 degrees. Lengthening Rz from 1.3 to 2.8 um, from 1.97 to 4.18 kOhm at tt (an ngspice operating point of the kit's model), moves the compensation zero 1/(2 pi Cc (Rz - 1/gm7)) from about 116 MHz to about 38 MHz at tt by hand, with 1/gm7 of 884 ohm from the first cut's operating point. The first cut's hand model puts the zero at 29 to 51 MHz over the corners, above the unity-gain frequency at each, and the extracted runs give the margins in the table.
 
 In power-down the tail, the folding nodes and the mirror sources are held only by leakage. At tt, -40 C and 1.14 V the op bench's power-down point converges only through ngspice's transient operating point, which sign-off notes. The wake bench, which is not written yet, will show whether these nodes need their own pull devices.
