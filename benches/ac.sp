@@ -31,20 +31,31 @@ let points = length(gain)
 let gain_db = gain[0]
 let cl_pf = @cload[capacitance] * 1e12
 
-* a gain that never crosses 0 dB leaves ugf and pm at 0, which fail their rows
+* ugf is the first 0 dB crossing and the margin the least at any downward crossing, so that peaking back
+* above 0 dB is judged; a gain that never crosses, or is above 0 dB at the sweep's end, leaves pm at 0
 let ugf_mhz = 0
 let pm_deg = 0
+let crossings = 0
 let k = 1
 while k < points
   if gain[k] < 0
     if gain[k-1] >= 0
       let t = gain[k-1] / (gain[k-1] - gain[k])
-      let ugf_mhz = exp(logf[k-1] + t * (logf[k] - logf[k-1])) / 1e6
-      let pm_deg = 180 + phase[k-1] + t * (phase[k] - phase[k-1])
+      let margin = 180 + phase[k-1] + t * (phase[k] - phase[k-1])
+      if crossings eq 0
+        let ugf_mhz = exp(logf[k-1] + t * (logf[k] - logf[k-1])) / 1e6
+        let pm_deg = margin
+      end
+      if margin < pm_deg
+        let pm_deg = margin
+      end
+      let crossings = crossings + 1
     end
-    let k = points
   end
   let k = k + 1
+end
+if gain[points-1] >= 0
+  let pm_deg = 0
 end
 
 print gain_db

@@ -27,6 +27,9 @@ AC_CASES = {
     "gain_below_0db": (0.5, 8e3, 37.5e6),
 }
 
+# gain, first pole, resonance with the load in Hz and its Q
+PEAKING = (3000, 8e3, 100e6, 6)
+
 # pin currents in A, PD low then PD high
 OP_CASES = {
     "vdd_larger": {"vdd_on": 40e-6, "ibias_on": 2e-6, "vdd_off": 0.6e-6, "ibias_off": 0.05e-6},
@@ -68,6 +71,34 @@ def two_pole(gain, first_hz, second_hz):
     ugf = math.sqrt((math.sqrt(squares**2 + 4 * product) - squares) / 2)
     margin = 180 - math.degrees(math.atan(ugf / first_hz) + math.atan(ugf / second_hz))
     return gain_db, ugf / 1e6, margin
+
+
+def peaking(gain, first_hz, resonance_hz, quality):
+    """Unity-gain frequency and the least margin over every downward 0 dB crossing of
+    A = gain / ((1 + jf/f1) (1 - (f/f0)^2 + jf/(f0 Q))), found on a fine grid and refined by bisection."""
+
+    def response(frequency):
+        ratio = frequency / resonance_hz
+        return gain / ((1 + 1j * frequency / first_hz) * (1 - ratio**2 + 1j * ratio / quality))
+
+    def level(frequency):
+        return abs(response(frequency)) - 1
+
+    grid = [10 ** (exponent / 2000) for exponent in range(0, 18001)]
+    crossings = []
+    for low, high in zip(grid, grid[1:]):
+        if level(low) >= 0 > level(high):
+            for _ in range(60):
+                middle = math.sqrt(low * high)
+                low, high = (middle, high) if level(middle) >= 0 else (low, middle)
+            crossings.append(low)
+    margins = []
+    for frequency in crossings:
+        first = -math.degrees(math.atan(frequency / first_hz))
+        ratio = frequency / resonance_hz
+        second = -math.degrees(math.atan2(ratio / quality, 1 - ratio**2))
+        margins.append(180 + first + second)
+    return crossings, margins
 
 
 def ac_params(gain, first_hz, second_hz):
@@ -123,6 +154,15 @@ def runs(library, tmp_path_factory):
     for name, currents in OP_CASES.items():
         params = {f"model_{key}": value for key, value in currents.items()}
         decks[name] = deck(library, "op", "supply_currents.spice", params)
+    decks["above_0db_at_1ghz"] = deck(library, "ac", "two_pole.spice", ac_params(3000, 1e6, 1e10))
+    gain, first_hz, resonance_hz, quality = PEAKING
+    inductance = 1 / ((2 * math.pi * resonance_hz) ** 2 * LOAD_FARADS)
+    decks["peaking"] = deck(library, "ac", "peaking.spice", {
+        "model_gain": gain,
+        "model_cfirst": 1 / (2 * math.pi * first_hz * FIRST_STAGE_OHMS),
+        "model_lres": inductance,
+        "model_rres": math.sqrt(inductance / LOAD_FARADS) / quality,
+    })
     decks["floating_output"] = deck(
         library, "ac", "floating_output.spice", ac_params(*AC_CASES["margin_above_60"])
     )
@@ -181,6 +221,22 @@ def test_op_sums_vdd_and_ibias(runs, name):
     values = measured(runs, name, OP_FIGURES)
     assert values["iq_ua"] == pytest.approx((currents["vdd_on"] + currents["ibias_on"]) * 1e6, rel=0.01)
     assert values["ipd_ua"] == pytest.approx((currents["vdd_off"] + currents["ibias_off"]) * 1e6, rel=0.01)
+
+
+def test_gain_above_0db_at_the_sweep_end_fails_ugf_and_margin(runs):
+    # the hand crossing is near 3 GHz, beyond the bench's sweep
+    assert two_pole(3000, 1e6, 1e10)[1] > 1000
+    values = measured(runs, "above_0db_at_1ghz", AC_FIGURES)
+    assert values["ugf_mhz"] == 0
+    assert values["pm_deg"] == 0
+
+
+def test_peaking_takes_the_least_margin(runs):
+    crossings, margins = peaking(*PEAKING)
+    assert len(crossings) == 2 and margins[0] > 60 > margins[1]
+    values = measured(runs, "peaking", AC_FIGURES)
+    assert values["ugf_mhz"] == pytest.approx(crossings[0] / 1e6, rel=0.01)
+    assert values["pm_deg"] == pytest.approx(margins[1], abs=3)
 
 
 def test_floating_output_raises(runs):
