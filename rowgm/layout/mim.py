@@ -1,9 +1,6 @@
-"""sky130_fd_pr__cap_mim_m3_1 as a capm plate over its met3 bottom plate, both plates brought down to met1.
+"""sky130_fd_pr__cap_mim_m3_1 with both plates brought down to met1 at the block's left edge.
 
-A via3 array inside the capm joins the top plate to a met4 plate of the capm's size. The bottom plate is reached
-through a met3 tab on its left side. The top plate runs in met4 to a met3 pad below the capacitor, which is kept
-capm.11 from the capm because Magic treats it as unrelated metal3. Each plate ends in a via2, met2 and via1 stack
-on a met1 box at the block's left edge.
+The top plate's met3 landing pad keeps capm.11 from the capm, because Magic treats it as unrelated metal3.
 """
 
 import math
