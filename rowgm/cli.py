@@ -5,6 +5,8 @@ import sys
 from pathlib import Path
 
 from . import netlist, point as points, resistors
+from .layout import ota as layout
+from .layout.shapes import LayoutError
 
 
 def _write_all(files):
@@ -21,8 +23,6 @@ def _write_all(files):
 
 
 def views(args):
-    from .layout import ota as layout
-
     design = points.read(args.point)
     views_folder = Path(args.build) / "views" / design.cell
     gds = layout.gds_bytes(design)
@@ -58,6 +58,6 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         return args.run(args) or 0
-    except (points.PointError, resistors.ResistorError) as error:
+    except (points.PointError, resistors.ResistorError, LayoutError) as error:
         print(f"rowgm {args.command}: {error}", file=sys.stderr)
         return 2

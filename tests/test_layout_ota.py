@@ -92,3 +92,25 @@ def test_library_stamp_is_fixed(design):
     stream = ota.gds_bytes(design)
     # the library's first date, right after the HEADER record and the BGNLIB record's own header
     assert int.from_bytes(stream[10:12], "big") == 70
+
+
+def test_a_well_split_by_another_row_is_refused(design, monkeypatch):
+    add = ota.Plan.add
+
+    def moved(plan, name, kind, bulk, islands, well, sides=None):
+        # the m7 row drawn inside the VDD well's run of rows
+        if name == "m8_0":
+            add(plan, "m7_early", "nfet", "VSS", [plan.fingers("m7")], None)
+        add(plan, name, kind, bulk, islands, well, sides)
+
+    monkeypatch.setattr(ota.Plan, "add", moved)
+    with pytest.raises(LayoutError, match="well vdd are not consecutive"):
+        ota.plan(design)
+
+
+def test_a_pfet_row_without_a_well_is_refused(design, monkeypatch):
+    single = ota.Plan.single
+    monkeypatch.setattr(ota.Plan, "single",
+                        lambda plan, name, well=None: single(plan, name, None if name == "m8" else well))
+    with pytest.raises(LayoutError, match="m8_0.* belong to no well"):
+        ota.plan(design)

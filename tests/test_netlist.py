@@ -52,3 +52,9 @@ def test_finger_count_follows_the_point():
 
 def test_parameters_carry_vicm():
     assert ".param vicm=0.45" in netlist.parameters(DESIGN)
+
+
+def test_resistor_line():
+    found = [line for line in TEXT.split("\n") if line.startswith("Xrz ")]
+    resistor = DESIGN.resistors["rz"]
+    assert found == [f"Xrz ob cz VSS sky130_fd_pr__res_xhigh_po_1p41 l={resistor.length:g}"]

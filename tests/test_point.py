@@ -105,3 +105,24 @@ def test_views_write_nothing_on_a_bad_point(tmp_path, capsys):
 def test_views_missing_point(tmp_path, capsys):
     assert cli.main(["views", "--point", str(tmp_path / "none.toml"), "--build", str(tmp_path / "build")]) == 2
     assert "no such design point" in capsys.readouterr().err
+
+
+def test_resistor_width_not_a_kit_width():
+    refused(with_device_value("rz", "width", 1.4), "device.rz.width", "kit's widths")
+
+
+def test_resistor_length_off_grid_or_missing():
+    refused(with_device_value("rz", "length", 2.802), "device.rz.length", "grid")
+    refused(with_device_value("rz", "length", None), "device.rz.length", "missing")
+    refused(with_device_value("rz", "length", -2.8), "device.rz.length", "above zero")
+
+
+def test_views_write_nothing_on_a_resistor_too_short_to_draw(tmp_path, capsys):
+    # the reader takes 0.505 um, and the generator refuses it under its least length of 0.51 um
+    bad = tmp_path / "point.toml"
+    bad.write_text(with_device_value("rz", "length", 0.505))
+    assert point.parse(bad.read_text()).resistors["rz"].length == 0.505
+    build = tmp_path / "build"
+    assert cli.main(["views", "--point", str(bad), "--build", str(build)]) == 2
+    assert "rz" in capsys.readouterr().err
+    assert not build.exists()

@@ -9,8 +9,10 @@ import gdstk
 
 from .. import circuit
 from . import mos
+from .mim import mim
 from .rules import PRECISION, RULE, UNIT
 from .shapes import LayoutError, Shapes, nm
+from .xhrpoly import xhrpoly
 
 ROW_TARGET = 50_000
 # rows of one well or of the substrate sit close; wells of two nets need nwell.2a between them
@@ -32,12 +34,8 @@ VIA_END = RULE["via.5a"]
 CHANNEL = ("VDD", "VSS", "INP", "vbp", "INN", "vbn", "tail", "vcn", "fa", "vcp", "fb", "pdb", "oa", "PD", "ob",
            "IBIAS", "OUT", "cz", "pa", "pb")
 
-# interdigitated with dummies, as matched pairs with a common source
-MATCHED = (("m1", "m2"), ("m3a", "m3b"), ("m5a", "m5b"))
-
-
 class Plan:
-    """Rows in stacking order, each as (name, kind, bulk, islands), with the wells they share."""
+    """Rows in stacking order, each as (name, kind, bulk, islands, sides), with the wells they share."""
 
     def __init__(self, point):
         self.point = point
@@ -138,6 +136,17 @@ def plan(point):
     missing = [device.name for device in circuit.DEVICES if device.kind in ("nfet", "pfet") and device.name not in placed]
     if missing:
         raise LayoutError(f"no row holds {', '.join(missing)}")
+
+    # each well is one rectangle over its rows, so they must be consecutive, and every pfet row needs one
+    names = [name for name, _, _, _, _ in drawn.rows]
+    for well, rows in drawn.wells.items():
+        first = names.index(rows[0])
+        if names[first:first + len(rows)] != rows:
+            raise LayoutError(f"the rows of well {well} are not consecutive")
+    grouped = {name for rows in drawn.wells.values() for name in rows}
+    loose = [name for name, kind, _, _, _ in drawn.rows if kind == "pfet" and name not in grouped]
+    if loose:
+        raise LayoutError(f"pfet rows {', '.join(loose)} belong to no well")
     return drawn
 
 
@@ -178,9 +187,6 @@ class Channel:
 
 
 def _blocks(point):
-    from .mim import mim
-    from .xhrpoly import xhrpoly
-
     blocks = []
     for device in circuit.DEVICES:
         if device.kind == "xhrpoly":
@@ -207,7 +213,7 @@ def draw(point):
     # rows, top down, left edges on x = 0
     group = {name: well for well, names in drawn.wells.items() for name in names}
     y = 0
-    boxes = {}
+    wells = {}
     before = None
     for row in rows:
         if before is not None and group.get(row.name) != group.get(before):
@@ -216,19 +222,18 @@ def draw(point):
         x0, y0, x1, y1 = row.box
         dx, dy = -x0, y - y1
         top.merge(row.shapes, dx, dy)
-        boxes[row.name] = (x0 + dx, y0 + dy, x1 + dx, y1 + dy)
         for net, (rail_y0, rail_y1) in row.rails.items():
             channel.connect(top, net, row.span[0] + dx, rail_y0 + dy, rail_y1 + dy)
         y = y0 + dy - ROW_GAP
         if row.well is not None:
             well_x0, well_y0, well_x1, well_y1 = row.well[1]
-            boxes[row.name] += ((well_x0 + dx, well_y0 + dy, well_x1 + dx, well_y1 + dy),)
+            wells[row.name] = (well_x0 + dx, well_y0 + dy, well_x1 + dx, well_y1 + dy)
 
     # one well a group, the gaps between its rows filled
-    for well, names in drawn.wells.items():
-        wells = [boxes[name][4] for name in names]
-        top.add("nwell", min(box[0] for box in wells), min(box[1] for box in wells),
-                max(box[2] for box in wells), max(box[3] for box in wells))
+    for names in drawn.wells.values():
+        boxes = [wells[name] for name in names]
+        top.add("nwell", min(box[0] for box in boxes), min(box[1] for box in boxes),
+                max(box[2] for box in boxes), max(box[3] for box in boxes))
 
     # resistor and capacitor below the rows
     y -= BLOCK_GAP - ROW_GAP
