@@ -1,16 +1,9 @@
 import math
-import os
-import re
-import shutil
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests/cases/benches"
-PARAMS_INCLUDE = ".include build/views/ota/ota.params.spice\n"
+from benchrun import FigureError, deck, figures, simulate
 
 FIRST_STAGE_OHMS = 1e6
 LOAD_FARADS = 2e-12
@@ -35,29 +28,6 @@ OP_CASES = {
     "vdd_larger": {"vdd_on": 40e-6, "ibias_on": 2e-6, "vdd_off": 0.6e-6, "ibias_off": 0.05e-6},
     "ibias_larger": {"vdd_on": 1.5e-6, "ibias_on": 4e-6, "vdd_off": 0.1e-6, "ibias_off": 0.3e-6},
 }
-
-
-class FigureError(Exception):
-    pass
-
-
-def figures(log, names):
-    printed = {}
-    for name, value in re.findall(r"(?m)^(\w+) = (\S+)\s*$", log):
-        printed.setdefault(name, []).append(value)
-
-    values = {}
-    for name in names:
-        found = printed.get(name, [])
-        if len(found) != 1:
-            raise FigureError(f"{name} printed {len(found)} times, expected once")
-        try:
-            values[name] = float(found[0])
-        except ValueError:
-            raise FigureError(f"{name} = {found[0]} is not a number") from None
-        if not math.isfinite(values[name]):
-            raise FigureError(f"{name} = {found[0]} is not finite")
-    return values
 
 
 def two_pole(gain, first_hz, second_hz):
@@ -107,43 +77,6 @@ def ac_params(gain, first_hz, second_hz):
         "model_cfirst": 1 / (2 * math.pi * first_hz * FIRST_STAGE_OHMS),
         "model_rout": 1 / (2 * math.pi * second_hz * LOAD_FARADS),
     }
-
-
-def deck(library, bench, model, params):
-    text = (ROOT / "benches" / f"{bench}.sp").read_text()
-    assert text.count(PARAMS_INCLUDE) == 1, f"{bench}.sp no longer includes the parameter view"
-    header = [
-        f".lib {library} tt",
-        ".param vdd=1.2",
-        ".temp 27",
-        ".param vicm=0.45",
-        ".param ibias=5u",
-        *(f".param {name}={value!r}" for name, value in params.items()),
-        f".include {CASES / model}",
-    ]
-    return text.replace(PARAMS_INCLUDE, "\n".join(header) + "\n")
-
-
-def simulate(folder, text):
-    (folder / "bench.sp").write_text(text)
-    result = subprocess.run(
-        ["ngspice", "-b", "bench.sp"], cwd=folder, capture_output=True, text=True, timeout=300
-    )
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    return log
-
-
-@pytest.fixture(scope="module")
-def library():
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH, so the benches cannot run")
-    if "PDK_ROOT" not in os.environ:
-        pytest.fail("PDK_ROOT is not set, so the sky130A models cannot be found")
-    path = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
-    if not path.is_file():
-        pytest.fail(f"{path} is missing")
-    return path
 
 
 @pytest.fixture(scope="module")
