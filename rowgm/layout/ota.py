@@ -122,13 +122,13 @@ def plan(point):
     drawn.single("mtail", well="vdd")
     drawn.matched("m5a", "m5b", well="vdd")
     drawn.packed(["m6a", "m6b"], "m6", well="vdd")
-    drawn.packed(["minvp", "msw", "mbpd", "moffbp", "mcn", "mcpd", "moffcp", "moffoa", "moffout"], "pbias",
-                 well="vdd")
+    drawn.packed(["minvp", "msw", "mbpd", "moffbp", "mcn", "mcpd", "moffcp", "moffoa", "moffout", "mofftail",
+                  "mofffa", "mofffb", "moffpa"], "pbias", well="vdd")
     drawn.single("m8", well="vdd")
 
     drawn.matched("m3a", "m3b")
     drawn.packed(["m4a", "m4b"], "m4")
-    drawn.packed(["minvn", "mref", "moffbn", "mbp", "mcnd", "moffcn", "mcp", "moffob"], "nbias")
+    drawn.packed(["minvn", "mref", "moffbn", "mbp", "mcnd", "moffcn", "mcp", "moffob", "moffpb"], "nbias")
     drawn.single("m7")
 
     placed = {finger.device for _, _, _, islands, _ in drawn.rows for island in islands for finger in island
