@@ -39,7 +39,7 @@ def runs(library, tmp_path_factory):
         name: deck(library, "offset", "input_offset.spice", {"model_offset": value * 1e-3, "model_gain": GAIN})
         for name, value in OFFSET_CASES.items()
     }
-    decks["stuck_output"] = deck(library, "offset", "stuck_output.spice", {})
+    decks["stuck_output"] = deck(library, "offset", "stuck_high.spice", {})
     decks["floating_output"] = deck(
         library, "offset", "floating_output.spice", {"model_gain": 3000, "model_cfirst": 1e-12}
     )
