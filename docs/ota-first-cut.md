@@ -119,19 +119,26 @@ At ss_cold the first stage's figure is only 7 % above the 10 V/us row. The tail 
 
 ## Power-down
 
-With PD asserted, minvn pulls pdb low and msw opens the IBIAS path. moffbn, moffcn and moffob pull vbn, vcn and ob to VSS. moffbp, moffcp and moffoa pull vbp, vcp and oa to VDD, and moffout pulls OUT to VDD. Current can then flow only through an off device. The table lists the device that stands off in each path and its leakage at ff, 85 C and 1.26 V, where the simulated total is 0.306 uA (0.169 uA at the IBIAS pin and 0.138 uA at VDD).
+With PD asserted, minvn pulls pdb low and msw opens the IBIAS path. moffbn, moffcn and moffob pull vbn, vcn and ob to VSS. moffbp, moffcp and moffoa pull vbp, vcp and oa to VDD, and moffout pulls OUT to VDD. mofftail, mofffa, mofffb and moffpa pull tail, fa, fb and pa to VDD, and moffpb pulls pb to VSS. Every net of the amplifier other than INP and INN is then held at a rail, so the amplifier wakes from the same state however long it was off. `circuit.floating_in_power_down` finds the nets that no conducting device holds, and tests/test_circuit.py holds that list empty and shows that removing any one pull device leaves its node floating.
+
+Current can then flow only through an off device. The table lists the device that stands off in each path and its leakage at ff, 85 C and 1.26 V, where the simulated total is 0.348 uA (0.169 uA at the IBIAS pin and 0.179 uA at VDD). The leakages are the drain currents of one finger times the finger count, from an ngspice operating point of the schematic netlist at commit 4d77186, fed as in the op bench with PD high and with the corner lines of the sign-off's op run at that point.
 
 | path | stands off | L (um) | leakage (nA) |
 |---|---|---|---|
 | IBIAS pin into vbn and moffbn | msw (gate at PD) | 0.5 | 169 |
-| VDD through m5b into ob and moffob | m6b (gate vcp at VDD) | 0.5 | 53 |
+| VDD through m5b into pb and moffpb | m5b (gate oa at VDD) | 1 | 94 |
 | VDD into pdb and minvn | minvp | 0.5 | 49 |
 | VDD into vcn and moffcn | mcn (gate vbp at VDD) | 1 | 28 |
-| VDD through mtail, tail, fa and fb to VSS | m3a, m3b (gate vbn at VSS) | 1 | 6 |
-| OUT, held at VDD by moffout, to VSS | m7 (gate ob at VSS) | 0.5 | 2 |
+| VDD through mofffa and mofffb to VSS | m3a, m3b (gate vbn at VSS) | 1 | 4.9 |
+| OUT, held at VDD by moffout, to VSS | m7 (gate ob at VSS) | 0.5 | 1.8 |
+| fb, at VDD, into ob and moffob | m4b (gate vcn at VSS) | 0.5 | 0.6 |
 | vbp and vcp to VSS | mbp, mcp (gate vbn at VSS) | 1 | under 1 |
 
-OUT is pulled to VDD and not to VSS. If OUT were at VSS, m8 would hold the whole supply at VSG = 0. msw shows what a pfet leaks in that state at ff, 85 C and 1.26 V (42 nA a finger at L = 0.5 um), and m8 has 132 fingers. With OUT at VDD, m8 has no VSD and the off m7 stands off instead. The tail, fa, fb and pb float in power-down and are held only by leakage.
+The devices in the second column are exactly those that `circuit.standing_off_in_power_down` finds, and the tests hold the topology's marks equal to that set, so the point reader keeps each of them at L = 0.5 um or more.
+
+OUT is pulled to VDD and not to VSS. If OUT were at VSS, m8 would hold the whole supply at VSG = 0. msw shows what a pfet leaks in that state at ff, 85 C and 1.26 V (42 nA a finger at L = 0.5 um), and m8 has 132 fingers. With OUT at VDD, m8 has no VSD and the off m7 stands off instead.
+
+The same reasoning sets the direction of the other pulls. With tail, fa and fb at VDD, the pair and mtail hold no voltage, and the nfet sinks block. Pulled to VSS instead, mtail (48 fingers) would stand off at VSG = 0. pa goes to VDD with oa, so that m5a and m6a hold no voltage. pb goes to VSS. A first version pulled pb to VDD as well, which left m6b alone across the supply at VSG = 0, where before the pull m5b and m6b had shared it. The power-down current at ff, 85 C and 1.26 V rose from 0.306 to 0.979 uA in that version (the same kind of operating point, on a working tree that was not committed). With pb at VSS, m5b (L = 1 um) blocks and leaks 94 nA.
 
 msw is a pfet with its source at the pin and its gate at PD. An earlier nfet switch sat between the pin and the mref diode with its gate at VDD. Its source was at vbn, so its gate drive was cut by vbn and by its body effect. At ss_cold it ran below threshold (vbn 0.553 V against a threshold of 0.71 V) and needed 192 fingers. In operation the pfet's VSG equals the pin voltage, which rises until the switch carries the reference, so four fingers suffice. The cost is the drop of 0.15 to 0.24 V at the pin, described under the reference current.
 

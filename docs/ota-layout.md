@@ -12,11 +12,11 @@ A row is a run of 1 um fingers of one device type with shared source and drain d
 | 2 | mtail | shared n-well, tied to VDD |
 | 2 | m5a and m5b, interdigitated with dummies | shared n-well |
 | 1 | m6a, m6b | shared n-well |
-| 1 | minvp, msw, mbpd, moffbp, mcn, mcpd, moffcp, moffoa, moffout | shared n-well |
+| 1 | minvp, msw, mbpd, moffbp, mcn, mcpd, moffcp, moffoa, moffout, mofftail, mofffa, mofffb, moffpa | shared n-well |
 | 4 | m8 | shared n-well |
 | 7 | m3a and m3b, interdigitated with dummies | substrate, tapped to VSS |
 | 1 | m4a, m4b | substrate |
-| 2 | minvn, mref, moffbn, mbp, mcnd, moffcn, mcp, moffob | substrate |
+| 2 | minvn, mref, moffbn, mbp, mcnd, moffcn, mcp, moffob, moffpb | substrate |
 | 1 | m7 | substrate |
 
 The matched pairs (m1 and m2, m3a and m3b, m5a and m5b) are interdigitated in pairs of fingers in ABBA order. Each end of such a row has a dummy whose gate, source and drain are all on one net, so that LVS drops it. The two drains of a pair are railed on opposite sides of the row, because the first layout put both drain rails of the pair and of the sinks side by side, and the folding nodes, which swing in opposite phase, coupled through 114 fF.
