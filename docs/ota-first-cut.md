@@ -106,7 +106,16 @@ The hand gain is within 0.6 dB and the hand crossing within 5 % of the simulatio
 
 ## Slew
 
-The slew bench is not written yet, so these figures are by hand only. The first stage slews at Itail/Cc and the second stage at (I8 - Itail)/CL, with the ac bench's currents and CL = 2 pF.
+The slew bench places the integrator's capacitors around the amplifier (Cs = 1 pF from an ideal input step into INN, CI = 2 pF from OUT to INN, 2 pF on OUT) and steps the output 0.7 V up from VDD/2 - 0.35 V and back. It reads the output's slope where it crosses VDD/2 on each edge, and the lower of the two is the figure. Cs and CI are the bench's own values until the integrator step gives them. The figures below are from `bash .ci/run` on a clean clone at commit 34de3f9 (extracted netlist) and from `signoff sim signoff/ota.toml slew --schematic` at commit 8360fd1.
+
+| corner | rising, extracted (V/us) | falling, extracted (V/us) | slew figure, extracted (V/us) | slew figure, schematic (V/us) |
+|---|---|---|---|---|
+| tt | 12.73 | 14.01 | 12.73 | 13.85 |
+| ss | 11.97 | 11.90 | 11.90 | 12.13 |
+| ss_cold | 10.03 | 8.82 | 8.82 | 8.93 |
+| ff | 13.59 | 16.26 | 13.59 | 14.75 |
+
+The row misses at ss_cold by 12 % and stays in the pending list. The hand figures of the first cut, Itail/Cc for the falling edge and (I8 - Itail)/CL for the rising edge, are not bounds, because neither edge has the whole current where the output crosses the middle.
 
 | corner | Itail (uA) | Itail/Cc (V/us) | I8 (uA) | (I8 - Itail)/CL (V/us) |
 |---|---|---|---|---|
@@ -115,7 +124,66 @@ The slew bench is not written yet, so these figures are by hand only. The first 
 | ss_cold | 15.2 | 10.7 | 45.8 | 15.3 |
 | ff | 21.8 | 19.5 | 60.1 | 19.2 |
 
-At ss_cold the first stage's figure is only 7 % above the 10 V/us row. The tail is 24 % under its design value there for three reasons. The reference is 9 % low, mbp copies it 5 % low, and mtail gives 7.1 times the current of mbpd instead of 8 because it has 0.29 V of VSD against the diode's 0.71 V.
+The tail is 24 % under its design value at ss_cold for three reasons. The reference is 9 % low, mbp copies it 5 % low, and mtail gives 7.1 times the current of mbpd instead of 8 because it has 0.29 V of VSD against the diode's 0.71 V.
+
+### Where the current goes
+
+On the falling edge INN sits above VICM (0.67 V at the crossing at ss_cold), m2 is off and the whole tail flows through m1 into fb. The budget below follows the current from mtail to Cc at the moment OUT crosses VDD/2 at ss_cold. Each device current is the drain current of one finger times the finger count, and each node's capacitive current is the net channel current into the node. The budget closes on the current measured in series with Cc to 0.001 uA.
+
+| path, falling edge at ss_cold | current (uA) |
+|---|---|
+| mtail (VDS 0.263 V, VDSAT 0.104 V) | 15.07 |
+| into the gate of the off m2, from tail to INN | -1.08 |
+| the off m2's residual channel current, lost on both sides | -0.06 |
+| difference of the sinks m3a and m3b, from fa 48 mV below fb | -0.53 |
+| mirror error of m5b against m5a, 12 to 24 mV from triode | -0.36 |
+| folding, mirror and cascode nodes together | +0.03 |
+| into ob, mostly the gate-drain capacitance of m7 | -0.15 |
+| through Cc | 12.92 |
+
+12.92 uA into 1.421 pF is 9.09 V/us, and ob still rising brings the output's slope to 8.93 V/us. The largest loss is the pair itself. Because the pair's n-well is tied to tail, the off m2 keeps its depletion gate-to-bulk capacitance (0.75 fF a finger, 0.19 pF for 256 fingers) between tail and INN. INN returns towards VICM at 5.6 V/us during the edge, which draws 1.08 uA from the tail while tail holds still. The low-voltage cascode mirror does reach the edge of triode on this edge (m5a and m5b have 24 and 12 mV of margin), but it costs only 0.36 uA.
+
+The rising edge is set by the second stage. m7 is off at the crossing, and m8's 44.8 uA at ss_cold splits into the load (22.9 uA), CI (7.8 uA), Cc (13.5 uA) and OUT's own device capacitance (0.6 uA), so the output rises at (I8 - I_Cc - I_CI - I_par)/CL = 11.45 V/us, against 11.49 V/us measured. At tt the rising edge is the lower one (13.85 V/us on the schematic) for the same reason. There the first stage is overdriven, ob falls to 0.21 V and m4b and m6a run in triode.
+
+These budgets come from an ngspice transient of the slew bench's configuration on the schematic netlist at commit 51e45ad, before the power-down pulls were added. The run used the corner lines of the sign-off's header, one thread and a fixed step of 0.1 ns. Its netlist was a copy with 0 V sources in series with the drains of the first-stage groups, the sources of m1, m2, m4a, m4b, m6a and m6b, and Cc. Its slopes (8.93 V/us falling and 11.49 V/us rising at ss_cold) equal the bench's schematic figures, and the same deck on the extracted netlist gave 8.79 V/us, against 8.82 V/us for the bench at 34de3f9.
+
+### Changes that move the figure
+
+The falling slope follows the tail current almost exactly, because the largest loss grows with the slope. The table gives the same deck at ss_cold on copies of the schematic netlist with one change each.
+
+| change | falling (V/us) | rising (V/us) |
+|---|---|---|
+| none | 8.93 | 11.49 |
+| mtail 48 to 54 fingers | 10.01 | 10.74 |
+| mtail 54 and m8 132 to 144 fingers | 10.01 | 12.18 |
+| m6's gate 50 mV below vcp (an ideal shift), 0.06 V of margin on m5 | 9.00 | 11.49 |
+| sinks at L = 2 um, same current | 9.03 | 11.44 |
+
+A larger tail alone lowers the rising edge, because the current through Cc comes out of m8's budget, and the extracted rising edge already reads only 10.03 V/us. The sinks must grow with the tail, because at ff they carry no more than the tail now. Mirror margin and sink length each move the figure by less than 0.1 V/us. The sizing step must therefore set the tail, m8 and the sinks together from a model of this bench, with the gate capacitance of the off input device and the second stage's share into CI and Cc. The point is left as it is until then.
+
+## Offset
+
+The kit's mismatch model moves only the threshold. With the mismatch switch on, each instance's threshold is shifted by a Gaussian draw of sigma A/sqrt(W L), with W and L in um and A = 5.456 mV um for nfet_01v8_lvt and 10.89 mV um for pfet_01v8_lvt. The model's mobility and oxide mismatch lines are commented out, so there is no current-factor term. The netlist writes one instance a finger, so a device of N fingers has sigma A/sqrt(N W L), as one device of the whole area would. The slope of a pair's difference is sqrt(2) times A, 15.4 mV um for the pfet, which agrees with the 14.2 mV um of the design review's 16-sample check of a 10/1 pair.
+
+The input-referred sigma of the follower is the root-sum-square of three terms. The sinks and the mirror are referred to the input through their gm over gm1. The gm values are from an ngspice operating point of the offset bench's follower at tt on the schematic netlist at commit b19d466, with the sign-off's tt lines, mismatch off and one finger of each device multiplied by its count.
+
+| term | devices | one finger (mV) | one side (mV) | pair difference (mV) | gm over gm1 | at the input (mV) |
+|---|---|---|---|---|---|---|
+| pair | m1, m2, pfet, 256 fingers of 1 x 0.35 um | 18.41 | 1.150 | 1.627 | 1 (gm1 = 197.8 uS) | 1.63 |
+| folding sinks | m3a, m3b, nfet, 120 fingers of 1 x 1 um | 5.456 | 0.498 | 0.704 | 504.9/197.8 = 2.55 | 1.80 |
+| mirror | m5a, m5b, pfet, 20 fingers of 1 x 1 um | 10.89 | 2.435 | 3.444 | 116.6/197.8 = 0.59 | 2.03 |
+| total | | | | | | 3.16 |
+
+The sinks and the mirror each add more than the pair. The sinks run at 2.55 times gm1, and the mirror has 20 um2 a side against the pair's 89.6 um2.
+
+| run | mean (mV) | sigma (mV) | outside 5 mV | worst (mV) |
+|---|---|---|---|---|
+| hand sum | | 3.16 | | |
+| offset row, 40 samples at tt, extracted, `bash .ci/run` at 34de3f9 | -0.04 | 3.31 | 6 of 40 | +7.24 |
+| `signoff sim signoff/ota.toml offset --samples 40` at b19d466, extracted | -0.43 | 3.11 | 5 of 40 | +7.23 |
+| the same at b19d466, schematic (`--schematic`) | 0.00 | 2.94 | 4 of 40 | -7.34 |
+
+The three runs draw different values for the same seed. The extracted netlist orders the devices otherwise than the schematic, and the layout changed between b19d466 and 34de3f9. The systematic offset at tt with mismatch off is -0.35 mV on both netlists (`--samples 0` at b19d466). A sigma of 1.5 mV is needed for 40 samples to fall within 5 mV with some confidence, so every term must come down by about half. That is the offset budget of the sizing step.
 
 ## Power-down
 
@@ -144,15 +212,15 @@ msw is a pfet with its source at the pin and its gate at PD. An earlier nfet swi
 
 Rz is poly for a similar reason. The earlier nulling resistor was an nfet in triode (mrz) with its gate at VDD and its channel at ob, which sits at VGS(m7), 0.62 V at ss_cold. That left mrz 0.5 V of gate drive against a threshold near 0.72 V. It read about 0.7 MOhm and practically disconnected Cc, which gave a phase margin of -29 degrees at ss_cold. The poly resistor is 3.6 to 4.8 kOhm at every corner in simulation.
 
-The simulated power-down current over the row's at list is given below in uA.
+The power-down current over the row's at list is given below in uA, on the extracted netlist, from `bash .ci/run` on a clean clone at commit 34de3f9. Every operating point of the op bench converged by gmin stepping, with no source stepping and no transient fallback.
 
 | corner | -40 C, 1.14 V | -40 C, 1.26 V | 85 C, 1.14 V | 85 C, 1.26 V |
 |---|---|---|---|---|
-| tt | 0.0002 | 0.0023 | 0.048 | 0.050 |
-| ss, ss_cold | 0.0002 | 0.0002 | 0.0070 | 0.0074 |
-| ff | 0.0004 | 0.0004 | 0.292 | 0.306 |
+| tt | 0.0005 | 0.0006 | 0.054 | 0.057 |
+| ss, ss_cold | 0.0005 | 0.0006 | 0.0081 | 0.0086 |
+| ff | 0.0007 | 0.0008 | 0.330 | 0.348 |
 
-Figures under about 0.01 uA are at the simulator's tolerance. The tt point at -40 C and 1.26 V once read -0.009 uA with a netlist that differed only in Rz, although Rz carries no current in power-down.
+Figures under about 0.01 uA are at the simulator's tolerance. Before the pulls were added, the point at tt, -40 C and 1.14 V converged only through ngspice's transient operating point, and the tail and folding nodes settled at 0.15 to 0.23 V in the cold and near VDD in the heat, wherever their leakages balanced (operating points of the schematic netlist at commit 88ee272, fed as in the op bench, at tt and ss_cold at -40 C and at ff at 85 C).
 
 ## Quiescent budget
 

@@ -35,23 +35,23 @@ Cc is a 25 x 25 um cap_mim_m3_1. The top plate is contacted through a via3 array
 
 ## Results
 
-The figures below are from `bash .ci/run` (which runs `make test`) on a clean clone at commit 358e2ce. DRC has no marker in the kit's KLayout deck or in Magic's full rules, and LVS matches 1184 devices and 7 ports.
+The figures below are from `bash .ci/run` (which runs `make test`) on a clean clone at commit 34de3f9. DRC has no marker in the kit's KLayout deck or in Magic's full rules, and LVS matches 1189 devices and 7 ports.
 
 | figure | value |
 |---|---|
-| bounding box | 62.9 x 150.3 um, 9457 um2 |
-| transistor fingers | 1182, with 34 dummies |
-| wiring capacitance (Magic, c only) | 1559 fF |
+| bounding box | 62.9 x 152.3 um, 9583 um2 |
+| transistor fingers | 1187, with 34 dummies |
+| wiring capacitance (Magic, c only) | 1617 fF |
 
-| corner | gain (dB) | unity-gain frequency (MHz) | phase margin (deg) | quiescent current (uA) |
-|---|---|---|---|---|
-| tt | 82.6 | 23.0 | 77.4 | 116.9 |
-| ss | 78.7 | 18.9 | 81.6 | 114.5 |
-| ss_cold | 79.7 | 18.6 | 87.2 | 95.1 |
-| ff | 85.4 | 27.4 | 72.6 | 117.2 |
+| corner | gain (dB) | unity-gain frequency (MHz) | phase margin (deg) | slew, lower edge (V/us) | quiescent current (uA) |
+|---|---|---|---|---|---|
+| tt | 82.6 | 23.0 | 76.9 | 12.73 (rising) | 116.9 |
+| ss | 78.7 | 18.9 | 81.2 | 11.90 (falling) | 114.5 |
+| ss_cold | 79.7 | 18.6 | 86.8 | 8.82 (falling) | 95.1 |
+| ff | 85.4 | 27.5 | 72.1 | 13.59 (rising) | 117.2 |
 
-The power-down current is at most 0.306 uA over its 16 points (ff, 85 C, 1.26 V). Over -40 and 85 C and 1.14 and 1.26 V at every corner, the gain falls to 64.9 dB and the unity-gain frequency to 18.5 MHz (both at ff, 85 C, 1.26 V), and the phase margin to 71.1 degrees (ff, 85 C, 1.14 V). The bounding box misses the 5000 um2 stretch row, which stays in the pending list.
+The slew row misses at ss_cold and stays in the pending list. The first-cut document shows where the tail current goes on that edge. The power-down current is at most 0.348 uA over its 16 points (ff, 85 C, 1.26 V), and every operating point of the op bench converged without ngspice's transient fallback. Over -40 and 85 C and 1.14 and 1.26 V at every corner, the gain falls to 64.9 dB and the unity-gain frequency to 18.4 MHz (both at ff, 85 C, 1.26 V), and the phase margin to 70.6 degrees (ff, 85 C, 1.14 V). The offset row has 6 of its 40 samples at tt outside 5 mV (sigma 3.31 mV, worst +7.24 mV) and stays in the pending list. The bounding box misses the 5000 um2 stretch row, which stays in the pending list too.
+
+The five power-down pulls added at commit 4d77186 (mofftail, mofffa, mofffb and moffpa in the pfet bias row, moffpb in the nfet bias row) lengthened the column by 2.0 um. Against `bash .ci/run` at commit 88ee272, before the pulls, they lowered the phase margin by 0.35 to 0.55 degrees and raised the unity-gain frequency by 0.12 to 0.25 %. Gain and quiescent current did not move.
 
 The first layout, with Rz at 1.3 um and the drain rails side by side, had a phase margin of 56.6 degrees at ff on the extracted netlist, against 70.7 degrees on the schematic. That figure is from `signoff run signoff/ota.toml` on a copy of the working tree on top of commit 717090e, and that first layout was never committed. ngspice runs of the ac bench at ff on edited copies of its extracted netlist showed where the margin went. Removing the wiring capacitance of fa and fb alone brought back 9 degrees, and removing all wiring 11 degrees. Separating the drain rails and the tracks recovered 1.8 degrees. Lengthening Rz from 1.3 to 2.8 um, from 1.97 to 4.18 kOhm at tt (an ngspice operating point of the kit's model), moves the compensation zero 1/(2 pi Cc (Rz - 1/gm7)) from about 116 MHz to about 38 MHz at tt by hand, with 1/gm7 of 884 ohm from the first cut's operating point. The first cut's hand model puts the zero at 29 to 51 MHz over the corners, above the unity-gain frequency at each, and the extracted runs give the margins in the table.
-
-In power-down the tail, the folding nodes and the mirror sources are held only by leakage. At tt, -40 C and 1.14 V the op bench's power-down point converges only through ngspice's transient operating point, which sign-off notes. The wake bench, which is not written yet, will show whether these nodes need their own pull devices.

@@ -6,21 +6,21 @@ Each finding of the design review has a row here, with the test or run that cove
 
 | finding | subject | covered by | result |
 |---|---|---|---|
-| R1 | offset sets the pair, sink and mirror areas | open: ota:spec:offset, rowgm:sizing:offset_budget (issue 5 sizes for it, issue 6 writes the offset bench) | not covered yet |
-| R2 | slew read at the midpoint of a 0.7 V step | open: ota:spec:slew_rate (issue 6) | not covered yet |
-| R3 | views built under build/, accepted into designs/, rebuilt pairs, schematic runs | the [[rebuilt]] pair of ota.spice in signoff/ota.toml; the point and predictions pairs and the schematic runs are open under rowgm:sizing:size and rowgm:check:prediction (issue 5) | netlist pair passes |
-| R4 | one kit instance a finger, nf = 1, no m | tests/test_netlist.py (test_one_instance_a_finger, test_no_multiplier, test_finger_count_follows_the_point); LVS of the layout, one gate a finger | tests pass; LVS matches 1184 devices (358e2ce) |
-| R5 | each corner's MIM and xhigh_po values in the predictions | open: rowgm:tables:passives (issue 3), rowgm:sizing:size (issue 5) | not covered yet |
-| L1 | slew bench times settling | as R2 | not covered yet |
-| L2 | VICM at 0.45 V and the ss_cold corner in CI | vicm in designs/ota/point.toml, written to the benches' parameter file; ss_cold in the locked corners, run by every `signoff run`; the pair at L = 0.35 um in its own well tied to tail (tests/test_layout_ota.py, test_pair_in_its_own_well) | at ss_cold on the extracted netlist: 79.7 dB, 18.6 MHz, 87.2 deg (358e2ce) |
-| L3 | power-down leakage of devices off across a supply path | the devices that block a supply path in power-down keep L of 0.5 um or more (tests/test_point.py, test_power_down_length_just_under); the power-down row at -40 and 85 C, 1.14 and 1.26 V at every corner | at most 0.306 uA over 16 points, at ff, 85 C, 1.26 V (358e2ce) |
-| L4 | split branch against common-mode charge | open: rowgm:integrator:branch (issue 4) | not covered yet |
-| L5 | R1 sized in the cold | open: rowgm:integrator:branch (issue 4) | not covered yet |
-| B1 | slew figure against the current budget | as R2 | not covered yet |
-| B2 | wake-up with the sized bias-line capacitances | open: ota:spec:wake_up (issue 6) | not covered yet |
+| R1 | offset sets the pair, sink and mirror areas | the offset bench (benches/offset.sp, tests/test_offset_bench.py) runs the offset row's 40 samples at tt in every `signoff run`; the hand sum of the pair, sink and mirror terms in the first-cut document's Offset section; the budget itself is open under rowgm:sizing:offset_budget | 6 of 40 samples outside 5 mV, sigma 3.31 mV against 3.16 mV by hand (34de3f9); open: ota:spec:offset |
+| R2 | slew read at the midpoint of a 0.7 V step | the slew bench (benches/slew.sp) reads the slope where OUT crosses VDD/2 on both edges and takes the lower; tests/test_slew_bench.py checks it against clamped-current amplifiers by hand, with each edge the slower in turn and 9.9 and 10.1 V/us either side of the row | lower edge 12.73, 11.90, 8.82 and 13.59 V/us at tt, ss, ss_cold and ff (34de3f9); open: ota:spec:slew_rate |
+| R3 | views built under build/, accepted into designs/, rebuilt pairs, schematic runs | the [[rebuilt]] pair of ota.spice in signoff/ota.toml; the point and predictions pairs and the schematic runs are open under rowgm:sizing:size and rowgm:check:prediction | netlist pair passes |
+| R4 | one kit instance a finger, nf = 1, no m | tests/test_netlist.py (test_one_instance_a_finger, test_no_multiplier, test_finger_count_follows_the_point); LVS of the layout, one gate a finger | tests pass; LVS matches 1189 devices (34de3f9) |
+| R5 | each corner's MIM and xhigh_po values in the predictions | open: rowgm:tables:passives, rowgm:sizing:size | not covered yet |
+| L1 | slew bench times settling | as R2; the midpoint slope equals the hand slew rate of a clamped amplifier to 0.5 % | as R2 |
+| L2 | VICM at 0.45 V and the ss_cold corner in CI | vicm in designs/ota/point.toml, written to the benches' parameter file; ss_cold in the locked corners, run by every `signoff run`; the pair at L = 0.35 um in its own well tied to tail (tests/test_layout_ota.py, test_pair_in_its_own_well) | at ss_cold on the extracted netlist: 79.7 dB, 18.6 MHz, 86.8 deg (34de3f9) |
+| L3 | power-down leakage of devices off across a supply path | the devices that block a supply path in power-down keep L of 0.5 um or more (tests/test_point.py, test_power_down_length_just_under), and their marks equal the devices that the topology's power-down levels show standing off (tests/test_circuit.py); the power-down row at -40 and 85 C, 1.14 and 1.26 V at every corner | at most 0.348 uA over 16 points, at ff, 85 C, 1.26 V (34de3f9) |
+| L4 | split branch against common-mode charge | open: rowgm:integrator:branch | not covered yet |
+| L5 | R1 sized in the cold | open: rowgm:integrator:branch | not covered yet |
+| B1 | slew figure against the current budget | the slew bench at every corner; the first-cut document's Slew section gives the current budget of both edges at ss_cold | the falling edge at ss_cold passes 12.9 of the tail's 15.1 uA to Cc; open: ota:spec:slew_rate, rowgm:sizing:size |
+| B2 | wake-up with the sized bias-line capacitances | open: ota:spec:wake_up | not covered yet |
 | B3 | OUT pulled to VDD in power-down, the row held at its whole at list | moffout pulls OUT to VDD and m7 blocks (rowgm/circuit.py); as L3 | as L3 |
-| B4 | split branch with an nfet to VSS and a pfet to VDD | open: rowgm:integrator:branch (issue 4) | not covered yet |
-| B5 | the sampling window and the switch resistance in R1 Cs | open: rowgm:integrator:branch (issue 4) | not covered yet |
+| B4 | split branch with an nfet to VSS and a pfet to VDD | open: rowgm:integrator:branch | not covered yet |
+| B5 | the sampling window and the switch resistance in R1 Cs | open: rowgm:integrator:branch | not covered yet |
 
 ## Second review
 
@@ -31,4 +31,13 @@ The second review's cases were found by reading the plan. Cases 1 to 3 concern t
 | 1 | no common-mode control of the pseudo-differential integrator, so a common offset walks both outputs to a rail | open: rowgm:integrator:common_mode | not built yet |
 | 2 | power-down charges CI, so the integrator wakes with its outputs at VDD | open: rowgm:integrator:power_down_preset | not built yet |
 | 3 | OUT at VDD in power-down drives the next stage's reset switch | open: rowgm:integrator:power_down_reset | not built yet |
-| 4 | gain and stability never checked at hot ff | the rows gain_over_ranges, unity_gain_frequency_over_ranges and phase_margin_over_ranges of signoff/ota.toml hold the ac rows at -40 and 85 C, 1.14 and 1.26 V at every corner, on the extracted netlist | gain falls to 64.9 dB at ff, 85 C, 1.26 V (85.4 dB at the locked ff corner); least unity-gain frequency 18.5 MHz and phase margin 71.1 deg over the 16 points (358e2ce) |
+| 4 | gain and stability never checked at hot ff | the rows gain_over_ranges, unity_gain_frequency_over_ranges and phase_margin_over_ranges of signoff/ota.toml hold the ac rows at -40 and 85 C, 1.14 and 1.26 V at every corner, on the extracted netlist | gain falls to 64.9 dB at ff, 85 C, 1.26 V (85.4 dB at the locked ff corner, 34de3f9); least unity-gain frequency 18.4 MHz and phase margin 70.6 deg over the 16 points (34de3f9) |
+
+## First review of the first cut
+
+| item | subject | covered by | result |
+|---|---|---|---|
+| 1 | tail, folding nodes and mirror sources float in power-down | pulls mofftail, mofffa, mofffb and moffpa to VDD and moffpb to VSS; tests/test_circuit.py holds the list of floating nets empty, shows that removing any pull leaves its node floating, and holds the power-down marks equal to the devices that stand off; the op bench at the power-down row's 16 points | no transient fallback at any op point, power-down current at most 0.348 uA (34de3f9) |
+| 2 | mutants m1 at 128 fingers and moffout at 1 finger survive | open: rowgm:mutants:m1_128_fingers, rowgm:mutants:moffout_1_finger, each with the figures of its run | m1: every offset sample outside 5 mV (mean +38.8 mV), but the row fails on the design too; moffout: no check or row changes |
+| 3 | offset of 2.71 mV sigma with 2 of 40 outside 5 mV | the offset bench and the hand sum of three terms, as R1 | sigma 3.31 mV, 6 of 40 outside (34de3f9); 3.16 mV by hand |
+| 4 | slew below Itail/Cc at ss_cold | the slew bench, as R2; the current budget at ss_cold in the first-cut document | 8.82 V/us at ss_cold (34de3f9); the off input device's gate takes 1.1 uA of the tail, sink and mirror errors 0.9 uA; open: ota:spec:slew_rate |
