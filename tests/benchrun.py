@@ -3,6 +3,8 @@
 import math
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from contextlib import contextmanager
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -56,3 +58,14 @@ def simulate(folder, text):
     log = result.stdout + result.stderr
     (folder / "run.log").write_text(log)
     return log
+
+
+@contextmanager
+def running(decks, tmp_path_factory):
+    """Each deck simulated in its own folder; yields the runs' futures by name."""
+    # every run loads the kit for several seconds, so two run side by side
+    executor = ThreadPoolExecutor(max_workers=2)
+    try:
+        yield {name: executor.submit(simulate, tmp_path_factory.mktemp(name), text) for name, text in decks.items()}
+    finally:
+        executor.shutdown(cancel_futures=True)

@@ -1,9 +1,8 @@
 import math
-from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from benchrun import FigureError, deck, figures, simulate
+from benchrun import FigureError, deck, figures, running
 
 FIRST_STAGE_OHMS = 1e6
 LOAD_FARADS = 2e-12
@@ -100,14 +99,8 @@ def runs(library, tmp_path_factory):
         library, "ac", "floating_output.spice", ac_params(*AC_CASES["margin_above_60"])
     )
 
-    # every run loads the kit for several seconds, so two run side by side
-    executor = ThreadPoolExecutor(max_workers=2)
-    futures = {
-        name: executor.submit(simulate, tmp_path_factory.mktemp(name), text)
-        for name, text in decks.items()
-    }
-    yield futures
-    executor.shutdown(cancel_futures=True)
+    with running(decks, tmp_path_factory) as futures:
+        yield futures
 
 
 def measured(runs, name, names):

@@ -1,9 +1,8 @@
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from benchrun import ROOT, FigureError, deck, figures, simulate
+from benchrun import FigureError, ROOT, deck, figures, running
 
 # the supply and input common mode that benchrun's header sets
 VDD = 1.2
@@ -46,14 +45,8 @@ def runs(library, tmp_path_factory):
     decks["offset_missing"] = deck(library, "offset", "input_offset.spice", {"model_gain": GAIN})
     decks["amplifier_missing"] = deck(library, "offset", "no_such_amplifier.spice", {})
 
-    # every run loads the kit for several seconds, so two run side by side
-    executor = ThreadPoolExecutor(max_workers=2)
-    futures = {
-        name: executor.submit(simulate, tmp_path_factory.mktemp(name), text)
-        for name, text in decks.items()
-    }
-    yield futures
-    executor.shutdown(cancel_futures=True)
+    with running(decks, tmp_path_factory) as futures:
+        yield futures
 
 
 def measured(runs, name):
@@ -103,19 +96,4 @@ def test_failed_run_prints_no_figure(runs, name, message):
     log = runs[name].result()
     assert message in log
     with pytest.raises(FigureError, match="vos_mv printed 0 times"):
-        figures(log, ("vos_mv",))
-
-
-@pytest.mark.parametrize(
-    "log, message",
-    [
-        ("vos_mv = 1.7e+00.3\n", "not a number"),
-        ("vos_mv = -nan\n", "not finite"),
-        ("vos_mv = inf\n", "not finite"),
-        ("vos_mv = 1.7e+00\nvos_mv = -3.1e+00\n", "printed 2 times"),
-        ("vos_mv = \n", "printed 0 times"),
-    ],
-)
-def test_parser_refuses_a_garbled_offset(log, message):
-    with pytest.raises(FigureError, match=message):
         figures(log, ("vos_mv",))

@@ -1,8 +1,6 @@
-from concurrent.futures import ThreadPoolExecutor
-
 import pytest
 
-from benchrun import deck, figures, simulate
+from benchrun import deck, figures, running
 
 NODE_FARADS = 1e-12
 SLEW_FIGURES = ("sr_rise_vus", "sr_fall_vus", "sr_vus")
@@ -29,14 +27,8 @@ def runs(library, tmp_path_factory):
     decks["stuck_output"] = deck(library, "slew", "stuck_low.spice", {})
     decks["wrong_way"] = deck(library, "slew", "wrong_way.spice", {})
 
-    # every run loads the kit for several seconds, so two run side by side
-    executor = ThreadPoolExecutor(max_workers=2)
-    futures = {
-        name: executor.submit(simulate, tmp_path_factory.mktemp(name), text)
-        for name, text in decks.items()
-    }
-    yield futures
-    executor.shutdown(cancel_futures=True)
+    with running(decks, tmp_path_factory) as futures:
+        yield futures
 
 
 def measured(runs, name):

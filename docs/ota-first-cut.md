@@ -149,7 +149,7 @@ These budgets come from an ngspice transient of the slew bench's configuration o
 
 ### Changes that move the figure
 
-The falling slope follows the tail current almost exactly, because the largest loss grows with the slope. The table gives the same deck at ss_cold on copies of the schematic netlist with one change each.
+The falling slope follows the tail current almost exactly, because the largest loss grows with the slope. The table gives the same deck at ss_cold, at the same commit, on copies of the schematic netlist with one change each.
 
 | change | falling (V/us) | rising (V/us) |
 |---|---|---|
