@@ -38,6 +38,6 @@ The second review's cases were found by reading the plan. Cases 1 to 3 concern t
 | item | subject | covered by | result |
 |---|---|---|---|
 | 1 | tail, folding nodes and mirror sources float in power-down | pulls mofftail, mofffa, mofffb and moffpa to VDD and moffpb to VSS; tests/test_circuit.py holds the list of floating nets empty, shows that removing any pull leaves its node floating, and holds the power-down marks equal to the devices that stand off; the op bench at the power-down row's 16 points | no transient fallback at any op point, power-down current at most 0.348 uA (34de3f9) |
-| 2 | mutants m1 at 128 fingers and moffout at 1 finger survive | open: rowgm:mutants:m1_128_fingers, rowgm:mutants:moffout_1_finger, each with the figures of its run | m1: every offset sample outside 5 mV (mean +38.8 mV), but the row fails on the design too; moffout: no check or row changes |
+| 2 | mutants m1 at 128 fingers and moffout at 1 finger survive | open: rowgm:mutants:m1_128_fingers, rowgm:mutants:moffout_1_finger, each with the figures of its run | m1: every offset sample outside 5 mV (mean +38.8 mV, b19d466), but the row fails on the design too; moffout: the same rows fail as on the design and the rest pass (2dd3e59) |
 | 3 | offset of 2.71 mV sigma with 2 of 40 outside 5 mV | the offset bench and the hand sum of three terms, as R1 | sigma 3.31 mV, 6 of 40 outside (34de3f9); 3.16 mV by hand |
 | 4 | slew below Itail/Cc at ss_cold | the slew bench, as R2; the current budget at ss_cold in the first-cut document | 8.82 V/us at ss_cold (34de3f9); the off input device's gate takes 1.1 uA of the tail, sink and mirror errors 0.9 uA; open: ota:spec:slew_rate |
