@@ -97,7 +97,8 @@ class PowerDownError(ValueError):
     """A power-down state that can't be settled: two rails joined through devices that are on."""
 
 
-# pins that the surroundings hold while PD is asserted; IBIAS is fed from a pfet mirror that the codec leaves on
+# pins that the surroundings hold while PD is asserted; IBIAS is taken as pulled up by its feeding pfet mirror,
+# as in the benches
 HELD_IN_POWER_DOWN = {"VDD": 1, "VSS": 0, "PD": 1, "IBIAS": 1}
 
 
