@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import netlist, point as points, resistors
+from . import kit, netlist, point as points, request as requests, resistors, tables
 from .layout import ota as layout
 from .layout.shapes import LayoutError
 
@@ -34,6 +34,12 @@ def views(args):
     print(f"views of {design.cell} from {design.source} in {views_folder} and {args.build}/gds")
 
 
+def build_tables(args):
+    request = requests.read(args.request)
+    tables.build(request, args.build, args.jobs, report=lambda text: print(text, file=sys.stderr, flush=True))
+    print(f"tables of {request.kit} in {args.build}/tables")
+
+
 def compare_resistors(args):
     problems = resistors.check(args.schematic, args.extracted)
     for problem in problems:
@@ -51,6 +57,11 @@ def main(argv=None):
     step.add_argument("--point", default="designs/ota/point.toml")
     step.add_argument("--build", default="build")
     step.set_defaults(run=views)
+    step = commands.add_parser("tables", help="gm/ID tables and the passives and matching table from ngspice sweeps")
+    step.add_argument("--request", default="designs/ota.toml")
+    step.add_argument("--build", default="build")
+    step.add_argument("--jobs", type=int, default=None, help="ngspice processes at a time (default: the core count)")
+    step.set_defaults(run=build_tables)
     step = commands.add_parser("resistors", help="poly resistors' third terminals and lengths in the extracted netlist")
     step.add_argument("--schematic", default="build/views/ota/ota.spice")
     step.add_argument("--extracted", default="build/signoff/ota/netlists/ota.spice")
@@ -58,6 +69,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         return args.run(args) or 0
-    except (points.PointError, resistors.ResistorError, LayoutError) as error:
+    except (points.PointError, resistors.ResistorError, LayoutError, requests.RequestError, kit.KitError,
+            tables.TableError) as error:
         print(f"rowgm {args.command}: {error}", file=sys.stderr)
         return 2

@@ -1,0 +1,130 @@
+"""The kit's model files and the locked corners, as rowgm's own ngspice decks include them."""
+
+import os
+import re
+import subprocess
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from .point import KITS
+
+RESCAP = {"nominal": "typical", "high": "high", "low": "low"}
+PARAMETERS = {"nominal": "nom", "high": "high", "low": "low"}
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+
+
+class KitError(ValueError):
+    """A kit, corner or tool that rowgm can't use. The message names it."""
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str = "nominal"
+    cap: str = "nominal"
+
+
+def library(kit):
+    """The folder of the kit's combined ngspice models."""
+    if kit not in KITS:
+        raise KitError(f"kit: {kit} is not a kit that rowgm sizes (known: {', '.join(KITS)})")
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set, so the kit's models can't be found")
+    folder = Path(root) / kit / "libs.tech/combined"
+    if not (folder / "continuous/models_fet.spice").is_file():
+        raise KitError(f"kit: {kit} has no combined ngspice models under {root}")
+    return folder
+
+
+def corners(path):
+    path = Path(path)
+    if not path.is_file():
+        raise KitError(f"{path}: no such limits file")
+    try:
+        table = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise KitError(f"{path}: not TOML ({error})") from None
+    entries = table.get("corner")
+    if not isinstance(entries, list) or not entries:
+        raise KitError(f"{path}: no [[corner]] entries")
+
+    found = []
+    for entry in entries:
+        where = f"{path}: corner {entry.get('name', '?')}"
+        for key in ("name", "process", "vdd", "temp"):
+            if key not in entry:
+                raise KitError(f"{where}: {key} missing")
+        if entry["process"] not in PROCESSES:
+            raise KitError(f"{where}: process {entry['process']!r} is not one of {', '.join(PROCESSES)}")
+        for key in ("res", "cap"):
+            if entry.get(key, "nominal") not in RESCAP:
+                raise KitError(f"{where}: {key} {entry[key]!r} is not one of {', '.join(RESCAP)}")
+        found.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                            entry.get("res", "nominal"), entry.get("cap", "nominal")))
+    return found
+
+
+def header(kit, corner, title, temp=None, mismatch=False, seed=None):
+    """The first lines of a deck: the corner's model files, the temperature, and mismatch on or off."""
+    folder = library(kit)
+    process = corner.process
+    rescap = f"res_{RESCAP[corner.res]}__cap_{RESCAP[corner.cap]}"
+    lines = [
+        f"* {title}",
+        f".param MC_MM_SWITCH={1 if mismatch else 0}",
+        ".param MC_PR_SWITCH=0",
+        ".param corner_factor=1",
+        ".param process_mc_factor=1",
+        ".param mismatch_factor=1",
+        f".include {folder}/continuous/parameters_fet_{process}.spice",
+        f".include {folder}/continuous/parameters_res_{PARAMETERS[corner.res]}.spice",
+        f".include {folder}/continuous/parameters_cap_{PARAMETERS[corner.cap]}.spice",
+        *(f".include {folder}/continuous/models_{group}.spice"
+          for group in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")),
+        f".include {folder}/corners/{process}.spice",
+        f".include {folder}/corners/{process}/specialized_cells.spice",
+        f".include {folder}/rescap/{rescap}.spice",
+        f".include {folder}/rescap/{rescap}__lin.spice",
+    ]
+    if seed is not None:
+        lines.append(f".option seed={seed}")
+    lines.append(f".temp {corner.temp if temp is None else temp:g}")
+    return "\n".join(lines) + "\n"
+
+
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
+
+
+def ngspice_version():
+    try:
+        result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
+    except FileNotFoundError:
+        raise KitError("ngspice is not on PATH") from None
+    found = re.search(r"ngspice-(\S+)", result.stdout)
+    if result.returncode != 0 or not found:
+        raise KitError(f"ngspice -v printed no version: {result.stdout.strip()[:200]!r}")
+    return found.group(1)
+
+
+def run(folder, deck):
+    """Runs a deck in batch in its own folder, one thread. Returns the log, and fails on any error line."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "run.sp").write_text(deck)
+    try:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise KitError("ngspice is not on PATH") from None
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    errors = [line for line in log.splitlines() if re.search(r"\berror\b", line, re.I)]
+    if result.returncode != 0 or errors:
+        shown = errors[0] if errors else f"exit status {result.returncode}"
+        raise KitError(f"ngspice failed in {folder}: {shown}")
+    return log
