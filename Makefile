@@ -4,7 +4,7 @@ ROWGM := $(VENV)/bin/rowgm
 POINT := designs/ota/point.toml
 VIEWS := build/views/ota/ota.spice build/views/ota/ota.params.spice build/gds/ota.gds
 
-.PHONY: all install views accept signoff test clean
+.PHONY: all install tables views accept signoff test clean
 
 all: views
 
@@ -15,6 +15,14 @@ $(VENV)/.installed: pyproject.toml
 	$(VENV)/bin/pip install --quiet --no-cache-dir --upgrade pip
 	$(VENV)/bin/pip install --quiet --no-cache-dir -e '.[test]'
 	touch $@
+
+TABLES := build/tables/tt/nfet.npz
+
+tables: $(TABLES)
+
+# one stamp for all tables, which one run builds together
+$(TABLES): $(VENV)/.installed designs/ota.toml signoff/ota.limits.toml $(wildcard rowgm/*.py)
+	$(ROWGM) tables --request designs/ota.toml
 
 views: $(VIEWS)
 
@@ -29,7 +37,7 @@ signoff: views
 	signoff run signoff/ota.toml
 	$(ROWGM) resistors
 
-test: views
+test: tables views
 	$(VENV)/bin/python -m pytest -q
 	signoff run signoff/ota.toml
 	$(ROWGM) resistors

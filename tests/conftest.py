@@ -15,3 +15,11 @@ def library():
     if not path.is_file():
         pytest.fail(f"{path} is missing")
     return path
+
+
+@pytest.fixture(scope="session")
+def tables_folder():
+    folder = Path(__file__).resolve().parent.parent / "build/tables"
+    if not (folder / "tt/nfet.npz").is_file():
+        pytest.fail(f"{folder} holds no tables; `make tables` builds them")
+    return folder
