@@ -1,0 +1,163 @@
+import math
+
+import numpy as np
+import pytest
+
+from rowgm import lookup, tables
+from rowgm.kit import Corner
+from rowgm.tables import TableError
+
+THERMAL = 0.02585
+SLOPE = 1.3
+TAIL = 0.05
+
+
+def threshold(vsb):
+    return 0.4 + 0.3 * (math.sqrt(0.7 + vsb) - math.sqrt(0.7))
+
+
+def ekv(vgs, vds, vsb, length, shift=0.0):
+    """A smooth EKV-like finger: current, gm and gds in closed form."""
+    x = (vgs - threshold(vsb) - shift) / (2 * SLOPE * THERMAL)
+    soft = np.logaddexp(0, x)
+    base = 2e-6 / length * soft**2
+    channel = 1 + TAIL * vds / length
+    current = base * channel
+    gm = 2e-6 / length * 2 * soft / (1 + np.exp(-x)) / (2 * SLOPE * THERMAL) * channel
+    gds = base * TAIL / length
+    return current, gm, gds
+
+
+def gm_id_of(x):
+    return 1 / (1 + math.exp(-x)) / math.log1p(math.exp(x)) / (SLOPE * THERMAL)
+
+
+def synthetic(path, device="nfet", leakage=0.0, kit="sky130A"):
+    """A table of the grid's shape filled from the closed-form finger."""
+    lengths = np.array(tables.LENGTHS[device])
+    grid = np.meshgrid(lengths, np.array(tables.BODY), tables.VOLTAGES, tables.VOLTAGES, indexing="ij")
+    length, body, gate, drain = grid
+    thresholds = np.vectorize(threshold)(body)
+    x = (gate - thresholds) / (2 * SLOPE * THERMAL)
+    soft = np.logaddexp(0, x)
+    channel = 1 + TAIL * drain / length
+    base = 2e-6 / length * soft**2
+    arrays = {quantity: np.ones(grid[0].shape) * 1e-15 for quantity in tables.SWEPT}
+    arrays["ID"] = base * channel + leakage
+    arrays["GM"] = 2e-6 / length * 2 * soft / (1 + np.exp(-x)) / (2 * SLOPE * THERMAL) * channel
+    arrays["GDS"] = base * TAIL / length
+    arrays["VTH"] = thresholds
+    arrays["VDSAT"] = 0.1 + 0 * length
+    for quantity in tables.NOISE:
+        arrays[quantity] = np.ones(grid[0].shape[:3]) * 1e-24
+    corner = Corner("tt", "tt", 1.2, 27)
+    tables.write(path, tables.header_of(kit, corner, device, 1.0, "45"), arrays, device)
+    return path
+
+
+@pytest.fixture
+def table(tmp_path):
+    return lookup.Device(synthetic(tmp_path / "nfet.npz"))
+
+
+def test_grid_points_come_back_exactly(table):
+    for length in (0.15, 1.0, 8.0):
+        for vgs, vds, vsb in ((0.6, 0.4, 0.0), (0.9, 1.26, 0.2), (0.0, 0.02, 0.4)):
+            current, gm, gds = ekv(vgs, vds, vsb, length)
+            assert table.at("ID", length, vgs, vds, vsb) == pytest.approx(current, rel=1e-9)
+            assert table.at("GM", length, vgs, vds, vsb) == pytest.approx(gm, rel=1e-9)
+            assert table.at("GDS", length, vgs, vds, vsb) == pytest.approx(gds, rel=1e-9)
+
+
+def test_between_grid_points_within_half_a_percent(table):
+    for vgs, vds, vsb in ((0.513, 0.437, 0.13), (0.771, 0.291, 0.31), (0.457, 0.9, 0.07)):
+        current, gm, gds = ekv(vgs, vds, vsb, 0.5)
+        assert table.at("ID", 0.5, vgs, vds, vsb) == pytest.approx(current, rel=5e-3)
+        assert table.at("GM", 0.5, vgs, vds, vsb) == pytest.approx(gm, rel=5e-3)
+        assert table.at("GDS", 0.5, vgs, vds, vsb) == pytest.approx(gds, rel=5e-3)
+
+
+@pytest.mark.parametrize("gm_id", [6.0, 12.0, 18.0, 24.0])
+def test_bias_at_a_gm_id_inverts_the_closed_form(table, gm_id):
+    low, high = -20.0, 20.0
+    for _ in range(200):
+        middle = (low + high) / 2
+        low, high = (middle, high) if gm_id_of(middle) > gm_id else (low, middle)
+    vgs = threshold(0.0) + middle * 2 * SLOPE * THERMAL
+    found = table.bias(gm_id, 1.0, 0.6)
+    assert found["VGS"] == pytest.approx(vgs, abs=1e-3)
+    assert found["GM"] / found["ID"] == pytest.approx(gm_id, rel=5e-3)
+
+
+def test_fingers_round_to_the_nearest_whole_count(table):
+    per_finger = table.bias(12.0, 1.0, 0.6)["ID"]
+    assert table.fingers(2.49 * per_finger, 12.0, 1.0, 0.6) == 2
+    assert table.fingers(2.51 * per_finger, 12.0, 1.0, 0.6) == 3
+    assert table.fingers(0.2 * per_finger, 12.0, 1.0, 0.6) == 1
+
+
+def test_other_questions_follow_from_the_bias(table):
+    found = table.bias(12.0, 1.0, 0.6)
+    assert table.gm_gds(12.0, 1.0, 0.6) == pytest.approx(found["GM"] / found["GDS"])
+    assert table.transit_frequency(12.0, 1.0, 0.6) == pytest.approx(found["GM"] / (2 * math.pi * found["CGG"]))
+    assert table.current_density(12.0, 1.0, 0.6) == pytest.approx(found["ID"] / 1.0)
+    assert table.vdsat(12.0, 1.0, 0.6) == pytest.approx(0.1)
+    current, _, _ = ekv(1.0, 0.02, 0.0, 0.5)
+    assert table.on_resistance(1.0, 0.5) == pytest.approx(0.02 / current, rel=1e-9)
+
+
+def test_the_falling_side_is_taken_wherever_the_peak_lies(tmp_path):
+    # a leakage floor in ID makes gm/ID rise over the first gate voltages before it falls; with no floor it falls
+    # from the first point on
+    plain = lookup.Device(synthetic(tmp_path / "plain.npz"))
+    floored = lookup.Device(synthetic(tmp_path / "floored.npz", leakage=1e-9))
+    for device in (plain, floored):
+        curves = device.curves(1.0, 0.6)
+        ratio = curves["GM"] / curves["ID"]
+        found = device.bias(15.0, 1.0, 0.6)
+        assert found["GM"] / found["ID"] == pytest.approx(15.0, rel=5e-3)
+        assert found["VGS"] > device.gates[int(np.argmax(ratio))]
+    assert np.argmax(plain.curves(1.0, 0.6)["GM"] / plain.curves(1.0, 0.6)["ID"]) == 0
+    assert np.argmax(floored.curves(1.0, 0.6)["GM"] / floored.curves(1.0, 0.6)["ID"]) > 0
+
+
+@pytest.mark.parametrize("length, vgs, vds, vsb, axis", [
+    (0.149, 0.6, 0.6, 0.0, "L 0.149 um is outside"),
+    (8.001, 0.6, 0.6, 0.0, "L 8.001 um is outside"),
+    (0.6, 0.6, 0.6, 0.0, "L 0.6 um is not one of the table's lengths"),
+    (1.0, -0.001, 0.6, 0.0, "VGS -0.001 V is outside"),
+    (1.0, 1.261, 0.6, 0.0, "VGS 1.261 V is outside"),
+    (1.0, 0.6, -0.001, 0.0, "VDS -0.001 V is outside"),
+    (1.0, 0.6, 1.261, 0.0, "VDS 1.261 V is outside"),
+    (1.0, 0.6, 0.6, -0.001, "VSB -0.001 V is outside"),
+    (1.0, 0.6, 0.6, 0.401, "VSB 0.401 V is outside"),
+])
+def test_just_outside_each_axis(table, length, vgs, vds, vsb, axis):
+    with pytest.raises(TableError, match=axis):
+        table.at("ID", length, vgs, vds, vsb)
+
+
+def test_edges_of_each_axis_are_inside(table):
+    for length, vgs, vds, vsb in ((0.15, 0.0, 0.0, 0.0), (8.0, 1.26, 1.26, 0.4)):
+        table.at("ID", length, vgs, vds, vsb)
+
+
+def test_gm_id_outside_the_curve(table):
+    curves = table.curves(1.0, 0.6)
+    ratio = curves["GM"] / curves["ID"]
+    with pytest.raises(TableError, match="gm/ID .* is outside"):
+        table.bias(float(ratio.max()) * 1.01, 1.0, 0.6)
+    with pytest.raises(TableError, match="gm/ID .* is outside"):
+        table.bias(float(ratio.min()) * 0.99, 1.0, 0.6)
+    for bad in (0.0, -5.0, float("nan")):
+        with pytest.raises(TableError, match="gm/ID"):
+            table.bias(bad, 1.0, 0.6)
+
+
+def test_a_question_off_the_table(table):
+    with pytest.raises(TableError, match="current"):
+        table.fingers(-1e-6, 12.0, 1.0, 0.6)
+    with pytest.raises(TableError, match="noise density"):
+        table.noise("ID", 1.0, 0.6)
+    with pytest.raises(TableError, match="VDS 0 V must be above zero"):
+        table.on_resistance(1.0, 0.5, vds=0.0)

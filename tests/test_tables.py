@@ -1,0 +1,218 @@
+import json
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from rowgm import kit, lookup, rawfile, request, tables
+from rowgm.tables import TableError
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests/cases/tables"
+
+
+def corner_named(name):
+    limits = request.read(ROOT / "designs/ota.toml").limits
+    return next(corner for corner in kit.corners(ROOT / limits) if corner.name == name)
+
+
+def direct(folder, corner, device, length, fingers, vgs, vds, vsb):
+    """ID, gm and gds of a device of whole one-finger instances, as the netlister writes them, from one op."""
+    sign = 1 if device == "nfet" else -1
+    name = tables.model("sky130A", device)
+    lines = [kit.header("sky130A", corner, f"{device} operating point").rstrip("\n"),
+             f"vd d 0 {sign * vds}", f"vg g 0 {sign * vgs}", f"vb b 0 {-sign * vsb}"]
+    lines += [f"x{k} d g 0 b {name} w=1 l={length} nf=1" for k in range(fingers)]
+    lines += [".control", "op", "print i(vd)"]
+    lines += [f"print @m.x{k}.m{name}[gm] @m.x{k}.m{name}[gds]" for k in range(fingers)]
+    lines += [".endc", ".end"]
+    log = kit.run(folder, "\n".join(lines) + "\n")
+    printed = dict(re.findall(r"(?m)^(\S+) = (\S+)$", log))
+    current = abs(float(printed["i(vd)"]))
+    gm = sum(float(printed[f"@m.x{k}.m{name}[gm]"]) for k in range(fingers))
+    gds = sum(float(printed[f"@m.x{k}.m{name}[gds]"]) for k in range(fingers))
+    return current, gm, gds
+
+
+@pytest.mark.parametrize("corner, device, length, fingers, vgs, vds, vsb", [
+    ("tt", "nfet", 0.75, 7, 0.553, 0.437, 0.13),
+    ("tt", "pfet", 1.5, 5, 0.617, 0.473, 0.13),
+    ("ss_cold", "pfet", 0.35, 3, 0.781, 0.291, 0.31),
+    ("tt", "nfet", 0.15, 2, 1.14, 0.031, 0.0),
+])
+def test_lookup_against_a_direct_operating_point(tables_folder, tmp_path, corner, device, length, fingers, vgs,
+                                                 vds, vsb):
+    table = lookup.Device(tables_folder / corner / f"{device}.npz", kit="sky130A", device=device, corner=corner)
+    current, gm, gds = direct(tmp_path, corner_named(corner), device, length, fingers, vgs, vds, vsb)
+    assert fingers * table.at("ID", length, vgs, vds, vsb) == pytest.approx(current, rel=0.02)
+    assert fingers * table.at("GM", length, vgs, vds, vsb) == pytest.approx(gm, rel=0.02)
+    assert fingers * table.at("GDS", length, vgs, vds, vsb) == pytest.approx(gds, rel=0.02)
+
+
+def test_pfet_values_are_source_referred_magnitudes(tables_folder):
+    header, arrays = tables.read(tables_folder / "tt/pfet.npz", device="pfet")
+    assert header["sign"] == "source-referred magnitudes for both types"
+    saturated = arrays["ID"][:, 0, -1, -1]
+    assert np.all(saturated > 1e-6)
+    assert np.all(arrays["VTH"][:, 0, 32, 32] > 0.2)
+    assert np.all(arrays["GM"][:, 0, 32, 32] > 0)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the kit's models change with finger width within a bin, so "
+                   "a 2 um finger differs from two 1 um fingers by far more than 2 % (rowgm:tables:finger_scaling)")
+@pytest.mark.parametrize("device", ["nfet", "pfet"])
+def test_two_micron_table_is_twice_the_one_micron_table(tables_folder, device):
+    _, single = tables.read(tables_folder / f"tt/{device}.npz", finger_width=1.0)
+    _, double = tables.read(tables_folder / f"tt/{device}_w2.npz", finger_width=2.0)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        ratio = single["GM"] / single["ID"]
+    drains = single["VDS"][None, None, None, :]
+    region = (ratio > 5) & (ratio < 20) & (drains >= 0.2) & (drains <= 1.0)
+    for quantity in ("ID", "GM", "GDS"):
+        error = np.abs(double[quantity][region] / (2 * single[quantity][region]) - 1)
+        assert error.max() <= 0.02, f"{quantity} differs by up to {100 * error.max():.1f} %"
+
+
+def test_noise_densities_are_stored(tables_folder):
+    table = lookup.Device(tables_folder / "tt/nfet.npz")
+    # thermal noise of a saturated finger lies between 2 kT gm and 4 kT gm times a few
+    gm = table.at("GM", 1.0, 0.7, 0.6)
+    thermal = table.noise("STH", 1.0, 0.7)
+    boltzmann = 1.380649e-23 * 300.15
+    assert 2 * boltzmann * gm < thermal < 8 * boltzmann * gm
+    assert table.noise("SFL", 1.0, 0.7) > 0
+
+
+# bad tables
+
+@pytest.fixture
+def good_table(tables_folder, tmp_path):
+    path = tmp_path / "nfet.npz"
+    shutil.copy(tables_folder / "tt/nfet.npz", path)
+    return path
+
+
+def rewrite(path, header=None, drop=None):
+    with np.load(path) as stored:
+        arrays = {key: stored[key] for key in stored.files}
+    if header is not None:
+        arrays["header"] = np.array(json.dumps(header(json.loads(str(arrays["header"])))))
+    if drop:
+        del arrays[drop]
+    with open(path, "wb") as handle:
+        np.savez(handle, **arrays)
+
+
+def test_a_missing_table(tmp_path):
+    with pytest.raises(TableError, match="no such table"):
+        tables.read(tmp_path / "tt/nfet.npz")
+
+
+def test_a_truncated_table(good_table):
+    data = good_table.read_bytes()
+    good_table.write_bytes(data[: len(data) // 2])
+    with pytest.raises(TableError, match="not a readable table"):
+        tables.read(good_table)
+
+
+def test_a_garbled_table(good_table):
+    good_table.write_bytes(b"PK\x03\x04" + bytes(range(256)) * 8)
+    with pytest.raises(TableError, match="not a readable table"):
+        tables.read(good_table)
+
+
+def test_a_table_of_another_kit(good_table):
+    rewrite(good_table, header=lambda header: {**header, "kit": "nokit"})
+    with pytest.raises(TableError, match="names kit 'nokit', expected 'sky130A'"):
+        tables.read(good_table, kit="sky130A")
+    with pytest.raises(TableError, match="nokit nfet, which rowgm does not size"):
+        tables.read(good_table)
+
+
+def test_a_table_of_another_corner_or_width(good_table):
+    with pytest.raises(TableError, match="names corner 'tt', expected 'ss'"):
+        tables.read(good_table, corner="ss")
+    with pytest.raises(TableError, match="names finger_width 1.0, expected 2.0"):
+        tables.read(good_table, finger_width=2.0)
+
+
+def test_a_table_without_a_quantity(good_table):
+    rewrite(good_table, drop="GDS")
+    with pytest.raises(TableError, match="no GDS"):
+        tables.read(good_table)
+
+
+def test_a_table_with_a_garbled_header(good_table):
+    with np.load(good_table) as stored:
+        arrays = {key: stored[key] for key in stored.files}
+    arrays["header"] = np.array("{kit: sky130A")
+    with open(good_table, "wb") as handle:
+        np.savez(handle, **arrays)
+    with pytest.raises(TableError, match="header is garbled"):
+        tables.read(good_table)
+
+
+# bad requests and runs
+
+def rowgm(*arguments, cwd=ROOT):
+    return subprocess.run([sys.executable, "-m", "rowgm", *arguments], cwd=cwd, capture_output=True, text=True)
+
+
+def test_the_kit_nokit_stops_the_build_and_writes_nothing(tmp_path):
+    result = rowgm("tables", "--request", str(CASES / "nokit.toml"), "--build", str(tmp_path / "build"))
+    assert result.returncode == 2
+    assert "kit: nokit is not a kit that rowgm sizes" in result.stderr
+    assert not (tmp_path / "build").exists()
+
+
+def test_a_request_without_the_finger_width_stops_the_build(tmp_path):
+    result = rowgm("tables", "--request", str(CASES / "no_finger_width.toml"), "--build", str(tmp_path / "build"))
+    assert result.returncode == 2
+    assert "finger_width: missing" in result.stderr
+    assert not (tmp_path / "build").exists()
+
+
+def test_a_failed_process_fails_the_build(monkeypatch, tmp_path):
+    def broken():
+        raise TableError("no sweep.raw")
+    monkeypatch.setattr(tables, "jobs_of", lambda *arguments: [])
+    reports = []
+    with pytest.raises(TableError, match="broken: no sweep.raw"):
+        tables.build(request.read(ROOT / "designs/ota.toml"), tmp_path, 1, extra=[("broken", broken)],
+                     report=reports.append)
+    assert reports[-1] == "tables: broken failed (1 of 1)"
+
+
+def raw_plot(names, rows, flags="real"):
+    lines = ["Title: * case", "Date: today", "Plotname: DC transfer characteristic", f"Flags: {flags}",
+             f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
+    lines += [f"\t{k}\t{name}\tvoltage" for k, name in enumerate(names)]
+    lines.append("Binary:")
+    return ("\n".join(lines) + "\n").encode() + np.array(rows, dtype="<f8").tobytes()
+
+
+def test_raw_files_with_two_plots(tmp_path):
+    path = tmp_path / "two.raw"
+    path.write_bytes(raw_plot(["v(a)", "v(b)"], [[1, 2], [3, 4]]) + raw_plot(["v(c)"], [[5]]))
+    plots = rawfile.read(path)
+    assert [sorted(vectors) for _, vectors in plots] == [["v(a)", "v(b)"], ["v(c)"]]
+    assert list(plots[0][1]["v(b)"]) == [2, 4]
+
+
+@pytest.mark.parametrize("content, message", [
+    (raw_plot(["v(a)"], [[1], [2]])[:-4], "cut off"),
+    (raw_plot(["v(a)"], [[1]], flags="complex"), "is not real"),
+    (raw_plot(["v(a)"], [[1]]).replace(b"\t0\tv(a)", b"\t7\tv(a)"), "garbled"),
+    (raw_plot(["v(a)"], [[1]]).replace(b"No. Points: 1\n", b""), "no point count"),
+    (b"Title: * case\nDate: today\n", "cut off"),
+    (b"", "empty"),
+])
+def test_bad_raw_files(tmp_path, content, message):
+    path = tmp_path / "bad.raw"
+    path.write_bytes(content)
+    with pytest.raises(rawfile.RawError, match=message):
+        rawfile.read(path)
