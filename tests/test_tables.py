@@ -53,6 +53,53 @@ def test_lookup_against_a_direct_operating_point(tables_folder, tmp_path, corner
     assert fingers * table.at("GDS", length, vgs, vds, vsb) == pytest.approx(gds, rel=0.02)
 
 
+@pytest.mark.parametrize("corner, device, length, vgs, vds, vsb", [
+    ("tt", "nfet", 0.75, 0.553, 0.437, 0.13),
+    ("ss_cold", "pfet", 0.35, 0.781, 0.291, 0.31),
+    ("tt", "nfet", 1.0, 1.0, 0.05, 0.0),
+])
+def test_gate_and_drain_capacitance_against_an_ac_analysis(tables_folder, tmp_path, corner, device, length, vgs,
+                                                          vds, vsb):
+    # the table adds the overlap and junction parts to BSIM4's intrinsic capacitances; an ac current at 1 MHz
+    # into the gate or the drain holds all of them
+    sign = 1 if device == "nfet" else -1
+    name = tables.model("sky130A", device)
+    table = lookup.Device(tables_folder / corner / f"{device}.npz")
+    for port, quantity in (("g", "CGG"), ("d", "CDD")):
+        drive = {"g": "", "d": ""}
+        drive[port] = " ac 1"
+        deck = (kit.header("sky130A", corner_named(corner), f"{quantity} of one finger")
+                + f"vd d 0 {sign * vds}{drive['d']}\nvg g 0 {sign * vgs}{drive['g']}\nvb b 0 {-sign * vsb}\n"
+                + f"x1 d g 0 b {name} w=1 l={length} nf=1\n.control\nac lin 1 1e6 1e6\n"
+                + f"let capacitance = abs(imag(i(v{port}))) / (2 * pi * 1e6)\nprint capacitance\n.endc\n.end\n")
+        log = kit.run(tmp_path / quantity, deck)
+        measured = float(re.search(r"(?m)^capacitance = (\S+)$", log).group(1))
+        assert table.at(quantity, length, vgs, vds, vsb) == pytest.approx(measured, rel=0.02)
+
+
+@pytest.mark.parametrize("corner, device, length, vgs", [("tt", "nfet", 1.0, 0.6), ("tt", "pfet", 0.5, 0.56)])
+def test_thermal_noise_against_a_loaded_drain(tables_folder, tmp_path, corner, device, length, vgs):
+    # a second circuit: the drain is loaded by a resistor, and the channel's noise is read as a voltage there
+    table = lookup.Device(tables_folder / corner / f"{device}.npz")
+    sign = 1 if device == "nfet" else -1
+    name = tables.model("sky130A", device)
+    load = 1e5
+    supply = tables.NOISE_VDS + table.at("ID", length, vgs, tables.NOISE_VDS) * load
+    deck = (kit.header("sky130A", corner_named(corner), "loaded drain")
+            + f"vs s 0 {sign * supply}\nrload s d {load:g}\nvg g 0 {sign * vgs} ac 1\n"
+            + f"x1 d g 0 0 {name} w=1 l={length} nf=1\n.control\nset filetype=binary\n"
+            + "noise v(d) vg dec 1 1e3 1e4 1\nsetplot previous\nwrite noise.raw\nop\n"
+            + f"print v(d) @m.x1.m{name}[gds]\n.endc\n.end\n")
+    log = kit.run(tmp_path, deck)
+    printed = dict(re.findall(r"(?m)^(\S+) = (\S+)$", log))
+    drain = abs(float(printed["v(d)"]))
+    output = 1 / (1 / load + float(printed[f"@m.x1.m{name}[gds]"]))
+    _, vectors = rawfile.read(tmp_path / "noise.raw")[0]
+    channel = vectors[f"onoise.m.x1.m{name}.id"][0] ** 2 / output**2
+    assert drain == pytest.approx(tables.NOISE_VDS, abs=0.01)
+    assert table.noise("STH", length, vgs) == pytest.approx(channel, rel=0.03)
+
+
 def test_pfet_values_are_source_referred_magnitudes(tables_folder):
     header, arrays = tables.read(tables_folder / "tt/pfet.npz", device="pfet")
     assert header["sign"] == "source-referred magnitudes for both types"
@@ -75,16 +122,6 @@ def test_two_micron_table_is_twice_the_one_micron_table(tables_folder, device):
     for quantity in ("ID", "GM", "GDS"):
         error = np.abs(double[quantity][region] / (2 * single[quantity][region]) - 1)
         assert error.max() <= 0.02, f"{quantity} differs by up to {100 * error.max():.1f} %"
-
-
-def test_noise_densities_are_stored(tables_folder):
-    table = lookup.Device(tables_folder / "tt/nfet.npz")
-    # thermal noise of a saturated finger lies between 2 kT gm and 4 kT gm times a few
-    gm = table.at("GM", 1.0, 0.7, 0.6)
-    thermal = table.noise("STH", 1.0, 0.7)
-    boltzmann = 1.380649e-23 * 300.15
-    assert 2 * boltzmann * gm < thermal < 8 * boltzmann * gm
-    assert table.noise("SFL", 1.0, 0.7) > 0
 
 
 # bad tables
