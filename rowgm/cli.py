@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import kit, netlist, point as points, request as requests, resistors, tables
+from . import kit, netlist, passives, point as points, request as requests, resistors, tables
 from .layout import ota as layout
 from .layout.shapes import LayoutError
 
@@ -36,8 +36,10 @@ def views(args):
 
 def build_tables(args):
     request = requests.read(args.request)
-    tables.build(request, args.build, args.jobs, report=lambda text: print(text, file=sys.stderr, flush=True))
-    print(f"tables of {request.kit} in {args.build}/tables")
+    extra = passives.work(request, args.build)
+    tables.build(request, args.build, args.jobs, extra=extra,
+                 report=lambda text: print(text, file=sys.stderr, flush=True))
+    print(f"tables of {request.kit} in {args.build}/tables, with {passives.NAME}")
 
 
 def compare_resistors(args):

@@ -17,7 +17,7 @@ def _line(data, at, path):
 
 
 def read(path):
-    """Every plot of the file, in order, as (plot name, {vector name: array})."""
+    """Every plot of the file, in order, as (plot name, {vector name: array}). The arrays of an ac plot are complex."""
     path = Path(path)
     if not path.is_file():
         raise RawError(f"{path}: no such raw file")
@@ -50,19 +50,23 @@ def read(path):
                 raise RawError(f"{path}: header line {line!r} is garbled")
             fields[key.strip()] = value.strip()
 
-        flags = fields.get("Flags", "")
-        if "complex" in flags or "real" not in flags:
-            raise RawError(f"{path}: plot {fields.get('Plotname')!r} is not real ({flags!r})")
+        flags = fields.get("Flags", "").split()
+        if "complex" in flags:
+            dtype = "<c16"
+        elif "real" in flags:
+            dtype = "<f8"
+        else:
+            raise RawError(f"{path}: plot {fields.get('Plotname')!r} is neither real nor complex ({flags!r})")
         try:
             points = int(fields["No. Points"])
         except (KeyError, ValueError):
             raise RawError(f"{path}: plot {fields.get('Plotname')!r} has no point count") from None
         if not names or len(names) != int(fields.get("No. Variables", "-1")):
             raise RawError(f"{path}: plot {fields.get('Plotname')!r} lists no variables")
-        size = points * len(names) * 8
+        size = points * len(names) * np.dtype(dtype).itemsize
         if at + size > len(data):
             raise RawError(f"{path}: plot {fields.get('Plotname')!r} is cut off")
-        values = np.frombuffer(data, dtype="<f8", count=points * len(names), offset=at)
+        values = np.frombuffer(data, dtype=dtype, count=points * len(names), offset=at)
         values = values.reshape(points, len(names))
         at += size
         plots.append((fields.get("Plotname", ""), {name: values[:, k].copy() for k, name in enumerate(names)}))
