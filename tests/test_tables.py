@@ -242,7 +242,7 @@ def test_raw_files_with_two_plots(tmp_path):
 
 @pytest.mark.parametrize("content, message", [
     (raw_plot(["v(a)"], [[1], [2]])[:-4], "cut off"),
-    (raw_plot(["v(a)"], [[1]], flags="complex"), "is not real"),
+    (raw_plot(["v(a)"], [[1]], flags="padded"), "neither real nor complex"),
     (raw_plot(["v(a)"], [[1]]).replace(b"\t0\tv(a)", b"\t7\tv(a)"), "garbled"),
     (raw_plot(["v(a)"], [[1]]).replace(b"No. Points: 1\n", b""), "no point count"),
     (b"Title: * case\nDate: today\n", "cut off"),
