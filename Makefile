@@ -4,7 +4,7 @@ ROWGM := $(VENV)/bin/rowgm
 POINT := designs/ota/point.toml
 VIEWS := build/views/ota/ota.spice build/views/ota/ota.params.spice build/gds/ota.gds
 
-.PHONY: all install tables views accept signoff test clean
+.PHONY: all install tables charts tables-benchmark views accept signoff test clean
 
 all: views
 
@@ -13,7 +13,7 @@ install: $(VENV)/.installed
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --no-cache-dir --upgrade pip
-	$(VENV)/bin/pip install --quiet --no-cache-dir -e '.[test]'
+	$(VENV)/bin/pip install --quiet --no-cache-dir -e '.[test,docs]'
 	touch $@
 
 TABLES := build/tables/tt/nfet.npz
@@ -23,6 +23,14 @@ tables: $(TABLES)
 # one stamp for all tables, which one run builds together
 $(TABLES): $(VENV)/.installed designs/ota.toml signoff/ota.limits.toml $(wildcard rowgm/*.py)
 	$(ROWGM) tables --request designs/ota.toml
+
+# the charts are committed with docs/tables.md
+charts: $(TABLES)
+	$(VENV)/bin/python -m rowgm.charts --request designs/ota.toml --output docs/tables
+
+# JOBS=N sets the workers, else the cores that make may use
+tables-benchmark: $(VENV)/.installed
+	$(VENV)/bin/python -m rowgm.benchmark --request designs/ota.toml $(if $(JOBS),--jobs $(JOBS))
 
 views: $(VIEWS)
 

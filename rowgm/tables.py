@@ -68,10 +68,20 @@ def deck(kit, corner, device, width):
     """One process a device and corner. Every length is its own instance on the same sources, since the kit picks
     a model bin from each instance's length and width when the netlist is read, and an altered length would keep
     the old bin. The process then loops over the body voltages."""
+    title = f"{device} table at {corner.name}, {width:g} um fingers"
+    return _deck(kit, corner, device, width, LENGTHS[device], BODY, title)
+
+
+def point_deck(kit, corner, device, width, length, body):
+    """One instance at one body voltage, with that point's noise runs and its one dc sweep."""
+    title = f"{device} table point at {corner.name}, {width:g} um fingers, L = {length:g} um, VSB = {body:g} V"
+    return _deck(kit, corner, device, width, (length,), (body,), title)
+
+
+def _deck(kit, corner, device, width, lengths, bodies, title):
     name = model(kit, device)
     sign = 1 if device == "nfet" else -1
-    lengths = LENGTHS[device]
-    lines = [kits.header(kit, corner, f"{device} table at {corner.name}, {width:g} um fingers").rstrip("\n"),
+    lines = [kits.header(kit, corner, title).rstrip("\n"),
              "vd dd 0 0", "vsense dd d 0", "hout out 0 vsense 1", "vg g 0 0 ac 1", "vb b 0 0"]
     lines += [f"x{k} d g 0 b {name} w={width:g} l={length:g} nf=1" for k, length in enumerate(lengths)]
     lines += [".control", "set filetype=binary", "set appendwrite"]
@@ -79,7 +89,7 @@ def deck(kit, corner, device, width):
     # noise runs before any save, which would drop the per-device noise vectors. The integrated plot follows the
     # spectral one only when there are two frequencies or more.
     lines.append(f"alter vd dc = {sign * NOISE_VDS:g}")
-    for body in BODY:
+    for body in bodies:
         lines.append(f"alter vb dc = {-sign * body:g}")
         for vgs in VOLTAGES:
             lines += [f"alter vg dc = {sign * vgs:g}",
@@ -89,7 +99,7 @@ def deck(kit, corner, device, width):
     saved = [f"@m.x{k}.m{name}[{quantity}]" for k in range(len(lengths)) for quantity in SAVED]
     lines.append("save v(d) v(g) v(b) " + " ".join(saved))
     stop = sign * VOLTAGES[-1]
-    for body in BODY:
+    for body in bodies:
         lines += [f"alter vb dc = {-sign * body:g}",
                   f"dc vd 0 {stop:g} {sign * STEP:g} vg 0 {stop:g} {sign * STEP:g}",
                   "write sweep.raw", "destroy all"]
@@ -103,12 +113,12 @@ def _vector(vectors, key, where):
     return vectors[key]
 
 
-def collect(folder, kit, device):
-    """The run folder's raw files as the table's arrays."""
+def collect(folder, kit, device, lengths=None, bodies=BODY):
+    """The run folder's raw files as the table's arrays, over the lengths and body voltages of its deck."""
     name = model(kit, device)
     sign = 1 if device == "nfet" else -1
-    lengths = LENGTHS[device]
-    grid = (len(lengths), len(BODY), len(VOLTAGES), len(VOLTAGES))
+    lengths = LENGTHS[device] if lengths is None else lengths
+    grid = (len(lengths), len(bodies), len(VOLTAGES), len(VOLTAGES))
     arrays = {quantity: np.empty(grid) for quantity in SWEPT}
 
     try:
@@ -116,10 +126,10 @@ def collect(folder, kit, device):
         noises = rawfile.read(Path(folder) / "noise.raw")
     except rawfile.RawError as error:
         raise TableError(str(error)) from None
-    if len(sweeps) != len(BODY):
-        raise TableError(f"{folder}/sweep.raw: {len(sweeps)} sweeps, expected {len(BODY)}")
-    if len(noises) != len(BODY) * len(VOLTAGES):
-        raise TableError(f"{folder}/noise.raw: {len(noises)} noise runs, expected {len(BODY) * len(VOLTAGES)}")
+    if len(sweeps) != len(bodies):
+        raise TableError(f"{folder}/sweep.raw: {len(sweeps)} sweeps, expected {len(bodies)}")
+    if len(noises) != len(bodies) * len(VOLTAGES):
+        raise TableError(f"{folder}/noise.raw: {len(noises)} noise runs, expected {len(bodies) * len(VOLTAGES)}")
 
     expected_gate = np.repeat(sign * VOLTAGES, len(VOLTAGES))
     expected_drain = np.tile(sign * VOLTAGES, len(VOLTAGES))
@@ -129,7 +139,7 @@ def collect(folder, kit, device):
         if gate.shape != expected_gate.shape:
             raise TableError(f"{where}: {gate.size} points, expected {expected_gate.size}")
         if (np.abs(gate - expected_gate).max() > 1e-9 or np.abs(drain - expected_drain).max() > 1e-9
-                or np.abs(body + sign * BODY[j]).max() > 1e-9):
+                or np.abs(body + sign * bodies[j]).max() > 1e-9):
             raise TableError(f"{where}: the swept voltages are not the table's grid")
         for k in range(len(lengths)):
             raw = {}

@@ -15,7 +15,7 @@ The project needs these tools on PATH, and sky130A under `$PDK_ROOT`:
 
 | tool | used for |
 |---|---|
-| python3.11 | the package, in .venv (gdstk, NumPy, pytest from PyPI) |
+| python3.11 | the package, in .venv (gdstk, NumPy, pytest and matplotlib from PyPI) |
 | ngspice | the benches |
 | Magic, Netgen, KLayout | DRC, extraction and LVS, run by signoff |
 | signoff | the project's sign-off (`signoff run signoff/ota.toml`) |
@@ -30,6 +30,8 @@ Only a sign-off run whose last line is SIGNOFF PASS is signed off. Sign-off's LV
 | `make accept` | build/views/ota/ota.spice | designs/ota/ota.spice (committed, held equal by sign-off's rebuilt check) |
 | `make signoff` | the views, benches/ | build/signoff/ota/, then `rowgm resistors` |
 | `rowgm resistors` | build/views/ota/ota.spice, build/signoff/ota/netlists/ota.spice | nothing; exits 1 when a poly resistor's third terminal or length differs between the schematic and the extracted netlist |
+| `make charts` | build/tables | docs/tables/*.png (committed), the charts of docs/tables.md |
+| `make tables-benchmark` | designs/ota.toml | build/benchmark/; prints the wall times of the table build and of one ngspice process a point |
 
 A design point with a missing key, a value of the wrong sign, a length under the kit's least, or a kit that rowgm does not draw stops `rowgm views` with a message that names the key, and nothing is written.
 
@@ -42,5 +44,5 @@ A design point with a missing key, a value of the wrong sign, a length under the
 | designs/ota/ | the design point and the committed schematic netlist |
 | benches/ | ngspice decks run by signoff |
 | signoff/ | the sign-off configuration, the locked specification and the pending list |
-| docs/ | the first-cut hand calculation (ota-first-cut.md), the layout (ota-layout.md) and the review table (review.md) |
+| docs/ | the first-cut hand calculation (ota-first-cut.md), the layout (ota-layout.md), the review table (review.md) and the gm/ID tables (tables.md, with its charts in docs/tables/) |
 | tests/ | pytest, with tests/cases for inputs written here and tests/fixtures for files taken from elsewhere |
