@@ -145,8 +145,8 @@ def main(argv=None):
             point_seconds, points = by_point(request, folder / "points", workers)
             times.append((whole_seconds, point_seconds))
             print(f"round {number}: whole build {processes} ngspice processes {whole_seconds:.1f} s, "
-                  f"by point {points} processes {point_seconds:.1f} s, ratio {point_seconds / whole_seconds:.2f}",
-                  flush=True)
+                  f"by point {points} processes {point_seconds:.1f} s, ratio {point_seconds / whole_seconds:.2f}, "
+                  f"load average {os.getloadavg()[0]:.2f}", flush=True)
         whole_seconds, point_seconds = (float(np.median(column)) for column in zip(*times))
         print(f"median of {args.rounds}: whole build {whole_seconds:.1f} s, by point {point_seconds:.1f} s, "
               f"ratio {point_seconds / whole_seconds:.2f}")
