@@ -30,7 +30,7 @@ Only a sign-off run whose last line is SIGNOFF PASS is signed off. Sign-off's LV
 | `make accept` | build/views/ota/ota.spice | designs/ota/ota.spice (committed, held equal by sign-off's rebuilt check) |
 | `make signoff` | the views, benches/ | build/signoff/ota/, then `rowgm resistors` |
 | `rowgm resistors` | build/views/ota/ota.spice, build/signoff/ota/netlists/ota.spice | nothing; exits 1 when a poly resistor's third terminal or length differs between the schematic and the extracted netlist |
-| `make charts` | build/tables | docs/tables/*.png (committed), the charts of docs/tables.md |
+| `make charts` | build/tables | docs/tables/*.png, the committed charts of the tables |
 | `make tables-benchmark` | designs/ota.toml | build/benchmark/; prints the wall times of the table build and of one ngspice process a point |
 
 A design point with a missing key, a value of the wrong sign, a length under the kit's least, or a kit that rowgm does not draw stops `rowgm views` with a message that names the key, and nothing is written.
