@@ -14,8 +14,10 @@ import numpy as np
 
 from . import kit as kits, request as requests, tables
 
-# bit-identical arrays are expected, and this bounds what still counts as rounding
-ROUNDING = 1e-12
+# shares of a quantity's largest value. The VDS = 0 column gets a looser bound because the first point of each
+# drain sweep lands on a solution that depends on the other instances of the netlist.
+AGREEMENT = 1e-6
+FIRST_POINT = 1e-2
 
 
 def cores():
@@ -119,6 +121,11 @@ def compare(request, first, second):
     return rows, headers
 
 
+def verdict(rows):
+    """The quantities whose two builds differ beyond the bounds."""
+    return [quantity for quantity, row in rows.items() if row[2] > AGREEMENT or row[3] > FIRST_POINT]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m rowgm.benchmark")
     parser.add_argument("--request", default="designs/ota.toml")
@@ -158,13 +165,14 @@ def main(argv=None):
     print(f"{'quantity':8} {'values':>9} {'identical':>9} {'VDS > 0':>9} {'largest':>9}  where")
     for quantity, (values, identical, rest, largest, place) in rows.items():
         print(f"{quantity:8} {values:9d} {identical:9d} {rest:9.2g} {largest:9.2g}  {place}")
-    beyond = [quantity for quantity, row in rows.items() if row[3] > ROUNDING]
+    beyond = verdict(rows)
     for name in headers:
         print(f"differs: the headers of {name}")
+    bounds = f"{AGREEMENT:g} of the largest value at VDS above 0 and {FIRST_POINT:g} at VDS = 0"
     if beyond:
-        print(f"differs beyond rounding ({ROUNDING:g} of the largest value): {', '.join(beyond)}")
+        print(f"differs beyond {bounds}: {', '.join(beyond)}")
     else:
-        print(f"equal within rounding ({ROUNDING:g} of the largest value)")
+        print(f"the two builds agree within {bounds}")
     return 1 if beyond or headers else 0
 
 

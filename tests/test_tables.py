@@ -47,10 +47,13 @@ def direct(folder, corner, device, length, fingers, vgs, vds, vsb):
 def test_lookup_against_a_direct_operating_point(tables_folder, tmp_path, corner, device, length, fingers, vgs,
                                                  vds, vsb):
     table = lookup.Device(tables_folder / corner / f"{device}.npz", kit="sky130A", device=device, corner=corner)
-    current, gm, gds = direct(tmp_path, corner_named(corner), device, length, fingers, vgs, vds, vsb)
-    assert fingers * table.at("ID", length, vgs, vds, vsb) == pytest.approx(current, rel=0.02)
-    assert fingers * table.at("GM", length, vgs, vds, vsb) == pytest.approx(gm, rel=0.02)
-    assert fingers * table.at("GDS", length, vgs, vds, vsb) == pytest.approx(gds, rel=0.02)
+    measured = dict(zip(("ID", "GM", "GDS"), direct(tmp_path, corner_named(corner), device, length, fingers, vgs,
+                                                       vds, vsb)))
+    looked_up = {quantity: fingers * table.at(quantity, length, vgs, vds, vsb) for quantity in measured}
+    print(f"{corner} {device} {fingers} x {length} um: " + ", ".join(
+        f"{quantity} {100 * (looked_up[quantity] / value - 1):+.2f} %" for quantity, value in measured.items()))
+    for quantity, value in measured.items():
+        assert looked_up[quantity] == pytest.approx(value, rel=0.02)
 
 
 @pytest.mark.parametrize("corner, device, length, vgs, vds, vsb", [
@@ -74,7 +77,9 @@ def test_gate_and_drain_capacitance_against_an_ac_analysis(tables_folder, tmp_pa
                 + f"let capacitance = abs(imag(i(v{port}))) / (2 * pi * 1e6)\nprint capacitance\n.endc\n.end\n")
         log = kit.run(tmp_path / quantity, deck)
         measured = float(re.search(r"(?m)^capacitance = (\S+)$", log).group(1))
-        assert table.at(quantity, length, vgs, vds, vsb) == pytest.approx(measured, rel=0.02)
+        looked_up = table.at(quantity, length, vgs, vds, vsb)
+        print(f"{corner} {device} {length} um {quantity}: {100 * (looked_up / measured - 1):+.2f} %")
+        assert looked_up == pytest.approx(measured, rel=0.02)
 
 
 @pytest.mark.parametrize("corner, device, length, vgs", [("tt", "nfet", 1.0, 0.6), ("tt", "pfet", 0.5, 0.56)])
@@ -97,6 +102,7 @@ def test_thermal_noise_against_a_loaded_drain(tables_folder, tmp_path, corner, d
     _, vectors = rawfile.read(tmp_path / "noise.raw")[0]
     channel = vectors[f"onoise.m.x1.m{name}.id"][0] ** 2 / output**2
     assert drain == pytest.approx(tables.NOISE_VDS, abs=0.01)
+    print(f"{corner} {device} {length} um STH: {100 * (table.noise('STH', length, vgs) / channel - 1):+.2f} %")
     assert table.noise("STH", length, vgs) == pytest.approx(channel, rel=0.03)
 
 
@@ -119,9 +125,11 @@ def test_two_micron_table_is_twice_the_one_micron_table(tables_folder, device):
         ratio = single["GM"] / single["ID"]
     drains = single["VDS"][None, None, None, :]
     region = (ratio > 5) & (ratio < 20) & (drains >= 0.2) & (drains <= 1.0)
-    for quantity in ("ID", "GM", "GDS"):
-        error = np.abs(double[quantity][region] / (2 * single[quantity][region]) - 1)
-        assert error.max() <= 0.02, f"{quantity} differs by up to {100 * error.max():.1f} %"
+    ratios = {quantity: double[quantity][region] / (2 * single[quantity][region]) for quantity in ("ID", "GM", "GDS")}
+    print(f"{device} 2 um over twice 1 um: " + ", ".join(
+        f"{quantity} {100 * (ratio.min() - 1):+.0f} to {100 * (ratio.max() - 1):+.0f} %" for quantity, ratio in ratios.items()))
+    for quantity, ratio in ratios.items():
+        assert np.abs(ratio - 1).max() <= 0.02, f"{quantity} differs by up to {100 * np.abs(ratio - 1).max():.1f} %"
 
 
 # bad tables
