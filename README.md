@@ -7,7 +7,7 @@ rowgm sizes and draws the amplifier of a switched-RC delta-sigma audio modulator
 On a fresh clone:
 
     make        # installs into .venv and builds the views of the default design
-    make test   # builds the views, runs the tests and the whole sign-off
+    make test   # builds the tables and the views, runs the tests and the whole sign-off
 
 ## Tools
 
@@ -27,30 +27,16 @@ Only a sign-off run whose last line is SIGNOFF PASS is signed off. Sign-off's LV
 | command | reads | writes |
 |---|---|---|
 | `rowgm views` | designs/ota/point.toml | build/views/ota/ota.spice, ota.params.spice, build/gds/ota.gds |
-| `rowgm tables` | designs/ota.toml, signoff/ota.limits.toml | build/tables/CORNER/DEVICE.npz, build/tables/passives.toml |
+| `rowgm tables` | designs/ota.toml, signoff/ota.limits.toml, the kit's models | build/tables/CORNER/DEVICE.npz, build/tables/passives.toml |
 | `make accept` | build/views/ota/ota.spice | designs/ota/ota.spice (committed, held equal by sign-off's rebuilt check) |
 | `make signoff` | the views, benches/ | build/signoff/ota/, then `rowgm resistors` |
 | `rowgm resistors` | build/views/ota/ota.spice, build/signoff/ota/netlists/ota.spice | nothing; exits 1 when a poly resistor's third terminal or length differs between the schematic and the extracted netlist |
 | `make charts` | build/tables | docs/tables/*.png, the committed charts of the tables |
 | `make tables-benchmark` | designs/ota.toml | build/benchmark/; prints the wall times of the table build and of one ngspice process a point |
 
+A design request with a missing key, a value of the wrong sign or a kit that rowgm does not size stops `rowgm tables` with a message that names the key, and nothing is written.
+
 A design point with a missing key, a value of the wrong sign, a length under the kit's least, or a kit that rowgm does not draw stops `rowgm views` with a message that names the key, and nothing is written.
-
-## Passives and matching table
-
-`rowgm tables` also writes build/tables/passives.toml, which `passives.read` checks and queries. Five ngspice processes build it, one thread each and each in its own folder under build/tables/runs. Its header names the kit, the ngspice version, the Monte Carlo seed and the pair count.
-
-| section | content | measured by |
-|---|---|---|
-| mismatch.nfet, mismatch.pfet | sigma of VGS1 - VGS2 times sqrt(W L) for a pair and for one device (the pair's over sqrt(2)), in mV um, at each of the request's mismatch lengths and as their mean | one op of mismatch_pairs diode-connected pairs at each length, at tt with mismatch on |
-| mim.SETTING | cap_mim_m3_1 capacitance per area (fF/um2) and per perimeter (fF/um) at each temperature | ac of 10 and 30 um squares |
-| xhrpoly.SETTING | res_xhigh_po sheet resistance in ohm per square of drawn width and end resistance in ohm, at each kit width and temperature | op of 10 and 20 um long resistors |
-
-SETTING is nominal, high or low, and the temperatures are those of the locked corners. Every device of a pair has its own current source, 3 uA (nfet) or 1 uA (pfet) times W/L, which holds both types in moderate inversion. The table records the current, gm/ID and overdrive beside the slopes.
-
-The kit's mismatch is a threshold shift only. The nfet's VGS follows its threshold, but the pfet's VGS moves by about 0.81 of its threshold shift at this bias, so its device slope is well under the kit's 10.89 mV um. The table gives the threshold slope and the fitted ratio (gate_per_threshold) as well.
-
-ngspice drops the temperature coefficient of the res_xhigh_po body, which the kit models as a behavioural resistor, so the simulated sheet does not move with temperature. The table keeps that sheet (what the benches simulate) beside the model's sheet, which applies the tc1, tc2 and tnom of the kit's body model to it. The end resistance is as ngspice gives it, heads with their own temperature coefficient included. It is defined by R = sheet L / W + 2 end for a drawn length L and width W, so it also holds the shortening of the body and is negative at the narrow widths.
 
 ## Layout of the repository
 
@@ -58,6 +44,7 @@ ngspice drops the temperature coefficient of the res_xhigh_po body, which the ki
 |---|---|
 | rowgm/ | the package: topology, design-point reader, netlister, gm/ID and passives tables, resistor check, command line |
 | rowgm/layout/ | gdstk generators (rows of nfet_01v8_lvt and pfet_01v8_lvt fingers, cap_mim_m3_1, res_xhigh_po) and the amplifier's layout |
+| designs/ota.toml | the design request: kit, finger width, locked limits and the tables' settings |
 | designs/ota/ | the design point and the committed schematic netlist |
 | benches/ | ngspice decks run by signoff |
 | signoff/ | the sign-off configuration, the locked specification and the pending list |

@@ -10,7 +10,7 @@ Each finding of the design review has a row here, with the test or run that cove
 | R2 | slew read at the midpoint of a 0.7 V step | the slew bench (benches/slew.sp) reads the slope where OUT crosses VDD/2 on both edges and takes the lower; tests/test_slew_bench.py checks it against clamped-current amplifiers by hand, with each edge the slower in turn and 9.9 and 10.1 V/us either side of the row | lower edge 12.73, 11.90, 8.82 and 13.59 V/us at tt, ss, ss_cold and ff (34de3f9); open: ota:spec:slew_rate |
 | R3 | views built under build/, accepted into designs/, rebuilt pairs, schematic runs | the [[rebuilt]] pair of ota.spice in signoff/ota.toml; the point and predictions pairs and the schematic runs are open under rowgm:sizing:size and rowgm:check:prediction | netlist pair passes |
 | R4 | one kit instance a finger, nf = 1, no m | tests/test_netlist.py (test_one_instance_a_finger, test_no_multiplier, test_finger_count_follows_the_point); LVS of the layout, one gate a finger | tests pass; LVS matches 1189 devices (34de3f9) |
-| R4 | finger scaling of the tables | tests/test_tables.py: test_lookup_against_a_direct_operating_point holds N one-finger instances, as the netlister writes them, against N lookups at a bias off the grid (ID, gm, gds within 2 %); test_two_micron_table_is_twice_the_one_micron_table holds the 2 um table against twice the 1 um table | N fingers within 0.12 % of N lookups at four points (0f1f198); the 2 um table misses by up to 83 % in ID and 138 % in gds, a listed miss under rowgm:tables:finger_scaling, so designs keep the table's 1 um finger |
+| R4 | finger scaling of the tables | tests/test_tables.py: test_lookup_against_a_direct_operating_point holds N one-finger instances, as the netlister writes them, against N lookups at a bias off the grid (ID, gm, gds within 2 %); test_two_micron_table_is_twice_the_one_micron_table holds the 2 um table against twice the 1 um table | N fingers within 0.12 % of N lookups at four points (0f1f198); the 2 um table misses by up to 60 % in ID and 100 % in gds (nfet) and 55 % in ID and 67 % in gds (pfet), a listed miss under rowgm:tables:finger_scaling, so designs keep the table's 1 um finger |
 | R5 | each corner's MIM and xhigh_po values in the predictions | the passives table of `rowgm tables` holds the MIM capacitance per area and perimeter and the xhigh_po sheet and end at the nominal, high and low settings and at -40, 27 and 85 C; tests/test_passives.py holds the MIM against the kit's ca and dw and the sheet against the body's formula; the predictions' use of them is open under rowgm:sizing:size | 2.000, 2.230 and 1.780 fF/um2 (nominal, high, low); at 1.41 um and res high the model sheet is 2830 ohm at -40 C against 2395 in ngspice at any temperature, open as a tool row (rowgm:benches:xhigh_po_temperature) (e3448b5) |
 | L1 | slew bench times settling | as R2; the midpoint slope equals the hand slew rate of a clamped amplifier to 0.5 % | as R2 |
 | L2 | VICM at 0.45 V and the ss_cold corner in CI | vicm in designs/ota/point.toml, written to the benches' parameter file; ss_cold in the locked corners, run by every `signoff run`; the pair at L = 0.35 um in its own well tied to tail (tests/test_layout_ota.py, test_pair_in_its_own_well) | at ss_cold on the extracted netlist: 79.7 dB, 18.6 MHz, 86.8 deg (34de3f9) |

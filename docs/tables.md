@@ -71,6 +71,65 @@ A table is a NumPy .npz archive, written to a .part file and then renamed.
 
 `tables.read(path, kit, device, corner, finger_width)` returns the header and the arrays. It raises TableError, naming the file, when the table is missing, unreadable or of another format, when the header names another kit, device, corner or finger width than asked, when an axis is not rising, or when a quantity has the wrong shape or values that are not finite.
 
+## Passives and matching table
+
+`rowgm tables` also writes build/tables/passives.toml, which `passives.read` checks and queries. Five ngspice processes build it, one thread each and each in its own run folder. Its first line names its generator, and its header names the kit, the ngspice version, the Monte Carlo seed (1) and the pair count (500).
+
+| section | content | measured by |
+|---|---|---|
+| mismatch.nfet, mismatch.pfet | sigma of VGS1 - VGS2 times sqrt(W L) for a pair, and for one device (the pair's over sqrt(2)), in mV um, at 1 x 1 and 1 x 4 um and as their mean | one op of 500 diode-connected pairs at each size, at tt with the kit's mismatch on |
+| mim.SETTING | cap_mim_m3_1 capacitance per area (fF/um2) and per perimeter (fF/um) at -40, 27 and 85 C | ac of 10 and 30 um squares |
+| xhrpoly.SETTING | res_xhigh_po sheet resistance in ohm per square of drawn width and end resistance in ohm, at each kit width and at -40, 27 and 85 C | op of 10 and 20 um long resistors |
+
+SETTING is nominal, high or low. Every device of a pair has its own current source, 3 uA (nfet) or 1 uA (pfet) times W/L, which holds both types in moderate inversion (gm/ID 11.6 and 8.4). The table records the current, gm/ID and overdrive beside the slopes.
+
+The figures below are from `rowgm tables` at e3448b5.
+
+| device | pair, 1 x 1 um | pair, 1 x 4 um | device, mean | threshold alone, mean | kit's sw_mm_vth0 |
+|---|---|---|---|---|---|
+| nfet_01v8_lvt | 7.53 mV um | 7.32 mV um | 5.25 mV um | 5.30 mV um | 5.456 mV um |
+| pfet_01v8_lvt | 12.39 mV um | 11.93 mV um | 8.60 mV um | 10.57 mV um | 10.89 mV um |
+
+The kit's mismatch is a threshold shift only (delvto, sigma = sw_mm_vth0 / sqrt(W L) an instance). The threshold that BSIM4 reports follows it for both types, and the nfet's VGS follows the threshold. The pfet's VGS moves by only 0.81 of its threshold shift at this bias (gate_per_threshold in the table), so its device slope is well under the kit's figure. The ratio depends on the bias. A probe of 200 pfet pairs at 1 x 1 um read 0.89 at gm/ID 17.8, 0.86 at 12.3 and 0.74 at 5.6, so the input pair, which runs at a gm/ID of 18 or more, must be budgeted with a slope of about 10 mV um and not the table's 8.6. That probe was run with the table's own mismatch deck at other currents and is not committed.
+
+| setting | MIM area | MIM perimeter | xhigh_po sheet at 1.41 um, ngspice | model at -40 C | model at 27 C | model at 85 C |
+|---|---|---|---|---|---|---|
+| nominal | 2.000 fF/um2 | 0.152 fF/um | 2083 ohm | 2441 ohm | 2073 ohm | 1794 ohm |
+| high | 2.230 fF/um2 | 0.278 fF/um | 2395 ohm | 2830 ohm | 2383 ohm | 2042 ohm |
+| low | 1.780 fF/um2 | 0.049 fF/um | 1770 ohm | 2058 ohm | 1762 ohm | 1541 ohm |
+
+The MIM model has no temperature term, and the three temperatures give equal values. ngspice drops the temperature coefficient of the res_xhigh_po body, which the kit models as a behavioural resistor, so the simulated sheet is the same at every temperature. The table keeps that sheet (what the benches simulate) beside the model's sheet, which applies the tc1, tc2 and tnom of the kit's body model, read from the kit's model file and evaluated by ngspice at the setting. The end resistance is as ngspice gives it, with the heads' own temperature coefficient. It is defined by R = sheet L / W + 2 end for a drawn length L and width W, so it also holds the shortening of the body and is negative at the 0.35 um width. The build fails if ngspice's sheet ever moves by more than 0.1 % with temperature, because the model sheet would then apply the coefficient twice.
+
+## Lookup
+
+`lookup.Device` opens one table and answers a finger's questions at a length, VDS and VSB: the quantities at a VGS, the bias at a gm/ID (VGS with every quantity there), the finger count for a current at a gm/ID (the nearest whole count, at least one), ID/W, gm/gds, fT = gm / (2 pi CGG) and VDSAT at a gm/ID, and the on-resistance VDS/ID of a switch at a VGS and a small VDS (20 mV by default). Noise densities are looked up at the table's noise VDS.
+
+| axis | interpolation |
+|---|---|
+| L | none: only the table's lengths are accepted |
+| VSB | quadratic through the three body voltages, of the logarithm where the quantity is positive |
+| VDS, VGS | monotone cubic (Fritsch-Carlson) |
+| gm/ID | monotone cubic of VGS against gm/ID, on the side of the curve above its peak |
+
+The kit's models start a new parameter set (bin) at most of the table's lengths, so a quantity jumps at a grid length and a curve drawn between two grid lengths crosses a bin that neither end belongs to. A probe at lengths between the grid's (0.3, 0.6, 1.2, 2.5 and 5 um) against direct operating points missed by up to 5.3 % in ID and 7.7 % in gds, so lengths are chosen from the grid. In the same probe a linear step in VSB missed ID by up to 12 % in moderate inversion, and a linear step in VDS missed gds by 2.2 % at the edge of saturation, so both are curved as above. The probe was run on the tables of 0f1f198 and is not committed. A value outside an axis, a length between the grid's and a gm/ID beyond the curve raise TableError with the axis and the value, and nothing is extrapolated.
+
+## Second looks
+
+Each kind of table figure is compared once with a second ngspice run of another circuit, in tests/test_tables.py. The figures are from `pytest -s tests/test_tables.py` at 035e272, on tables that `rowgm tables` built at 0f1f198 and that equal those of 035e272.
+
+| figure | second run | points | largest difference |
+|---|---|---|---|
+| ID, gm, gds of N fingers | op of N one-finger instances, as the netlister writes them, at a bias off the grid (VGS, VDS and VSB between grid points) | 7 x 0.75 um nfet and 5 x 1.5 um pfet at tt, 3 x 0.35 um pfet at ss_cold, 2 x 0.15 um nfet in triode | 0.12 % (gm of the nfet) |
+| pfet sign convention | the same op, of the pfet with negative voltages | as above | as above |
+| CGG and CDD | ac current into the gate or drain at 1 MHz | three points, one in triode | 1.07 % (CDD in triode) |
+| STH | noise analysis of a finger with its drain loaded by 100 kOhm, read as a voltage there | nfet and pfet at VDS 0.6 V | 0.09 % |
+| mismatch slope | hand calculation, sqrt(2) x 5.456 mV um for the nfet pair at 1 x 1 um (tests/test_passives.py) | 500 pairs | 2.5 % |
+| MIM area and xhigh_po sheet | the kit's ca and dw, and the body's formula (tests/test_passives.py) | every setting | within 3 % and 0.1 % |
+
+## Finger width
+
+The 2 um table is not twice the 1 um table. Over gm/ID 5 to 20 and VDS 0.2 to 1 V at the same bias, the nfet's ID is 5 to 60 % higher and its gds 17 % lower to 100 % higher, and the pfet's ID 55 % lower to 4 % higher and its gds 67 % lower to 51 % higher (`pytest -s tests/test_tables.py -k two_micron` at 035e272, same tables). The kit's models depend on the finger width beyond W itself, so a design keeps the table's 1 um finger and is drawn and netlisted as one instance a finger, which the direct operating points above match. The 2 % comparison stays in the tests as a listed miss.
+
 ## Charts
 
 `make charts` draws three charts for each device from the 1 um tables, at VDS = 0.6 V and VSB = 0. Each shows the four corners (line style) and four lengths (colour): the least length of the device, 0.5, 1 and 4 um. The Description text chunk of every PNG says that it is generated, by which command, and from which tables. The charts below were drawn by `make charts` at commit 5f780bb.
@@ -83,10 +142,6 @@ A table is a NumPy .npz archive, written to a .part file and then renamed.
 ![pfet ID/W against gm/ID](tables/pfet_idw_gmid.png)
 ![pfet gm/gds against gm/ID](tables/pfet_gain_gmid.png)
 
-## Lookup
-
-This section describes the lookup of the tables.
-
 ## Benchmark
 
 `make tables-benchmark` builds the ten tables in two ways with the same number of workers: as above, and with one ngspice process for each (L, VSB) point, 345 processes in all. A point's deck is made by the same code as the table's and holds one instance, that point's 64 noise runs and its one dc sweep. The two ways alternate for three rounds, and the median wall times include writing the tables. The benchmark then compares every array of the two builds.
@@ -98,4 +153,4 @@ This section describes the lookup of the tables.
 
 These figures are from commit 715301e, ngspice 45, one run each of `make tables-benchmark` and `taskset -c 0,1 make tables-benchmark` on the same 8-core machine, one after the other. The range in parentheses is over the three rounds. The ratio is that of the medians.
 
-The two builds are not equal to within float rounding, and the benchmark exits with status 1 for that. At VDS above 0, every quantity agrees to within 4e-10 of its largest value in the table, and 63 % (SFL) to 98 % (VTH) of the values are bit-identical. These differences are far inside the simulator's convergence tolerances, but larger than rounding. At VDS = 0, where each VDS sweep starts, CGS, CGB, CDD and CSS differ by up to 0.2 % of their largest value (CGB of ss nfet, L = 4 um, VSB = 0.2 V, VGS = 0). For the 8 um nfet at tt and VSB = 0.2 V, a deck of the 13 nfet instances gives the whole build's CGB at VGS = VDS = 0, and a deck of that one instance gives the per-point value, also when its sweep starts at VDS = -20 mV. The capacitances at VDS = 0 therefore depend on the instances that share the netlist.
+The two builds are not equal to within float rounding. At VDS above 0, every quantity agrees to within 4e-10 of its largest value in the table, and 63 % (SFL) to 98 % (VTH) of the values are bit-identical. These differences are far inside the simulator's convergence tolerances, but larger than rounding. At VDS = 0, where each VDS sweep starts, CGS, CGB, CDD and CSS differ by up to 0.2 % of their largest value (CGB of ss nfet, L = 4 um, VSB = 0.2 V, VGS = 0). For the 8 um nfet at tt and VSB = 0.2 V, a deck of the 13 nfet instances gives the whole build's CGB at VGS = VDS = 0, and a deck of that one instance gives the per-point value, also when its sweep starts at VDS = -20 mV. The capacitances at VDS = 0 therefore depend on the instances that share the netlist. The benchmark passes when the two builds agree within 1e-6 of each quantity's largest value at VDS above 0 and within 1 % at VDS = 0, and exits with status 1 otherwise.
