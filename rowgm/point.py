@@ -1,11 +1,9 @@
 """Reads and checks a design point (designs/ota/point.toml)."""
 
-import math
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import circuit
+from . import circuit, keys
 
 KITS = {"sky130A": {
     "nfet": "sky130_fd_pr__nfet_01v8_lvt",
@@ -65,14 +63,7 @@ class Point:
 
 
 def _number(table, key, where, positive=True):
-    if key not in table:
-        raise PointError(f"{where}{key}: missing")
-    value = table[key]
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise PointError(f"{where}{key}: {value!r} is not a number")
-    if positive and value <= 0:
-        raise PointError(f"{where}{key}: {value} must be above zero")
-    return float(value)
+    return keys.number(table, key, where, PointError, positive)
 
 
 def _on_grid(value, key):
@@ -81,14 +72,9 @@ def _on_grid(value, key):
 
 
 def parse(text, source="design point"):
-    try:
-        table = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise PointError(f"{source}: not TOML ({error})") from None
-
+    table = keys.load(text, source, PointError)
     for key in ("cell", "kit"):
-        if not isinstance(table.get(key), str):
-            raise PointError(f"{key}: missing" if key not in table else f"{key}: {table[key]!r} is not a name")
+        keys.name(table, key, PointError)
     if table["kit"] not in KITS:
         raise PointError(f"kit: {table['kit']} is not a kit that rowgm draws (known: {', '.join(KITS)})")
     if table["cell"] != "ota":

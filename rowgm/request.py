@@ -1,10 +1,9 @@
 """Reads the design request (designs/ota.toml)."""
 
-import math
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import keys
 from .point import KITS, LEAST_FINGER_WIDTH
 
 
@@ -31,27 +30,13 @@ class Request:
 
 
 def _number(table, key, where, whole=False):
-    if key not in table:
-        raise RequestError(f"{where}{key}: missing")
-    value = table[key]
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise RequestError(f"{where}{key}: {value!r} is not a number")
-    if value <= 0:
-        raise RequestError(f"{where}{key}: {value} must be above zero")
-    if whole and value != int(value):
-        raise RequestError(f"{where}{key}: {value} is not a whole number")
-    return int(value) if whole else float(value)
+    return keys.number(table, key, where, RequestError, whole=whole)
 
 
 def parse(text, source="design request"):
-    try:
-        table = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise RequestError(f"{source}: not TOML ({error})") from None
-
+    table = keys.load(text, source, RequestError)
     for key in ("kit", "limits"):
-        if not isinstance(table.get(key), str):
-            raise RequestError(f"{key}: missing" if key not in table else f"{key}: {table[key]!r} is not a name")
+        keys.name(table, key, RequestError)
     if table["kit"] not in KITS:
         raise RequestError(f"kit: {table['kit']} is not a kit that rowgm sizes (known: {', '.join(KITS)})")
     finger_width = _number(table, "finger_width", "")

@@ -1,0 +1,63 @@
+from pathlib import Path
+
+import pytest
+
+from rowgm import kit
+from rowgm.kit import KitError
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = (ROOT / "signoff/ota.limits.toml").read_text()
+
+
+def test_the_locked_corners():
+    corners = kit.corners(ROOT / "signoff/ota.limits.toml")
+    assert [corner.name for corner in corners] == ["tt", "ss", "ss_cold", "ff"]
+    assert corners[2] == kit.Corner("ss_cold", "ss", 1.14, -40.0, "high", "high")
+    assert corners[0].res == corners[0].cap == "nominal"
+
+
+def test_the_header_names_the_corner_files():
+    corner = kit.Corner("ff", "ff", 1.26, -40.0, "low", "low")
+    text = kit.header("sky130A", corner, "case", mismatch=True, seed=3)
+    assert "parameters_fet_ff.spice" in text and "parameters_res_low.spice" in text
+    assert "rescap/res_low__cap_low.spice" in text and ".param MC_MM_SWITCH=1" in text
+    assert ".option seed=3" in text and text.rstrip().endswith(".temp -40")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('name = "ss_cold"\nprocess = "ss"', 'name = "ss_cold"\nprocess = "nokit"', "process 'nokit' is not one of"),
+    ("vdd = 1.14\ntemp = -40", "temp = -40", "corner ss_cold: vdd missing"),
+    ('res = "low"', 'res = "lowest"', "res 'lowest' is not one of"),
+    ("[[corner]]", "[corner]", "not TOML"),
+])
+def test_bad_limits(tmp_path, old, new, message):
+    assert old in LIMITS
+    path = tmp_path / "limits.toml"
+    path.write_text(LIMITS.replace(old, new, 1))
+    with pytest.raises(KitError, match=message):
+        kit.corners(path)
+
+
+def test_limits_without_corners(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('kind = "analog"\n')
+    with pytest.raises(KitError, match="no \\[\\[corner\\]\\] entries"):
+        kit.corners(path)
+    with pytest.raises(KitError, match="no such limits file"):
+        kit.corners(tmp_path / "missing.toml")
+
+
+def test_the_kit_must_be_under_pdk_root(monkeypatch, tmp_path):
+    with pytest.raises(KitError, match="nokit is not a kit that rowgm sizes"):
+        kit.library("nokit")
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(KitError, match="PDK_ROOT is not set"):
+        kit.library("sky130A")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(KitError, match="has no combined ngspice models"):
+        kit.library("sky130A")
+
+
+def test_a_deck_with_an_error_fails(tmp_path):
+    with pytest.raises(KitError, match="ngspice failed"):
+        kit.run(tmp_path, "* broken\nx1 a b nosuchmodel\n.control\nop\n.endc\n.end\n")
