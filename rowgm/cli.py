@@ -35,6 +35,8 @@ def views(args):
 
 
 def build_tables(args):
+    if args.jobs is not None and args.jobs < 1:
+        raise tables.TableError(f"--jobs: {args.jobs} must be 1 or more")
     request = requests.read(args.request)
     extra = passives.work(request, args.build)
     tables.build(request, args.build, args.jobs, extra=extra,
@@ -62,7 +64,8 @@ def main(argv=None):
     step = commands.add_parser("tables", help="gm/ID tables and the passives and matching table from ngspice sweeps")
     step.add_argument("--request", default="designs/ota.toml")
     step.add_argument("--build", default="build")
-    step.add_argument("--jobs", type=int, default=None, help="ngspice processes at a time (default: the core count)")
+    step.add_argument("--jobs", type=int, default=None,
+                      help="ngspice processes at a time (default: the cores this process may use)")
     step.set_defaults(run=build_tables)
     step = commands.add_parser("resistors", help="poly resistors' third terminals and lengths in the extracted netlist")
     step.add_argument("--schematic", default="build/views/ota/ota.spice")

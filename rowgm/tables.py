@@ -242,7 +242,9 @@ def build(request, build="build", workers=None, extra=(), report=print):
     work = [(job.name, lambda job=job: build_one(job, request.kit, version))
             for job in jobs_of(request, corners, build)]
     work += list(extra)
-    workers = workers or os.cpu_count() or 1
+    if workers is not None and workers < 1:
+        raise TableError(f"jobs: {workers} must be 1 or more")
+    workers = workers or len(os.sched_getaffinity(0))
     report(f"tables: {len(work)} ngspice processes, {workers} at a time")
     failures = []
     with ThreadPoolExecutor(max_workers=workers) as pool:

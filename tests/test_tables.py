@@ -221,6 +221,13 @@ def test_a_request_without_the_finger_width_stops_the_build(tmp_path):
     assert not (tmp_path / "build").exists()
 
 
+def test_no_workers_stops_the_build(tmp_path):
+    result = rowgm("tables", "--jobs", "0", "--build", str(tmp_path / "build"))
+    assert result.returncode == 2
+    assert "--jobs: 0 must be 1 or more" in result.stderr
+    assert not (tmp_path / "build").exists()
+
+
 def test_a_failed_process_fails_the_build(monkeypatch, tmp_path):
     def broken():
         raise TableError("no sweep.raw")
