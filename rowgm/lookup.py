@@ -167,8 +167,3 @@ class Device:
             raise TableError(f"ID is not positive at VGS {vgs:g} V, L {length:g} um, VDS {vds:g} V")
         return vds / current
 
-
-def open_table(build, corner, device, kit, finger_width, request_width=None):
-    """The table of one device at one corner from a build folder."""
-    path = tables.path_of(build, corner, device, finger_width, request_width or finger_width)
-    return Device(path, kit=kit, device=device, corner=corner, finger_width=finger_width)

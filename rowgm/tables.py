@@ -4,7 +4,6 @@ import io
 import json
 import os
 import shutil
-import sys
 import zipfile
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
