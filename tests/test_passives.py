@@ -55,6 +55,13 @@ def test_nfet_pair_slope_at_one_square(built):
     assert built.slope("nfet") == mismatch["device_slope_mean"]
 
 
+def test_pfet_threshold_slope_at_one_square(built):
+    # the reported threshold follows the kit's 10.89 mV um, while the gate follows only part of it at this bias
+    mismatch = built.table["mismatch"]["pfet"]
+    assert mismatch["threshold_slope"][0] == pytest.approx(10.89, rel=0.1)
+    assert 0.7 < mismatch["gate_per_threshold"][0] < 0.95
+
+
 def test_both_types_in_moderate_or_strong_inversion(built):
     for device in tables.DEVICES:
         mismatch = built.table["mismatch"][device]
