@@ -16,7 +16,7 @@ The pfet is swept with negative voltages, and its table holds source-referred ma
 
 ## Build
 
-One ngspice process is run for each device and corner, in its own run folder under build/tables/runs and with one thread. Up to `--jobs` processes run at a time (the core count by default). Every length is its own instance on shared ideal sources, because the kit picks a model bin for each instance when the netlist is read, and an altered length would keep the old bin. The drain current is sensed by a 0 V source and turned into the voltage of node out by a 1 ohm current-controlled source.
+One ngspice process is run for each device and corner, in its own run folder under build/tables/runs and with one thread. Up to `--jobs` processes run at a time (by default, the cores that the command may use), and the command reports each device and corner as it is done. The ten tables and the passives table took 15.8 s on 2 cores (`taskset -c 2,3 rowgm tables` at 081253b, 15 processes). Every length is its own instance on shared ideal sources, because the kit picks a model bin for each instance when the netlist is read, and an altered length would keep the old bin. The drain current is sensed by a 0 V source and turned into the voltage of node out by a 1 ohm current-controlled source.
 
 The control script loops over the three body voltages twice. It first runs the noise analyses, one for each VGS point at VDS = 0.6 V, and then one 64 x 64 dc sweep of VDS (inner) and VGS for each body voltage. The noise runs come first because a save statement would drop the per-device noise vectors. The raw files are deleted once the table is written, and the deck (run.sp) and the log (run.log) are kept.
 
