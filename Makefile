@@ -4,6 +4,9 @@ ROWGM := $(VENV)/bin/rowgm
 POINT := designs/ota/point.toml
 VIEWS := build/views/ota/ota.spice build/views/ota/ota.params.spice build/gds/ota.gds
 
+# a failed step leaves no target that make would take as built
+.DELETE_ON_ERROR:
+
 .PHONY: all install tables charts tables-benchmark views accept signoff test clean
 
 all: views

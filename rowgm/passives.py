@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from . import kit as kits, rawfile
-from .point import KITS, RESISTOR_WIDTHS
+from .point import KITS, RESISTOR_WIDTHS, model_name
 from .tables import DEVICES, TableError
 
 FORMAT = 1
@@ -74,10 +74,6 @@ def body_coefficients(path):
     return {key: fields[key].strip("{}").strip() for key in COEFFICIENTS}
 
 
-def resistor_model(kit, width):
-    return KITS[kit]["xhrpoly"].format(width=f"{width:.2f}".replace(".", "p"))
-
-
 def mismatch_deck(kit, corner, device, width, lengths, pairs, seed):
     """Every device of every pair is a diode on its own current source."""
     name = KITS[kit][device]
@@ -110,7 +106,7 @@ def passives_deck(kit, corner, coefficients, temperatures):
     k = 0
     for width in RESISTOR_WIDTHS:
         for length in LENGTHS:
-            lines += [f"vr{k} r{k} 0 {DRIVE:g}", f"xr{k} r{k} 0 0 {resistor_model(kit, width)} l={length:g}"]
+            lines += [f"vr{k} r{k} 0 {DRIVE:g}", f"xr{k} r{k} 0 0 {model_name(kit, 'xhrpoly', width)} l={length:g}"]
             k += 1
 
     # capacitors

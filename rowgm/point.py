@@ -19,6 +19,11 @@ LEAST_MIM_SIDE = 2.0
 GRID = 0.005
 
 
+def model_name(kit, kind, width=None):
+    """The kit's device name; a res_xhigh_po name carries its width."""
+    return KITS[kit][kind].format(width=f"{width:.2f}".replace(".", "p") if width else "")
+
+
 class PointError(ValueError):
     """A design point that can't be drawn. The message names the key."""
 
@@ -59,7 +64,7 @@ class Point:
     source: str
 
     def model(self, kind, width=None):
-        return KITS[self.kit][kind].format(width=f"{width:.2f}".replace(".", "p") if width else "")
+        return model_name(self.kit, kind, width)
 
 
 def _number(table, key, where, positive=True):

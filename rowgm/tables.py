@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from . import kit as kits, rawfile
-from .point import KITS
+from .point import KITS, model_name
 
 FORMAT = 1
 DEVICES = ("nfet", "pfet")
@@ -60,7 +60,7 @@ def path_of(build, corner, device, width, finger_width):
 
 
 def model(kit, device):
-    return KITS[kit][device]
+    return model_name(kit, device)
 
 
 def deck(kit, corner, device, width):

@@ -90,7 +90,7 @@ The figures below are from `rowgm tables` at e3448b5.
 | nfet_01v8_lvt | 7.53 mV um | 7.32 mV um | 5.25 mV um | 5.30 mV um | 5.456 mV um |
 | pfet_01v8_lvt | 12.39 mV um | 11.93 mV um | 8.60 mV um | 10.57 mV um | 10.89 mV um |
 
-The kit's mismatch is a threshold shift only (delvto, sigma = sw_mm_vth0 / sqrt(W L) an instance). The threshold that BSIM4 reports follows it for both types, and the nfet's VGS follows the threshold. The pfet's VGS moves by only 0.81 of its threshold shift at this bias (gate_per_threshold in the table), so its device slope is well under the kit's figure. The ratio depends on the bias. A probe of 200 pfet pairs at 1 x 1 um read 0.89 at gm/ID 17.8, 0.86 at 12.3 and 0.74 at 5.6, so the input pair, which runs at a gm/ID of 18 or more, must be budgeted with a slope of about 10 mV um and not the table's 8.6. That probe was run with the table's own mismatch deck at other currents and is not committed.
+The kit's mismatch is a threshold shift only (delvto, sigma = sw_mm_vth0 / sqrt(W L) an instance). The threshold that BSIM4 reports follows it for both types, and the nfet's VGS follows the threshold. The pfet's VGS moves by only 0.81 of its threshold shift at this bias (gate_per_threshold in the table), so its device slope is well under the kit's figure. The ratio depends on the bias. A probe of 200 pfet pairs at 1 x 1 um read 0.89 at gm/ID 17.8, 0.86 at 12.3 and 0.74 at 5.6, so the input pair, which runs at a gm/ID of 18 or more, must be budgeted with a slope of about 10 mV um and not the table's 8.6. That probe was run at 9856fe3 with the table's own mismatch deck (`passives.mismatch_deck`) at other currents, and is not committed.
 
 | setting | MIM area | MIM perimeter | xhigh_po sheet at 1.41 um, ngspice | model at -40 C | model at 27 C | model at 85 C |
 |---|---|---|---|---|---|---|
@@ -123,8 +123,8 @@ Each kind of table figure is compared once with a second ngspice run of another 
 | pfet sign convention | the same op, of the pfet with negative voltages | as above | as above |
 | CGG and CDD | ac current into the gate or drain at 1 MHz | three points, one in triode | 1.07 % (CDD in triode) |
 | STH | noise analysis of a finger with its drain loaded by 100 kOhm, read as a voltage there | nfet and pfet at VDS 0.6 V | 0.09 % |
-| mismatch slope | hand calculation, sqrt(2) x 5.456 mV um for the nfet pair at 1 x 1 um (tests/test_passives.py) | 500 pairs | 2.5 % |
-| MIM area and xhigh_po sheet | the kit's ca and dw, and the body's formula (tests/test_passives.py) | every setting | within 3 % and 0.1 % |
+| mismatch slope | hand calculation, sqrt(2) x 5.456 mV um for the nfet pair at 1 x 1 um (tests/test_passives.py, on the table of `rowgm tables` at e3448b5) | 500 pairs | 2.5 % |
+| MIM area and xhigh_po sheet | the kit's ca and dw, and the body's formula (tests/test_passives.py, on the table of `rowgm tables` at e3448b5) | every setting | within 3 % and 0.1 % |
 
 ## Finger width
 
