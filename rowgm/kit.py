@@ -97,6 +97,26 @@ def header(kit, corner, title, temp=None, mismatch=False, seed=None):
     return "\n".join(lines) + "\n"
 
 
+def bench(kit, corner, path, root, parameters=None):
+    """A deck of benches/ at a corner, as signoff runs it: the corner's header and vdd ahead of the deck's body, and
+    its includes made absolute so that it runs in any folder."""
+    path = Path(path)
+    if not path.is_file():
+        raise KitError(f"{path}: no such deck")
+    title, _, body = path.read_text().partition("\n")
+    if not title.strip():
+        raise KitError(f"{path}: the first line must be the deck's title")
+
+    def absolute(found):
+        target = Path(found.group(2))
+        return found.group(1) + str(target if target.is_absolute() else Path(root).resolve() / target)
+
+    body = re.sub(r"(?mi)^(\.include\s+)(\S+)", absolute, body)
+    lines = [f".param vdd={corner.vdd:g}"]
+    lines += [f".param {name}={value:g}" for name, value in (parameters or {}).items()]
+    return header(kit, corner, title.lstrip("* ").strip()) + "\n".join(lines) + "\n" + body
+
+
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
 
 

@@ -61,3 +61,23 @@ def test_the_kit_must_be_under_pdk_root(monkeypatch, tmp_path):
 def test_a_deck_with_an_error_fails(tmp_path):
     with pytest.raises(KitError, match="ngspice failed"):
         kit.run(tmp_path, "* broken\nx1 a b nosuchmodel\n.control\nop\n.endc\n.end\n")
+
+
+def test_a_bench_at_a_corner(tmp_path):
+    deck = tmp_path / "case.sp"
+    deck.write_text("case bench\n.include build/views/case.spice\n.include /abs/case.spice\nr1 a 0 1\n.end\n")
+    corner = kit.Corner("ss_cold", "ss", 1.14, -40.0, "high", "high")
+    text = kit.bench("sky130A", corner, deck, tmp_path, {"clocks": 4})
+    assert text.startswith("* case bench\n")
+    assert f".include {tmp_path.resolve()}/build/views/case.spice" in text
+    assert ".include /abs/case.spice" in text
+    assert ".param vdd=1.14\n.param clocks=4\n" in text and "res_high__cap_high" in text
+
+
+def test_a_bench_needs_its_deck_and_title(tmp_path):
+    corner = kit.Corner("tt", "tt", 1.2, 27.0)
+    with pytest.raises(KitError, match="no such deck"):
+        kit.bench("sky130A", corner, tmp_path / "missing.sp", tmp_path)
+    (tmp_path / "untitled.sp").write_text("\nr1 a 0 1\n")
+    with pytest.raises(KitError, match="must be the deck's title"):
+        kit.bench("sky130A", corner, tmp_path / "untitled.sp", tmp_path)
