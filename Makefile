@@ -7,7 +7,7 @@ VIEWS := build/views/ota/ota.spice build/views/ota/ota.params.spice build/gds/ot
 # a failed step leaves no target that make would take as built
 .DELETE_ON_ERROR:
 
-.PHONY: all install tables charts tables-benchmark views accept signoff test clean
+.PHONY: all install tables charts tables-benchmark views loop accept signoff test clean
 
 all: views
 
@@ -39,6 +39,10 @@ views: $(VIEWS)
 
 $(VIEWS) &: $(VENV)/.installed $(POINT) $(wildcard rowgm/*.py rowgm/layout/*.py)
 	$(ROWGM) views --point $(POINT)
+
+# the integrator loop at every corner, outside CI; CLOCKS=N sets the clocks, JOBS=N the workers
+loop: views
+	$(ROWGM) loop $(if $(CLOCKS),--clocks $(CLOCKS)) $(if $(JOBS),--jobs $(JOBS))
 
 # copies the small views into designs/ for committing
 accept: views

@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import kit, netlist, passives, point as points, request as requests, resistors, tables
+from . import kit, loop, netlist, passives, point as points, request as requests, resistors, tables
 from .layout import ota as layout
 from .layout.shapes import LayoutError
 
@@ -54,6 +54,14 @@ def compare_resistors(args):
     return 0
 
 
+def integrator_loop(args):
+    if args.jobs is not None and args.jobs < 1:
+        raise loop.LoopError(f"--jobs: {args.jobs} must be 1 or more")
+    results = loop.run(args.request, args.clocks, args.corners, args.build, jobs=args.jobs,
+                       report=lambda text: print(text, file=sys.stderr, flush=True))
+    print("\n\n".join(loop.table(figures) for figures in results.values()))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="rowgm")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -71,10 +79,18 @@ def main(argv=None):
     step.add_argument("--schematic", default="build/views/ota/ota.spice")
     step.add_argument("--extracted", default="build/signoff/ota/netlists/ota.spice")
     step.set_defaults(run=compare_resistors)
+    step = commands.add_parser("loop", help="the integrator loop with the amplifier and with an ideal one, at each corner")
+    step.add_argument("--request", default="designs/ota.toml")
+    step.add_argument("--build", default="build")
+    step.add_argument("--clocks", type=int, default=64)
+    step.add_argument("--corners", nargs="+", default=None, help="corner names (default: every corner of the limits)")
+    step.add_argument("--jobs", type=int, default=None,
+                      help="ngspice processes at a time (default: the cores this process may use)")
+    step.set_defaults(run=integrator_loop)
     args = parser.parse_args(argv)
     try:
         return args.run(args) or 0
     except (points.PointError, resistors.ResistorError, LayoutError, requests.RequestError, kit.KitError,
-            tables.TableError) as error:
+            tables.TableError, loop.LoopError) as error:
         print(f"rowgm {args.command}: {error}", file=sys.stderr)
         return 2

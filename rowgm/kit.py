@@ -98,8 +98,8 @@ def header(kit, corner, title, temp=None, mismatch=False, seed=None):
 
 
 def bench(kit, corner, path, root, parameters=None):
-    """A deck of benches/ at a corner, as signoff runs it: the corner's header and vdd ahead of the deck's body, and
-    its includes made absolute so that it runs in any folder."""
+    """A deck of benches/ at a corner, as signoff runs it: the corner's header and vdd ahead of the deck's body, its
+    includes made absolute so that it runs in any folder, and the given parameters after its own."""
     path = Path(path)
     if not path.is_file():
         raise KitError(f"{path}: no such deck")
@@ -112,9 +112,15 @@ def bench(kit, corner, path, root, parameters=None):
         return found.group(1) + str(target if target.is_absolute() else Path(root).resolve() / target)
 
     body = re.sub(r"(?mi)^(\.include\s+)(\S+)", absolute, body)
-    lines = [f".param vdd={corner.vdd:g}"]
-    lines += [f".param {name}={value:g}" for name, value in (parameters or {}).items()]
-    return header(kit, corner, title.lstrip("* ").strip()) + "\n".join(lines) + "\n" + body
+
+    # ngspice keeps the last .param of a name, so the given parameters go after the deck's own defaults
+    overrides = "".join(f".param {name}={value:g}\n" for name, value in (parameters or {}).items())
+    ending = re.search(r"(?mi)^\.end\s*$", body)
+    if ending:
+        body = body[:ending.start()] + overrides + body[ending.start():]
+    else:
+        body = body.rstrip("\n") + "\n" + overrides
+    return header(kit, corner, title.lstrip("* ").strip()) + f".param vdd={corner.vdd:g}\n" + body
 
 
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
