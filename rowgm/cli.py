@@ -58,7 +58,8 @@ def integrator_loop(args):
     if args.jobs is not None and args.jobs < 1:
         raise loop.LoopError(f"--jobs: {args.jobs} must be 1 or more")
     results = loop.run(args.request, args.clocks, args.corners, args.build, jobs=args.jobs,
-                       report=lambda text: print(text, file=sys.stderr, flush=True))
+                       report=lambda text: print(text, file=sys.stderr, flush=True),
+                       settings={"max_step": args.max_step, "reltol": args.reltol})
     print("\n\n".join(loop.table(figures) for figures in results.values()))
 
 
@@ -86,6 +87,8 @@ def main(argv=None):
     step.add_argument("--corners", nargs="+", default=None, help="corner names (default: every corner of the limits)")
     step.add_argument("--jobs", type=int, default=None,
                       help="ngspice processes at a time (default: the cores this process may use)")
+    step.add_argument("--max-step", type=float, default=None, help="the transient's largest step in s (default 2e-9)")
+    step.add_argument("--reltol", type=float, default=None, help="ngspice's reltol (default 1e-3)")
     step.set_defaults(run=integrator_loop)
     args = parser.parse_args(argv)
     try:

@@ -224,10 +224,17 @@ def waveforms(raw, found_design, clocks, vdd):
     return measure(vectors(raw), found_design.timing, clocks, vdd, found_design.vicm, where=str(raw))
 
 
-def run(request_path, clocks=64, names=None, build="build", root=".", jobs=None, report=None):
-    """Runs the real and ideal forms at each corner, in parallel, and returns the figures by corner."""
+def run(request_path, clocks=64, names=None, build="build", root=".", jobs=None, report=None, settings=None):
+    """Runs the real and ideal forms at each corner, in parallel, and returns the figures by corner. settings may
+    set the deck's max_step and reltol."""
     if clocks < 1:
         raise LoopError(f"--clocks: {clocks} must be 1 or more")
+    settings = {name: value for name, value in (settings or {}).items() if value is not None}
+    for name, value in settings.items():
+        if name not in ("max_step", "reltol"):
+            raise LoopError(f"{name}: not a transient setting of the loop deck")
+        if not value > 0:
+            raise LoopError(f"{name}: {value} must be above zero")
     request = requests.read(request_path)
     corners = kits.corners(Path(root) / request.limits)
     if names:
@@ -242,7 +249,7 @@ def run(request_path, clocks=64, names=None, build="build", root=".", jobs=None,
                for form in DECKS for corner in corners}
     workers = max(1, min(jobs or len(os.sched_getaffinity(0)), len(folders)))
     with ThreadPoolExecutor(max_workers=workers) as executor:
-        futures = {(corner.name, form): executor.submit(simulate, request.kit, corner, form, clocks, root, folder)
+        futures = {(corner.name, form): executor.submit(simulate, request.kit, corner, form, clocks, root, folder, settings)
                    for (name, form), folder in folders.items() for corner in corners if corner.name == name}
         raws = {}
         for key, future in futures.items():

@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -71,7 +72,19 @@ def test_a_bench_at_a_corner(tmp_path):
     assert text.startswith("* case bench\n")
     assert f".include {tmp_path.resolve()}/build/views/case.spice" in text
     assert ".include /abs/case.spice" in text
-    assert ".param vdd=1.14\n.param clocks=4\n" in text and "res_high__cap_high" in text
+    assert ".param vdd=1.14\n" in text and "res_high__cap_high" in text
+    assert text.endswith("r1 a 0 1\n.param clocks=4\n.end\n")
+
+
+def test_bench_parameters_override_the_decks_own(tmp_path):
+    deck = tmp_path / "case.sp"
+    deck.write_text("case bench\n.param clocks=64\n.csparam clocks={clocks}\nr1 a 0 1\nv1 a 0 {vdd}\n"
+                    ".control\nop\nprint clocks\n.endc\n")
+    corner = kit.Corner("tt", "tt", 1.2, 27.0)
+    text = kit.bench("sky130A", corner, deck, tmp_path, {"clocks": 4})
+    assert text.endswith(".endc\n.param clocks=4\n")
+    log = kit.run(tmp_path / "run", text)
+    assert re.search(r"(?m)^clocks = 4\.0+e\+00", log), log[-500:]
 
 
 def test_a_bench_needs_its_deck_and_title(tmp_path):

@@ -1,0 +1,3 @@
+* written for tests/test_loop.py, with window left out
+.param period=325.521n gap=5n edge=3n
+.param source_ohm=100 full_scale=1.6 cs_pf=1.0 ci_pf=2.0 ci_side=31.5 wiring_pf=0.05
