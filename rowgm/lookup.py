@@ -76,9 +76,12 @@ class Device:
         return k
 
     def _body(self, values, vsb):
-        """A quadratic through the three body voltages, of the logarithm where the quantity is positive, since
-        a linear step between them missed ID by up to 12 % in moderate inversion."""
+        """A polynomial through every body voltage, of the logarithm where the quantity is positive, since a
+        linear step between them missed ID by up to 12 % in moderate inversion."""
         _inside(self.bodies, vsb, "VSB", "V")
+
+        # a cubic through all four points, because a quadratic through the nearest three jumps where the three
+        # change (by up to 3.8 % in gds at 0.3 V) and missed direct operating points by more
         weights = [np.prod([(vsb - self.bodies[m]) / (self.bodies[k] - self.bodies[m])
                             for m in range(self.bodies.size) if m != k]) for k in range(self.bodies.size)]
         if np.all(values > 0):

@@ -22,7 +22,7 @@ LENGTHS = {
 }
 STEP = 0.02
 VOLTAGES = np.round(np.arange(64) * STEP, 2)
-BODY = (0.0, 0.2, 0.4)
+BODY = (0.0, 0.2, 0.4, 0.6)
 NOISE_VDS = 0.6
 NOISE_FREQUENCY = 1e3
 

@@ -62,7 +62,7 @@ def table(tmp_path):
 
 def test_grid_points_come_back_exactly(table):
     for length in (0.15, 1.0, 8.0):
-        for vgs, vds, vsb in ((0.6, 0.4, 0.0), (0.9, 1.26, 0.2), (0.0, 0.02, 0.4)):
+        for vgs, vds, vsb in ((0.6, 0.4, 0.0), (0.9, 1.26, 0.2), (0.0, 0.02, 0.4), (0.74, 0.02, 0.6)):
             current, gm, gds = ekv(vgs, vds, vsb, length)
             assert table.at("ID", length, vgs, vds, vsb) == pytest.approx(current, rel=1e-9)
             assert table.at("GM", length, vgs, vds, vsb) == pytest.approx(gm, rel=1e-9)
@@ -70,7 +70,8 @@ def test_grid_points_come_back_exactly(table):
 
 
 def test_between_grid_points_within_half_a_percent(table):
-    for vgs, vds, vsb in ((0.513, 0.437, 0.13), (0.771, 0.291, 0.31), (0.457, 0.9, 0.07)):
+    for vgs, vds, vsb in ((0.513, 0.437, 0.13), (0.771, 0.291, 0.31), (0.457, 0.9, 0.07), (0.75, 0.02, 0.45),
+                          (0.633, 0.51, 0.55)):
         current, gm, gds = ekv(vgs, vds, vsb, 0.5)
         assert table.at("ID", 0.5, vgs, vds, vsb) == pytest.approx(current, rel=5e-3)
         assert table.at("GM", 0.5, vgs, vds, vsb) == pytest.approx(gm, rel=5e-3)
@@ -130,7 +131,7 @@ def test_the_falling_side_is_taken_wherever_the_peak_lies(tmp_path):
     (1.0, 0.6, -0.001, 0.0, "VDS -0.001 V is outside"),
     (1.0, 0.6, 1.261, 0.0, "VDS 1.261 V is outside"),
     (1.0, 0.6, 0.6, -0.001, "VSB -0.001 V is outside"),
-    (1.0, 0.6, 0.6, 0.401, "VSB 0.401 V is outside"),
+    (1.0, 0.6, 0.6, 0.601, "VSB 0.601 V is outside"),
 ])
 def test_just_outside_each_axis(table, length, vgs, vds, vsb, axis):
     with pytest.raises(TableError, match=axis):
@@ -138,8 +139,16 @@ def test_just_outside_each_axis(table, length, vgs, vds, vsb, axis):
 
 
 def test_edges_of_each_axis_are_inside(table):
-    for length, vgs, vds, vsb in ((0.15, 0.0, 0.0, 0.0), (8.0, 1.26, 1.26, 0.4)):
+    for length, vgs, vds, vsb in ((0.15, 0.0, 0.0, 0.0), (8.0, 1.26, 1.26, 0.6)):
         table.at("ID", length, vgs, vds, vsb)
+
+
+def test_body_voltage_is_smooth_across_the_middle_of_the_grid(table):
+    # a quadratic through the nearest three body voltages would jump here, at 0.3 V
+    for quantity in ("ID", "GM", "GDS"):
+        below = table.at(quantity, 0.15, 0.75, 0.02, 0.3 - 1e-6)
+        above = table.at(quantity, 0.15, 0.75, 0.02, 0.3 + 1e-6)
+        assert above == pytest.approx(below, rel=1e-4)
 
 
 def test_gm_id_outside_the_curve(table):

@@ -43,6 +43,8 @@ def direct(folder, corner, device, length, fingers, vgs, vds, vsb):
     ("tt", "pfet", 1.5, 5, 0.617, 0.473, 0.13),
     ("ss_cold", "pfet", 0.35, 3, 0.781, 0.291, 0.31),
     ("tt", "nfet", 0.15, 2, 1.14, 0.031, 0.0),
+    ("tt", "nfet", 0.15, 2, 0.75, 0.02, 0.45),
+    ("ss_cold", "nfet", 0.15, 2, 0.69, 0.02, 0.45),
 ])
 def test_lookup_against_a_direct_operating_point(tables_folder, tmp_path, corner, device, length, fingers, vgs,
                                                  vds, vsb):
