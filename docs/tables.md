@@ -9,16 +9,18 @@ The amplifier is sized from tables of one finger of sky130_fd_pr__nfet_01v8_lvt 
 | L, nfet | 0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1, 1.5, 2, 3, 4, 6, 8 um |
 | L, pfet | 0.35, 0.5, 0.75, 1, 1.5, 2, 3, 4, 6, 8 um |
 | VGS, VDS | 0 to 1.26 V in 20 mV steps (64 points each) |
-| VSB | 0, 0.2, 0.4 V |
+| VSB | 0, 0.2, 0.4, 0.6 V |
 | W | one finger of 1 um (nf = 1), and one of 2 um at tt |
 
 The pfet is swept with negative voltages, and its table holds source-referred magnitudes, so that its VGS axis is VSG and its ID is the current out of the drain.
 
+The rowgm architecture (section Device tables) lists VSB 0, 0.2 and 0.4 V. rowgm adds 0.6 V because the integrator's top-plate switches are nfet_01v8_lvt devices with the source at the amplifier's input common mode and the body at VSS, so they sit at VSB = VICM = 0.45 V, which lies beyond 0.4 V. The values at 0, 0.2 and 0.4 V are bit-identical to those of the three-point tables built at edbcb67, so the charts, which are drawn at VSB = 0, were not redrawn.
+
 ## Build
 
-One ngspice process is run for each device and corner, in its own run folder under build/tables/runs and with one thread. Up to `--jobs` processes run at a time (by default, the cores that the command may use), and the command reports each device and corner as it is done. The ten tables and the passives table took 15.8 s on 2 cores (`taskset -c 2,3 rowgm tables` at 081253b, 15 processes). Every length is its own instance on shared ideal sources, because the kit picks a model bin for each instance when the netlist is read, and an altered length would keep the old bin. The drain current is sensed by a 0 V source and turned into the voltage of node out by a 1 ohm current-controlled source.
+One ngspice process is run for each device and corner, in its own run folder under build/tables/runs and with one thread. Up to `--jobs` processes run at a time (by default, the cores that the command may use), and the command reports each device and corner as it is done. The ten tables and the passives table took 22.0 s on 2 cores, the median of three runs from 20.6 to 22.6 s (`taskset -c 4,5 .venv/bin/rowgm tables` at f275827, 15 processes). Three runs of the same build at edbcb67, with three body voltages (`taskset -c 4,5 python -m rowgm tables` in a checkout of that commit), alternated with these and took 18.6 s (17.1 to 20.1 s). Every length is its own instance on shared ideal sources, because the kit picks a model bin for each instance when the netlist is read, and an altered length would keep the old bin. The drain current is sensed by a 0 V source and turned into the voltage of node out by a 1 ohm current-controlled source.
 
-The control script loops over the three body voltages twice. It first runs the noise analyses, one for each VGS point at VDS = 0.6 V, and then one 64 x 64 dc sweep of VDS (inner) and VGS for each body voltage. The noise runs come first because a save statement would drop the per-device noise vectors. The raw files are deleted once the table is written, and the deck (run.sp) and the log (run.log) are kept.
+The control script loops over the four body voltages twice. It first runs the noise analyses, one for each VGS point at VDS = 0.6 V, and then one 64 x 64 dc sweep of VDS (inner) and VGS for each body voltage. The noise runs come first because a save statement would drop the per-device noise vectors. The raw files are deleted once the table is written, and the deck (run.sp) and the log (run.log) are kept.
 
 ## Quantities
 
@@ -107,19 +109,23 @@ The MIM model has no temperature term, and the three temperatures give equal val
 | axis | interpolation |
 |---|---|
 | L | none: only the table's lengths are accepted |
-| VSB | quadratic through the three body voltages, of the logarithm where the quantity is positive |
+| VSB | cubic through the four body voltages, of the logarithm where the quantity is positive |
 | VDS, VGS | monotone cubic (Fritsch-Carlson) |
 | gm/ID | monotone cubic of VGS against gm/ID, on the side of the curve above its peak |
 
-The kit's models start a new parameter set (bin) at most of the table's lengths, so a quantity jumps at a grid length and a curve drawn between two grid lengths crosses a bin that neither end belongs to. A probe at lengths between the grid's (0.3, 0.6, 1.2, 2.5 and 5 um) against direct operating points missed by up to 5.3 % in ID and 7.7 % in gds, so lengths are chosen from the grid. In the same probe a linear step in VSB missed ID by up to 12 % in moderate inversion, and a linear step in VDS missed gds by 2.2 % at the edge of saturation, so both are curved as above. The probe was run on the tables of 0f1f198 and is not committed. A value outside an axis, a length between the grid's and a gm/ID beyond the curve raise TableError with the axis and the value, and nothing is extrapolated.
+The kit's models start a new parameter set (bin) at most of the table's lengths, so a quantity jumps at a grid length and a curve drawn between two grid lengths crosses a bin that neither end belongs to. A probe at lengths between the grid's (0.3, 0.6, 1.2, 2.5 and 5 um) against direct operating points missed by up to 5.3 % in ID and 7.7 % in gds, so lengths are chosen from the grid. In the same probe a linear step in VSB missed ID by up to 12 % in moderate inversion, and a linear step in VDS missed gds by 2.2 % at the edge of saturation, so both are curved as above. The probe was run on the tables of 0f1f198 and is not committed.
+
+With the fourth body voltage, a cubic through all four was compared with a quadratic through the three nearest, against direct operating points at VSB 0.13, 0.31, 0.45 and 0.55 V. The points were the 7 x 0.75 um nfet and the 5 x 1.5 um pfet of the second looks at tt, the 3 x 0.35 um pfet at ss_cold, a 3 x 2 um nfet at ss, a 2 x 4 um pfet in weak inversion at ff, and the top-plate switch's bias (2 x 0.15 um nfet at VDS = 0.02 V, with VGS = 0.75 V at tt and 0.69 V at ss_cold). The cubic missed ID, gm and gds by at most 0.11 % and the quadratic by at most 0.20 %. The quadratic also jumps at 0.3 V, where its three points change, by up to 1.4 % in ID, 2.5 % in gm and 3.8 % in gds over all the tables, and neither overshoots the grid values by more than 0.24 %. The lookup therefore takes the cubic. The weak-inversion pfet (0.07 to 1 nA) is left out of both figures. It missed ID by up to 3.2 % (cubic) and 3.3 % (quadratic), because the operating point's drain current holds the drain junction's current (ibd, 1.3 pA at VSD = 0.66 V and VSB = 0.6 V), which the table's ID (BSIM4's id) does not. This probe was run at f275827 on the tables of that commit and is not committed.
+
+A value outside an axis, a length between the grid's and a gm/ID beyond the curve raise TableError with the axis and the value, and nothing is extrapolated.
 
 ## Second looks
 
-Each kind of table figure is compared once with a second ngspice run of another circuit, in tests/test_tables.py. The figures are from `pytest -s tests/test_tables.py` at 035e272, on tables that `rowgm tables` built at 0f1f198 and that equal those of 035e272.
+Each kind of table figure is compared once with a second ngspice run of another circuit, in tests/test_tables.py. The figures are from `taskset -c 4,5 .venv/bin/python -m pytest -s -q tests/test_tables.py` at f275827, on tables that `taskset -c 4,5 .venv/bin/rowgm tables` built at f275827.
 
 | figure | second run | points | largest difference |
 |---|---|---|---|
-| ID, gm, gds of N fingers | op of N one-finger instances, as the netlister writes them, at a bias off the grid (VGS, VDS and VSB between grid points) | 7 x 0.75 um nfet and 5 x 1.5 um pfet at tt, 3 x 0.35 um pfet at ss_cold, 2 x 0.15 um nfet in triode | 0.12 % (gm of the nfet) |
+| ID, gm, gds of N fingers | op of N one-finger instances, as the netlister writes them, at a bias off the grid (VGS, VDS and VSB between grid points) | 7 x 0.75 um nfet and 5 x 1.5 um pfet at tt, 3 x 0.35 um pfet at ss_cold, 2 x 0.15 um nfet in triode at VSB = 0, and the top-plate switch's bias (2 x 0.15 um nfet at VSB = 0.45 V and VDS = 0.02 V, VGS = 0.75 V at tt and 0.69 V at ss_cold) | 0.10 % (gds of the switch at ss_cold) |
 | pfet sign convention | the same op, of the pfet with negative voltages | as above | as above |
 | CGG and CDD | ac current into the gate or drain at 1 MHz | three points, one in triode | 1.07 % (CDD in triode) |
 | STH | noise analysis of a finger with its drain loaded by 100 kOhm, read as a voltage there | nfet and pfet at VDS 0.6 V | 0.09 % |
@@ -128,7 +134,7 @@ Each kind of table figure is compared once with a second ngspice run of another 
 
 ## Finger width
 
-The 2 um table is not twice the 1 um table. Over gm/ID 5 to 20 and VDS 0.2 to 1 V at the same bias, the nfet's ID is 5 to 60 % higher and its gds 17 % lower to 100 % higher, and the pfet's ID 55 % lower to 4 % higher and its gds 67 % lower to 51 % higher (`pytest -s tests/test_tables.py -k two_micron` at 035e272, same tables). The kit's models depend on the finger width beyond W itself, so a design keeps the table's 1 um finger and is drawn and netlisted as one instance a finger, which the direct operating points above match. The 2 % comparison stays in the tests as a listed miss.
+The 2 um table is not twice the 1 um table. Over gm/ID 5 to 20 and VDS 0.2 to 1 V at the same bias, the nfet's ID is 5 to 60 % higher and its gds 17 % lower to 100 % higher, and the pfet's ID 55 % lower to 6 % higher and its gds 67 % lower to 51 % higher (the same run of `pytest -s` at f275827, over all four body voltages). The kit's models depend on the finger width beyond W itself, so a design keeps the table's 1 um finger and is drawn and netlisted as one instance a finger, which the direct operating points above match. The 2 % comparison stays in the tests as a listed miss.
 
 ## Charts
 
@@ -144,13 +150,14 @@ The 2 um table is not twice the 1 um table. Over gm/ID 5 to 20 and VDS 0.2 to 1 
 
 ## Benchmark
 
-`make tables-benchmark` builds the ten tables in two ways with the same number of workers: as above, and with one ngspice process for each (L, VSB) point, 345 processes in all. A point's deck is made by the same code as the table's and holds one instance, that point's 64 noise runs and its one dc sweep. The two ways alternate for three rounds, and the median wall times include writing the tables. The benchmark then compares every array of the two builds.
+`make tables-benchmark` builds the ten tables in two ways with the same number of workers: as above, and with one ngspice process for each (L, VSB) point, 460 processes in all (345 with three body voltages). A point's deck is made by the same code as the table's and holds one instance, that point's 64 noise runs and its one dc sweep. The two ways alternate for three rounds, and the median wall times include writing the tables. The benchmark then compares every array of the two builds.
 
-| workers | nproc | whole build (s) | one process a point (s) | ratio |
-|---|---|---|---|---|
-| 8 | 8 | 5.9 (4.9 to 7.1) | 19.2 (17.8 to 20.6) | 3.2 |
-| 2 | 2 | 13.9 (12.1 to 15.4) | 54.9 (53.7 to 55.2) | 3.9 |
+| workers | nproc | body voltages | whole build (s) | one process a point (s) | ratio |
+|---|---|---|---|---|---|
+| 8 | 8 | 3 | 5.9 (4.9 to 7.1) | 19.2 (17.8 to 20.6) | 3.2 |
+| 2 | 2 | 3 | 13.9 (12.1 to 15.4) | 54.9 (53.7 to 55.2) | 3.9 |
+| 2 | 2 | 4 | 17.0 (15.3 to 23.7) | 69.5 (61.0 to 102.4) | 4.1 |
 
-These figures are from commit 715301e, ngspice 45, one run each of `make tables-benchmark` and `taskset -c 0,1 make tables-benchmark` on the same 8-core machine, one after the other. The range in parentheses is over the three rounds. The ratio is that of the medians.
+The first two rows are from commit 715301e, ngspice 45, one run each of `make tables-benchmark` and `taskset -c 0,1 make tables-benchmark` on the same 8-core machine, one after the other. The last row is from one run of `taskset -c 4,5 make tables-benchmark` at f275827, while other work ran on cores 0 to 3 (load average 3.8 to 6.1), and its first round is the slowest of both ways. The 8-worker run was not repeated with four body voltages. The range in parentheses is over the three rounds. The ratio is that of the medians.
 
-The two builds are not equal to within float rounding. At VDS above 0, every quantity agrees to within 4e-10 of its largest value in the table, and 63 % (SFL) to 98 % (VTH) of the values are bit-identical. These differences are far inside the simulator's convergence tolerances, but larger than rounding. At VDS = 0, where each VDS sweep starts, CGS, CGB, CDD and CSS differ by up to 0.2 % of their largest value (CGB of ss nfet, L = 4 um, VSB = 0.2 V, VGS = 0). For the 8 um nfet at tt and VSB = 0.2 V, a deck of the 13 nfet instances gives the whole build's CGB at VGS = VDS = 0, and a deck of that one instance gives the per-point value, also when its sweep starts at VDS = -20 mV. The capacitances at VDS = 0 therefore depend on the instances that share the netlist. The benchmark passes when the two builds agree within 1e-6 of each quantity's largest value at VDS above 0 and within 1 % at VDS = 0, and exits with status 1 otherwise.
+The two builds are not equal to within float rounding. At VDS above 0, every quantity agrees to within 4e-10 of its largest value in the table, and 63 % (SFL) to 98 % (VTH) of the values are bit-identical. These differences are far inside the simulator's convergence tolerances, but larger than rounding. At VDS = 0, where each VDS sweep starts, CGS, CGB, CDD and CSS differ by up to 0.2 % of their largest value (CGB of ss nfet, L = 4 um, VSB = 0.2 V, VGS = 0). The run at f275827 gives the same figures. For the 8 um nfet at tt and VSB = 0.2 V, a deck of the 13 nfet instances gives the whole build's CGB at VGS = VDS = 0, and a deck of that one instance gives the per-point value, also when its sweep starts at VDS = -20 mV. The capacitances at VDS = 0 therefore depend on the instances that share the netlist. The benchmark passes when the two builds agree within 1e-6 of each quantity's largest value at VDS above 0 and within 1 % at VDS = 0, and exits with status 1 otherwise.
