@@ -7,7 +7,7 @@ VIEWS := build/views/ota/ota.spice build/views/ota/ota.params.spice build/gds/ot
 # a failed step leaves no target that make would take as built
 .DELETE_ON_ERROR:
 
-.PHONY: all install tables charts tables-benchmark views accept signoff test clean
+.PHONY: all install tables charts tables-benchmark views integrator accept signoff test clean
 
 all: views
 
@@ -40,15 +40,24 @@ views: $(VIEWS)
 $(VIEWS) &: $(VENV)/.installed $(POINT) $(wildcard rowgm/*.py rowgm/layout/*.py)
 	$(ROWGM) views --point $(POINT)
 
+INTEGRATOR := $(addprefix build/views/integrator/,branch.toml load.toml branch.spice branch.params.spice)
+
+integrator: $(INTEGRATOR)
+
+$(INTEGRATOR) &: $(TABLES) $(VIEWS) designs/ota.toml $(POINT) $(wildcard rowgm/*.py)
+	$(ROWGM) integrator --request designs/ota.toml --point $(POINT)
+
 # copies the small views into designs/ for committing
-accept: views
+accept: views integrator
 	cp build/views/ota/ota.spice designs/ota/ota.spice
+	mkdir -p designs/integrator
+	cp $(INTEGRATOR) designs/integrator/
 
 signoff: views
 	signoff run signoff/ota.toml
 	$(ROWGM) resistors
 
-test: tables views
+test: tables views integrator
 	$(VENV)/bin/python -m pytest -q
 	signoff run signoff/ota.toml
 	$(ROWGM) resistors

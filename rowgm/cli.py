@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import kit, netlist, passives, point as points, request as requests, resistors, tables
+from . import integrator, kit, netlist, passives, point as points, request as requests, resistors, tables
 from .layout import ota as layout
 from .layout.shapes import LayoutError
 
@@ -44,6 +44,15 @@ def build_tables(args):
     print(f"tables of {request.kit} in {args.build}/tables, with {passives.NAME}")
 
 
+def size_integrator(args):
+    if args.jobs is not None and args.jobs < 1:
+        raise integrator.IntegratorError(f"--jobs: {args.jobs} must be 1 or more")
+    files, text = integrator.study(requests.read(args.request), points.read(args.point), args.build, args.jobs)
+    _write_all(files)
+    print(text)
+    print(f"integrator views in {files[0][0].parent}")
+
+
 def compare_resistors(args):
     problems = resistors.check(args.schematic, args.extracted)
     for problem in problems:
@@ -67,6 +76,12 @@ def main(argv=None):
     step.add_argument("--jobs", type=int, default=None,
                       help="ngspice processes at a time (default: the cores this process may use)")
     step.set_defaults(run=build_tables)
+    step = commands.add_parser("integrator", help="the first integrator's switched-RC branch and its load on the amplifier")
+    step.add_argument("--request", default="designs/ota.toml")
+    step.add_argument("--point", default="designs/ota/point.toml")
+    step.add_argument("--build", default="build")
+    step.add_argument("--jobs", type=int, default=None, help="ngspice processes at a time (default: one a corner)")
+    step.set_defaults(run=size_integrator)
     step = commands.add_parser("resistors", help="poly resistors' third terminals and lengths in the extracted netlist")
     step.add_argument("--schematic", default="build/views/ota/ota.spice")
     step.add_argument("--extracted", default="build/signoff/ota/netlists/ota.spice")
@@ -75,6 +90,6 @@ def main(argv=None):
     try:
         return args.run(args) or 0
     except (points.PointError, resistors.ResistorError, LayoutError, requests.RequestError, kit.KitError,
-            tables.TableError) as error:
+            tables.TableError, integrator.IntegratorError) as error:
         print(f"rowgm {args.command}: {error}", file=sys.stderr)
         return 2

@@ -1,5 +1,6 @@
 """Checked values of the project's TOML files. Each reader passes its own error, so that a message names its key."""
 
+import json
 import math
 import tomllib
 
@@ -28,3 +29,37 @@ def number(table, key, where, error, positive=True, whole=False):
     if whole and value != int(value):
         raise error(f"{where}{key}: {value} is not a whole number")
     return int(value) if whole else float(value)
+
+
+def value_text(value, error):
+    """A TOML value, floats to seven digits so that a rebuilt file equals the committed one."""
+    if isinstance(value, str):
+        return json.dumps(value)
+    if isinstance(value, (list, tuple)):
+        return "[" + ", ".join(value_text(item, error) for item in value) + "]"
+    if isinstance(value, bool) or type(value).__name__ == "bool_":
+        raise error(f"no number: {value!r}")
+    if isinstance(value, int) or type(value).__name__.startswith(("int", "uint")):
+        return str(int(value))
+    value = float(value)
+    if not math.isfinite(value):
+        raise error(f"a value that is not finite: {value}")
+    return repr(float(f"{value:.7g}"))
+
+
+def dumps(table, title, error):
+    """Nested sections as TOML tables under a first line that names the file's generator."""
+    lines = []
+
+    def section(name, entries):
+        plain = {key: value for key, value in entries.items() if not isinstance(value, dict)}
+        if plain:
+            lines.append(f"\n[{name}]")
+            lines.extend(f"{key} = {value_text(value, error)}" for key, value in plain.items())
+        for key, value in entries.items():
+            if isinstance(value, dict):
+                section(f"{name}.{key}", value)
+
+    for name, entries in table.items():
+        section(name, entries)
+    return title + "\n" + "\n".join(lines).lstrip("\n") + "\n"

@@ -1,7 +1,6 @@
 """Mismatch slopes of the kit's transistors and the MIM and res_xhigh_po figures from a few ngspice runs, and their
 reader."""
 
-import json
 import math
 import re
 import shutil
@@ -12,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit as kits, rawfile
+from . import keys, kit as kits, rawfile
 from .point import KITS, RESISTOR_WIDTHS, model_name
 from .tables import DEVICES, TableError
 
@@ -249,37 +248,9 @@ def collect_passives(folder, temperatures):
     return mim, resistors
 
 
-def _format(value):
-    if isinstance(value, str):
-        return json.dumps(value)
-    if isinstance(value, (list, tuple)):
-        return "[" + ", ".join(_format(item) for item in value) + "]"
-    if isinstance(value, (bool, np.bool_)):
-        raise PassivesError(f"no number: {value!r}")
-    if isinstance(value, (int, np.integer)):
-        return str(int(value))
-    value = float(value)
-    if not math.isfinite(value):
-        raise PassivesError(f"a value that is not finite: {value}")
-    return repr(float(f"{value:.7g}"))
-
-
 def dumps(table):
-    lines = []
-
-    def section(name, entries):
-        plain = {key: value for key, value in entries.items() if not isinstance(value, dict)}
-        if plain:
-            lines.append(f"\n[{name}]")
-            lines.extend(f"{key} = {_format(value)}" for key, value in plain.items())
-        for key, value in entries.items():
-            if isinstance(value, dict):
-                section(f"{name}.{key}", value)
-
-    for name, entries in table.items():
-        section(name, entries)
-    title = "# rowgm.passives, built by `rowgm tables` from ngspice runs of the kit's models"
-    return title + "\n" + "\n".join(lines).lstrip("\n") + "\n"
+    return keys.dumps(table, "# rowgm.passives, built by `rowgm tables` from ngspice runs of the kit's models",
+                      PassivesError)
 
 
 class _Collector:

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import keys
-from .point import KITS, LEAST_FINGER_WIDTH
+from .point import KITS, LEAST_FINGER_WIDTH, RESISTOR_WIDTHS
 
 
 class RequestError(ValueError):
@@ -21,11 +21,41 @@ class Tables:
 
 
 @dataclass(frozen=True)
+class Integrator:
+    clock_mhz: float
+    oversampling: int
+    full_scale_vpp: float
+    noise_dbfs: float
+    noise_temperature: float
+    sampling_to_integrating: float
+    least_feedback: float
+    gap_ns: float
+    edge_ns: float
+    residue: float
+    gain_error: float
+    halves_difference: float
+    source_ohm: float
+    resistor_width: float
+    wiring_pf: float
+    top_switch_share: float
+
+    @property
+    def period_ns(self):
+        return 1e3 / self.clock_mhz
+
+    @property
+    def window_ns(self):
+        """Phase 1 fully on: half a period less the non-overlap gap and both edges."""
+        return self.period_ns / 2 - self.gap_ns - 2 * self.edge_ns
+
+
+@dataclass(frozen=True)
 class Request:
     kit: str
     finger_width: float
     limits: Path
     tables: Tables
+    integrator: Integrator
     source: str
 
 
@@ -61,7 +91,41 @@ def parse(text, source="design request"):
         raise RequestError("tables.mismatch_lengths: the two lengths must differ")
     tables = Tables(scaling_width, section["scaling_corner"], _number(section, "mismatch_pairs", "tables.", True),
                     _number(section, "mismatch_seed", "tables.", True), lengths)
-    return Request(table["kit"], finger_width, Path(table["limits"]), tables, source)
+    return Request(table["kit"], finger_width, Path(table["limits"]), tables, integrator(table), source)
+
+
+FRACTIONS = ("sampling_to_integrating", "least_feedback", "residue", "gain_error", "halves_difference",
+             "top_switch_share")
+
+
+def integrator(table):
+    section = table.get("integrator")
+    if not isinstance(section, dict):
+        raise RequestError("integrator: missing")
+    where = "integrator."
+    values = {}
+    for key in ("clock_mhz", "full_scale_vpp", "gap_ns", "edge_ns", "resistor_width", *FRACTIONS):
+        values[key] = _number(section, key, where)
+    values["oversampling"] = _number(section, "oversampling", where, whole=True)
+    for key in ("noise_dbfs", "noise_temperature", "source_ohm", "wiring_pf"):
+        values[key] = keys.number(section, key, where, RequestError, positive=False)
+
+    for key in FRACTIONS:
+        if values[key] >= 1:
+            raise RequestError(f"{where}{key}: {values[key]} must be under 1")
+    if values["noise_dbfs"] >= 0:
+        raise RequestError(f"{where}noise_dbfs: {values['noise_dbfs']} must be below 0 dB of full scale")
+    for key in ("source_ohm", "wiring_pf"):
+        if values[key] < 0:
+            raise RequestError(f"{where}{key}: {values[key]} must not be negative")
+    if values["resistor_width"] not in RESISTOR_WIDTHS:
+        raise RequestError(f"{where}resistor_width: {values['resistor_width']} is not one of the kit's widths "
+                           f"{RESISTOR_WIDTHS}")
+    found = Integrator(**values)
+    if found.window_ns <= 0:
+        raise RequestError(f"{where}gap_ns: {found.gap_ns:g} ns and two edges of {found.edge_ns:g} ns leave no "
+                           f"sampling window in the half period of {found.period_ns / 2:.2f} ns")
+    return found
 
 
 def read(path):
