@@ -7,7 +7,7 @@ VIEWS := build/views/ota/ota.spice build/views/ota/ota.params.spice build/gds/ot
 # a failed step leaves no target that make would take as built
 .DELETE_ON_ERROR:
 
-.PHONY: all install tables charts tables-benchmark views loop accept signoff test clean
+.PHONY: all install tables charts tables-benchmark views integrator loop accept signoff test clean
 
 all: views
 
@@ -40,19 +40,28 @@ views: $(VIEWS)
 $(VIEWS) &: $(VENV)/.installed $(POINT) $(wildcard rowgm/*.py rowgm/layout/*.py)
 	$(ROWGM) views --point $(POINT)
 
+INTEGRATOR := $(addprefix build/views/integrator/,branch.toml load.toml branch.spice branch.params.spice)
+
+integrator: $(INTEGRATOR)
+
+$(INTEGRATOR) &: $(TABLES) $(VIEWS) designs/ota.toml $(POINT) $(wildcard rowgm/*.py)
+	$(ROWGM) integrator --request designs/ota.toml --point $(POINT)
+
 # the integrator loop at every corner, outside CI; CLOCKS=N sets the clocks, JOBS=N the workers
-loop: views
+loop: views integrator
 	$(ROWGM) loop $(if $(CLOCKS),--clocks $(CLOCKS)) $(if $(JOBS),--jobs $(JOBS))
 
 # copies the small views into designs/ for committing
-accept: views
+accept: views integrator
 	cp build/views/ota/ota.spice designs/ota/ota.spice
+	mkdir -p designs/integrator
+	cp $(INTEGRATOR) designs/integrator/
 
 signoff: views
 	signoff run signoff/ota.toml
 	$(ROWGM) resistors
 
-test: tables views
+test: tables views integrator
 	$(VENV)/bin/python -m pytest -q
 	signoff run signoff/ota.toml
 	$(ROWGM) resistors
