@@ -48,8 +48,8 @@ xinput_b in_b inn_b vcm ph1 ph2 ph2b vdd 0 src_branch
 xload_a out_a next vcm ph2 ph1 ph1b vdd 0 src_branch
 xload_b out_b next vcm ph2 ph1 ph1b vdd 0 src_branch
 
-* every top plate floats at t = 0, when no switch is on yet, and the operating point found a bottom plate of the
-* load at -39 kV at ss_cold, so the branches' nodes start from the values that their sources set
+* every top plate floats at t = 0, when no switch is on yet, and the operating point put a bottom plate of the
+* load far outside the supplies at ss_cold, so the branches' nodes start from the values that their sources set
 .ic v(xinput_a.top)={vicm} v(xinput_b.top)={vicm} v(xload_a.top)={vicm} v(xload_b.top)={vicm}
 .ic v(xinput_a.xn)={vdd/2-full_scale/4} v(xinput_a.xp)={vdd/2-full_scale/4}
 .ic v(xinput_b.xn)={vdd/2+full_scale/4} v(xinput_b.xp)={vdd/2+full_scale/4}

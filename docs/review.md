@@ -15,7 +15,7 @@ Each finding of the design review has a row here, with the test or run that cove
 | L1 | slew bench times settling | as R2; the midpoint slope equals the hand slew rate of a clamped amplifier to 0.5 % | as R2 |
 | L2 | VICM at 0.45 V and the ss_cold corner in CI | vicm in designs/ota/point.toml, written to the benches' parameter file; ss_cold in the locked corners, run by every `signoff run`; the pair at L = 0.35 um in its own well tied to tail (tests/test_layout_ota.py, test_pair_in_its_own_well) | at ss_cold on the extracted netlist: 79.7 dB, 18.6 MHz, 86.8 deg (34de3f9) |
 | L3 | power-down leakage of devices off across a supply path | the devices that block a supply path in power-down keep L of 0.5 um or more (tests/test_point.py, test_power_down_length_just_under), and their marks equal the devices that the topology's power-down levels show standing off (tests/test_circuit.py); the power-down row at -40 and 85 C, 1.14 and 1.26 V at every corner | at most 0.348 uA over 16 points, at ff, 85 C, 1.26 V (34de3f9) |
-| L4 | split branch against common-mode charge | open: rowgm:integrator:branch | not covered yet |
+| L4 | split branch against common-mode charge | the integrator loop bench (`rowgm loop`, outside CI) runs the pseudo-differential integrator for 64 clocks at every corner, with the amplifier and with an ideal one, and prints the output's common-mode drift; the branch itself is open under rowgm:integrator:branch | with the ideal amplifier the common mode fell by 151 to 495 mV over 64 clocks, about 7 mV a clock at tt (`rowgm loop --clocks 64` at cfb577e); open: rowgm:integrator:common_mode |
 | L5 | R1 sized in the cold | open: rowgm:integrator:branch | not covered yet |
 | B1 | slew figure against the current budget | the slew bench at every corner; the first-cut document's Slew section gives the current budget of both edges at ss_cold | the falling edge at ss_cold passes 12.9 of the tail's 15.1 uA to Cc; open: ota:spec:slew_rate, rowgm:sizing:size |
 | B2 | wake-up with the sized bias-line capacitances | open: ota:spec:wake_up | not covered yet |
