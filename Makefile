@@ -7,7 +7,7 @@ VIEWS := build/views/ota/ota.spice build/views/ota/ota.params.spice build/gds/ot
 # a failed step leaves no target that make would take as built
 .DELETE_ON_ERROR:
 
-.PHONY: all install tables charts tables-benchmark views accept signoff test clean
+.PHONY: all install tables charts tables-benchmark views branch accept signoff test clean
 
 all: views
 
@@ -39,6 +39,10 @@ views: $(VIEWS)
 
 $(VIEWS) &: $(VENV)/.installed $(POINT) $(wildcard rowgm/*.py rowgm/layout/*.py)
 	$(ROWGM) views --point $(POINT)
+
+# the integrator's views under build/views/integrator are written by rowgm integrator
+branch: $(VENV)/.installed build/views/ota/ota.params.spice
+	$(ROWGM) branch --request designs/ota.toml
 
 # copies the small views into designs/ for committing
 accept: views

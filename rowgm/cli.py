@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import kit, netlist, passives, point as points, request as requests, resistors, tables
+from . import kit, netlist, passives, point as points, request as requests, resistors, settling, tables
 from .layout import ota as layout
 from .layout.shapes import LayoutError
 
@@ -54,6 +54,28 @@ def compare_resistors(args):
     return 0
 
 
+def branch(args):
+    if args.hold_windows < 1:
+        raise settling.SettlingError(f"--hold-windows: {args.hold_windows} must be 1 or more")
+    settings = dict(settling.BENCH, hold_windows=args.hold_windows)
+    request = requests.read(args.request)
+    names = args.corners or [corner.name for corner in kit.corners(request.limits)]
+    predicted = settling.predictions(args.predictions, names)
+    try:
+        simulated = settling.simulate(args.request, ".", args.build, args.jobs, settings, args.corners)
+    except settling.CornerError as error:
+        if error.results:
+            print(settling.table(settling.compare({name: predicted[name] for name in error.results}, error.results)))
+        raise
+    rows = settling.compare(predicted, simulated)
+    print(settling.table(rows))
+    missed = settling.misses(rows)
+    if missed:
+        print(f"rowgm branch: {len(missed)} figures outside their limits: {', '.join(missed)}", file=sys.stderr)
+        return 1
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="rowgm")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -71,10 +93,20 @@ def main(argv=None):
     step.add_argument("--schematic", default="build/views/ota/ota.spice")
     step.add_argument("--extracted", default="build/signoff/ota/netlists/ota.spice")
     step.set_defaults(run=compare_resistors)
+    step = commands.add_parser("branch", help="transient of the split switched-RC branch against its predictions")
+    step.add_argument("--request", default="designs/ota.toml")
+    step.add_argument("--predictions", default=str(settling.PREDICTIONS))
+    step.add_argument("--build", default="build")
+    step.add_argument("--jobs", type=int, default=None,
+                      help="ngspice processes at a time (default: the cores this process may use)")
+    step.add_argument("--corners", nargs="+", default=None, help="a subset of the limits file's corners")
+    step.add_argument("--hold-windows", type=int, default=settling.BENCH["hold_windows"],
+                      help="length of the held last phase 1 in sampling windows")
+    step.set_defaults(run=branch)
     args = parser.parse_args(argv)
     try:
         return args.run(args) or 0
     except (points.PointError, resistors.ResistorError, LayoutError, requests.RequestError, kit.KitError,
-            tables.TableError) as error:
+            tables.TableError, settling.SettlingError) as error:
         print(f"rowgm {args.command}: {error}", file=sys.stderr)
         return 2

@@ -32,6 +32,7 @@ Only a sign-off run whose last line is SIGNOFF PASS is signed off. Sign-off's LV
 | `make signoff` | the views, benches/ | build/signoff/ota/, then `rowgm resistors` |
 | `rowgm resistors` | build/views/ota/ota.spice, build/signoff/ota/netlists/ota.spice | nothing; exits 1 when a poly resistor's third terminal or length differs between the schematic and the extracted netlist |
 | `make charts` | build/tables | docs/tables/*.png, the committed charts of the tables |
+| `rowgm branch` | designs/ota.toml, signoff/ota.limits.toml, build/views/integrator/branch.spice, branch.params.spice, branch.toml, build/views/ota/ota.params.spice | build/integrator/branch/CORNER/; prints the branch transient's figures at every corner against the predictions of branch.toml, and exits 1 when one is outside its limit |
 | `make tables-benchmark` | designs/ota.toml | build/benchmark/; prints the wall times of the table build and of one ngspice process a point |
 
 A design request with a missing key, a value of the wrong sign or a kit that rowgm does not size stops `rowgm tables` with a message that names the key, and nothing is written.
@@ -46,7 +47,7 @@ A design point with a missing key, a value of the wrong sign, a length under the
 | rowgm/layout/ | gdstk generators (rows of nfet_01v8_lvt and pfet_01v8_lvt fingers, cap_mim_m3_1, res_xhigh_po) and the amplifier's layout |
 | designs/ota.toml | the design request: kit, finger width, locked limits and the tables' settings |
 | designs/ota/ | the design point and the committed schematic netlist |
-| benches/ | ngspice decks run by signoff |
+| benches/ | ngspice decks run by signoff, and benches/integrator/ run by rowgm |
 | signoff/ | the sign-off configuration, the locked specification and the pending list |
 | docs/ | the first-cut hand calculation (ota-first-cut.md), the layout (ota-layout.md), the review table (review.md) and the gm/ID tables (tables.md, with its charts in docs/tables/) |
 | tests/ | pytest, with tests/cases for inputs written here and tests/fixtures for files taken from elsewhere |
