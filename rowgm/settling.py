@@ -30,6 +30,10 @@ TIGHTER = {**BENCH, "options": "reltol=1e-7 vntol=1e-10 abstol=1e-15", "max_step
 # a summed plate voltage step under this leaves the residue without a reference
 LEAST_STEP = 1e-3
 
+# charge still missing at the window's end, in summed plate volts, under which the two tolerance sets of the study
+# part by more than a tenth (they part by 4e-10 V at ff)
+LEAST_MISSING = 5e-9
+
 # the held phase 1 must move less over its last window than this share of the charge still missing at the window's end
 SETTLED = 0.01
 
@@ -215,6 +219,9 @@ def settling(time, charge, timing, name):
                             "so the residue is undefined")
 
     missing = final - end
+    if not abs(missing) >= LEAST_MISSING:
+        raise SettlingError(f"{name}: {missing:.3g} V of the charge is missing at the window's end, under the bench's "
+                            f"resolution of {LEAST_MISSING:g} V, so the residue is undefined")
     drift = final - between(time, charge, time[-1] - timing.window, name)
     if not abs(drift) <= SETTLED * abs(missing):
         raise SettlingError(f"{name}: the held phase 1 still moves {drift:.3g} V over its last window, against "
@@ -225,7 +232,7 @@ def settling(time, charge, timing, name):
     second = timing.held + timing.edge + 2 * timing.window / 3
     early = final - between(time, charge, first, name)
     late = final - between(time, charge, second, name)
-    if not (early / late > 1):
+    if late == 0 or not early / late > 1:
         raise SettlingError(f"{name}: the charge does not approach its final value in the window "
                             f"({early:.3g} V then {late:.3g} V missing)")
     tau = (second - first) / math.log(early / late)
@@ -278,7 +285,7 @@ def measure(vectors, timing):
         raise SettlingError(f"the high input gives a resistor of {r_half:.3g} ohm")
 
     ratio = timing.ratio
-    return {
+    figures = {
         "vdd": vdd,
         "vin_high": high["vin"],
         "vin_low": low["vin"],
@@ -295,6 +302,10 @@ def measure(vectors, timing):
         "gain_error_p": ratio * (vdd - low["vx_p"]) / (vdd - low["vin"]),
         "gain_error_difference": ratio * abs(middle["vx_n"] - (vdd - middle["vx_p"])) / middle["vin"],
     }
+    for figure, value in figures.items():
+        if not math.isfinite(value):
+            raise SettlingError(f"{figure} is {value}")
+    return figures
 
 
 def read_run(folder, timing):

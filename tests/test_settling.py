@@ -141,6 +141,17 @@ def test_the_least_step_either_side(step, fails):
         assert settling.measure(vectors, TIMING)["residue"] == pytest.approx(4.539993e-5, rel=1e-2)
 
 
+@pytest.mark.parametrize("tau, fails", [(10.068e-9, False), (10.047e-9, True)])
+def test_the_least_missing_charge_either_side(tau, fails):
+    # 0.8 V exp(-190 ns / tau) is 5.10e-9 V, then 4.90e-9 V
+    vectors = waves(taus={"high": tau, "low": tau})
+    if fails:
+        with pytest.raises(SettlingError, match="under the bench's resolution"):
+            settling.measure(vectors, TIMING)
+    else:
+        assert settling.measure(vectors, TIMING)["residue"] == pytest.approx(6.37e-9, rel=1e-2)
+
+
 @pytest.mark.parametrize("share, fails", [(0.0102, True), (0.0098, False)])
 def test_a_held_phase_that_still_moves(share, fails):
     # the creep lands on the whole of the last window, so the drift is the creep and the missing charge adds both
