@@ -57,12 +57,13 @@ def compare_resistors(args):
 def branch(args):
     if args.hold_windows < 1:
         raise settling.SettlingError(f"--hold-windows: {args.hold_windows} must be 1 or more")
-    settings = dict(settling.BENCH, hold_windows=args.hold_windows)
+    settings = dict(settling.TIGHTER if args.tighter else settling.BENCH, hold_windows=args.hold_windows)
+    label = "branch_tighter" if args.tighter else "branch"
     request = requests.read(args.request)
     names = args.corners or [corner.name for corner in kit.corners(request.limits)]
     predicted = settling.predictions(args.predictions, names)
     try:
-        simulated = settling.simulate(args.request, ".", args.build, args.jobs, settings, args.corners)
+        simulated = settling.simulate(args.request, ".", args.build, args.jobs, settings, args.corners, label)
     except settling.CornerError as error:
         if error.results:
             print(settling.table(settling.compare({name: predicted[name] for name in error.results}, error.results)))
@@ -102,6 +103,8 @@ def main(argv=None):
     step.add_argument("--corners", nargs="+", default=None, help="a subset of the limits file's corners")
     step.add_argument("--hold-windows", type=int, default=settling.BENCH["hold_windows"],
                       help="length of the held last phase 1 in sampling windows")
+    step.add_argument("--tighter", action="store_true",
+                      help="the tolerance study's settings, in build/integrator/branch_tighter")
     step.set_defaults(run=branch)
     args = parser.parse_args(argv)
     try:

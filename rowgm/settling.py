@@ -403,7 +403,7 @@ def table(rows):
              f"{'limit':>9}  result"]
     for name, figure, unit, expected, value, difference, share, limit, relative, miss in rows:
         if value is None:
-            lines.append(f"{name:8} {figure:22} {expected:12.5g} {'-':>12} {'-':>12} {'-':>9} {'-':>9}  "
+            lines.append(f"{name:8} {figure:22} {expected:12.6g} {'-':>12} {'-':>12} {'-':>9} {'-':>9}  "
                          "not simulated")
             continue
         if limit is None:
@@ -411,7 +411,7 @@ def table(rows):
         else:
             bound = f"{100 * limit:g} %" if relative else f"{limit:g}"
             result = "miss" if miss else "within"
-        lines.append(f"{name:8} {figure:22} {expected:12.5g} {value:12.5g} {difference:12.3g} "
+        lines.append(f"{name:8} {figure:22} {expected:12.6g} {value:12.6g} {difference:12.3g} "
                      f"{100 * share:8.2f}% {bound:>9}  {result}")
     return "\n".join(lines)
 

@@ -330,6 +330,8 @@ def test_the_command_fails_without_predictions(tmp_path, capsys, monkeypatch):
     monkeypatch.chdir(ROOT)
     assert cli.main(["branch", "--predictions", str(tmp_path / "none.toml")]) == 2
     assert "none.toml: no such prediction file" in capsys.readouterr().err
+    assert cli.main(["branch", "--hold-windows", "0"]) == 2
+    assert "--hold-windows: 0 must be 1 or more" in capsys.readouterr().err
 
 
 # second look, in ngspice at tt
