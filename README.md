@@ -49,5 +49,5 @@ A design point with a missing key, a value of the wrong sign, a length under the
 | designs/ota/ | the design point and the committed schematic netlist |
 | benches/ | ngspice decks run by signoff, and benches/integrator/ run by rowgm |
 | signoff/ | the sign-off configuration, the locked specification and the pending list |
-| docs/ | the first-cut hand calculation (ota-first-cut.md), the layout (ota-layout.md), the review table (review.md) and the gm/ID tables (tables.md, with its charts in docs/tables/) |
+| docs/ | the first-cut hand calculation (ota-first-cut.md), the layout (ota-layout.md), the review table (review.md), the gm/ID tables (tables.md, with its charts in docs/tables/) and the branch transient (branch-bench.md) |
 | tests/ | pytest, with tests/cases for inputs written here and tests/fixtures for files taken from elsewhere |
