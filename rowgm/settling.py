@@ -20,8 +20,8 @@ VIEWS = (Path("build/views/integrator/branch.spice"), PARAMETERS, Path("build/vi
 RAW = "branch.raw"
 CASES = ("high", "low", "middle")
 
-# two clocks bring the branch to its periodic state, and four held windows settle the charge to the residue's
-# fourth power, far under the residue itself
+# two clocks bring the branch to its periodic state, and four held windows leave about the residue's fourth power of
+# the step, far under the residue itself
 BENCH = {"clocks": 2, "hold_windows": 4, "max_step": 200e-12}
 
 # for the tolerance study only: ten times tighter than the deck's .options, and half the step
@@ -31,7 +31,7 @@ TIGHTER = {**BENCH, "options": "reltol=1e-7 vntol=1e-10 abstol=1e-15", "max_step
 LEAST_STEP = 1e-3
 
 # charge still missing at the window's end, in summed plate volts, under which the two tolerance sets of the study
-# part by more than a tenth (they part by 4e-10 V at ff)
+# part by more than a tenth (they part by 0.33 nV at ff)
 LEAST_MISSING = 5e-9
 
 # the held phase 1 must move less over its last window than this share of the charge still missing at the window's end
@@ -208,11 +208,11 @@ def check_clock(time, wave, instant, level, resolution, name):
 def settling(time, charge, timing, name):
     """The residue and the time constant of one held phase 1. charge is the sum of both plates' voltages, which is
     proportional to the charge on the two sampling capacitors."""
+    if time[-1] < timing.window_end + timing.window:
+        raise SettlingError(f"{name}: the run ends {time[-1]:g} s, less than a window after the phase 1 window")
     start = between(time, charge, timing.held, name)
     end = between(time, charge, timing.window_end, name)
     final = float(charge[-1])
-    if time[-1] < timing.window_end + timing.window:
-        raise SettlingError(f"{name}: the run ends {time[-1]:g} s, less than a window after the phase 1 window")
     step = final - start
     if not abs(step) > LEAST_STEP:
         raise SettlingError(f"{name}: the charge steps by {step:.3g} V in phase 1, under {LEAST_STEP:g} V, "
@@ -329,6 +329,8 @@ def deck(kit, corner, root, settings=BENCH):
     text = kits.bench(kit, corner, Path(root) / DECK, root,
                       {key: settings[key] for key in ("clocks", "hold_windows", "max_step")})
     if settings.get("options"):
+        if "\n.control\n" not in text:
+            raise SettlingError(f"{DECK}: no .control line to set the options after")
         text = text.replace("\n.control\n", f"\n.control\noption {settings['options']}\n", 1)
     return text
 
@@ -337,9 +339,9 @@ def run_corner(kit, corner, root, folder, settings=BENCH):
     for view in VIEWS:
         if not (Path(root) / view).is_file():
             raise SettlingError(f"{Path(root) / view}: missing, so the branch bench cannot run")
-    timing_now = timing(Path(root) / PARAMETERS, settings)
+    bench_timing = timing(Path(root) / PARAMETERS, settings)
     kits.run(folder, deck(kit, corner, root, settings))
-    return read_run(folder, timing_now)
+    return read_run(folder, bench_timing)
 
 
 def simulate(request_path, root=".", build="build", jobs=None, settings=BENCH, names=None, label="branch"):
@@ -399,19 +401,19 @@ def compare(predicted, simulated):
 
 
 def table(rows):
-    lines = [f"{'corner':8} {'figure':22} {'predicted':>12} {'simulated':>12} {'difference':>12} {'share':>9} "
-             f"{'limit':>9}  result"]
+    lines = [f"{'corner':8} {'figure':22} {'unit':4} {'predicted':>12} {'simulated':>12} {'difference':>12} "
+             f"{'share':>9} {'limit':>9}  result"]
     for name, figure, unit, expected, value, difference, share, limit, relative, miss in rows:
         if value is None:
-            lines.append(f"{name:8} {figure:22} {expected:12.6g} {'-':>12} {'-':>12} {'-':>9} {'-':>9}  "
+            lines.append(f"{name:8} {figure:22} {unit:4} {expected:12.6g} {'-':>12} {'-':>12} {'-':>9} {'-':>9}  "
                          "not simulated")
             continue
         if limit is None:
             bound, result = "-", "shown"
         else:
-            bound = f"{100 * limit:g} %" if relative else f"{limit:g}"
+            bound = f"{100 * limit:g} %" if relative else f"{limit:g} {unit}"
             result = "miss" if miss else "within"
-        lines.append(f"{name:8} {figure:22} {expected:12.6g} {value:12.6g} {difference:12.3g} "
+        lines.append(f"{name:8} {figure:22} {unit:4} {expected:12.6g} {value:12.6g} {difference:12.3g} "
                      f"{100 * share:8.2f}% {bound:>9}  {result}")
     return "\n".join(lines)
 

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from rowgm import cli, settling
+from rowgm import cli, kit, settling
 from rowgm.settling import CornerError, SettlingError, Timing
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -292,7 +292,7 @@ def test_shown_figures_never_miss_and_unsimulated_ones_say_so():
     rows = settling.compare(predicted, {"tt": simulated})
     assert settling.misses(rows) == []
     text = settling.table(rows)
-    assert "tt       cs_pf" in text and "not simulated" in text and "shown" in text
+    assert "tt       cs_pf                  pF" in text and "not simulated" in text and "shown" in text
 
 
 def test_a_corner_or_figure_not_simulated_fails():
@@ -317,6 +317,15 @@ def test_a_failed_corner_names_itself_and_keeps_the_others(monkeypatch, tmp_path
     with pytest.raises(CornerError, match="^ss: no vector v\\(xhigh.xn\\)") as caught:
         settling.simulate("designs/ota.toml", ROOT, tmp_path)
     assert sorted(caught.value.results) == ["ff", "ss_cold", "tt"]
+
+
+def test_the_tighter_deck_sets_its_options_ahead_of_the_transient():
+    corner = kit.Corner("tt", "tt", 1.2, 27.0)
+    bench = settling.deck("sky130A", corner, ROOT)
+    tighter = settling.deck("sky130A", corner, ROOT, settling.TIGHTER)
+    assert "\noption " not in bench and ".param max_step=2e-10\n" in bench
+    assert "\n.control\noption reltol=1e-7 vntol=1e-10 abstol=1e-15\n" in tighter
+    assert ".param max_step=1e-10\n" in tighter and tighter.index("\noption ") < tighter.index("\ntran ")
 
 
 def test_unknown_corners_and_jobs_fail():
