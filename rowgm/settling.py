@@ -24,15 +24,16 @@ CASES = ("high", "low", "middle")
 # the step, far under the residue itself
 BENCH = {"clocks": 2, "hold_windows": 4, "max_step": 200e-12}
 
-# for the tolerance study only: ten times tighter than the deck's .options, and half the step
-TIGHTER = {**BENCH, "options": "reltol=1e-7 vntol=1e-10 abstol=1e-15", "max_step": 100e-12}
+# for the tolerance study only: ten times tighter than the deck's .options. With abstol at 1e-15 and half the step,
+# tt stopped on a timestep too small at the PH2B source.
+TIGHTER = {**BENCH, "options": "reltol=1e-7 vntol=1e-10 abstol=1e-15"}
 
 # a summed plate voltage step under this leaves the residue without a reference
 LEAST_STEP = 1e-3
 
-# charge still missing at the window's end, in summed plate volts, under which the two tolerance sets of the study
-# part by more than a tenth (they part by 0.33 nV at ff)
-LEAST_MISSING = 5e-9
+# charge still missing at the window's end, in summed plate volts, under which the residue is not resolved. The
+# settled tails scatter by about 1e-13 V, and the bench and the tighter tolerances part by under 1e-12 V.
+LEAST_MISSING = 1e-10
 
 # the held phase 1 must move less over its last window than this share of the charge still missing at the window's end
 SETTLED = 0.01

@@ -12,9 +12,9 @@ from rowgm.settling import CornerError, SettlingError, Timing
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases/integrator"
 
-# the stand-in's own predictions, until rowgm integrator writes build/views/integrator/branch.toml and the second
-# look below reads that file instead
+# hand-written predictions for the reader and the comparison; the second look reads the generated ones
 PREDICTIONS = CASES / "branch.toml"
+GENERATED = ROOT / settling.PREDICTIONS
 
 # a 400 ns clock with 5 ns edges and gap, so that edge and window add up to 190 ns
 TIMING = Timing(period=400e-9, edge=5e-9, window=185e-9, source_ohm=100.0, ratio=0.5, clocks=2, hold_windows=4,
@@ -141,15 +141,15 @@ def test_the_least_step_either_side(step, fails):
         assert settling.measure(vectors, TIMING)["residue"] == pytest.approx(4.539993e-5, rel=1e-2)
 
 
-@pytest.mark.parametrize("tau, fails", [(10.068e-9, False), (10.047e-9, True)])
+@pytest.mark.parametrize("tau, fails", [(8.3396e-9, False), (8.3250e-9, True)])
 def test_the_least_missing_charge_either_side(tau, fails):
-    # 0.8 V exp(-190 ns / tau) is 5.10e-9 V, then 4.90e-9 V
+    # 0.8 V exp(-190 ns / tau) is 1.02e-10 V, then 0.98e-10 V
     vectors = waves(taus={"high": tau, "low": tau})
     if fails:
         with pytest.raises(SettlingError, match="under the bench's resolution"):
             settling.measure(vectors, TIMING)
     else:
-        assert settling.measure(vectors, TIMING)["residue"] == pytest.approx(6.37e-9, rel=1e-2)
+        assert settling.measure(vectors, TIMING)["residue"] == pytest.approx(1.275e-10, rel=1e-2)
 
 
 @pytest.mark.parametrize("share, fails", [(0.0102, True), (0.0098, False)])
@@ -325,7 +325,7 @@ def test_the_tighter_deck_sets_its_options_ahead_of_the_transient():
     tighter = settling.deck("sky130A", corner, ROOT, settling.TIGHTER)
     assert "\noption " not in bench and ".param max_step=2e-10\n" in bench
     assert "\n.control\noption reltol=1e-7 vntol=1e-10 abstol=1e-15\n" in tighter
-    assert ".param max_step=1e-10\n" in tighter and tighter.index("\noption ") < tighter.index("\ntran ")
+    assert tighter.index("\noption ") < tighter.index("\ntran ")
 
 
 def test_unknown_corners_and_jobs_fail():
@@ -358,7 +358,9 @@ def transients(library, tmp_path_factory):
 
 
 def test_the_branch_at_tt_against_its_predictions(transients):
-    predicted = settling.predictions(PREDICTIONS, ["tt"])
+    if not GENERATED.is_file():
+        pytest.fail(f"{GENERATED} is missing; `make integrator` writes it")
+    predicted = settling.predictions(GENERATED, ["tt"])
     rows = settling.compare(predicted, {"tt": transients[0]})
     print()
     print(settling.table(rows))

@@ -5,8 +5,9 @@ src_branch transient, split switched-RC input branch at three DC inputs
 .include build/views/ota/ota.params.spice
 
 * clocks, hold_windows and max_step are set by rowgm branch. The residue at tt is near 1e-6 of the charge step, so
-* the tolerances sit far below ngspice's defaults.
-.options reltol=1e-6 vntol=1e-9 abstol=1e-14
+* the tolerances sit far below ngspice's defaults. Gear integration is used because the trapezoidal rule left the
+* stiff parasitic modes ringing, which read ten times the settled residue at ff.
+.options method=gear reltol=1e-6 vntol=1e-9 abstol=1e-14
 .param held={clocks*period}
 .csparam stop_time={held+edge+hold_windows*window}
 .csparam max_step={max_step}

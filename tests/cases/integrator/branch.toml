@@ -1,7 +1,7 @@
-# hand-written stand-in for the [prediction] tables of rowgm integrator's branch.toml, for the stand-in branch (2 R1 of
-# res_xhigh_po_1p41 at 14 um, Cs of two 15.66 um MIMs, 10 nfet and 60 pfet reset fingers, 8 top-plate fingers):
-# equation (1) on the tables' triode currents, and a two-node phase 1 network with the switches' drain capacitances.
-# ron_sample_ohm is read at VSB = 0.4 V, the table's edge, against 0.45 V in the branch.
+# hand-written [prediction] tables in the form of rowgm integrator's branch.toml, for the reader and comparison tests.
+# The figures are a hand calculation for an earlier stand-in branch (2 R1 of res_xhigh_po_1p41 at 14 um, Cs of two
+# 15.66 um MIMs, 10 nfet and 60 pfet reset fingers, 8 top-plate fingers): equation (1) on the tables' triode currents,
+# and a two-node phase 1 network with the switches' drain capacitances.
 
 [prediction.tt]
 vdd = 1.2
