@@ -42,29 +42,48 @@ A measurement that cannot be made stops `rowgm branch` with a message naming the
 
 - a failed ngspice run, a missing or garbled raw file, or a missing vector,
 - clocks that are not at their expected level at the measured instants,
-- a charge step under 1 mV in phase 1, or less than 5 nV of charge still missing at the end of the window,
+- a charge step under 1 mV in phase 1, or less than 1e-10 V of charge still missing at the end of the window,
 - a held phase 1 that still moves by more than 1 % of the missing charge over its last window (`--hold-windows N` lengthens it),
 - a corner without a prediction, or a prediction that is missing or is not a number.
 
 ## Accuracy
 
-The residue at tt is near 1e-6 of the charge step, so the deck sets reltol = 1e-6, vntol = 1e-9 V and abstol = 1e-14 A, and the maximum step is 200 ps, about a sixtieth of the time constant. `rowgm branch --tighter` runs the same bench with every tolerance ten times tighter and half the step.
+The residue at tt is near 1e-6 of the charge step, so the deck sets reltol = 1e-6, vntol = 1e-9 V and abstol = 1e-14 A, with a maximum step of 200 ps. Integration is by Gear's method. With the trapezoidal rule at the same settings, the stiff parasitic modes of the switch junctions rang after the clock edges, and the residue at ff read 2.97e-8 (`rowgm branch` at 7001851). Trapezoidal integration at ten times tighter tolerances and a 100 ps step read 2.80e-9 in the raw file of `rowgm branch --tighter --corners ff` at 7001851, as Gear's method does at the bench's settings. `rowgm branch --tighter` runs the bench with reltol, vntol and abstol ten times tighter at the same step. With Gear's method, abstol at 1e-15 and a 100 ps step, the tt run stopped on a timestep too small at the PH2B source.
 
-| corner | figure | bench | tighter | difference |
-|---|---|---|---|---|
-| tt | residue | 3.47264e-6 | 3.47325e-6 | +0.02 % |
-| ss | residue | 1.15032e-3 | 1.15050e-3 | +0.02 % |
-| ss_cold | residue | 0.665339 | 0.665353 | +0.002 % |
-| ff | residue | 1.29450e-8 | 1.25348e-8 | -3.2 % |
-| tt | vx_n_high | 6.0541 mV | 6.0543 mV | +0.2 uV |
-| tt | gain_error_difference | 1.7024e-5 | 1.7363e-5 | +2.0 % |
+| corner | residue, bench | residue, tighter | difference |
+|---|---|---|---|
+| tt | 4.49600e-7 | 4.49671e-7 | +0.016 % |
+| ss | 1.49774e-5 | 1.49806e-5 | +0.022 % |
+| ss_cold | 2.09215e-5 | 2.09218e-5 | +0.001 % |
+| ff | 2.80614e-9 | 2.80615e-9 | +0.001 % |
 
-The figures are from `rowgm branch --predictions tests/cases/integrator/branch.toml` with and without `--tighter` at a6e8d99 (ss_cold with `--corners ss_cold --hold-windows 12`), on the hand-written stand-in branch (14 um of res_xhigh_po_1p41 for each half, Cs of 1 pF, 10 nfet and 60 pfet reset fingers, 8 top-plate fingers). The residue moves by 3 % at ff, where about 1e-8 V of charge is left at the end of the window. The same 0.33 nV would be under a tenth of the charge at the 5 nV floor. The gain error difference is the difference of two drops of about 3.6 mV and moves by 0.3 uV. The tt pair is also held by tests/test_settling.py within 2 %.
+Every VX, gain error and time constant moved by 0.002 % or less between the two runs. The figures are from `rowgm branch` and `rowgm branch --tighter` at ac61f17, on the views that `rowgm integrator` wrote at that commit. In the same runs the charge scatters by about 1e-13 V over the last windows of the held phase, a thousandth of the 1e-10 V floor on the missing charge.
 
-One tt corner takes about 11 s of one core at the bench's settings and about 22 s at the tighter ones.
+One tt corner takes about 19 s of one core at the bench's settings and about 32 s at the tighter ones. The four corners take 40 s on two cores.
+
+## Results
+
+| figure | tt predicted | tt simulated | ss predicted | ss simulated | ss_cold predicted | ss_cold simulated | ff predicted | ff simulated |
+|---|---|---|---|---|---|---|---|---|
+| r_half_ohm | 44361.8 | 44360.9 | 51001.6 | 50999.8 | 51008.6 | 51006.8 | 37707.8 | 37707.7 |
+| ron_n_ohm | 180.560 | 180.556 | 284.106 | 284.093 | 196.299 | 196.261 | 113.117 | 113.120 |
+| ron_p_ohm | 209.316 | 209.477 | 280.219 | 280.418 | 260.973 | 261.182 | 152.185 | 152.315 |
+| tau_ns | 10.3426 | 10.4449 | 13.6141 | 13.7203 | 14.0854 | 14.1040 | 7.66659 | 7.74753 |
+| residue | 4.16e-7 | 4.496e-7 | 1.4201e-5 | 1.4977e-5 | 2.0736e-5 | 2.0922e-5 | 2e-9 | 2.806e-9 |
+| vx_n_high (mV) | 4.0537 | 4.0464 | 5.3735 | 5.3648 | 3.7186 | 3.7120 | 3.0806 | 3.0744 |
+| vx_n_low (mV) | 0.8079 | 0.8148 | 0.9369 | 0.9452 | 0.6489 | 0.6542 | 0.6863 | 0.6922 |
+| vx_p_high (V) | 1.199063 | 1.199054 | 1.139074 | 1.139065 | 1.139138 | 1.139130 | 1.259077 | 1.259068 |
+| vx_p_low (V) | 1.195304 | 1.195308 | 1.134700 | 1.134704 | 1.135063 | 1.135066 | 1.255860 | 1.255865 |
+| gain_error_n (%) | 0.20268 | 0.20232 | 0.27698 | 0.27654 | 0.19168 | 0.19134 | 0.14954 | 0.14924 |
+| gain_error_p (%) | 0.23481 | 0.23458 | 0.27321 | 0.27298 | 0.25451 | 0.25431 | 0.20098 | 0.20074 |
+| gain_error_difference (%) | 0.03220 | 0.03242 | 0.00346 | 0.00323 | 0.06279 | 0.06305 | 0.05145 | 0.05161 |
+
+The figures are from `rowgm branch` at ac61f17 against the branch.toml that `rowgm integrator` wrote at the same commit. Every VX is within 10 uV of its prediction, and every gain error is 0.08 to 0.21 % below its prediction. The simulated time constant is 0.1 to 1.1 % longer than predicted, and because the window is 11 to 20 time constants, the residue comes out 0.9 to 8 % above its prediction at tt, ss and ss_cold.
+
+The ff residue misses its 20 % limit by the way it is written. `rowgm integrator` rounds each figure of branch.toml to nine decimal places, so the study's 2.478e-9 (rowgm.integrator.study at ac61f17 with that rounding left out) is written as 2e-9, against which the simulated 2.806e-9 is 40 % high. Against 2.478e-9 it is 13 % high.
 
 ## Notes
 
-ngspice-45 drops the temperature coefficient of the res_xhigh_po body, so at -40 and 85 C the simulated resistor is the 25 C sheet of its res setting. The predictions of branch.toml are made with the resistor as ngspice simulates it, so that the two agree, and the true resistor at -40 C is larger.
+ngspice-45 drops the temperature coefficient of the res_xhigh_po body, so at -40 and 85 C the simulated resistor is the 25 C sheet of its res setting. The predictions of branch.toml are made with the resistor as ngspice simulates it, so that the two agree, and the true resistor at -40 C is larger. The resistors of the table above are equal at ss and ss_cold for this reason.
 
 The bench adds no wiring capacitance (wiring_pf of the parameter file) to the branch.
