@@ -53,7 +53,8 @@ def pulse(time, delay, timing, count):
 def waves(timing=TIMING, taus=None, starts=None, creep=0.0):
     """Vectors as the bench writes them. The last phase 2 holds each input's ends until the transfer switch opens,
     after which the bottom plates jump by 50 mV. In the held phase 1 both bottom plates approach the input from
-    their start with a time constant (19 ns unless given), and the top plate stays at VICM."""
+    their start with a time constant (19 ns unless given). The top plate stays at VICM, less half the creep spread over
+    the last window."""
     taus = taus or {}
     starts = starts or {}
     time = grid(timing)
@@ -71,8 +72,8 @@ def waves(timing=TIMING, taus=None, starts=None, creep=0.0):
         start = starts.get(case, 0.6)
         settle = drive - (drive - start) * np.exp(-(time - held) / taus.get(case, 19e-9))
         top = np.full_like(time, VICM)
-        top[time > time[-1] - timing.window] -= creep / 2 * (time[time > time[-1] - timing.window]
-                                                            - (time[-1] - timing.window)) / timing.window
+        tail = time > time[-1] - timing.window
+        top[tail] -= creep / 2 * (time[tail] - time[-1] + timing.window) / timing.window
         vectors[f"v(drive_{case})"] = np.full_like(time, drive)
         vectors[f"v(in_{case})"] = np.where(in_transfer, node, drive)
         phases = [in_transfer, gap, time >= held]
