@@ -597,10 +597,6 @@ def parameters(settings, sizes, figures, source):
     ])
 
 
-def _rounded(figures):
-    return {key: (round(value, 9) if isinstance(value, float) else value) for key, value in figures.items()}
-
-
 def branch_table(study, sizes, passes, worst, kit, version, sources):
     settings = study.settings
     nominal = next(corner for corner in study.corners if corner.name == "tt") if any(
@@ -629,10 +625,9 @@ def branch_table(study, sizes, passes, worst, kit, version, sources):
         "design": {
             **{f"{name}": value for name, (value, _) in worst.items()},
             **{f"{name}_corner": corner for name, (_, corner) in worst.items()},
-            **{corner.name: _rounded(study.figures(corner, sizes)) for corner in study.corners},
+            **{corner.name: study.figures(corner, sizes) for corner in study.corners},
         },
-        "prediction": {corner.name: _rounded(study.figures(corner, sizes, model=False))
-                       for corner in study.corners},
+        "prediction": {corner.name: study.figures(corner, sizes, model=False) for corner in study.corners},
     }
 
 
@@ -650,7 +645,7 @@ def load_table(study, sizes, kit, sources):
             "phase1_beta": min(figures["phase1_beta"] for figures in design.values()),
             "cs_to_ci": study.ratio(sizes),
         },
-        "corner": {name: {key: round(figures[key], 9) for key in keys} for name, figures in design.items()},
+        "corner": {name: {key: figures[key] for key in keys} for name, figures in design.items()},
     }
 
 

@@ -7,7 +7,7 @@ rowgm sizes and draws the amplifier of a switched-RC delta-sigma audio modulator
 On a fresh clone:
 
     make        # installs into .venv and builds the views of the default design
-    make test   # builds the tables and the views, runs the tests and the whole sign-off
+    make test   # builds the tables, the views and the integrator, runs the tests and the whole sign-off
 
 ## Tools
 
@@ -28,13 +28,14 @@ Only a sign-off run whose last line is SIGNOFF PASS is signed off. Sign-off's LV
 |---|---|---|
 | `rowgm views` | designs/ota/point.toml | build/views/ota/ota.spice, ota.params.spice, build/gds/ota.gds |
 | `rowgm tables` | designs/ota.toml, signoff/ota.limits.toml, the kit's models | build/tables/CORNER/DEVICE.npz, build/tables/passives.toml |
-| `make accept` | build/views/ota/ota.spice | designs/ota/ota.spice (committed, held equal by sign-off's rebuilt check) |
+| `rowgm integrator` | designs/ota.toml, designs/ota/point.toml, the tables, build/views/ota/ | build/views/integrator/branch.toml, load.toml, branch.spice, branch.params.spice |
+| `make accept` | build/views/ota/ota.spice, build/views/integrator/ | designs/ota/ota.spice and designs/integrator/ (committed, held equal by sign-off's rebuilt check) |
 | `make signoff` | the views, benches/ | build/signoff/ota/, then `rowgm resistors` |
 | `rowgm resistors` | build/views/ota/ota.spice, build/signoff/ota/netlists/ota.spice | nothing; exits 1 when a poly resistor's third terminal or length differs between the schematic and the extracted netlist |
 | `make charts` | build/tables | docs/tables/*.png, the committed charts of the tables |
 | `make tables-benchmark` | designs/ota.toml | build/benchmark/; prints the wall times of the table build and of one ngspice process a point |
 
-A design request with a missing key, a value of the wrong sign or a kit that rowgm does not size stops `rowgm tables` with a message that names the key, and nothing is written.
+A design request with a missing key, a value of the wrong sign or a kit that rowgm does not size stops `rowgm tables` and `rowgm integrator` with a message that names the key, and nothing is written. `rowgm integrator` also stops, writing nothing, when the gap and edges leave no sampling window or when the sized branch misses a bound of the request.
 
 A design point with a missing key, a value of the wrong sign, a length under the kit's least, or a kit that rowgm does not draw stops `rowgm views` with a message that names the key, and nothing is written.
 
@@ -44,9 +45,10 @@ A design point with a missing key, a value of the wrong sign, a length under the
 |---|---|
 | rowgm/ | the package: topology, design-point reader, netlister, gm/ID and passives tables, resistor check, command line |
 | rowgm/layout/ | gdstk generators (rows of nfet_01v8_lvt and pfet_01v8_lvt fingers, cap_mim_m3_1, res_xhigh_po) and the amplifier's layout |
-| designs/ota.toml | the design request: kit, finger width, locked limits and the tables' settings |
+| designs/ota.toml | the design request: kit, finger width, locked limits, the tables' settings and the integrator's |
 | designs/ota/ | the design point and the committed schematic netlist |
+| designs/integrator/ | the committed views of `rowgm integrator` |
 | benches/ | ngspice decks run by signoff |
 | signoff/ | the sign-off configuration, the locked specification and the pending list |
-| docs/ | the first-cut hand calculation (ota-first-cut.md), the layout (ota-layout.md), the review table (review.md) and the gm/ID tables (tables.md, with its charts in docs/tables/) |
+| docs/ | the first-cut hand calculation (ota-first-cut.md), the layout (ota-layout.md), the review table (review.md), the gm/ID tables (tables.md, with its charts in docs/tables/) and the integrator study (integrator.md) |
 | tests/ | pytest, with tests/cases for inputs written here and tests/fixtures for files taken from elsewhere |
