@@ -69,7 +69,7 @@ One tt corner takes about 19 s of one core at the bench's settings and about 32 
 | ron_n_ohm | 180.560 | 180.556 | 284.106 | 284.093 | 196.299 | 196.261 | 113.117 | 113.120 |
 | ron_p_ohm | 209.316 | 209.477 | 280.219 | 280.418 | 260.973 | 261.182 | 152.185 | 152.315 |
 | tau_ns | 10.3426 | 10.4449 | 13.6141 | 13.7203 | 14.0854 | 14.1040 | 7.66659 | 7.74753 |
-| residue | 4.16e-7 | 4.496e-7 | 1.4201e-5 | 1.4977e-5 | 2.0736e-5 | 2.0922e-5 | 2e-9 | 2.806e-9 |
+| residue | 4.16441e-7 | 4.49600e-7 | 1.42011e-5 | 1.49774e-5 | 2.07357e-5 | 2.09215e-5 | 2.47844e-9 | 2.80614e-9 |
 | vx_n_high (mV) | 4.0537 | 4.0464 | 5.3735 | 5.3648 | 3.7186 | 3.7120 | 3.0806 | 3.0744 |
 | vx_n_low (mV) | 0.8079 | 0.8148 | 0.9369 | 0.9452 | 0.6489 | 0.6542 | 0.6863 | 0.6922 |
 | vx_p_high (V) | 1.199063 | 1.199054 | 1.139074 | 1.139065 | 1.139138 | 1.139130 | 1.259077 | 1.259068 |
@@ -78,9 +78,9 @@ One tt corner takes about 19 s of one core at the bench's settings and about 32 
 | gain_error_p (%) | 0.23481 | 0.23458 | 0.27321 | 0.27298 | 0.25451 | 0.25431 | 0.20098 | 0.20074 |
 | gain_error_difference (%) | 0.03220 | 0.03242 | 0.00346 | 0.00323 | 0.06279 | 0.06305 | 0.05145 | 0.05161 |
 
-The figures are from `rowgm branch` at ac61f17 against the branch.toml that `rowgm integrator` wrote at the same commit. Every VX is within 10 uV of its prediction, and every gain error is 0.08 to 0.21 % below its prediction. The simulated time constant is 0.1 to 1.1 % longer than predicted, and because the window is 11 to 20 time constants, the residue comes out 0.9 to 8 % above its prediction at tt, ss and ss_cold.
+The figures are from `rowgm branch` at b09d667 against the branch.toml that `rowgm integrator` wrote at the same commit, and every figure with a limit is within it. Every VX is within 10 uV of its prediction, and every gain error is 0.08 to 0.20 % below its prediction. The simulated time constant is 0.1 to 1.1 % longer than predicted, and because the window is 11 to 20 time constants, the residue comes out 0.9 to 13 % above its prediction. The largest share is at ff, where the window is the most time constants.
 
-The ff residue misses its 20 % limit by the way it is written. `rowgm integrator` rounds each figure of branch.toml to nine decimal places, so the study's 2.478e-9 (rowgm.integrator.study at ac61f17 with that rounding left out) is written as 2e-9, against which the simulated 2.806e-9 is 40 % high. Against 2.478e-9 it is 13 % high.
+Before bc5c55e, branch.toml rounded each figure to nine decimal places and wrote the ff residue as 2e-9, which the simulated 2.806e-9 missed by 40 % (`rowgm branch` at ac61f17).
 
 ## Notes
 
