@@ -10,18 +10,18 @@ Each finding of the design review has a row here, with the test or run that cove
 | R2 | slew read at the midpoint of a 0.7 V step | the slew bench (benches/slew.sp) reads the slope where OUT crosses VDD/2 on both edges and takes the lower; tests/test_slew_bench.py checks it against clamped-current amplifiers by hand, with each edge the slower in turn and 9.9 and 10.1 V/us either side of the row | lower edge 12.73, 11.90, 8.82 and 13.59 V/us at tt, ss, ss_cold and ff (34de3f9); open: ota:spec:slew_rate |
 | R3 | views built under build/, accepted into designs/, rebuilt pairs, schematic runs | the [[rebuilt]] pair of ota.spice in signoff/ota.toml; the point and predictions pairs and the schematic runs are open under rowgm:sizing:size and rowgm:check:prediction | netlist pair passes |
 | R4 | one kit instance a finger, nf = 1, no m | tests/test_netlist.py (test_one_instance_a_finger, test_no_multiplier, test_finger_count_follows_the_point); LVS of the layout, one gate a finger | tests pass; LVS matches 1189 devices (34de3f9) |
-| R4 | finger scaling of the tables | tests/test_tables.py: test_lookup_against_a_direct_operating_point holds N one-finger instances, as the netlister writes them, against N lookups at a bias off the grid (ID, gm, gds within 2 %); test_two_micron_table_is_twice_the_one_micron_table holds the 2 um table against twice the 1 um table | N fingers within 0.12 % of N lookups at four points (0f1f198); the 2 um table misses by up to 60 % in ID and 100 % in gds (nfet) and 55 % in ID and 67 % in gds (pfet), a listed miss under rowgm:tables:finger_scaling, so designs keep the table's 1 um finger |
+| R4 | finger scaling of the tables | tests/test_tables.py: test_lookup_against_a_direct_operating_point holds N one-finger instances, as the netlister writes them, against N lookups at a bias off the grid (ID, gm, gds within 2 %); test_two_micron_table_is_twice_the_one_micron_table holds the 2 um table against twice the 1 um table | N fingers within 0.10 % of N lookups at six points, among them the top-plate switch's triode bias at VSB = 0.45 V (`pytest -s tests/test_tables.py -k direct` at bc5c55e); the 2 um table misses by up to 60 % in ID and 100 % in gds (nfet) and 55 % in ID and 67 % in gds (pfet), a listed miss under rowgm:tables:finger_scaling, so designs keep the table's 1 um finger |
 | R5 | each corner's MIM and xhigh_po values in the predictions | the passives table of `rowgm tables` holds the MIM capacitance per area and perimeter and the xhigh_po sheet and end at the nominal, high and low settings and at -40, 27 and 85 C; tests/test_passives.py holds the MIM against the kit's ca and dw and the sheet against the body's formula; the predictions' use of them is open under rowgm:sizing:size | 2.000, 2.230 and 1.780 fF/um2 (nominal, high, low); at 1.41 um and res high the model sheet is 2830 ohm at -40 C against 2395 in ngspice at any temperature, open as a tool row (rowgm:benches:xhigh_po_temperature) (e3448b5) |
 | L1 | slew bench times settling | as R2; the midpoint slope equals the hand slew rate of a clamped amplifier to 0.5 % | as R2 |
 | L2 | VICM at 0.45 V and the ss_cold corner in CI | vicm in designs/ota/point.toml, written to the benches' parameter file; ss_cold in the locked corners, run by every `signoff run`; the pair at L = 0.35 um in its own well tied to tail (tests/test_layout_ota.py, test_pair_in_its_own_well) | at ss_cold on the extracted netlist: 79.7 dB, 18.6 MHz, 86.8 deg (34de3f9) |
 | L3 | power-down leakage of devices off across a supply path | the devices that block a supply path in power-down keep L of 0.5 um or more (tests/test_point.py, test_power_down_length_just_under), and their marks equal the devices that the topology's power-down levels show standing off (tests/test_circuit.py); the power-down row at -40 and 85 C, 1.14 and 1.26 V at every corner | at most 0.348 uA over 16 points, at ff, 85 C, 1.26 V (34de3f9) |
-| L4 | split branch against common-mode charge | open: rowgm:integrator:branch | not covered yet |
-| L5 | R1 sized in the cold | open: rowgm:integrator:branch | not covered yet |
+| L4 | split branch against common-mode charge | rowgm integrator splits each half's branch into Cs/2 and 2 R1 with an nfet reset to VSS and a pfet reset to VDD, and holds the halves' gain errors at VDD/2 within 0.1 % at the smallest resistor with every corner's switches; tests/test_integrator.py rejects one reset finger less and a difference bound that no pair reaches; the loop bench (`rowgm loop`) reports the output's common-mode drift over 64 clocks | halves 0.097 % apart at ss_cold (`rowgm integrator` at bc5c55e); LOOPRESULT |
+| L5 | R1 sized in the cold | rowgm integrator sizes R1 at every corner with the kit's model sheet, which holds the body's temperature coefficient, so ss_cold binds, and checks the gain error at res low and 85 C; tests/test_integrator.py rejects one grid step more resistor | 2 R1 = 30 um of res_xhigh_po_1p41: 60.3 kOhm at ss_cold, residue 9.99e-5 there; 32.8 kOhm at res low and 85 C, gain errors 0.431 % and 0.424 % (bc5c55e); the simulated resistor lacks the tc, open as a tool row (rowgm:benches:xhigh_po_temperature) |
 | B1 | slew figure against the current budget | the slew bench at every corner; the first-cut document's Slew section gives the current budget of both edges at ss_cold | the falling edge at ss_cold passes 12.9 of the tail's 15.1 uA to Cc; open: ota:spec:slew_rate, rowgm:sizing:size |
 | B2 | wake-up with the sized bias-line capacitances | open: ota:spec:wake_up | not covered yet |
 | B3 | OUT pulled to VDD in power-down, the row held at its whole at list | moffout pulls OUT to VDD and m7 blocks (rowgm/circuit.py); as L3 | as L3 |
-| B4 | split branch with an nfet to VSS and a pfet to VDD | open: rowgm:integrator:branch | not covered yet |
-| B5 | the sampling window and the switch resistance in R1 Cs | open: rowgm:integrator:branch | not covered yet |
+| B4 | split branch with an nfet to VSS and a pfet to VDD | rowgm integrator sizes both reset switches from the tables' triode region by equations (1) and (3); the branch transient (`rowgm branch`, benches/integrator/branch.sp, tests/test_settling.py at tt) holds VX within 5 mV and the gain errors within 20 % of the predictions | nfet 7 x 1/0.15 um, pfet 36 x 1/0.35 um, 5.1 times the width; in the branch transient every VX is within 10 uV of its prediction and every gain error 0.08 to 0.20 % below it, at the four corners (`rowgm branch` at b09d667) |
+| B5 | the sampling window and the switch resistance in R1 Cs | the gap and the edges are keys of the design request (window 151.76 ns); the residue counts the source resistance, R1 and the top-plate sampling switch; a window shorter than the gap stops rowgm integrator (tests/test_integrator.py); the branch transient runs the same window and holds the residue within 20 % of the prediction | residue 9.99e-5 at ss_cold by the model (bc5c55e); the transient's residue is 0.9 to 13 % above the predictions at the four corners, 2.09e-5 at ss_cold with ngspice's resistor, which lacks the body's tc (`rowgm branch` at b09d667) |
 
 ## Second review
 
