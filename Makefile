@@ -7,7 +7,7 @@ VIEWS := build/views/ota/ota.spice build/views/ota/ota.params.spice build/gds/ot
 # a failed step leaves no target that make would take as built
 .DELETE_ON_ERROR:
 
-.PHONY: all install tables charts tables-benchmark views integrator loop accept signoff test clean
+.PHONY: all install tables charts tables-benchmark views integrator branch loop accept signoff test clean
 
 all: views
 
@@ -46,6 +46,9 @@ integrator: $(INTEGRATOR)
 
 $(INTEGRATOR) &: $(TABLES) $(VIEWS) designs/ota.toml $(POINT) $(wildcard rowgm/*.py)
 	$(ROWGM) integrator --request designs/ota.toml --point $(POINT)
+
+branch: $(INTEGRATOR)
+	$(ROWGM) branch --request designs/ota.toml
 
 # the integrator loop at every corner, outside CI; CLOCKS=N sets the clocks, JOBS=N the workers
 loop: views integrator

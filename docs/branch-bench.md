@@ -1,0 +1,89 @@
+# Branch transient
+
+The split switched-RC input branch of the first integrator (Section IV-A of "A 0.6-V 82-dB Delta-Sigma Audio ADC Using Switched-RC Integrators") is simulated at transistor level at tt, ss, ss_cold and ff, and its figures are compared with the predictions that `rowgm integrator` makes from equations (1) to (4) of Section II. The testbench is benches/integrator/branch.sp, and `rowgm branch` (or `make branch`) runs it and measures it.
+
+## Testbench
+
+The cell under test is `src_branch`, one pseudo-differential half's input branch, as the integrator step writes it. Three copies of it run side by side in one transient, one at each DC input. Every element outside the branch is ideal.
+
+| element | value |
+|---|---|
+| input | vdd/2 + full_scale/4 (high), vdd/2 - full_scale/4 (low) and vdd/2 (middle), each through its own source_ohm |
+| VG, the amplifier's virtual ground | an ideal source at vicm |
+| VCM, the top plate's phase 1 level | an ideal source at vicm |
+| PH1 | pulse(0 vdd 0 edge edge window period) for two clocks, then held high |
+| PH2 | PH1's pulse delayed by period/2, two clocks, then low |
+| PH2B | the complement of PH2 |
+| supply | vdd of the corner |
+
+The timing (period, edge, window, source_ohm) and the capacitor ratio come from the integrator's branch.params.spice, and vicm from the amplifier's ota.params.spice. `rowgm branch` prepends the corner's model header and sets `clocks = 2`, `hold_windows = 4` and `max_step = 200 ps`. The last phase 1 starts at two periods and is held on for four windows past its normal end, so that the same phase gives both the charge at the end of the window and the settled charge.
+
+The run writes branch.raw with the clocks, the drive and input nodes, and the `xn`, `xp` and `top` nodes of each copy. All measurement is done in rowgm/settling.py on that file.
+
+## Figures
+
+| figure | reading |
+|---|---|
+| vx_n_high, vx_n_low, vx_p_high, vx_p_low | v(xn) and v(xp) at the last sample at or before the instant where the second PH2 starts to fall (1.5 periods + edge + window) |
+| r_half_ohm | (2 v(in) - v(xn) - v(xp)) over the current in source_ohm, at the high input and the same instant |
+| ron_n_ohm | r_half_ohm v(xn) / (v(in) - v(xn)) at the high input |
+| ron_p_ohm | r_half_ohm (vdd - v(xp)) / (v(xp) - v(in)) at the low input |
+| gain_error_n | (cs_pf/ci_pf) vx_n_high / vin_high |
+| gain_error_p | (cs_pf/ci_pf) (vdd - vx_p_low) / (vdd - vin_low) |
+| gain_error_difference | (cs_pf/ci_pf) abs(vx_n_middle - (vdd - vx_p_middle)) / (vdd/2) |
+| residue | abs(Q_final - Q(end)) / abs(Q_final - Q(start)) of the held phase 1, the greater of the high and low inputs |
+| tau_ns | the log slope of Q_final - Q over the middle third of the window, the greater of the two inputs |
+
+Q is v(xn) + v(xp) - 2 v(top), which is proportional to the charge on the two sampling capacitors. Q(start) is read where PH1 starts to rise, Q(end) where the window ends (one edge and one window later) and Q_final at the last sample of the run. The middle input is not used for the residue, because its charge step is close to zero by design of the split branch.
+
+The residue and the gain errors are compared with the predictions within 20 % of the predicted value, and each VX within 5 mV. vdd and both inputs must equal the predictions' within 1 uV, which catches a prediction made at another supply or full scale. The resistor, switch resistances, time constant and gain error difference are shown for diagnosis and carry no limit. cs_pf and ron_sample_ohm are inputs of the prediction that the transient does not give back, and the table says so.
+
+A measurement that cannot be made stops `rowgm branch` with a message naming the corner, the raw file and the cause. These cases are:
+
+- a failed ngspice run, a missing or garbled raw file, or a missing vector,
+- clocks that are not at their expected level at the measured instants,
+- a charge step under 1 mV in phase 1, or less than 1e-10 V of charge still missing at the end of the window,
+- a held phase 1 that still moves by more than 1 % of the missing charge over its last window (`--hold-windows N` lengthens it),
+- a corner without a prediction, or a prediction that is missing or is not a number.
+
+## Accuracy
+
+The residue at tt is near 1e-6 of the charge step, so the deck sets reltol = 1e-6, vntol = 1e-9 V and abstol = 1e-14 A, with a maximum step of 200 ps. Integration is by Gear's method. With the trapezoidal rule at the same settings, the stiff parasitic modes of the switch junctions rang after the clock edges, and the residue at ff read 2.97e-8 (`rowgm branch` at 7001851). Trapezoidal integration at ten times tighter tolerances and a 100 ps step read 2.80e-9 in the raw file of `rowgm branch --tighter --corners ff` at 7001851, as Gear's method does at the bench's settings. `rowgm branch --tighter` runs the bench with reltol, vntol and abstol ten times tighter at the same step. With Gear's method, abstol at 1e-15 and a 100 ps step, the tt run stopped on a timestep too small at the PH2B source.
+
+| corner | residue, bench | residue, tighter | difference |
+|---|---|---|---|
+| tt | 4.49600e-7 | 4.49671e-7 | +0.016 % |
+| ss | 1.49774e-5 | 1.49806e-5 | +0.022 % |
+| ss_cold | 2.09215e-5 | 2.09218e-5 | +0.001 % |
+| ff | 2.80614e-9 | 2.80615e-9 | +0.001 % |
+
+Every VX, gain error and time constant moved by 0.002 % or less between the two runs. The figures are from `rowgm branch` and `rowgm branch --tighter` at ac61f17, on the views that `rowgm integrator` wrote at that commit. In the same runs the charge scatters by about 1e-13 V over the last windows of the held phase, a thousandth of the 1e-10 V floor on the missing charge.
+
+One tt corner takes about 19 s of one core at the bench's settings and about 32 s at the tighter ones. The four corners take 40 s on two cores.
+
+## Results
+
+| figure | tt predicted | tt simulated | ss predicted | ss simulated | ss_cold predicted | ss_cold simulated | ff predicted | ff simulated |
+|---|---|---|---|---|---|---|---|---|
+| r_half_ohm | 44361.8 | 44360.9 | 51001.6 | 50999.8 | 51008.6 | 51006.8 | 37707.8 | 37707.7 |
+| ron_n_ohm | 180.560 | 180.556 | 284.106 | 284.093 | 196.299 | 196.261 | 113.117 | 113.120 |
+| ron_p_ohm | 209.316 | 209.477 | 280.219 | 280.418 | 260.973 | 261.182 | 152.185 | 152.315 |
+| tau_ns | 10.3426 | 10.4449 | 13.6141 | 13.7203 | 14.0854 | 14.1040 | 7.66659 | 7.74753 |
+| residue | 4.16441e-7 | 4.49600e-7 | 1.42011e-5 | 1.49774e-5 | 2.07357e-5 | 2.09215e-5 | 2.47844e-9 | 2.80614e-9 |
+| vx_n_high (mV) | 4.0537 | 4.0464 | 5.3735 | 5.3648 | 3.7186 | 3.7120 | 3.0806 | 3.0744 |
+| vx_n_low (mV) | 0.8079 | 0.8148 | 0.9369 | 0.9452 | 0.6489 | 0.6542 | 0.6863 | 0.6922 |
+| vx_p_high (V) | 1.199063 | 1.199054 | 1.139074 | 1.139065 | 1.139138 | 1.139130 | 1.259077 | 1.259068 |
+| vx_p_low (V) | 1.195304 | 1.195308 | 1.134700 | 1.134704 | 1.135063 | 1.135066 | 1.255860 | 1.255865 |
+| gain_error_n (%) | 0.20268 | 0.20232 | 0.27698 | 0.27654 | 0.19168 | 0.19134 | 0.14954 | 0.14924 |
+| gain_error_p (%) | 0.23481 | 0.23458 | 0.27321 | 0.27298 | 0.25451 | 0.25431 | 0.20098 | 0.20074 |
+| gain_error_difference (%) | 0.03220 | 0.03242 | 0.00346 | 0.00323 | 0.06279 | 0.06305 | 0.05145 | 0.05161 |
+
+The figures are from `rowgm branch` at b09d667 against the branch.toml that `rowgm integrator` wrote at the same commit, and every figure with a limit is within it. Every VX is within 10 uV of its prediction, and every gain error is 0.08 to 0.20 % below its prediction. The simulated time constant is 0.1 to 1.1 % longer than predicted, and because the window is 11 to 20 time constants, the residue comes out 0.9 to 13 % above its prediction. The largest share is at ff, where the window is the most time constants.
+
+Before bc5c55e, branch.toml rounded each figure to nine decimal places and wrote the ff residue as 2e-9, which the simulated 2.806e-9 missed by 40 % (`rowgm branch` at ac61f17).
+
+## Notes
+
+ngspice-45 drops the temperature coefficient of the res_xhigh_po body, so at -40 and 85 C the simulated resistor is the 25 C sheet of its res setting. The predictions of branch.toml are made with the resistor as ngspice simulates it, so that the two agree, and the true resistor at -40 C is larger. The resistors of the table above are equal at ss and ss_cold for this reason.
+
+The bench adds no wiring capacitance (wiring_pf of the parameter file) to the branch.
