@@ -139,7 +139,7 @@ def main(argv=None):
     step.add_argument("--jobs", type=int, default=None,
                       help="ngspice processes at a time (default: the cores this process may use)")
     step.add_argument("--max-step", type=float, default=None, help="the transient's largest step in s (default 2e-9)")
-    step.add_argument("--reltol", type=float, default=None, help="ngspice's reltol (default 1e-4)")
+    step.add_argument("--reltol", type=float, default=None, help="ngspice's reltol (default 1e-5)")
     step.set_defaults(run=integrator_loop)
     args = parser.parse_args(argv)
     try:

@@ -1,7 +1,7 @@
 * the pseudo-differential integrator of loop.sp and loop_ideal.sp, without its amplifiers
 
 .param clocks=64
-.param max_step=2n reltol=1e-4
+.param max_step=2n reltol=1e-5
 
 .csparam stop_time={(clocks+1)*period}
 .csparam max_step={max_step}
