@@ -260,7 +260,7 @@ def test_missing_views(tmp_path):
 def test_the_integrator_steps_by_cs_over_ci(library, tmp_path):
     corner = next(corner for corner in kit.corners(ROOT / "signoff/ota.limits.toml") if corner.name == "tt")
     found = loop.design(ROOT)
-    # reltol 1e-3 moves each step by under 0.01 mV from a run at 0.5 ns and 1e-4, and saves a third of the time
+    # ngspice's default reltol of 1e-3 is ample for steps checked to 10 %, and runs faster than the deck's own
     raw = loop.simulate("sky130A", corner, "real", 2, ROOT, tmp_path, {"reltol": 1e-3})
     measured = loop.waveforms(raw, found, 2, corner.vdd)
 

@@ -59,18 +59,24 @@ A run that fails in ngspice, a raw file that is missing or garbled, a vector tha
 | --corners | every corner of the limits file | corner names |
 | --jobs | the usable cores | ngspice processes at a time |
 | --max-step | 2e-9 | the transient's largest step in s |
-| --reltol | 1e-4 | ngspice's reltol |
+| --reltol | 1e-5 | ngspice's reltol |
 
 ## Transient settings
 
-The step and the tolerance were chosen by running 2 clocks at tt and ss three times (`rowgm loop --clocks 2 --corners tt ss` at 052f91f, with `--reltol 1e-3`, with `--reltol 1e-4` and with `--max-step 5e-10 --reltol 1e-4`) and comparing the printed figures. The run at 0.5 ns and 1e-4 is taken as the reference.
+The step and the tolerance were chosen by running 2 clocks at two corners with several settings and comparing the printed figures with those of the finest run. The first study was made on the stand-in branch (`rowgm loop --clocks 2 --corners tt ss` at 052f91f, with `--reltol 1e-3`, `--reltol 1e-4` and `--max-step 5e-10 --reltol 1e-4`). The second was made on the generated branch, where the common-mode figures proved more sensitive (`rowgm loop --clocks 2 --corners tt ff` at 9ded243, with `--reltol 1e-4`, with the defaults and with `--max-step 5e-10`).
 
-| setting | largest difference from the reference, settling errors | largest difference from the reference, common-mode drift | wall time of a 64-clock run |
+| branch | setting | settling errors, largest difference | common-mode drift, largest difference |
 |---|---|---|---|
-| 2 ns, reltol 1e-3 | 4 uV | 26 uV (ideal run, tt) | 10 min (`rowgm loop --clocks 64` at 748e099) |
-| 2 ns, reltol 1e-4 (default) | 3.4 uV | 2 uV | 17 min on the stand-in branch (at 2c76656), 21 min on the generated branch (at cfb577e) |
+| stand-in | 2 ns, reltol 1e-3 | 4 uV | 26 uV |
+| stand-in | 2 ns, reltol 1e-4 | 3.4 uV | 2 uV |
+| stand-in | 0.5 ns, reltol 1e-4 | reference | reference |
+| generated | 2 ns, reltol 1e-4 | 17 uV | 0.83 mV |
+| generated | 2 ns, reltol 1e-5 (default) | 3.0 uV | 0.10 mV |
+| generated | 0.5 ns, reltol 1e-5 | reference | reference |
 
-The common-mode drift is an integral of charge, so its numerical error adds up over the clocks. At reltol 1e-3 the error of 26 uV a clock would add up to 1.6 mV over 64 clocks, against drifts of 5 to 45 mV at tt, ss and ff on the stand-in branch, which is why the default is 1e-4. The short form in pytest checks each step only to 10 %, and it runs at reltol 1e-3, where each step is within 0.01 mV of the reference. It took 38 s on one core on the stand-in branch (54 s at 1e-4) and 37 s on the generated branch (`pytest` at cfb577e). The wall times are on cores 2 to 5 (`taskset -c 2-5`) while other work used the rest of the machine.
+The common-mode drift is an integral of charge, so its numerical error adds up over the clocks, and it is the figure that sets the tolerance. At reltol 1e-4 on the generated branch, the error of up to 0.83 mV a clock could add up to 52 mV over 64 clocks. At the default of 2 ns and 1e-5 it is 0.10 mV a clock or less, against a drift of 7 mV a clock at tt. A 64-clock run at the defaults took 28 min (`taskset -c 2-5 rowgm loop --clocks 64` at 9ded243, on 4 cores while other work used the rest of the machine).
+
+The short form in pytest checks each step only to 10 %, so it runs at ngspice's default reltol of 1e-3. On the stand-in branch its steps at 1e-3 were within 0.01 mV of the finest run. On the generated branch it took 37 s on one core in `pytest` at cfb577e, and 51 to 63 s in three runs at 9ded243 with the same deck and settings, as the machine's speed varied.
 
 ## Results
 
@@ -78,29 +84,29 @@ Every table below is from `taskset -c 2-5 rowgm loop` with the clocks given. Set
 
 ### Generated branch
 
-These runs used the views of `rowgm integrator` at cfb577e, which equal the views committed at e4e0fe8 on main (Cs 0.45 pF, CI 0.90 pF, 53 top-plate switch fingers of 1 x 0.35 um).
+These runs used the branch netlist and parameters of `rowgm integrator` at cfb577e, which equal those committed at e4e0fe8 on main and are unchanged at 10c2a8d (Cs 0.45 pF, CI 0.90 pF, 53 top-plate switch fingers of 1 x 0.35 um).
 
-`rowgm loop --clocks 64` at cfb577e:
-
-| corner | settling error, phase 2 | settling error, phase 1 | common-mode drift (mV) | common-mode excursion (mV) | virtual ground, real, phase 1 / phase 2 end (mV) |
-|---|---|---|---|---|---|
-| tt | 106.75 mV, 0.267, clock 64 | 33.44 mV, 0.084, clock 63 | -482.0 / -461.4 | -531.5 / -509.3 | 17.92 / 44.41 |
-| ss | 48.66 mV, 0.122, clock 63 | 24.78 mV, 0.062, clock 64 | -441.3 / -343.9 | -478.4 / -379.2 | 5.45 / 26.16 |
-| ss_cold | 0.41 mV, 1.03e-3, clock 2 | 0.19 mV, 4.71e-4, clock 57 | -160.2 / -151.4 | -184.3 / -176.2 | 1.07 / 1.13 |
-| ff | 146.21 mV, 0.366, clock 63 | 43.90 mV, 0.110, clock 64 | -511.2 / -495.1 | -576.4 / -558.7 | 25.32 / 58.43 |
-
-`rowgm loop --clocks 16 --build build/loop16` at cfb577e, which stops before the outputs leave their range:
+`rowgm loop --clocks 64` at 9ded243:
 
 | corner | settling error, phase 2 | settling error, phase 1 | common-mode drift (mV) | common-mode excursion (mV) | virtual ground, real, phase 1 / phase 2 end (mV) |
 |---|---|---|---|---|---|
-| tt | 0.12 mV, 3.10e-4, clock 8 | 0.35 mV, 8.67e-4, clock 16 | -222.2 / -109.9 | -271.7 / -157.8 | 0.40 / 0.37 |
-| ss | 0.29 mV, 7.33e-4, clock 2 | 0.12 mV, 3.11e-4, clock 13 | -132.6 / -80.8 | -169.7 / -116.2 | 0.28 / 0.25 |
-| ss_cold | 0.41 mV, 1.03e-3, clock 2 | 0.18 mV, 4.60e-4, clock 11 | -38.3 / -36.0 | -62.4 / -60.8 | 1.04 / 1.11 |
-| ff | 0.08 mV, 1.97e-4, clock 10 | 1.35 mV, 3.36e-3, clock 16 | -309.7 / -118.8 | -374.7 / -182.4 | 0.39 / 0.36 |
+| tt | 96.38 mV, 0.241, clock 64 | 33.26 mV, 0.083, clock 63 | -479.6 / -437.5 | -528.8 / -485.0 | 14.65 / 41.30 |
+| ss | 46.73 mV, 0.117, clock 63 | 24.54 mV, 0.061, clock 64 | -437.5 / -324.8 | -474.1 / -359.9 | 4.48 / 24.98 |
+| ss_cold | 0.41 mV, 1.03e-3, clock 4 | 0.19 mV, 4.69e-4, clock 61 | -146.3 / -140.6 | -170.1 / -165.2 | 1.07 / 1.12 |
+| ff | 140.16 mV, 0.350, clock 64 | 43.64 mV, 0.109, clock 63 | -510.5 / -464.8 | -574.7 / -527.7 | 23.24 / 56.51 |
+
+`rowgm loop --clocks 16 --build build/loop16` at 9ded243, which stops before the outputs leave their range:
+
+| corner | settling error, phase 2 | settling error, phase 1 | common-mode drift (mV) | common-mode excursion (mV) | virtual ground, real, phase 1 / phase 2 end (mV) |
+|---|---|---|---|---|---|
+| tt | 0.12 mV, 2.98e-4, clock 2 | 0.31 mV, 7.75e-4, clock 16 | -213.6 / -104.3 | -262.7 / -151.8 | 0.40 / 0.37 |
+| ss | 0.29 mV, 7.30e-4, clock 2 | 0.12 mV, 3.00e-4, clock 15 | -127.4 / -77.3 | -164.0 / -112.4 | 0.28 / 0.25 |
+| ss_cold | 0.41 mV, 1.03e-3, clock 4 | 0.18 mV, 4.59e-4, clock 15 | -34.9 / -33.4 | -58.7 / -58.1 | 1.04 / 1.11 |
+| ff | 0.08 mV, 2.04e-4, clock 2 | 1.10 mV, 2.76e-3, clock 16 | -299.4 / -110.5 | -363.6 / -173.4 | 0.39 / 0.37 |
 
 ### Stand-in branch
 
-Before the generator was merged, the bench was run on a hand-written stand-in of the branch views (Cs 1 pF, CI 2 pF, 8 top-plate switch fingers of 1 x 0.15 um), which is not committed. `rowgm loop --clocks 64` at 2c76656:
+Before the generator was merged, the bench was run on a hand-written stand-in of the branch views (Cs 1 pF, CI 2 pF, 8 top-plate switch fingers of 1 x 0.15 um), which is not committed. These runs were made at reltol 1e-4, the default then (`rowgm loop --clocks 64` at 2c76656):
 
 | corner | settling error, phase 2 | settling error, phase 1 | common-mode drift (mV) | common-mode excursion (mV) | virtual ground, real, phase 1 / phase 2 end (mV) |
 |---|---|---|---|---|---|
@@ -111,10 +117,10 @@ Before the generator was merged, the bench was run on a hand-written stand-in of
 
 ## Findings
 
-The generated branch moves the output common mode by itself. With the ideal amplifier at tt, the common mode falls by 48 mV in the first clock and then by about 7 mV a clock. The 53 top-plate switch fingers of each branch hold about 156 fF of gate (1 x 0.35 um each at about 8.3 fF/um2), so their channel charge at turn-off is some tens of fC, which is tens of mV on CI of 0.9 pF. With the stand-in's 8 smaller fingers the ideal run rose by 0.14 mV a clock. The pseudo-differential integrator has no common-mode feedback (pending row rowgm:integrator:common_mode), so the drift is integrated without bound. After 64 clocks the common mode is 0.18 to 0.56 V below vdd/2 in the ideal runs.
+The generated branch moves the output common mode by itself. With the ideal amplifier at tt, the common mode falls by 48 mV in the first clock and then by about 7 mV a clock. The 53 top-plate switch fingers of each branch hold about 156 fF of gate (1 x 0.35 um each at about 8.3 fF/um2), so their channel charge at turn-off is some tens of fC, which is tens of mV on CI of 0.9 pF. With the stand-in's 8 smaller fingers the ideal run rose by 0.14 mV a clock. The pseudo-differential integrator has no common-mode feedback (pending row rowgm:integrator:common_mode), so the drift is integrated without bound. After 64 clocks the common mode is 0.17 to 0.53 V below vdd/2 in the ideal runs.
 
-The real amplifier holds its virtual ground within 0.45 mV at tt, ss and ff while the outputs stay inside their range, and within 1.11 mV at ss_cold. Over the first 16 clocks of the generated branch its phase 2 settling error is 0.08 to 0.41 mV (2.0e-4 to 1.03e-3 of full scale), largest at ss_cold. Its phase 1 error grows with the common mode's fall and reaches 1.35 mV at ff by clock 16. By clock 64 at tt, ss and ff the lower output reaches the bottom of its range, the virtual ground moves by up to 58 mV, and the settling errors reach 0.12 to 0.37 of full scale. These 64-clock figures measure the missing common-mode control and not the amplifier's settling.
+The real amplifier holds its virtual ground within 0.45 mV at tt, ss and ff while the outputs stay inside their range, and within 1.11 mV at ss_cold. Over the first 16 clocks of the generated branch its phase 2 settling error is 0.08 to 0.41 mV (2.0e-4 to 1.03e-3 of full scale), largest at ss_cold. Its phase 1 error grows with the common mode's fall and reaches 1.10 mV at ff by clock 16. By clock 64 at tt, ss and ff the lower output reaches the bottom of its range, the virtual ground moves by up to 57 mV, and the settling errors reach 0.12 to 0.35 of full scale. These 64-clock figures measure the missing common-mode control and not the amplifier's settling.
 
-With the amplifier in the loop, the common mode falls faster than with the ideal amplifier (by 112 mV at tt and 191 mV at ff over 16 clocks), while the virtual ground is still within 0.4 mV. The cause of most of this has not been analysed. The amplifier's own virtual-ground offset accounts for a small part. The branch integrates that offset, because the top plate is held at vicm in phase 1 and at the virtual ground in phase 2, so each clock moves both outputs by Cs/CI times the offset. On the stand-in at tt, the real run drifted 0.22 mV a clock more than the ideal one, against 0.19 to 0.22 mV for Cs/CI = 0.5 and the 0.37 to 0.45 mV offset seen. The mismatch offsets of the offset row (sigma 3.31 mV, worst 7.24 mV) would add 1.7 to 3.6 mV a clock in the same way.
+With the amplifier in the loop, the common mode falls faster than with the ideal amplifier (by 109 mV at tt and 189 mV at ff over 16 clocks), while the virtual ground is still within 0.4 mV. The cause of most of this has not been analysed. The amplifier's own virtual-ground offset accounts for a small part. The branch integrates that offset, because the top plate is held at vicm in phase 1 and at the virtual ground in phase 2, so each clock moves both outputs by Cs/CI times the offset. On the stand-in at tt, the real run drifted 0.22 mV a clock more than the ideal one, against 0.19 to 0.22 mV for Cs/CI = 0.5 and the 0.37 to 0.45 mV offset seen. The mismatch offsets of the offset row (sigma 3.31 mV, worst 7.24 mV) would add 1.7 to 3.6 mV a clock in the same way.
 
-At ss_cold, the stand-in's top-plate switches (8 fingers of 1 x 0.15 um at 0.69 V of gate drive) did not bring the top plate to vicm within the window. In the raw files of the 64-clock runs, the ideal run's phase 2 change at ss_cold averaged 40.2 mV on the stand-in (at 2c76656) and 401.8 mV on the generated branch (at cfb577e), against 400 mV.
+At ss_cold, the stand-in's top-plate switches (8 fingers of 1 x 0.15 um at 0.69 V of gate drive) did not bring the top plate to vicm within the window. In the raw files of the 64-clock runs, the ideal run's phase 2 change at ss_cold averaged 40.2 mV on the stand-in (at 2c76656) and 401.8 mV on the generated branch (at cfb577e, reltol 1e-4), against 400 mV.

@@ -15,7 +15,7 @@ Each finding of the design review has a row here, with the test or run that cove
 | L1 | slew bench times settling | as R2; the midpoint slope equals the hand slew rate of a clamped amplifier to 0.5 % | as R2 |
 | L2 | VICM at 0.45 V and the ss_cold corner in CI | vicm in designs/ota/point.toml, written to the benches' parameter file; ss_cold in the locked corners, run by every `signoff run`; the pair at L = 0.35 um in its own well tied to tail (tests/test_layout_ota.py, test_pair_in_its_own_well) | at ss_cold on the extracted netlist: 79.7 dB, 18.6 MHz, 86.8 deg (34de3f9) |
 | L3 | power-down leakage of devices off across a supply path | the devices that block a supply path in power-down keep L of 0.5 um or more (tests/test_point.py, test_power_down_length_just_under), and their marks equal the devices that the topology's power-down levels show standing off (tests/test_circuit.py); the power-down row at -40 and 85 C, 1.14 and 1.26 V at every corner | at most 0.348 uA over 16 points, at ff, 85 C, 1.26 V (34de3f9) |
-| L4 | split branch against common-mode charge | rowgm integrator splits each half's branch into Cs/2 and 2 R1 with an nfet reset to VSS and a pfet reset to VDD, and holds the halves' gain errors at VDD/2 within 0.1 % at the smallest resistor with every corner's switches; tests/test_integrator.py rejects one reset finger less and a difference bound that no pair reaches; the loop bench (`rowgm loop`) reports the output's common-mode drift over 64 clocks | halves 0.097 % apart at ss_cold (`rowgm integrator` at bc5c55e); with an ideal amplifier the loop's output common mode fell by 151 to 495 mV over 64 clocks, about 7 mV a clock at tt, as the top-plate switches' charge is integrated with no common-mode control (`rowgm loop --clocks 64` at cfb577e); open: rowgm:integrator:common_mode |
+| L4 | split branch against common-mode charge | rowgm integrator splits each half's branch into Cs/2 and 2 R1 with an nfet reset to VSS and a pfet reset to VDD, and holds the halves' gain errors at VDD/2 within 0.1 % at the smallest resistor with every corner's switches; tests/test_integrator.py rejects one reset finger less and a difference bound that no pair reaches; the loop bench (`rowgm loop`) reports the output's common-mode drift over 64 clocks | halves 0.097 % apart at ss_cold (`rowgm integrator` at bc5c55e); with an ideal amplifier the loop's output common mode fell by 141 to 465 mV over 64 clocks, about 7 mV a clock at tt, and with no common-mode control the fall is never stopped (`rowgm loop --clocks 64` at 9ded243); open: rowgm:integrator:common_mode |
 | L5 | R1 sized in the cold | rowgm integrator sizes R1 at every corner with the kit's model sheet, which holds the body's temperature coefficient, so ss_cold binds, and checks the gain error at res low and 85 C; tests/test_integrator.py rejects one grid step more resistor | 2 R1 = 30 um of res_xhigh_po_1p41: 60.3 kOhm at ss_cold, residue 9.99e-5 there; 32.8 kOhm at res low and 85 C, gain errors 0.431 % and 0.424 % (bc5c55e); the simulated resistor lacks the tc, open as a tool row (rowgm:benches:xhigh_po_temperature) |
 | B1 | slew figure against the current budget | the slew bench at every corner; the first-cut document's Slew section gives the current budget of both edges at ss_cold | the falling edge at ss_cold passes 12.9 of the tail's 15.1 uA to Cc; open: ota:spec:slew_rate, rowgm:sizing:size |
 | B2 | wake-up with the sized bias-line capacitances | open: ota:spec:wake_up | not covered yet |
