@@ -9,7 +9,7 @@ The first integrator of the modulator is a pseudo-differential switched-RC integ
 | branch.toml | sizes, the figures that the bounds judge, and every figure at each corner |
 | load.toml | the load on the amplifier: feedback factor, phase 2 load and phase 1 resistive load |
 
-Every figure in this document is from `rowgm integrator` at e4e0fe8 unless another run is named.
+Every figure in this document is from `rowgm integrator` at bc5c55e unless another run is named.
 
 ## Branch
 
@@ -115,6 +115,17 @@ load.toml gives the amplifier's load in both phases. The next stage's input bran
 
 In phase 1 the next stage's branch is in its own phase 2, so OUT drives two resistors of 2 R2 into the next stage's reset switches at VSS and VDD, which is R2 to VDD/2. The lumped CL is below the specified 2 pF, so the benches' applied load of max(2 pF, CL) stays at 2 pF.
 
+## Second looks
+
+| figure | second look | result |
+|---|---|---|
+| kT/C noise | a hand calculation in tests/test_integrator.py | equal to 1e-9 dB |
+| kT/C noise | a transient noise simulation of one branch (the sampling-noise document) | NOISERESULT |
+| residue, gain error, VX | the branch transient at tt, ss, ss_cold and ff (the branch transient document); tests/test_settling.py holds tt within 20 % on the residue and the gain errors and 5 mV on VX | every VX within 10 uV, every gain error 0.08 to 0.20 % below its prediction, the residue 0.9 to 13 % above it (`rowgm branch` at b09d667) |
+| settling in both phases, common-mode drift | the integrator bench with the sized amplifier over 64 clocks (the integrator loop document) | LOOPRESULT |
+
+The predictions of the branch transient use the resistor as ngspice simulates it, since the simulation has no body tc. The transient's time constant is 0.1 to 1.1 % longer than predicted. The sampling switch is the likely cause, because the prediction holds it at its resistance near VDS = 0 while the top plate starts phase 1 displaced by 0.3 to 0.4 V.
+
 ## Not modelled
 
-The switches' charge injection and clock feedthrough, the DAC capacitors of the modulator, the common-mode feedback of the pseudo-differential pair (open under rowgm:integrator:common_mode) and the power-down states of the branch (open under rowgm:integrator:power_down_preset and power_down_reset) are not part of this study. The resistor's own capacitance to the substrate is in the kit's model, and so in the benches, but not in the predictions.
+The switches' charge injection and clock feedthrough are not in the predictions. The integrator bench shows that the top-plate switches' channel charge moves the output common mode by about 7 mV a clock at tt, which only common-mode feedback can hold. The DAC capacitors of the modulator, the common-mode feedback of the pseudo-differential pair (open under rowgm:integrator:common_mode) and the power-down states of the branch (open under rowgm:integrator:power_down_preset and power_down_reset) are not part of this study. The resistor's own capacitance to the substrate is in the kit's model, and so in the benches, but not in the predictions.
