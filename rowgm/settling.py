@@ -4,14 +4,13 @@ predictions."""
 import math
 import os
 import re
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from . import kit as kits, rawfile, request as requests
+from . import keys, kit as kits, rawfile, request as requests
 
 DECK = Path("benches/integrator/branch.sp")
 PARAMETERS = Path("build/views/integrator/branch.params.spice")
@@ -147,10 +146,7 @@ def predictions(path, names):
     path = Path(path)
     if not path.is_file():
         raise SettlingError(f"{path}: no such prediction file")
-    try:
-        table = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise SettlingError(f"{path}: not TOML ({error})") from None
+    table = keys.load(path.read_text(), path, SettlingError)
     section = table.get("prediction")
     if not isinstance(section, dict):
         raise SettlingError(f"{path}: no [prediction] tables")
