@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import circuit, keys, kit as kits, lookup, passives as passive_tables, tables
+from .layout.xhrpoly import LEAST_LENGTH as LEAST_DRAWN
 from .point import GRID, LEAST_LENGTH, model_name
 
 FORMAT = 1
@@ -18,11 +19,10 @@ KELVIN = 273.15
 ROOM = 27.0
 
 # the reference design, "A 0.6-V 82-dB Delta-Sigma Audio ADC Using Switched-RC Integrators", Sections IV-B and V
-PAPER = {"vdd": 0.6, "full_scale_vpp": 0.8, "oversampling": 64, "sampling_pf": 4.8, "resistor_ohm": 8e3,
-         "noise_db": -85.0}
+PAPER = {"vdd": 0.6, "full_scale_vpp": 0.8, "oversampling": 64, "sampling_pf": 4.8, "noise_db": -85.0}
 
-# the kit's own least res_xhigh_po length
-LEAST_RESISTOR = 0.5
+# the least res_xhigh_po that the layout generator draws clean
+LEAST_RESISTOR = LEAST_DRAWN / 1000
 PASSES = 20
 SEARCH = 500
 STEP = 0.001
@@ -37,7 +37,7 @@ class IntegratorError(ValueError):
 def sampled_noise(capacitance, temperature, oversampling):
     """In-band noise power in V2, referred to the differential input: kT/C in both phases and in both halves of the
     pseudo-differential path, spread evenly from 0 to fs/2."""
-    return 4 * BOLTZMANN * (temperature + KELVIN) * 1 / capacitance / oversampling
+    return 4 * BOLTZMANN * (temperature + KELVIN) / capacitance / oversampling
 
 
 def full_scale_power(full_scale_vpp):
@@ -367,7 +367,7 @@ class Study:
 
         bound = self.settings.residue
         if worst(LEAST_RESISTOR) > bound:
-            raise IntegratorError(f"integrator.residue: even the kit's least res_xhigh_po ({LEAST_RESISTOR} um) "
+            raise IntegratorError(f"integrator.residue: even the least res_xhigh_po ({LEAST_RESISTOR:g} um) "
                                   f"leaves a residue of {worst(LEAST_RESISTOR):.3g}, above {bound:g}")
         short, long = LEAST_RESISTOR, 2 * LEAST_RESISTOR
         for _ in range(PASSES * 2):
@@ -653,8 +653,10 @@ def report(table):
     """The study's figures as the command prints them."""
     noise, sizes, design = table["noise"], table["sizes"], table["design"]
     lines = [
-        f"kT/C of the paper's 4.8 pF (2.4 pF a half, both phases, 0.8 Vpp differential, OSR 64): "
-        f"{noise['paper_dbfs_27c']:.2f} dBFS at 27 C, {noise['paper_dbfs_85c']:.2f} dBFS at 85 C, against -85 dB",
+        f"kT/C of the paper's {PAPER['sampling_pf']:g} pF at {PAPER['vdd']:g} V ({PAPER['sampling_pf'] / 2:g} pF a "
+        f"half, both phases, {PAPER['full_scale_vpp']:g} Vpp differential, OSR {PAPER['oversampling']}): "
+        f"{noise['paper_dbfs_27c']:.2f} dBFS at 27 C, {noise['paper_dbfs_85c']:.2f} dBFS at 85 C, against "
+        f"{PAPER['noise_db']:g} dB",
         f"least Cs a half for the request's noise level: {noise['least_cs_pf']:.4f} pF; drawn Cs gives "
         f"{noise['drawn_dbfs']:.2f} dBFS at {noise['drawn_dbfs_corner']}",
         f"Cs {sizes['cs_pf']:.4f} pF (two MIMs of {sizes['cs_side_um']:g} um), CI {sizes['ci_pf']:.4f} pF "
