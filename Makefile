@@ -7,7 +7,7 @@ VIEWS := build/views/ota/ota.spice build/views/ota/ota.params.spice build/gds/ot
 # a failed step leaves no target that make would take as built
 .DELETE_ON_ERROR:
 
-.PHONY: all install tables charts tables-benchmark views accept signoff test clean
+.PHONY: all install tables charts tables-benchmark views accept signoff test sampling-noise clean
 
 all: views
 
@@ -47,6 +47,10 @@ accept: views
 signoff: views
 	signoff run signoff/ota.toml
 	$(ROWGM) resistors
+
+# the transient noise run of one sampling branch, outside CI: about an hour on one core
+sampling-noise: $(VIEWS)
+	$(VENV)/bin/python -m rowgm.sampling_noise
 
 test: tables views
 	$(VENV)/bin/python -m pytest -q

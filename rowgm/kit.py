@@ -97,9 +97,9 @@ def header(kit, corner, title, temp=None, mismatch=False, seed=None):
     return "\n".join(lines) + "\n"
 
 
-def bench(kit, corner, path, root, parameters=None):
+def bench(kit, corner, path, root, parameters=None, seed=None):
     """A deck of benches/ at a corner, as signoff runs it: the corner's header and vdd ahead of the deck's body, and
-    its includes made absolute so that it runs in any folder."""
+    its includes made absolute so that it runs in any folder. A seed goes into the header as .option seed."""
     path = Path(path)
     if not path.is_file():
         raise KitError(f"{path}: no such deck")
@@ -114,7 +114,7 @@ def bench(kit, corner, path, root, parameters=None):
     body = re.sub(r"(?mi)^(\.include\s+)(\S+)", absolute, body)
     lines = [f".param vdd={corner.vdd:g}"]
     lines += [f".param {name}={value:g}" for name, value in (parameters or {}).items()]
-    return header(kit, corner, title.lstrip("* ").strip()) + "\n".join(lines) + "\n" + body
+    return header(kit, corner, title.lstrip("* ").strip(), seed=seed) + "\n".join(lines) + "\n" + body
 
 
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
