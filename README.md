@@ -33,6 +33,7 @@ Only a sign-off run whose last line is SIGNOFF PASS is signed off. Sign-off's LV
 | `rowgm resistors` | build/views/ota/ota.spice, build/signoff/ota/netlists/ota.spice | nothing; exits 1 when a poly resistor's third terminal or length differs between the schematic and the extracted netlist |
 | `make charts` | build/tables | docs/tables/*.png, the committed charts of the tables |
 | `make tables-benchmark` | designs/ota.toml | build/benchmark/; prints the wall times of the table build and of one ngspice process a point |
+| `make sampling-noise` | build/views/integrator/branch.spice and branch.params.spice, build/views/ota/ota.params.spice, benches/integrator/sampling_noise.sp | build/integrator/noise/ (probe, noisy and quiet runs, result.toml); prints the sampled noise of one branch against kT/Cs and exits 1 when they differ by more than three standard errors (outside CI, docs/sampling-noise.md) |
 
 A design request with a missing key, a value of the wrong sign or a kit that rowgm does not size stops `rowgm tables` with a message that names the key, and nothing is written.
 
@@ -46,7 +47,7 @@ A design point with a missing key, a value of the wrong sign, a length under the
 | rowgm/layout/ | gdstk generators (rows of nfet_01v8_lvt and pfet_01v8_lvt fingers, cap_mim_m3_1, res_xhigh_po) and the amplifier's layout |
 | designs/ota.toml | the design request: kit, finger width, locked limits and the tables' settings |
 | designs/ota/ | the design point and the committed schematic netlist |
-| benches/ | ngspice decks run by signoff |
+| benches/ | ngspice decks run by signoff, and benches/integrator/sampling_noise.sp run by `make sampling-noise` |
 | signoff/ | the sign-off configuration, the locked specification and the pending list |
-| docs/ | the first-cut hand calculation (ota-first-cut.md), the layout (ota-layout.md), the review table (review.md) and the gm/ID tables (tables.md, with its charts in docs/tables/) |
+| docs/ | the first-cut hand calculation (ota-first-cut.md), the layout (ota-layout.md), the review table (review.md), the gm/ID tables (tables.md, with its charts in docs/tables/) and the sampled noise of the switched-RC branch (sampling-noise.md) |
 | tests/ | pytest, with tests/cases for inputs written here and tests/fixtures for files taken from elsewhere |
