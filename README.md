@@ -35,6 +35,7 @@ Only a sign-off run whose last line is SIGNOFF PASS is signed off. Sign-off's LV
 | `make charts` | build/tables | docs/tables/*.png, the committed charts of the tables |
 | `rowgm branch` | designs/ota.toml, signoff/ota.limits.toml, build/views/integrator/branch.spice, branch.params.spice, branch.toml, build/views/ota/ota.params.spice | build/integrator/branch/CORNER/; prints the branch transient's figures at every corner against the predictions of branch.toml, and exits 1 when one is outside its limit |
 | `make tables-benchmark` | designs/ota.toml | build/benchmark/; prints the wall times of the table build and of one ngspice process a point |
+| `make sampling-noise` | build/views/integrator/branch.spice and branch.params.spice, build/views/ota/ota.params.spice, benches/integrator/sampling_noise.sp | build/integrator/noise/ (probe, noisy and quiet runs, result.toml); prints the sampled noise of one branch against kT/Cs and exits 1 when they differ by more than three standard errors (outside CI, docs/sampling-noise.md) |
 
 A design request with a missing key, a value of the wrong sign or a kit that rowgm does not size stops `rowgm tables` and `rowgm integrator` with a message that names the key, and nothing is written. `rowgm integrator` also stops, writing nothing, when the gap and edges leave no sampling window or when the sized branch misses a bound of the request.
 
@@ -51,5 +52,5 @@ A design point with a missing key, a value of the wrong sign, a length under the
 | designs/integrator/ | the committed views of `rowgm integrator` |
 | benches/ | ngspice decks run by signoff, and benches/integrator/ run by rowgm |
 | signoff/ | the sign-off configuration, the locked specification and the pending list |
-| docs/ | the first-cut hand calculation (ota-first-cut.md), the layout (ota-layout.md), the review table (review.md), the gm/ID tables (tables.md, with its charts in docs/tables/), the integrator study (integrator.md) and the branch transient (branch-bench.md) |
+| docs/ | the first-cut hand calculation (ota-first-cut.md), the layout (ota-layout.md), the review table (review.md), the gm/ID tables (tables.md, with its charts in docs/tables/), the integrator study (integrator.md), the branch transient (branch-bench.md) and the sampled noise of the switched-RC branch (sampling-noise.md) |
 | tests/ | pytest, with tests/cases for inputs written here and tests/fixtures for files taken from elsewhere |
