@@ -120,7 +120,7 @@ In phase 1 the next stage's branch is in its own phase 2, so OUT drives two resi
 | figure | second look | result |
 |---|---|---|
 | kT/C noise | a hand calculation in tests/test_integrator.py | equal to 1e-9 dB |
-| kT/C noise | a transient noise simulation of one branch (the sampling-noise document) | NOISERESULT |
+| kT/C noise | a transient noise simulation of one branch (the sampling-noise document) | phase 1 at tt over 2000 clocks: the sampled variance is 0.980 of kT/Cs times the noisy share of the loop and the held-source factor, with a standard error of 0.031 (`make sampling-noise` at a816150) |
 | residue, gain error, VX | the branch transient at tt, ss, ss_cold and ff (the branch transient document); tests/test_settling.py holds tt within 20 % on the residue and the gain errors and 5 mV on VX | every VX within 10 uV, every gain error 0.08 to 0.20 % below its prediction, the residue 0.9 to 13 % above it (`rowgm branch` at b09d667) |
 | settling in both phases, common-mode drift | the integrator bench with the sized amplifier over 64 clocks (the integrator loop document) | LOOPRESULT |
 
