@@ -7,7 +7,7 @@ VIEWS := build/views/ota/ota.spice build/views/ota/ota.params.spice build/gds/ot
 # a failed step leaves no target that make would take as built
 .DELETE_ON_ERROR:
 
-.PHONY: all install tables charts tables-benchmark views integrator branch loop accept signoff test clean
+.PHONY: all install tables charts tables-benchmark views integrator branch loop accept signoff test sampling-noise clean
 
 all: views
 
@@ -63,6 +63,10 @@ accept: views integrator
 signoff: views
 	signoff run signoff/ota.toml
 	$(ROWGM) resistors
+
+# the transient noise run of one sampling branch, outside CI: about an hour on one core
+sampling-noise: $(INTEGRATOR)
+	$(VENV)/bin/python -m rowgm.sampling_noise
 
 test: tables views integrator
 	$(VENV)/bin/python -m pytest -q

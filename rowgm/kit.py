@@ -97,9 +97,10 @@ def header(kit, corner, title, temp=None, mismatch=False, seed=None):
     return "\n".join(lines) + "\n"
 
 
-def bench(kit, corner, path, root, parameters=None):
+def bench(kit, corner, path, root, parameters=None, seed=None):
     """A deck of benches/ at a corner, as signoff runs it: the corner's header and vdd ahead of the deck's body, its
-    includes made absolute so that it runs in any folder, and the given parameters after its own."""
+    includes made absolute so that it runs in any folder, and the given parameters after its own. A seed goes into
+    the header as .option seed."""
     path = Path(path)
     if not path.is_file():
         raise KitError(f"{path}: no such deck")
@@ -120,7 +121,7 @@ def bench(kit, corner, path, root, parameters=None):
         body = body[:ending.start()] + overrides + body[ending.start():]
     else:
         body = body.rstrip("\n") + "\n" + overrides
-    return header(kit, corner, title.lstrip("* ").strip()) + f".param vdd={corner.vdd:g}\n" + body
+    return header(kit, corner, title.lstrip("* ").strip(), seed=seed) + f".param vdd={corner.vdd:g}\n" + body
 
 
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"

@@ -35,6 +35,7 @@ Only a sign-off run whose last line is SIGNOFF PASS is signed off. Sign-off's LV
 | `make charts` | build/tables | docs/tables/*.png, the committed charts of the tables |
 | `rowgm branch` | designs/ota.toml, signoff/ota.limits.toml, build/views/integrator/branch.spice, branch.params.spice, branch.toml, build/views/ota/ota.params.spice | build/integrator/branch/CORNER/; prints the branch transient's figures at every corner against the predictions of branch.toml, and exits 1 when one is outside its limit |
 | `make tables-benchmark` | designs/ota.toml | build/benchmark/; prints the wall times of the table build and of one ngspice process a point |
+| `make sampling-noise` | build/views/integrator/branch.spice and branch.params.spice, build/views/ota/ota.params.spice, benches/integrator/sampling_noise.sp | build/integrator/noise/ (probe, noisy and quiet runs, result.toml); prints the sampled noise of one branch against kT/Cs and exits 1 when they differ by more than three standard errors (outside CI, docs/sampling-noise.md) |
 | `rowgm loop` (`make loop`) | designs/ota.toml, the limits' corners, build/views/ota/ and build/views/integrator/ | build/integrator/loop/CORNER_real and CORNER_ideal; prints the integrator's settling, common-mode and virtual-ground figures at each corner. It runs outside CI, for about 20 minutes on 4 cores at 64 clocks |
 
 A design request with a missing key, a value of the wrong sign or a kit that rowgm does not size stops `rowgm tables` and `rowgm integrator` with a message that names the key, and nothing is written. `rowgm integrator` also stops, writing nothing, when the gap and edges leave no sampling window or when the sized branch misses a bound of the request.
@@ -50,7 +51,7 @@ A design point with a missing key, a value of the wrong sign, a length under the
 | designs/ota.toml | the design request: kit, finger width, locked limits, the tables' settings and the integrator's |
 | designs/ota/ | the design point and the committed schematic netlist |
 | designs/integrator/ | the committed views of `rowgm integrator` |
-| benches/ | ngspice decks run by signoff, and benches/integrator/ run by rowgm (the branch transient and the integrator loop) |
+| benches/ | ngspice decks run by signoff, and benches/integrator/ run by rowgm |
 | signoff/ | the sign-off configuration, the locked specification and the pending list |
-| docs/ | the first-cut hand calculation (ota-first-cut.md), the layout (ota-layout.md), the review table (review.md), the gm/ID tables (tables.md, with its charts in docs/tables/), the integrator study (integrator.md) the branch transient (branch-bench.md) and the integrator loop bench (integrator-loop.md) |
+| docs/ | the first-cut hand calculation (ota-first-cut.md), the layout (ota-layout.md), the review table (review.md), the gm/ID tables (tables.md, with its charts in docs/tables/), the integrator study (integrator.md), the branch transient (branch-bench.md) the sampled noise of the switched-RC branch (sampling-noise.md) and the integrator loop bench (integrator-loop.md) |
 | tests/ | pytest, with tests/cases for inputs written here and tests/fixtures for files taken from elsewhere |
