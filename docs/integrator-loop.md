@@ -84,7 +84,7 @@ Every table below is from `taskset -c 2-5 rowgm loop` with the clocks given. Set
 
 ### Generated branch
 
-These runs used the branch netlist and parameters of `rowgm integrator` at cfb577e, which equal those committed at e4e0fe8 on main and are unchanged at 10c2a8d (Cs 0.45 pF, CI 0.90 pF, 53 top-plate switch fingers of 1 x 0.35 um).
+These runs used the branch netlist and parameters of `rowgm integrator` at cfb577e, which equal those committed at e4e0fe8 on main and are unchanged at 538967f (Cs 0.45 pF, CI 0.90 pF, 53 top-plate switch fingers of 1 x 0.35 um).
 
 `rowgm loop --clocks 64` at 9ded243:
 
