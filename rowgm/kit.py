@@ -124,6 +124,39 @@ def bench(kit, corner, path, root, parameters=None, seed=None):
     return header(kit, corner, title.lstrip("* ").strip(), seed=seed) + f".param vdd={corner.vdd:g}\n" + body
 
 
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+PAIR = r"(\w+)\s*=\s*(\S+)"
+
+
+def number(text):
+    """A SPICE number with its scale suffix and any unit letters after it; None when it is not a plain number."""
+    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
+    if not found:
+        return None
+    return float(found.group(1)) * SCALES.get(found.group(2), 1.0)
+
+
+def parameters(path, error=KitError):
+    """The .param values of a parameter view, by lower-case name. Every value must be a plain number."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{path}: no such parameter file")
+    values = {}
+    for line in path.read_text().splitlines():
+        if not re.match(r"(?i)\s*\.param\s", line):
+            continue
+        body = line.strip()[len(".param"):]
+        pairs = re.findall(PAIR, body)
+        if not pairs or re.sub(PAIR, "", body).strip():
+            raise error(f"{path}: {line!r} is garbled")
+        for name, text in pairs:
+            value = number(text)
+            if value is None:
+                raise error(f"{path}: {name} = {text} is not a plain number")
+            values[name.lower()] = value
+    return values
+
+
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
 
 

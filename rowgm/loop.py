@@ -3,7 +3,6 @@ at each corner, and the settling, common-mode and virtual-ground figures read fr
 
 import math
 import os
-import re
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -20,35 +19,13 @@ VIEWS = (Path("build/views/ota/ota.spice"), AMPLIFIER_PARAMETERS, Path("build/vi
 VECTORS = ("time", "v(out_a)", "v(out_b)", "v(inn_a)", "v(inn_b)")
 BRANCH_KEYS = ("period", "gap", "edge", "window", "full_scale", "cs_pf", "ci_pf")
 
-SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-
 
 class LoopError(ValueError):
     """A loop run or measurement that can't give its figures. The message names the file, vector or clock."""
 
 
-def number(text):
-    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
-    if not found:
-        raise ValueError(text)
-    return float(found.group(1)) * SCALES.get(found.group(2), 1.0)
-
-
 def parameters(path):
-    """The .param values of a parameter view, by name."""
-    path = Path(path)
-    if not path.is_file():
-        raise LoopError(f"{path}: no such parameter file")
-    values = {}
-    for line in path.read_text().splitlines():
-        if not re.match(r"(?i)\s*\.param\s", line):
-            continue
-        for name, text in re.findall(r"(\w+)\s*=\s*(\S+)", line):
-            try:
-                values[name.lower()] = number(text)
-            except ValueError:
-                raise LoopError(f"{path}: {name} = {text} is not a number") from None
-    return values
+    return kits.parameters(path, LoopError)
 
 
 def required(values, names, path):

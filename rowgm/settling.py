@@ -3,7 +3,6 @@ predictions."""
 
 import math
 import os
-import re
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -61,8 +60,6 @@ FIGURES = (
 # inputs of the prediction that the transient does not give back
 NOT_SIMULATED = ("cs_pf", "ron_sample_ohm")
 
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(t|g|meg|k|m|u|n|p|f)?", re.I)
 
 
 class SettlingError(ValueError):
@@ -103,29 +100,8 @@ class Timing:
         return self.held + self.edge + self.window
 
 
-def number(text, where):
-    found = NUMBER.fullmatch(text.strip())
-    if not found:
-        raise SettlingError(f"{where}: {text!r} is not a plain number")
-    return float(found[1]) * SUFFIXES.get((found[2] or "").lower(), 1.0)
-
-
 def parameters(path):
-    """The .param values of a parameter file, as floats."""
-    path = Path(path)
-    if not path.is_file():
-        raise SettlingError(f"{path}: no such parameter file")
-    values = {}
-    for line in path.read_text().splitlines():
-        if not line.lower().startswith(".param"):
-            continue
-        body = line[len(".param"):]
-        pairs = re.findall(r"(\w+)\s*=\s*(\S+)", body)
-        if not pairs or re.sub(r"(\w+)\s*=\s*(\S+)", "", body).strip():
-            raise SettlingError(f"{path}: {line!r} is garbled")
-        for name, value in pairs:
-            values[name] = number(value, f"{path}: {name}")
-    return values
+    return kits.parameters(path, SettlingError)
 
 
 def timing(path, settings=BENCH):

@@ -94,3 +94,19 @@ def test_a_bench_needs_its_deck_and_title(tmp_path):
     (tmp_path / "untitled.sp").write_text("\nr1 a 0 1\n")
     with pytest.raises(KitError, match="must be the deck's title"):
         kit.bench("sky130A", corner, tmp_path / "untitled.sp", tmp_path)
+
+
+@pytest.mark.parametrize("text, value", [("325.521n", 325.521e-9), ("5u", 5e-6), ("1.6", 1.6), ("2meg", 2e6),
+                                         ("1e-3", 1e-3), ("31.5", 31.5), ("4.7pF", 4.7e-12), ("{2*half}", None),
+                                         ("151.7x6n", None)])
+def test_spice_numbers(text, value):
+    assert kit.number(text) == (None if value is None else pytest.approx(value))
+
+
+def test_a_parameter_view_with_a_garbled_line_fails(tmp_path):
+    path = tmp_path / "case.params.spice"
+    path.write_text("* case\n.param period=3n edge\n")
+    with pytest.raises(KitError, match="is garbled"):
+        kit.parameters(path)
+    with pytest.raises(KitError, match="no such parameter file"):
+        kit.parameters(tmp_path / "missing.spice")

@@ -224,12 +224,6 @@ def views(tmp_path, branch="branch.params.spice"):
     return tmp_path
 
 
-@pytest.mark.parametrize("text, value", [("325.521n", 325.521e-9), ("5u", 5e-6), ("1.6", 1.6), ("2meg", 2e6),
-                                         ("1e-3", 1e-3), ("31.5", 31.5), ("4.7pF", 4.7e-12)])
-def test_spice_numbers(text, value):
-    assert loop.number(text) == pytest.approx(value)
-
-
 def test_the_design_from_its_views(tmp_path):
     found = loop.design(views(tmp_path))
     timing = found.timing
@@ -240,7 +234,7 @@ def test_the_design_from_its_views(tmp_path):
 
 @pytest.mark.parametrize("branch, message", [
     ("branch_no_window.params.spice", "no .param window"),
-    ("branch_garbled.params.spice", "window = 151.7x6n is not a number"),
+    ("branch_garbled.params.spice", "window = 151.7x6n is not a plain number"),
     ("branch_long_window.params.spice", "exceed half the period"),
 ])
 def test_bad_branch_parameters(tmp_path, branch, message):
