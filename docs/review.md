@@ -29,7 +29,7 @@ The second review's cases were found by reading the plan. Cases 1 to 3 concern t
 
 | case | subject | covered by | result |
 |---|---|---|---|
-| 1 | no common-mode control of the pseudo-differential integrator, so a common offset walks both outputs to a rail | open: rowgm:integrator:common_mode | not built yet |
+| 1 | no common-mode control of the pseudo-differential integrator, so a common offset walks both outputs to a rail | the loop bench (`rowgm loop`) runs the integrator without it; open: rowgm:integrator:common_mode | seen: the top-plate switches' channel charge moves the output common mode by about 7 mV a clock at tt with an ideal amplifier, and the lower output reaches its rail within 64 clocks at tt, ss and ff (`rowgm loop --clocks 64` at 9ded243); common-mode feedback not built yet |
 | 2 | power-down charges CI, so the integrator wakes with its outputs at VDD | open: rowgm:integrator:power_down_preset | not built yet |
 | 3 | OUT at VDD in power-down drives the next stage's reset switch | open: rowgm:integrator:power_down_reset | not built yet |
 | 4 | gain and stability never checked at hot ff | the rows gain_over_ranges, unity_gain_frequency_over_ranges and phase_margin_over_ranges of signoff/ota.toml hold the ac rows at -40 and 85 C, 1.14 and 1.26 V at every corner, on the extracted netlist | gain falls to 64.9 dB at ff, 85 C, 1.26 V (85.4 dB at the locked ff corner, 34de3f9); least unity-gain frequency 18.4 MHz and phase margin 70.6 deg over the 16 points (34de3f9) |
