@@ -64,7 +64,7 @@ signoff: views
 	signoff run signoff/ota.toml
 	$(ROWGM) resistors
 
-# the transient noise run of one sampling branch, outside CI: about an hour on one core
+# the transient noise run of one sampling branch, outside CI: about two hours on one core
 sampling-noise: $(INTEGRATOR)
 	$(VENV)/bin/python -m rowgm.sampling_noise
 

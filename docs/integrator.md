@@ -119,7 +119,7 @@ In phase 1 the next stage's branch is in its own phase 2, so OUT drives two resi
 
 | figure | second look | result |
 |---|---|---|
-| kT/C noise | a hand calculation in tests/test_integrator.py | equal to 1e-9 dB |
+| kT/C noise | a hand calculation in tests/test_integrator.py | equal to 1e-9 dB (`pytest tests/test_integrator.py` at 1707836) |
 | kT/C noise | a transient noise simulation of one branch (the sampling-noise document) | phase 1 at tt over 2000 clocks: the sampled variance is 0.980 of kT/Cs times the noisy share of the loop and the held-source factor, with a standard error of 0.031 (`make sampling-noise` at a816150) |
 | residue, gain error, VX | the branch transient at tt, ss, ss_cold and ff (the branch transient document); tests/test_settling.py holds tt within 20 % on the residue and the gain errors and 5 mV on VX | every VX within 10 uV, every gain error 0.08 to 0.20 % below its prediction, the residue 0.9 to 13 % above it (`rowgm branch` at b09d667) |
 | settling in both phases, common-mode drift | the integrator bench with the sized amplifier over 64 clocks (the integrator loop document) | over the first 16 clocks the phase 2 settling error is 0.08 to 0.41 mV (up to 1.03e-3 of the full-scale step, at ss_cold) and the virtual ground within 1.1 mV; the output common mode falls by 33 to 110 mV with the ideal amplifier and 35 to 299 mV with the real one over those clocks, and by 64 clocks the lower output reaches its rail at tt, ss and ff (`rowgm loop --clocks 16` and `--clocks 64` at 9ded243); open: rowgm:integrator:common_mode |
