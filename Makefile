@@ -7,7 +7,7 @@ VIEWS := build/views/ota/ota.spice build/views/ota/ota.params.spice build/gds/ot
 # a failed step leaves no target that make would take as built
 .DELETE_ON_ERROR:
 
-.PHONY: all install tables charts tables-benchmark views integrator branch loop accept signoff test sampling-noise clean
+.PHONY: all install tables charts tables-benchmark views integrator branch loop accept signoff tempco test sampling-noise clean
 
 all: views
 
@@ -64,6 +64,10 @@ signoff: views
 	signoff run signoff/ota.toml
 	$(ROWGM) resistors
 
+# after a sign-off run: its ac points and the branch transient with the res_xhigh_po body's tc put back by length
+tempco: $(TABLES) $(INTEGRATOR)
+	$(ROWGM) tempco
+
 # the transient noise run of one sampling branch, outside CI: about two hours on one core
 sampling-noise: $(INTEGRATOR)
 	$(VENV)/bin/python -m rowgm.sampling_noise
@@ -72,6 +76,7 @@ test: tables views integrator
 	$(VENV)/bin/python -m pytest -q
 	signoff run signoff/ota.toml
 	$(ROWGM) resistors
+	$(ROWGM) tempco
 
 clean:
 	rm -rf build

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from . import (integrator, kit, loop, netlist, passives, point as points, request as requests, resistors, settling,
-               tables)
+               tables, tempco)
 from .layout import ota as layout
 from .layout.shapes import LayoutError
 
@@ -96,6 +96,29 @@ def integrator_loop(args):
     print("\n\n".join(loop.table(figures) for figures in results.values()))
 
 
+def temperature_stand_in(args):
+    results = tempco.run(args.request, args.passives, ".", args.build, args.jobs, args.unscaled)
+    print(tempco.ac_table(results.ac))
+    print()
+    print(tempco.branch_table(results.branch))
+    if args.unscaled:
+        print("rowgm tempco: every body at its drawn length, for comparison with the sign-off's figures; not judged")
+        return 0
+    unlisted, stale = tempco.verdict(results.missed, tempco.pending(args.pending))
+    for item in results.missed:
+        if item not in unlisted:
+            print(f"rowgm tempco: {tempco.PREFIX}{item} missed, listed in {args.pending}")
+    for item in unlisted:
+        print(f"rowgm tempco: {tempco.PREFIX}{item} missed and not listed in {args.pending}", file=sys.stderr)
+    for key in stale:
+        print(f"rowgm tempco: {key} is listed in {args.pending}, but nothing under it misses", file=sys.stderr)
+    if unlisted or stale:
+        return 1
+    print("rowgm tempco: every row and bound holds with the bodies at the model card's resistance"
+          if not results.missed else "rowgm tempco: every miss is listed")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="rowgm")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -141,10 +164,22 @@ def main(argv=None):
     step.add_argument("--max-step", type=float, default=None, help="the transient's largest step in s (default 2e-9)")
     step.add_argument("--reltol", type=float, default=None, help="ngspice's reltol (default 1e-5)")
     step.set_defaults(run=integrator_loop)
+    step = commands.add_parser("tempco", help="the ac rows and the branch transient with each res_xhigh_po body "
+                               "lengthened to the model card's resistance at the run's temperature")
+    step.add_argument("--request", default="designs/ota.toml")
+    step.add_argument("--passives", default="build/tables/passives.toml")
+    step.add_argument("--pending", default=str(tempco.PENDING))
+    step.add_argument("--build", default="build")
+    step.add_argument("--jobs", type=int, default=None,
+                      help="ngspice processes at a time (default: the cores this process may use)")
+    step.add_argument("--unscaled", action="store_true",
+                      help="the same runs with every body at its drawn length, to compare with the sign-off")
+    step.set_defaults(run=temperature_stand_in)
     args = parser.parse_args(argv)
     try:
         return args.run(args) or 0
     except (points.PointError, resistors.ResistorError, LayoutError, requests.RequestError, kit.KitError,
-            tables.TableError, integrator.IntegratorError, settling.SettlingError, loop.LoopError) as error:
+            tables.TableError, integrator.IntegratorError, settling.SettlingError, loop.LoopError,
+            tempco.TempcoError) as error:
         print(f"rowgm {args.command}: {error}", file=sys.stderr)
         return 2

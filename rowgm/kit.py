@@ -52,7 +52,10 @@ def corners(path):
     entries = table.get("corner")
     if not isinstance(entries, list) or not entries:
         raise KitError(f"{path}: no [[corner]] entries")
+    return parse_corners(entries, path)
 
+
+def parse_corners(entries, path):
     found = []
     for entry in entries:
         where = f"{path}: corner {entry.get('name', '?')}"
@@ -97,10 +100,10 @@ def header(kit, corner, title, temp=None, mismatch=False, seed=None):
     return "\n".join(lines) + "\n"
 
 
-def bench(kit, corner, path, root, parameters=None, seed=None):
-    """A deck of benches/ at a corner, as signoff runs it: the corner's header and vdd ahead of the deck's body, its
-    includes made absolute so that it runs in any folder, and the given parameters after its own. A seed goes into
-    the header as .option seed."""
+def bench(kit, corner, path, root, parameters=None, seed=None, cells=()):
+    """A deck of benches/ at a corner, as signoff runs it: the corner's header, vdd and the netlists of its cells
+    ahead of the deck's body, its includes made absolute so that it runs in any folder, and the given parameters
+    after its own. A seed goes into the header as .option seed."""
     path = Path(path)
     if not path.is_file():
         raise KitError(f"{path}: no such deck")
@@ -121,7 +124,8 @@ def bench(kit, corner, path, root, parameters=None, seed=None):
         body = body[:ending.start()] + overrides + body[ending.start():]
     else:
         body = body.rstrip("\n") + "\n" + overrides
-    return header(kit, corner, title.lstrip("* ").strip(), seed=seed) + f".param vdd={corner.vdd:g}\n" + body
+    includes = "".join(f".include {Path(cell).resolve()}\n" for cell in cells)
+    return header(kit, corner, title.lstrip("* ").strip(), seed=seed) + f".param vdd={corner.vdd:g}\n" + includes + body
 
 
 SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}

@@ -73,6 +73,21 @@ def body_coefficients(path):
     return {key: fields[key].strip("{}").strip() for key in COEFFICIENTS}
 
 
+def body_length_offset(path):
+    """How much shorter than drawn the res_xhigh_po body is, in um: the d of its leff = {l-d}."""
+    path = Path(path)
+    if not path.is_file():
+        raise PassivesError(f"{path}: no such model file")
+    text = re.sub(r"\n\+", " ", path.read_text())
+    block = re.search(r"(?ms)^\.subckt\s+sky130_fd_pr__res_xhigh_po\s.*?^\.ends\b", text)
+    if not block:
+        raise PassivesError(f"{path}: no sky130_fd_pr__res_xhigh_po subcircuit")
+    found = re.findall(r"\bleff\s*=\s*\{\s*l\s*-\s*(\d+\.?\d*(?:e[-+]?\d+)?)\s*\}", block[0], re.I)
+    if len(found) != 1:
+        raise PassivesError(f"{path}: the res_xhigh_po subcircuit gives no single leff = {{l-d}}")
+    return float(found[0])
+
+
 def mismatch_deck(kit, corner, device, width, lengths, pairs, seed):
     """Every device of every pair is a diode on its own current source."""
     name = KITS[kit][device]

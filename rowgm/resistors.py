@@ -7,7 +7,8 @@ the wrong well, or at another length, would pass it.
 from dataclasses import dataclass
 from pathlib import Path
 
-RESISTOR = "sky130_fd_pr__res_xhigh_po_"
+BODY = "sky130_fd_pr__res_xhigh_po"
+RESISTOR = BODY + "_"
 LENGTH_TOLERANCE = 0.01
 
 
@@ -40,25 +41,34 @@ def _length(fields, source, number):
     return length
 
 
-def resistors(text, source):
-    """Every poly resistor of a flat SPICE subcircuit."""
+def instances(text, source):
+    """(line index, resistor) for every poly resistor of a flat SPICE subcircuit."""
     found = []
     lines = text.splitlines()
     if not any(line.lower().startswith(".subckt") for line in lines):
         raise ResistorError(f"{source}: no .subckt line")
-    for number, line in enumerate(lines, 1):
+    for index, line in enumerate(lines):
+        number = index + 1
         if line.startswith("+"):
             raise ResistorError(f"{source}:{number}: continuation lines are not read")
         fields = line.split()
         if not fields or fields[0][:1] not in "Xx":
             continue
-        models = [index for index, field in enumerate(fields) if field.startswith(RESISTOR)]
+        if BODY in fields:
+            raise ResistorError(f"{source}:{number}: {BODY} is not at one of the kit's widths: {line}")
+        models = [position for position, field in enumerate(fields) if field.startswith(RESISTOR)]
         if not models:
             continue
         if models != [4] or any("=" in field for field in fields[1:4]):
             raise ResistorError(f"{source}:{number}: a resistor needs three terminals before its model: {line}")
-        found.append(Resistor(frozenset(fields[1:3]), fields[3], fields[4], _length(fields[5:], source, number)))
+        found.append((index, Resistor(frozenset(fields[1:3]), fields[3], fields[4],
+                                      _length(fields[5:], source, number))))
     return found
+
+
+def resistors(text, source):
+    """Every poly resistor of a flat SPICE subcircuit."""
+    return [resistor for _, resistor in instances(text, source)]
 
 
 def _same_length(first, second):

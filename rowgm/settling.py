@@ -117,27 +117,28 @@ def timing(path, settings=BENCH):
                   settings["max_step"])
 
 
-def predictions(path, names):
-    """The [prediction.CORNER] tables of branch.toml for the named corners, every figure checked."""
+def predictions(path, names, section_name="prediction"):
+    """The [prediction.CORNER] tables of branch.toml for the named corners, every figure checked. The [design.CORNER]
+    tables hold the same figures with the resistor at the model card's value."""
     path = Path(path)
     if not path.is_file():
         raise SettlingError(f"{path}: no such prediction file")
     table = keys.load(path.read_text(), path, SettlingError)
-    section = table.get("prediction")
+    section = table.get(section_name)
     if not isinstance(section, dict):
-        raise SettlingError(f"{path}: no [prediction] tables")
+        raise SettlingError(f"{path}: no [{section_name}] tables")
 
     found = {}
     for name in names:
         corner = section.get(name)
         if not isinstance(corner, dict):
-            raise SettlingError(f"{path}: no prediction for corner {name}")
+            raise SettlingError(f"{path}: no {section_name} for corner {name}")
         figures = {}
         for figure, *_ in FIGURES:
             value = corner.get(figure)
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
                 shown = "missing" if figure not in corner else f"{value!r} is not a number"
-                raise SettlingError(f"{path}: prediction.{name}.{figure}: {shown}")
+                raise SettlingError(f"{path}: {section_name}.{name}.{figure}: {shown}")
             figures[figure] = float(value)
         found[name] = figures
     return found
@@ -298,9 +299,15 @@ def read_run(folder, timing):
 
 # runs
 
-def deck(kit, corner, root, settings=BENCH):
+def deck(kit, corner, root, settings=BENCH, replaced=None):
+    """The bench at a corner. replaced maps a view to a file that the deck includes in its place."""
     text = kits.bench(kit, corner, Path(root) / DECK, root,
                       {key: settings[key] for key in ("clocks", "hold_windows", "max_step")})
+    for view, other in (replaced or {}).items():
+        line = f".include {(Path(root) / view).resolve()}\n"
+        if text.count(line) != 1:
+            raise SettlingError(f"{DECK}: includes {view} {text.count(line)} times, so it can't be replaced")
+        text = text.replace(line, f".include {Path(other).resolve()}\n")
     if settings.get("options"):
         if "\n.control\n" not in text:
             raise SettlingError(f"{DECK}: no .control line to set the options after")
@@ -308,12 +315,12 @@ def deck(kit, corner, root, settings=BENCH):
     return text
 
 
-def run_corner(kit, corner, root, folder, settings=BENCH):
+def run_corner(kit, corner, root, folder, settings=BENCH, replaced=None):
     for view in VIEWS:
         if not (Path(root) / view).is_file():
             raise SettlingError(f"{Path(root) / view}: missing, so the branch bench cannot run")
     bench_timing = timing(Path(root) / PARAMETERS, settings)
-    kits.run(folder, deck(kit, corner, root, settings))
+    kits.run(folder, deck(kit, corner, root, settings, replaced))
     return read_run(folder, bench_timing)
 
 

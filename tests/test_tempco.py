@@ -1,0 +1,174 @@
+import math
+from pathlib import Path
+
+import pytest
+
+from rowgm import kit, tempco
+from rowgm.tempco import Row, TempcoError
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path("tests/cases/tempco")
+
+# the model card's body: tc1 = -1.47e-3 - 5e-7 rs, tc2 = 2.7e-6, tnom = 25 C, and leff = l - 0.0592 um
+TC1_HIGH = -1.47e-3 - 5e-7 * 2300
+TC2 = 2.7e-6
+OFFSET = 0.0592
+
+
+def test_factor_at_minus_40_against_hand():
+    # -65 K from tnom at res high: 1 + 0.17030 + 0.0114075
+    assert tempco.factor(TC1_HIGH, TC2, 25, -40) == pytest.approx(1.1817075, abs=1e-9)
+
+
+def test_factor_at_85_against_hand():
+    # +60 K: 1 - 0.1572 + 0.00972
+    assert tempco.factor(TC1_HIGH, TC2, 25, 85) == pytest.approx(0.85252, abs=1e-9)
+
+
+def test_factor_at_tnom_is_one():
+    assert tempco.factor(TC1_HIGH, TC2, 25, 25) == 1
+
+
+def test_factor_that_leaves_no_resistance_is_refused():
+    with pytest.raises(TempcoError, match="factor"):
+        tempco.factor(-0.02, 0, 25, 85)
+
+
+def test_kit_factor_at_ss_cold_against_hand(tables_folder):
+    body = tempco.body("sky130A", tables_folder / "passives.toml")
+    assert body.offset == pytest.approx(OFFSET)
+    cold = kit.Corner("ss_cold", "ss", 1.14, -40, "high", "high")
+    assert body.factor(cold) == pytest.approx(1.1817075, rel=1e-6)
+    hot_low = kit.Corner("ff_hot", "ff", 1.26, 85, "low", "low")
+    tc1_low = -1.47e-3 - 5e-7 * 1700
+    assert body.factor(hot_low) == pytest.approx(1 + tc1_low * 60 + TC2 * 3600, rel=1e-6)
+
+
+def scaled(name, factor=1.2):
+    path = ROOT / CASES / name
+    return tempco.scaled(path.read_text(), name, factor, OFFSET)
+
+
+def test_scaled_lengths_against_hand():
+    lines = scaled("netlist.spice").splitlines()
+    assert lines[2] == f"X1 A m VSS sky130_fd_pr__res_xhigh_po_1p41 l={OFFSET + 1.2 * (2.8 - OFFSET):.6f}"
+    assert lines[3] == "X2 m B VSS sky130_fd_pr__res_xhigh_po_0p69 l=11.988160 mult=1"
+    assert lines[4] == "X3 B VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10"
+
+
+def test_netlist_with_no_resistor_fails():
+    with pytest.raises(TempcoError, match="no res_xhigh_po to scale"):
+        scaled("no_resistor.spice")
+
+
+@pytest.mark.parametrize("name, message", [("no_length.spice", "exactly one l="),
+                                           ("garbled_length.spice", "not a length"),
+                                           ("bare_body.spice", "kit's widths"),
+                                           ("continued.spice", "continuation")])
+def test_garbled_netlist_fails(name, message):
+    with pytest.raises(TempcoError, match=message):
+        scaled(name)
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(TempcoError, match="no such netlist"):
+        tempco.write_scaled(tmp_path / "ota.spice", tmp_path / "out", 1.1, OFFSET)
+
+
+def test_rows_and_points_of_a_configuration():
+    rows = {row.name: row for row in tempco.rows(CASES / "config.toml", ROOT)}
+    assert sorted(rows) == ["gain", "phase_margin_over_ranges"]
+    assert [point.where for point in rows["gain"].points] == ["tt", "ss"]
+    margin = rows["phase_margin_over_ranges"]
+    assert len(margin.points) == 8
+    assert margin.points[0].where == "tt temp=-40 vdd=1.14"
+    assert margin.points[-1].where == "ss temp=85 vdd=1.26"
+    hot = margin.points[-1].corner
+    assert (hot.process, hot.res, hot.temp, hot.vdd) == ("ss", "high", 85, 1.26)
+
+
+def test_the_sign_off_configuration_gives_every_ac_point():
+    rows = {row.name: row for row in tempco.rows(tempco.CONFIG, ROOT)}
+    assert {"gain", "unity_gain_frequency", "phase_margin", "load"} <= set(rows)
+    assert len(rows["phase_margin_over_ranges"].points) == 16
+
+
+def test_a_point_on_another_axis_fails():
+    with pytest.raises(TempcoError, match="cload is not run here"):
+        tempco.rows(CASES / "config_other_axis.toml", ROOT)
+
+
+def test_a_row_without_a_limit_fails():
+    with pytest.raises(TempcoError, match="no min or max"):
+        tempco.rows(CASES / "config_no_limit.toml", ROOT)
+
+
+def test_a_missing_configuration_fails():
+    with pytest.raises(TempcoError, match="no such configuration"):
+        tempco.rows(CASES / "absent.toml", ROOT)
+
+
+def test_row_limits_just_either_side():
+    least = Row("gain", "ac.gain_db", 60.0, None, False, ())
+    assert least.misses(59.999) and not least.misses(60.0)
+    most = Row("iq", "op.iq_ua", None, 150.0, False, ())
+    assert most.misses(150.001) and not most.misses(150.0)
+    assert least.misses(math.nan)
+
+
+def test_sign_off_values():
+    values = tempco.signoff_values(ROOT / CASES / "values.csv")
+    assert values[("phase_margin_over_ranges", "tt temp=-40 vdd=1.14")] == 80.1
+    assert values[("gain", "ss")] == 78.7
+
+
+@pytest.mark.parametrize("name, message", [("values_garbled.csv", "not a number"),
+                                           ("values_no_columns.csv", "columns"),
+                                           ("absent.csv", "no such values file")])
+def test_bad_sign_off_values_fail(name, message):
+    with pytest.raises(TempcoError, match=message):
+        tempco.signoff_values(ROOT / CASES / name)
+
+
+def test_figures_printed_once():
+    log = "gain_db = 8.09e+01\nugf_mhz = 2.0e+01\n"
+    assert tempco.figures(log, ["gain_db", "ugf_mhz"], "run") == {"gain_db": 80.9, "ugf_mhz": 20.0}
+
+
+@pytest.mark.parametrize("log, message", [("ugf_mhz = 1\n", "printed 0 times"),
+                                          ("gain_db = 1\ngain_db = 2\n", "printed 2 times"),
+                                          ("gain_db = nan\n", "not a number"),
+                                          ("gain_db = 8e1dB\n", "not a number")])
+def test_bad_figures_fail(log, message):
+    with pytest.raises(TempcoError, match=message):
+        tempco.figures(log, ["gain_db"], "run")
+
+
+def test_pending_rows_of_the_check():
+    assert tempco.pending(ROOT / CASES / "pending") == ["rowgm:tempco:branch_residue", "rowgm:tempco:phase_margin*"]
+
+
+def test_pending_row_without_a_reason_fails():
+    with pytest.raises(TempcoError, match="gives no reason"):
+        tempco.pending(ROOT / CASES / "pending_no_reason")
+
+
+def test_missing_pending_list_fails():
+    with pytest.raises(TempcoError, match="no such pending list"):
+        tempco.pending(ROOT / CASES / "absent")
+
+
+def test_verdict():
+    listed = tempco.pending(ROOT / CASES / "pending")
+    assert tempco.verdict(["branch_residue", "phase_margin_over_ranges"], listed) == ([], [])
+    assert tempco.verdict(["gain", "branch_residue", "phase_margin"], listed) == (["gain"], [])
+    assert tempco.verdict(["phase_margin"], listed) == ([], ["rowgm:tempco:branch_residue"])
+    assert tempco.verdict([], []) == ([], [])
+
+
+def test_a_point_missing_from_the_sign_off_values_fails_before_any_run(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value\ngain,tt,82.6\n")
+    with pytest.raises(TempcoError, match=r"no \w+ at tt"):
+        tempco.run("designs/ota.toml", ROOT / "build/tables/passives.toml", ROOT, tmp_path, values_path=values)
+    assert not (tmp_path / "tempco").exists()
