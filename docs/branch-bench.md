@@ -82,8 +82,29 @@ The figures are from `rowgm branch` at b09d667 against the branch.toml that `row
 
 Before bc5c55e, branch.toml rounded each figure to nine decimal places and wrote the ff residue as 2e-9, which the simulated 2.806e-9 missed by 40 % (`rowgm branch` at ac61f17).
 
-## Notes
+## With the body's temperature coefficient
 
-ngspice-45 drops the temperature coefficient of the res_xhigh_po body, so at -40 and 85 C the simulated resistor is the 25 C sheet of its res setting. The predictions of branch.toml are made with the resistor as ngspice simulates it, so that the two agree, and the true resistor at -40 C is larger. The resistors of the table above are equal at ss and ss_cold for this reason.
+ngspice-45 drops the temperature coefficient of the res_xhigh_po body, so at -40 and 85 C the simulated resistor is the 25 C sheet of its res setting. The predictions of the [prediction] tables of branch.toml are made with the resistor as ngspice simulates it, so that the two agree. The resistors of the Results table are equal at ss and ss_cold for this reason, and that table cannot confirm the model's residue.
+
+`rowgm tempco` runs the same bench with the resistor that the model card means. Each corner gets its own copy of branch.spice in which every res_xhigh_po length l is written as 0.0592 + f (l - 0.0592) um, because the kit takes the body as l - 0.0592 um long. The factor is f = 1 + tc1 (T - 25) + tc2 (T - 25)^2, with tc1 = -1.47e-3 - 5e-7 rs at the corner's res setting and tc2 = 2.7e-6, as the passives table holds them. The heads keep their own coefficients, which ngspice applies. The kit draws the resistor's capacitance to the substrate over l + 2.08 um, so the copy also moves that capacitance, by 17 % at ss_cold for the 30 um halves. It is a few femtofarads against Cs/2 of 225 to 255 fF. The copy is included in place of branch.spice, and the figures are compared with the [design] tables of branch.toml, which the integrator step made with the model sheet. The comparison uses the limits of the Figures section, and r_half_ohm must also be within 0.5 % of the model's value. The run fails the test command when the residue, either gain error or the halves' difference misses its bound in the design request, unless signoff/pending lists the miss under rowgm:tempco.
+
+| figure | tt | ss | ss_cold | ff |
+|---|---|---|---|---|
+| factor f | 0.9951 | 0.8525 | 1.1817 | 1.1622 |
+| r_half_ohm, model | 44143.3 | 43486.1 | 60268.5 | 43817.5 |
+| r_half_ohm, simulated | 44142.8 | 43497.0 | 60250.6 | 43807.4 |
+| tau_ns, model | 10.2924 | 11.6582 | 16.4944 | 8.89483 |
+| tau_ns, simulated | 10.3937 | 11.7333 | 16.5798 | 9.00465 |
+| residue, model | 3.87708e-7 | 2.18984e-6 | 9.98924e-5 | 3.81224e-8 |
+| residue, simulated | 4.18703e-7 | 2.31455e-6 | 1.01864e-4 | 4.21424e-8 |
+| gain_error_n (%), simulated | 0.2033 | 0.3242 | 0.1620 | 0.1285 |
+| gain_error_p (%), simulated | 0.2357 | 0.3199 | 0.2154 | 0.1729 |
+| gain_error_difference (%), simulated | 0.0326 | 0.0039 | 0.0534 | 0.0445 |
+
+The figures are from `rowgm tempco` at 8148f6b. Every simulated resistor is within 0.03 % of the model's value, every figure with a limit is within it, and both gain errors and the difference stay under their bounds of 0.5 % and 0.1 %. The residue at ss_cold is 1.019e-4, which misses the request's bound of 1e-4 by 1.9 %. The integrator sized R1 to 9.989e-5 by the model with no margin, and the simulated time constant is 0.5 % longer than the model's. The miss is listed as rowgm:tempco:branch_residue until the integrator's resistor search leaves room for that difference.
+
+With every body at its drawn length (`rowgm tempco --unscaled` at 8148f6b), the same runs give the residues of the Results table to six digits, so the copy in place of branch.spice leaves the rest of the bench as it was. r_half_ohm then misses the model's value by 14 to 17 % at ss, ss_cold and ff, which the 0.5 % limit catches.
+
+## Notes
 
 The bench adds no wiring capacitance (wiring_pf of the parameter file) to the branch.

@@ -104,6 +104,30 @@ Rz is 4.6 to 5.0 times 1/gm7, so the zero lies in the left half-plane, at 1.4 to
 
 The hand gain is within 0.6 dB and the hand crossing within 5 % of the simulation. The hand margin is about 5 degrees low at every corner, so it is the safer figure. With the body's temperature coefficients applied to Rz (the last row of the Rz table), the hand margins become 86.1, 86.2, 97.5 and 84.5 degrees. The ss margin falls by 4 degrees, because Rz is lower at 85 C, and the cold corners gain margin. No row comes near its limit either way.
 
+### With the body's temperature coefficient
+
+`rowgm tempco` runs the ac bench again at every point of the ac rows, on the sign-off's extracted netlist, with the length of Rz written as 0.0592 + f (l - 0.0592) um. The factor f = 1 + tc1 (T - 25) + tc2 (T - 25)^2 is the model card's body factor at the point's temperature and res setting, so ngspice then gives the resistance of the last row of the Rz table. The deck is the sign-off's own, built by rowgm/kit.py. With every body at its drawn length (`rowgm tempco --unscaled` at 8148f6b) it gives the sign-off's figures within 5e-6 dB, MHz and degrees.
+
+The DC gain does not move, because Rz carries no DC current. In the cold the longer body moves the zero down, which lifts both the crossing and the margin. At 85 C the shorter body lowers both. Every ac row holds at every point. The least phase margin falls from 70.6 to 68.0 degrees at ff, 85 C, 1.14 V, and the least unity-gain frequency from 18.4 MHz (ff, 85 C, 1.26 V) to 17.7 MHz (ss, 85 C, 1.14 V).
+
+| point | f | gain (dB) | ugf, sign-off (MHz) | ugf, model body (MHz) | pm, sign-off (deg) | pm, model body (deg) |
+|---|---|---|---|---|---|---|
+| tt, 27 C, 1.2 V | 0.9951 | 82.62 | 23.01 | 22.96 | 76.93 | 76.82 |
+| tt, -40 C, 1.14 V | 1.1720 | 81.76 | 22.04 | 24.08 | 80.13 | 83.64 |
+| tt, -40 C, 1.26 V | 1.1720 | 84.68 | 24.83 | 27.76 | 80.07 | 82.94 |
+| tt, 85 C, 1.14 V | 0.8615 | 77.29 | 20.51 | 19.62 | 74.42 | 71.13 |
+| tt, 85 C, 1.26 V | 0.8615 | 77.61 | 21.77 | 20.71 | 74.60 | 71.33 |
+| ss, -40 C, 1.14 V (ss_cold) | 1.1817 | 79.66 | 18.60 | 20.88 | 86.80 | 90.81 |
+| ss, -40 C, 1.26 V | 1.1817 | 83.16 | 22.02 | 25.91 | 87.15 | 89.75 |
+| ss, 85 C, 1.14 V (ss) | 0.8525 | 78.74 | 18.89 | 17.70 | 81.19 | 77.35 |
+| ss, 85 C, 1.26 V | 0.8525 | 80.92 | 20.69 | 19.17 | 81.26 | 77.57 |
+| ff, -40 C, 1.14 V | 1.1622 | 83.04 | 25.11 | 26.63 | 72.41 | 75.57 |
+| ff, -40 C, 1.26 V (ff) | 1.1622 | 85.41 | 27.45 | 29.44 | 72.09 | 75.03 |
+| ff, 85 C, 1.14 V | 0.8705 | 68.43 | 19.03 | 18.62 | 70.62 | 68.00 |
+| ff, 85 C, 1.26 V | 0.8705 | 64.88 | 18.43 | 18.05 | 72.50 | 69.92 |
+
+The ss and ss_cold corners share their points at both temperatures, so each is given once. The model-body columns are from `rowgm tempco` at 8148f6b, and the sign-off columns from `signoff run signoff/ota.toml` at 10ae41e, whose extracted netlist both runs use. The amplifier is the same at both commits. The longer body also carries more of the resistor's capacitance to the substrate, which the kit draws over l + 2.08 um, about 0.1 fF more in the cold.
+
 ## Slew
 
 The slew bench places the integrator's capacitors around the amplifier (Cs = 1 pF from an ideal input step into INN, CI = 2 pF from OUT to INN, 2 pF on OUT) and steps the output 0.7 V up from VDD/2 - 0.35 V and back. It reads the output's slope where it crosses VDD/2 on each edge, and the lower of the two is the figure. Cs and CI are the bench's own values until the integrator step gives them. The figures below are from `bash .ci/run` on a clean clone at commit 34de3f9 (extracted netlist) and from `signoff sim signoff/ota.toml slew --schematic` at commit 8360fd1.

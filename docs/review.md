@@ -16,12 +16,24 @@ Each finding of the design review has a row here, with the test or run that cove
 | L2 | VICM at 0.45 V and the ss_cold corner in CI | vicm in designs/ota/point.toml, written to the benches' parameter file; ss_cold in the locked corners, run by every `signoff run`; the pair at L = 0.35 um in its own well tied to tail (tests/test_layout_ota.py, test_pair_in_its_own_well) | at ss_cold on the extracted netlist: 79.7 dB, 18.6 MHz, 86.8 deg (34de3f9) |
 | L3 | power-down leakage of devices off across a supply path | the devices that block a supply path in power-down keep L of 0.5 um or more (tests/test_point.py, test_power_down_length_just_under), and their marks equal the devices that the topology's power-down levels show standing off (tests/test_circuit.py); the power-down row at -40 and 85 C, 1.14 and 1.26 V at every corner | at most 0.348 uA over 16 points, at ff, 85 C, 1.26 V (34de3f9) |
 | L4 | split branch against common-mode charge | rowgm integrator splits each half's branch into Cs/2 and 2 R1 with an nfet reset to VSS and a pfet reset to VDD, and holds the halves' gain errors at VDD/2 within 0.1 % at the smallest resistor with every corner's switches; tests/test_integrator.py rejects one reset finger less and a difference bound that no pair reaches; the loop bench (`rowgm loop`) reports the output's common-mode drift over 64 clocks | halves 0.097 % apart at ss_cold (`rowgm integrator` at bc5c55e); with an ideal amplifier the loop's output common mode fell by 141 to 465 mV over 64 clocks, about 7 mV a clock at tt, and with no common-mode control the fall is never stopped (`rowgm loop --clocks 64` at 9ded243); open: rowgm:integrator:common_mode |
-| L5 | R1 sized in the cold | rowgm integrator sizes R1 at every corner with the kit's model sheet, which holds the body's temperature coefficient, so ss_cold binds, and checks the gain error at res low and 85 C; tests/test_integrator.py rejects one grid step more resistor | 2 R1 = 30 um of res_xhigh_po_1p41: 60.3 kOhm at ss_cold, residue 9.99e-5 there; 32.8 kOhm at res low and 85 C, gain errors 0.431 % and 0.424 % (bc5c55e); the simulated resistor lacks the tc, open as a tool row (rowgm:benches:xhigh_po_temperature) |
+| L5 | R1 sized in the cold | rowgm integrator sizes R1 at every corner with the kit's model sheet, which holds the body's temperature coefficient, so ss_cold binds, and checks the gain error at res low and 85 C; tests/test_integrator.py rejects one grid step more resistor | 2 R1 = 30 um of res_xhigh_po_1p41: 60.3 kOhm at ss_cold, residue 9.99e-5 there; 32.8 kOhm at res low and 85 C, gain errors 0.431 % and 0.424 % (bc5c55e); the simulated resistor lacks the tc (tool row rowgm:benches:xhigh_po_temperature), and with the body lengthened to the model card's value the branch transient reads 1.019e-4 at ss_cold, over the bound, listed as rowgm:tempco:branch_residue (`rowgm tempco` at 8148f6b) |
 | B1 | slew figure against the current budget | the slew bench at every corner; the first-cut document's Slew section gives the current budget of both edges at ss_cold | the falling edge at ss_cold passes 12.9 of the tail's 15.1 uA to Cc; open: ota:spec:slew_rate, rowgm:sizing:size |
 | B2 | wake-up with the sized bias-line capacitances | open: ota:spec:wake_up | not covered yet |
 | B3 | OUT pulled to VDD in power-down, the row held at its whole at list | moffout pulls OUT to VDD and m7 blocks (rowgm/circuit.py); as L3 | as L3 |
 | B4 | split branch with an nfet to VSS and a pfet to VDD | rowgm integrator sizes both reset switches from the tables' triode region by equations (1) and (3); the branch transient (`rowgm branch`, benches/integrator/branch.sp, tests/test_settling.py at tt) holds VX within 5 mV and the gain errors within 20 % of the predictions | nfet 7 x 1/0.15 um, pfet 36 x 1/0.35 um, 5.1 times the width; in the branch transient every VX is within 10 uV of its prediction and every gain error 0.08 to 0.20 % below it, at the four corners (`rowgm branch` at b09d667) |
-| B5 | the sampling window and the switch resistance in R1 Cs | the gap and the edges are keys of the design request (window 151.76 ns); the residue counts the source resistance, R1 and the top-plate sampling switch; a window shorter than the gap stops rowgm integrator (tests/test_integrator.py); the branch transient runs the same window and holds the residue within 20 % of the prediction | residue 9.99e-5 at ss_cold by the model (bc5c55e); the transient's residue is 0.9 to 13 % above the predictions at the four corners, 2.09e-5 at ss_cold with ngspice's resistor, which lacks the body's tc (`rowgm branch` at b09d667) |
+| B5 | the sampling window and the switch resistance in R1 Cs | the gap and the edges are keys of the design request (window 151.76 ns); the residue counts the source resistance, R1 and the top-plate sampling switch; a window shorter than the gap stops rowgm integrator (tests/test_integrator.py); the branch transient runs the same window and holds the residue within 20 % of the prediction | residue 9.99e-5 at ss_cold by the model (bc5c55e); the transient's residue is 0.9 to 13 % above the predictions at the four corners, 2.09e-5 at ss_cold with ngspice's resistor, which lacks the body's tc (`rowgm branch` at b09d667); with the body at the model card's value the residue is 1.97 % above the model's 9.989e-5, at 1.019e-4 (`rowgm tempco` at 8148f6b), open: rowgm:tempco:branch_residue |
+
+## Later review
+
+These findings were made by reading the plan after the tables and the integrator study were built.
+
+| finding | subject | covered by | result |
+|---|---|---|---|
+| S1 | the ac and wake benches stay open loop and a follower with max(2 pF, CL), and only the slew bench holds Cs, CI and the rest of Cp | the ac bench is open loop with DC feedback through a bench-only low-pass (benches/ac.sp); the integrator's values in the benches are open under rowgm:integrator:study and rowgm:sizing:size, and the wake bench under ota:spec:wake_up | the slew bench still holds its own Cs = 1 pF, CI = 2 pF and 2 pF on OUT; not covered yet |
+| S2 | each matched pair enters the offset budget as sqrt(2) times its single device's sigma | the first-cut document's Offset section sums each pair as the difference of two devices; the sizing's budget is open under rowgm:sizing:offset_budget | 3.16 mV by hand against a sigma of 3.31 mV over the 40 samples at tt (34de3f9); open: ota:spec:offset |
+| S3 | slew and unity-gain frequency are one ratio through the pair's gm/ID | open: rowgm:sizing:size and ota:spec:slew_rate | 8.82 V/us at ss_cold (34de3f9); not covered yet |
+| S4 | CI cleared by an nfet across it once PD falls, not preset at VDD/2 | open: rowgm:integrator:power_down_preset, whose reason states the plan's new way | not built yet |
+| S5 | the resistor's stand-in runs on every change | `rowgm tempco`, run by `make test` after the sign-off, reruns the ac bench at every point of the ac rows on the extracted netlist and the branch transient at every corner, each res_xhigh_po body lengthened by the model card's factor; tests/test_tempco.py holds the factor against a hand calculation at -40 and 85 C and refuses a netlist with no resistor, a garbled one, a missing values file and a miss that is not listed | every ac row holds, with the least phase margin at 68.0 deg (ff, 85 C, 1.14 V) and the least unity-gain frequency at 17.7 MHz (ss, 85 C, 1.14 V); the branch residue at ss_cold is 1.019e-4 against the bound of 1e-4, listed as rowgm:tempco:branch_residue (`rowgm tempco` at 8148f6b) |
 
 ## Second review
 
@@ -42,3 +54,13 @@ The second review's cases were found by reading the plan. Cases 1 to 3 concern t
 | 2 | mutants m1 at 128 fingers and moffout at 1 finger survive | open: rowgm:mutants:m1_128_fingers, rowgm:mutants:moffout_1_finger, each with the figures of its run | m1: every offset sample outside 5 mV (mean +38.8 mV, b19d466), but the row fails on the design too; moffout: the same rows fail as on the design and the rest pass (2dd3e59) |
 | 3 | offset of 2.71 mV sigma with 2 of 40 outside 5 mV | the offset bench and the hand sum of three terms, as R1 | sigma 3.31 mV, 6 of 40 outside (34de3f9); 3.16 mV by hand |
 | 4 | slew below Itail/Cc at ss_cold | the slew bench, as R2; the current budget at ss_cold in the first-cut document | 8.82 V/us at ss_cold (34de3f9); the off input device's gate takes 1.1 uA of the tail, sink and mirror errors 0.9 uA; open: ota:spec:slew_rate |
+
+## Second mutation draw
+
+Three devices of the design point at 10ae41e were drawn with seed 20261223. Each was changed on its own copy of the project, followed by `make accept` and `signoff run signoff/ota.toml`. These runs were made for the review and were not repeated for this table.
+
+| mutant | change | result | row |
+|---|---|---|---|
+| mtail | 24 fingers, from 48 | caught, SIGNOFF FAIL: unity-gain frequency 9.48 MHz at ss_cold, slew 4.33 V/us | none needed |
+| m3b | 60 fingers, from 120 | caught, SIGNOFF FAIL: gain 53.4 dB and unity-gain frequency 6.96 MHz at ff, 85 C, 1.26 V, and every offset sample outside 5 mV | none needed |
+| mofftail | L = 0.5 um, from 1 um | survived with SIGNOFF OPEN and the design's figures (power-down current 0.34799 uA at ff, 85 C, 1.26 V, as the design; phase margin 72.10 against 72.09 deg at ff). mofftail conducts in power-down and is off in operation, so only the wake bench can tell it apart | rowgm:mutants:mofftail_half_length |
