@@ -51,8 +51,8 @@ def path_of(build):
     return Path(build) / "tables" / NAME
 
 
-def body_coefficients(path):
-    """The tc1, tc2 and tnom expressions of the body resistor's model in the res_xhigh_po subcircuit."""
+def _xhigh_po(path):
+    """The res_xhigh_po subcircuit of the kit's model file, continuation lines joined."""
     path = Path(path)
     if not path.is_file():
         raise PassivesError(f"{path}: no such model file")
@@ -60,10 +60,16 @@ def body_coefficients(path):
     block = re.search(r"(?ms)^\.subckt\s+sky130_fd_pr__res_xhigh_po\s.*?^\.ends\b", text)
     if not block:
         raise PassivesError(f"{path}: no sky130_fd_pr__res_xhigh_po subcircuit")
-    body = re.search(r"(?m)^rbody\s+\S+\s+\S+\s+(\w+)\s", block[0])
+    return block[0]
+
+
+def body_coefficients(path):
+    """The tc1, tc2 and tnom expressions of the body resistor's model in the res_xhigh_po subcircuit."""
+    block = _xhigh_po(path)
+    body = re.search(r"(?m)^rbody\s+\S+\s+\S+\s+(\w+)\s", block)
     if not body:
         raise PassivesError(f"{path}: the res_xhigh_po subcircuit has no rbody line naming a model")
-    line = re.search(rf"(?m)^\.model\s+{body[1]}\s+r\s+(.*)$", block[0])
+    line = re.search(rf"(?m)^\.model\s+{body[1]}\s+r\s+(.*)$", block)
     if not line:
         raise PassivesError(f"{path}: the res_xhigh_po subcircuit has no .model {body[1]} line")
     fields = dict(re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", line[1]))
@@ -75,14 +81,7 @@ def body_coefficients(path):
 
 def body_length_offset(path):
     """How much shorter than drawn the res_xhigh_po body is, in um: the d of its leff = {l-d}."""
-    path = Path(path)
-    if not path.is_file():
-        raise PassivesError(f"{path}: no such model file")
-    text = re.sub(r"\n\+", " ", path.read_text())
-    block = re.search(r"(?ms)^\.subckt\s+sky130_fd_pr__res_xhigh_po\s.*?^\.ends\b", text)
-    if not block:
-        raise PassivesError(f"{path}: no sky130_fd_pr__res_xhigh_po subcircuit")
-    found = re.findall(r"\bleff\s*=\s*\{\s*l\s*-\s*(\d+\.?\d*(?:e[-+]?\d+)?)\s*\}", block[0], re.I)
+    found = re.findall(r"\bleff\s*=\s*\{\s*l\s*-\s*(\d+\.?\d*(?:e[-+]?\d+)?)\s*\}", _xhigh_po(path), re.I)
     if len(found) != 1:
         raise PassivesError(f"{path}: the res_xhigh_po subcircuit gives no single leff = {{l-d}}")
     return float(found[0])

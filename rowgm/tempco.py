@@ -11,12 +11,11 @@ import itertools
 import math
 import os
 import re
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from . import kit as kits, passives as passive_tables, request as requests, resistors, settling
+from . import keys, kit as kits, passives as passive_tables, request as requests, resistors, settling
 
 CONFIG = Path("signoff/ota.toml")
 EXTRACTED = Path("build/signoff/ota/netlists/ota.spice")
@@ -116,10 +115,7 @@ def _tables(path, root, seen=()):
         raise TempcoError(f"{path}: included twice")
     if not full.is_file():
         raise TempcoError(f"{path}: no such configuration")
-    try:
-        table = tomllib.loads(full.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise TempcoError(f"{path}: not TOML ({error})") from None
+    table = keys.load(full.read_text(), path, TempcoError)
     included = table.get("include", [])
     included = [included] if isinstance(included, str) else included
     if not isinstance(included, list) or not all(isinstance(item, str) for item in included):

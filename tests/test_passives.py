@@ -188,3 +188,15 @@ def test_body_coefficients_without_the_model_line():
     path = CASES / "models_resistors_no_body_model.spice"
     with pytest.raises(passives.PassivesError, match=f"{path}: the res_xhigh_po subcircuit has no .model resbody"):
         passives.body_coefficients(path)
+
+
+def test_body_length_offset_from_the_kit(library):
+    assert passives.body_length_offset(library.parent / "continuous/models_resistors.spice") == 0.0592
+
+
+def test_body_length_offset_of_a_case_without_one():
+    assert passives.body_length_offset(CASES / "models_resistors_no_body_model.spice") == 0.0592
+    with pytest.raises(passives.PassivesError, match="no single leff"):
+        passives.body_length_offset(CASES / "models_resistors_no_length_offset.spice")
+    with pytest.raises(passives.PassivesError, match="no such model file"):
+        passives.body_length_offset(CASES / "absent.spice")
