@@ -3,6 +3,9 @@ ota open-loop gain, unity-gain frequency and phase margin with the applied load
 .include build/views/ota/ota.params.spice
 .param cl_pf=2
 
+* iteration limits at ngspice's defaults
+.options itl1=100 itl2=50
+
 vsupply vdd 0 {vdd}
 vbench vbench 0 {vdd}
 vpd pd 0 0

@@ -2,6 +2,9 @@ ota input-referred offset, follower at vicm, one mismatch sample a run
 
 .include build/views/ota/ota.params.spice
 
+* iteration limits at ngspice's defaults
+.options itl1=100 itl2=50
+
 vsupply vdd 0 {vdd}
 vbench vbench 0 {vdd}
 vpd pd 0 0

@@ -3,6 +3,9 @@ ota quiescent and power-down current, follower at vicm
 .include build/views/ota/ota.params.spice
 .param pd_level=0
 
+* iteration limits at ngspice's defaults
+.options itl1=100 itl2=50
+
 vsupply vdd 0 {vdd}
 vbench vbench 0 {vdd}
 vpd pd 0 {pd_level*vdd}

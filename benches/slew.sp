@@ -3,6 +3,9 @@ ota slew rate, inverting integrator stepping its output 0.7 V up and back down
 .include build/views/ota/ota.params.spice
 .param cs_pf=1 ci_pf=2 cl_pf=2
 
+* iteration limits at ngspice's defaults
+.options itl1=100 itl2=50 itl4=10
+
 * each level is held for about twice the output's settling time at ss_cold
 .param first_edge=50n hold=0.5u edge=1n
 .csparam first_edge={first_edge}

@@ -70,7 +70,7 @@ def corners(path):
 
 
 def header(kit, corner, title, temp=None, mismatch=False, seed=None):
-    """The first lines of a deck: the corner's model files, the temperature, and mismatch on or off."""
+    """The first lines of a deck: the corner's models, the iteration limits, the temperature, and mismatch on or off."""
     folder = library(kit)
     process = corner.process
     rescap = f"res_{RESCAP[corner.res]}__cap_{RESCAP[corner.cap]}"
@@ -90,6 +90,8 @@ def header(kit, corner, title, temp=None, mismatch=False, seed=None):
         f".include {folder}/corners/{process}/specialized_cells.spice",
         f".include {folder}/rescap/{rescap}.spice",
         f".include {folder}/rescap/{rescap}__lin.spice",
+        # ngspice's default iteration limits, written out so that every run ends after a set count of iterations
+        ".options itl1=100 itl2=50 itl4=10",
     ]
     if seed is not None:
         lines.append(f".option seed={seed}")

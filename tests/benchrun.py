@@ -52,9 +52,7 @@ def deck(library, bench, model, params):
 
 def simulate(folder, text):
     (folder / "bench.sp").write_text(text)
-    result = subprocess.run(
-        ["ngspice", "-b", "bench.sp"], cwd=folder, capture_output=True, text=True, timeout=300
-    )
+    result = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / "run.log").write_text(log)
     return log

@@ -8,6 +8,10 @@ src_branch transient, split switched-RC input branch at three DC inputs
 * the tolerances sit far below ngspice's defaults. Gear integration is used because the trapezoidal rule left the
 * stiff parasitic modes ringing, which read ten times the settled residue at ff.
 .options method=gear reltol=1e-6 vntol=1e-9 abstol=1e-14
+
+* iteration limits at ngspice's defaults
+.options itl1=100 itl2=50 itl4=10
+
 .param held={clocks*period}
 .csparam stop_time={held+edge+hold_windows*window}
 .csparam max_step={max_step}

@@ -6,6 +6,9 @@ integrator loop, pseudo-differential first integrator loaded by the next stage's
 .include build/views/integrator/branch.spice
 .include benches/integrator/integrator.spice
 
+* iteration limits at ngspice's defaults
+.options itl1=100 itl2=50 itl4=10
+
 * ibias from a pfet mirror, as in the op bench
 vbench vbench 0 {vdd}
 iref nref 0 {ibias}

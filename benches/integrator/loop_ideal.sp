@@ -5,6 +5,9 @@ integrator loop with ideal amplifiers, the reference for loop.sp
 .include build/views/integrator/branch.spice
 .include benches/integrator/integrator.spice
 
+* iteration limits at ngspice's defaults
+.options itl1=100 itl2=50 itl4=10
+
 * ngspice-45 stops at .if in a deck that loads the kit's models, so the ideal form is its own deck
 .param gain=1e6
 eamp_a out_a middle vcm inn_a {gain}

@@ -3,6 +3,9 @@ sampling noise of one split switched-RC branch at its phase 1 window end
 .include build/views/integrator/branch.params.spice
 .include build/integrator/noise/branch.noisy.spice
 
+* iteration limits at ngspice's defaults
+.options itl1=100 itl2=50 itl4=10
+
 vsupply vdd 0 {vdd}
 vg vg 0 {vicm}
 vcm vcm 0 {vicm}
@@ -19,7 +22,7 @@ rsource source_noisy in {source_ohm}
 
 x in vg vcm ph1 ph2 ph2b vdd 0 src_branch_noisy
 
-.tran {noise_step} {clocks*period}
+.tran {noise_step} {clocks*period} 0 {noise_step}
 .save v(x.xn) v(x.xp) v(x.top)
 
 .control
