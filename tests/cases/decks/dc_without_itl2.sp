@@ -1,0 +1,13 @@
+rc low-pass, op and dc without itl2
+.options itl1=100
+.param stop=2u
+.csparam stop_time={stop}
+v1 in 0 pulse(0 1 0 1n 1n 1u 2u) ac 1
+r1 in out 1k
+c1 out 0 1p
+
+.control
+op
+dc v1 0 1 0.1
+.endc
+.end
