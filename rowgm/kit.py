@@ -93,7 +93,7 @@ def header(kit, corner, title, temp=None, mismatch=False, seed=None):
         f".include {folder}/corners/{process}/specialized_cells.spice",
         f".include {folder}/rescap/{rescap}.spice",
         f".include {folder}/rescap/{rescap}__lin.spice",
-        # ngspice's default iteration limits, written out so that every run ends after a set count of iterations
+        # ngspice's default iteration limits, written in every deck; gmin and source stepping keep their adaptive defaults
         ".options itl1=100 itl2=50 itl4=10",
     ]
     if seed is not None:
