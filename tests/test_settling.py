@@ -374,3 +374,17 @@ def test_the_residue_holds_when_the_tolerances_tighten(transients):
     assert tighter["residue"] == pytest.approx(bench["residue"], rel=0.02)
     for figure in ("vx_n_high", "vx_n_low", "vx_p_high", "vx_p_low"):
         assert tighter[figure] == pytest.approx(bench[figure], abs=10e-6)
+
+
+def test_a_replaced_view_is_included_in_its_place(library, tmp_path):
+    corner = kit.Corner("tt", "tt", 1.2, 27.0)
+    other = tmp_path / "branch.spice"
+    text = settling.deck("sky130A", corner, ROOT, settling.BENCH, {settling.VIEWS[0]: other})
+    assert f".include {other.resolve()}\n" in text
+    assert str((ROOT / settling.VIEWS[0]).resolve()) not in text
+
+
+def test_a_replaced_view_that_the_deck_does_not_include_fails(library, tmp_path):
+    corner = kit.Corner("tt", "tt", 1.2, 27.0)
+    with pytest.raises(SettlingError, match="includes build/views/ota/ota.spice 0 times"):
+        settling.deck("sky130A", corner, ROOT, settling.BENCH, {Path("build/views/ota/ota.spice"): tmp_path / "x"})
