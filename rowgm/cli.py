@@ -98,7 +98,7 @@ def integrator_loop(args):
 
 def temperature_stand_in(args):
     results = tempco.run(args.request, args.passives, ".", args.build, args.jobs, args.unscaled)
-    print(tempco.ac_table(results.ac))
+    print(tempco.bench_table(results.benches))
     print()
     print(tempco.branch_table(results.branch))
     if args.unscaled:
@@ -164,7 +164,7 @@ def main(argv=None):
     step.add_argument("--max-step", type=float, default=None, help="the transient's largest step in s (default 2e-9)")
     step.add_argument("--reltol", type=float, default=None, help="ngspice's reltol (default 1e-5)")
     step.set_defaults(run=integrator_loop)
-    step = commands.add_parser("tempco", help="the ac rows and the branch transient with each res_xhigh_po body "
+    step = commands.add_parser("tempco", help="the ac and slew rows and the branch transient with each res_xhigh_po body "
                                "lengthened to the model card's resistance at the run's temperature")
     step.add_argument("--request", default="designs/ota.toml")
     step.add_argument("--passives", default="build/tables/passives.toml")

@@ -1,4 +1,4 @@
-"""The ac rows and the branch transient with the res_xhigh_po body at the model card's resistance.
+"""The ac and slew rows and the branch transient with the res_xhigh_po body at the model card's resistance.
 
 ngspice-45 drops the temperature coefficients of the kit's behavioural body resistor, so every bench away from 25 C
 simulates it at its 25 C value. Here each body's drawn length is scaled by the model card's factor at the run's
@@ -21,7 +21,8 @@ CONFIG = Path("signoff/ota.toml")
 EXTRACTED = Path("build/signoff/ota/netlists/ota.spice")
 VALUES = Path("build/signoff/ota/spec/values.csv")
 PENDING = Path("signoff/pending")
-AC_DECK = Path("benches/ac.sp")
+# the benches of the amplifier whose figures move with the nulling resistor
+BENCHES = ("ac", "slew")
 BRANCH = Path("build/views/integrator/branch.spice")
 PREFIX = "rowgm:tempco:"
 SEED = 1
@@ -283,9 +284,9 @@ def write_scaled(source, folder, body_factor, offset):
     return path
 
 
-def ac_point(kit, point, root, folder, netlist, names, body_factor, offset):
+def bench_point(kit, bench, point, root, folder, netlist, names, body_factor, offset):
     cell = write_scaled(Path(root) / netlist, folder, body_factor, offset)
-    deck = kits.bench(kit, point.corner, Path(root) / AC_DECK, root, seed=SEED, cells=[cell])
+    deck = kits.bench(kit, point.corner, Path(root) / "benches" / f"{bench}.sp", root, seed=SEED, cells=[cell])
     return figures(kits.run(folder, deck), names, f"{folder}/run.log")
 
 
@@ -299,7 +300,7 @@ def branch_corner(kit, corner, root, folder, body_factor, offset):
 
 @dataclass(frozen=True)
 class Results:
-    ac: list
+    benches: list
     branch: list
     missed: list
 
@@ -309,7 +310,7 @@ def run(request_path, passives_path, root=".", build="build", jobs=None, unscale
     root = Path(root)
     request = requests.read(root / request_path)
     found = body(request.kit, passives_path)
-    ac_rows = rows(config, root)
+    bench_rows = [(bench, row) for bench in BENCHES for row in rows(config, root, bench)]
     signoff = signoff_values(root / values_path)
     branch_corners = kits.corners(root / request.limits)
     design = settling.predictions(root / settling.PREDICTIONS, [corner.name for corner in branch_corners], "design")
@@ -317,30 +318,31 @@ def run(request_path, passives_path, root=".", build="build", jobs=None, unscale
     def scale(corner):
         return 1.0 if unscaled else found.factor(corner)
 
-    distinct = {}
-    for row in ac_rows:
+    distinct, names = {}, {bench: set() for bench in BENCHES}
+    for bench, row in bench_rows:
+        names[bench].add(row.figure.split(".", 1)[1])
         for point in row.points:
             if (row.name, point.where) not in signoff:
                 raise TempcoError(f"{values_path}: no {row.name} at {point.where}")
-            distinct.setdefault(point.conditions, point)
-    names = sorted({row.figure.split(".", 1)[1] for row in ac_rows})
+            distinct.setdefault((bench, point.conditions), point)
     if jobs is not None and jobs < 1:
         raise TempcoError(f"jobs: {jobs} must be 1 or more")
     workers = jobs or len(os.sched_getaffinity(0))
     runs = Path(build) / "tempco"
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        ac_futures = {key: pool.submit(ac_point, request.kit, point, root, runs / "ac" / point.label, netlist, names,
-                                       scale(point.corner), found.offset)
-                      for key, point in distinct.items()}
+        bench_futures = {(bench, conditions): pool.submit(bench_point, request.kit, bench, point, root,
+                                                          runs / bench / point.label, netlist, sorted(names[bench]),
+                                                          scale(point.corner), found.offset)
+                         for (bench, conditions), point in distinct.items()}
         branch_futures = {corner.name: pool.submit(branch_corner, request.kit, corner, root,
                                                    runs / "branch" / corner.name, scale(corner), found.offset)
                           for corner in branch_corners}
-        failures, ac_figures, branch_figures = [], {}, {}
-        for key, future in ac_futures.items():
+        failures, bench_figures, branch_figures = [], {}, {}
+        for key, future in bench_futures.items():
             try:
-                ac_figures[key] = future.result()
+                bench_figures[key] = future.result()
             except (TempcoError, kits.KitError) as error:
-                failures.append(f"ac at {distinct[key].where}: {error}")
+                failures.append(f"{key[0]} at {distinct[key].where}: {error}")
         for name, future in branch_futures.items():
             try:
                 branch_figures[name] = future.result()
@@ -350,13 +352,13 @@ def run(request_path, passives_path, root=".", build="build", jobs=None, unscale
         raise TempcoError("; ".join(failures))
 
     missed = []
-    ac_lines = []
-    for row in ac_rows:
+    bench_lines = []
+    for bench, row in bench_rows:
         name = row.figure.split(".", 1)[1]
         for point in row.points:
-            value = ac_figures[point.conditions][name]
+            value = bench_figures[(bench, point.conditions)][name]
             miss = row.misses(value)
-            ac_lines.append((row, point, scale(point.corner), signoff[(row.name, point.where)], value, miss))
+            bench_lines.append((row, point, scale(point.corner), signoff[(row.name, point.where)], value, miss))
             if miss and not row.stretch and row.name not in missed:
                 missed.append(row.name)
 
@@ -377,12 +379,12 @@ def run(request_path, passives_path, root=".", build="build", jobs=None, unscale
         if (resistance_miss or settling.misses(compared)) and "branch_prediction" not in missed:
             missed.append("branch_prediction")
         branch_lines.append((corner, scale(corner), compared, share, resistance_miss, bounds))
-    return Results(ac_lines, branch_lines, missed)
+    return Results(bench_lines, branch_lines, missed)
 
 
 # the report
 
-def ac_table(lines):
+def bench_table(lines):
     out = [f"{'row':34} {'where':26} {'factor':>7} {'limit':>12} {'sign-off':>10} {'model body':>10} "
            f"{'change':>9}  result"]
     for row, point, body_factor, before, after, miss in lines:

@@ -91,6 +91,13 @@ def test_the_sign_off_configuration_gives_every_ac_point():
     rows = {row.name: row for row in tempco.rows(tempco.CONFIG, ROOT)}
     assert {"gain", "unity_gain_frequency", "phase_margin", "load"} <= set(rows)
     assert len(rows["phase_margin_over_ranges"].points) == 16
+    (slew,) = tempco.rows(tempco.CONFIG, ROOT, "slew")
+    assert slew.name == "slew_rate" and [point.where for point in slew.points] == ["tt", "ss", "ss_cold", "ff"]
+
+
+def test_a_bench_without_rows_fails():
+    with pytest.raises(TempcoError, match="no \\[\\[spec\\]\\] row of the wake bench"):
+        tempco.rows(CASES / "config.toml", ROOT, "wake")
 
 
 def test_a_point_on_another_axis_fails():
