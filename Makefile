@@ -64,7 +64,7 @@ signoff: views
 	signoff run signoff/ota.toml
 	$(ROWGM) resistors
 
-# after a sign-off run: its ac points and the branch transient with the res_xhigh_po body's tc put back by length
+# after a sign-off run: its ac and slew points and the branch transient with the res_xhigh_po body's tc put back by length
 tempco: $(TABLES) $(INTEGRATOR)
 	$(ROWGM) tempco
 

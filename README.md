@@ -20,7 +20,7 @@ The project needs these tools on PATH, and sky130A under `$PDK_ROOT`:
 | Magic, Netgen, KLayout | DRC, extraction and LVS, run by signoff |
 | signoff | the project's sign-off (`signoff run signoff/ota.toml`) |
 
-Only a sign-off run whose last line is SIGNOFF PASS is signed off. Sign-off's LVS matches a res_xhigh_po resistor by its two ends only and does not compare its body, so `make test` follows it with `rowgm resistors`, which compares each poly resistor's third terminal and length (within 1 %) in the extracted netlist with the schematic. ngspice-45 also drops the temperature coefficient of the res_xhigh_po body, so `make test` then runs `rowgm tempco`, which repeats the ac rows and the branch transient with each body's length scaled to the model card's resistance at the run's temperature. SIGNOFF OPEN means that every failure is listed in signoff/pending, the one list of what is not yet met or not yet built.
+Only a sign-off run whose last line is SIGNOFF PASS is signed off. Sign-off's LVS matches a res_xhigh_po resistor by its two ends only and does not compare its body, so `make test` follows it with `rowgm resistors`, which compares each poly resistor's third terminal and length (within 1 %) in the extracted netlist with the schematic. ngspice-45 also drops the temperature coefficient of the res_xhigh_po body, so `make test` then runs `rowgm tempco`, which repeats the ac and slew rows and the branch transient with each body's length scaled to the model card's resistance at the run's temperature. SIGNOFF OPEN means that every failure is listed in signoff/pending, the one list of what is not yet met or not yet built.
 
 ## Commands
 
@@ -32,7 +32,7 @@ Only a sign-off run whose last line is SIGNOFF PASS is signed off. Sign-off's LV
 | `make accept` | build/views/ota/ota.spice, build/views/integrator/ | designs/ota/ota.spice and designs/integrator/ (committed, held equal by sign-off's rebuilt check) |
 | `make signoff` | the views, benches/ | build/signoff/ota/, then `rowgm resistors` |
 | `rowgm resistors` | build/views/ota/ota.spice, build/signoff/ota/netlists/ota.spice | nothing; exits 1 when a poly resistor's third terminal or length differs between the schematic and the extracted netlist |
-| `rowgm tempco` (`make tempco`) | signoff/ota.toml and its limits, build/signoff/ota/netlists/ota.spice and spec/values.csv, build/tables/passives.toml, build/views/integrator/, signoff/pending | build/tempco/ac/POINT/ and build/tempco/branch/CORNER/; prints the ac rows at every point and the branch figures at every corner with each res_xhigh_po body lengthened by the model card's factor, and exits 1 on a row or bound that misses without a rowgm:tempco row in signoff/pending, or on such a row under which nothing misses |
+| `rowgm tempco` (`make tempco`) | signoff/ota.toml and its limits, build/signoff/ota/netlists/ota.spice and spec/values.csv, build/tables/passives.toml, build/views/integrator/, signoff/pending | build/tempco/BENCH/POINT/ and build/tempco/branch/CORNER/; prints the ac and slew rows at every point and the branch figures at every corner with each res_xhigh_po body lengthened by the model card's factor, and exits 1 on a row or bound that misses without a rowgm:tempco row in signoff/pending, or on such a row under which nothing misses |
 | `make charts` | build/tables | docs/tables/*.png, the committed charts of the tables |
 | `rowgm branch` | designs/ota.toml, signoff/ota.limits.toml, build/views/integrator/branch.spice, branch.params.spice, branch.toml, build/views/ota/ota.params.spice | build/integrator/branch/CORNER/; prints the branch transient's figures at every corner against the predictions of branch.toml, and exits 1 when one is outside its limit |
 | `make tables-benchmark` | designs/ota.toml | build/benchmark/; prints the wall times of the table build and of one ngspice process a point |

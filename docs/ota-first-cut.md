@@ -128,6 +128,8 @@ The DC gain does not move, because Rz carries no DC current. In the cold the lon
 
 The ss and ss_cold corners share their points at both temperatures, so each is given once. The model-body columns are from `rowgm tempco` at 8148f6b, and the sign-off columns from `signoff run signoff/ota.toml` at 10ae41e, whose extracted netlist both runs use. The amplifier is the same at both commits. The longer body also carries more of the resistor's capacitance to the substrate, which the kit draws over l + 2.08 um, about 0.1 fF more in the cold.
 
+The same run repeats the slew bench at its row's four corners. The slew figure moves by under 0.01 V/us at every corner (12.73, 11.90, 8.82 and 13.58 V/us at tt, ss, ss_cold and ff, `rowgm tempco` at 53f7b09), because the slewing first stage charges Cc with its tail current whatever Rz is. The miss at ss_cold is listed as rowgm:tempco:slew_rate beside ota:spec:slew_rate.
+
 ## Slew
 
 The slew bench places the integrator's capacitors around the amplifier (Cs = 1 pF from an ideal input step into INN, CI = 2 pF from OUT to INN, 2 pF on OUT) and steps the output 0.7 V up from VDD/2 - 0.35 V and back. It reads the output's slope where it crosses VDD/2 on each edge, and the lower of the two is the figure. Cs and CI are the bench's own values until the integrator step gives them. The figures below are from `bash .ci/run` on a clean clone at commit 34de3f9 (extracted netlist) and from `signoff sim signoff/ota.toml slew --schematic` at commit 8360fd1.

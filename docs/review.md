@@ -33,7 +33,7 @@ These findings were made by reading the plan after the tables and the integrator
 | S2 | each matched pair enters the offset budget as sqrt(2) times its single device's sigma | the first-cut document's Offset section sums each pair as the difference of two devices; the sizing's budget is open under rowgm:sizing:offset_budget | 3.16 mV by hand against a sigma of 3.31 mV over the 40 samples at tt (34de3f9); open: ota:spec:offset |
 | S3 | slew and unity-gain frequency are one ratio through the pair's gm/ID | open: rowgm:sizing:size and ota:spec:slew_rate | 8.82 V/us at ss_cold (34de3f9); not covered yet |
 | S4 | CI cleared by an nfet across it once PD falls, not preset at VDD/2 | open: rowgm:integrator:power_down_preset, whose reason states the plan's new way | not built yet |
-| S5 | the resistor's stand-in runs on every change | `rowgm tempco`, run by `make test` after the sign-off, reruns the ac bench at every point of the ac rows on the extracted netlist and the branch transient at every corner, each res_xhigh_po body lengthened by the model card's factor; tests/test_tempco.py holds the factor against a hand calculation at -40 and 85 C and refuses a netlist with no resistor, a garbled one, a missing values file and a miss that is not listed | every ac row holds, with the least phase margin at 68.0 deg (ff, 85 C, 1.14 V) and the least unity-gain frequency at 17.7 MHz (ss, 85 C, 1.14 V); the branch residue at ss_cold is 1.019e-4 against the bound of 1e-4, listed as rowgm:tempco:branch_residue (`rowgm tempco` at 8148f6b) |
+| S5 | the resistor's stand-in runs on every change | `rowgm tempco`, run by `make test` after the sign-off, reruns the ac and slew benches at every point of their rows on the extracted netlist and the branch transient at every corner, each res_xhigh_po body lengthened by the model card's factor; tests/test_tempco.py holds the factor against a hand calculation at -40 and 85 C and refuses a netlist with no resistor, a garbled one, a missing values file and a miss that is not listed | every ac row holds, with the least phase margin at 68.0 deg (ff, 85 C, 1.14 V) and the least unity-gain frequency at 17.7 MHz (ss, 85 C, 1.14 V); the branch residue at ss_cold is 1.019e-4 against the bound of 1e-4, listed as rowgm:tempco:branch_residue (`rowgm tempco` at 8148f6b); the slew figure moves by under 0.01 V/us and misses at ss_cold as in the sign-off, listed as rowgm:tempco:slew_rate (53f7b09) |
 
 ## Second review
 
