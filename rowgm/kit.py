@@ -1,5 +1,6 @@
 """The kit's model files and the locked corners, as rowgm's own ngspice decks include them."""
 
+import math
 import os
 import re
 import subprocess
@@ -160,6 +161,26 @@ def parameters(path, error=KitError):
             if value is None:
                 raise error(f"{path}: {name} = {text} is not a plain number")
             values[name.lower()] = value
+    return values
+
+
+def printed(log, names, error=KitError):
+    """The figures that a deck printed as name = number, each exactly once and finite."""
+    found = {}
+    for name, value in re.findall(r"(?m)^(\w+) = (\S+)\s*$", log):
+        found.setdefault(name, []).append(value)
+
+    values = {}
+    for name in names:
+        texts = found.get(name, [])
+        if len(texts) != 1:
+            raise error(f"{name} printed {len(texts)} times, expected once")
+        try:
+            values[name] = float(texts[0])
+        except ValueError:
+            raise error(f"{name} = {texts[0]} is not a number") from None
+        if not math.isfinite(values[name]):
+            raise error(f"{name} = {texts[0]} is not finite")
     return values
 
 

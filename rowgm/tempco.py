@@ -209,19 +209,10 @@ def signoff_values(path):
 
 def figures(log, names, where):
     """The figures that a deck printed as name = number, each exactly once."""
-    found = {}
-    for name in names:
-        printed = re.findall(rf"(?m)^{re.escape(name)} = (\S+)\s*$", log)
-        if len(printed) != 1:
-            raise TempcoError(f"{where}: {name} printed {len(printed)} times, expected once")
-        try:
-            value = float(printed[0])
-        except ValueError:
-            value = math.nan
-        if not math.isfinite(value):
-            raise TempcoError(f"{where}: {name} = {printed[0]} is not a number")
-        found[name] = value
-    return found
+    try:
+        return kits.printed(log, names)
+    except kits.KitError as error:
+        raise TempcoError(f"{where}: {error}") from None
 
 
 # the pending list

@@ -1,11 +1,11 @@
 """Runs a deck of benches/ on a behavioural amplifier from tests/cases/benches and reads the figures it prints."""
 
-import math
-import re
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from contextlib import contextmanager
 from pathlib import Path
+
+from rowgm import kit
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases/benches"
@@ -17,22 +17,7 @@ class FigureError(Exception):
 
 
 def figures(log, names):
-    printed = {}
-    for name, value in re.findall(r"(?m)^(\w+) = (\S+)\s*$", log):
-        printed.setdefault(name, []).append(value)
-
-    values = {}
-    for name in names:
-        found = printed.get(name, [])
-        if len(found) != 1:
-            raise FigureError(f"{name} printed {len(found)} times, expected once")
-        try:
-            values[name] = float(found[0])
-        except ValueError:
-            raise FigureError(f"{name} = {found[0]} is not a number") from None
-        if not math.isfinite(values[name]):
-            raise FigureError(f"{name} = {found[0]} is not finite")
-    return values
+    return kit.printed(log, names, FigureError)
 
 
 def deck(library, bench, model, params):

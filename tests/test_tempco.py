@@ -144,7 +144,7 @@ def test_figures_printed_once():
 
 @pytest.mark.parametrize("log, message", [("ugf_mhz = 1\n", "printed 0 times"),
                                           ("gain_db = 1\ngain_db = 2\n", "printed 2 times"),
-                                          ("gain_db = nan\n", "not a number"),
+                                          ("gain_db = nan\n", "not finite"),
                                           ("gain_db = 8e1dB\n", "not a number")])
 def test_bad_figures_fail(log, message):
     with pytest.raises(TempcoError, match=message):
