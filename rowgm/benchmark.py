@@ -57,7 +57,7 @@ def run_point(job, kit, length, body):
 def by_point(request, folder, workers):
     """The same tables from one ngspice process a point. A table is queued for writing once its last point is in."""
     start = time.perf_counter()
-    corners = kits.corners(request.limits)
+    corners = tables.table_corners(request)
     kits.library(request.kit)
     version = kits.ngspice_version()
     jobs = tables.jobs_of(request, corners, folder)
@@ -95,7 +95,7 @@ def compare(request, first, second):
     """Every array of every table of the two builds, by quantity: values, bit-identical values, the largest
     difference at VDS above 0, and the largest overall with where it is. Differences are shares of the quantity's
     largest value in that table."""
-    corners = kits.corners(request.limits)
+    corners = tables.table_corners(request)
     rows = {quantity: [0, 0, 0.0, 0.0, ""] for quantity in tables.SWEPT + tables.NOISE}
     headers = []
     for job, other in zip(tables.jobs_of(request, corners, first), tables.jobs_of(request, corners, second)):
@@ -145,7 +145,7 @@ def main(argv=None):
             shutil.rmtree(folder)
         load = ", ".join(f"{value:.2f}" for value in os.getloadavg())
         print(f"tables benchmark at {commit()}: {workers} workers, nproc {cores()}, load average {load}", flush=True)
-        processes = len(tables.jobs_of(request, kits.corners(request.limits), folder / "whole"))
+        processes = len(tables.jobs_of(request, tables.table_corners(request), folder / "whole"))
         times = []
         for number in range(1, args.rounds + 1):
             whole_seconds = whole(request, folder / "whole", workers)

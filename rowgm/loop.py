@@ -212,7 +212,7 @@ def run(request_path, clocks=64, names=None, build="build", root=".", jobs=None,
             raise LoopError(f"{name}: not a transient setting of the loop deck")
         if not value > 0:
             raise LoopError(f"{name}: {value} must be above zero")
-    request = requests.read(request_path)
+    request = requests.read(request_path, root)
     corners = kits.corners(Path(root) / request.limits)
     if names:
         unknown = [name for name in names if name not in {corner.name for corner in corners}]

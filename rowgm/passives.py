@@ -13,7 +13,7 @@ import numpy as np
 
 from . import keys, kit as kits, rawfile
 from .point import KITS, RESISTOR_WIDTHS, model_name
-from .tables import DEVICES, TableError
+from .tables import DEVICES, TableError, table_corners
 
 FORMAT = 1
 NAME = "passives.toml"
@@ -299,7 +299,7 @@ def work(request, build="build"):
     """The runs of the passives table as (name, callable), for the pool of tables.build. The table is written by
     whichever run ends last, and an old table is removed first so that a failed run leaves none."""
     library = kits.library(request.kit)
-    corners = kits.corners(request.limits)
+    corners = table_corners(request)
     named = {corner.name: corner for corner in corners}
     if MISMATCH_CORNER not in named:
         raise PassivesError(f"{request.limits}: no corner {MISMATCH_CORNER}, where the mismatch pairs run")

@@ -1,9 +1,10 @@
 """Reads the design request (designs/ota.toml)."""
 
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import keys
+from . import keys, kit as kits
 from .point import KITS, LEAST_FINGER_WIDTH, RESISTOR_WIDTHS
 
 
@@ -18,6 +19,7 @@ class Tables:
     mismatch_pairs: int
     mismatch_seed: int
     mismatch_lengths: tuple
+    corners: tuple = ()
 
 
 @dataclass(frozen=True)
@@ -63,7 +65,46 @@ def _number(table, key, where, whole=False):
     return keys.number(table, key, where, RequestError, whole=whole)
 
 
-def parse(text, source="design request"):
+def extra_corners(section, limits):
+    """The extra corners of [[tables.corner]], which must not repeat a corner of the limits or one another."""
+    entries = section.get("corner", [])
+    where = "tables.corner"
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise RequestError(f"{where}: must be a list of [[tables.corner]] entries")
+    for entry in entries:
+        name = entry.get("name", "?")
+        label = f"{where}: corner {name}: "
+        for key in ("name", "process", "vdd", "temp"):
+            if key not in entry:
+                raise RequestError(f"{label}{key} missing")
+        if not isinstance(name, str) or not re.fullmatch(r"\w+", name):
+            raise RequestError(f"{label}the name must be letters, digits and underscores")
+        keys.number(entry, "vdd", label, RequestError)
+        keys.number(entry, "temp", label, RequestError, positive=False)
+        for key in ("process", "res", "cap"):
+            if key in entry and not isinstance(entry[key], str):
+                raise RequestError(f"{label}{key} {entry[key]!r} is not a name")
+    try:
+        found = tuple(kits.parse_corners(entries, where))
+    except kits.KitError as error:
+        raise RequestError(str(error)) from None
+    if not found:
+        return found
+
+    # the limits are read only when there are extra corners to hold against them
+    try:
+        known = [corner.name for corner in kits.corners(limits)]
+    except kits.KitError as error:
+        raise RequestError(f"{where}: can't be checked against the limits' corners ({error})") from None
+    for index, corner in enumerate(found):
+        if corner.name in known:
+            raise RequestError(f"{where}: {corner.name} repeats a corner of {limits}")
+        if corner.name in (other.name for other in found[:index]):
+            raise RequestError(f"{where}: {corner.name} is given twice")
+    return found
+
+
+def parse(text, source="design request", root="."):
     table = keys.load(text, source, RequestError)
     for key in ("kit", "limits"):
         keys.name(table, key, RequestError)
@@ -90,7 +131,8 @@ def parse(text, source="design request"):
     if lengths[0] == lengths[1]:
         raise RequestError("tables.mismatch_lengths: the two lengths must differ")
     tables = Tables(scaling_width, section["scaling_corner"], _number(section, "mismatch_pairs", "tables.", True),
-                    _number(section, "mismatch_seed", "tables.", True), lengths)
+                    _number(section, "mismatch_seed", "tables.", True), lengths,
+                    extra_corners(section, Path(root) / table["limits"]))
     return Request(table["kit"], finger_width, Path(table["limits"]), tables, integrator(table), source)
 
 
@@ -128,8 +170,9 @@ def integrator(table):
     return found
 
 
-def read(path):
+def read(path, root="."):
+    """The request at path. Its limits file is found from root, the folder that the request's paths start from."""
     path = Path(path)
     if not path.is_file():
         raise RequestError(f"{path}: no such design request")
-    return parse(path.read_text(), str(path))
+    return parse(path.read_text(), str(path), root)

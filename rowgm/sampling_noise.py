@@ -370,7 +370,7 @@ def measure(root=".", clocks=CLOCKS, seed=SEED):
     root = Path(root).resolve()
     if clocks < LEAST_CLOCKS:
         raise NoiseError(f"clocks: {clocks} is under {LEAST_CLOCKS}")
-    request = requests.read(root / REQUEST)
+    request = requests.read(root / REQUEST, root)
     corners = {corner.name: corner for corner in kits.corners(root / request.limits)}
     if CORNER not in corners:
         raise NoiseError(f"{request.limits}: no corner {CORNER}")

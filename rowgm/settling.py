@@ -327,7 +327,7 @@ def run_corner(kit, corner, root, folder, settings=BENCH, replaced=None):
 def simulate(request_path, root=".", build="build", jobs=None, settings=BENCH, names=None, label="branch"):
     """Measured figures by corner. Each corner is one ngspice process in build/integrator/LABEL/CORNER."""
     root = Path(root)
-    request = requests.read(root / request_path)
+    request = requests.read(root / request_path, root)
     corners = kits.corners(root / request.limits)
     if names is not None:
         unknown = sorted(set(names) - {corner.name for corner in corners})

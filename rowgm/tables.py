@@ -217,11 +217,16 @@ def build_one(job, kit, version):
     return job
 
 
+def table_corners(request):
+    """The corners of the tables: the limits' corners, then the request's extra ones."""
+    return [*kits.corners(request.limits), *request.tables.corners]
+
+
 def jobs_of(request, corners, build):
     found = []
     names = {corner.name: corner for corner in corners}
     if request.tables.scaling_corner not in names:
-        raise TableError(f"tables.scaling_corner: {request.tables.scaling_corner} is not a corner of {request.limits}")
+        raise TableError(f"tables.scaling_corner: {request.tables.scaling_corner} is not a corner of the tables")
     planned = [(corner, request.finger_width) for corner in corners]
     planned.append((names[request.tables.scaling_corner], request.tables.scaling_width))
     for corner, width in planned:
@@ -235,7 +240,7 @@ def jobs_of(request, corners, build):
 def build(request, build="build", workers=None, extra=(), report=print):
     """Every table of the request, in parallel up to the number of cores. extra holds further (name, callable)
     work, such as the passives table, run in the same pool."""
-    corners = kits.corners(request.limits)
+    corners = table_corners(request)
     kits.library(request.kit)
     version = kits.ngspice_version()
     work = [(job.name, lambda job=job: build_one(job, request.kit, version))

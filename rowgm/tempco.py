@@ -299,7 +299,7 @@ class Results:
 def run(request_path, passives_path, root=".", build="build", jobs=None, unscaled=False, config=CONFIG,
         netlist=EXTRACTED, values_path=VALUES):
     root = Path(root)
-    request = requests.read(root / request_path)
+    request = requests.read(root / request_path, root)
     found = body(request.kit, passives_path)
     bench_rows = [(bench, row) for bench in BENCHES for row in rows(config, root, bench)]
     signoff = signoff_values(root / values_path)

@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import re
 import shutil
@@ -106,6 +107,28 @@ def test_thermal_noise_against_a_loaded_drain(tables_folder, tmp_path, corner, d
     assert drain == pytest.approx(tables.NOISE_VDS, abs=0.01)
     print(f"{corner} {device} {length} um STH: {100 * (table.noise('STH', length, vgs) / channel - 1):+.2f} %")
     assert table.noise("STH", length, vgs) == pytest.approx(channel, rel=0.03)
+
+
+def test_the_extra_corner_is_planned(tmp_path):
+    the_request = request.read(ROOT / "designs/ota.toml", ROOT)
+    the_request = dataclasses.replace(the_request, limits=ROOT / the_request.limits)
+    corners = tables.table_corners(the_request)
+    assert [corner.name for corner in corners] == ["tt", "ss", "ss_cold", "ff", "ff_hot"]
+    jobs = tables.jobs_of(the_request, corners, tmp_path)
+    hot = [job for job in jobs if job.corner.name == "ff_hot"]
+    assert [(job.device, job.width, job.path) for job in hot] == [
+        (device, 1.0, tables.path_of(tmp_path, "ff_hot", device, 1.0, 1.0)) for device in ("nfet", "pfet")]
+    assert hot[0].path == tmp_path / "tables/ff_hot/nfet.npz"
+    assert hot[0].corner == kit.Corner("ff_hot", "ff", 1.26, 85.0, "low", "low")
+    assert len(jobs) == 12 and len({job.folder for job in jobs}) == 12
+
+
+@pytest.mark.parametrize("device", ["nfet", "pfet"])
+def test_the_extra_corner_is_built(tables_folder, device):
+    header, _ = tables.read(tables_folder / f"ff_hot/{device}.npz", kit="sky130A", device=device, corner="ff_hot",
+                            finger_width=1.0)
+    assert (header["process"], header["temperature"], header["vdd"], header["res"], header["cap"]) == (
+        "ff", 85.0, 1.26, "low", "low")
 
 
 def test_pfet_values_are_source_referred_magnitudes(tables_folder):

@@ -1,6 +1,20 @@
 # gm/ID tables
 
-The amplifier is sized from tables of one finger of sky130_fd_pr__nfet_01v8_lvt and sky130_fd_pr__pfet_01v8_lvt, swept in ngspice over length, gate, drain and body voltage at the four locked corners (tt, ss, ss_cold and ff of the locked specification). A second table of each device with 2 um fingers is built at tt, to check that the quantities scale with the width. `make tables` (or `rowgm tables --request designs/ota.toml`) builds all ten tables into build/tables.
+The amplifier is sized from tables of one finger of sky130_fd_pr__nfet_01v8_lvt and sky130_fd_pr__pfet_01v8_lvt, swept in ngspice over length, gate, drain and body voltage at the four locked corners (tt, ss, ss_cold and ff of the locked specification) and at the design request's extra corners. A second table of each device with 2 um fingers is built at tt, to check that the quantities scale with the width. `make tables` (or `rowgm tables --request designs/ota.toml`) builds all twelve tables into build/tables.
+
+## Corners
+
+The locked corners come from the limits file, and the extra corners from the `[[tables.corner]]` entries of the design request, which take the same keys as a corner of the limits. An extra corner must not repeat the name of a locked corner or of another extra corner. `tables.table_corners` lists the locked corners and then the extra ones, and every table, run folder and passives temperature of `rowgm tables` is planned from that list.
+
+| corner | process | VDD | temperature | res, cap | source |
+|---|---|---|---|---|---|
+| tt | tt | 1.2 V | 27 C | nominal | limits |
+| ss | ss | 1.14 V | 85 C | high | limits |
+| ss_cold | ss | 1.14 V | -40 C | high | limits |
+| ff | ff | 1.26 V | -40 C | low | limits |
+| ff_hot | ff | 1.26 V | 85 C | low | design request |
+
+The locked ff corner is cold, but the sign-off's ac rows are also run at 85 C and 1.26 V through their `at` lists, where hot ff lowers the second stage's VGS. The sizing must hold the gain there, so ff_hot is tabled as well.
 
 ## Grid
 
@@ -50,7 +64,7 @@ A table is a NumPy .npz archive, written to a .part file and then renamed.
 
 | file | content |
 |---|---|
-| build/tables/CORNER/DEVICE.npz | 1 um fingers at tt, ss, ss_cold and ff |
+| build/tables/CORNER/DEVICE.npz | 1 um fingers at tt, ss, ss_cold, ff and ff_hot |
 | build/tables/tt/DEVICE_w2.npz | 2 um fingers at tt |
 
 | array | shape |
@@ -138,7 +152,7 @@ The 2 um table is not twice the 1 um table. Over gm/ID 5 to 20 and VDS 0.2 to 1 
 
 ## Charts
 
-`make charts` draws three charts for each device from the 1 um tables, at VDS = 0.6 V and VSB = 0. Each shows the four corners (line style) and four lengths (colour): the least length of the device, 0.5, 1 and 4 um. The Description text chunk of every PNG says that it is generated, by which command, and from which tables. The charts below were drawn by `make charts` at commit 5f780bb.
+`make charts` draws three charts for each device from the 1 um tables, at VDS = 0.6 V and VSB = 0. Each shows the four locked corners (line style) and four lengths (colour): the least length of the device, 0.5, 1 and 4 um. The Description text chunk of every PNG says that it is generated, by which command, and from which tables. The charts below were drawn by `make charts` at commit 5f780bb.
 
 ![nfet gm/ID against VGS](tables/nfet_gmid_vgs.png)
 ![nfet ID/W against gm/ID](tables/nfet_idw_gmid.png)
@@ -150,7 +164,7 @@ The 2 um table is not twice the 1 um table. Over gm/ID 5 to 20 and VDS 0.2 to 1 
 
 ## Benchmark
 
-`make tables-benchmark` builds the ten tables in two ways with the same number of workers: as above, and with one ngspice process for each (L, VSB) point, 460 processes in all (345 with three body voltages). A point's deck is made by the same code as the table's and holds one instance, that point's 64 noise runs and its one dc sweep. The two ways alternate for three rounds, and the median wall times include writing the tables. The benchmark then compares every array of the two builds.
+`make tables-benchmark` builds the tables in two ways with the same number of workers: as above, and with one ngspice process for each (L, VSB) point, 552 processes in all with ff_hot (460 for the ten tables without it, 345 with three body voltages). A point's deck is made by the same code as the table's and holds one instance, that point's 64 noise runs and its one dc sweep. The two ways alternate for three rounds, and the median wall times include writing the tables. The benchmark then compares every array of the two builds.
 
 | workers | nproc | body voltages | whole build (s) | one process a point (s) | ratio |
 |---|---|---|---|---|---|
