@@ -12,20 +12,34 @@ from pathlib import Path
 import numpy as np
 
 from . import keys, kit as kits, rawfile
+from .lookup import pchip, pchip_slopes
 from .point import KITS, RESISTOR_WIDTHS, model_name
-from .tables import DEVICES, TableError, table_corners
+from .tables import DEVICES, STEP, VOLTAGES, TableError, table_corners
 
-FORMAT = 1
+FORMAT = 2
 NAME = "passives.toml"
 SETTINGS = ("nominal", "high", "low")
 ROOM = 27.0
 MISMATCH_CORNER = "tt"
 PROCESS = "tt"
 
-# pairs, in A per square, and the gm/ID bounds of moderate inversion in S/A
-CURRENT = {"nfet": 3e-6, "pfet": 1e-6}
-WEAK = 20.0
-STRONG = 7.0
+# pair current densities in A per square (ID L / W): the reference density of the slope figures, and the quarter
+# decades above and below it, which span gm/ID 3.5 to 27 for the nfet and 3.4 to 26 for the pfet
+REFERENCE = {"nfet": 3e-6, "pfet": 1e-6}
+STEPS = {"nfet": (-4, 10), "pfet": (-4, 16)}
+DECADES = 0.25
+
+# the pairs' drain-source voltage in V. A diode's drain follows its gate, so its output conductance takes part of
+# each step, and in weak inversion its drain falls to 0.1 V, out of saturation. A diode then understates the share
+# that a saturated pair sees by up to 13 %.
+VDS = 0.6
+
+
+def densities(device):
+    """The densities in A per square, from strong to weak inversion."""
+    first, last = STEPS[device]
+    return tuple(float(f"{REFERENCE[device] * 10 ** (-DECADES * step):.7g}") for step in range(first, last + 1))
+
 
 # capacitor sides and resistor lengths in um
 SIDES = (10.0, 30.0)
@@ -88,21 +102,24 @@ def body_length_offset(path):
 
 
 def mismatch_deck(kit, corner, device, width, lengths, pairs, seed):
-    """Every device of every pair is a diode on its own current source."""
+    """Every device of every pair has its drain held at VDS by its own source and its gate driven from node g, which
+    one dc sweep steps over the tables' VGS grid. The devices have their own drain and gate nodes, because with two
+    shared nodes ngspice took 2.2 s to reorder the matrix of 2000 devices."""
     name = KITS[kit][device]
+    sign = 1 if device == "nfet" else -1
     title = f"{device} mismatch pairs at {corner.name}"
     lines = [kits.header(kit, corner, title, mismatch=True, seed=seed).rstrip("\n"),
-             f"vslope slope 0 {{sw_mm_vth0_{name}}}"]
+             f"vslope slope 0 {{sw_mm_vth0_{name}}}", "vg g 0 0"]
     saves = []
     for block, length in enumerate(lengths):
-        current = CURRENT[device] * width / length
         for index in range(2 * pairs):
             k = block * 2 * pairs + index
-            source = f"0 g{k}" if device == "nfet" else f"g{k} 0"
-            lines += [f"i{k} {source} {current:g}", f"x{k} g{k} g{k} 0 0 {name} w={width:g} l={length:g} nf=1"]
-            saves.append(f"save @m.x{k}.m{name}[vth]")
-        saves += [f"save @m.x{block * 2 * pairs}.m{name}[{quantity}]" for quantity in ("gm", "id")]
-    lines += [".control", "set filetype=binary", *saves, "save all", "op", "write op.raw", ".endc", ".end"]
+            lines += [f"vd{k} d{k} 0 {sign * VDS:g}", f"eg{k} g{k} 0 g 0 1",
+                      f"x{k} d{k} g{k} 0 0 {name} w={width:g} l={length:g} nf=1"]
+            saves.append("save " + " ".join(f"@m.x{k}.m{name}[{quantity}]" for quantity in ("vth", "gm", "id")))
+    stop = sign * VOLTAGES[-1]
+    lines += [".control", "set filetype=binary", *saves, "save v(g) v(slope)",
+              f"dc vg 0 {stop:g} {sign * STEP:g}", "write sweep.raw", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -144,58 +161,112 @@ def _plots(path, count):
     return [vectors for _, vectors in plots]
 
 
-def _value(vectors, key, where):
-    """One point of a node voltage v(key), a branch current i(key) or a device quantity @key, which ngspice may
+def _vector(vectors, key, where, size):
+    """The points of a node voltage v(key), a branch current i(key) or a device quantity @key, which ngspice may
     write bare or wrapped in either."""
     found = [vectors[label] for label in (key, f"v({key})", f"i({key})") if label in vectors]
-    if len(found) != 1 or found[0].size != 1:
-        raise PassivesError(f"{where}: ngspice wrote no single {key}")
-    value = complex(found[0][0]) if np.iscomplexobj(found[0]) else float(found[0][0])
-    if not np.isfinite(value):
+    if len(found) != 1 or found[0].size != size:
+        raise PassivesError(f"{where}: ngspice wrote no {key} of {size} point{'s' if size > 1 else ''}")
+    if not np.all(np.isfinite(found[0])):
         raise PassivesError(f"{where}: {key} is not finite")
-    return value
+    return found[0]
 
 
-def collect_mismatch(folder, kit, device, width, lengths, pairs, current):
+def _value(vectors, key, where):
+    value = _vector(vectors, key, where, 1)[0]
+    return complex(value) if np.iscomplexobj(value) else float(value)
+
+
+def _hermite(values, slopes, axis, segment, position):
+    """A cubic Hermite of each row of values at its own segment and position (0 to 1) along axis."""
+    rows = np.arange(values.shape[0])
+    h = axis[segment + 1] - axis[segment]
+    t = position
+    return ((2 * t**3 - 3 * t**2 + 1) * values[rows, segment] + (t**3 - 2 * t**2 + t) * h * slopes[rows, segment]
+            + (-2 * t**3 + 3 * t**2) * values[rows, segment + 1] + (t**3 - t**2) * h * slopes[rows, segment + 1])
+
+
+def _gates_at(axis, currents, current, where):
+    """The gate voltage at which each row of currents (rising along axis) reaches current, on the monotone cubic of
+    log current, as (segment, position) along axis."""
+    logs = np.log(currents)
+    goal = math.log(current)
+    segment = np.sum(logs < goal, axis=1) - 1
+    if np.any(segment < 0) or np.any(segment > axis.size - 2):
+        raise PassivesError(f"{where}: the sweep from {axis[0]:g} to {axis[-1]:g} V does not reach {current:g} A "
+                            f"in every device")
+    slopes = pchip_slopes(axis, logs)
+    low, high = np.zeros(segment.size), np.ones(segment.size)
+    # bisection, since the cubic is monotone on its segment; 50 halvings leave 1e-15 of the 20 mV step
+    for _ in range(50):
+        middle = (low + high) / 2
+        below = _hermite(logs, slopes, axis, segment, middle) < goal
+        low = np.where(below, middle, low)
+        high = np.where(below, high, middle)
+    return segment, (low + high) / 2
+
+
+def collect_mismatch(folder, kit, device, width, lengths, pairs):
+    """Per density and length: the current, the mean gm/ID and overdrive, the pair's sigma and slopes, the reported
+    threshold's slope, and the share of a threshold step that reaches the gate (the fit of the gate steps to the
+    threshold steps). Each device's gate voltage at the density's current is found on its swept curve."""
     name = KITS[kit][device]
-    path = Path(folder) / "op.raw"
+    swept = densities(device)
+    path = Path(folder) / "sweep.raw"
     where = str(path)
     (vectors,) = _plots(path, 1)
     sign = 1 if device == "nfet" else -1
-    section = {"model": name, "width": width, "lengths": list(lengths), "pairs": pairs,
-               "kit_slope": 1e3 * _value(vectors, "slope", where)}
-    columns = {key: [] for key in ("current", "gm_id", "overdrive", "pair_sigma", "pair_slope", "device_slope",
-                                    "threshold_slope", "gate_per_threshold")}
-    for block, length in enumerate(lengths):
-        first = block * 2 * pairs
-        gates = np.array([sign * _value(vectors, f"g{first + index}", where) for index in range(2 * pairs)])
-        if np.any(gates <= 0):
-            raise PassivesError(f"{where}: a diode at l = {length:g} has no forward gate voltage")
-        thresholds = np.array([_value(vectors, f"@m.x{first + index}.m{name}[vth]", where)
-                               for index in range(2 * pairs)])
-        gate_steps = gates[0::2] - gates[1::2]
-        threshold_steps = thresholds[0::2] - thresholds[1::2]
-        sigma = 1e3 * np.std(gate_steps, ddof=1)
-        if not (sigma > 0 and np.std(threshold_steps) > 0):
-            raise PassivesError(f"{where}: the pairs at l = {length:g} show no mismatch, so mismatch is off")
-        gm, drain = (_value(vectors, f"@m.x{first}.m{name}[{quantity}]", where) for quantity in ("gm", "id"))
-        slope = sigma * math.sqrt(width * length)
-        columns["current"].append(current * width / length)
-        columns["gm_id"].append(gm / drain)
-        columns["overdrive"].append(gates[0] - thresholds[0])
-        columns["pair_sigma"].append(sigma)
-        columns["pair_slope"].append(slope)
-        columns["device_slope"].append(slope / math.sqrt(2))
-        columns["threshold_slope"].append(1e3 * np.std(threshold_steps, ddof=1) * math.sqrt(width * length / 2))
-        columns["gate_per_threshold"].append(float(np.polyfit(threshold_steps, gate_steps, 1)[0]))
-    section.update(columns)
-    section["pair_slope_mean"] = float(np.mean(columns["pair_slope"]))
-    section["device_slope_mean"] = float(np.mean(columns["device_slope"]))
+    count = VOLTAGES.size
+    axis = sign * _vector(vectors, "g", where, count)
+    if np.abs(axis - VOLTAGES).max() > 1e-9:
+        raise PassivesError(f"{where}: the swept gate voltages are not the tables' grid")
+    section = {"model": name, "width": width, "lengths": list(lengths), "pairs": pairs, "vds": VDS,
+               "kit_slope": 1e3 * float(_vector(vectors, "slope", where, count)[0]), "densities": list(swept),
+               "reference": REFERENCE[device]}
 
-    if max(columns["gm_id"]) > WEAK:
-        raise PassivesError(f"{where}: gm/ID of {max(columns['gm_id']):.1f} S/A puts the {device} pairs in weak "
-                            f"inversion")
-    section["inversion"] = "strong" if max(columns["gm_id"]) < STRONG else "moderate"
+    figures = ("current", "gm_id", "overdrive", "pair_sigma", "pair_slope", "device_slope", "threshold_slope",
+               "gate_per_threshold")
+    columns = {key: np.empty((len(swept), len(lengths))) for key in figures}
+    for block, length in enumerate(lengths):
+        devices = range(block * 2 * pairs, (block + 1) * 2 * pairs)
+        quantities = {quantity: np.array([_vector(vectors, f"@m.x{k}.m{name}[{quantity}]", where, count)
+                                          for k in devices]) for quantity in ("vth", "gm", "id")}
+        currents = quantities["id"]
+        if np.any(currents <= 0) or np.any(np.diff(currents, axis=1) <= 0):
+            raise PassivesError(f"{where}: a device at l = {length:g} carries a current that does not rise with VGS")
+        ratios = quantities["gm"] / currents
+        ratio_slopes = pchip_slopes(axis, ratios)
+        rows = np.arange(len(devices))
+
+        for point, density in enumerate(swept):
+            here = f"{where} at {density:g} A per square, l = {length:g}"
+            current = density * width / length
+            segment, position = _gates_at(axis, currents, current, here)
+            gates = axis[segment] + position * (axis[segment + 1] - axis[segment])
+            thresholds = ((1 - position) * quantities["vth"][rows, segment]
+                          + position * quantities["vth"][rows, segment + 1])
+            gate_steps = gates[0::2] - gates[1::2]
+            threshold_steps = thresholds[0::2] - thresholds[1::2]
+            sigma = 1e3 * np.std(gate_steps, ddof=1)
+            threshold_slope = 1e3 * np.std(threshold_steps, ddof=1) * math.sqrt(width * length / 2)
+            # mismatch off gives equal pairs, and half the kit's slope lies far outside the spread of 100 pairs or more
+            if not (sigma > 0 and threshold_slope > section["kit_slope"] / 2):
+                raise PassivesError(f"{here}: the pairs show no mismatch (threshold slope {threshold_slope:.3g} mV um "
+                                    f"against the kit's {section['kit_slope']:.3g}), so mismatch is off")
+            slope = sigma * math.sqrt(width * length)
+            columns["current"][point, block] = current
+            columns["gm_id"][point, block] = np.mean(_hermite(ratios, ratio_slopes, axis, segment, position))
+            columns["overdrive"][point, block] = np.mean(gates - thresholds)
+            columns["pair_sigma"][point, block] = sigma
+            columns["pair_slope"][point, block] = slope
+            columns["device_slope"][point, block] = slope / math.sqrt(2)
+            columns["threshold_slope"][point, block] = threshold_slope
+            columns["gate_per_threshold"][point, block] = np.polyfit(threshold_steps, gate_steps, 1)[0]
+    section.update({key: values.tolist() for key, values in columns.items()})
+
+    reference = swept.index(REFERENCE[device])
+    section["pair_slope_mean"] = float(np.mean(columns["pair_slope"][reference]))
+    section["device_slope_mean"] = float(np.mean(columns["device_slope"][reference]))
     return section
 
 
@@ -324,8 +395,9 @@ def work(request, build="build"):
         kits.run(folder, mismatch_deck(request.kit, mismatch_corner, device, request.finger_width,
                                        settings.mismatch_lengths, settings.mismatch_pairs, settings.mismatch_seed))
         collector.add(("mismatch", device), collect_mismatch(
-            folder, request.kit, device, request.finger_width, settings.mismatch_lengths, settings.mismatch_pairs,
-            CURRENT[device]))
+            folder, request.kit, device, request.finger_width, settings.mismatch_lengths, settings.mismatch_pairs))
+        # the sweep's raw file is large, and the table holds what it is needed for
+        (folder / "sweep.raw").unlink()
 
     def passives(setting):
         folder = runs / f"passives_{setting}"
@@ -346,11 +418,37 @@ class Passives:
     header: dict
     table: dict
 
-    def slope(self, device):
-        """Threshold mismatch of one device in mV um, the mean of the two areas."""
+    def _mismatch(self, device):
         if device not in DEVICES:
             raise PassivesError(f"{self.path}: no mismatch of {device!r} (known: {', '.join(DEVICES)})")
-        return self.table["mismatch"][device]["device_slope_mean"]
+        return self.table["mismatch"][device]
+
+    def slope(self, device):
+        """VGS mismatch of one device in mV um at the reference density, the mean of the two areas."""
+        return self._mismatch(device)["device_slope_mean"]
+
+    def threshold_slope(self, device):
+        """The kit's threshold mismatch A_VT of one device in mV um, the mean over every density and length."""
+        return float(np.mean(self._mismatch(device)["threshold_slope"]))
+
+    def gate_share(self, device, gm_id):
+        """The share of a threshold step that reaches VGS at constant current, at a gm/ID in S/A. The two lengths'
+        means at each density are joined by a monotone cubic, and nothing is extrapolated."""
+        section = self._mismatch(device)
+        points = np.mean(section["gm_id"], axis=1)
+        shares = np.mean(section["gate_per_threshold"], axis=1)
+        if not (isinstance(gm_id, (int, float)) and not isinstance(gm_id, bool) and math.isfinite(gm_id)):
+            raise PassivesError(f"{self.path}: {device} gm/ID {gm_id!r} is not a number")
+        if not points[0] <= gm_id <= points[-1]:
+            raise PassivesError(f"{self.path}: {device} gm/ID {gm_id:g} S/A is outside the measured {points[0]:.2f} "
+                                f"to {points[-1]:.2f} S/A")
+        return float(pchip(points, shares, gm_id))
+
+    def device_sigma(self, device, gm_id, area_um2):
+        """One device's VGS sigma in mV for a gate area W L in um2, at a gm/ID in S/A."""
+        if not (isinstance(area_um2, (int, float)) and math.isfinite(area_um2) and area_um2 > 0):
+            raise PassivesError(f"{self.path}: {device} area {area_um2!r} um2 must be a number above zero")
+        return self.threshold_slope(device) * self.gate_share(device, gm_id) / math.sqrt(area_um2)
 
     def _temperature(self, temperature):
         for index, known in enumerate(self.header["temperatures"]):
@@ -403,6 +501,10 @@ def _require(table, key, where, kind):
         if not isinstance(value, dict):
             raise PassivesError(f"{where}{key}: not a section")
         return value
+    if kind is list:
+        if not isinstance(value, list):
+            raise PassivesError(f"{where}{key}: expected a list of two or more")
+        return value
     shape = kind
 
     def check(item, dimensions, place):
@@ -448,15 +550,30 @@ def read_text(text, path):
     for device in DEVICES:
         section = _require(_require(table, "mismatch", f"{path}: ", dict), device, f"{path}: mismatch.", dict)
         where = f"{path}: mismatch.{device}."
-        for key in ("model", "inversion"):
-            _require(section, key, where, str)
+        _require(section, "model", where, str)
         if _require(section, "pairs", where, int) != pairs:
             raise PassivesError(f"{where}pairs: {section['pairs']}, the header has {pairs}")
-        for key in ("width", "kit_slope", "pair_slope_mean", "device_slope_mean"):
+        for key in ("width", "vds", "kit_slope", "reference", "pair_slope_mean", "device_slope_mean"):
             _require(section, key, where, ())
-        for key in ("lengths", "current", "gm_id", "overdrive", "pair_sigma", "pair_slope", "device_slope",
-                    "threshold_slope", "gate_per_threshold"):
-            _require(section, key, where, (2,))
+        _require(section, "lengths", where, (2,))
+        densities = _require(section, "densities", where, list)
+        if len(densities) < 2:
+            raise PassivesError(f"{where}densities: expected a list of two or more")
+        _require(section, "densities", where, (len(densities),))
+        falling = all(higher > lower for higher, lower in zip(densities, densities[1:]))
+        if not falling or densities[-1] <= 0:
+            raise PassivesError(f"{where}densities: {densities} do not fall from strong to weak inversion")
+        if section["reference"] not in densities:
+            raise PassivesError(f"{where}reference: {section['reference']:g} is not one of the densities")
+        for key in ("current", "gm_id", "overdrive", "pair_sigma", "pair_slope", "device_slope", "threshold_slope",
+                    "gate_per_threshold"):
+            _require(section, key, where, (len(densities), 2))
+        for key in ("gm_id", "threshold_slope", "gate_per_threshold"):
+            if not all(value > 0 for row in section[key] for value in row):
+                raise PassivesError(f"{where}{key}: every value must be above zero")
+        means = np.mean(section["gm_id"], axis=1)
+        if not np.all(np.diff(means) > 0):
+            raise PassivesError(f"{where}gm_id: the means of the two lengths do not rise with falling density")
 
     count = len(temperatures)
     for setting in SETTINGS:

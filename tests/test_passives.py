@@ -2,9 +2,10 @@ import dataclasses
 import math
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from rowgm import kit, passives, request as requests, tables
+from rowgm import kit, passives, rawfile, request as requests, tables
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases" / "passives"
@@ -46,27 +47,85 @@ def refused(tmp_path, text, *words):
 
 # figures of the built table
 
+def reference(mismatch):
+    return mismatch["densities"].index(mismatch["reference"])
+
+
 def test_nfet_pair_slope_at_one_square(built):
     # the kit's sw_mm_vth0 of nfet_01v8_lvt is 5.456 mV um a device, so a pair spreads sqrt(2) times that
     mismatch = built.table["mismatch"]["nfet"]
+    at = reference(mismatch)
     assert mismatch["width"] == 1.0 and mismatch["lengths"][0] == 1.0
-    assert mismatch["pair_slope"][0] == pytest.approx(math.sqrt(2) * 5.456, rel=0.1)
-    assert mismatch["device_slope"][0] == pytest.approx(mismatch["pair_slope"][0] / math.sqrt(2))
+    assert mismatch["pair_slope"][at][0] == pytest.approx(math.sqrt(2) * 5.456, rel=0.1)
+    assert mismatch["device_slope"][at][0] == pytest.approx(mismatch["pair_slope"][at][0] / math.sqrt(2))
     assert built.slope("nfet") == mismatch["device_slope_mean"]
+    assert built.slope("nfet") == pytest.approx(np.mean(mismatch["device_slope"][at]))
 
 
 def test_pfet_threshold_slope_at_one_square(built):
     # the reported threshold follows the kit's 10.89 mV um, while the gate follows only part of it at this bias
     mismatch = built.table["mismatch"]["pfet"]
-    assert mismatch["threshold_slope"][0] == pytest.approx(10.89, rel=0.1)
-    assert 0.7 < mismatch["gate_per_threshold"][0] < 0.95
+    at = reference(mismatch)
+    assert mismatch["threshold_slope"][at][0] == pytest.approx(10.89, rel=0.1)
+    assert 0.7 < mismatch["gate_per_threshold"][at][0] < 0.95
+    assert built.threshold_slope("pfet") == pytest.approx(10.89, rel=0.1)
 
 
-def test_both_types_in_moderate_or_strong_inversion(built):
-    for device in tables.DEVICES:
+def test_densities_span_strong_to_weak_inversion(built):
+    # the sizing reads shares from gm/ID 6 up to the input pair's 25
+    for device, top in (("nfet", 24.0), ("pfet", 25.0)):
         mismatch = built.table["mismatch"][device]
-        assert mismatch["inversion"] in ("moderate", "strong")
-        assert all(value > 0.05 for value in mismatch["overdrive"])
+        means = np.mean(mismatch["gm_id"], axis=1)
+        assert means[0] < 6.0 and means[-1] > top
+        assert min(mismatch["overdrive"][0]) > 0.3 and max(mismatch["overdrive"][-1]) < -0.1
+        assert 7.0 < means[reference(mismatch)] < 20.0
+        assert mismatch["vds"] == passives.VDS
+
+
+def test_pfet_share_rises_towards_weak_inversion(built):
+    # the input pair runs at gm/ID 18 to 25, where more of each threshold step reaches its gate than at the
+    # reference density
+    mismatch = built.table["mismatch"]["pfet"]
+    strong = [share for row, shares in zip(mismatch["overdrive"], mismatch["gate_per_threshold"])
+              for drive, share in zip(row, shares) if drive > 0.2]
+    weak = [share for row, shares in zip(mismatch["overdrive"], mismatch["gate_per_threshold"])
+            for drive, share in zip(row, shares) if drive < -0.1]
+    assert strong and weak and min(weak) > max(strong)
+    assert built.gate_share("pfet", 20.0) > built.gate_share("pfet", 8.4) + 0.05
+    assert np.all(np.diff(np.mean(mismatch["gate_per_threshold"], axis=1)) > 0)
+
+
+def test_pair_sigma_against_a_constant_current_monte_carlo(built, library, tmp_path):
+    # a second circuit: each pfet of a pair carries a fixed current from a source and body at vdd, and an ideal
+    # amplifier on its gate holds its drain at another VSD than the table's, at a length and density between its own
+    name = tables.model("sky130A", "pfet")
+    pairs, length, density, vsd, seed = 400, 2.0, 2.5e-8, 0.4, 7
+    tt = kit.Corner("tt", "tt", 1.2, 27.0)
+    lines = [kit.header("sky130A", tt, "pfet pairs at a fixed current", mismatch=True, seed=seed).rstrip("\n"),
+             "vdd s 0 1.2", f"vheld held 0 {1.2 - vsd:g}"]
+    for k in range(2 * pairs):
+        lines += [f"i{k} d{k} 0 {density / length:g}", f"e{k} g{k} 0 d{k} held 1000",
+                  f"x{k} d{k} g{k} s s {name} w=1 l={length:g} nf=1"]
+    saves = [f"save @m.x{k}.m{name}[gm] @m.x{k}.m{name}[id]" for k in range(2 * pairs)]
+    lines += [".control", "set filetype=binary", *saves, "save all", "op", "write op.raw", ".endc", ".end"]
+    kit.run(tmp_path, "\n".join(lines) + "\n")
+
+    (_, vectors), = rawfile.read(tmp_path / "op.raw")
+    gates = np.array([1.2 - vectors[f"v(g{k})"][0] for k in range(2 * pairs)])
+    drains = np.array([1.2 - vectors[f"v(d{k})"][0] for k in range(2 * pairs)])
+    assert np.abs(drains - vsd).max() < 0.01, "a servo found another solution than the held drain"
+    gm_id = float(np.mean([vectors[f"@m.x{k}.m{name}[gm]"][0] / vectors[f"i(@m.x{k}.m{name}[id])"][0]
+                           for k in range(2 * pairs)]))
+    measured = 1e3 * np.std(gates[0::2] - gates[1::2], ddof=1)
+    expected = math.sqrt(2) * built.device_sigma("pfet", gm_id, length)
+    # three standard errors of two sample sigmas: this run's pairs, and the table's threshold slope, the mean of
+    # its two lengths of 500 pairs each
+    table_pairs = built.header["pairs"]
+    tolerance = 3 * math.sqrt(1 / (2 * (pairs - 1)) + 1 / (4 * (table_pairs - 1)))
+    print(f"pfet pairs 1 x {length:g} um at gm/ID {gm_id:.2f}: sigma {measured:.3f} mV against "
+          f"{expected:.3f} mV from the table ({100 * (measured / expected - 1):+.1f} %, tolerance "
+          f"{100 * tolerance:.1f} %)")
+    assert measured == pytest.approx(expected, rel=tolerance)
 
 
 def test_mim_against_the_kit_parameters(built):
@@ -107,6 +166,53 @@ def test_case_table_reads():
     assert table.slope("pfet") > 0
 
 
+def case_points(device):
+    mismatch = passives.read(CASES / passives.NAME).table["mismatch"][device]
+    return np.mean(mismatch["gm_id"], axis=1), np.mean(mismatch["gate_per_threshold"], axis=1), mismatch
+
+
+@pytest.mark.parametrize("device", tables.DEVICES)
+def test_gate_share_at_the_measured_points(device):
+    table = passives.read(CASES / passives.NAME)
+    points, shares, _ = case_points(device)
+    for point, share in zip(points, shares):
+        assert table.gate_share(device, float(point)) == pytest.approx(share, abs=1e-12)
+
+
+@pytest.mark.parametrize("device", tables.DEVICES)
+def test_gate_share_between_the_measured_points(device):
+    table = passives.read(CASES / passives.NAME)
+    points, shares, _ = case_points(device)
+    for k in range(len(points) - 1):
+        share = table.gate_share(device, float((points[k] + points[k + 1]) / 2))
+        assert min(shares[k], shares[k + 1]) <= share <= max(shares[k], shares[k + 1])
+
+
+def test_gate_share_outside_the_measured_range():
+    table = passives.read(CASES / passives.NAME)
+    points, _, _ = case_points("pfet")
+    for outside in (points[0] - 0.01, points[-1] + 0.01, 40.0):
+        with pytest.raises(passives.PassivesError, match=f"pfet gm/ID {outside:g} S/A is outside the measured"):
+            table.gate_share("pfet", float(outside))
+    with pytest.raises(passives.PassivesError, match="no mismatch of 'mim'"):
+        table.gate_share("mim", 10.0)
+    with pytest.raises(passives.PassivesError, match="pfet gm/ID 'high' is not a number"):
+        table.gate_share("pfet", "high")
+
+
+def test_device_sigma_by_hand():
+    # A_VT is the mean threshold slope over every density and both lengths, and a 1 x 2 um device has sqrt(2) um
+    table = passives.read(CASES / passives.NAME)
+    points, shares, mismatch = case_points("pfet")
+    slope = sum(sum(row) for row in mismatch["threshold_slope"]) / (2 * len(mismatch["threshold_slope"]))
+    assert table.threshold_slope("pfet") == pytest.approx(slope, rel=1e-12)
+    k = len(points) // 2
+    assert table.device_sigma("pfet", float(points[k]), 2.0) == pytest.approx(slope * shares[k] / math.sqrt(2),
+                                                                             rel=1e-12)
+    with pytest.raises(passives.PassivesError, match="area 0 um2 must be a number above zero"):
+        table.device_sigma("pfet", float(points[k]), 0)
+
+
 def test_lookups_outside_the_table_are_refused():
     table = passives.read(CASES / passives.NAME)
     with pytest.raises(passives.PassivesError, match="no res_xhigh_po of width 1"):
@@ -143,6 +249,53 @@ def test_missing_key(tmp_path):
     refused(tmp_path, without_key("mismatch.pfet", "device_slope_mean"), "mismatch.pfet.device_slope_mean: missing")
 
 
+@pytest.mark.parametrize("key", ["densities", "reference", "vds", "gm_id", "gate_per_threshold",
+                                 "threshold_slope", "device_slope"])
+def test_missing_mismatch_key(tmp_path, key):
+    refused(tmp_path, without_key("mismatch.pfet", key), f"mismatch.pfet.{key}: missing")
+
+
+def mismatch_line(key, device="pfet", text=VALID):
+    start = text.index(f"[mismatch.{device}]\n")
+    line_start = text.index(f"\n{key} = ", start) + 1
+    return text[line_start:text.index("\n", line_start)]
+
+
+def test_garbled_mismatch_keys(tmp_path):
+    line = mismatch_line("gate_per_threshold")
+    refused(tmp_path, changed(line, line.replace("[[", '[["high", ', 1)), "mismatch.pfet.gate_per_threshold[0]:",
+            "expected 2 values")
+    line = mismatch_line("gm_id")
+    refused(tmp_path, changed(line, line.replace("[[", '[["x", ', 1)), "mismatch.pfet.gm_id[0]: expected 2 values")
+    short = line[:line.rindex(", [")] + "]"
+    refused(tmp_path, changed(line, short), "mismatch.pfet.gm_id: expected 21 values")
+    line = mismatch_line("densities")
+    refused(tmp_path, changed(line, "densities = 1e-06"), "mismatch.pfet.densities: expected a list of two or more")
+    refused(tmp_path, changed('reference = 1e-06', 'reference = 2e-06'),
+            "mismatch.pfet.reference: 2e-06 is not one of the densities")
+    refused(tmp_path, changed('vds = 0.6', 'vds = "0.6"'), "mismatch.nfet.vds: '0.6' is not a number")
+
+
+def test_mismatch_points_out_of_order(tmp_path):
+    line = mismatch_line("densities")
+    values = line[len("densities = ["):-1].split(", ")
+    swapped = [values[1], values[0], *values[2:]]
+    refused(tmp_path, changed(line, "densities = [" + ", ".join(swapped) + "]"),
+            "mismatch.pfet.densities", "do not fall from strong to weak inversion")
+    line = mismatch_line("gm_id")
+    rows = line[len("gm_id = [["):-2].split("], [")
+    swapped = [rows[1], rows[0], *rows[2:]]
+    refused(tmp_path, changed(line, "gm_id = [[" + "], [".join(swapped) + "]]"),
+            "mismatch.pfet.gm_id: the means of the two lengths do not rise")
+    line = mismatch_line("gate_per_threshold")
+    refused(tmp_path, changed(line, line.replace("[[", "[[-", 1)),
+            "mismatch.pfet.gate_per_threshold: every value must be above zero")
+
+
+def test_an_older_format(tmp_path):
+    refused(tmp_path, changed("format = 2", "format = 1"), "header.format: 1, expected 2")
+
+
 def test_short_row(tmp_path):
     start = VALID.index("end = [[", VALID.index("[xhrpoly.nominal]"))
     row_end = VALID.index("]", start)
@@ -175,7 +328,7 @@ def test_run_without_raw_files(tmp_path):
     with pytest.raises(passives.PassivesError, match="no such raw file"):
         passives.collect_passives(tmp_path, [-40.0, 27.0, 85.0])
     with pytest.raises(passives.PassivesError, match="no such raw file"):
-        passives.collect_mismatch(tmp_path, "sky130A", "nfet", 1.0, (1.0, 4.0), 500, 3e-6)
+        passives.collect_mismatch(tmp_path, "sky130A", "nfet", 1.0, (1.0, 4.0), 500)
 
 
 def test_body_coefficients_from_the_kit(library):
