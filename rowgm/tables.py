@@ -239,13 +239,14 @@ def jobs_of(request, corners, build):
 
 def build(request, build="build", workers=None, extra=(), report=print):
     """Every table of the request, in parallel up to the number of cores. extra holds further (name, callable)
-    work, such as the passives table, run in the same pool."""
+    work, such as the passives table, run in the same pool and queued first, because its mismatch sweeps are the
+    longest processes."""
     corners = table_corners(request)
     kits.library(request.kit)
     version = kits.ngspice_version()
-    work = [(job.name, lambda job=job: build_one(job, request.kit, version))
-            for job in jobs_of(request, corners, build)]
-    work += list(extra)
+    work = list(extra)
+    work += [(job.name, lambda job=job: build_one(job, request.kit, version))
+             for job in jobs_of(request, corners, build)]
     if workers is not None and workers < 1:
         raise TableError(f"jobs: {workers} must be 1 or more")
     workers = workers or len(os.sched_getaffinity(0))
