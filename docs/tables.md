@@ -32,7 +32,7 @@ The rowgm architecture (section Device tables) lists VSB 0, 0.2 and 0.4 V. rowgm
 
 ## Build
 
-One ngspice process is run for each device and corner, in its own run folder under build/tables/runs and with one thread. Up to `--jobs` processes run at a time (by default, the cores that the command may use), and the command reports each device and corner as it is done. The ten tables and the passives table took 22.0 s on 2 cores, the median of three runs from 20.6 to 22.6 s (`taskset -c 4,5 .venv/bin/rowgm tables` at f275827, 15 processes). Three runs of the same build at edbcb67, with three body voltages (`taskset -c 4,5 python -m rowgm tables` in a checkout of that commit), alternated with these and took 18.6 s (17.1 to 20.1 s). Every length is its own instance on shared ideal sources, because the kit picks a model bin for each instance when the netlist is read, and an altered length would keep the old bin. The drain current is sensed by a 0 V source and turned into the voltage of node out by a 1 ohm current-controlled source.
+One ngspice process is run for each device and corner, in its own run folder under build/tables/runs and with one thread. Up to `--jobs` processes run at a time (by default, the cores that the command may use), and the command reports each device and corner as it is done. The ten tables and the passives table took 22.0 s on 2 cores, the median of three runs from 20.6 to 22.6 s (`taskset -c 4,5 .venv/bin/rowgm tables` at f275827, 15 processes). Three runs of the same build at edbcb67, with three body voltages (`taskset -c 4,5 python -m rowgm tables` in a checkout of that commit), alternated with these and took 18.6 s (17.1 to 20.1 s). The twelve tables and the passives table, with ff_hot and the swept mismatch pairs, took 16.6 s with 4 workers on the 8-core machine, the median of three runs from 15.6 to 16.9 s (`.venv/bin/rowgm tables --jobs 4` at f7ea325, 17 processes, load average 2 to 4). Three runs of 0eccf21, without either, alternated with these and took 11.1 s (11.0 to 12.9 s). The nfet's mismatch sweep is the longest process (10.7 s on its own), so the passives runs are queued ahead of the tables. Every length is its own instance on shared ideal sources, because the kit picks a model bin for each instance when the netlist is read, and an altered length would keep the old bin. The drain current is sensed by a 0 V source and turned into the voltage of node out by a 1 ohm current-controlled source.
 
 The control script loops over the four body voltages twice. It first runs the noise analyses, one for each VGS point at VDS = 0.6 V, and then one 64 x 64 dc sweep of VDS (inner) and VGS for each body voltage. The noise runs come first because a save statement would drop the per-device noise vectors. The raw files are deleted once the table is written, and the deck (run.sp) and the log (run.log) are kept.
 
@@ -89,24 +89,49 @@ A table is a NumPy .npz archive, written to a .part file and then renamed.
 
 ## Passives and matching table
 
-`rowgm tables` also writes build/tables/passives.toml, which `passives.read` checks and queries. Five ngspice processes build it, one thread each and each in its own run folder. Its first line names its generator, and its header names the kit, the ngspice version, the Monte Carlo seed (1) and the pair count (500).
+`rowgm tables` also writes build/tables/passives.toml, which `passives.read` checks and queries. Five ngspice processes build it, one thread each and each in its own run folder. Its first line names its generator, and its header names the format (2), the kit, the ngspice version, the Monte Carlo seed (1) and the pair count (500).
 
 | section | content | measured by |
 |---|---|---|
-| mismatch.nfet, mismatch.pfet | sigma of VGS1 - VGS2 times sqrt(W L) for a pair, and for one device (the pair's over sqrt(2)), in mV um, at 1 x 1 and 1 x 4 um and as their mean | one op of 500 diode-connected pairs at each size, at tt with the kit's mismatch on |
+| mismatch.nfet, mismatch.pfet | at each current density and at 1 x 1 and 1 x 4 um: gm/ID, overdrive, the sigma of VGS1 - VGS2 of a pair and its slope (times sqrt(W L)), the device slope (the pair's over sqrt(2)), the slope of the threshold that BSIM4 reports, and gate_per_threshold, in mV um | one dc sweep of the gates of 500 pairs at each size, with the drains at 0.6 V, at tt with the kit's mismatch on |
 | mim.SETTING | cap_mim_m3_1 capacitance per area (fF/um2) and per perimeter (fF/um) at -40, 27 and 85 C | ac of 10 and 30 um squares |
 | xhrpoly.SETTING | res_xhigh_po sheet resistance in ohm per square of drawn width and end resistance in ohm, at each kit width and at -40, 27 and 85 C | op of 10 and 20 um long resistors |
 
-SETTING is nominal, high or low. Every device of a pair has its own current source, 3 uA (nfet) or 1 uA (pfet) times W/L, which holds both types in moderate inversion (gm/ID 11.6 and 8.4). The table records the current, gm/ID and overdrive beside the slopes.
+SETTING is nominal, high or low.
 
-The figures below are from `rowgm tables` at e3448b5.
+### Mismatch
 
-| device | pair, 1 x 1 um | pair, 1 x 4 um | device, mean | threshold alone, mean | kit's sw_mm_vth0 |
+Every device of a pair has its drain held at VDS = 0.6 V by its own source and its gate driven from one node, which the dc sweep steps over the tables' VGS grid. A device's VGS at a current is found on its own swept curve, on the monotone cubic of the logarithm of ID against VGS, and its gm/ID and threshold are interpolated at that VGS. The currents are given as densities ID L / W in A per square, in quarter decades from 3e-5 to 9.5e-9 for the nfet (15 densities) and from 1e-5 to 1e-10 for the pfet (21 densities). Every density is read from the same sweep, so all of them see the same draws. gate_per_threshold is the slope of the fit of the pairs' VGS steps to their threshold steps, which is the share of a threshold step that reaches VGS at constant current.
+
+The pairs are not diode-connected, because a diode's drain follows its gate and its output conductance then takes part of each step. In weak inversion a diode's drain also falls to about 0.1 V, out of saturation. A probe of 300 pfet pairs at 1 x 1 um read a share of 0.815 for diodes against 0.942 with the drain held at VSD = 0.4 V at 1e-10 A per square (gm/ID 26), 0.892 against 0.923 at 1e-8 (gm/ID 19.4) and 0.810 against 0.823 at 1e-6. Holding the drain at 0.8 V instead moved the share by 0.4 % at most. The probe was run at 15617bc with a script that is not committed.
+
+The section also holds the pair count, the lengths, VDS (vds), the kit's sw_mm_vth0 (kit_slope) and a reference density (3e-6 A per square for the nfet and 1e-6 for the pfet), at which pair_slope_mean and device_slope_mean are the means of the two sizes. The reader refuses a table of another format, densities that do not fall, a reference that is not one of them, a row of the wrong length, mean gm/ID values that do not rise from one density to the next, and a share, gm/ID or threshold slope that is not above zero. A run whose threshold slope is under half the kit's sw_mm_vth0 fails, because its mismatch is off.
+
+| call | returns |
+|---|---|
+| `slope(device)` | the device slope in mV um at the reference density |
+| `threshold_slope(device)` | A_VT, the threshold slope in mV um, as the mean over every density and size |
+| `gate_share(device, gm_id)` | the share at a gm/ID, on a monotone cubic through the two sizes' means at each density; a gm/ID outside the measured range raises PassivesError naming the device and the value |
+| `device_sigma(device, gm_id, area_um2)` | the VGS sigma of one device in mV, threshold_slope x gate_share / sqrt(W L) |
+
+The figures below are from `.venv/bin/rowgm tables --jobs 4` at f7ea325. The gm/ID and share are the means of the two sizes.
+
+| nfet density (A per square) | nfet gm/ID | nfet share | pfet density (A per square) | pfet gm/ID | pfet share |
 |---|---|---|---|---|---|
-| nfet_01v8_lvt | 7.53 mV um | 7.32 mV um | 5.25 mV um | 5.30 mV um | 5.456 mV um |
-| pfet_01v8_lvt | 12.39 mV um | 11.93 mV um | 8.60 mV um | 10.57 mV um | 10.89 mV um |
+| 3e-5 | 3.53 | 1.070 | 1e-5 | 3.38 | 0.664 |
+| 9.5e-6 | 6.57 | 1.016 | 3.2e-6 | 5.42 | 0.743 |
+| 3e-6 | 11.35 | 1.002 | 1e-6 | 8.37 | 0.823 |
+| 9.5e-7 | 16.79 | 0.998 | 1e-7 | 15.47 | 0.902 |
+| 3e-7 | 21.03 | 0.997 | 1e-8 | 19.42 | 0.922 |
+| 9.5e-8 | 23.64 | 0.997 | 1e-9 | 23.24 | 0.935 |
+| 9.5e-9 | 26.95 | 0.997 | 1e-10 | 25.86 | 0.941 |
 
-The kit's mismatch is a threshold shift only (delvto, sigma = sw_mm_vth0 / sqrt(W L) an instance). The threshold that BSIM4 reports follows it for both types, and the nfet's VGS follows the threshold. The pfet's VGS moves by only 0.81 of its threshold shift at this bias (gate_per_threshold in the table), so its device slope is well under the kit's figure. The ratio depends on the bias. A probe of 200 pfet pairs at 1 x 1 um read 0.89 at gm/ID 17.8, 0.86 at 12.3 and 0.74 at 5.6, so the input pair, which runs at a gm/ID of 18 or more, must be budgeted with a slope of about 10 mV um and not the table's 8.6. That probe was run at 9856fe3 with the table's own mismatch deck (`passives.mismatch_deck`) at other currents, and is not committed.
+| device, at the reference density | pair, 1 x 1 um | pair, 1 x 4 um | device, mean | threshold alone, mean | kit's sw_mm_vth0 |
+|---|---|---|---|---|---|
+| nfet_01v8_lvt | 7.63 mV um | 7.37 mV um | 5.30 mV um | 5.30 mV um | 5.456 mV um |
+| pfet_01v8_lvt | 12.64 mV um | 11.99 mV um | 8.71 mV um | 10.57 mV um | 10.89 mV um |
+
+The kit's mismatch is a threshold shift only (delvto, sigma = sw_mm_vth0 / sqrt(W L) an instance), and the threshold that BSIM4 reports follows it for both types. Both threshold slopes are 2.9 % under the kit's figure, because both decks draw the same normal values from seed 1, and this lies within the sampling error of a mean of two sizes of 500 pairs (2.2 %). The nfet's VGS follows its threshold to within 0.4 % from gm/ID 11 up, and moves by up to 1.07 of it in strong inversion. The pfet's VGS moves by 0.82 of its threshold step at the reference density, by 0.66 in strong inversion and by 0.92 to 0.94 at the gm/ID of 19 to 26 where the input pair runs. The input pair must therefore be budgeted with `device_sigma` at its own gm/ID, and not with `slope`. The pfet's measured range ends at gm/ID 25.86, because its least density already carries 25 pA at 4 um, of which the drain junction and gmin take 2.4 %.
 
 | setting | MIM area | MIM perimeter | xhigh_po sheet at 1.41 um, ngspice | model at -40 C | model at 27 C | model at 85 C |
 |---|---|---|---|---|---|---|
@@ -143,7 +168,8 @@ Each kind of table figure is compared once with a second ngspice run of another 
 | pfet sign convention | the same op, of the pfet with negative voltages | as above | as above |
 | CGG and CDD | ac current into the gate or drain at 1 MHz | three points, one in triode | 1.07 % (CDD in triode) |
 | STH | noise analysis of a finger with its drain loaded by 100 kOhm, read as a voltage there | nfet and pfet at VDS 0.6 V | 0.09 % |
-| mismatch slope | hand calculation, sqrt(2) x 5.456 mV um for the nfet pair at 1 x 1 um (tests/test_passives.py, on the table of `rowgm tables` at e3448b5) | 500 pairs | 2.5 % |
+| mismatch slope | hand calculation, sqrt(2) x 5.456 mV um for the nfet pair at 1 x 1 um and the reference density (tests/test_passives.py, on the table of `rowgm tables --jobs 4` at f7ea325) | 500 pairs | 1.1 % |
+| pfet gate share and device sigma | op of pfet pairs at a fixed current, with source and body at 1.2 V and each drain held at VSD = 0.4 V by an ideal amplifier on its gate, 1 x 2 um at 2.5e-8 A per square (gm/ID 18.3), seed 7, against sqrt(2) x `device_sigma` (`.venv/bin/python -m pytest -s -q tests/test_passives.py` at f7ea325, on the table of the row above) | 400 pairs | 0.2 %, within a bound of 12.6 % (three standard errors of this run's sigma and of the table's threshold slope) |
 | MIM area and xhigh_po sheet | the kit's ca and dw, and the body's formula (tests/test_passives.py, on the table of `rowgm tables` at e3448b5) | every setting | within 3 % and 0.1 % |
 
 ## Finger width
