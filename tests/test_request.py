@@ -29,7 +29,7 @@ def test_no_extra_corners():
     assert request.parse(GOOD.replace(EXTRA, ""), root=ROOT).tables.corners == ()
 
 
-def test_extra_corners_need_no_limits_file_when_absent(tmp_path):
+def test_no_extra_corners_read_no_limits_file(tmp_path):
     assert request.parse(GOOD.replace(EXTRA, ""), root=tmp_path).tables.corners == ()
 
 
