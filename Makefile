@@ -7,7 +7,7 @@ VIEWS := build/views/ota/ota.spice build/views/ota/ota.params.spice build/gds/ot
 # a failed step leaves no target that make would take as built
 .DELETE_ON_ERROR:
 
-.PHONY: all install tables charts tables-benchmark views integrator branch loop accept signoff tempco test sampling-noise clean
+.PHONY: all install tables charts tables-benchmark views integrator size branch loop accept signoff tempco test sampling-noise clean
 
 all: views
 
@@ -47,6 +47,14 @@ integrator: $(INTEGRATOR)
 $(INTEGRATOR) &: $(TABLES) $(VIEWS) designs/ota.toml $(POINT) $(wildcard rowgm/*.py)
 	$(ROWGM) integrator --request designs/ota.toml --point $(POINT)
 
+SIZE := build/views/ota/point.toml build/views/ota/predictions.toml
+
+size: $(SIZE)
+
+# the sizing reads the integrator's load of the committed point for its first pass
+$(SIZE) &: $(TABLES) $(INTEGRATOR) designs/ota.toml $(wildcard rowgm/*.py)
+	$(ROWGM) size --request designs/ota.toml
+
 branch: $(INTEGRATOR)
 	$(ROWGM) branch --request designs/ota.toml
 
@@ -54,13 +62,15 @@ branch: $(INTEGRATOR)
 loop: views integrator
 	$(ROWGM) loop $(if $(CLOCKS),--clocks $(CLOCKS)) $(if $(JOBS),--jobs $(JOBS))
 
-# copies the small views into designs/ for committing
-accept: views integrator
+# copies the small views into designs/ for committing; the views are drawn from the committed point, so a new
+# point takes a second run, and the point is settled once a run changes nothing
+accept: views integrator size
 	cp build/views/ota/ota.spice designs/ota/ota.spice
+	cp $(SIZE) designs/ota/
 	mkdir -p designs/integrator
 	cp $(INTEGRATOR) designs/integrator/
 
-signoff: views
+signoff: views integrator size
 	signoff run signoff/ota.toml
 	$(ROWGM) resistors
 
@@ -72,11 +82,12 @@ tempco: $(TABLES) $(INTEGRATOR)
 sampling-noise: $(INTEGRATOR)
 	$(VENV)/bin/python -m rowgm.sampling_noise
 
-test: tables views integrator
+test: tables views integrator size
 	$(VENV)/bin/python -m pytest -q
 	signoff run signoff/ota.toml
 	$(ROWGM) resistors
 	$(ROWGM) tempco
+	$(ROWGM) second-look
 
 clean:
 	rm -rf build

@@ -1,7 +1,6 @@
 ota open-loop gain, unity-gain frequency and phase margin with the applied load
 
 .include build/views/ota/ota.params.spice
-.param cl_pf=2
 
 * iteration limits at ngspice's defaults
 .options itl1=100 itl2=50

@@ -1,7 +1,6 @@
 ota slew rate, inverting integrator stepping its output 0.7 V up and back down
 
 .include build/views/ota/ota.params.spice
-.param cs_pf=1 ci_pf=2 cl_pf=2
 
 * iteration limits at ngspice's defaults
 .options itl1=100 itl2=50 itl4=10
@@ -25,9 +24,11 @@ xmirror_out ibias nref vbench vbench sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1
 * the input falls by 0.7 V times ci/cs and rises back, so that out steps 0.7 V up and then down
 vstep step 0 pwl(0 0 {first_edge} 0 {first_edge+edge} {-0.7*ci_pf/cs_pf}
 + {first_edge+hold} {-0.7*ci_pf/cs_pf} {first_edge+hold+edge} 0)
+* the integrator's network, and on out the applied load less the network's own term
 cs step inn {cs_pf*1p}
 ci out inn {ci_pf*1p}
-cload out 0 {cl_pf*1p}
+cp inn 0 {cp_rest_pf*1p}
+cload out 0 {slew_load_pf*1p}
 
 * dc feedback from a copy of out, shifted so that out rests at vdd/2 - 0.35 V with inn at vicm. With ci it has a time
 * constant of 2 ms, so it moves out by under 1 mV in the run and does not hold inn through the step.

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from . import (integrator, kit, loop, netlist, passives, point as points, request as requests, resistors, settling,
-               tables, tempco)
+               second_look, sizing, tables, tempco)
 from .layout import ota as layout
 from .layout.shapes import LayoutError
 
@@ -52,6 +52,27 @@ def size_integrator(args):
     _write_all(files)
     print(text)
     print(f"integrator views in {files[0][0].parent}")
+
+
+def size_amplifier(args):
+    files, text = sizing.run(args.request, args.build, report_to=lambda line: print(line, file=sys.stderr,
+                                                                                    flush=True))
+    _write_all(files)
+    print(text)
+    print(f"design point and predictions in {files[0][0].parent}")
+
+
+def second_looks(args):
+    rows = second_look.run(args.predictions, args.spec)
+    print(second_look.table(rows))
+    missed = [row.figure for row in rows if not row.holds]
+    if missed:
+        print(f"rowgm second-look: {len(missed)} predictions outside their bounds: {', '.join(missed)}",
+              file=sys.stderr)
+        return 1
+    print(f"rowgm second-look: the sizing's slew, quiescent current and offset sigma hold against the sign-off "
+          f"at {second_look.CORNER}")
+    return 0
 
 
 def compare_resistors(args):
@@ -138,6 +159,15 @@ def main(argv=None):
     step.add_argument("--build", default="build")
     step.add_argument("--jobs", type=int, default=None, help="ngspice processes at a time (default: one a corner)")
     step.set_defaults(run=size_integrator)
+    step = commands.add_parser("size", help="the design point and its predictions from the tables and the integrator's load")
+    step.add_argument("--request", default="designs/ota.toml")
+    step.add_argument("--build", default="build")
+    step.set_defaults(run=size_amplifier)
+    step = commands.add_parser("second-look", help="the sizing's slew, quiescent current and offset sigma against "
+                               "the sign-off's runs at tt")
+    step.add_argument("--predictions", default=str(second_look.PREDICTIONS))
+    step.add_argument("--spec", default=str(second_look.SPEC))
+    step.set_defaults(run=second_looks)
     step = commands.add_parser("resistors", help="poly resistors' third terminals and lengths in the extracted netlist")
     step.add_argument("--schematic", default="build/views/ota/ota.spice")
     step.add_argument("--extracted", default="build/signoff/ota/netlists/ota.spice")
@@ -180,6 +210,6 @@ def main(argv=None):
         return args.run(args) or 0
     except (points.PointError, resistors.ResistorError, LayoutError, requests.RequestError, kit.KitError,
             tables.TableError, integrator.IntegratorError, settling.SettlingError, loop.LoopError,
-            tempco.TempcoError) as error:
+            tempco.TempcoError, second_look.SecondLookError) as error:
         print(f"rowgm {args.command}: {error}", file=sys.stderr)
         return 2

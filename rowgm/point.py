@@ -17,6 +17,7 @@ LEAST_FINGER_WIDTH = 0.42
 POWER_DOWN_LENGTH = 0.5
 LEAST_MIM_SIDE = 2.0
 GRID = 0.005
+LOAD_KEYS = ("cs_pf", "ci_pf", "cp_rest_pf", "applied_pf", "slew_load_pf")
 
 
 def model_name(kit, kind, width=None):
@@ -52,6 +53,18 @@ class Resistor:
 
 
 @dataclass(frozen=True)
+class BenchLoad:
+    """What the benches place around the amplifier, in pF: the integrator's Cs, CI and the rest of Cp at INN in
+    the slew bench, the applied load on OUT, and the slew bench's own load on OUT, which is the applied load less
+    the network's term with the amplifier's input in Cp."""
+    cs_pf: float
+    ci_pf: float
+    cp_rest_pf: float
+    applied_pf: float
+    slew_load_pf: float
+
+
+@dataclass(frozen=True)
 class Point:
     cell: str
     kit: str
@@ -62,6 +75,7 @@ class Point:
     capacitors: dict
     resistors: dict
     source: str
+    load: BenchLoad = None
 
     def model(self, kind, width=None):
         return model_name(self.kit, kind, width)
@@ -130,7 +144,36 @@ def parse(text, source="design point"):
         if device.blocks_in_power_down and length < POWER_DOWN_LENGTH:
             raise PointError(f"{where}length: {length} is under {POWER_DOWN_LENGTH}, and the device stands off across a supply path in power-down")
         transistors[device.name] = Transistor(device.name, device.kind, int(fingers), finger_width, length)
-    return Point(table["cell"], table["kit"], vicm, ibias, finger_width, transistors, capacitors, resistors, source)
+
+    entry = table.get("load")
+    if not isinstance(entry, dict):
+        raise PointError("load: missing")
+    load = BenchLoad(*(_number(entry, key, "load.") for key in LOAD_KEYS))
+    if load.slew_load_pf >= load.applied_pf:
+        raise PointError(f"load.slew_load_pf: {load.slew_load_pf} pF is not under the applied {load.applied_pf} pF, "
+                         f"so the network would add to the load instead of being part of it")
+    return Point(table["cell"], table["kit"], vicm, ibias, finger_width, transistors, capacitors, resistors, source,
+                 load)
+
+
+def text(point, title):
+    """A design point as TOML under a first line that names its generator, as parse reads it."""
+    lines = [title, f'cell = "{point.cell}"', f'kit = "{point.kit}"', f"vicm = {point.vicm!r}",
+             f"ibias_ua = {point.ibias_ua!r}", f"finger_width = {point.finger_width!r}", "", "[load]"]
+    load = point.load
+    lines += [f"{key} = {float(f'{getattr(load, key):.7g}')!r}" for key in LOAD_KEYS]
+    for device in circuit.DEVICES:
+        lines += ["", f"[device.{device.name}]", f'type = "{device.kind}"']
+        if device.kind == "mim":
+            item = point.capacitors[device.name]
+            lines += [f"width = {item.width!r}", f"length = {item.length!r}"]
+        elif device.kind == "xhrpoly":
+            item = point.resistors[device.name]
+            lines += [f"width = {item.width!r}", f"length = {item.length!r}"]
+        else:
+            item = point.transistors[device.name]
+            lines += [f"fingers = {item.fingers}", f"length = {item.length!r}"]
+    return "\n".join(lines) + "\n"
 
 
 def read(path):

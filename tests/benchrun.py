@@ -10,6 +10,8 @@ from rowgm import kit
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases/benches"
 PARAMS_INCLUDE = ".include build/views/ota/ota.params.spice\n"
+# what the parameter view gives the benches beside vicm and ibias, at round values of the integrator's order
+LOAD = {"cs_pf": 1.0, "ci_pf": 2.0, "cp_rest_pf": 0.0, "cl_pf": 2.0, "slew_load_pf": 2.0}
 
 
 class FigureError(Exception):
@@ -29,7 +31,7 @@ def deck(library, bench, model, params):
         ".temp 27",
         ".param vicm=0.45",
         ".param ibias=5u",
-        *(f".param {name}={value!r}" for name, value in params.items()),
+        *(f".param {name}={value!r}" for name, value in {**LOAD, **params}.items()),
         f".include {CASES / model}",
     ]
     return text.replace(PARAMS_INCLUDE, "\n".join(header) + "\n")

@@ -51,7 +51,7 @@ def test_finger_count_follows_the_point():
 
 
 def test_parameters_carry_vicm():
-    assert ".param vicm=0.45" in netlist.parameters(DESIGN)
+    assert f".param vicm={DESIGN.vicm:g}\n" in netlist.parameters(DESIGN)
 
 
 def test_resistor_line():

@@ -1,0 +1,367 @@
+"""The amplifier's large- and small-signal model at one corner, from the transistor tables and the passives table:
+the bias that the mirrors set, the open-loop response of the full model, the slew bench's figure and the offset
+sigma."""
+
+import bisect
+import math
+from dataclasses import dataclass
+from functools import lru_cache
+
+import numpy as np
+
+from . import lookup, tables
+from .tables import TableError
+
+# fixed counts for the bias solution and the crossing search
+BIAS_PASSES = 25
+CROSSING_PASSES = 60
+# the bench feeds IBIAS from a pfet mirror of w = 2, l = 1, taken here as two table fingers
+FEED_FINGERS = 2
+FEED_LENGTH = 1.0
+FEED_IN = 0.5
+
+
+class ModelError(TableError):
+    """A point that the model cannot evaluate. The message names the device or node."""
+
+
+def hermite(x, y, slopes, at):
+    """A cubic through (x, y) with given slopes, at one point of x's range; plain lists, for speed."""
+    k = min(max(bisect.bisect_left(x, at) - 1, 0), len(x) - 2)
+    h = x[k + 1] - x[k]
+    t = (at - x[k]) / h
+    return ((2 * t**3 - 3 * t**2 + 1) * y[k] + (t**3 - 2 * t**2 + t) * h * slopes[k]
+            + (-2 * t**3 + 3 * t**2) * y[k + 1] + (t**3 - t**2) * h * slopes[k + 1])
+
+
+class Devices:
+    """One corner's nfet and pfet tables, with each curve along VGS and its monotone slopes kept per quantity,
+    length, VDS and VSB (to 1 mV), because the bias solution asks for the same curves many times."""
+
+    def __init__(self, nfet, pfet):
+        self.tables = {"nfet": nfet, "pfet": pfet}
+        self._gates = {kind: table.gates.tolist() for kind, table in self.tables.items()}
+        self._curves = lru_cache(maxsize=200_000)(self._curve)
+
+    def _curve(self, kind, quantity, length, vds, vsb):
+        table = self.tables[kind]
+        vds = min(max(vds, float(table.drains[0])), float(table.drains[-1]))
+        vsb = min(max(vsb, float(table.bodies[0])), float(table.bodies[-1]))
+        if quantity != "inverse":
+            curve = table.curves(length, vds, vsb, (quantity,))[quantity]
+            return curve.tolist(), lookup.pchip_slopes(table.gates, curve).tolist()
+        current = table.curves(length, vds, vsb, ("ID",))["ID"]
+        valid = current > 0
+        logs = np.log(current[valid])
+        gates = table.gates[valid]
+        if logs.size < 2 or np.any(np.diff(logs) <= 0):
+            return logs.tolist(), gates.tolist(), None
+        return logs.tolist(), gates.tolist(), lookup.pchip_slopes(logs, gates).tolist()
+
+    def curve(self, kind, quantity, length, vds, vsb=0.0):
+        return self._curves(kind, quantity, float(length), round(float(vds), 3), round(float(vsb), 3))
+
+    def gates(self, kind):
+        return self.tables[kind].gates
+
+    def at(self, kind, quantity, length, vgs, vds, vsb=0.0):
+        """One finger's quantity; VGS outside the grid is held at its end, which the headroom checks catch."""
+        gates = self._gates[kind]
+        vgs = min(max(vgs, gates[0]), gates[-1])
+        curve, slopes = self.curve(kind, quantity, length, vds, vsb)
+        return hermite(gates, curve, slopes, vgs)
+
+    def current(self, kind, length, vgs, vds, vsb=0.0):
+        return self.at(kind, "ID", length, vgs, vds, vsb)
+
+    def gate_for(self, kind, current, length, vds, vsb=0.0):
+        """VGS at which one finger carries a current, by a monotone cubic of VGS against log ID."""
+        logs, gates, slopes = self.curve(kind, "inverse", length, vds, vsb)
+        if slopes is None:
+            raise ModelError(f"{kind} at L {length:g} um: ID does not rise steadily along VGS at VDS {vds:.3f} V")
+        if not (current > 0 and math.isfinite(current)):
+            raise ModelError(f"{kind} at L {length:g} um: a current of {current!r} A a finger")
+        target = math.log(current)
+        if target < logs[0] or target > logs[-1]:
+            raise ModelError(f"{kind} at L {length:g} um: {current:.3g} A a finger is outside the table's VGS "
+                             f"range at VDS {vds:.3f} V")
+        return hermite(logs, gates, slopes, target)
+
+    def diode(self, kind, current, length, vsb=0.0):
+        """VGS of a diode-connected finger, with VDS = VGS."""
+        vgs = 0.5
+        for _ in range(BIAS_PASSES):
+            vgs = self.gate_for(kind, current, length, vgs, vsb)
+        return vgs
+
+
+@dataclass(frozen=True)
+class Corner:
+    """What the model needs of a corner beyond its tables: supply, Cc, Rz and the bench's load."""
+    name: str
+    vdd: float
+    cc: float  # F
+    rz: float  # ohm
+    load: float  # F on OUT in the ac bench, max(2 pF, CL)
+    cs: float  # F, the slew bench's
+    ci: float
+    cp_rest: float  # at INN beside the amplifier's own input
+    slew_load: float  # on OUT in the slew bench, the applied load less the network's own term
+
+
+class Bias:
+    """The operating point that the mirrors set, with the bench's output at vout and the pair balanced."""
+
+    def __init__(self, devices, point, vdd, vicm, vout, ibias):
+        self.devices = devices
+        self.point = point
+        self.vdd = vdd
+        self.vicm = vicm
+        self.vout = vout
+        self.solve(ibias)
+
+    def size(self, name):
+        transistor = self.point.transistors[name]
+        return transistor.fingers, transistor.length
+
+    def copy(self, name, kind, vgs, vds, vsb=0.0):
+        fingers, length = self.size(name)
+        return fingers * self.devices.current(kind, length, vgs, vds, vsb)
+
+    def diode(self, name, kind, current, vsb=0.0):
+        fingers, length = self.size(name)
+        return self.devices.diode(kind, current / fingers, length, vsb)
+
+    def gate(self, name, kind, current, vds, vsb=0.0):
+        fingers, length = self.size(name)
+        return self.devices.gate_for(kind, current / fingers, length, vds, vsb)
+
+    def pin(self, vbn, current):
+        """The IBIAS pin's voltage, where msw (source at the pin, gate at PD low, bulk at VDD) carries the
+        reference into vbn, by bisection."""
+        low, high = vbn, self.vdd
+        for _ in range(BIAS_PASSES):
+            middle = (low + high) / 2
+            if self.copy("msw", "pfet", middle, middle - vbn, self.vdd - middle) < current:
+                low = middle
+            else:
+                high = middle
+        return (low + high) / 2
+
+    def solve(self, ibias):
+        devices, vdd = self.devices, self.vdd
+        feed_gate = devices.diode("pfet", ibias / FEED_FINGERS, FEED_LENGTH)
+        reference = ibias
+        vbn = vbp_gate = 0.5
+        tail, fold, mirror_gate, mirror_source, vcn, vcp = vdd / 2, 0.3, vdd / 2, vdd - 0.2, 0.8, 0.4
+        for _ in range(BIAS_PASSES):
+            vbn = self.diode("mref", "nfet", reference)
+            pin = self.pin(vbn, reference)
+            reference = FEED_FINGERS * devices.current("pfet", FEED_LENGTH, feed_gate, vdd - pin)
+
+            bias_p = self.copy("mbp", "nfet", vbn, vdd - vbp_gate)
+            vbp_gate = self.diode("mbpd", "pfet", bias_p)
+            cascode_p = self.copy("mcp", "nfet", vbn, vcp)
+            vcp = vdd - self.diode("mcpd", "pfet", cascode_p)
+            cascode_n = self.copy("mcn", "pfet", vbp_gate, vdd - vcn)
+            vcn = self.diode("mcnd", "nfet", cascode_n)
+
+            tail_current = self.copy("mtail", "pfet", vbp_gate, vdd - tail)
+            tail = self.vicm + self.gate("m1", "pfet", tail_current / 2, max(tail - fold, 0.0))
+            sink = self.copy("m3a", "nfet", vbn, fold)
+            folded = sink - tail_current / 2
+            if folded <= 0:
+                raise ModelError(f"the sinks carry {sink * 1e6:.2f} uA, under half the tail's "
+                                 f"{tail_current * 1e6:.2f} uA, so the folded branches carry nothing")
+            fold = vcn - self.gate("m4a", "nfet", folded, max(mirror_gate - fold, 0.0), fold)
+            mirror_gate = vdd - self.gate("m5a", "pfet", folded, vdd - mirror_source)
+            mirror_source = vcp + self.gate("m6a", "pfet", folded, max(mirror_source - mirror_gate, 0.0),
+                                            vdd - mirror_source)
+
+        second = self.copy("m8", "pfet", vbp_gate, vdd - self.vout)
+        out_gate = self.gate("m7", "nfet", second, self.vout)
+
+        # the output side's cascode source, where m6b carries the folded current with its drain at ob
+        out_source = mirror_source
+        for _ in range(BIAS_PASSES):
+            out_source = vcp + self.gate("m6b", "pfet", folded, max(out_source - out_gate, 0.0), vdd - out_source)
+
+        self.nodes = {"VDD": vdd, "VSS": 0.0, "PD": 0.0, "pdb": vdd, "INP": self.vicm, "INN": self.vicm,
+                      "OUT": self.vout, "vbn": vbn, "IBIAS": pin, "vbp": vdd - vbp_gate, "vcp": vcp, "vcn": vcn,
+                      "tail": tail, "fa": fold, "fb": fold, "oa": mirror_gate, "pa": mirror_source,
+                      "pb": out_source, "ob": out_gate, "cz": out_gate}
+        self.currents = {"reference": reference, "bias_p": bias_p, "cascode_p": cascode_p, "cascode_n": cascode_n,
+                         "tail": tail_current, "sink": sink, "folded": folded, "second": second}
+
+    def terminals(self, device):
+        """VGS, VDS and VSB as the tables hold them, magnitudes for a pfet."""
+        node = self.nodes
+        gate, drain, source, bulk = (node[device.gate], node[device.drain], node[device.source], node[device.bulk])
+        if device.kind == "nfet":
+            return gate - source, drain - source, source - bulk
+        return source - gate, source - drain, bulk - source
+
+    def quiescent(self):
+        """Current from VDD and into IBIAS, as the op bench counts it."""
+        found = self.currents
+        return (found["reference"] + found["bias_p"] + found["cascode_p"] + found["cascode_n"] + 2 * found["sink"]
+                + found["second"])
+
+
+SMALL = ("GM", "GMB", "GDS", "CGG", "CGD", "CDD", "CSS", "VDSAT", "ID")
+
+
+class SmallSignal:
+    """Every transistor's small-signal quantities at the bias, times its fingers, and the node capacitances."""
+
+    def __init__(self, bias, devices_of_circuit):
+        self.bias = bias
+        self.values = {}
+        self.margins = {}
+        for device in devices_of_circuit:
+            if device.kind not in ("nfet", "pfet"):
+                continue
+            fingers, length = bias.size(device.name)
+            vgs, vds, vsb = bias.terminals(device)
+            found = {quantity: fingers * bias.devices.at(device.kind, quantity, length, vgs, vds, vsb)
+                     for quantity in SMALL}
+            found["VDSAT"] /= fingers
+            self.values[device.name] = found
+            self.margins[device.name] = vds - found["VDSAT"]
+
+    def __getitem__(self, name):
+        return self.values[name]
+
+    def node(self, net, devices_of_circuit):
+        """Gate, drain and source capacitances on a net, summed as the kit model gives them per terminal."""
+        total = 0.0
+        for device in devices_of_circuit:
+            if device.name not in self.values:
+                continue
+            found = self.values[device.name]
+            if device.gate == net:
+                total += found["CGG"]
+            if device.drain == net:
+                total += found["CDD"]
+            if device.source == net:
+                total += found["CSS"]
+        return total
+
+
+def crossing(magnitude, start):
+    """The frequency at which a falling |A(f)| reaches 1, by bisection on a log scale from start."""
+    low, high = start / 1e3, start * 1e3
+    if magnitude(low) < 1 or magnitude(high) > 1:
+        return None
+    for _ in range(CROSSING_PASSES):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if magnitude(middle) > 1 else (low, middle)
+    return math.sqrt(low * high)
+
+
+def response(small, corner, devices_of_circuit):
+    """DC gain, the |A| = 1 crossing of the full model and its phase margin, with the poles and the zero."""
+    m1, m3, m4, m5, m6, m7, m8 = (small[name] for name in ("m1", "m3b", "m4b", "m5b", "m6b", "m7", "m8"))
+    cascode_n = m4["GM"] + m4["GMB"]
+    cascode_p = m6["GM"] + m6["GMB"]
+    share = cascode_n / (cascode_n + m1["GDS"] + m3["GDS"])
+    down = (1 + cascode_n / m4["GDS"]) / (m1["GDS"] + m3["GDS"])
+    up = (1 + cascode_p / m6["GDS"]) / m5["GDS"]
+    first = down * up / (down + up)
+    output_gds = sum(small[name]["GDS"] for name in ("m7", "m8", "moffout"))
+    gain = share * m1["GM"] * first * m7["GM"] / output_gds
+
+    c1 = small.node("ob", devices_of_circuit)
+    c2 = corner.load + small.node("OUT", devices_of_circuit)
+    fold = small.node("fb", devices_of_circuit)
+    mirror = small.node("oa", devices_of_circuit)
+    cc, rz = corner.cc, corner.rz
+    gm7 = m7["GM"]
+    poles = {
+        "second": gm7 * cc / (2 * math.pi * (c1 * c2 + cc * (c1 + c2))),
+        "resistor": 1 / (2 * math.pi * rz * c1),
+        "mirror": small["m5a"]["GM"] / (2 * math.pi * mirror),
+        "folding": (small["m4a"]["GM"] + small["m4a"]["GMB"]) / (2 * math.pi * fold),
+    }
+    zero = 1 / (2 * math.pi * cc * (rz - 1 / gm7))
+    single = share * m1["GM"] / (2 * math.pi * cc)
+
+    def magnitude(frequency):
+        value = single / frequency * math.sqrt(1 + (frequency / zero) ** 2)
+        for key in ("second", "resistor", "folding"):
+            value /= math.sqrt(1 + (frequency / poles[key]) ** 2)
+        # the mirror's pole and its zero at twice the pole
+        value *= math.sqrt((1 + (frequency / (2 * poles["mirror"])) ** 2) / (1 + (frequency / poles["mirror"]) ** 2))
+        return min(value, gain)
+
+    unity = crossing(magnitude, single)
+    if unity is None:
+        return {"gain_db": 20 * math.log10(gain), "ugf_mhz": 0.0, "pm_deg": 0.0, **_named(poles, zero, c1, c2)}
+    phase = (90 - _degrees(unity / poles["second"]) + math.copysign(_degrees(unity / abs(zero)), zero)
+             - _degrees(unity / poles["resistor"]) - _degrees(unity / poles["mirror"])
+             + _degrees(unity / (2 * poles["mirror"])) - _degrees(unity / poles["folding"]))
+    return {"gain_db": 20 * math.log10(gain), "ugf_mhz": unity / 1e6, "pm_deg": phase, "share": share,
+            **_named(poles, zero, c1, c2)}
+
+
+def _degrees(ratio):
+    return math.degrees(math.atan(ratio))
+
+
+def _named(poles, zero, c1, c2):
+    return {**{f"{key}_mhz": value / 1e6 for key, value in poles.items()}, "zero_mhz": zero / 1e6,
+            "c1_pf": c1 * 1e12, "c2_pf": c2 * 1e12}
+
+
+def slew(bias, small, corner, unity_mhz):
+    """The slew bench's midpoint figure for each edge, in V/us.
+
+    Falling edge: INN steps up, m2 turns off and the tail reaches Cc less what the off m2's gate draws as INN
+    returns at CI/Ctotal of the output's slope, less the sinks' difference. Rising edge: the lower of the tail into
+    Cc and what m8 has left after the tail for the load and CI. Either edge reads no more than a linear amplifier
+    settling at beta fu shows at the step's middle."""
+    devices, point = bias.devices, bias.point
+    tail, second = bias.currents["tail"], bias.currents["second"]
+    sink, folded = bias.currents["sink"], bias.currents["folded"]
+    fingers, length = bias.size("m2")
+    tail_node, fold = bias.nodes["tail"], bias.nodes["fa"]
+    off_gate = fingers * devices.at("pfet", "CGG", length, 0.0, max(tail_node - fold, 0.0), 0.0)
+    on_gate = small["m2"]["CGG"]
+    miller = small["m7"]["CGD"]
+
+    # the sink under the off side sits lower by the cascode's VGS at the whole sink current
+    cascode_fingers, cascode_length = bias.size("m4a")
+    vcn = bias.nodes["vcn"]
+    full = vcn - devices.gate_for("nfet", sink / cascode_fingers, cascode_length, 0.2, fold)
+    rest = sink - tail if sink > tail else folded
+    part = vcn - devices.gate_for("nfet", rest / cascode_fingers, cascode_length, 0.2, fold)
+    lost = small["m3a"]["GDS"] * max(part - full, 0.0)
+
+    falling_share = corner.ci / (corner.ci + corner.cs + corner.cp_rest + off_gate)
+    drive = min(tail, sink)
+    extra = miller + off_gate * falling_share
+    falling = (drive - lost) / (corner.cc + extra)
+    rising_share = corner.ci / (corner.ci + corner.cs + corner.cp_rest + on_gate)
+    output = corner.slew_load + sum(small[name]["CDD"] for name in ("m7", "m8", "moffout"))
+    output += corner.ci * (1 - rising_share)
+    rising = min(drive / corner.cc, (second - tail) / output)
+    linear = 0.35 * 2 * math.pi * rising_share * unity_mhz * 1e6
+    return {"sr_rise_vus": min(rising, linear) / 1e6, "sr_fall_vus": min(falling, linear) / 1e6,
+            "sr_vus": min(rising, falling, linear) / 1e6, "linear_vus": linear / 1e6,
+            "off_gate_pf": off_gate * 1e12, "input_pf": on_gate * 1e12, "lost_ua": lost * 1e6,
+            "fall_drive_ua": (drive - lost) * 1e6, "fall_extra_pf": extra * 1e12, "rise_drive_ua": drive * 1e6,
+            "rise_load_pf": output * 1e12}
+
+
+def offset_terms(small, point, sigma):
+    """The input-referred sigma of each matched pair in mV: sqrt(2) times one device's, the sinks and the mirror
+    referred through their gm over gm1. sigma(kind, gm_id, area) gives one device's VGS sigma in mV."""
+    gm1 = small["m1"]["GM"]
+    terms = {}
+    for term, name, kind in (("pair", "m1", "pfet"), ("sinks", "m3a", "nfet"), ("mirror", "m5a", "pfet")):
+        transistor = point.transistors[name]
+        found = small[name]
+        area = transistor.fingers * transistor.width * transistor.length
+        terms[term] = math.sqrt(2) * sigma(kind, found["GM"] / found["ID"], area) * found["GM"] / gm1
+    terms["total"] = math.sqrt(sum(value**2 for value in terms.values()))
+    return terms
