@@ -33,10 +33,16 @@ HEADROOM = ("mtail", "m1", "m3a", "m4a", "m5a", "m6a", "m5b", "m6b", "m4b", "m7"
 ROWS = {"gain": "gain", "ugf": "unity_gain_frequency", "pm": "phase_margin", "load": "load", "slew": "slew_rate",
         "iq": "quiescent_current", "offset": "offset"}
 SEARCH = 400
+# about 1.5 pF of gate a side, three times what the integrator's feedback factor allows for
+MOST_PAIR = 2000
 
 
 class SizingError(RequestError):
     """A request that the sizing can't meet or read. The message names the key or the row."""
+
+
+class MarginError(SizingError):
+    """A row that a design step can't hold with the request's margin at one tail current."""
 
 
 # the request's amplifier section
@@ -68,7 +74,6 @@ class Settings:
     least_headroom: float
     zero_ratio: float
     resistor_width: float
-    cc_step: float
     cp_tolerance: float
     passes: int
     roles: dict
@@ -105,12 +110,13 @@ def settings(table):
     if not isinstance(section, dict):
         raise SizingError("amplifier: missing")
     where = "amplifier."
-    keys.name(section, "cell", SizingError)
+    if not isinstance(section.get("cell"), str):
+        raise SizingError("amplifier.cell: missing" if "cell" not in section else "amplifier.cell: not a name")
     if section["cell"] != "ota":
         raise SizingError(f"amplifier.cell: {section['cell']} has no topology in rowgm (known: ota)")
     values = {"cell": section["cell"]}
     for key in ("vicm", "vicm_step", "ibias_ua", "sink_to_tail", "offset_sigma_mv", "ugf_margin", "slew_margin",
-                "zero_ratio", "resistor_width", "cc_step"):
+                "zero_ratio", "resistor_width"):
         values[key] = _number(section, key, where)
     for key in ("margin_deg", "gain_margin_db", "least_headroom"):
         values[key] = _number(section, key, where, positive=False)
@@ -386,6 +392,24 @@ class Sizer:
                                 self.corners.resistance(corner, resistor.width, resistor.length, model),
                                 load.applied, load.cs, load.ci, load.cp_rest, load.slew_load)
 
+    def ratio(self, point):
+        """Slew and unity-gain frequency as one ratio at the slow cold corner: with a share eta of the tail
+        reaching Cc, SR = eta 4 pi fu / (gm/ID)1, so the slew target needs fu = SR (gm/ID)1 / (4 pi eta). The
+        unity-gain target is the larger of that and the row's limit with the request's margin."""
+        corner = self.slow_cold
+        bias, small = self.bias(point, corner)
+        modelled = self.model_corner(point, corner)
+        found = amplifier.slew(bias, small, modelled, 1e3)
+        tail = bias.currents["tail"]
+        eta = found["fall_drive_ua"] * 1e-6 / tail * modelled.cc / (modelled.cc + found["fall_extra_pf"] * 1e-12)
+        gm_id = small["m1"]["GM"] / small["m1"]["ID"]
+        slew = self.limits["slew"] * self.settings.slew_margin * 1e6
+        needed = slew * gm_id / (4 * math.pi * eta) / 1e6
+        row = self.limits["ugf"] * self.settings.ugf_margin
+        return {"corner": corner.name, "eta": eta, "gm_id_pair": gm_id, "slew_target_vus": slew / 1e6,
+                "ugf_for_slew_mhz": needed, "ugf_row_mhz": row, "ugf_target_mhz": max(needed, row),
+                "ugf_mhz": self.dynamics(point, corner)["ugf_mhz"]}
+
     def sigma(self, kind, gm_id, area):
         return self.corners.passives.device_sigma(kind, gm_id, area)
 
@@ -449,6 +473,9 @@ class Search(Sizer):
             gm_id = small["m1"]["GM"] / small["m1"]["ID"]
             area = (math.sqrt(2) * self.sigma("pfet", gm_id, 1.0) / target) ** 2
             fingers = math.ceil(area / (self.request.finger_width * PAIR_LENGTH))
+            if fingers > MOST_PAIR:
+                raise SizingError(f"amplifier.offset_sigma_mv: the pair's share of {target:.3g} mV needs {fingers} "
+                                  f"fingers a side, more than the {MOST_PAIR} that the sizing draws")
             if fingers == choice.pair:
                 break
             choice = replace(choice, pair=fingers)
@@ -505,7 +532,7 @@ class Search(Sizer):
             sides.append(_floor_side(self.corners, corner, min(falling, rising)))
         side = min(sides)
         if side < 2.0:
-            raise SizingError(f"the slew row: Cc would be under the kit's least side at "
+            raise MarginError(f"the slew row: Cc would be under the kit's least side at "
                               f"{self.limits['slew'] * self.settings.slew_margin:g} V/us")
         choice = replace(choice, cc_side=side)
         return replace(choice, rz_length=self.nulling(choice))
@@ -541,7 +568,7 @@ class Search(Sizer):
 
         fingers = integrator.fewest(holds, 1, SEARCH)
         if fingers > SEARCH:
-            raise SizingError(f"the phase margin row: no second stage of {SEARCH} m8 fingers or fewer holds "
+            raise MarginError(f"the phase margin row: no second stage of {SEARCH} m8 fingers or fewer holds "
                               f"{margin:g} degrees and the rising edge at every corner")
         choice = replace(choice, second=fingers)
         return replace(choice, rz_length=self.nulling(choice))
@@ -621,12 +648,15 @@ class Search(Sizer):
         low, high = (round(value) for value in self.settings.tail_ua)
         designs, failures = {}, {}
 
+        errors = {}
+
         def holds(microamps):
             if microamps not in designs and microamps not in failures:
                 try:
                     choice = self.design(microamps * 1e-6, vicm)
                 except (SizingError, amplifier.ModelError) as error:
                     failures[microamps] = str(error)
+                    errors[microamps] = error
                     return False
                 missed = [miss for miss in self.misses(choice) if not miss.startswith("iq_ua")]
                 if missed:
@@ -639,6 +669,8 @@ class Search(Sizer):
             found = start
         else:
             found = integrator.fewest(holds, low, high)
+        if found > high and high in errors and not isinstance(errors[high], MarginError):
+            raise errors[high]
         if found > high:
             raise SizingError(f"amplifier.tail_ua: no tail current up to {high} uA meets every row "
                               f"({failures.get(high, 'no design')}); the first stage then needs source degeneration, "
@@ -805,6 +837,7 @@ def predictions(result, request, source):
                    "cp_pf": load.cp * 1e12, "amplifier_input_pf": load.amplifier_input * 1e12,
                    "applied_pf": load.applied * 1e12, "slew_load_pf": load.slew_load * 1e12,
                    "beta": load.beta, "cl_pf": load.cl * 1e12},
+        "ratio": search.ratio(point),
         "corner": {}, "model": {}, "sweep": {},
     }
     for corner in search.corners.all():
@@ -832,6 +865,11 @@ def report(result, table):
     for entry in result.sweep:
         lines.append(f"{entry.vicm:7.3f} {entry.tail_headroom_v:10.3f} {entry.top_fingers:11d} "
                      f"{entry.charge_fc:9.2f} {entry.beta:6.3f} {'yes' if entry.meets else 'no'}")
+    ratio = table["ratio"]
+    lines += ["", f"slew and unity-gain frequency at {ratio['corner']}: eta {ratio['eta']:.3f}, pair gm/ID "
+              f"{ratio['gm_id_pair']:.2f}, {ratio['slew_target_vus']:g} V/us needs {ratio['ugf_for_slew_mhz']:.2f} MHz "
+              f"against the row's {ratio['ugf_row_mhz']:g} MHz, so the target is {ratio['ugf_target_mhz']:.2f} MHz "
+              f"and the model crosses at {ratio['ugf_mhz']:.2f} MHz"]
     lines += ["", f"{'corner':8} {'resistor':9} {'gain dB':>8} {'ugf MHz':>8} {'pm deg':>7} {'rise':>6} "
               f"{'fall':>6} {'iq uA':>7} {'vos mV':>7}"]
     for section, label in (("model", "model"), ("corner", "ngspice")):

@@ -1,0 +1,145 @@
+import math
+import shutil
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from rowgm import amplifier, cli, passives, point, request as requests, sizing
+from rowgm.sizing import SizingError
+
+ROOT = Path(__file__).resolve().parent.parent
+REQUEST = (ROOT / "designs/ota.toml").read_text()
+COMMITTED = point.read(ROOT / "designs/ota/point.toml")
+
+
+def changed(old, new, text=REQUEST):
+    assert old in text, old
+    return text.replace(old, new, 1)
+
+
+def refused(text, *words):
+    with pytest.raises(SizingError) as error:
+        sizing.settings(tomllib.loads(text))
+    for word in words:
+        assert word in str(error.value)
+
+
+def test_the_committed_request_reads():
+    found = sizing.settings(tomllib.loads(REQUEST))
+    assert found.cell == "ota" and found.vicm_range[0] < found.vicm < found.vicm_range[1]
+    assert set(found.roles) == set(sizing.ROLES)
+    assert sum(found.offset_shares.values()) <= 1
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("slew_margin = 1.1\n", "", ("amplifier.slew_margin", "missing")),
+    ("margin_deg = 5.0", "margin_deg = -1.0", ("amplifier.margin_deg", "must not be negative")),
+    ("gain_margin_db = 6.0", "gain_margin_db = -0.5", ("amplifier.gain_margin_db", "must not be negative")),
+    ("slew_margin = 1.1", "slew_margin = 0.9", ("amplifier.slew_margin", "1 or more")),
+    ("offset_sigma_mv = 1.4", "offset_sigma_mv = 0.0", ("amplifier.offset_sigma_mv", "above zero")),
+    ("current_margin = 0.95", "current_margin = 1.2", ("amplifier.current_margin", "under 1")),
+    ("passes = 5", "passes = 2.5", ("amplifier.passes", "whole number")),
+    ("vicm = 0.45", "vicm = 0.6", ("amplifier.vicm", "outside vicm_range")),
+    ("tail_ua = [10.0, 40.0]", "tail_ua = [40.0, 10.0]", ("amplifier.tail_ua", "must be under")),
+    ("mirror = 0.4}", "mirror = 0.5}", ("amplifier.offset_shares", "more than 1")),
+    ("{pair = 0.35, ", "{", ("amplifier.offset_shares", "pair")),
+    ("[amplifier.role.mirror]", "[amplifier.role.mirrors]", ("amplifier.role.mirror", "missing")),
+    ("lengths = [0.5, 0.75, 1.0]", "lengths = [1.0, 0.5]", ("amplifier.role.cascode_n.lengths", "rise")),
+    ("lengths = [0.5, 0.75, 1.0]", "lengths = [0.1, 0.5]", ("amplifier.role.cascode_n.lengths", "under 0.15")),
+    ("moffout = {fingers = 2, length = 0.5}\n", "", ("amplifier.fixed.moffout", "missing")),
+    ('cell = "ota"\nvicm', 'cell = "amp"\nvicm', ("amplifier.cell", "no topology")),
+    ('[amplifier]\ncell = "ota"\n', "[amplifier]\n", ("amplifier.cell", "missing")),
+])
+def test_bad_amplifier_sections(old, new, words):
+    refused(changed(old, new), *words)
+
+
+# the command stops, names the key and writes nothing
+
+@pytest.fixture
+def build(tmp_path, tables_folder):
+    folder = tmp_path / "build"
+    (folder / "views/integrator").mkdir(parents=True)
+    (folder / "tables").symlink_to(tables_folder)
+    shutil.copy(ROOT / "designs/integrator/load.toml", folder / "views/integrator/load.toml")
+    return folder
+
+
+def stopped(tmp_path, build, text, capsys, *words):
+    request = tmp_path / "ota.toml"
+    request.write_text(text.replace('limits = "signoff/ota.limits.toml"',
+                                    f'limits = "{ROOT / "signoff/ota.limits.toml"}"'))
+    assert cli.main(["size", "--request", str(request), "--build", str(build)]) == 2
+    message = capsys.readouterr().err
+    for word in words:
+        assert word in message
+    assert not (build / "views/ota").exists()
+    return message
+
+
+def test_a_missing_key_stops(tmp_path, build, capsys):
+    stopped(tmp_path, build, changed("zero_ratio = 1.0\n", ""), capsys, "amplifier.zero_ratio", "missing")
+
+
+def test_a_negative_margin_stops(tmp_path, build, capsys):
+    stopped(tmp_path, build, changed("margin_deg = 5.0", "margin_deg = -5.0"), capsys, "amplifier.margin_deg")
+
+
+def test_the_kit_nokit_stops(tmp_path, build, capsys):
+    stopped(tmp_path, build, changed('kit = "sky130A"', 'kit = "nokit"'), capsys, "kit: nokit")
+
+
+def test_an_unreachable_offset_stops(tmp_path, build, capsys):
+    stopped(tmp_path, build, changed("offset_sigma_mv = 1.4", "offset_sigma_mv = 0.05"), capsys,
+            "amplifier.offset_sigma_mv", "fingers a side")
+
+
+def test_an_unreachable_sink_share_stops(tmp_path, build, capsys):
+    # the sinks' share alone shrunk, so that no length of their role reaches it
+    stopped(tmp_path, build, changed("{pair = 0.35, sinks = 0.25, mirror = 0.4}",
+                                     "{pair = 0.35, sinks = 0.0001, mirror = 0.4}"), capsys,
+            "amplifier.role.reference.lengths", "no length")
+
+
+def test_a_missing_load_view_stops(tmp_path, build, capsys):
+    (build / "views/integrator/load.toml").unlink()
+    stopped(tmp_path, build, REQUEST, capsys, "load.toml", "no such load view")
+
+
+# the offset budget by hand
+
+@pytest.fixture(scope="module")
+def nominal(tables_folder):
+    request = requests.read(ROOT / "designs/ota.toml", root=ROOT)
+    corners = sizing.Corners(request, tables_folder.parent)
+    tt = next(corner for corner in corners.corners if corner.name == "tt")
+    devices = corners.devices["tt"]
+    bias = amplifier.Bias(devices, COMMITTED, tt.vdd, COMMITTED.vicm, tt.vdd / 2, COMMITTED.ibias_ua * 1e-6)
+    return corners.passives, amplifier.SmallSignal(bias, sizing.circuit.DEVICES)
+
+
+def test_offset_terms_against_a_hand_calculation(nominal):
+    table, small = nominal
+    terms = amplifier.offset_terms(small, COMMITTED, table.device_sigma)
+    gm1 = small["m1"]["GM"]
+    hand = {}
+    for term, name, kind in (("pair", "m1", "pfet"), ("sinks", "m3a", "nfet"), ("mirror", "m5a", "pfet")):
+        device = COMMITTED.transistors[name]
+        gm_id = small[name]["GM"] / small[name]["ID"]
+        one = table.threshold_slope(kind) * table.gate_share(kind, gm_id) / math.sqrt(
+            device.fingers * device.width * device.length)
+        hand[term] = math.sqrt(2) * one * small[name]["GM"] / gm1
+    for term in hand:
+        assert terms[term] == pytest.approx(hand[term], rel=1e-9)
+    assert terms["total"] == pytest.approx(math.sqrt(sum(value**2 for value in hand.values())), rel=1e-9)
+
+    # the pair's term, from the pfet's 10.57 mV um threshold slope and its share in weak inversion
+    pair = COMMITTED.transistors["m1"]
+    assert terms["pair"] == pytest.approx(math.sqrt(2) * 10.57 * 0.93 / math.sqrt(pair.fingers * 0.35), rel=0.03)
+
+
+def test_the_committed_point_meets_its_budget(nominal):
+    table, small = nominal
+    budget = sizing.settings(tomllib.loads(REQUEST)).offset_sigma_mv
+    assert amplifier.offset_terms(small, COMMITTED, table.device_sigma)["total"] <= budget
