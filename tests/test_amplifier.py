@@ -1,0 +1,68 @@
+import pytest
+
+from rowgm import amplifier, lookup
+from rowgm.amplifier import ModelError
+
+NODES = [0.0, 0.1, 0.25, 0.6, 1.0]
+
+
+@pytest.fixture(scope="module")
+def devices(tables_folder):
+    return amplifier.Devices(*(lookup.Device(tables_folder / "tt" / f"{kind}.npz", kit="sky130A", device=kind,
+                                             corner="tt") for kind in ("nfet", "pfet")))
+
+
+# hermite
+
+def test_hermite_reproduces_its_nodes():
+    values = [1.0, -2.0, 0.5, 3.0, 2.5]
+    slopes = [4.0, -1.0, 0.0, 2.0, -3.0]
+    assert [amplifier.hermite(NODES, values, slopes, at) for at in NODES] == values
+
+
+def test_hermite_reproduces_a_straight_line():
+    values = [0.3 - 2 * x for x in NODES]
+    slopes = [-2.0] * len(NODES)
+    for at in (0.0, 0.03, 0.1, 0.17, 0.4, 0.6, 0.99, 1.0):
+        assert amplifier.hermite(NODES, values, slopes, at) == pytest.approx(0.3 - 2 * at, abs=1e-12), at
+
+
+# the gate for a current
+
+POINTS = [("nfet", 0.5, 0.4, 0.6, 0.0), ("nfet", 0.15, 0.6, 0.2, 0.0), ("nfet", 1.0, 0.8, 0.6, 0.2),
+          ("pfet", 0.5, 0.4, 0.6, 0.0), ("pfet", 0.35, 0.6, 0.3, 0.0), ("pfet", 1.0, 0.8, 0.6, 0.2)]
+
+
+@pytest.mark.parametrize("kind, length, vgs, vds, vsb", POINTS)
+def test_gate_for_inverts_current(devices, kind, length, vgs, vds, vsb):
+    assert vgs in devices.gates(kind)
+    current = devices.current(kind, length, vgs, vds, vsb)
+    assert current > 0
+    assert devices.gate_for(kind, current, length, vds, vsb) == pytest.approx(vgs, abs=1e-6)
+
+
+@pytest.mark.parametrize("kind", ["nfet", "pfet"])
+def test_gate_for_a_current_above_the_grid_fails(devices, kind):
+    top = devices.current(kind, 0.5, float(devices.gates(kind)[-1]), 0.6)
+    with pytest.raises(ModelError, match=f"{kind} at L 0.5 um: .* outside the table's VGS range"):
+        devices.gate_for(kind, 1.5 * top, 0.5, 0.6)
+
+
+@pytest.mark.parametrize("current", [0.0, -1e-6])
+def test_gate_for_no_current_fails(devices, current):
+    with pytest.raises(ModelError, match=f"pfet at L 0.5 um: a current of {current!r} A"):
+        devices.gate_for("pfet", current, 0.5, 0.6)
+
+
+# the unity-gain crossing
+
+@pytest.mark.parametrize("unity, start", [(1e6, 1e6), (23e6, 5e6), (4.7e3, 1e6)])
+def test_crossing_of_a_single_pole(unity, start):
+    assert amplifier.crossing(lambda frequency: unity / frequency, start) == pytest.approx(unity, rel=1e-6)
+
+
+@pytest.mark.parametrize("magnitude", [lambda frequency: 1e4, lambda frequency: 1e-2,
+                                       lambda frequency: 3e10 / frequency, lambda frequency: 0.5e3 / frequency])
+def test_no_crossing_in_range(magnitude):
+    # start 1e6 searches 1 kHz to 1 GHz
+    assert amplifier.crossing(magnitude, 1e6) is None
