@@ -55,8 +55,10 @@ def size_integrator(args):
 
 
 def size_amplifier(args):
-    files, text = sizing.run(args.request, args.build, report_to=lambda line: print(line, file=sys.stderr,
-                                                                                    flush=True))
+    if args.trade < 0:
+        raise sizing.SizingError(f"--trade: {args.trade} must be 0 or more")
+    files, text = sizing.run(args.request, args.build, lambda line: print(line, file=sys.stderr, flush=True),
+                             args.trade)
     _write_all(files)
     print(text)
     print(f"design point and predictions in {files[0][0].parent}")
@@ -162,6 +164,8 @@ def main(argv=None):
     step = commands.add_parser("size", help="the design point and its predictions from the tables and the integrator's load")
     step.add_argument("--request", default="designs/ota.toml")
     step.add_argument("--build", default="build")
+    step.add_argument("--trade", type=int, default=0,
+                      help="after sizing, this many designs from the least tail current up in 2 uA steps")
     step.set_defaults(run=size_amplifier)
     step = commands.add_parser("second-look", help="the sizing's slew, quiescent current and offset sigma against "
                                "the sign-off's runs at tt")
