@@ -14,7 +14,7 @@ import numpy as np
 from . import keys, kit as kits, rawfile
 from .lookup import pchip, pchip_slopes
 from .point import KITS, RESISTOR_WIDTHS, model_name
-from .tables import DEVICES, STEP, VOLTAGES, TableError, table_corners
+from .tables import DEVICES, DRAINS, STEP, TableError, table_corners
 
 FORMAT = 2
 NAME = "passives.toml"
@@ -33,6 +33,10 @@ DECADES = 0.25
 # each step, and in weak inversion its drain falls to 0.1 V, out of saturation. A diode then understates the share
 # that a saturated pair sees by up to 13 %.
 VDS = 0.6
+
+# the pairs' gates are swept over the tables' drain axis, 0 to 1.26 V, since at tt even the weakest density is
+# reached above 0 V
+GATES = DRAINS
 
 
 def densities(device):
@@ -103,8 +107,8 @@ def body_length_offset(path):
 
 def mismatch_deck(kit, corner, device, width, lengths, pairs, seed):
     """Every device of every pair has its drain held at VDS by its own source and its gate driven from node g, which
-    one dc sweep steps over the tables' VGS grid. The devices have their own drain and gate nodes, because with two
-    shared nodes ngspice took 2.2 s to reorder the matrix of 2000 devices."""
+    one dc sweep steps over GATES. The devices have their own drain and gate nodes, because with two shared nodes
+    ngspice took 2.2 s to reorder the matrix of 2000 devices."""
     name = KITS[kit][device]
     sign = 1 if device == "nfet" else -1
     title = f"{device} mismatch pairs at {corner.name}"
@@ -117,7 +121,7 @@ def mismatch_deck(kit, corner, device, width, lengths, pairs, seed):
             lines += [f"vd{k} d{k} 0 {sign * VDS:g}", f"eg{k} g{k} 0 g 0 1",
                       f"x{k} d{k} g{k} 0 0 {name} w={width:g} l={length:g} nf=1"]
             saves.append("save " + " ".join(f"@m.x{k}.m{name}[{quantity}]" for quantity in ("vth", "gm", "id")))
-    stop = sign * VOLTAGES[-1]
+    stop = sign * GATES[-1]
     lines += [".control", "set filetype=binary", *saves, "save v(g) v(slope)",
               f"dc vg 0 {stop:g} {sign * STEP:g}", "write sweep.raw", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -216,10 +220,10 @@ def collect_mismatch(folder, kit, device, width, lengths, pairs):
     where = str(path)
     (vectors,) = _plots(path, 1)
     sign = 1 if device == "nfet" else -1
-    count = VOLTAGES.size
+    count = GATES.size
     axis = sign * _vector(vectors, "g", where, count)
-    if np.abs(axis - VOLTAGES).max() > 1e-9:
-        raise PassivesError(f"{where}: the swept gate voltages are not the tables' grid")
+    if np.abs(axis - GATES).max() > 1e-9:
+        raise PassivesError(f"{where}: the swept gate voltages are not the pairs' grid")
     section = {"model": name, "width": width, "lengths": list(lengths), "pairs": pairs, "vds": VDS,
                "kit_slope": 1e3 * float(_vector(vectors, "slope", where, count)[0]), "densities": list(swept),
                "reference": REFERENCE[device]}

@@ -14,14 +14,16 @@ import numpy as np
 from . import kit as kits, rawfile
 from .point import KITS, model_name
 
-FORMAT = 1
+FORMAT = 2
 DEVICES = ("nfet", "pfet")
 LENGTHS = {
     "nfet": (0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0),
     "pfet": (0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0),
 }
 STEP = 0.02
-VOLTAGES = np.round(np.arange(64) * STEP, 2)
+# the gate axis starts below zero, because the pfet input pair runs at VSG < 0 at hot ff
+GATES = np.round(np.arange(-15, 64) * STEP, 2)
+DRAINS = np.round(np.arange(64) * STEP, 2)
 BODY = (0.0, 0.2, 0.4, 0.6)
 NOISE_VDS = 0.6
 NOISE_FREQUENCY = 1e3
@@ -90,17 +92,17 @@ def _deck(kit, corner, device, width, lengths, bodies, title):
     lines.append(f"alter vd dc = {sign * NOISE_VDS:g}")
     for body in bodies:
         lines.append(f"alter vb dc = {-sign * body:g}")
-        for vgs in VOLTAGES:
+        for vgs in GATES:
             lines += [f"alter vg dc = {sign * vgs:g}",
                       f"noise v(out) vg dec 1 {NOISE_FREQUENCY:g} {10 * NOISE_FREQUENCY:g} 1",
                       "setplot previous", "write noise.raw", "destroy all"]
 
     saved = [f"@m.x{k}.m{name}[{quantity}]" for k in range(len(lengths)) for quantity in SAVED]
     lines.append("save v(d) v(g) v(b) " + " ".join(saved))
-    stop = sign * VOLTAGES[-1]
     for body in bodies:
         lines += [f"alter vb dc = {-sign * body:g}",
-                  f"dc vd 0 {stop:g} {sign * STEP:g} vg 0 {stop:g} {sign * STEP:g}",
+                  f"dc vd 0 {sign * DRAINS[-1]:g} {sign * STEP:g} vg {sign * GATES[0]:g} {sign * GATES[-1]:g} "
+                  f"{sign * STEP:g}",
                   "write sweep.raw", "destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -117,7 +119,7 @@ def collect(folder, kit, device, lengths=None, bodies=BODY):
     name = model(kit, device)
     sign = 1 if device == "nfet" else -1
     lengths = LENGTHS[device] if lengths is None else lengths
-    grid = (len(lengths), len(bodies), len(VOLTAGES), len(VOLTAGES))
+    grid = (len(lengths), len(bodies), GATES.size, DRAINS.size)
     arrays = {quantity: np.empty(grid) for quantity in SWEPT}
 
     try:
@@ -127,11 +129,11 @@ def collect(folder, kit, device, lengths=None, bodies=BODY):
         raise TableError(str(error)) from None
     if len(sweeps) != len(bodies):
         raise TableError(f"{folder}/sweep.raw: {len(sweeps)} sweeps, expected {len(bodies)}")
-    if len(noises) != len(bodies) * len(VOLTAGES):
-        raise TableError(f"{folder}/noise.raw: {len(noises)} noise runs, expected {len(bodies) * len(VOLTAGES)}")
+    if len(noises) != len(bodies) * GATES.size:
+        raise TableError(f"{folder}/noise.raw: {len(noises)} noise runs, expected {len(bodies) * GATES.size}")
 
-    expected_gate = np.repeat(sign * VOLTAGES, len(VOLTAGES))
-    expected_drain = np.tile(sign * VOLTAGES, len(VOLTAGES))
+    expected_gate = np.repeat(sign * GATES, DRAINS.size)
+    expected_drain = np.tile(sign * DRAINS, GATES.size)
     for j, (plot, vectors) in enumerate(sweeps):
         where = f"{folder}/sweep.raw, sweep {j}"
         gate, drain, body = (_vector(vectors, key, where) for key in ("v(g)", "v(d)", "v(b)"))
@@ -147,7 +149,7 @@ def collect(folder, kit, device, lengths=None, bodies=BODY):
                 found = [vector for label, vector in vectors.items() if label.endswith(key) or label.endswith(key + ")")]
                 if len(found) != 1:
                     raise TableError(f"{where}: ngspice wrote no {key}")
-                raw[quantity] = found[0].reshape(len(VOLTAGES), len(VOLTAGES))
+                raw[quantity] = found[0].reshape(GATES.size, DRAINS.size)
             # BSIM4 reports both types with source-referred magnitudes; the overlap and junction parts are added so
             # that the gate and drain capacitances are what a node sees
             arrays["ID"][k, j] = raw["id"]
@@ -166,7 +168,7 @@ def collect(folder, kit, device, lengths=None, bodies=BODY):
     for quantity in NOISE:
         arrays[quantity] = np.empty(grid[:3])
     for index, (plot, vectors) in enumerate(noises):
-        j, g = divmod(index, len(VOLTAGES))
+        j, g = divmod(index, GATES.size)
         where = f"{folder}/noise.raw, run {index}"
         frequency = _vector(vectors, "frequency", where)
         if frequency.shape != (2,) or abs(frequency[0] - NOISE_FREQUENCY) > 1e-6 * NOISE_FREQUENCY:
@@ -199,7 +201,7 @@ def write(path, header, arrays, device):
     path.parent.mkdir(parents=True, exist_ok=True)
     buffer = io.BytesIO()
     np.savez(buffer, header=np.array(json.dumps(header, sort_keys=True)), L=np.array(LENGTHS[device]),
-             VGS=VOLTAGES, VDS=VOLTAGES, VSB=np.array(BODY), **arrays)
+             VGS=GATES, VDS=DRAINS, VSB=np.array(BODY), **arrays)
     temporary = path.with_name(path.name + ".part")
     temporary.write_bytes(buffer.getvalue())
     temporary.replace(path)
@@ -285,7 +287,7 @@ def read(path, kit=None, device=None, corner=None, finger_width=None):
         raise TableError(f"{path}: the header is garbled") from None
     if not isinstance(header, dict) or header.get("format") != FORMAT:
         raise TableError(f"{path}: header format {header.get('format') if isinstance(header, dict) else header!r}, "
-                         f"expected {FORMAT}")
+                         f"expected {FORMAT}; `rowgm tables` rebuilds it")
 
     for key, wanted in (("kit", kit), ("device", device), ("corner", corner), ("finger_width", finger_width)):
         if key not in header:
@@ -301,6 +303,11 @@ def read(path, kit=None, device=None, corner=None, finger_width=None):
         values = arrays[axis]
         if values.ndim != 1 or values.size < 2 or not np.all(np.diff(values) > 0):
             raise TableError(f"{path}: the {axis} axis is not rising")
+    for axis, wanted in (("VGS", GATES), ("VDS", DRAINS)):
+        values = arrays[axis]
+        if values.shape != wanted.shape or np.abs(values - wanted).max() > 1e-9:
+            raise TableError(f"{path}: the {axis} axis runs from {values[0]:g} to {values[-1]:g} V in {values.size} "
+                             f"points, but format {FORMAT} has {wanted[0]:g} to {wanted[-1]:g} V in {wanted.size}")
     shape = tuple(arrays[axis].size for axis in ("L", "VSB", "VGS", "VDS"))
     for quantity in SWEPT + NOISE:
         if quantity not in arrays:

@@ -11,7 +11,8 @@ CORNERS = ("tt", "ss", "ss_cold", "ff")
 
 def synthetic(build, monkeypatch):
     """A coarse grid of an EKV-like device at every corner, so that the charts need no ngspice."""
-    monkeypatch.setattr(tables, "VOLTAGES", np.round(np.arange(22) * 0.06, 2))
+    monkeypatch.setattr(tables, "GATES", np.round(np.arange(-5, 22) * 0.06, 2))
+    monkeypatch.setattr(tables, "DRAINS", np.round(np.arange(22) * 0.06, 2))
     monkeypatch.setitem(tables.LENGTHS, "nfet", (0.15, 0.5, 1.0, 4.0))
     monkeypatch.setitem(tables.LENGTHS, "pfet", (0.35, 0.5, 1.0, 4.0))
     thermal = 0.0259
@@ -19,15 +20,15 @@ def synthetic(build, monkeypatch):
         for device in tables.DEVICES:
             length = np.array(tables.LENGTHS[device])[:, None, None, None]
             body = np.array(tables.BODY)[None, :, None, None]
-            gate = tables.VOLTAGES[None, None, :, None]
-            drain = tables.VOLTAGES[None, None, None, :]
+            gate = tables.GATES[None, None, :, None]
+            drain = tables.DRAINS[None, None, None, :]
             threshold = 0.4 + 0.02 * number + 0.1 * body
             overdrive = np.log1p(np.exp((gate - threshold) / (2.6 * thermal)))
             current = 3e-4 / length * overdrive ** 2 * (1 - np.exp(-drain / thermal)) * (1 + 0.1 * drain / length)
             arrays = {quantity: np.full(current.shape, 1e-15) for quantity in tables.SWEPT}
             arrays["ID"] = current
-            arrays["GM"] = np.gradient(current, tables.VOLTAGES, axis=2)
-            arrays["GDS"] = np.gradient(current, tables.VOLTAGES, axis=3)
+            arrays["GM"] = np.gradient(current, tables.GATES, axis=2)
+            arrays["GDS"] = np.gradient(current, tables.DRAINS, axis=3)
             for quantity in tables.NOISE:
                 arrays[quantity] = np.full(current.shape[:3], 1e-24)
             header = tables.header_of("sky130A", kit.Corner(corner, corner[:2], 1.2, 27), device, 1.0, "45")

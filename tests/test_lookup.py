@@ -35,7 +35,7 @@ def gm_id_of(x):
 def synthetic(path, device="nfet", leakage=0.0, kit="sky130A"):
     """A table of the grid's shape filled from the closed-form finger."""
     lengths = np.array(tables.LENGTHS[device])
-    grid = np.meshgrid(lengths, np.array(tables.BODY), tables.VOLTAGES, tables.VOLTAGES, indexing="ij")
+    grid = np.meshgrid(lengths, np.array(tables.BODY), tables.GATES, tables.DRAINS, indexing="ij")
     length, body, gate, drain = grid
     thresholds = np.vectorize(threshold)(body)
     x = (gate - thresholds) / (2 * SLOPE * THERMAL)
@@ -126,7 +126,8 @@ def test_the_falling_side_is_taken_wherever_the_peak_lies(tmp_path):
     (0.149, 0.6, 0.6, 0.0, "L 0.149 um is outside"),
     (8.001, 0.6, 0.6, 0.0, "L 8.001 um is outside"),
     (0.6, 0.6, 0.6, 0.0, "L 0.6 um is not one of the table's lengths"),
-    (1.0, -0.001, 0.6, 0.0, "VGS -0.001 V is outside"),
+    (1.0, -0.301, 0.6, 0.0, "VGS -0.301 V is outside"),
+    (1.0, -0.32, 0.6, 0.0, "VGS -0.32 V is outside the table's -0.3 to 1.26 V"),
     (1.0, 1.261, 0.6, 0.0, "VGS 1.261 V is outside"),
     (1.0, 0.6, -0.001, 0.0, "VDS -0.001 V is outside"),
     (1.0, 0.6, 1.261, 0.0, "VDS 1.261 V is outside"),
@@ -139,8 +140,11 @@ def test_just_outside_each_axis(table, length, vgs, vds, vsb, axis):
 
 
 def test_edges_of_each_axis_are_inside(table):
-    for length, vgs, vds, vsb in ((0.15, 0.0, 0.0, 0.0), (8.0, 1.26, 1.26, 0.6)):
+    for length, vgs, vds, vsb in ((0.15, -0.3, 0.0, 0.0), (8.0, 1.26, 1.26, 0.6)):
         table.at("ID", length, vgs, vds, vsb)
+    current, _, _ = ekv(-0.3, 0.6, 0.0, 1.0)
+    assert table.at("ID", 1.0, -0.3, 0.6) == pytest.approx(current, rel=1e-9)
+    assert table.noise("STH", 1.0, -0.3) == pytest.approx(1e-24)
 
 
 def test_body_voltage_is_smooth_across_the_middle_of_the_grid(table):

@@ -17,8 +17,9 @@ CASES = ROOT / "tests/cases/tables"
 
 
 def corner_named(name):
-    limits = request.read(ROOT / "designs/ota.toml").limits
-    return next(corner for corner in kit.corners(ROOT / limits) if corner.name == name)
+    the_request = request.read(ROOT / "designs/ota.toml", ROOT)
+    the_request = dataclasses.replace(the_request, limits=ROOT / the_request.limits)
+    return next(corner for corner in tables.table_corners(the_request) if corner.name == name)
 
 
 def direct(folder, corner, device, length, fingers, vgs, vds, vsb):
@@ -109,6 +110,25 @@ def test_thermal_noise_against_a_loaded_drain(tables_folder, tmp_path, corner, d
     assert table.noise("STH", length, vgs) == pytest.approx(channel, rel=0.03)
 
 
+def test_the_gate_axis_runs_below_zero(tables_folder):
+    table = lookup.Device(tables_folder / "ff_hot/pfet.npz")
+    assert table.gates.size == 79 and table.gates[0] == -0.3 and table.gates[-1] == 1.26
+    assert table.drains.size == 64 and table.drains[0] == 0.0 and table.drains[-1] == 1.26
+    assert 0 < table.at("ID", 0.35, -0.3, 0.33) < table.at("ID", 0.35, 0.0, 0.33)
+    assert table.noise("STH", 0.35, -0.3) > 0 and table.noise("SFL", 0.35, -0.3) > 0
+    with pytest.raises(TableError, match=re.escape("VGS -0.32 V is outside the table's -0.3 to 1.26 V")):
+        table.at("ID", 0.35, -0.32, 0.33)
+    with pytest.raises(TableError, match="VGS -0.32 V is outside"):
+        table.noise("STH", 0.35, -0.32)
+
+
+def test_the_deck_sweeps_the_gate_from_below_zero(library):
+    deck = tables.deck("sky130A", corner_named("ff_hot"), "pfet", 1.0)
+    assert deck.count("dc vd 0 -1.26 -0.02 vg 0.3 -1.26 -0.02\n") == len(tables.BODY)
+    assert deck.count("noise v(out)") == len(tables.BODY) * 79
+    assert deck.count("alter vg dc = 0.3\n") == len(tables.BODY)
+
+
 def test_the_extra_corner_is_planned(tmp_path):
     the_request = request.read(ROOT / "designs/ota.toml", ROOT)
     the_request = dataclasses.replace(the_request, limits=ROOT / the_request.limits)
@@ -136,8 +156,9 @@ def test_pfet_values_are_source_referred_magnitudes(tables_folder):
     assert header["sign"] == "source-referred magnitudes for both types"
     saturated = arrays["ID"][:, 0, -1, -1]
     assert np.all(saturated > 1e-6)
-    assert np.all(arrays["VTH"][:, 0, 32, 32] > 0.2)
-    assert np.all(arrays["GM"][:, 0, 32, 32] > 0)
+    gate = int(np.argmin(np.abs(arrays["VGS"] - 0.64)))
+    assert np.all(arrays["VTH"][:, 0, gate, 32] > 0.2)
+    assert np.all(arrays["GM"][:, 0, gate, 32] > 0)
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: the kit's models change with finger width within a bin, so "
@@ -208,6 +229,26 @@ def test_a_table_of_another_corner_or_width(good_table):
         tables.read(good_table, corner="ss")
     with pytest.raises(TableError, match="names finger_width 1.0, expected 2.0"):
         tables.read(good_table, finger_width=2.0)
+
+
+def test_a_table_of_format_1(good_table):
+    rewrite(good_table, header=lambda header: {**header, "format": 1})
+    with pytest.raises(TableError, match="header format 1, expected 2; `rowgm tables` rebuilds it"):
+        tables.read(good_table)
+
+
+def test_a_gate_axis_from_zero(good_table):
+    with np.load(good_table) as stored:
+        arrays = {key: stored[key] for key in stored.files}
+    keep = arrays["VGS"] >= 0
+    arrays["VGS"] = arrays["VGS"][keep]
+    for quantity in tables.SWEPT + tables.NOISE:
+        arrays[quantity] = arrays[quantity][:, :, keep]
+    with open(good_table, "wb") as handle:
+        np.savez(handle, **arrays)
+    with pytest.raises(TableError, match=re.escape("the VGS axis runs from 0 to 1.26 V in 64 points, but format 2 "
+                                                   "has -0.3 to 1.26 V in 79")):
+        tables.read(good_table)
 
 
 def test_a_table_without_a_quantity(good_table):
