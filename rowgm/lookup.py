@@ -111,18 +111,22 @@ class Device:
         return float(pchip(self.gates, curve, vgs))
 
     def bias(self, gm_id, length, vds, vsb=0.0):
-        """VGS and every quantity where gm/ID has the asked value, on the side of the curve above its peak."""
+        """VGS and every quantity where gm/ID has the asked value, on the side of the curve above its peak. The peak
+        is taken where the steady fall that ends at the top of the VGS axis begins, and not at the largest gm/ID,
+        because below 0 V in deep weak inversion gm/ID is flat and its values wiggle by up to 6e-8 of their size at
+        ss_cold."""
         if not (isinstance(gm_id, (int, float)) and math.isfinite(gm_id)) or gm_id <= 0:
             raise TableError(f"gm/ID {gm_id!r} must be a number above zero")
         curves = self.curves(length, vds, vsb)
         current = curves["ID"]
-        if np.any(current <= 0):
-            raise TableError(f"{self.path}: ID is not positive along VGS at L {length:g} um, VDS {vds:g} V")
-        ratio = curves["GM"] / current
-        peak = int(np.argmax(ratio))
+        with np.errstate(divide="ignore", invalid="ignore"):
+            ratio = curves["GM"] / current
+        peak = ratio.size - 1
+        while peak > 0 and current[peak - 1] > 0 and ratio[peak - 1] > ratio[peak]:
+            peak -= 1
         falling = ratio[peak:]
-        if falling.size < 2 or np.any(np.diff(falling) >= 0):
-            raise TableError(f"{self.path}: gm/ID does not fall steadily above its peak at L {length:g} um, "
+        if falling.size < 2 or current[-1] <= 0:
+            raise TableError(f"{self.path}: gm/ID does not fall at the top of the VGS axis at L {length:g} um, "
                              f"VDS {vds:g} V, VSB {vsb:g} V")
         high, low = falling[0], falling[-1]
         if gm_id > high + SLACK or gm_id < low - SLACK:

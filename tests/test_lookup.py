@@ -1,3 +1,4 @@
+import copy
 import math
 
 import numpy as np
@@ -120,6 +121,73 @@ def test_the_falling_side_is_taken_wherever_the_peak_lies(tmp_path):
         assert found["VGS"] > device.gates[int(np.argmax(ratio))]
     assert np.argmax(plain.curves(1.0, 0.6)["GM"] / plain.curves(1.0, 0.6)["ID"]) == 0
     assert np.argmax(floored.curves(1.0, 0.6)["GM"] / floored.curves(1.0, 0.6)["ID"]) > 0
+
+
+def from_zero(device):
+    """The same table on the gate axis of format 1, which started at 0 V."""
+    cut = copy.copy(device)
+    kept = device.gates >= 0
+    cut.gates = device.gates[kept]
+    cut.arrays = {key: values[:, :, kept] if key in tables.SWEPT + tables.NOISE else values
+                  for key, values in device.arrays.items()}
+    return cut
+
+
+@pytest.mark.parametrize("leakage, gm_id", [(0.0, 6.0), (0.0, 12.0), (0.0, 18.0), (0.0, 24.0), (0.0, 15.0),
+                                            (1e-9, 15.0)])
+def test_gm_id_lookups_are_those_of_the_gate_axis_from_zero(tmp_path, leakage, gm_id):
+    device = lookup.Device(synthetic(tmp_path / "nfet.npz", leakage=leakage))
+    found = device.bias(gm_id, 1.0, 0.6)
+    before = from_zero(device).bias(gm_id, 1.0, 0.6)
+    assert found.keys() == before.keys()
+    for quantity, value in before.items():
+        assert found[quantity] == pytest.approx(value, rel=1e-9), quantity
+
+
+def edited(path, gm_of):
+    """A synthetic table whose GM is replaced by gm_of(arrays)."""
+    header, arrays = tables.read(path)
+    arrays["GM"] = gm_of(arrays)
+    tables.write(path, header, {key: arrays[key] for key in tables.SWEPT + tables.NOISE}, header["device"])
+    return lookup.Device(path)
+
+
+def test_a_spurious_peak_below_zero_is_passed_over(tmp_path):
+    # gm/ID of 60 below -0.2 V, far over the peak of weak inversion and cut off from it by the rising side of the
+    # leakage floor
+    floored = lookup.Device(synthetic(tmp_path / "floored.npz", leakage=1e-9))
+    deep = (floored.gates <= -0.2)[None, None, :, None]
+    spurious = edited(synthetic(tmp_path / "spurious.npz", leakage=1e-9),
+                      lambda arrays: np.where(deep, 60 * arrays["ID"], arrays["GM"]))
+    curves = spurious.curves(1.0, 0.6)
+    ratio = curves["GM"] / curves["ID"]
+    assert spurious.gates[int(np.argmax(ratio))] < 0 and ratio.max() == pytest.approx(60)
+    for gm_id in (15.0, 25.0):
+        assert spurious.bias(gm_id, 1.0, 0.6) == floored.bias(gm_id, 1.0, 0.6)
+    with pytest.raises(TableError, match="gm/ID 40 1/V is outside"):
+        spurious.bias(40.0, 1.0, 0.6)
+
+
+def test_a_plateau_that_wiggles_below_zero(tmp_path):
+    # the fourth point rises over the third, as rounding makes it at ss_cold, so the largest gm/ID (at -0.3 V) is
+    # not followed by a steady fall
+    def wiggle(arrays):
+        ratio = arrays["GM"] / arrays["ID"]
+        gm = arrays["GM"].copy()
+        gm[:, :, 3] = arrays["ID"][:, :, 3] * (ratio[:, :, 0] + ratio[:, :, 2]) / 2
+        return gm
+
+    plain = lookup.Device(synthetic(tmp_path / "plain.npz"))
+    wiggled = edited(synthetic(tmp_path / "wiggled.npz"), wiggle)
+    curves = wiggled.curves(1.0, 0.6)
+    ratio = curves["GM"] / curves["ID"]
+    assert np.argmax(ratio) == 0 and ratio[3] > ratio[2]
+    found = wiggled.bias(float(ratio[3]), 1.0, 0.6)
+    assert found["VGS"] == pytest.approx(wiggled.gates[3], abs=1e-9)
+    for gm_id in (15.0, 25.0):
+        assert wiggled.bias(gm_id, 1.0, 0.6) == plain.bias(gm_id, 1.0, 0.6)
+    with pytest.raises(TableError, match="is outside"):
+        wiggled.bias(float(ratio[0]), 1.0, 0.6)
 
 
 @pytest.mark.parametrize("length, vgs, vds, vsb, axis", [
