@@ -47,6 +47,7 @@ def direct(folder, corner, device, length, fingers, vgs, vds, vsb):
     ("tt", "nfet", 0.15, 2, 1.14, 0.031, 0.0),
     ("tt", "nfet", 0.15, 2, 0.75, 0.02, 0.45),
     ("ss_cold", "nfet", 0.15, 2, 0.69, 0.02, 0.45),
+    ("ff_hot", "pfet", 0.35, 750, -0.05, 0.33, 0.0),
 ])
 def test_lookup_against_a_direct_operating_point(tables_folder, tmp_path, corner, device, length, fingers, vgs,
                                                  vds, vsb):
@@ -86,7 +87,9 @@ def test_gate_and_drain_capacitance_against_an_ac_analysis(tables_folder, tmp_pa
         assert looked_up == pytest.approx(measured, rel=0.02)
 
 
-@pytest.mark.parametrize("corner, device, length, vgs", [("tt", "nfet", 1.0, 0.6), ("tt", "pfet", 0.5, 0.56)])
+@pytest.mark.parametrize("corner, device, length, vgs", [
+    ("tt", "nfet", 1.0, 0.6), ("tt", "pfet", 0.5, 0.56), ("ff_hot", "pfet", 0.35, -0.05),
+])
 def test_thermal_noise_against_a_loaded_drain(tables_folder, tmp_path, corner, device, length, vgs):
     # a second circuit: the drain is loaded by a resistor, and the channel's noise is read as a voltage there
     table = lookup.Device(tables_folder / corner / f"{device}.npz")
@@ -158,6 +161,14 @@ def test_the_gate_axis_runs_below_zero(tables_folder):
         table.at("ID", 0.35, -0.32, 0.33)
     with pytest.raises(TableError, match="VGS -0.32 V is outside"):
         table.noise("STH", 0.35, -0.32)
+
+
+def test_the_input_pair_at_hot_ff_lies_inside_the_gate_axis(tables_folder):
+    # a finger of the pair carries 12 to 17 nA, between the currents at VSG = -0.3 V and 0 V
+    table = lookup.Device(tables_folder / "ff_hot/pfet.npz")
+    assert table.at("ID", 0.35, -0.3, 0.33) < 12e-9 and table.at("ID", 0.35, 0.0, 0.33) > 17e-9
+    gm_id = table.at("GM", 0.35, -0.05, 0.33) / table.at("ID", 0.35, -0.05, 0.33)
+    assert table.bias(gm_id, 0.35, 0.33)["VGS"] == pytest.approx(-0.05, abs=1e-3)
 
 
 def test_the_deck_sweeps_the_gate_from_below_zero(library):
