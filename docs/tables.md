@@ -22,19 +22,24 @@ The locked ff corner is cold, but the sign-off's ac rows are also run at 85 C an
 |---|---|
 | L, nfet | 0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1, 1.5, 2, 3, 4, 6, 8 um |
 | L, pfet | 0.35, 0.5, 0.75, 1, 1.5, 2, 3, 4, 6, 8 um |
-| VGS, VDS | 0 to 1.26 V in 20 mV steps (64 points each) |
+| VGS | -0.3 to 1.26 V in 20 mV steps (79 points) |
+| VDS | 0 to 1.26 V in 20 mV steps (64 points) |
 | VSB | 0, 0.2, 0.4, 0.6 V |
 | W | one finger of 1 um (nf = 1), and one of 2 um at tt |
 
-The pfet is swept with negative voltages, and its table holds source-referred magnitudes, so that its VGS axis is VSG and its ID is the current out of the drain.
+The pfet is swept with negative voltages, and its table holds source-referred magnitudes, so that its VGS axis is VSG and its ID is the current out of the drain. A negative VSG therefore means that the gate is above the source.
+
+The VGS axis starts below zero because the amplifier's input pair runs there at ff_hot. The offset budget sizes the pair at about 700 to 800 pfet_01v8_lvt fingers of 1 x 0.35 um a side, with the body at the source, at 10 to 14 uA a side, so each finger carries 12 to 17 nA. At ff_hot one such finger already carries 125.2 nA at VSG = 0, VSD = 0.33 V and VSB = 0 (`.venv/bin/python -c "from rowgm import lookup; print(lookup.Device('build/tables/ff_hot/pfet.npz').at('ID', 0.35, 0.0, 0.33))"` on the tables of `.venv/bin/rowgm tables --jobs 4` at 4c465fd, and an ngspice operating point of the finger gives the same to within 0.001 %). By the same lookup, the pair's fingers reach their current at VSG = -0.14 to -0.12 V, at gm/ID 18.5 to 19, which the format 1 tables (VGS from 0 V) could not reach. The rowgm architecture (section Device tables) gives the VGS axis as 0 to 1.26 V, and rowgm starts it at -0.3 V for this pair.
+
+From VGS = 0 up, the format 2 tables agree with the format 1 tables built at 7343eb6 to within 2e-11 of each value at VDS above 0, and 65 % of the ID values are bit-identical. STH and SFL are bit-identical. At VDS = 0 the capacitances moved by up to 0.8 % of their largest value (CGB of the ss nfet, L = 8 um, VSB = 0, VGS = 0), because the first point of each drain sweep now follows the solution at the VGS point below (see Benchmark). The two builds were compared with a script that is not committed.
 
 The rowgm architecture (section Device tables) lists VSB 0, 0.2 and 0.4 V. rowgm adds 0.6 V because the integrator's top-plate switches are nfet_01v8_lvt devices with the source at the amplifier's input common mode and the body at VSS, so they sit at VSB = VICM = 0.45 V, which lies beyond 0.4 V. The values at 0, 0.2 and 0.4 V are bit-identical to those of the three-point tables built at edbcb67, so the charts, which are drawn at VSB = 0, were not redrawn.
 
 ## Build
 
-One ngspice process is run for each device and corner, in its own run folder under build/tables/runs and with one thread. Up to `--jobs` processes run at a time (by default, the cores that the command may use), and the command reports each device and corner as it is done. The ten tables and the passives table took 22.0 s on 2 cores, the median of three runs from 20.6 to 22.6 s (`taskset -c 4,5 .venv/bin/rowgm tables` at f275827, 15 processes). Three runs of the same build at edbcb67, with three body voltages (`taskset -c 4,5 python -m rowgm tables` in a checkout of that commit), alternated with these and took 18.6 s (17.1 to 20.1 s). The twelve tables and the passives table, with ff_hot and the swept mismatch pairs, took 16.6 s with 4 workers on the 8-core machine, the median of three runs from 15.6 to 16.9 s (`.venv/bin/rowgm tables --jobs 4` at f7ea325, 17 processes, load average 2 to 4). Three runs of 0eccf21, without either, alternated with these and took 11.1 s (11.0 to 12.9 s). The nfet's mismatch sweep is the longest process (10.7 s on its own), so the passives runs are queued ahead of the tables. Every length is its own instance on shared ideal sources, because the kit picks a model bin for each instance when the netlist is read, and an altered length would keep the old bin. The drain current is sensed by a 0 V source and turned into the voltage of node out by a 1 ohm current-controlled source.
+One ngspice process is run for each device and corner, in its own run folder under build/tables/runs and with one thread. Up to `--jobs` processes run at a time (by default, the cores that the command may use), and the command reports each device and corner as it is done. The ten tables and the passives table took 22.0 s on 2 cores, the median of three runs from 20.6 to 22.6 s (`taskset -c 4,5 .venv/bin/rowgm tables` at f275827, 15 processes). Three runs of the same build at edbcb67, with three body voltages (`taskset -c 4,5 python -m rowgm tables` in a checkout of that commit), alternated with these and took 18.6 s (17.1 to 20.1 s). The twelve tables and the passives table, with ff_hot and the swept mismatch pairs, took 16.6 s with 4 workers on the 8-core machine, the median of three runs from 15.6 to 16.9 s (`.venv/bin/rowgm tables --jobs 4` at f7ea325, 17 processes, load average 2 to 4). Three runs of 0eccf21, without either, alternated with these and took 11.1 s (11.0 to 12.9 s). With the VGS axis from -0.3 V (format 2), the same build took 17.0 s, the median of three runs from 16.9 to 17.1 s (`.venv/bin/rowgm tables --jobs 4` at 4c465fd, load average 1.9 to 3.4). Three runs of 7343eb6 (`python -m rowgm tables --jobs 4` in a checkout of that commit) alternated with these and took 14.7 s (14.5 to 15.8 s). The nfet's mismatch sweep is the longest process (10.7 s on its own), so the passives runs are queued ahead of the tables. Every length is its own instance on shared ideal sources, because the kit picks a model bin for each instance when the netlist is read, and an altered length would keep the old bin. The drain current is sensed by a 0 V source and turned into the voltage of node out by a 1 ohm current-controlled source.
 
-The control script loops over the four body voltages twice. It first runs the noise analyses, one for each VGS point at VDS = 0.6 V, and then one 64 x 64 dc sweep of VDS (inner) and VGS for each body voltage. The noise runs come first because a save statement would drop the per-device noise vectors. The raw files are deleted once the table is written, and the deck (run.sp) and the log (run.log) are kept.
+The control script loops over the four body voltages twice. It first runs the noise analyses, one for each of the 79 VGS points at VDS = 0.6 V, and then one dc sweep of the 64 VDS points (inner) and the 79 VGS points for each body voltage. The noise runs come first because a save statement would drop the per-device noise vectors. The raw files are deleted once the table is written, and the deck (run.sp) and the log (run.log) are kept.
 
 ## Quantities
 
@@ -56,6 +61,8 @@ Each quantity is taken from BSIM4's operating-point values of the instance. The 
 
 The noise analysis takes the gate source as input and v(out) as output. With the 1 ohm transresistance, ngspice's per-device output contributions are drain-current densities in A/rtHz. STH and SFL are given at VDS = 0.6 V only.
 
+The noise runs cover the VGS points below zero, and their densities are kept as ngspice gives them. Every one is above zero and finite. The kit's models use BSIM4's holistic thermal noise (tnoimod = 1), whose density falls with the square of ID in deep weak inversion, so STH there lies far under the shot noise 2qID. For the 1 um nfet at tt and VSB = 0, STH is 0.02 of 2qID at VGS = 0 and 3e-6 of it at -0.3 V. At the input pair's bias at ff_hot (0.35 um, VSG = -0.14 to -0.12 V) it is 0.67 to 0.70 of 2qID, and the loaded-drain second look at VSG = -0.05 V agrees with the table (see Second looks).
+
 Note that CGB comes out slightly negative at high VGS (from 0.78 V for the pfet and 1.04 V for the nfet), and CGS and CSS are negative at some points of the VDS = 0 column. The capacitances of that column also depend on the other instances of the netlist (see Benchmark).
 
 ## File format
@@ -76,7 +83,7 @@ A table is a NumPy .npz archive, written to a .part file and then renamed.
 
 | header key | content |
 |---|---|
-| format | 1 |
+| format | 2 |
 | kit, device, model | sky130A, nfet or pfet, the kit's model name |
 | corner, process, temperature, vdd, res, cap | the corner as locked |
 | finger_width, fingers | the finger width in um, and 1 |
@@ -85,7 +92,7 @@ A table is a NumPy .npz archive, written to a .part file and then renamed.
 | noise | vds = 0.6, frequency = 1000 |
 | sign | source-referred magnitudes for both types |
 
-`tables.read(path, kit, device, corner, finger_width)` returns the header and the arrays. It raises TableError, naming the file, when the table is missing, unreadable or of another format, when the header names another kit, device, corner or finger width than asked, when an axis is not rising, or when a quantity has the wrong shape or values that are not finite.
+`tables.read(path, kit, device, corner, finger_width)` returns the header and the arrays. It raises TableError, naming the file, when the table is missing, unreadable or of another format, when the header names another kit, device, corner or finger width than asked, when an axis is not rising, when the VGS or VDS axis is not that of the format, or when a quantity has the wrong shape or values that are not finite. A format 1 table, whose VGS axis started at 0 V, is refused with a message that names its format and asks for `rowgm tables`.
 
 ## Passives and matching table
 
@@ -101,7 +108,7 @@ SETTING is nominal, high or low.
 
 ### Mismatch
 
-Every device of a pair has its drain held at VDS = 0.6 V by its own source and its gate driven from one node, which the dc sweep steps over the tables' VGS grid. A device's VGS at a current is found on its own swept curve, on the monotone cubic of the logarithm of ID against VGS, and its gm/ID and threshold are interpolated at that VGS. The currents are given as densities ID L / W in A per square, in quarter decades from 3e-5 to 9.5e-9 for the nfet (15 densities) and from 1e-5 to 1e-10 for the pfet (21 densities). Every density is read from the same sweep, so all of them see the same draws. gate_per_threshold is the slope of the fit of the pairs' VGS steps to their threshold steps, which is the share of a threshold step that reaches VGS at constant current.
+Every device of a pair has its drain held at VDS = 0.6 V by its own source and its gate driven from one node, which the dc sweep steps from 0 to 1.26 V in 20 mV steps (the tables' VDS axis). The gates are not swept below zero, because at tt even the weakest density is reached above VGS = 0, so the passives table did not change when the tables' VGS axis went below zero. A device's VGS at a current is found on its own swept curve, on the monotone cubic of the logarithm of ID against VGS, and its gm/ID and threshold are interpolated at that VGS. The currents are given as densities ID L / W in A per square, in quarter decades from 3e-5 to 9.5e-9 for the nfet (15 densities) and from 1e-5 to 1e-10 for the pfet (21 densities). Every density is read from the same sweep, so all of them see the same draws. gate_per_threshold is the slope of the fit of the pairs' VGS steps to their threshold steps, which is the share of a threshold step that reaches VGS at constant current.
 
 The pairs are not diode-connected, because a diode's drain follows its gate and its output conductance then takes part of each step. In weak inversion a diode's drain also falls to about 0.1 V, out of saturation. A probe of 300 pfet pairs at 1 x 1 um read a share of 0.815 for diodes against 0.942 with the drain held at VSD = 0.4 V at 1e-10 A per square (gm/ID 26), 0.892 against 0.923 at 1e-8 (gm/ID 19.4) and 0.810 against 0.823 at 1e-6. Holding the drain at 0.8 V instead moved the share by 0.4 % at most. The probe was run at 15617bc with a script that is not committed.
 
@@ -152,22 +159,24 @@ The MIM model has no temperature term, and the three temperatures give equal val
 | VDS, VGS | monotone cubic (Fritsch-Carlson) |
 | gm/ID | monotone cubic of VGS against gm/ID, on the side of the curve above its peak |
 
+The peak of gm/ID is where the steady fall that ends at the top of the VGS axis begins, and not the largest value of the curve. Below zero, in deep weak inversion, gm/ID is flat, and at ss_cold its values rise and fall by up to 6e-8 of their size. On 360 grid curves of the ss_cold tables the largest value lies at VGS = -0.3 V while the steady fall begins between -0.28 and -0.2 V, and bias() would fail on those curves if it took the largest value as the peak, as it did with format 1. At the lengths and the drain and body voltages of the direct operating points below, bias() at gm/ID 5 to 20 gives the VGS and ID that the lookup at 7343eb6 gave on its format 1 tables, to within 1e-9 (tests/test_tables.py).
+
 The kit's models start a new parameter set (bin) at most of the table's lengths, so a quantity jumps at a grid length and a curve drawn between two grid lengths crosses a bin that neither end belongs to. A probe at lengths between the grid's (0.3, 0.6, 1.2, 2.5 and 5 um) against direct operating points missed by up to 5.3 % in ID and 7.7 % in gds, so lengths are chosen from the grid. In the same probe a linear step in VSB missed ID by up to 12 % in moderate inversion, and a linear step in VDS missed gds by 2.2 % at the edge of saturation, so both are curved as above. The probe was run on the tables of 0f1f198 and is not committed.
 
 With the fourth body voltage, a cubic through all four was compared with a quadratic through the three nearest, against direct operating points at VSB 0.13, 0.31, 0.45 and 0.55 V. The points were the 7 x 0.75 um nfet and the 5 x 1.5 um pfet of the second looks at tt, the 3 x 0.35 um pfet at ss_cold, a 3 x 2 um nfet at ss, a 2 x 4 um pfet in weak inversion at ff, and the top-plate switch's bias (2 x 0.15 um nfet at VDS = 0.02 V, with VGS = 0.75 V at tt and 0.69 V at ss_cold). The cubic missed ID, gm and gds by at most 0.11 % and the quadratic by at most 0.20 %. The quadratic also jumps at 0.3 V, where its three points change, by up to 1.4 % in ID, 2.5 % in gm and 3.8 % in gds over all the tables, and neither overshoots the grid values by more than 0.24 %. The lookup therefore takes the cubic. The weak-inversion pfet (0.07 to 1 nA) is left out of both figures. It missed ID by up to 3.2 % (cubic) and 3.3 % (quadratic), because the operating point's drain current holds the drain junction's current (ibd, 1.3 pA at VSD = 0.66 V and VSB = 0.6 V), which the table's ID (BSIM4's id) does not. This probe was run at f275827 on the tables of that commit and is not committed.
 
-A value outside an axis, a length between the grid's and a gm/ID beyond the curve raise TableError with the axis and the value, and nothing is extrapolated.
+A value outside an axis, a length between the grid's and a gm/ID beyond the curve raise TableError with the axis and the value (for example "VGS -0.32 V is outside the table's -0.3 to 1.26 V"), and nothing is extrapolated.
 
 ## Second looks
 
-Each kind of table figure is compared once with a second ngspice run of another circuit, in tests/test_tables.py. The figures are from `taskset -c 4,5 .venv/bin/python -m pytest -s -q tests/test_tables.py` at f275827, on tables that `taskset -c 4,5 .venv/bin/rowgm tables` built at f275827.
+Each kind of table figure is compared once with a second ngspice run of another circuit, in tests/test_tables.py. The figures are from `.venv/bin/python -m pytest -s -q tests/test_tables.py` at 3113abd, on tables that `.venv/bin/rowgm tables --jobs 4` built at 4c465fd. They are the same as at f275827, before the VGS axis went below zero.
 
 | figure | second run | points | largest difference |
 |---|---|---|---|
-| ID, gm, gds of N fingers | op of N one-finger instances, as the netlister writes them, at a bias off the grid (VGS, VDS and VSB between grid points) | 7 x 0.75 um nfet and 5 x 1.5 um pfet at tt, 3 x 0.35 um pfet at ss_cold, 2 x 0.15 um nfet in triode at VSB = 0, and the top-plate switch's bias (2 x 0.15 um nfet at VSB = 0.45 V and VDS = 0.02 V, VGS = 0.75 V at tt and 0.69 V at ss_cold) | 0.10 % (gds of the switch at ss_cold) |
+| ID, gm, gds of N fingers | op of N one-finger instances, as the netlister writes them, at a bias off the grid (VGS, VDS and VSB between grid points) | 7 x 0.75 um nfet and 5 x 1.5 um pfet at tt, 3 x 0.35 um pfet at ss_cold, 2 x 0.15 um nfet in triode at VSB = 0, the top-plate switch's bias (2 x 0.15 um nfet at VSB = 0.45 V and VDS = 0.02 V, VGS = 0.75 V at tt and 0.69 V at ss_cold), and the input pair below zero at ff_hot (750 x 0.35 um pfet at VSG = -0.05 V, VSD = 0.33 V and VSB = 0, 0.01 % or less) | 0.10 % (gds of the switch at ss_cold) |
 | pfet sign convention | the same op, of the pfet with negative voltages | as above | as above |
 | CGG and CDD | ac current into the gate or drain at 1 MHz | three points, one in triode | 1.07 % (CDD in triode) |
-| STH | noise analysis of a finger with its drain loaded by 100 kOhm, read as a voltage there | nfet and pfet at VDS 0.6 V | 0.09 % |
+| STH | noise analysis of a finger with its drain loaded by 100 kOhm, read as a voltage there | nfet and pfet at tt, and the 0.35 um pfet at ff_hot at VSG = -0.05 V (0.01 %), all at VDS 0.6 V | 0.09 % |
 | mismatch slope | hand calculation, sqrt(2) x 5.456 mV um for the nfet pair at 1 x 1 um and the reference density (tests/test_passives.py, on the table of `rowgm tables --jobs 4` at f7ea325) | 500 pairs | 1.1 % |
 | pfet gate share and device sigma | op of pfet pairs at a fixed current, with source and body at 1.2 V and each drain held at VSD = 0.4 V by an ideal amplifier on its gate, 1 x 2 um at 2.5e-8 A per square (gm/ID 18.3), seed 7, against sqrt(2) x `device_sigma` (`.venv/bin/python -m pytest -s -q tests/test_passives.py` at f7ea325, on the table of the row above) | 400 pairs | 0.2 %, within a bound of 12.6 % (three standard errors of this run's sigma and of the table's threshold slope) |
 | MIM area and xhigh_po sheet | the kit's ca and dw, and the body's formula (tests/test_passives.py, on the table of `rowgm tables` at e3448b5) | every setting | within 3 % and 0.1 % |
@@ -178,7 +187,7 @@ The 2 um table is not twice the 1 um table. Over gm/ID 5 to 20 and VDS 0.2 to 1 
 
 ## Charts
 
-`make charts` draws three charts for each device from the 1 um tables, at VDS = 0.6 V and VSB = 0. Each shows the four locked corners (line style) and four lengths (colour): the least length of the device, 0.5, 1 and 4 um. The Description text chunk of every PNG says that it is generated, by which command, and from which tables. The charts below were drawn by `make charts` at commit 5f780bb.
+`make charts` draws three charts for each device from the 1 um tables, at VDS = 0.6 V and VSB = 0. Each shows the four locked corners (line style) and four lengths (colour): the least length of the device, 0.5, 1 and 4 um. The Description text chunk of every PNG says that it is generated, by which command, and from which tables. The charts below were drawn by `make charts` at commit 4c465fd, so their gate axis starts at -0.3 V.
 
 ![nfet gm/ID against VGS](tables/nfet_gmid_vgs.png)
 ![nfet ID/W against gm/ID](tables/nfet_idw_gmid.png)
@@ -190,14 +199,15 @@ The 2 um table is not twice the 1 um table. Over gm/ID 5 to 20 and VDS 0.2 to 1 
 
 ## Benchmark
 
-`make tables-benchmark` builds the tables in two ways with the same number of workers: as above, and with one ngspice process for each (L, VSB) point, 552 processes in all with ff_hot (460 for the ten tables without it, 345 with three body voltages). A point's deck is made by the same code as the table's and holds one instance, that point's 64 noise runs and its one dc sweep. The two ways alternate for three rounds, and the median wall times include writing the tables. The benchmark then compares every array of the two builds.
+`make tables-benchmark` builds the tables in two ways with the same number of workers: as above, and with one ngspice process for each (L, VSB) point, 552 processes in all with ff_hot (460 for the ten tables without it, 345 with three body voltages). A point's deck is made by the same code as the table's and holds one instance, that point's 79 noise runs and its one dc sweep. The two ways alternate for three rounds, and the median wall times include writing the tables. The benchmark then compares every array of the two builds.
 
 | workers | nproc | body voltages | whole build (s) | one process a point (s) | ratio |
 |---|---|---|---|---|---|
 | 8 | 8 | 3 | 5.9 (4.9 to 7.1) | 19.2 (17.8 to 20.6) | 3.2 |
 | 2 | 2 | 3 | 13.9 (12.1 to 15.4) | 54.9 (53.7 to 55.2) | 3.9 |
 | 2 | 2 | 4 | 17.0 (15.3 to 23.7) | 69.5 (61.0 to 102.4) | 4.1 |
+| 4 | 8 | 4, VGS from -0.3 V | 11.2 (11.2 to 11.6) | 40.0 (39.3 to 40.8) | 3.6 |
 
-The first two rows are from commit 715301e, ngspice 45, one run each of `make tables-benchmark` and `taskset -c 0,1 make tables-benchmark` on the same 8-core machine, one after the other. The last row is from one run of `taskset -c 4,5 make tables-benchmark` at f275827, while other work ran on cores 0 to 3 (load average 3.8 to 6.1), and its first round is the slowest of both ways. The 8-worker run was not repeated with four body voltages. The range in parentheses is over the three rounds. The ratio is that of the medians.
+The first two rows are from commit 715301e, ngspice 45, one run each of `make tables-benchmark` and `taskset -c 0,1 make tables-benchmark` on the same 8-core machine, one after the other. The third row is from one run of `taskset -c 4,5 make tables-benchmark` at f275827, while other work ran on cores 0 to 3 (load average 3.8 to 6.1), and its first round is the slowest of both ways. The 8-worker run was not repeated with four body voltages. The fourth row is from one run of `JOBS=4 make tables-benchmark` at 3113abd, with the format 2 axis and ff_hot, while other work ran on the machine (load average 2.1 to 3.9). The range in parentheses is over the three rounds. The ratio is that of the medians.
 
-The two builds are not equal to within float rounding. At VDS above 0, every quantity agrees to within 4e-10 of its largest value in the table, and 63 % (SFL) to 98 % (VTH) of the values are bit-identical. These differences are far inside the simulator's convergence tolerances, but larger than rounding. At VDS = 0, where each VDS sweep starts, CGS, CGB, CDD and CSS differ by up to 0.2 % of their largest value (CGB of ss nfet, L = 4 um, VSB = 0.2 V, VGS = 0). The run at f275827 gives the same figures. For the 8 um nfet at tt and VSB = 0.2 V, a deck of the 13 nfet instances gives the whole build's CGB at VGS = VDS = 0, and a deck of that one instance gives the per-point value, also when its sweep starts at VDS = -20 mV. The capacitances at VDS = 0 therefore depend on the instances that share the netlist. The benchmark passes when the two builds agree within 1e-6 of each quantity's largest value at VDS above 0 and within 1 % at VDS = 0, and exits with status 1 otherwise.
+The two builds are not equal to within float rounding. At VDS above 0, every quantity agrees to within 4e-10 of its largest value in the table, and 63 % (SFL) to 98 % (VTH) of the values are bit-identical. These differences are far inside the simulator's convergence tolerances, but larger than rounding. At VDS = 0, where each VDS sweep starts, CGS, CGB, CDD and CSS differ by up to 0.2 % of their largest value (CGB of ss nfet, L = 4 um, VSB = 0.2 V, VGS = 0). The run at f275827 gives the same figures. With the format 2 axis (the run at 3113abd) the values at VDS above 0 agree to within 3.5e-10 of the largest value and 68 % (SFL) to 98 % (VTH) of them are bit-identical, while at VDS = 0 the capacitances differ by up to 0.61 % (CGB of ss nfet, L = 8 um, VSB = 0, VGS = 0). For the 8 um nfet at tt and VSB = 0.2 V, a deck of the 13 nfet instances gives the whole build's CGB at VGS = VDS = 0, and a deck of that one instance gives the per-point value, also when its sweep starts at VDS = -20 mV. The capacitances at VDS = 0 therefore depend on the instances that share the netlist. The benchmark passes when the two builds agree within 1e-6 of each quantity's largest value at VDS above 0 and within 1 % at VDS = 0, and exits with status 1 otherwise.
