@@ -1,3 +1,4 @@
+import copy
 import math
 
 import numpy as np
@@ -35,7 +36,7 @@ def gm_id_of(x):
 def synthetic(path, device="nfet", leakage=0.0, kit="sky130A"):
     """A table of the grid's shape filled from the closed-form finger."""
     lengths = np.array(tables.LENGTHS[device])
-    grid = np.meshgrid(lengths, np.array(tables.BODY), tables.VOLTAGES, tables.VOLTAGES, indexing="ij")
+    grid = np.meshgrid(lengths, np.array(tables.BODY), tables.GATES, tables.DRAINS, indexing="ij")
     length, body, gate, drain = grid
     thresholds = np.vectorize(threshold)(body)
     x = (gate - thresholds) / (2 * SLOPE * THERMAL)
@@ -122,11 +123,79 @@ def test_the_falling_side_is_taken_wherever_the_peak_lies(tmp_path):
     assert np.argmax(floored.curves(1.0, 0.6)["GM"] / floored.curves(1.0, 0.6)["ID"]) > 0
 
 
+def from_zero(device):
+    """The same table on the gate axis of format 1, which started at 0 V."""
+    cut = copy.copy(device)
+    kept = device.gates >= 0
+    cut.gates = device.gates[kept]
+    cut.arrays = {key: values[:, :, kept] if key in tables.SWEPT + tables.NOISE else values
+                  for key, values in device.arrays.items()}
+    return cut
+
+
+@pytest.mark.parametrize("leakage, gm_id", [(0.0, 6.0), (0.0, 12.0), (0.0, 18.0), (0.0, 24.0), (0.0, 15.0),
+                                            (1e-9, 15.0)])
+def test_gm_id_lookups_are_those_of_the_gate_axis_from_zero(tmp_path, leakage, gm_id):
+    device = lookup.Device(synthetic(tmp_path / "nfet.npz", leakage=leakage))
+    found = device.bias(gm_id, 1.0, 0.6)
+    before = from_zero(device).bias(gm_id, 1.0, 0.6)
+    assert found.keys() == before.keys()
+    for quantity, value in before.items():
+        assert found[quantity] == pytest.approx(value, rel=1e-9), quantity
+
+
+def edited(path, gm_of):
+    """A synthetic table whose GM is replaced by gm_of(arrays)."""
+    header, arrays = tables.read(path)
+    arrays["GM"] = gm_of(arrays)
+    tables.write(path, header, {key: arrays[key] for key in tables.SWEPT + tables.NOISE}, header["device"])
+    return lookup.Device(path)
+
+
+def test_a_spurious_peak_below_zero_is_passed_over(tmp_path):
+    # gm/ID of 60 below -0.2 V, far over the peak of weak inversion and cut off from it by the rising side of the
+    # leakage floor
+    floored = lookup.Device(synthetic(tmp_path / "floored.npz", leakage=1e-9))
+    deep = (floored.gates <= -0.2)[None, None, :, None]
+    spurious = edited(synthetic(tmp_path / "spurious.npz", leakage=1e-9),
+                      lambda arrays: np.where(deep, 60 * arrays["ID"], arrays["GM"]))
+    curves = spurious.curves(1.0, 0.6)
+    ratio = curves["GM"] / curves["ID"]
+    assert spurious.gates[int(np.argmax(ratio))] < 0 and ratio.max() == pytest.approx(60)
+    for gm_id in (15.0, 25.0):
+        assert spurious.bias(gm_id, 1.0, 0.6) == floored.bias(gm_id, 1.0, 0.6)
+    with pytest.raises(TableError, match="gm/ID 40 1/V is outside"):
+        spurious.bias(40.0, 1.0, 0.6)
+
+
+def test_a_plateau_that_wiggles_below_zero(tmp_path):
+    # the fourth point rises over the third, as rounding makes it at ss_cold, so the largest gm/ID (at -0.3 V) is
+    # not followed by a steady fall
+    def wiggle(arrays):
+        ratio = arrays["GM"] / arrays["ID"]
+        gm = arrays["GM"].copy()
+        gm[:, :, 3] = arrays["ID"][:, :, 3] * (ratio[:, :, 0] + ratio[:, :, 2]) / 2
+        return gm
+
+    plain = lookup.Device(synthetic(tmp_path / "plain.npz"))
+    wiggled = edited(synthetic(tmp_path / "wiggled.npz"), wiggle)
+    curves = wiggled.curves(1.0, 0.6)
+    ratio = curves["GM"] / curves["ID"]
+    assert np.argmax(ratio) == 0 and ratio[3] > ratio[2]
+    found = wiggled.bias(float(ratio[3]), 1.0, 0.6)
+    assert found["VGS"] == pytest.approx(wiggled.gates[3], abs=1e-9)
+    for gm_id in (15.0, 25.0):
+        assert wiggled.bias(gm_id, 1.0, 0.6) == plain.bias(gm_id, 1.0, 0.6)
+    with pytest.raises(TableError, match="is outside"):
+        wiggled.bias(float(ratio[0]), 1.0, 0.6)
+
+
 @pytest.mark.parametrize("length, vgs, vds, vsb, axis", [
     (0.149, 0.6, 0.6, 0.0, "L 0.149 um is outside"),
     (8.001, 0.6, 0.6, 0.0, "L 8.001 um is outside"),
     (0.6, 0.6, 0.6, 0.0, "L 0.6 um is not one of the table's lengths"),
-    (1.0, -0.001, 0.6, 0.0, "VGS -0.001 V is outside"),
+    (1.0, -0.301, 0.6, 0.0, "VGS -0.301 V is outside"),
+    (1.0, -0.32, 0.6, 0.0, "VGS -0.32 V is outside the table's -0.3 to 1.26 V"),
     (1.0, 1.261, 0.6, 0.0, "VGS 1.261 V is outside"),
     (1.0, 0.6, -0.001, 0.0, "VDS -0.001 V is outside"),
     (1.0, 0.6, 1.261, 0.0, "VDS 1.261 V is outside"),
@@ -139,8 +208,11 @@ def test_just_outside_each_axis(table, length, vgs, vds, vsb, axis):
 
 
 def test_edges_of_each_axis_are_inside(table):
-    for length, vgs, vds, vsb in ((0.15, 0.0, 0.0, 0.0), (8.0, 1.26, 1.26, 0.6)):
+    for length, vgs, vds, vsb in ((0.15, -0.3, 0.0, 0.0), (8.0, 1.26, 1.26, 0.6)):
         table.at("ID", length, vgs, vds, vsb)
+    current, _, _ = ekv(-0.3, 0.6, 0.0, 1.0)
+    assert table.at("ID", 1.0, -0.3, 0.6) == pytest.approx(current, rel=1e-9)
+    assert table.noise("STH", 1.0, -0.3) == pytest.approx(1e-24)
 
 
 def test_body_voltage_is_smooth_across_the_middle_of_the_grid(table):

@@ -17,8 +17,9 @@ CASES = ROOT / "tests/cases/tables"
 
 
 def corner_named(name):
-    limits = request.read(ROOT / "designs/ota.toml").limits
-    return next(corner for corner in kit.corners(ROOT / limits) if corner.name == name)
+    the_request = request.read(ROOT / "designs/ota.toml", ROOT)
+    the_request = dataclasses.replace(the_request, limits=ROOT / the_request.limits)
+    return next(corner for corner in tables.table_corners(the_request) if corner.name == name)
 
 
 def direct(folder, corner, device, length, fingers, vgs, vds, vsb):
@@ -46,6 +47,7 @@ def direct(folder, corner, device, length, fingers, vgs, vds, vsb):
     ("tt", "nfet", 0.15, 2, 1.14, 0.031, 0.0),
     ("tt", "nfet", 0.15, 2, 0.75, 0.02, 0.45),
     ("ss_cold", "nfet", 0.15, 2, 0.69, 0.02, 0.45),
+    ("ff_hot", "pfet", 0.35, 750, -0.05, 0.33, 0.0),
 ])
 def test_lookup_against_a_direct_operating_point(tables_folder, tmp_path, corner, device, length, fingers, vgs,
                                                  vds, vsb):
@@ -85,7 +87,9 @@ def test_gate_and_drain_capacitance_against_an_ac_analysis(tables_folder, tmp_pa
         assert looked_up == pytest.approx(measured, rel=0.02)
 
 
-@pytest.mark.parametrize("corner, device, length, vgs", [("tt", "nfet", 1.0, 0.6), ("tt", "pfet", 0.5, 0.56)])
+@pytest.mark.parametrize("corner, device, length, vgs", [
+    ("tt", "nfet", 1.0, 0.6), ("tt", "pfet", 0.5, 0.56), ("ff_hot", "pfet", 0.35, -0.05),
+])
 def test_thermal_noise_against_a_loaded_drain(tables_folder, tmp_path, corner, device, length, vgs):
     # a second circuit: the drain is loaded by a resistor, and the channel's noise is read as a voltage there
     table = lookup.Device(tables_folder / corner / f"{device}.npz")
@@ -107,6 +111,71 @@ def test_thermal_noise_against_a_loaded_drain(tables_folder, tmp_path, corner, d
     assert drain == pytest.approx(tables.NOISE_VDS, abs=0.01)
     print(f"{corner} {device} {length} um STH: {100 * (table.noise('STH', length, vgs) / channel - 1):+.2f} %")
     assert table.noise("STH", length, vgs) == pytest.approx(channel, rel=0.03)
+
+
+# bias() of the lookup at 7343eb6 on its format 1 tables, built there by `rowgm tables --jobs 4`, at the lengths and
+# drain and body voltages of the direct operating points
+@pytest.mark.parametrize("corner, device, length, vds, vsb, gm_id, vgs, current", [
+    ("tt", "nfet", 0.75, 0.437, 0.13, 5.0, 0.8885913812191871, 2.0235098023006028e-05),
+    ("tt", "nfet", 0.75, 0.437, 0.13, 10.0, 0.7044335598448564, 5.587307627953968e-06),
+    ("tt", "nfet", 0.75, 0.437, 0.13, 15.0, 0.6192800160528814, 1.9644585235115694e-06),
+    ("tt", "nfet", 0.75, 0.437, 0.13, 20.0, 0.5480489841768628, 5.642716663804915e-07),
+    ("tt", "pfet", 1.5, 0.473, 0.13, 5.0, 0.8430618554005124, 2.5437895371772986e-06),
+    ("tt", "pfet", 1.5, 0.473, 0.13, 10.0, 0.5887703746883803, 4.2812222832193793e-07),
+    ("tt", "pfet", 1.5, 0.473, 0.13, 15.0, 0.4608887135903264, 8.74522160750983e-08),
+    ("tt", "pfet", 1.5, 0.473, 0.13, 20.0, 0.2987610703580681, 5.067106386284279e-09),
+    ("ss_cold", "pfet", 0.35, 0.291, 0.31, 5.0, 0.952780867140583, 1.0105429550167294e-05),
+    ("ss_cold", "pfet", 0.35, 0.291, 0.31, 10.0, 0.7630680170273126, 2.6868874965579673e-06),
+    ("ss_cold", "pfet", 0.35, 0.291, 0.31, 15.0, 0.6647619754926372, 8.013394436510115e-07),
+    ("ss_cold", "pfet", 0.35, 0.291, 0.31, 20.0, 0.5313720371736038, 7.413220451560185e-08),
+    ("tt", "nfet", 0.15, 0.031, 0.0, 5.0, 0.880716389003621, 1.0140505227019996e-05),
+    ("tt", "nfet", 0.15, 0.031, 0.0, 10.0, 0.755997689372045, 4.293263982265163e-06),
+    ("tt", "nfet", 0.15, 0.031, 0.0, 15.0, 0.6829380667127295, 1.756184031471627e-06),
+    ("tt", "nfet", 0.15, 0.031, 0.0, 20.0, 0.6013917167066554, 4.1745382594508276e-07),
+    ("tt", "nfet", 0.15, 0.02, 0.45, 5.0, 0.9245780807102064, 6.573574496977201e-06),
+    ("tt", "nfet", 0.15, 0.02, 0.45, 10.0, 0.8018429125340678, 2.822160692134193e-06),
+    ("tt", "nfet", 0.15, 0.02, 0.45, 15.0, 0.730859909146457, 1.1854015165663014e-06),
+    ("tt", "nfet", 0.15, 0.02, 0.45, 20.0, 0.6580120072620926, 3.305298587889183e-07),
+    ("ss_cold", "nfet", 0.15, 0.02, 0.45, 5.0, 1.0210398309476805, 8.076022265410033e-06),
+    ("ss_cold", "nfet", 0.15, 0.02, 0.45, 10.0, 0.9105292846190793, 3.8217224698726255e-06),
+    ("ss_cold", "nfet", 0.15, 0.02, 0.45, 15.0, 0.8558360554237018, 1.9762789678375014e-06),
+    ("ss_cold", "nfet", 0.15, 0.02, 0.45, 20.0, 0.8132963122239328, 9.481625680462651e-07),
+    ("ff_hot", "pfet", 0.35, 0.33, 0.0, 5.0, 0.40063372591939583, 5.160189736250727e-06),
+    ("ff_hot", "pfet", 0.35, 0.33, 0.0, 10.0, 0.16236649386775784, 9.507278784911642e-07),
+    ("ff_hot", "pfet", 0.35, 0.33, 0.0, 14.0, 0.03307359536299232, 2.0210575885272074e-07),
+])
+def test_gm_id_lookups_are_those_of_the_format_1_tables(tables_folder, corner, device, length, vds, vsb, gm_id, vgs,
+                                                         current):
+    found = lookup.Device(tables_folder / corner / f"{device}.npz").bias(gm_id, length, vds, vsb)
+    assert found["VGS"] == pytest.approx(vgs, rel=1e-9)
+    assert found["ID"] == pytest.approx(current, rel=1e-9)
+
+
+def test_the_gate_axis_runs_below_zero(tables_folder):
+    table = lookup.Device(tables_folder / "ff_hot/pfet.npz")
+    assert table.gates.size == 79 and table.gates[0] == -0.3 and table.gates[-1] == 1.26
+    assert table.drains.size == 64 and table.drains[0] == 0.0 and table.drains[-1] == 1.26
+    assert 0 < table.at("ID", 0.35, -0.3, 0.33) < table.at("ID", 0.35, 0.0, 0.33)
+    assert table.noise("STH", 0.35, -0.3) > 0 and table.noise("SFL", 0.35, -0.3) > 0
+    with pytest.raises(TableError, match=re.escape("VGS -0.32 V is outside the table's -0.3 to 1.26 V")):
+        table.at("ID", 0.35, -0.32, 0.33)
+    with pytest.raises(TableError, match="VGS -0.32 V is outside"):
+        table.noise("STH", 0.35, -0.32)
+
+
+def test_the_input_pair_at_hot_ff_lies_inside_the_gate_axis(tables_folder):
+    # a finger of the pair carries 12 to 17 nA, between the currents at VSG = -0.3 V and 0 V
+    table = lookup.Device(tables_folder / "ff_hot/pfet.npz")
+    assert table.at("ID", 0.35, -0.3, 0.33) < 12e-9 and table.at("ID", 0.35, 0.0, 0.33) > 17e-9
+    gm_id = table.at("GM", 0.35, -0.05, 0.33) / table.at("ID", 0.35, -0.05, 0.33)
+    assert table.bias(gm_id, 0.35, 0.33)["VGS"] == pytest.approx(-0.05, abs=1e-3)
+
+
+def test_the_deck_sweeps_the_gate_from_below_zero(library):
+    deck = tables.deck("sky130A", corner_named("ff_hot"), "pfet", 1.0)
+    assert deck.count("dc vd 0 -1.26 -0.02 vg 0.3 -1.26 -0.02\n") == len(tables.BODY)
+    assert deck.count("noise v(out)") == len(tables.BODY) * 79
+    assert deck.count("alter vg dc = 0.3\n") == len(tables.BODY)
 
 
 def test_the_extra_corner_is_planned(tmp_path):
@@ -136,8 +205,9 @@ def test_pfet_values_are_source_referred_magnitudes(tables_folder):
     assert header["sign"] == "source-referred magnitudes for both types"
     saturated = arrays["ID"][:, 0, -1, -1]
     assert np.all(saturated > 1e-6)
-    assert np.all(arrays["VTH"][:, 0, 32, 32] > 0.2)
-    assert np.all(arrays["GM"][:, 0, 32, 32] > 0)
+    gate = int(np.argmin(np.abs(arrays["VGS"] - 0.64)))
+    assert np.all(arrays["VTH"][:, 0, gate, 32] > 0.2)
+    assert np.all(arrays["GM"][:, 0, gate, 32] > 0)
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: the kit's models change with finger width within a bin, so "
@@ -208,6 +278,26 @@ def test_a_table_of_another_corner_or_width(good_table):
         tables.read(good_table, corner="ss")
     with pytest.raises(TableError, match="names finger_width 1.0, expected 2.0"):
         tables.read(good_table, finger_width=2.0)
+
+
+def test_a_table_of_format_1(good_table):
+    rewrite(good_table, header=lambda header: {**header, "format": 1})
+    with pytest.raises(TableError, match="header format 1, expected 2; `rowgm tables` rebuilds it"):
+        tables.read(good_table)
+
+
+def test_a_gate_axis_from_zero(good_table):
+    with np.load(good_table) as stored:
+        arrays = {key: stored[key] for key in stored.files}
+    keep = arrays["VGS"] >= 0
+    arrays["VGS"] = arrays["VGS"][keep]
+    for quantity in tables.SWEPT + tables.NOISE:
+        arrays[quantity] = arrays[quantity][:, :, keep]
+    with open(good_table, "wb") as handle:
+        np.savez(handle, **arrays)
+    with pytest.raises(TableError, match=re.escape("the VGS axis runs from 0 to 1.26 V in 64 points, but format 2 "
+                                                   "has -0.3 to 1.26 V in 79")):
+        tables.read(good_table)
 
 
 def test_a_table_without_a_quantity(good_table):
