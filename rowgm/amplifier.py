@@ -42,15 +42,36 @@ class Devices:
         self.tables = {"nfet": nfet, "pfet": pfet}
         self._gates = {kind: table.gates.tolist() for kind, table in self.tables.items()}
         self._curves = lru_cache(maxsize=200_000)(self._curve)
+        self._slopes = {}
+
+    def _drain_slopes(self, kind, quantity, index):
+        table = self.tables[kind]
+        return lookup.pchip_slopes(table.drains, table.arrays[quantity][index])
+
+    def _along_gates(self, kind, quantity, length, vds, vsb):
+        """The lookup's curve along VGS (a monotone cubic in VDS, then the body's polynomial), with the VDS slopes
+        of each length kept, since they are the costly part."""
+        table = self.tables[kind]
+        index = table.length_index(length)
+        key = (kind, quantity, index)
+        if key not in self._slopes:
+            self._slopes[key] = self._drain_slopes(kind, quantity, index)
+        values, slopes, drains = table.arrays[quantity][index], self._slopes[key], table.drains
+        k = int(np.clip(np.searchsorted(drains, vds) - 1, 0, drains.size - 2))
+        h = drains[k + 1] - drains[k]
+        s = (vds - drains[k]) / h
+        curve = ((2 * s**3 - 3 * s**2 + 1) * values[..., k] + (s**3 - 2 * s**2 + s) * h * slopes[..., k]
+                 + (-2 * s**3 + 3 * s**2) * values[..., k + 1] + (s**3 - s**2) * h * slopes[..., k + 1])
+        return table._body(curve, vsb)
 
     def _curve(self, kind, quantity, length, vds, vsb):
         table = self.tables[kind]
         vds = min(max(vds, float(table.drains[0])), float(table.drains[-1]))
         vsb = min(max(vsb, float(table.bodies[0])), float(table.bodies[-1]))
         if quantity != "inverse":
-            curve = table.curves(length, vds, vsb, (quantity,))[quantity]
+            curve = self._along_gates(kind, quantity, length, vds, vsb)
             return curve.tolist(), lookup.pchip_slopes(table.gates, curve).tolist()
-        current = table.curves(length, vds, vsb, ("ID",))["ID"]
+        current = self._along_gates(kind, "ID", length, vds, vsb)
         valid = current > 0
         logs = np.log(current[valid])
         gates = table.gates[valid]
@@ -133,8 +154,10 @@ class Bias:
         return self.devices.diode(kind, current / fingers, length, vsb)
 
     def gate(self, name, kind, current, vds, vsb=0.0):
+        """VGS for a current; VDS is held at one grid step or more, because a device with no VDS carries
+        nothing at any VGS while the solution is still moving."""
         fingers, length = self.size(name)
-        return self.devices.gate_for(kind, current / fingers, length, vds, vsb)
+        return self.devices.gate_for(kind, current / fingers, length, max(vds, tables.STEP), vsb)
 
     def pin(self, vbn, current):
         """The IBIAS pin's voltage, where msw (source at the pin, gate at PD low, bulk at VDD) carries the
@@ -269,6 +292,8 @@ def response(small, corner, devices_of_circuit):
     up = (1 + cascode_p / m6["GDS"]) / m5["GDS"]
     first = down * up / (down + up)
     output_gds = sum(small[name]["GDS"] for name in ("m7", "m8", "moffout"))
+    if not (m1["GM"] > 0 and m7["GM"] > 0 and share > 0):
+        raise ModelError(f"{corner.name}: the input pair or the second stage has no gm at its bias")
     gain = share * m1["GM"] * first * m7["GM"] / output_gds
 
     c1 = small.node("ob", devices_of_circuit)

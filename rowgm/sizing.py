@@ -509,7 +509,9 @@ class Search(Sizer):
 
     def sinks_over_tail(self, choice):
         """More sink fingers until each sink carries the request's share over the whole tail at every corner,
-        where the copies' drain voltages move them off their ratios."""
+        where the copies' drain voltages move them off their ratios. The search starts from the plain ratio each
+        time, because an earlier step may have needed more."""
+        choice = replace(choice, sink_scale=1.0)
         for _ in range(SEARCH):
             point = self.point(choice)
             currents = [self.bias(point, corner)[0].currents for corner in self.corners.corners]
@@ -559,7 +561,10 @@ class Search(Sizer):
             point = self.point(trial)
             for corner in self.corners.all():
                 for model in (True, False):
-                    found = self.dynamics(point, corner, model)
+                    try:
+                        found = self.dynamics(point, corner, model)
+                    except amplifier.ModelError:
+                        return False
                     if found["pm_deg"] < margin:
                         return False
                 if corner in self.corners.corners and self.dynamics(point, corner)["sr_rise_vus"] < slew:
@@ -598,7 +603,11 @@ class Search(Sizer):
         for corner in self.corners.all():
             signed = corner in self.corners.corners
             for model in (True, False):
-                figures = self.figures(point, corner, model) if signed else self.dynamics(point, corner, model)
+                try:
+                    figures = self.figures(point, corner, model) if signed else self.dynamics(point, corner, model)
+                except amplifier.ModelError as error:
+                    found.append(str(error))
+                    break
                 if not signed:
                     figures["headroom_v"] = min(self.bias(point, corner)[1].margins[name] for name in HEADROOM)
                 label = f"{corner.name}, {'model' if model else 'ngspice'} resistor"
@@ -632,6 +641,7 @@ class Search(Sizer):
             choice = self.term_length(choice, "sinks", "reference")
             choice = self.term_length(choice, "mirror", "mirror")
             choice = self.pair_fingers(choice)
+        choice = self.sinks_over_tail(choice)
         for _ in range(2):
             choice = self.compensation(choice)
             choice = self.second_stage(choice)
