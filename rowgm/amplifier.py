@@ -237,8 +237,9 @@ SMALL = ("GM", "GMB", "GDS", "CGG", "CGD", "CDD", "CSS", "VDSAT", "ID")
 class SmallSignal:
     """Every transistor's small-signal quantities at the bias, times its fingers, and the node capacitances."""
 
-    def __init__(self, bias, devices_of_circuit):
+    def __init__(self, bias, devices_of_circuit, wiring=0.0):
         self.bias = bias
+        self.wiring = wiring
         self.values = {}
         self.margins = {}
         for device in devices_of_circuit:
@@ -256,18 +257,17 @@ class SmallSignal:
         return self.values[name]
 
     def node(self, net, devices_of_circuit):
-        """Gate, drain and source capacitances on a net, summed as the kit model gives them per terminal."""
+        """Gate, drain and source capacitances on a net, summed as the kit model gives them per terminal, and the
+        layout's wiring at a capacitance for each finger terminal on the net."""
         total = 0.0
         for device in devices_of_circuit:
             if device.name not in self.values:
                 continue
             found = self.values[device.name]
-            if device.gate == net:
-                total += found["CGG"]
-            if device.drain == net:
-                total += found["CDD"]
-            if device.source == net:
-                total += found["CSS"]
+            fingers = self.bias.point.transistors[device.name].fingers
+            for terminal, quantity in ((device.gate, "CGG"), (device.drain, "CDD"), (device.source, "CSS")):
+                if terminal == net:
+                    total += found[quantity] + self.wiring * fingers
         return total
 
 
@@ -308,6 +308,11 @@ def response(small, corner, devices_of_circuit):
         "mirror": small["m5a"]["GM"] / (2 * math.pi * mirror),
         "folding": (small["m4a"]["GM"] + small["m4a"]["GMB"]) / (2 * math.pi * fold),
     }
+    for key, value in poles.items():
+        if not (value > 0 and math.isfinite(value)):
+            raise ModelError(f"{corner.name}: the {key} pole is {value!r} Hz, so a device on its node carries no gm")
+    if rz == 1 / gm7:
+        raise ModelError(f"{corner.name}: Rz equals 1/gm7, which puts the zero at infinity")
     zero = 1 / (2 * math.pi * cc * (rz - 1 / gm7))
     single = share * m1["GM"] / (2 * math.pi * cc)
 

@@ -11,7 +11,6 @@ from .point import GRID, LEAST_LENGTH, BenchLoad, Capacitor, Point, Resistor, Tr
 from .request import RequestError
 
 FORMAT = 1
-PAIR_LENGTH = 0.35
 OFFSET_TERMS = ("pair", "sinks", "mirror")
 TERM_DEVICES = {"pair": ("m1", "m2"), "sinks": ("m3a", "m3b"), "mirror": ("m5a", "m5b")}
 
@@ -74,6 +73,8 @@ class Settings:
     least_headroom: float
     zero_ratio: float
     resistor_width: float
+    pair_length: float
+    wiring_ff_per_finger: float
     cp_tolerance: float
     passes: int
     roles: dict
@@ -118,7 +119,10 @@ def settings(table):
     for key in ("vicm", "vicm_step", "ibias_ua", "sink_to_tail", "offset_sigma_mv", "ugf_margin", "slew_margin",
                 "zero_ratio", "resistor_width"):
         values[key] = _number(section, key, where)
-    for key in ("margin_deg", "gain_margin_db", "least_headroom"):
+    values["pair_length"] = _number(section, "pair_length", where)
+    if values["pair_length"] < LEAST_LENGTH["pfet"]:
+        raise SizingError(f"{where}pair_length: {values['pair_length']} is under {LEAST_LENGTH['pfet']} for the pfet")
+    for key in ("margin_deg", "gain_margin_db", "least_headroom", "wiring_ff_per_finger"):
         values[key] = _number(section, key, where, positive=False)
         if values[key] < 0:
             raise SizingError(f"{where}{key}: {values[key]} must not be negative")
@@ -344,7 +348,7 @@ def build(choice, settings, devices, finger_width, kit, source):
         elif name in DIODES:
             count, length = 1, choice.diodes[name]
         elif name in ("m1", "m2"):
-            count, length = counts[name], PAIR_LENGTH
+            count, length = counts[name], settings.pair_length
         else:
             role = next(role for role, names in ROLES.items() if name in names)
             count, length = counts[name], choice.lengths[role]
@@ -381,7 +385,8 @@ class Sizer:
             vout = point.vicm if follower else corner.vdd / 2
             found = amplifier.Bias(self.devices(corner), point, corner.vdd, point.vicm, vout,
                                    point.ibias_ua * 1e-6)
-            self._biases[key] = (found, amplifier.SmallSignal(found, circuit.DEVICES))
+            self._biases[key] = (found, amplifier.SmallSignal(found, circuit.DEVICES,
+                                                              self.settings.wiring_ff_per_finger * 1e-15))
         return self._biases[key]
 
     def model_corner(self, point, corner, model=True):
@@ -472,7 +477,7 @@ class Search(Sizer):
             _, small = self.bias(self.point(choice), self.nominal)
             gm_id = small["m1"]["GM"] / small["m1"]["ID"]
             area = (math.sqrt(2) * self.sigma("pfet", gm_id, 1.0) / target) ** 2
-            fingers = math.ceil(area / (self.request.finger_width * PAIR_LENGTH))
+            fingers = math.ceil(area / (self.request.finger_width * self.settings.pair_length))
             if fingers > MOST_PAIR:
                 raise SizingError(f"amplifier.offset_sigma_mv: the pair's share of {target:.3g} mV needs {fingers} "
                                   f"fingers a side, more than the {MOST_PAIR} that the sizing draws")
@@ -608,15 +613,14 @@ class Search(Sizer):
                 except amplifier.ModelError as error:
                     found.append(str(error))
                     break
-                if not signed:
-                    figures["headroom_v"] = min(self.bias(point, corner)[1].margins[name] for name in HEADROOM)
                 label = f"{corner.name}, {'model' if model else 'ngspice'} resistor"
                 checks = [("gain_db", limits["gain"] + settings.gain_margin_db, ">="),
                           ("ugf_mhz", limits["ugf"] * settings.ugf_margin, ">="),
-                          ("pm_deg", limits["pm"] + settings.margin_deg, ">="),
-                          ("headroom_v", settings.least_headroom, ">=")]
+                          ("pm_deg", limits["pm"] + settings.margin_deg, ">=")]
+                # the extra corners hold the ac rows of the sign-off's at lists, so their gain judges headroom
                 if signed:
-                    checks += [("sr_vus", limits["slew"] * settings.slew_margin, ">="),
+                    checks += [("headroom_v", settings.least_headroom, ">="),
+                               ("sr_vus", limits["slew"] * settings.slew_margin, ">="),
                                ("iq_ua", limits["iq"] * settings.current_margin, "<=")]
                 for figure, bound, sense in checks:
                     value = figures[figure]
@@ -652,9 +656,8 @@ class Search(Sizer):
 
     def least_tail(self, vicm, start=None):
         """The least tail current, in whole uA of the request's range, whose design meets every row but the
-        quiescent current's with the margins. Such designs are taken to meet from some tail current on, so the
-        search bisects, and the quiescent current, which grows with the tail, is judged at the least one. With
-        start, the previous pass's current and the one below it are tried first."""
+        quiescent current's with the margins. The quiescent current, which grows with the tail, is judged at the
+        least one. With start, the previous pass's current and the one below it are tried first."""
         low, high = (round(value) for value in self.settings.tail_ua)
         designs, failures = {}, {}
 
@@ -675,15 +678,23 @@ class Search(Sizer):
                 designs[microamps] = choice
             return microamps in designs
 
+        # a scan upwards in steps of two, then the current below the first that holds, because more current also
+        # squeezes the headroom, so the designs that hold need not run to the top of the range
+        found = high + 1
         if start is not None and low < start <= high and holds(start) and not holds(start - 1):
             found = start
         else:
-            found = integrator.fewest(holds, low, high)
-        if found > high and high in errors and not isinstance(errors[high], MarginError):
-            raise errors[high]
+            for microamps in range(low, high + 1, 2):
+                if holds(microamps):
+                    found = microamps - 1 if microamps > low and holds(microamps - 1) else microamps
+                    break
+        hard = [error for error in errors.values() if not isinstance(error, MarginError)]
+        if found > high and len(hard) == len(failures):
+            raise hard[-1]
         if found > high:
+            last = max(failures)
             raise SizingError(f"amplifier.tail_ua: no tail current up to {high} uA meets every row "
-                              f"({failures.get(high, 'no design')}); the first stage then needs source degeneration, "
+                              f"({failures[last]} at {last} uA); the first stage then needs source degeneration, "
                               f"which lowers the pair's gm/ID and so the unity-gain frequency that the slew row "
                               f"needs, or a slew-boost path")
         missed = self.misses(designs[found])
