@@ -62,11 +62,12 @@ branch: $(INTEGRATOR)
 loop: views integrator
 	$(ROWGM) loop $(if $(CLOCKS),--clocks $(CLOCKS)) $(if $(JOBS),--jobs $(JOBS))
 
-# copies the small views into designs/ for committing; the views are drawn from the committed point, so a new
-# point takes a second run, and the point is settled once a run changes nothing
+# copies the small views into designs/ for committing; the sized point is kept in designs/ota/sized/, apart from
+# the signed-off point that the views are drawn from
 accept: views integrator size
 	cp build/views/ota/ota.spice designs/ota/ota.spice
-	cp $(SIZE) designs/ota/
+	mkdir -p designs/ota/sized
+	cp $(SIZE) designs/ota/sized/
 	mkdir -p designs/integrator
 	cp $(INTEGRATOR) designs/integrator/
 
@@ -87,7 +88,6 @@ test: tables views integrator size
 	signoff run signoff/ota.toml
 	$(ROWGM) resistors
 	$(ROWGM) tempco
-	$(ROWGM) second-look
 
 clean:
 	rm -rf build

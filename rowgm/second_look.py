@@ -8,7 +8,7 @@ from pathlib import Path
 
 from . import keys, kit as kits
 
-PREDICTIONS = Path("designs/ota/predictions.toml")
+PREDICTIONS = Path("designs/ota/sized/predictions.toml")
 SPEC = Path("build/signoff/ota/spec")
 CORNER = "tt"
 SAMPLES = 40

@@ -34,6 +34,7 @@ ROWS = {"gain": "gain", "ugf": "unity_gain_frequency", "pm": "phase_margin", "lo
 SEARCH = 400
 # about 1.5 pF of gate a side, three times what the integrator's feedback factor allows for
 MOST_PAIR = 2000
+SLEW_STEPS = (1.0, 0.9, 0.85, 0.8, 0.75, 0.7)
 
 
 class SizingError(RequestError):
@@ -75,6 +76,7 @@ class Settings:
     resistor_width: float
     pair_length: float
     wiring_ff_per_finger: float
+    first_input_pf: float
     cp_tolerance: float
     passes: int
     roles: dict
@@ -119,6 +121,7 @@ def settings(table):
     for key in ("vicm", "vicm_step", "ibias_ua", "sink_to_tail", "offset_sigma_mv", "ugf_margin", "slew_margin",
                 "zero_ratio", "resistor_width"):
         values[key] = _number(section, key, where)
+    values["first_input_pf"] = _number(section, "first_input_pf", where)
     values["pair_length"] = _number(section, "pair_length", where)
     if values["pair_length"] < LEAST_LENGTH["pfet"]:
         raise SizingError(f"{where}pair_length: {values['pair_length']} is under {LEAST_LENGTH['pfet']} for the pfet")
@@ -408,10 +411,11 @@ class Sizer:
         tail = bias.currents["tail"]
         eta = found["fall_drive_ua"] * 1e-6 / tail * modelled.cc / (modelled.cc + found["fall_extra_pf"] * 1e-12)
         gm_id = small["m1"]["GM"] / small["m1"]["ID"]
-        slew = self.limits["slew"] * self.settings.slew_margin * 1e6
+        slew = self.slew_target() * 1e6
         needed = slew * gm_id / (4 * math.pi * eta) / 1e6
         row = self.limits["ugf"] * self.settings.ugf_margin
         return {"corner": corner.name, "eta": eta, "gm_id_pair": gm_id, "slew_target_vus": slew / 1e6,
+                "slew_row_vus": self.limits["slew"] * self.settings.slew_margin, "slew_share": self.slew_share,
                 "ugf_for_slew_mhz": needed, "ugf_row_mhz": row, "ugf_target_mhz": max(needed, row),
                 "ugf_mhz": self.dynamics(point, corner)["ugf_mhz"]}
 
@@ -467,6 +471,12 @@ def _floor_side(corners, corner, capacitance):
 # the search
 
 class Search(Sizer):
+    # the slew target as a share of the row's with margin; under 1 only once no design holds the whole row
+    slew_share = 1.0
+
+    def slew_target(self):
+        return self.limits["slew"] * self.settings.slew_margin * self.slew_share
+
     def share(self, term):
         return self.settings.offset_sigma_mv * math.sqrt(self.settings.offset_shares[term])
 
@@ -528,7 +538,7 @@ class Search(Sizer):
     def compensation(self, choice):
         """The largest Cc that still slews at the target at every corner, then Rz for the zero at the
         request's ratio of the single-pole crossing at tt."""
-        target = self.limits["slew"] * self.settings.slew_margin * 1e6
+        target = self.slew_target() * 1e6
         point = self.point(choice)
         sides = []
         for corner in self.corners.corners:
@@ -540,7 +550,7 @@ class Search(Sizer):
         side = min(sides)
         if side < 2.0:
             raise MarginError(f"the slew row: Cc would be under the kit's least side at "
-                              f"{self.limits['slew'] * self.settings.slew_margin:g} V/us")
+                              f"{self.slew_target():g} V/us")
         choice = replace(choice, cc_side=side)
         return replace(choice, rz_length=self.nulling(choice))
 
@@ -557,7 +567,7 @@ class Search(Sizer):
 
     def second_stage(self, choice):
         """The fewest m8 fingers for the rising edge and the phase margin at every corner, Rz following."""
-        slew = self.limits["slew"] * self.settings.slew_margin
+        slew = self.slew_target()
         margin = self.limits["pm"] + self.settings.margin_deg
 
         def holds(fingers):
@@ -620,7 +630,7 @@ class Search(Sizer):
                 # the extra corners hold the ac rows of the sign-off's at lists, so their gain judges headroom
                 if signed:
                     checks += [("headroom_v", settings.least_headroom, ">="),
-                               ("sr_vus", limits["slew"] * settings.slew_margin, ">="),
+                               ("sr_vus", self.slew_target(), ">="),
                                ("iq_ua", limits["iq"] * settings.current_margin, "<=")]
                 for figure, bound, sense in checks:
                     value = figures[figure]
@@ -753,6 +763,24 @@ class Flow:
         figures = {corner.name: the_study.figures(corner, sizes) for corner in self.corners.corners}
         return the_study, sizes, figures, misses
 
+    def stable(self, search, vicm, tail, share):
+        """The least tail current at the slew row's target; when no current holds the phase margin there, the
+        slew target is lowered in steps, because the amplifier is kept stable first. The slew row is then missed,
+        and the report says so: slew and unity-gain frequency are one ratio through the pair's gm/ID (S3), which
+        only source degeneration or a slew-boost path would change."""
+        failure = None
+        for step in SLEW_STEPS:
+            if step > share:
+                continue
+            search.slew_share = step
+            try:
+                return search.least_tail(vicm, tail if step == share else None)
+            except SizingError as error:
+                if not str(error).startswith(("amplifier.tail_ua", "the quiescent current row")):
+                    raise
+                failure = error
+        raise failure
+
     def inputs(self, search, choice):
         """The amplifier's gate capacitance on INN at each corner, in the follower, as the integrator measures it."""
         point = search.point(choice)
@@ -789,7 +817,7 @@ class Flow:
         """inputs: the amplifier's input capacitance at each corner in F, for the first pass."""
         settings = self.settings
         vicm = settings.vicm
-        previous, tail = None, None
+        previous, tail, share = None, None, 1.0
         history = []
         for passes in range(1, settings.passes + 1):
             _, sizes, figures, misses = self.study(inputs, vicm)
@@ -798,7 +826,8 @@ class Flow:
             load = bench_load(figures, self.limits["load"])
             cp = max(entry["cp_pf"] for entry in figures.values())
             search = Search(self.request, settings, self.limits, self.corners, load, self.source)
-            choice, failures = search.least_tail(vicm, tail)
+            choice, failures = self.stable(search, vicm, tail, share)
+            share = search.slew_share
             tail = round(choice.tail * 1e6)
             sweep = self.sweep(search, choice, inputs)
             meeting = [entry for entry in sweep if entry.meets]
@@ -806,9 +835,10 @@ class Flow:
                 raise SizingError("amplifier.vicm_range: no VICM meets every row (" +
                                   "; ".join(f"{entry.vicm:g} V: {entry.reason}" for entry in sweep) + ")")
             chosen = min(meeting, key=lambda entry: (entry.charge_fc, entry.vicm)).vicm
-            history.append({"pass": passes, "vicm": vicm, "cp_pf": cp, "tail_ua": tail, "chosen_vicm": chosen})
-            report(f"sizing: pass {passes}, VICM {vicm:g} V, Cp {cp:.4f} pF, tail {tail} uA, "
-                   f"the sweep keeps {chosen:g} V")
+            history.append({"pass": passes, "vicm": vicm, "cp_pf": cp, "tail_ua": tail, "chosen_vicm": chosen,
+                            "slew_target_vus": search.slew_target()})
+            report(f"sizing: pass {passes}, VICM {vicm:g} V, Cp {cp:.4f} pF, tail {tail} uA, slew target "
+                   f"{search.slew_target():.3g} V/us, the sweep keeps {chosen:g} V")
             inputs = self.inputs(search, replace(choice, vicm=chosen))
             settled = previous is not None and abs(cp - previous) <= settings.cp_tolerance * previous
             if settled and chosen == vicm:
@@ -891,6 +921,10 @@ def report(result, table):
               f"{ratio['gm_id_pair']:.2f}, {ratio['slew_target_vus']:g} V/us needs {ratio['ugf_for_slew_mhz']:.2f} MHz "
               f"against the row's {ratio['ugf_row_mhz']:g} MHz, so the target is {ratio['ugf_target_mhz']:.2f} MHz "
               f"and the model crosses at {ratio['ugf_mhz']:.2f} MHz"]
+    if ratio["slew_share"] < 1:
+        lines.append(f"the slew row is not held: no tail current held the phase margin at {ratio['slew_row_vus']:g} "
+                     f"V/us, so the design is kept stable at {ratio['slew_target_vus']:.3g} V/us; only source "
+                     f"degeneration or a slew-boost path would hold both")
     lines += ["", f"{'corner':8} {'resistor':9} {'gain dB':>8} {'ugf MHz':>8} {'pm deg':>7} {'rise':>6} "
               f"{'fall':>6} {'iq uA':>7} {'vos mV':>7}"]
     for section, label in (("model", "model"), ("corner", "ngspice")):
@@ -899,21 +933,6 @@ def report(result, table):
                          f"{figures['pm_deg']:7.2f} {figures['sr_rise_vus']:6.2f} {figures['sr_fall_vus']:6.2f} "
                          f"{figures['iq_ua']:7.2f} {figures['offset_sigma_mv']:7.3f}")
     return "\n".join(lines)
-
-
-def load_inputs(path, corners):
-    """The amplifier's input capacitance at each corner from the integrator's load view, in F."""
-    path = Path(path)
-    if not path.is_file():
-        raise SizingError(f"{path}: no such load view; `rowgm integrator` writes it")
-    table = keys.load(path.read_text(), str(path), SizingError)
-    found = {}
-    for corner in corners:
-        entry = table.get("corner", {}).get(corner.name)
-        if not isinstance(entry, dict):
-            raise SizingError(f"{path}: corner.{corner.name}: missing")
-        found[corner.name] = _number(entry, "amplifier_input_pf", f"{path}: corner.{corner.name}.") * 1e-12
-    return found
 
 
 def run(request_path, build="build", report_to=lambda text: None, trade_steps=0):
@@ -925,7 +944,7 @@ def run(request_path, build="build", report_to=lambda text: None, trade_steps=0)
     found_limits = limits(request.limits)
     corners = Corners(request, build)
     source = str(request_path)
-    first = load_inputs(Path(build) / "views" / "integrator" / "load.toml", corners.corners)
+    first = {corner.name: found_settings.first_input_pf * 1e-12 for corner in corners.corners}
     result = Flow(request, found_settings, found_limits, corners, source).run(first, report_to)
     title = f"# generated by rowgm size from {source}"
     predicted = predictions(result, request, source)

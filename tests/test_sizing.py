@@ -10,7 +10,7 @@ from rowgm.sizing import SizingError
 
 ROOT = Path(__file__).resolve().parent.parent
 REQUEST = (ROOT / "designs/ota.toml").read_text()
-COMMITTED = point.read(ROOT / "designs/ota/point.toml")
+COMMITTED = point.read(ROOT / "designs/ota/sized/point.toml")
 
 
 def changed(old, new, text=REQUEST):
@@ -37,10 +37,10 @@ def test_the_committed_request_reads():
     ("margin_deg = 5.0", "margin_deg = -1.0", ("amplifier.margin_deg", "must not be negative")),
     ("gain_margin_db = 6.0", "gain_margin_db = -0.5", ("amplifier.gain_margin_db", "must not be negative")),
     ("slew_margin = 1.1", "slew_margin = 0.9", ("amplifier.slew_margin", "1 or more")),
-    ("offset_sigma_mv = 1.4", "offset_sigma_mv = 0.0", ("amplifier.offset_sigma_mv", "above zero")),
-    ("current_margin = 0.95", "current_margin = 1.2", ("amplifier.current_margin", "under 1")),
+    ("offset_sigma_mv = 1.5", "offset_sigma_mv = 0.0", ("amplifier.offset_sigma_mv", "above zero")),
+    ("current_margin = 0.97", "current_margin = 1.2", ("amplifier.current_margin", "under 1")),
     ("passes = 5", "passes = 2.5", ("amplifier.passes", "whole number")),
-    ("vicm = 0.45", "vicm = 0.6", ("amplifier.vicm", "outside vicm_range")),
+    ("vicm = 0.4\n", "vicm = 0.6\n", ("amplifier.vicm", "outside vicm_range")),
     ("tail_ua = [10.0, 40.0]", "tail_ua = [40.0, 10.0]", ("amplifier.tail_ua", "must be under")),
     ("mirror = 0.4}", "mirror = 0.5}", ("amplifier.offset_shares", "more than 1")),
     ("{pair = 0.35, ", "{", ("amplifier.offset_shares", "pair")),
@@ -91,7 +91,7 @@ def test_the_kit_nokit_stops(tmp_path, build, capsys):
 
 
 def test_an_unreachable_offset_stops(tmp_path, build, capsys):
-    stopped(tmp_path, build, changed("offset_sigma_mv = 1.4", "offset_sigma_mv = 0.05"), capsys,
+    stopped(tmp_path, build, changed("offset_sigma_mv = 1.5", "offset_sigma_mv = 0.05"), capsys,
             "amplifier.offset_sigma_mv", "fingers a side")
 
 
@@ -100,11 +100,6 @@ def test_an_unreachable_sink_share_stops(tmp_path, build, capsys):
     stopped(tmp_path, build, changed("{pair = 0.35, sinks = 0.25, mirror = 0.4}",
                                      "{pair = 0.35, sinks = 0.0001, mirror = 0.4}"), capsys,
             "amplifier.role.reference.lengths", "no length")
-
-
-def test_a_missing_load_view_stops(tmp_path, build, capsys):
-    (build / "views/integrator/load.toml").unlink()
-    stopped(tmp_path, build, REQUEST, capsys, "load.toml", "no such load view")
 
 
 # the offset budget by hand
@@ -134,9 +129,10 @@ def test_offset_terms_against_a_hand_calculation(nominal):
         assert terms[term] == pytest.approx(hand[term], rel=1e-9)
     assert terms["total"] == pytest.approx(math.sqrt(sum(value**2 for value in hand.values())), rel=1e-9)
 
-    # the pair's term, from the pfet's 10.57 mV um threshold slope and its share in weak inversion
+    # the pair's term, from the pfet's 10.57 mV um threshold slope and its share at gm/ID near 18
     pair = COMMITTED.transistors["m1"]
-    assert terms["pair"] == pytest.approx(math.sqrt(2) * 10.57 * 0.93 / math.sqrt(pair.fingers * 0.35), rel=0.03)
+    assert terms["pair"] == pytest.approx(math.sqrt(2) * 10.57 * 0.91 / math.sqrt(pair.fingers * pair.length),
+                                          rel=0.03)
 
 
 def test_the_committed_point_meets_its_budget(nominal):

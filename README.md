@@ -29,7 +29,9 @@ Only a sign-off run whose last line is SIGNOFF PASS is signed off. Sign-off's LV
 | `rowgm views` | designs/ota/point.toml | build/views/ota/ota.spice, ota.params.spice, build/gds/ota.gds |
 | `rowgm tables` | designs/ota.toml, signoff/ota.limits.toml, the kit's models | build/tables/CORNER/DEVICE.npz, build/tables/passives.toml |
 | `rowgm integrator` | designs/ota.toml, designs/ota/point.toml, the tables, build/views/ota/ | build/views/integrator/branch.toml, load.toml, branch.spice, branch.params.spice |
-| `make accept` | build/views/ota/ota.spice, build/views/integrator/ | designs/ota/ota.spice and designs/integrator/ (committed, held equal by sign-off's rebuilt check) |
+| `rowgm size` (`make size`) | designs/ota.toml, the tables, the passives table | build/views/ota/point.toml and predictions.toml: the amplifier sized from the tables against the integrator's load, with the integrator's study run in turn on Cp and a VICM sweep; `--trade N` adds N designs from the least tail current up. Its point is kept in designs/ota/sized/ and is not the signed-off point, which is still hand-sized (signoff/pending, rowgm:sizing:size) |
+| `rowgm second-look` | designs/ota/sized/predictions.toml, build/signoff/ota/spec/ | nothing; compares the sizing's slew edges, quiescent current and offset sigma at tt with a sign-off of the sized point, and exits 1 when one is outside its bound. It is not in the test command while the signed-off point is the hand-sized one |
+| `make accept` | build/views/ota/, build/views/integrator/ | designs/ota/ota.spice, designs/ota/sized/ and designs/integrator/ (committed, held equal by sign-off's rebuilt check) |
 | `make signoff` | the views, benches/ | build/signoff/ota/, then `rowgm resistors` |
 | `rowgm resistors` | build/views/ota/ota.spice, build/signoff/ota/netlists/ota.spice | nothing; exits 1 when a poly resistor's third terminal or length differs between the schematic and the extracted netlist |
 | `rowgm tempco` (`make tempco`) | signoff/ota.toml and its limits, build/signoff/ota/netlists/ota.spice and spec/values.csv, build/tables/passives.toml, build/views/integrator/, signoff/pending | build/tempco/BENCH/POINT/ and build/tempco/branch/CORNER/; prints the ac and slew rows at every point and the branch figures at every corner with each res_xhigh_po body lengthened by the model card's factor, and exits 1 on a row or bound that misses without a rowgm:tempco row in signoff/pending, or on such a row under which nothing misses |
