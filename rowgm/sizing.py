@@ -45,6 +45,11 @@ class MarginError(SizingError):
     """A row that a design step can't hold with the request's margin at one tail current."""
 
 
+class TailError(SizingError):
+    """No tail current of the request's range holds every row, or the least that holds the rest misses the
+    quiescent current."""
+
+
 # the request's amplifier section
 
 @dataclass(frozen=True)
@@ -703,13 +708,13 @@ class Search(Sizer):
             raise hard[-1]
         if found > high:
             last = max(failures)
-            raise SizingError(f"amplifier.tail_ua: no tail current up to {high} uA meets every row "
+            raise TailError(f"amplifier.tail_ua: no tail current up to {high} uA meets every row "
                               f"({failures[last]} at {last} uA); the first stage then needs source degeneration, "
                               f"which lowers the pair's gm/ID and so the unity-gain frequency that the slew row "
                               f"needs, or a slew-boost path")
         missed = self.misses(designs[found])
         if missed:
-            raise SizingError(f"the quiescent current row: the least tail current that holds the other rows, "
+            raise TailError(f"the quiescent current row: the least tail current that holds the other rows, "
                               f"{found} uA, misses ({'; '.join(missed)})")
         return designs[found], failures
 
@@ -775,9 +780,7 @@ class Flow:
             search.slew_share = step
             try:
                 return search.least_tail(vicm, tail if step == share else None)
-            except SizingError as error:
-                if not str(error).startswith(("amplifier.tail_ua", "the quiescent current row")):
-                    raise
+            except TailError as error:
                 failure = error
         raise failure
 

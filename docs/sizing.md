@@ -67,4 +67,4 @@ The sized point was signed off at 93a2255 (`signoff run signoff/ota.toml`): drc,
 
 ## Benchmark
 
-`rowgm size` took 2 min 50 s of wall time on this machine (8 cores, one of them used by the sizing, on the request of 57292f1), and its point equals that of 93a2255. From the request to signed-off views (`rowgm tables`, `rowgm size`, `rowgm views`, `rowgm integrator` and `signoff run signoff/ota.toml`) took about 8 minutes on 8 cores: 17 s for the tables, about 3 minutes for the sizing, 1 minute for the integrator and 1 min 27 s for the sign-off of the sized point.
+`rowgm size` took 2 min 50 s of wall time on this machine (8 cores, one of them used by the sizing, with no other job running) on the request of 57292f1, and its point equals that of 93a2255. From the request to signed-off views, the whole `bash .ci/run` on a clean clone at 57292f1 (install, `rowgm tables`, `rowgm views`, `rowgm integrator`, `rowgm size`, pytest, `signoff run signoff/ota.toml`, `rowgm resistors` and `rowgm tempco`) took about 12 minutes on the same 8 cores.
