@@ -800,7 +800,12 @@ class Flow:
             trial = replace(choice, vicm=vicm)
             point = search.point(trial)
             cold = self.corners.devices[search.slow_cold.name]
-            headroom = search.bias(point, search.slow_cold)[1].margins["mtail"]
+            try:
+                headroom = search.bias(point, search.slow_cold)[1].margins["mtail"]
+            except amplifier.ModelError as error:
+                found.append(Common(vicm, math.nan, 0, 0.0, 0.0, 0.0, False, f"no bias at "
+                                    f"{search.slow_cold.name}: {error}"))
+                continue
             try:
                 _, sizes, figures, misses = self.study(inputs, vicm)
             except integrator.IntegratorError as error:
@@ -811,7 +816,10 @@ class Flow:
             reasons = list(misses)
             if headroom < self.settings.least_headroom:
                 reasons.append(f"tail headroom {headroom:.3f} V at {search.slow_cold.name}")
-            reasons += search.misses(trial)
+            try:
+                reasons += search.misses(trial)
+            except amplifier.ModelError as error:
+                reasons.append(str(error))
             found.append(Common(vicm, headroom, sizes.top, sizes.top_length, charge * 1e15, beta, not reasons,
                                 "; ".join(reasons)))
         return found

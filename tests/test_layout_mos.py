@@ -118,3 +118,12 @@ def test_shapes_refuse_off_grid_and_empty_boxes():
         shapes.add("met1", 0, 0, 0, 260)
     with pytest.raises(LayoutError, match="not a layer"):
         shapes.add("nolayer", 0, 0, 140, 260)
+
+
+def test_a_spaced_net_leaves_a_free_slot_outside_its_rail():
+    drawn = mos.fingers("m", 2, "d", "g", "s", 500)
+    plain = mos.row("n", "nfet", [drawn], 1000, "VSS", {"d": "top", "g": "top"})
+    spaced = mos.row("n", "nfet", [drawn], 1000, "VSS", {"d": "top", "g": "top"}, spaced=("d",))
+    assert plain.rails["d"] == spaced.rails["d"]
+    assert spaced.rails["g"][0] - plain.rails["g"][0] == mos.RAIL_PITCH
+    assert plain.rails["g"][0] - plain.rails["d"][1] == mos.RULE["m1.2"]

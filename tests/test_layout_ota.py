@@ -4,7 +4,7 @@ import gdstk
 import pytest
 
 from rowgm import circuit, point as points
-from rowgm.layout import ota
+from rowgm.layout import mos, ota
 from rowgm.layout.rules import GRID, LABELS, PINS
 from rowgm.layout.shapes import LayoutError, Shapes
 
@@ -114,3 +114,24 @@ def test_a_pfet_row_without_a_well_is_refused(design, monkeypatch):
                         lambda plan, name, well=None: single(plan, name, None if name == "m8" else well))
     with pytest.raises(LayoutError, match="m8_0.* belong to no well"):
         ota.plan(design)
+
+
+def test_pair_gates_beside_the_other_drain(design):
+    """Each input's rail sits on the side of the other device's drain, so that the wiring couples INP to fa and
+    INN to fb, which adds to the pair's own signal, and not INP to fb, which opposes it."""
+    planned = ota.plan(design)
+    pair = [sides for name, _, _, _, sides in planned.rows if name.startswith("m1m2")]
+    assert pair and all(sides == {"fb": "top", "fa": "bottom", "INP": "bottom", "INN": "top"} for sides in pair)
+    mirror = [sides for name, _, _, _, sides in planned.rows if name.startswith("m5am5b")]
+    assert mirror and all("oa" not in sides for sides in mirror)
+
+
+def test_folding_nodes_spaced_in_their_rows(design):
+    rows = [mos.row(name, kind, islands, 1000, bulk, sides, ota.SPACED)
+            for name, kind, bulk, islands, sides in ota.plan(design).rows if name.startswith(("m1m2", "m3am3b"))]
+    for row in rows:
+        for net in ("fa", "fb"):
+            low, high = row.rails[net]
+            for other, (other_low, other_high) in row.rails.items():
+                if other != net:
+                    assert other_low - high >= mos.RAIL_PITCH or low - other_high >= mos.RAIL_PITCH, (row.name, other)

@@ -139,3 +139,39 @@ def test_the_committed_point_meets_its_budget(nominal):
     table, small = nominal
     budget = sizing.settings(tomllib.loads(REQUEST)).offset_sigma_mv
     assert amplifier.offset_terms(small, COMMITTED, table.device_sigma)["total"] <= budget
+
+
+# the VICM sweep keeps going past a VICM where the model has no bias
+
+class _NoBiasAtHighVicm:
+    """A stand-in search: the point is the VICM itself, and the bias fails above 0.5 V, as the tail's does once
+    mtail runs out of headroom."""
+
+    slow_cold = type("Corner", (), {"name": "ss_cold", "vdd": 1.14})()
+
+    def point(self, choice):
+        return choice
+
+    def bias(self, point, corner):
+        if point.vicm > 0.5:
+            raise amplifier.ModelError("pfet at L 1.5 um: a current of 0.0 A a finger")
+        return None, type("Small", (), {"margins": {"mtail": 0.1}})()
+
+    def misses(self, choice):
+        return []
+
+
+def test_the_sweep_records_a_vicm_without_bias(monkeypatch):
+    settings = sizing.settings(tomllib.loads(REQUEST))
+    flow = sizing.Flow.__new__(sizing.Flow)
+    flow.settings = settings
+    flow.corners = type("Corners", (), {"devices": {"ss_cold": None}})()
+    sizes = type("Sizes", (), {"top": 4, "top_length": 0.15})()
+    monkeypatch.setattr(flow, "study", lambda inputs, vicm: (None, sizes, {"tt": {"beta": 0.5}}, []), raising=False)
+    monkeypatch.setattr(sizing, "top_charge", lambda *args: 1e-15)
+    choice = type("Choice", (), {})()
+    monkeypatch.setattr(sizing, "replace", lambda choice, vicm: type("Trial", (), {"vicm": vicm})())
+    found = flow.sweep(_NoBiasAtHighVicm(), choice, {})
+    assert [entry.vicm for entry in found] == [0.35, 0.4, 0.45, 0.5, 0.55]
+    assert [entry.meets for entry in found] == [True, True, True, True, False]
+    assert math.isnan(found[-1].tail_headroom_v) and "no bias at ss_cold" in found[-1].reason

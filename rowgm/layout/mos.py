@@ -210,8 +210,10 @@ def _tap_distance(kind, padded):
     return least
 
 
-def row(name, kind, islands, width, bulk, sides=None):
-    """Draw a row. islands are lists of Finger, each a run of shared diffusion; width is one finger's, in nm."""
+def row(name, kind, islands, width, bulk, sides=None, spaced=()):
+    """Draw a row. islands are lists of Finger, each a run of shared diffusion; width is one finger's, in nm.
+
+    A net in spaced has an empty rail slot outside its rail, so that the next rail out sits a pitch further."""
     islands = [list(island) for island in islands if island]
     _check(kind, islands, width)
     sides = _assign_sides(islands, bulk, sides)
@@ -227,6 +229,13 @@ def row(name, kind, islands, width, bulk, sides=None):
     for _, finger in gates:
         if finger.gate != bulk and finger.gate not in order[sides[finger.gate]]:
             order[sides[finger.gate]].append(finger.gate)
+    for side in SIDES:
+        spread = []
+        for net in order[side]:
+            spread.append(net)
+            if net in spaced:
+                spread.append(None)
+        order[side] = spread
     padded = {side: any(sides[finger.gate] == side for _, finger in gates) for side in SIDES}
     centre_of_slot = [RAIL_START + RAIL_WIDTH // 2 + slot * RAIL_PITCH for slot in range(64)]
     least_tap = _tap_distance(kind, padded["bottom"])
@@ -235,7 +244,8 @@ def row(name, kind, islands, width, bulk, sides=None):
     distance = {}
     for side in SIDES:
         for slot, net in enumerate(order[side]):
-            distance[net] = centre_of_slot[slot]
+            if net is not None:
+                distance[net] = centre_of_slot[slot]
     distance[bulk] = centre_of_slot[tap_slot]
 
     rail_x0, rail_x1 = x0 - RAIL_OVERHANG, x1 + RAIL_OVERHANG

@@ -34,6 +34,10 @@ VIA_END = RULE["via.5a"]
 CHANNEL = ("VDD", "VSS", "INP", "vbp", "INN", "vbn", "tail", "vcn", "fa", "vcp", "fb", "pdb", "oa", "PD", "ob",
            "IBIAS", "OUT", "cz", "pa", "pb")
 
+# the folding nodes carry the signal to the second stage at the folding pole, so their rails keep a free slot
+SPACED = ("fa", "fb")
+
+
 class Plan:
     """Rows in stacking order, each as (name, kind, bulk, islands, sides), with the wells they share."""
 
@@ -65,8 +69,11 @@ class Plan:
             if max(_island_length(island) for island in drawn) <= ROW_TARGET or rows >= max(count_a, count_b):
                 break
             rows += 1
-        # drains on opposite sides, so that their rails don't run side by side
+        # drains on opposite sides, so that their rails don't run side by side; two gate nets each beside the
+        # other device's drain
         sides = {a.drain: "top", b.drain: "bottom"}
+        if a.gate != b.gate:
+            sides.update({a.gate: "bottom", b.gate: "top"})
         for index, island in enumerate(drawn):
             self.add(f"{first}{second}_{index}", a.kind, a.bulk, [island], well, sides)
 
@@ -203,7 +210,7 @@ def _blocks(point):
 def draw(point):
     """The whole amplifier as flat shapes."""
     drawn = plan(point)
-    rows = [mos.row(name, kind, islands, nm(point.finger_width), bulk, sides)
+    rows = [mos.row(name, kind, islands, nm(point.finger_width), bulk, sides, SPACED)
             for name, kind, bulk, islands, sides in drawn.rows]
     blocks = _blocks(point)
     nets = circuit.nets()
