@@ -171,6 +171,26 @@ class Bias:
                 high = middle
         return (low + high) / 2
 
+    def mirror(self, folded, vcp):
+        """The mirror's gate (oa) and source (pa) on its input side, by bisection on pa: a higher pa leaves m5a
+        less VDS, so that it needs more VSG and oa falls, and gives m6a more VSG, VDS and less body effect. A plain
+        update of the two swung between the rails at hot ff, where m6a runs in triode."""
+        vdd = self.vdd
+
+        def gate_of(source):
+            return vdd - self.gate("m5a", "pfet", folded, vdd - source)
+
+        low, high = vcp, vdd
+        for _ in range(BIAS_PASSES):
+            middle = (low + high) / 2
+            gate = gate_of(middle)
+            if middle - vcp < self.gate("m6a", "pfet", folded, max(middle - gate, 0.0), vdd - middle):
+                low = middle
+            else:
+                high = middle
+        source = (low + high) / 2
+        return gate_of(source), source
+
     def solve(self, ibias):
         devices, vdd = self.devices, self.vdd
         feed_gate = devices.diode("pfet", ibias / FEED_FINGERS, FEED_LENGTH)
@@ -197,9 +217,7 @@ class Bias:
                 raise ModelError(f"the sinks carry {sink * 1e6:.2f} uA, under half the tail's "
                                  f"{tail_current * 1e6:.2f} uA, so the folded branches carry nothing")
             fold = vcn - self.gate("m4a", "nfet", folded, max(mirror_gate - fold, 0.0), fold)
-            mirror_gate = vdd - self.gate("m5a", "pfet", folded, vdd - mirror_source)
-            mirror_source = vcp + self.gate("m6a", "pfet", folded, max(mirror_source - mirror_gate, 0.0),
-                                            vdd - mirror_source)
+            mirror_gate, mirror_source = self.mirror(folded, vcp)
 
         second = self.copy("m8", "pfet", vbp_gate, vdd - self.vout)
         out_gate = self.gate("m7", "nfet", second, self.vout)

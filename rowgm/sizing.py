@@ -235,9 +235,20 @@ class Corners:
                 kit=request.kit, device=device, corner=corner.name, finger_width=request.finger_width)
                 for device in tables.DEVICES))
         self.passives = passive_tables.read(passive_tables.path_of(build), request.kit)
+        # each corner at the supply range's end value also at the other end, on the same tables, because the
+        # sign-off's over_ranges rows hold the ac rows at both supplies at every process
+        ends = (min(corner.vdd for corner in self.corners), max(corner.vdd for corner in self.corners))
+        self.supplies = []
+        for corner in (*self.corners, *self.extra):
+            if ends[0] < ends[1] and corner.vdd in ends:
+                other = ends[1] if corner.vdd == ends[0] else ends[0]
+                variant = replace(corner, name=f"{corner.name}_{other:g}v", vdd=other)
+                self.devices[variant.name] = self.devices[corner.name]
+                self.supplies.append(variant)
+        self.supplies = tuple(self.supplies)
 
     def all(self):
-        return (*self.corners, *self.extra)
+        return (*self.corners, *self.extra, *self.supplies)
 
     def capacitance(self, corner, side):
         area, perimeter = self.passives.mim(corner.cap)
@@ -514,13 +525,16 @@ class Search(Sizer):
                           f"{target:.3g} mV of the offset sigma")
 
     def diode_lengths(self, choice):
-        """Each bias diode's length for the most headroom of the devices it biases, at the worst corner."""
+        """Each bias diode's length for the most headroom of the devices it biases, at the worst of the
+        specification's corners. The extra corners are left out: at hot ff m6a's VSG is so small that it runs in
+        triode at any length of mcpd, which would pull vcp up until m5a starves at ss_cold; their ac rows judge
+        them instead."""
         for name, biased in DIODES.items():
             best = None
             for length in self.settings.diodes[name]:
                 trial = replace(choice, diodes={**choice.diodes, name: length})
                 point = self.point(trial)
-                least = min(self.bias(point, corner)[1].margins[device] for corner in self.corners.all()
+                least = min(self.bias(point, corner)[1].margins[device] for corner in self.corners.corners
                             for device in biased)
                 if best is None or least > best[0]:
                     best = (least, trial)
@@ -560,6 +574,7 @@ class Search(Sizer):
         return replace(choice, rz_length=self.nulling(choice))
 
     def nulling(self, choice):
+        """Rz for the zero at the request's ratio of the single-pole crossing at tt."""
         point = self.point(choice)
         _, small = self.bias(point, self.nominal)
         cc = self.corners.capacitance(self.nominal, choice.cc_side)
@@ -907,10 +922,11 @@ def predictions(result, request, source):
             figures = search.figures(point, corner, model)
             table[section][corner.name] = {key: figures[key] for key in PREDICTED}
     for index, entry in enumerate(result.sweep):
-        table["sweep"][f"v{index}"] = {"vicm": entry.vicm, "tail_headroom_v": entry.tail_headroom_v,
-                                       "top_fingers": entry.top_fingers, "top_length": entry.top_length,
-                                       "charge_fc": entry.charge_fc, "beta": entry.beta,
-                                       "meets": 1 if entry.meets else 0}
+        # a VICM where the model found no bias has no headroom to write
+        table["sweep"][f"v{index}"] = {key: value for key, value in (
+            ("vicm", entry.vicm), ("tail_headroom_v", entry.tail_headroom_v), ("top_fingers", entry.top_fingers),
+            ("top_length", entry.top_length), ("charge_fc", entry.charge_fc), ("beta", entry.beta),
+            ("meets", 1 if entry.meets else 0)) if not (isinstance(value, float) and math.isnan(value))}
     return table
 
 
@@ -936,11 +952,11 @@ def report(result, table):
         lines.append(f"the slew row is not held: no tail current held the phase margin at {ratio['slew_row_vus']:g} "
                      f"V/us, so the design is kept stable at {ratio['slew_target_vus']:.3g} V/us; only source "
                      f"degeneration or a slew-boost path would hold both")
-    lines += ["", f"{'corner':8} {'resistor':9} {'gain dB':>8} {'ugf MHz':>8} {'pm deg':>7} {'rise':>6} "
+    lines += ["", f"{'corner':13} {'resistor':9} {'gain dB':>8} {'ugf MHz':>8} {'pm deg':>7} {'rise':>6} "
               f"{'fall':>6} {'iq uA':>7} {'vos mV':>7}"]
     for section, label in (("model", "model"), ("corner", "ngspice")):
         for name, figures in table[section].items():
-            lines.append(f"{name:8} {label:9} {figures['gain_db']:8.2f} {figures['ugf_mhz']:8.2f} "
+            lines.append(f"{name:13} {label:9} {figures['gain_db']:8.2f} {figures['ugf_mhz']:8.2f} "
                          f"{figures['pm_deg']:7.2f} {figures['sr_rise_vus']:6.2f} {figures['sr_fall_vus']:6.2f} "
                          f"{figures['iq_ua']:7.2f} {figures['offset_sigma_mv']:7.3f}")
     return "\n".join(lines)

@@ -66,3 +66,25 @@ def test_crossing_of_a_single_pole(unity, start):
 def test_no_crossing_in_range(magnitude):
     # start 1e6 searches 1 kHz to 1 GHz
     assert amplifier.crossing(magnitude, 1e6) is None
+
+
+# the mirror's input side at hot ff, where m6a runs in triode
+
+def test_the_mirror_settles_at_hot_ff(tables_folder):
+    """The committed sized point at ff, 85 C and 1.26 V: m5a and m6a carry the folded current, pa sits between
+    vcp and VDD, and m5a keeps its VDS. A plain update of oa and pa swung between the rails here and left m5a with
+    0.15 uA and m6a with 130 uA."""
+    from pathlib import Path
+    from rowgm import circuit, point as points
+    root = Path(__file__).resolve().parents[1]
+    design = points.read(root / "designs/ota/sized/point.toml")
+    hot = amplifier.Devices(*(lookup.Device(tables_folder / "ff_hot" / f"{kind}.npz", kit="sky130A", device=kind,
+                                            corner="ff_hot") for kind in ("nfet", "pfet")))
+    bias = amplifier.Bias(hot, design, 1.26, design.vicm, 0.63, design.ibias_ua * 1e-6)
+    small = amplifier.SmallSignal(bias, circuit.DEVICES)
+    folded = bias.currents["folded"]
+    for name in ("m5a", "m6a"):
+        assert small[name]["ID"] == pytest.approx(folded, rel=0.02), name
+    nodes = bias.nodes
+    assert nodes["vcp"] < nodes["pa"] < 1.26
+    assert small.margins["m5a"] > 0

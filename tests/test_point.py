@@ -156,13 +156,20 @@ def test_missing_load_key(key):
     refused(text, f"load.{key}", "missing")
 
 
+def load_line(key, value):
+    """The committed point with one line of its load section set, whatever the sizing wrote there."""
+    found = re.findall(rf"^{key} = .*$", COMMITTED, flags=re.M)
+    assert len(found) == 1, key
+    return changed(found[0], f"{key} = {value}")
+
+
 def test_negative_load():
-    refused(changed("cp_rest_pf = 0.1363343", "cp_rest_pf = -0.1363343"), "load.cp_rest_pf", "above zero")
+    refused(load_line("cp_rest_pf", -0.1363343), "load.cp_rest_pf", "above zero")
 
 
 def test_slew_load_at_the_applied_load_fails_and_just_under_passes():
-    refused(changed("slew_load_pf = 1.198337", "slew_load_pf = 2.0"), "load.slew_load_pf", "applied")
-    design = point.parse(changed("slew_load_pf = 1.198337", "slew_load_pf = 1.999999"))
+    refused(load_line("slew_load_pf", 2.0), "load.slew_load_pf", "applied")
+    design = point.parse(load_line("slew_load_pf", 1.999999))
     assert design.load.slew_load_pf == 1.999999
 
 

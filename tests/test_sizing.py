@@ -175,3 +175,14 @@ def test_the_sweep_records_a_vicm_without_bias(monkeypatch):
     assert [entry.vicm for entry in found] == [0.35, 0.4, 0.45, 0.5, 0.55]
     assert [entry.meets for entry in found] == [True, True, True, True, False]
     assert math.isnan(found[-1].tail_headroom_v) and "no bias at ss_cold" in found[-1].reason
+
+
+# the model's corners
+
+def test_each_end_corner_also_at_the_other_supply(tables_folder):
+    request = requests.read(ROOT / "designs/ota.toml", root=ROOT)
+    corners = sizing.Corners(request, tables_folder.parent)
+    found = {corner.name: corner.vdd for corner in corners.supplies}
+    assert found == {"ss_1.26v": 1.26, "ss_cold_1.26v": 1.26, "ff_1.14v": 1.14, "ff_hot_1.14v": 1.14}
+    assert corners.devices["ss_cold_1.26v"] is corners.devices["ss_cold"]
+    assert [corner.name for corner in corners.all()][:5] == ["tt", "ss", "ss_cold", "ff", "ff_hot"]

@@ -37,22 +37,24 @@ Cc is a 25 x 25 um cap_mim_m3_1. The top plate is contacted through a via3 array
 
 ## Results
 
-The figures below are from `bash .ci/run` (which runs `make test`) on a clean clone at commit 34de3f9. DRC has no marker in the kit's KLayout deck or in Magic's full rules, and LVS matches 1189 devices and 7 ports.
+The figures below are from `signoff run signoff/ota.toml` on the tree of commit 04bbfc1, run in the working copy just before that commit with the same files. DRC has no marker in the kit's KLayout deck or in Magic's full rules, and LVS matches every device and the 7 ports.
 
 | figure | value |
 |---|---|
-| bounding box | 62.9 x 152.3 um, 9583 um2 |
+| bounding box | 10438 um2 (9583 um2 before the free rail slots, `bash .ci/run` at 34de3f9) |
 | transistor fingers | 1187, with 34 dummies |
-| wiring capacitance (Magic, c only) | 1617 fF |
+| wiring capacitance (Magic, c only) | 1609 fF |
 
 | corner | gain (dB) | unity-gain frequency (MHz) | phase margin (deg) | slew, lower edge (V/us) | quiescent current (uA) |
 |---|---|---|---|---|---|
-| tt | 82.6 | 23.0 | 76.9 | 12.73 (rising) | 116.9 |
-| ss | 78.7 | 18.9 | 81.2 | 11.90 (falling) | 114.5 |
-| ss_cold | 79.7 | 18.6 | 86.8 | 8.82 (falling) | 95.1 |
-| ff | 85.4 | 27.5 | 72.1 | 13.59 (rising) | 117.2 |
+| tt | 82.6 | 22.9 | 80.7 | 13.76 (falling) | 116.9 |
+| ss | 78.7 | 18.8 | 84.6 | 11.55 (falling) | 114.5 |
+| ss_cold | 79.7 | 18.5 | 90.2 | 8.79 (falling) | 95.1 |
+| ff | 85.4 | 27.4 | 76.2 | 16.09 (falling) | 117.2 |
 
-The slew row misses at ss_cold and stays in the pending list. The first-cut document shows where the tail current goes on that edge. The power-down current is at most 0.348 uA over its 16 points (ff, 85 C, 1.26 V), and every operating point of the op bench converged without ngspice's transient fallback. Over -40 and 85 C and 1.14 and 1.26 V at every corner, the gain falls to 64.9 dB and the unity-gain frequency to 18.4 MHz (both at ff, 85 C, 1.26 V), and the phase margin to 70.6 degrees (ff, 85 C, 1.14 V). The offset row has 6 of its 40 samples at tt outside 5 mV (sigma 3.31 mV, worst +7.24 mV) and stays in the pending list. The bounding box misses the 5000 um2 stretch row, which stays in the pending list too.
+The slew row misses at ss_cold and stays in the pending list. The first-cut document shows where the tail current goes on that edge. The power-down current is at most 0.348 uA over its 16 points (ff, 85 C, 1.26 V). Over -40 and 85 C and 1.14 and 1.26 V at every corner, the gain falls to 64.9 dB and the unity-gain frequency to 18.4 MHz (both at ff, 85 C, 1.26 V), and the phase margin to 73.7 degrees (ff, 85 C, 1.14 V). The offset row has 6 of its 40 samples at tt outside 5 mV (worst -6.38 mV) and stays in the pending list. The bounding box misses the 5000 um2 stretch row, which stays in the pending list too.
+
+Against `bash .ci/run` at 34de3f9, before the inputs' rails were swapped and the folding nodes' rails spaced, the phase margin rose by 3.8 to 4.1 degrees at ff and tt and by 3.1 degrees at its worst point over the ranges (70.6 to 73.7), and the rising edges rose (at tt from 12.73 to 16.06 V/us), so that the falling edge is now the lower one at every corner; the falling edge at ss_cold moved from 8.82 to 8.79 V/us.
 
 The five power-down pulls added at commit 4d77186 (mofftail, mofffa, mofffb and moffpa in the pfet bias row, moffpb in the nfet bias row) lengthened the column by 2.0 um. Against `bash .ci/run` at commit 88ee272, before the pulls, they lowered the phase margin by 0.35 to 0.55 degrees and raised the unity-gain frequency by 0.12 to 0.25 %. Gain and quiescent current did not move.
 

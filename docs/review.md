@@ -6,12 +6,12 @@ Each finding of the design review has a row here, with the test or run that cove
 
 | finding | subject | covered by | result |
 |---|---|---|---|
-| R1 | offset sets the pair, sink and mirror areas | `rowgm size` sizes the pair's fingers and the sinks' and mirror's lengths for shares of a 1.5 mV sigma from the passives table at each device's gm/ID; tests/test_sizing.py holds the three terms against a hand calculation; the offset bench runs the 40 samples in every `signoff run` | the sized point read 40 of 40 within 5 mV on the extracted netlist, 1.43 mV predicted (93a2255, docs/sizing.md); the signed-off hand point still has 6 of 40 outside, open: ota:spec:offset and rowgm:sizing:size |
+| R1 | offset sets the pair, sink and mirror areas | `rowgm size` sizes the pair's fingers and the sinks' and mirror's lengths for shares of a 1.5 mV sigma from the passives table at each device's gm/ID; tests/test_sizing.py holds the three terms against a hand calculation; the offset bench runs the 40 samples in every `signoff run` | the sized point of 93a2255 read 40 of 40 within 5 mV on the extracted netlist, 1.43 mV predicted, and again with the layout of 04bbfc1 (worst -3.27 mV); the sized point committed after 04bbfc1 predicts 1.40 mV (Amplifier sizing, Offset budget at tt); the signed-off hand point still has 6 of 40 outside, open: ota:spec:offset and rowgm:sizing:size |
 | R2 | slew read at the midpoint of a 0.7 V step | the slew bench (benches/slew.sp) reads the slope where OUT crosses VDD/2 on both edges and takes the lower; tests/test_slew_bench.py checks it against clamped-current amplifiers by hand, with each edge the slower in turn and 9.9 and 10.1 V/us either side of the row | lower edge 12.73, 11.90, 8.82 and 13.59 V/us at tt, ss, ss_cold and ff (34de3f9); open: ota:spec:slew_rate |
 | R3 | views built under build/, accepted into designs/, rebuilt pairs, schematic runs | [[rebuilt]] pairs of ota.spice, the integrator's views and the sized point and predictions (designs/ota/sized/) in signoff/ota.toml; the schematic runs are open under rowgm:check:prediction | the pairs pass |
 | R4 | one kit instance a finger, nf = 1, no m | tests/test_netlist.py (test_one_instance_a_finger, test_no_multiplier, test_finger_count_follows_the_point); LVS of the layout, one gate a finger | tests pass; LVS matches 1189 devices (34de3f9) |
 | R4 | finger scaling of the tables | tests/test_tables.py: test_lookup_against_a_direct_operating_point holds N one-finger instances, as the netlister writes them, against N lookups at a bias off the grid (ID, gm, gds within 2 %); test_two_micron_table_is_twice_the_one_micron_table holds the 2 um table against twice the 1 um table | N fingers within 0.10 % of N lookups at six points, among them the top-plate switch's triode bias at VSB = 0.45 V (`pytest -s tests/test_tables.py -k direct` at bc5c55e); the 2 um table misses by up to 60 % in ID and 100 % in gds (nfet) and 55 % in ID and 67 % in gds (pfet), a listed miss under rowgm:tables:finger_scaling, so designs keep the table's 1 um finger |
-| R5 | each corner's MIM and xhigh_po values in the predictions | `rowgm size` evaluates every corner with its own MIM and res_xhigh_po values from the passives table, the resistor both at the model card's value and at ngspice's (predictions.toml, model and corner sections) | see docs/sizing.md; the comparison with ngspice is open under rowgm:check:prediction |
+| R5 | each corner's MIM and xhigh_po values in the predictions | `rowgm size` evaluates every corner with its own MIM and res_xhigh_po values from the passives table, the resistor both at the model card's value and at ngspice's (predictions.toml, model and corner sections) | see Amplifier sizing, Model; the comparison with ngspice is open under rowgm:check:prediction |
 | L1 | slew bench times settling | as R2; the midpoint slope equals the hand slew rate of a clamped amplifier to 0.5 % | as R2 |
 | L2 | VICM at 0.45 V and the ss_cold corner in CI | vicm in designs/ota/point.toml, written to the benches' parameter file; ss_cold in the locked corners, run by every `signoff run`; the pair at L = 0.35 um in its own well tied to tail (tests/test_layout_ota.py, test_pair_in_its_own_well) | at ss_cold on the extracted netlist: 79.7 dB, 18.6 MHz, 86.8 deg (34de3f9) |
 | L3 | power-down leakage of devices off across a supply path | the devices that block a supply path in power-down keep L of 0.5 um or more (tests/test_point.py, test_power_down_length_just_under), and their marks equal the devices that the topology's power-down levels show standing off (tests/test_circuit.py); the power-down row at -40 and 85 C, 1.14 and 1.26 V at every corner | at most 0.348 uA over 16 points, at ff, 85 C, 1.26 V (34de3f9) |
@@ -30,8 +30,8 @@ These findings were made by reading the plan after the tables and the integrator
 | finding | subject | covered by | result |
 |---|---|---|---|
 | S1 | the ac and wake benches stay open loop and a follower with max(2 pF, CL), and only the slew bench holds Cs, CI and the rest of Cp | benches/slew.sp and benches/ac.sp read Cs, CI, the rest of Cp, the applied load and the slew bench's own load from the point's load section through the parameter view; the wake bench is open under ota:spec:wake_up | the hand point's slew bench holds Cs 0.511 pF, CI 1.012 pF, 0.197 pF at INN and 1.517 pF on OUT; ss_cold reads 8.86 V/us on the extracted netlist (`signoff sim signoff/ota.toml slew` at 57292f1) |
-| S2 | each matched pair enters the offset budget as sqrt(2) times its single device's sigma | amplifier.offset_terms and tests/test_sizing.py (hand calculation) | 1.43 mV for the sized point at tt (docs/sizing.md) |
-| S3 | slew and unity-gain frequency are one ratio through the pair's gm/ID | `rowgm size` sets Cc from the slew bench's model at every corner and reports the ratio at ss_cold (predictions.toml, ratio section) | 11 V/us needs 22.1 MHz at gm/ID 20.0 and eta 0.79; the sized point meets slew (10.47 V/us) but misses the phase margin after extraction (56.2 deg at ff, 93a2255), so source degeneration or a slew-boost path is needed; open: rowgm:sizing:size, ota:spec:slew_rate |
+| S2 | each matched pair enters the offset budget as sqrt(2) times its single device's sigma | amplifier.offset_terms and tests/test_sizing.py (hand calculation) | 1.40 mV for the sized point at tt (Amplifier sizing, Offset budget at tt) |
+| S3 | slew and unity-gain frequency are one ratio through the pair's gm/ID | `rowgm size` sets Cc from the slew bench's model at every corner and reports the ratio at ss_cold (predictions.toml, ratio section) | 11 V/us needs 22.3 MHz at gm/ID 20.4 and eta 0.80; with the model's hot-ff bias mended no tail current holds 65 deg at ff_hot at that target, so the sizing keeps stability first at 8.25 V/us, and its point still read 59.36 deg at ff, 85 C, 1.14 V after extraction; a 3 kOhm source degeneration tried on an extracted netlist cost the falling edge 11 % through mtail's headroom (Amplifier sizing, Status); a slew-boost path is left; open: rowgm:sizing:size, ota:spec:slew_rate |
 | S4 | CI cleared by an nfet across it once PD falls, not preset at VDD/2 | open: rowgm:integrator:power_down_preset, whose reason states the plan's new way | not built yet |
 | S5 | the resistor's stand-in runs on every change | `rowgm tempco`, run by `make test` after the sign-off, reruns the ac and slew benches at every point of their rows on the extracted netlist and the branch transient at every corner, each res_xhigh_po body lengthened by the model card's factor; tests/test_tempco.py holds the factor against a hand calculation at -40 and 85 C and refuses a netlist with no resistor, a garbled one, a missing values file and a miss that is not listed | every ac row holds, with the least phase margin at 68.0 deg (ff, 85 C, 1.14 V) and the least unity-gain frequency at 17.7 MHz (ss, 85 C, 1.14 V); the branch residue at ss_cold is 1.019e-4 against the bound of 1e-4, listed as rowgm:tempco:branch_residue (`rowgm tempco` at 8148f6b); the slew figure moves by under 0.01 V/us and misses at ss_cold as in the sign-off, listed as rowgm:tempco:slew_rate (53f7b09) |
 

@@ -1,14 +1,14 @@
 # Amplifier sizing
 
-`rowgm size` sizes the folded-cascode amplifier of rowgm/circuit.py from the gm/ID tables, the passives table and the integrator's study, and writes build/views/ota/point.toml and predictions.toml. `make accept` copies both into designs/ota/sized/, where the sign-off's rebuilt check holds them equal to a fresh run. The signed-off point (designs/ota/point.toml) is still the hand-sized first cut, because the sized point misses the phase margin after extraction (see Status).
+`rowgm size` sizes the folded-cascode amplifier of rowgm/circuit.py from the gm/ID tables, the passives table and the integrator's study, and writes build/views/ota/point.toml and predictions.toml. `make accept` copies both into designs/ota/sized/, where the sign-off's rebuilt check holds them equal to a fresh run. The signed-off point (designs/ota/point.toml) is still the hand-sized first cut, because no point that the sizing draws holds both the slew row and the phase margin after extraction (see Status).
 
 ## Model
 
-Every figure comes from table lookups at each corner's own transistor tables (tt, ss, ss_cold, ff and the extra table corner ff_hot at 85 C and 1.26 V), with that corner's MIM and res_xhigh_po values from the passives table.
+Every figure comes from table lookups at each corner's own transistor tables (tt, ss, ss_cold, ff and the extra table corner ff_hot at 85 C and 1.26 V), with that corner's MIM and res_xhigh_po values from the passives table. Each corner at an end of the supply range is also taken at the other end on the same tables (ss and ss_cold at 1.26 V, ff and ff_hot at 1.14 V, named ss_1.26v and so on), because the sign-off's over_ranges rows hold the ac rows at both supplies at every process; like ff_hot, these corners are judged by their ac rows only.
 
 | part | how it is computed |
 |---|---|
-| bias | the currents that the mirrors set, solved in 25 fixed passes: the bench's pfet feed into IBIAS, the drop of msw, each copy at its own VDS, the pair balanced and the output at VDD/2 (ac) or at VICM (follower) |
+| bias | the currents that the mirrors set, solved in 25 fixed passes: the bench's pfet feed into IBIAS, the drop of msw, each copy at its own VDS, the pair balanced and the output at VDD/2 (ac) or at VICM (follower); the mirror's input side (oa and pa) by bisection on pa in each pass, because at hot ff m6a runs in triode and a plain update swung between the rails |
 | small signal | gm, gmb, gds and the terminal capacitances of each finger at its bias, times its fingers; each net adds 0.8 fF of wiring for every finger terminal on it |
 | response | the first cut's model (folding share, DC gain, second pole, zero, pole of Rz, mirror pole and zero, folding pole); the unity-gain frequency is the crossing of the full model, found by bisection |
 | slew | the slew bench itself: on the falling edge the tail less the sinks' difference reaches Cc while the off m2's gate draws CI/Ctotal of the output's slope; on the rising edge the lower of the tail into Cc and m8's current left after the tail for the load and CI; either edge at most 0.35 V times 2 pi beta fu |
@@ -22,7 +22,7 @@ The wiring figure was read from the extracted netlist of the first sized point, 
 |---|---|---|
 | load | Cs, CI, Cp and the applied load | the integrator's study at the pass's VICM, with the amplifier's input from the previous pass (the request's 0.57 pF in the first) |
 | offset | pair fingers, the sinks' and the mirror's lengths | the request's shares of a 1.5 mV sigma at tt, the shortest length of each role that meets its share |
-| bias diodes | the lengths of mcnd and mcpd | the most headroom of the devices that they bias at every corner |
+| bias diodes | the lengths of mcnd and mcpd | the most headroom of the devices that they bias at every corner of the specification; at hot ff m6a runs in triode at every length of mcpd, so that corner would pull vcp up until m5a starves at ss_cold |
 | sinks over tail | the sinks' fingers | each sink at least 1.02 times the tail at every signed corner |
 | compensation | Cc, then Rz | the largest Cc whose slew figure meets 11 V/us at every corner, Rz for the zero at the single-pole crossing at tt |
 | second stage | m8 and m7 | the fewest m8 fingers that hold 65 degrees at every corner with both resistor values and the rising edge |
@@ -34,37 +34,44 @@ The integrator's study and the sizing run in turn until Cp moves by less than 2 
 
 ## The sized point
 
-`rowgm size` at 93a2255 settled in two passes at VICM 0.40 V with a tail of 24 uA. The pair has 317 fingers of 1 x 0.75 um a side, the sinks 95 fingers at L = 4 um, the mirror 129 fingers at L = 1.5 um, m8 187 fingers and m7 34. Cc is 23.715 um square and Rz 3.87 um. The load from the study at ss is Cs 0.836 pF, CI 1.661 pF and Cp 0.714 pF, of which the amplifier's input is 0.577 pF.
+The figures of this section are from `rowgm size` on the request of the commit after 04bbfc1 (the one that mended the model's hot-ff bias), run in a copy of the working tree; the point equals designs/ota/sized/point.toml. No tail current from 10 to 40 uA held 65 degrees at every corner at the slew row's target of 11 V/us, so the sizing kept the amplifier stable first and lowered the target in steps: to 9.35 V/us in the first pass (tail 24 uA at VICM 0.40 V), and to 8.25 V/us in the second and third, where the sweep moved VICM to 0.35 V and the tail fell to 18 uA. It settled in three passes. The pair has 318 fingers of 1 x 0.75 um a side, the sinks 108 fingers at L = 6 um, the mirror 99 fingers at L = 1.5 um, m8 187 fingers and m7 35. Cc is 24.435 um square and Rz 4.8 um. The load from the study at ss is Cs 0.769 pF, CI 1.527 pF and Cp 0.660 pF, of which the amplifier's input is 0.568 pF.
 
 | VICM (V) | tail headroom at ss_cold (V) | top-plate fingers | switch charge (fC) | beta | meets |
 |---|---|---|---|---|---|
-| 0.35 | 0.151 | 21 | 2.60 | 0.500 | no |
-| 0.40 | 0.105 | 30 | 8.67 | 0.500 | yes |
-| 0.45 | 0.059 | 120 | 25.69 | 0.500 | no |
-| 0.50 | 0.015 | none | | | no |
-| 0.55 | -0.024 | none | | | no |
+| 0.35 | 0.163 | 21 | 2.60 | 0.500 | yes |
+| 0.40 | 0.116 | 30 | 8.67 | 0.500 | no |
+| 0.45 | 0.070 | 119 | 25.47 | 0.500 | no |
+| 0.50 | 0.026 | none | | | no |
+| 0.55 | -0.015 | none | | | no |
 
-At 0.50 V and above no top-plate switch conducts at ss_cold. The other values miss rows of the design that the pass made at 0.40 V.
+At 0.50 V and above no top-plate switch conducts at ss_cold. The other values miss rows of the design that the last pass made at 0.35 V.
 
 ## Slew, unity-gain frequency and current
 
-Slew and unity-gain frequency are one ratio through the pair's gm/ID (S3). At ss_cold the pair runs at gm/ID 20.0 and 79 % of the tail reaches Cc, so 11 V/us needs 22.1 MHz, above the row's 13 MHz with margin. The model crosses at 24.3 MHz there with ngspice's resistor. More tail current only scales Cc, so the ratio stays. The tail's own scan at 93a2255 found 24 uA to be the least that meets every row with margin, at a quiescent current of 144.2 uA at ff. The next currents up missed the phase margin with 400 m8 fingers (26 uA) or lost the mirror's gm at ss_cold (28 uA).
+Slew and unity-gain frequency are one ratio through the pair's gm/ID (S3). At ss_cold the pair runs at gm/ID 20.4 and 80 % of the tail reaches Cc, so the lowered target of 8.25 V/us needs 16.7 MHz, above the row's 13 MHz with margin, and 11 V/us would need 22.3 MHz. The model crosses at 23.8 MHz there with the model card's resistor. More tail current only scales Cc, so the ratio stays; what the full target lacks is phase margin at hot ff, where the second stage's pole falls with gm7. With the model's hot-ff bias mended, holding 65 degrees at ff_hot at 11 V/us took about 350 m8 fingers and a quiescent current of about 220 uA in a trial with the mirror at gm/ID 12 and a tail of 28 uA, against the row's 150 uA. The sized point draws 136.6 uA at ff by the model.
 
 ## Offset budget at tt
 
 | term | devices | area a side (um2) | gm/ID | one device (mV) | pair (mV) | gm over gm1 | at the input (mV) |
 |---|---|---|---|---|---|---|---|
-| pair | m1, m2, 317 x 1/0.75 | 237.8 | 17.63 | 0.627 | 0.886 | 1 | 0.886 |
-| sinks | m3a, m3b, 95 x 1/4 | 380.0 | 16.25 | 0.271 | 0.384 | 1.928 | 0.740 |
-| mirror | m5a, m5b, 129 x 1/1.5 | 193.5 | 14.20 | 0.679 | 0.960 | 0.879 | 0.845 |
-| total | | | | | | | 1.430 |
+| pair | m1, m2, 318 x 1/0.75 | 238.5 | 18.12 | 0.627 | 0.887 | 1 | 0.887 |
+| sinks | m3a, m3b, 108 x 1/6 | 648.0 | 16.22 | 0.208 | 0.294 | 1.870 | 0.549 |
+| mirror | m5a, m5b, 99 x 1/1.5 | 148.5 | 14.16 | 0.775 | 1.096 | 0.851 | 0.932 |
+| total | | | | | | | 1.399 |
 
-One device's sigma is the threshold slope (10.572 mV um for the pfet, 5.297 for the nfet) times the share of a threshold step that reaches VGS at that gm/ID (0.914, 0.998 and 0.894), over the square root of the area. tests/test_sizing.py holds the three terms against this formula.
+One device's sigma is the threshold slope (10.572 mV um for the pfet, 5.297 for the nfet) times the share of a threshold step that reaches VGS at that gm/ID (0.916, 0.998 and 0.893), over the square root of the area. tests/test_sizing.py holds the three terms against this formula.
 
 ## Status
 
-The sized point was signed off at 93a2255 (`signoff run signoff/ota.toml`): drc, lvs and pex passed, the slew row held (10.47 V/us at ss_cold), all 40 offset samples were within 5 mV, and the quiescent current read 144.1 uA at ff against 144.2 uA predicted. The phase margin missed: 60.2, 63.5, 73.2 and 56.2 degrees at tt, ss, ss_cold and ff, and 50.1 degrees at ff, 85 C, 1.14 V, where the model gave 70.2 and 65.1 degrees at tt and ff. Three attempts are recorded under rowgm:sizing:size: the pair at 0.35 um (cf78d92, 43.3 degrees at ff), the pair at 0.75 um with the roles moved for the mirror and folding poles (93a2255), and copies of it with Rz from 2.0 to 8.0 um and the mirror at 11 and 40 fingers (best 57.7 degrees at ff with Rz at 5.0 um). The phase margin row cannot stand in the pending list, so the hand-sized point stays signed off, and its slew and offset rows stay open. Holding both needs the first stage's source degeneration or a slew-boost path.
+No sized point holds both the slew row and the phase margin after extraction, so the hand-sized point stays signed off and its slew and offset rows stay open. The pending row rowgm:sizing:size keeps the six attempts; the ones of this stage:
+
+- The layout (04bbfc1). ngspice runs of the ac bench on edited copies of the extracted netlist of the point of 93a2255 showed that the wiring from INP to fb, 118 fF, took 9.8 degrees at ff, as a feedforward of the opposite sign to m1's current, and the rest of fb's wiring 2 to 4 degrees more. With the inputs' rails beside the other device's drain and a free slot outside the folding nodes' rails (Amplifier layout, Rows), the same point read 64.2 degrees at ff and 57.0 degrees at ff, 85 C, 1.14 V, against 56.2 and 50.1 before; slew 10.23 V/us at ss_cold, all 40 offset samples within 5 mV (worst -3.27 mV) and 144.1 uA at ff (`signoff run signoff/ota.toml` on a copy of 54d59a8 with the layout of 04bbfc1 and that point in designs/ota/point.toml).
+- The model. At hot ff its bias had swung between the rails (m5a at 0.15 uA, m6a at 130 uA), so ff_hot read 84.6 degrees. Solved by bisection on pa, ff_hot reads 61.7 degrees for that point with ngspice's resistor, against 57.2 on the extracted netlist at ff, 85 C, 1.26 V. With it, and with the supply ends as corners, no tail current holds 65 degrees at ff_hot at 11 V/us, and the sizing keeps stability first (The sized point). That point read 59.36 degrees at ff, 85 C, 1.14 V and 7.46 V/us at ss_cold on the extracted netlist, against 65.0 degrees and 8.25 V/us by the model (`signoff run signoff/ota.toml` on a copy of the tree committed after 04bbfc1, with that point in designs/ota/point.toml); its bounding box is 81255 um2, the sinks and the bias diodes at 6 um.
+- Rz. Chosen by a scan for the most model margin at the worst corner (a trial on a copy of 04bbfc1 that was not kept), Rz went to 5.51 um; the extracted netlist read 58.5 degrees at ss, -40 C, 1.26 V, where the zero fell below the crossing and the model read 72.3 degrees, and the slew figure fell to 9.60 V/us, because the bench's midpoint then lands in the dip that follows Rz's step. On the extracted netlist of the first item's point, Rz at 5.0 um gave 67.6 degrees at ff and 62.9 at ff, 85 C, 1.14 V, and 6.0 um gave 63.7 and 65.7 (ngspice runs of the ac bench on edited copies); with the body's tc put back (lengths times 1.18 at -40 C and 0.85 at 85 C), interpolating between those runs, no length holds both corners by more than about 2 degrees.
+- Source degeneration. An ideal resistor in each input's source, in edited copies of the extracted netlists of the first item's point, raised the margin at ff, 85 C, 1.14 V from 57.0 to 60.8 and 64.6 degrees with 1.5 and 3 kOhm, but the falling edge at ss_cold fell from 10.24 to 9.83 and 9.08 V/us, because on that edge the whole tail runs through one resistor and mtail, with 0.105 V of headroom at ss_cold, loses its current. Degeneration also refers the sinks' and the mirror's offset through a lower Gm, so their areas would grow by (1 + gm1 Rs) squared.
+
+What is left is the ratio of S3 at 1.14 V: a slew-boost path that adds current only while the pair is steered, or a second stage whose current is not bound by the quiescent current row at hot ff. Neither is drawn yet.
 
 ## Benchmark
 
-`rowgm size` took 2 min 50 s of wall time on this machine (8 cores, one of them used by the sizing, with no other job running) on the request of 57292f1, and its point equals that of 93a2255. From the request to signed-off views, the whole `bash .ci/run` on a clean clone at 57292f1 (install, `rowgm tables`, `rowgm views`, `rowgm integrator`, `rowgm size`, pytest, `signoff run signoff/ota.toml`, `rowgm resistors` and `rowgm tempco`) took about 12 minutes on the same 8 cores.
+`rowgm size` took 8 min 31 s of wall time on this machine (8 cores, one of them used by the sizing while two other sizings ran on two more) on the request of the commit after 04bbfc1, and its point equals designs/ota/sized/point.toml. It runs three passes, and in each the tail scan is repeated for every slew target that it tries; on the request of 57292f1, with one target and two passes, it took 2 min 50 s. From the request to signed-off views, the whole `bash .ci/run` on a clean clone at 57292f1 (install, `rowgm tables`, `rowgm views`, `rowgm integrator`, `rowgm size`, pytest, `signoff run signoff/ota.toml`, `rowgm resistors` and `rowgm tempco`) took about 12 minutes on the same 8 cores.
