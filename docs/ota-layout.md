@@ -21,7 +21,7 @@ A row is a run of 1 um fingers of one device type with shared source and drain d
 
 The matched pairs (m1 and m2, m3a and m3b, m5a and m5b) are interdigitated in pairs of fingers in ABBA order. Each end of such a row has a dummy whose gate, source and drain are all on one net, so that LVS drops it. The two drains of a pair are railed on opposite sides of the row, because the first layout put both drain rails of the pair and of the sinks side by side, and the folding nodes, which swing in opposite phase, coupled through 114 fF.
 
-Each input's rail sits on the side of the other device's drain: in the pair's rows fb and INN are railed above the diffusion and fa and INP below, so that the wiring couples INP to fa and INN to fb. A rise at INP lowers m1's current into fb, and wiring from INP to fb carries the opposite sign into fb, a feedforward path that adds a right-half-plane zero; wiring from INP to fa carries the sign of m2's own current. In the sink rows and the pair's rows the folding nodes' rails keep a free slot on their outer side, so that the next rail sits one more pitch away. With the sized point (designs/ota/sized/point.toml) drawn on a copy of commit 54d59a8, where INP's rail lay next to fb's, `signoff sim signoff/ota.toml ac --corner ff` read a phase margin of 56.2 degrees at ff and 50.1 degrees at ff, 85 C, 1.14 V, against 80.9 and 72.4 degrees on the schematic (the same command with --schematic). ngspice runs of the ac bench at ff on edited copies of that extracted netlist gave 74.7 degrees with every wiring capacitance removed, 75.5 with only those on fb removed, and 65.9 with only the 118 fF between INP and fb removed; the drain junctions (ad, as, pd and ps of every finger, which the schematic's instances leave out) took 3.9 degrees. With the inputs' rails swapped, the same command read 62.3 and 55.2 degrees, INP to fb falling to 18 fF; with the free slots, 64.2 and 57.0 degrees, the wiring from fb to VSS falling from 179 to 120 fF and from INN to fb from 102 to 61 fF.
+Each input's rail sits on the side of the other device's drain: in the pair's rows fb and INN are railed above the diffusion and fa and INP below, so that the wiring couples INP to fa and INN to fb. A rise at INP lowers m1's current into fb, and wiring from INP to fb carries the opposite sign into fb, a feedforward path that adds a right-half-plane zero; wiring from INP to fa carries the sign of m2's own current. In the sink rows and the pair's rows the folding nodes' rails keep a free slot on their outer side, so that the next rail sits one more pitch away. With the sized point of 93a2255 (designs/ota/sized/point.toml at 54d59a8) drawn on a copy of commit 54d59a8, where INP's rail lay next to fb's, `signoff sim signoff/ota.toml ac --corner ff` read a phase margin of 56.2 degrees at ff and 50.1 degrees at ff, 85 C, 1.14 V, against 80.9 and 72.4 degrees on the schematic (the same command with --schematic). ngspice runs of the ac bench at ff on edited copies of that extracted netlist gave 74.7 degrees with every wiring capacitance removed, 75.5 with only those on fb removed, and 65.9 with only the 118 fF between INP and fb removed; the drain junctions (ad, as, pd and ps of every finger, which the schematic's instances leave out) took 3.9 degrees. With the inputs' rails swapped, the same command read 62.3 and 55.2 degrees, INP to fb falling to 18 fF; with the free slots, 64.2 and 57.0 degrees, the wiring from fb to VSS falling from 179 to 120 fF and from INN to fb from 102 to 61 fF.
 
 The wells of the rows in one group are merged into one rectangle. Rows of one group are placed 0.4 um apart, and the three groups (the pair's well, the VDD well and the substrate) 1.3 um apart, so that the pair's well clears the VDD well by more than the 1.27 um that unmerged wells need.
 
