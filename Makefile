@@ -51,8 +51,8 @@ SIZE := build/views/ota/point.toml build/views/ota/predictions.toml
 
 size: $(SIZE)
 
-# the sizing reads the integrator's load of the committed point for its first pass
-$(SIZE) &: $(TABLES) $(INTEGRATOR) designs/ota.toml $(wildcard rowgm/*.py)
+# the sizing runs the integrator's study itself, from the request's first input capacitance
+$(SIZE) &: $(TABLES) designs/ota.toml $(wildcard rowgm/*.py)
 	$(ROWGM) size --request designs/ota.toml
 
 branch: $(INTEGRATOR)

@@ -784,8 +784,9 @@ class Flow:
         return the_study, sizes, figures, misses
 
     def stable(self, search, vicm, tail, share):
-        """The least tail current at the slew row's target; when no current holds the phase margin there, the
-        slew target is lowered in steps, because the amplifier is kept stable first. The slew row is then missed,
+        """The least tail current at the slew row's target; when no current holds every other row there (the
+        phase margin first among them), the slew target is lowered in steps, because the amplifier is kept stable
+        first. The slew row is then missed,
         and the report says so: slew and unity-gain frequency are one ratio through the pair's gm/ID (S3), which
         only source degeneration or a slew-boost path would change."""
         failure = None
@@ -949,7 +950,7 @@ def report(result, table):
               f"against the row's {ratio['ugf_row_mhz']:g} MHz, so the target is {ratio['ugf_target_mhz']:.2f} MHz "
               f"and the model crosses at {ratio['ugf_mhz']:.2f} MHz"]
     if ratio["slew_share"] < 1:
-        lines.append(f"the slew row is not held: no tail current held the phase margin at {ratio['slew_row_vus']:g} "
+        lines.append(f"the slew row is not held: no tail current held every other row at {ratio['slew_row_vus']:g} "
                      f"V/us, so the design is kept stable at {ratio['slew_target_vus']:.3g} V/us; only source "
                      f"degeneration or a slew-boost path would hold both")
     lines += ["", f"{'corner':13} {'resistor':9} {'gain dB':>8} {'ugf MHz':>8} {'pm deg':>7} {'rise':>6} "

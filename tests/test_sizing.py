@@ -1,5 +1,4 @@
 import math
-import shutil
 import tomllib
 from pathlib import Path
 
@@ -60,9 +59,8 @@ def test_bad_amplifier_sections(old, new, words):
 @pytest.fixture
 def build(tmp_path, tables_folder):
     folder = tmp_path / "build"
-    (folder / "views/integrator").mkdir(parents=True)
+    folder.mkdir()
     (folder / "tables").symlink_to(tables_folder)
-    shutil.copy(ROOT / "designs/integrator/load.toml", folder / "views/integrator/load.toml")
     return folder
 
 

@@ -6,7 +6,7 @@ Each finding of the design review has a row here, with the test or run that cove
 
 | finding | subject | covered by | result |
 |---|---|---|---|
-| R1 | offset sets the pair, sink and mirror areas | `rowgm size` sizes the pair's fingers and the sinks' and mirror's lengths for shares of a 1.5 mV sigma from the passives table at each device's gm/ID; tests/test_sizing.py holds the three terms against a hand calculation; the offset bench runs the 40 samples in every `signoff run` | the sized point of 93a2255 read 40 of 40 within 5 mV on the extracted netlist, 1.43 mV predicted, and again with the layout of 04bbfc1 (worst -3.27 mV); the sized point committed after 04bbfc1 predicts 1.40 mV (Amplifier sizing, Offset budget at tt); the signed-off hand point still has 6 of 40 outside, open: ota:spec:offset and rowgm:sizing:size |
+| R1 | offset sets the pair, sink and mirror areas | `rowgm size` sizes the pair's fingers and the sinks' and mirror's lengths for shares of a 1.5 mV sigma from the passives table at each device's gm/ID; tests/test_sizing.py holds the three terms against a hand calculation; the offset bench runs the 40 samples in every `signoff run` | the sized point of 93a2255 read 40 of 40 within 5 mV on the extracted netlist, 1.43 mV predicted, and again with the layout of 04bbfc1 (worst -3.27 mV); the sized point of b722f85 predicts 1.40 mV (Amplifier sizing, Offset budget at tt); the signed-off hand point still has 6 of 40 outside, open: ota:spec:offset and rowgm:sizing:size |
 | R2 | slew read at the midpoint of a 0.7 V step | the slew bench (benches/slew.sp) reads the slope where OUT crosses VDD/2 on both edges and takes the lower; tests/test_slew_bench.py checks it against clamped-current amplifiers by hand, with each edge the slower in turn and 9.9 and 10.1 V/us either side of the row | lower edge 12.73, 11.90, 8.82 and 13.59 V/us at tt, ss, ss_cold and ff (34de3f9); open: ota:spec:slew_rate |
 | R3 | views built under build/, accepted into designs/, rebuilt pairs, schematic runs | [[rebuilt]] pairs of ota.spice, the integrator's views and the sized point and predictions (designs/ota/sized/) in signoff/ota.toml; the schematic runs are open under rowgm:check:prediction | the pairs pass |
 | R4 | one kit instance a finger, nf = 1, no m | tests/test_netlist.py (test_one_instance_a_finger, test_no_multiplier, test_finger_count_follows_the_point); LVS of the layout, one gate a finger | tests pass; LVS matches 1189 devices (34de3f9) |

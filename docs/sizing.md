@@ -34,7 +34,7 @@ The integrator's study and the sizing run in turn until Cp moves by less than 2 
 
 ## The sized point
 
-The figures of this section are from `rowgm size` on the request of the commit after 04bbfc1 (the one that mended the model's hot-ff bias), run in a copy of the working tree; the point equals designs/ota/sized/point.toml. No tail current from 10 to 40 uA held 65 degrees at every corner at the slew row's target of 11 V/us, so the sizing kept the amplifier stable first and lowered the target in steps: to 9.35 V/us in the first pass (tail 24 uA at VICM 0.40 V), and to 8.25 V/us in the second and third, where the sweep moved VICM to 0.35 V and the tail fell to 18 uA. It settled in three passes. The pair has 318 fingers of 1 x 0.75 um a side, the sinks 108 fingers at L = 6 um, the mirror 99 fingers at L = 1.5 um, m8 187 fingers and m7 35. Cc is 24.435 um square and Rz 4.8 um. The load from the study at ss is Cs 0.769 pF, CI 1.527 pF and Cp 0.660 pF, of which the amplifier's input is 0.568 pF.
+The figures of this section are from `rowgm size` on the request of b722f85 (the commit that mended the model's hot-ff bias), run in a copy of its tree before the commit; the point equals designs/ota/sized/point.toml. No tail current from 10 to 40 uA held 65 degrees at every corner at the slew row's target of 11 V/us, so the sizing kept the amplifier stable first and lowered the target in steps: to 9.35 V/us in the first pass (tail 24 uA at VICM 0.40 V), and to 8.25 V/us in the second and third, where the sweep moved VICM to 0.35 V and the tail fell to 18 uA. It settled in three passes. The pair has 318 fingers of 1 x 0.75 um a side, the sinks 108 fingers at L = 6 um, the mirror 99 fingers at L = 1.5 um, m8 187 fingers and m7 35. Cc is 24.435 um square and Rz 4.8 um. The load from the study at ss is Cs 0.769 pF, CI 1.527 pF and Cp 0.660 pF, of which the amplifier's input is 0.568 pF.
 
 | VICM (V) | tail headroom at ss_cold (V) | top-plate fingers | switch charge (fC) | beta | meets |
 |---|---|---|---|---|---|
@@ -48,7 +48,7 @@ At 0.50 V and above no top-plate switch conducts at ss_cold. The other values mi
 
 ## Slew, unity-gain frequency and current
 
-Slew and unity-gain frequency are one ratio through the pair's gm/ID (S3). At ss_cold the pair runs at gm/ID 20.4 and 80 % of the tail reaches Cc, so the lowered target of 8.25 V/us needs 16.7 MHz, above the row's 13 MHz with margin, and 11 V/us would need 22.3 MHz. The model crosses at 23.8 MHz there with the model card's resistor. More tail current only scales Cc, so the ratio stays; what the full target lacks is phase margin at hot ff, where the second stage's pole falls with gm7. With the model's hot-ff bias mended, holding 65 degrees at ff_hot at 11 V/us took about 350 m8 fingers and a quiescent current of about 220 uA in a trial with the mirror at gm/ID 12 and a tail of 28 uA, against the row's 150 uA. The sized point draws 136.6 uA at ff by the model.
+Slew and unity-gain frequency are one ratio through the pair's gm/ID (S3). At ss_cold the pair runs at gm/ID 20.4 and 80 % of the tail reaches Cc, so the lowered target of 8.25 V/us needs 16.7 MHz, above the row's 13 MHz with margin, and 11 V/us would need 22.3 MHz. The model crosses at 23.8 MHz there with the model card's resistor. More tail current only scales Cc, so the ratio stays; what the full target lacks is phase margin at hot ff, where the second stage's pole falls with gm7. With the model's hot-ff bias mended, holding 65 degrees at ff_hot at 11 V/us took 350 m8 fingers and a quiescent current of 220.9 uA at tt in a trial of the sizing's design steps at a tail of 28 uA with the mirror at gm/ID 12 (Search.design on a copy of the request, with the model of b722f85), against the row's 150 uA. The sized point draws 136.6 uA at ff by the model.
 
 ## Offset budget at tt
 
@@ -66,7 +66,7 @@ One device's sigma is the threshold slope (10.572 mV um for the pfet, 5.297 for 
 No sized point holds both the slew row and the phase margin after extraction, so the hand-sized point stays signed off and its slew and offset rows stay open. The pending row rowgm:sizing:size keeps every attempt; those after 93a2255:
 
 - The layout (04bbfc1). ngspice runs of the ac bench on edited copies of the extracted netlist of the point of 93a2255 showed that the wiring from INP to fb, 118 fF, took 9.8 degrees at ff, as a feedforward of the opposite sign to m1's current, and the rest of fb's wiring 2 to 4 degrees more. With the inputs' rails beside the other device's drain and a free slot outside the folding nodes' rails (Amplifier layout, Rows), the same point read 64.2 degrees at ff and 57.0 degrees at ff, 85 C, 1.14 V, against 56.2 and 50.1 before; slew 10.23 V/us at ss_cold, all 40 offset samples within 5 mV (worst -3.27 mV) and 144.1 uA at ff (`signoff run signoff/ota.toml` on a copy of 54d59a8 with the layout of 04bbfc1 and that point in designs/ota/point.toml).
-- The model. At hot ff its bias had swung between the rails (m5a at 0.15 uA, m6a at 130 uA), so ff_hot read 84.6 degrees. Solved by bisection on pa, ff_hot reads 61.7 degrees for that point with ngspice's resistor, against 57.2 on the extracted netlist at ff, 85 C, 1.26 V. With it, and with the supply ends as corners, no tail current holds 65 degrees at ff_hot at 11 V/us, and the sizing keeps stability first (The sized point). That point read 59.36 degrees at ff, 85 C, 1.14 V and 7.46 V/us at ss_cold on the extracted netlist, against 65.0 degrees and 8.25 V/us by the model (`signoff run signoff/ota.toml` on a copy of the tree committed after 04bbfc1, with that point in designs/ota/point.toml); its bounding box is 81255 um2, the sinks and the bias diodes at 6 um.
+- The model. At hot ff its bias had swung between the rails (m5a at 0.15 uA, m6a at 130 uA), so ff_hot read 84.6 degrees. Solved by bisection on pa, ff_hot reads 61.7 degrees for that point with ngspice's resistor, against 57.2 on the extracted netlist at ff, 85 C, 1.26 V. With it, and with the supply ends as corners, no tail current holds 65 degrees at ff_hot at 11 V/us, and the sizing keeps stability first (The sized point). That point read 59.36 degrees at ff, 85 C, 1.14 V and 7.46 V/us at ss_cold on the extracted netlist, against 65.0 degrees and 8.25 V/us by the model (`signoff run signoff/ota.toml` on a copy of the tree of b722f85, with that point in designs/ota/point.toml); its bounding box is 81255 um2, the sinks and the bias diodes at 6 um.
 - Rz. Chosen by a scan for the most model margin at the worst corner (a trial on a copy of 04bbfc1 with the mended model and the scan, which was not kept), Rz went to 5.51 um; the extracted netlist read 58.5 degrees at ss, -40 C, 1.26 V, where the zero fell below the crossing and the model read 72.3 degrees, and the slew figure fell to 9.60 V/us, because the bench's midpoint then lands in the dip that follows Rz's step. On the extracted netlist of the first item's point, Rz at 5.0 um gave 67.6 degrees at ff and 62.9 at ff, 85 C, 1.14 V, and 6.0 um gave 63.7 and 65.7 (ngspice runs of the ac bench on edited copies); with the body's tc put back (lengths times 1.18 at -40 C and 0.85 at 85 C), interpolating between those runs, no length holds both corners by more than about 2 degrees.
 - Source degeneration. An ideal resistor in each input's source, in edited copies of the extracted netlists of the first item's point, raised the margin at ff, 85 C, 1.14 V from 57.0 to 60.8 and 64.6 degrees with 1.5 and 3 kOhm, but the falling edge at ss_cold fell from 10.24 to 9.83 and 9.08 V/us, because on that edge the whole tail runs through one resistor and mtail, with 0.105 V of headroom at ss_cold, loses its current. Degeneration also refers the sinks' and the mirror's offset through a lower Gm, so their areas would grow by (1 + gm1 Rs) squared.
 - The margin. Raising the request's margin_deg from 5 to 8 or 10 degrees, to cover the model's optimism at hot ff, on copies of b722f85: no slew target down to 7.7 V/us then holds within the quiescent current row; the least tail current that holds the other rows, 19 uA, draws 156.3 and 159.4 uA at tt by the model, against the 145.5 uA that the request's current margin allows.
@@ -75,4 +75,4 @@ What is left is the ratio of S3 at 1.14 V: a slew-boost path that adds current o
 
 ## Benchmark
 
-`rowgm size` took 8 min 31 s of wall time on this machine (8 cores, one of them used by the sizing while two other sizings ran on two more) on the request of the commit after 04bbfc1, and its point equals designs/ota/sized/point.toml. It runs three passes, and in each the tail scan is repeated for every slew target that it tries; on the request of 57292f1, with one target and two passes, it took 2 min 50 s. From the request to signed-off views, the whole `bash .ci/run` on a clean clone at 57292f1 (install, `rowgm tables`, `rowgm views`, `rowgm integrator`, `rowgm size`, pytest, `signoff run signoff/ota.toml`, `rowgm resistors` and `rowgm tempco`) took about 12 minutes on the same 8 cores.
+`rowgm size` took 8 min 31 s of wall time on this machine (8 cores, one of them used by the sizing while two other sizings ran on two more) on the request of b722f85, and its point equals designs/ota/sized/point.toml. It runs three passes, and in each the tail scan is repeated for every slew target that it tries; on the request of 57292f1, with one target and two passes, it took 2 min 50 s. From the request to signed-off views, the whole `bash .ci/run` on a clean clone at 57292f1 (install, `rowgm tables`, `rowgm views`, `rowgm integrator`, `rowgm size`, pytest, `signoff run signoff/ota.toml`, `rowgm resistors` and `rowgm tempco`) took about 12 minutes on the same 8 cores.
