@@ -82,6 +82,29 @@ DEVICES = (
 
 BY_NAME = {device.name: device for device in DEVICES}
 
+# pairs drawn interdigitated; m5a takes its gate through m6a's drain, so the mirror has no diode of its own
+MATCHED = (("m1", "m2"), ("m3a", "m3b"), ("m5a", "m5b"))
+
+
+def families():
+    """Transistors that must share one finger width, since a mirror ratio or a match between fingers of two
+    widths would rest on the kit's width binning, which moves with the corner: each diode with every transistor
+    of its kind that takes its gate, and each matched pair. Groups that share a device are joined."""
+    groups = []
+    for diode in DEVICES:
+        if diode.kind in ("nfet", "pfet") and diode.gate == diode.drain:
+            groups.append({device.name for device in DEVICES
+                           if device.kind == diode.kind and device.gate == diode.gate})
+    groups += [set(pair) for pair in MATCHED]
+    joined = []
+    for group in groups:
+        for other in [other for other in joined if other & group]:
+            group |= other
+            joined.remove(other)
+        joined.append(group)
+    order = [device.name for device in DEVICES]
+    return sorted((sorted(group, key=order.index) for group in joined), key=lambda group: order.index(group[0]))
+
 
 def nets():
     """Every net, ports first."""

@@ -34,7 +34,7 @@ class Transistor:
     name: str
     kind: str
     fingers: int
-    width: float  # of one finger, um
+    width: float  # of one finger, um; a point's own finger_width unless its entry gives another
     length: float
 
 
@@ -137,13 +137,24 @@ def parse(text, source="design point"):
         fingers = _number(entry, "fingers", where)
         if fingers != int(fingers):
             raise PointError(f"{where}fingers: {fingers} is not a whole number")
+        width = finger_width
+        if "width" in entry:
+            width = _number(entry, "width", where)
+            _on_grid(width, where + "width")
+            if width < LEAST_FINGER_WIDTH:
+                raise PointError(f"{where}width: {width} is under the kit's least width {LEAST_FINGER_WIDTH}")
         length = _number(entry, "length", where)
         _on_grid(length, where + "length")
         if length < LEAST_LENGTH[device.kind]:
             raise PointError(f"{where}length: {length} is under {LEAST_LENGTH[device.kind]} for the {device.kind}")
         if device.blocks_in_power_down and length < POWER_DOWN_LENGTH:
             raise PointError(f"{where}length: {length} is under {POWER_DOWN_LENGTH}, and the device stands off across a supply path in power-down")
-        transistors[device.name] = Transistor(device.name, device.kind, int(fingers), finger_width, length)
+        transistors[device.name] = Transistor(device.name, device.kind, int(fingers), width, length)
+    for family in circuit.families():
+        widths = {transistors[name].width for name in family}
+        if len(widths) > 1:
+            shown = ", ".join(f"{name} {transistors[name].width:g}" for name in family)
+            raise PointError(f"device.{family[0]}.width: the family {shown} um must share one finger width")
 
     entry = table.get("load")
     if not isinstance(entry, dict):
@@ -173,6 +184,8 @@ def text(point, title):
         else:
             item = point.transistors[device.name]
             lines += [f"fingers = {item.fingers}", f"length = {item.length!r}"]
+            if item.width != point.finger_width:
+                lines.append(f"width = {item.width!r}")
     return "\n".join(lines) + "\n"
 
 

@@ -63,3 +63,19 @@ def test_ibias_not_held_leaves_msw_unjudged():
     held = {net: level for net, level in circuit.HELD_IN_POWER_DOWN.items() if net != "IBIAS"}
     assert "msw" not in circuit.standing_off_in_power_down(held=held)
     assert "IBIAS" in circuit.floating_in_power_down(held=held)
+
+
+def test_families_share_a_diode_or_a_match():
+    assert circuit.families() == [
+        ["mref", "mbp", "mcp", "m3a", "m3b"],
+        ["mbpd", "mcn", "mtail", "m8"],
+        ["mcnd", "m4a", "m4b"],
+        ["mcpd", "m6a", "m6b"],
+        ["m1", "m2"],
+        ["m5a", "m5b"],
+    ]
+
+
+def test_a_matched_pair_sharing_a_diode_joins_its_family(monkeypatch):
+    monkeypatch.setattr(circuit, "MATCHED", (("m3a", "m3b"), ("m3b", "m7")))
+    assert ["mref", "mbp", "mcp", "m3a", "m3b", "m7"] in circuit.families()

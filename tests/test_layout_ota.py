@@ -1,3 +1,4 @@
+import dataclasses
 from pathlib import Path
 
 import gdstk
@@ -34,8 +35,8 @@ def test_every_layer_of_the_devices_present(drawn):
 def test_every_finger_placed_once(design):
     planned = ota.plan(design)
     counted = {}
-    for _, _, _, islands, _ in planned.rows:
-        for island in islands:
+    for row in planned.rows:
+        for island in row.islands:
             for finger in island:
                 if not finger.dummy:
                     counted[finger.device] = counted.get(finger.device, 0) + 1
@@ -46,7 +47,7 @@ def test_pair_in_its_own_well(design):
     planned = ota.plan(design)
     pair_rows = planned.wells["pair"]
     assert pair_rows and all(name.startswith("m1m2") for name in pair_rows)
-    kinds = {name: (kind, bulk) for name, kind, bulk, _, _ in planned.rows}
+    kinds = {row.name: (row.kind, row.bulk) for row in planned.rows}
     assert all(kinds[name] == ("pfet", "tail") for name in pair_rows)
     assert all(kinds[name][1] == "VDD" for name in planned.wells["vdd"])
 
@@ -97,11 +98,11 @@ def test_library_stamp_is_fixed(design):
 def test_a_well_split_by_another_row_is_refused(design, monkeypatch):
     add = ota.Plan.add
 
-    def moved(plan, name, kind, bulk, islands, well, sides=None):
+    def moved(plan, name, kind, bulk, islands, well, width, sides=None):
         # the m7 row drawn inside the VDD well's run of rows
         if name == "m8_0":
-            add(plan, "m7_early", "nfet", "VSS", [plan.fingers("m7")], None)
-        add(plan, name, kind, bulk, islands, well, sides)
+            add(plan, "m7_early", "nfet", "VSS", [plan.fingers("m7")], None, plan.point.transistors["m7"].width)
+        add(plan, name, kind, bulk, islands, well, width, sides)
 
     monkeypatch.setattr(ota.Plan, "add", moved)
     with pytest.raises(LayoutError, match="well vdd are not consecutive"):
@@ -120,18 +121,48 @@ def test_pair_gates_beside_the_other_drain(design):
     """Each input's rail sits on the side of the other device's drain, so that the wiring couples INP to fa and
     INN to fb, which adds to the pair's own signal, and not INP to fb, which opposes it."""
     planned = ota.plan(design)
-    pair = [sides for name, _, _, _, sides in planned.rows if name.startswith("m1m2")]
+    pair = [row.sides for row in planned.rows if row.name.startswith("m1m2")]
     assert pair and all(sides == {"fb": "top", "fa": "bottom", "INP": "bottom", "INN": "top"} for sides in pair)
-    mirror = [sides for name, _, _, _, sides in planned.rows if name.startswith("m5am5b")]
+    mirror = [row.sides for row in planned.rows if row.name.startswith("m5am5b")]
     assert mirror and all("oa" not in sides for sides in mirror)
 
 
 def test_folding_nodes_spaced_in_their_rows(design):
-    rows = [mos.row(name, kind, islands, 1000, bulk, sides, ota.SPACED)
-            for name, kind, bulk, islands, sides in ota.plan(design).rows if name.startswith(("m1m2", "m3am3b"))]
+    rows = [mos.row(row.name, row.kind, row.islands, ota.nm(row.width), row.bulk, row.sides, ota.SPACED)
+            for row in ota.plan(design).rows if row.name.startswith(("m1m2", "m3am3b"))]
     for row in rows:
         for net in ("fa", "fb"):
             low, high = row.rails[net]
             for other, (other_low, other_high) in row.rails.items():
                 if other != net:
                     assert other_low - high >= mos.RAIL_PITCH or low - other_high >= mos.RAIL_PITCH, (row.name, other)
+
+
+def test_packed_rows_split_by_width(design):
+    widened = dataclasses.replace(design, transistors={
+        name: dataclasses.replace(transistor, width=2.0) if name in ("mbpd", "mcn", "mtail", "m8") else transistor
+        for name, transistor in design.transistors.items()})
+    rows = [row for row in ota.plan(widened).rows if row.name.startswith("pbias")]
+    widths = {row.name: row.width for row in rows}
+    placed = {row.width: {finger.device for island in row.islands for finger in island} for row in rows}
+    assert sorted(set(widths.values())) == [1.0, 2.0]
+    assert placed[2.0] == {"mbpd", "mcn"}
+    assert len(set(widths)) == len(rows)
+
+
+@pytest.mark.parametrize("count, parts, expected", [(134, 5, [28, 28, 26, 26, 26]), (135, 5, [28, 28, 26, 26, 27]),
+                                                    (3, 2, [2, 1])])
+def test_matched_rows_split_in_whole_pairs(count, parts, expected):
+    assert ota._split_in_pairs(count, parts) == expected
+
+
+def test_pair_dummies_tie_to_the_common_source(design):
+    """Magic gives a dummy whose source and drain are one node that node's whole diffusion a second time, so no
+    dummy of the pair may sit on a folding node."""
+    widened = dataclasses.replace(design, transistors={
+        name: dataclasses.replace(transistor, width=2.0, fingers=134) if name in ("m1", "m2") else transistor
+        for name, transistor in design.transistors.items()})
+    rows = [row for row in ota.plan(widened).rows if row.name.startswith("m1m2")]
+    assert len(rows) > 1
+    dummies = {finger.gate for row in rows for island in row.islands for finger in island if finger.dummy}
+    assert dummies == {"tail"}

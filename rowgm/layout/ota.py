@@ -4,6 +4,7 @@ and the resistor and the compensation capacitor below the rows."""
 import datetime
 import tempfile
 from pathlib import Path
+from typing import NamedTuple
 
 import gdstk
 
@@ -38,8 +39,17 @@ CHANNEL = ("VDD", "VSS", "INP", "vbp", "INN", "vbn", "tail", "vcn", "fa", "vcp",
 SPACED = ("fa", "fb")
 
 
+class Planned(NamedTuple):
+    name: str
+    kind: str
+    bulk: str
+    islands: list
+    sides: dict
+    width: float  # of a finger, um
+
+
 class Plan:
-    """Rows in stacking order, each as (name, kind, bulk, islands, sides), with the wells they share."""
+    """Rows in stacking order, with the wells they share."""
 
     def __init__(self, point):
         self.point = point
@@ -63,7 +73,7 @@ class Plan:
             raise LayoutError(f"{first} and {second} are matched but differ in length")
         rows = 1
         while True:
-            split_a, split_b = _split(count_a, rows), _split(count_b, rows)
+            split_a, split_b = _split_in_pairs(count_a, rows), _split_in_pairs(count_b, rows)
             drawn = [mos.interdigitated((first, na, a.drain, a.gate), (second, nb, b.drain, b.gate), a.source, length)
                      for na, nb in zip(split_a, split_b)]
             if max(_island_length(island) for island in drawn) <= ROW_TARGET or rows >= max(count_a, count_b):
@@ -74,8 +84,9 @@ class Plan:
         sides = {a.drain: "top", b.drain: "bottom"}
         if a.gate != b.gate:
             sides.update({a.gate: "bottom", b.gate: "top"})
+        width = self.point.transistors[first].width
         for index, island in enumerate(drawn):
-            self.add(f"{first}{second}_{index}", a.kind, a.bulk, [island], well, sides)
+            self.add(f"{first}{second}_{index}", a.kind, a.bulk, [island], well, width, sides)
 
     def single(self, name, well=None):
         device = circuit.BY_NAME[name]
@@ -86,35 +97,52 @@ class Plan:
             if max(_island_length(island) for island in islands) <= ROW_TARGET or rows >= count:
                 break
             rows += 1
+        width = self.point.transistors[name].width
         for index, island in enumerate(islands):
-            self.add(f"{name}_{index}", device.kind, device.bulk, [island], well)
+            self.add(f"{name}_{index}", device.kind, device.bulk, [island], well, width)
 
     def packed(self, names, label, well=None):
-        """Small devices of one kind and bulk, an island each, packed into rows up to the target length."""
+        """Small devices of one kind and bulk, an island each, packed into rows up to the target length. A row
+        draws one finger width, so devices of another width start rows of their own."""
         kinds = {(circuit.BY_NAME[name].kind, circuit.BY_NAME[name].bulk) for name in names}
         if len(kinds) != 1:
             raise LayoutError(f"{label}: {', '.join(names)} differ in kind or bulk and can't share a row")
         kind, bulk = kinds.pop()
-        current, length, index = [], 0, 0
-        for name in names:
-            island = self.fingers(name)
-            size = _island_length(island)
-            if current and length + RULE["difftap.3"] + size > ROW_TARGET:
-                self.add(f"{label}_{index}", kind, bulk, current, well)
-                current, length, index = [], 0, index + 1
-            current.append(island)
-            length += size + (RULE["difftap.3"] if len(current) > 1 else 0)
-        if current:
-            self.add(f"{label}_{index}", kind, bulk, current, well)
+        widths = sorted({self.point.transistors[name].width for name in names})
+        index = 0
+        for width in widths:
+            current, length = [], 0
+            for name in (name for name in names if self.point.transistors[name].width == width):
+                island = self.fingers(name)
+                size = _island_length(island)
+                if current and length + RULE["difftap.3"] + size > ROW_TARGET:
+                    self.add(f"{label}_{index}", kind, bulk, current, well, width)
+                    current, length, index = [], 0, index + 1
+                current.append(island)
+                length += size + (RULE["difftap.3"] if len(current) > 1 else 0)
+            if current:
+                self.add(f"{label}_{index}", kind, bulk, current, well, width)
+                index += 1
 
-    def add(self, name, kind, bulk, islands, well, sides=None):
-        self.rows.append((name, kind, bulk, islands, sides))
+    def add(self, name, kind, bulk, islands, well, width, sides=None):
+        self.rows.append(Planned(name, kind, bulk, islands, sides, width))
         if well is not None:
             self.wells.setdefault(well, []).append(name)
 
 
 def _split(count, parts):
     return [count // parts + (1 if index < count % parts else 0) for index in range(parts)]
+
+
+def _split_in_pairs(count, parts):
+    """Whole pairs of fingers a row, and an odd finger in the last row only. A row of whole pairs begins and ends
+    on the common source, so its dummies tie to the source: a dummy tied to a drain puts its diffusion on that
+    drain, and Magic gives such a dummy, whose source and drain are one node, the node's whole diffusion area and
+    perimeter a second time (55.4 um2 and 350 um on fa, with the pair's 134 fingers of 2 um in rows of odd
+    counts)."""
+    found = [2 * pairs for pairs in _split(count // 2, parts)]
+    found[-1] += count % 2
+    return found
 
 
 def _island_length(island):
@@ -138,20 +166,20 @@ def plan(point):
     drawn.packed(["minvn", "mref", "moffbn", "mbp", "mcnd", "moffcn", "mcp", "moffob", "moffpb"], "nbias")
     drawn.single("m7")
 
-    placed = {finger.device for _, _, _, islands, _ in drawn.rows for island in islands for finger in island
+    placed = {finger.device for row in drawn.rows for island in row.islands for finger in island
               if not finger.dummy}
     missing = [device.name for device in circuit.DEVICES if device.kind in ("nfet", "pfet") and device.name not in placed]
     if missing:
         raise LayoutError(f"no row holds {', '.join(missing)}")
 
     # each well is one rectangle over its rows, so they must be consecutive, and every pfet row needs one
-    names = [name for name, _, _, _, _ in drawn.rows]
+    names = [row.name for row in drawn.rows]
     for well, rows in drawn.wells.items():
         first = names.index(rows[0])
         if names[first:first + len(rows)] != rows:
             raise LayoutError(f"the rows of well {well} are not consecutive")
     grouped = {name for rows in drawn.wells.values() for name in rows}
-    loose = [name for name, kind, _, _, _ in drawn.rows if kind == "pfet" and name not in grouped]
+    loose = [row.name for row in drawn.rows if row.kind == "pfet" and row.name not in grouped]
     if loose:
         raise LayoutError(f"pfet rows {', '.join(loose)} belong to no well")
     return drawn
@@ -210,8 +238,8 @@ def _blocks(point):
 def draw(point):
     """The whole amplifier as flat shapes."""
     drawn = plan(point)
-    rows = [mos.row(name, kind, islands, nm(point.finger_width), bulk, sides, SPACED)
-            for name, kind, bulk, islands, sides in drawn.rows]
+    rows = [mos.row(row.name, row.kind, row.islands, nm(row.width), row.bulk, row.sides, SPACED)
+            for row in drawn.rows]
     blocks = _blocks(point)
     nets = circuit.nets()
     channel = Channel([net for net in CHANNEL if net in nets] + [net for net in nets if net not in CHANNEL], 0)

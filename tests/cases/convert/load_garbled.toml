@@ -1,0 +1,2 @@
+[corner.tt
+beta = 0.5

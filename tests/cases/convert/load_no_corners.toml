@@ -1,0 +1,2 @@
+[header]
+format = 1
