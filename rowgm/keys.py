@@ -2,6 +2,7 @@
 
 import json
 import math
+import re
 import tomllib
 
 
@@ -47,19 +48,26 @@ def value_text(value, error):
     return repr(float(f"{value:.7g}"))
 
 
+def key_text(key):
+    """A key as TOML reads it back: bare where it may be, else quoted, since a dot in a bare key (ss_1.26v) would
+    split it into two."""
+    key = str(key)
+    return key if re.fullmatch(r"[A-Za-z0-9_-]+", key) else json.dumps(key)
+
+
 def dumps(table, title, error):
     """Nested sections as TOML tables under a first line that names the file's generator."""
     lines = []
 
-    def section(name, entries):
+    def section(path, entries):
         plain = {key: value for key, value in entries.items() if not isinstance(value, dict)}
         if plain:
-            lines.append(f"\n[{name}]")
-            lines.extend(f"{key} = {value_text(value, error)}" for key, value in plain.items())
+            lines.append(f"\n[{'.'.join(key_text(part) for part in path)}]")
+            lines.extend(f"{key_text(key)} = {value_text(value, error)}" for key, value in plain.items())
         for key, value in entries.items():
             if isinstance(value, dict):
-                section(f"{name}.{key}", value)
+                section([*path, key], value)
 
     for name, entries in table.items():
-        section(name, entries)
+        section([name], entries)
     return title + "\n" + "\n".join(lines).lstrip("\n") + "\n"
