@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from . import (integrator, kit, loop, netlist, passives, point as points, request as requests, resistors, settling,
-               second_look, sizing, tables, tempco)
+               second_look, sizing, tables, tempco, wiring)
 from .layout import ota as layout
 from .layout.shapes import LayoutError
 
@@ -84,6 +84,39 @@ def compare_resistors(args):
     if problems:
         return 1
     print(f"poly resistors of {args.extracted}: third terminals and lengths as in {args.schematic}")
+    return 0
+
+
+def write_wiring(args):
+    netlist = Path(args.netlist)
+    if netlist.is_absolute():
+        try:
+            netlist = netlist.relative_to(Path.cwd())
+        except ValueError:
+            raise wiring.WiringError(f"{netlist}: outside the project, whose path the table would then hold; "
+                                     f"copy it under build/") from None
+    found = wiring.read_netlist(netlist)
+    _write_all([(Path(args.output), wiring.text(found, netlist.as_posix()))])
+    print(f"wiring of {len(found.nets)} nets, {found.total():.1f} fF in all, from {netlist} in {args.output}")
+
+
+def check_wiring(args):
+    rows = wiring.check(args.netlist, args.table)
+    print(wiring.table(rows))
+    worst = wiring.largest(rows)
+    if worst is not None:
+        print(f"largest difference: {worst.item}, {worst.fresh:.2f} fF in {args.netlist} against "
+              f"{worst.committed:.2f} fF in {args.table} ({worst.difference:+.2f} fF)")
+    failed = [row for row in rows if not row.holds]
+    for row in failed:
+        print(f"rowgm wiring: {row.item}: {row.verdict}", file=sys.stderr)
+    if failed:
+        print(f"rowgm wiring: {len(failed)} of {len(rows)} figures differ from {args.table} by more than "
+              f"{wiring.RELATIVE:.0%} or {wiring.ABSOLUTE_FF:g} fF; `make wiring` after a sign-off writes the "
+              f"table afresh", file=sys.stderr)
+        return 1
+    print(f"rowgm wiring: every total and listed coupling of {args.netlist} within {wiring.RELATIVE:.0%} or "
+          f"{wiring.ABSOLUTE_FF:g} fF of {args.table}")
     return 0
 
 
@@ -176,6 +209,16 @@ def main(argv=None):
     step.add_argument("--schematic", default="build/views/ota/ota.spice")
     step.add_argument("--extracted", default="build/signoff/ota/netlists/ota.spice")
     step.set_defaults(run=compare_resistors)
+    step = commands.add_parser("wiring", help="the per-net wiring table of an extracted netlist")
+    actions = step.add_subparsers(dest="action", required=True)
+    action = actions.add_parser("write", help="the table from an extracted netlist")
+    action.add_argument("--netlist", default=wiring.NETLIST)
+    action.add_argument("--output", default=wiring.TABLE)
+    action.set_defaults(run=write_wiring)
+    action = actions.add_parser("check", help="a fresh extracted netlist against the committed table")
+    action.add_argument("--netlist", default=wiring.NETLIST)
+    action.add_argument("--table", default=wiring.TABLE)
+    action.set_defaults(run=check_wiring)
     step = commands.add_parser("branch", help="transient of the split switched-RC branch against its predictions")
     step.add_argument("--request", default="designs/ota.toml")
     step.add_argument("--predictions", default=str(settling.PREDICTIONS))
@@ -214,6 +257,6 @@ def main(argv=None):
         return args.run(args) or 0
     except (points.PointError, resistors.ResistorError, LayoutError, requests.RequestError, kit.KitError,
             tables.TableError, integrator.IntegratorError, settling.SettlingError, loop.LoopError,
-            tempco.TempcoError, second_look.SecondLookError) as error:
+            tempco.TempcoError, second_look.SecondLookError, wiring.WiringError) as error:
         print(f"rowgm {args.command}: {error}", file=sys.stderr)
         return 2
