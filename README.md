@@ -20,7 +20,7 @@ The project needs these tools on PATH, and sky130A under `$PDK_ROOT`:
 | Magic, Netgen, KLayout | DRC, extraction and LVS, run by signoff |
 | signoff | the project's sign-off (`signoff run signoff/ota.toml`) |
 
-Only a sign-off run whose last line is SIGNOFF PASS is signed off. Sign-off's LVS matches a res_xhigh_po resistor by its two ends only and does not compare its body, so `make test` follows it with `rowgm resistors`, which compares each poly resistor's third terminal and length (within 1 %) in the extracted netlist with the schematic. ngspice-45 also drops the temperature coefficient of the res_xhigh_po body, so `make test` then runs `rowgm tempco`, which repeats the ac and slew rows and the branch transient with each body's length scaled to the model card's resistance at the run's temperature. SIGNOFF OPEN means that every failure is listed in signoff/pending, the one list of what is not yet met or not yet built.
+Only a sign-off run whose last line is SIGNOFF PASS is signed off. Sign-off's LVS matches a res_xhigh_po resistor by its two ends only and does not compare its body, so `make test` follows it with `rowgm resistors`, which compares each poly resistor's third terminal and length (within 1 %) in the extracted netlist with the schematic. It then runs `rowgm wiring check`, which compares the wiring of each net of the extracted netlist with the committed wiring table that the sizing reads, so that a layout change that moves the wiring fails until the table is written afresh. ngspice-45 also drops the temperature coefficient of the res_xhigh_po body, so `make test` then runs `rowgm tempco`, which repeats the ac and slew rows and the branch transient with each body's length scaled to the model card's resistance at the run's temperature. SIGNOFF OPEN means that every failure is listed in signoff/pending, the one list of what is not yet met or not yet built.
 
 ## Commands
 
@@ -29,11 +29,13 @@ Only a sign-off run whose last line is SIGNOFF PASS is signed off. Sign-off's LV
 | `rowgm views` | designs/ota/point.toml | build/views/ota/ota.spice, ota.params.spice, build/gds/ota.gds |
 | `rowgm tables` | designs/ota.toml, signoff/ota.limits.toml, the kit's models | build/tables/CORNER/DEVICE.npz, build/tables/passives.toml |
 | `rowgm integrator` | designs/ota.toml, designs/ota/point.toml, the tables, build/views/ota/ | build/views/integrator/branch.toml, load.toml, branch.spice, branch.params.spice |
-| `rowgm size` (`make size`) | designs/ota.toml, the tables, the passives table | build/views/ota/point.toml and predictions.toml: the amplifier sized from the tables against the integrator's load, with the integrator's study run in turn on Cp and a VICM sweep; `--trade N` adds N designs from the least tail current up. Its point is kept in designs/ota/sized/ and is not the signed-off point, which is still hand-sized (signoff/pending, rowgm:sizing:size) |
+| `rowgm size` (`make size`) | designs/ota.toml, designs/ota/wiring.toml, the tables, the passives table | build/views/ota/point.toml and predictions.toml: the amplifier sized from the tables against the integrator's load, with the integrator's study run in turn on Cp and a VICM sweep; `--trade N` adds N designs from the least tail current up. Its point is kept in designs/ota/sized/ and is not the signed-off point, which is still hand-sized (signoff/pending, rowgm:sizing:size) |
 | `rowgm second-look` | designs/ota/sized/predictions.toml, build/signoff/ota/spec/ | nothing; compares the sizing's slew edges, quiescent current and offset sigma at tt with a sign-off of the sized point, and exits 1 when one is outside its bound. It is not in the test command while the signed-off point is the hand-sized one |
 | `make accept` | build/views/ota/, build/views/integrator/ | designs/ota/ota.spice, designs/ota/sized/ and designs/integrator/ (committed, held equal by sign-off's rebuilt check) |
 | `make signoff` | the views, benches/ | build/signoff/ota/, then `rowgm resistors` |
 | `rowgm resistors` | build/views/ota/ota.spice, build/signoff/ota/netlists/ota.spice | nothing; exits 1 when a poly resistor's third terminal or length differs between the schematic and the extracted netlist |
+| `rowgm wiring write` (`make wiring`) | an extracted netlist, build/signoff/ota/netlists/ota.spice by default | designs/ota/wiring.toml: each net's wiring capacitance, finger terminals, wiring a terminal and largest couplings, committed for the sizing (Amplifier layout, Wiring table); run outside CI after a sign-off |
+| `rowgm wiring check` | build/signoff/ota/netlists/ota.spice, designs/ota/wiring.toml | nothing; prints every net's total and every listed coupling in both, and exits 1 when one is outside the table's tolerance or missing on one side (Amplifier layout, Wiring table) |
 | `rowgm tempco` (`make tempco`) | signoff/ota.toml and its limits, build/signoff/ota/netlists/ota.spice and spec/values.csv, build/tables/passives.toml, build/views/integrator/, signoff/pending | build/tempco/BENCH/POINT/ and build/tempco/branch/CORNER/; prints the ac and slew rows at every point and the branch figures at every corner with each res_xhigh_po body lengthened by the model card's factor, and exits 1 on a row or bound that misses without a rowgm:tempco row in signoff/pending, or on such a row under which nothing misses |
 | `make charts` | build/tables | docs/tables/*.png, the committed charts of the tables |
 | `rowgm branch` | designs/ota.toml, signoff/ota.limits.toml, build/views/integrator/branch.spice, branch.params.spice, branch.toml, build/views/ota/ota.params.spice | build/integrator/branch/CORNER/; prints the branch transient's figures at every corner against the predictions of branch.toml, and exits 1 when one is outside its limit |
@@ -52,7 +54,7 @@ A design point with a missing key, a value of the wrong sign, a length under the
 | rowgm/ | the package: topology, design-point reader, netlister, gm/ID and passives tables, resistor check, command line |
 | rowgm/layout/ | gdstk generators (rows of nfet_01v8_lvt and pfet_01v8_lvt fingers, cap_mim_m3_1, res_xhigh_po) and the amplifier's layout |
 | designs/ota.toml | the design request: kit, finger width, locked limits, the tables' settings and the integrator's |
-| designs/ota/ | the design point and the committed schematic netlist |
+| designs/ota/ | the design point, the committed schematic netlist and the wiring table |
 | designs/integrator/ | the committed views of `rowgm integrator` |
 | benches/ | ngspice decks run by signoff, and benches/integrator/ run by rowgm |
 | signoff/ | the sign-off configuration, the locked specification and the pending list |
