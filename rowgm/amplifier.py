@@ -11,6 +11,7 @@ import numpy as np
 
 from . import lookup, tables
 from .tables import TableError
+from .wiring import WiringError
 
 # fixed counts for the bias solution and the crossing search
 BIAS_PASSES = 25
@@ -250,12 +251,15 @@ class Bias:
 
 
 SMALL = ("GM", "GMB", "GDS", "CGG", "CGD", "CDD", "CSS", "VDSAT", "ID")
+# the nets whose capacitance the response takes, so the wiring table must give each of them
+NODES = ("fb", "oa", "ob", "OUT")
 
 
 class SmallSignal:
-    """Every transistor's small-signal quantities at the bias, times its fingers, and the node capacitances."""
+    """Every transistor's small-signal quantities at the bias, times its fingers, and the node capacitances.
+    wiring gives each net's wiring in F for every finger terminal on it; without it the nets carry none."""
 
-    def __init__(self, bias, devices_of_circuit, wiring=0.0):
+    def __init__(self, bias, devices_of_circuit, wiring=None):
         self.bias = bias
         self.wiring = wiring
         self.values = {}
@@ -276,7 +280,13 @@ class SmallSignal:
 
     def node(self, net, devices_of_circuit):
         """Gate, drain and source capacitances on a net, summed as the kit model gives them per terminal, and the
-        layout's wiring at a capacitance for each finger terminal on the net."""
+        layout's wiring at the net's own capacitance for each finger terminal on it."""
+        if self.wiring is None:
+            per_terminal = 0.0
+        elif net in self.wiring:
+            per_terminal = self.wiring[net]
+        else:
+            raise WiringError(f"{net}: no wiring a finger terminal in the wiring table")
         total = 0.0
         for device in devices_of_circuit:
             if device.name not in self.values:
@@ -285,7 +295,7 @@ class SmallSignal:
             fingers = self.bias.point.transistors[device.name].fingers
             for terminal, quantity in ((device.gate, "CGG"), (device.drain, "CDD"), (device.source, "CSS")):
                 if terminal == net:
-                    total += found[quantity] + self.wiring * fingers
+                    total += found[quantity] + per_terminal * fingers
         return total
 
 

@@ -6,7 +6,7 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from . import (amplifier, circuit, integrator, keys, kit as kits, lookup, passives as passive_tables,
-               point as points, request as requests, tables)
+               point as points, request as requests, tables, wiring as wirings)
 from .point import GRID, LEAST_LENGTH, BenchLoad, Capacitor, Point, Resistor, Transistor
 from .request import RequestError
 
@@ -80,7 +80,7 @@ class Settings:
     zero_ratio: float
     resistor_width: float
     pair_length: float
-    wiring_ff_per_finger: float
+    wiring: str
     first_input_pf: float
     cp_tolerance: float
     passes: int
@@ -130,7 +130,11 @@ def settings(table):
     values["pair_length"] = _number(section, "pair_length", where)
     if values["pair_length"] < LEAST_LENGTH["pfet"]:
         raise SizingError(f"{where}pair_length: {values['pair_length']} is under {LEAST_LENGTH['pfet']} for the pfet")
-    for key in ("margin_deg", "gain_margin_db", "least_headroom", "wiring_ff_per_finger"):
+    if not isinstance(section.get("wiring"), str) or not section["wiring"]:
+        raise SizingError(f"{where}wiring: missing" if "wiring" not in section else
+                          f"{where}wiring: {section['wiring']!r} is not the path of a wiring table")
+    values["wiring"] = section["wiring"]
+    for key in ("margin_deg", "gain_margin_db", "least_headroom"):
         values[key] = _number(section, key, where, positive=False)
         if values[key] < 0:
             raise SizingError(f"{where}{key}: {values[key]} must not be negative")
@@ -380,8 +384,10 @@ def build(choice, settings, devices, finger_width, kit, source):
 # figures of a point at a corner
 
 class Sizer:
-    def __init__(self, request, settings, limits, corners, load, source="designs/ota.toml"):
+    def __init__(self, request, settings, limits, corners, load, source="designs/ota.toml", wiring=None):
+        """wiring: each net's wiring in F a finger terminal, from the committed wiring table."""
         self.request = request
+        self.wiring = wiring
         self.settings = settings
         self.limits = limits
         self.corners = corners
@@ -404,8 +410,7 @@ class Sizer:
             vout = point.vicm if follower else corner.vdd / 2
             found = amplifier.Bias(self.devices(corner), point, corner.vdd, point.vicm, vout,
                                    point.ibias_ua * 1e-6)
-            self._biases[key] = (found, amplifier.SmallSignal(found, circuit.DEVICES,
-                                                              self.settings.wiring_ff_per_finger * 1e-15))
+            self._biases[key] = (found, amplifier.SmallSignal(found, circuit.DEVICES, self.wiring))
         return self._biases[key]
 
     def model_corner(self, point, corner, model=True):
@@ -767,12 +772,13 @@ def study_devices(corners):
 class Flow:
     """The sizing and the integrator's study in turn on Cp, with the VICM sweep in each pass."""
 
-    def __init__(self, request, settings, limits, corners, source):
+    def __init__(self, request, settings, limits, corners, source, wiring=None):
         self.request = request
         self.settings = settings
         self.limits = limits
         self.corners = corners
         self.source = source
+        self.wiring = wiring
         self.devices = study_devices(corners)
 
     def study(self, inputs, vicm):
@@ -852,7 +858,7 @@ class Flow:
                 raise SizingError("the integrator's study misses at VICM " f"{vicm:g} V: " + "; ".join(misses))
             load = bench_load(figures, self.limits["load"])
             cp = max(entry["cp_pf"] for entry in figures.values())
-            search = Search(self.request, settings, self.limits, self.corners, load, self.source)
+            search = Search(self.request, settings, self.limits, self.corners, load, self.source, self.wiring)
             choice, failures = self.stable(search, vicm, tail, share)
             share = search.slew_share
             tail = round(choice.tail * 1e6)
@@ -963,17 +969,27 @@ def report(result, table):
     return "\n".join(lines)
 
 
+def wiring(path, root="."):
+    """Each net's wiring in F a finger terminal, from the committed table. Like the request's limits, path is
+    taken from the project's root, the folder that rowgm runs in."""
+    try:
+        return wirings.per_terminal(wirings.read_table(Path(root) / path), amplifier.NODES)
+    except wirings.WiringError as error:
+        raise SizingError(f"amplifier.wiring: {error}") from None
+
+
 def run(request_path, build="build", report_to=lambda text: None, trade_steps=0):
     """Sizes the amplifier of a request. Returns the files to write and the report."""
     request_path = Path(request_path)
     request = requests.read(request_path)
     table = keys.load(request_path.read_text(), str(request_path), SizingError)
     found_settings = settings(table)
+    per_terminal = wiring(found_settings.wiring)
     found_limits = limits(request.limits)
     corners = Corners(request, build)
     source = str(request_path)
     first = {corner.name: found_settings.first_input_pf * 1e-12 for corner in corners.corners}
-    result = Flow(request, found_settings, found_limits, corners, source).run(first, report_to)
+    result = Flow(request, found_settings, found_limits, corners, source, per_terminal).run(first, report_to)
     title = f"# generated by rowgm size from {source}"
     predicted = predictions(result, request, source)
     text = report(result, predicted)

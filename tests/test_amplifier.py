@@ -88,3 +88,22 @@ def test_the_mirror_settles_at_hot_ff(tables_folder):
     nodes = bias.nodes
     assert nodes["vcp"] < nodes["pa"] < 1.26
     assert small.margins["m5a"] > 0
+
+
+# each net's wiring, a capacitance for every finger terminal on it
+
+def test_the_wiring_of_each_net(devices):
+    from pathlib import Path
+    from rowgm import circuit, point as points
+    from rowgm.wiring import WiringError
+    design = points.read(Path(__file__).resolve().parents[1] / "designs/ota/sized/point.toml")
+    bias = amplifier.Bias(devices, design, 1.2, design.vicm, 0.6, design.ibias_ua * 1e-6)
+    bare = amplifier.SmallSignal(bias, circuit.DEVICES)
+    wired = amplifier.SmallSignal(bias, circuit.DEVICES, {"fb": 0.5e-15, "ob": 2e-15})
+    # fb: m1's drain, m3b's drain, m4b's source and mofffb's drain; ob: m4b, m6b and moffob's drains, m7's gate
+    fb = sum(design.transistors[name].fingers for name in ("m1", "m3b", "m4b", "mofffb"))
+    ob = sum(design.transistors[name].fingers for name in ("m4b", "m6b", "moffob", "m7"))
+    assert wired.node("fb", circuit.DEVICES) - bare.node("fb", circuit.DEVICES) == pytest.approx(fb * 0.5e-15)
+    assert wired.node("ob", circuit.DEVICES) - bare.node("ob", circuit.DEVICES) == pytest.approx(ob * 2e-15)
+    with pytest.raises(WiringError, match="oa: no wiring"):
+        wired.node("oa", circuit.DEVICES)

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from rowgm import amplifier, cli, passives, point, request as requests, sizing
+from rowgm import amplifier, cli, passives, point, request as requests, sizing, wiring
 from rowgm.sizing import SizingError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -49,6 +49,8 @@ def test_the_committed_request_reads():
     ("moffout = {fingers = 2, length = 0.5}\n", "", ("amplifier.fixed.moffout", "missing")),
     ('cell = "ota"\nvicm', 'cell = "amp"\nvicm', ("amplifier.cell", "no topology")),
     ('[amplifier]\ncell = "ota"\n', "[amplifier]\n", ("amplifier.cell", "missing")),
+    ('wiring = "designs/ota/wiring.toml"\n', "", ("amplifier.wiring", "missing")),
+    ('wiring = "designs/ota/wiring.toml"', "wiring = 0.8", ("amplifier.wiring", "not the path of a wiring table")),
 ])
 def test_bad_amplifier_sections(old, new, words):
     refused(changed(old, new), *words)
@@ -66,8 +68,9 @@ def build(tmp_path, tables_folder):
 
 def stopped(tmp_path, build, text, capsys, *words):
     request = tmp_path / "ota.toml"
-    request.write_text(text.replace('limits = "signoff/ota.limits.toml"',
-                                    f'limits = "{ROOT / "signoff/ota.limits.toml"}"'))
+    for key, path in (("limits", "signoff/ota.limits.toml"), ("wiring", "designs/ota/wiring.toml")):
+        text = text.replace(f'{key} = "{path}"', f'{key} = "{ROOT / path}"')
+    request.write_text(text)
     assert cli.main(["size", "--request", str(request), "--build", str(build)]) == 2
     message = capsys.readouterr().err
     for word in words:
@@ -98,6 +101,32 @@ def test_an_unreachable_sink_share_stops(tmp_path, build, capsys):
     stopped(tmp_path, build, changed("{pair = 0.35, sinks = 0.25, mirror = 0.4}",
                                      "{pair = 0.35, sinks = 0.0001, mirror = 0.4}"), capsys,
             "amplifier.role.reference.lengths", "no length")
+
+
+def wired(tmp_path, text):
+    table = tmp_path / "wiring.toml"
+    table.write_text(text)
+    return changed('wiring = "designs/ota/wiring.toml"', f'wiring = "{table}"')
+
+
+def test_a_missing_wiring_table_stops(tmp_path, build, capsys):
+    stopped(tmp_path, build, changed('wiring = "designs/ota/wiring.toml"', 'wiring = "designs/ota/absent.toml"'),
+            capsys, "amplifier.wiring", "designs/ota/absent.toml: no such wiring table")
+
+
+def test_a_garbled_wiring_table_stops(tmp_path, build, capsys):
+    text = (ROOT / "designs/ota/wiring.toml").read_text()
+    line = text.splitlines().index("[net.fb]") + 2
+    lines = text.splitlines(keepends=True)
+    lines[line - 1] = "total_ff = 181.1 fF\n"
+    stopped(tmp_path, build, wired(tmp_path, "".join(lines)), capsys, "amplifier.wiring", "wiring.toml",
+            f"line {line}")
+
+
+def test_a_wiring_table_without_a_model_net_stops(tmp_path, build, capsys):
+    # a table of the wiring cases' netlist, which has the folding nodes but neither oa, ob nor OUT
+    text = wiring.text(wiring.read_netlist(ROOT / "tests/cases/wiring/base.spice"), "base.spice")
+    stopped(tmp_path, build, wired(tmp_path, text), capsys, "amplifier.wiring", "wiring.toml", "no net oa, ob, OUT")
 
 
 # the offset budget by hand
