@@ -59,3 +59,42 @@ Against `bash .ci/run` at 34de3f9, before the inputs' rails were swapped and the
 The five power-down pulls added at commit 4d77186 (mofftail, mofffa, mofffb and moffpa in the pfet bias row, moffpb in the nfet bias row) lengthened the column by 2.0 um. Against `bash .ci/run` at commit 88ee272, before the pulls, they lowered the phase margin by 0.35 to 0.55 degrees and raised the unity-gain frequency by 0.12 to 0.25 %. Gain and quiescent current did not move.
 
 The first layout, with Rz at 1.3 um and the drain rails side by side, had a phase margin of 56.6 degrees at ff on the extracted netlist, against 70.7 degrees on the schematic. That figure is from `signoff run signoff/ota.toml` on a copy of the working tree on top of commit 717090e, and that first layout was never committed. ngspice runs of the ac bench at ff on edited copies of its extracted netlist showed where the margin went. Removing the wiring capacitance of fa and fb alone brought back 9 degrees, and removing all wiring 11 degrees. Separating the drain rails and the tracks recovered 1.8 degrees. Lengthening Rz from 1.3 to 2.8 um, from 1.97 to 4.18 kOhm at tt (an ngspice operating point of the kit's model), moves the compensation zero 1/(2 pi Cc (Rz - 1/gm7)) from about 116 MHz to about 38 MHz at tt by hand, with 1/gm7 of 884 ohm from the first cut's operating point. The first cut's hand model puts the zero at 29 to 51 MHz over the corners, above the unity-gain frequency at each, and the extracted runs give the margins in the table.
+
+## Wiring table
+
+The sizing takes the wiring of each net from designs/ota/wiring.toml, a table of the extracted layout that is committed because in a clean clone `rowgm size` runs before any extraction. `make wiring` writes it with `rowgm wiring write` from the sign-off's extracted netlist (build/signoff/ota/netlists/ota.spice), and its first line names the generator and the netlist. It runs outside CI, after a sign-off of a layout that moved the wiring, and the table is committed with that layout.
+
+For every net of the cell the table holds its wiring capacitance, its finger terminals, the wiring for each finger terminal and its couplings. Every wiring capacitance (a C line, which the extraction names CwN, with VSS as an ordinary net) is counted once on each of its two nets. The finger terminals are the gate, drain and source terminals on the net of every extracted transistor. Dummies (a transistor with gate, drain and source on one net) are not counted, because the schematic has none and the sizing's model counts the schematic's terminals, and they are given as a count of their own. Each net lists its four largest couplings, and the couplings from INP and INN to fa and fb and from fa to fb are always listed, at zero where the netlist has none. A netlist line that is not a comment, a `.subckt` or `.ends` line, a wiring capacitance or a kit device with its full set of terminals stops the command with the file and line, as does a netlist without any wiring capacitance.
+
+The table committed now was written by `rowgm wiring write --netlist build/extracted/ota.spice` from the netlist of `signoff extract signoff/ota.toml` at 0f7b208, which draws the hand-sized point of designs/ota/point.toml. It holds 1609 fF of wiring in 148 capacitances, and 34 dummies beside the 1187 fingers of the schematic.
+
+| net | wiring (fF) | finger terminals | dummies | a terminal (fF) | largest couplings (fF) |
+|---|---|---|---|---|---|
+| VSS | 712.4 | 348 | 2 | 2.047 | tail 217.6, VDD 195.6, vbn 110.5, fb 47.9 |
+| tail | 509.8 | 561 | 16 | 0.909 | VSS 217.6, INP 125.9, INN 69.0, fa 39.2 |
+| VDD | 381.4 | 243 | 4 | 1.569 | VSS 195.6, vbp 68.2, OUT 35.5, oa 18.1 |
+| vbn | 198.1 | 311 | 0 | 0.637 | VSS 110.5, fa 43.1, fb 11.8, PD 9.9 |
+| fa | 191.0 | 397 | 6 | 0.481 | vbn 43.1, tail 39.2, INP 31.9, fb 25.8 |
+| fb | 181.1 | 397 | 6 | 0.456 | VSS 47.9, INN 35.0, tail 31.1, fa 25.8 |
+| INP | 171.1 | 256 | 0 | 0.668 | tail 125.9, fa 31.9, fb 7.9, INN 3.4 |
+| OUT | 158.8 | 194 | 0 | 0.819 | cz 57.1, VDD 35.5, VSS 30.6, vbp 13.6 |
+| vbp | 126.5 | 211 | 0 | 0.599 | VDD 68.2, VSS 13.8, OUT 13.6, pdb 12.0 |
+| INN | 121.1 | 256 | 0 | 0.473 | tail 69.0, fb 35.0, fa 7.9, VSS 5.8 |
+| oa | 78.9 | 81 | 0 | 0.974 | pa 18.6, VDD 18.1, ob 10.0, vcn 5.7 |
+| cz | 66.0 | 0 | 0 | | OUT 57.1, VSS 8.4, ob 0.5, pb 0.005 |
+| ob | 64.4 | 101 | 0 | 0.637 | VSS 23.8, oa 10.0, OUT 7.2, PD 5.6 |
+| vcp | 48.4 | 49 | 0 | 0.988 | VDD 9.4, pb 7.5, fb 5.2, tail 5.1 |
+| vcn | 44.5 | 49 | 0 | 0.908 | VSS 12.1, vbn 8.0, oa 5.7, fa 5.6 |
+| pb | 42.3 | 41 | 0 | 1.033 | VDD 11.2, VSS 9.4, vcp 7.5, pa 4.8 |
+| pa | 40.8 | 41 | 0 | 0.995 | oa 18.6, VDD 9.2, pb 4.8, fa 2.7 |
+| PD | 39.1 | 10 | 0 | 3.909 | vbn 9.9, VSS 6.6, ob 5.6, oa 4.6 |
+| pdb | 32.3 | 11 | 0 | 2.937 | vbp 12.0, oa 4.4, fb 4.3, VSS 2.9 |
+| IBIAS | 9.8 | 4 | 0 | 2.440 | vbn 5.2, VDD 1.3, pdb 1.3, VSS 0.4 |
+
+The inputs couple 31.9 fF to fa and 7.9 fF to fb (INP), and 7.9 fF to fa and 35.0 fF to fb (INN), as the rails of the pair's rows place them (Rows). Each folding node carries about three times the 60 fF of the layout budget (rowgm architecture, Layout), and its larger coupling to an input over six times the 5 fF. The compensation node cz has no finger terminal, so its wiring has no figure a terminal.
+
+### Check
+
+After the sign-off, the test command runs `rowgm wiring check`, which reads the fresh extracted netlist and the committed table and prints one table of every net's total and every coupling that either side lists, with both figures, the difference and its bound, and then names the largest difference. Each total and each listed coupling must be within 5 % of the committed figure or 2 fF, whichever is larger. A net or a listed coupling that is on one side only fails, and so does a coupling that the table lists and the netlist has not at all. The fresh figure of a coupling is taken from the whole netlist, so a coupling that is listed in the table but has left the netlist's four largest is still compared. A missing or garbled table or netlist stops the check with the file and the line or key. The check exits 1 on a figure that fails, until `make wiring` writes the table afresh from the new layout's extraction.
+
+`signoff extract signoff/ota.toml` run again on the tree of c31ca1c, which commits the table (rowgm/layout and designs/ota/point.toml as at 0f7b208), wrote the same netlist byte for byte, and `rowgm wiring check --netlist build/extracted/ota.spice` on it passed every figure.

@@ -9,12 +9,14 @@ Every figure comes from table lookups at each corner's own transistor tables (tt
 | part | how it is computed |
 |---|---|
 | bias | the currents that the mirrors set, solved in 25 fixed passes: the bench's pfet feed into IBIAS, the drop of msw, each copy at its own VDS, the pair balanced and the output at VDD/2 (ac) or at VICM (follower); the mirror's input side (oa and pa) by bisection on pa in each pass, because at hot ff m6a runs in triode and a plain update swung between the rails |
-| small signal | gm, gmb, gds and the terminal capacitances of each finger at its bias, times its fingers; each net adds 0.8 fF of wiring for every finger terminal on it |
+| small signal | gm, gmb, gds and the terminal capacitances of each finger at its bias, times its fingers; each net adds its own wiring for every finger terminal on it, from the committed wiring table |
 | response | the first cut's model (folding share, DC gain, second pole, zero, pole of Rz, mirror pole and zero, folding pole); the unity-gain frequency is the crossing of the full model, found by bisection |
 | slew | the slew bench itself: on the falling edge the tail less the sinks' difference reaches Cc while the off m2's gate draws CI/Ctotal of the output's slope; on the rising edge the lower of the tail into Cc and m8's current left after the tail for the load and CI; either edge at most 0.35 V times 2 pi beta fu |
 | offset | three matched pairs, each sqrt(2) times one device's sigma from the passives table at its own gm/ID, the sinks and the mirror referred through their gm over gm1 |
 
-The wiring figure was read from the extracted netlist of the first sized point, where the folding nodes carried 0.81 to 0.82 fF a finger, oa 0.64 and ob 0.53 (`signoff run signoff/ota.toml` at cf78d92). The resistor is taken both at the model card's value, which the design must meet, and at ngspice's, which lacks the body's temperature coefficient; predictions.toml gives the second under `corner` and the first under `model`.
+The wiring comes from the table that the request's `wiring` key names (designs/ota/wiring.toml, read from the project's root), which gives each net's wiring capacitance over its finger terminals (Amplifier layout, Wiring table). The model takes it on fb, oa, ob and OUT, the nodes of the folding pole, the mirror pole and the two poles of the second stage, so a table that lacks one of them, or a missing or garbled table, stops `rowgm size` with the net or the file, and nothing is written. The committed table, written by `rowgm wiring write` from the netlist of `signoff extract signoff/ota.toml` at 0f7b208 (the hand-sized point's layout), gives 0.456 fF a terminal on fb, 0.974 on oa, 0.637 on ob and 0.819 on OUT, where one figure of 0.8 fF had served every net before. Each coupling is part of its net's total as though it went to ground, so the feedforward from INP to fb and the coupling of fa to fb are in the table but not yet terms of the model. Until the table of the redrawn layout replaces it, the point that `rowgm size` draws differs from designs/ota/sized/, which was sized with the single figure.
+
+The resistor is taken both at the model card's value, which the design must meet, and at ngspice's, which lacks the body's temperature coefficient; predictions.toml gives the second under `corner` and the first under `model`.
 
 ## Procedure
 
