@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import keys, kit as kits
-from .point import KITS, LEAST_FINGER_WIDTH, RESISTOR_WIDTHS
+from .point import GRID, KITS, LEAST_FINGER_WIDTH, RESISTOR_WIDTHS
 
 
 class RequestError(ValueError):
@@ -14,8 +14,6 @@ class RequestError(ValueError):
 
 @dataclass(frozen=True)
 class Tables:
-    scaling_width: float
-    scaling_corner: str
     mismatch_pairs: int
     mismatch_seed: int
     mismatch_lengths: tuple
@@ -54,11 +52,16 @@ class Integrator:
 @dataclass(frozen=True)
 class Request:
     kit: str
-    finger_width: float
+    finger_widths: tuple
     limits: Path
     tables: Tables
     integrator: Integrator
     source: str
+
+    @property
+    def finger_width(self):
+        """The sizing's own width, the first of the list."""
+        return self.finger_widths[0]
 
 
 def _number(table, key, where, whole=False):
@@ -104,36 +107,54 @@ def extra_corners(section, limits):
     return found
 
 
+def finger_widths(table):
+    """Every finger width that has its own tables, the sizing's first."""
+    key = "finger_widths"
+    if "finger_width" in table:
+        raise RequestError("finger_width: no longer read; the sizing takes the first of finger_widths")
+    if key not in table:
+        raise RequestError(f"{key}: missing")
+    values = table[key]
+    if not isinstance(values, list) or not values:
+        raise RequestError(f"{key}: must list one width or more")
+    found = []
+    for index, value in enumerate(values):
+        width = _number({f"{key}[{index}]": value}, f"{key}[{index}]", "")
+        if width < LEAST_FINGER_WIDTH:
+            raise RequestError(f"{key}: {width:g} is under the kit's least width {LEAST_FINGER_WIDTH}")
+        if abs(width / GRID - round(width / GRID)) > 1e-6:
+            raise RequestError(f"{key}: {width:g} is off the {GRID * 1000:g} nm grid")
+        if any(abs(width - other) < GRID / 2 for other in found):
+            raise RequestError(f"{key}: {width:g} is given twice")
+        found.append(width)
+    return tuple(found)
+
+
 def parse(text, source="design request", root="."):
     table = keys.load(text, source, RequestError)
     for key in ("kit", "limits"):
         keys.name(table, key, RequestError)
     if table["kit"] not in KITS:
         raise RequestError(f"kit: {table['kit']} is not a kit that rowgm sizes (known: {', '.join(KITS)})")
-    finger_width = _number(table, "finger_width", "")
-    if finger_width < LEAST_FINGER_WIDTH:
-        raise RequestError(f"finger_width: {finger_width} is under the kit's least width {LEAST_FINGER_WIDTH}")
+    widths = finger_widths(table)
 
     section = table.get("tables")
     if not isinstance(section, dict):
         raise RequestError("tables: missing")
-    scaling_width = _number(section, "scaling_width", "tables.")
-    if scaling_width < LEAST_FINGER_WIDTH:
-        raise RequestError(f"tables.scaling_width: {scaling_width} is under the kit's least width {LEAST_FINGER_WIDTH}")
-    if scaling_width == finger_width:
-        raise RequestError(f"tables.scaling_width: {scaling_width} equals finger_width, so it checks no scaling")
-    if not isinstance(section.get("scaling_corner"), str):
-        raise RequestError("tables.scaling_corner: missing")
+    # the old scaling check's width would otherwise be dropped without a word
+    for key in ("scaling_width", "scaling_corner"):
+        if key in section:
+            raise RequestError(f"tables.{key}: no longer read; list every width in finger_widths")
     lengths = section.get("mismatch_lengths")
     if not isinstance(lengths, list) or len(lengths) != 2:
         raise RequestError("tables.mismatch_lengths: must list two lengths")
     lengths = tuple(_number({"length": value}, "length", "tables.mismatch_lengths.") for value in lengths)
     if lengths[0] == lengths[1]:
         raise RequestError("tables.mismatch_lengths: the two lengths must differ")
-    tables = Tables(scaling_width, section["scaling_corner"], _number(section, "mismatch_pairs", "tables.", True),
+    tables = Tables(_number(section, "mismatch_pairs", "tables.", True),
                     _number(section, "mismatch_seed", "tables.", True), lengths,
                     extra_corners(section, Path(root) / table["limits"]))
-    return Request(table["kit"], finger_width, Path(table["limits"]), tables, integrator(table), source)
+    return Request(table["kit"], widths, Path(table["limits"]), tables, integrator(table), source)
 
 
 FRACTIONS = ("sampling_to_integrating", "least_feedback", "residue", "gain_error", "halves_difference",

@@ -225,17 +225,14 @@ def table_corners(request):
 
 
 def jobs_of(request, corners, build):
+    """Every device at every corner at every finger width, the sizing's own width first."""
     found = []
-    names = {corner.name: corner for corner in corners}
-    if request.tables.scaling_corner not in names:
-        raise TableError(f"tables.scaling_corner: {request.tables.scaling_corner} is not a corner of the tables")
-    planned = [(corner, request.finger_width) for corner in corners]
-    planned.append((names[request.tables.scaling_corner], request.tables.scaling_width))
-    for corner, width in planned:
-        for device in DEVICES:
-            path = path_of(build, corner.name, device, width, request.finger_width)
-            folder = Path(build) / "tables" / "runs" / f"{corner.name}_{device}_w{width:g}"
-            found.append(Job(corner, device, width, path, folder))
+    for width in request.finger_widths:
+        for corner in corners:
+            for device in DEVICES:
+                path = path_of(build, corner.name, device, width, request.finger_width)
+                folder = Path(build) / "tables" / "runs" / f"{corner.name}_{device}_w{width:g}"
+                found.append(Job(corner, device, width, path, folder))
     return found
 
 

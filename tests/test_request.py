@@ -14,8 +14,54 @@ EXTRA = re.search(r"(?m)^\[\[tables\.corner\]\]\n(?:\w+ = .*\n)+", GOOD)[0]
 
 def test_the_committed_request_reads():
     read = request.read(ROOT / "designs/ota.toml", ROOT)
-    assert read.kit == "sky130A" and read.finger_width == 1.0
-    assert read.tables.scaling_width == 2.0 and read.tables.mismatch_lengths == (1.0, 4.0)
+    assert read.kit == "sky130A" and read.finger_widths == (1.0, 2.0, 4.0) and read.finger_width == 1.0
+    assert read.tables.mismatch_lengths == (1.0, 4.0)
+
+
+# finger widths
+
+WIDTHS = "finger_widths = [1.0, 2.0, 4.0]"
+
+
+@pytest.mark.parametrize("widths, first", [
+    ("[2.0, 1.0]", 2.0), ("[0.42]", 0.42), ("[1.0, 0.425]", 1.0), ("[1, 7]", 1.0),
+])
+def test_good_finger_widths(widths, first):
+    read = request.parse(GOOD.replace(WIDTHS, f"finger_widths = {widths}"), root=ROOT)
+    assert read.finger_width == first and read.finger_widths[0] == first
+
+
+@pytest.mark.parametrize("widths, message", [
+    ("[1.0, 0.415]", "finger_widths: 0.415 is under the kit's least width 0.42"),
+    ("[1.0, 2.002]", "finger_widths: 2.002 is off the 5 nm grid"),
+    ("[1.0, 2.0, 1.0]", "finger_widths: 1 is given twice"),
+    ("[1.0, 2.0, 2]", "finger_widths: 2 is given twice"),
+    ("[]", "finger_widths: must list one width or more"),
+    ("1.0", "finger_widths: must list one width or more"),
+    ('[1.0, "2"]', "finger_widths[1]: '2' is not a number"),
+    ("[1.0, -2.0]", "finger_widths[1]: -2.0 must be above zero"),
+    ("[1.0, true]", "finger_widths[1]: True is not a number"),
+])
+def test_bad_finger_widths(widths, message):
+    with pytest.raises(RequestError, match=re.escape(message)):
+        request.parse(GOOD.replace(WIDTHS, f"finger_widths = {widths}"), root=ROOT)
+
+
+def test_missing_finger_widths():
+    with pytest.raises(RequestError, match=re.escape("finger_widths: missing")):
+        request.parse(GOOD.replace(WIDTHS + "\n", ""), root=ROOT)
+    for text in ("finger_width = 1.0", WIDTHS + "\nfinger_width = 1.0"):
+        with pytest.raises(RequestError, match=re.escape("finger_width: no longer read; the sizing takes the first "
+                                                         "of finger_widths")):
+            request.parse(GOOD.replace(WIDTHS, text), root=ROOT)
+
+
+@pytest.mark.parametrize("line", ["scaling_width = 2.0", 'scaling_corner = "tt"'])
+def test_the_old_scaling_keys_are_refused(line):
+    key = line.split(" ")[0]
+    with pytest.raises(RequestError, match=re.escape(f"tables.{key}: no longer read; list every width in "
+                                                     "finger_widths")):
+        request.parse(GOOD.replace("[tables]\n", f"[tables]\n{line}\n"), root=ROOT)
 
 
 # extra table corners
@@ -60,15 +106,11 @@ def test_extra_corners_without_the_limits_file(tmp_path):
 
 @pytest.mark.parametrize("old, new, message", [
     ('kit = "sky130A"', 'kit = "nokit"', "kit: nokit is not a kit that rowgm sizes"),
-    ("finger_width = 1.0", "finger_width = -1.0", "finger_width: -1.0 must be above zero"),
-    ("finger_width = 1.0", "finger_width = 0.41", "finger_width: 0.41 is under the kit's least width"),
-    ("scaling_width = 2.0", "scaling_width = 1.0", "tables.scaling_width: 1.0 equals finger_width"),
-    ('scaling_corner = "tt"\n', "", "tables.scaling_corner: missing"),
     ("mismatch_pairs = 500", "mismatch_pairs = 500.5", "tables.mismatch_pairs: 500.5 is not a whole number"),
     ("mismatch_lengths = [1.0, 4.0]", "mismatch_lengths = [1.0]", "tables.mismatch_lengths: must list two lengths"),
     ("mismatch_lengths = [1.0, 4.0]", "mismatch_lengths = [2.0, 2.0]", "the two lengths must differ"),
     ('limits = "signoff/ota.limits.toml"', "limits = 3", "limits: 3 is not a name"),
-    ("finger_width = 1.0", "finger_width = ", "not TOML"),
+    (WIDTHS, "finger_widths = ", "not TOML"),
 ])
 def test_bad_requests(old, new, message):
     assert old in GOOD

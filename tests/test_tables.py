@@ -16,19 +16,27 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases/tables"
 
 
+def the_request():
+    found = request.read(ROOT / "designs/ota.toml", ROOT)
+    return dataclasses.replace(found, limits=ROOT / found.limits)
+
+
 def corner_named(name):
-    the_request = request.read(ROOT / "designs/ota.toml", ROOT)
-    the_request = dataclasses.replace(the_request, limits=ROOT / the_request.limits)
-    return next(corner for corner in tables.table_corners(the_request) if corner.name == name)
+    return next(corner for corner in tables.table_corners(the_request()) if corner.name == name)
 
 
-def direct(folder, corner, device, length, fingers, vgs, vds, vsb):
+def table_of(tables_folder, corner, device, width):
+    path = tables.path_of(tables_folder.parent, corner, device, width, the_request().finger_width)
+    return lookup.Device(path, kit="sky130A", device=device, corner=corner, finger_width=width)
+
+
+def direct(folder, corner, device, width, length, fingers, vgs, vds, vsb):
     """ID, gm and gds of a device of whole one-finger instances, as the netlister writes them, from one op."""
     sign = 1 if device == "nfet" else -1
     name = tables.model("sky130A", device)
     lines = [kit.header("sky130A", corner, f"{device} operating point").rstrip("\n"),
              f"vd d 0 {sign * vds}", f"vg g 0 {sign * vgs}", f"vb b 0 {-sign * vsb}"]
-    lines += [f"x{k} d g 0 b {name} w=1 l={length} nf=1" for k in range(fingers)]
+    lines += [f"x{k} d g 0 b {name} w={width:g} l={length} nf=1" for k in range(fingers)]
     lines += [".control", "op", "print i(vd)"]
     lines += [f"print @m.x{k}.m{name}[gm] @m.x{k}.m{name}[gds]" for k in range(fingers)]
     lines += [".endc", ".end"]
@@ -40,66 +48,81 @@ def direct(folder, corner, device, length, fingers, vgs, vds, vsb):
     return current, gm, gds
 
 
-@pytest.mark.parametrize("corner, device, length, fingers, vgs, vds, vsb", [
-    ("tt", "nfet", 0.75, 7, 0.553, 0.437, 0.13),
-    ("tt", "pfet", 1.5, 5, 0.617, 0.473, 0.13),
-    ("ss_cold", "pfet", 0.35, 3, 0.781, 0.291, 0.31),
-    ("tt", "nfet", 0.15, 2, 1.14, 0.031, 0.0),
-    ("tt", "nfet", 0.15, 2, 0.75, 0.02, 0.45),
-    ("ss_cold", "nfet", 0.15, 2, 0.69, 0.02, 0.45),
-    ("ff_hot", "pfet", 0.35, 750, -0.05, 0.33, 0.0),
+# the wide fingers at the lengths that their families take: the sinks' nfet at 1 um and the input pair's pfet at
+# 0.35 um, below zero at ff_hot as at 1 um
+@pytest.mark.parametrize("corner, device, width, length, fingers, vgs, vds, vsb", [
+    ("tt", "nfet", 1.0, 0.75, 7, 0.553, 0.437, 0.13),
+    ("tt", "pfet", 1.0, 1.5, 5, 0.617, 0.473, 0.13),
+    ("ss_cold", "pfet", 1.0, 0.35, 3, 0.781, 0.291, 0.31),
+    ("tt", "nfet", 1.0, 0.15, 2, 1.14, 0.031, 0.0),
+    ("tt", "nfet", 1.0, 0.15, 2, 0.75, 0.02, 0.45),
+    ("ss_cold", "nfet", 1.0, 0.15, 2, 0.69, 0.02, 0.45),
+    ("ff_hot", "pfet", 1.0, 0.35, 750, -0.05, 0.33, 0.0),
+    ("tt", "nfet", 2.0, 1.0, 5, 0.553, 0.437, 0.13),
+    ("ss_cold", "nfet", 2.0, 4.0, 3, 0.617, 0.291, 0.31),
+    ("ss", "pfet", 2.0, 1.5, 4, 0.781, 0.473, 0.13),
+    ("tt", "nfet", 4.0, 1.0, 5, 0.553, 0.437, 0.13),
+    ("tt", "pfet", 4.0, 0.35, 6, 0.617, 0.291, 0.13),
+    ("ss_cold", "pfet", 4.0, 0.35, 3, 0.781, 0.291, 0.31),
+    ("ff_hot", "pfet", 4.0, 0.35, 190, -0.05, 0.33, 0.0),
 ])
-def test_lookup_against_a_direct_operating_point(tables_folder, tmp_path, corner, device, length, fingers, vgs,
-                                                 vds, vsb):
-    table = lookup.Device(tables_folder / corner / f"{device}.npz", kit="sky130A", device=device, corner=corner)
-    measured = dict(zip(("ID", "GM", "GDS"), direct(tmp_path, corner_named(corner), device, length, fingers, vgs,
-                                                       vds, vsb)))
+def test_lookup_against_a_direct_operating_point(tables_folder, tmp_path, corner, device, width, length, fingers,
+                                                 vgs, vds, vsb):
+    table = table_of(tables_folder, corner, device, width)
+    measured = dict(zip(("ID", "GM", "GDS"), direct(tmp_path, corner_named(corner), device, width, length, fingers,
+                                                       vgs, vds, vsb)))
     looked_up = {quantity: fingers * table.at(quantity, length, vgs, vds, vsb) for quantity in measured}
-    print(f"{corner} {device} {fingers} x {length} um: " + ", ".join(
+    print(f"{corner} {device} {fingers} x {width:g} x {length} um: " + ", ".join(
         f"{quantity} {100 * (looked_up[quantity] / value - 1):+.2f} %" for quantity, value in measured.items()))
     for quantity, value in measured.items():
         assert looked_up[quantity] == pytest.approx(value, rel=0.02)
 
 
-@pytest.mark.parametrize("corner, device, length, vgs, vds, vsb", [
-    ("tt", "nfet", 0.75, 0.553, 0.437, 0.13),
-    ("ss_cold", "pfet", 0.35, 0.781, 0.291, 0.31),
-    ("tt", "nfet", 1.0, 1.0, 0.05, 0.0),
+@pytest.mark.parametrize("corner, device, width, length, vgs, vds, vsb", [
+    ("tt", "nfet", 1.0, 0.75, 0.553, 0.437, 0.13),
+    ("ss_cold", "pfet", 1.0, 0.35, 0.781, 0.291, 0.31),
+    ("tt", "nfet", 1.0, 1.0, 1.0, 0.05, 0.0),
+    ("tt", "nfet", 2.0, 1.0, 0.553, 0.437, 0.13),
+    ("ss", "pfet", 2.0, 1.5, 0.781, 0.473, 0.13),
+    ("tt", "nfet", 4.0, 1.0, 1.0, 0.05, 0.0),
+    ("ss_cold", "pfet", 4.0, 0.35, 0.781, 0.291, 0.31),
 ])
-def test_gate_and_drain_capacitance_against_an_ac_analysis(tables_folder, tmp_path, corner, device, length, vgs,
-                                                          vds, vsb):
+def test_gate_and_drain_capacitance_against_an_ac_analysis(tables_folder, tmp_path, corner, device, width, length,
+                                                          vgs, vds, vsb):
     # the table adds the overlap and junction parts to BSIM4's intrinsic capacitances; an ac current at 1 MHz
     # into the gate or the drain holds all of them
     sign = 1 if device == "nfet" else -1
     name = tables.model("sky130A", device)
-    table = lookup.Device(tables_folder / corner / f"{device}.npz")
+    table = table_of(tables_folder, corner, device, width)
     for port, quantity in (("g", "CGG"), ("d", "CDD")):
         drive = {"g": "", "d": ""}
         drive[port] = " ac 1"
         deck = (kit.header("sky130A", corner_named(corner), f"{quantity} of one finger")
                 + f"vd d 0 {sign * vds}{drive['d']}\nvg g 0 {sign * vgs}{drive['g']}\nvb b 0 {-sign * vsb}\n"
-                + f"x1 d g 0 b {name} w=1 l={length} nf=1\n.control\nac lin 1 1e6 1e6\n"
+                + f"x1 d g 0 b {name} w={width:g} l={length} nf=1\n.control\nac lin 1 1e6 1e6\n"
                 + f"let capacitance = abs(imag(i(v{port}))) / (2 * pi * 1e6)\nprint capacitance\n.endc\n.end\n")
         log = kit.run(tmp_path / quantity, deck)
         measured = float(re.search(r"(?m)^capacitance = (\S+)$", log).group(1))
         looked_up = table.at(quantity, length, vgs, vds, vsb)
-        print(f"{corner} {device} {length} um {quantity}: {100 * (looked_up / measured - 1):+.2f} %")
+        print(f"{corner} {device} {width:g} x {length} um {quantity}: {100 * (looked_up / measured - 1):+.2f} %")
         assert looked_up == pytest.approx(measured, rel=0.02)
 
 
-@pytest.mark.parametrize("corner, device, length, vgs", [
-    ("tt", "nfet", 1.0, 0.6), ("tt", "pfet", 0.5, 0.56), ("ff_hot", "pfet", 0.35, -0.05),
+@pytest.mark.parametrize("corner, device, width, length, vgs", [
+    ("tt", "nfet", 1.0, 1.0, 0.6), ("tt", "pfet", 1.0, 0.5, 0.56), ("ff_hot", "pfet", 1.0, 0.35, -0.05),
+    ("tt", "nfet", 2.0, 1.0, 0.6), ("ss_cold", "pfet", 2.0, 1.5, 0.73),
+    ("tt", "nfet", 4.0, 1.0, 0.6), ("tt", "pfet", 4.0, 0.35, 0.56), ("ff_hot", "pfet", 4.0, 0.35, -0.05),
 ])
-def test_thermal_noise_against_a_loaded_drain(tables_folder, tmp_path, corner, device, length, vgs):
+def test_thermal_noise_against_a_loaded_drain(tables_folder, tmp_path, corner, device, width, length, vgs):
     # a second circuit: the drain is loaded by a resistor, and the channel's noise is read as a voltage there
-    table = lookup.Device(tables_folder / corner / f"{device}.npz")
+    table = table_of(tables_folder, corner, device, width)
     sign = 1 if device == "nfet" else -1
     name = tables.model("sky130A", device)
     load = 1e5
     supply = tables.NOISE_VDS + table.at("ID", length, vgs, tables.NOISE_VDS) * load
     deck = (kit.header("sky130A", corner_named(corner), "loaded drain")
             + f"vs s 0 {sign * supply}\nrload s d {load:g}\nvg g 0 {sign * vgs} ac 1\n"
-            + f"x1 d g 0 0 {name} w=1 l={length} nf=1\n.control\nset filetype=binary\n"
+            + f"x1 d g 0 0 {name} w={width:g} l={length} nf=1\n.control\nset filetype=binary\n"
             + "noise v(d) vg dec 1 1e3 1e4 1\nsetplot previous\nwrite noise.raw\nop\n"
             + f"print v(d) @m.x1.m{name}[gds]\n.endc\n.end\n")
     log = kit.run(tmp_path, deck)
@@ -109,7 +132,8 @@ def test_thermal_noise_against_a_loaded_drain(tables_folder, tmp_path, corner, d
     _, vectors = rawfile.read(tmp_path / "noise.raw")[0]
     channel = vectors[f"onoise.m.x1.m{name}.id"][0] ** 2 / output**2
     assert drain == pytest.approx(tables.NOISE_VDS, abs=0.01)
-    print(f"{corner} {device} {length} um STH: {100 * (table.noise('STH', length, vgs) / channel - 1):+.2f} %")
+    print(f"{corner} {device} {width:g} x {length} um STH: "
+          f"{100 * (table.noise('STH', length, vgs) / channel - 1):+.2f} %")
     assert table.noise("STH", length, vgs) == pytest.approx(channel, rel=0.03)
 
 
@@ -179,17 +203,34 @@ def test_the_deck_sweeps_the_gate_from_below_zero(library):
 
 
 def test_the_extra_corner_is_planned(tmp_path):
-    the_request = request.read(ROOT / "designs/ota.toml", ROOT)
-    the_request = dataclasses.replace(the_request, limits=ROOT / the_request.limits)
-    corners = tables.table_corners(the_request)
+    corners = tables.table_corners(the_request())
     assert [corner.name for corner in corners] == ["tt", "ss", "ss_cold", "ff", "ff_hot"]
-    jobs = tables.jobs_of(the_request, corners, tmp_path)
+    jobs = tables.jobs_of(the_request(), corners, tmp_path)
     hot = [job for job in jobs if job.corner.name == "ff_hot"]
     assert [(job.device, job.width, job.path) for job in hot] == [
-        (device, 1.0, tables.path_of(tmp_path, "ff_hot", device, 1.0, 1.0)) for device in ("nfet", "pfet")]
+        (device, width, tables.path_of(tmp_path, "ff_hot", device, width, 1.0))
+        for width in (1.0, 2.0, 4.0) for device in ("nfet", "pfet")]
     assert hot[0].path == tmp_path / "tables/ff_hot/nfet.npz"
     assert hot[0].corner == kit.Corner("ff_hot", "ff", 1.26, 85.0, "low", "low")
-    assert len(jobs) == 12 and len({job.folder for job in jobs}) == 12
+
+
+def test_every_width_is_planned_at_every_corner(tmp_path):
+    corners = [corner.name for corner in tables.table_corners(the_request())]
+    jobs = tables.jobs_of(the_request(), tables.table_corners(the_request()), tmp_path)
+    assert [(job.width, job.corner.name, job.device) for job in jobs] == [
+        (width, corner, device) for width in (1.0, 2.0, 4.0) for corner in corners for device in ("nfet", "pfet")]
+    assert len({job.folder for job in jobs}) == 30 and len({job.path for job in jobs}) == 30
+    assert {job.path.name for job in jobs if job.corner.name == "ss"} == {
+        "nfet.npz", "pfet.npz", "nfet_w2.npz", "pfet_w2.npz", "nfet_w4.npz", "pfet_w4.npz"}
+
+
+def test_the_first_width_names_the_plain_files(tmp_path):
+    # a request whose sizing takes 2 um fingers keeps DEVICE.npz for them
+    first = dataclasses.replace(the_request(), finger_widths=(2.0, 1.0, 0.42))
+    jobs = tables.jobs_of(first, tables.table_corners(first)[:1], tmp_path)
+    assert [(job.width, job.path.name) for job in jobs] == [
+        (2.0, "nfet.npz"), (2.0, "pfet.npz"), (1.0, "nfet_w1.npz"), (1.0, "pfet_w1.npz"),
+        (0.42, "nfet_w0.42.npz"), (0.42, "pfet_w0.42.npz")]
 
 
 @pytest.mark.parametrize("device", ["nfet", "pfet"])
@@ -200,8 +241,23 @@ def test_the_extra_corner_is_built(tables_folder, device):
         "ff", 85.0, 1.26, "low", "low")
 
 
-def test_pfet_values_are_source_referred_magnitudes(tables_folder):
-    header, arrays = tables.read(tables_folder / "tt/pfet.npz", device="pfet")
+# the wide families' devices, at the gm/ID and lengths that the redrawn point takes
+@pytest.mark.parametrize("width", [2.0, 4.0])
+@pytest.mark.parametrize("corner", ["tt", "ss", "ss_cold", "ff", "ff_hot"])
+def test_wide_fingers_are_looked_up_at_every_corner(tables_folder, corner, width):
+    for device, length, vds in (("nfet", 1.0, 0.3), ("nfet", 4.0, 0.3), ("pfet", 0.35, 0.33), ("pfet", 2.0, 0.3)):
+        table = table_of(tables_folder, corner, device, width)
+        assert table.finger_width == width and table.header["corner"] == corner
+        found = table.bias(12.0, length, vds, 0.0)
+        # the cubic of VGS against gm/ID and those of GM and ID along VGS part by up to 5e-5 at 1 um too
+        assert found["ID"] > 0 and found["GM"] / found["ID"] == pytest.approx(12.0, rel=1e-4)
+        assert table.fingers(20e-6, 12.0, length, vds) >= 1
+
+
+@pytest.mark.parametrize("width", [1.0, 2.0, 4.0])
+def test_pfet_values_are_source_referred_magnitudes(tables_folder, width):
+    header, arrays = tables.read(tables.path_of(tables_folder.parent, "tt", "pfet", width, 1.0), device="pfet",
+                                 finger_width=width)
     assert header["sign"] == "source-referred magnitudes for both types"
     saturated = arrays["ID"][:, 0, -1, -1]
     assert np.all(saturated > 1e-6)
@@ -329,10 +385,10 @@ def test_the_kit_nokit_stops_the_build_and_writes_nothing(tmp_path):
     assert not (tmp_path / "build").exists()
 
 
-def test_a_request_without_the_finger_width_stops_the_build(tmp_path):
-    result = rowgm("tables", "--request", str(CASES / "no_finger_width.toml"), "--build", str(tmp_path / "build"))
+def test_a_request_without_the_finger_widths_stops_the_build(tmp_path):
+    result = rowgm("tables", "--request", str(CASES / "no_finger_widths.toml"), "--build", str(tmp_path / "build"))
     assert result.returncode == 2
-    assert "finger_width: missing" in result.stderr
+    assert "finger_widths: missing" in result.stderr
     assert not (tmp_path / "build").exists()
 
 
