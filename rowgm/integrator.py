@@ -693,7 +693,7 @@ def study(request, point, build="build", workers=None):
             tables.path_of(build, corner.name, device, request.finger_width, request.finger_width),
             kit=request.kit, device=device, corner=corner.name, finger_width=request.finger_width)
             for device in tables.DEVICES}
-    found_passives = passive_tables.read(passive_tables.path_of(build), request.kit)
+    found_passives = passive_tables.read(passive_tables.path_of(build), request.kit, request.finger_widths)
     views = Path(build) / "views" / point.cell
     amplifier = amplifier_input(request.kit, corners, views / f"{point.cell}.spice",
                                 views / f"{point.cell}.params.spice", Path(build) / "integrator" / "input", workers)

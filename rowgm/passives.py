@@ -16,7 +16,7 @@ from .lookup import pchip, pchip_slopes
 from .point import KITS, RESISTOR_WIDTHS, model_name
 from .tables import DEVICES, DRAINS, STEP, TableError, table_corners
 
-FORMAT = 2
+FORMAT = 3
 NAME = "passives.toml"
 SETTINGS = ("nominal", "high", "low")
 ROOM = 27.0
@@ -69,6 +69,11 @@ def path_of(build):
     return Path(build) / "tables" / NAME
 
 
+def label(width):
+    """The mismatch section of a finger width, with the kit's p for a point (w1, w0p42)."""
+    return "w" + f"{width:g}".replace(".", "p")
+
+
 def _xhigh_po(path):
     """The res_xhigh_po subcircuit of the kit's model file, continuation lines joined."""
     path = Path(path)
@@ -111,7 +116,7 @@ def mismatch_deck(kit, corner, device, width, lengths, pairs, seed):
     ngspice took 2.2 s to reorder the matrix of 2000 devices."""
     name = KITS[kit][device]
     sign = 1 if device == "nfet" else -1
-    title = f"{device} mismatch pairs at {corner.name}"
+    title = f"{device} mismatch pairs at {corner.name}, {width:g} um fingers"
     lines = [kits.header(kit, corner, title, mismatch=True, seed=seed).rstrip("\n"),
              f"vslope slope 0 {{sw_mm_vth0_{name}}}", "vg g 0 0"]
     saves = []
@@ -359,7 +364,8 @@ class _Collector:
                 return
         table = {"header": self.header, "mismatch": {}, "mim": {}, "xhrpoly": {}}
         for device in DEVICES:
-            table["mismatch"][device] = self.sections[("mismatch", device)]
+            table["mismatch"][device] = {label(width): self.sections[("mismatch", device, width)]
+                                         for width in self.header["widths"]}
         for setting in SETTINGS:
             table["mim"][setting], table["xhrpoly"][setting] = self.sections[("passives", setting)]
         text = dumps(table)
@@ -386,20 +392,23 @@ def work(request, build="build"):
 
     path = path_of(build)
     path.unlink(missing_ok=True)
+    widths = list(request.finger_widths)
     header = {"format": FORMAT, "kit": request.kit, "ngspice": kits.ngspice_version(),
               "seed": settings.mismatch_seed, "pairs": settings.mismatch_pairs, "corner": mismatch_corner.name,
-              "process": PROCESS, "temperatures": temperatures, "room": ROOM}
-    parts = [("mismatch", device) for device in DEVICES] + [("passives", setting) for setting in SETTINGS]
+              "process": PROCESS, "widths": widths, "temperatures": temperatures, "room": ROOM}
+    parts = [("mismatch", device, width) for width in widths for device in DEVICES]
+    parts += [("passives", setting) for setting in SETTINGS]
     collector = _Collector(path, header, parts)
 
-    def mismatch(device):
-        folder = runs / f"mismatch_{device}"
+    # every width draws the same values from the seed, so that the widths differ by the models alone
+    def mismatch(device, width):
+        folder = runs / f"mismatch_{device}_w{width:g}"
         if folder.exists():
             shutil.rmtree(folder)
-        kits.run(folder, mismatch_deck(request.kit, mismatch_corner, device, request.finger_width,
-                                       settings.mismatch_lengths, settings.mismatch_pairs, settings.mismatch_seed))
-        collector.add(("mismatch", device), collect_mismatch(
-            folder, request.kit, device, request.finger_width, settings.mismatch_lengths, settings.mismatch_pairs))
+        kits.run(folder, mismatch_deck(request.kit, mismatch_corner, device, width, settings.mismatch_lengths,
+                                       settings.mismatch_pairs, settings.mismatch_seed))
+        collector.add(("mismatch", device, width), collect_mismatch(
+            folder, request.kit, device, width, settings.mismatch_lengths, settings.mismatch_pairs))
         # the sweep's raw file is large, and the table holds what it is needed for
         (folder / "sweep.raw").unlink()
 
@@ -411,7 +420,8 @@ def work(request, build="build"):
         kits.run(folder, passives_deck(request.kit, corner, coefficients, temperatures))
         collector.add(("passives", setting), collect_passives(folder, temperatures))
 
-    return ([(f"{device} mismatch pairs", lambda device=device: mismatch(device)) for device in DEVICES]
+    return ([(f"{device} mismatch pairs at {width:g} um", lambda device=device, width=width: mismatch(device, width))
+             for width in widths for device in DEVICES]
             + [(f"mim and res_xhigh_po at {setting}", lambda setting=setting: passives(setting))
                for setting in SETTINGS])
 
@@ -422,37 +432,52 @@ class Passives:
     header: dict
     table: dict
 
-    def _mismatch(self, device):
+    @property
+    def widths(self):
+        """The finger widths of the mismatch pairs, the sizing's own first."""
+        return self.header["widths"]
+
+    def _mismatch(self, device, width):
         if device not in DEVICES:
             raise PassivesError(f"{self.path}: no mismatch of {device!r} (known: {', '.join(DEVICES)})")
-        return self.table["mismatch"][device]
+        if width is None:
+            width = self.widths[0]
+        if isinstance(width, bool) or not isinstance(width, (int, float)):
+            raise PassivesError(f"{self.path}: {device} finger width {width!r} is not a number")
+        for known in self.widths:
+            if abs(known - width) < 1e-9:
+                return self.table["mismatch"][device][label(known)]
+        raise PassivesError(f"{self.path}: no {device} mismatch at {width:g} um fingers "
+                            f"(known: {', '.join(f'{known:g}' for known in self.widths)} um)")
 
-    def slope(self, device):
-        """VGS mismatch of one device in mV um at the reference density, the mean of the two areas."""
-        return self._mismatch(device)["device_slope_mean"]
+    def slope(self, device, width=None):
+        """VGS mismatch of one device in mV um at the reference density, the mean of the two areas. Every call
+        takes the first finger width unless given another."""
+        return self._mismatch(device, width)["device_slope_mean"]
 
-    def threshold_slope(self, device):
+    def threshold_slope(self, device, width=None):
         """The kit's threshold mismatch A_VT of one device in mV um, the mean over every density and length."""
-        return float(np.mean(self._mismatch(device)["threshold_slope"]))
+        return float(np.mean(self._mismatch(device, width)["threshold_slope"]))
 
-    def gate_share(self, device, gm_id):
+    def gate_share(self, device, gm_id, width=None):
         """The share of a threshold step that reaches VGS at constant current, at a gm/ID in S/A. The two lengths'
         means at each density are joined by a monotone cubic, and nothing is extrapolated."""
-        section = self._mismatch(device)
+        section = self._mismatch(device, width)
         points = np.mean(section["gm_id"], axis=1)
         shares = np.mean(section["gate_per_threshold"], axis=1)
         if not (isinstance(gm_id, (int, float)) and not isinstance(gm_id, bool) and math.isfinite(gm_id)):
             raise PassivesError(f"{self.path}: {device} gm/ID {gm_id!r} is not a number")
         if not points[0] <= gm_id <= points[-1]:
             raise PassivesError(f"{self.path}: {device} gm/ID {gm_id:g} S/A is outside the measured {points[0]:.2f} "
-                                f"to {points[-1]:.2f} S/A")
+                                f"to {points[-1]:.2f} S/A at {section['width']:g} um fingers")
         return float(pchip(points, shares, gm_id))
 
-    def device_sigma(self, device, gm_id, area_um2):
+    def device_sigma(self, device, gm_id, area_um2, width=None):
         """One device's VGS sigma in mV for a gate area W L in um2, at a gm/ID in S/A."""
         if not (isinstance(area_um2, (int, float)) and math.isfinite(area_um2) and area_um2 > 0):
             raise PassivesError(f"{self.path}: {device} area {area_um2!r} um2 must be a number above zero")
-        return self.threshold_slope(device) * self.gate_share(device, gm_id) / math.sqrt(area_um2)
+        return (self.threshold_slope(device, width) * self.gate_share(device, gm_id, width)
+                / math.sqrt(area_um2))
 
     def _temperature(self, temperature):
         for index, known in enumerate(self.header["temperatures"]):
@@ -525,6 +550,35 @@ def _require(table, key, where, kind):
     return value
 
 
+def _mismatch_section(section, where, width, pairs):
+    _require(section, "model", where, str)
+    if _require(section, "pairs", where, int) != pairs:
+        raise PassivesError(f"{where}pairs: {section['pairs']}, the header has {pairs}")
+    for key in ("width", "vds", "kit_slope", "reference", "pair_slope_mean", "device_slope_mean"):
+        _require(section, key, where, ())
+    if section["width"] != width:
+        raise PassivesError(f"{where}width: {section['width']:g}, the section is that of {width:g} um")
+    _require(section, "lengths", where, (2,))
+    densities = _require(section, "densities", where, list)
+    if len(densities) < 2:
+        raise PassivesError(f"{where}densities: expected a list of two or more")
+    _require(section, "densities", where, (len(densities),))
+    falling = all(higher > lower for higher, lower in zip(densities, densities[1:]))
+    if not falling or densities[-1] <= 0:
+        raise PassivesError(f"{where}densities: {densities} do not fall from strong to weak inversion")
+    if section["reference"] not in densities:
+        raise PassivesError(f"{where}reference: {section['reference']:g} is not one of the densities")
+    for key in ("current", "gm_id", "overdrive", "pair_sigma", "pair_slope", "device_slope", "threshold_slope",
+                "gate_per_threshold"):
+        _require(section, key, where, (len(densities), 2))
+    for key in ("gm_id", "threshold_slope", "gate_per_threshold"):
+        if not all(value > 0 for row in section[key] for value in row):
+            raise PassivesError(f"{where}{key}: every value must be above zero")
+    means = np.mean(section["gm_id"], axis=1)
+    if not np.all(np.diff(means) > 0):
+        raise PassivesError(f"{where}gm_id: the means of the two lengths do not rise with falling density")
+
+
 def read_text(text, path):
     path = Path(path)
     try:
@@ -540,6 +594,13 @@ def read_text(text, path):
         _require(header, key, where, str)
     for key in ("seed", "pairs"):
         _require(header, key, where, int)
+    finger_widths = header.get("widths")
+    if not isinstance(finger_widths, list) or not finger_widths:
+        raise PassivesError(f"{where}widths: expected a list of one or more")
+    _require(header, "widths", where, (len(finger_widths),))
+    labels = [label(width) for width in finger_widths]
+    if any(width <= 0 for width in finger_widths) or len(set(labels)) != len(labels):
+        raise PassivesError(f"{where}widths: {finger_widths} must be widths above zero, each given once")
     _require(header, "room", where, ())
     temperatures = header.get("temperatures")
     if not isinstance(temperatures, list) or len(temperatures) < 2:
@@ -552,32 +613,13 @@ def read_text(text, path):
 
     pairs = header["pairs"]
     for device in DEVICES:
-        section = _require(_require(table, "mismatch", f"{path}: ", dict), device, f"{path}: mismatch.", dict)
-        where = f"{path}: mismatch.{device}."
-        _require(section, "model", where, str)
-        if _require(section, "pairs", where, int) != pairs:
-            raise PassivesError(f"{where}pairs: {section['pairs']}, the header has {pairs}")
-        for key in ("width", "vds", "kit_slope", "reference", "pair_slope_mean", "device_slope_mean"):
-            _require(section, key, where, ())
-        _require(section, "lengths", where, (2,))
-        densities = _require(section, "densities", where, list)
-        if len(densities) < 2:
-            raise PassivesError(f"{where}densities: expected a list of two or more")
-        _require(section, "densities", where, (len(densities),))
-        falling = all(higher > lower for higher, lower in zip(densities, densities[1:]))
-        if not falling or densities[-1] <= 0:
-            raise PassivesError(f"{where}densities: {densities} do not fall from strong to weak inversion")
-        if section["reference"] not in densities:
-            raise PassivesError(f"{where}reference: {section['reference']:g} is not one of the densities")
-        for key in ("current", "gm_id", "overdrive", "pair_sigma", "pair_slope", "device_slope", "threshold_slope",
-                    "gate_per_threshold"):
-            _require(section, key, where, (len(densities), 2))
-        for key in ("gm_id", "threshold_slope", "gate_per_threshold"):
-            if not all(value > 0 for row in section[key] for value in row):
-                raise PassivesError(f"{where}{key}: every value must be above zero")
-        means = np.mean(section["gm_id"], axis=1)
-        if not np.all(np.diff(means) > 0):
-            raise PassivesError(f"{where}gm_id: the means of the two lengths do not rise with falling density")
+        sections = _require(_require(table, "mismatch", f"{path}: ", dict), device, f"{path}: mismatch.", dict)
+        for name in sections:
+            if name not in labels:
+                raise PassivesError(f"{path}: mismatch.{device}.{name}: not a width of header.widths {finger_widths}")
+        for width, name in zip(finger_widths, labels):
+            _mismatch_section(_require(sections, name, f"{path}: mismatch.{device}.", dict),
+                              f"{path}: mismatch.{device}.{name}.", width, pairs)
 
     count = len(temperatures)
     for setting in SETTINGS:
@@ -603,8 +645,8 @@ def read_text(text, path):
     return Passives(path, header, table)
 
 
-def read(path, kit=None):
-    """The passives table, after checking that it is whole and names the kit asked for."""
+def read(path, kit=None, widths=None):
+    """The passives table, after checking that it is whole and names the kit and finger widths asked for."""
     path = Path(path)
     if not path.is_file():
         raise PassivesError(f"{path}: no such passives table; `rowgm tables` builds it")
@@ -615,4 +657,7 @@ def read(path, kit=None):
     passives = read_text(text, path)
     if kit is not None and passives.header["kit"] != kit:
         raise PassivesError(f"{path}: header.kit: {passives.header['kit']}, expected {kit}")
+    if widths is not None and passives.widths != list(widths):
+        raise PassivesError(f"{path}: header.widths: {passives.widths}, expected {list(widths)}; `rowgm tables` "
+                            f"rebuilds it")
     return passives

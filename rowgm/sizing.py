@@ -234,7 +234,7 @@ class Corners:
                 tables.path_of(build, corner.name, device, request.finger_width, request.finger_width),
                 kit=request.kit, device=device, corner=corner.name, finger_width=request.finger_width)
                 for device in tables.DEVICES))
-        self.passives = passive_tables.read(passive_tables.path_of(build), request.kit)
+        self.passives = passive_tables.read(passive_tables.path_of(build), request.kit, request.finger_widths)
         # each corner at the supply range's end value also at the other end, on the same tables, because the
         # sign-off's over_ranges rows hold the ac rows at both supplies at every process
         ends = (min(corner.vdd for corner in self.corners), max(corner.vdd for corner in self.corners))

@@ -1,5 +1,6 @@
 import dataclasses
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -10,6 +11,7 @@ from rowgm import kit, passives, rawfile, request as requests, tables
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases" / "passives"
 VALID = (CASES / "passives.toml").read_text()
+WIDTHS = (1.0, 2.0, 4.0)
 
 
 @pytest.fixture(scope="module")
@@ -51,51 +53,74 @@ def reference(mismatch):
     return mismatch["densities"].index(mismatch["reference"])
 
 
-def test_nfet_pair_slope_at_one_square(built):
+def mismatch_of(table, device, width):
+    return table.table["mismatch"][device][passives.label(width)]
+
+
+def test_the_built_table_holds_every_width(built):
+    assert built.widths == list(WIDTHS)
+    for device in tables.DEVICES:
+        assert [mismatch_of(built, device, width)["width"] for width in WIDTHS] == list(WIDTHS)
+
+
+@pytest.mark.parametrize("width", WIDTHS)
+def test_nfet_pair_slope_at_the_first_length(built, width):
     # the kit's sw_mm_vth0 of nfet_01v8_lvt is 5.456 mV um a device, so a pair spreads sqrt(2) times that
-    mismatch = built.table["mismatch"]["nfet"]
+    mismatch = mismatch_of(built, "nfet", width)
     at = reference(mismatch)
-    assert mismatch["width"] == 1.0 and mismatch["lengths"][0] == 1.0
+    assert mismatch["lengths"][0] == 1.0
+    print(f"nfet pairs {width:g} x 1 um: slope {mismatch['pair_slope'][at][0]:.3f} mV um against "
+          f"{math.sqrt(2) * 5.456:.3f} ({100 * (mismatch['pair_slope'][at][0] / (math.sqrt(2) * 5.456) - 1):+.1f} %)")
     assert mismatch["pair_slope"][at][0] == pytest.approx(math.sqrt(2) * 5.456, rel=0.1)
     assert mismatch["device_slope"][at][0] == pytest.approx(mismatch["pair_slope"][at][0] / math.sqrt(2))
-    assert built.slope("nfet") == mismatch["device_slope_mean"]
-    assert built.slope("nfet") == pytest.approx(np.mean(mismatch["device_slope"][at]))
+    assert built.slope("nfet", width) == mismatch["device_slope_mean"]
+    assert built.slope("nfet", width) == pytest.approx(np.mean(mismatch["device_slope"][at]))
 
 
-def test_pfet_threshold_slope_at_one_square(built):
+@pytest.mark.parametrize("width", WIDTHS)
+def test_pfet_threshold_slope_at_the_first_length(built, width):
     # the reported threshold follows the kit's 10.89 mV um, while the gate follows only part of it at this bias
-    mismatch = built.table["mismatch"]["pfet"]
+    mismatch = mismatch_of(built, "pfet", width)
     at = reference(mismatch)
     assert mismatch["threshold_slope"][at][0] == pytest.approx(10.89, rel=0.1)
     assert 0.7 < mismatch["gate_per_threshold"][at][0] < 0.95
-    assert built.threshold_slope("pfet") == pytest.approx(10.89, rel=0.1)
+    assert built.threshold_slope("pfet", width) == pytest.approx(10.89, rel=0.1)
 
 
-def test_densities_span_strong_to_weak_inversion(built):
+@pytest.mark.parametrize("device, width, top", [
+    ("nfet", 1.0, 24.0), ("nfet", 2.0, 24.0), ("nfet", 4.0, 24.0), ("pfet", 1.0, 25.0),
+    pytest.param("pfet", 2.0, 25.0, marks=pytest.mark.xfail(strict=True, reason=(
+        "listed miss: the kit's pfet bin at 2 um and L up to 1 um tops out at gm/ID 24.45, so the pairs' mean ends "
+        "under 25 (rowgm:tables:pfet_share_range)"))),
+    ("pfet", 4.0, 25.0),
+])
+def test_densities_span_strong_to_weak_inversion(built, device, width, top):
     # the sizing reads shares from gm/ID 6 up to the input pair's 25
-    for device, top in (("nfet", 24.0), ("pfet", 25.0)):
-        mismatch = built.table["mismatch"][device]
-        means = np.mean(mismatch["gm_id"], axis=1)
-        assert means[0] < 6.0 and means[-1] > top
-        assert min(mismatch["overdrive"][0]) > 0.3 and max(mismatch["overdrive"][-1]) < -0.1
-        assert 7.0 < means[reference(mismatch)] < 20.0
-        assert mismatch["vds"] == passives.VDS
+    mismatch = mismatch_of(built, device, width)
+    means = np.mean(mismatch["gm_id"], axis=1)
+    print(f"{device} pairs at {width:g} um: mean gm/ID {means[0]:.2f} to {means[-1]:.2f}")
+    assert means[0] < 6.0 and means[-1] > top
+    assert min(mismatch["overdrive"][0]) > 0.3 and max(mismatch["overdrive"][-1]) < -0.1
+    assert 7.0 < means[reference(mismatch)] < 20.0
+    assert mismatch["vds"] == passives.VDS
 
 
-def test_pfet_share_rises_towards_weak_inversion(built):
+@pytest.mark.parametrize("width", WIDTHS)
+def test_pfet_share_rises_towards_weak_inversion(built, width):
     # the input pair runs at gm/ID 18 to 25, where more of each threshold step reaches its gate than at the
     # reference density
-    mismatch = built.table["mismatch"]["pfet"]
+    mismatch = mismatch_of(built, "pfet", width)
     strong = [share for row, shares in zip(mismatch["overdrive"], mismatch["gate_per_threshold"])
               for drive, share in zip(row, shares) if drive > 0.2]
     weak = [share for row, shares in zip(mismatch["overdrive"], mismatch["gate_per_threshold"])
             for drive, share in zip(row, shares) if drive < -0.1]
     assert strong and weak and min(weak) > max(strong)
-    assert built.gate_share("pfet", 20.0) > built.gate_share("pfet", 8.4) + 0.05
+    assert built.gate_share("pfet", 20.0, width) > built.gate_share("pfet", 8.4, width) + 0.05
     assert np.all(np.diff(np.mean(mismatch["gate_per_threshold"], axis=1)) > 0)
 
 
-def test_pair_sigma_against_a_constant_current_monte_carlo(built, library, tmp_path):
+@pytest.mark.parametrize("width", WIDTHS)
+def test_pair_sigma_against_a_constant_current_monte_carlo(built, library, tmp_path, width):
     # a second circuit: each pfet of a pair carries a fixed current from a source and body at vdd, and an ideal
     # amplifier on its gate holds its drain at another VSD than the table's, at a length and density between its own
     name = tables.model("sky130A", "pfet")
@@ -104,8 +129,8 @@ def test_pair_sigma_against_a_constant_current_monte_carlo(built, library, tmp_p
     lines = [kit.header("sky130A", tt, "pfet pairs at a fixed current", mismatch=True, seed=seed).rstrip("\n"),
              "vdd s 0 1.2", f"vheld held 0 {1.2 - vsd:g}"]
     for k in range(2 * pairs):
-        lines += [f"i{k} d{k} 0 {density / length:g}", f"e{k} g{k} 0 d{k} held 1000",
-                  f"x{k} d{k} g{k} s s {name} w=1 l={length:g} nf=1"]
+        lines += [f"i{k} d{k} 0 {density * width / length:g}", f"e{k} g{k} 0 d{k} held 1000",
+                  f"x{k} d{k} g{k} s s {name} w={width:g} l={length:g} nf=1"]
     saves = [f"save @m.x{k}.m{name}[gm] @m.x{k}.m{name}[id]" for k in range(2 * pairs)]
     lines += [".control", "set filetype=binary", *saves, "save all", "op", "write op.raw", ".endc", ".end"]
     kit.run(tmp_path, "\n".join(lines) + "\n")
@@ -117,12 +142,12 @@ def test_pair_sigma_against_a_constant_current_monte_carlo(built, library, tmp_p
     gm_id = float(np.mean([vectors[f"@m.x{k}.m{name}[gm]"][0] / vectors[f"i(@m.x{k}.m{name}[id])"][0]
                            for k in range(2 * pairs)]))
     measured = 1e3 * np.std(gates[0::2] - gates[1::2], ddof=1)
-    expected = math.sqrt(2) * built.device_sigma("pfet", gm_id, length)
+    expected = math.sqrt(2) * built.device_sigma("pfet", gm_id, width * length, width)
     # three standard errors of two sample sigmas: this run's pairs, and the table's threshold slope, the mean of
     # its two lengths of 500 pairs each
     table_pairs = built.header["pairs"]
     tolerance = 3 * math.sqrt(1 / (2 * (pairs - 1)) + 1 / (4 * (table_pairs - 1)))
-    print(f"pfet pairs 1 x {length:g} um at gm/ID {gm_id:.2f}: sigma {measured:.3f} mV against "
+    print(f"pfet pairs {width:g} x {length:g} um at gm/ID {gm_id:.2f}: sigma {measured:.3f} mV against "
           f"{expected:.3f} mV from the table ({100 * (measured / expected - 1):+.1f} %, tolerance "
           f"{100 * tolerance:.1f} %)")
     assert measured == pytest.approx(expected, rel=tolerance)
@@ -166,8 +191,8 @@ def test_case_table_reads():
     assert table.slope("pfet") > 0
 
 
-def case_points(device):
-    mismatch = passives.read(CASES / passives.NAME).table["mismatch"][device]
+def case_points(device, width=1.0):
+    mismatch = mismatch_of(passives.read(CASES / passives.NAME), device, width)
     return np.mean(mismatch["gm_id"], axis=1), np.mean(mismatch["gate_per_threshold"], axis=1), mismatch
 
 
@@ -246,34 +271,38 @@ def test_missing_section(tmp_path):
 
 def test_missing_key(tmp_path):
     refused(tmp_path, without_key("xhrpoly.high", "tc1"), "xhrpoly.high.tc1: missing")
-    refused(tmp_path, without_key("mismatch.pfet", "device_slope_mean"), "mismatch.pfet.device_slope_mean: missing")
+    refused(tmp_path, without_key("mismatch.pfet.w1", "device_slope_mean"),
+            "mismatch.pfet.w1.device_slope_mean: missing")
 
 
 @pytest.mark.parametrize("key", ["densities", "reference", "vds", "gm_id", "gate_per_threshold",
-                                 "threshold_slope", "device_slope"])
-def test_missing_mismatch_key(tmp_path, key):
-    refused(tmp_path, without_key("mismatch.pfet", key), f"mismatch.pfet.{key}: missing")
+                                 "threshold_slope", "device_slope", "width"])
+@pytest.mark.parametrize("section", ["w1", "w4"])
+def test_missing_mismatch_key(tmp_path, key, section):
+    refused(tmp_path, without_key(f"mismatch.pfet.{section}", key), f"mismatch.pfet.{section}.{key}: missing")
 
 
-def mismatch_line(key, device="pfet", text=VALID):
-    start = text.index(f"[mismatch.{device}]\n")
+def mismatch_line(key, device="pfet", text=VALID, section="w1"):
+    start = text.index(f"[mismatch.{device}.{section}]\n")
     line_start = text.index(f"\n{key} = ", start) + 1
     return text[line_start:text.index("\n", line_start)]
 
 
 def test_garbled_mismatch_keys(tmp_path):
     line = mismatch_line("gate_per_threshold")
-    refused(tmp_path, changed(line, line.replace("[[", '[["high", ', 1)), "mismatch.pfet.gate_per_threshold[0]:",
+    refused(tmp_path, changed(line, line.replace("[[", '[["high", ', 1)), "mismatch.pfet.w1.gate_per_threshold[0]:",
             "expected 2 values")
     line = mismatch_line("gm_id")
-    refused(tmp_path, changed(line, line.replace("[[", '[["x", ', 1)), "mismatch.pfet.gm_id[0]: expected 2 values")
+    refused(tmp_path, changed(line, line.replace("[[", '[["x", ', 1)), "mismatch.pfet.w1.gm_id[0]: expected 2 values")
     short = line[:line.rindex(", [")] + "]"
-    refused(tmp_path, changed(line, short), "mismatch.pfet.gm_id: expected 21 values")
+    refused(tmp_path, changed(line, short), "mismatch.pfet.w1.gm_id: expected 21 values")
     line = mismatch_line("densities")
-    refused(tmp_path, changed(line, "densities = 1e-06"), "mismatch.pfet.densities: expected a list of two or more")
+    refused(tmp_path, changed(line, "densities = 1e-06"), "mismatch.pfet.w1.densities: expected a list of two or more")
     refused(tmp_path, changed('reference = 1e-06', 'reference = 2e-06'),
-            "mismatch.pfet.reference: 2e-06 is not one of the densities")
-    refused(tmp_path, changed('vds = 0.6', 'vds = "0.6"'), "mismatch.nfet.vds: '0.6' is not a number")
+            "mismatch.pfet.w1.reference: 2e-06 is not one of the densities")
+    refused(tmp_path, changed('vds = 0.6', 'vds = "0.6"'), "mismatch.nfet.w1.vds: '0.6' is not a number")
+    line = mismatch_line("gm_id", "nfet", section="w4")
+    refused(tmp_path, changed(line, line.replace("[[", '[["x", ', 1)), "mismatch.nfet.w4.gm_id[0]: expected 2 values")
 
 
 def test_mismatch_points_out_of_order(tmp_path):
@@ -281,19 +310,101 @@ def test_mismatch_points_out_of_order(tmp_path):
     values = line[len("densities = ["):-1].split(", ")
     swapped = [values[1], values[0], *values[2:]]
     refused(tmp_path, changed(line, "densities = [" + ", ".join(swapped) + "]"),
-            "mismatch.pfet.densities", "do not fall from strong to weak inversion")
+            "mismatch.pfet.w1.densities", "do not fall from strong to weak inversion")
     line = mismatch_line("gm_id")
     rows = line[len("gm_id = [["):-2].split("], [")
     swapped = [rows[1], rows[0], *rows[2:]]
     refused(tmp_path, changed(line, "gm_id = [[" + "], [".join(swapped) + "]]"),
-            "mismatch.pfet.gm_id: the means of the two lengths do not rise")
+            "mismatch.pfet.w1.gm_id: the means of the two lengths do not rise")
     line = mismatch_line("gate_per_threshold")
     refused(tmp_path, changed(line, line.replace("[[", "[[-", 1)),
-            "mismatch.pfet.gate_per_threshold: every value must be above zero")
+            "mismatch.pfet.w1.gate_per_threshold: every value must be above zero")
 
 
 def test_an_older_format(tmp_path):
-    refused(tmp_path, changed("format = 2", "format = 1"), "header.format: 1, expected 2")
+    # format 2 held one width
+    refused(tmp_path, changed("format = 3", "format = 2"), "header.format: 2, expected 3")
+
+
+# widths of the table
+
+def widths_line(widths):
+    return changed("widths = [1.0, 2.0, 4.0]", f"widths = {widths}")
+
+
+def test_a_missing_width(tmp_path):
+    refused(tmp_path, without_section("mismatch.pfet.w4"), "mismatch.pfet.w4: missing")
+    refused(tmp_path, without_section("mismatch.nfet.w1"), "mismatch.nfet.w1: missing")
+
+
+def test_a_width_missing_from_the_header(tmp_path):
+    refused(tmp_path, widths_line("[1.0, 2.0]"), "mismatch.nfet.w4: not a width of header.widths [1.0, 2.0]")
+    refused(tmp_path, without_key("header", "widths"), "header.widths: expected a list of one or more")
+
+
+@pytest.mark.parametrize("widths, message", [
+    ("[]", "header.widths: expected a list of one or more"),
+    ("2.0", "header.widths: expected a list of one or more"),
+    ('[1.0, "2", 4.0]', "header.widths[1]: '2' is not a number"),
+    ("[1.0, 2.0, 1.0]", "header.widths: [1.0, 2.0, 1.0] must be widths above zero, each given once"),
+    ("[1.0, 2.0, -4.0]", "must be widths above zero"),
+])
+def test_garbled_widths(tmp_path, widths, message):
+    refused(tmp_path, widths_line(widths), message)
+
+
+def test_a_section_of_another_width(tmp_path):
+    start = VALID.index("[mismatch.pfet.w2]")
+    text = VALID[:start] + VALID[start:].replace("width = 2.0", "width = 4.0", 1)
+    refused(tmp_path, text, "mismatch.pfet.w2.width: 4, the section is that of 2 um")
+
+
+def test_widths_in_another_order(tmp_path):
+    # the first width is the sizing's, and the default of every call
+    path = tmp_path / passives.NAME
+    path.write_text(widths_line("[4.0, 1.0, 2.0]"))
+    table = passives.read(path, kit="sky130A", widths=(4.0, 1.0, 2.0))
+    assert table.slope("pfet") == table.slope("pfet", 4.0) != table.slope("pfet", 1.0)
+    with pytest.raises(passives.PassivesError, match=re.escape("header.widths: [4.0, 1.0, 2.0], expected "
+                                                               "[1.0, 2.0, 4.0]; `rowgm tables` rebuilds it")):
+        passives.read(path, widths=WIDTHS)
+
+
+@pytest.mark.parametrize("device", tables.DEVICES)
+def test_calls_at_each_width(device):
+    table = passives.read(CASES / passives.NAME, widths=WIDTHS)
+    assert table.widths == list(WIDTHS)
+    for width in WIDTHS:
+        mismatch = mismatch_of(table, device, width)
+        points = np.mean(mismatch["gm_id"], axis=1)
+        gm_id = float(points[len(points) // 2])
+        assert table.slope(device, width) == mismatch["device_slope_mean"]
+        assert table.threshold_slope(device, width) == pytest.approx(np.mean(mismatch["threshold_slope"]), rel=1e-12)
+        share = table.gate_share(device, gm_id, width)
+        assert share == pytest.approx(np.mean(mismatch["gate_per_threshold"], axis=1)[len(points) // 2], abs=1e-12)
+        assert table.device_sigma(device, gm_id, 3.0, width) == pytest.approx(
+            table.threshold_slope(device, width) * share / math.sqrt(3.0), rel=1e-12)
+    # every call takes the first width unless given another
+    gm_id = 15.0
+    assert table.slope(device) == table.slope(device, 1.0) != table.slope(device, 2.0)
+    assert table.gate_share(device, gm_id) == table.gate_share(device, gm_id, 1.0) != table.gate_share(
+        device, gm_id, 4.0)
+    assert table.device_sigma(device, gm_id, 2.0) == table.device_sigma(device, gm_id, 2.0, 1.0)
+    assert table.threshold_slope(device) == table.threshold_slope(device, 1.0)
+
+
+def test_calls_at_a_width_without_pairs():
+    table = passives.read(CASES / passives.NAME)
+    for call in (lambda: table.slope("nfet", 3.0), lambda: table.threshold_slope("pfet", 0.42),
+                 lambda: table.gate_share("pfet", 15.0, 8.0), lambda: table.device_sigma("nfet", 15.0, 2.0, 1.5)):
+        with pytest.raises(passives.PassivesError, match=r"no (n|p)fet mismatch at [\d.]+ um fingers \(known: 1, 2, 4 um\)"):
+            call()
+    with pytest.raises(passives.PassivesError, match="pfet finger width '2' is not a number"):
+        table.slope("pfet", "2")
+
+
+def test_the_label_of_a_width():
+    assert [passives.label(width) for width in (1.0, 2.0, 4.0, 0.42, 1.5)] == ["w1", "w2", "w4", "w0p42", "w1p5"]
 
 
 def test_short_row(tmp_path):
@@ -321,7 +432,10 @@ def test_builder_removes_an_old_table(tmp_path, library):
     old.parent.mkdir(parents=True)
     old.write_text(VALID)
     work = passives.work(request, tmp_path)
-    assert len(work) == 5 and not old.exists()
+    assert not old.exists()
+    assert [name for name, _ in work] == [
+        f"{device} mismatch pairs at {width:g} um" for width in WIDTHS for device in tables.DEVICES] + [
+        f"mim and res_xhigh_po at {setting}" for setting in passives.SETTINGS]
 
 
 def test_run_without_raw_files(tmp_path):

@@ -1,16 +1,17 @@
 # rowgm.passives, built by `rowgm tables` from ngspice runs of the kit's models
 [header]
-format = 2
+format = 3
 kit = "sky130A"
 ngspice = "45"
 seed = 1
 pairs = 500
 corner = "tt"
 process = "tt"
+widths = [1.0, 2.0, 4.0]
 temperatures = [-40.0, 27.0, 85.0]
 room = 27.0
 
-[mismatch.nfet]
+[mismatch.nfet.w1]
 model = "sky130_fd_pr__nfet_01v8_lvt"
 width = 1.0
 lengths = [1.0, 4.0]
@@ -30,7 +31,47 @@ gate_per_threshold = [[1.05515, 1.085668], [1.022087, 1.047753], [1.005756, 1.02
 pair_slope_mean = 7.501094
 device_slope_mean = 5.304074
 
-[mismatch.pfet]
+[mismatch.nfet.w2]
+model = "sky130_fd_pr__nfet_01v8_lvt"
+width = 2.0
+lengths = [1.0, 4.0]
+pairs = 500
+vds = 0.6
+kit_slope = 5.456
+densities = [3e-05, 1.687024e-05, 9.486833e-06, 5.334838e-06, 3e-06, 1.687024e-06, 9.486833e-07, 5.334838e-07, 3e-07, 1.687024e-07, 9.486833e-08, 5.334838e-08, 3e-08, 1.687024e-08, 9.486833e-09]
+reference = 3e-06
+current = [[6e-05, 1.5e-05], [3.374048e-05, 8.43512e-06], [1.897367e-05, 4.743417e-06], [1.066968e-05, 2.667419e-06], [6e-06, 1.5e-06], [3.374048e-06, 8.43512e-07], [1.897367e-06, 4.743417e-07], [1.066968e-06, 2.667419e-07], [6e-07, 1.5e-07], [3.374048e-07, 8.43512e-08], [1.897367e-07, 4.743417e-08], [1.066968e-07, 2.667419e-08], [6e-08, 1.5e-08], [3.374048e-08, 8.43512e-09], [1.897367e-08, 4.743417e-09]]
+gm_id = [[3.606362, 3.711108], [5.025543, 5.026255], [6.854557, 6.735968], [9.140154, 8.917876], [11.76808, 11.5088], [14.49671, 14.30179], [17.06111, 17.02677], [19.26425, 19.45311], [21.03077, 21.45108], [22.40562, 23.01897], [23.511, 24.25734], [24.46701, 25.30242], [25.3404, 26.25152], [26.14261, 27.13855], [26.85939, 27.95289]]
+overdrive = [[0.5031288, 0.5106036], [0.3667101, 0.3767734], [0.2678862, 0.277429], [0.1947995, 0.202954], [0.1391787, 0.1460943], [0.0951066, 0.1012719], [0.05854744, 0.06445381], [0.02684391, 0.03289421], [-0.001707122, 0.004774414], [-0.02819678, -0.02108534], [-0.05326301, -0.04542357], [-0.07725633, -0.0686491], [-0.1003695, -0.09097912], [-0.1227292, -0.1125408], [-0.1444464, -0.1334348]]
+pair_sigma = [[5.710075, 2.790307], [5.542749, 2.696273], [5.458101, 2.644572], [5.41803, 2.6167], [5.399679, 2.600972], [5.393768, 2.592689], [5.388197, 2.586822], [5.389183, 2.589387], [5.386403, 2.582456], [5.390585, 2.583412], [5.389378, 2.585038], [5.3888, 2.583948], [5.389482, 2.583074], [5.390569, 2.582655], [5.391689, 2.582444]]
+pair_slope = [[8.075266, 7.89218], [7.838631, 7.626212], [7.718921, 7.479978], [7.662251, 7.401145], [7.6363, 7.356659], [7.62794, 7.333233], [7.620061, 7.316638], [7.621456, 7.323894], [7.617524, 7.30429], [7.623438, 7.306992], [7.621731, 7.311593], [7.620914, 7.30851], [7.621878, 7.306035], [7.623416, 7.304852], [7.624999, 7.304255]]
+device_slope = [[5.710075, 5.580614], [5.542749, 5.392546], [5.458101, 5.289143], [5.41803, 5.2334], [5.399679, 5.201943], [5.393768, 5.185379], [5.388197, 5.173644], [5.389183, 5.178775], [5.386403, 5.164913], [5.390585, 5.166824], [5.389378, 5.170077], [5.3888, 5.167897], [5.389482, 5.166147], [5.390569, 5.165311], [5.391689, 5.164888]]
+threshold_slope = [[5.423436, 5.169731], [5.423415, 5.169777], [5.423414, 5.169778], [5.423509, 5.169758], [5.423485, 5.169743], [5.423513, 5.169765], [5.423487, 5.16975], [5.423421, 5.169745], [5.423474, 5.16975], [5.423463, 5.169761], [5.423446, 5.169756], [5.423453, 5.16975], [5.423458, 5.169751], [5.423459, 5.169752], [5.423459, 5.169753]]
+gate_per_threshold = [[1.052851, 1.079478], [1.022003, 1.043091], [1.006396, 1.023089], [0.9989896, 1.01231], [0.9956106, 1.006229], [0.9945156, 1.00302], [0.9934931, 1.000753], [0.9936868, 1.001747], [0.9931645, 0.9990643], [0.9939378, 0.9994318], [0.9937182, 1.000062], [0.9936104, 0.9996415], [0.9937353, 0.9993028], [0.9939356, 0.9991408], [0.9941421, 0.999059]]
+pair_slope_mean = 7.496479
+device_slope_mean = 5.300811
+
+[mismatch.nfet.w4]
+model = "sky130_fd_pr__nfet_01v8_lvt"
+width = 4.0
+lengths = [1.0, 4.0]
+pairs = 500
+vds = 0.6
+kit_slope = 5.456
+densities = [3e-05, 1.687024e-05, 9.486833e-06, 5.334838e-06, 3e-06, 1.687024e-06, 9.486833e-07, 5.334838e-07, 3e-07, 1.687024e-07, 9.486833e-08, 5.334838e-08, 3e-08, 1.687024e-08, 9.486833e-09]
+reference = 3e-06
+current = [[0.00012, 3e-05], [6.748096e-05, 1.687024e-05], [3.794733e-05, 9.486833e-06], [2.133935e-05, 5.334838e-06], [1.2e-05, 3e-06], [6.748096e-06, 1.687024e-06], [3.794733e-06, 9.486833e-07], [2.133935e-06, 5.334838e-07], [1.2e-06, 3e-07], [6.748096e-07, 1.687024e-07], [3.794733e-07, 9.486833e-08], [2.133935e-07, 5.334838e-08], [1.2e-07, 3e-08], [6.748096e-08, 1.687024e-08], [3.794733e-08, 9.486833e-09]]
+gm_id = [[3.671047, 3.812022], [5.118701, 5.148012], [6.981189, 6.87202], [9.2977, 9.051188], [11.94972, 11.6214], [14.69413, 14.38071], [17.26924, 17.0709], [19.48063, 19.46999], [21.25539, 21.46831], [22.64144, 23.07363], [23.76167, 24.39174], [24.73616, 25.54968], [25.62974, 26.63083], [26.45166, 27.6528], [27.18647, 28.59307]]
+overdrive = [[0.4931084, 0.4980813], [0.3591517, 0.3676191], [0.2621464, 0.2704592], [0.1903583, 0.1972841], [0.1356396, 0.141123], [0.092201, 0.0966385], [0.05611115, 0.05997102], [0.02477896, 0.02845934], [-0.003466569, 0.0003644341], [-0.02968103, -0.02546721], [-0.05448212, -0.04971264], [-0.07821789, -0.07276154], [-0.1010752, -0.0948243], [-0.1231785, -0.1160314], [-0.1446384, -0.1364966]]
+pair_sigma = [[4.032198, 1.962447], [3.917051, 1.89741], [3.858938, 1.862289], [3.830755, 1.84349], [3.819351, 1.834147], [3.813686, 1.830437], [3.814497, 1.827113], [3.807362, 1.823712], [3.813317, 1.824375], [3.810446, 1.825933], [3.809343, 1.823903], [3.810409, 1.823486], [3.811694, 1.823487], [3.81275, 1.823511], [3.813445, 1.823494]]
+pair_slope = [[8.064396, 7.849789], [7.834102, 7.589641], [7.717876, 7.449155], [7.661511, 7.37396], [7.638701, 7.336588], [7.627372, 7.321749], [7.628994, 7.308451], [7.614723, 7.29485], [7.626634, 7.297501], [7.620891, 7.303734], [7.618685, 7.295611], [7.620819, 7.293945], [7.623388, 7.29395], [7.625501, 7.294045], [7.62689, 7.293977]]
+device_slope = [[5.702389, 5.550639], [5.539546, 5.366687], [5.457362, 5.267348], [5.417506, 5.214177], [5.401377, 5.187751], [5.393367, 5.177259], [5.394514, 5.167855], [5.384422, 5.158238], [5.392845, 5.160113], [5.388784, 5.16452], [5.387224, 5.158776], [5.388733, 5.157598], [5.390549, 5.157601], [5.392043, 5.157669], [5.393026, 5.157621]]
+threshold_slope = [[5.423419, 5.169778], [5.423521, 5.169746], [5.423506, 5.169734], [5.423382, 5.169778], [5.423464, 5.169774], [5.42338, 5.16977], [5.423479, 5.169775], [5.423462, 5.169745], [5.423477, 5.169765], [5.423433, 5.169747], [5.423455, 5.169749], [5.423464, 5.169752], [5.423463, 5.169753], [5.423459, 5.169754], [5.423457, 5.169753]]
+gate_per_threshold = [[1.051438, 1.07367], [1.021393, 1.038095], [1.006242, 1.018882], [0.9989166, 1.008588], [0.9959276, 1.003477], [0.9944659, 1.001449], [0.9946592, 0.9996286], [0.9928017, 0.9977742], [0.9943518, 0.9981329], [0.9936112, 0.9989888], [0.9933195, 0.9978775], [0.9935961, 0.997649], [0.9939311, 0.9976494], [0.9942074, 0.9976624], [0.9943889, 0.9976532]]
+pair_slope_mean = 7.487645
+device_slope_mean = 5.294564
+
+[mismatch.pfet.w1]
 model = "sky130_fd_pr__pfet_01v8_lvt"
 width = 1.0
 lengths = [1.0, 4.0]
@@ -49,6 +90,46 @@ threshold_slope = [[10.82504, 10.31863], [10.82503, 10.31868], [10.82504, 10.318
 gate_per_threshold = [[0.6560094, 0.6710736], [0.6973926, 0.7017024], [0.7437405, 0.74236], [0.7878313, 0.7841018], [0.8255867, 0.8213499], [0.855246, 0.8515026], [0.8770103, 0.8742551], [0.8922361, 0.8905388], [0.9025392, 0.9017116], [0.9094969, 0.9089545], [0.9145048, 0.913929], [0.9186192, 0.9177341], [0.92251, 0.9209177], [0.9263368, 0.9240029], [0.9299612, 0.927241], [0.9331825, 0.9303494], [0.9359009, 0.9332038], [0.938101, 0.9355494], [0.9398295, 0.9373726], [0.941163, 0.9388495], [0.9421835, 0.9400529]]
 pair_slope_mean = 12.31232
 device_slope_mean = 8.706124
+
+[mismatch.pfet.w2]
+model = "sky130_fd_pr__pfet_01v8_lvt"
+width = 2.0
+lengths = [1.0, 4.0]
+pairs = 500
+vds = 0.6
+kit_slope = 10.89
+densities = [1e-05, 5.623413e-06, 3.162278e-06, 1.778279e-06, 1e-06, 5.623413e-07, 3.162278e-07, 1.778279e-07, 1e-07, 5.623413e-08, 3.162278e-08, 1.778279e-08, 1e-08, 5.623413e-09, 3.162278e-09, 1.778279e-09, 1e-09, 5.623413e-10, 3.162278e-10, 1.778279e-10, 1e-10]
+reference = 1e-06
+current = [[2e-05, 5e-06], [1.124683e-05, 2.811706e-06], [6.324556e-06, 1.581139e-06], [3.556558e-06, 8.891395e-07], [2e-06, 5e-07], [1.124683e-06, 2.811706e-07], [6.324556e-07, 1.581139e-07], [3.556558e-07, 8.891395e-08], [2e-07, 5e-08], [1.124683e-07, 2.811707e-08], [6.324556e-08, 1.581139e-08], [3.556558e-08, 8.891395e-09], [2e-08, 5e-09], [1.124683e-08, 2.811707e-09], [6.324556e-09, 1.581139e-09], [3.556558e-09, 8.891395e-10], [2e-09, 5e-10], [1.124683e-09, 2.811707e-10], [6.324556e-10, 1.581139e-10], [3.556558e-10, 8.891395e-11], [2e-10, 5e-11]]
+gm_id = [[3.425846, 3.493841], [4.496302, 4.414707], [5.745411, 5.48513], [7.242403, 6.803192], [8.97111, 8.40198], [10.82778, 10.23256], [12.6592, 12.16308], [14.3192, 14.01906], [15.71505, 15.64395], [16.83183, 16.95395], [17.72858, 17.96228], [18.50454, 18.77148], [19.24577, 19.51903], [19.98827, 20.31688], [20.719, 21.19991], [21.40387, 22.13259], [22.01352, 23.04929], [22.53299, 23.89268], [22.96095, 24.62789], [23.30486, 25.24335], [23.57626, 25.74359]]
+overdrive = [[0.6187119, 0.6643933], [0.4710868, 0.5176816], [0.3571421, 0.4003897], [0.2674973, 0.3059088], [0.1959001, 0.2296401], [0.1374524, 0.1675334], [0.08831403, 0.115978], [0.04561436, 0.07196923], [0.007296773, 0.03317652], [-0.02805334, -0.002102941], [-0.06135085, -0.03504385], [-0.09312331, -0.0663736], [-0.1236258, -0.09644588], [-0.1529747, -0.1253602], [-0.1812574, -0.1531042], [-0.2085853, -0.1796794], [-0.2350953, -0.2051601], [-0.2609323, -0.2296799], [-0.2862315, -0.2533995], [-0.3111093, -0.2764766], [-0.3356614, -0.2990498]]
+pair_sigma = [[7.854256, 3.465424], [8.153277, 3.629139], [8.539605, 3.840026], [8.915903, 4.055058], [9.23445, 4.24591], [9.480953, 4.399787], [9.659964, 4.516385], [9.786025, 4.597828], [9.872985, 4.655375], [9.933501, 4.695862], [9.976373, 4.718826], [10.01047, 4.738781], [10.04111, 4.754187], [10.06969, 4.770048], [10.09622, 4.786666], [10.1193, 4.802431], [10.13852, 4.816359], [10.15462, 4.827568], [10.16716, 4.83744], [10.17661, 4.845978], [10.18399, 4.852696]]
+pair_slope = [[11.10759, 9.8017], [11.53048, 10.26475], [12.07683, 10.86123], [12.60899, 11.46944], [13.05948, 12.00925], [13.40809, 12.44448], [13.66125, 12.77427], [13.83953, 13.00462], [13.96251, 13.16739], [14.04809, 13.2819], [14.10872, 13.34686], [14.15695, 13.4033], [14.20028, 13.44687], [14.24069, 13.49173], [14.27821, 13.53874], [14.31085, 13.58333], [14.33803, 13.62272], [14.3608, 13.65442], [14.37853, 13.68235], [14.39189, 13.7065], [14.40234, 13.7255]]
+device_slope = [[7.854256, 6.930849], [8.153277, 7.258278], [8.539605, 7.680051], [8.915903, 8.110117], [9.23445, 8.491819], [9.480953, 8.799575], [9.659964, 9.032771], [9.786025, 9.195657], [9.872985, 9.310749], [9.933501, 9.391723], [9.976373, 9.437652], [10.01047, 9.477562], [10.04111, 9.508375], [10.06969, 9.540097], [10.09622, 9.573332], [10.1193, 9.604863], [10.13852, 9.632719], [10.15462, 9.655135], [10.16716, 9.674881], [10.17661, 9.691956], [10.18399, 9.705392]]
+threshold_slope = [[10.82508, 10.31869], [10.825, 10.31865], [10.82506, 10.31869], [10.82503, 10.31868], [10.82505, 10.31865], [10.82506, 10.31867], [10.82503, 10.31865], [10.82504, 10.31865], [10.82504, 10.31865], [10.82504, 10.31866], [10.82505, 10.31867], [10.82504, 10.31866], [10.82505, 10.31866], [10.82504, 10.31866], [10.82505, 10.31866], [10.82504, 10.31866], [10.82505, 10.31866], [10.82505, 10.31866], [10.82505, 10.31866], [10.82505, 10.31866], [10.82505, 10.31866]]
+gate_per_threshold = [[0.7255521, 0.6716765], [0.7531856, 0.7034125], [0.7888718, 0.7442852], [0.8236369, 0.7859643], [0.8530628, 0.822958], [0.8758338, 0.8527821], [0.8923725, 0.8753833], [0.904017, 0.8911688], [0.9120505, 0.9023224], [0.9176409, 0.9101688], [0.9216007, 0.9146194], [0.9247513, 0.9184879], [0.9275816, 0.9214736], [0.9302212, 0.924548], [0.9326719, 0.9277689], [0.934804, 0.9308245], [0.93658, 0.9335241], [0.9380674, 0.9356965], [0.9392255, 0.9376101], [0.9400982, 0.9392649], [0.9407807, 0.940567]]
+pair_slope_mean = 12.53437
+device_slope_mean = 8.863135
+
+[mismatch.pfet.w4]
+model = "sky130_fd_pr__pfet_01v8_lvt"
+width = 4.0
+lengths = [1.0, 4.0]
+pairs = 500
+vds = 0.6
+kit_slope = 10.89
+densities = [1e-05, 5.623413e-06, 3.162278e-06, 1.778279e-06, 1e-06, 5.623413e-07, 3.162278e-07, 1.778279e-07, 1e-07, 5.623413e-08, 3.162278e-08, 1.778279e-08, 1e-08, 5.623413e-09, 3.162278e-09, 1.778279e-09, 1e-09, 5.623413e-10, 3.162278e-10, 1.778279e-10, 1e-10]
+reference = 1e-06
+current = [[4e-05, 1e-05], [2.249365e-05, 5.623413e-06], [1.264911e-05, 3.162278e-06], [7.113116e-06, 1.778279e-06], [4e-06, 1e-06], [2.249365e-06, 5.623413e-07], [1.264911e-06, 3.162278e-07], [7.113116e-07, 1.778279e-07], [4e-07, 1e-07], [2.249365e-07, 5.623413e-08], [1.264911e-07, 3.162278e-08], [7.113116e-08, 1.778279e-08], [4e-08, 1e-08], [2.249365e-08, 5.623413e-09], [1.264911e-08, 3.162278e-09], [7.113116e-09, 1.778279e-09], [4e-09, 1e-09], [2.249365e-09, 5.623413e-10], [1.264911e-09, 3.162278e-10], [7.113116e-10, 1.778279e-10], [4e-10, 1e-10]]
+gm_id = [[3.546302, 3.574906], [4.615956, 4.495833], [5.858173, 5.569863], [7.347087, 6.892952], [9.071366, 8.495613], [10.9285, 10.32637], [12.75958, 12.25288], [14.41144, 14.10092], [15.79403, 15.71572], [16.90873, 17.01475], [17.83641, 18.01446], [18.68979, 18.81453], [19.55189, 19.55633], [20.44248, 20.34804], [21.32892, 21.22516], [22.16195, 22.15276], [22.90367, 23.0662], [23.53539, 23.90616], [24.05557, 24.63804], [24.47349, 25.25092], [24.80327, 25.74939]]
+overdrive = [[0.6065534, 0.6548248], [0.4634081, 0.5110908], [0.3520613, 0.3957504], [0.2639263, 0.3026082], [0.1932366, 0.22726], [0.135383, 0.1657803], [0.08666821, 0.1146503], [0.0442759, 0.07093081], [0.006176429, 0.03233861], [-0.02900946, -0.002801281], [-0.06213677, -0.03563709], [-0.09366212, -0.06688405], [-0.1237786, -0.09689297], [-0.1525729, -0.1257592], [-0.1801363, -0.1534653], [-0.2066046, -0.180012], [-0.2321439, -0.2054708], [-0.2569267, -0.2299752], [-0.2811103, -0.2536848], [-0.3048272, -0.2767547], [-0.3281849, -0.2993215]]
+pair_sigma = [[5.481089, 2.428052], [5.680478, 2.546707], [5.954199, 2.698869], [6.227404, 2.852907], [6.462301, 2.989859], [6.645983, 3.100798], [6.779055, 3.183098], [6.873572, 3.243262], [6.937473, 3.283255], [6.982906, 3.309852], [7.017265, 3.331107], [7.044985, 3.342737], [7.071328, 3.354793], [7.096412, 3.366516], [7.119883, 3.377566], [7.139452, 3.388759], [7.15548, 3.398884], [7.16949, 3.408399], [7.180537, 3.416272], [7.18839, 3.42146], [7.194098, 3.425159]]
+pair_slope = [[10.96218, 9.712209], [11.36096, 10.18683], [11.9084, 10.79547], [12.45481, 11.41163], [12.9246, 11.95944], [13.29197, 12.40319], [13.55811, 12.73239], [13.74714, 12.97305], [13.87495, 13.13302], [13.96581, 13.23941], [14.03453, 13.32443], [14.08997, 13.37095], [14.14266, 13.41917], [14.19282, 13.46606], [14.23977, 13.51026], [14.2789, 13.55503], [14.31096, 13.59553], [14.33898, 13.6336], [14.36107, 13.66509], [14.37678, 13.68584], [14.3882, 13.70064]]
+device_slope = [[7.751431, 6.867569], [8.033409, 7.203174], [8.420509, 7.633553], [8.806879, 8.069239], [9.139074, 8.456598], [9.398839, 8.770382], [9.587032, 9.00316], [9.720699, 9.173331], [9.811068, 9.286448], [9.87532, 9.361675], [9.923911, 9.421793], [9.963113, 9.454687], [10.00037, 9.488788], [10.03584, 9.521945], [10.06903, 9.553199], [10.09671, 9.584856], [10.11938, 9.613494], [10.13919, 9.640409], [10.15481, 9.662677], [10.16592, 9.67735], [10.17399, 9.687813]]
+threshold_slope = [[10.82507, 10.31867], [10.82514, 10.3187], [10.82496, 10.31866], [10.82512, 10.31862], [10.82497, 10.31868], [10.825, 10.31866], [10.82507, 10.31867], [10.82508, 10.31868], [10.82506, 10.31867], [10.82503, 10.31866], [10.82505, 10.31866], [10.82505, 10.31866], [10.82504, 10.31866], [10.82505, 10.31866], [10.82505, 10.31866], [10.82504, 10.31866], [10.82505, 10.31866], [10.82505, 10.31866], [10.82505, 10.31866], [10.82505, 10.31866], [10.82505, 10.31866]]
+gate_per_threshold = [[0.7160578, 0.6655466], [0.7421044, 0.6980691], [0.7778781, 0.739781], [0.8135589, 0.7820074], [0.844258, 0.8195425], [0.8682529, 0.8499537], [0.8856325, 0.8725118], [0.8979795, 0.8890022], [0.9063292, 0.8999654], [0.9122671, 0.9072571], [0.9167547, 0.9130833], [0.9203759, 0.9162706], [0.9238178, 0.9195757], [0.9270946, 0.9227888], [0.9301609, 0.9258177], [0.9327176, 0.9288857], [0.9348114, 0.9316611], [0.9366418, 0.9342694], [0.938085, 0.9364274], [0.939111, 0.9378494], [0.9398567, 0.9388634]]
+pair_slope_mean = 12.44202
+device_slope_mean = 8.797836
 
 [mim.nominal]
 ca = 2.0
