@@ -144,7 +144,9 @@ def main(argv=None):
         if folder.exists():
             shutil.rmtree(folder)
         load = ", ".join(f"{value:.2f}" for value in os.getloadavg())
-        print(f"tables benchmark at {commit()}: {workers} workers, nproc {cores()}, load average {load}", flush=True)
+        widths = ", ".join(f"{width:g}" for width in request.finger_widths)
+        print(f"tables benchmark at {commit()}: {workers} workers, nproc {cores()}, load average {load}, "
+              f"fingers of {widths} um", flush=True)
         processes = len(tables.jobs_of(request, tables.table_corners(request), folder / "whole"))
         times = []
         for number in range(1, args.rounds + 1):
