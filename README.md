@@ -27,7 +27,7 @@ Only a sign-off run whose last line is SIGNOFF PASS is signed off. Sign-off's LV
 | command | reads | writes |
 |---|---|---|
 | `rowgm views` | designs/ota/point.toml | build/views/ota/ota.spice, ota.params.spice, build/gds/ota.gds |
-| `rowgm tables` | designs/ota.toml, signoff/ota.limits.toml, the kit's models | build/tables/CORNER/DEVICE.npz, build/tables/passives.toml |
+| `rowgm tables` | designs/ota.toml, signoff/ota.limits.toml, the kit's models | build/tables/CORNER/DEVICE.npz at the request's first finger width and DEVICE_wW.npz at each other width, build/tables/passives.toml with the mismatch pairs at every width |
 | `rowgm integrator` | designs/ota.toml, designs/ota/point.toml, the tables, build/views/ota/ | build/views/integrator/branch.toml, load.toml, branch.spice, branch.params.spice |
 | `rowgm size` (`make size`) | designs/ota.toml, the tables, the passives table | build/views/ota/point.toml and predictions.toml: the amplifier sized from the tables against the integrator's load, with the integrator's study run in turn on Cp and a VICM sweep; `--trade N` adds N designs from the least tail current up. Its point is kept in designs/ota/sized/ and is not the signed-off point, which is still hand-sized (signoff/pending, rowgm:sizing:size) |
 | `rowgm second-look` | designs/ota/sized/predictions.toml, build/signoff/ota/spec/ | nothing; compares the sizing's slew edges, quiescent current and offset sigma at tt with a sign-off of the sized point, and exits 1 when one is outside its bound. It is not in the test command while the signed-off point is the hand-sized one |
@@ -51,7 +51,7 @@ A design point with a missing key, a value of the wrong sign, a length under the
 |---|---|
 | rowgm/ | the package: topology, design-point reader, netlister, gm/ID and passives tables, resistor check, command line |
 | rowgm/layout/ | gdstk generators (rows of nfet_01v8_lvt and pfet_01v8_lvt fingers, cap_mim_m3_1, res_xhigh_po) and the amplifier's layout |
-| designs/ota.toml | the design request: kit, finger width, locked limits, the tables' settings and the integrator's |
+| designs/ota.toml | the design request: kit, finger widths, locked limits, the tables' settings and the integrator's |
 | designs/ota/ | the design point and the committed schematic netlist |
 | designs/integrator/ | the committed views of `rowgm integrator` |
 | benches/ | ngspice decks run by signoff, and benches/integrator/ run by rowgm |

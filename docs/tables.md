@@ -1,6 +1,6 @@
 # gm/ID tables
 
-The amplifier is sized from tables of one finger of sky130_fd_pr__nfet_01v8_lvt and sky130_fd_pr__pfet_01v8_lvt, swept in ngspice over length, gate, drain and body voltage at the four locked corners (tt, ss, ss_cold and ff of the locked specification) and at the design request's extra corners. A second table of each device with 2 um fingers is built at tt, to check that the quantities scale with the width. `make tables` (or `rowgm tables --request designs/ota.toml`) builds all twelve tables into build/tables.
+The amplifier is sized from tables of one finger of sky130_fd_pr__nfet_01v8_lvt and sky130_fd_pr__pfet_01v8_lvt, swept in ngspice over length, gate, drain and body voltage at the four locked corners (tt, ss, ss_cold and ff of the locked specification) and at the design request's extra corners. Every finger width that the design request lists (finger_widths, 1, 2 and 4 um) has its own tables at every corner, because the kit's models change with the width (see Finger width). `make tables` (or `rowgm tables --request designs/ota.toml`) builds all thirty tables into build/tables.
 
 ## Corners
 
@@ -25,7 +25,7 @@ The locked ff corner is cold, but the sign-off's ac rows are also run at 85 C an
 | VGS | -0.3 to 1.26 V in 20 mV steps (79 points) |
 | VDS | 0 to 1.26 V in 20 mV steps (64 points) |
 | VSB | 0, 0.2, 0.4, 0.6 V |
-| W | one finger of 1 um (nf = 1), and one of 2 um at tt |
+| W | one finger (nf = 1) at each width of the request's finger_widths: 1, 2 and 4 um |
 
 The pfet is swept with negative voltages, and its table holds source-referred magnitudes, so that its VGS axis is VSG and its ID is the current out of the drain. A negative VSG therefore means that the gate is above the source.
 
@@ -37,7 +37,7 @@ The rowgm architecture (section Device tables) lists VSB 0, 0.2 and 0.4 V. rowgm
 
 ## Build
 
-One ngspice process is run for each device and corner, in its own run folder under build/tables/runs and with one thread. Up to `--jobs` processes run at a time (by default, the cores that the command may use), and the command reports each device and corner as it is done. The ten tables and the passives table took 22.0 s on 2 cores, the median of three runs from 20.6 to 22.6 s (`taskset -c 4,5 .venv/bin/rowgm tables` at f275827, 15 processes). Three runs of the same build at edbcb67, with three body voltages (`taskset -c 4,5 python -m rowgm tables` in a checkout of that commit), alternated with these and took 18.6 s (17.1 to 20.1 s). The twelve tables and the passives table, with ff_hot and the swept mismatch pairs, took 16.6 s with 4 workers on the 8-core machine, the median of three runs from 15.6 to 16.9 s (`.venv/bin/rowgm tables --jobs 4` at f7ea325, 17 processes, load average 2 to 4). Three runs of 0eccf21, without either, alternated with these and took 11.1 s (11.0 to 12.9 s). With the VGS axis from -0.3 V (format 2), the same build took 17.0 s, the median of three runs from 16.9 to 17.1 s (`.venv/bin/rowgm tables --jobs 4` at 4c465fd, load average 1.9 to 3.4). Three runs of 7343eb6 (`python -m rowgm tables --jobs 4` in a checkout of that commit) alternated with these and took 14.7 s (14.5 to 15.8 s). The nfet's mismatch sweep is the longest process (10.7 s on its own), so the passives runs are queued ahead of the tables. Every length is its own instance on shared ideal sources, because the kit picks a model bin for each instance when the netlist is read, and an altered length would keep the old bin. The drain current is sensed by a 0 V source and turned into the voltage of node out by a 1 ohm current-controlled source.
+One ngspice process is run for each device, corner and finger width, in its own run folder under build/tables/runs (CORNER_DEVICE_wW) and with one thread. Up to `--jobs` processes run at a time (by default, the cores that the command may use), and the command reports each device, corner and width as it is done. The thirty tables and the passives table, 39 processes, took 141.3 s on 2 cores, the median of three runs from 138.5 to 146.3 s (`taskset -c 6,7 .venv/bin/rowgm tables` at 3f74380, load average 2.2 to 2.9). Three runs of 0f7b208, with the ten 1 um tables, the two 2 um tables at tt and one width of mismatch pairs (17 processes, `python -m rowgm tables` in a checkout of that commit on the same cores), alternated with these and took 54.8 s (47.6 to 58.6 s). A fourth run of 3f74380, timed by `/usr/bin/time`, took 113.3 s with 224.3 s of processor time, so the build keeps both cores busy and its wall time follows the load of the shared machine. The build stays within the 3 min that the CI budget gives the tables on 2 cores (rowgm architecture, section Sign-off and CI). The mismatch sweeps are the longest processes, so the passives runs are queued ahead of the tables. One run of the 4 um nfet pairs' deck on its own took 15.5 s, and one of the 1 um nfet table's deck at tt 7.3 s (`taskset -c 7 ngspice -b` on copies of the decks of 3f74380). Every length is its own instance on shared ideal sources, because the kit picks a model bin for each instance when the netlist is read, and an altered length would keep the old bin. The drain current is sensed by a 0 V source and turned into the voltage of node out by a 1 ohm current-controlled source.
 
 The control script loops over the four body voltages twice. It first runs the noise analyses, one for each of the 79 VGS points at VDS = 0.6 V, and then one dc sweep of the 64 VDS points (inner) and the 79 VGS points for each body voltage. The noise runs come first because a save statement would drop the per-device noise vectors. The raw files are deleted once the table is written, and the deck (run.sp) and the log (run.log) are kept.
 
@@ -71,8 +71,10 @@ A table is a NumPy .npz archive, written to a .part file and then renamed.
 
 | file | content |
 |---|---|
-| build/tables/CORNER/DEVICE.npz | 1 um fingers at tt, ss, ss_cold, ff and ff_hot |
-| build/tables/tt/DEVICE_w2.npz | 2 um fingers at tt |
+| build/tables/CORNER/DEVICE.npz | fingers of the first width of finger_widths (1 um), the sizing's own, at tt, ss, ss_cold, ff and ff_hot |
+| build/tables/CORNER/DEVICE_wW.npz | fingers of each other width W (DEVICE_w2.npz and DEVICE_w4.npz), at the same corners |
+
+`tables.path_of(build, corner, device, width, first)` gives the path, where first is the request's first width. The thirty tables take about 670 MB (25.3 MB an nfet table and 19.5 MB a pfet table).
 
 | array | shape |
 |---|---|
@@ -96,11 +98,11 @@ A table is a NumPy .npz archive, written to a .part file and then renamed.
 
 ## Passives and matching table
 
-`rowgm tables` also writes build/tables/passives.toml, which `passives.read` checks and queries. Five ngspice processes build it, one thread each and each in its own run folder. Its first line names its generator, and its header names the format (2), the kit, the ngspice version, the Monte Carlo seed (1) and the pair count (500).
+`rowgm tables` also writes build/tables/passives.toml, which `passives.read` checks and queries. Nine ngspice processes build it, one thread each and each in its own run folder: the mismatch pairs of each device at each finger width, and one for each setting of the MIM and res_xhigh_po figures. Its first line names its generator, and its header names the format (3), the kit, the ngspice version, the Monte Carlo seed (1), the pair count (500) and the finger widths (widths, the request's finger_widths in order).
 
 | section | content | measured by |
 |---|---|---|
-| mismatch.nfet, mismatch.pfet | at each current density and at 1 x 1 and 1 x 4 um: gm/ID, overdrive, the sigma of VGS1 - VGS2 of a pair and its slope (times sqrt(W L)), the device slope (the pair's over sqrt(2)), the slope of the threshold that BSIM4 reports, and gate_per_threshold, in mV um | one dc sweep of the gates of 500 pairs at each size, with the drains at 0.6 V, at tt with the kit's mismatch on |
+| mismatch.DEVICE.wW | for each device and each finger width W (w1, w2 and w4, with p for a point as in w0p42), at each current density and at W x 1 and W x 4 um: gm/ID, overdrive, the sigma of VGS1 - VGS2 of a pair and its slope (times sqrt(W L)), the device slope (the pair's over sqrt(2)), the slope of the threshold that BSIM4 reports, and gate_per_threshold, in mV um | one dc sweep of the gates of 500 pairs at each size, with the drains at 0.6 V, at tt with the kit's mismatch on |
 | mim.SETTING | cap_mim_m3_1 capacitance per area (fF/um2) and per perimeter (fF/um) at -40, 27 and 85 C | ac of 10 and 30 um squares |
 | xhrpoly.SETTING | res_xhigh_po sheet resistance in ohm per square of drawn width and end resistance in ohm, at each kit width and at -40, 27 and 85 C | op of 10 and 20 um long resistors |
 
@@ -112,16 +114,18 @@ Every device of a pair has its drain held at VDS = 0.6 V by its own source and i
 
 The pairs are not diode-connected, because a diode's drain follows its gate and its output conductance then takes part of each step. In weak inversion a diode's drain also falls to about 0.1 V, out of saturation. A probe of 300 pfet pairs at 1 x 1 um read a share of 0.815 for diodes against 0.942 with the drain held at VSD = 0.4 V at 1e-10 A per square (gm/ID 26), 0.892 against 0.923 at 1e-8 (gm/ID 19.4) and 0.810 against 0.823 at 1e-6. Holding the drain at 0.8 V instead moved the share by 0.4 % at most. The probe was run at 15617bc with a script that is not committed.
 
-The section also holds the pair count, the lengths, VDS (vds), the kit's sw_mm_vth0 (kit_slope) and a reference density (3e-6 A per square for the nfet and 1e-6 for the pfet), at which pair_slope_mean and device_slope_mean are the means of the two sizes. The reader refuses a table of another format, densities that do not fall, a reference that is not one of them, a row of the wrong length, mean gm/ID values that do not rise from one density to the next, and a share, gm/ID or threshold slope that is not above zero. A run whose threshold slope is under half the kit's sw_mm_vth0 fails, because its mismatch is off.
+The section also holds the pair count, the lengths, VDS (vds), the kit's sw_mm_vth0 (kit_slope) and a reference density (3e-6 A per square for the nfet and 1e-6 for the pfet), at which pair_slope_mean and device_slope_mean are the means of the two sizes. The reader refuses a table of another format, a width of header.widths without its section or a section of a width that header.widths does not list, a section whose width is not that of its name, densities that do not fall, a reference that is not one of them, a row of the wrong length, mean gm/ID values that do not rise from one density to the next, and a share, gm/ID or threshold slope that is not above zero. A run whose threshold slope is under half the kit's sw_mm_vth0 fails, because its mismatch is off.
+
+`passives.read(path, kit, widths)` also refuses a table whose header.widths are not the widths asked for. The sizing and the integrator study ask for their request's finger_widths. Every call takes a finger width, and without one the first width of the table, which is the sizing's own. A width that the table does not hold raises PassivesError naming the device, the width and the widths known.
 
 | call | returns |
 |---|---|
-| `slope(device)` | the device slope in mV um at the reference density |
-| `threshold_slope(device)` | A_VT, the threshold slope in mV um, as the mean over every density and size |
-| `gate_share(device, gm_id)` | the share at a gm/ID, on a monotone cubic through the two sizes' means at each density; a gm/ID outside the measured range raises PassivesError naming the device and the value |
-| `device_sigma(device, gm_id, area_um2)` | the VGS sigma of one device in mV, threshold_slope x gate_share / sqrt(W L) |
+| `slope(device, width)` | the device slope in mV um at the reference density |
+| `threshold_slope(device, width)` | A_VT, the threshold slope in mV um, as the mean over every density and size |
+| `gate_share(device, gm_id, width)` | the share at a gm/ID, on a monotone cubic through the two sizes' means at each density; a gm/ID outside the measured range raises PassivesError naming the device, the value and the width |
+| `device_sigma(device, gm_id, area_um2, width)` | the VGS sigma of one device in mV, threshold_slope x gate_share / sqrt(W L) |
 
-The figures below are from `.venv/bin/rowgm tables --jobs 4` at f7ea325. The gm/ID and share are the means of the two sizes.
+The figures at 1 um below are from `.venv/bin/rowgm tables --jobs 4` at f7ea325, and the 1 um sections that `taskset -c 6,7 .venv/bin/rowgm tables` wrote at 3f74380 are equal to them. The gm/ID and share are the means of the two sizes.
 
 | nfet density (A per square) | nfet gm/ID | nfet share | pfet density (A per square) | pfet gm/ID | pfet share |
 |---|---|---|---|---|---|
@@ -133,12 +137,22 @@ The figures below are from `.venv/bin/rowgm tables --jobs 4` at f7ea325. The gm/
 | 9.5e-8 | 23.64 | 0.997 | 1e-9 | 23.24 | 0.935 |
 | 9.5e-9 | 26.95 | 0.997 | 1e-10 | 25.86 | 0.941 |
 
-| device, at the reference density | pair, 1 x 1 um | pair, 1 x 4 um | device, mean | threshold alone, mean | kit's sw_mm_vth0 |
-|---|---|---|---|---|---|
-| nfet_01v8_lvt | 7.63 mV um | 7.37 mV um | 5.30 mV um | 5.30 mV um | 5.456 mV um |
-| pfet_01v8_lvt | 12.64 mV um | 11.99 mV um | 8.71 mV um | 10.57 mV um | 10.89 mV um |
+The table below gives every width, the 2 and 4 um figures from the run at 3f74380. The slopes are in mV um, and the share and gm/ID range are the means of the two sizes.
+
+| device, at the reference density | W | pair, W x 1 um | pair, W x 4 um | device, mean | threshold alone, mean | share | gm/ID range |
+|---|---|---|---|---|---|---|---|
+| nfet_01v8_lvt | 1 um | 7.63 | 7.37 | 5.30 | 5.30 | 1.002 | 3.53 to 26.95 |
+| nfet_01v8_lvt | 2 um | 7.64 | 7.36 | 5.30 | 5.30 | 1.001 | 3.66 to 27.41 |
+| nfet_01v8_lvt | 4 um | 7.64 | 7.34 | 5.29 | 5.30 | 1.000 | 3.74 to 27.89 |
+| pfet_01v8_lvt | 1 um | 12.64 | 11.99 | 8.71 | 10.57 | 0.823 | 3.38 to 25.86 |
+| pfet_01v8_lvt | 2 um | 13.06 | 12.01 | 8.86 | 10.57 | 0.838 | 3.46 to 24.66 |
+| pfet_01v8_lvt | 4 um | 12.92 | 11.96 | 8.80 | 10.57 | 0.832 | 3.56 to 25.28 |
+
+The kit's sw_mm_vth0 is 5.456 mV um for the nfet and 10.89 mV um for the pfet.
 
 The kit's mismatch is a threshold shift only (delvto, sigma = sw_mm_vth0 / sqrt(W L) an instance), and the threshold that BSIM4 reports follows it for both types. Both threshold slopes are 2.9 % under the kit's figure, because both decks draw the same normal values from seed 1, and this lies within the sampling error of a mean of two sizes of 500 pairs (2.2 %). The nfet's VGS follows its threshold to within 0.4 % from gm/ID 11 up, and moves by up to 1.07 of it in strong inversion. The pfet's VGS moves by 0.82 of its threshold step at the reference density, by 0.66 in strong inversion and by 0.92 to 0.94 at the gm/ID of 19 to 26 where the input pair runs. The input pair must therefore be budgeted with `device_sigma` at its own gm/ID, and not with `slope`. The pfet's measured range ends at gm/ID 25.86, because its least density already carries 25 pA at 4 um, of which the drain junction and gmin take 2.4 %.
+
+The pairs of every width draw the same normal values from the seed, so their threshold slopes agree to within 1e-6 and the widths differ by the models alone. The nfet's device slope at 2 and 4 um lies within 0.2 % of its 1 um figure. The pfet's lies 1.8 % and 1.1 % above it, because its VGS follows more of each threshold step (a share of 0.838 and 0.832 at the reference density, against 0.823). At 2 um the pfet's measured range ends at gm/ID 24.66, under the 25 that the input pair may take, so `gate_share` at 2 um refuses a pfet above it. The kit's pfet at 2 um and L of 1 um or less tops out at gm/ID 24.45 at tt (the peak of the 2 um table at VSD = 0.6 V and VSB = 0, read from the tables of 3f74380 by a script that is not committed), against 27.45 at 1 um and 25.87 at 4 um. This is a listed miss (rowgm:tables:pfet_share_range).
 
 | setting | MIM area | MIM perimeter | xhigh_po sheet at 1.41 um, ngspice | model at -40 C | model at 27 C | model at 85 C |
 |---|---|---|---|---|---|---|
@@ -181,13 +195,29 @@ Each kind of table figure is compared once with a second ngspice run of another 
 | pfet gate share and device sigma | op of pfet pairs at a fixed current, with source and body at 1.2 V and each drain held at VSD = 0.4 V by an ideal amplifier on its gate, 1 x 2 um at 2.5e-8 A per square (gm/ID 18.3), seed 7, against sqrt(2) x `device_sigma` (`.venv/bin/python -m pytest -s -q tests/test_passives.py` at f7ea325, on the table of the row above) | 400 pairs | 0.2 %, within a bound of 12.6 % (three standard errors of this run's sigma and of the table's threshold slope) |
 | MIM area and xhigh_po sheet | the kit's ca and dw, and the body's formula (tests/test_passives.py, on the table of `rowgm tables` at e3448b5) | every setting | within 3 % and 0.1 % |
 
+The 2 and 4 um tables and mismatch pairs have second looks of their own, with the same circuits and bounds: 2 % for ID, gm, gds, CGG and CDD, 3 % for STH, 10 % for the nfet slope and three standard errors for the pfet's sigma. The points include the wide fingers at the lengths of their families, the sinks' nfet at 1 um and the input pair's pfet at 0.35 um. The figures are from `taskset -c 0 .venv/bin/python -m pytest -s -q tests/test_tables.py tests/test_passives.py` at 3f74380, on the tables that `taskset -c 6,7 .venv/bin/rowgm tables` built at that commit, and the same run gives the 1 um figures above unchanged.
+
+| figure | points at 2 um | points at 4 um | largest difference |
+|---|---|---|---|
+| ID, gm, gds of N fingers, and the pfet's sign convention | 5 x 1 um nfet at tt, 3 x 4 um nfet at ss_cold, 4 x 1.5 um pfet at ss | 5 x 1 um nfet and 6 x 0.35 um pfet at tt, 3 x 0.35 um pfet at ss_cold, 190 x 0.35 um pfet at ff_hot at VSG = -0.05 V, VSD = 0.33 V and VSB = 0 | 0.05 % (ID of the 3 x 4 um nfet at ss_cold, gm of the 5 x 1 um nfet at tt with 4 um fingers) |
+| CGG and CDD | 1 um nfet at tt, 1.5 um pfet at ss | 1 um nfet in triode at tt, 0.35 um pfet at ss_cold | 1.07 % (CDD in triode, as with 1 um fingers) |
+| STH | 1 um nfet at tt, 1.5 um pfet at ss_cold (VSG = 0.73 V) | 1 um nfet and 0.35 um pfet at tt, 0.35 um pfet at ff_hot (VSG = -0.05 V) | 1.09 % (the 0.35 um pfet at tt) |
+| nfet pair slope, against sqrt(2) x 5.456 mV um | W x 1 um, 500 pairs: 7.636 mV um | W x 1 um, 500 pairs: 7.639 mV um | 1.0 % |
+| pfet device sigma, against the constant-current pairs | 400 pairs of 2 x 2 um at gm/ID 18.31: 6.829 mV against 6.879 mV | 400 pairs of 4 x 2 um at gm/ID 18.34: 4.809 mV against 4.845 mV | 0.7 %, within 12.6 % |
+
+A point is written as fingers x L, or as L for one finger, each finger at the column's width. Lookups at 2 and 4 um (the bias at gm/ID 12 at two lengths of each device) are also made at every table corner, and the pfet tables of every width hold source-referred magnitudes.
+
 ## Finger width
 
-The 2 um table is not twice the 1 um table. Over gm/ID 5 to 20 and VDS 0.2 to 1 V at the same bias, the nfet's ID is 5 to 60 % higher and its gds 17 % lower to 100 % higher, and the pfet's ID 55 % lower to 6 % higher and its gds 67 % lower to 51 % higher (the same run of `pytest -s` at f275827, over all four body voltages). The kit's models depend on the finger width beyond W itself, so a design keeps the table's 1 um finger and is drawn and netlisted as one instance a finger, which the direct operating points above match. The 2 % comparison stays in the tests as a listed miss.
+The kit's models change with each instance's width, so a 2 um finger is not two 1 um fingers. Over gm/ID 5 to 20 and VDS 0.2 to 1 V at the same bias, the 2 um nfet's ID is 5 to 60 % higher than twice the 1 um table's and its gds 17 % lower to 100 % higher, and the pfet's ID 55 % lower to 6 % higher and its gds 67 % lower to 51 % higher (the run of `pytest -s` at 3f74380 above, as at f275827). A design therefore takes only widths that have their own tables, and each mirror family takes one of them.
+
+The design request lists the widths in finger_widths, the sizing's own width first (`Request.finger_width`), and the tables and the mismatch pairs are built at every one, each with its own second looks. Each width must be at least 0.42 um and on the 5 nm grid, and no width may be given twice. A missing or bad list stops `rowgm tables` with a message that names finger_widths, and the former keys finger_width, tables.scaling_width and tables.scaling_corner are refused by name. The request lists 1, 2 and 4 um. The kit bins both devices at W = 0.42, 1, 3, 5 and 7 um (the pfet also at 0.55 um), so 2 and 4 um lie inside bins and not on their edges.
+
+A device of N fingers is drawn and netlisted as N instances at its table's width with nf = 1, which the direct operating points above match at every width. The comparison of the 2 um table with twice the 1 um table stays in the tests as a listed miss (rowgm:tables:finger_scaling).
 
 ## Charts
 
-`make charts` draws three charts for each device from the 1 um tables, at VDS = 0.6 V and VSB = 0. Each shows the four locked corners (line style) and four lengths (colour): the least length of the device, 0.5, 1 and 4 um. The Description text chunk of every PNG says that it is generated, by which command, and from which tables. The charts below were drawn by `make charts` at commit 4c465fd, so their gate axis starts at -0.3 V.
+`make charts` draws three charts for each device from the tables of the first width (1 um), at VDS = 0.6 V and VSB = 0. Each shows the four locked corners (line style) and four lengths (colour): the least length of the device, 0.5, 1 and 4 um. The Description text chunk of every PNG says that it is generated, by which command, and from which tables. The charts below were drawn by `make charts` at commit 4c465fd, so their gate axis starts at -0.3 V.
 
 ![nfet gm/ID against VGS](tables/nfet_gmid_vgs.png)
 ![nfet ID/W against gm/ID](tables/nfet_idw_gmid.png)
@@ -199,7 +229,7 @@ The 2 um table is not twice the 1 um table. Over gm/ID 5 to 20 and VDS 0.2 to 1 
 
 ## Benchmark
 
-`make tables-benchmark` builds the tables in two ways with the same number of workers: as above, and with one ngspice process for each (L, VSB) point, 552 processes in all with ff_hot (460 for the ten tables without it, 345 with three body voltages). A point's deck is made by the same code as the table's and holds one instance, that point's 79 noise runs and its one dc sweep. The two ways alternate for three rounds, and the median wall times include writing the tables. The benchmark then compares every array of the two builds.
+`make tables-benchmark` builds the tables at every finger width of the request in two ways with the same number of workers: as above, and with one ngspice process for each (L, VSB) point, 1380 processes in all at three widths (552 at one width with ff_hot, 460 for the ten tables without it, 345 with three body voltages). Its whole build holds the transistor tables alone, without the passives runs that `rowgm tables` adds. A point's deck is made by the same code as the table's and holds one instance, that point's 79 noise runs and its one dc sweep. The two ways alternate for three rounds, and the median wall times include writing the tables. The benchmark then compares every array of the two builds.
 
 | workers | nproc | body voltages | whole build (s) | one process a point (s) | ratio |
 |---|---|---|---|---|---|
@@ -207,7 +237,8 @@ The 2 um table is not twice the 1 um table. Over gm/ID 5 to 20 and VDS 0.2 to 1 
 | 2 | 2 | 3 | 13.9 (12.1 to 15.4) | 54.9 (53.7 to 55.2) | 3.9 |
 | 2 | 2 | 4 | 17.0 (15.3 to 23.7) | 69.5 (61.0 to 102.4) | 4.1 |
 | 4 | 8 | 4, VGS from -0.3 V | 11.2 (11.2 to 11.6) | 40.0 (39.3 to 40.8) | 3.6 |
+| 2 | 2 | 4, VGS from -0.3 V, widths 1, 2 and 4 um | 65.2 (63.6 to 89.2) | 225.7 (225.2 to 258.7) | 3.5 |
 
-The first two rows are from commit 715301e, ngspice 45, one run each of `make tables-benchmark` and `taskset -c 0,1 make tables-benchmark` on the same 8-core machine, one after the other. The third row is from one run of `taskset -c 4,5 make tables-benchmark` at f275827, while other work ran on cores 0 to 3 (load average 3.8 to 6.1), and its first round is the slowest of both ways. The 8-worker run was not repeated with four body voltages. The fourth row is from one run of `JOBS=4 make tables-benchmark` at 3113abd, with the format 2 axis and ff_hot, while other work ran on the machine (load average 2.1 to 3.9). The range in parentheses is over the three rounds. The ratio is that of the medians.
+The first two rows are from commit 715301e, ngspice 45, one run each of `make tables-benchmark` and `taskset -c 0,1 make tables-benchmark` on the same 8-core machine, one after the other. The third row is from one run of `taskset -c 4,5 make tables-benchmark` at f275827, while other work ran on cores 0 to 3 (load average 3.8 to 6.1), and its first round is the slowest of both ways. The 8-worker run was not repeated with four body voltages. The fourth row is from one run of `JOBS=4 make tables-benchmark` at 3113abd, with the format 2 axis and ff_hot, while other work ran on the machine (load average 2.1 to 3.9). The fifth row is from one run of `taskset -c 6,7 make tables-benchmark` at 3f74380, with the thirty tables of the three widths, while other work ran on the machine (load average 2.1 to 3.3), and its first round is the slowest of both ways. The range in parentheses is over the three rounds. The ratio is that of the medians.
 
-The two builds are not equal to within float rounding. At VDS above 0, every quantity agrees to within 4e-10 of its largest value in the table, and 63 % (SFL) to 98 % (VTH) of the values are bit-identical. These differences are far inside the simulator's convergence tolerances, but larger than rounding. At VDS = 0, where each VDS sweep starts, CGS, CGB, CDD and CSS differ by up to 0.2 % of their largest value (CGB of ss nfet, L = 4 um, VSB = 0.2 V, VGS = 0). The run at f275827 gives the same figures. With the format 2 axis (the run at 3113abd) the values at VDS above 0 agree to within 3.5e-10 of the largest value and 68 % (SFL) to 98 % (VTH) of them are bit-identical, while at VDS = 0 the capacitances differ by up to 0.61 % (CGB of ss nfet, L = 8 um, VSB = 0, VGS = 0). For the 8 um nfet at tt and VSB = 0.2 V, a deck of the 13 nfet instances gives the whole build's CGB at VGS = VDS = 0, and a deck of that one instance gives the per-point value, also when its sweep starts at VDS = -20 mV. The capacitances at VDS = 0 therefore depend on the instances that share the netlist. The benchmark passes when the two builds agree within 1e-6 of each quantity's largest value at VDS above 0 and within 1 % at VDS = 0, and exits with status 1 otherwise.
+The two builds are not equal to within float rounding. At VDS above 0, every quantity agrees to within 4e-10 of its largest value in the table, and 63 % (SFL) to 98 % (VTH) of the values are bit-identical. These differences are far inside the simulator's convergence tolerances, but larger than rounding. At VDS = 0, where each VDS sweep starts, CGS, CGB, CDD and CSS differ by up to 0.2 % of their largest value (CGB of ss nfet, L = 4 um, VSB = 0.2 V, VGS = 0). The run at f275827 gives the same figures. With the format 2 axis (the run at 3113abd) the values at VDS above 0 agree to within 3.5e-10 of the largest value and 68 % (SFL) to 98 % (VTH) of them are bit-identical, while at VDS = 0 the capacitances differ by up to 0.61 % (CGB of ss nfet, L = 8 um, VSB = 0, VGS = 0). With the three widths (the run at 3f74380) the values at VDS above 0 agree to within 4.5e-8 of the largest value, where ID and GMB of the tt nfet at 4 um (L = 0.35 um, VSB = 0.4 V, VGS = 1.2 V, VDS = 0.04 V) differ most, and 69 % (SFL) to 98 % (VTH) of them are bit-identical. At VDS = 0 the capacitances differ by up to 0.61 % as before, at the same point of the 1 um table. For the 8 um nfet at tt and VSB = 0.2 V, a deck of the 13 nfet instances gives the whole build's CGB at VGS = VDS = 0, and a deck of that one instance gives the per-point value, also when its sweep starts at VDS = -20 mV. The capacitances at VDS = 0 therefore depend on the instances that share the netlist. The benchmark passes when the two builds agree within 1e-6 of each quantity's largest value at VDS above 0 and within 1 % at VDS = 0, and exits with status 1 otherwise.
