@@ -413,13 +413,15 @@ def slew(bias, small, corner, unity_mhz):
 
 def offset_terms(small, point, sigma):
     """The input-referred sigma of each matched pair in mV: sqrt(2) times one device's, the sinks and the mirror
-    referred through their gm over gm1. sigma(kind, gm_id, area) gives one device's VGS sigma in mV."""
+    referred through their gm over gm1. sigma(kind, gm_id, area, width) gives one device's VGS sigma in mV at its
+    finger width."""
     gm1 = small["m1"]["GM"]
     terms = {}
     for term, name, kind in (("pair", "m1", "pfet"), ("sinks", "m3a", "nfet"), ("mirror", "m5a", "pfet")):
         transistor = point.transistors[name]
         found = small[name]
         area = transistor.fingers * transistor.width * transistor.length
-        terms[term] = math.sqrt(2) * sigma(kind, found["GM"] / found["ID"], area) * found["GM"] / gm1
+        terms[term] = (math.sqrt(2) * sigma(kind, found["GM"] / found["ID"], area, transistor.width) * found["GM"]
+                       / gm1)
     terms["total"] = math.sqrt(sum(value**2 for value in terms.values()))
     return terms

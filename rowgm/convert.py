@@ -5,7 +5,7 @@ import math
 import tomllib
 from pathlib import Path
 
-from . import circuit, kit as kits, lookup, netlist, point as points, sizing, tables
+from . import amplifier, circuit, kit as kits, lookup, netlist, passives as passive_tables, point as points, sizing, tables
 
 CORNER = "tt"
 BISECTIONS = 60
@@ -26,6 +26,7 @@ class Finger:
     vgs: float
     vds: float
     vsb: float
+    gm: float = 0.0
 
 
 def deck(point, kit, corner, schematic, parameters):
@@ -55,7 +56,9 @@ def deck(point, kit, corner, schematic, parameters):
         lines += [f"let net_{net.lower()} = {probe}", f"print net_{net.lower()}"]
     for name, transistor in point.transistors.items():
         model = point.model(transistor.kind)
-        lines += [f"let id_{name} = abs(@m.xdut.x{name.lower()}_0.m{model}[id])", f"print id_{name}"]
+        device = f"@m.xdut.x{name.lower()}_0.m{model}"
+        lines += [f"let id_{name} = abs({device}[id])", f"print id_{name}", f"let gm_{name} = {device}[gm]",
+                  f"print gm_{name}"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -68,8 +71,8 @@ def operating_point(point, kit, corner, folder):
     schematic.write_text(netlist.schematic(point))
     parameters.write_text(netlist.parameters(point))
     log = kits.run(folder, deck(point, kit, corner, schematic, parameters))
-    names = [f"net_{net.lower()}" for net in circuit.nets() if net != "VSS"] + [f"id_{name}" for name in
-                                                                                   point.transistors]
+    names = [f"net_{net.lower()}" for net in circuit.nets() if net != "VSS"]
+    names += [f"{quantity}_{name}" for name in point.transistors for quantity in ("id", "gm")]
     values = kits.printed(log, names, ConvertError)
     node = {net: values[f"net_{net.lower()}"] for net in circuit.nets() if net != "VSS"}
     node["VSS"] = 0.0
@@ -81,7 +84,7 @@ def operating_point(point, kit, corner, folder):
             vgs, vds, vsb = gate - source, drain - source, source - bulk
         else:
             vgs, vds, vsb = source - gate, source - drain, bulk - source
-        found[name] = Finger(values[f"id_{name}"], vgs, vds, vsb)
+        found[name] = Finger(values[f"id_{name}"], vgs, vds, vsb, values[f"gm_{name}"])
     return found
 
 
@@ -173,8 +176,12 @@ def _mirror(point, biases, widths, table_of, diode, copies):
 
 
 def _count(total, per_finger, name):
+    """The nearest count, at least one. A device of a matched pair takes the nearest even count, because an odd
+    count leaves a finger at a row's end with its drain outward, and the dummy there then sits on the drain."""
     if not (per_finger > 0 and math.isfinite(per_finger)):
         raise ConvertError(f"{name}: a finger at the new width carries {per_finger!r} A at the present bias")
+    if any(name in pair for pair in circuit.MATCHED):
+        return max(2, 2 * round(total / per_finger / 2))
     return max(1, round(total / per_finger))
 
 
@@ -213,13 +220,26 @@ def run(request, point, asked, build="build", corner_name=CORNER):
         raise ConvertError(str(error)) from None
     new = converted(point, widths, fingers, point.source)
     after = operating_point(new, request.kit, corner, folder / "after")
+    found = passive_tables.read(passive_tables.path_of(build), request.kit)
+    offsets = {"before": offset(point, before, found), "after": offset(new, after, found)}
     rows = []
     for name, transistor in point.transistors.items():
         old_current = transistor.fingers * before[name].current
         new_current = fingers[name] * after[name].current
         rows.append((name, transistor.width, widths[name], transistor.fingers, fingers[name], old_current,
                      new_current))
-    return new, rows
+    return new, rows, offsets
+
+
+def offset(point, biases, found):
+    """The offset sigma by hand from the operating point's gm and ID and the passives table's mismatch at each
+    device's own finger width and gm/ID."""
+    small = {name: {"GM": point.transistors[name].fingers * bias.gm,
+                    "ID": point.transistors[name].fingers * bias.current} for name, bias in biases.items()}
+    try:
+        return amplifier.offset_terms(small, point, found.device_sigma)
+    except passive_tables.PassivesError as error:
+        raise ConvertError(str(error)) from None
 
 
 def table(rows):

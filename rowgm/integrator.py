@@ -24,6 +24,7 @@ PAPER = {"vdd": 0.6, "full_scale_vpp": 0.8, "oversampling": 64, "sampling_pf": 4
 # the least res_xhigh_po that the layout generator draws clean
 LEAST_RESISTOR = LEAST_DRAWN / 1000
 PASSES = 20
+SIDE_STEPS = 200
 SEARCH = 500
 STEP = 0.001
 
@@ -346,7 +347,21 @@ class Study:
             wanted = max(wanted, noise / scale, beta * self.virtual_ground(corner, sizes) / (scale * spare))
         cs_side = mim_side(wanted / 2, area, perimeter)
         ci_side = mim_side(2 * mim_capacitance(cs_side, area, perimeter) / ratio, area, perimeter)
-        return cs_side, ci_side
+
+        # CI is drawn for Cs/CI at the nominal MIM, and a corner's own perimeter share moves that ratio, so beta
+        # at ff fell to 0.499997 on the point of the wide fingers; Cs grows by grid steps until every corner holds
+        for _ in range(SIDE_STEPS):
+            if all(self.feedback(corner, sizes, cs_side, ci_side) >= beta for corner in self.corners):
+                return cs_side, ci_side
+            cs_side = round(cs_side + GRID, 3)
+            ci_side = mim_side(2 * mim_capacitance(cs_side, area, perimeter) / ratio, area, perimeter)
+        raise IntegratorError(f"integrator.least_feedback: Cs grown by {SIDE_STEPS} grid steps still leaves beta "
+                              f"under {beta:g} at a corner")
+
+    def feedback(self, corner, sizes, cs_side, ci_side):
+        """beta in phase 2 at a corner, with that corner's MIM."""
+        integrating = self.mim(corner, ci_side)
+        return integrating / (integrating + 2 * self.mim(corner, cs_side) + self.virtual_ground(corner, sizes))
 
     def virtual_ground(self, corner, sizes, phase="phase2"):
         """Cp: the amplifier's input, the wiring allowance and the switches."""

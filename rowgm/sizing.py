@@ -440,8 +440,8 @@ class Sizer:
                 "ugf_for_slew_mhz": needed, "ugf_row_mhz": row, "ugf_target_mhz": max(needed, row),
                 "ugf_mhz": self.dynamics(point, corner)["ugf_mhz"]}
 
-    def sigma(self, kind, gm_id, area):
-        return self.corners.passives.device_sigma(kind, gm_id, area)
+    def sigma(self, kind, gm_id, area, width=None):
+        return self.corners.passives.device_sigma(kind, gm_id, area, width)
 
     def dynamics(self, point, corner, model=True):
         """The open-loop response and the slew bench's figure at a corner."""

@@ -73,6 +73,11 @@ def test_a_count_just_either_side_of_a_half(total, expected):
     assert convert._count(total, 1.0, "m7") == expected
 
 
+@pytest.mark.parametrize("total, expected", [(58.9, 58), (59.1, 60), (0.4, 2)])
+def test_a_matched_device_takes_the_nearest_even_count(total, expected):
+    assert convert._count(total, 1.0, "m3a") == expected
+
+
 def test_a_finger_that_carries_nothing_is_refused():
     with pytest.raises(convert.ConvertError, match="m7"):
         convert._count(1e-6, 0.0, "m7")
@@ -130,7 +135,7 @@ def test_a_log_without_a_figure_is_refused():
 
 
 def test_the_point_at_its_own_widths_is_unchanged(request_of, library, tables_folder, tmp_path):
-    new, rows = convert.run(request_of, POINT, {}, tables_folder.parent)
+    new, rows, offsets = convert.run(request_of, POINT, {}, tables_folder.parent)
     assert new.transistors == POINT.transistors
     for name, _, _, old_fingers, new_fingers, old_current, new_current in rows:
         assert old_fingers == new_fingers
@@ -139,7 +144,7 @@ def test_the_point_at_its_own_widths_is_unchanged(request_of, library, tables_fo
 
 def test_m7_at_another_width_keeps_its_current(request_of, library, tables_folder):
     other = 1.0 if POINT.transistors["m7"].width != 1.0 else 2.0
-    new, rows = convert.run(request_of, POINT, {"m7": other}, tables_folder.parent)
+    new, rows, offsets = convert.run(request_of, POINT, {"m7": other}, tables_folder.parent)
     assert new.transistors["m7"].width == other
     row = next(row for row in rows if row[0] == "m7")
     assert row[6] == pytest.approx(row[5], rel=0.03)

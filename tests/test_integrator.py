@@ -206,3 +206,22 @@ def test_the_fewest_count_that_holds(start, expected):
 
 def test_a_count_that_never_holds_is_past_the_range():
     assert integrator.fewest(lambda count: False, 1, 10) == 11
+
+
+def test_every_corner_holds_beta_with_its_own_mim(sized):
+    study, sizes = sized
+    for corner in study.corners:
+        assert study.feedback(corner, sizes, sizes.cs_side, sizes.ci_side) >= study.settings.least_feedback
+        assert study.figures(corner, sizes)["beta"] >= study.settings.least_feedback
+
+
+def test_one_grid_step_less_sampling_capacitor_misses_beta(sized):
+    """Cs is set by the feedback factor at this point; a grid step less, with CI drawn for the same Cs/CI at the
+    nominal MIM, falls under the bound at one corner at least."""
+    study, sizes = sized
+    area, perimeter = study.passives.mim("nominal")
+    smaller = round(sizes.cs_side - point.GRID, 3)
+    ci_side = integrator.mim_side(2 * integrator.mim_capacitance(smaller, area, perimeter)
+                                  / study.settings.sampling_to_integrating, area, perimeter)
+    assert min(study.feedback(corner, sizes, smaller, ci_side) for corner in study.corners) < \
+        study.settings.least_feedback
