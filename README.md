@@ -36,6 +36,7 @@ Only a sign-off run whose last line is SIGNOFF PASS is signed off. Sign-off's LV
 | `rowgm resistors` | build/views/ota/ota.spice, build/signoff/ota/netlists/ota.spice | nothing; exits 1 when a poly resistor's third terminal or length differs between the schematic and the extracted netlist |
 | `rowgm wiring write` (`make wiring`) | an extracted netlist, build/signoff/ota/netlists/ota.spice by default | designs/ota/wiring.toml: each net's wiring capacitance, finger terminals, wiring a terminal and largest couplings, committed for the sizing (Amplifier layout, Wiring table); run outside CI after a sign-off |
 | `rowgm wiring check` | build/signoff/ota/netlists/ota.spice, designs/ota/wiring.toml | nothing; prints every net's total and every listed coupling in both, and exits 1 when one is outside the table's tolerance or missing on one side (Amplifier layout, Wiring table) |
+| `rowgm convert --width DEVICE=W ... --output FILE` | a design point, designs/ota.toml, the tt tables, optionally the integrator's load view (--load) | FILE: the point with each named device's family at its new finger width, every moved device's fingers solved at the current and terminal voltages of the present schematic at tt; prints every device's current before and after and the offset sigma by hand at each device's own width. designs/ota/point.toml was written by it from tests/cases/convert/hand_1um.toml (its first line gives the command) |
 | `rowgm tempco` (`make tempco`) | signoff/ota.toml and its limits, build/signoff/ota/netlists/ota.spice and spec/values.csv, build/tables/passives.toml, build/views/integrator/, signoff/pending | build/tempco/BENCH/POINT/ and build/tempco/branch/CORNER/; prints the ac and slew rows at every point and the branch figures at every corner with each res_xhigh_po body lengthened by the model card's factor, and exits 1 on a row or bound that misses without a rowgm:tempco row in signoff/pending, or on such a row under which nothing misses |
 | `make charts` | build/tables | docs/tables/*.png, the committed charts of the tables |
 | `rowgm branch` | designs/ota.toml, signoff/ota.limits.toml, build/views/integrator/branch.spice, branch.params.spice, branch.toml, build/views/ota/ota.params.spice | build/integrator/branch/CORNER/; prints the branch transient's figures at every corner against the predictions of branch.toml, and exits 1 when one is outside its limit |
@@ -45,7 +46,7 @@ Only a sign-off run whose last line is SIGNOFF PASS is signed off. Sign-off's LV
 
 A design request with a missing key, a value of the wrong sign or a kit that rowgm does not size stops `rowgm tables` and `rowgm integrator` with a message that names the key, and nothing is written. `rowgm integrator` also stops, writing nothing, when the gap and edges leave no sampling window or when the sized branch misses a bound of the request.
 
-A design point with a missing key, a value of the wrong sign, a length under the kit's least, or a kit that rowgm does not draw stops `rowgm views` with a message that names the key, and nothing is written.
+A device of a design point takes the point's finger_width unless its entry gives its own `width`, and each mirror family (a diode with the transistors of its kind on its gate) and each matched pair must share one width. A design point with a missing key, a value of the wrong sign, a length or width under the kit's least, a family at two widths, or a kit that rowgm does not draw stops `rowgm views` with a message that names the key, and nothing is written.
 
 ## Layout of the repository
 

@@ -6,11 +6,11 @@ Each finding of the design review has a row here, with the test or run that cove
 
 | finding | subject | covered by | result |
 |---|---|---|---|
-| R1 | offset sets the pair, sink and mirror areas | `rowgm size` sizes the pair's fingers and the sinks' and mirror's lengths for shares of a 1.5 mV sigma from the passives table at each device's gm/ID; tests/test_sizing.py holds the three terms against a hand calculation; the offset bench runs the 40 samples in every `signoff run` | the sized point of 93a2255 read 40 of 40 within 5 mV on the extracted netlist, 1.43 mV predicted, and again with the layout of 04bbfc1 (worst -3.27 mV); the sized point of b722f85 predicts 1.40 mV (Amplifier sizing, Offset budget at tt); the signed-off hand point still has 6 of 40 outside, open: ota:spec:offset and rowgm:sizing:size |
+| R1 | offset sets the pair, sink and mirror areas | `rowgm size` sizes the pair's fingers and the sinks' and mirror's lengths for shares of a 1.5 mV sigma from the passives table at each device's gm/ID; tests/test_sizing.py holds the three terms against a hand calculation; the offset bench runs the 40 samples in every `signoff run` | the sized point of 93a2255 read 40 of 40 within 5 mV on the extracted netlist, 1.43 mV predicted, and again with the layout of 04bbfc1 (worst -3.27 mV); the sized point of b722f85 predicts 1.40 mV (Amplifier sizing, Offset budget at tt); the signed-off hand point had 6 of 40 outside at 0f7b208 (sigma 3.16 mV, `make test` at that commit), and a held-out draw of the same point, run for the design review with 40 seeds that the project does not use, read sigma 2.88 mV with 4 of 40 outside, against 2.81 mV by hand from the pair (1.45 mV), the sinks (1.74 mV) and the mirror (1.66 mV) at 1 um; redrawn at the families' widths it has 5 of 40 outside (sigma 3.29 mV, `signoff run signoff/ota.toml` on the tree of ea5abc3) and 3 of 40 on its schematic (sigma 2.74 mV), against 2.86 mV by hand at the mismatch of each device's own width (pair 1.42, sinks 1.80 and mirror 1.71 mV, `rowgm convert` at ea5abc3); open: ota:spec:offset and rowgm:sizing:size |
 | R2 | slew read at the midpoint of a 0.7 V step | the slew bench (benches/slew.sp) reads the slope where OUT crosses VDD/2 on both edges and takes the lower; tests/test_slew_bench.py checks it against clamped-current amplifiers by hand, with each edge the slower in turn and 9.9 and 10.1 V/us either side of the row | lower edge 12.73, 11.90, 8.82 and 13.59 V/us at tt, ss, ss_cold and ff (34de3f9); open: ota:spec:slew_rate |
 | R3 | views built under build/, accepted into designs/, rebuilt pairs, schematic runs | [[rebuilt]] pairs of ota.spice, the integrator's views and the sized point and predictions (designs/ota/sized/) in signoff/ota.toml; the schematic runs are open under rowgm:check:prediction | the pairs pass |
-| R4 | one kit instance a finger, nf = 1, no m | tests/test_netlist.py (test_one_instance_a_finger, test_no_multiplier, test_finger_count_follows_the_point); LVS of the layout, one gate a finger | tests pass; LVS matches 1189 devices (34de3f9) |
-| R4 | finger scaling of the tables | tests/test_tables.py: test_lookup_against_a_direct_operating_point holds N one-finger instances, as the netlister writes them, against N lookups at a bias off the grid (ID, gm, gds within 2 %); test_two_micron_table_is_twice_the_one_micron_table holds the 2 um table against twice the 1 um table | N fingers within 0.10 % of N lookups at six points, among them the top-plate switch's triode bias at VSB = 0.45 V (`pytest -s tests/test_tables.py -k direct` at bc5c55e); the 2 um table misses by up to 60 % in ID and 100 % in gds (nfet) and 55 % in ID and 67 % in gds (pfet), a listed miss under rowgm:tables:finger_scaling, so designs keep the table's 1 um finger |
+| R4 | one kit instance a finger, nf = 1, no m | tests/test_netlist.py (test_one_instance_a_finger, test_no_multiplier, test_finger_count_follows_the_point); LVS of the layout, one gate a finger | tests pass; LVS matches 707 devices and the 7 ports, one a finger at 1 and 2 um (`signoff run signoff/ota.toml` on the tree of ea5abc3) |
+| R4 | finger scaling of the tables | tests/test_tables.py: test_lookup_against_a_direct_operating_point holds N one-finger instances, as the netlister writes them, against N lookups at a bias off the grid (ID, gm, gds within 2 %); test_two_micron_table_is_twice_the_one_micron_table holds the 2 um table against twice the 1 um table | N fingers within 0.10 % of N lookups at six points, among them the top-plate switch's triode bias at VSB = 0.45 V (`pytest -s tests/test_tables.py -k direct` at bc5c55e); the 2 um table misses by up to 60 % in ID and 100 % in gds (nfet) and 55 % in ID and 67 % in gds (pfet), a listed miss under rowgm:tables:finger_scaling, so a design takes only widths with their own tables: the request names 1, 2 and 4 um, and the 2 and 4 um tables have their own direct operating points, ac capacitances and noise runs (gm/ID tables, Second looks) |
 | R5 | each corner's MIM and xhigh_po values in the predictions | `rowgm size` evaluates every corner with its own MIM and res_xhigh_po values from the passives table, the resistor both at the model card's value and at ngspice's (predictions.toml, model and corner sections) | see Amplifier sizing, Model; the comparison with ngspice is open under rowgm:check:prediction |
 | L1 | slew bench times settling | as R2; the midpoint slope equals the hand slew rate of a clamped amplifier to 0.5 % | as R2 |
 | L2 | VICM at 0.45 V and the ss_cold corner in CI | vicm in designs/ota/point.toml, written to the benches' parameter file; ss_cold in the locked corners, run by every `signoff run`; the pair at L = 0.35 um in its own well tied to tail (tests/test_layout_ota.py, test_pair_in_its_own_well) | at ss_cold on the extracted netlist: 79.7 dB, 18.6 MHz, 86.8 deg (34de3f9) |
@@ -54,6 +54,26 @@ The second review's cases were found by reading the plan. Cases 1 to 3 concern t
 | 2 | mutants m1 at 128 fingers and moffout at 1 finger survive | open: rowgm:mutants:m1_128_fingers, rowgm:mutants:moffout_1_finger, each with the figures of its run | m1: every offset sample outside 5 mV (mean +38.8 mV, b19d466), but the row fails on the design too; moffout: the same rows fail as on the design and the rest pass (2dd3e59) |
 | 3 | offset of 2.71 mV sigma with 2 of 40 outside 5 mV | the offset bench and the hand sum of three terms, as R1 | sigma 3.31 mV, 6 of 40 outside (34de3f9); 3.16 mV by hand |
 | 4 | slew below Itail/Cc at ss_cold | the slew bench, as R2; the current budget at ss_cold in the first-cut document | 8.82 V/us at ss_cold (34de3f9); the off input device's gate takes 1.1 uA of the tail, sink and mirror errors 0.9 uA; open: ota:spec:slew_rate |
+
+## Third review
+
+These findings were made by reading the plan after the post-layout gap was measured. T2, T4 and T5 concern the sizing's second round and the layout by signal flow and are not covered yet.
+
+| finding | subject | covered by | result |
+|---|---|---|---|
+| T1 | the sizing reads a wiring table that the flow makes after it | designs/ota/wiring.toml, written by `rowgm wiring write` (`make wiring`) from the sign-off's extracted netlist and committed with its generator named in its first line; `rowgm size` reads each net's wiring a finger terminal from it (tests/test_sizing.py and tests/test_amplifier.py stop on a missing or garbled table and on a net it lacks); the test command runs `rowgm wiring check` after the sign-off, which fails when a total or a listed coupling moves by more than 5 % or 2 fF (tests/test_wiring.py) | every figure of the fresh extraction equals the committed table (`rowgm wiring check` on the tree of ea5abc3); the second pass of differences from the extraction is not built |
+| T3 | a finger width a role would break the mirror ratios | each diode with the transistors of its kind on its gate, and each matched pair, share one width (rowgm/circuit.py families; `rowgm views` refuses a family at two widths, tests/test_point.py and tests/test_circuit.py); the hand point was converted by `rowgm convert`, which solves every moved device's fingers from its new width's tables at the current and terminal voltages of the present schematic, the diode first, and then measures the new schematic (tests/test_convert.py) | every current within 2 % of the 1 um point's at tt; on the schematic every row that the 1 um point met is met, and slew reads 9.10 V/us at ss_cold against 8.95 V/us with 1 um fingers (`signoff sim signoff/ota.toml op ac slew --schematic` at ea5abc3 and, for 1 um, at 58dc3ea, whose point and netlister are those of 0f7b208); the layout document's Finger widths and Results sections give the figures |
+
+## Third mutation draw
+
+Four mutants of the design point at 0f7b208 were drawn by the design review with seed 20261224, each on its own copy of the project, followed by `make accept` and `signoff run signoff/ota.toml`. These runs were made for the review and were not repeated for this table.
+
+| mutant | change | result | row |
+|---|---|---|---|
+| m5a | L = 0.5 um, from 1 um | refused by `rowgm views`: a matched pair that differs in length | none needed |
+| m5a and m5b | L = 0.5 um, from 1 um | caught: power-down current 1.22 uA at ff, 85 C, 1.26 V, and offset worst -10.4 mV | none needed |
+| mofffa | L = 0.5 um, from 1 um | survived with SIGNOFF OPEN, slew 8.788 V/us at ss_cold and 5 of 40 offset samples outside 5 mV | rowgm:mutants:mofffa_half_length |
+| moffpb | L = 0.5 um, from 1 um | survived with SIGNOFF OPEN and the design's figures | rowgm:mutants:moffpb_half_length |
 
 ## Second mutation draw
 

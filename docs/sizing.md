@@ -14,7 +14,7 @@ Every figure comes from table lookups at each corner's own transistor tables (tt
 | slew | the slew bench itself: on the falling edge the tail less the sinks' difference reaches Cc while the off m2's gate draws CI/Ctotal of the output's slope; on the rising edge the lower of the tail into Cc and m8's current left after the tail for the load and CI; either edge at most 0.35 V times 2 pi beta fu |
 | offset | three matched pairs, each sqrt(2) times one device's sigma from the passives table at its own gm/ID, the sinks and the mirror referred through their gm over gm1 |
 
-The wiring comes from the table that the request's `wiring` key names (designs/ota/wiring.toml, read from the project's root), which gives each net's wiring capacitance over its finger terminals (Amplifier layout, Wiring table). The model takes it on fb, oa, ob and OUT, the nodes of the folding pole, the mirror pole and the two poles of the second stage, so a table that lacks one of them, or a missing or garbled table, stops `rowgm size` with the net or the file, and nothing is written. The committed table, written by `rowgm wiring write` from the netlist of `signoff extract signoff/ota.toml` at 0f7b208 (the hand-sized point's layout), gives 0.456 fF a terminal on fb, 0.974 on oa, 0.637 on ob and 0.819 on OUT, where one figure of 0.8 fF had served every net before. Each coupling is part of its net's total as though it went to ground, so the feedforward from INP to fb and the coupling of fa to fb are in the table but not yet terms of the model. Until the table of the redrawn layout replaces it, the point that `rowgm size` draws differs from designs/ota/sized/, which was sized with the single figure.
+The wiring comes from the table that the request's `wiring` key names (designs/ota/wiring.toml, read from the project's root), which gives each net's wiring capacitance over its finger terminals (Amplifier layout, Wiring table). The model takes it on fb, oa, ob and OUT, the nodes of the folding pole, the mirror pole and the two poles of the second stage, so a table that lacks one of them, or a missing or garbled table, stops `rowgm size` with the net or the file, and nothing is written. The committed table, written by `make wiring` from the sign-off's extracted netlist on the tree of ea5abc3 (the hand-sized point redrawn at the families' widths), gives 0.540 fF a terminal on fb, 0.907 on oa, 0.799 on ob and 1.167 on OUT, where one figure of 0.8 fF had served every net before. The table is of 2 um fingers on fb, OUT and ob's m7, while the sizing draws 1 um fingers, so each figure a terminal holds more rail than a 1 um finger brings; the sizing's second round is to choose the widths. Each coupling is part of its net's total as though it went to ground, so the feedforward from INP to fb and the coupling of fa to fb are in the table but not yet terms of the model.
 
 The resistor is taken both at the model card's value, which the design must meet, and at ngspice's, which lacks the body's temperature coefficient; predictions.toml gives the second under `corner` and the first under `model`.
 
@@ -36,15 +36,15 @@ The integrator's study and the sizing run in turn until Cp moves by less than 2 
 
 ## The sized point
 
-The figures of this section are from `rowgm size` on the request of b722f85 (the commit that mended the model's hot-ff bias), run in a copy of its tree before the commit; the point equals designs/ota/sized/point.toml. No tail current from 10 to 40 uA held 65 degrees at every corner at the slew row's target of 11 V/us, so the sizing kept the amplifier stable first and lowered the target in steps: to 9.35 V/us in the first pass (tail 24 uA at VICM 0.40 V), and to 8.25 V/us in the second and third, where the sweep moved VICM to 0.35 V and the tail fell to 18 uA. It settled in three passes. The pair has 318 fingers of 1 x 0.75 um a side, the sinks 108 fingers at L = 6 um, the mirror 99 fingers at L = 1.5 um, m8 187 fingers and m7 35. Cc is 24.435 um square and Rz 4.8 um. The load from the study at ss is Cs 0.769 pF, CI 1.527 pF and Cp 0.660 pF, of which the amplifier's input is 0.568 pF.
+The figures of this section are from `rowgm size --request designs/ota.toml` on the tree of ea5abc3; the point equals designs/ota/sized/point.toml. No tail current from 10 to 40 uA held 65 degrees at every corner at the slew row's target of 11 V/us, so the sizing kept the amplifier stable first and lowered the target in steps, to 8.25 V/us in every pass. The first pass took a tail of 17 uA at VICM 0.40 V, and the second and third 16 uA, where the sweep moved VICM to 0.35 V. It settled in three passes. The pair has 319 fingers of 1 x 0.75 um a side, the sinks 95 fingers at L = 6 um, the mirror 105 fingers at L = 2 um, m8 181 fingers and m7 34. Cc is 22.605 um square and Rz 5.34 um. The load from the study at ss is Cs 0.767 pF, CI 1.523 pF and Cp 0.656 pF, of which the amplifier's input is 0.564 pF. Before the wiring was read per net (b722f85, one figure of 0.8 fF), the point had a tail of 18 uA, 108 sink fingers at 6 um, 99 mirror fingers at 1.5 um, m8 187 and m7 35 fingers, Cc 24.435 um and Rz 4.8 um.
 
 | VICM (V) | tail headroom at ss_cold (V) | top-plate fingers | switch charge (fC) | beta | meets |
 |---|---|---|---|---|---|
-| 0.35 | 0.163 | 21 | 2.60 | 0.500 | yes |
-| 0.40 | 0.116 | 30 | 8.67 | 0.500 | no |
-| 0.45 | 0.070 | 119 | 25.47 | 0.500 | no |
-| 0.50 | 0.026 | none | | | no |
-| 0.55 | -0.015 | none | | | no |
+| 0.35 | 0.169 | 21 | 2.60 | 0.500 | yes |
+| 0.40 | 0.122 | 30 | 8.67 | 0.500 | no |
+| 0.45 | 0.076 | 118 | 25.26 | 0.500 | no |
+| 0.50 | 0.031 | none | | | no |
+| 0.55 | -0.011 | none | | | no |
 
 At 0.50 V and above no top-plate switch conducts at ss_cold. The other values miss rows of the design that the last pass made at 0.35 V.
 
@@ -56,16 +56,16 @@ Slew and unity-gain frequency are one ratio through the pair's gm/ID (S3). At ss
 
 | term | devices | area a side (um2) | gm/ID | one device (mV) | pair (mV) | gm over gm1 | at the input (mV) |
 |---|---|---|---|---|---|---|---|
-| pair | m1, m2, 318 x 1/0.75 | 238.5 | 18.12 | 0.627 | 0.887 | 1 | 0.887 |
-| sinks | m3a, m3b, 108 x 1/6 | 648.0 | 16.22 | 0.208 | 0.294 | 1.870 | 0.549 |
-| mirror | m5a, m5b, 99 x 1/1.5 | 148.5 | 14.16 | 0.775 | 1.096 | 0.851 | 0.932 |
-| total | | | | | | | 1.399 |
+| pair | m1, m2, 319 x 1/0.75 | 239.2 | 18.32 | 0.627 | 0.886 | 1 | 0.886 |
+| sinks | m3a, m3b, 95 x 1/6 | 570.0 | 16.22 | 0.221 | 0.313 | 1.843 | 0.577 |
+| mirror | m5a, m5b, 105 x 1/2 | 210.0 | 14.25 | 0.652 | 0.922 | 0.841 | 0.776 |
+| total | | | | | | | 1.312 |
 
-One device's sigma is the threshold slope (10.572 mV um for the pfet, 5.297 for the nfet) times the share of a threshold step that reaches VGS at that gm/ID (0.916, 0.998 and 0.893), over the square root of the area. tests/test_sizing.py holds the three terms against this formula.
+One device's sigma is the threshold slope (10.572 mV um for the pfet, 5.297 for the nfet) times the share of a threshold step that reaches VGS at that gm/ID (0.917, 0.998 and 0.894), over the square root of the area. tests/test_sizing.py holds the three terms against this formula.
 
 ## Status
 
-No sized point holds both the slew row and the phase margin after extraction, so the hand-sized point stays signed off and its slew and offset rows stay open. The pending row rowgm:sizing:size keeps every attempt; those after 93a2255:
+No sized point holds both the slew row and the phase margin after extraction, so the hand-sized point stays signed off and its slew and offset rows stay open. The point now in designs/ota/sized/, drawn with each net's wiring from the table of the wide-finger layout (ea5abc3), has not been run through extraction, and its model figures are those of The sized point. The pending row rowgm:sizing:size keeps every attempt; those after 93a2255:
 
 - The layout (04bbfc1). ngspice runs of the ac bench on edited copies of the extracted netlist of the point of 93a2255 showed that the wiring from INP to fb, 118 fF, took 9.8 degrees at ff, as a feedforward of the opposite sign to m1's current, and the rest of fb's wiring 2 to 4 degrees more. With the inputs' rails beside the other device's drain and a free slot outside the folding nodes' rails (Amplifier layout, Rows), the same point read 64.2 degrees at ff and 57.0 degrees at ff, 85 C, 1.14 V, against 56.2 and 50.1 before; slew 10.23 V/us at ss_cold, all 40 offset samples within 5 mV (worst -3.27 mV) and 144.1 uA at ff (`signoff run signoff/ota.toml` on a copy of 54d59a8 with the layout of 04bbfc1 and that point in designs/ota/point.toml).
 - The model. At hot ff its bias had swung between the rails (m5a at 0.15 uA, m6a at 130 uA), so ff_hot read 84.6 degrees. Solved by bisection on pa, ff_hot reads 61.7 degrees for that point with ngspice's resistor, against 57.2 on the extracted netlist at ff, 85 C, 1.26 V. With it, and with the supply ends as corners, no tail current holds 65 degrees at ff_hot at 11 V/us, and the sizing keeps stability first (The sized point). That point read 59.36 degrees at ff, 85 C, 1.14 V and 7.46 V/us at ss_cold on the extracted netlist, against 65.0 degrees and 8.25 V/us by the model (`signoff run signoff/ota.toml` on a copy of the tree of b722f85, with that point in designs/ota/point.toml); its bounding box is 81255 um2, the sinks and the bias diodes at 6 um.
@@ -77,4 +77,4 @@ What is left is the ratio of S3 at 1.14 V: a slew-boost path that adds current o
 
 ## Benchmark
 
-`rowgm size` took 8 min 31 s of wall time on this machine (8 cores, one of them used by the sizing while two other sizings ran on two more) on the request of b722f85, and its point equals designs/ota/sized/point.toml. It runs three passes, and in each the tail scan is repeated for every slew target that it tries; on the request of 57292f1, with one target and two passes, it took 2 min 50 s. From the request to signed-off views, the whole `bash .ci/run` on a clean clone at 57292f1 (install, `rowgm tables`, `rowgm views`, `rowgm integrator`, `rowgm size`, pytest, `signoff run signoff/ota.toml`, `rowgm resistors` and `rowgm tempco`) took about 12 minutes on the same 8 cores.
+`rowgm size` took 10 min 53 s of wall time on this machine (8 cores, while two ngspice sign-off simulations ran beside it for its first minute) on the tree of ea5abc3, and its point equals designs/ota/sized/point.toml; on the request of b722f85 it took 8 min 31 s. It runs three passes, and in each the tail scan is repeated for every slew target that it tries; on the request of 57292f1, with one target and two passes, it took 2 min 50 s. From the request to signed-off views, the whole `bash .ci/run` on a clean clone at 57292f1 (install, `rowgm tables`, `rowgm views`, `rowgm integrator`, `rowgm size`, pytest, `signoff run signoff/ota.toml`, `rowgm resistors` and `rowgm tempco`) took about 12 minutes on the same 8 cores. With the tables at three widths and the wiring check, `bash .ci/run` on a clean clone at ea5abc3, with an empty HOME, env -i and taskset on 2 cores, passed in 20 min 10 s.
