@@ -2,10 +2,9 @@
 
 import dataclasses
 import math
-import tomllib
 from pathlib import Path
 
-from . import amplifier, circuit, kit as kits, lookup, netlist, passives as passive_tables, point as points, sizing, tables
+from . import amplifier, circuit, keys, kit as kits, lookup, netlist, passives as passive_tables, point as points, sizing, tables
 
 CORNER = "tt"
 BISECTIONS = 60
@@ -260,10 +259,7 @@ def load_of(path, limits):
     path = Path(path)
     if not path.is_file():
         raise ConvertError(f"{path}: no such load view; `rowgm integrator` writes it")
-    try:
-        table = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise ConvertError(f"{path}: not TOML ({error})") from None
+    table = keys.load(path.read_text(), path, ConvertError)
     corners = table.get("corner")
     if not isinstance(corners, dict) or not corners:
         raise ConvertError(f"{path}: no [corner] sections")
