@@ -33,7 +33,7 @@ The hand-sized point was redrawn with the input pair, the vbn and vbp families a
 
     rowgm convert --point tests/cases/convert/hand_1um.toml --width m1=2 --width m3a=2 --width m8=2 --width m7=2 --load designs/integrator/load.toml --output designs/ota/point.toml
 
-at the commit that adds this section. `rowgm convert` runs an operating point of the point's schematic at tt (the ac bench's dc point, OUT at VDD/2 through the bench's dc feedback and IBIAS through the benches' pfet mirror) and solves each moved device's fingers from the tt table at its new width, at its present current and terminal voltages. A diode's count is tried within 25 % of the count that keeps its VGS, each copy is solved at the VGS that the diode's count then gives, and the counts whose currents stray least from the present ones are kept, because rounding the diode alone put mcp's 6 fingers at 2 of 2 um, 19 % under its current. A device of a matched pair takes the nearest even count, so that its rows hold whole pairs. The command then runs the operating point of the new point and prints every device's current before and after. The point's load section comes from the integrator's load view of the new point (`rowgm integrator` on it), taken as the sizing takes it.
+at ea5abc3. `rowgm convert` runs an operating point of the point's schematic at tt (the ac bench's dc point, OUT at VDD/2 through the bench's dc feedback and IBIAS through the benches' pfet mirror) and solves each moved device's fingers from the tt table at its new width, at its present current and terminal voltages. A diode's count is tried within 25 % of the count that keeps its VGS, each copy is solved at the VGS that the diode's count then gives, and the counts whose currents stray least from the present ones are kept, because rounding the diode alone put mcp's 6 fingers at 2 of 2 um, 19 % under its current. A device of a matched pair takes the nearest even count, so that its rows hold whole pairs. The command then runs the operating point of the new point and prints every device's current before and after. The point's load section comes from the integrator's load view of the new point (`rowgm integrator` on it), taken as the sizing takes it.
 
 | device | fingers at 1 um | fingers now | width now (um) | current at 1 um (uA) | current now (uA) |
 |---|---|---|---|---|---|
@@ -47,7 +47,7 @@ at the commit that adds this section. `rowgm convert` runs an operating point of
 | m8, m7 | 132, 60 | 88, 27 | 2 | 58.62 | 58.43 |
 | m4, m5, m6 (each side) | 20 | 20 | 1 | 12.10, 12.14 | 12.32, 12.36 |
 
-The currents are from the two operating points of that command. Every current is within 2 % of its value at 1 um, the folding branches rising by 1.9 % because the sinks rose and the pair fell. The widths follow from what a finger carries at each width. At VDS = 0.5 V and VGS of 0.2 to 0.6 V at tt, a pfet finger at L = 0.35 um carries 0.96 to 0.98 times as much a micron at 2 um as at 1 um and 0.67 to 0.95 times at 4 um, a pfet at L = 1 um 0.54 to 0.84 times at 2 um and 0.34 to 0.72 at 4 um, and an nfet at L = 0.5 or 1 um 1.10 to 1.37 times at 2 and 4 um (lookups in the tt tables of `rowgm tables` at this commit). A pair at 4 um therefore needs 1.6 times the width of the 1 um pair at the same current and gm/ID, and adds that much junction to the folding nodes, while at 2 um it keeps the width. Trials of other widths, each converted the same way on a copy of the working tree of this commit (with the 1 um point's load section, which the ac bench does not read) and run with `signoff sim signoff/ota.toml ac` and the same command with --schematic, gave these figures over every point of the ac rows.
+The currents are from the two operating points of that command. Every current is within 2 % of its value at 1 um, the folding branches rising by 1.9 % because the sinks rose and the pair fell. The widths follow from what a finger carries at each width. At VDS = 0.5 V and VGS of 0.2 to 0.6 V at tt, a pfet finger at L = 0.35 um carries 0.96 to 0.98 times as much a micron at 2 um as at 1 um and 0.67 to 0.95 times at 4 um, a pfet at L = 1 um 0.54 to 0.84 times at 2 um and 0.34 to 0.72 at 4 um, and an nfet at L = 0.5 or 1 um 1.10 to 1.37 times at 2 and 4 um (lookups in the tt tables of `rowgm tables` at ea5abc3). A pair at 4 um therefore needs 1.6 times the width of the 1 um pair at the same current and gm/ID, and adds that much junction to the folding nodes, while at 2 um it keeps the width. Trials of other widths, each converted the same way on copies of the working tree before ea5abc3 with its layout code, where every matched count came out even (and with the 1 um point's load section, which the ac bench does not read) and run with `signoff sim signoff/ota.toml ac` and the same command with --schematic, gave these figures over every point of the ac rows.
 
 | widths (um): pair, vbn family, vbp family, m7 | least extracted phase margin (deg) | largest loss to the extraction (deg) | offset sigma by hand at tt (mV) |
 |---|---|---|---|
@@ -60,7 +60,7 @@ The currents are from the two operating points of that command. Every current is
 
 The first row is from `make test` at 0f7b208 and `signoff sim signoff/ota.toml ac --schematic` on the same tree. The offset sigma by hand is what `rowgm convert` prints: sqrt(2) times each matched device's VGS sigma from the passives table at its own finger width and gm/ID, the sinks and the mirror referred to the input through their gm over gm1, at the operating point of the schematic. The sinks at 4 um gain about half a degree, and their area falls to two thirds at the same current, which raises the offset by hand from 2.86 to 3.11 mV. The offset row is missed already, so the sinks stay at 2 um, where the offset by hand keeps its value at 1 um. With 59 fingers each, the sinks' last row ends on a drain and its dummy sits on a folding node, which cost 0.6 degrees.
 
-Magic's extraction, as the sign-off runs it, gives every dummy (a transistor whose gate, source and drain are one node) the whole source and drain area and perimeter of that node once more, beside the shares that it gives each real finger. In a trial with the pair's 134 fingers of 2 um in rows of odd counts, each folding node carried 8 dummies, and one of them took as = 55.4 um2 and ps = 350 um, against 50.9 um2 and 319 um for the 134 drains of m2 itself. The dummies of the point drawn now sit on tail, VSS and VDD only. On tail one of them takes as = 121.6 um2 and ps = 784 um, beside the 111 um2 of tail's real diffusion (build/signoff/ota/netlists/ota.spice of `signoff run signoff/ota.toml` at this commit), so the simulated tail carries its junction twice. The pending list keeps this as a tool row (rowgm:pex:dummy_diffusion), and tests/test_layout_ota.py holds the pair's dummies on tail.
+Magic's extraction, as the sign-off runs it, gives every dummy (a transistor whose gate, source and drain are one node) the whole source and drain area and perimeter of that node once more, beside the shares that it gives each real finger. In a trial with the pair's 134 fingers of 2 um in rows of odd counts, each folding node carried 8 dummies, and one of them took as = 55.4 um2 and ps = 350 um, against 50.9 um2 and 319 um for the 134 drains of m2 itself. The dummies of the point drawn now sit on tail, VSS and VDD only. On tail one of them takes as = 121.6 um2 and ps = 784 um, beside the 111 um2 of tail's real diffusion (build/signoff/ota/netlists/ota.spice of `signoff run signoff/ota.toml` on the tree of ea5abc3), so the simulated tail carries its junction twice. The pending list keeps this as a tool row (rowgm:pex:dummy_diffusion), and tests/test_layout_ota.py holds the pair's dummies on tail.
 
 ## Channel
 
