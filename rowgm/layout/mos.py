@@ -63,6 +63,7 @@ class Row:
     well: tuple = None     # (net, box) for pfet rows
     fingers: dict = field(default_factory=dict)
     dummies: int = 0
+    centres: list = field(default_factory=list)  # (x, y, device) of every finger but the dummies
 
     @property
     def box(self):
@@ -335,5 +336,6 @@ def row(name, kind, islands, width, bulk, sides=None, spaced=()):
     for _, finger in gates:
         if not finger.dummy:
             counted[finger.device] = counted.get(finger.device, 0) + 1
+    centres = [(gate + finger.length // 2, width // 2, finger.device) for gate, finger in gates if not finger.dummy]
     return Row(name, kind, shapes, rails, (rail_x0, rail_x1), sides, bulk, well, counted,
-               sum(finger.dummy for _, finger in gates))
+               sum(finger.dummy for _, finger in gates), centres)

@@ -39,6 +39,12 @@ CHANNEL = ("VDD", "VSS", "INP", "vbp", "INN", "vbn", "tail", "vcn", "fa", "vcp",
 SPACED = ("fa", "fb")
 
 
+class Placed(NamedTuple):
+    device: str
+    x: int  # gate centre, nm
+    y: int
+
+
 class Planned(NamedTuple):
     name: str
     kind: str
@@ -237,6 +243,15 @@ def _blocks(point):
 
 def draw(point):
     """The whole amplifier as flat shapes."""
+    return drawing(point)[0]
+
+
+def placed(point):
+    """Every finger of the amplifier's transistors but the dummies, where it is drawn."""
+    return drawing(point)[1]
+
+
+def drawing(point):
     drawn = plan(point)
     rows = [mos.row(row.name, row.kind, row.islands, nm(row.width), row.bulk, row.sides, SPACED)
             for row in drawn.rows]
@@ -244,6 +259,7 @@ def draw(point):
     nets = circuit.nets()
     channel = Channel([net for net in CHANNEL if net in nets] + [net for net in nets if net not in CHANNEL], 0)
     top = Shapes()
+    centres = []
 
     # rows, top down, left edges on x = 0
     group = {name: well for well, names in drawn.wells.items() for name in names}
@@ -257,6 +273,7 @@ def draw(point):
         x0, y0, x1, y1 = row.box
         dx, dy = -x0, y - y1
         top.merge(row.shapes, dx, dy)
+        centres += [Placed(device, x + dx, y_centre + dy) for x, y_centre, device in row.centres]
         for net, (rail_y0, rail_y1) in row.rails.items():
             channel.connect(top, net, row.span[0] + dx, rail_y0 + dy, rail_y1 + dy)
         y = y0 + dy - ROW_GAP
@@ -281,7 +298,7 @@ def draw(point):
         y = y0 + dy - BLOCK_GAP
 
     channel.draw(top, circuit.PORTS)
-    return top
+    return top, centres
 
 
 def gds_bytes(point):
