@@ -5,8 +5,8 @@ import dataclasses
 import sys
 from pathlib import Path
 
-from . import (convert, integrator, kit, loop, netlist, passives, point as points, request as requests, resistors,
-               settling, second_look, sizing, tables, tempco, wiring)
+from . import (arrangement, convert, integrator, kit, loop, netlist, passives, point as points, request as requests,
+               resistors, settling, second_look, sizing, tables, tempco, wiring)
 from .layout import ota as layout
 from .layout.shapes import LayoutError
 
@@ -118,6 +118,26 @@ def check_wiring(args):
         return 1
     print(f"rowgm wiring: every total and listed coupling of {args.netlist} within {wiring.RELATIVE:.0%} or "
           f"{wiring.ABSOLUTE_FF:g} fF of {args.table}")
+    return 0
+
+
+def check_arrangement(args):
+    rows = arrangement.check(points.read(args.point), requests.read(args.request), args.build)
+    print(arrangement.table(rows))
+    row, axis, value = arrangement.largest(rows)
+    print(f"largest gradient offset at the input: {value:+.6f} mV, {row.name} ({row.first} {row.second}) along "
+          f"{axis}, at {arrangement.GRADIENT_MV_PER_UM * 100:g} mV per 100 um")
+    failed = [row for row in rows if not row.holds]
+    for row in failed:
+        print(f"rowgm arrangement: {row.first} and {row.second}: {row.verdict}, {row.first_fingers} and "
+              f"{row.second_fingers} fingers with centroids {float(row.dx):+.2f} nm apart in x and "
+              f"{float(row.dy):+.2f} nm in y", file=sys.stderr)
+    if failed:
+        print(f"rowgm arrangement: {len(failed)} of {len(rows)} matched pairs are not common-centroid within "
+              f"{arrangement.TOLERANCE_NM} nm", file=sys.stderr)
+        return 1
+    print(f"rowgm arrangement: every matched pair of {args.point} shares its centroid within "
+          f"{arrangement.TOLERANCE_NM} nm in both axes")
     return 0
 
 
@@ -247,6 +267,12 @@ def main(argv=None):
     action.add_argument("--netlist", default=wiring.NETLIST)
     action.add_argument("--table", default=wiring.TABLE)
     action.set_defaults(run=check_wiring)
+    step = commands.add_parser("arrangement", help="each matched pair's centroids and the offset of a threshold "
+                               "gradient from the drawn finger positions")
+    step.add_argument("--point", default="designs/ota/point.toml")
+    step.add_argument("--request", default="designs/ota.toml")
+    step.add_argument("--build", default="build")
+    step.set_defaults(run=check_arrangement)
     step = commands.add_parser("branch", help="transient of the split switched-RC branch against its predictions")
     step.add_argument("--request", default="designs/ota.toml")
     step.add_argument("--predictions", default=str(settling.PREDICTIONS))
@@ -297,6 +323,7 @@ def main(argv=None):
         return args.run(args) or 0
     except (points.PointError, resistors.ResistorError, LayoutError, requests.RequestError, kit.KitError,
             tables.TableError, integrator.IntegratorError, settling.SettlingError, loop.LoopError,
-            tempco.TempcoError, second_look.SecondLookError, convert.ConvertError, wiring.WiringError) as error:
+            tempco.TempcoError, second_look.SecondLookError, convert.ConvertError, wiring.WiringError,
+            arrangement.ArrangementError) as error:
         print(f"rowgm {args.command}: {error}", file=sys.stderr)
         return 2

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from rowgm import arrangement, kit, point as points, request as requests
+from rowgm import arrangement, circuit, cli, kit, point as points, request as requests
 from rowgm.arrangement import ArrangementError
 from rowgm.layout.ota import Placed
 
@@ -193,3 +193,71 @@ def test_an_operating_point_that_cant_be_run_fails(monkeypatch, tmp_path):
     request = requests.read(ROOT / "designs/ota.toml")
     with pytest.raises(ArrangementError, match=re.escape(f"{tmp_path / 'arrangement'}: the operating point at tt")):
         arrangement.check(POINT, request, tmp_path)
+
+
+# the command, with the placement and the gm given
+
+def symmetric_placement():
+    placed = []
+    for line, (first, second) in enumerate(circuit.MATCHED):
+        placed += block(first, second, POINT.transistors[first].fingers, y0=-10 * PITCH_Y * line)
+    return placed
+
+
+GM = {"m1": 2e-4, "m2": 2e-4, "m3a": 5e-4, "m3b": 5e-4, "m5a": 1.2e-4, "m5b": 1.2e-4}
+
+
+def command(monkeypatch, tmp_path, placed, gm=GM):
+    monkeypatch.chdir(ROOT)
+    monkeypatch.setattr(arrangement.layout, "placed", lambda point: placed)
+    monkeypatch.setattr(arrangement, "operating_gm", lambda point, request, folder: gm)
+    return cli.main(["arrangement", "--build", str(tmp_path)])
+
+
+def test_the_command_passes_a_common_centroid_placement(monkeypatch, tmp_path, capsys):
+    assert command(monkeypatch, tmp_path, symmetric_placement()) == 0
+    out = capsys.readouterr().out
+    for name, first, second in (("input pair", "m1", "m2"), ("sinks", "m3a", "m3b"), ("mirror", "m5a", "m5b")):
+        assert f"{name:10} {first} {second}" in out
+    assert out.count("holds") == 3
+    assert "largest gradient offset at the input: +0.000000 mV" in out
+
+
+def test_the_command_fails_a_pair_apart(monkeypatch, tmp_path, capsys):
+    placed = moved(symmetric_placement(), "m5b", dx=PITCH_X)
+    assert command(monkeypatch, tmp_path, placed) == 1
+    captured = capsys.readouterr()
+    # one of the mirror's 20 fingers moved by 500 nm moves its centroid by 25 nm, 0.25 uV, and 0.15 uV at the input
+    assert "largest gradient offset at the input: -0.000150 mV, mirror (m5a m5b) along x" in captured.out
+    assert "m5a and m5b: apart" in captured.err
+    assert "1 of 3 matched pairs" in captured.err
+
+
+def test_the_command_stops_on_a_bad_gm(monkeypatch, tmp_path, capsys):
+    assert command(monkeypatch, tmp_path, symmetric_placement(), dict(GM, m3a=0.0)) == 2
+    assert "m3a: gm 0.0" in capsys.readouterr().err
+
+
+def test_the_command_stops_on_a_missing_point(monkeypatch, tmp_path, capsys):
+    monkeypatch.chdir(ROOT)
+    assert cli.main(["arrangement", "--point", str(tmp_path / "absent.toml"), "--build", str(tmp_path)]) == 2
+    assert "no such design point" in capsys.readouterr().err
+
+
+# the committed point, with its tt operating point
+
+def test_the_command_judges_every_pair_of_the_committed_point(library, monkeypatch, tmp_path, capsys):
+    monkeypatch.chdir(ROOT)
+    status = cli.main(["arrangement", "--build", str(tmp_path)])
+    out = capsys.readouterr().out
+    assert status in (0, 1)
+    assert all(f"{first} {second}" in out for first, second in circuit.MATCHED)
+    assert "largest gradient offset at the input" in out
+    assert (tmp_path / "arrangement/run.log").is_file()
+
+
+@pytest.mark.xfail(strict=True, reason="rowgm:layout:arrangement, the layout on this branch is not yet "
+                   "common-centroid")
+def test_the_committed_point_is_common_centroid(library, monkeypatch, tmp_path):
+    monkeypatch.chdir(ROOT)
+    assert cli.main(["arrangement", "--build", str(tmp_path)]) == 0
