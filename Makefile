@@ -92,6 +92,7 @@ test: tables views integrator size
 	signoff run signoff/ota.toml
 	$(ROWGM) resistors
 	$(ROWGM) wiring check
+	$(ROWGM) arrangement
 	$(ROWGM) tempco
 
 clean:
