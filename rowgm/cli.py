@@ -5,8 +5,8 @@ import dataclasses
 import sys
 from pathlib import Path
 
-from . import (arrangement, convert, integrator, kit, loop, netlist, passives, point as points, request as requests,
-               resistors, settling, second_look, sizing, tables, tempco, wiring)
+from . import (arrangement, convert, gap, integrator, kit, loop, netlist, passives, point as points,
+               request as requests, resistors, settling, second_look, sizing, tables, tempco, wiring)
 from .layout import ota as layout
 from .layout.shapes import LayoutError
 
@@ -118,6 +118,26 @@ def check_wiring(args):
         return 1
     print(f"rowgm wiring: every total and listed coupling of {args.netlist} within {wiring.RELATIVE:.0%} or "
           f"{wiring.ABSOLUTE_FF:g} fF of {args.table}")
+    return 0
+
+
+def compare_gap(args):
+    points = gap.check(args.schematic, args.extracted)
+    print(gap.table(points))
+    worst = gap.largest(points)
+    print(f"largest phase margin difference: {worst.margin_difference:+.2f} deg at {worst.where}, "
+          f"{worst.schematic['phase_margin']:.2f} deg in {args.schematic} against "
+          f"{worst.extracted['phase_margin']:.2f} deg in {args.extracted}")
+    failed = [point for point in points if not point.holds]
+    for point in failed:
+        print(f"rowgm gap: {point.where}: the extraction takes {point.margin_difference:.2f} deg of phase margin "
+              f"from the schematic", file=sys.stderr)
+    if failed:
+        print(f"rowgm gap: {len(failed)} of {len(points)} points lose more than {gap.LIMIT_DEG:g} deg of phase "
+              f"margin in the extraction (rowgm architecture, Layout)", file=sys.stderr)
+        return 1
+    print(f"rowgm gap: the extraction is within {gap.LIMIT_DEG:g} deg of the schematic's phase margin at every "
+          f"point of the ac rows")
     return 0
 
 
@@ -267,6 +287,11 @@ def main(argv=None):
     action.add_argument("--netlist", default=wiring.NETLIST)
     action.add_argument("--table", default=wiring.TABLE)
     action.set_defaults(run=check_wiring)
+    step = commands.add_parser("gap", help="the extracted netlist's phase margin against the schematic's at every "
+                               "point of the ac rows")
+    step.add_argument("--extracted", default=str(gap.EXTRACTED))
+    step.add_argument("--schematic", default=str(gap.SCHEMATIC))
+    step.set_defaults(run=compare_gap)
     step = commands.add_parser("arrangement", help="each matched pair's centroids and the offset of a threshold "
                                "gradient from the drawn finger positions")
     step.add_argument("--point", default="designs/ota/point.toml")
@@ -324,6 +349,6 @@ def main(argv=None):
     except (points.PointError, resistors.ResistorError, LayoutError, requests.RequestError, kit.KitError,
             tables.TableError, integrator.IntegratorError, settling.SettlingError, loop.LoopError,
             tempco.TempcoError, second_look.SecondLookError, convert.ConvertError, wiring.WiringError,
-            arrangement.ArrangementError) as error:
+            arrangement.ArrangementError, gap.GapError) as error:
         print(f"rowgm {args.command}: {error}", file=sys.stderr)
         return 2
