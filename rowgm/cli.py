@@ -102,7 +102,9 @@ def write_wiring(args):
 
 
 def check_wiring(args):
-    rows = wiring.check(args.netlist, args.table)
+    committed = wiring.read_table(args.table)
+    fresh = wiring.read_netlist(args.netlist)
+    rows = wiring.compare(committed, fresh)
     print(wiring.table(rows))
     worst = wiring.largest(rows)
     if worst is not None:
@@ -115,9 +117,25 @@ def check_wiring(args):
         print(f"rowgm wiring: {len(failed)} of {len(rows)} figures differ from {args.table} by more than "
               f"{wiring.RELATIVE:.0%} or {wiring.ABSOLUTE_FF:g} fF; `make wiring` after a sign-off writes the "
               f"table afresh", file=sys.stderr)
+
+    budget = wiring.budget(fresh)
+    print()
+    print(wiring.budget_table(budget))
+    closest = wiring.closest(budget)
+    print(f"closest to its limit: {closest.item}, {closest.figure:.2f} fF against {closest.limit:g} fF "
+          f"({closest.share:.0%})")
+    over = [row for row in budget if not row.holds]
+    for row in over:
+        print(f"rowgm wiring: {row.item}: {row.figure:.2f} fF, where the layout budget holds it under "
+              f"{row.limit:g} fF", file=sys.stderr)
+    if over:
+        print(f"rowgm wiring: {len(over)} of {len(budget)} figures of {args.netlist} at or over the layout budget "
+              f"(rowgm architecture, Layout)", file=sys.stderr)
+
+    if failed or over:
         return 1
     print(f"rowgm wiring: every total and listed coupling of {args.netlist} within {wiring.RELATIVE:.0%} or "
-          f"{wiring.ABSOLUTE_FF:g} fF of {args.table}")
+          f"{wiring.ABSOLUTE_FF:g} fF of {args.table}, and the folding nodes under the layout budget")
     return 0
 
 

@@ -1,5 +1,5 @@
 """Wiring capacitance of each net of Magic's extracted netlist, the committed table of it, and the comparison of
-a fresh extraction with that table."""
+a fresh extraction with that table and with the layout budget."""
 
 import json
 import math
@@ -21,6 +21,13 @@ ABSOLUTE_FF = 2.0
 LARGEST = 4
 # couplings that bear on the response, listed whatever their size
 KEPT = (("INP", "fa"), ("INP", "fb"), ("INN", "fa"), ("INN", "fb"), ("fa", "fb"))
+
+# the layout budget of the rowgm architecture: each folding node's wiring and its coupling to either input, each
+# held under its limit
+FOLDING = ("fa", "fb")
+INPUTS = ("INP", "INN")
+FOLDING_LIMIT_FF = 60.0
+INPUT_LIMIT_FF = 5.0
 
 KIT = "sky130_fd_pr__"
 TERMINALS = {"transistor": 4, "capacitor": 2, "resistor": 3}
@@ -375,6 +382,47 @@ def table(rows):
     for row in rows:
         lines.append(f"{row.item:{width}} {_figure(row.committed, 12)} {_figure(row.fresh, 9)} "
                      f"{_figure(row.difference, 13, '+')} {_figure(row.bound, 8)}  {row.verdict}")
+    return "\n".join(lines)
+
+
+# the layout budget
+
+@dataclass(frozen=True)
+class Budget:
+    item: str
+    figure: float  # fF
+    limit: float
+
+    @property
+    def holds(self):
+        return self.figure < self.limit
+
+    @property
+    def share(self):
+        return self.figure / self.limit
+
+
+def budget(fresh):
+    """The folding nodes' wiring and their couplings to the inputs. Every one of those nets must be in the netlist."""
+    if missing := [name for name in FOLDING + INPUTS if name not in fresh.nets]:
+        raise WiringError(f"{fresh.source}: no net {', '.join(missing)}, which the layout budget holds")
+    rows = [Budget(f"{name} wiring", fresh.nets[name].total, FOLDING_LIMIT_FF) for name in FOLDING]
+    rows += [Budget(f"{source} to {node}", fresh.nets[source].couplings.get(node, 0.0), INPUT_LIMIT_FF)
+             for source in INPUTS for node in FOLDING]
+    return rows
+
+
+def closest(rows):
+    """The budget row closest to its limit, by its share of the limit."""
+    return max(rows, key=lambda row: row.share)
+
+
+def budget_table(rows):
+    width = max(len("budget"), *(len(row.item) for row in rows))
+    lines = [f"{'budget':{width}} {'fresh fF':>9} {'limit fF':>8}  verdict"]
+    for row in rows:
+        lines.append(f"{row.item:{width}} {_figure(row.figure, 9)} {_figure(row.limit, 8)}  "
+                     f"{'under' if row.holds else 'at or over'}")
     return "\n".join(lines)
 
 

@@ -86,23 +86,28 @@ def test_the_bounds():
     assert wiring.Row("x", 0.0, 1.9).holds and not wiring.Row("x", 0.0, 2.1).holds
 
 
-# fa 4 fF above and fb 1.5 fF below, then fa 1.5 fF below and fb 4 fF above (outside its 2 fF)
-@pytest.mark.parametrize("fresh, named, status", [("largest_fa.spice", "fa total", 0),
-                                                  ("largest_fb.spice", "fb total", 1)])
-def test_the_largest_difference_is_named(table, fresh, named, status, capsys):
+# fa 4 fF above and fb 1.5 fF below, then fa 1.5 fF below and fb 4 fF above (outside its 2 fF); fa's 100 fF is
+# over the layout budget, so the command fails on that in both
+@pytest.mark.parametrize("fresh, named, differs", [("largest_fa.spice", "fa total", False),
+                                                   ("largest_fb.spice", "fb total", True)])
+def test_the_largest_difference_is_named(table, fresh, named, differs, capsys):
     rows = wiring.check(CASES / fresh, table)
     assert wiring.largest(rows).item == named
-    assert cli.main(["wiring", "check", "--netlist", str(CASES / fresh), "--table", str(table)]) == status
+    assert cli.main(["wiring", "check", "--netlist", str(CASES / fresh), "--table", str(table)]) == 1
     out, err = capsys.readouterr()
     assert f"largest difference: {named}," in out
     assert "fa total" in out and "fb total" in out and "VSS to fa" in out
+    assert ("differ from" in err) == differs
+    assert "fa wiring: " in err and "fb wiring" not in err
 
 
-def test_the_command_passes_an_equal_netlist(table, capsys):
+def test_the_comparison_holds_a_netlist_within_the_tolerance(table, capsys):
     assert cli.main(["wiring", "check", "--netlist", str(CASES / "fa_above_inside.spice"),
-                     "--table", str(table)]) == 0
-    out = capsys.readouterr().out
-    assert "fa total" in out and "+4.90" in out and "within 5% or 2 fF" in out
+                     "--table", str(table)]) == 1
+    out, err = capsys.readouterr()
+    assert "fa total" in out and "+4.90" in out
+    assert "differ from" not in err
+    assert "fa wiring: 104.90 fF, where the layout budget holds it under 60 fF" in err
 
 
 # missing on one side
@@ -220,3 +225,140 @@ def test_the_committed_table_holds_the_model_nets():
     # the compensation node has no finger terminal, so the model can't take its wiring a terminal
     with pytest.raises(WiringError, match="net.cz has no finger terminals"):
         wiring.per_terminal(committed, ("cz",))
+
+
+# the layout budget: fa and fb under 60 fF, INP and INN under 5 fF to each
+
+COUPLINGS = {("INP", "fa"): 2.0, ("INP", "fb"): 1.0, ("INN", "fa"): 1.0, ("INN", "fb"): 2.0}
+
+
+def folding(path, fa=50.0, fb=40.0, couplings=None, rename=None):
+    """A netlist whose folding nodes carry fa and fb fF in all, of which the couplings to the inputs (in fF) are a
+    part and the rest goes to VSS; rename moves a net to another name."""
+    couplings = {**COUPLINGS, **(couplings or {})}
+    rest = {node: total - sum(value for (_, other), value in couplings.items() if other == node)
+            for node, total in (("fa", fa), ("fb", fb))}
+    lines = ["* the folding nodes and their couplings to the inputs", ".subckt cell INP INN VSS",
+             "X0 fa INP tail tail sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35",
+             "X1 fb INN tail tail sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35",
+             "X2 fa vbn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1",
+             "X3 fb vbn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1",
+             f"Cw0 fa VSS {rest['fa']!r}e-15", f"Cw1 fb VSS {rest['fb']!r}e-15", "Cw2 tail VSS 300e-15"]
+    lines += [f"Cw{index} {source} {node} {value!r}e-15"
+              for index, ((source, node), value) in enumerate(couplings.items(), 3) if value]
+    lines.append(".ends cell")
+    text = "\n".join(lines) + "\n"
+    for old, new in (rename or {}).items():
+        text = text.replace(f" {old} ", f" {new} ")
+    path.write_text(text)
+    return path
+
+
+def budget_of(path):
+    return {row.item: row for row in wiring.budget(wiring.read_netlist(path))}
+
+
+def test_the_budget_holds_a_netlist_under_it(tmp_path):
+    rows = budget_of(folding(tmp_path / "case.spice"))
+    assert list(rows) == ["fa wiring", "fb wiring", "INP to fa", "INP to fb", "INN to fa", "INN to fb"]
+    assert [row.figure for row in rows.values()] == pytest.approx([50.0, 40.0, 2.0, 1.0, 1.0, 2.0])
+    assert [row.limit for row in rows.values()] == [60.0, 60.0, 5.0, 5.0, 5.0, 5.0]
+    assert all(row.holds for row in rows.values())
+
+
+@pytest.mark.parametrize("node", ["fa", "fb"])
+@pytest.mark.parametrize("total, holds", [(59.9, True), (60.1, False)])
+def test_the_folding_limit(tmp_path, node, total, holds):
+    rows = budget_of(folding(tmp_path / "case.spice", **{node: total}))
+    assert rows[f"{node} wiring"].figure == pytest.approx(total)
+    assert {item for item, row in rows.items() if not row.holds} == (set() if holds else {f"{node} wiring"})
+
+
+@pytest.mark.parametrize("pair", list(COUPLINGS))
+@pytest.mark.parametrize("coupling, holds", [(4.9, True), (5.1, False)])
+def test_the_input_limit(tmp_path, pair, coupling, holds):
+    rows = budget_of(folding(tmp_path / "case.spice", couplings={pair: coupling}))
+    item = f"{pair[0]} to {pair[1]}"
+    assert rows[item].figure == pytest.approx(coupling)
+    assert {item for item, row in rows.items() if not row.holds} == (set() if holds else {item})
+
+
+def test_a_figure_at_its_limit_fails():
+    assert not wiring.Budget("fa wiring", 60.0, wiring.FOLDING_LIMIT_FF).holds
+    assert not wiring.Budget("INP to fa", 5.0, wiring.INPUT_LIMIT_FF).holds
+    assert wiring.Budget("INP to fa", 4.999, wiring.INPUT_LIMIT_FF).holds
+
+
+def test_an_input_without_a_coupling_reads_zero(tmp_path):
+    rows = budget_of(folding(tmp_path / "case.spice", couplings={("INP", "fb"): 0.0}))
+    assert rows["INP to fb"].figure == 0.0 and rows["INP to fb"].holds
+
+
+@pytest.fixture
+def budget_table(tmp_path, monkeypatch):
+    """The table of the in-budget case, written by the command."""
+    monkeypatch.chdir(tmp_path)
+    folding(tmp_path / "budget.spice")
+    assert cli.main(["wiring", "write", "--netlist", "budget.spice", "--output", "wiring.toml"]) == 0
+    return tmp_path / "wiring.toml"
+
+
+def check(netlist, table):
+    return cli.main(["wiring", "check", "--netlist", str(netlist), "--table", str(table)])
+
+
+def test_the_command_passes_a_netlist_within_the_table_and_the_budget(budget_table, tmp_path, capsys):
+    assert check(tmp_path / "budget.spice", budget_table) == 0
+    out = capsys.readouterr().out
+    first, second = out.split("\n\n")
+    assert first.startswith("item ") and "fa total" in first
+    assert second.startswith("budget ") and "INN to fb" in second
+    assert "fa wiring 50.00 60.00 under".split() in [line.split() for line in second.splitlines()]
+    assert "within 5% or 2 fF" in out and "under the layout budget" in out
+
+
+@pytest.mark.parametrize("change, item", [({"fb": 60.1}, "fb wiring"),
+                                          ({"couplings": {("INN", "fb"): 5.1}}, "INN to fb")])
+def test_the_command_fails_a_netlist_over_the_budget(budget_table, tmp_path, change, item, capsys):
+    # the table is written afresh, so that only the budget can fail
+    netlist = folding(tmp_path / "budget.spice", **change)
+    assert cli.main(["wiring", "write", "--netlist", "budget.spice", "--output", str(budget_table)]) == 0
+    capsys.readouterr()
+    assert check(netlist, budget_table) == 1
+    out, err = capsys.readouterr()
+    assert "differ from" not in err
+    assert f"rowgm wiring: {item}: " in err and "1 of 6 figures" in err
+    assert item in out.split("\n\n")[1]
+
+
+def test_the_command_judges_the_budget_after_a_comparison_that_fails(budget_table, tmp_path, capsys):
+    assert check(folding(tmp_path / "over.spice", fa=60.1), budget_table) == 1
+    err = capsys.readouterr().err
+    assert "fa total: outside" in err and "fa wiring: 60.10 fF" in err
+
+
+# the figure closest to its limit, by its share, in both orders
+@pytest.mark.parametrize("change, named", [
+    ({"fa": 58.0, "fb": 55.0}, "fa wiring"),
+    ({"fa": 55.0, "fb": 58.0}, "fb wiring"),
+    ({"fa": 54.0, "couplings": {("INN", "fb"): 4.75}}, "INN to fb"),
+    ({"fa": 57.6, "couplings": {("INN", "fb"): 4.5}}, "fa wiring"),
+    ({"couplings": {("INP", "fa"): 4.8, ("INN", "fa"): 4.6}}, "INP to fa"),
+    ({"couplings": {("INP", "fa"): 4.6, ("INN", "fa"): 4.8}}, "INN to fa"),
+])
+def test_the_closest_to_its_limit_is_named(budget_table, tmp_path, change, named, capsys):
+    netlist = folding(tmp_path / "case.spice", **change)
+    assert wiring.closest(wiring.budget(wiring.read_netlist(netlist))).item == named
+    check(netlist, budget_table)
+    assert f"closest to its limit: {named}," in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("net", ["fa", "fb", "INP", "INN"])
+def test_a_net_of_the_budget_missing(budget_table, tmp_path, net, capsys):
+    netlist = folding(tmp_path / "case.spice", rename={net: "spare"})
+    with pytest.raises(WiringError, match=f"case.spice: no net {net}, which the layout budget holds"):
+        wiring.budget(wiring.read_netlist(netlist))
+    assert check(netlist, budget_table) == 2
+    out, err = capsys.readouterr()
+    assert f"{net} total" in out
+    assert f"no net {net}, which the layout budget holds" in err
