@@ -90,8 +90,10 @@ sampling-noise: $(INTEGRATOR)
 test: tables views integrator size
 	$(VENV)/bin/python -m pytest -q
 	signoff run signoff/ota.toml
+	signoff sim signoff/ota.toml ac --schematic
 	$(ROWGM) resistors
 	$(ROWGM) wiring check
+	$(ROWGM) gap
 	$(ROWGM) arrangement
 	$(ROWGM) tempco
 
