@@ -175,12 +175,13 @@ def _mirror(point, biases, widths, table_of, diode, copies):
 
 
 def _count(total, per_finger, name):
-    """The nearest count, at least one. A device of a matched pair takes the nearest even count, because an odd
-    count leaves a finger at a row's end with its drain outward, and the dummy there then sits on the drain."""
+    """The nearest count, at least one. A device of a matched pair takes the nearest multiple of four, because its
+    block is drawn in groups of four fingers in ABBA order, and fingers beyond whole groups move the device off
+    the block's centroid."""
     if not (per_finger > 0 and math.isfinite(per_finger)):
         raise ConvertError(f"{name}: a finger at the new width carries {per_finger!r} A at the present bias")
     if any(name in pair for pair in circuit.MATCHED):
-        return max(2, 2 * round(total / per_finger / 2))
+        return max(4, 4 * round(total / per_finger / 4))
     return max(1, round(total / per_finger))
 
 

@@ -256,8 +256,6 @@ def test_the_command_judges_every_pair_of_the_committed_point(library, monkeypat
     assert (tmp_path / "arrangement/run.log").is_file()
 
 
-@pytest.mark.xfail(strict=True, reason="rowgm:layout:arrangement, the layout on this branch is not yet "
-                   "common-centroid")
 def test_the_committed_point_is_common_centroid(library, monkeypatch, tmp_path):
     monkeypatch.chdir(ROOT)
     assert cli.main(["arrangement", "--build", str(tmp_path)]) == 0

@@ -73,8 +73,8 @@ def test_a_count_just_either_side_of_a_half(total, expected):
     assert convert._count(total, 1.0, "m7") == expected
 
 
-@pytest.mark.parametrize("total, expected", [(58.9, 58), (59.1, 60), (0.4, 2)])
-def test_a_matched_device_takes_the_nearest_even_count(total, expected):
+@pytest.mark.parametrize("total, expected", [(133.9, 132), (134.1, 136), (61.9, 60), (62.1, 64), (0.4, 4)])
+def test_a_matched_device_takes_the_nearest_multiple_of_four(total, expected):
     assert convert._count(total, 1.0, "m3a") == expected
 
 

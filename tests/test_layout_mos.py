@@ -46,22 +46,6 @@ def test_rails_one_a_net():
         assert above[0] - below[1] >= 140
 
 
-def test_interdigitated_pair_with_tied_dummies():
-    drawn = mos.interdigitated(("a", 4, "da", "ga"), ("b", 4, "db", "gb"), "s", 350)
-    assert [finger.device for finger in drawn if not finger.dummy] == list("aabbbbaa")
-    ends = [drawn[0], drawn[-1]]
-    assert all(finger.dummy and finger.gate == finger.left == finger.right for finger in ends)
-    row = mos.row("pair", "pfet", [drawn], 1000, "s")
-    assert row.fingers == {"a": 4, "b": 4} and row.dummies == 2
-
-
-def test_odd_counts_keep_every_finger():
-    drawn = mos.interdigitated(("a", 5, "da", "ga"), ("b", 3, "db", "gb"), "s", 500)
-    counted = [finger.device for finger in drawn if not finger.dummy]
-    assert counted.count("a") == 5 and counted.count("b") == 3
-    mos.row("pair", "nfet", [drawn], 1000, "VSS")
-
-
 def test_pfet_length_just_under_the_least():
     with pytest.raises(LayoutError, match="345 nm"):
         mos.row("p", "pfet", [mos.fingers("m", 1, "d", "g", "s", 345)], 1000, "s")
@@ -127,3 +111,69 @@ def test_a_spaced_net_leaves_a_free_slot_outside_its_rail():
     assert plain.rails["d"] == spaced.rails["d"]
     assert spaced.rails["g"][0] - plain.rails["g"][0] == mos.RAIL_PITCH
     assert plain.rails["g"][0] - plain.rails["d"][1] == mos.RULE["m1.2"]
+
+
+def pair_fingers():
+    unit = [mos.Finger("a", "ga", "s", "da", 350), mos.Finger("a", "ga", "da", "s", 350),
+            mos.Finger("b", "gb", "s", "db", 350), mos.Finger("b", "gb", "db", "s", 350)]
+    return [mos.dummy("s", 350)] + unit + [mos.dummy("s", 350)]
+
+
+def test_a_flipped_row_is_the_mirror_of_the_plain_one():
+    sides = {"da": "top", "db": "top", "ga": "bottom", "gb": "bottom"}
+    plain = mos.row("p", "pfet", [pair_fingers()], 2000, "s", sides)
+    flipped = mos.row("p", "pfet", [pair_fingers()], 2000, "s", sides, flip=True)
+    for layer, boxes in plain.shapes.boxes.items():
+        assert sorted(flipped.shapes.boxes[layer]) == sorted((x0, 2000 - y1, x1, 2000 - y0) for x0, y0, x1, y1 in boxes)
+    assert all(flipped.rails[net][1] < 0 for net in ("da", "db")) and flipped.rails["s"][0] > 2000
+    assert flipped.well[1][1] == 2000 - plain.well[1][3]
+    assert [(x, y) for x, y, _ in flipped.centres] == [(x, y) for x, y, _ in plain.centres]
+
+
+def test_asked_rail_order_with_free_slots():
+    sides = {"da": "top", "db": "top", "ga": "bottom", "gb": "bottom"}
+    row = mos.row("p", "pfet", [pair_fingers()], 2000, "s", sides, order={"top": ["db", None, None, "da"]})
+    assert row.rails["da"][0] - row.rails["db"][0] == 3 * mos.RAIL_PITCH
+
+
+def test_an_asked_rail_on_the_wrong_side_is_refused():
+    sides = {"da": "top", "db": "top", "ga": "bottom", "gb": "bottom"}
+    with pytest.raises(LayoutError, match="ga"):
+        mos.row("p", "pfet", [pair_fingers()], 2000, "s", sides, order={"top": ["ga"]})
+
+
+def test_one_contact_a_column_nearest_its_rail():
+    sides = {"d": "top", "g": "bottom"}
+    fingers = [mos.fingers("m", 2, "d", "g", "VSS", 500)]
+    half = mos.row("n", "nfet", fingers, 2000, "VSS", sides)
+    one = mos.row("n", "nfet", fingers, 2000, "VSS", sides, contacts="one")
+    columns = 3
+    assert len(one.shapes.boxes["licon"]) == len(half.shapes.boxes["licon"]) - columns * 2
+    drain = [box for box in one.shapes.boxes["licon"] if box[1] > 1000]
+    source = [box for box in one.shapes.boxes["licon"] if 0 < box[3] <= 1000]
+    assert len(drain) == 1 and len(source) == 2
+    with pytest.raises(LayoutError, match="contacts"):
+        mos.row("n", "nfet", fingers, 2000, "VSS", sides, contacts="all")
+
+
+def test_a_column_railed_away_from_its_gates_is_narrowed():
+    sides = {"da": "top", "db": "top", "ga": "bottom", "gb": "bottom", "s": "bottom"}
+    columns, gates, _ = mos._place([pair_fingers()], sides)
+    plain, _, _ = mos._place([pair_fingers()])
+    narrow = mos._column_width()
+    drains = [index for index, (_, net) in enumerate(columns) if net in ("da", "db")]
+    for index in drains:
+        gap = gates[index][0] - (gates[index - 1][0] + gates[index - 1][1].length)
+        assert gap == narrow
+    assert columns[-1][0] < plain[-1][0]
+    assert narrow < mos._column_width(350)
+
+
+def test_a_rail_ends_at_its_nets_last_stripe():
+    island = mos.fingers("near", 1, "d", "g", "VSS", 500)
+    far = mos.fingers("far", 4, "e", "h", "VSS", 500)
+    row = mos.row("n", "nfet", [island, far], 1000, "VSS")
+    assert row.rails["d"][2] < row.rails["e"][2]
+    assert row.rails["VSS"][2] == row.span[1]
+    ends = [box[2] for box in row.shapes.boxes["met1"]]
+    assert row.rails["d"][2] in ends

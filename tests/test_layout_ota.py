@@ -67,7 +67,8 @@ def test_every_pin_labelled_on_metal_in_the_top_cell(design, tmp_path):
 
 def test_a_device_left_out_of_the_rows_is_refused(design, monkeypatch):
     single = ota.Plan.single
-    monkeypatch.setattr(ota.Plan, "single", lambda plan, name, well=None: None if name == "m7" else single(plan, name, well))
+    monkeypatch.setattr(ota.Plan, "single",
+                        lambda plan, name, well=None, **kw: None if name == "m7" else single(plan, name, well, **kw))
     with pytest.raises(LayoutError, match="m7"):
         ota.plan(design)
 
@@ -81,12 +82,15 @@ def test_a_port_under_a_via_pad_is_refused():
 
 
 def test_channel_holds_every_net_once():
-    assert sorted(ota.CHANNEL) == sorted(circuit.nets())
+    assert sorted(net for net in ota.CHANNEL if net is not None) == sorted(circuit.nets())
 
 
 def test_folding_nodes_apart_in_the_channel():
     assert abs(ota.CHANNEL.index("fa") - ota.CHANNEL.index("fb")) > 1
     assert abs(ota.CHANNEL.index("oa") - ota.CHANNEL.index("ob")) > 1
+    for node in ("fa", "fb"):
+        beside = ota.CHANNEL[max(0, ota.CHANNEL.index(node) - 2):ota.CHANNEL.index(node) + 3]
+        assert not {"INP", "INN", "PD", "pdb"} & set(beside)
 
 
 def test_library_stamp_is_fixed(design):
@@ -98,44 +102,126 @@ def test_library_stamp_is_fixed(design):
 def test_a_well_split_by_another_row_is_refused(design, monkeypatch):
     add = ota.Plan.add
 
-    def moved(plan, name, kind, bulk, islands, well, width, sides=None):
-        # the m7 row drawn inside the VDD well's run of rows
+    def moved(plan, name, kind, bulk, islands, well, width, sides=None, **placing):
+        # the m7 row drawn inside the mirror well's run of rows
         if name == "m8_0":
             add(plan, "m7_early", "nfet", "VSS", [plan.fingers("m7")], None, plan.point.transistors["m7"].width)
-        add(plan, name, kind, bulk, islands, well, width, sides)
+        add(plan, name, kind, bulk, islands, well, width, sides, **placing)
 
     monkeypatch.setattr(ota.Plan, "add", moved)
-    with pytest.raises(LayoutError, match="well vdd are not consecutive"):
+    with pytest.raises(LayoutError, match="well mirror are not consecutive"):
         ota.plan(design)
 
 
 def test_a_pfet_row_without_a_well_is_refused(design, monkeypatch):
     single = ota.Plan.single
     monkeypatch.setattr(ota.Plan, "single",
-                        lambda plan, name, well=None: single(plan, name, None if name == "m8" else well))
+                        lambda plan, name, well=None, **kw: single(plan, name, None if name == "m8" else well, **kw))
     with pytest.raises(LayoutError, match="m8_0.* belong to no well"):
         ota.plan(design)
 
 
-def test_pair_gates_beside_the_other_drain(design):
-    """Each input's rail sits on the side of the other device's drain, so that the wiring couples INP to fa and
-    INN to fb, which adds to the pair's own signal, and not INP to fb, which opposes it."""
-    planned = ota.plan(design)
-    pair = [row.sides for row in planned.rows if row.name.startswith("m1m2")]
-    assert pair and all(sides == {"fb": "top", "fa": "bottom", "INP": "bottom", "INN": "top"} for sides in pair)
-    mirror = [row.sides for row in planned.rows if row.name.startswith("m5am5b")]
-    assert mirror and all("oa" not in sides for sides in mirror)
+def test_no_input_rail_beside_a_folding_node(design):
+    """In the pair's rows the drains are railed on one side of the diffusion and the gates on the other."""
+    rows = [row for row in ota.plan(design).rows if row.name.startswith("m1m2")]
+    assert rows
+    for row in rows:
+        assert {row.sides[net] for net in ("fa", "fb")} == {"top"}
+        assert {row.sides[net] for net in ("INP", "INN")} == {"bottom"}
+    for row in ota.plan(design).rows:
+        sides = row.sides or {}
+        for node in ("fa", "fb"):
+            if node in sides:
+                assert all(sides.get(net) != sides[node] for net in ("INP", "INN")), row.name
+
+
+def drawn_rows(design, prefix):
+    return [mos.row(row.name, row.kind, row.islands, ota.nm(row.width), row.bulk, row.sides, ota.SPACED, row.order,
+                    row.flip, row.contacts) for row in ota.plan(design).rows if row.name.startswith(prefix)]
 
 
 def test_folding_nodes_spaced_in_their_rows(design):
-    rows = [mos.row(row.name, row.kind, row.islands, ota.nm(row.width), row.bulk, row.sides, ota.SPACED)
-            for row in ota.plan(design).rows if row.name.startswith(("m1m2", "m3am3b"))]
-    for row in rows:
+    for row in drawn_rows(design, ("m1m2", "m3am3b")):
         for net in ("fa", "fb"):
-            low, high = row.rails[net]
-            for other, (other_low, other_high) in row.rails.items():
+            low, high, _ = row.rails[net]
+            for other, (other_low, other_high, _) in row.rails.items():
                 if other != net:
                     assert other_low - high >= mos.RAIL_PITCH or low - other_high >= mos.RAIL_PITCH, (row.name, other)
+
+
+def test_rows_of_a_pair_share_their_drain_rails(design):
+    _, _, railed = ota.drawing(design)
+    for prefix, pairs in (("m1m2", 3), ("m3am3b", 2), ("m5am5b", 1)):
+        for node in {"m1m2": ("fa", "fb"), "m3am3b": ("fa", "fb"), "m5am5b": ("pa", "pb")}[prefix]:
+            levels = {(y0, y1) for row, net, y0, y1 in railed if row.startswith(prefix) and net == node}
+            assert len(levels) == pairs, (prefix, node)
+
+
+def test_rails_that_do_not_meet_are_refused(design, monkeypatch):
+    add = ota.Plan.add
+
+    def shifted(plan, name, kind, bulk, islands, well, width, sides=None, **placing):
+        if name == "m3am3b_1":
+            placing["order"] = {"top": ["fb", None, "fa"]}
+        add(plan, name, kind, bulk, islands, well, width, sides, **placing)
+
+    monkeypatch.setattr(ota.Plan, "add", shifted)
+    with pytest.raises(LayoutError, match="m3am3b_1 and m3am3b_0 don't meet"):
+        ota.draw(design)
+
+
+def test_matched_blocks_hold_whole_groups_of_four(design):
+    for prefix, first, second in (("m1m2", "m1", "m2"), ("m3am3b", "m3a", "m3b"), ("m5am5b", "m5a", "m5b")):
+        rows = [row for row in ota.plan(design).rows if row.name.startswith(prefix)]
+        assert len(rows) % 2 == 0
+        for row in rows:
+            devices = [finger.device for island in row.islands for finger in island if not finger.dummy]
+            assert len(devices) % 8 == 0 and devices.count(first) == devices.count(second), row.name
+            # every group of four units reads ABBA or BAAB
+            units = devices[::2]
+            for index in range(0, len(units), 4):
+                group = units[index:index + 4]
+                assert group[0] == group[3] != group[1] == group[2]
+
+
+def test_matched_devices_share_the_centroid(design):
+    placed = ota.placed(design)
+    for first, second in circuit.MATCHED:
+        centres = {name: [(finger.x, finger.y) for finger in placed if finger.device == name] for name in (first, second)}
+        assert len(centres[first]) == design.transistors[first].fingers
+        for axis in (0, 1):
+            assert sum(point[axis] for point in centres[first]) * len(centres[second]) == \
+                sum(point[axis] for point in centres[second]) * len(centres[first])
+
+
+def test_fingers_beyond_whole_groups_are_drawn_off_the_centroid(design):
+    """A count that is not a multiple of four is drawn, its extra fingers in the last row, and no longer holds the
+    centroid, which the arrangement check then reports."""
+    odd = dataclasses.replace(design, transistors={
+        name: dataclasses.replace(transistor, fingers=134) if name in ("m1", "m2") else transistor
+        for name, transistor in design.transistors.items()})
+    placed = ota.placed(odd)
+    xs = {name: [finger.x for finger in placed if finger.device == name] for name in ("m1", "m2")}
+    assert len(xs["m1"]) == len(xs["m2"]) == 134
+    assert sum(xs["m1"]) != sum(xs["m2"])
+
+
+def test_unequal_matched_counts_are_refused(design):
+    unequal = dataclasses.replace(design, transistors={
+        name: dataclasses.replace(transistor, fingers=64) if name == "m3a" else transistor
+        for name, transistor in design.transistors.items()})
+    with pytest.raises(LayoutError, match="m3a and m3b.*64 and 60"):
+        ota.plan(unequal)
+
+
+def test_a_device_longer_than_a_row_is_cut_into_islands(design):
+    long = dataclasses.replace(design, transistors={
+        name: dataclasses.replace(transistor, fingers=80) if name == "mcnd" else transistor
+        for name, transistor in design.transistors.items()})
+    rows = [row for row in ota.plan(long).rows if row.name.startswith("nbias")]
+    pieces = [island for row in rows for island in row.islands if island[0].device == "mcnd"]
+    assert len(pieces) > 1 and sum(len(piece) for piece in pieces) == 80
+    assert all(ota._island_length(piece) <= ota.ROW_TARGET for piece in pieces)
 
 
 def test_packed_rows_split_by_width(design):
@@ -148,12 +234,6 @@ def test_packed_rows_split_by_width(design):
     assert sorted(set(widths.values())) == [1.0, 2.0]
     assert placed[2.0] == {"mbpd", "mcn"}
     assert len(set(widths)) == len(rows)
-
-
-@pytest.mark.parametrize("count, parts, expected", [(134, 5, [28, 28, 26, 26, 26]), (135, 5, [28, 28, 26, 26, 27]),
-                                                    (3, 2, [2, 1])])
-def test_matched_rows_split_in_whole_pairs(count, parts, expected):
-    assert ota._split_in_pairs(count, parts) == expected
 
 
 def test_pair_dummies_tie_to_the_common_source(design):

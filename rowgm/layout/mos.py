@@ -56,7 +56,7 @@ class Row:
     name: str
     kind: str
     shapes: Shapes
-    rails: dict            # net -> (y0, y1)
+    rails: dict            # net -> (y0, y1, x1), each from the row's left end
     span: tuple            # x0, x1 that every rail covers
     sides: dict            # net -> top or bottom
     bulk: str
@@ -64,6 +64,8 @@ class Row:
     fingers: dict = field(default_factory=dict)
     dummies: int = 0
     centres: list = field(default_factory=list)  # (x, y, device) of every finger but the dummies
+    stripes: list = field(default_factory=list)  # li1 stripes to the rails: (x0, x1, y0, y1, net)
+    flipped: bool = False
 
     @property
     def box(self):
@@ -84,38 +86,6 @@ def fingers(device, count, drain, gate, source, length):
 
 def dummy(net, length, device="dummy"):
     return Finger(device, net, net, net, length, dummy=True)
-
-
-def interdigitated(first, second, source, length, dummies=True):
-    """Two devices with a common source, in pairs of fingers that share a drain, in ABBA order.
-
-    first and second are (device, fingers, drain, gate). A device with an odd count puts its last finger at an end
-    of the row, and the dummy at that end is tied to its drain.
-    """
-    (name_a, count_a, drain_a, gate_a), (name_b, count_b, drain_b, gate_b) = first, second
-    pairs = {"a": count_a // 2, "b": count_b // 2}
-    unit = {"a": [Finger(name_a, gate_a, source, drain_a, length), Finger(name_a, gate_a, drain_a, source, length)],
-            "b": [Finger(name_b, gate_b, source, drain_b, length), Finger(name_b, gate_b, drain_b, source, length)]}
-    order, pattern = [], "abba"
-    index = 0
-    while pairs["a"] or pairs["b"]:
-        pick = pattern[index % 4]
-        if not pairs[pick]:
-            pick = "b" if pick == "a" else "a"
-        order.append(pick)
-        pairs[pick] -= 1
-        index += 1
-
-    drawn = []
-    if count_a % 2:
-        drawn.append(Finger(name_a, gate_a, drain_a, source, length))
-    for pick in order:
-        drawn.extend(unit[pick])
-    if count_b % 2:
-        drawn.append(Finger(name_b, gate_b, source, drain_b, length))
-    if dummies and drawn:
-        drawn = [dummy(drawn[0].left, length, name_a)] + drawn + [dummy(drawn[-1].right, length, name_b)]
-    return drawn
 
 
 def _column_width(*lengths):
@@ -162,23 +132,30 @@ def _check(kind, islands, width):
                                   f"{before.right} and {after.left}")
 
 
-def _place(islands):
-    """Column centres (x, net) and fingers (x, finger) of every island, and the islands' diffusion spans."""
+def _place(islands, sides=None):
+    """Column centres (x, net) and fingers (x, finger) of every island, and the islands' diffusion spans.
+
+    Where sides are given, a column between two fingers whose gate stripes leave on the other side from its own
+    stripe takes the least width that its contacts need, because no gate stripe runs beside its stripe."""
     columns, gates, spans = [], [], []
     x = 0
+
+    def between(first, second):
+        if sides is not None and sides[first.right] not in (sides[first.gate], sides[second.gate]):
+            return _column_width()
+        return _column_width(first.length, second.length)
+
     for island in islands:
         if not island:
             continue
         left = x
         centre = left + END_CONTACT
         for index, finger in enumerate(island):
-            before = _column_width(finger.length) if index == 0 else _column_width(island[index - 1].length,
-                                                                                   finger.length)
+            before = _column_width(finger.length) if index == 0 else between(island[index - 1], finger)
             columns.append((centre, finger.left))
             gate = centre + before // 2
             gates.append((gate, finger))
-            after = _column_width(finger.length) if index == len(island) - 1 else _column_width(
-                finger.length, island[index + 1].length)
+            after = _column_width(finger.length) if index == len(island) - 1 else between(finger, island[index + 1])
             centre = gate + finger.length + after // 2
         columns.append((centre, island[-1].right))
         right = centre + END_CONTACT
@@ -211,15 +188,21 @@ def _tap_distance(kind, padded):
     return least
 
 
-def row(name, kind, islands, width, bulk, sides=None, spaced=()):
+def row(name, kind, islands, width, bulk, sides=None, spaced=(), order=None, flip=False, contacts="half"):
     """Draw a row. islands are lists of Finger, each a run of shared diffusion; width is one finger's, in nm.
 
-    A net in spaced has an empty rail slot outside its rail, so that the next rail out sits a pitch further."""
+    A net in spaced has an empty rail slot outside its rail, so that the next rail out sits a pitch further. order
+    gives a side's rails from the diffusion outwards, None for a free slot; nets that it leaves out follow. A flipped
+    row is drawn mirrored about its diffusion's centre line, its top rails below and its tap above. Each rail runs
+    from the row's left end to its net's last stripe, and the bulk's rail the whole row under the tap. A column is
+    contacted on the half of the diffusion towards its rail, or with contacts="one" by the one contact nearest its
+    rail."""
     islands = [list(island) for island in islands if island]
     _check(kind, islands, width)
     sides = _assign_sides(islands, bulk, sides)
+    given = order
     shapes = Shapes()
-    columns, gates, spans = _place(islands)
+    columns, gates, spans = _place(islands, sides)
     x0, x1 = spans[0][0], spans[-1][1]
 
     # rails, one slot per net and side, the tap's outermost below
@@ -237,6 +220,13 @@ def row(name, kind, islands, width, bulk, sides=None, spaced=()):
             if net in spaced:
                 spread.append(None)
         order[side] = spread
+        asked = (given or {}).get(side)
+        if asked is not None:
+            unknown = [net for net in asked if net is not None and net not in order[side]]
+            if unknown:
+                raise LayoutError(f"{name}: rails {', '.join(unknown)} are asked for on the {side} but no column "
+                                  f"or gate of the row is railed there")
+            order[side] = list(asked) + [net for net in order[side] if net is not None and net not in asked]
     padded = {side: any(sides[finger.gate] == side for _, finger in gates) for side in SIDES}
     centre_of_slot = [RAIL_START + RAIL_WIDTH // 2 + slot * RAIL_PITCH for slot in range(64)]
     least_tap = _tap_distance(kind, padded["bottom"])
@@ -254,28 +244,41 @@ def row(name, kind, islands, width, bulk, sides=None, spaced=()):
     for net, reach in distance.items():
         centre = _outward(sides[net], width, reach)
         rails[net] = (centre - RAIL_WIDTH // 2, centre + RAIL_WIDTH // 2)
-        shapes.add("met1", rail_x0, rails[net][0], rail_x1, rails[net][1])
+    ends = {bulk: rail_x1}
+    stripes = []
 
     def stripe(x_left, net, y_from):
         """A li1 stripe from y_from to the net's rail, with its mcon there unless the rail is the tap's."""
         side = sides[net]
         centre = _outward(side, width, distance[net])
         far = centre + CONTACT // 2 if side == "top" else centre - CONTACT // 2
+        stripes.append((x_left, x_left + CONTACT, min(y_from, far), max(y_from, far), net))
         shapes.add("li", x_left, y_from, x_left + CONTACT, far)
+        ends[net] = max(ends.get(net, rail_x0), x_left + CONTACT + RAIL_OVERHANG)
         if net != bulk:
             shapes.add("mcon", x_left, centre - CONTACT // 2, x_left + CONTACT, centre + CONTACT // 2)
 
     # diffusion and source/drain columns
+    # contacts only towards the column's own rail, so that the li1 of a source and a drain, and of a drain and
+    # the gates beside it, run side by side for part of the finger width only
     count = (width - 2 * RULE["licon.5c"] + RULE["licon.2"]) // (2 * CONTACT)
     first = snap_down((width - (2 * count - 1) * CONTACT) // 2)
-    low, high = first - RULE["li.5"], first + (2 * count - 1) * CONTACT + RULE["li.5"]
+    starts = [first + index * 2 * CONTACT for index in range(count)]
+    if contacts == "one":
+        near = {"top": starts[-1:], "bottom": starts[:1]}
+    elif contacts == "half":
+        near = {"top": [y for y in starts if 2 * y + CONTACT >= width] or starts,
+                "bottom": [y for y in starts if 2 * y + CONTACT <= width] or starts}
+    else:
+        raise LayoutError(f"{name}: contacts must be half or one, not {contacts!r}")
     for left, right in spans:
         shapes.add("diff", left, 0, right, width)
     for centre, net in columns:
-        for index in range(count):
-            y = first + index * 2 * CONTACT
+        used = near[sides[net]]
+        for y in used:
             shapes.add("licon", centre - CONTACT // 2, y, centre + CONTACT // 2, y + CONTACT)
-        stripe(centre - CONTACT // 2, net, low if sides[net] == "top" else high)
+        reach = min(used) - RULE["li.5"] if sides[net] == "top" else max(used) + CONTACT + RULE["li.5"]
+        stripe(centre - CONTACT // 2, net, reach)
 
     # gates, each with its own poly contact
     for gate, finger in gates:
@@ -322,7 +325,7 @@ def row(name, kind, islands, width, bulk, sides=None, spaced=()):
                x1 + RULE["nsd.5b"], tap_centre + TAP_HALF + RULE["nsd.5b"])
     lvtn = RULE["lvtn.4b"]
     shapes.add("lvtn", x0 - lvtn, -lvtn, x1 + lvtn, width + lvtn)
-    well = None
+    box = None
     if kind == "pfet":
         around = lvtn + RULE["lvtn.10"]
         box = (min(x0 - around, x0 - RULE["difftap.10"]),
@@ -330,6 +333,19 @@ def row(name, kind, islands, width, bulk, sides=None, spaced=()):
                max(x1 + around, x1 + RULE["difftap.10"]),
                width + around)
         shapes.add("nwell", *box)
+
+    for net, (y0, y1) in rails.items():
+        shapes.add("met1", rail_x0, y0, ends[net], y1)
+    rails = {net: (y0, y1, ends[net]) for net, (y0, y1) in rails.items()}
+
+    well = None
+    if flip:
+        shapes = shapes.mirrored(width)
+        rails = {net: (width - y1, width - y0, end) for net, (y0, y1, end) in rails.items()}
+        stripes = [(left, right, width - y1, width - y0, net) for left, right, y0, y1, net in stripes]
+        if box is not None:
+            box = (box[0], width - box[3], box[2], width - box[1])
+    if box is not None:
         well = (bulk, box)
 
     counted = {}
@@ -338,4 +354,4 @@ def row(name, kind, islands, width, bulk, sides=None, spaced=()):
             counted[finger.device] = counted.get(finger.device, 0) + 1
     centres = [(gate + finger.length // 2, width // 2, finger.device) for gate, finger in gates if not finger.dummy]
     return Row(name, kind, shapes, rails, (rail_x0, rail_x1), sides, bulk, well, counted,
-               sum(finger.dummy for _, finger in gates), centres)
+               sum(finger.dummy for _, finger in gates), centres, stripes, flip)

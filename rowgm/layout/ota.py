@@ -32,11 +32,15 @@ VIA_END = RULE["via.5a"]
 
 # tracks from the rows outwards; nodes that carry the signal sit between quiet ones, and the folding nodes,
 # which swing in opposite phase, never side by side
-CHANNEL = ("VDD", "VSS", "INP", "vbp", "INN", "vbn", "tail", "vcn", "fa", "vcp", "fb", "pdb", "oa", "PD", "ob",
-           "IBIAS", "OUT", "cz", "pa", "pb")
+CHANNEL = ("fa", None, "VSS", None, "fb", None, "VDD", "oa", "vbn", "ob", "vcn", "pa", "vbp", "pb", "vcp", "tail",
+           "pdb", "OUT", "PD", "cz", "INP", "IBIAS", "INN")
 
 # the folding nodes carry the signal to the second stage at the folding pole, so their rails keep a free slot
-SPACED = ("fa", "fb")
+SPACED = ("fa", "fb", "oa", "ob")
+
+# the first stage's fingers carry under 1 uA each, so their columns take one contact, nearest the rail, and the
+# li1 of a drain runs beside the gates and the sources for a contact's length only
+QUIET = "one"
 
 
 class Placed(NamedTuple):
@@ -52,6 +56,11 @@ class Planned(NamedTuple):
     islands: list
     sides: dict
     width: float  # of a finger, um
+    flip: bool = False
+    order: dict = None
+    shares: bool = False  # its drain rails are those of the row above
+    offset: int = 0  # nm, from the left edge of its block's diffusion
+    contacts: str = "half"
 
 
 class Plan:
@@ -69,32 +78,68 @@ class Plan:
         return mos.fingers(name, count, device.drain, device.gate, device.source, nm(transistor.length))
 
     def matched(self, first, second, well=None):
+        """Two devices with a common source as one common-centroid block, in an even number of rows. Each row
+        holds whole groups of four units of two fingers in ABBA order, so that both devices share its centre, and
+        each pair of rows faces across the drain rails that it shares, the upper row flipped. The two rows of a
+        pair are alike, so that their drain columns meet as one li1 strap across the rails, and the next pair has
+        the devices swapped. Fingers beyond whole groups go to the last row, which then no longer holds the
+        centroid."""
         a, b = circuit.BY_NAME[first], circuit.BY_NAME[second]
         if a.source != b.source or a.bulk != b.bulk or a.kind != b.kind:
             raise LayoutError(f"{first} and {second} need one source, bulk and kind to be interdigitated")
-        count_a = self.point.transistors[first].fingers
-        count_b = self.point.transistors[second].fingers
+        count = self.point.transistors[first].fingers
+        if count != self.point.transistors[second].fingers:
+            raise LayoutError(f"{first} and {second} are matched but have {count} and "
+                              f"{self.point.transistors[second].fingers} fingers, so they can't share a centroid")
         length = nm(self.point.transistors[first].length)
         if length != nm(self.point.transistors[second].length):
             raise LayoutError(f"{first} and {second} are matched but differ in length")
-        rows = 1
-        while True:
-            split_a, split_b = _split_in_pairs(count_a, rows), _split_in_pairs(count_b, rows)
-            drawn = [mos.interdigitated((first, na, a.drain, a.gate), (second, nb, b.drain, b.gate), a.source, length)
-                     for na, nb in zip(split_a, split_b)]
-            if max(_island_length(island) for island in drawn) <= ROW_TARGET or rows >= max(count_a, count_b):
-                break
-            rows += 1
-        # drains on opposite sides, so that their rails don't run side by side; two gate nets each beside the
-        # other device's drain
-        sides = {a.drain: "top", b.drain: "bottom"}
-        if a.gate != b.gate:
-            sides.update({a.gate: "bottom", b.gate: "top"})
         width = self.point.transistors[first].width
-        for index, island in enumerate(drawn):
-            self.add(f"{first}{second}_{index}", a.kind, a.bulk, [island], well, width, sides)
+        if width != self.point.transistors[second].width:
+            raise LayoutError(f"{first} and {second} are matched but differ in finger width")
 
-    def single(self, name, well=None):
+        unit = {"a": [mos.Finger(first, a.gate, a.source, a.drain, length),
+                      mos.Finger(first, a.gate, a.drain, a.source, length)],
+                "b": [mos.Finger(second, b.gate, b.source, b.drain, length),
+                      mos.Finger(second, b.gate, b.drain, b.source, length)]}
+        # drains face each other across the rails between a pair of rows; gates, source and tap face outwards
+        sides = {a.drain: "top", b.drain: "top", a.gate: "bottom", b.gate: "bottom", a.source: "bottom"}
+        groups, left = divmod(count, 4)
+        rows = 2
+        while True:
+            picks = [["a", "b", "b", "a"] * part if index // 2 % 2 == 0 else ["b", "a", "a", "b"] * part
+                     for index, part in enumerate(_split(groups, rows))]
+            picks[-1] += ["a", "b"] * (left // 2)
+            drawn = []
+            for index, row in enumerate(picks):
+                fingers = [finger for pick in row for finger in unit[pick]]
+                if left % 2 and index == rows - 1:
+                    fingers = ([mos.Finger(first, a.gate, a.drain, a.source, length)] + fingers
+                               + [mos.Finger(second, b.gate, b.source, b.drain, length)])
+                if not fingers:
+                    raise LayoutError(f"{first} and {second}: {count} fingers leave a row of the block empty")
+                drawn.append([mos.dummy(fingers[0].left, length, first)] + fingers
+                             + [mos.dummy(fingers[-1].right, length, second)])
+            if max(_island_length(island, sides) for island in drawn) <= ROW_TARGET or rows >= groups:
+                break
+            rows += 2
+
+        upper = {"top": [a.drain, None, None, b.drain]}
+        lower = {"top": [b.drain, None, None, a.drain]}
+        offsets = [0] * rows
+        for top in range(0, rows, 2):
+            if _stripes_meet(drawn[top], drawn[top + 1], 0, 0, sides):
+                offsets[top + 1] = _finger_pitch(length)
+                if _stripes_meet(drawn[top], drawn[top + 1], 0, offsets[top + 1], sides):
+                    raise LayoutError(f"{first} and {second}: no shift keeps the drain stripes of rows {top} and "
+                                      f"{top + 1} apart")
+        for index, island in enumerate(drawn):
+            self.add(f"{first}{second}_{index}", a.kind, a.bulk, [island], well, width, sides,
+                     flip=index % 2 == 0, order=upper if index % 2 == 0 else lower, shares=index % 2 == 1,
+                     offset=offsets[index], contacts=QUIET)
+
+    def single(self, name, well=None, contacts="half"):
+        """One device in rows of at most the target length, each pair of rows facing across their drain rail."""
         device = circuit.BY_NAME[name]
         count = self.point.transistors[name].fingers
         rows = 1
@@ -104,12 +149,17 @@ class Plan:
                 break
             rows += 1
         width = self.point.transistors[name].width
+        sides = {device.drain: "top", device.gate: "bottom", device.source: "bottom"}
         for index, island in enumerate(islands):
-            self.add(f"{name}_{index}", device.kind, device.bulk, [island], well, width)
+            paired = rows > 1 and not (index == rows - 1 and rows % 2)
+            self.add(f"{name}_{index}", device.kind, device.bulk, [island], well, width, sides,
+                     flip=paired and index % 2 == 0, shares=paired and index % 2 == 1, contacts=contacts)
 
-    def packed(self, names, label, well=None):
-        """Small devices of one kind and bulk, an island each, packed into rows up to the target length. A row
-        draws one finger width, so devices of another width start rows of their own."""
+    def packed(self, names, label, well=None, contacts="half"):
+        """Small devices of one kind and bulk, an island each, packed into rows up to the target length. A device
+        longer than a row is cut into islands that fit. A row draws one finger width, so devices of another width
+        start rows of their own. Each rail starts at the row's left end, so the devices on signal nets come
+        first."""
         kinds = {(circuit.BY_NAME[name].kind, circuit.BY_NAME[name].bulk) for name in names}
         if len(kinds) != 1:
             raise LayoutError(f"{label}: {', '.join(names)} differ in kind or bulk and can't share a row")
@@ -118,20 +168,26 @@ class Plan:
         index = 0
         for width in widths:
             current, length = [], 0
+            islands = []
             for name in (name for name in names if self.point.transistors[name].width == width):
-                island = self.fingers(name)
+                count = self.point.transistors[name].fingers
+                parts = 1
+                while _island_length(self.fingers(name, -(-count // parts))) > ROW_TARGET and parts < count:
+                    parts += 1
+                islands += [self.fingers(name, part) for part in _split(count, parts)]
+            for island in islands:
                 size = _island_length(island)
                 if current and length + RULE["difftap.3"] + size > ROW_TARGET:
-                    self.add(f"{label}_{index}", kind, bulk, current, well, width)
+                    self.add(f"{label}_{index}", kind, bulk, current, well, width, contacts=contacts)
                     current, length, index = [], 0, index + 1
                 current.append(island)
                 length += size + (RULE["difftap.3"] if len(current) > 1 else 0)
             if current:
-                self.add(f"{label}_{index}", kind, bulk, current, well, width)
+                self.add(f"{label}_{index}", kind, bulk, current, well, width, contacts=contacts)
                 index += 1
 
-    def add(self, name, kind, bulk, islands, well, width, sides=None):
-        self.rows.append(Planned(name, kind, bulk, islands, sides, width))
+    def add(self, name, kind, bulk, islands, well, width, sides=None, **placing):
+        self.rows.append(Planned(name, kind, bulk, islands, sides, width, **placing))
         if well is not None:
             self.wells.setdefault(well, []).append(name)
 
@@ -140,37 +196,49 @@ def _split(count, parts):
     return [count // parts + (1 if index < count % parts else 0) for index in range(parts)]
 
 
-def _split_in_pairs(count, parts):
-    """Whole pairs of fingers a row, and an odd finger in the last row only. A row of whole pairs begins and ends
-    on the common source, so its dummies tie to the source: a dummy tied to a drain puts its diffusion on that
-    drain, and Magic gives such a dummy, whose source and drain are one node, the node's whole diffusion area and
-    perimeter a second time (55.4 um2 and 350 um on fa, with the pair's 134 fingers of 2 um in rows of odd
-    counts)."""
-    found = [2 * pairs for pairs in _split(count // 2, parts)]
-    found[-1] += count % 2
-    return found
+def _finger_pitch(length):
+    return mos._column_width(length, length) + length
 
 
-def _island_length(island):
-    _, _, spans = mos._place([island])
+def _stripes_meet(upper, lower, upper_x0, lower_x0, sides):
+    """Whether a column railed on the facing side of one row comes within li spacing of such a column of another
+    net in the other row, once the rows' diffusions start at upper_x0 and lower_x0."""
+    def columns(island, x0):
+        found, _, _ = mos._place([island], sides)
+        return [(x0 + centre, net) for centre, net in found if sides[net] == "top"]
+    least = mos.CONTACT + RULE["li.3"]
+    return any(net != other and abs(x - other_x) < least
+               for x, net in columns(upper, upper_x0) for other_x, other in columns(lower, lower_x0))
+
+
+def _island_length(island, sides=None):
+    _, _, spans = mos._place([island], sides)
     return spans[-1][1] - spans[0][0]
 
 
 def plan(point):
+    """Rows by signal flow, top down: the bias pfets and the tail over the pair, the pair over its sinks and
+    cascodes, the second stage's driver under the cascodes and over the mirror, the mirror over the output
+    stage's source, and the bias nfets last, over the resistor and the capacitor."""
     drawn = Plan(point)
+    drawn.packed(["minvn", "moffbn", "mcnd", "moffcn", "mref", "mbp", "mcp"], "nbias")
+
+    drawn.packed(["minvp", "msw", "moffbp", "mcpd", "moffcp", "mbpd", "mcn"], "pbias", well="vdd")
+    drawn.single("mtail", well="vdd")
+    drawn.packed(["mofffa", "mofffb", "mofftail"], "pulls", well="vdd")
+
     drawn.matched("m1", "m2", well="pair")
 
-    drawn.single("mtail", well="vdd")
-    drawn.matched("m5a", "m5b", well="vdd")
-    drawn.packed(["m6a", "m6b"], "m6", well="vdd")
-    drawn.packed(["minvp", "msw", "mbpd", "moffbp", "mcn", "mcpd", "moffcp", "moffoa", "moffout", "mofftail",
-                  "mofffa", "mofffb", "moffpa"], "pbias", well="vdd")
-    drawn.single("m8", well="vdd")
-
     drawn.matched("m3a", "m3b")
-    drawn.packed(["m4a", "m4b"], "m4")
-    drawn.packed(["minvn", "mref", "moffbn", "mbp", "mcnd", "moffcn", "mcp", "moffob", "moffpb"], "nbias")
+    drawn.single("m4a", contacts=QUIET)
+    drawn.packed(["m4b", "moffob", "moffpb"], "m4b", contacts=QUIET)
     drawn.single("m7")
+
+    drawn.single("m6b", well="mirror", contacts=QUIET)
+    drawn.single("m6a", well="mirror", contacts=QUIET)
+    drawn.matched("m5a", "m5b", well="mirror")
+    drawn.packed(["moffoa", "moffpa", "moffout"], "mirror_pulls", well="mirror")
+    drawn.single("m8", well="mirror")
 
     placed = {finger.device for row in drawn.rows for island in row.islands for finger in island
               if not finger.dummy}
@@ -197,7 +265,8 @@ class Channel:
     def __init__(self, nets, right):
         self.x = {}
         for index, net in enumerate(nets):
-            self.x[net] = right - CHANNEL_GAP - TRACK_WIDTH // 2 - index * TRACK_PITCH
+            if net is not None:
+                self.x[net] = right - CHANNEL_GAP - TRACK_WIDTH // 2 - index * TRACK_PITCH
         self.reach = {}
 
     def connect(self, shapes, net, x_start, y0, y1):
@@ -252,34 +321,68 @@ def placed(point):
 
 
 def drawing(point):
+    """The shapes, the fingers' centres, and every row's rails where they are placed: (row, net, y0, y1)."""
     drawn = plan(point)
-    rows = [mos.row(row.name, row.kind, row.islands, nm(row.width), row.bulk, row.sides, SPACED)
-            for row in drawn.rows]
+    rows = [mos.row(row.name, row.kind, row.islands, nm(row.width), row.bulk, row.sides, SPACED, row.order, row.flip,
+                    row.contacts) for row in drawn.rows]
     blocks = _blocks(point)
     nets = circuit.nets()
-    channel = Channel([net for net in CHANNEL if net in nets] + [net for net in nets if net not in CHANNEL], 0)
     top = Shapes()
     centres = []
 
-    # rows, top down, left edges on x = 0
+    # rows, top down; a row that shares drain rails sits where its rails meet those of the row above
     group = {name: well for well, names in drawn.wells.items() for name in names}
     y = 0
-    wells = {}
+    placed = []
     before = None
-    for row in rows:
-        if before is not None and group.get(row.name) != group.get(before):
-            y -= GROUP_GAP - ROW_GAP
-        before = row.name
+    for planned, row in zip(drawn.rows, rows):
         x0, y0, x1, y1 = row.box
+        dx = planned.offset
+        if planned.shares:
+            above, above_dy = placed[-1][1], placed[-1][3]
+            facing = [net for net, side in row.sides.items() if side == "top" and net != row.bulk]
+            if not facing or any(above.sides.get(net) != "top" for net in facing):
+                raise LayoutError(f"{planned.name} shares no drain rail with {above.name}")
+            moves = {above.rails[net][0] + above_dy - row.rails[net][0] for net in facing}
+            moves |= {above.rails[net][1] + above_dy - row.rails[net][1] for net in facing}
+            if len(moves) != 1:
+                raise LayoutError(f"the rails of {planned.name} and {above.name} don't meet")
+            dy = moves.pop()
+        else:
+            if before is not None and group.get(planned.name) != group.get(before):
+                y -= GROUP_GAP - ROW_GAP
+            dy = y - y1
+        before = planned.name
+        placed.append((planned, row, dx, dy))
+        y = min(y, y0 + dy - ROW_GAP)
+
+    # resistor and capacitor below the rows
+    y -= BLOCK_GAP - ROW_GAP
+    below = []
+    for block, ports in blocks:
+        x0, y0, x1, y1 = block.box
         dx, dy = -x0, y - y1
+        below.append((block, ports, dx, dy))
+        y = y0 + dy - BLOCK_GAP
+
+    left = min([row.box[0] + dx for _, row, dx, _ in placed] + [block.box[0] + dx for block, _, dx, _ in below])
+    channel = Channel([net for net in CHANNEL if net is None or net in nets] + [net for net in nets if net not in CHANNEL],
+                      left)
+
+    wells = {}
+    joined = set()
+    railed = []
+    for planned, row, dx, dy in placed:
         top.merge(row.shapes, dx, dy)
         centres += [Placed(device, x + dx, y_centre + dy) for x, y_centre, device in row.centres]
-        for net, (rail_y0, rail_y1) in row.rails.items():
-            channel.connect(top, net, row.span[0] + dx, rail_y0 + dy, rail_y1 + dy)
-        y = y0 + dy - ROW_GAP
+        for net, (rail_y0, rail_y1, _) in row.rails.items():
+            railed.append((planned.name, net, rail_y0 + dy, rail_y1 + dy))
+            if (net, rail_y0 + dy) not in joined:
+                joined.add((net, rail_y0 + dy))
+                channel.connect(top, net, row.span[0] + dx, rail_y0 + dy, rail_y1 + dy)
         if row.well is not None:
             well_x0, well_y0, well_x1, well_y1 = row.well[1]
-            wells[row.name] = (well_x0 + dx, well_y0 + dy, well_x1 + dx, well_y1 + dy)
+            wells[planned.name] = (well_x0 + dx, well_y0 + dy, well_x1 + dx, well_y1 + dy)
 
     # one well a group, the gaps between its rows filled
     for names in drawn.wells.values():
@@ -287,18 +390,13 @@ def drawing(point):
         top.add("nwell", min(box[0] for box in boxes), min(box[1] for box in boxes),
                 max(box[2] for box in boxes), max(box[3] for box in boxes))
 
-    # resistor and capacitor below the rows
-    y -= BLOCK_GAP - ROW_GAP
-    for block, nets in blocks:
-        x0, y0, x1, y1 = block.box
-        dx, dy = -x0, y - y1
+    for block, ports, dx, dy in below:
         top.merge(block.shapes, dx, dy)
         for port, (port_x0, port_y0, _, port_y1) in block.ports.items():
-            channel.connect(top, nets[port], port_x0 + dx, port_y0 + dy, port_y1 + dy)
-        y = y0 + dy - BLOCK_GAP
+            channel.connect(top, ports[port], port_x0 + dx, port_y0 + dy, port_y1 + dy)
 
     channel.draw(top, circuit.PORTS)
-    return top, centres
+    return top, centres, railed
 
 
 def gds_bytes(point):

@@ -44,6 +44,17 @@ class Shapes:
             moved = None if box is None else (box[0] + dx, box[1] + dy, box[2] + dx, box[3] + dy)
             self.label(metal, text, x + dx, y + dy, moved)
 
+    def mirrored(self, axis2):
+        """A copy mirrored about the line y = axis2 / 2."""
+        copy = Shapes()
+        for layer, items in self.boxes.items():
+            for x0, y0, x1, y1 in items:
+                copy.add(layer, x0, axis2 - y1, x1, axis2 - y0)
+        for metal, text, x, y, box in self.labels:
+            moved = None if box is None else (box[0], axis2 - box[3], box[2], axis2 - box[1])
+            copy.label(metal, text, x, axis2 - y, moved)
+        return copy
+
     def bbox(self, layers=None):
         boxes = [box for layer, items in self.boxes.items() if layers is None or layer in layers for box in items]
         if not boxes:
