@@ -82,7 +82,7 @@ DEVICES = (
 
 BY_NAME = {device.name: device for device in DEVICES}
 
-# pairs drawn interdigitated; m5a takes its gate through m6a's drain, so the mirror has no diode of its own
+# pairs drawn as common-centroid blocks; m5a takes its gate through m6a's drain, so the mirror has no diode of its own
 MATCHED = (("m1", "m2"), ("m3a", "m3b"), ("m5a", "m5b"))
 
 

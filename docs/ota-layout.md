@@ -1,29 +1,52 @@
 # Amplifier layout
 
-`rowgm views` draws the amplifier from designs/ota/point.toml as one flat cell, ota, in build/gds/ota.gds. The transistors are placed in horizontal rows stacked in one column. A routing channel of vertical met2 tracks, one a net, runs along the left side of the rows, and the nulling resistor and the compensation capacitor sit below the last row. Every pin is a met2 label with a pin shape at the top end of its track.
+`rowgm views` draws the amplifier from designs/ota/point.toml as one flat cell, ota, in build/gds/ota.gds. The transistors are placed in horizontal rows stacked in one column in the order of the signal, from the bias lines and the tail at the top through the input pair, its sinks and cascodes, the second stage's driver and the mirror to the second stage's source and the compensation capacitor at the bottom. A routing channel of vertical met2 tracks, one a net, runs along the left side of the rows. Every pin is a met2 label with a pin shape at the top end of its track.
+
+## Placement
+
+| group, top down | rows | devices | finger width | well |
+|---|---|---|---|---|
+| bias nfets | 2 | minvn, moffbn, mcnd, moffcn (1 um); mref, mbp, mcp (2 um) | 1 and 2 um | substrate |
+| bias pfets and tail | 4 | minvp, msw, moffbp, mcpd, moffcp (1 um); mbpd, mcn (2 um); mtail (2 um); mofffa, mofffb, mofftail (1 um) | 1 and 2 um | n-well tied to VDD |
+| input pair | 6 | m1 and m2, one common-centroid block | 2 um | own n-well, tied to tail |
+| sinks and cascodes | 7 | m3a and m3b, one common-centroid block in 4 rows; m4a; m4b with moffob and moffpb; m7 | 2 um, 1 um for the cascodes' row | substrate, tapped to VSS |
+| mirror and second-stage source | 8 | m6b; m6a; m5a and m5b, one common-centroid block in 2 rows; moffoa, moffpa, moffout; m8 in 3 rows | 1 um, 2 um for m8 | n-well tied to VDD |
+
+The folding nodes join the pair's drains to the sinks' drains and the cascodes' sources, so the pair sits directly over the sinks and the cascodes, with the pull-ups of fa and fb (mofffa, mofffb) in the row just above the pair. The cascodes' drains oa and ob meet the mirror's cascodes in the next group, and m7, whose gate is ob, sits between them. m8 and Cc, both on OUT, close the column, with Rz between m8 and Cc. The bias lines and the power-down devices are in the top two groups, away from the signal path, and reach the rest through their tracks.
+
+Rows of one group are placed 0.4 um apart and groups 1.3 um apart, so that two wells of different nets clear each other by more than the 1.27 um that unmerged wells need. The wells of the rows in one group are merged into one rectangle.
 
 ## Rows
 
-A row is a run of fingers of one device type and one finger width with shared source and drain diffusion. Every finger has its own poly contact just off the diffusion, and every source or drain column has a li1 stripe to its net's met1 rail. Rails run the full length of the row, above and below the diffusion, one a net. The tap runs under the outermost rail below, which is the bulk net's. Rows are cut at 50 um of diffusion, so the large devices take several rows. A row of small devices holds one finger width, so the bias and power-down devices at 1 um and those of a 2 um family take rows of their own.
+A row is a run of fingers of one device type and one finger width with shared source and drain diffusion. Every finger has its own poly contact just off the diffusion, and every source or drain column has a li1 stripe to its net's met1 rail, one rail a net and side. Each rail runs from the row's left end, where it meets its track, to its net's last stripe, so that in a row of several devices a net's rail is only as long as the devices that use it, and the devices on signal nets are placed first. The bulk's rail runs the whole row over the tap, which is the outermost rail on the gate side. A row is cut at 50 um of diffusion, so large devices take several rows, and a small device that would not fit is cut into islands.
 
-| rows | devices | finger width | well |
-|---|---|---|---|
-| 5 | m1 and m2, interdigitated with a dummy at each end | 2 um | own n-well, tied to tail |
-| 1 | mtail | 2 um | shared n-well, tied to VDD |
-| 2 | m5a and m5b, interdigitated with dummies | 1 um | shared n-well |
-| 1 | m6a, m6b | 1 um | shared n-well |
-| 2 | minvp, msw, moffbp, mcpd, moffcp, moffoa, moffout, mofftail, mofffa, mofffb, moffpa (1 um); mbpd, mcn (2 um) | 1 and 2 um | shared n-well |
-| 3 | m8 | 2 um | shared n-well |
-| 4 | m3a and m3b, interdigitated with dummies | 2 um | substrate, tapped to VSS |
-| 1 | m4a, m4b | 1 um | substrate |
-| 2 | minvn, moffbn, mcnd, moffcn, moffob, moffpb (1 um); mref, mbp, mcp (2 um) | 1 and 2 um | substrate |
-| 1 | m7 | 2 um | substrate |
+Drains are railed on one side of the diffusion and gates, sources and the tap on the other. Rows come in pairs that face each other across their drain rails: the upper row is drawn flipped, and the lower one is placed so that its drain rails are those of the upper row. The drain rails of a pair of rows are therefore drawn once for both, and the gate rails face away from them. In the pair's and the sinks' blocks fa and fb sit at the two ends of the space between the facing rows, three rail pitches apart, and wherever fa, fb, oa or ob is railed its rail keeps a free slot outside it.
 
-The matched pairs (m1 and m2, m3a and m3b, m5a and m5b) are interdigitated in pairs of fingers in ABBA order. Each end of such a row has a dummy whose gate, source and drain are all on one net, so that LVS drops it. Every row of a matched pair but the last holds whole pairs of fingers of each device, and an odd finger goes to the last row only, so that a row begins and ends on the common source and its dummies tie to the source (tail in the pair's rows, VSS and VDD in the sinks' and the mirror's). A dummy tied to a drain would sit on a folding node, and Magic gives a dummy whose source and drain are one node that node's whole diffusion area and perimeter a second time (see Finger widths). The two drains of a pair are railed on opposite sides of the row, because the first layout put both drain rails of the pair and of the sinks side by side, and the folding nodes, which swing in opposite phase, coupled through 114 fF.
+A column is contacted only on the half of the diffusion towards its rail. In the rows of the first stage and the mirror (the pair, the sinks, m4a, m4b, m6a, m6b and the mirror's block), whose fingers carry under 1 uA, a column takes the one contact nearest its rail, so that a drain's li1 runs beside the gates and the sources for one contact's length only. A drain column whose stripe leaves on the other side from both gates beside it takes the least width that its contact needs (0.28 um), because no gate stripe runs beside it, so the pair's drain columns are 0.28 um wide and its source columns 0.38 um. Magic extracts each finger's drain and source area and perimeter, which the schematic's instances leave out, so the narrower drains carry less junction: fa has 57.1 um2 of drain and source diffusion, against 70.3 um2 with 0.38 um drains (Trials).
 
-Each input's rail sits on the side of the other device's drain: in the pair's rows fb and INN are railed above the diffusion and fa and INP below, so that the wiring couples INP to fa and INN to fb. A rise at INP lowers m1's current into fb, and wiring from INP to fb carries the opposite sign into fb, a feedforward path that adds a right-half-plane zero; wiring from INP to fa carries the sign of m2's own current. In the sink rows and the pair's rows the folding nodes' rails keep a free slot on their outer side, so that the next rail sits one more pitch away. With the sized point of 93a2255 (designs/ota/sized/point.toml at 54d59a8) drawn on a copy of commit 54d59a8, where INP's rail lay next to fb's, `signoff sim signoff/ota.toml ac --corner ff` read a phase margin of 56.2 degrees at ff and 50.1 degrees at ff, 85 C, 1.14 V, against 80.9 and 72.4 degrees on the schematic (the same command with --schematic). ngspice runs of the ac bench at ff on edited copies of that extracted netlist gave 74.7 degrees with every wiring capacitance removed, 75.5 with only those on fb removed, and 65.9 with only the 118 fF between INP and fb removed; the drain junctions (ad, as, pd and ps of every finger, which the schematic's instances leave out) took 3.9 degrees. With the inputs' rails swapped, the same command read 62.3 and 55.2 degrees, INP to fb falling to 18 fF; with the free slots, 64.2 and 57.0 degrees, the wiring from fb to VSS falling from 179 to 120 fF and from INN to fb from 102 to 61 fF.
+### Matched blocks
 
-The wells of the rows in one group are merged into one rectangle. Rows of one group are placed 0.4 um apart, and the three groups (the pair's well, the VDD well and the substrate) 1.3 um apart, so that the pair's well clears the VDD well by more than the 1.27 um that unmerged wells need.
+The matched pairs (m1 and m2, m3a and m3b, m5a and m5b) are each drawn as one common-centroid block. A block holds groups of four units, each unit two fingers that share a drain, in ABBA order, so that within a row both devices have the row's centre as their centroid. The rows of a block come in facing pairs, and the two rows of a pair hold the same sequence, so that a drain column of one meets the same net's column of the other as one li1 strap across the drain rails. The next pair of rows has the devices swapped (BAAB). Every row holds as many fingers of one device as of the other, so both devices share the block's centroid in both axes. Each end of a row has a dummy tied to the common source (tail, VSS or VDD), whose gate, source and drain are on one net, so that LVS drops it.
+
+A block therefore wants finger counts that are a multiple of four, and `rowgm convert` gives matched devices such counts. Fingers beyond whole groups go to the last row, a unit of each device for two extra fingers and a single finger of each at the row's ends, with a dummy on its drain, for an odd count, and that row no longer holds the centroid; `rowgm views` draws such a point, and `rowgm arrangement` fails it. Two matched devices with unequal counts, lengths or widths are refused.
+
+| block | fingers a side | rows | fingers a row with dummies | sequence |
+|---|---|---|---|---|
+| m1, m2 | 132 | 6 | 50, 50, 50, 42, 42, 42 | ABBA, ABBA, BAAB, BAAB, ABBA, ABBA |
+| m3a, m3b | 60 | 4 | 34, 34, 34, 26 | ABBA, ABBA, BAAB, BAAB |
+| m5a, m5b | 20 | 2 | 26, 18 | ABBA |
+
+### Arrangement check
+
+The kit's Monte Carlo draws each instance's mismatch independently and models no gradient, so the offset row's 40 samples cannot tell a common-centroid block from a plain row. `rowgm arrangement`, which the test command runs after the sign-off, judges the arrangement from the fingers as drawn (`rowgm.layout.ota.placed`): each device's centroid is the mean of its gate centres, and a pair passes when the two centroids are within 1 nm in both axes. It also gives the threshold offset that a linear gradient of 1 mV per 100 um along x, and then along y, would cause between the two devices, and refers the sinks' and the mirror's to the input through gm over gm1 at the tt operating point of the schematic.
+
+| pair | centroid apart, x / y (nm) | gradient offset at the input, x / y (mV) | gm over gm1 | before, x / y (nm) |
+|---|---|---|---|---|
+| m1, m2 | 0 / 0 | 0 / 0 | 1 | 65.37 / 0 |
+| m3a, m3b | 0 / 0 | 0 / 0 | 2.646 | 170.67 / 0 |
+| m5a, m5b | 0 / 0 | 0 / 0 | 0.608 | 512.00 / 0 |
+
+The figures are from `rowgm arrangement` on the tree of 54e0030, and those before from the same command at c115c25, on the one-column layout with interdigitated rows, where a gradient of 1 mV per 100 um gave 0.0045 mV at the input, from the sinks along x. The sized point of designs/ota/sized/ has 319, 95 and 105 fingers a side, so its blocks are drawn with the extra fingers in their last rows: `rowgm arrangement --point designs/ota/sized/point.toml` at 54e0030 fails all three pairs, with centroids 132.38, 594.95 and 195.43 nm apart in x and at most 0.0110 mV at the input, from the sinks.
 
 ## Finger widths
 
@@ -33,11 +56,11 @@ The hand-sized point was redrawn with the input pair, the vbn and vbp families a
 
     rowgm convert --point tests/cases/convert/hand_1um.toml --width m1=2 --width m3a=2 --width m8=2 --width m7=2 --load designs/integrator/load.toml --output designs/ota/point.toml
 
-at ea5abc3. `rowgm convert` runs an operating point of the point's schematic at tt (the ac bench's dc point, OUT at VDD/2 through the bench's dc feedback and IBIAS through the benches' pfet mirror) and solves each moved device's fingers from the tt table at its new width, at its present current and terminal voltages. A diode's count is tried within 25 % of the count that keeps its VGS, each copy is solved at the VGS that the diode's count then gives, and the counts whose currents stray least from the present ones are kept, because rounding the diode alone put mcp's 6 fingers at 2 of 2 um, 19 % under its current. A device of a matched pair takes the nearest even count, so that its rows hold whole pairs. The command then runs the operating point of the new point and prints every device's current before and after. The point's load section comes from the integrator's load view of the new point (`rowgm integrator` on it), taken as the sizing takes it.
+at ea5abc3, and again at 54e0030, where a matched device takes a multiple of four fingers. `rowgm convert` runs an operating point of the point's schematic at tt (the ac bench's dc point, OUT at VDD/2 through the bench's dc feedback and IBIAS through the benches' pfet mirror) and solves each moved device's fingers from the tt table at its new width, at its present current and terminal voltages. A diode's count is tried within 25 % of the count that keeps its VGS, each copy is solved at the VGS that the diode's count then gives, and the counts whose currents stray least from the present ones are kept, because rounding the diode alone put mcp's 6 fingers at 2 of 2 um, 19 % under its current. A device of a matched pair takes the nearest multiple of four, so that its block holds whole ABBA groups (Matched blocks); at ea5abc3 it took the nearest even count, and the pair had 134 fingers a side. The command then runs the operating point of the new point and prints every device's current before and after. The point's load section comes from the integrator's load view of the new point (`rowgm integrator` on it), taken as the sizing takes it.
 
 | device | fingers at 1 um | fingers now | width now (um) | current at 1 um (uA) | current now (uA) |
 |---|---|---|---|---|---|
-| m1, m2 | 256 | 134 | 2 | 10.59, 10.64 | 10.56, 10.60 |
+| m1, m2 | 256 | 132 | 2 | 10.59, 10.64 | 10.56, 10.60 |
 | m3a, m3b | 120 | 60 | 2 | 22.74, 22.72 | 22.93, 22.92 |
 | mref | 24 | 12 | 2 | 4.882 | 4.884 |
 | mbp | 12 | 6 | 2 | 2.618 | 2.611 |
@@ -45,14 +68,14 @@ at ea5abc3. `rowgm convert` runs an operating point of the point's schematic at 
 | mtail | 48 | 32 | 2 | 21.23 | 21.16 |
 | mbpd, mcn | 6 | 4 | 2 | 2.618, 2.484 | 2.611, 2.480 |
 | m8, m7 | 132, 60 | 88, 27 | 2 | 58.62 | 58.43 |
-| m4, m5, m6 (each side) | 20 | 20 | 1 | 12.10, 12.14 | 12.32, 12.36 |
+| m4, m5, m6 (each side) | 20 | 20 | 1 | 12.10, 12.14 | 12.33, 12.36 |
 
-The currents are from the two operating points of that command. Every current is within 2 % of its value at 1 um, the folding branches rising by 1.9 % because the sinks rose and the pair fell. The widths follow from what a finger carries at each width. At VDS = 0.5 V and VGS of 0.2 to 0.6 V at tt, a pfet finger at L = 0.35 um carries 0.96 to 0.98 times as much a micron at 2 um as at 1 um and 0.67 to 0.95 times at 4 um, a pfet at L = 1 um 0.54 to 0.84 times at 2 um and 0.34 to 0.72 at 4 um, and an nfet at L = 0.5 or 1 um 1.10 to 1.37 times at 2 and 4 um (lookups in the tt tables of `rowgm tables` at ea5abc3). A pair at 4 um therefore needs 1.6 times the width of the 1 um pair at the same current and gm/ID, and adds that much junction to the folding nodes, while at 2 um it keeps the width. Trials of other widths, each converted the same way on copies of the working tree before ea5abc3 with its layout code, where every matched count came out even (and with the 1 um point's load section, which the ac bench does not read) and run with `signoff sim signoff/ota.toml ac` and the same command with --schematic, gave these figures over every point of the ac rows.
+The currents are from the two operating points of that command at 54e0030. Every current is within 2 % of its value at 1 um, the folding branches rising by 1.9 % because the sinks rose and the pair fell. The widths follow from what a finger carries at each width. At VDS = 0.5 V and VGS of 0.2 to 0.6 V at tt, a pfet finger at L = 0.35 um carries 0.96 to 0.98 times as much a micron at 2 um as at 1 um and 0.67 to 0.95 times at 4 um, a pfet at L = 1 um 0.54 to 0.84 times at 2 um and 0.34 to 0.72 at 4 um, and an nfet at L = 0.5 or 1 um 1.10 to 1.37 times at 2 and 4 um (lookups in the tt tables of `rowgm tables` at ea5abc3). A pair at 4 um therefore needs 1.6 times the width of the 1 um pair at the same current and gm/ID, and adds that much junction to the folding nodes, while at 2 um it keeps the width. Trials of other widths, each converted the same way on copies of the working tree before ea5abc3 with its layout code, where every matched count came out even (and with the 1 um point's load section, which the ac bench does not read) and run with `signoff sim signoff/ota.toml ac` and the same command with --schematic, gave these figures over every point of the ac rows.
 
 | widths (um): pair, vbn family, vbp family, m7 | least extracted phase margin (deg) | largest loss to the extraction (deg) | offset sigma by hand at tt (mV) |
 |---|---|---|---|
 | 1, 1, 1, 1 (the point of 0f7b208) | 73.68 | 10.81 | 2.81 |
-| 2, 2, 2, 2 (the point drawn now) | 75.26 | 8.19 | 2.86 |
+| 2, 2, 2, 2 (the point of ea5abc3) | 75.26 | 8.19 | 2.86 |
 | 2, 2, 2, 2, sinks at 59 fingers | 74.66 | 9.05 | 2.84 |
 | 2, 4, 2, 1 | 75.57 | 7.54 | 3.11 |
 | 2, 4, 2, 2 | 75.75 | 7.33 | 3.11 |
@@ -60,56 +83,96 @@ The currents are from the two operating points of that command. Every current is
 
 The first row is from `make test` at 0f7b208 and `signoff sim signoff/ota.toml ac --schematic` on the same tree. The offset sigma by hand is what `rowgm convert` prints: sqrt(2) times each matched device's VGS sigma from the passives table at its own finger width and gm/ID, the sinks and the mirror referred to the input through their gm over gm1, at the operating point of the schematic. The sinks at 4 um gain about half a degree, and their area falls to two thirds at the same current, which raises the offset by hand from 2.86 to 3.11 mV. The offset row is missed already, so the sinks stay at 2 um, where the offset by hand keeps its value at 1 um. With 59 fingers each, the sinks' last row ends on a drain and its dummy sits on a folding node, which cost 0.6 degrees.
 
-Magic's extraction, as the sign-off runs it, gives every dummy (a transistor whose gate, source and drain are one node) the whole source and drain area and perimeter of that node once more, beside the shares that it gives each real finger. In a trial with the pair's 134 fingers of 2 um in rows of odd counts, each folding node carried 8 dummies, and one of them took as = 55.4 um2 and ps = 350 um, against 50.9 um2 and 319 um for the 134 drains of m2 itself. The dummies of the point drawn now sit on tail, VSS and VDD only. On tail one of them takes as = 121.6 um2 and ps = 784 um, beside the 111 um2 of tail's real diffusion (build/signoff/ota/netlists/ota.spice of `signoff run signoff/ota.toml` on the tree of ea5abc3), so the simulated tail carries its junction twice. The pending list keeps this as a tool row (rowgm:pex:dummy_diffusion), and tests/test_layout_ota.py holds the pair's dummies on tail.
+Magic's extraction, as the sign-off runs it, gives every dummy (a transistor whose gate, source and drain are one node) the whole source and drain area and perimeter of that node once more, beside the shares that it gives each real finger. In a trial with the pair's 134 fingers of 2 um in rows of odd counts, each folding node carried 8 dummies, and one of them took as = 55.4 um2 and ps = 350 um, against 50.9 um2 and 319 um for the 134 drains of m2 itself. The dummies of the point drawn now sit on tail (12), VSS (8) and VDD (4) only. On tail one of them takes as = 122.2 um2 and ps = 788 um, beside the tail's real diffusion (build/signoff/ota/netlists/ota.spice of `signoff run signoff/ota.toml` on the tree of 54e0030; 121.6 um2 and 784 um at ea5abc3), so the simulated tail carries its junction twice. The pending list keeps this as a tool row (rowgm:pex:dummy_diffusion), and tests/test_layout_ota.py holds the pair's dummies on tail.
 
 ## Channel
 
-Each rail is extended in met1 across the channel to its net's track, with one via. The tracks are 260 nm wide on a 600 nm pitch. From the rows outwards they are VDD, VSS, INP, vbp, INN, vbn, tail, vcn, fa, vcp, fb, pdb, oa, PD, ob, IBIAS, OUT, cz, pa and pb, so that each of the folding nodes and the first stage's outputs sits between quiet tracks.
+Each rail is extended in met1 across the channel to its net's track, with one via, and a rail that two facing rows share is joined once. The tracks are 260 nm wide on a 600 nm pitch and each runs only between its net's first and last via. From the rows outwards they are fa, a free track, VSS, a free track, fb, a free track, VDD, oa, vbn, ob, vcn, pa, vbp, pb, vcp, tail, pdb, OUT, PD, cz, INP, IBIAS and INN. The folding nodes are nearest the rows, so that their own connections cross no track, with VSS between them and a free track on each side, and the inputs are furthest out with IBIAS between them. No folding node runs beside an input or a switching net in the channel or in the rows, where the inputs are railed on the other side of the diffusion from the drains, so no shield is drawn beyond the quiet tracks around fa and fb.
 
 ## Resistor and capacitor
 
-Rz is one sky130_fd_pr__res_xhigh_po_1p41 with a vertical body of 2.8 um and a 2.16 um head at each end, each head holding two 0.19 x 2 um contact slots. It sits on the substrate, so its third terminal is VSS. Sign-off's LVS compares the resistor by its two ends only and not its body, so `rowgm resistors` compares the third terminal and the length of every poly resistor in Magic's extracted netlist with the schematic. The pending list keeps this open as a tool row.
+Rz and Cc sit below the last row of m8, Rz first. Rz is one sky130_fd_pr__res_xhigh_po_1p41 with a vertical body of 2.8 um and a 2.16 um head at each end, each head holding two 0.19 x 2 um contact slots. It sits on the substrate, so its third terminal is VSS. Sign-off's LVS compares the resistor by its two ends only and not its body, so `rowgm resistors` compares the third terminal and the length of every poly resistor in Magic's extracted netlist with the schematic. The pending list keeps this open as a tool row.
 
-Cc is a 25 x 25 um cap_mim_m3_1. The top plate is contacted through a via3 array to a met4 plate and brought down beside the capacitor to met1, at a met3 pad 1.34 um from the capm. The bottom plate is reached through a met3 tab on its left side.
+Cc is a 25 x 25 um cap_mim_m3_1. The top plate is contacted through a via3 array to a met4 plate and brought down beside the capacitor to met1, at a met3 pad 1.34 um from the capm. The bottom plate is reached through a met3 tab on its left side. Magic extracts 55.8 fF from cz to OUT beside the capacitor itself, mostly the met4 plate over the met3 plate, which adds about 4 % to Cc.
 
 ## Results
 
-The figures below are from `signoff run signoff/ota.toml` on the tree of commit ea5abc3, run in the working copy with the same files, and from `signoff sim signoff/ota.toml op ac slew --schematic` on the same tree. DRC has no marker in the kit's KLayout deck or in Magic's full rules, and LVS matches the 707 devices and the 7 ports. The figures of the 1 um point are from `make test` at 0f7b208 and `signoff sim signoff/ota.toml ac --schematic` on that tree.
+The figures below are from `signoff run signoff/ota.toml` and `signoff sim signoff/ota.toml ac --schematic` on the tree of 54e0030, and those of the one-column layout from the same commands at ff854f1, whose design and layout are those of ea5abc3. DRC has no marker in the kit's KLayout deck or in Magic's full rules, and LVS matches the 703 devices and the 7 ports.
 
-| figure | at 1 um (0f7b208) | now |
+| figure | one column (ea5abc3) | by signal flow (54e0030) |
 |---|---|---|
-| bounding box | 10438 um2 | 8570 um2 |
-| transistor fingers | 1187, with 34 dummies | 705, with 22 dummies |
-| wiring capacitance (Magic, c only) | 1609 fF | 1178 fF |
-| largest loss of phase margin to the extraction, over the ac rows | 10.81 deg (ff) | 8.19 deg (ff) |
-| least extracted phase margin | 73.68 deg (ff, 85 C, 1.14 V) | 75.26 deg (ff, 85 C, 1.14 V) |
+| bounding box | 8570 um2 | 9520 um2 (59.2 x 160.9 um) |
+| transistor fingers | 705, with 22 dummies | 701, with 24 dummies |
+| wiring capacitance (Magic, c only) | 1178 fF | 1017 fF |
+| wiring of fa and fb | 119.5 and 116.0 fF | 43.9 and 47.3 fF |
+| largest coupling of an input to a folding node | 19.0 fF (INN to fb) | 3.7 fF (INP to fb) |
+| largest loss of phase margin to the extraction, over the ac rows | 8.19 deg (ff) | 3.85 deg (ss, 85 C, 1.26 V) |
+| least extracted phase margin | 75.26 deg (ff, 85 C, 1.14 V) | 78.76 deg (ff, 85 C, 1.14 V) |
 
-| point | gain at 1 um (dB) | gain now (dB) | unity-gain frequency at 1 um, schematic / extracted (MHz) | now (MHz) | phase margin at 1 um, schematic / extracted (deg) | now (deg) |
+| point | gain now (dB) | unity-gain frequency one column, schematic / extracted (MHz) | now (MHz) | phase margin one column, schematic / extracted (deg) | now (deg) | loss now (deg) |
 |---|---|---|---|---|---|---|
-| tt (27 C, 1.2 V) | 82.62 | 81.52 | 25.25 / 22.94 | 24.53 / 22.65 | 91.12 / 80.67 | 91.20 / 83.42 |
-| ss (85 C, 1.14 V) | 78.74 | 77.42 | 20.54 / 18.83 | 19.11 / 17.82 | 94.55 / 84.58 | 94.51 / 87.38 |
-| ss_cold (-40 C, 1.14 V) | 79.66 | 79.42 | 20.01 / 18.55 | 21.05 / 19.65 | 98.59 / 90.16 | 99.15 / 92.53 |
-| ff (-40 C, 1.26 V) | 85.41 | 84.44 | 30.40 / 27.37 | 30.44 / 27.84 | 87.00 / 76.18 | 87.09 / 78.90 |
-| tt, -40 C, 1.14 V | 81.76 | 81.15 | 23.95 / 21.97 | 24.61 / 22.80 | 93.10 / 83.80 | 93.36 / 86.20 |
-| tt, -40 C, 1.26 V | 84.68 | 83.97 | 27.27 / 24.75 | 27.90 / 25.67 | 94.45 / 83.96 | 94.63 / 86.59 |
-| tt, 85 C, 1.14 V | 77.29 | 75.77 | 22.44 / 20.45 | 20.89 / 19.38 | 88.04 / 77.92 | 88.08 / 80.80 |
-| tt, 85 C, 1.26 V | 77.61 | 76.26 | 23.93 / 21.70 | 22.19 / 20.52 | 88.83 / 78.16 | 88.86 / 81.19 |
-| ss, -40 C, 1.26 V | 83.16 | 82.75 | 23.97 / 21.94 | 25.17 / 23.30 | 100.73 / 90.82 | 101.13 / 93.39 |
-| ss, 85 C, 1.26 V | 80.92 | 79.53 | 22.67 / 20.62 | 20.94 / 19.45 | 95.63 / 84.81 | 95.61 / 87.88 |
-| ff, -40 C, 1.14 V | 83.04 | 82.12 | 27.57 / 25.03 | 27.75 / 25.51 | 86.16 / 76.35 | 86.28 / 78.81 |
-| ff, 85 C, 1.14 V | 68.43 | 68.72 | 20.73 / 18.99 | 20.25 / 18.75 | 82.09 / 73.68 | 81.73 / 75.26 |
-| ff, 85 C, 1.26 V | 64.88 | 66.33 | 20.04 / 18.40 | 20.13 / 18.66 | 83.30 / 75.31 | 82.66 / 76.27 |
+| tt (27 C, 1.2 V) | 81.52 | 24.53 / 22.65 | 24.48 / 22.89 | 91.20 / 83.42 | 91.24 / 87.56 | 3.68 |
+| ss (85 C, 1.14 V) | 77.42 | 19.11 / 17.82 | 19.08 / 17.97 | 94.51 / 87.38 | 94.55 / 91.00 | 3.55 |
+| ss_cold (-40 C, 1.14 V) | 79.40 | 21.05 / 19.65 | 20.99 / 19.78 | 99.15 / 92.53 | 99.17 / 95.93 | 3.24 |
+| ff (-40 C, 1.26 V) | 84.43 | 30.44 / 27.84 | 30.38 / 28.20 | 87.09 / 78.90 | 87.14 / 83.49 | 3.65 |
+| tt, -40 C, 1.14 V | 81.13 | 24.61 / 22.80 | 24.55 / 23.00 | 93.36 / 86.20 | 93.39 / 90.04 | 3.36 |
+| tt, -40 C, 1.26 V | 83.95 | 27.90 / 25.67 | 27.82 / 25.97 | 94.63 / 86.59 | 94.67 / 90.87 | 3.80 |
+| tt, 85 C, 1.14 V | 75.79 | 20.89 / 19.38 | 20.87 / 19.56 | 88.08 / 80.80 | 88.12 / 84.63 | 3.49 |
+| tt, 85 C, 1.26 V | 76.28 | 22.19 / 20.52 | 22.17 / 20.74 | 88.86 / 81.19 | 88.90 / 85.21 | 3.69 |
+| ss, -40 C, 1.26 V | 82.73 | 25.17 / 23.30 | 25.09 / 23.52 | 101.13 / 93.39 | 101.16 / 97.35 | 3.81 |
+| ss, 85 C, 1.26 V | 79.54 | 20.94 / 19.45 | 20.91 / 19.64 | 95.61 / 87.88 | 95.64 / 91.79 | 3.85 |
+| ff, -40 C, 1.14 V | 82.10 | 27.75 / 25.51 | 27.69 / 25.78 | 86.28 / 78.81 | 86.32 / 83.01 | 3.31 |
+| ff, 85 C, 1.14 V | 68.77 | 20.25 / 18.75 | 20.27 / 18.92 | 81.73 / 75.26 | 81.76 / 78.76 | 3.00 |
+| ff, 85 C, 1.26 V | 66.40 | 20.13 / 18.66 | 20.16 / 18.83 | 82.66 / 76.27 | 82.68 / 79.71 | 2.97 |
 
-The gain is the same on the schematic and the extraction to within 0.01 dB at every point. The points of ss_cold's at list are those of ss, and are not repeated. The extraction now takes 6.4 to 8.2 degrees of phase margin and 6.6 to 8.6 % of the unity-gain frequency, against 8.0 to 10.8 degrees and 7.3 to 10.0 % with 1 um fingers, and the rowgm architecture's budget of 5 degrees (Layout) is still missed at every point. The layout by signal flow is to close it. On the schematic the wide fingers moved the gain by -1.5 to +1.5 dB and the unity-gain frequency by -7.0 to +5.2 %, because the 2 um fingers of the pair, the sinks and m7 differ from twice a 1 um finger at the same current.
+The gain is the same on the schematic and the extraction to within 0.01 dB at every point, and the points of ss_cold's at list are those of ss. The extraction now takes 2.97 to 3.85 degrees of phase margin and 5.8 to 7.2 % of the unity-gain frequency, within the rowgm architecture's budget of 5 degrees (Layout), against 6.4 to 8.2 degrees and 6.6 to 8.6 % in one column. `rowgm gap`, which the test command runs after `signoff sim signoff/ota.toml ac --schematic`, prints this comparison and fails a point that loses more than 5 degrees. Taking the pair from 134 to 132 fingers moved the schematic by at most 0.07 dB of gain, 0.31 % of unity-gain frequency and 0.05 degrees of phase margin over these points.
 
-| corner | slew, lower edge (V/us) | quiescent current (uA) |
+ngspice runs of the ac bench at ff on edited copies of the extracted netlist of step 2 of the trials (Trials) show where the rest went there: 82.20 degrees as extracted, 84.06 with the drain and source areas and perimeters of every finger removed, and 83.17, 82.55, 83.04 and 82.54 degrees with only the wiring from fa to fb, INP to fb, oa to VDD and ob to VSS removed, against 87.09 on its schematic. Removing the wiring of cz or OUT lowers the margin, by 1.9 and 1.5 degrees, because it raises the unity-gain frequency.
+
+| corner | slew, falling edge (V/us) | slew, rising edge (V/us) | quiescent current (uA) |
+|---|---|---|---|
+| tt | 13.60 | 16.26 | 117.05 |
+| ss | 11.29 | 14.27 | 114.73 |
+| ss_cold | 8.93 | 12.85 | 96.15 |
+| ff | 15.97 | 17.75 | 117.26 |
+
+The falling edge is the lower one at every corner. The slew row misses at ss_cold, at 8.93 against 8.99 V/us in one column, and stays in the pending list; the first-cut document shows where the tail current goes on that edge. The power-down current is at most 0.339 uA over its 16 points (ff, 85 C, 1.26 V), as before. The offset row has 1 of its 40 samples at tt outside 5 mV on the extracted netlist (standard deviation of the samples 2.53 mV, worst -5.70 mV), against 5 of 40 (3.29 mV) in one column, and 2 of 40 on the schematic (2.57 mV, worst -8.34 mV, `signoff sim signoff/ota.toml offset --schematic --samples 40` on the tree of 54e0030); `rowgm convert` gives 2.87 mV by hand. The kit's Monte Carlo sees no layout, so the change comes from the netlist: the pair at 132 fingers and the extraction's instance order, along which the fixed seeds draw. The offset row stays in the pending list. The bounding box misses the 5000 um2 stretch row, at 9520 um2. The channel's 23 tracks take 15.1 um of the width over the whole height, Rz and Cc take the lowest 37.8 um of the height (from the last rail of m8 at -122.9 um), and the rows of the small devices leave much of the 44 um width of the rows empty. It stays in the pending list too.
+
+### The sized point
+
+The point of designs/ota/sized/ at 54e0030 (319 fingers of 1 x 0.75 um a side in the pair, 95 of 1 x 6 um in each sink, 105 of 1 x 2 um in each mirror device, m8 198 and m7 37 fingers, every finger 1 um wide) was drawn with the same layout code on the working tree with `rowgm views --point designs/ota/sized/point.toml`, then run through `signoff run signoff/ota.toml --only drc,lvs,pex`, `signoff sim signoff/ota.toml ac` with and without --schematic, `rowgm gap` on the two and `rowgm wiring write` to a scratch table, and last through `signoff run signoff/ota.toml` for the other rows (whose rebuilt check then fails, because the views are of the sized point). DRC and LVS are clean (1443 devices).
+
+| figure | sized point, by signal flow | signed-off point |
 |---|---|---|
-| tt | 13.75 (falling) | 117.0 |
-| ss | 11.45 (falling) | 114.7 |
-| ss_cold | 8.99 (falling) | 96.2 |
-| ff | 16.11 (falling) | 117.3 |
+| bounding box | 25121 um2 | 9520 um2 |
+| largest loss of phase margin to the extraction | 10.71 deg (ss, 85 C, 1.26 V), 8.12 deg at least | 3.85 deg |
+| least extracted phase margin | 60.12 deg (ff, 85 C, 1.14 V) | 78.76 deg |
+| wiring of fa and fb | 152.7 and 160.3 fF | 43.9 and 47.3 fF |
+| inputs to folding nodes | INP 9.3 to fa and 13.5 to fb, INN 12.3 to fa and 8.6 to fb (fF) | at most 3.7 fF |
+| matched centroids apart in x | 132.38, 594.95 and 195.43 nm | 0 |
+| slew at ss_cold | 7.43 V/us | 8.93 V/us |
+| offset samples outside 5 mV | 0 of 40 (1.37 mV) | 1 of 40 (2.53 mV) |
 
-The slew row misses at ss_cold, at 8.99 against 8.79 V/us with 1 um fingers, and stays in the pending list. The first-cut document shows where the tail current goes on that edge. The power-down current is at most 0.339 uA over its 16 points, against 0.348 uA before. Over -40 and 85 C and 1.14 and 1.26 V at every corner, the gain falls to 66.3 dB (ff, 85 C, 1.26 V), the unity-gain frequency to 17.8 MHz (ss, 85 C, 1.14 V), and the phase margin to 75.3 degrees (ff, 85 C, 1.14 V). The offset row has 5 of its 40 samples at tt outside 5 mV (sigma 3.29 mV, worst +6.81 mV), against 6 of 40 (sigma 3.16 mV) before, and stays in the pending list; the point's schematic reads sigma 2.74 mV with 3 outside (`signoff sim signoff/ota.toml offset --schematic --samples 40` on the tree of ea5abc3), and `rowgm convert` gives 2.86 mV by hand. The bounding box misses the 5000 um2 stretch row, which stays in the pending list too.
+The sized point misses the layout budget. Its first stage has 638 pair fingers at 1.03 um a finger against 264 at 0.68 um, and 190 sink fingers at 6.28 um against 120 at 1.28 um, so its pair's rows are 3.7 times as long and its sinks' 7.8 times, and its odd counts leave a unit and a single finger of each device outside whole groups, with a dummy on each folding node. The sizing's second round is to choose the widths and counts with the wiring that this layout gives a net; the pending row rowgm:sizing:size keeps these figures.
+
+## Trials
+
+The layout by signal flow was reached in the steps below, each drawn and extracted on the working tree before 54e0030 (`signoff run signoff/ota.toml --only drc,lvs,pex`, `rowgm wiring write` to a scratch table, `signoff sim signoff/ota.toml ac`, and for the schematic the same command with --schematic), every step with DRC and LVS clean. Each row keeps the changes of the rows above it. The pair had 134 fingers a side in the first two and 132 from the third on.
+
+| step | change | largest loss of phase margin (deg) | fa / fb wiring (fF) | largest input to folding node (fF) | bounding box (um2) |
+|---|---|---|---|---|---|
+| 0 | one column at ea5abc3 | 8.19 | 119.5 / 116.0 | 19.0 (INN to fb) | 8570 |
+| 1 | placement by signal flow, facing rows with shared drain rails, one free slot between fa and fb, each rail only to its net's last stripe, the pair as a half-turn image of itself with the devices swapped | 5.52 | 70.7 / 74.4 | 7.5 (INP to fb) | 8978 |
+| 2 | columns contacted on their rail's half, two free slots between fa and fb, free tracks beside them | 4.86 | 54.7 / 57.5 | 5.5 (INP to fb) | 9401 |
+| 3 | common-centroid blocks of ABBA groups, the pair at 132 fingers | 4.70 | 52.1 / 55.3 | 5.5 (INP to fb) | 9401 |
+| 4 | one contact a column in every row | 4.31 | 44.3 / 47.5 | 3.8 (INP to fb) | 9401 |
+| 5 | one contact a column in the first stage's and the mirror's rows only | 4.37 | 44.4 / 47.6 | 3.8 (INP to fb) | 9401 |
+| 6 | the bias nfets to the top, Cc right under m8, free slots beside oa and ob | 4.12 | 44.8 / 48.2 | 3.8 (INP to fb) | 9520 |
+| 7 | drain columns narrowed where no gate stripe runs beside them (54e0030) | 3.85 | 43.9 / 47.3 | 3.7 (INP to fb) | 9520 |
+
+Step 1's pair was not common-centroid: each row was the half-turn image of another with the devices swapped, which gives each device the other's centroid mirrored through the block's centre and not the same one. Step 3 replaced it. The single contact lowered the folding nodes' wiring by 8 fF and the inputs' coupling to them by 1.7 fF; m7, m8 and mtail keep half a column of contacts, because their fingers carry 0.66 to 2.2 uA, and step 5 lost 0.06 degrees against step 4 for it. The free slots beside oa and ob took oa from 38.6 to 33.0 fF and ob from 32.5 to 25.6 fF. A free slot between the pair's two gate rails, tried after step 7, took INN from 95.2 to 90.1 fF and INP from 86.4 to 73.2 fF for 142 um2 of area and moved the phase margin by 0.01 degrees, and was not kept.
+
+### Earlier layouts
 
 The five power-down pulls added at commit 4d77186 (mofftail, mofffa, mofffb and moffpa in the pfet bias row, moffpb in the nfet bias row) lengthened the column by 2.0 um. Against `bash .ci/run` at commit 88ee272, before the pulls, they lowered the phase margin by 0.35 to 0.55 degrees and raised the unity-gain frequency by 0.12 to 0.25 %. Gain and quiescent current did not move.
 
@@ -121,35 +184,37 @@ The sizing takes the wiring of each net from designs/ota/wiring.toml, a table of
 
 For every net of the cell the table holds its wiring capacitance, its finger terminals, the wiring for each finger terminal and its couplings. Every wiring capacitance (a C line, which the extraction names CwN, with VSS as an ordinary net) is counted once on each of its two nets. The finger terminals are the gate, drain and source terminals on the net of every extracted transistor. Dummies (a transistor with gate, drain and source on one net) are not counted, because the schematic has none and the sizing's model counts the schematic's terminals, and they are given as a count of their own. Each net lists its four largest couplings, and the couplings from INP and INN to fa and fb and from fa to fb are always listed, at zero where the netlist has none. A netlist line that is not a comment, a `.subckt` or `.ends` line, a wiring capacitance or a kit device with its full set of terminals stops the command with the file and line, as does a netlist without any wiring capacitance.
 
-The table committed now was written by `make wiring` (`rowgm wiring write --netlist build/signoff/ota/netlists/ota.spice`) after `signoff run signoff/ota.toml --only pex` on the tree of ea5abc3, which draws the point at the families' widths. It holds 1178 fF of wiring in 147 capacitances, and 22 dummies beside the 705 fingers of the schematic. The column at 1 um is the table of the same command on the netlist of `signoff extract signoff/ota.toml` at 0f7b208, which holds 1609 fF in 148 capacitances and 34 dummies.
+The table committed now was written by `make wiring` (`rowgm wiring write --netlist build/signoff/ota/netlists/ota.spice`) after `signoff run signoff/ota.toml --only pex` on the tree of 54e0030, the layout by signal flow. It holds 1017 fF of wiring in 135 capacitances, and 24 dummies beside the 701 fingers of the schematic. The column of the one-column layout is the table committed at ea5abc3, written the same way (1178 fF in 147 capacitances, 22 dummies beside 705 fingers).
 
-| net | wiring at 1 um (fF) | wiring now (fF) | finger terminals now | dummies now | a terminal now (fF) | largest couplings now (fF) |
+| net | wiring in one column (fF) | wiring now (fF) | finger terminals now | dummies now | a terminal now (fF) | largest couplings now (fF) |
 |---|---|---|---|---|---|---|
-| VSS | 712.4 | 541.9 | 174 | 8 | 3.114 | VDD 197.1, tail 141.6, vbn 61.9, fb 27.8 |
-| VDD | 381.4 | 344.2 | 179 | 4 | 1.923 | VSS 197.1, vbp 49.0, OUT 26.4, oa 17.8 |
-| tail | 509.8 | 320.2 | 301 | 10 | 1.064 | VSS 141.6, INP 68.7, INN 37.0, fa 28.2 |
-| OUT | 158.8 | 136.6 | 117 | 0 | 1.167 | cz 57.1, VDD 26.4, VSS 25.4, vbp 11.7 |
-| fa | 191.0 | 119.5 | 215 | 0 | 0.556 | tail 28.2, vbn 24.6, INP 17.3, fb 11.5 |
-| vbn | 198.1 | 116.2 | 158 | 0 | 0.735 | VSS 61.9, fa 24.6, fb 8.7, vbp 7.2 |
-| fb | 181.1 | 116.0 | 215 | 0 | 0.540 | VSS 27.8, tail 23.3, INN 19.0, fa 11.5 |
-| INP | 171.1 | 96.0 | 134 | 0 | 0.717 | tail 68.7, fa 17.3, fb 6.7, INN 1.9 |
-| vbp | 126.5 | 92.0 | 139 | 0 | 0.662 | VDD 49.0, OUT 11.7, VSS 7.6, vbn 7.2 |
-| oa | 78.9 | 73.4 | 81 | 0 | 0.907 | pa 18.5, VDD 17.8, ob 10.0, PD 4.1 |
-| INN | 121.1 | 69.6 | 134 | 0 | 0.519 | tail 37.0, fb 19.0, fa 6.7, VSS 5.0 |
-| cz | 66.0 | 66.0 | 0 | 0 |  | OUT 57.1, VSS 8.4, ob 0.5 |
-| ob | 64.4 | 54.3 | 68 | 0 | 0.799 | VSS 20.2, oa 10.0, OUT 5.6, VDD 5.5 |
-| vcp | 48.4 | 47.0 | 46 | 0 | 1.023 | VDD 9.2, pb 7.5, VSS 6.1, fb 4.5 |
-| pb | 42.3 | 39.8 | 41 | 0 | 0.972 | VDD 11.2, vcp 7.5, VSS 5.6, pa 4.3 |
-| pa | 40.8 | 36.4 | 41 | 0 | 0.889 | oa 18.5, pb 4.3, PD 3.7, VDD 3.5 |
-| vcn | 44.5 | 32.6 | 47 | 0 | 0.694 | VSS 12.0, fb 5.4, fa 4.5, pb 2.6 |
-| PD | 39.1 | 24.6 | 10 | 0 | 2.456 | ob 4.8, oa 4.1, pa 3.7, VSS 3.7 |
-| pdb | 32.3 | 22.0 | 11 | 0 | 2.002 | oa 4.0, vcp 4.0, fb 3.8, VDD 2.5 |
-| IBIAS | 9.8 | 6.7 | 4 | 0 | 1.682 | vbn 3.3, pdb 1.0, VDD 0.9, VSS 0.4 |
+| VSS | 541.9 | 549.9 | 174 | 8 | 3.160 | VDD 233.3, tail 125.7, vbn 69.3, OUT 21.6 |
+| VDD | 344.2 | 367.8 | 179 | 4 | 2.055 | VSS 233.3, vbp 66.0, oa 21.1, vcp 11.6 |
+| tail | 320.2 | 244.7 | 297 | 12 | 0.824 | VSS 125.7, INN 47.4, INP 36.9, fa 8.0 |
+| vbp | 92.0 | 104.2 | 139 | 0 | 0.750 | VDD 66.0, OUT 9.5, vcp 6.9, VSS 6.3 |
+| OUT | 136.6 | 101.3 | 117 | 0 | 0.866 | cz 55.8, VSS 21.6, vbp 9.5, VDD 7.7 |
+| INN | 69.6 | 95.2 | 132 | 0 | 0.722 | tail 47.4, INP 36.9, VSS 4.2, fa 2.9 |
+| vbn | 116.2 | 92.0 | 158 | 0 | 0.582 | VSS 69.3, fa 4.8, fb 4.5, vcn 3.2 |
+| INP | 96.0 | 86.4 | 132 | 0 | 0.654 | INN 36.9, tail 36.9, fb 3.7, VSS 3.4 |
+| cz | 66.0 | 65.4 | 0 | 0 |  | OUT 55.8, VSS 8.8, ob 0.5, VDD 0.2 |
+| vcp | 47.0 | 49.8 | 46 | 0 | 1.082 | VDD 11.6, VSS 8.1, vbp 6.9, pb 5.7 |
+| fb | 116.0 | 47.3 | 213 | 0 | 0.222 | fa 12.9, VSS 10.4, tail 7.4, vbn 4.5 |
+| fa | 119.5 | 43.9 | 213 | 0 | 0.206 | fb 12.9, VSS 9.3, tail 8.0, vbn 4.8 |
+| vcn | 32.6 | 35.3 | 47 | 0 | 0.751 | VSS 13.3, PD 5.6, vbp 3.9, vbn 3.2 |
+| oa | 73.4 | 33.0 | 81 | 0 | 0.407 | VDD 21.1, VSS 3.2, pa 3.0, pb 1.6 |
+| pdb | 22.0 | 28.7 | 11 | 0 | 2.609 | tail 5.2, vcp 4.8, VSS 3.9, OUT 3.8 |
+| ob | 54.3 | 25.6 | 68 | 0 | 0.377 | VSS 13.6, pb 2.2, OUT 2.2, fb 2.1 |
+| PD | 24.6 | 23.5 | 10 | 0 | 2.352 | VSS 9.0, vcn 5.6, pdb 3.8, vcp 2.1 |
+| pb | 39.8 | 20.9 | 41 | 0 | 0.510 | vcp 5.7, VSS 4.7, VDD 2.5, ob 2.2 |
+| pa | 36.4 | 16.3 | 41 | 0 | 0.397 | vcp 4.5, VDD 3.7, oa 3.0, pb 1.9 |
+| IBIAS | 6.7 | 3.7 | 4 | 0 | 0.916 | vbn 1.5, VSS 0.8, pdb 0.5, VDD 0.3 |
 
-The inputs now couple 17.3 fF to fa and 6.7 fF to fb (INP), and 6.7 fF to fa and 19.0 fF to fb (INN), against 31.9, 7.9, 7.9 and 35.0 fF at 1 um, as the rails of the pair's rows place them (Rows). The folding nodes carry 119.5 and 116.0 fF, against 191.0 and 181.1 fF at 1 um, and so are still about twice the 60 fF of the layout budget (rowgm architecture, Layout), with their larger coupling to an input over three times the 5 fF. The compensation node cz has no finger terminal, so its wiring has no figure a terminal.
+The folding nodes carry 43.9 fF (fa) and 47.3 fF (fb), under the layout budget of 60 fF (rowgm architecture, Layout), against 119.5 and 116.0 fF in one column. The inputs couple 2.4 fF to fa and 3.7 fF to fb (INP), and 2.9 fF to fa and 1.9 fF to fb (INN), under the budget of 5 fF, against 17.3, 6.7, 6.7 and 19.0 fF in one column. What is left of those couplings runs between the drain's contact and the poly of the gates beside it and where the inputs' connections cross the folding nodes' tracks. fa and fb couple 12.9 fF to each other across their shared rails, against 11.5 fF. The mirror's node oa fell from 73.4 to 33.0 fF and the first stage's output ob from 54.3 to 25.6 fF. The pair's inputs carry more than before, INN 95.2 fF against 69.6, because both gate rails now lie on the same side of each row, 36.9 fF of it to INP, and tail's 47.4 fF to INN is where the sources' stripes cross the gate rails on their way to the tap.
 
 ### Check
 
 After the sign-off, the test command runs `rowgm wiring check`, which reads the fresh extracted netlist and the committed table and prints one table of every net's total and every coupling that either side lists, with both figures, the difference and its bound, and then names the largest difference. Each total and each listed coupling must be within 5 % of the committed figure or 2 fF, whichever is larger. A net or a listed coupling that is on one side only fails, and so does a coupling that the table lists and the netlist has not at all. The fresh figure of a coupling is taken from the whole netlist, so a coupling that is listed in the table but has left the netlist's four largest is still compared. A missing or garbled table or netlist stops the check with the file and the line or key. The check exits 1 on a figure that fails, until `make wiring` writes the table afresh from the new layout's extraction.
 
-`signoff extract signoff/ota.toml` run again on the tree of c31ca1c, with rowgm/layout and designs/ota/point.toml as at 0f7b208, wrote the netlist of the sign-off byte for byte, and `rowgm wiring check` on the full sign-off of the tree of ea5abc3 passed every figure, the largest difference being 0.00 fF.
+The same command then holds the fresh netlist to the layout budget: the wiring of fa and of fb must each be under 60 fF, and each input's coupling to each folding node under 5 fF. It prints the six figures with their limits and names the one closest to its limit, and exits 1 when one is at or over its limit, so a layout that misses the budget fails even with a table written afresh. On the tree of 54e0030 the closest is fb's wiring, 47.29 fF against 60 (79 %).
+
+`signoff extract signoff/ota.toml` run again on the tree of c31ca1c, with rowgm/layout and designs/ota/point.toml as at 0f7b208, wrote the netlist of the sign-off byte for byte, and `rowgm wiring check` on the full sign-off of the tree of ea5abc3 passed every figure, the largest difference being 0.00 fF. On the tree of 54e0030 it passed again with a largest difference of 0.00 fF.
