@@ -206,6 +206,18 @@ def test_fingers_beyond_whole_groups_are_drawn_off_the_centroid(design):
     assert sum(xs["m1"]) != sum(xs["m2"])
 
 
+@pytest.mark.parametrize("count", range(8, 200))
+def test_every_matched_count_is_drawn(design, count):
+    """Counts that are not a multiple of four put their extra fingers in islands at the end of the last row,
+    moved along until their drains clear the facing row's."""
+    other = dataclasses.replace(design, transistors={
+        name: dataclasses.replace(transistor, fingers=count) if name in ("m3a", "m3b") else transistor
+        for name, transistor in design.transistors.items()})
+    rows = [row for row in ota.plan(other).rows if row.name.startswith("m3am3b")]
+    counted = [finger.device for row in rows for island in row.islands for finger in island if not finger.dummy]
+    assert counted.count("m3a") == counted.count("m3b") == count
+
+
 def test_unequal_matched_counts_are_refused(design):
     unequal = dataclasses.replace(design, transistors={
         name: dataclasses.replace(transistor, fingers=64) if name == "m3a" else transistor

@@ -57,15 +57,13 @@ class Row:
     kind: str
     shapes: Shapes
     rails: dict            # net -> (y0, y1, x1), each from the row's left end
-    span: tuple            # x0, x1 that every rail covers
+    span: tuple            # x0, x1 of the bulk's rail; every rail starts at x0
     sides: dict            # net -> top or bottom
     bulk: str
     well: tuple = None     # (net, box) for pfet rows
     fingers: dict = field(default_factory=dict)
     dummies: int = 0
     centres: list = field(default_factory=list)  # (x, y, device) of every finger but the dummies
-    stripes: list = field(default_factory=list)  # li1 stripes to the rails: (x0, x1, y0, y1, net)
-    flipped: bool = False
 
     @property
     def box(self):
@@ -245,14 +243,12 @@ def row(name, kind, islands, width, bulk, sides=None, spaced=(), order=None, fli
         centre = _outward(sides[net], width, reach)
         rails[net] = (centre - RAIL_WIDTH // 2, centre + RAIL_WIDTH // 2)
     ends = {bulk: rail_x1}
-    stripes = []
 
     def stripe(x_left, net, y_from):
         """A li1 stripe from y_from to the net's rail, with its mcon there unless the rail is the tap's."""
         side = sides[net]
         centre = _outward(side, width, distance[net])
         far = centre + CONTACT // 2 if side == "top" else centre - CONTACT // 2
-        stripes.append((x_left, x_left + CONTACT, min(y_from, far), max(y_from, far), net))
         shapes.add("li", x_left, y_from, x_left + CONTACT, far)
         ends[net] = max(ends.get(net, rail_x0), x_left + CONTACT + RAIL_OVERHANG)
         if net != bulk:
@@ -342,7 +338,6 @@ def row(name, kind, islands, width, bulk, sides=None, spaced=(), order=None, fli
     if flip:
         shapes = shapes.mirrored(width)
         rails = {net: (width - y1, width - y0, end) for net, (y0, y1, end) in rails.items()}
-        stripes = [(left, right, width - y1, width - y0, net) for left, right, y0, y1, net in stripes]
         if box is not None:
             box = (box[0], width - box[3], box[2], width - box[1])
     if box is not None:
@@ -354,4 +349,4 @@ def row(name, kind, islands, width, bulk, sides=None, spaced=(), order=None, fli
             counted[finger.device] = counted.get(finger.device, 0) + 1
     centres = [(gate + finger.length // 2, width // 2, finger.device) for gate, finger in gates if not finger.dummy]
     return Row(name, kind, shapes, rails, (rail_x0, rail_x1), sides, bulk, well, counted,
-               sum(finger.dummy for _, finger in gates), centres, stripes, flip)
+               sum(finger.dummy for _, finger in gates), centres)

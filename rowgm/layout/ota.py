@@ -35,7 +35,8 @@ VIA_END = RULE["via.5a"]
 CHANNEL = ("fa", None, "VSS", None, "fb", None, "VDD", "oa", "vbn", "ob", "vcn", "pa", "vbp", "pb", "vcp", "tail",
            "pdb", "OUT", "PD", "cz", "INP", "IBIAS", "INN")
 
-# the folding nodes carry the signal to the second stage at the folding pole, so their rails keep a free slot
+# the folding nodes and the first stage's outputs set the folding and the mirror poles, so their rails keep a
+# free slot
 SPACED = ("fa", "fb", "oa", "ob")
 
 # the first stage's fingers carry under 1 uA each, so their columns take one contact, nearest the rail, and the
@@ -59,7 +60,6 @@ class Planned(NamedTuple):
     flip: bool = False
     order: dict = None
     shares: bool = False  # its drain rails are those of the row above
-    offset: int = 0  # nm, from the left edge of its block's diffusion
     contacts: str = "half"
 
 
@@ -82,8 +82,8 @@ class Plan:
         holds whole groups of four units of two fingers in ABBA order, so that both devices share its centre, and
         each pair of rows faces across the drain rails that it shares, the upper row flipped. The two rows of a
         pair are alike, so that their drain columns meet as one li1 strap across the rails, and the next pair has
-        the devices swapped. Fingers beyond whole groups go to the last row, which then no longer holds the
-        centroid."""
+        the devices swapped. Fingers beyond whole groups go to the end of the last row, which then no longer holds
+        the centroid."""
         a, b = circuit.BY_NAME[first], circuit.BY_NAME[second]
         if a.source != b.source or a.bulk != b.bulk or a.kind != b.kind:
             raise LayoutError(f"{first} and {second} need one source, bulk and kind to be interdigitated")
@@ -109,34 +109,52 @@ class Plan:
         while True:
             picks = [["a", "b", "b", "a"] * part if index // 2 % 2 == 0 else ["b", "a", "a", "b"] * part
                      for index, part in enumerate(_split(groups, rows))]
-            picks[-1] += ["a", "b"] * (left // 2)
             drawn = []
-            for index, row in enumerate(picks):
+            for row in picks:
                 fingers = [finger for pick in row for finger in unit[pick]]
-                if left % 2 and index == rows - 1:
-                    fingers = ([mos.Finger(first, a.gate, a.drain, a.source, length)] + fingers
-                               + [mos.Finger(second, b.gate, b.source, b.drain, length)])
-                if not fingers:
-                    raise LayoutError(f"{first} and {second}: {count} fingers leave a row of the block empty")
-                drawn.append([mos.dummy(fingers[0].left, length, first)] + fingers
-                             + [mos.dummy(fingers[-1].right, length, second)])
-            if max(_island_length(island, sides) for island in drawn) <= ROW_TARGET or rows >= groups:
+                drawn.append([[mos.dummy(a.source, length, first)] + fingers + [mos.dummy(a.source, length, second)]]
+                             if fingers else [])
+            if max(_island_length(row[0], sides) for row in drawn if row) <= ROW_TARGET or rows >= groups:
                 break
             rows += 2
 
+        # fingers beyond whole groups: a unit of each device, and a single finger of each, in islands of their
+        # own at the end of the shortest row, each moved along by dummies on its first net until no drain column
+        # of it meets a drain of the other net in the facing row
+        extras = []
+        if left // 2:
+            extras.append(unit["a"] + unit["b"])
+        if left % 2:
+            extras += [[mos.Finger(first, a.gate, a.drain, a.source, length)],
+                       [mos.Finger(second, b.gate, b.source, b.drain, length)]]
+        for extra in extras:
+            placed = False
+            for index in sorted(range(rows), key=lambda index: (_row_length(drawn[index], sides), -index)):
+                facing = drawn[index ^ 1]
+                for spacers in range(4):
+                    island = ([mos.dummy(extra[0].left, length, first)] * (spacers + 1) + extra
+                              + [mos.dummy(extra[-1].right, length, second)])
+                    trial = drawn[index] + [island]
+                    if not (_stripes_meet(facing, trial, sides) if index % 2 else _stripes_meet(trial, facing, sides)):
+                        drawn[index] = trial
+                        placed = True
+                        break
+                if placed:
+                    break
+            if not placed:
+                raise LayoutError(f"{first} and {second}: the {count % 4} fingers beyond whole groups can't be placed "
+                                  f"clear of a facing row's drains")
+        if not all(drawn):
+            raise LayoutError(f"{first} and {second}: {count} fingers leave a row of the block empty")
+        if any(_stripes_meet(drawn[index], drawn[index + 1], sides) for index in range(0, rows, 2)):
+            raise LayoutError(f"{first} and {second}: the drain columns of two facing rows meet")
+
         upper = {"top": [a.drain, None, None, b.drain]}
         lower = {"top": [b.drain, None, None, a.drain]}
-        offsets = [0] * rows
-        for top in range(0, rows, 2):
-            if _stripes_meet(drawn[top], drawn[top + 1], 0, 0, sides):
-                offsets[top + 1] = _finger_pitch(length)
-                if _stripes_meet(drawn[top], drawn[top + 1], 0, offsets[top + 1], sides):
-                    raise LayoutError(f"{first} and {second}: no shift keeps the drain stripes of rows {top} and "
-                                      f"{top + 1} apart")
-        for index, island in enumerate(drawn):
-            self.add(f"{first}{second}_{index}", a.kind, a.bulk, [island], well, width, sides,
+        for index, islands in enumerate(drawn):
+            self.add(f"{first}{second}_{index}", a.kind, a.bulk, islands, well, width, sides,
                      flip=index % 2 == 0, order=upper if index % 2 == 0 else lower, shares=index % 2 == 1,
-                     offset=offsets[index], contacts=QUIET)
+                     contacts=QUIET)
 
     def single(self, name, well=None, contacts="half"):
         """One device in rows of at most the target length, each pair of rows facing across their drain rail."""
@@ -196,19 +214,22 @@ def _split(count, parts):
     return [count // parts + (1 if index < count % parts else 0) for index in range(parts)]
 
 
-def _finger_pitch(length):
-    return mos._column_width(length, length) + length
-
-
-def _stripes_meet(upper, lower, upper_x0, lower_x0, sides):
+def _stripes_meet(upper, lower, sides):
     """Whether a column railed on the facing side of one row comes within li spacing of such a column of another
-    net in the other row, once the rows' diffusions start at upper_x0 and lower_x0."""
-    def columns(island, x0):
-        found, _, _ = mos._place([island], sides)
-        return [(x0 + centre, net) for centre, net in found if sides[net] == "top"]
+    net in the other row. Both rows' diffusions start at the same x."""
+    def columns(islands):
+        found, _, _ = mos._place(islands, sides)
+        return [(centre, net) for centre, net in found if sides[net] == "top"]
     least = mos.CONTACT + RULE["li.3"]
     return any(net != other and abs(x - other_x) < least
-               for x, net in columns(upper, upper_x0) for other_x, other in columns(lower, lower_x0))
+               for x, net in columns(upper) for other_x, other in columns(lower))
+
+
+def _row_length(islands, sides):
+    if not islands:
+        return 0
+    _, _, spans = mos._place(islands, sides)
+    return spans[-1][1]
 
 
 def _island_length(island, sides=None):
@@ -217,9 +238,9 @@ def _island_length(island, sides=None):
 
 
 def plan(point):
-    """Rows by signal flow, top down: the bias pfets and the tail over the pair, the pair over its sinks and
-    cascodes, the second stage's driver under the cascodes and over the mirror, the mirror over the output
-    stage's source, and the bias nfets last, over the resistor and the capacitor."""
+    """Rows by signal flow, top down: the bias nfets, then the bias pfets and the tail over the pair, the pair over
+    its sinks and cascodes, the second stage's driver under the cascodes and over the mirror, and the mirror over
+    the output stage's source, which sits over the resistor and the capacitor."""
     drawn = Plan(point)
     drawn.packed(["minvn", "moffbn", "mcnd", "moffcn", "mref", "mbp", "mcp"], "nbias")
 
@@ -337,7 +358,7 @@ def drawing(point):
     before = None
     for planned, row in zip(drawn.rows, rows):
         x0, y0, x1, y1 = row.box
-        dx = planned.offset
+        dx = 0
         if planned.shares:
             above, above_dy = placed[-1][1], placed[-1][3]
             facing = [net for net, side in row.sides.items() if side == "top" and net != row.bulk]
