@@ -28,7 +28,7 @@ A column is contacted only on the half of the diffusion towards its rail. In the
 
 The matched pairs (m1 and m2, m3a and m3b, m5a and m5b) are each drawn as one common-centroid block. A block holds groups of four units, each unit two fingers that share a drain, in ABBA order, so that within a row both devices have the row's centre as their centroid. The rows of a block come in facing pairs, and the two rows of a pair hold the same sequence, so that a drain column of one meets the same net's column of the other as one li1 strap across the drain rails. The next pair of rows has the devices swapped (BAAB). Every row holds as many fingers of one device as of the other, so both devices share the block's centroid in both axes. Each end of a row has a dummy tied to the common source (tail, VSS or VDD), whose gate, source and drain are on one net, so that LVS drops it.
 
-A block therefore wants finger counts that are a multiple of four, and `rowgm convert` gives matched devices such counts. Fingers beyond whole groups go to the last row, a unit of each device for two extra fingers and a single finger of each at the row's ends, with a dummy on its drain, for an odd count, and that row no longer holds the centroid; `rowgm views` draws such a point, and `rowgm arrangement` fails it. Two matched devices with unequal counts, lengths or widths are refused.
+A block therefore wants finger counts that are a multiple of four, and `rowgm convert` gives matched devices such counts. Fingers beyond whole groups (a unit of each device for two extra fingers, and a single finger of each, with a dummy on its drain, for an odd count) go in islands of their own at the end of the block's shortest row, each moved along by dummies until its drains clear those of the facing row, and the block then no longer holds the centroid; `rowgm views` draws such a point, and `rowgm arrangement` fails it. Two matched devices with unequal counts, lengths or widths are refused.
 
 | block | fingers a side | rows | fingers a row with dummies | sequence |
 |---|---|---|---|---|
@@ -46,7 +46,7 @@ The kit's Monte Carlo draws each instance's mismatch independently and models no
 | m3a, m3b | 0 / 0 | 0 / 0 | 2.646 | 170.67 / 0 |
 | m5a, m5b | 0 / 0 | 0 / 0 | 0.608 | 512.00 / 0 |
 
-The figures are from `rowgm arrangement` on the tree of 54e0030, and those before from the same command at c115c25, on the one-column layout with interdigitated rows, where a gradient of 1 mV per 100 um gave 0.0045 mV at the input, from the sinks along x. The sized point of designs/ota/sized/ has 319, 95 and 105 fingers a side, so its blocks are drawn with the extra fingers in their last rows: `rowgm arrangement --point designs/ota/sized/point.toml` at 54e0030 fails all three pairs, with centroids 132.38, 594.95 and 195.43 nm apart in x and at most 0.0110 mV at the input, from the sinks.
+The figures are from `rowgm arrangement` on the tree of 54e0030, and those before from the same command at c115c25, on the one-column layout with interdigitated rows, where a gradient of 1 mV per 100 um gave 0.0045 mV at the input, from the sinks along x. The sized point of designs/ota/sized/ has 319, 95 and 105 fingers a side, so its blocks are drawn with the extra fingers at the end of their shortest rows: `rowgm arrangement --point designs/ota/sized/point.toml` at 5320c5e fails all three pairs, with centroids up to 462.74 nm apart in x and 33.47 nm in y and at most 0.0085 mV at the input, from the sinks.
 
 ## Finger widths
 
@@ -140,20 +140,20 @@ The falling edge is the lower one at every corner. The slew row misses at ss_col
 
 ### The sized point
 
-The point of designs/ota/sized/ at 54e0030 (319 fingers of 1 x 0.75 um a side in the pair, 95 of 1 x 6 um in each sink, 105 of 1 x 2 um in each mirror device, m8 198 and m7 37 fingers, every finger 1 um wide) was drawn with the same layout code on the working tree with `rowgm views --point designs/ota/sized/point.toml`, then run through `signoff run signoff/ota.toml --only drc,lvs,pex`, `signoff sim signoff/ota.toml ac` with and without --schematic, `rowgm gap` on the two and `rowgm wiring write` to a scratch table, and last through `signoff run signoff/ota.toml` for the other rows (whose rebuilt check then fails, because the views are of the sized point). DRC and LVS are clean (1443 devices).
+The point of designs/ota/sized/ at 54e0030 (319 fingers of 1 x 0.75 um a side in the pair, 95 of 1 x 6 um in each sink, 105 of 1 x 2 um in each mirror device, m8 198 and m7 37 fingers, every finger 1 um wide) was drawn with the layout code of 5320c5e, whose matched blocks place the fingers beyond whole groups, on the working tree with `rowgm views --point designs/ota/sized/point.toml`, then run through `signoff run signoff/ota.toml --only drc,lvs,pex`, `signoff sim signoff/ota.toml ac` with and without --schematic, `rowgm gap` on the two and `rowgm wiring write` to a scratch table, and last through `signoff run signoff/ota.toml` for the other rows (whose rebuilt check then fails, because the views are of the sized point). DRC and LVS are clean (1443 devices).
 
 | figure | sized point, by signal flow | signed-off point |
 |---|---|---|
-| bounding box | 25121 um2 | 9520 um2 |
-| largest loss of phase margin to the extraction | 10.71 deg (ss, 85 C, 1.26 V), 8.12 deg at least | 3.85 deg |
-| least extracted phase margin | 60.12 deg (ff, 85 C, 1.14 V) | 78.76 deg |
-| wiring of fa and fb | 152.7 and 160.3 fF | 43.9 and 47.3 fF |
-| inputs to folding nodes | INP 9.3 to fa and 13.5 to fb, INN 12.3 to fa and 8.6 to fb (fF) | at most 3.7 fF |
-| matched centroids apart in x | 132.38, 594.95 and 195.43 nm | 0 |
-| slew at ss_cold | 7.43 V/us | 8.93 V/us |
-| offset samples outside 5 mV | 0 of 40 (1.37 mV) | 1 of 40 (2.53 mV) |
+| bounding box | 31334 um2 | 9520 um2 |
+| largest loss of phase margin to the extraction | 10.73 deg (ss, 85 C, 1.26 V), 8.14 deg at least | 3.85 deg |
+| least extracted phase margin | 60.11 deg (ff, 85 C, 1.14 V) | 78.76 deg |
+| wiring of fa and fb | 154.9 and 164.1 fF | 43.9 and 47.3 fF |
+| inputs to folding nodes | INP 8.5 to fa and 13.5 to fb, INN 13.2 to fa and 8.8 to fb (fF) | at most 3.7 fF |
+| matched centroids apart, x / y | 17.62 / 9.97, 462.74 / 33.47 and 0 / 30.29 nm | 0 / 0 |
+| slew at ss_cold | 7.42 V/us | 8.93 V/us |
+| offset samples outside 5 mV | 0 of 40 (1.29 mV) | 1 of 40 (2.53 mV) |
 
-The sized point misses the layout budget. Its first stage has 638 pair fingers at 1.03 um a finger against 264 at 0.68 um, and 190 sink fingers at 6.28 um against 120 at 1.28 um, so its pair's rows are 3.7 times as long and its sinks' 7.8 times, and its odd counts leave a unit and a single finger of each device outside whole groups, with a dummy on each folding node. The sizing's second round is to choose the widths and counts with the wiring that this layout gives a net; the pending row rowgm:sizing:size keeps these figures.
+The sized point misses the layout budget. Its first stage has 638 pair fingers at 1.03 um a finger against 264 at 0.68 um, and 190 sink fingers at 6.28 um against 120 at 1.28 um, so its pair's rows are 3.7 times as long and its sinks' 7.8 times, and its counts leave a unit and a single finger of each device outside whole groups, with a dummy on each folding node and on pa and pb. A group of the sinks at L = 6 um (8 fingers and 2 dummies) is 63 um long, over the 50 um of a row, so the sinks take 24 rows of one group each, and the extra fingers lengthen one of them to 82 um, which sets the bounding box's width. The sizing's second round is to choose the widths and counts with the wiring that this layout gives a net; the pending row rowgm:sizing:size keeps these figures.
 
 ## Trials
 

@@ -65,7 +65,7 @@ One device's sigma is the threshold slope (10.572 mV um for the pfet, 5.297 for 
 
 ## Status
 
-No sized point holds both the slew row and the phase margin after extraction, so the hand-sized point stays signed off and its slew and offset rows stay open. The point now in designs/ota/sized/, drawn with each net's wiring from the table of the layout by signal flow (54e0030), was drawn by that layout and extracted on a copy: it read 60.12 degrees at ff, 85 C, 1.14 V and 7.43 V/us at ss_cold, against 65.04 degrees at ff_hot_1.14v (67.66 with ngspice's resistor) and 9.90 V/us by the model, with all 40 offset samples within 5 mV, and the extraction took 8.1 to 10.7 degrees of its phase margin (Amplifier layout, The sized point). Its model figures are those of The sized point. The pending row rowgm:sizing:size keeps every attempt; those after 93a2255:
+No sized point holds both the slew row and the phase margin after extraction, so the hand-sized point stays signed off and its slew and offset rows stay open. The point now in designs/ota/sized/, drawn with each net's wiring from the table of the layout by signal flow (54e0030), was drawn by that layout and extracted on a copy: it read 60.11 degrees at ff, 85 C, 1.14 V and 7.42 V/us at ss_cold, against 65.04 degrees at ff_hot_1.14v (67.66 with ngspice's resistor) and 9.90 V/us by the model, with all 40 offset samples within 5 mV, and the extraction took 8.1 to 10.7 degrees of its phase margin (Amplifier layout, The sized point). Its model figures are those of The sized point. The pending row rowgm:sizing:size keeps every attempt; those after 93a2255:
 
 - The layout (04bbfc1). ngspice runs of the ac bench on edited copies of the extracted netlist of the point of 93a2255 showed that the wiring from INP to fb, 118 fF, took 9.8 degrees at ff, as a feedforward of the opposite sign to m1's current, and the rest of fb's wiring 2 to 4 degrees more. With the inputs' rails beside the other device's drain and a free slot outside the folding nodes' rails (Amplifier layout, Rows), the same point read 64.2 degrees at ff and 57.0 degrees at ff, 85 C, 1.14 V, against 56.2 and 50.1 before; slew 10.23 V/us at ss_cold, all 40 offset samples within 5 mV (worst -3.27 mV) and 144.1 uA at ff (`signoff run signoff/ota.toml` on a copy of 54d59a8 with the layout of 04bbfc1 and that point in designs/ota/point.toml).
 - The model. At hot ff its bias had swung between the rails (m5a at 0.15 uA, m6a at 130 uA), so ff_hot read 84.6 degrees. Solved by bisection on pa, ff_hot reads 61.7 degrees for that point with ngspice's resistor, against 57.2 on the extracted netlist at ff, 85 C, 1.26 V. With it, and with the supply ends as corners, no tail current holds 65 degrees at ff_hot at 11 V/us, and the sizing keeps stability first (The sized point). That point read 59.36 degrees at ff, 85 C, 1.14 V and 7.46 V/us at ss_cold on the extracted netlist, against 65.0 degrees and 8.25 V/us by the model (`signoff run signoff/ota.toml` on a copy of the tree of b722f85, with that point in designs/ota/point.toml); its bounding box is 81255 um2, the sinks and the bias diodes at 6 um.
