@@ -141,18 +141,21 @@ def drawn_rows(design, prefix):
 
 
 def test_folding_nodes_spaced_in_their_rows(design):
+    """Each row of the pair and the sinks rails one folding node, a free slot off the diffusion and apart from
+    every other rail."""
     for row in drawn_rows(design, ("m1m2", "m3am3b")):
-        for net in ("fa", "fb"):
-            low, high, _ = row.rails[net]
-            for other, (other_low, other_high, _) in row.rails.items():
-                if other != net:
-                    assert other_low - high >= mos.RAIL_PITCH or low - other_high >= mos.RAIL_PITCH, (row.name, other)
+        nodes = [net for net in ("fa", "fb") if net in row.rails]
+        assert len(nodes) == 1, row.name
+        low, high, _ = row.rails[nodes[0]]
+        for other, (other_low, other_high, _) in row.rails.items():
+            if other != nodes[0]:
+                assert other_low - high >= mos.RAIL_PITCH or low - other_high >= mos.RAIL_PITCH, (row.name, other)
 
 
 def test_rows_of_a_pair_share_their_drain_rails(design):
     _, _, railed = ota.drawing(design)
-    for prefix, pairs in (("m1m2", 3), ("m3am3b", 2), ("m5am5b", 1)):
-        for node in {"m1m2": ("fa", "fb"), "m3am3b": ("fa", "fb"), "m5am5b": ("pa", "pb")}[prefix]:
+    for prefix, nodes, pairs in (("m1m2", ("fa", "fb"), 2), ("m3am3b", ("fa", "fb"), 2), ("m5am5b", ("pa", "pb"), 1)):
+        for node in nodes:
             levels = {(y0, y1) for row, net, y0, y1 in railed if row.startswith(prefix) and net == node}
             assert len(levels) == pairs, (prefix, node)
 
@@ -161,27 +164,40 @@ def test_rails_that_do_not_meet_are_refused(design, monkeypatch):
     add = ota.Plan.add
 
     def shifted(plan, name, kind, bulk, islands, well, width, sides=None, **placing):
-        if name == "m3am3b_1":
-            placing["order"] = {"top": ["fb", None, "fa"]}
+        if name == "m5am5b_1":
+            placing["order"] = {"top": ["pb", None, "pa"]}
         add(plan, name, kind, bulk, islands, well, width, sides, **placing)
 
     monkeypatch.setattr(ota.Plan, "add", shifted)
-    with pytest.raises(LayoutError, match="m3am3b_1 and m3am3b_0 don't meet"):
+    with pytest.raises(LayoutError, match="m5am5b_1 and m5am5b_0 don't meet"):
         ota.draw(design)
 
 
-def test_matched_blocks_hold_whole_groups_of_four(design):
-    for prefix, first, second in (("m1m2", "m1", "m2"), ("m3am3b", "m3a", "m3b"), ("m5am5b", "m5a", "m5b")):
+def test_pair_and_sinks_stack_one_device_a_pair_of_rows(design):
+    for prefix, first, second in (("m1m2", "m1", "m2"), ("m3am3b", "m3a", "m3b")):
         rows = [row for row in ota.plan(design).rows if row.name.startswith(prefix)]
-        assert len(rows) % 2 == 0
+        assert len(rows) % 8 == 0
+        devices = []
         for row in rows:
-            devices = [finger.device for island in row.islands for finger in island if not finger.dummy]
-            assert len(devices) % 8 == 0 and devices.count(first) == devices.count(second), row.name
-            # every group of four units reads ABBA or BAAB
-            units = devices[::2]
-            for index in range(0, len(units), 4):
-                group = units[index:index + 4]
-                assert group[0] == group[3] != group[1] == group[2]
+            fingers = {finger.device for island in row.islands for finger in island if not finger.dummy}
+            assert len(fingers) == 1, row.name
+            devices.append(fingers.pop())
+            assert sum(not finger.dummy for island in row.islands for finger in island) % 2 == 0, row.name
+        assert devices[:8] == [first, first, second, second, second, second, first, first]
+        assert [row.shares for row in rows] == [False, True] * (len(rows) // 2)
+
+
+def test_mirror_block_holds_whole_groups_of_four(design):
+    rows = [row for row in ota.plan(design).rows if row.name.startswith("m5am5b")]
+    assert len(rows) % 2 == 0
+    for row in rows:
+        devices = [finger.device for island in row.islands for finger in island if not finger.dummy]
+        assert len(devices) % 8 == 0 and devices.count("m5a") == devices.count("m5b"), row.name
+        # every group of four units reads ABBA or BAAB
+        units = devices[::2]
+        for index in range(0, len(units), 4):
+            group = units[index:index + 4]
+            assert group[0] == group[3] != group[1] == group[2]
 
 
 def test_matched_devices_share_the_centroid(design):
@@ -194,28 +210,32 @@ def test_matched_devices_share_the_centroid(design):
                 sum(point[axis] for point in centres[second]) * len(centres[first])
 
 
-def test_fingers_beyond_whole_groups_are_drawn_off_the_centroid(design):
-    """A count that is not a multiple of four is drawn, its extra fingers in the last row, and no longer holds the
-    centroid, which the arrangement check then reports."""
-    odd = dataclasses.replace(design, transistors={
-        name: dataclasses.replace(transistor, fingers=134) if name in ("m1", "m2") else transistor
+def replaced(design, names, **fields):
+    return dataclasses.replace(design, transistors={
+        name: dataclasses.replace(transistor, **fields) if name in names else transistor
         for name, transistor in design.transistors.items()})
-    placed = ota.placed(odd)
-    xs = {name: [finger.x for finger in placed if finger.device == name] for name in ("m1", "m2")}
-    assert len(xs["m1"]) == len(xs["m2"]) == 134
-    assert sum(xs["m1"]) != sum(xs["m2"])
 
 
+@pytest.mark.parametrize("first, second, count", [("m1", "m2", 135), ("m5a", "m5b", 22)])
+def test_counts_off_the_groups_are_drawn_off_the_centroid(design, first, second, count):
+    """An odd count in the stacked pair, or fingers beyond whole ABBA groups in the mirror, are drawn, and the
+    devices no longer share the centroid, which the arrangement check then reports."""
+    placed = ota.placed(replaced(design, (first, second), fingers=count))
+    centres = {name: [(finger.x, finger.y) for finger in placed if finger.device == name] for name in (first, second)}
+    assert len(centres[first]) == len(centres[second]) == count
+    assert any(sum(point[axis] for point in centres[first]) != sum(point[axis] for point in centres[second])
+               for axis in (0, 1))
+
+
+@pytest.mark.parametrize("names", [("m3a", "m3b"), ("m5a", "m5b")])
 @pytest.mark.parametrize("count", range(8, 200))
-def test_every_matched_count_is_drawn(design, count):
-    """Counts that are not a multiple of four put their extra fingers in islands at the end of the last row,
-    moved along until their drains clear the facing row's."""
-    other = dataclasses.replace(design, transistors={
-        name: dataclasses.replace(transistor, fingers=count) if name in ("m3a", "m3b") else transistor
-        for name, transistor in design.transistors.items()})
-    rows = [row for row in ota.plan(other).rows if row.name.startswith("m3am3b")]
-    counted = [finger.device for row in rows for island in row.islands for finger in island if not finger.dummy]
-    assert counted.count("m3a") == counted.count("m3b") == count
+def test_every_matched_count_is_drawn(design, names, count):
+    """The stacked sinks at every count, and the mirror's ABBA block, whose fingers beyond whole groups go in
+    islands at the end of the shortest row, moved along until their drains clear the facing row's."""
+    rows = ota.plan(replaced(design, names, fingers=count)).rows
+    counted = [finger.device for row in rows if hasattr(row, "islands") for island in row.islands
+               for finger in island if not finger.dummy]
+    assert counted.count(names[0]) == counted.count(names[1]) == count
 
 
 def test_unequal_matched_counts_are_refused(design):
@@ -252,7 +272,7 @@ def test_pair_dummies_tie_to_the_common_source(design):
     """Magic gives a dummy whose source and drain are one node that node's whole diffusion a second time, so no
     dummy of the pair may sit on a folding node."""
     widened = dataclasses.replace(design, transistors={
-        name: dataclasses.replace(transistor, width=2.0, fingers=134) if name in ("m1", "m2") else transistor
+        name: dataclasses.replace(transistor, width=2.0, fingers=136) if name in ("m1", "m2") else transistor
         for name, transistor in design.transistors.items()})
     rows = [row for row in ota.plan(widened).rows if row.name.startswith("m1m2")]
     assert len(rows) > 1

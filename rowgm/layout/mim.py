@@ -73,12 +73,15 @@ def mim(name, width_nm, length_nm):
     capm = (CAPM_X0, CAPM_Y0, CAPM_X0 + width, CAPM_Y0 + length)
 
     # plates
+    # the top plate is contacted by one row of via3 along its lower edge, under a met4 strip, because Magic
+    # counts met4 over the bottom plate as wiring even where the capm lies between them (52.5 fF more from cz to
+    # OUT with met4 over the whole 25 um square)
     shapes.add("capm", *capm)
     plate = shapes.add("met3", capm[0] - enclosure, capm[1] - enclosure, capm[2] + enclosure, capm[3] + enclosure)
-    shapes.add("met4", *capm)
+    row_y = capm[1] + RULE["capm.4"]
+    shapes.add("met4", capm[0], capm[1], capm[2], row_y + VIA3 + VIA3_MARGIN)
     for x in _via3_starts(capm[0], width):
-        for y in _via3_starts(capm[1], length):
-            shapes.add("via3", x, y, x + VIA3, y + VIA3)
+        shapes.add("via3", x, row_y, x + VIA3, row_y + VIA3)
 
     # bottom plate to c1, by a tab level with the plate's lower edge
     c1 = _stack(shapes, plate[1])

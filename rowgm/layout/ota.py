@@ -11,7 +11,7 @@ import gdstk
 from .. import circuit
 from . import mos
 from .mim import mim
-from .rules import PRECISION, RULE, UNIT
+from .rules import GRID, PRECISION, RULE, UNIT
 from .shapes import LayoutError, Shapes, nm
 from .xhrpoly import xhrpoly
 
@@ -60,6 +60,7 @@ class Planned(NamedTuple):
     flip: bool = False
     order: dict = None
     shares: bool = False  # its drain rails are those of the row above
+    offset: int = 0  # nm, from the left edge of its block
     contacts: str = "half"
 
 
@@ -156,6 +157,62 @@ class Plan:
                      flip=index % 2 == 0, order=upper if index % 2 == 0 else lower, shares=index % 2 == 1,
                      contacts=QUIET)
 
+    def stacked(self, first, second, well=None):
+        """Two devices with a common source as one common-centroid block of quads, each of four facing pairs of
+        rows, one device a pair, in the order first, second, second, first from the top. Each pair of rows faces
+        across its one drain rail, so the two drains never share a rail channel and no drain strap crosses the
+        other's rail. In a quad the two pairs of a device are mirror images in y, and every row is centred on the
+        block, so both devices share the block's centroid in both axes where every row holds an even count (each
+        device a multiple of four fingers a quad); a row of an odd count ends on a drain and its dummy sits there."""
+        a, b = circuit.BY_NAME[first], circuit.BY_NAME[second]
+        if a.source != b.source or a.bulk != b.bulk or a.kind != b.kind:
+            raise LayoutError(f"{first} and {second} need one source, bulk and kind to share a block")
+        count = self.point.transistors[first].fingers
+        if count != self.point.transistors[second].fingers:
+            raise LayoutError(f"{first} and {second} are matched but have {count} and "
+                              f"{self.point.transistors[second].fingers} fingers, so they can't share a centroid")
+        length = nm(self.point.transistors[first].length)
+        if length != nm(self.point.transistors[second].length):
+            raise LayoutError(f"{first} and {second} are matched but differ in length")
+        width = self.point.transistors[first].width
+        if width != self.point.transistors[second].width:
+            raise LayoutError(f"{first} and {second} are matched but differ in finger width")
+
+        # quads of four pairs of rows, first, second, second, first, as many as keep each row within the target;
+        # in a quad the two pairs of a device are mirror images in y, and a pair's rows take even counts where
+        # they can, the larger one outwards
+        sides = {a.drain: "top", b.drain: "top", a.gate: "bottom", b.gate: "bottom", a.source: "bottom"}
+        quads = 1
+        while True:
+            rows = []
+            for total in _split(count, quads):
+                pair = total // 2
+                outer = min(pair, 2 * -(-pair // 4))
+                inner = pair - outer
+                extra = total - 2 * pair
+                layout = [(first, outer), (first, inner), (second, outer), (second, inner),
+                          (second, inner + extra), (second, outer), (first, inner + extra), (first, outer)]
+                for name, part in layout:
+                    if part < 1:
+                        raise LayoutError(f"{first} and {second}: {count} fingers are too few for a block of "
+                                          f"{8 * quads} rows")
+                    device = circuit.BY_NAME[name]
+                    fingers = mos.fingers(name, part, device.drain, device.gate, device.source, length)
+                    rows.append([mos.dummy(device.source, length, name)] + fingers
+                                + [mos.dummy(fingers[-1].right, length, name)])
+            lengths = [_island_length(row, sides) for row in rows]
+            if max(lengths) <= ROW_TARGET or 8 * (quads + 1) > 2 * count:
+                break
+            quads += 1
+
+        for index, island in enumerate(rows):
+            # rows are centred, to the grid step on the left where half the difference falls off the grid
+            offset = (max(lengths) - lengths[index]) // 2 // GRID * GRID
+            drain = circuit.BY_NAME[island[1].device].drain
+            self.add(f"{first}{second}_{index}", a.kind, a.bulk, [island], well, width, sides,
+                     flip=index % 2 == 0, shares=index % 2 == 1, contacts=QUIET, offset=offset,
+                     order={"top": [None, drain]})
+
     def single(self, name, well=None, contacts="half"):
         """One device in rows of at most the target length, each pair of rows facing across their drain rail."""
         device = circuit.BY_NAME[name]
@@ -248,9 +305,9 @@ def plan(point):
     drawn.single("mtail", well="vdd")
     drawn.packed(["mofffa", "mofffb", "mofftail"], "pulls", well="vdd")
 
-    drawn.matched("m1", "m2", well="pair")
+    drawn.stacked("m1", "m2", well="pair")
 
-    drawn.matched("m3a", "m3b")
+    drawn.stacked("m3a", "m3b")
     drawn.single("m4a", contacts=QUIET)
     drawn.packed(["m4b", "moffob", "moffpb"], "m4b", contacts=QUIET)
     drawn.single("m7")
@@ -358,10 +415,10 @@ def drawing(point):
     before = None
     for planned, row in zip(drawn.rows, rows):
         x0, y0, x1, y1 = row.box
-        dx = 0
+        dx = planned.offset
         if planned.shares:
             above, above_dy = placed[-1][1], placed[-1][3]
-            facing = [net for net, side in row.sides.items() if side == "top" and net != row.bulk]
+            facing = [net for net, side in row.sides.items() if side == "top" and net != row.bulk and net in row.rails]
             if not facing or any(above.sides.get(net) != "top" for net in facing):
                 raise LayoutError(f"{planned.name} shares no drain rail with {above.name}")
             moves = {above.rails[net][0] + above_dy - row.rails[net][0] for net in facing}
