@@ -176,8 +176,8 @@ def _mirror(point, biases, widths, table_of, diode, copies):
 
 def _count(total, per_finger, name):
     """The nearest count, at least one. A device of a matched pair takes the nearest multiple of four, because its
-    block is drawn in groups of four fingers in ABBA order, and fingers beyond whole groups move the device off
-    the block's centroid."""
+    common-centroid block wants rows of even counts in two mirrored pairs of rows (the pair and the sinks) or
+    whole groups of four in ABBA order (the mirror), and any other count moves the device off the centroid."""
     if not (per_finger > 0 and math.isfinite(per_finger)):
         raise ConvertError(f"{name}: a finger at the new width carries {per_finger!r} A at the present bias")
     if any(name in pair for pair in circuit.MATCHED):

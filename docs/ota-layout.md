@@ -8,8 +8,8 @@
 |---|---|---|---|---|
 | bias nfets | 2 | minvn, moffbn, mcnd, moffcn (1 um); mref, mbp, mcp (2 um) | 1 and 2 um | substrate |
 | bias pfets and tail | 4 | minvp, msw, moffbp, mcpd, moffcp (1 um); mbpd, mcn (2 um); mtail (2 um); mofffa, mofffb, mofftail (1 um) | 1 and 2 um | n-well tied to VDD |
-| input pair | 6 | m1 and m2, one common-centroid block | 2 um | own n-well, tied to tail |
-| sinks and cascodes | 7 | m3a and m3b, one common-centroid block in 4 rows; m4a; m4b with moffob and moffpb; m7 | 2 um, 1 um for the cascodes' row | substrate, tapped to VSS |
+| input pair | 8 | m1 and m2, one common-centroid block | 2 um | own n-well, tied to tail |
+| sinks and cascodes | 11 | m3a and m3b, one common-centroid block in 8 rows; m4a; m4b with moffob and moffpb; m7 | 2 um, 1 um for the cascodes' rows | substrate, tapped to VSS |
 | mirror and second-stage source | 8 | m6b; m6a; m5a and m5b, one common-centroid block in 2 rows; moffoa, moffpa, moffout; m8 in 3 rows | 1 um, 2 um for m8 | n-well tied to VDD |
 
 The folding nodes join the pair's drains to the sinks' drains and the cascodes' sources, so the pair sits directly over the sinks and the cascodes, with the pull-ups of fa and fb (mofffa, mofffb) in the row just above the pair. The cascodes' drains oa and ob meet the mirror's cascodes in the next group, and m7, whose gate is ob, sits between them. m8 and Cc, both on OUT, close the column, with Rz between m8 and Cc. The bias lines and the power-down devices are in the top two groups, away from the signal path, and reach the rest through their tracks.
@@ -20,21 +20,25 @@ Rows of one group are placed 0.4 um apart and groups 1.3 um apart, so that two w
 
 A row is a run of fingers of one device type and one finger width with shared source and drain diffusion. Every finger has its own poly contact just off the diffusion, and every source or drain column has a li1 stripe to its net's met1 rail, one rail a net and side. Each rail runs from the row's left end, where it meets its track, to its net's last stripe, so that in a row of several devices a net's rail is only as long as the devices that use it, and the devices on signal nets are placed first. The bulk's rail runs the whole row over the tap, which is the outermost rail on the gate side. A row is cut at 50 um of diffusion, so large devices take several rows, and a small device that would not fit is cut into islands.
 
-Drains are railed on one side of the diffusion and gates, sources and the tap on the other. Rows come in pairs that face each other across their drain rails: the upper row is drawn flipped, and the lower one is placed so that its drain rails are those of the upper row. The drain rails of a pair of rows are therefore drawn once for both, and the gate rails face away from them. In the pair's and the sinks' blocks fa and fb sit at the two ends of the space between the facing rows, three rail pitches apart, and wherever fa, fb, oa or ob is railed its rail keeps a free slot outside it.
+Drains are railed on one side of the diffusion and gates, sources and the tap on the other. Rows come in pairs that face each other across their drain rails: the upper row is drawn flipped, and the lower one is placed so that its drain rails are those of the upper row. The drain rails of a pair of rows are therefore drawn once for both, and the gate rails face away from them. In the pair's and the sinks' blocks each pair of rows holds one device, so the space between two facing rows holds one folding node's rail, a free slot off each diffusion, and wherever fa, fb, oa or ob is railed its rail keeps a free slot outside it.
 
-A column is contacted only on the half of the diffusion towards its rail. In the rows of the first stage and the mirror (the pair, the sinks, m4a, m4b, m6a, m6b and the mirror's block), whose fingers carry under 1 uA, a column takes the one contact nearest its rail, so that a drain's li1 runs beside the gates and the sources for one contact's length only. A drain column whose stripe leaves on the other side from both gates beside it takes the least width that its contact needs (0.28 um), because no gate stripe runs beside it, so the pair's drain columns are 0.28 um wide and its source columns 0.38 um. Magic extracts each finger's drain and source area and perimeter, which the schematic's instances leave out, so the narrower drains carry less junction: fa has 57.1 um2 of drain and source diffusion, against 70.3 um2 with 0.38 um drains (Trials).
+A column is contacted only on the half of the diffusion towards its rail. In the rows of the first stage and the mirror (the pair, the sinks, m4a, m4b, m6a, m6b and the mirror's block), whose fingers carry under 1 uA, a column takes the one contact nearest its rail, so that a drain's li1 runs beside the gates and the sources for one contact's length only. A drain column whose stripe leaves on the other side from both gates beside it takes the least width that its contact needs (0.28 um), because no gate stripe runs beside it, so the pair's drain columns are 0.28 um wide and its source columns 0.38 um. Magic extracts each finger's drain and source area and perimeter, which the schematic's instances leave out, so the narrower drains carry less junction: fa has 57.1 um2 of drain and source diffusion, against 70.3 um2 with 0.38 um drains (the ad and as of the extracted netlists of Trials steps 7 and 6, summed by a script that is not committed).
 
 ### Matched blocks
 
-The matched pairs (m1 and m2, m3a and m3b, m5a and m5b) are each drawn as one common-centroid block. A block holds groups of four units, each unit two fingers that share a drain, in ABBA order, so that within a row both devices have the row's centre as their centroid. The rows of a block come in facing pairs, and the two rows of a pair hold the same sequence, so that a drain column of one meets the same net's column of the other as one li1 strap across the drain rails. The next pair of rows has the devices swapped (BAAB). Every row holds as many fingers of one device as of the other, so both devices share the block's centroid in both axes. Each end of a row has a dummy tied to the common source (tail, VSS or VDD), whose gate, source and drain are on one net, so that LVS drops it.
+The matched pairs are drawn as common-centroid blocks. The input pair and the sinks are stacked in quads of four pairs of facing rows, each pair of rows one device, in the order m1, m2, m2, m1 (m3a, m3b, m3b, m3a) from the top. The two pairs of a device in a quad are mirror images in y: the upper pair takes the larger row outwards, at the top, and the lower pair at the bottom. Every row is centred on the block and holds an even count, so that it begins and ends on the common source and its fingers are symmetric about the block's centre line, and both devices therefore share the block's centroid in both axes. A drain rail channel then carries one folding node only, and no strap of one folding node crosses the other's rail. Quads are added while a row would exceed the 50 um target.
 
-A block therefore wants finger counts that are a multiple of four, and `rowgm convert` gives matched devices such counts. Fingers beyond whole groups (a unit of each device for two extra fingers, and a single finger of each, with a dummy on its drain, for an odd count) go in islands of their own at the end of the block's shortest row, each moved along by dummies until its drains clear those of the facing row, and the block then no longer holds the centroid; `rowgm views` draws such a point, and `rowgm arrangement` fails it. Two matched devices with unequal counts, lengths or widths are refused.
+The mirror (m5a and m5b), whose drains pa and pb are not folding nodes, is one block of groups of four units in ABBA order, each unit two fingers that share a drain, in two facing rows that hold the same sequence, so that a drain column of one meets the same net's column of the other as one li1 strap across the rails. A further pair of rows, where a block needs one, takes the devices swapped (BAAB). Every row holds as many fingers of one device as of the other and is symmetric about its centre.
 
-| block | fingers a side | rows | fingers a row with dummies | sequence |
+Each end of a row has a dummy tied to the common source (tail, VSS or VDD), whose gate, source and drain are on one net, so that LVS drops it. Exact centroids want a multiple of four fingers a side, and `rowgm convert` gives matched devices such counts. Another count is still drawn: in the stacked blocks an odd row ends on a drain, with its dummy there, and in the mirror's block the fingers beyond whole groups go in islands of their own at the end of the shortest row, each moved along by dummies until its drains clear those of the facing row. The block then no longer holds the centroid, and `rowgm arrangement` fails it. Two matched devices with unequal counts, lengths or widths are refused.
+
+| block | fingers a side | rows | fingers a row, top down, with dummies | devices, top down |
 |---|---|---|---|---|
-| m1, m2 | 132 | 6 | 50, 50, 50, 42, 42, 42 | ABBA, ABBA, BAAB, BAAB, ABBA, ABBA |
-| m3a, m3b | 60 | 4 | 34, 34, 34, 26 | ABBA, ABBA, BAAB, BAAB |
-| m5a, m5b | 20 | 2 | 26, 18 | ABBA |
+| m1, m2 | 132 | 8 | 36, 34, 36, 34, 34, 36, 34, 36 | m1, m1, m2, m2, m2, m2, m1, m1 |
+| m3a, m3b | 60 | 8 | 18, 16, 18, 16, 16, 18, 16, 18 | m3a, m3a, m3b, m3b, m3b, m3b, m3a, m3a |
+| m5a, m5b | 20 | 2 | 26, 18 | ABBA in each row |
+
+At 54e0030 the pair and the sinks were drawn as ABBA blocks too (six and four rows). There each drain rail channel held both folding nodes, and every strap of one crossed the other's rail, which coupled fa to fb through 12.9 fF; stacked, they couple through 0.5 fF (Trials).
 
 ### Arrangement check
 
@@ -46,7 +50,7 @@ The kit's Monte Carlo draws each instance's mismatch independently and models no
 | m3a, m3b | 0 / 0 | 0 / 0 | 2.646 | 170.67 / 0 |
 | m5a, m5b | 0 / 0 | 0 / 0 | 0.608 | 512.00 / 0 |
 
-The figures are from `rowgm arrangement` on the tree of 54e0030, and those before from the same command at c115c25, on the one-column layout with interdigitated rows, where a gradient of 1 mV per 100 um gave 0.0045 mV at the input, from the sinks along x. The sized point of designs/ota/sized/ has 319, 95 and 105 fingers a side, so its blocks are drawn with the extra fingers at the end of their shortest rows: `rowgm arrangement --point designs/ota/sized/point.toml` at 5320c5e fails all three pairs, with centroids up to 462.74 nm apart in x and 33.47 nm in y and at most 0.0085 mV at the input, from the sinks.
+The figures are from `rowgm arrangement` on the tree of 036d433 (the same at 54e0030, with the ABBA pair and sinks), and those before from the same command at c115c25, on the one-column layout with interdigitated rows, where a gradient of 1 mV per 100 um gave 0.0045 mV at the input, from the sinks along x. The sized point of designs/ota/sized/ at 036d433 has 319, 83 and 92 fingers a side: `rowgm arrangement --point designs/ota/sized/point.toml` at 036d433 fails the pair and the sinks, whose odd counts leave their centroids 20.88 and 236.75 nm apart in y (0.0044 mV at the input at most, from the sinks), and passes the mirror.
 
 ## Finger widths
 
@@ -83,7 +87,7 @@ The currents are from the two operating points of that command at 54e0030. Every
 
 The first row is from `make test` at 0f7b208 and `signoff sim signoff/ota.toml ac --schematic` on the same tree. The offset sigma by hand is what `rowgm convert` prints: sqrt(2) times each matched device's VGS sigma from the passives table at its own finger width and gm/ID, the sinks and the mirror referred to the input through their gm over gm1, at the operating point of the schematic. The sinks at 4 um gain about half a degree, and their area falls to two thirds at the same current, which raises the offset by hand from 2.86 to 3.11 mV. The offset row is missed already, so the sinks stay at 2 um, where the offset by hand keeps its value at 1 um. With 59 fingers each, the sinks' last row ends on a drain and its dummy sits on a folding node, which cost 0.6 degrees.
 
-Magic's extraction, as the sign-off runs it, gives every dummy (a transistor whose gate, source and drain are one node) the whole source and drain area and perimeter of that node once more, beside the shares that it gives each real finger. In a trial with the pair's 134 fingers of 2 um in rows of odd counts, each folding node carried 8 dummies, and one of them took as = 55.4 um2 and ps = 350 um, against 50.9 um2 and 319 um for the 134 drains of m2 itself. The dummies of the point drawn now sit on tail (12), VSS (8) and VDD (4) only. On tail one of them takes as = 122.2 um2 and ps = 788 um, beside the tail's real diffusion (build/signoff/ota/netlists/ota.spice of `signoff run signoff/ota.toml` on the tree of 54e0030; 121.6 um2 and 784 um at ea5abc3), so the simulated tail carries its junction twice. The pending list keeps this as a tool row (rowgm:pex:dummy_diffusion), and tests/test_layout_ota.py holds the pair's dummies on tail.
+Magic's extraction, as the sign-off runs it, gives every dummy (a transistor whose gate, source and drain are one node) the whole source and drain area and perimeter of that node once more, beside the shares that it gives each real finger. In a trial with the pair's 134 fingers of 2 um in rows of odd counts, each folding node carried 8 dummies, and one of them took as = 55.4 um2 and ps = 350 um, against 50.9 um2 and 319 um for the 134 drains of m2 itself. The dummies of the point drawn now sit on tail (16), VSS (16) and VDD (4) only. On tail one of them takes as = 126.4 um2 and ps = 817 um, beside the tail's real diffusion (build/signoff/ota/netlists/ota.spice of `signoff run signoff/ota.toml` on the tree of 036d433; 122.2 um2 and 788 um at 54e0030, 121.6 um2 and 784 um at ea5abc3), so the simulated tail carries its junction twice. The pending list keeps this as a tool row (rowgm:pex:dummy_diffusion), and tests/test_layout_ota.py holds the pair's dummies on tail.
 
 ## Channel
 
@@ -93,84 +97,90 @@ Each rail is extended in met1 across the channel to its net's track, with one vi
 
 Rz and Cc sit below the last row of m8, Rz first. Rz is one sky130_fd_pr__res_xhigh_po_1p41 with a vertical body of 2.8 um and a 2.16 um head at each end, each head holding two 0.19 x 2 um contact slots. It sits on the substrate, so its third terminal is VSS. Sign-off's LVS compares the resistor by its two ends only and not its body, so `rowgm resistors` compares the third terminal and the length of every poly resistor in Magic's extracted netlist with the schematic. The pending list keeps this open as a tool row.
 
-Cc is a 25 x 25 um cap_mim_m3_1. The top plate is contacted through a via3 array to a met4 plate and brought down beside the capacitor to met1, at a met3 pad 1.34 um from the capm. The bottom plate is reached through a met3 tab on its left side. Magic extracts 55.8 fF from cz to OUT beside the capacitor itself, mostly the met4 plate over the met3 plate, which adds about 4 % to Cc.
+Cc is a 25 x 25 um cap_mim_m3_1. Its top plate is contacted by one row of via3 cuts along the capm's lower edge, under a met4 strip 0.405 um tall, and brought down beside the capacitor to met1, at a met3 pad 1.34 um from the capm. The bottom plate is reached through a met3 tab on its left side. Magic's tech file places the capm on a plane of its own and does not take it as a shield between met4 and met3, so a met4 plate over the whole capm, as at 54e0030, was extracted as 55.8 fF of wiring from cz to OUT (designs/ota/wiring.toml at 54e0030) beside the capacitor that the model already gives. In the chip the capm, on cz, lies between the two metals. By hand, Magic's met4-over-met3 figure (84.03 aF/um2) over the 625 um2 plate gives 52.5 fF of that. With the strip the extraction gives 5.1 fF from cz to OUT (036d433). The strip moved the extracted phase margin down by 1.1 to 1.6 degrees, because the false capacitance had lowered the unity-gain frequency (Trials, step 8).
 
 ## Results
 
-The figures below are from `signoff run signoff/ota.toml` and `signoff sim signoff/ota.toml ac --schematic` on the tree of 54e0030, and those of the one-column layout from the same commands at ff854f1, whose design and layout are those of ea5abc3. DRC has no marker in the kit's KLayout deck or in Magic's full rules, and LVS matches the 703 devices and the 7 ports.
+The figures below are from `signoff run signoff/ota.toml` on the tree of 036d433 and `signoff sim signoff/ota.toml ac --schematic` on the same design (the schematic netlist has not changed since 54e0030), and those of the one-column layout from the same commands at ff854f1, whose design and layout are those of ea5abc3. DRC has no marker in the kit's KLayout deck or in Magic's full rules, and LVS matches the 703 devices and the 7 ports.
 
-| figure | one column (ea5abc3) | by signal flow (54e0030) |
+| figure | one column (ea5abc3) | by signal flow (036d433) |
 |---|---|---|
-| bounding box | 8570 um2 | 9520 um2 (59.2 x 160.9 um) |
-| transistor fingers | 705, with 22 dummies | 701, with 24 dummies |
-| wiring capacitance (Magic, c only) | 1178 fF | 1017 fF |
-| wiring of fa and fb | 119.5 and 116.0 fF | 43.9 and 47.3 fF |
-| largest coupling of an input to a folding node | 19.0 fF (INN to fb) | 3.7 fF (INP to fb) |
-| largest loss of phase margin to the extraction, over the ac rows | 8.19 deg (ff) | 3.85 deg (ss, 85 C, 1.26 V) |
-| least extracted phase margin | 75.26 deg (ff, 85 C, 1.14 V) | 78.76 deg (ff, 85 C, 1.14 V) |
+| bounding box | 8570 um2 | 10364 um2 (56.9 x 182.3 um) |
+| transistor fingers | 705, with 22 dummies | 701, with 36 dummies |
+| wiring capacitance (Magic, c only) | 1178 fF | 905 fF |
+| wiring of fa and fb | 119.5 and 116.0 fF | 31.0 and 34.0 fF |
+| largest coupling of an input to a folding node | 19.0 fF (INN to fb) | 4.54 fF (INP to fb) |
+| largest loss of phase margin to the extraction, over the ac rows | 8.19 deg (ff) | 4.72 deg (ff) |
+| least extracted phase margin | 75.26 deg (ff, 85 C, 1.14 V) | 77.71 deg (ff, 85 C, 1.14 V) |
 
 | point | gain now (dB) | unity-gain frequency one column, schematic / extracted (MHz) | now (MHz) | phase margin one column, schematic / extracted (deg) | now (deg) | loss now (deg) |
 |---|---|---|---|---|---|---|
-| tt (27 C, 1.2 V) | 81.52 | 24.53 / 22.65 | 24.48 / 22.89 | 91.20 / 83.42 | 91.24 / 87.56 | 3.68 |
-| ss (85 C, 1.14 V) | 77.42 | 19.11 / 17.82 | 19.08 / 17.97 | 94.51 / 87.38 | 94.55 / 91.00 | 3.55 |
-| ss_cold (-40 C, 1.14 V) | 79.40 | 21.05 / 19.65 | 20.99 / 19.78 | 99.15 / 92.53 | 99.17 / 95.93 | 3.24 |
-| ff (-40 C, 1.26 V) | 84.43 | 30.44 / 27.84 | 30.38 / 28.20 | 87.09 / 78.90 | 87.14 / 83.49 | 3.65 |
-| tt, -40 C, 1.14 V | 81.13 | 24.61 / 22.80 | 24.55 / 23.00 | 93.36 / 86.20 | 93.39 / 90.04 | 3.36 |
-| tt, -40 C, 1.26 V | 83.95 | 27.90 / 25.67 | 27.82 / 25.97 | 94.63 / 86.59 | 94.67 / 90.87 | 3.80 |
-| tt, 85 C, 1.14 V | 75.79 | 20.89 / 19.38 | 20.87 / 19.56 | 88.08 / 80.80 | 88.12 / 84.63 | 3.49 |
-| tt, 85 C, 1.26 V | 76.28 | 22.19 / 20.52 | 22.17 / 20.74 | 88.86 / 81.19 | 88.90 / 85.21 | 3.69 |
-| ss, -40 C, 1.26 V | 82.73 | 25.17 / 23.30 | 25.09 / 23.52 | 101.13 / 93.39 | 101.16 / 97.35 | 3.81 |
-| ss, 85 C, 1.26 V | 79.54 | 20.94 / 19.45 | 20.91 / 19.64 | 95.61 / 87.88 | 95.64 / 91.79 | 3.85 |
-| ff, -40 C, 1.14 V | 82.10 | 27.75 / 25.51 | 27.69 / 25.78 | 86.28 / 78.81 | 86.32 / 83.01 | 3.31 |
-| ff, 85 C, 1.14 V | 68.77 | 20.25 / 18.75 | 20.27 / 18.92 | 81.73 / 75.26 | 81.76 / 78.76 | 3.00 |
-| ff, 85 C, 1.26 V | 66.40 | 20.13 / 18.66 | 20.16 / 18.83 | 82.66 / 76.27 | 82.68 / 79.71 | 2.97 |
+| tt (27 C, 1.2 V) | 81.52 | 24.53 / 22.65 | 24.48 / 23.71 | 91.20 / 83.42 | 91.24 / 86.69 | 4.55 |
+| ss (85 C, 1.14 V) | 77.42 | 19.11 / 17.82 | 19.08 / 18.56 | 94.51 / 87.38 | 94.55 / 90.30 | 4.25 |
+| ss_cold (-40 C, 1.14 V) | 79.40 | 21.05 / 19.65 | 20.99 / 20.43 | 99.15 / 92.53 | 99.17 / 95.24 | 3.93 |
+| ff (-40 C, 1.26 V) | 84.43 | 30.44 / 27.84 | 30.38 / 29.33 | 87.09 / 78.90 | 87.14 / 82.43 | 4.72 |
+| tt, -40 C, 1.14 V | 81.13 | 24.61 / 22.80 | 24.55 / 23.83 | 93.36 / 86.20 | 93.39 / 89.19 | 4.20 |
+| tt, -40 C, 1.26 V | 83.95 | 27.90 / 25.67 | 27.82 / 26.89 | 94.63 / 86.59 | 94.67 / 90.01 | 4.67 |
+| tt, 85 C, 1.14 V | 75.79 | 20.89 / 19.38 | 20.87 / 20.27 | 88.08 / 80.80 | 88.12 / 83.76 | 4.36 |
+| tt, 85 C, 1.26 V | 76.28 | 22.19 / 20.52 | 22.17 / 21.49 | 88.86 / 81.19 | 88.90 / 84.33 | 4.57 |
+| ss, -40 C, 1.26 V | 82.73 | 25.17 / 23.30 | 25.09 / 24.27 | 101.13 / 93.39 | 101.16 / 96.63 | 4.53 |
+| ss, 85 C, 1.26 V | 79.54 | 20.94 / 19.45 | 20.91 / 20.28 | 95.61 / 87.88 | 95.64 / 91.08 | 4.57 |
+| ff, -40 C, 1.14 V | 82.10 | 27.75 / 25.51 | 27.69 / 26.82 | 86.28 / 78.81 | 86.32 / 81.98 | 4.34 |
+| ff, 85 C, 1.14 V | 68.77 | 20.25 / 18.75 | 20.27 / 19.70 | 81.73 / 75.26 | 81.76 / 77.71 | 4.05 |
+| ff, 85 C, 1.26 V | 66.40 | 20.13 / 18.66 | 20.16 / 19.61 | 82.66 / 76.27 | 82.68 / 78.67 | 4.01 |
 
-The gain is the same on the schematic and the extraction to within 0.01 dB at every point, and the points of ss_cold's at list are those of ss. The extraction now takes 2.97 to 3.85 degrees of phase margin and 5.8 to 7.2 % of the unity-gain frequency, within the rowgm architecture's budget of 5 degrees (Layout), against 6.4 to 8.2 degrees and 6.6 to 8.6 % in one column. `rowgm gap`, which the test command runs after `signoff sim signoff/ota.toml ac --schematic`, prints this comparison and fails a point that loses more than 5 degrees. Taking the pair from 134 to 132 fingers moved the schematic by at most 0.07 dB of gain, 0.31 % of unity-gain frequency and 0.05 degrees of phase margin over these points.
+The gain is the same on the schematic and the extraction to within 0.01 dB at every point, and the points of ss_cold's at list are those of ss. The extraction now takes 3.93 to 4.72 degrees of phase margin and 2.7 to 3.4 % of the unity-gain frequency, within the rowgm architecture's budget of 5 degrees (Layout), against 6.4 to 8.2 degrees and 6.6 to 8.6 % in one column, where the false capacitance of the capacitor's plates (Resistor and capacitor) took part of the unity-gain frequency and gave back phase margin. `rowgm gap`, which the test command runs after `signoff sim signoff/ota.toml ac --schematic`, prints this comparison and fails a point that loses more than 5 degrees. Taking the pair from 134 to 132 fingers moved the schematic by at most 0.07 dB of gain, 0.31 % of unity-gain frequency and 0.05 degrees of phase margin over these points.
 
-ngspice runs of the ac bench at ff on edited copies of the extracted netlist of step 2 of the trials (Trials) show where the rest went there: 82.20 degrees as extracted, 84.06 with the drain and source areas and perimeters of every finger removed, and 83.17, 82.55, 83.04 and 82.54 degrees with only the wiring from fa to fb, INP to fb, oa to VDD and ob to VSS removed, against 87.09 on its schematic. Removing the wiring of cz or OUT lowers the margin, by 1.9 and 1.5 degrees, because it raises the unity-gain frequency.
+ngspice runs of the ac bench at ff on edited copies of the extracted netlist of 036d433 read 82.30 degrees as extracted, 83.99 with the drain and source areas and perimeters of every finger removed (which the schematic's instances leave out), and 85.24 with every wiring capacitance removed, against 87.14 on the schematic. On the netlist of 54e0030 with the false 52.5 fF of the capacitor's plates taken out (the layout of Trials step 8), removing the wiring of fb, oa and fa alone raised the margin by 1.64, 1.28 and 0.87 degrees, and removing only the coupling from fa to fb by 0.76 degrees, which the stacked blocks then took away.
 
 | corner | slew, falling edge (V/us) | slew, rising edge (V/us) | quiescent current (uA) |
 |---|---|---|---|
-| tt | 13.60 | 16.26 | 117.05 |
-| ss | 11.29 | 14.27 | 114.73 |
-| ss_cold | 8.93 | 12.85 | 96.15 |
-| ff | 15.97 | 17.75 | 117.26 |
+| tt | 14.19 | 16.65 | 117.05 |
+| ss | 11.76 | 14.76 | 114.73 |
+| ss_cold | 9.26 | 13.44 | 96.15 |
+| ff | 16.72 | 18.11 | 117.26 |
 
-The falling edge is the lower one at every corner. The slew row misses at ss_cold, at 8.93 against 8.99 V/us in one column, and stays in the pending list; the first-cut document shows where the tail current goes on that edge. The power-down current is at most 0.339 uA over its 16 points (ff, 85 C, 1.26 V), as before. The offset row has 1 of its 40 samples at tt outside 5 mV on the extracted netlist (standard deviation of the samples 2.53 mV, worst -5.70 mV), against 5 of 40 (3.29 mV) in one column, and 2 of 40 on the schematic (2.57 mV, worst -8.34 mV, `signoff sim signoff/ota.toml offset --schematic --samples 40` on the tree of 54e0030); `rowgm convert` gives 2.87 mV by hand. The kit's Monte Carlo sees no layout, so the change comes from the netlist: the pair at 132 fingers and the extraction's instance order, along which the fixed seeds draw. The offset row stays in the pending list. The bounding box misses the 5000 um2 stretch row, at 9520 um2. The channel's 23 tracks take 15.1 um of the width over the whole height, Rz and Cc take the lowest 37.8 um of the height (from the last rail of m8 at -122.9 um), and the rows of the small devices leave much of the 44 um width of the rows empty. It stays in the pending list too.
+The falling edge is the lower one at every corner. The slew row misses at ss_cold, at 9.26 against 8.99 V/us in one column, and stays in the pending list; the first-cut document shows where the tail current goes on that edge. The rise from 8.93 V/us at 54e0030 came with the capacitor's strip and the stacked blocks together, which were not measured apart. The power-down current is at most 0.339 uA over its 16 points (ff, 85 C, 1.26 V), as before. The offset row has 3 of its 40 samples at tt outside 5 mV on the extracted netlist (standard deviation of the samples 2.68 mV, worst -6.08 mV), against 5 of 40 (3.29 mV) in one column and 1 of 40 (2.53 mV) at 54e0030, and 2 of 40 on the schematic (2.57 mV, worst -8.34 mV, `signoff sim signoff/ota.toml offset --schematic --samples 40` at 54e0030); `rowgm convert` gives 2.87 mV by hand. The kit's Monte Carlo sees no layout, so these moves come from the netlist: the pair at 132 fingers and the extraction's instance order, along which the fixed seeds draw. The offset row stays in the pending list. The bounding box misses the 5000 um2 stretch row, at 10364 um2. The channel's 23 tracks take 15.1 um of the width over the whole height, Rz and Cc take the lowest 37.8 um of the height (from the last rail of m8 at -144.2 um), the stacked blocks have eight rows where the ABBA blocks had six and four, and the rows of the small devices leave much of the 42 um width of the rows empty. It stays in the pending list too.
 
 ### The sized point
 
-The point of designs/ota/sized/ at 54e0030 (319 fingers of 1 x 0.75 um a side in the pair, 95 of 1 x 6 um in each sink, 105 of 1 x 2 um in each mirror device, m8 198 and m7 37 fingers, every finger 1 um wide) was drawn with the layout code of 5320c5e, whose matched blocks place the fingers beyond whole groups, on the working tree with `rowgm views --point designs/ota/sized/point.toml`, then run through `signoff run signoff/ota.toml --only drc,lvs,pex`, `signoff sim signoff/ota.toml ac` with and without --schematic, `rowgm gap` on the two and `rowgm wiring write` to a scratch table, and last through `signoff run signoff/ota.toml` for the other rows (whose rebuilt check then fails, because the views are of the sized point). DRC and LVS are clean (1443 devices).
+The point of designs/ota/sized/ at 036d433 (tail 14 uA, 319 fingers of 1 x 0.75 um a side in the pair, 83 of 1 x 6 um in each sink, 92 of 1 x 2 um in each mirror device, m8 175 and m7 33 fingers, every finger 1 um wide) was drawn with the layout code of 036d433 on the working tree with `rowgm views --point designs/ota/sized/point.toml`, then run through `signoff run signoff/ota.toml --only drc,lvs,pex`, `signoff sim signoff/ota.toml ac` with and without --schematic, `rowgm wiring write` to a scratch table and last through `signoff run signoff/ota.toml` for the other rows (whose rebuilt check then fails, because the views are of the sized point). DRC and LVS are clean (1355 devices).
 
 | figure | sized point, by signal flow | signed-off point |
 |---|---|---|
-| bounding box | 31334 um2 | 9520 um2 |
-| largest loss of phase margin to the extraction | 10.73 deg (ss, 85 C, 1.26 V), 8.14 deg at least | 3.85 deg |
-| least extracted phase margin | 60.11 deg (ff, 85 C, 1.14 V) | 78.76 deg |
-| wiring of fa and fb | 154.9 and 164.1 fF | 43.9 and 47.3 fF |
-| inputs to folding nodes | INP 8.5 to fa and 13.5 to fb, INN 13.2 to fa and 8.8 to fb (fF) | at most 3.7 fF |
-| matched centroids apart, x / y | 17.62 / 9.97, 462.74 / 33.47 and 0 / 30.29 nm | 0 / 0 |
-| slew at ss_cold | 7.42 V/us | 8.93 V/us |
-| offset samples outside 5 mV | 0 of 40 (1.29 mV) | 1 of 40 (2.53 mV) |
+| bounding box | 21090 um2 | 10364 um2 |
+| largest loss of phase margin to the extraction | 11.23 deg (ss, 85 C, 1.26 V), 8.87 deg at least | 4.72 deg |
+| least extracted phase margin | 56.99 deg (ff, 85 C, 1.14 V), under the row's 60 | 77.71 deg |
+| wiring of fa and fb | 102.0 and 108.3 fF | 31.0 and 34.0 fF |
+| inputs to folding nodes | INP 0.5 to fa and 17.9 to fb, INN 17.6 to fa and 0.4 to fb (fF) | at most 4.54 fF |
+| matched centroids apart in y | 20.88, 236.75 and 0 nm | 0 |
+| slew at ss_cold | 12.39 V/us | 9.26 V/us |
+| offset samples outside 5 mV | 0 of 40 (1.41 mV) | 3 of 40 (2.68 mV) |
 
-The sized point misses the layout budget. Its first stage has 638 pair fingers at 1.03 um a finger against 264 at 0.68 um, and 190 sink fingers at 6.28 um against 120 at 1.28 um, so its pair's rows are 3.7 times as long and its sinks' 7.8 times, and its counts leave a unit and a single finger of each device outside whole groups, with a dummy on each folding node and on pa and pb. A group of the sinks at L = 6 um (8 fingers and 2 dummies) is 63 um long, over the 50 um of a row, so the sinks take 24 rows of one group each, and the extra fingers lengthen one of them to 82 um, which sets the bounding box's width. The sizing's second round is to choose the widths and counts with the wiring that this layout gives a net; the pending row rowgm:sizing:size keeps these figures.
+The sized point misses the layout budget and, after extraction, the phase margin row. Its first stage has 638 pair fingers at 1.03 um a finger against 264 at 0.68 um, and 166 sink fingers at 6.28 um against 120 at 1.28 um (finger pitches by hand from the layout's column widths), so its pair's rows are 3.7 times as long and its sinks' 6.8 times, and its odd counts leave rows of the pair and the sinks that end on a drain, so that each folding node carries four dummies (the scratch table of that extraction). The coupling of each input to its own device's drain is that device's gate beside its drains, over 319 fingers. The sizing's second round is to choose the widths and counts with the wiring that this layout gives a net; the pending row rowgm:sizing:size keeps these figures.
 
 ## Trials
 
-The layout by signal flow was reached in the steps below, each drawn and extracted on the working tree before 54e0030 (`signoff run signoff/ota.toml --only drc,lvs,pex`, `rowgm wiring write` to a scratch table, `signoff sim signoff/ota.toml ac`, and for the schematic the same command with --schematic), every step with DRC and LVS clean. Each row keeps the changes of the rows above it. The pair had 134 fingers a side in the first two and 132 from the third on.
+The layout by signal flow was reached in the steps below, each drawn and extracted on the working tree (`signoff run signoff/ota.toml --only drc,lvs,pex`, `rowgm wiring write` to a scratch table, `signoff sim signoff/ota.toml ac`, and for the schematic the same command with --schematic), every step with DRC and LVS clean. Steps 1 to 7 ran before 54e0030, which is step 7, and steps 8 to 13 before 036d433, which is step 13. Each row keeps the changes of the rows above it unless it says that it was not kept. The pair had 134 fingers a side in steps 1 and 2 and 132 from step 3 on. Steps 0 to 7 carry the false 52.5 fF of the capacitor's plates (Resistor and capacitor), which raised their extracted phase margin by 1.1 to 1.6 degrees; with it taken out of step 7's netlist by hand (an edited copy, every ac point rerun with ngspice), step 7 loses 5.45 degrees at ff.
 
 | step | change | largest loss of phase margin (deg) | fa / fb wiring (fF) | largest input to folding node (fF) | bounding box (um2) |
 |---|---|---|---|---|---|
 | 0 | one column at ea5abc3 | 8.19 | 119.5 / 116.0 | 19.0 (INN to fb) | 8570 |
 | 1 | placement by signal flow, facing rows with shared drain rails, one free slot between fa and fb, each rail only to its net's last stripe, the pair as a half-turn image of itself with the devices swapped | 5.52 | 70.7 / 74.4 | 7.5 (INP to fb) | 8978 |
 | 2 | columns contacted on their rail's half, two free slots between fa and fb, free tracks beside them | 4.86 | 54.7 / 57.5 | 5.5 (INP to fb) | 9401 |
-| 3 | common-centroid blocks of ABBA groups, the pair at 132 fingers | 4.70 | 52.1 / 55.3 | 5.5 (INP to fb) | 9401 |
+| 3 | ABBA common-centroid blocks, the pair at 132 fingers | 4.70 | 52.1 / 55.3 | 5.5 (INP to fb) | 9401 |
 | 4 | one contact a column in every row | 4.31 | 44.3 / 47.5 | 3.8 (INP to fb) | 9401 |
 | 5 | one contact a column in the first stage's and the mirror's rows only | 4.37 | 44.4 / 47.6 | 3.8 (INP to fb) | 9401 |
 | 6 | the bias nfets to the top, Cc right under m8, free slots beside oa and ob | 4.12 | 44.8 / 48.2 | 3.8 (INP to fb) | 9520 |
 | 7 | drain columns narrowed where no gate stripe runs beside them (54e0030) | 3.85 | 43.9 / 47.3 | 3.7 (INP to fb) | 9520 |
+| 8 | Cc's top plate contacted by one row of via3 under a met4 strip | 5.28 | 43.9 / 47.3 | 3.7 (INP to fb) | 9520 |
+| 9 | m6a flipped, its oa rail facing the mirror's (not kept) | 5.27 | 43.9 / 47.3 | 3.7 (INP to fb) | 9520 |
+| 10 | four slots between fa and fb (not kept) | 5.24 | 44.4 / 47.8 | 3.7 (INP to fb) | 9662 |
+| 11 | Rz between m7 and the mirror, on steps 9 and 10 (not kept) | 5.22 | 44.4 / 47.8 | 3.7 (INP to fb) | 9727 |
+| 12 | the pair and the sinks stacked, one device a pair of rows, on step 8 | 4.71 | 29.1 / 32.0 | 5.1 (INP to fb) | 10000 |
+| 13 | a free slot between each diffusion and its drain rail in the stacked blocks (036d433) | 4.72 | 31.0 / 34.0 | 4.5 (INP to fb) | 10364 |
 
-Step 1's pair was not common-centroid: each row was the half-turn image of another with the devices swapped, which gives each device the other's centroid mirrored through the block's centre and not the same one. Step 3 replaced it. The single contact lowered the folding nodes' wiring by 8 fF and the inputs' coupling to them by 1.7 fF; m7, m8 and mtail keep half a column of contacts, because their fingers carry 0.66 to 2.2 uA, and step 5 lost 0.06 degrees against step 4 for it. The free slots beside oa and ob took oa from 38.6 to 33.0 fF and ob from 32.5 to 25.6 fF. A free slot between the pair's two gate rails, tried after step 7, took INN from 95.2 to 90.1 fF and INP from 86.4 to 73.2 fF for 142 um2 of area and moved the phase margin by 0.01 degrees, and was not kept.
+Step 1's pair was not common-centroid: each row was the half-turn image of another with the devices swapped, which gives each device the other's centroid mirrored through the block's centre and not the same one. Step 3 replaced it. The single contact lowered the folding nodes' wiring by 8 fF and the inputs' coupling to them by 1.7 fF; m7, m8 and mtail keep half a column of contacts, because their fingers carry 0.66 to 2.2 uA (the currents of `rowgm convert` at 54e0030 over their finger counts), and step 5 lost 0.06 degrees against step 4 for it. The free slots beside oa and ob took oa from 38.6 to 33.0 fF and ob from 32.5 to 25.6 fF. A free slot between the pair's two gate rails, tried after step 7, took INN from 95.2 to 90.1 fF and INP from 86.4 to 73.2 fF for 142 um2 of area and moved the phase margin by 0.01 degrees, and was not kept. Steps 9 to 11 each gained under 0.04 degrees: in the ABBA blocks most of the coupling from fa to fb ran through the straps of one node crossing the other's rail, not between the rails. Step 12 put one node in each drain rail channel, which took that coupling from 11.6 to 0.5 fF and the gate rails of the two inputs apart (INP to INN from 36.9 to 1.2 fF), but brought each input's coupling to its own device's drain to 5.0 and 5.1 fF, at the budget of 5 fF; step 13's free slot took them to 4.48 and 4.54 fF.
 
 ### Earlier layouts
 
@@ -184,37 +194,37 @@ The sizing takes the wiring of each net from designs/ota/wiring.toml, a table of
 
 For every net of the cell the table holds its wiring capacitance, its finger terminals, the wiring for each finger terminal and its couplings. Every wiring capacitance (a C line, which the extraction names CwN, with VSS as an ordinary net) is counted once on each of its two nets. The finger terminals are the gate, drain and source terminals on the net of every extracted transistor. Dummies (a transistor with gate, drain and source on one net) are not counted, because the schematic has none and the sizing's model counts the schematic's terminals, and they are given as a count of their own. Each net lists its four largest couplings, and the couplings from INP and INN to fa and fb and from fa to fb are always listed, at zero where the netlist has none. A netlist line that is not a comment, a `.subckt` or `.ends` line, a wiring capacitance or a kit device with its full set of terminals stops the command with the file and line, as does a netlist without any wiring capacitance.
 
-The table committed now was written by `make wiring` (`rowgm wiring write --netlist build/signoff/ota/netlists/ota.spice`) after `signoff run signoff/ota.toml --only pex` on the tree of 54e0030, the layout by signal flow. It holds 1017 fF of wiring in 135 capacitances, and 24 dummies beside the 701 fingers of the schematic. The column of the one-column layout is the table committed at ea5abc3, written the same way (1178 fF in 147 capacitances, 22 dummies beside 705 fingers).
+The table committed now was written by `make wiring` (`rowgm wiring write --netlist build/signoff/ota/netlists/ota.spice`) after `signoff run signoff/ota.toml --only pex` on the tree of 036d433, the layout by signal flow. It holds 905 fF of wiring in 135 capacitances, and 36 dummies beside the 701 fingers of the schematic. The column of the one-column layout is the table committed at ea5abc3, written the same way (1178 fF in 147 capacitances, 22 dummies beside 705 fingers).
 
 | net | wiring in one column (fF) | wiring now (fF) | finger terminals now | dummies now | a terminal now (fF) | largest couplings now (fF) |
 |---|---|---|---|---|---|---|
-| VSS | 541.9 | 549.9 | 174 | 8 | 3.160 | VDD 233.3, tail 125.7, vbn 69.3, OUT 21.6 |
-| VDD | 344.2 | 367.8 | 179 | 4 | 2.055 | VSS 233.3, vbp 66.0, oa 21.1, vcp 11.6 |
-| tail | 320.2 | 244.7 | 297 | 12 | 0.824 | VSS 125.7, INN 47.4, INP 36.9, fa 8.0 |
-| vbp | 92.0 | 104.2 | 139 | 0 | 0.750 | VDD 66.0, OUT 9.5, vcp 6.9, VSS 6.3 |
-| OUT | 136.6 | 101.3 | 117 | 0 | 0.866 | cz 55.8, VSS 21.6, vbp 9.5, VDD 7.7 |
-| INN | 69.6 | 95.2 | 132 | 0 | 0.722 | tail 47.4, INP 36.9, VSS 4.2, fa 2.9 |
-| vbn | 116.2 | 92.0 | 158 | 0 | 0.582 | VSS 69.3, fa 4.8, fb 4.5, vcn 3.2 |
-| INP | 96.0 | 86.4 | 132 | 0 | 0.654 | INN 36.9, tail 36.9, fb 3.7, VSS 3.4 |
-| cz | 66.0 | 65.4 | 0 | 0 |  | OUT 55.8, VSS 8.8, ob 0.5, VDD 0.2 |
-| vcp | 47.0 | 49.8 | 46 | 0 | 1.082 | VDD 11.6, VSS 8.1, vbp 6.9, pb 5.7 |
-| fb | 116.0 | 47.3 | 213 | 0 | 0.222 | fa 12.9, VSS 10.4, tail 7.4, vbn 4.5 |
-| fa | 119.5 | 43.9 | 213 | 0 | 0.206 | fb 12.9, VSS 9.3, tail 8.0, vbn 4.8 |
-| vcn | 32.6 | 35.3 | 47 | 0 | 0.751 | VSS 13.3, PD 5.6, vbp 3.9, vbn 3.2 |
+| VSS | 541.9 | 538.3 | 174 | 16 | 3.094 | VDD 233.8, tail 107.0, vbn 74.6, OUT 21.6 |
+| VDD | 344.2 | 369.8 | 179 | 4 | 2.066 | VSS 233.8, vbp 66.0, oa 21.1, vcp 11.6 |
+| tail | 320.2 | 220.9 | 297 | 16 | 0.744 | VSS 107.0, INN 40.1, INP 39.8, fa 7.2 |
+| vbp | 92.0 | 106.3 | 139 | 0 | 0.765 | VDD 66.0, OUT 9.5, vcp 7.8, VSS 6.7 |
+| vbn | 116.2 | 98.5 | 158 | 0 | 0.624 | VSS 74.6, fb 4.3, fa 4.3, VDD 4.1 |
+| INP | 96.0 | 52.8 | 132 | 0 | 0.400 | tail 39.8, fb 4.5, VSS 4.0, PD 1.6 |
+| vcp | 47.0 | 52.0 | 46 | 0 | 1.131 | VDD 11.6, VSS 8.6, vbp 7.8, pb 5.7 |
+| INN | 69.6 | 51.0 | 132 | 0 | 0.387 | tail 40.1, fa 4.5, VSS 3.6, INP 1.2 |
+| OUT | 136.6 | 50.6 | 117 | 0 | 0.432 | VSS 21.6, vbp 9.5, VDD 7.7, cz 5.1 |
+| vcn | 32.6 | 37.4 | 47 | 0 | 0.796 | VSS 13.8, PD 5.6, vbp 4.8, vbn 4.1 |
+| fb | 116.0 | 34.0 | 213 | 0 | 0.159 | VSS 10.2, tail 6.7, INP 4.5, vbn 4.3 |
 | oa | 73.4 | 33.0 | 81 | 0 | 0.407 | VDD 21.1, VSS 3.2, pa 3.0, pb 1.6 |
-| pdb | 22.0 | 28.7 | 11 | 0 | 2.609 | tail 5.2, vcp 4.8, VSS 3.9, OUT 3.8 |
-| ob | 54.3 | 25.6 | 68 | 0 | 0.377 | VSS 13.6, pb 2.2, OUT 2.2, fb 2.1 |
-| PD | 24.6 | 23.5 | 10 | 0 | 2.352 | VSS 9.0, vcn 5.6, pdb 3.8, vcp 2.1 |
+| fa | 119.5 | 30.9 | 213 | 0 | 0.145 | VSS 10.4, tail 7.2, INN 4.5, vbn 4.3 |
+| pdb | 22.0 | 30.9 | 11 | 0 | 2.811 | tail 5.6, vcp 5.5, PD 4.6, VSS 4.3 |
+| ob | 54.3 | 25.6 | 68 | 0 | 0.376 | VSS 13.6, pb 2.2, OUT 2.2, fb 2.1 |
+| PD | 24.6 | 25.4 | 10 | 0 | 2.540 | VSS 9.9, vcn 5.6, pdb 4.6, vcp 2.1 |
 | pb | 39.8 | 20.9 | 41 | 0 | 0.510 | vcp 5.7, VSS 4.7, VDD 2.5, ob 2.2 |
 | pa | 36.4 | 16.3 | 41 | 0 | 0.397 | vcp 4.5, VDD 3.7, oa 3.0, pb 1.9 |
+| cz | 66.0 | 12.4 | 0 | 0 |  | VSS 6.5, OUT 5.1, ob 0.5, VDD 0.2 |
 | IBIAS | 6.7 | 3.7 | 4 | 0 | 0.916 | vbn 1.5, VSS 0.8, pdb 0.5, VDD 0.3 |
 
-The folding nodes carry 43.9 fF (fa) and 47.3 fF (fb), under the layout budget of 60 fF (rowgm architecture, Layout), against 119.5 and 116.0 fF in one column. The inputs couple 2.4 fF to fa and 3.7 fF to fb (INP), and 2.9 fF to fa and 1.9 fF to fb (INN), under the budget of 5 fF, against 17.3, 6.7, 6.7 and 19.0 fF in one column. What is left of those couplings runs between the drain's contact and the poly of the gates beside it and where the inputs' connections cross the folding nodes' tracks. fa and fb couple 12.9 fF to each other across their shared rails, against 11.5 fF. The mirror's node oa fell from 73.4 to 33.0 fF and the first stage's output ob from 54.3 to 25.6 fF. The pair's inputs carry more than before, INN 95.2 fF against 69.6, because both gate rails now lie on the same side of each row, 36.9 fF of it to INP, and tail's 47.4 fF to INN is where the sources' stripes cross the gate rails on their way to the tap.
+The folding nodes carry 30.9 fF (fa) and 34.0 fF (fb), under the layout budget of 60 fF (rowgm architecture, Layout), against 119.5 and 116.0 fF in one column. The inputs couple 0.3 fF to fa and 4.5 fF to fb (INP), and 4.5 fF to fa and 0.2 fF to fb (INN), under the budget of 5 fF, against 17.3, 6.7, 6.7 and 19.0 fF in one column. What is left of those couplings is each device's gate beside its own drains, where the drain's contact and strap run beside the poly of the fingers on either side; fa and fb now couple 0.5 fF to each other (11.5 fF in one column) and INP to INN 1.2 fF. The mirror's node oa fell from 73.4 to 33.0 fF, 21.1 fF of it to VDD, much of that its rails and stripes over the mirror's n-well, and the first stage's output ob from 54.3 to 25.6 fF. The inputs carry 52.8 fF (INP) and 51.0 fF (INN), against 96.0 and 69.6 fF, most of it to tail where the sources' stripes cross the gate rails on their way to the tap. cz to OUT fell from 57.1 to 5.1 fF with the capacitor's met4 strip (Resistor and capacitor).
 
 ### Check
 
 After the sign-off, the test command runs `rowgm wiring check`, which reads the fresh extracted netlist and the committed table and prints one table of every net's total and every coupling that either side lists, with both figures, the difference and its bound, and then names the largest difference. Each total and each listed coupling must be within 5 % of the committed figure or 2 fF, whichever is larger. A net or a listed coupling that is on one side only fails, and so does a coupling that the table lists and the netlist has not at all. The fresh figure of a coupling is taken from the whole netlist, so a coupling that is listed in the table but has left the netlist's four largest is still compared. A missing or garbled table or netlist stops the check with the file and the line or key. The check exits 1 on a figure that fails, until `make wiring` writes the table afresh from the new layout's extraction.
 
-The same command then holds the fresh netlist to the layout budget: the wiring of fa and of fb must each be under 60 fF, and each input's coupling to each folding node under 5 fF. It prints the six figures with their limits and names the one closest to its limit, and exits 1 when one is at or over its limit, so a layout that misses the budget fails even with a table written afresh. On the tree of 54e0030 the closest is fb's wiring, 47.29 fF against 60 (79 %).
+The same command then holds the fresh netlist to the layout budget: the wiring of fa and of fb must each be under 60 fF, and each input's coupling to each folding node under 5 fF. It prints the six figures with their limits and names the one closest to its limit, and exits 1 when one is at or over its limit, so a layout that misses the budget fails even with a table written afresh. On the tree of 036d433 the closest is the coupling from INP to fb, 4.54 fF against 5 (91 %).
 
-`signoff extract signoff/ota.toml` run again on the tree of c31ca1c, with rowgm/layout and designs/ota/point.toml as at 0f7b208, wrote the netlist of the sign-off byte for byte, and `rowgm wiring check` on the full sign-off of the tree of ea5abc3 passed every figure, the largest difference being 0.00 fF. On the tree of 54e0030 it passed again with a largest difference of 0.00 fF.
+`signoff extract signoff/ota.toml` run again on the tree of c31ca1c, with rowgm/layout and designs/ota/point.toml as at 0f7b208, wrote the netlist of the sign-off byte for byte, and `rowgm wiring check` on the full sign-off of the tree of ea5abc3 passed every figure, the largest difference being 0.00 fF. On the trees of 54e0030 and 036d433 it passed again with a largest difference of 0.00 fF.

@@ -6,7 +6,7 @@ Each finding of the design review has a row here, with the test or run that cove
 
 | finding | subject | covered by | result |
 |---|---|---|---|
-| R1 | offset sets the pair, sink and mirror areas | `rowgm size` sizes the pair's fingers and the sinks' and mirror's lengths for shares of a 1.5 mV sigma from the passives table at each device's gm/ID; tests/test_sizing.py holds the three terms against a hand calculation; the offset bench runs the 40 samples in every `signoff run` | the sized point of 93a2255 read 40 of 40 within 5 mV on the extracted netlist, 1.43 mV predicted, and again with the layout of 04bbfc1 (worst -3.27 mV); the sized point of b722f85 predicts 1.40 mV (Amplifier sizing, Offset budget at tt); the signed-off hand point had 6 of 40 outside at 0f7b208 (sigma 3.16 mV, `make test` at that commit), and a held-out draw of the same point, run for the design review with 40 seeds that the project does not use, read sigma 2.88 mV with 4 of 40 outside, against 2.81 mV by hand from the pair (1.45 mV), the sinks (1.74 mV) and the mirror (1.66 mV) at 1 um; redrawn at the families' widths it has 5 of 40 outside (sigma 3.29 mV, `signoff run signoff/ota.toml` on the tree of ea5abc3) and 3 of 40 on its schematic (sigma 2.74 mV), against 2.86 mV by hand at the mismatch of each device's own width (pair 1.42, sinks 1.80 and mirror 1.71 mV, `rowgm convert` at ea5abc3); drawn by signal flow with the pair at 132 fingers it has 1 of 40 outside (standard deviation 2.53 mV, `signoff run signoff/ota.toml` on the tree of 54e0030) and 2 of 40 on its schematic (2.57 mV), against 2.87 mV by hand; open: ota:spec:offset and rowgm:sizing:size |
+| R1 | offset sets the pair, sink and mirror areas | `rowgm size` sizes the pair's fingers and the sinks' and mirror's lengths for shares of a 1.5 mV sigma from the passives table at each device's gm/ID; tests/test_sizing.py holds the three terms against a hand calculation; the offset bench runs the 40 samples in every `signoff run` | the sized point of 93a2255 read 40 of 40 within 5 mV on the extracted netlist, 1.43 mV predicted, and again with the layout of 04bbfc1 (worst -3.27 mV); the sized point of b722f85 predicts 1.40 mV (Amplifier sizing, Offset budget at tt); the signed-off hand point had 6 of 40 outside at 0f7b208 (sigma 3.16 mV, `make test` at that commit), and a held-out draw of the same point, run for the design review with 40 seeds that the project does not use, read sigma 2.88 mV with 4 of 40 outside, against 2.81 mV by hand from the pair (1.45 mV), the sinks (1.74 mV) and the mirror (1.66 mV) at 1 um; redrawn at the families' widths it has 5 of 40 outside (sigma 3.29 mV, `signoff run signoff/ota.toml` on the tree of ea5abc3) and 3 of 40 on its schematic (sigma 2.74 mV), against 2.86 mV by hand at the mismatch of each device's own width (pair 1.42, sinks 1.80 and mirror 1.71 mV, `rowgm convert` at ea5abc3); drawn by signal flow with the pair at 132 fingers it has 1 of 40 outside (standard deviation 2.53 mV, `signoff run signoff/ota.toml` on the tree of 54e0030) and 3 of 40 (2.68 mV) with the pair and the sinks stacked (036d433), and 2 of 40 on its schematic (2.57 mV), against 2.87 mV by hand; open: ota:spec:offset and rowgm:sizing:size |
 | R2 | slew read at the midpoint of a 0.7 V step | the slew bench (benches/slew.sp) reads the slope where OUT crosses VDD/2 on both edges and takes the lower; tests/test_slew_bench.py checks it against clamped-current amplifiers by hand, with each edge the slower in turn and 9.9 and 10.1 V/us either side of the row | lower edge 12.73, 11.90, 8.82 and 13.59 V/us at tt, ss, ss_cold and ff (34de3f9); open: ota:spec:slew_rate |
 | R3 | views built under build/, accepted into designs/, rebuilt pairs, schematic runs | [[rebuilt]] pairs of ota.spice, the integrator's views and the sized point and predictions (designs/ota/sized/) in signoff/ota.toml; the schematic runs are open under rowgm:check:prediction | the pairs pass |
 | R4 | one kit instance a finger, nf = 1, no m | tests/test_netlist.py (test_one_instance_a_finger, test_no_multiplier, test_finger_count_follows_the_point); LVS of the layout, one gate a finger | tests pass; LVS matches 707 devices and the 7 ports, one a finger at 1 and 2 um (`signoff run signoff/ota.toml` on the tree of ea5abc3) |
@@ -63,7 +63,7 @@ These findings were made by reading the plan after the post-layout gap was measu
 |---|---|---|---|
 | T1 | the sizing reads a wiring table that the flow makes after it | designs/ota/wiring.toml, written by `rowgm wiring write` (`make wiring`) from the sign-off's extracted netlist and committed with its generator named in its first line; `rowgm size` reads each net's wiring a finger terminal from it (tests/test_sizing.py and tests/test_amplifier.py stop on a missing or garbled table and on a net it lacks); the test command runs `rowgm wiring check` after the sign-off, which fails when a total or a listed coupling moves by more than 5 % or 2 fF (tests/test_wiring.py) | every figure of the fresh extraction equals the committed table (`rowgm wiring check` on the tree of ea5abc3); the second pass of differences from the extraction is not built |
 | T3 | a finger width a role would break the mirror ratios | each diode with the transistors of its kind on its gate, and each matched pair, share one width (rowgm/circuit.py families; `rowgm views` refuses a family at two widths, tests/test_point.py and tests/test_circuit.py); the hand point was converted by `rowgm convert`, which solves every moved device's fingers from its new width's tables at the current and terminal voltages of the present schematic, the diode first, and then measures the new schematic (tests/test_convert.py) | every current within 2 % of the 1 um point's at tt; on the schematic every row that the 1 um point met is met, and slew reads 9.10 V/us at ss_cold against 8.95 V/us with 1 um fingers (`signoff sim signoff/ota.toml op ac slew --schematic` at ea5abc3 and, for 1 um, at 58dc3ea, whose point and netlister are those of 0f7b208); the layout document's Finger widths and Results sections give the figures |
-| T5 | the offset row cannot see the arrangement, and the wide fingers' mismatch was unmeasured | the mismatch pairs are built at 1, 2 and 4 um and each width has its own second look (the nfet pair slope against the kit's figure and the pfet's device sigma against constant-current pairs, tests/test_passives.py; Amplifier tables, Mismatch, where the slopes of every width are tabled); the matched pairs are drawn as common-centroid blocks of ABBA groups (Amplifier layout, Matched blocks), and `rowgm arrangement`, which the test command runs, fails a pair whose centroids lie more than 1 nm apart in either axis and reports the offset of a 1 mV per 100 um threshold gradient along x and along y at the input (tests/test_arrangement.py: a finger moved off the centroid in each axis, the tolerance, the sign, a hand figure and the inputs that can't be judged) | slopes at 2 and 4 um within 0.2 % (nfet) and 1.8 % (pfet) of the 1 um figures (`pytest -s` of tests/test_tables.py and tests/test_passives.py at 3f74380); every pair's centroids 0 nm apart in both axes and no gradient offset (`rowgm arrangement` on the tree of 54e0030), against 65.37, 170.67 and 512.00 nm in x on the one-column layout (c115c25); the offset samples on the new layout are 1 of 40 outside 5 mV (standard deviation 2.53 mV, `signoff run signoff/ota.toml` on the tree of 54e0030); open: ota:spec:offset |
+| T5 | the offset row cannot see the arrangement, and the wide fingers' mismatch was unmeasured | the mismatch pairs are built at 1, 2 and 4 um and each width has its own second look (the nfet pair slope against the kit's figure and the pfet's device sigma against constant-current pairs, tests/test_passives.py; Amplifier tables, Mismatch, where the slopes of every width are tabled); the matched pairs are drawn as common-centroid blocks of ABBA groups (Amplifier layout, Matched blocks), and `rowgm arrangement`, which the test command runs, fails a pair whose centroids lie more than 1 nm apart in either axis and reports the offset of a 1 mV per 100 um threshold gradient along x and along y at the input (tests/test_arrangement.py: a finger moved off the centroid in each axis, the tolerance, the sign, a hand figure and the inputs that can't be judged) | device slopes at 2 and 4 um within 0.2 % (nfet) and 1.8 % (pfet) of the 1 um figures (the passives table of `rowgm tables` at 3f74380, Amplifier tables, Mismatch), and their second looks within their bounds (`pytest -s` of tests/test_tables.py and tests/test_passives.py at 3f74380); every pair's centroids 0 nm apart in both axes and no gradient offset (`rowgm arrangement` on the trees of 54e0030, with ABBA blocks, and 036d433, with the pair and the sinks stacked), against 65.37, 170.67 and 512.00 nm in x on the one-column layout (c115c25); the offset samples on the new layout are 3 of 40 outside 5 mV (standard deviation 2.68 mV, `signoff run signoff/ota.toml` on the tree of 036d433; 1 of 40 and 2.53 mV at 54e0030); open: ota:spec:offset |
 
 ## Third mutation draw
 
