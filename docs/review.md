@@ -63,7 +63,7 @@ These findings were made by reading the plan after the post-layout gap was measu
 |---|---|---|---|
 | T1 | the sizing reads a wiring table that the flow makes after it | designs/ota/wiring.toml, written by `rowgm wiring write` (`make wiring`) from the sign-off's extracted netlist and committed with its generator named in its first line; `rowgm size` reads each net's wiring a finger terminal from it (tests/test_sizing.py and tests/test_amplifier.py stop on a missing or garbled table and on a net it lacks); the test command runs `rowgm wiring check` after the sign-off, which fails when a total or a listed coupling moves by more than 5 % or 2 fF (tests/test_wiring.py) | every figure of the fresh extraction equals the committed table (`rowgm wiring check` on the tree of ea5abc3); the second pass of differences from the extraction is not built |
 | T3 | a finger width a role would break the mirror ratios | each diode with the transistors of its kind on its gate, and each matched pair, share one width (rowgm/circuit.py families; `rowgm views` refuses a family at two widths, tests/test_point.py and tests/test_circuit.py); the hand point was converted by `rowgm convert`, which solves every moved device's fingers from its new width's tables at the current and terminal voltages of the present schematic, the diode first, and then measures the new schematic (tests/test_convert.py) | every current within 2 % of the 1 um point's at tt; on the schematic every row that the 1 um point met is met, and slew reads 9.10 V/us at ss_cold against 8.95 V/us with 1 um fingers (`signoff sim signoff/ota.toml op ac slew --schematic` at ea5abc3 and, for 1 um, at 58dc3ea, whose point and netlister are those of 0f7b208); the layout document's Finger widths and Results sections give the figures |
-| T5 | the offset row cannot see the arrangement, and the wide fingers' mismatch was unmeasured | the mismatch pairs are built at 1, 2 and 4 um and each width has its own second look (the nfet pair slope against the kit's figure and the pfet's device sigma against constant-current pairs, tests/test_passives.py; Amplifier tables, Mismatch, where the slopes of every width are tabled); the matched pairs are drawn as common-centroid blocks of ABBA groups (Amplifier layout, Matched blocks), and `rowgm arrangement`, which the test command runs, fails a pair whose centroids lie more than 1 nm apart in either axis and reports the offset of a 1 mV per 100 um threshold gradient along x and along y at the input (tests/test_arrangement.py: a finger moved off the centroid in each axis, the tolerance, the sign, a hand figure and the inputs that can't be judged) | device slopes at 2 and 4 um within 0.2 % (nfet) and 1.8 % (pfet) of the 1 um figures (the passives table of `rowgm tables` at 3f74380, Amplifier tables, Mismatch), and their second looks within their bounds (`pytest -s` of tests/test_tables.py and tests/test_passives.py at 3f74380); every pair's centroids 0 nm apart in both axes and no gradient offset (`rowgm arrangement` on the trees of 54e0030, with ABBA blocks, and 036d433, with the pair and the sinks stacked), against 65.37, 170.67 and 512.00 nm in x on the one-column layout (c115c25); the offset samples on the new layout are 3 of 40 outside 5 mV (standard deviation 2.68 mV, `signoff run signoff/ota.toml` on the tree of 036d433; 1 of 40 and 2.53 mV at 54e0030); open: ota:spec:offset |
+| T5 | the offset row cannot see the arrangement, and the wide fingers' mismatch was unmeasured | the mismatch pairs are built at 1, 2 and 4 um and each width has its own second look (the nfet pair slope against the kit's figure and the pfet's device sigma against constant-current pairs, tests/test_passives.py; Amplifier tables, Mismatch, where the slopes of every width are tabled); the matched pairs are drawn as common-centroid blocks, the pair and the sinks stacked in mirrored pairs of single-device rows and the mirror in ABBA groups (Amplifier layout, Matched blocks), and `rowgm arrangement`, which the test command runs, fails a pair whose centroids lie more than 1 nm apart in either axis and reports the offset of a 1 mV per 100 um threshold gradient along x and along y at the input (tests/test_arrangement.py: a finger moved off the centroid in each axis, the tolerance, the sign, a hand figure and the inputs that can't be judged) | device slopes at 2 and 4 um within 0.2 % (nfet) and 1.8 % (pfet) of the 1 um figures (the passives table of `rowgm tables` at 3f74380, Amplifier tables, Mismatch), and their second looks within their bounds (`pytest -s` of tests/test_tables.py and tests/test_passives.py at 3f74380); every pair's centroids 0 nm apart in both axes and no gradient offset (`rowgm arrangement` on the trees of 54e0030, with ABBA blocks, and 036d433, with the pair and the sinks stacked), against 65.37, 170.67 and 512.00 nm in x on the one-column layout (c115c25); the offset samples on the new layout are 3 of 40 outside 5 mV (standard deviation 2.68 mV, `signoff run signoff/ota.toml` on the tree of 036d433; 1 of 40 and 2.53 mV at 54e0030); open: ota:spec:offset |
 
 ## Third mutation draw
 
