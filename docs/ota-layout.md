@@ -30,7 +30,7 @@ The matched pairs are drawn as common-centroid blocks. The input pair and the si
 
 The mirror (m5a and m5b), whose drains pa and pb are not folding nodes, is one block of groups of four units in ABBA order, each unit two fingers that share a drain, in two facing rows that hold the same sequence, so that a drain column of one meets the same net's column of the other as one li1 strap across the rails. A further pair of rows, where a block needs one, takes the devices swapped (BAAB). Every row holds as many fingers of one device as of the other and is symmetric about its centre.
 
-Each end of a row has a dummy tied to the common source (tail, VSS or VDD), whose gate, source and drain are on one net, so that LVS drops it. Exact centroids want a multiple of four fingers a side, and `rowgm convert` gives matched devices such counts. Another count is still drawn: in the stacked blocks an odd row ends on a drain, with its dummy there, and in the mirror's block the fingers beyond whole groups go in islands of their own at the end of the shortest row, each moved along by dummies until its drains clear those of the facing row. The block then no longer holds the centroid, and `rowgm arrangement` fails it. Two matched devices with unequal counts, lengths or widths are refused.
+Each end of a row has a dummy tied to the common source (tail, VSS or VDD), whose gate, source and drain are on one net, so that LVS drops it. Exact centroids want a multiple of four fingers a side, and `rowgm convert` gives matched devices such counts. Another count is still drawn. In the stacked blocks a count that is not a multiple of four leaves rows of odd count, which end on a drain with their dummy there, and an odd count also leaves the centroid. In the mirror's block the fingers beyond whole groups go in islands of their own at the end of the shortest row, each moved along by dummies until its drains clear those of the facing row, and the block leaves the centroid. `rowgm arrangement` fails a block off its centroid. Two matched devices with unequal counts, lengths or widths are refused.
 
 | block | fingers a side | rows | fingers a row, top down, with dummies | devices, top down |
 |---|---|---|---|---|
