@@ -78,16 +78,11 @@ class Plan:
         count = transistor.fingers if count is None else count
         return mos.fingers(name, count, device.drain, device.gate, device.source, nm(transistor.length))
 
-    def matched(self, first, second, well=None):
-        """Two devices with a common source as one common-centroid block, in an even number of rows. Each row
-        holds whole groups of four units of two fingers in ABBA order, so that both devices share its centre, and
-        each pair of rows faces across the drain rails that it shares, the upper row flipped. The two rows of a
-        pair are alike, so that their drain columns meet as one li1 strap across the rails, and the next pair has
-        the devices swapped. Fingers beyond whole groups go to the end of the last row, which then no longer holds
-        the centroid."""
+    def _pair(self, first, second):
+        """The devices of a matched pair, their common finger count, length (nm) and finger width (um)."""
         a, b = circuit.BY_NAME[first], circuit.BY_NAME[second]
         if a.source != b.source or a.bulk != b.bulk or a.kind != b.kind:
-            raise LayoutError(f"{first} and {second} need one source, bulk and kind to be interdigitated")
+            raise LayoutError(f"{first} and {second} need one source, bulk and kind to share a block")
         count = self.point.transistors[first].fingers
         if count != self.point.transistors[second].fingers:
             raise LayoutError(f"{first} and {second} are matched but have {count} and "
@@ -98,6 +93,16 @@ class Plan:
         width = self.point.transistors[first].width
         if width != self.point.transistors[second].width:
             raise LayoutError(f"{first} and {second} are matched but differ in finger width")
+        return a, b, count, length, width
+
+    def matched(self, first, second, well=None):
+        """Two devices with a common source as one common-centroid block, in an even number of rows. Each row
+        holds whole groups of four units of two fingers in ABBA order, so that both devices share its centre, and
+        each pair of rows faces across the drain rails that it shares, the upper row flipped. The two rows of a
+        pair are alike, so that their drain columns meet as one li1 strap across the rails, and the next pair has
+        the devices swapped. Fingers beyond whole groups go to the end of the shortest row, and the block then no
+        longer holds the centroid."""
+        a, b, count, length, width = self._pair(first, second)
 
         unit = {"a": [mos.Finger(first, a.gate, a.source, a.drain, length),
                       mos.Finger(first, a.gate, a.drain, a.source, length)],
@@ -164,19 +169,7 @@ class Plan:
         other's rail. In a quad the two pairs of a device are mirror images in y, and every row is centred on the
         block, so both devices share the block's centroid in both axes where every row holds an even count (each
         device a multiple of four fingers a quad); a row of an odd count ends on a drain and its dummy sits there."""
-        a, b = circuit.BY_NAME[first], circuit.BY_NAME[second]
-        if a.source != b.source or a.bulk != b.bulk or a.kind != b.kind:
-            raise LayoutError(f"{first} and {second} need one source, bulk and kind to share a block")
-        count = self.point.transistors[first].fingers
-        if count != self.point.transistors[second].fingers:
-            raise LayoutError(f"{first} and {second} are matched but have {count} and "
-                              f"{self.point.transistors[second].fingers} fingers, so they can't share a centroid")
-        length = nm(self.point.transistors[first].length)
-        if length != nm(self.point.transistors[second].length):
-            raise LayoutError(f"{first} and {second} are matched but differ in length")
-        width = self.point.transistors[first].width
-        if width != self.point.transistors[second].width:
-            raise LayoutError(f"{first} and {second} are matched but differ in finger width")
+        a, b, count, length, width = self._pair(first, second)
 
         # quads of four pairs of rows, first, second, second, first, as many as keep each row within the target;
         # in a quad the two pairs of a device are mirror images in y, and a pair's rows take even counts where
