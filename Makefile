@@ -7,7 +7,7 @@ VIEWS := build/views/ota/ota.spice build/views/ota/ota.params.spice build/gds/ot
 # a failed step leaves no target that make would take as built
 .DELETE_ON_ERROR:
 
-.PHONY: all install tables charts tables-benchmark views integrator size branch loop accept signoff tempco wiring test sampling-noise clean
+.PHONY: all install tables charts tables-benchmark views integrator size branch loop accept signoff tempco wiring differences test sampling-noise clean
 
 all: views
 
@@ -52,7 +52,7 @@ SIZE := build/views/ota/point.toml build/views/ota/predictions.toml
 size: $(SIZE)
 
 # the sizing runs the integrator's study itself, from the request's first input capacitance
-$(SIZE) &: $(TABLES) designs/ota.toml designs/ota/wiring.toml $(wildcard rowgm/*.py)
+$(SIZE) &: $(TABLES) designs/ota.toml designs/ota/wiring.toml designs/ota/differences.toml $(wildcard rowgm/*.py)
 	$(ROWGM) size --request designs/ota.toml
 
 branch: $(INTEGRATOR)
@@ -78,6 +78,11 @@ signoff: views integrator size
 # after a sign-off run, outside CI: the wiring table of its extracted netlist, committed for the sizing to read
 wiring: $(VENV)/.installed
 	$(ROWGM) wiring write --netlist build/signoff/ota/netlists/ota.spice
+
+# after a sign-off run of a point that the sizing drew, outside CI: its extracted ac figures less the model's, which
+# the next `make size` carries; SIZED=path names a point signed off on a copy
+differences: $(VENV)/.installed
+	$(ROWGM) differences --point $(or $(SIZED),$(POINT))
 
 # after a sign-off run: its ac and slew points and the branch transient with the res_xhigh_po body's tc put back by length
 tempco: $(TABLES) $(INTEGRATOR)

@@ -253,15 +253,18 @@ class Bias:
 SMALL = ("GM", "GMB", "GDS", "CGG", "CGD", "CDD", "CSS", "VDSAT", "ID")
 # the nets whose capacitance the response takes, so the wiring table must give each of them
 NODES = ("fb", "oa", "ob", "OUT")
+FOLDING = ("fa", "fb")
 
 
 class SmallSignal:
     """Every transistor's small-signal quantities at the bias, times its fingers, and the node capacitances.
-    wiring gives each net's wiring in F for every finger terminal on it; without it the nets carry none."""
+    wiring gives each net's wiring in F for every finger terminal on it; without it the nets carry none.
+    couplings gives a pair of nets' coupling in F for every finger of one input device."""
 
-    def __init__(self, bias, devices_of_circuit, wiring=None):
+    def __init__(self, bias, devices_of_circuit, wiring=None, couplings=None):
         self.bias = bias
         self.wiring = wiring
+        self.couplings = couplings or {}
         self.values = {}
         self.margins = {}
         for device in devices_of_circuit:
@@ -296,6 +299,17 @@ class SmallSignal:
             for terminal, quantity in ((device.gate, "CGG"), (device.drain, "CDD"), (device.source, "CSS")):
                 if terminal == net:
                     total += found[quantity] + per_terminal * fingers
+        return total + self.coupled(net)
+
+    def coupled(self, net):
+        """The couplings on a net, the input side at ac ground or driven and the two folding nodes swinging in
+        opposite senses, so that a coupling between them counts twice."""
+        pair_fingers = self.bias.point.transistors["m1"].fingers
+        total = 0.0
+        for pair, per_finger in self.couplings.items():
+            if net in pair:
+                other = pair[1] if pair[0] == net else pair[0]
+                total += (2 if other in FOLDING else 1) * per_finger * pair_fingers
         return total
 
 

@@ -5,7 +5,7 @@ import dataclasses
 import sys
 from pathlib import Path
 
-from . import (arrangement, convert, gap, integrator, kit, loop, netlist, passives, point as points,
+from . import (arrangement, convert, differences, gap, integrator, kit, loop, netlist, passives, point as points,
                request as requests, resistors, settling, second_look, sizing, tables, tempco, wiring)
 from .layout import ota as layout
 from .layout.shapes import LayoutError
@@ -63,6 +63,22 @@ def size_amplifier(args):
     _write_all(files)
     print(text)
     print(f"design point and predictions in {files[0][0].parent}")
+
+
+def measure_differences(args):
+    settings = sizing.settings(_request_table(args.request))
+    text, shown = differences.measure(args.request, args.point, args.values, args.output, settings.second_passes,
+                                      args.build)
+    _write_all([(Path(args.output), text)])
+    print(shown)
+    print(f"differences of {args.point} in {args.output}")
+
+
+def _request_table(path):
+    path = Path(path)
+    if not path.is_file():
+        raise sizing.SizingError(f"{path}: no such request")
+    return sizing.keys.load(path.read_text(), str(path), sizing.SizingError)
 
 
 def second_looks(args):
@@ -286,6 +302,14 @@ def main(argv=None):
     step.add_argument("--trade", type=int, default=0,
                       help="after sizing, this many designs from the least tail current up in 2 uA steps")
     step.set_defaults(run=size_amplifier)
+    step = commands.add_parser("differences", help="a signed-off point's extracted ac figures less the sizing's model "
+                               "of it, for the next sizing pass")
+    step.add_argument("--request", default="designs/ota.toml")
+    step.add_argument("--point", default="designs/ota/point.toml")
+    step.add_argument("--values", default=str(gap.EXTRACTED))
+    step.add_argument("--output", default=str(differences.TABLE))
+    step.add_argument("--build", default="build")
+    step.set_defaults(run=measure_differences)
     step = commands.add_parser("second-look", help="the sizing's slew, quiescent current and offset sigma against "
                                "the sign-off's runs at tt")
     step.add_argument("--predictions", default=str(second_look.PREDICTIONS))
@@ -367,6 +391,6 @@ def main(argv=None):
     except (points.PointError, resistors.ResistorError, LayoutError, requests.RequestError, kit.KitError,
             tables.TableError, integrator.IntegratorError, settling.SettlingError, loop.LoopError,
             tempco.TempcoError, second_look.SecondLookError, convert.ConvertError, wiring.WiringError,
-            arrangement.ArrangementError, gap.GapError) as error:
+            arrangement.ArrangementError, gap.GapError, differences.DifferenceError) as error:
         print(f"rowgm {args.command}: {error}", file=sys.stderr)
         return 2

@@ -5,8 +5,8 @@ import tomllib
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from . import (amplifier, circuit, integrator, keys, kit as kits, lookup, passives as passive_tables,
-               point as points, request as requests, tables, wiring as wirings)
+from . import (amplifier, circuit, differences as carried, integrator, keys, kit as kits, lookup,
+               passives as passive_tables, point as points, request as requests, tables, wiring as wirings)
 from .point import GRID, LEAST_LENGTH, BenchLoad, Capacitor, Point, Resistor, Transistor
 from .request import RequestError
 
@@ -27,6 +27,8 @@ ROLES = {
 DIODES = {"mcnd": ("m3a", "m4a", "m1"), "mcpd": ("m5a", "m6a", "m5b", "m6b")}
 # raised in this order until the gain holds
 GAIN_ROLES = ("cascode_n", "cascode_p", "driver")
+# off across a supply path in power-down, so their leakage at VGS = 0 bounds their lengths
+STANDOFF = tuple(device.name for device in circuit.DEVICES if device.blocks_in_power_down)
 # the bench's reference feed and the devices that conduct on a bench's bias path; pull devices are off
 HEADROOM = ("mtail", "m1", "m3a", "m4a", "m5a", "m6a", "m5b", "m6b", "m4b", "m7", "m8")
 ROWS = {"gain": "gain", "ugf": "unity_gain_frequency", "pm": "phase_margin", "load": "load", "slew": "slew_rate",
@@ -81,6 +83,8 @@ class Settings:
     resistor_width: float
     pair_length: float
     wiring: str
+    differences: str
+    second_passes: int
     first_input_pf: float
     cp_tolerance: float
     passes: int
@@ -134,6 +138,11 @@ def settings(table):
         raise SizingError(f"{where}wiring: missing" if "wiring" not in section else
                           f"{where}wiring: {section['wiring']!r} is not the path of a wiring table")
     values["wiring"] = section["wiring"]
+    # no table until a point of the sizing has been signed off and extracted
+    if "differences" in section and (not isinstance(section["differences"], str) or not section["differences"]):
+        raise SizingError(f"{where}differences: {section['differences']!r} is not the path of a differences table")
+    values["differences"] = section.get("differences")
+    values["second_passes"] = _number(section, "second_passes", where, whole=True)
     for key in ("margin_deg", "gain_margin_db", "least_headroom"):
         values[key] = _number(section, key, where, positive=False)
         if values[key] < 0:
@@ -216,7 +225,8 @@ def limits(path):
     found = {}
     for key, (row, bound) in {"gain": ("gain", "min"), "ugf": ("unity_gain_frequency", "min"),
                               "pm": ("phase_margin", "min"), "load": ("load", "min"), "slew": ("slew_rate", "min"),
-                              "iq": ("quiescent_current", "max"), "offset": ("offset", "max")}.items():
+                              "iq": ("quiescent_current", "max"), "offset": ("offset", "max"),
+                              "ipd": ("power_down_current", "max")}.items():
         if row not in rows or bound not in rows[row]:
             raise SizingError(f"{path}: no {bound} of the row {row}")
         found[key] = float(rows[row][bound])
@@ -253,6 +263,16 @@ class Corners:
 
     def all(self):
         return (*self.corners, *self.extra, *self.supplies)
+
+    def leakiest(self):
+        """The fast corner at the hottest temperature and the highest supply, where the off devices leak most."""
+        every = self.all()
+        hot, high = max(corner.temp for corner in every), max(corner.vdd for corner in every)
+        for corner in every:
+            if corner.process == "ff" and corner.temp == hot and corner.vdd == high:
+                return corner
+        raise SizingError(f"tables.corner: no ff corner at {hot:g} C and {high:g} V, where the power-down leakage "
+                          f"is predicted")
 
     def capacitance(self, corner, side):
         area, perimeter = self.passives.mim(corner.cap)
@@ -384,10 +404,13 @@ def build(choice, settings, devices, finger_width, kit, source):
 # figures of a point at a corner
 
 class Sizer:
-    def __init__(self, request, settings, limits, corners, load, source="designs/ota.toml", wiring=None):
-        """wiring: each net's wiring in F a finger terminal, from the committed wiring table."""
+    def __init__(self, request, settings, limits, corners, load, source="designs/ota.toml", wiring=None,
+                 differences=None):
+        """wiring: the committed wiring table as the model takes it. differences: each corner's extracted figures
+        less the model's, from the committed table of the second pass, carried into every response."""
         self.request = request
         self.wiring = wiring
+        self.differences = differences
         self.settings = settings
         self.limits = limits
         self.corners = corners
@@ -410,7 +433,8 @@ class Sizer:
             vout = point.vicm if follower else corner.vdd / 2
             found = amplifier.Bias(self.devices(corner), point, corner.vdd, point.vicm, vout,
                                    point.ibias_ua * 1e-6)
-            self._biases[key] = (found, amplifier.SmallSignal(found, circuit.DEVICES, self.wiring))
+            terms = (None, None) if self.wiring is None else (self.wiring.per_terminal, self.wiring.couplings)
+            self._biases[key] = (found, amplifier.SmallSignal(found, circuit.DEVICES, *terms))
         return self._biases[key]
 
     def model_corner(self, point, corner, model=True):
@@ -443,11 +467,37 @@ class Sizer:
     def sigma(self, kind, gm_id, area, width=None):
         return self.corners.passives.device_sigma(kind, gm_id, area, width)
 
+    def leakage(self, point):
+        """Each standoff device's drain current in A at VGS = 0 with the whole supply across it, at the leakiest
+        corner. Two off devices in series leak less than either, so the sum is an upper bound."""
+        corner = self.corners.leakiest()
+        devices = self.devices(corner)
+        found = {}
+        for name in STANDOFF:
+            transistor = point.transistors[name]
+            found[name] = transistor.fingers * devices.at(transistor.kind, "ID", transistor.length, 0.0,
+                                                           corner.vdd, 0.0)
+        return found
+
+    def leakage_budget(self):
+        return self.limits["ipd"] * 1e-6 * self.settings.current_margin
+
+    def leakage_miss(self, point):
+        """The power-down row's miss as a message, or None. Each device's share is what the others leave of the
+        row with the current margin."""
+        leaking = sum(self.leakage(point).values())
+        if leaking <= self.leakage_budget():
+            return None
+        return (f"ipd_ua {leaking * 1e6:.4g} at {self.corners.leakiest().name}, against "
+                f"{self.leakage_budget() * 1e6:.4g}")
+
     def dynamics(self, point, corner, model=True):
         """The open-loop response and the slew bench's figure at a corner."""
         bias, small = self.bias(point, corner)
         modelled = self.model_corner(point, corner, model)
         found = amplifier.response(small, modelled, circuit.DEVICES)
+        if self.differences is not None and found["ugf_mhz"] > 0:
+            found = carried.carry(found, self.differences[corner.name])
         found.update(amplifier.slew(bias, small, modelled, found["ugf_mhz"]))
         return found
 
@@ -559,6 +609,32 @@ class Search(Sizer):
             choice = replace(choice, sink_scale=round(choice.sink_scale + 0.01, 2))
         raise SizingError("amplifier.sink_to_tail: the sinks never carry the tail at every corner")
 
+    def standoff_lengths(self, choice):
+        """Longer devices, the leakiest first, until the standoff devices' leakage fits the power-down row with
+        the current margin. A fixed device or a diode keeps its length, so its leakage stays in the sum."""
+        for _ in range(sum(len(role.lengths) for role in self.settings.roles.values())):
+            leaking = self.leakage(self.point(choice))
+            if sum(leaking.values()) <= self.leakage_budget():
+                return choice
+            for name in sorted(leaking, key=lambda name: -leaking[name]):
+                role = next((role for role, names in ROLES.items() if name in names), None)
+                if role is None:
+                    continue
+                lengths = self.settings.roles[role].lengths
+                index = lengths.index(choice.lengths[role])
+                if index + 1 < len(lengths):
+                    choice = replace(choice, lengths={**choice.lengths, role: lengths[index + 1]})
+                    break
+            else:
+                break
+        leaking = self.leakage(self.point(choice))
+        if sum(leaking.values()) <= self.leakage_budget():
+            return choice
+        worst = max(leaking, key=lambda name: leaking[name])
+        raise SizingError(f"the power_down_current row: the standoff devices leak {sum(leaking.values()) * 1e6:.3g} "
+                          f"uA at {self.corners.leakiest().name} at their longest lengths, {worst} "
+                          f"{leaking[worst] * 1e6:.3g} uA of it, against {self.leakage_budget() * 1e6:.3g} uA")
+
     def compensation(self, choice):
         """The largest Cc that still slews at the target at every corner, then Rz for the zero at the
         request's ratio of the single-pole crossing at tt."""
@@ -661,6 +737,8 @@ class Search(Sizer):
                     value = figures[figure]
                     if (value < bound) if sense == ">=" else (value > bound):
                         found.append(f"{figure} {value:.4g} at {label}, against {bound:.4g}")
+        if leaking := self.leakage_miss(point):
+            found.append(leaking)
         sigma = self.figures(point, self.nominal)["offset_sigma_mv"]
         if sigma > settings.offset_sigma_mv:
             found.append(f"offset_sigma_mv {sigma:.3g} at tt, against {settings.offset_sigma_mv:g}")
@@ -679,6 +757,7 @@ class Search(Sizer):
             choice = self.pair_fingers(choice)
             choice = self.term_length(choice, "sinks", "reference")
             choice = self.term_length(choice, "mirror", "mirror")
+            choice = self.standoff_lengths(choice)
             choice = self.pair_fingers(choice)
         choice = self.sinks_over_tail(choice)
         for _ in range(2):
@@ -772,13 +851,14 @@ def study_devices(corners):
 class Flow:
     """The sizing and the integrator's study in turn on Cp, with the VICM sweep in each pass."""
 
-    def __init__(self, request, settings, limits, corners, source, wiring=None):
+    def __init__(self, request, settings, limits, corners, source, wiring=None, differences=None):
         self.request = request
         self.settings = settings
         self.limits = limits
         self.corners = corners
         self.source = source
         self.wiring = wiring
+        self.differences = differences
         self.devices = study_devices(corners)
 
     def study(self, inputs, vicm):
@@ -858,7 +938,8 @@ class Flow:
                 raise SizingError("the integrator's study misses at VICM " f"{vicm:g} V: " + "; ".join(misses))
             load = bench_load(figures, self.limits["load"])
             cp = max(entry["cp_pf"] for entry in figures.values())
-            search = Search(self.request, settings, self.limits, self.corners, load, self.source, self.wiring)
+            search = Search(self.request, settings, self.limits, self.corners, load, self.source, self.wiring,
+                            self.differences)
             choice, failures = self.stable(search, vicm, tail, share)
             share = search.slew_share
             tail = round(choice.tail * 1e6)
@@ -900,6 +981,7 @@ PREDICTED = ("gain_db", "ugf_mhz", "pm_deg", "sr_rise_vus", "sr_fall_vus", "sr_v
              "zero_mhz", "resistor_mhz", "mirror_mhz", "folding_mhz", "c1_pf", "c2_pf", "tail_ua", "sink_ua",
              "folded_ua", "second_ua", "reference_ua", "gm_id_pair", "gm1_us", "gm7_ms", "headroom_v",
              "tail_headroom_v")
+CARRIED = ("gain_db_model", "ugf_mhz_model", "pm_deg_model")
 
 
 def bench_point(result):
@@ -922,12 +1004,15 @@ def predictions(result, request, source):
                    "applied_pf": load.applied * 1e12, "slew_load_pf": load.slew_load * 1e12,
                    "beta": load.beta, "cl_pf": load.cl * 1e12},
         "ratio": search.ratio(point),
+        "leakage": leakage_table(search, point),
+        "carried": search.differences or {},
         "corner": {}, "model": {}, "sweep": {},
     }
     for corner in search.corners.all():
         for section, model in (("corner", False), ("model", True)):
             figures = search.figures(point, corner, model)
-            table[section][corner.name] = {key: figures[key] for key in PREDICTED}
+            table[section][corner.name] = {key: figures[key] for key in PREDICTED + (CARRIED if search.differences
+                                                                                       else ())}
     for index, entry in enumerate(result.sweep):
         # a VICM where the model found no bias has no headroom to write
         table["sweep"][f"v{index}"] = {key: value for key, value in (
@@ -935,6 +1020,12 @@ def predictions(result, request, source):
             ("top_length", entry.top_length), ("charge_fc", entry.charge_fc), ("beta", entry.beta),
             ("meets", 1 if entry.meets else 0)) if not (isinstance(value, float) and math.isnan(value))}
     return table
+
+
+def leakage_table(search, point):
+    found = search.leakage(point)
+    return {"corner": search.corners.leakiest().name, "total_ua": sum(found.values()) * 1e6,
+            "budget_ua": search.leakage_budget() * 1e6, "device_na": {name: value * 1e9 for name, value in found.items()}}
 
 
 def report(result, table):
@@ -955,10 +1046,21 @@ def report(result, table):
               f"{ratio['gm_id_pair']:.2f}, {ratio['slew_target_vus']:g} V/us needs {ratio['ugf_for_slew_mhz']:.2f} MHz "
               f"against the row's {ratio['ugf_row_mhz']:g} MHz, so the target is {ratio['ugf_target_mhz']:.2f} MHz "
               f"and the model crosses at {ratio['ugf_mhz']:.2f} MHz"]
+    leaking = table["leakage"]
+    devices = sorted(leaking["device_na"].items(), key=lambda item: -item[1])
+    lines.append(f"power-down leakage at {leaking['corner']}: {leaking['total_ua']:.3f} uA against "
+                 f"{leaking['budget_ua']:.3f} uA, " + ", ".join(f"{name} {value:.1f} nA" for name, value in devices[:3]))
     if ratio["slew_share"] < 1:
         lines.append(f"the slew row is not held: no tail current held every other row at {ratio['slew_row_vus']:g} "
                      f"V/us, so the design is kept stable at {ratio['slew_target_vus']:.3g} V/us; only source "
                      f"degeneration or a slew-boost path would hold both")
+    if table["carried"]:
+        lines += ["", "the second pass's differences carried, extracted less modelled:",
+                  f"{'corner':13} {'gain dB':>8} {'ugf ratio':>9} {'pm deg':>7}"]
+        for name, entry in table["carried"].items():
+            lines.append(f"{name:13} {entry['gain_db']:+8.2f} {entry['ugf_ratio']:9.3f} {entry['pm_deg']:+7.2f}")
+    else:
+        lines += ["", "no differences of a second pass carried"]
     lines += ["", f"{'corner':13} {'resistor':9} {'gain dB':>8} {'ugf MHz':>8} {'pm deg':>7} {'rise':>6} "
               f"{'fall':>6} {'iq uA':>7} {'vos mV':>7}"]
     for section, label in (("model", "model"), ("corner", "ngspice")):
@@ -969,13 +1071,31 @@ def report(result, table):
     return "\n".join(lines)
 
 
+@dataclass(frozen=True)
+class Wiring:
+    """Each net's wiring in F a finger terminal, and the couplings that the model takes apart from it in F a pair
+    finger."""
+    per_terminal: dict
+    couplings: dict
+
+
 def wiring(path, root="."):
-    """Each net's wiring in F a finger terminal, from the committed table. Like the request's limits, path is
-    taken from the project's root, the folder that rowgm runs in."""
+    """The committed wiring table as the model takes it. Like the request's limits, path is taken from the
+    project's root, the folder that rowgm runs in."""
     try:
-        return wirings.per_terminal(wirings.read_table(Path(root) / path), amplifier.NODES)
+        table = wirings.read_table(Path(root) / path)
+        return Wiring(wirings.per_terminal(table, amplifier.NODES, wirings.KEPT), wirings.couplings(table))
     except wirings.WiringError as error:
         raise SizingError(f"amplifier.wiring: {error}") from None
+
+
+def differences(path, corners, root="."):
+    """The committed differences of the second pass at every corner of the model."""
+    try:
+        _, found = carried.read(Path(root) / path, [corner.name for corner in corners.all()])
+    except carried.DifferenceError as error:
+        raise SizingError(f"amplifier.differences: {error}") from None
+    return found
 
 
 def run(request_path, build="build", report_to=lambda text: None, trade_steps=0):
@@ -987,9 +1107,10 @@ def run(request_path, build="build", report_to=lambda text: None, trade_steps=0)
     per_terminal = wiring(found_settings.wiring)
     found_limits = limits(request.limits)
     corners = Corners(request, build)
+    taken = differences(found_settings.differences, corners) if found_settings.differences else None
     source = str(request_path)
     first = {corner.name: found_settings.first_input_pf * 1e-12 for corner in corners.corners}
-    result = Flow(request, found_settings, found_limits, corners, source, per_terminal).run(first, report_to)
+    result = Flow(request, found_settings, found_limits, corners, source, per_terminal, taken).run(first, report_to)
     title = f"# generated by rowgm size from {source}"
     predicted = predictions(result, request, source)
     text = report(result, predicted)

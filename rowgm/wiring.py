@@ -310,14 +310,35 @@ def read_table(path):
     return parse_table(path.read_text(), str(path))
 
 
-def per_terminal(wiring, needed=()):
-    """Wiring in F for each finger terminal, by net. Every net of needed must have one."""
-    found = {name: net.per_terminal * 1e-15 for name, net in wiring.nets.items() if net.terminals}
+def per_terminal(wiring, needed=(), apart=()):
+    """Wiring in F for each finger terminal, by net. Every net of needed must have one. The couplings of apart,
+    pairs of nets, are taken out of both nets' wiring, for the model to take as terms of their own."""
+    found = {}
+    for name, net in wiring.nets.items():
+        if net.terminals:
+            others = [second if first == name else first for first, second in apart if name in (first, second)]
+            kept = sum(wiring.coupling(name, other) or 0.0 for other in others)
+            found[name] = (net.total - kept) / net.terminals * 1e-15
     if missing := [name for name in needed if name not in wiring.nets]:
         raise WiringError(f"{wiring.source}: no net {', '.join(missing)}, whose wiring the sizing's model takes")
     if bare := [name for name in needed if name not in found]:
         raise WiringError(f"{wiring.source}: net.{bare[0]} has no finger terminals, so no wiring a terminal for "
                           f"the sizing's model")
+    return found
+
+
+def couplings(wiring, pairs=KEPT):
+    """Each pair's coupling in F for every finger of one input device, the pair's finger count being the
+    terminals on INP. A pair that the table doesn't list fails."""
+    source = wiring.nets.get("INP")
+    if source is None or not source.terminals:
+        raise WiringError(f"{wiring.source}: net.INP has no finger terminals, so no coupling a pair finger")
+    found = {}
+    for pair in pairs:
+        if tuple(sorted(pair)) not in wiring.listed:
+            raise WiringError(f"{wiring.source}: no coupling between {pair[0]} and {pair[1]}, which the sizing's "
+                              f"model takes")
+        found[pair] = (wiring.coupling(*pair) or 0.0) / source.terminals * 1e-15
     return found
 
 

@@ -107,3 +107,16 @@ def test_the_wiring_of_each_net(devices):
     assert wired.node("ob", circuit.DEVICES) - bare.node("ob", circuit.DEVICES) == pytest.approx(ob * 2e-15)
     with pytest.raises(WiringError, match="oa: no wiring"):
         wired.node("oa", circuit.DEVICES)
+
+
+def test_couplings_on_the_folding_node(devices):
+    from pathlib import Path
+    from rowgm import circuit, point as points
+    design = points.read(Path(__file__).resolve().parents[1] / "designs/ota/sized/point.toml")
+    bias = amplifier.Bias(devices, design, 1.2, design.vicm, 0.6, design.ibias_ua * 1e-6)
+    bare = amplifier.SmallSignal(bias, circuit.DEVICES)
+    coupled = amplifier.SmallSignal(bias, circuit.DEVICES, None, {("INP", "fb"): 1e-16, ("fa", "fb"): 2e-16})
+    pair = design.transistors["m1"].fingers
+    # the input's coupling once and the other folding node's twice, for every finger of one input device
+    assert coupled.node("fb", circuit.DEVICES) - bare.node("fb", circuit.DEVICES) == pytest.approx(5e-16 * pair)
+    assert coupled.node("ob", circuit.DEVICES) == bare.node("ob", circuit.DEVICES)

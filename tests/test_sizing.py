@@ -6,6 +6,7 @@ import pytest
 
 from rowgm import amplifier, cli, passives, point, request as requests, sizing, wiring
 from rowgm.sizing import SizingError
+from dataclasses import replace
 
 ROOT = Path(__file__).resolve().parent.parent
 REQUEST = (ROOT / "designs/ota.toml").read_text()
@@ -213,3 +214,111 @@ def test_each_end_corner_also_at_the_other_supply(tables_folder):
     assert found == {"ss_1.26v": 1.26, "ss_cold_1.26v": 1.26, "ff_1.14v": 1.14, "ff_hot_1.14v": 1.14}
     assert corners.devices["ss_cold_1.26v"] is corners.devices["ss_cold"]
     assert [corner.name for corner in corners.all()][:5] == ["tt", "ss", "ss_cold", "ff", "ff_hot"]
+
+
+# power-down leakage of the standoff devices
+
+@pytest.fixture(scope="module")
+def sizer(tables_folder):
+    request = requests.read(ROOT / "designs/ota.toml", root=ROOT)
+    corners = sizing.Corners(request, tables_folder.parent)
+    settings = sizing.settings(tomllib.loads(REQUEST))
+    return sizing.Sizer(request, settings, sizing.limits(ROOT / "signoff/ota.limits.toml"), corners, None)
+
+
+def test_leakage_is_the_tables_current_at_zero_gate_voltage(sizer):
+    corner = sizer.corners.leakiest()
+    assert (corner.process, corner.temp, corner.vdd) == ("ff", 85, 1.26)
+    found = sizer.leakage(COMMITTED)
+    assert set(found) == set(sizing.STANDOFF) and "m5b" in found and "m5a" not in found
+    mirror = COMMITTED.transistors["m5b"]
+    one = sizer.devices(corner).at("pfet", "ID", mirror.length, 0.0, 1.26, 0.0)
+    assert found["m5b"] == pytest.approx(mirror.fingers * one, rel=1e-12)
+    # one 1 um pfet finger at L = 2 um reads 0.93 nA there; a short finger leaks far more
+    assert one == pytest.approx(0.933e-9, rel=0.02)
+    assert sizer.devices(corner).at("pfet", "ID", 0.5, 0.0, 1.26, 0.0) > 40 * one
+
+
+def _with_fingers(point_, name, fingers):
+    transistors = dict(point_.transistors)
+    transistors[name] = replace(transistors[name], fingers=fingers)
+    return replace(point_, transistors=transistors)
+
+
+def test_a_standoff_device_just_past_its_share_misses_the_row(sizer):
+    budget = sizer.leakage_budget()
+    assert budget == pytest.approx(0.97e-6)
+    others = sum(value for name, value in sizer.leakage(COMMITTED).items() if name != "m5b")
+    mirror = COMMITTED.transistors["m5b"]
+    one = sizer.leakage(_with_fingers(COMMITTED, "m5b", 1))["m5b"]
+    past = math.floor((budget - others) / one) + 1
+    inside = _with_fingers(COMMITTED, "m5b", past - 1)
+    over = _with_fingers(COMMITTED, "m5b", past)
+    assert sizer.leakage_miss(COMMITTED) is None and mirror.fingers < past - 1
+    assert sizer.leakage_miss(inside) is None
+    message = sizer.leakage_miss(over)
+    assert message.startswith("ipd_ua ") and "at ff_hot" in message
+
+
+class _Corner:
+    def __init__(self, name, process, temp, vdd):
+        self.name, self.process, self.temp, self.vdd = name, process, temp, vdd
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_leakiest_corner_is_hot_fast_and_high(order):
+    every = [_Corner("ff", "ff", -40, 1.26), _Corner("ff_hot", "ff", 85, 1.26), _Corner("ss", "ss", 85, 1.14),
+             _Corner("ff_hot_1.14v", "ff", 85, 1.14)][::order]
+    corners = sizing.Corners.__new__(sizing.Corners)
+    corners.all = lambda: every
+    assert corners.leakiest().name == "ff_hot"
+
+
+def test_no_hot_fast_corner_stops():
+    corners = sizing.Corners.__new__(sizing.Corners)
+    corners.all = lambda: [_Corner("ff", "ff", -40, 1.26), _Corner("ss", "ss", 85, 1.14)]
+    with pytest.raises(SizingError, match="no ff corner at 85 C and 1.26 V"):
+        corners.leakiest()
+
+
+class _Leaky(sizing.Search):
+    """A stand-in search whose point is the choice and whose devices leak as the table of lengths says."""
+
+    def __init__(self, settings, leaks):
+        self.settings, self.leaks = settings, leaks
+
+    def point(self, choice):
+        return choice
+
+    def leakage(self, choice):
+        return {name: table[choice.lengths.get(role, 0.5)] for name, (role, table) in self.leaks.items()}
+
+    def leakage_budget(self):
+        return 0.97e-6
+
+
+def _leaky(settings, leaks):
+    search = _Leaky(settings, leaks)
+    search.corners = type("Corners", (), {"leakiest": staticmethod(lambda: _Corner("ff_hot", "ff", 85, 1.26))})()
+    return search
+
+
+def test_the_leakiest_role_is_lengthened_until_the_row_holds():
+    settings = sizing.settings(tomllib.loads(REQUEST))
+    mirror = {1.0: 0.9e-6, 1.5: 0.6e-6, 2.0: 0.3e-6, 3.0: 0.2e-6, 4.0: 0.1e-6}
+    driver = {0.5: 0.5e-6, 0.75: 0.2e-6, 1.0: 0.1e-6}
+    search = _leaky(settings, {"m5b": ("mirror", mirror), "m7": ("driver", driver)})
+    start = sizing.Choice(14e-6, 100, {"mirror": 1.0, "driver": 0.5}, {}, 10, 10.0, 2.0, 0.4)
+    found = search.standoff_lengths(start)
+    # 1.4 uA, then 1.1 uA with the mirror at 1.5 um, where the mirror still leaks more than the driver
+    assert found.lengths == {"mirror": 2.0, "driver": 0.5}
+    assert search.standoff_lengths(found) == found
+
+
+def test_a_fixed_device_past_the_row_stops_the_sizing():
+    settings = sizing.settings(tomllib.loads(REQUEST))
+    mirror = {1.0: 5e-8, 1.5: 4e-8, 2.0: 3e-8, 3.0: 2e-8, 4.0: 1e-8}
+    search = _leaky(settings, {"msw": ("fixed", {0.5: 1.2e-6}), "m5b": ("mirror", mirror)})
+    start = sizing.Choice(14e-6, 100, {"mirror": 1.0}, {}, 10, 10.0, 2.0, 0.4)
+    with pytest.raises(SizingError, match="power_down_current row: .* msw 1.2 uA"):
+        search.standoff_lengths(start)

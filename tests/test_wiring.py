@@ -362,3 +362,37 @@ def test_a_net_of_the_budget_missing(budget_table, tmp_path, net, capsys):
     out, err = capsys.readouterr()
     assert f"{net} total" in out
     assert f"no net {net}, which the layout budget holds" in err
+
+
+# the couplings that the model takes as terms of their own
+
+def test_kept_couplings_are_taken_out_of_the_wiring_a_terminal():
+    found = wiring.read_netlist(CASES / "coupled.spice")
+    whole = wiring.per_terminal(found, ("fb",))
+    apart = wiring.per_terminal(found, ("fb",), wiring.KEPT)
+    # fb: three drains of five fingers, 23 fF in all, of which 13 fF couples to the inputs and to fa
+    assert whole["fb"] == pytest.approx(23e-15 / 3)
+    assert apart["fb"] == pytest.approx(10e-15 / 3)
+    assert apart["fa"] == pytest.approx(30e-15 / 2)
+
+
+def test_couplings_a_pair_finger():
+    found = wiring.couplings(wiring.read_netlist(CASES / "coupled.spice"))
+    assert found[("INP", "fb")] == pytest.approx(4e-15)
+    assert found[("INN", "fb")] == pytest.approx(1.5e-15)
+    assert found[("fa", "fb")] == pytest.approx(1e-15)
+    assert found[("INP", "fa")] == 0.0
+
+
+def test_a_table_without_a_kept_coupling_fails(table):
+    committed = wiring.read_table(table)
+    committed.listed.discard(("INN", "fb"))
+    with pytest.raises(WiringError, match="no coupling between INN and fb"):
+        wiring.couplings(committed)
+
+
+def test_couplings_without_input_fingers_fail():
+    found = wiring.read_netlist(CASES / "coupled.spice")
+    found.nets["INP"].terminals = 0
+    with pytest.raises(WiringError, match="net.INP has no finger terminals"):
+        wiring.couplings(found)
