@@ -327,6 +327,12 @@ class Choice:
     sink_scale: float = 1.0
 
 
+def matched(count, up=False):
+    """A count of a matched device: a multiple of four, because its common-centroid block keeps its centroid only
+    with whole groups of four (rowgm convert rounds the same way)."""
+    return max(4, 4 * (math.ceil(count / 4) if up else round(count / 4)))
+
+
 def density(devices, kind, role, length):
     """One finger's current at the role's gm/ID, at 0.3 V of VDS and no body bias."""
     return devices.tables[kind].bias(role.gm_id, length, 0.3)["ID"]
@@ -346,7 +352,7 @@ def build(choice, settings, devices, finger_width, kit, source):
     counts["mbp"] = max(1, round(counts["mref"] * settings.bias_p_share))
     counts["mcp"] = max(1, round(counts["mref"] * settings.cascode_p_share))
     sink = settings.sink_to_tail * choice.sink_scale * choice.tail
-    counts["m3a"] = counts["m3b"] = max(1, round(counts["mref"] * sink / reference))
+    counts["m3a"] = counts["m3b"] = matched(counts["mref"] * sink / reference)
     bias_p = reference * counts["mbp"] / counts["mref"]
     counts["mbpd"] = counts["mcn"] = fingers(bias_p, "source", "mbpd")
     counts["mtail"] = max(1, round(counts["mbpd"] * choice.tail / bias_p))
@@ -358,6 +364,7 @@ def build(choice, settings, devices, finger_width, kit, source):
     for role, names in (("cascode_n", ("m4a", "m4b")), ("mirror", ("m5a", "m5b")), ("cascode_p", ("m6a", "m6b"))):
         for name in names:
             counts[name] = fingers(folded, role, name)
+    counts["m5a"] = counts["m5b"] = matched(counts["m5a"])
     counts["m7"] = fingers(bias_p * choice.second / counts["mbpd"], "driver", "m7")
     counts["m1"] = counts["m2"] = choice.pair
 
@@ -508,7 +515,7 @@ class Search(Sizer):
             _, small = self.bias(self.point(choice), self.nominal)
             gm_id = small["m1"]["GM"] / small["m1"]["ID"]
             area = (math.sqrt(2) * self.sigma("pfet", gm_id, 1.0) / target) ** 2
-            fingers = math.ceil(area / (self.request.finger_width * self.settings.pair_length))
+            fingers = matched(area / (self.request.finger_width * self.settings.pair_length), up=True)
             if fingers > MOST_PAIR:
                 raise SizingError(f"amplifier.offset_sigma_mv: the pair's share of {target:.3g} mV needs {fingers} "
                                   f"fingers a side, more than the {MOST_PAIR} that the sizing draws")
@@ -535,14 +542,20 @@ class Search(Sizer):
         triode at any length of mcpd, which would pull vcp up until m5a starves at ss_cold; their ac rows judge
         them instead."""
         for name, biased in DIODES.items():
-            best = None
+            best, failure = None, None
             for length in self.settings.diodes[name]:
                 trial = replace(choice, diodes={**choice.diodes, name: length})
                 point = self.point(trial)
-                least = min(self.bias(point, corner)[1].margins[device] for corner in self.corners.corners
-                            for device in biased)
+                try:
+                    least = min(self.bias(point, corner)[1].margins[device] for corner in self.corners.corners
+                                for device in biased)
+                except amplifier.ModelError as error:
+                    failure = error
+                    continue
                 if best is None or least > best[0]:
                     best = (least, trial)
+            if best is None:
+                raise failure
             choice = best[1]
         return choice
 
