@@ -213,3 +213,56 @@ def test_each_end_corner_also_at_the_other_supply(tables_folder):
     assert found == {"ss_1.26v": 1.26, "ss_cold_1.26v": 1.26, "ff_1.14v": 1.14, "ff_hot_1.14v": 1.14}
     assert corners.devices["ss_cold_1.26v"] is corners.devices["ss_cold"]
     assert [corner.name for corner in corners.all()][:5] == ["tt", "ss", "ss_cold", "ff", "ff_hot"]
+
+
+# matched counts
+
+@pytest.mark.parametrize("count, up, expected", [
+    (5.9, False, 4), (6.1, False, 8), (9.9, False, 8), (10.1, False, 12), (0.4, False, 4), (2.1, False, 4),
+    (4.0, True, 4), (4.01, True, 8), (0.4, True, 4), (159.2, True, 160), (160.1, True, 164),
+])
+def test_matched_counts_are_multiples_of_four(count, up, expected):
+    assert sizing.matched(count, up) == expected
+
+
+# bias diode lengths
+
+class _DiodeSearch:
+    """A stand-in search: the point is the choice, and each diode length gives its devices a fixed margin or, where
+    the margin is None, no bias at ss_cold."""
+
+    corners = type("Corners", (), {"corners": tuple(type("Corner", (), {"name": name})()
+                                                     for name in ("tt", "ss_cold"))})()
+
+    def __init__(self, margins):
+        self.settings = type("Settings", (), {"diodes": {"mcnd": (4.0, 6.0, 8.0), "mcpd": (1.0,)}})()
+        self.margins = margins
+
+    def point(self, choice):
+        return choice
+
+    def bias(self, point, corner):
+        margin = self.margins[point.diodes["mcnd"]]
+        if margin is None and corner.name == "ss_cold":
+            raise amplifier.ModelError("the sinks carry 2.88 uA, under half the tail's 7.40 uA")
+        names = ("m3a", "m4a", "m1", "m5a", "m6a", "m5b", "m6b")
+        return None, type("Small", (), {"margins": {name: margin or 0.5 for name in names}})()
+
+
+def diode_choice():
+    return sizing.Choice(10e-6, 256, {}, {"mcnd": 4.0, "mcpd": 1.0}, 10, 20.0, 2.0, 0.35)
+
+
+@pytest.mark.parametrize("margins, expected", [
+    ({4.0: None, 6.0: 0.10, 8.0: 0.05}, 6.0),
+    ({4.0: None, 6.0: 0.05, 8.0: 0.10}, 8.0),
+    ({4.0: 0.05, 6.0: None, 8.0: 0.04}, 4.0),
+])
+def test_a_diode_length_without_bias_is_passed_over(margins, expected):
+    found = sizing.Search.diode_lengths(_DiodeSearch(margins), diode_choice())
+    assert found.diodes["mcnd"] == expected
+
+
+def test_no_diode_length_with_bias_stops():
+    with pytest.raises(amplifier.ModelError, match="the sinks carry"):
+        sizing.Search.diode_lengths(_DiodeSearch({4.0: None, 6.0: None, 8.0: None}), diode_choice())
