@@ -39,8 +39,11 @@ class Devices:
     """One corner's nfet and pfet tables, with each curve along VGS and its monotone slopes kept per quantity,
     length, VDS and VSB (to 1 mV), because the bias solution asks for the same curves many times."""
 
-    def __init__(self, nfet, pfet):
+    def __init__(self, nfet, pfet, wider=None):
+        """wider: the corner's Devices at the request's other finger widths, by width in um."""
         self.tables = {"nfet": nfet, "pfet": pfet}
+        self.width = nfet.finger_width
+        self.others = dict(wider or {})
         self._gates = {kind: table.gates.tolist() for kind, table in self.tables.items()}
         self._curves = lru_cache(maxsize=200_000)(self._curve)
         self._slopes = {}
@@ -79,6 +82,15 @@ class Devices:
         if logs.size < 2 or np.any(np.diff(logs) <= 0):
             return logs.tolist(), gates.tolist(), None
         return logs.tolist(), gates.tolist(), lookup.pchip_slopes(logs, gates).tolist()
+
+    def of(self, width):
+        """The corner's devices at a finger width."""
+        if width == self.width:
+            return self
+        if width not in self.others:
+            raise ModelError(f"no tables at {width:g} um fingers (known: "
+                             f"{', '.join(f'{known:g}' for known in (self.width, *self.others))} um)")
+        return self.others[width]
 
     def curve(self, kind, quantity, length, vds, vsb=0.0):
         return self._curves(kind, quantity, float(length), round(float(vds), 3), round(float(vsb), 3))
@@ -146,19 +158,22 @@ class Bias:
         transistor = self.point.transistors[name]
         return transistor.fingers, transistor.length
 
+    def tables_of(self, name):
+        return self.devices.of(self.point.transistors[name].width)
+
     def copy(self, name, kind, vgs, vds, vsb=0.0):
         fingers, length = self.size(name)
-        return fingers * self.devices.current(kind, length, vgs, vds, vsb)
+        return fingers * self.tables_of(name).current(kind, length, vgs, vds, vsb)
 
     def diode(self, name, kind, current, vsb=0.0):
         fingers, length = self.size(name)
-        return self.devices.diode(kind, current / fingers, length, vsb)
+        return self.tables_of(name).diode(kind, current / fingers, length, vsb)
 
     def gate(self, name, kind, current, vds, vsb=0.0):
         """VGS for a current; VDS is held at one grid step or more, because a device with no VDS carries
         nothing at any VGS while the solution is still moving."""
         fingers, length = self.size(name)
-        return self.devices.gate_for(kind, current / fingers, length, max(vds, tables.STEP), vsb)
+        return self.tables_of(name).gate_for(kind, current / fingers, length, max(vds, tables.STEP), vsb)
 
     def pin(self, vbn, current):
         """The IBIAS pin's voltage, where msw (source at the pin, gate at PD low, bulk at VDD) carries the
@@ -269,7 +284,8 @@ class SmallSignal:
                 continue
             fingers, length = bias.size(device.name)
             vgs, vds, vsb = bias.terminals(device)
-            found = {quantity: fingers * bias.devices.at(device.kind, quantity, length, vgs, vds, vsb)
+            devices = bias.tables_of(device.name)
+            found = {quantity: fingers * devices.at(device.kind, quantity, length, vgs, vds, vsb)
                      for quantity in SMALL}
             found["VDSAT"] /= fingers
             self.values[device.name] = found
@@ -378,21 +394,21 @@ def slew(bias, small, corner, unity_mhz):
     returns at CI/Ctotal of the output's slope, less the sinks' difference. Rising edge: the lower of the tail into
     Cc and what m8 has left after the tail for the load and CI. Either edge reads no more than a linear amplifier
     settling at beta fu shows at the step's middle."""
-    devices, point = bias.devices, bias.point
     tail, second = bias.currents["tail"], bias.currents["second"]
     sink, folded = bias.currents["sink"], bias.currents["folded"]
     fingers, length = bias.size("m2")
     tail_node, fold = bias.nodes["tail"], bias.nodes["fa"]
-    off_gate = fingers * devices.at("pfet", "CGG", length, 0.0, max(tail_node - fold, 0.0), 0.0)
+    off_gate = fingers * bias.tables_of("m2").at("pfet", "CGG", length, 0.0, max(tail_node - fold, 0.0), 0.0)
     on_gate = small["m2"]["CGG"]
     miller = small["m7"]["CGD"]
 
     # the sink under the off side sits lower by the cascode's VGS at the whole sink current
     cascode_fingers, cascode_length = bias.size("m4a")
     vcn = bias.nodes["vcn"]
-    full = vcn - devices.gate_for("nfet", sink / cascode_fingers, cascode_length, 0.2, fold)
+    cascode = bias.tables_of("m4a")
+    full = vcn - cascode.gate_for("nfet", sink / cascode_fingers, cascode_length, 0.2, fold)
     rest = sink - tail if sink > tail else folded
-    part = vcn - devices.gate_for("nfet", rest / cascode_fingers, cascode_length, 0.2, fold)
+    part = vcn - cascode.gate_for("nfet", rest / cascode_fingers, cascode_length, 0.2, fold)
     lost = small["m3a"]["GDS"] * max(part - full, 0.0)
 
     falling_share = corner.ci / (corner.ci + corner.cs + corner.cp_rest + off_gate)

@@ -80,6 +80,7 @@ class Settings:
     zero_ratio: float
     resistor_width: float
     pair_length: float
+    pair_width: float
     wiring: str
     first_input_pf: float
     cp_tolerance: float
@@ -130,6 +131,10 @@ def settings(table):
     values["pair_length"] = _number(section, "pair_length", where)
     if values["pair_length"] < LEAST_LENGTH["pfet"]:
         raise SizingError(f"{where}pair_length: {values['pair_length']} is under {LEAST_LENGTH['pfet']} for the pfet")
+    values["pair_width"] = _number(section, "pair_width", where)
+    if values["pair_width"] not in table.get("finger_widths", ()):
+        raise SizingError(f"{where}pair_width: {values['pair_width']} is not one of the request's finger_widths, "
+                          f"which are the widths with tables")
     if not isinstance(section.get("wiring"), str) or not section["wiring"]:
         raise SizingError(f"{where}wiring: missing" if "wiring" not in section else
                           f"{where}wiring: {section['wiring']!r} is not the path of a wiring table")
@@ -234,10 +239,10 @@ class Corners:
         self.extra = tuple(getattr(request.tables, "corners", ()))
         self.devices = {}
         for corner in (*self.corners, *self.extra):
-            self.devices[corner.name] = amplifier.Devices(*(lookup.Device(
-                tables.path_of(build, corner.name, device, request.finger_width, request.finger_width),
-                kit=request.kit, device=device, corner=corner.name, finger_width=request.finger_width)
-                for device in tables.DEVICES))
+            wider = {width: amplifier.Devices(*self._tables_at(build, corner, width))
+                     for width in request.finger_widths[1:]}
+            self.devices[corner.name] = amplifier.Devices(*self._tables_at(build, corner, request.finger_width),
+                                                          wider)
         self.passives = passive_tables.read(passive_tables.path_of(build), request.kit, request.finger_widths)
         # each corner at the supply range's end value also at the other end, on the same tables, because the
         # sign-off's over_ranges rows hold the ac rows at both supplies at every process
@@ -250,6 +255,12 @@ class Corners:
                 self.devices[variant.name] = self.devices[corner.name]
                 self.supplies.append(variant)
         self.supplies = tuple(self.supplies)
+
+    def _tables_at(self, build, corner, width):
+        request = self.request
+        return tuple(lookup.Device(tables.path_of(build, corner.name, device, width, request.finger_width),
+                                   kit=request.kit, device=device, corner=corner.name, finger_width=width)
+                     for device in tables.DEVICES)
 
     def all(self):
         return (*self.corners, *self.extra, *self.supplies)
@@ -382,7 +393,8 @@ def build(choice, settings, devices, finger_width, kit, source):
         else:
             role = next(role for role, names in ROLES.items() if name in names)
             count, length = counts[name], choice.lengths[role]
-        transistors[name] = Transistor(name, device.kind, int(count), finger_width, float(length))
+        width = settings.pair_width if name in ("m1", "m2") else finger_width
+        transistors[name] = Transistor(name, device.kind, int(count), width, float(length))
     return Point("ota", kit, choice.vicm, settings.ibias_ua, finger_width, transistors,
                  {"cc": Capacitor("cc", choice.cc_side, choice.cc_side)},
                  {"rz": Resistor("rz", settings.resistor_width, choice.rz_length)}, source)
@@ -514,8 +526,9 @@ class Search(Sizer):
         for _ in range(8):
             _, small = self.bias(self.point(choice), self.nominal)
             gm_id = small["m1"]["GM"] / small["m1"]["ID"]
-            area = (math.sqrt(2) * self.sigma("pfet", gm_id, 1.0) / target) ** 2
-            fingers = matched(area / (self.request.finger_width * self.settings.pair_length), up=True)
+            width = self.settings.pair_width
+            area = (math.sqrt(2) * self.sigma("pfet", gm_id, 1.0, width) / target) ** 2
+            fingers = matched(area / (width * self.settings.pair_length), up=True)
             if fingers > MOST_PAIR:
                 raise SizingError(f"amplifier.offset_sigma_mv: the pair's share of {target:.3g} mV needs {fingers} "
                                   f"fingers a side, more than the {MOST_PAIR} that the sizing draws")

@@ -1,6 +1,6 @@
 import pytest
 
-from rowgm import amplifier, lookup
+from rowgm import amplifier, lookup, request as requests, tables
 from rowgm.amplifier import ModelError
 
 NODES = [0.0, 0.1, 0.25, 0.6, 1.0]
@@ -10,6 +10,15 @@ NODES = [0.0, 0.1, 0.25, 0.6, 1.0]
 def devices(tables_folder):
     return amplifier.Devices(*(lookup.Device(tables_folder / "tt" / f"{kind}.npz", kit="sky130A", device=kind,
                                              corner="tt") for kind in ("nfet", "pfet")))
+
+
+def at_width(tables_folder, corner, width):
+    """A corner's devices at a finger width, whichever width the request lists first."""
+    root = tables_folder.parent.parent
+    first = requests.read(root / "designs/ota.toml", root=root).finger_width
+    return amplifier.Devices(*(lookup.Device(tables.path_of(tables_folder.parent, corner, kind, width, first),
+                                             kit="sky130A", device=kind, corner=corner, finger_width=width)
+                               for kind in ("nfet", "pfet")))
 
 
 # hermite
@@ -78,8 +87,7 @@ def test_the_mirror_settles_at_hot_ff(tables_folder):
     from rowgm import circuit, point as points
     root = Path(__file__).resolve().parents[1]
     design = points.read(root / "designs/ota/sized/point.toml")
-    hot = amplifier.Devices(*(lookup.Device(tables_folder / "ff_hot" / f"{kind}.npz", kit="sky130A", device=kind,
-                                            corner="ff_hot") for kind in ("nfet", "pfet")))
+    hot = at_width(tables_folder, "ff_hot", design.finger_width)
     bias = amplifier.Bias(hot, design, 1.26, design.vicm, 0.63, design.ibias_ua * 1e-6)
     small = amplifier.SmallSignal(bias, circuit.DEVICES)
     folded = bias.currents["folded"]
@@ -92,12 +100,12 @@ def test_the_mirror_settles_at_hot_ff(tables_folder):
 
 # each net's wiring, a capacitance for every finger terminal on it
 
-def test_the_wiring_of_each_net(devices):
+def test_the_wiring_of_each_net(tables_folder):
     from pathlib import Path
     from rowgm import circuit, point as points
     from rowgm.wiring import WiringError
     design = points.read(Path(__file__).resolve().parents[1] / "designs/ota/sized/point.toml")
-    bias = amplifier.Bias(devices, design, 1.2, design.vicm, 0.6, design.ibias_ua * 1e-6)
+    bias = amplifier.Bias(at_width(tables_folder, "tt", design.finger_width), design, 1.2, design.vicm, 0.6, design.ibias_ua * 1e-6)
     bare = amplifier.SmallSignal(bias, circuit.DEVICES)
     wired = amplifier.SmallSignal(bias, circuit.DEVICES, {"fb": 0.5e-15, "ob": 2e-15})
     # fb: m1's drain, m3b's drain, m4b's source and mofffb's drain; ob: m4b, m6b and moffob's drains, m7's gate
@@ -107,3 +115,20 @@ def test_the_wiring_of_each_net(devices):
     assert wired.node("ob", circuit.DEVICES) - bare.node("ob", circuit.DEVICES) == pytest.approx(ob * 2e-15)
     with pytest.raises(WiringError, match="oa: no wiring"):
         wired.node("oa", circuit.DEVICES)
+
+
+# a device at another finger width takes that width's tables
+
+def test_each_width_has_its_own_tables(tables_folder):
+    def opened(width, suffix):
+        return [lookup.Device(tables_folder / "tt" / f"{kind}{suffix}.npz", kit="sky130A", device=kind,
+                              corner="tt", finger_width=width) for kind in ("nfet", "pfet")]
+
+    wide = amplifier.Devices(*opened(4.0, "_w4"))
+    own = amplifier.Devices(*opened(2.0, ""), {4.0: wide})
+    assert own.of(2.0) is own and own.of(4.0) is wide
+    assert wide.current("pfet", 0.75, 0.6, 0.6) > 1.5 * own.current("pfet", 0.75, 0.6, 0.6)
+    with pytest.raises(ModelError, match="no tables at 1 um fingers"):
+        own.of(1.0)
+    with pytest.raises(ModelError, match="no tables at 2 um fingers"):
+        wide.of(2.0)

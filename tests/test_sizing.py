@@ -51,6 +51,8 @@ def test_the_committed_request_reads():
     ('[amplifier]\ncell = "ota"\n', "[amplifier]\n", ("amplifier.cell", "missing")),
     ('wiring = "designs/ota/wiring.toml"\n', "", ("amplifier.wiring", "missing")),
     ('wiring = "designs/ota/wiring.toml"', "wiring = 0.8", ("amplifier.wiring", "not the path of a wiring table")),
+    ("pair_width = 2.0", "pair_width = 3.0", ("amplifier.pair_width", "not one of the request's finger_widths")),
+    ("pair_width = 2.0\n", "", ("amplifier.pair_width", "missing")),
 ])
 def test_bad_amplifier_sections(old, new, words):
     refused(changed(old, new), *words)
@@ -149,7 +151,7 @@ def test_offset_terms_against_a_hand_calculation(nominal):
     for term, name, kind in (("pair", "m1", "pfet"), ("sinks", "m3a", "nfet"), ("mirror", "m5a", "pfet")):
         device = COMMITTED.transistors[name]
         gm_id = small[name]["GM"] / small[name]["ID"]
-        one = table.threshold_slope(kind) * table.gate_share(kind, gm_id) / math.sqrt(
+        one = table.threshold_slope(kind, device.width) * table.gate_share(kind, gm_id, device.width) / math.sqrt(
             device.fingers * device.width * device.length)
         hand[term] = math.sqrt(2) * one * small[name]["GM"] / gm1
     for term in hand:
