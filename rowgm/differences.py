@@ -78,9 +78,9 @@ def modelled(request_path, point, build):
     settings = sizing.settings(table)
     if point.load is None:
         raise DifferenceError(f"{point.source}: no [load] section, so the model has no bench load")
-    if others := sorted(name for name, item in point.transistors.items() if item.width != request.finger_width):
-        raise DifferenceError(f"{others[0]}: {point.transistors[others[0]].width:g} um fingers, where the sizing's "
-                              f"model takes only its own width of {request.finger_width:g} um")
+    if others := sorted(name for name, item in point.transistors.items() if item.width not in request.finger_widths):
+        raise DifferenceError(f"{others[0]}: {point.transistors[others[0]].width:g} um fingers, a width without "
+                              f"tables (the request's finger_widths)")
     corners = sizing.Corners(request, build)
     load = point.load
     bench = Load(load.applied_pf * 1e-12, load.cs_pf * 1e-12, load.ci_pf * 1e-12, load.cp_rest_pf * 1e-12,

@@ -82,6 +82,8 @@ class Settings:
     zero_ratio: float
     resistor_width: float
     pair_length: float
+    width: float
+    pair_width: float
     wiring: str
     differences: str
     second_passes: int
@@ -134,6 +136,11 @@ def settings(table):
     values["pair_length"] = _number(section, "pair_length", where)
     if values["pair_length"] < LEAST_LENGTH["pfet"]:
         raise SizingError(f"{where}pair_length: {values['pair_length']} is under {LEAST_LENGTH['pfet']} for the pfet")
+    for key in ("width", "pair_width"):
+        values[key] = _number(section, key, where)
+        if values[key] not in table.get("finger_widths", ()):
+            raise SizingError(f"{where}{key}: {values[key]} is not one of the request's finger_widths, which are the "
+                              f"widths with tables")
     if not isinstance(section.get("wiring"), str) or not section["wiring"]:
         raise SizingError(f"{where}wiring: missing" if "wiring" not in section else
                           f"{where}wiring: {section['wiring']!r} is not the path of a wiring table")
@@ -244,10 +251,10 @@ class Corners:
         self.extra = tuple(getattr(request.tables, "corners", ()))
         self.devices = {}
         for corner in (*self.corners, *self.extra):
-            self.devices[corner.name] = amplifier.Devices(*(lookup.Device(
-                tables.path_of(build, corner.name, device, request.finger_width, request.finger_width),
-                kit=request.kit, device=device, corner=corner.name, finger_width=request.finger_width)
-                for device in tables.DEVICES))
+            wider = {width: amplifier.Devices(*self._tables_at(build, corner, width))
+                     for width in request.finger_widths[1:]}
+            self.devices[corner.name] = amplifier.Devices(*self._tables_at(build, corner, request.finger_width),
+                                                          wider)
         self.passives = passive_tables.read(passive_tables.path_of(build), request.kit, request.finger_widths)
         # each corner at the supply range's end value also at the other end, on the same tables, because the
         # sign-off's over_ranges rows hold the ac rows at both supplies at every process
@@ -260,6 +267,12 @@ class Corners:
                 self.devices[variant.name] = self.devices[corner.name]
                 self.supplies.append(variant)
         self.supplies = tuple(self.supplies)
+
+    def _tables_at(self, build, corner, width):
+        request = self.request
+        return tuple(lookup.Device(tables.path_of(build, corner.name, device, width, request.finger_width),
+                                   kit=request.kit, device=device, corner=corner.name, finger_width=width)
+                     for device in tables.DEVICES)
 
     def all(self):
         return (*self.corners, *self.extra, *self.supplies)
@@ -347,26 +360,32 @@ class Choice:
     sink_scale: float = 1.0
 
 
-def density(devices, kind, role, length):
+def matched(count, up=False):
+    """A count of a matched device: a multiple of four, because its common-centroid block keeps its centroid only
+    with whole groups of four (rowgm convert rounds the same way)."""
+    return max(4, 4 * (math.ceil(count / 4) if up else round(count / 4)))
+
+
+def density(devices, kind, role, length, width):
     """One finger's current at the role's gm/ID, at 0.3 V of VDS and no body bias."""
-    return devices.tables[kind].bias(role.gm_id, length, 0.3)["ID"]
+    return devices.of(width).tables[kind].bias(role.gm_id, length, 0.3)["ID"]
 
 
-def build(choice, settings, devices, finger_width, kit, source):
+def build(choice, settings, devices, kit, source):
     """The design point of a choice, with the mirror ratios that carry its currents."""
     roles = settings.roles
     counts = {}
 
     def fingers(current, role, name):
         kind = circuit.BY_NAME[name].kind
-        return max(1, round(current / density(devices, kind, roles[role], choice.lengths[role])))
+        return max(1, round(current / density(devices, kind, roles[role], choice.lengths[role], settings.width)))
 
     reference = settings.ibias_ua * 1e-6
     counts["mref"] = fingers(reference, "reference", "mref")
     counts["mbp"] = max(1, round(counts["mref"] * settings.bias_p_share))
     counts["mcp"] = max(1, round(counts["mref"] * settings.cascode_p_share))
     sink = settings.sink_to_tail * choice.sink_scale * choice.tail
-    counts["m3a"] = counts["m3b"] = max(1, round(counts["mref"] * sink / reference))
+    counts["m3a"] = counts["m3b"] = matched(counts["mref"] * sink / reference)
     bias_p = reference * counts["mbp"] / counts["mref"]
     counts["mbpd"] = counts["mcn"] = fingers(bias_p, "source", "mbpd")
     counts["mtail"] = max(1, round(counts["mbpd"] * choice.tail / bias_p))
@@ -378,6 +397,7 @@ def build(choice, settings, devices, finger_width, kit, source):
     for role, names in (("cascode_n", ("m4a", "m4b")), ("mirror", ("m5a", "m5b")), ("cascode_p", ("m6a", "m6b"))):
         for name in names:
             counts[name] = fingers(folded, role, name)
+    counts["m5a"] = counts["m5b"] = matched(counts["m5a"])
     counts["m7"] = fingers(bias_p * choice.second / counts["mbpd"], "driver", "m7")
     counts["m1"] = counts["m2"] = choice.pair
 
@@ -395,8 +415,9 @@ def build(choice, settings, devices, finger_width, kit, source):
         else:
             role = next(role for role, names in ROLES.items() if name in names)
             count, length = counts[name], choice.lengths[role]
-        transistors[name] = Transistor(name, device.kind, int(count), finger_width, float(length))
-    return Point("ota", kit, choice.vicm, settings.ibias_ua, finger_width, transistors,
+        width = settings.pair_width if name in ("m1", "m2") else settings.width
+        transistors[name] = Transistor(name, device.kind, int(count), width, float(length))
+    return Point("ota", kit, choice.vicm, settings.ibias_ua, settings.width, transistors,
                  {"cc": Capacitor("cc", choice.cc_side, choice.cc_side)},
                  {"rz": Resistor("rz", settings.resistor_width, choice.rz_length)}, source)
 
@@ -424,8 +445,7 @@ class Sizer:
         return self.corners.devices[corner.name]
 
     def point(self, choice):
-        return build(choice, self.settings, self.devices(self.nominal), self.request.finger_width,
-                     self.request.kit, self.source)
+        return build(choice, self.settings, self.devices(self.nominal), self.request.kit, self.source)
 
     def bias(self, point, corner, follower=False):
         key = (_key(point), corner.name, follower)
@@ -475,8 +495,8 @@ class Sizer:
         found = {}
         for name in STANDOFF:
             transistor = point.transistors[name]
-            found[name] = transistor.fingers * devices.at(transistor.kind, "ID", transistor.length, 0.0,
-                                                           corner.vdd, 0.0)
+            found[name] = transistor.fingers * devices.of(transistor.width).at(transistor.kind, "ID",
+                                                                               transistor.length, 0.0, corner.vdd, 0.0)
         return found
 
     def leakage_budget(self):
@@ -557,8 +577,9 @@ class Search(Sizer):
         for _ in range(8):
             _, small = self.bias(self.point(choice), self.nominal)
             gm_id = small["m1"]["GM"] / small["m1"]["ID"]
-            area = (math.sqrt(2) * self.sigma("pfet", gm_id, 1.0) / target) ** 2
-            fingers = math.ceil(area / (self.request.finger_width * self.settings.pair_length))
+            width = self.settings.pair_width
+            area = (math.sqrt(2) * self.sigma("pfet", gm_id, 1.0, width) / target) ** 2
+            fingers = matched(area / (width * self.settings.pair_length), up=True)
             if fingers > MOST_PAIR:
                 raise SizingError(f"amplifier.offset_sigma_mv: the pair's share of {target:.3g} mV needs {fingers} "
                                   f"fingers a side, more than the {MOST_PAIR} that the sizing draws")
@@ -585,14 +606,20 @@ class Search(Sizer):
         triode at any length of mcpd, which would pull vcp up until m5a starves at ss_cold; their ac rows judge
         them instead."""
         for name, biased in DIODES.items():
-            best = None
+            best, failure = None, None
             for length in self.settings.diodes[name]:
                 trial = replace(choice, diodes={**choice.diodes, name: length})
                 point = self.point(trial)
-                least = min(self.bias(point, corner)[1].margins[device] for corner in self.corners.corners
-                            for device in biased)
+                try:
+                    least = min(self.bias(point, corner)[1].margins[device] for corner in self.corners.corners
+                                for device in biased)
+                except amplifier.ModelError as error:
+                    failure = error
+                    continue
                 if best is None or least > best[0]:
                     best = (least, trial)
+            if best is None:
+                raise failure
             choice = best[1]
         return choice
 
@@ -748,7 +775,7 @@ class Search(Sizer):
         """Every step for one tail current."""
         settings = self.settings
         first = {role: entry.lengths[0] for role, entry in settings.roles.items()}
-        source = density(self.devices(self.nominal), "pfet", settings.roles["source"], first["source"])
+        source = density(self.devices(self.nominal), "pfet", settings.roles["source"], first["source"], settings.width)
         choice = Choice(tail, 256, first, {name: lengths[0] for name, lengths in settings.diodes.items()},
                         max(1, round(2.5 * tail / source)), 20.0, 2.0, vicm)
         for _ in range(2):

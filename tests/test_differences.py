@@ -155,10 +155,13 @@ def test_the_digest_follows_a_finger(tmp_path):
     assert differences.sizes(sizing.replace(design, transistors=transistors)) != differences.sizes(design)
 
 
-def test_a_point_at_another_width_is_refused(tmp_path, tables_folder, monkeypatch):
+def test_a_point_at_a_width_without_tables_is_refused(tmp_path, tables_folder, monkeypatch):
     monkeypatch.chdir(ROOT)
-    with pytest.raises(DifferenceError, match="2 um fingers, where the sizing's model takes only its own width"):
-        differences.modelled(ROOT / "designs/ota.toml", points.read(ROOT / "designs/ota/point.toml"),
+    design = points.read(SIZED)
+    transistors = dict(design.transistors)
+    transistors["m7"] = sizing.replace(transistors["m7"], width=3.0)
+    with pytest.raises(DifferenceError, match="m7: 3 um fingers, a width without tables"):
+        differences.modelled(ROOT / "designs/ota.toml", sizing.replace(design, transistors=transistors),
                              tables_folder.parent)
 
 

@@ -57,7 +57,8 @@ def test_missing_device():
 
 
 def test_negative_finger_width():
-    refused(changed("finger_width = 1.0", "finger_width = -1.0"), "finger_width", "above zero")
+    default = point.parse(COMMITTED).finger_width
+    refused(changed(f"finger_width = {default}", "finger_width = -1.0"), "finger_width", "above zero")
 
 
 def test_negative_capacitor_width():
@@ -170,9 +171,10 @@ def test_a_width_under_the_least_or_off_the_grid_is_refused():
 
 
 def test_text_writes_a_width_only_where_it_differs():
-    design = point.parse(with_widths({"m1": 4.0, "m2": 4.0, "m7": 1.0}))
+    default = point.parse(COMMITTED).finger_width
+    design = point.parse(with_widths({"m1": 4.0, "m2": 4.0, "m7": default}))
     written = point.text(design, TITLE)
-    assert written.count("width = 4.0") == 2 and "width = 1.0\n" not in written.split("[device.m7]")[1][:80]
+    assert written.count("width = 4.0") == 2 and f"width = {default}\n" not in written.split("[device.m7]")[1][:80]
     assert point.parse(written).transistors["m1"].width == 4.0
 
 
@@ -180,7 +182,8 @@ def test_netlist_writes_each_finger_at_its_width():
     design = point.parse(with_widths({"m1": 4.0, "m2": 4.0}))
     lines = [line for line in netlist.schematic(design).splitlines() if line.startswith(("Xm1_", "Xm7_"))]
     assert all(" w=4 " in line for line in lines if line.startswith("Xm1_"))
-    assert all(" w=1 " in line for line in lines if line.startswith("Xm7_"))
+    default = point.parse(COMMITTED).finger_width
+    assert all(f" w={default:g} " in line for line in lines if line.startswith("Xm7_"))
 
 
 # the bench load

@@ -52,6 +52,10 @@ def test_the_committed_request_reads():
     ('[amplifier]\ncell = "ota"\n', "[amplifier]\n", ("amplifier.cell", "missing")),
     ('wiring = "designs/ota/wiring.toml"\n', "", ("amplifier.wiring", "missing")),
     ('wiring = "designs/ota/wiring.toml"', "wiring = 0.8", ("amplifier.wiring", "not the path of a wiring table")),
+    ("pair_width = 2.0", "pair_width = 3.0", ("amplifier.pair_width", "not one of the request's finger_widths")),
+    ("pair_width = 2.0\n", "", ("amplifier.pair_width", "missing")),
+    ("width = 2.0\npair", "width = 0.5\npair", ("amplifier.width", "not one of the request's finger_widths")),
+    ("width = 2.0\npair", "pair", ("amplifier.width", "missing")),
 ])
 def test_bad_amplifier_sections(old, new, words):
     refused(changed(old, new), *words)
@@ -150,7 +154,7 @@ def test_offset_terms_against_a_hand_calculation(nominal):
     for term, name, kind in (("pair", "m1", "pfet"), ("sinks", "m3a", "nfet"), ("mirror", "m5a", "pfet")):
         device = COMMITTED.transistors[name]
         gm_id = small[name]["GM"] / small[name]["ID"]
-        one = table.threshold_slope(kind) * table.gate_share(kind, gm_id) / math.sqrt(
+        one = table.threshold_slope(kind, device.width) * table.gate_share(kind, gm_id, device.width) / math.sqrt(
             device.fingers * device.width * device.length)
         hand[term] = math.sqrt(2) * one * small[name]["GM"] / gm1
     for term in hand:
@@ -159,8 +163,8 @@ def test_offset_terms_against_a_hand_calculation(nominal):
 
     # the pair's term, from the pfet's 10.57 mV um threshold slope and its share at gm/ID near 18
     pair = COMMITTED.transistors["m1"]
-    assert terms["pair"] == pytest.approx(math.sqrt(2) * 10.57 * 0.91 / math.sqrt(pair.fingers * pair.length),
-                                          rel=0.03)
+    area = pair.fingers * pair.width * pair.length
+    assert terms["pair"] == pytest.approx(math.sqrt(2) * 10.57 * 0.91 / math.sqrt(area), rel=0.03)
 
 
 def test_the_committed_point_meets_its_budget(nominal):
@@ -232,11 +236,14 @@ def test_leakage_is_the_tables_current_at_zero_gate_voltage(sizer):
     found = sizer.leakage(COMMITTED)
     assert set(found) == set(sizing.STANDOFF) and "m5b" in found and "m5a" not in found
     mirror = COMMITTED.transistors["m5b"]
-    one = sizer.devices(corner).at("pfet", "ID", mirror.length, 0.0, 1.26, 0.0)
+    devices = sizer.devices(corner)
+    one = devices.of(mirror.width).at("pfet", "ID", mirror.length, 0.0, 1.26, 0.0)
     assert found["m5b"] == pytest.approx(mirror.fingers * one, rel=1e-12)
-    # one 1 um pfet finger at L = 2 um reads 0.93 nA there; a short finger leaks far more
-    assert one == pytest.approx(0.933e-9, rel=0.02)
-    assert sizer.devices(corner).at("pfet", "ID", 0.5, 0.0, 1.26, 0.0) > 40 * one
+    # a pfet finger at L = 2 um reads 0.93 nA there at 1 um and 1.41 nA at 2 um; a short finger leaks far more
+    long = devices.of(1.0).at("pfet", "ID", 2.0, 0.0, 1.26, 0.0)
+    assert long == pytest.approx(0.933e-9, rel=0.02)
+    assert devices.of(2.0).at("pfet", "ID", 2.0, 0.0, 1.26, 0.0) == pytest.approx(1.41e-9, rel=0.02)
+    assert devices.of(1.0).at("pfet", "ID", 0.5, 0.0, 1.26, 0.0) > 40 * long
 
 
 def _with_fingers(point_, name, fingers):
@@ -322,3 +329,56 @@ def test_a_fixed_device_past_the_row_stops_the_sizing():
     start = sizing.Choice(14e-6, 100, {"mirror": 1.0}, {}, 10, 10.0, 2.0, 0.4)
     with pytest.raises(SizingError, match="power_down_current row: .* msw 1.2 uA"):
         search.standoff_lengths(start)
+
+
+# matched counts
+
+@pytest.mark.parametrize("count, up, expected", [
+    (5.9, False, 4), (6.1, False, 8), (9.9, False, 8), (10.1, False, 12), (0.4, False, 4), (2.1, False, 4),
+    (4.0, True, 4), (4.01, True, 8), (0.4, True, 4), (159.2, True, 160), (160.1, True, 164),
+])
+def test_matched_counts_are_multiples_of_four(count, up, expected):
+    assert sizing.matched(count, up) == expected
+
+
+# bias diode lengths
+
+class _DiodeSearch:
+    """A stand-in search: the point is the choice, and each diode length gives its devices a fixed margin or, where
+    the margin is None, no bias at ss_cold."""
+
+    corners = type("Corners", (), {"corners": tuple(type("Corner", (), {"name": name})()
+                                                     for name in ("tt", "ss_cold"))})()
+
+    def __init__(self, margins):
+        self.settings = type("Settings", (), {"diodes": {"mcnd": (4.0, 6.0, 8.0), "mcpd": (1.0,)}})()
+        self.margins = margins
+
+    def point(self, choice):
+        return choice
+
+    def bias(self, point, corner):
+        margin = self.margins[point.diodes["mcnd"]]
+        if margin is None and corner.name == "ss_cold":
+            raise amplifier.ModelError("the sinks carry 2.88 uA, under half the tail's 7.40 uA")
+        names = ("m3a", "m4a", "m1", "m5a", "m6a", "m5b", "m6b")
+        return None, type("Small", (), {"margins": {name: margin or 0.5 for name in names}})()
+
+
+def diode_choice():
+    return sizing.Choice(10e-6, 256, {}, {"mcnd": 4.0, "mcpd": 1.0}, 10, 20.0, 2.0, 0.35)
+
+
+@pytest.mark.parametrize("margins, expected", [
+    ({4.0: None, 6.0: 0.10, 8.0: 0.05}, 6.0),
+    ({4.0: None, 6.0: 0.05, 8.0: 0.10}, 8.0),
+    ({4.0: 0.05, 6.0: None, 8.0: 0.04}, 4.0),
+])
+def test_a_diode_length_without_bias_is_passed_over(margins, expected):
+    found = sizing.Search.diode_lengths(_DiodeSearch(margins), diode_choice())
+    assert found.diodes["mcnd"] == expected
+
+
+def test_no_diode_length_with_bias_stops():
+    with pytest.raises(amplifier.ModelError, match="the sinks carry"):
+        sizing.Search.diode_lengths(_DiodeSearch({4.0: None, 6.0: None, 8.0: None}), diode_choice())
