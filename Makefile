@@ -62,12 +62,14 @@ branch: $(INTEGRATOR)
 loop: views integrator
 	$(ROWGM) loop $(if $(CLOCKS),--clocks $(CLOCKS)) $(if $(JOBS),--jobs $(JOBS))
 
-# copies the small views into designs/ for committing; the sized point is kept in designs/ota/sized/, apart from
-# the signed-off point that the views are drawn from
-accept: views integrator size
-	cp build/views/ota/ota.spice designs/ota/ota.spice
+# copies the small views into designs/ for committing: the sized point becomes the signed-off point, and the views
+# and the integrator are then drawn from it
+accept: size
 	mkdir -p designs/ota/sized
 	cp $(SIZE) designs/ota/sized/
+	cp build/views/ota/point.toml $(POINT)
+	$(MAKE) views integrator
+	cp build/views/ota/ota.spice designs/ota/ota.spice
 	mkdir -p designs/integrator
 	cp $(INTEGRATOR) designs/integrator/
 
@@ -101,6 +103,7 @@ test: tables views integrator size
 	$(ROWGM) gap
 	$(ROWGM) arrangement
 	$(ROWGM) tempco
+	$(ROWGM) second-look
 
 clean:
 	rm -rf build

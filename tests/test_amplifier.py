@@ -13,12 +13,16 @@ def devices(tables_folder):
 
 
 def at_width(tables_folder, corner, width):
-    """A corner's devices at a finger width, whichever width the request lists first."""
+    """A corner's devices at a finger width, with the request's other widths beside them."""
     root = tables_folder.parent.parent
-    first = requests.read(root / "designs/ota.toml", root=root).finger_width
-    return amplifier.Devices(*(lookup.Device(tables.path_of(tables_folder.parent, corner, kind, width, first),
-                                             kit="sky130A", device=kind, corner=corner, finger_width=width)
-                               for kind in ("nfet", "pfet")))
+    request = requests.read(root / "designs/ota.toml", root=root)
+
+    def opened(each):
+        return [lookup.Device(tables.path_of(tables_folder.parent, corner, kind, each, request.finger_width),
+                              kit="sky130A", device=kind, corner=corner, finger_width=each) for kind in ("nfet", "pfet")]
+
+    others = {each: amplifier.Devices(*opened(each)) for each in request.finger_widths if each != width}
+    return amplifier.Devices(*opened(width), others)
 
 
 # hermite

@@ -227,8 +227,11 @@ def test_the_command_fails_a_pair_apart(monkeypatch, tmp_path, capsys):
     placed = moved(symmetric_placement(), "m5b", dx=PITCH_X)
     assert command(monkeypatch, tmp_path, placed) == 1
     captured = capsys.readouterr()
-    # one of the mirror's 20 fingers moved by 500 nm moves its centroid by 25 nm, 0.25 uV, and 0.15 uV at the input
-    assert "largest gradient offset at the input: -0.000150 mV, mirror (m5a m5b) along x" in captured.out
+    # one of the mirror's fingers moved by 500 nm moves its centroid by 500 nm over the count (25 nm of 20 fingers,
+    # 0.25 uV at 1 mV per 100 um), and gm5 over gm1 (0.6) takes it to the input
+    shift = PITCH_X / POINT.transistors["m5a"].fingers
+    offset = shift * 1e-5 * GM["m5a"] / GM["m1"]
+    assert f"largest gradient offset at the input: {-offset:+.6f} mV, mirror (m5a m5b) along x" in captured.out
     assert "m5a and m5b: apart" in captured.err
     assert "1 of 3 matched pairs" in captured.err
 

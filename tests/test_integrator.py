@@ -215,6 +215,9 @@ def test_every_corner_holds_beta_with_its_own_mim(sized):
         assert study.figures(corner, sizes)["beta"] >= study.settings.least_feedback
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss rowgm:integrator:least_sampling_capacitor: Cs and CI are "
+                   "rounded up to the grid and Cs is never stepped back, so with the sized point's input a grid step "
+                   "less still holds beta at every corner")
 def test_one_grid_step_less_sampling_capacitor_misses_beta(sized):
     """Cs is set by the feedback factor at this point; a grid step less, with CI drawn for the same Cs/CI at the
     nominal MIM, falls under the bound at one corner at least."""

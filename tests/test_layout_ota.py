@@ -154,7 +154,12 @@ def test_folding_nodes_spaced_in_their_rows(design):
 
 def test_rows_of_a_pair_share_their_drain_rails(design):
     _, _, railed = ota.drawing(design)
-    for prefix, nodes, pairs in (("m1m2", ("fa", "fb"), 2), ("m3am3b", ("fa", "fb"), 2), ("m5am5b", ("pa", "pb"), 1)):
+    rows = {prefix: sum(row.name.startswith(prefix) for row in ota.plan(design).rows)
+            for prefix in ("m1m2", "m3am3b", "m5am5b")}
+    # a stacked block's quad of eight rows holds two pairs of rows of each device, each pair with one drain rail;
+    # every pair of the mirror's rows holds both devices
+    for prefix, nodes, pairs in (("m1m2", ("fa", "fb"), rows["m1m2"] // 4), ("m3am3b", ("fa", "fb"), rows["m3am3b"] // 4),
+                                 ("m5am5b", ("pa", "pb"), rows["m5am5b"] // 2)):
         for node in nodes:
             levels = {(y0, y1) for row, net, y0, y1 in railed if row.startswith(prefix) and net == node}
             assert len(levels) == pairs, (prefix, node)
@@ -239,10 +244,11 @@ def test_every_matched_count_is_drawn(design, names, count):
 
 
 def test_unequal_matched_counts_are_refused(design):
+    count = design.transistors["m3b"].fingers
     unequal = dataclasses.replace(design, transistors={
-        name: dataclasses.replace(transistor, fingers=64) if name == "m3a" else transistor
+        name: dataclasses.replace(transistor, fingers=count + 4) if name == "m3a" else transistor
         for name, transistor in design.transistors.items()})
-    with pytest.raises(LayoutError, match="m3a and m3b.*64 and 60"):
+    with pytest.raises(LayoutError, match=f"m3a and m3b.*{count + 4} and {count}"):
         ota.plan(unequal)
 
 
@@ -257,14 +263,18 @@ def test_a_device_longer_than_a_row_is_cut_into_islands(design):
 
 
 def test_packed_rows_split_by_width(design):
-    widened = dataclasses.replace(design, transistors={
-        name: dataclasses.replace(transistor, width=2.0) if name in ("mbpd", "mcn", "mtail", "m8") else transistor
+    own = design.transistors["mbpd"].width
+    other = 1.0 if own != 1.0 else 2.0
+    family = ("mbpd", "mcn", "mtail", "m8")
+    rest = ("minvp", "msw", "moffbp", "mcpd", "moffcp")
+    moved = dataclasses.replace(design, transistors={
+        name: dataclasses.replace(transistor, width=other) if name in rest else transistor
         for name, transistor in design.transistors.items()})
-    rows = [row for row in ota.plan(widened).rows if row.name.startswith("pbias")]
+    rows = [row for row in ota.plan(moved).rows if row.name.startswith("pbias")]
     widths = {row.name: row.width for row in rows}
     placed = {row.width: {finger.device for island in row.islands for finger in island} for row in rows}
-    assert sorted(set(widths.values())) == [1.0, 2.0]
-    assert placed[2.0] == {"mbpd", "mcn"}
+    assert sorted(set(widths.values())) == sorted({own, other})
+    assert placed[own] == {"mbpd", "mcn"} and all(design.transistors[name].width == own for name in family)
     assert len(set(widths)) == len(rows)
 
 
@@ -278,3 +288,20 @@ def test_pair_dummies_tie_to_the_common_source(design):
     assert len(rows) > 1
     dummies = {finger.gate for row in rows for island in row.islands for finger in island if finger.dummy}
     assert dummies == {"tail"}
+
+
+@pytest.mark.parametrize("count, quads, parts", [
+    (44, 2, [24, 20]), (132, 2, [68, 64]), (46, 2, [26, 20]), (8, 1, [8]), (12, 3, [4, 4, 4]), (20, 3, [8, 8, 4]),
+])
+def test_quads_take_whole_fours(count, quads, parts):
+    assert ota._quads(count, quads) == parts
+
+
+def test_sink_dummies_tie_to_the_common_source(design):
+    """Sinks long enough for two quads: an even split in fours keeps every row even, so no dummy sits on a
+    folding node, where its gate would load the node."""
+    long = replaced(design, ("m3a", "m3b"), fingers=44, length=4.0, width=2.0)
+    rows = [row for row in ota.plan(long).rows if row.name.startswith("m3am3b")]
+    assert len(rows) == 16
+    dummies = {finger.gate for row in rows for island in row.islands for finger in island if finger.dummy}
+    assert dummies == {"VSS"}

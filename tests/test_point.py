@@ -134,8 +134,10 @@ def test_views_write_nothing_on_a_resistor_too_short_to_draw(tmp_path, capsys):
 
 def with_widths(widths, text=COMMITTED):
     for name, width in widths.items():
-        text = re.sub(rf"(?ms)^(\[device\.{name}\]\n.*?)(?=^\[|\Z)", lambda found: found[1] + f"width = {width}\n",
-                      text, count=1)
+        def widened(found):
+            section = re.sub(r"(?m)^width = .*\n", "", found[1])
+            return section + f"width = {width}\n"
+        text = re.sub(rf"(?ms)^(\[device\.{name}\]\n.*?)(?=^\[|\Z)", widened, text, count=1)
     return text
 
 
@@ -159,7 +161,7 @@ def test_one_member_of_a_family_at_another_width_is_refused(odd):
 def test_a_matched_pair_at_two_widths_is_refused(pair):
     first, second = pair
     widths = {name: 2.0 for name in VBN} if first == "m3a" else {}
-    widths[first] = 4.0
+    widths[first] = 4.0 if point.parse(COMMITTED).transistors[second].width != 4.0 else 1.0
     refused(with_widths(widths), second, "one finger width")
 
 
@@ -240,3 +242,7 @@ def test_parameters_carry_the_load(tmp_path):
     names = {"applied_pf": "cl_pf"}
     for key in point.LOAD_KEYS:
         assert found[names.get(key, key)] == pytest.approx(getattr(design.load, key), rel=1e-5), key
+
+
+def test_the_signed_off_point_is_the_sized_point():
+    assert (ROOT / "designs/ota/point.toml").read_text() == (ROOT / "designs/ota/sized/point.toml").read_text()

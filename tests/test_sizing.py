@@ -52,8 +52,8 @@ def test_the_committed_request_reads():
     ('[amplifier]\ncell = "ota"\n', "[amplifier]\n", ("amplifier.cell", "missing")),
     ('wiring = "designs/ota/wiring.toml"\n', "", ("amplifier.wiring", "missing")),
     ('wiring = "designs/ota/wiring.toml"', "wiring = 0.8", ("amplifier.wiring", "not the path of a wiring table")),
-    ("pair_width = 2.0", "pair_width = 3.0", ("amplifier.pair_width", "not one of the request's finger_widths")),
-    ("pair_width = 2.0\n", "", ("amplifier.pair_width", "missing")),
+    ("pair_width = 4.0", "pair_width = 3.0", ("amplifier.pair_width", "not one of the request's finger_widths")),
+    ("pair_width = 4.0\n", "", ("amplifier.pair_width", "missing")),
     ("width = 2.0\npair", "width = 0.5\npair", ("amplifier.width", "not one of the request's finger_widths")),
     ("width = 2.0\npair", "pair", ("amplifier.width", "missing")),
 ])

@@ -168,7 +168,8 @@ class Plan:
         across its one drain rail, so the two drains never share a rail channel and no drain strap crosses the
         other's rail. In a quad the two pairs of a device are mirror images in y, and every row is centred on the
         block, so both devices share the block's centroid in both axes where every row holds an even count (each
-        device a multiple of four fingers a quad); a row of an odd count ends on a drain and its dummy sits there."""
+        device a multiple of four fingers a quad, which the split into quads keeps where it can); a row of an odd
+        count ends on a drain and its dummy sits there."""
         a, b, count, length, width = self._pair(first, second)
 
         # quads of four pairs of rows, first, second, second, first, as many as keep each row within the target;
@@ -178,7 +179,7 @@ class Plan:
         quads = 1
         while True:
             rows = []
-            for total in _split(count, quads):
+            for total in _quads(count, quads):
                 pair = total // 2
                 outer = min(pair, 2 * -(-pair // 4))
                 inner = pair - outer
@@ -262,6 +263,12 @@ class Plan:
 
 def _split(count, parts):
     return [count // parts + (1 if index < count % parts else 0) for index in range(parts)]
+
+
+def _quads(count, quads):
+    """A stacked block's fingers a device by quad, each a multiple of four where the count allows, so that every
+    row holds an even count and ends on a source; the remainder goes to the first quad."""
+    return [4 * part + (count % 4 if index == 0 else 0) for index, part in enumerate(_split(count // 4, quads))]
 
 
 def _stripes_meet(upper, lower, sides):
