@@ -37,6 +37,9 @@ SEARCH = 400
 # about 1.5 pF of gate a side, three times what the integrator's feedback factor allows for
 MOST_PAIR = 2000
 SLEW_STEPS = (1.0, 0.9, 0.85, 0.8, 0.75, 0.7)
+# designs that a pass judges on the full model at every corner: the tail scan's currents in 2 uA steps and the one
+# below the first that holds, at each slew target
+MOST_CANDIDATES = 120
 
 
 class SizingError(RequestError):
@@ -93,6 +96,17 @@ class Settings:
     roles: dict
     diodes: dict
     fixed: dict
+
+
+def candidates(tail_ua):
+    """Designs that one pass judges on the full model at most, for a tail range in uA."""
+    low, high = (round(value) for value in tail_ua)
+    return (len(range(low, high + 1, 2)) + 1) * len(SLEW_STEPS)
+
+
+def kept_vicm(meeting):
+    """The VICM of the sweep that meets every row with the least top-plate switch charge, the lower on a tie."""
+    return min(meeting, key=lambda entry: (entry.charge_fc, entry.vicm)).vicm
 
 
 def _number(table, key, where, positive=True, whole=False):
@@ -171,6 +185,9 @@ def settings(table):
         values[key] = (low, high)
     if not values["vicm_range"][0] <= values["vicm"] <= values["vicm_range"][1]:
         raise SizingError(f"{where}vicm: {values['vicm']} is outside vicm_range {list(values['vicm_range'])}")
+    if (judged := candidates(values["tail_ua"])) > MOST_CANDIDATES:
+        raise SizingError(f"{where}tail_ua: {list(values['tail_ua'])} asks for {judged} designs a pass on the full "
+                          f"model, more than the {MOST_CANDIDATES} that the sizing judges")
     if values["resistor_width"] not in (0.35, 0.69, 1.41, 2.85, 5.73):
         raise SizingError(f"{where}resistor_width: {values['resistor_width']} is not one of the kit's widths")
 
@@ -975,7 +992,7 @@ class Flow:
             if not meeting:
                 raise SizingError("amplifier.vicm_range: no VICM meets every row (" +
                                   "; ".join(f"{entry.vicm:g} V: {entry.reason}" for entry in sweep) + ")")
-            chosen = min(meeting, key=lambda entry: (entry.charge_fc, entry.vicm)).vicm
+            chosen = kept_vicm(meeting)
             history.append({"pass": passes, "vicm": vicm, "cp_pf": cp, "tail_ua": tail, "chosen_vicm": chosen,
                             "slew_target_vus": search.slew_target()})
             report(f"sizing: pass {passes}, VICM {vicm:g} V, Cp {cp:.4f} pF, tail {tail} uA, slew target "

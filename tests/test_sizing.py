@@ -382,3 +382,36 @@ def test_a_diode_length_without_bias_is_passed_over(margins, expected):
 def test_no_diode_length_with_bias_stops():
     with pytest.raises(amplifier.ModelError, match="the sinks carry"):
         sizing.Search.diode_lengths(_DiodeSearch({4.0: None, 6.0: None, 8.0: None}), diode_choice())
+
+
+# the bounds of the search
+
+def test_the_committed_range_is_within_the_candidate_cap():
+    assert sizing.candidates(sizing.settings(tomllib.loads(REQUEST)).tail_ua) == 102 <= sizing.MOST_CANDIDATES
+
+
+@pytest.mark.parametrize("high, holds", [(46.0, True), (48.0, False)])
+def test_a_tail_range_past_the_candidate_cap_stops(high, holds):
+    # 19 and 20 currents at six slew targets: 120 designs a pass, at the cap, and 126, past it
+    text = changed("tail_ua = [10.0, 40.0]", f"tail_ua = [10.0, {high}]")
+    if holds:
+        assert sizing.settings(tomllib.loads(text)).tail_ua == (10.0, high)
+    else:
+        refused(text, "amplifier.tail_ua", "126 designs a pass", "120")
+
+
+class _Entry:
+    def __init__(self, vicm, charge_fc):
+        self.vicm, self.charge_fc = vicm, charge_fc
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_equal_charges_keep_the_lower_vicm_in_either_order(order):
+    entries = [_Entry(0.40, 8.67), _Entry(0.35, 8.67), _Entry(0.45, 25.7)][::order]
+    assert sizing.kept_vicm(entries) == 0.35
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_least_charge_is_kept_in_either_order(order):
+    entries = [_Entry(0.35, 2.60), _Entry(0.40, 2.59)][::order]
+    assert sizing.kept_vicm(entries) == 0.40

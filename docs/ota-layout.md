@@ -1,16 +1,18 @@
 # Amplifier layout
 
-`rowgm views` draws the amplifier from designs/ota/point.toml as one flat cell, ota, in build/gds/ota.gds. The transistors are placed in horizontal rows stacked in one column in the order of the signal, from the bias lines and the tail at the top through the input pair, its sinks and cascodes, the second stage's driver and the mirror to the second stage's source and the compensation capacitor at the bottom. A routing channel of vertical met2 tracks, one a net, runs along the left side of the rows. Every pin is a met2 label with a pin shape at the top end of its track.
+`rowgm views` draws the amplifier from designs/ota/point.toml as one flat cell, ota, in build/gds/ota.gds. Since d6591e2 that point is the one that `rowgm size` draws (Amplifier sizing); the figures of the hand-sized first cut, now in designs/ota/first-cut/, are kept below where they name its commits. The transistors are placed in horizontal rows stacked in one column in the order of the signal, from the bias lines and the tail at the top through the input pair, its sinks and cascodes, the second stage's driver and the mirror to the second stage's source and the compensation capacitor at the bottom. A routing channel of vertical met2 tracks, one a net, runs along the left side of the rows. Every pin is a met2 label with a pin shape at the top end of its track.
 
 ## Placement
 
 | group, top down | rows | devices | finger width | well |
 |---|---|---|---|---|
-| bias nfets | 2 | minvn, moffbn, mcnd, moffcn (1 um); mref, mbp, mcp (2 um) | 1 and 2 um | substrate |
-| bias pfets and tail | 4 | minvp, msw, moffbp, mcpd, moffcp (1 um); mbpd, mcn (2 um); mtail (2 um); mofffa, mofffb, mofftail (1 um) | 1 and 2 um | n-well tied to VDD |
-| input pair | 8 | m1 and m2, one common-centroid block | 2 um | own n-well, tied to tail |
-| sinks and cascodes | 11 | m3a and m3b, one common-centroid block in 8 rows; m4a; m4b with moffob and moffpb; m7 | 2 um, 1 um for the cascodes' rows | substrate, tapped to VSS |
-| mirror and second-stage source | 8 | m6b; m6a; m5a and m5b, one common-centroid block in 2 rows; moffoa, moffpa, moffout; m8 in 3 rows | 1 um, 2 um for m8 | n-well tied to VDD |
+| bias nfets | 2 | minvn, moffbn, mcnd, moffcn, mref; mbp, mcp | 2 um | substrate |
+| bias pfets and tail | 3 | minvp, msw, moffbp, mcpd, moffcp, mbpd, mcn; mtail; mofffa, mofffb, mofftail | 2 um | n-well tied to VDD |
+| input pair | 8 | m1 and m2, one common-centroid block | 4 um | own n-well, tied to tail |
+| sinks and cascodes | 19 | m3a and m3b, one common-centroid block in 16 rows; m4a; m4b with moffob and moffpb; m7 | 2 um | substrate, tapped to VSS |
+| mirror and second-stage source | 12 | m6b; m6a; m5a and m5b, one common-centroid block in 6 rows; moffoa, moffpa, moffout; m8 in 3 rows | 2 um | n-well tied to VDD |
+
+The rows are those of the signed-off point of d6591e2 (`rowgm.layout.ota.plan`). The first cut (036d433) had the same groups in 2, 4, 8, 11 and 8 rows, with the pair, the vbn and vbp families and m7 at 2 um and the rest at 1 um.
 
 The folding nodes join the pair's drains to the sinks' drains and the cascodes' sources, so the pair sits directly over the sinks and the cascodes, with the pull-ups of fa and fb (mofffa, mofffb) in the row just above the pair. The cascodes' drains oa and ob meet the mirror's cascodes in the next group, and m7, whose gate is ob, sits between them. m8 and Cc, both on OUT, close the column, with Rz between m8 and Cc. The bias lines and the power-down devices are in the top two groups, away from the signal path, and reach the rest through their tracks.
 
@@ -22,11 +24,11 @@ A row is a run of fingers of one device type and one finger width with shared so
 
 Drains are railed on one side of the diffusion and gates, sources and the tap on the other. Rows come in pairs that face each other across their drain rails: the upper row is drawn flipped, and the lower one is placed so that its drain rails are those of the upper row. The drain rails of a pair of rows are therefore drawn once for both, and the gate rails face away from them. In the pair's and the sinks' blocks each pair of rows holds one device, so the space between two facing rows holds one folding node's rail, a free slot off each diffusion, and wherever fa, fb, oa or ob is railed its rail keeps a free slot outside it.
 
-A column is contacted only on the half of the diffusion towards its rail. In the rows of the first stage and the mirror (the pair, the sinks, m4a, m4b, m6a, m6b and the mirror's block), whose fingers carry under 1 uA, a column takes the one contact nearest its rail, so that a drain's li1 runs beside the gates and the sources for one contact's length only. A drain column whose stripe leaves on the other side from both gates beside it takes the least width that its contact needs (0.28 um), because no gate stripe runs beside it, so the pair's drain columns are 0.28 um wide and its source columns 0.38 um. Magic extracts each finger's drain and source area and perimeter, which the schematic's instances leave out, so the narrower drains carry less junction: fa has 57.1 um2 of drain and source diffusion, against 70.3 um2 with 0.38 um drains (the ad and as of the extracted netlists of Trials steps 7 and 6, summed by a script that is not committed).
+A column is contacted only on the half of the diffusion towards its rail. In the rows of the first stage and the mirror (the pair, the sinks, m4a, m4b, m6a, m6b and the mirror's block), whose fingers carry under 1 uA, a column takes the one contact nearest its rail, so that a drain's li1 runs beside the gates and the sources for one contact's length only. A drain column whose stripe leaves on the other side from both gates beside it takes the least width that its contact needs (0.28 um), because no gate stripe runs beside it, so the first cut's pair (L = 0.35 um) has drain columns 0.28 um wide and source columns 0.38 um; at L = 0.75 um both are 0.28 um. Magic extracts each finger's drain and source area and perimeter, which the schematic's instances leave out, so the narrower drains carry less junction: fa has 57.1 um2 of drain and source diffusion, against 70.3 um2 with 0.38 um drains (the ad and as of the extracted netlists of Trials steps 7 and 6, summed by a script that is not committed).
 
 ### Matched blocks
 
-The matched pairs are drawn as common-centroid blocks. The input pair and the sinks are stacked in quads of four pairs of facing rows, each pair of rows one device, in the order m1, m2, m2, m1 (m3a, m3b, m3b, m3a) from the top. The two pairs of a device in a quad are mirror images in y: the upper pair takes the larger row outwards, at the top, and the lower pair at the bottom. Every row is centred on the block and holds an even count, so that it begins and ends on the common source and its fingers are symmetric about the block's centre line, and both devices therefore share the block's centroid in both axes. A drain rail channel then carries one folding node only, and no strap of one folding node crosses the other's rail. Quads are added while a row would exceed the 50 um target.
+The matched pairs are drawn as common-centroid blocks. The input pair and the sinks are stacked in quads of four pairs of facing rows, each pair of rows one device, in the order m1, m2, m2, m1 (m3a, m3b, m3b, m3a) from the top. The two pairs of a device in a quad are mirror images in y: the upper pair takes the larger row outwards, at the top, and the lower pair at the bottom. Every row is centred on the block and holds an even count, so that it begins and ends on the common source and its fingers are symmetric about the block's centre line, and both devices therefore share the block's centroid in both axes. A drain rail channel then carries one folding node only, and no strap of one folding node crosses the other's rail. Quads are added while a row would exceed the 50 um target, and each device's fingers are split among the quads in whole fours, the remainder of a count that is not a multiple of four going to the first, so that a block of two quads keeps even rows.
 
 The mirror (m5a and m5b), whose drains pa and pb are not folding nodes, is one block of groups of four units in ABBA order, each unit two fingers that share a drain, in two facing rows that hold the same sequence, so that a drain column of one meets the same net's column of the other as one li1 strap across the rails. A further pair of rows, where a block needs one, takes the devices swapped (BAAB). Every row holds as many fingers of one device as of the other and is symmetric about its centre.
 
@@ -34,9 +36,11 @@ Each end of a row has a dummy tied to the common source (tail, VSS or VDD), whos
 
 | block | fingers a side | rows | fingers a row, top down, with dummies | devices, top down |
 |---|---|---|---|---|
-| m1, m2 | 132 | 8 | 36, 34, 36, 34, 34, 36, 34, 36 | m1, m1, m2, m2, m2, m2, m1, m1 |
-| m3a, m3b | 60 | 8 | 18, 16, 18, 16, 16, 18, 16, 18 | m3a, m3a, m3b, m3b, m3b, m3b, m3a, m3a |
-| m5a, m5b | 20 | 2 | 26, 18 | ABBA in each row |
+| m1, m2 | 80 (4 um) | 8 | 22 in every row | m1, m1, m2, m2, m2, m2, m1, m1 |
+| m3a, m3b | 44 | 16 | 8 in the first quad's rows; 8, 6, 8, 6, 6, 8, 6, 8 in the second's | m3a, m3a, m3b, m3b, m3b, m3b, m3a, m3a in each quad |
+| m5a, m5b | 64 | 6 | 26, 26, 26, 26, 18, 18 | ABBA, BAAB and ABBA in its three pairs of rows |
+
+The first cut's blocks (036d433) had 132 fingers a side in the pair (8 rows of 36 and 34), 60 in the sinks (8 rows of 18 and 16) and 20 in the mirror (2 rows of 26 and 18). At d6591e2's predecessor 199344b the sinks' 44 fingers a side were split into two quads of 22, whose rows of 5 ended on a drain, so each folding node carried four nfet dummies of 2 x 4 um (Amplifier sizing, Status).
 
 At 54e0030 the pair and the sinks were drawn as ABBA blocks too (six and four rows). There each drain rail channel held both folding nodes, and every strap of one crossed the other's rail, which coupled fa to fb through 12.9 fF; stacked, they couple through 0.5 fF (Trials).
 
@@ -44,13 +48,13 @@ At 54e0030 the pair and the sinks were drawn as ABBA blocks too (six and four ro
 
 The kit's Monte Carlo draws each instance's mismatch independently and models no gradient, so the offset row's 40 samples cannot tell a common-centroid block from a plain row. `rowgm arrangement`, which the test command runs after the sign-off, judges the arrangement from the fingers as drawn (`rowgm.layout.ota.placed`): each device's centroid is the mean of its gate centres, and a pair passes when the two centroids are within 1 nm in both axes. It also gives the threshold offset that a linear gradient of 1 mV per 100 um along x, and then along y, would cause between the two devices, and refers the sinks' and the mirror's to the input through gm over gm1 at the tt operating point of the schematic.
 
-| pair | centroid apart, x / y (nm) | gradient offset at the input, x / y (mV) | gm over gm1 | before, x / y (nm) |
-|---|---|---|---|---|
-| m1, m2 | 0 / 0 | 0 / 0 | 1 | 65.37 / 0 |
-| m3a, m3b | 0 / 0 | 0 / 0 | 2.646 | 170.67 / 0 |
-| m5a, m5b | 0 / 0 | 0 / 0 | 0.608 | 512.00 / 0 |
+| pair | centroid apart, x / y (nm) | gradient offset at the input, x / y (mV) | gm over gm1 | first cut, gm over gm1 | one column, x / y (nm) |
+|---|---|---|---|---|---|
+| m1, m2 | 0 / 0 | 0 / 0 | 1 | 1 | 65.37 / 0 |
+| m3a, m3b | 0 / 0 | 0 / 0 | 1.878 | 2.646 | 170.67 / 0 |
+| m5a, m5b | 0 / 0 | 0 / 0 | 0.885 | 0.608 | 512.00 / 0 |
 
-The figures are from `rowgm arrangement` on the tree of 036d433 (the same at 54e0030, with the ABBA pair and sinks), and those before from the same command at c115c25, on the one-column layout with interdigitated rows, where a gradient of 1 mV per 100 um gave 0.0045 mV at the input, from the sinks along x. The sized point of designs/ota/sized/ at 036d433 has 319, 83 and 92 fingers a side: `rowgm arrangement --point designs/ota/sized/point.toml` at 036d433 fails the pair and the sinks, whose odd counts leave their centroids 20.88 and 236.75 nm apart in y (0.0044 mV at the input at most, from the sinks), and passes the mirror.
+The figures are from `rowgm arrangement` on the tree of d6591e2, and the first cut's gm over gm1 from the same command on the tree of 036d433, where its centroids were also 0 nm apart (and at 54e0030, with the ABBA pair and sinks). Those of the one column are from the same command at c115c25, on the one-column layout with interdigitated rows, where a gradient of 1 mV per 100 um gave 0.0045 mV at the input, from the sinks along x. The sized point of 036d433, with 319, 83 and 92 fingers a side, failed the pair and the sinks, whose odd counts left their centroids 20.88 and 236.75 nm apart in y (`rowgm arrangement --point designs/ota/sized/point.toml` at 036d433); the sizing now gives matched devices multiples of four fingers.
 
 ## Finger widths
 
@@ -95,11 +99,46 @@ Each rail is extended in met1 across the channel to its net's track, with one vi
 
 ## Resistor and capacitor
 
-Rz and Cc sit below the last row of m8, Rz first. Rz is one sky130_fd_pr__res_xhigh_po_1p41 with a vertical body of 2.8 um and a 2.16 um head at each end, each head holding two 0.19 x 2 um contact slots. It sits on the substrate, so its third terminal is VSS. Sign-off's LVS compares the resistor by its two ends only and not its body, so `rowgm resistors` compares the third terminal and the length of every poly resistor in Magic's extracted netlist with the schematic. The pending list keeps this open as a tool row.
+Rz and Cc sit below the last row of m8, Rz first. Rz is one sky130_fd_pr__res_xhigh_po_1p41 with a vertical body of the point's length (3.84 um, 2.8 um in the first cut) and a 2.16 um head at each end, each head holding two 0.19 x 2 um contact slots. It sits on the substrate, so its third terminal is VSS. Sign-off's LVS compares the resistor by its two ends only and not its body, so `rowgm resistors` compares the third terminal and the length of every poly resistor in Magic's extracted netlist with the schematic. The pending list keeps this open as a tool row.
 
-Cc is a 25 x 25 um cap_mim_m3_1. Its top plate is contacted by one row of via3 cuts along the capm's lower edge, under a met4 strip 0.405 um tall, and brought down beside the capacitor to met1, at a met3 pad 1.34 um from the capm. The bottom plate is reached through a met3 tab on its left side. Magic's tech file places the capm on a plane of its own and does not take it as a shield between met4 and met3, so a met4 plate over the whole capm, as at 54e0030, was extracted as 55.8 fF of wiring from cz to OUT (designs/ota/wiring.toml at 54e0030) beside the capacitor that the model already gives. In the chip the capm, on cz, lies between the two metals. By hand, Magic's met4-over-met3 figure (84.03 aF/um2) over the 625 um2 plate gives 52.5 fF of that. With the strip the extraction gives 5.1 fF from cz to OUT (036d433). The strip moved the extracted phase margin down by 1.1 to 1.6 degrees, because the false capacitance had lowered the unity-gain frequency (Trials, step 8).
+Cc is a square cap_mim_m3_1 of the point's side (23.89 um, 25 um in the first cut). Its top plate is contacted by one row of via3 cuts along the capm's lower edge, under a met4 strip 0.405 um tall, and brought down beside the capacitor to met1, at a met3 pad 1.34 um from the capm. The bottom plate is reached through a met3 tab on its left side. Magic's tech file places the capm on a plane of its own and does not take it as a shield between met4 and met3, so a met4 plate over the whole capm, as at 54e0030, was extracted as 55.8 fF of wiring from cz to OUT (designs/ota/wiring.toml at 54e0030) beside the capacitor that the model already gives. In the chip the capm, on cz, lies between the two metals. By hand, Magic's met4-over-met3 figure (84.03 aF/um2) over the 625 um2 plate gives 52.5 fF of that. With the strip the extraction gives 5.1 fF from cz to OUT (036d433). The strip moved the extracted phase margin down by 1.1 to 1.6 degrees, because the false capacitance had lowered the unity-gain frequency (Trials, step 8).
 
 ## Results
+
+The signed-off point's figures are from `signoff run signoff/ota.toml` on the tree of d6591e2 and `signoff sim signoff/ota.toml ac --schematic` after it, with `rowgm gap`, `rowgm wiring check` and `rowgm arrangement`. DRC has no marker in the kit's KLayout deck or in Magic's full rules, and LVS matches the 595 devices and the 7 ports (653 transistors in the extraction, 60 of them dummies).
+
+| figure | first cut (036d433) | sized point (d6591e2) |
+|---|---|---|
+| bounding box | 10364 um2 (56.9 x 182.3 um) | 16204 um2 (62.7 x 258.3 um) |
+| wiring capacitance (Magic, c only) | 905 fF | 1288 fF |
+| wiring of fa and fb | 31.0 and 34.0 fF | 38.3 and 42.4 fF |
+| largest coupling of an input to a folding node | 4.54 fF (INP to fb) | 4.65 fF (INN to fa) |
+| largest loss of phase margin to the extraction, over the ac rows | 4.72 deg (ff) | 3.16 deg (tt, 85 C, 1.26 V) |
+| least extracted phase margin | 77.71 deg (ff, 85 C, 1.14 V) | 64.08 deg (ff, 85 C, 1.14 V) |
+| slew at ss_cold | 9.26 V/us | 10.11 V/us |
+| offset samples outside 5 mV, standard deviation | 3 of 40, 2.68 mV | 0 of 40, 1.62 mV |
+| quiescent current, largest | 117.26 uA (ff) | 141.99 uA (ff) |
+| power-down current, largest | 0.339 uA | 0.408 uA |
+
+| point | gain (dB) | unity-gain frequency, schematic / extracted (MHz) | phase margin, schematic / extracted (deg) | loss (deg) |
+|---|---|---|---|---|
+| tt (27 C, 1.2 V) | 81.79 | 29.25 / 27.31 | 77.82 / 74.86 | 2.96 |
+| ss (85 C, 1.14 V) | 78.42 | 25.35 / 23.62 | 81.47 / 78.42 | 3.05 |
+| ss_cold (-40 C, 1.14 V) | 74.62 | 25.80 / 24.23 | 89.67 / 86.98 | 2.70 |
+| ff (-40 C, 1.26 V) | 83.70 | 33.67 / 31.54 | 73.13 / 70.37 | 2.76 |
+| tt, -40 C, 1.14 V | 78.11 | 29.16 / 27.38 | 81.31 / 78.57 | 2.74 |
+| tt, -40 C, 1.26 V | 81.51 | 32.75 / 30.49 | 80.55 / 77.80 | 2.74 |
+| tt, 85 C, 1.14 V | 80.46 | 26.09 / 24.41 | 74.72 / 71.63 | 3.08 |
+| tt, 85 C, 1.26 V | 83.55 | 27.62 / 25.74 | 75.29 / 72.14 | 3.16 |
+| ss, -40 C, 1.26 V | 78.84 | 31.72 / 29.33 | 86.67 / 84.16 | 2.51 |
+| ss, 85 C, 1.26 V | 81.79 | 27.45 / 25.43 | 81.65 / 78.56 | 3.09 |
+| ff, -40 C, 1.14 V | 80.72 | 31.23 / 29.39 | 72.99 / 70.30 | 2.69 |
+| ff, 85 C, 1.14 V | 81.90 | 27.00 / 25.26 | 66.93 / 64.08 | 2.85 |
+| ff, 85 C, 1.26 V | 84.73 | 28.15 / 26.29 | 67.66 / 64.75 | 2.92 |
+
+The points of ss_cold's at list are those of ss, and the gain is the same on the schematic and the extraction at every point. The extraction takes 2.51 to 3.16 degrees of phase margin and 5.9 to 7.6 % of the unity-gain frequency, within the budget of 5 degrees. The slew bench reads 13.61, 12.08, 10.11 and 17.71 V/us at tt, ss, ss_cold and ff, the falling edge the lower one, and the quiescent current 140.98, 138.51, 123.48 and 141.99 uA. The bounding box misses the 5000 um2 stretch row at 16204 um2: the sinks at L = 4 um take 16 rows, the mirror 6, and the channel's 23 tracks 15.1 um of the width over a height of 258 um.
+
+### The first cut
 
 The figures below are from `signoff run signoff/ota.toml` on the tree of 036d433 and `signoff sim signoff/ota.toml ac --schematic` on the same design (the schematic netlist has not changed since 54e0030), and those of the one-column layout from the same commands at ff854f1, whose design and layout are those of ea5abc3. DRC has no marker in the kit's KLayout deck or in Magic's full rules, and LVS matches the 703 devices and the 7 ports.
 
@@ -140,9 +179,9 @@ ngspice runs of the ac bench at ff on edited copies of the extracted netlist of 
 | ss_cold | 9.26 | 13.44 | 96.15 |
 | ff | 16.72 | 18.11 | 117.26 |
 
-The falling edge is the lower one at every corner. The slew row misses at ss_cold, at 9.26 against 8.99 V/us in one column, and stays in the pending list; the first-cut document shows where the tail current goes on that edge. The rise from 8.93 V/us at 54e0030 came with the capacitor's strip and the stacked blocks together, which were not measured apart. The power-down current is at most 0.339 uA over its 16 points (ff, 85 C, 1.26 V), as before. The offset row has 3 of its 40 samples at tt outside 5 mV on the extracted netlist (standard deviation of the samples 2.68 mV, worst -6.08 mV), against 5 of 40 (3.29 mV) in one column and 1 of 40 (2.53 mV) at 54e0030, and 2 of 40 on the schematic (2.57 mV, worst -8.34 mV, `signoff sim signoff/ota.toml offset --schematic --samples 40` at 54e0030); `rowgm convert` gives 2.87 mV by hand. The kit's Monte Carlo sees no layout, so these moves come from the netlist: the pair at 132 fingers and the extraction's instance order, along which the fixed seeds draw. The offset row stays in the pending list. The bounding box misses the 5000 um2 stretch row, at 10364 um2. The channel's 23 tracks take 15.1 um of the width over the whole height, Rz and Cc take the lowest 37.8 um of the height (from the last rail of m8 at -144.2 um), the stacked blocks have eight rows where the ABBA blocks had six and four, and the rows of the small devices leave much of the 42 um width of the rows empty. It stays in the pending list too.
+The falling edge is the lower one at every corner. The slew row missed at ss_cold, at 9.26 against 8.99 V/us in one column; the first-cut document shows where the tail current goes on that edge. The rise from 8.93 V/us at 54e0030 came with the capacitor's strip and the stacked blocks together, which were not measured apart. The power-down current is at most 0.339 uA over its 16 points (ff, 85 C, 1.26 V), as before. The offset row has 3 of its 40 samples at tt outside 5 mV on the extracted netlist (standard deviation of the samples 2.68 mV, worst -6.08 mV), against 5 of 40 (3.29 mV) in one column and 1 of 40 (2.53 mV) at 54e0030, and 2 of 40 on the schematic (2.57 mV, worst -8.34 mV, `signoff sim signoff/ota.toml offset --schematic --samples 40` at 54e0030); `rowgm convert` gives 2.87 mV by hand. The kit's Monte Carlo sees no layout, so these moves come from the netlist: the pair at 132 fingers and the extraction's instance order, along which the fixed seeds draw. The bounding box missed the 5000 um2 stretch row, at 10364 um2. The channel's 23 tracks take 15.1 um of the width over the whole height, Rz and Cc take the lowest 37.8 um of the height (from the last rail of m8 at -144.2 um), the stacked blocks have eight rows where the ABBA blocks had six and four, and the rows of the small devices leave much of the 42 um width of the rows empty.
 
-### The sized point
+### The sized point on 1 um fingers
 
 The point of designs/ota/sized/ at 036d433 (tail 14 uA, 319 fingers of 1 x 0.75 um a side in the pair, 83 of 1 x 6 um in each sink, 92 of 1 x 2 um in each mirror device, m8 175 and m7 33 fingers, every finger 1 um wide) was drawn with the layout code of 036d433 on the working tree with `rowgm views --point designs/ota/sized/point.toml`, then run through `signoff run signoff/ota.toml --only drc,lvs,pex`, `signoff sim signoff/ota.toml ac` with and without --schematic, `rowgm wiring write` to a scratch table and last through `signoff run signoff/ota.toml` for the other rows (whose rebuilt check then fails, because the views are of the sized point). DRC and LVS are clean (1355 devices).
 
@@ -157,7 +196,7 @@ The point of designs/ota/sized/ at 036d433 (tail 14 uA, 319 fingers of 1 x 0.75 
 | slew at ss_cold | 12.39 V/us | 9.26 V/us |
 | offset samples outside 5 mV | 0 of 40 (1.41 mV) | 3 of 40 (2.68 mV) |
 
-The sized point misses the layout budget and, after extraction, the phase margin row. Its first stage has 638 pair fingers at 1.03 um a finger against 264 at 0.68 um, and 166 sink fingers at 6.28 um against 120 at 1.28 um (finger pitches by hand from the layout's column widths), so its pair's rows are 3.7 times as long and its sinks' 6.8 times, and its odd counts leave rows of the pair and the sinks that end on a drain, so that each folding node carries four dummies (the scratch table of that extraction). The coupling of each input to its own device's drain is that device's gate beside its drains, over 319 fingers. The sizing's second round is to choose the widths and counts with the wiring that this layout gives a net; the pending row rowgm:sizing:size keeps these figures.
+The sized point misses the layout budget and, after extraction, the phase margin row. Its first stage has 638 pair fingers at 1.03 um a finger against 264 at 0.68 um, and 166 sink fingers at 6.28 um against 120 at 1.28 um (finger pitches by hand from the layout's column widths), so its pair's rows are 3.7 times as long and its sinks' 6.8 times, and its odd counts leave rows of the pair and the sinks that end on a drain, so that each folding node carries four dummies (the scratch table of that extraction). The coupling of each input to its own device's drain is that device's gate beside its drains, over 319 fingers. The sizing's second round chose 2 um fingers with the pair at 4 um, counts in fours and the wiring of the layout's own table, which is the point signed off at d6591e2.
 
 ## Trials
 
@@ -194,37 +233,37 @@ The sizing takes the wiring of each net from designs/ota/wiring.toml, a table of
 
 For every net of the cell the table holds its wiring capacitance, its finger terminals, the wiring for each finger terminal and its couplings. Every wiring capacitance (a C line, which the extraction names CwN, with VSS as an ordinary net) is counted once on each of its two nets. The finger terminals are the gate, drain and source terminals on the net of every extracted transistor. Dummies (a transistor with gate, drain and source on one net) are not counted, because the schematic has none and the sizing's model counts the schematic's terminals, and they are given as a count of their own. Each net lists its four largest couplings, and the couplings from INP and INN to fa and fb and from fa to fb are always listed, at zero where the netlist has none. A netlist line that is not a comment, a `.subckt` or `.ends` line, a wiring capacitance or a kit device with its full set of terminals stops the command with the file and line, as does a netlist without any wiring capacitance.
 
-The table committed now was written by `make wiring` (`rowgm wiring write --netlist build/signoff/ota/netlists/ota.spice`) after `signoff run signoff/ota.toml --only pex` on the tree of 036d433, the layout by signal flow. It holds 905 fF of wiring in 135 capacitances, and 36 dummies beside the 701 fingers of the schematic. The column of the one-column layout is the table committed at ea5abc3, written the same way (1178 fF in 147 capacitances, 22 dummies beside 705 fingers).
+The table committed now was written by `rowgm wiring write --netlist build/signoff/ota/netlists/ota.spice` after `signoff run signoff/ota.toml --only drc,lvs,pex` on a copy of the tree of d6591e2 with the signed-off point's views, the last of the passes that brought the sized point and the table to agree (Amplifier sizing, The sized point). It holds 1288 fF of wiring in 135 capacitances, and 60 dummies beside the 593 transistor fingers of the schematic. The column of the first cut is the table committed at 036d433 (905 fF in 135 capacitances, 36 dummies beside 701 fingers).
 
-| net | wiring in one column (fF) | wiring now (fF) | finger terminals now | dummies now | a terminal now (fF) | largest couplings now (fF) |
+| net | wiring in the first cut (fF) | wiring now (fF) | finger terminals now | dummies now | a terminal now (fF) | largest couplings now (fF) |
 |---|---|---|---|---|---|---|
-| VSS | 541.9 | 538.3 | 174 | 16 | 3.094 | VDD 233.8, tail 107.0, vbn 74.6, OUT 21.6 |
-| VDD | 344.2 | 369.8 | 179 | 4 | 2.066 | VSS 233.8, vbp 66.0, oa 21.1, vcp 11.6 |
-| tail | 320.2 | 220.9 | 297 | 16 | 0.744 | VSS 107.0, INN 40.1, INP 39.8, fa 7.2 |
-| vbp | 92.0 | 106.3 | 139 | 0 | 0.765 | VDD 66.0, OUT 9.5, vcp 7.8, VSS 6.7 |
-| vbn | 116.2 | 98.5 | 158 | 0 | 0.624 | VSS 74.6, fb 4.3, fa 4.3, VDD 4.1 |
-| INP | 96.0 | 52.8 | 132 | 0 | 0.400 | tail 39.8, fb 4.5, VSS 4.0, PD 1.6 |
-| vcp | 47.0 | 52.0 | 46 | 0 | 1.131 | VDD 11.6, VSS 8.6, vbp 7.8, pb 5.7 |
-| INN | 69.6 | 51.0 | 132 | 0 | 0.387 | tail 40.1, fa 4.5, VSS 3.6, INP 1.2 |
-| OUT | 136.6 | 50.6 | 117 | 0 | 0.432 | VSS 21.6, vbp 9.5, VDD 7.7, cz 5.1 |
-| vcn | 32.6 | 37.4 | 47 | 0 | 0.796 | VSS 13.8, PD 5.6, vbp 4.8, vbn 4.1 |
-| fb | 116.0 | 34.0 | 213 | 0 | 0.159 | VSS 10.2, tail 6.7, INP 4.5, vbn 4.3 |
-| oa | 73.4 | 33.0 | 81 | 0 | 0.407 | VDD 21.1, VSS 3.2, pa 3.0, pb 1.6 |
-| fa | 119.5 | 30.9 | 213 | 0 | 0.145 | VSS 10.4, tail 7.2, INN 4.5, vbn 4.3 |
-| pdb | 22.0 | 30.9 | 11 | 0 | 2.811 | tail 5.6, vcp 5.5, PD 4.6, VSS 4.3 |
-| ob | 54.3 | 25.6 | 68 | 0 | 0.376 | VSS 13.6, pb 2.2, OUT 2.2, fb 2.1 |
-| PD | 24.6 | 25.4 | 10 | 0 | 2.540 | VSS 9.9, vcn 5.6, pdb 4.6, vcp 2.1 |
-| pb | 39.8 | 20.9 | 41 | 0 | 0.510 | vcp 5.7, VSS 4.7, VDD 2.5, ob 2.2 |
-| pa | 36.4 | 16.3 | 41 | 0 | 0.397 | vcp 4.5, VDD 3.7, oa 3.0, pb 1.9 |
-| cz | 66.0 | 12.4 | 0 | 0 |  | VSS 6.5, OUT 5.1, ob 0.5, VDD 0.2 |
-| IBIAS | 6.7 | 3.7 | 4 | 0 | 0.916 | vbn 1.5, VSS 0.8, pdb 0.5, VDD 0.3 |
+| VSS | 538.3 | 836.8 | 123 | 32 | 6.803 | VDD 384.8, vbn 171.5, tail 144.4, OUT 20.8 |
+| VDD | 369.8 | 579.3 | 266 | 12 | 2.178 | VSS 384.8, oa 74.8, vbp 62.8, OUT 8.0 |
+| tail | 220.9 | 250.1 | 191 | 16 | 1.309 | VSS 144.4, INN 36.8, INP 36.5, pdb 6.9 |
+| vbn | 98.5 | 210.2 | 115 | 0 | 1.828 | VSS 171.5, vcn 10.0, fb 8.6, fa 8.4 |
+| vbp | 106.3 | 113.4 | 135 | 0 | 0.840 | VDD 62.8, vcp 11.1, OUT 9.8, VSS 7.9 |
+| oa | 33.0 | 96.3 | 149 | 0 | 0.646 | VDD 74.8, pa 7.3, pb 6.4, VSS 3.7 |
+| INP | 52.8 | 51.8 | 80 | 0 | 0.647 | tail 36.5, VSS 5.1, fb 4.6, PD 2.2 |
+| OUT | 50.6 | 51.3 | 108 | 0 | 0.475 | VSS 20.8, vbp 9.8, VDD 8.0, pdb 5.7 |
+| INN | 51.0 | 49.2 | 80 | 0 | 0.615 | tail 36.8, fa 4.6, VSS 4.5, INP 1.6 |
+| vcp | 52.0 | 46.2 | 27 | 0 | 1.710 | vbp 11.1, VSS 8.1, VDD 6.4, tail 5.3 |
+| fb | 34.0 | 42.4 | 134 | 0 | 0.317 | VSS 15.8, vbn 8.6, VDD 6.2, INP 4.6 |
+| vcn | 37.4 | 39.5 | 24 | 0 | 1.645 | VSS 10.3, vbn 10.0, vbp 6.4, PD 4.6 |
+| pdb | 30.9 | 39.4 | 11 | 0 | 3.580 | tail 6.9, PD 6.6, VSS 6.4, OUT 5.7 |
+| fa | 30.9 | 38.3 | 134 | 0 | 0.286 | VSS 17.0, vbn 8.4, tail 5.3, INN 4.6 |
+| pb | 20.9 | 34.1 | 76 | 0 | 0.448 | pa 6.5, oa 6.4, VDD 6.0, VSS 5.0 |
+| pa | 16.3 | 31.1 | 76 | 0 | 0.410 | VDD 7.6, oa 7.3, pb 6.5, vbp 2.9 |
+| PD | 25.4 | 29.0 | 10 | 0 | 2.905 | VSS 11.6, pdb 6.6, vcn 4.6, INP 2.2 |
+| ob | 25.6 | 21.1 | 36 | 0 | 0.586 | VSS 10.2, oa 2.2, pa 1.7, pb 1.5 |
+| cz | 12.4 | 12.2 | 0 | 0 |  | VSS 6.5, OUT 4.9, ob 0.5, VDD 0.2 |
+| IBIAS | 3.7 | 3.7 | 4 | 0 | 0.934 | vbn 1.6, VSS 0.8, VDD 0.4, pdb 0.3 |
 
-The folding nodes carry 30.9 fF (fa) and 34.0 fF (fb), under the layout budget of 60 fF (rowgm architecture, Layout), against 119.5 and 116.0 fF in one column. The inputs couple 0.3 fF to fa and 4.5 fF to fb (INP), and 4.5 fF to fa and 0.2 fF to fb (INN), under the budget of 5 fF, against 17.3, 6.7, 6.7 and 19.0 fF in one column. What is left of those couplings is each device's gate beside its own drains, where the drain's contact and strap run beside the poly of the fingers on either side; fa and fb now couple 0.5 fF to each other (11.5 fF in one column) and INP to INN 1.2 fF. The mirror's node oa fell from 73.4 to 33.0 fF, 21.1 fF of it to VDD, much of that its rails and stripes over the mirror's n-well, and the first stage's output ob from 54.3 to 25.6 fF. The inputs carry 52.8 fF (INP) and 51.0 fF (INN), against 96.0 and 69.6 fF, most of it to tail where the sources' stripes cross the gate rails on their way to the tap. cz to OUT fell from 57.1 to 5.1 fF with the capacitor's met4 strip (Resistor and capacitor).
+The folding nodes carry 38.3 fF (fa) and 42.4 fF (fb), under the layout budget of 60 fF (rowgm architecture, Layout), against 30.9 and 34.0 fF in the first cut, whose pair had 132 fingers of 2 x 0.35 um. The inputs couple 0.35 fF to fa and 4.58 fF to fb (INP), and 4.65 fF to fa and 0.20 fF to fb (INN), under the budget of 5 fF; each is the device's own gate beside its drains, about 0.05 fF a finger at L = 0.75 um (Amplifier sizing, Status). fa and fb couple 0.66 fF to each other. The mirror's node oa carries 96.3 fF, 74.8 fF of it to VDD, its rails and stripes over the mirror's n-well in six rows of 2 x 1.5 um fingers (33.0 fF in the first cut's two rows), and vbn 210.2 fF, most of it to VSS under the sinks' 16 rows of 2 x 4 um fingers. The first cut's figures, against the one-column layout's, are in the table committed at 036d433.
 
 ### Check
 
 After the sign-off, the test command runs `rowgm wiring check`, which reads the fresh extracted netlist and the committed table and prints one table of every net's total and every coupling that either side lists, with both figures, the difference and its bound, and then names the largest difference. Each total and each listed coupling must be within 5 % of the committed figure or 2 fF, whichever is larger. A net or a listed coupling that is on one side only fails, and so does a coupling that the table lists and the netlist has not at all. The fresh figure of a coupling is taken from the whole netlist, so a coupling that is listed in the table but has left the netlist's four largest is still compared. A missing or garbled table or netlist stops the check with the file and the line or key. The check exits 1 on a figure that fails, until `make wiring` writes the table afresh from the new layout's extraction.
 
-The same command then holds the fresh netlist to the layout budget: the wiring of fa and of fb must each be under 60 fF, and each input's coupling to each folding node under 5 fF. It prints the six figures with their limits and names the one closest to its limit, and exits 1 when one is at or over its limit, so a layout that misses the budget fails even with a table written afresh. On the tree of 036d433 the closest is the coupling from INP to fb, 4.54 fF against 5 (91 %).
+The same command then holds the fresh netlist to the layout budget: the wiring of fa and of fb must each be under 60 fF, and each input's coupling to each folding node under 5 fF. It prints the six figures with their limits and names the one closest to its limit, and exits 1 when one is at or over its limit, so a layout that misses the budget fails even with a table written afresh. On the tree of d6591e2 the closest is the coupling from INN to fa, 4.65 fF against 5 (93 %), and on that of 036d433 it was INP to fb, 4.54 fF (91 %).
 
 `signoff extract signoff/ota.toml` run again on the tree of c31ca1c, with rowgm/layout and designs/ota/point.toml as at 0f7b208, wrote the netlist of the sign-off byte for byte, and `rowgm wiring check` on the full sign-off of the tree of ea5abc3 passed every figure, the largest difference being 0.00 fF. On the trees of 54e0030 and 036d433 it passed again with a largest difference of 0.00 fF.

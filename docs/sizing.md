@@ -1,6 +1,6 @@
 # Amplifier sizing
 
-`rowgm size` sizes the folded-cascode amplifier of rowgm/circuit.py from the gm/ID tables, the passives table and the integrator's study, and writes build/views/ota/point.toml and predictions.toml. `make accept` copies both into designs/ota/sized/, where the sign-off's rebuilt check holds them equal to a fresh run. The signed-off point (designs/ota/point.toml) is still the hand-sized first cut, because no point that the sizing draws holds both the slew row and the phase margin after extraction (see Status).
+`rowgm size` sizes the folded-cascode amplifier of rowgm/circuit.py from the gm/ID tables, the passives table and the integrator's study, and writes build/views/ota/point.toml and predictions.toml. `make accept` copies both into designs/ota/sized/, where the sign-off's rebuilt check holds them equal to a fresh run, and makes the sized point the signed-off one, designs/ota/point.toml, from which the views and the integrator are drawn. The sized point has been signed off since d6591e2: it meets every binding row that has a bench, after extraction, within the layout budget (see Status). The hand-sized first cut is kept in designs/ota/first-cut/.
 
 ## Model
 
@@ -9,12 +9,13 @@ Every figure comes from table lookups at each corner's own transistor tables (tt
 | part | how it is computed |
 |---|---|
 | bias | the currents that the mirrors set, solved in 25 fixed passes: the bench's pfet feed into IBIAS, the drop of msw, each copy at its own VDS, the pair balanced and the output at VDD/2 (ac) or at VICM (follower); the mirror's input side (oa and pa) by bisection on pa in each pass, because at hot ff m6a runs in triode and a plain update swung between the rails |
-| small signal | gm, gmb, gds and the terminal capacitances of each finger at its bias, times its fingers; each net adds its own wiring for every finger terminal on it, from the committed wiring table |
+| small signal | gm, gmb, gds and the terminal capacitances of each finger at its bias, from the tables of the finger's own width, times its fingers; each net adds its own wiring for every finger terminal on it, from the committed wiring table, and fb adds its couplings to the inputs and to fa |
 | response | the first cut's model (folding share, DC gain, second pole, zero, pole of Rz, mirror pole and zero, folding pole); the unity-gain frequency is the crossing of the full model, found by bisection |
 | slew | the slew bench itself: on the falling edge the tail less the sinks' difference reaches Cc while the off m2's gate draws CI/Ctotal of the output's slope; on the rising edge the lower of the tail into Cc and m8's current left after the tail for the load and CI; either edge at most 0.35 V times 2 pi beta fu |
-| offset | three matched pairs, each sqrt(2) times one device's sigma from the passives table at its own gm/ID, the sinks and the mirror referred through their gm over gm1 |
+| offset | three matched pairs, each sqrt(2) times one device's sigma from the passives table at its own gm/ID and width, the sinks and the mirror referred through their gm over gm1 |
+| power-down leakage | every device that stands off a supply path in power-down (rowgm/circuit.py marks them), its fingers times the drain current of one finger at VGS = 0 with the whole supply across it, from the tables of ff_hot (ff, 85 C, 1.26 V); two off devices in series leak less than either, so the sum bounds the row from above |
 
-The wiring comes from the table that the request's `wiring` key names (designs/ota/wiring.toml, read from the project's root), which gives each net's wiring capacitance over its finger terminals (Amplifier layout, Wiring table). The model takes it on fb, oa, ob and OUT, the nodes of the folding pole, the mirror pole and the two poles of the second stage, so a table that lacks one of them, or a missing or garbled table, stops `rowgm size` with the net or the file, and nothing is written. The committed table, written by `make wiring` from the sign-off's extracted netlist on the tree of 036d433 (the hand-sized point drawn by signal flow), gives 0.159 fF a terminal on fb, 0.407 on oa, 0.376 on ob and 0.432 on OUT; the table of the one-column layout at ea5abc3 gave 0.540, 0.907, 0.799 and 1.167 fF, and one figure of 0.8 fF had served every net before that. OUT's figure fell most because the compensation capacitor's met4 plate was made a strip, so the extraction no longer counts the plate over the bottom plate as wiring (Amplifier layout, Resistor and capacitor). The table is of 2 um fingers on fb, OUT and ob's m7, while the sizing draws 1 um fingers, so each figure a terminal holds more rail than a 1 um finger brings; the sizing's second round is to choose the widths. Each coupling is part of its net's total as though it went to ground, so the feedforward from INP to fb and the coupling of fa to fb are in the table but not yet terms of the model.
+The wiring comes from the table that the request's `wiring` key names (designs/ota/wiring.toml, read from the project's root), which gives each net's wiring capacitance over its finger terminals (Amplifier layout, Wiring table). The model takes it on fb, oa, ob and OUT, the nodes of the folding pole, the mirror pole and the two poles of the second stage, so a table that lacks one of them, or a missing or garbled table, stops `rowgm size` with the net or the file, and nothing is written. The couplings from each input to each folding node and from fa to fb are taken out of the nets' wiring a terminal and kept as terms of their own, each as a capacitance for every finger of one input device (the table's terminals on INP). fb takes its couplings to the inputs once, since the inputs are driven or at ac ground, and its coupling to fa twice, since the two folding nodes swing in opposite senses. A table that lacks one of these couplings stops `rowgm size`. The committed table, written by `make wiring` from the sign-off's extracted netlist on the tree of 036d433 (the hand-sized point drawn by signal flow), gives 0.159 fF a terminal on fb with every coupling in it, 0.135 fF without the 4.54 fF from INP, the 0.20 fF from INN and the 0.54 fF from fa, and 0.407 on oa, 0.376 on ob and 0.432 on OUT; the table of the one-column layout at ea5abc3 gave 0.540, 0.907, 0.799 and 1.167 fF, and one figure of 0.8 fF had served every net before that.
 
 The resistor is taken both at the model card's value, which the design must meet, and at ngspice's, which lacks the body's temperature coefficient; predictions.toml gives the second under `corner` and the first under `model`.
 
@@ -23,8 +24,9 @@ The resistor is taken both at the model card's value, which the design must meet
 | step | sets | from |
 |---|---|---|
 | load | Cs, CI, Cp and the applied load | the integrator's study at the pass's VICM, with the amplifier's input from the previous pass (the request's 0.57 pF in the first) |
-| offset | pair fingers, the sinks' and the mirror's lengths | the request's shares of a 1.5 mV sigma at tt, the shortest length of each role that meets its share |
-| bias diodes | the lengths of mcnd and mcpd | the most headroom of the devices that they bias at every corner of the specification; at hot ff m6a runs in triode at every length of mcpd, so that corner would pull vcp up until m5a starves at ss_cold |
+| offset | pair fingers, the sinks' and the mirror's lengths | the request's shares of a 1.5 mV sigma at tt, the shortest length of each role that meets its share; the pair's fingers rounded up and the sinks' and the mirror's to the nearest multiple of four, which the common-centroid blocks need |
+| standoff lengths | longer roles | while the standoff devices' leakage exceeds the power-down row less the current margin (0.97 uA), the role of the leakiest device that has a longer length in the request takes it; a fixed device or a diode keeps its length and stops the sizing if it alone breaks the row |
+| bias diodes | the lengths of mcnd and mcpd | the most headroom of the devices that they bias at every corner of the specification, a length without any bias at a corner passed over; at hot ff m6a runs in triode at every length of mcpd, so that corner would pull vcp up until m5a starves at ss_cold |
 | sinks over tail | the sinks' fingers | each sink at least 1.02 times the tail at every signed corner |
 | compensation | Cc, then Rz | the largest Cc whose slew figure meets 11 V/us at every corner, Rz for the zero at the single-pole crossing at tt |
 | second stage | m8 and m7 | the fewest m8 fingers that hold 65 degrees at every corner with both resistor values and the rising edge |
@@ -34,38 +36,78 @@ The resistor is taken both at the model card's value, which the design must meet
 
 The integrator's study and the sizing run in turn until Cp moves by less than 2 % and VICM stays, at most five passes. When no tail current holds the phase margin at the slew target, the target is lowered in steps and the report says that the slew row is not held.
 
+The search is decomposed. Each role's gm/ID is a constant of the request, each length is taken by its role's own rows (offset share, leakage, headroom, gain), and only the designs of the tail scan are judged on the full model at every corner: at most 17 tail currents (10 to 40 uA in 2 uA steps and the one below the first that holds) at each of at most six slew targets, so no more than 102 designs a pass and 510 in five passes. Every loop inside a design has a count. The request's gm/ID ranges, which the architecture's sizing step 7 asks for, are not searched yet (open under rowgm:sizing:size).
+
+The request draws every device at `width` (2 um) and the pair at `pair_width` (4 um), each one of the widths with tables. At 0.75 um each pair finger couples its gate to its own folding node by about 0.05 fF whatever its width (8.36 fF from 160 fingers at 2 um and 4.58 fF from 80 at 4 um, `signoff run signoff/ota.toml --only drc,lvs,pex` and `rowgm wiring write` on copies of 40940fc with the points that `rowgm size` drew at pair_width 2 and 4, against 17.9 fF from 319 at 1 um on the tree of 036d433), so the pair takes 4 um fingers to keep that coupling under the layout budget of 5 fF.
+
+## Power-down leakage
+
+The sized point's standoff devices leak 0.441 uA at ff_hot by the model (predictions.toml, leakage section), msw 223.5 nA, m5b 143.8 nA and minvp 55.9 nA of it; the nfets leak under 1 nA each. The sign-off reads at most 0.408 uA, at ff, 85 C, 1.26 V, so the model is 8 % above it (`signoff run signoff/ota.toml` on the tree of d6591e2). The schematic of the previous sized point, on 1 um fingers, drew 0.341 uA at ff, 85 C, 1.26 V in the op bench, and the model gave 0.366 uA, 7 % above it (`signoff sim signoff/ota.toml op --schematic` with the views of the sized point of 1ef1290; 0.325 uA at 1.14 V). tests/test_sizing.py holds each device's term to the tables' current at VGS = 0, a pfet finger at L = 2 um to 0.93 nA at 1 um and 1.41 nA at 2 um, a mirror with one finger more than its share of the row failing and one finger fewer holding, and the lengthening order with unequal leakages.
+
+## Second pass
+
+`rowgm differences` (`make differences`, outside CI) reads a point's extracted ac figures from a values file of the sign-off, models the same point at every corner of the sizing with ngspice's resistor, and writes designs/ota/differences.toml: at each corner the extracted gain and phase margin less the model's and the extracted unity-gain frequency over the model's. Each corner is read at the values file's point of the same process, temperature and supply (ff_hot at "ff temp=85 vdd=1.26", ff_1.14v at "ff temp=-40 vdd=1.14" and so on). The table counts its passes and records a digest of the point's sizes: a pass past the request's `second_passes` (3) is refused, and so is a pass whose point has not moved since the last one, which ends the passes. When the request names the table with a `differences` key, `rowgm size` adds the differences to every figure of the model before it judges a row, and writes the model's own gain, unity-gain frequency and phase margin beside the carried ones in predictions.toml, with the differences under `carried`. A table that is missing, garbled or short of a corner stops the sizing.
+
+The committed table is the first pass, of the sized point of 036d433 on 1 um fingers (`rowgm differences --point designs/ota/sized/point.toml --values build/signoff/ota.sim.ac/spec/values.csv` on the tree of 1ef1290, after `signoff run signoff/ota.toml --only drc,lvs,pex` and `signoff sim signoff/ota.toml ac` with that point's views). The extraction lay 0.2 to 3.0 dB above the model in gain, 1 to 3.5 % below it in unity-gain frequency, and 1.2 to 11.0 degrees below it in phase margin, most at ff_hot (-11.0) and ff_hot_1.14v (-10.5), where that point lost most to its wiring. Carried into the sizing of 1 um fingers, those differences left no design within the quiescent current row: the least tail current that held the other rows, 17 uA, drew 152.2 uA at tt by the model against 145.5 (`rowgm size` on the tree of 1ef1290 with the request naming the table). The request does not name the table now, because it measures a point that the sizing no longer draws; the next pass is to measure the sized point on 2 um fingers once it is signed off.
+
 ## The sized point
 
-The figures of this section are from `rowgm size --request designs/ota.toml` on the tree of 036d433; the point equals designs/ota/sized/point.toml. No tail current from 10 to 40 uA held 65 degrees at every corner at the slew row's target of 11 V/us, so the sizing kept the amplifier stable first and lowered the target in steps, to 9.35 V/us in every pass (9.9 V/us with the table of 54e0030 and 8.25 V/us with that of ea5abc3). The first pass took a tail of 15 uA at VICM 0.40 V, and the second and third 14 uA, where the sweep moved VICM to 0.35 V. It settled in three passes. The pair has 319 fingers of 1 x 0.75 um a side, the sinks 83 fingers at L = 6 um, the mirror 92 fingers at L = 2 um, m8 175 fingers and m7 33. Cc is 18.955 um square and Rz 6.04 um (tail 16 uA, sinks 95, mirror 105, m8 198, m7 37, Cc 20.055 um and Rz 5.295 um at 54e0030). The load from the study at ss is Cs 0.762 pF, CI 1.513 pF and Cp 0.651 pF, of which the amplifier's input is 0.559 pF. Before the wiring was read per net (b722f85, one figure of 0.8 fF), the point had a tail of 18 uA, 108 sink fingers at 6 um, 99 mirror fingers at 1.5 um, m8 187 and m7 35 fingers, Cc 24.435 um and Rz 4.8 um.
+The figures of this section are from `rowgm size --request designs/ota.toml` on the tree of d6591e2; the point equals designs/ota/sized/point.toml and designs/ota/point.toml. No tail current from 10 to 40 uA held 65 degrees at every corner at the slew row's target of 11 V/us, so the sizing kept the amplifier stable first and lowered the target to 9.9 V/us. It took a tail of 25 uA at VICM 0.40 V in both passes and settled in two. The pair has 80 fingers of 4 x 0.75 um a side and every other device 2 um fingers: the sinks 44 at L = 4 um, the mirror 64 at L = 1.5 um, m8 91 and m7 15, mtail 30, the cascodes 9 (nfet, L = 0.5 um) and 11 (pfet, L = 0.35 um), and mref 8 at L = 4 um with mcnd at 8 um. Cc is 23.89 um square and Rz 3.84 um. The load from the study at ss is Cs 0.833 pF, CI 1.656 pF and Cp 0.717 pF, of which the amplifier's input is 0.581 pF.
+
+The point and the wiring table were brought to agree by passes outside CI: each point was drawn, extracted and written into a table with `rowgm wiring write`, and the sizing was run again on that table. With the table of the first cut (036d433) the sizing drew m8 at 84 and m7 at 14 fingers; on that point's table m8 92 and m7 15; on the next one m8 91; and on the table of that last point, which is the committed one, the sizing drew the same point again (`rowgm size` on copies of the tree of d6591e2 with each table in turn). The point of 199344b, with the pair on 2 um fingers, had 160 pair fingers a side and the same tail; the point of 1ef1290, on 1 um fingers, a tail of 15 uA at VICM 0.35 V and 319 pair fingers of 1 x 0.75 um; the point of 036d433, before the leakage and the couplings were modelled, a tail of 14 uA.
 
 | VICM (V) | tail headroom at ss_cold (V) | top-plate fingers | switch charge (fC) | beta | meets |
 |---|---|---|---|---|---|
-| 0.35 | 0.176 | 21 | 2.60 | 0.500 | yes |
-| 0.40 | 0.128 | 29 | 8.38 | 0.500 | no |
-| 0.45 | 0.082 | 118 | 25.26 | 0.500 | no |
-| 0.50 | 0.037 | none | | | no |
-| 0.55 | -0.005 | none | | | no |
+| 0.35 | 0.124 | 21 | 2.60 | 0.500 | no |
+| 0.40 | 0.078 | 30 | 8.67 | 0.500 | yes |
+| 0.45 | 0.034 | 120 | 25.69 | 0.500 | no |
+| 0.50 | -0.007 | none | | | no |
+| 0.55 | no bias | none | | | no |
 
-At 0.50 V and above no top-plate switch conducts at ss_cold. The other values miss rows of the design that the last pass made at 0.35 V.
+At 0.35 V the design of the last pass holds 64.86 degrees at ff_hot_1.14v by the model against the 65 that the request's margin asks for, at 0.45 V its slew figure at ss_cold falls to 9.09 V/us against the target of 9.9, at 0.50 V no top-plate switch of 500 fingers or fewer is within 5 % of R1, and at 0.55 V the model finds no bias at ss_cold, where the pair runs out of headroom (the reasons of the sizing's sweep, printed from its result by a script that is not committed, on the tree of d6591e2).
 
 ## Slew, unity-gain frequency and current
 
-Slew and unity-gain frequency are one ratio through the pair's gm/ID (S3). At ss_cold the pair runs at gm/ID 20.75 and 72 % of the tail reaches Cc, so the lowered target of 9.35 V/us needs 21.6 MHz, above the row's 13 MHz with margin. The model crosses at 24.0 MHz there with the model card's resistor. More tail current only scales Cc, so the ratio stays; what the full target lacks is phase margin at hot ff, where the second stage's pole falls with gm7. With the model's hot-ff bias mended, holding 65 degrees at ff_hot at 11 V/us took 350 m8 fingers and a quiescent current of 220.9 uA at tt in a trial of the sizing's design steps at a tail of 28 uA with the mirror at gm/ID 12 (Search.design on a copy of the request, with the model of b722f85), against the row's 150 uA. The sized point draws 122.2 uA at ff by the model.
+Slew and unity-gain frequency are one ratio through the pair's gm/ID (S3). At ss_cold the pair runs at gm/ID 20.23 and 71 % of the tail reaches Cc, so the lowered target of 9.9 V/us needs 22.3 MHz, above the row's 13 MHz with margin. The model crosses at 27.9 MHz there with the model card's resistor. More tail current only scales Cc, so the ratio stays; what the full target lacks is phase margin at hot ff, where the second stage's pole falls with gm7. With the model's hot-ff bias mended, holding 65 degrees at ff_hot at 11 V/us took 350 m8 fingers and a quiescent current of 220.9 uA at tt in a trial of the sizing's design steps at a tail of 28 uA with the mirror at gm/ID 12 (Search.design on a copy of the request, with the model of b722f85), against the row's 150 uA. The sized point draws 142.1 uA at ff and 141.0 uA at tt by the model, and 154.7 uA at ff_hot, a corner that the quiescent current row does not hold; the sign-off reads 141.99 uA at ff.
 
 ## Offset budget at tt
 
 | term | devices | area a side (um2) | at the input (mV) |
 |---|---|---|---|
-| pair | m1, m2, 319 x 1/0.75 | 239.2 | 0.887 |
-| sinks | m3a, m3b, 83 x 1/6 | 498.0 | 0.616 |
-| mirror | m5a, m5b, 92 x 1/2 | 184.0 | 0.831 |
-| total | | | 1.363 |
+| pair | m1, m2, 80 x 4/0.75 | 240.0 | 0.882 |
+| sinks | m3a, m3b, 44 x 2/4 | 352.0 | 0.745 |
+| mirror | m5a, m5b, 64 x 2/1.5 | 192.0 | 0.857 |
+| total | | | 1.438 |
 
-The terms are the predictions' at tt (designs/ota/sized/predictions.toml of 036d433). One device's sigma is the threshold slope (10.572 mV um for the pfet, 5.297 for the nfet) times the share of a threshold step that reaches VGS at the device's gm/ID, over the square root of the area; a pair enters as sqrt(2) times one device, and the sinks and the mirror through their gm over gm1. tests/test_sizing.py holds the three terms against this formula. At 54e0030 the sinks had 95 and the mirror 105 fingers, and the terms were 0.886, 0.577 and 0.776 mV (1.312 mV).
+The terms are the predictions' at tt (designs/ota/sized/predictions.toml of d6591e2). One device's sigma is the threshold slope (10.572 mV um for the pfet and 5.297 for the nfet, the same at 1 and 2 um to five digits) times the share of a threshold step that reaches VGS at the device's gm/ID, over the square root of the area; a pair enters as sqrt(2) times one device, and the sinks and the mirror through their gm over gm1. tests/test_sizing.py holds the three terms against this formula. The 40 samples of the sign-off read a standard deviation of 1.62 mV, all within 5 mV (`signoff run signoff/ota.toml` on the tree of d6591e2), against 1.438 mV predicted; `rowgm second-look` holds the two within a factor of 1.4. The point of 036d433 on 1 um fingers had terms of 0.887, 0.616 and 0.831 mV (1.363 mV).
+
+## Predictions against the extraction
+
+| corner | gain predicted (dB) | extracted | difference | unity-gain frequency predicted (MHz) | extracted | difference % | phase margin predicted (deg) | extracted | schematic |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 81.46 | 81.79 | -0.33 | 27.44 | 27.31 | +0.5 | 75.71 | 74.86 | 77.82 |
+| ss | 78.07 | 78.42 | -0.35 | 23.79 | 23.62 | +0.7 | 79.98 | 78.42 | 81.47 |
+| ss_cold | 74.13 | 74.62 | -0.49 | 24.19 | 24.23 | -0.2 | 82.65 | 86.98 | 89.67 |
+| ff | 83.39 | 83.70 | -0.31 | 31.67 | 31.54 | +0.4 | 69.85 | 70.37 | 73.13 |
+
+The predictions are those of designs/ota/sized/predictions.toml of d6591e2 with ngspice's resistor (the `corner` section), and the extracted and schematic figures those of `signoff run signoff/ota.toml` and `signoff sim signoff/ota.toml ac --schematic` on the tree of d6591e2. The largest differences are 0.49 dB of gain at ss_cold and 0.7 % of unity-gain frequency at ss, within the specification's 3 dB and 20 % and within the goal of 1 dB and 10 %. The model takes the committed table of this layout's own wiring, which is why it lands near the extraction rather than the schematic. For the point of 199344b, whose model took the first cut's table, the differences were 0.51 dB and 3.1 % and the phase margin was predicted up to 5.3 degrees high. No differences of a second pass were carried.
 
 ## Status
 
-No sized point holds both the slew row and the phase margin after extraction, so the hand-sized point stays signed off and its slew and offset rows stay open. The point now in designs/ota/sized/, drawn with each net's wiring from the table of the layout by signal flow (036d433), was drawn by that layout and extracted on a copy: it read 12.39 V/us at ss_cold, holding the slew row, and 56.99 degrees at ff, 85 C, 1.14 V, missing the phase margin row, against 9.35 V/us and 65.06 degrees at ff_hot_1.14v (67.65 with ngspice's resistor) by the model, with all 40 offset samples within 5 mV, and the extraction took 8.9 to 11.2 degrees of its phase margin (Amplifier layout, The sized point). The slew bench reads more than the model on this extraction because the model takes the sized Cc, while at 54e0030 the extraction's Cc carried the false 52.5 fF of its plates and read 7.42 V/us against 9.90. Its model figures are those of The sized point. The pending row rowgm:sizing:size keeps every attempt; those after 93a2255:
+The sized point is the signed-off point. `signoff run signoff/ota.toml` on the tree of d6591e2 passes drc, lvs, pex, the lock and the rebuilt check, and every row of the specification that has a bench: slew 10.11 V/us at ss_cold (12.08, 13.61 and 17.71 V/us at ss, tt and ff), all 40 offset samples within 5 mV (standard deviation 1.62 mV, worst -3.95 mV), the least phase margin 64.08 degrees at ff, 85 C, 1.14 V, the least gain 74.62 dB and unity-gain frequency 23.62 MHz, at most 141.99 uA, and in power-down at most 0.408 uA. The spec stays open on the wake row, whose bench is not built, and the bounding box of 16204 um2 misses the 5000 um2 stretch row. The layout budget holds: the extraction takes 2.51 to 3.16 degrees of phase margin from the schematic, fa and fb carry 38.4 and 42.4 fF, and the inputs couple at most 4.65 fF into them (INN to fa), 93 % of the 5 fF limit (`rowgm gap`, `rowgm wiring check` and `rowgm arrangement` after that sign-off). With each res_xhigh_po body lengthened to the model card's resistance, `rowgm tempco` reads 10.09 V/us at ss_cold. The slew row holds by 1 %, against a target of 9.9 V/us that the sizing lowered from 11 because no tail current held the phase margin at hot ff at the full target (S3), so the margin that the request asks for is not there.
+
+Three layout changes made the point fit the budget, measured on copies of 199344b with the 2 um point drawn by the layout code of each step (`signoff run signoff/ota.toml --only drc,lvs,pex`, `rowgm wiring write` to a scratch table and `rowgm wiring check` against it, `signoff sim signoff/ota.toml ac` with and without --schematic and `rowgm gap`):
+
+| step | change | largest loss of phase margin (deg) | fa / fb wiring (fF) | largest input to folding node (fF) |
+|---|---|---|---|---|
+| 0 | the point of 199344b, pair 160 x 2 um, drawn as at 199344b | 5.62 | 50.5 / 54.3 | 8.36 (INP to fb) |
+| 1 | the stacked sinks split into quads of whole fours, so that no dummy sits on fa or fb | 3.32 | 44.1 / 48.0 | 8.36 |
+| 2 | the pair at 4 um, 80 fingers a side, sized again | 3.14 | 38.4 / 42.4 | 4.65 (INN to fa) |
+| 3 | the wiring table of the drawn point, sized again until the point stayed (d6591e2) | 3.16 | 38.4 / 42.4 | 4.65 |
+
+At step 0 the 44 sink fingers a side filled two quads of 22, whose rows of odd count ended on a drain with a dummy there, so each folding node carried four nfet dummies of 2 x 4 um, whose gates loaded it. ngspice runs of the ac bench at tt, 85 C, 1.26 V on edited copies of step 0's extracted netlist read 68.63 degrees as extracted, 69.83 with every wiring capacitance removed, 71.25 with the drain and source areas removed, 72.66 with both, and 74.25, the schematic's figure, with the dummies removed as well. The coupling of an input into its own device's drain grows with that device's fingers, about 0.05 fF a finger at L = 0.75 um whatever the finger's width. Of 8.05 fF in a trial with a free slot before the gate rails (not kept), the gates' poly gave 4.0 fF and the poly end caps on the drain side 1.3 fF, and the gate's li and metal 2.8 fF (Magic, run with the sign-off's extraction script on copies of the flat layout with the pair's poly cut into pieces, each piece's coupling to fb read from the netlist). Neither a second free slot before the drain rail (7.37 fF), wider drain columns (8.47 fF) nor rows twice as long (8.36 fF) brought it under 5 fF, and halving the fingers by doubling their width did.
+
+Earlier attempts, on 1 um fingers and the first cut's layout, none of them kept:
 
 - The layout (04bbfc1). ngspice runs of the ac bench on edited copies of the extracted netlist of the point of 93a2255 showed that the wiring from INP to fb, 118 fF, took 9.8 degrees at ff, as a feedforward of the opposite sign to m1's current, and the rest of fb's wiring 2 to 4 degrees more. With the inputs' rails beside the other device's drain and a free slot outside the folding nodes' rails (Amplifier layout, Rows), the same point read 64.2 degrees at ff and 57.0 degrees at ff, 85 C, 1.14 V, against 56.2 and 50.1 before; slew 10.23 V/us at ss_cold, all 40 offset samples within 5 mV (worst -3.27 mV) and 144.1 uA at ff (`signoff run signoff/ota.toml` on a copy of 54d59a8 with the layout of 04bbfc1 and that point in designs/ota/point.toml).
 - The model. At hot ff its bias had swung between the rails (m5a at 0.15 uA, m6a at 130 uA), so ff_hot read 84.6 degrees. Solved by bisection on pa, ff_hot reads 61.7 degrees for that point with ngspice's resistor, against 57.2 on the extracted netlist at ff, 85 C, 1.26 V. With it, and with the supply ends as corners, no tail current holds 65 degrees at ff_hot at 11 V/us, and the sizing keeps stability first (The sized point). That point read 59.36 degrees at ff, 85 C, 1.14 V and 7.46 V/us at ss_cold on the extracted netlist, against 65.0 degrees and 8.25 V/us by the model (`signoff run signoff/ota.toml` on a copy of the tree of b722f85, with that point in designs/ota/point.toml); its bounding box is 81255 um2, the sinks and the bias diodes at 6 um.
@@ -73,8 +115,8 @@ No sized point holds both the slew row and the phase margin after extraction, so
 - Source degeneration. An ideal resistor in each input's source, in edited copies of the extracted netlists of the first item's point, raised the margin at ff, 85 C, 1.14 V from 57.0 to 60.8 and 64.6 degrees with 1.5 and 3 kOhm, but the falling edge at ss_cold fell from 10.24 to 9.83 and 9.08 V/us, because on that edge the whole tail runs through one resistor and mtail, with 0.105 V of headroom at ss_cold, loses its current. Degeneration also refers the sinks' and the mirror's offset through a lower Gm, so their areas would grow by (1 + gm1 Rs) squared.
 - The margin. Raising the request's margin_deg from 5 to 8 or 10 degrees, to cover the model's optimism at hot ff, on copies of b722f85: no slew target down to 7.7 V/us then holds within the quiescent current row; the least tail current that holds the other rows, 19 uA, draws 156.3 and 159.4 uA at tt by the model, against the 145.5 uA that the request's current margin allows.
 
-What is left is the ratio of S3 at 1.14 V: a slew-boost path that adds current only while the pair is steered, or a second stage whose current is not bound by the quiescent current row at hot ff. Neither is drawn yet.
+What is left: margin on the slew row, which needs a slew-boost path or a second stage whose current is not bound by the quiescent current row at hot ff (S3); the gm/ID ranges of the architecture's sizing step 7, which the search does not cover yet; a second pass of differences on the signed-off point; and the wake bench.
 
 ## Benchmark
 
-`rowgm size` took 6 min 17 s of wall time on this machine (8 cores, while a sign-off run ran beside it for a minute) on the tree of 036d433, and its point equals designs/ota/sized/point.toml; on the tree of 54e0030 it took 6 min 45 s and on that of ea5abc3 10 min 53 s; on the request of b722f85 it took 8 min 31 s. It runs three passes, and in each the tail scan is repeated for every slew target that it tries; on the request of 57292f1, with one target and two passes, it took 2 min 50 s. From the request to signed-off views, the whole `bash .ci/run` on a clean clone at 57292f1 (install, `rowgm tables`, `rowgm views`, `rowgm integrator`, `rowgm size`, pytest, `signoff run signoff/ota.toml`, `rowgm resistors` and `rowgm tempco`) took about 12 minutes on the same 8 cores. With the tables at three widths and the wiring check, `bash .ci/run` on a clean clone at ea5abc3, with an empty HOME, env -i and taskset on 2 cores, passed in 20 min 10 s.
+`rowgm size` took 3 min 29 s of wall time on this machine (3 cores, `taskset -c 0-2`) on a copy of the tree of d6591e2, in two passes, and its point equals designs/ota/sized/point.toml; 3 min 21 s on 8 cores on the tree of 199344b, on 1 um fingers 5 min 34 s on the tree of 1ef1290 and 6 min 17 s on that of 036d433, 6 min 45 s on that of 54e0030 and 10 min 53 s on that of ea5abc3, and 8 min 31 s on the request of b722f85. In each pass the tail scan is repeated for every slew target that it tries. `bash .ci/run` on a clean clone, with an empty HOME, env -i and taskset on 2 cores, passed in 16 min 5 s at d12d3e0 and in 20 min 10 s at ea5abc3.
