@@ -61,7 +61,7 @@ These findings were made by reading the plan after the post-layout gap was measu
 
 | finding | subject | covered by | result |
 |---|---|---|---|
-| T1 | the sizing reads a wiring table that the flow makes after it | designs/ota/wiring.toml, written by `rowgm wiring write` (`make wiring`) from the sign-off's extracted netlist and committed with its generator named in its first line; `rowgm size` reads each net's wiring a finger terminal from it (tests/test_sizing.py and tests/test_amplifier.py stop on a missing or garbled table and on a net it lacks); the test command runs `rowgm wiring check` after the sign-off, which fails when a total or a listed coupling moves by more than 5 % or 2 fF (tests/test_wiring.py) | every figure of the fresh extraction equals the committed table (`rowgm wiring check` on the tree of ea5abc3); the second pass: `rowgm differences` (`make differences`, outside CI) writes designs/ota/differences.toml from a signed-off point's extracted ac figures less the model's, with a pass count (`second_passes`, 3) and a stop once the point's sizes no longer move, and `rowgm size` carries it when the request names it; tests/test_differences.py holds the corner mapping, the differences above and below the model, a pass past the count, an unmoved point, a missing, garbled or short table and a round trip | the committed first pass, of the 1 um sized point of 036d433, put the extraction 1.2 to 11.0 degrees below the model's phase margin; carried into the 1 um sizing it left no design within the quiescent current row (152.2 uA at tt at 17 uA of tail, `rowgm size` on the tree of 1ef1290 with the table named), so the request does not name it yet (Amplifier sizing, Second pass); the committed table is now that of the signed-off sized point's layout, written after passes in which the sizing was run on each drawn point's table until it drew the same point (Amplifier sizing, The sized point), and `rowgm wiring check` passes on the sign-off of d6591e2 |
+| T1 | the sizing reads a wiring table that the flow makes after it | designs/ota/wiring.toml, written by `rowgm wiring write` (`make wiring`) from the sign-off's extracted netlist and committed with its generator named in its first line; `rowgm size` reads each net's wiring a finger terminal from it (tests/test_sizing.py and tests/test_amplifier.py stop on a missing or garbled table and on a net it lacks); the test command runs `rowgm wiring check` after the sign-off, which fails when a total or a listed coupling moves by more than 5 % or 2 fF (tests/test_wiring.py) | every figure of the fresh extraction equals the committed table (`rowgm wiring check` on the tree of ea5abc3); the second pass: `rowgm differences` (`make differences`, outside CI) writes designs/ota/differences.toml from a signed-off point's extracted ac figures less the model's, with a pass count (`second_passes`, 3) and a stop once the point's sizes no longer move, and `rowgm size` carries it when the request names it; tests/test_differences.py holds the corner mapping, the differences above and below the model, a pass past the count, an unmoved point, a missing, garbled or short table and a round trip | the first pass, of the 1 um sized point of 036d433, put the extraction 1.2 to 11.0 degrees below the model's phase margin, and carried into the 1 um sizing it left no design within the quiescent current row (152.2 uA at tt at 17 uA of tail, `rowgm size` on the tree of 1ef1290 with the table named); the committed second pass, of the signed-off point, puts it 4.52 degrees below at ff_hot, and carried on a copy it lowered the slew target to 8.8 V/us, so the request does not name it (Amplifier sizing, Second pass); the committed table is now that of the signed-off sized point's layout, written after passes in which the sizing was run on each drawn point's table until it drew the same point (Amplifier sizing, The sized point), and `rowgm wiring check` passes on the sign-off of d6591e2 |
 | T2 | power-down leakage is not predicted for the devices that the search shortens | `rowgm size` predicts each standoff device's leakage at ff_hot from the tables at VGS = 0 and lengthens the leakiest role until the sum is under the power-down row less the current margin (predictions.toml, leakage section); tests/test_sizing.py: a device one finger past its share fails and one finger under holds, the leakiest corner chosen in both orders, the lengthening order and a fixed device that alone breaks the row | 0.441 uA predicted for the signed-off sized point of d6591e2 at ff_hot, 0.408 uA at most on its extraction (`signoff run signoff/ota.toml` on the tree of d6591e2); 0.366 uA predicted against 0.341 uA on the schematic for the 1 um point of 1ef1290 (Amplifier sizing, Power-down leakage) |
 | T3 | a finger width a role would break the mirror ratios | each diode with the transistors of its kind on its gate, and each matched pair, share one width (rowgm/circuit.py families; `rowgm views` refuses a family at two widths, tests/test_point.py and tests/test_circuit.py); the hand point was converted by `rowgm convert`, which solves every moved device's fingers from its new width's tables at the current and terminal voltages of the present schematic, the diode first, and then measures the new schematic (tests/test_convert.py) | every current within 2 % of the 1 um point's at tt; on the schematic every row that the 1 um point met is met, and slew reads 9.10 V/us at ss_cold against 8.95 V/us with 1 um fingers (`signoff sim signoff/ota.toml op ac slew --schematic` at ea5abc3 and, for 1 um, at 58dc3ea, whose point and netlister are those of 0f7b208); the layout document's Finger widths and Results sections give the figures |
 | T4 | the search grid and the margin loop have no workable bound | the search is decomposed: the tail scan of at most 17 currents at each of at most six slew targets is the only grid judged on the full model, at most 102 designs a pass and five passes, and every loop inside a design has a count (rowgm/sizing.py; Amplifier sizing, Procedure); the roles' gm/ID are still request constants and their ranges are not searched, open under rowgm:sizing:size | `rowgm size` took 3 min 29 s on 3 cores on a copy of the tree of d6591e2 and 3 min 21 s on 8 cores on that of 199344b; `bash .ci/run` on a clean clone on 2 cores 16 min 5 s at d12d3e0 (Amplifier sizing, Benchmark) |

@@ -48,7 +48,11 @@ The sized point's standoff devices leak 0.441 uA at ff_hot by the model (predict
 
 `rowgm differences` (`make differences`, outside CI) reads a point's extracted ac figures from a values file of the sign-off, models the same point at every corner of the sizing with ngspice's resistor, and writes designs/ota/differences.toml: at each corner the extracted gain and phase margin less the model's and the extracted unity-gain frequency over the model's. Each corner is read at the values file's point of the same process, temperature and supply (ff_hot at "ff temp=85 vdd=1.26", ff_1.14v at "ff temp=-40 vdd=1.14" and so on). The table counts its passes and records a digest of the point's sizes: a pass past the request's `second_passes` (3) is refused, and so is a pass whose point has not moved since the last one, which ends the passes. When the request names the table with a `differences` key, `rowgm size` adds the differences to every figure of the model before it judges a row, and writes the model's own gain, unity-gain frequency and phase margin beside the carried ones in predictions.toml, with the differences under `carried`. A table that is missing, garbled or short of a corner stops the sizing.
 
-The committed table is the first pass, of the sized point of 036d433 on 1 um fingers (`rowgm differences --point designs/ota/sized/point.toml --values build/signoff/ota.sim.ac/spec/values.csv` on the tree of 1ef1290, after `signoff run signoff/ota.toml --only drc,lvs,pex` and `signoff sim signoff/ota.toml ac` with that point's views). The extraction lay 0.2 to 3.0 dB above the model in gain, 1 to 3.5 % below it in unity-gain frequency, and 1.2 to 11.0 degrees below it in phase margin, most at ff_hot (-11.0) and ff_hot_1.14v (-10.5), where that point lost most to its wiring. Carried into the sizing of 1 um fingers, those differences left no design within the quiescent current row: the least tail current that held the other rows, 17 uA, drew 152.2 uA at tt by the model against 145.5 (`rowgm size` on the tree of 1ef1290 with the request naming the table). The request does not name the table now, because it measures a point that the sizing no longer draws; the next pass is to measure the sized point on 2 um fingers once it is signed off.
+The committed table is the second pass, of the signed-off point (`rowgm differences`, that is `make differences`, on the tree of cc9fbd4 after the sign-off of d6591e2, the first pass being the previous table): the extraction lies 0.21 to 0.49 dB above the model in gain, 0.967 to 1.017 times its unity-gain frequency, and from 4.52 degrees below (ff_hot) to 4.33 degrees above (ss_cold) its phase margin. Carried into the sizing on a copy whose request names the table, those differences left no tail current that held 65 degrees at hot ff at 9.9 V/us, so the sizing lowered its slew target to 8.8 V/us, with Cc at 25.695 um, and its point would miss the slew row (`rowgm size` on a copy of cc9fbd4). The request therefore does not name the table, and the signed-off point keeps 64.08 degrees at ff, 85 C, 1.14 V after extraction, 4 degrees over the row rather than the request's 5. The first pass was of the sized point of 036d433 on 1 um fingers, whose extraction lay 1.2 to 11.0 degrees below the model's phase margin; carried into the sizing of 1 um fingers it left no design within the quiescent current row (152.2 uA at tt at 17 uA of tail, `rowgm size` on the tree of 1ef1290 with the table named).
+
+## A request with other rows
+
+The search was run on copies of cc9fbd4 whose limits raise the unity-gain frequency row (and its over_ranges row in signoff/ota.toml) from 10 MHz. At 15 MHz, a target of 19.5 MHz with the request's margin, the sizing drew the signed-off point again, because the slew target already asks for 22.3 MHz; on its schematic (`signoff sim signoff/ota.toml ac --schematic` on that copy) the least unity-gain frequency is 25.35 MHz at ss against 23.79 predicted with ngspice's resistor, 6.2 % under, as at every corner, since the model carries the layout's wiring and the schematic does not, and the gain lies within 0.5 dB. At 20 MHz, a target of 26 MHz, the sizing stopped: no tail current up to 40 uA crossed 26 MHz at every corner (ss read 17.06 MHz at 40 uA with the model card's resistor). The procedure takes the largest Cc that slews at the target and so holds fu at the slew ratio of S3; it does not lower Cc for a unity-gain row above that ratio, which the architecture's sizing step 4 asks for (gm1 = 2 pi fu Cc). That is open under rowgm:sizing:size.
 
 ## The sized point
 
@@ -115,7 +119,7 @@ Earlier attempts, on 1 um fingers and the first cut's layout, none of them kept:
 - Source degeneration. An ideal resistor in each input's source, in edited copies of the extracted netlists of the first item's point, raised the margin at ff, 85 C, 1.14 V from 57.0 to 60.8 and 64.6 degrees with 1.5 and 3 kOhm, but the falling edge at ss_cold fell from 10.24 to 9.83 and 9.08 V/us, because on that edge the whole tail runs through one resistor and mtail, with 0.105 V of headroom at ss_cold, loses its current. Degeneration also refers the sinks' and the mirror's offset through a lower Gm, so their areas would grow by (1 + gm1 Rs) squared.
 - The margin. Raising the request's margin_deg from 5 to 8 or 10 degrees, to cover the model's optimism at hot ff, on copies of b722f85: no slew target down to 7.7 V/us then holds within the quiescent current row; the least tail current that holds the other rows, 19 uA, draws 156.3 and 159.4 uA at tt by the model, against the 145.5 uA that the request's current margin allows.
 
-What is left: margin on the slew row, which needs a slew-boost path or a second stage whose current is not bound by the quiescent current row at hot ff (S3); the gm/ID ranges of the architecture's sizing step 7, which the search does not cover yet; a second pass of differences on the signed-off point; and the wake bench.
+What is left: margin on the slew row and on the phase margin at hot ff together, which the second pass shows the sizing cannot give at 9.9 V/us and which needs a slew-boost path or a second stage whose current is not bound by the quiescent current row at hot ff (S3); Cc set from a unity-gain row above the slew ratio; the gm/ID ranges of the architecture's sizing step 7, which the search does not cover yet; and the wake bench.
 
 ## Benchmark
 
