@@ -27,6 +27,9 @@ ROLES = {
 DIODES = {"mcnd": ("m3a", "m4a", "m1"), "mcpd": ("m5a", "m6a", "m5b", "m6b")}
 # raised in this order until the gain holds
 GAIN_ROLES = ("cascode_n", "cascode_p", "driver")
+# the matched roles' inversion levels are searched over their ranges, each for its offset share at the least
+# capacitance on its signal node; the other roles take one value
+SEARCHED = {"reference": ("sinks", "fb"), "mirror": ("mirror", "oa")}
 # off across a supply path in power-down, so their leakage at VGS = 0 bounds their lengths
 STANDOFF = tuple(device.name for device in circuit.DEVICES if device.blocks_in_power_down)
 # the bench's reference feed and the devices that conduct on a bench's bias path; pull devices are off
@@ -59,7 +62,7 @@ class TailError(SizingError):
 
 @dataclass(frozen=True)
 class Role:
-    gm_id: float
+    gm_ids: tuple
     lengths: tuple
 
 
@@ -104,6 +107,11 @@ def candidates(tail_ua):
     return (len(range(low, high + 1, 2)) + 1) * len(SLEW_STEPS)
 
 
+def least_loaded(found):
+    """Of (capacitance, gm/ID, choice) candidates, the choice with the least capacitance, the lower gm/ID on a tie."""
+    return min(found, key=lambda entry: (entry[0], entry[1]))[2]
+
+
 def kept_vicm(meeting):
     """The VICM of the sweep that meets every row with the least top-plate switch charge, the lower on a tie."""
     return min(meeting, key=lambda entry: (entry.charge_fc, entry.vicm)).vicm
@@ -118,6 +126,21 @@ def _fraction(table, key, where):
     if value >= 1:
         raise SizingError(f"{where}{key}: {value} must be under 1")
     return value
+
+
+def _gm_ids(table, where, role):
+    """A role's gm/ID range, rising; a role outside the searched ones gives one value."""
+    key = "gm_id"
+    values = table.get(key)
+    if not isinstance(values, list) or not values:
+        raise SizingError(f"{where}{key}: must list one gm/ID or more" if key in table else f"{where}{key}: missing")
+    found = tuple(_number({key: value}, key, where) for value in values)
+    if list(found) != sorted(set(found)):
+        raise SizingError(f"{where}{key}: values must rise")
+    if len(found) > 1 and role not in SEARCHED:
+        raise SizingError(f"{where}{key}: the search covers the ranges of {' and '.join(SEARCHED)} only, so this "
+                          f"role gives one value")
+    return found
 
 
 def _lengths(table, key, where, kind):
@@ -205,7 +228,7 @@ def settings(table):
         if not isinstance(entry, dict):
             raise SizingError(f"{where}role.{role}: missing")
         kind = circuit.BY_NAME[names[0]].kind
-        roles[role] = Role(_number(entry, "gm_id", here), _lengths(entry, "lengths", here, kind))
+        roles[role] = Role(_gm_ids(entry, here, role), _lengths(entry, "lengths", here, kind))
     values["roles"] = roles
 
     diodes = {}
@@ -375,6 +398,7 @@ class Choice:
     rz_length: float
     vicm: float
     sink_scale: float = 1.0
+    gm_ids: dict = None  # role to gm/ID, each range's first where not given
 
 
 def matched(count, up=False):
@@ -383,9 +407,13 @@ def matched(count, up=False):
     return max(4, 4 * (math.ceil(count / 4) if up else round(count / 4)))
 
 
-def density(devices, kind, role, length, width):
-    """One finger's current at the role's gm/ID, at 0.3 V of VDS and no body bias."""
-    return devices.of(width).tables[kind].bias(role.gm_id, length, 0.3)["ID"]
+def density(devices, kind, gm_id, length, width):
+    """One finger's current at a gm/ID, at 0.3 V of VDS and no body bias."""
+    return devices.of(width).tables[kind].bias(gm_id, length, 0.3)["ID"]
+
+
+def gm_id_of(choice, settings, role):
+    return (choice.gm_ids or {}).get(role, settings.roles[role].gm_ids[0])
 
 
 def build(choice, settings, devices, kit, source):
@@ -395,7 +423,12 @@ def build(choice, settings, devices, kit, source):
 
     def fingers(current, role, name):
         kind = circuit.BY_NAME[name].kind
-        return max(1, round(current / density(devices, kind, roles[role], choice.lengths[role], settings.width)))
+        gm_id = gm_id_of(choice, settings, role)
+        try:
+            per_finger = density(devices, kind, gm_id, choice.lengths[role], settings.width)
+        except tables.TableError as error:
+            raise SizingError(f"amplifier.role.{role}.gm_id: {error}") from None
+        return max(1, round(current / per_finger))
 
     reference = settings.ibias_ua * 1e-6
     counts["mref"] = fingers(reference, "reference", "mref")
@@ -606,16 +639,29 @@ class Search(Sizer):
         return choice
 
     def term_length(self, choice, term, role):
-        """The shortest length of the role whose matched pair meets its share of the offset."""
+        """The role's gm/ID and length for its matched pair's share of the offset: at each gm/ID of its range the
+        shortest length that meets the share, and of those the one with the least capacitance on the role's signal
+        node at tt, the lower gm/ID on a tie."""
         target = self.share(term)
-        for length in self.settings.roles[role].lengths:
-            trial = replace(choice, lengths={**choice.lengths, role: length})
-            point = self.point(trial)
-            _, small = self.bias(point, self.nominal)
-            if amplifier.offset_terms(small, point, self.sigma)[term] <= target:
-                return trial
-        raise SizingError(f"amplifier.role.{role}.lengths: no length brings the {term} within "
-                          f"{target:.3g} mV of the offset sigma")
+        node = SEARCHED[role][1] if role in SEARCHED else None
+        found = []
+        for gm_id in self.settings.roles[role].gm_ids:
+            for length in self.settings.roles[role].lengths:
+                trial = replace(choice, lengths={**choice.lengths, role: length},
+                                gm_ids={**(choice.gm_ids or {}), role: gm_id})
+                try:
+                    point = self.point(trial)
+                    _, small = self.bias(point, self.nominal)
+                except (SizingError, amplifier.ModelError):
+                    continue
+                if amplifier.offset_terms(small, point, self.sigma)[term] <= target:
+                    found.append((small.node(node, circuit.DEVICES) if node else 0.0, gm_id, trial))
+                    break
+        if not found:
+            raise SizingError(f"amplifier.role.{role}: no gm/ID of {list(self.settings.roles[role].gm_ids)} and no "
+                              f"length of {list(self.settings.roles[role].lengths)} brings the {term} within "
+                              f"{target:.3g} mV of the offset sigma")
+        return least_loaded(found)
 
     def diode_lengths(self, choice):
         """Each bias diode's length for the most headroom of the devices it biases, at the worst of the
@@ -792,7 +838,11 @@ class Search(Sizer):
         """Every step for one tail current."""
         settings = self.settings
         first = {role: entry.lengths[0] for role, entry in settings.roles.items()}
-        source = density(self.devices(self.nominal), "pfet", settings.roles["source"], first["source"], settings.width)
+        try:
+            source = density(self.devices(self.nominal), "pfet", settings.roles["source"].gm_ids[0], first["source"],
+                             settings.width)
+        except tables.TableError as error:
+            raise SizingError(f"amplifier.role.source.gm_id: {error}") from None
         choice = Choice(tail, 256, first, {name: lengths[0] for name, lengths in settings.diodes.items()},
                         max(1, round(2.5 * tail / source)), 20.0, 2.0, vicm)
         for _ in range(2):
@@ -1046,7 +1096,8 @@ def predictions(result, request, source):
                    "load_corner": load.corner, "cs_pf": load.cs * 1e12, "ci_pf": load.ci * 1e12,
                    "cp_pf": load.cp * 1e12, "amplifier_input_pf": load.amplifier_input * 1e12,
                    "applied_pf": load.applied * 1e12, "slew_load_pf": load.slew_load * 1e12,
-                   "beta": load.beta, "cl_pf": load.cl * 1e12},
+                   "beta": load.beta, "cl_pf": load.cl * 1e12,
+                   "gm_id": {role: gm_id_of(choice, search.settings, role) for role in ROLES}},
         "ratio": search.ratio(point),
         "leakage": leakage_table(search, point),
         "carried": search.differences or {},
@@ -1078,6 +1129,7 @@ def report(result, table):
     choice = result.choice
     lines = [f"VICM {design['vicm']:g} V after {design['passes']} passes, tail {design['tail_ua']:g} uA, pair "
              f"{choice.pair} fingers a side, Cc {choice.cc_side:g} um square, Rz {choice.rz_length:g} um",
+             "gm/ID: " + ", ".join(f"{role} {value:g}" for role, value in design["gm_id"].items()),
              f"load from {design['load_corner']}: Cs {design['cs_pf']:.4f} pF, CI {design['ci_pf']:.4f} pF, Cp "
              f"{design['cp_pf']:.4f} pF (amplifier {design['amplifier_input_pf']:.4f} pF), applied "
              f"{design['applied_pf']:.3g} pF, on OUT in the slew bench {design['slew_load_pf']:.4f} pF",

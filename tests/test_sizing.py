@@ -102,10 +102,10 @@ def test_an_unreachable_offset_stops(tmp_path, build, capsys):
 
 
 def test_an_unreachable_sink_share_stops(tmp_path, build, capsys):
-    # the sinks' share alone shrunk, so that no length of their role reaches it
+    # the sinks' share alone shrunk, so that no gm/ID and length of their role reaches it
     stopped(tmp_path, build, changed("{pair = 0.35, sinks = 0.25, mirror = 0.4}",
                                      "{pair = 0.35, sinks = 0.0001, mirror = 0.4}"), capsys,
-            "amplifier.role.reference.lengths", "no length")
+            "amplifier.role.reference", "no gm/ID of [16.0] and no length")
 
 
 def wired(tmp_path, text):
@@ -415,3 +415,39 @@ def test_equal_charges_keep_the_lower_vicm_in_either_order(order):
 def test_the_least_charge_is_kept_in_either_order(order):
     entries = [_Entry(0.35, 2.60), _Entry(0.40, 2.59)][::order]
     assert sizing.kept_vicm(entries) == 0.40
+
+
+# the gm/ID ranges
+
+@pytest.mark.parametrize("old, new, words", [
+    ("gm_id = [14.0]", "gm_id = 14.0", ("amplifier.role.mirror.gm_id", "must list")),
+    ("gm_id = [14.0]", "gm_id = []", ("amplifier.role.mirror.gm_id", "must list")),
+    ("gm_id = [14.0]", "gm_id = [14.0, 10.0]", ("amplifier.role.mirror.gm_id", "must rise")),
+    ("gm_id = [14.0]", "gm_id = [-14.0]", ("amplifier.role.mirror.gm_id", "above zero")),
+    ("gm_id = [20.0]", "gm_id = [16.0, 20.0]", ("amplifier.role.cascode_n.gm_id", "one value")),
+])
+def test_bad_gm_id_ranges(old, new, words):
+    refused(changed(old, new), *words)
+
+
+def test_the_matched_roles_take_ranges():
+    text = changed("gm_id = [14.0]", "gm_id = [10.0, 12.0, 14.0]")
+    found = sizing.settings(tomllib.loads(text))
+    assert found.roles["mirror"].gm_ids == (10.0, 12.0, 14.0)
+    assert found.roles["cascode_n"].gm_ids == (20.0,)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_least_loaded_candidate_wins_in_either_order(order):
+    found = [(3e-13, 14.0, "fourteen"), (2e-13, 10.0, "ten"), (2.5e-13, 12.0, "twelve")][::order]
+    assert sizing.least_loaded(found) == "ten"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_equal_capacitances_keep_the_lower_gm_id_in_either_order(order):
+    found = [(2e-13, 12.0, "twelve"), (2e-13, 10.0, "ten")][::order]
+    assert sizing.least_loaded(found) == "ten"
+
+
+def test_a_gm_id_range_that_no_grid_point_reaches_stops(tmp_path, build, capsys):
+    stopped(tmp_path, build, changed("gm_id = [14.0]", "gm_id = [60.0]"), capsys, "amplifier.role.mirror")
