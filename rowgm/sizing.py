@@ -640,9 +640,11 @@ class Search(Sizer):
 
     def term_length(self, choice, term, role):
         """The role's gm/ID and length for its matched pair's share of the offset: at each gm/ID of its range the
-        shortest length that meets the share, and of those the one with the least capacitance on the role's signal
-        node at tt, the lower gm/ID on a tie."""
+        shortest length that meets the share, and of those that leave the pair's devices their headroom at the slow
+        cold corner, the one with the least capacitance on the role's signal node at tt, the lower gm/ID on a
+        tie."""
         target = self.share(term)
+        devices = TERM_DEVICES[term]
         node = SEARCHED[role][1] if role in SEARCHED else None
         found = []
         for gm_id in self.settings.roles[role].gm_ids:
@@ -655,7 +657,12 @@ class Search(Sizer):
                 except (SizingError, amplifier.ModelError):
                     continue
                 if amplifier.offset_terms(small, point, self.sigma)[term] <= target:
-                    found.append((small.node(node, circuit.DEVICES) if node else 0.0, gm_id, trial))
+                    try:
+                        cold = self.bias(point, self.slow_cold)[1]
+                    except amplifier.ModelError:
+                        break
+                    if min(cold.margins[name] for name in devices) >= self.settings.least_headroom:
+                        found.append((small.node(node, circuit.DEVICES) if node else 0.0, gm_id, trial))
                     break
         if not found:
             raise SizingError(f"amplifier.role.{role}: no gm/ID of {list(self.settings.roles[role].gm_ids)} and no "

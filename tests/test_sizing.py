@@ -451,3 +451,44 @@ def test_equal_capacitances_keep_the_lower_gm_id_in_either_order(order):
 
 def test_a_gm_id_range_that_no_grid_point_reaches_stops(tmp_path, build, capsys):
     stopped(tmp_path, build, changed("gm_id = [14.0]", "gm_id = [60.0]"), capsys, "amplifier.role.mirror")
+
+
+class _Matched(sizing.Search):
+    """A stand-in search over the mirror's range, whose offset term, headroom and node capacitance come from a
+    table by gm/ID and length."""
+
+    def __init__(self, settings, table):
+        self.settings, self.table = settings, table
+        self.nominal, self.slow_cold = "tt", "ss_cold"
+
+    def share(self, term):
+        return 1.0
+
+    def point(self, choice):
+        return choice
+
+    def bias(self, point, corner):
+        term, margin, capacitance = self.table[point.gm_ids["mirror"], point.lengths["mirror"]]
+        small = type("Small", (), {"margins": {"m5a": margin, "m5b": margin},
+                                   "node": lambda self, net, devices: capacitance})()
+        small.term = term
+        return None, small
+
+
+def _matched_choice():
+    return sizing.Choice(14e-6, 100, {"mirror": 1.0}, {}, 10, 10.0, 2.0, 0.4)
+
+
+def test_a_gm_id_without_headroom_is_passed_over(monkeypatch):
+    settings = sizing.settings(tomllib.loads(changed("gm_id = [14.0]", "gm_id = [10.0, 14.0]")))
+    # at gm/ID 10 the mirror meets its share at the least capacitance, but at 19.9 mV its headroom at ss_cold is
+    # just under the request's 20 mV
+    table = {(gm_id, length): (2.0, 0.2, 0.0) for gm_id in (10.0, 14.0) for length in settings.roles["mirror"].lengths}
+    table[10.0, 1.0] = (0.5, 0.0199, 1e-13)
+    table[14.0, 1.5] = (0.9, 0.150, 3e-13)
+    monkeypatch.setattr(sizing.amplifier, "offset_terms", lambda small, point, sigma: {"mirror": small.term})
+    found = _Matched(settings, table).term_length(_matched_choice(), "mirror", "mirror")
+    assert (found.gm_ids["mirror"], found.lengths["mirror"]) == (14.0, 1.5)
+    table[10.0, 1.0] = (0.5, 0.020, 1e-13)
+    found = _Matched(settings, table).term_length(_matched_choice(), "mirror", "mirror")
+    assert (found.gm_ids["mirror"], found.lengths["mirror"]) == (10.0, 1.0)
