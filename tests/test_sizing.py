@@ -105,7 +105,7 @@ def test_an_unreachable_sink_share_stops(tmp_path, build, capsys):
     # the sinks' share alone shrunk, so that no gm/ID and length of their role reaches it
     stopped(tmp_path, build, changed("{pair = 0.35, sinks = 0.25, mirror = 0.4}",
                                      "{pair = 0.35, sinks = 0.0001, mirror = 0.4}"), capsys,
-            "amplifier.role.reference", "no gm/ID of [16.0] and no length")
+            "amplifier.role.reference", "no gm/ID of [12.0, 14.0, 16.0] and no length")
 
 
 def wired(tmp_path, text):
@@ -420,10 +420,10 @@ def test_the_least_charge_is_kept_in_either_order(order):
 # the gm/ID ranges
 
 @pytest.mark.parametrize("old, new, words", [
-    ("gm_id = [14.0]", "gm_id = 14.0", ("amplifier.role.mirror.gm_id", "must list")),
-    ("gm_id = [14.0]", "gm_id = []", ("amplifier.role.mirror.gm_id", "must list")),
-    ("gm_id = [14.0]", "gm_id = [14.0, 10.0]", ("amplifier.role.mirror.gm_id", "must rise")),
-    ("gm_id = [14.0]", "gm_id = [-14.0]", ("amplifier.role.mirror.gm_id", "above zero")),
+    ("gm_id = [10.0, 12.0, 14.0]", "gm_id = 14.0", ("amplifier.role.mirror.gm_id", "must list")),
+    ("gm_id = [10.0, 12.0, 14.0]", "gm_id = []", ("amplifier.role.mirror.gm_id", "must list")),
+    ("gm_id = [10.0, 12.0, 14.0]", "gm_id = [14.0, 10.0]", ("amplifier.role.mirror.gm_id", "must rise")),
+    ("gm_id = [10.0, 12.0, 14.0]", "gm_id = [-14.0]", ("amplifier.role.mirror.gm_id", "above zero")),
     ("gm_id = [20.0]", "gm_id = [16.0, 20.0]", ("amplifier.role.cascode_n.gm_id", "one value")),
 ])
 def test_bad_gm_id_ranges(old, new, words):
@@ -431,9 +431,9 @@ def test_bad_gm_id_ranges(old, new, words):
 
 
 def test_the_matched_roles_take_ranges():
-    text = changed("gm_id = [14.0]", "gm_id = [10.0, 12.0, 14.0]")
-    found = sizing.settings(tomllib.loads(text))
+    found = sizing.settings(tomllib.loads(REQUEST))
     assert found.roles["mirror"].gm_ids == (10.0, 12.0, 14.0)
+    assert found.roles["reference"].gm_ids == (12.0, 14.0, 16.0)
     assert found.roles["cascode_n"].gm_ids == (20.0,)
 
 
@@ -450,7 +450,7 @@ def test_equal_capacitances_keep_the_lower_gm_id_in_either_order(order):
 
 
 def test_a_gm_id_range_that_no_grid_point_reaches_stops(tmp_path, build, capsys):
-    stopped(tmp_path, build, changed("gm_id = [14.0]", "gm_id = [60.0]"), capsys, "amplifier.role.mirror")
+    stopped(tmp_path, build, changed("gm_id = [10.0, 12.0, 14.0]", "gm_id = [60.0]"), capsys, "amplifier.role.mirror")
 
 
 class _Matched(sizing.Search):
@@ -480,7 +480,7 @@ def _matched_choice():
 
 
 def test_a_gm_id_without_headroom_is_passed_over(monkeypatch):
-    settings = sizing.settings(tomllib.loads(changed("gm_id = [14.0]", "gm_id = [10.0, 14.0]")))
+    settings = sizing.settings(tomllib.loads(changed("gm_id = [10.0, 12.0, 14.0]", "gm_id = [10.0, 14.0]")))
     # at gm/ID 10 the mirror meets its share at the least capacitance, but at 19.9 mV its headroom at ss_cold is
     # just under the request's 20 mV
     table = {(gm_id, length): (2.0, 0.2, 0.0) for gm_id in (10.0, 14.0) for length in settings.roles["mirror"].lengths}
@@ -492,3 +492,13 @@ def test_a_gm_id_without_headroom_is_passed_over(monkeypatch):
     table[10.0, 1.0] = (0.5, 0.020, 1e-13)
     found = _Matched(settings, table).term_length(_matched_choice(), "mirror", "mirror")
     assert (found.gm_ids["mirror"], found.lengths["mirror"]) == (10.0, 1.0)
+
+
+def test_a_range_of_one_value_takes_its_shortest_length(monkeypatch):
+    settings = sizing.settings(tomllib.loads(changed("gm_id = [10.0, 12.0, 14.0]", "gm_id = [14.0]")))
+    table = {(14.0, length): (2.0, 0.2, 0.0) for length in settings.roles["mirror"].lengths}
+    table[14.0, 2.0] = (0.9, 0.150, 3e-13)
+    table[14.0, 3.0] = (0.5, 0.150, 4e-13)
+    monkeypatch.setattr(sizing.amplifier, "offset_terms", lambda small, point, sigma: {"mirror": small.term})
+    found = _Matched(settings, table).term_length(_matched_choice(), "mirror", "mirror")
+    assert (found.gm_ids["mirror"], found.lengths["mirror"]) == (14.0, 2.0)
