@@ -1,6 +1,6 @@
 # Amplifier layout
 
-`rowgm views` draws the amplifier from designs/ota/point.toml as one flat cell, ota, in build/gds/ota.gds. Since d6591e2 that point is the one that `rowgm size` draws (Amplifier sizing); the figures of the hand-sized first cut, now in designs/ota/first-cut/, are kept below where they name its commits. The transistors are placed in horizontal rows stacked in one column in the order of the signal, from the bias lines and the tail at the top through the input pair, its sinks and cascodes, the second stage's driver and the mirror to the second stage's source and the compensation capacitor at the bottom. A routing channel of vertical met2 tracks, one a net, runs along the left side of the rows. Every pin is a met2 label with a pin shape at the top end of its track.
+`rowgm views` draws the amplifier from designs/ota/point.toml as one flat cell, ota, in build/gds/ota.gds. Since d6591e2 that point is the one that `rowgm size` draws, and since bda04e3 the one drawn with the matched roles' gm/ID ranges (Amplifier sizing); the figures of the hand-sized first cut, now in designs/ota/first-cut/, are kept below where they name its commits. The transistors are placed in horizontal rows stacked in one column in the order of the signal, from the bias lines and the tail at the top through the input pair, its sinks and cascodes, the second stage's driver and the mirror to the second stage's source and the compensation capacitor at the bottom. A routing channel of vertical met2 tracks, one a net, runs along the left side of the rows. Every pin is a met2 label with a pin shape at the top end of its track.
 
 ## Placement
 
@@ -10,9 +10,9 @@
 | bias pfets and tail | 3 | minvp, msw, moffbp, mcpd, moffcp, mbpd, mcn; mtail; mofffa, mofffb, mofftail | 2 um | n-well tied to VDD |
 | input pair | 8 | m1 and m2, one common-centroid block | 4 um | own n-well, tied to tail |
 | sinks and cascodes | 19 | m3a and m3b, one common-centroid block in 16 rows; m4a; m4b with moffob and moffpb; m7 | 2 um | substrate, tapped to VSS |
-| mirror and second-stage source | 12 | m6b; m6a; m5a and m5b, one common-centroid block in 6 rows; moffoa, moffpa, moffout; m8 in 3 rows | 2 um | n-well tied to VDD |
+| mirror and second-stage source | 10 | m6b; m6a; m5a and m5b, one common-centroid block in 4 rows; moffoa, moffpa, moffout; m8 in 3 rows | 2 um | n-well tied to VDD |
 
-The rows are those of the signed-off point of d6591e2 (`rowgm.layout.ota.plan`). The first cut (036d433) had the same groups in 2, 4, 8, 11 and 8 rows, with the pair, the vbn and vbp families and m7 at 2 um and the rest at 1 um.
+The rows are those of the signed-off point of bda04e3 (`rowgm.layout.ota.plan`). The first cut (036d433) had the same groups in 2, 4, 8, 11 and 8 rows, with the pair, the vbn and vbp families and m7 at 2 um and the rest at 1 um.
 
 The folding nodes join the pair's drains to the sinks' drains and the cascodes' sources, so the pair sits directly over the sinks and the cascodes, with the pull-ups of fa and fb (mofffa, mofffb) in the row just above the pair. The cascodes' drains oa and ob meet the mirror's cascodes in the next group, and m7, whose gate is ob, sits between them. m8 and Cc, both on OUT, close the column, with Rz between m8 and Cc. The bias lines and the power-down devices are in the top two groups, away from the signal path, and reach the rest through their tracks.
 
@@ -37,10 +37,10 @@ Each end of a row has a dummy tied to the common source (tail, VSS or VDD), whos
 | block | fingers a side | rows | fingers a row, top down, with dummies | devices, top down |
 |---|---|---|---|---|
 | m1, m2 | 80 (4 um) | 8 | 22 in every row | m1, m1, m2, m2, m2, m2, m1, m1 |
-| m3a, m3b | 44 | 16 | 8 in the first quad's rows; 8, 6, 8, 6, 6, 8, 6, 8 in the second's | m3a, m3a, m3b, m3b, m3b, m3b, m3a, m3a in each quad |
-| m5a, m5b | 64 | 6 | 26, 26, 26, 26, 18, 18 | ABBA, BAAB and ABBA in its three pairs of rows |
+| m3a, m3b | 48 | 16 | 8 in every row, two quads of 24 | m3a, m3a, m3b, m3b, m3b, m3b, m3a, m3a in each quad |
+| m5a, m5b | 28 | 4 | 18, 18, 18, 10 | ABBA in the first pair of rows, BAAB in the second |
 
-The first cut's blocks (036d433) had 132 fingers a side in the pair (8 rows of 36 and 34), 60 in the sinks (8 rows of 18 and 16) and 20 in the mirror (2 rows of 26 and 18). At d6591e2's predecessor 199344b the sinks' 44 fingers a side were split into two quads of 22, whose rows of 5 ended on a drain, so each folding node carried four nfet dummies of 2 x 4 um (Amplifier sizing, Status).
+The first cut's blocks (036d433) had 132 fingers a side in the pair (8 rows of 36 and 34), 60 in the sinks (8 rows of 18 and 16) and 20 in the mirror (2 rows of 26 and 18). At 199344b the sinks' 44 fingers a side were split into two quads of 22, whose rows of 5 ended on a drain, so each folding node carried four nfet dummies of 2 x 4 um (Amplifier sizing, Status).
 
 At 54e0030 the pair and the sinks were drawn as ABBA blocks too (six and four rows). There each drain rail channel held both folding nodes, and every strap of one crossed the other's rail, which coupled fa to fb through 12.9 fF; stacked, they couple through 0.5 fF (Trials).
 
@@ -51,10 +51,10 @@ The kit's Monte Carlo draws each instance's mismatch independently and models no
 | pair | centroid apart, x / y (nm) | gradient offset at the input, x / y (mV) | gm over gm1 | first cut, gm over gm1 | one column, x / y (nm) |
 |---|---|---|---|---|---|
 | m1, m2 | 0 / 0 | 0 / 0 | 1 | 1 | 65.37 / 0 |
-| m3a, m3b | 0 / 0 | 0 / 0 | 1.878 | 2.646 | 170.67 / 0 |
-| m5a, m5b | 0 / 0 | 0 / 0 | 0.885 | 0.608 | 512.00 / 0 |
+| m3a, m3b | 0 / 0 | 0 / 0 | 1.959 | 2.646 | 170.67 / 0 |
+| m5a, m5b | 0 / 0 | 0 / 0 | 0.691 | 0.608 | 512.00 / 0 |
 
-The figures are from `rowgm arrangement` on the tree of d6591e2, and the first cut's gm over gm1 from the same command on the tree of 036d433, where its centroids were also 0 nm apart (and at 54e0030, with the ABBA pair and sinks). Those of the one column are from the same command at c115c25, on the one-column layout with interdigitated rows, where a gradient of 1 mV per 100 um gave 0.0045 mV at the input, from the sinks along x. The sized point of 036d433, with 319, 83 and 92 fingers a side, failed the pair and the sinks, whose odd counts left their centroids 20.88 and 236.75 nm apart in y (`rowgm arrangement --point designs/ota/sized/point.toml` at 036d433); the sizing now gives matched devices multiples of four fingers.
+The figures are from `rowgm arrangement` on the tree of bda04e3 (the same centroids at d6591e2), and the first cut's gm over gm1 from the same command on the tree of 036d433, where its centroids were also 0 nm apart (and at 54e0030, with the ABBA pair and sinks). Those of the one column are from the same command at c115c25, on the one-column layout with interdigitated rows, where a gradient of 1 mV per 100 um gave 0.0045 mV at the input, from the sinks along x. The sized point of 036d433, with 319, 83 and 92 fingers a side, failed the pair and the sinks, whose odd counts left their centroids 20.88 and 236.75 nm apart in y (`rowgm arrangement --point designs/ota/sized/point.toml` at 036d433); the sizing now gives matched devices multiples of four fingers.
 
 ## Finger widths
 
@@ -99,44 +99,44 @@ Each rail is extended in met1 across the channel to its net's track, with one vi
 
 ## Resistor and capacitor
 
-Rz and Cc sit below the last row of m8, Rz first. Rz is one sky130_fd_pr__res_xhigh_po_1p41 with a vertical body of the point's length (3.84 um, 2.8 um in the first cut) and a 2.16 um head at each end, each head holding two 0.19 x 2 um contact slots. It sits on the substrate, so its third terminal is VSS. Sign-off's LVS compares the resistor by its two ends only and not its body, so `rowgm resistors` compares the third terminal and the length of every poly resistor in Magic's extracted netlist with the schematic. The pending list keeps this open as a tool row.
+Rz and Cc sit below the last row of m8, Rz first. Rz is one sky130_fd_pr__res_xhigh_po_1p41 with a vertical body of the point's length (3.8 um, 2.8 um in the first cut) and a 2.16 um head at each end, each head holding two 0.19 x 2 um contact slots. It sits on the substrate, so its third terminal is VSS. Sign-off's LVS compares the resistor by its two ends only and not its body, so `rowgm resistors` compares the third terminal and the length of every poly resistor in Magic's extracted netlist with the schematic. The pending list keeps this open as a tool row.
 
-Cc is a square cap_mim_m3_1 of the point's side (23.89 um, 25 um in the first cut). Its top plate is contacted by one row of via3 cuts along the capm's lower edge, under a met4 strip 0.405 um tall, and brought down beside the capacitor to met1, at a met3 pad 1.34 um from the capm. The bottom plate is reached through a met3 tab on its left side. Magic's tech file places the capm on a plane of its own and does not take it as a shield between met4 and met3, so a met4 plate over the whole capm, as at 54e0030, was extracted as 55.8 fF of wiring from cz to OUT (designs/ota/wiring.toml at 54e0030) beside the capacitor that the model already gives. In the chip the capm, on cz, lies between the two metals. By hand, Magic's met4-over-met3 figure (84.03 aF/um2) over the 625 um2 plate gives 52.5 fF of that. With the strip the extraction gives 5.1 fF from cz to OUT (036d433). The strip moved the extracted phase margin down by 1.1 to 1.6 degrees, because the false capacitance had lowered the unity-gain frequency (Trials, step 8).
+Cc is a square cap_mim_m3_1 of the point's side (25.095 um, 25 um in the first cut). Its top plate is contacted by one row of via3 cuts along the capm's lower edge, under a met4 strip 0.405 um tall, and brought down beside the capacitor to met1, at a met3 pad 1.34 um from the capm. The bottom plate is reached through a met3 tab on its left side. Magic's tech file places the capm on a plane of its own and does not take it as a shield between met4 and met3, so a met4 plate over the whole capm, as at 54e0030, was extracted as 55.8 fF of wiring from cz to OUT (designs/ota/wiring.toml at 54e0030) beside the capacitor that the model already gives. In the chip the capm, on cz, lies between the two metals. By hand, Magic's met4-over-met3 figure (84.03 aF/um2) over the 625 um2 plate gives 52.5 fF of that. With the strip the extraction gives 5.1 fF from cz to OUT (036d433). The strip moved the extracted phase margin down by 1.1 to 1.6 degrees, because the false capacitance had lowered the unity-gain frequency (Trials, step 8).
 
 ## Results
 
-The signed-off point's figures are from `signoff run signoff/ota.toml` on the tree of d6591e2 and `signoff sim signoff/ota.toml ac --schematic` after it, with `rowgm gap`, `rowgm wiring check` and `rowgm arrangement`. DRC has no marker in the kit's KLayout deck or in Magic's full rules, and LVS matches the 595 devices and the 7 ports (653 transistors in the extraction, 60 of them dummies).
+The signed-off point's figures are from `signoff run signoff/ota.toml` on the tree of bda04e3 and `signoff sim signoff/ota.toml ac --schematic` after it, with `rowgm gap`, `rowgm wiring check` and `rowgm arrangement`. DRC has no marker in the kit's KLayout deck or in Magic's full rules, and LVS matches the 520 devices and the 7 ports (574 transistors in the extraction, 56 of them dummies).
 
-| figure | first cut (036d433) | sized point (d6591e2) |
+| figure | first cut (036d433) | sized point (bda04e3) |
 |---|---|---|
-| bounding box | 10364 um2 (56.9 x 182.3 um) | 16204 um2 (62.7 x 258.3 um) |
-| wiring capacitance (Magic, c only) | 905 fF | 1288 fF |
-| wiring of fa and fb | 31.0 and 34.0 fF | 38.3 and 42.4 fF |
+| bounding box | 10364 um2 (56.9 x 182.3 um) | 15658 um2 (62.7 x 249.6 um) |
+| wiring capacitance (Magic, c only) | 905 fF | 1162 fF |
+| wiring of fa and fb | 31.0 and 34.0 fF | 38.8 and 42.9 fF |
 | largest coupling of an input to a folding node | 4.54 fF (INP to fb) | 4.65 fF (INN to fa) |
-| largest loss of phase margin to the extraction, over the ac rows | 4.72 deg (ff) | 3.16 deg (tt, 85 C, 1.26 V) |
-| least extracted phase margin | 77.71 deg (ff, 85 C, 1.14 V) | 64.08 deg (ff, 85 C, 1.14 V) |
-| slew at ss_cold | 9.26 V/us | 10.11 V/us |
-| offset samples outside 5 mV, standard deviation | 3 of 40, 2.68 mV | 0 of 40, 1.62 mV |
-| quiescent current, largest | 117.26 uA (ff) | 141.99 uA (ff) |
-| power-down current, largest | 0.339 uA | 0.408 uA |
+| largest loss of phase margin to the extraction, over the ac rows | 4.72 deg (ff) | 2.77 deg (tt, 85 C, 1.26 V) |
+| least extracted phase margin | 77.71 deg (ff, 85 C, 1.14 V) | 64.42 deg (ff, 85 C, 1.14 V) |
+| slew at ss_cold | 9.26 V/us | 10.27 V/us |
+| offset samples outside 5 mV, standard deviation | 3 of 40, 2.68 mV | 0 of 40, 1.65 mV |
+| quiescent current, largest | 117.26 uA (ff) | 134.74 uA (ff) |
+| power-down current, largest | 0.339 uA | 0.304 uA |
 
 | point | gain (dB) | unity-gain frequency, schematic / extracted (MHz) | phase margin, schematic / extracted (deg) | loss (deg) |
 |---|---|---|---|---|
-| tt (27 C, 1.2 V) | 81.79 | 29.25 / 27.31 | 77.82 / 74.86 | 2.96 |
-| ss (85 C, 1.14 V) | 78.42 | 25.35 / 23.62 | 81.47 / 78.42 | 3.05 |
-| ss_cold (-40 C, 1.14 V) | 74.62 | 25.80 / 24.23 | 89.67 / 86.98 | 2.70 |
-| ff (-40 C, 1.26 V) | 83.70 | 33.67 / 31.54 | 73.13 / 70.37 | 2.76 |
-| tt, -40 C, 1.14 V | 78.11 | 29.16 / 27.38 | 81.31 / 78.57 | 2.74 |
-| tt, -40 C, 1.26 V | 81.51 | 32.75 / 30.49 | 80.55 / 77.80 | 2.74 |
-| tt, 85 C, 1.14 V | 80.46 | 26.09 / 24.41 | 74.72 / 71.63 | 3.08 |
-| tt, 85 C, 1.26 V | 83.55 | 27.62 / 25.74 | 75.29 / 72.14 | 3.16 |
-| ss, -40 C, 1.26 V | 78.84 | 31.72 / 29.33 | 86.67 / 84.16 | 2.51 |
-| ss, 85 C, 1.26 V | 81.79 | 27.45 / 25.43 | 81.65 / 78.56 | 3.09 |
-| ff, -40 C, 1.14 V | 80.72 | 31.23 / 29.39 | 72.99 / 70.30 | 2.69 |
-| ff, 85 C, 1.14 V | 81.90 | 27.00 / 25.26 | 66.93 / 64.08 | 2.85 |
-| ff, 85 C, 1.26 V | 84.73 | 28.15 / 26.29 | 67.66 / 64.75 | 2.92 |
+| tt (27 C, 1.2 V) | 83.46 | 28.50 / 26.93 | 77.83 / 75.28 | 2.54 |
+| ss (85 C, 1.14 V) | 79.71 | 25.11 / 23.68 | 81.74 / 79.03 | 2.70 |
+| ss_cold (-40 C, 1.14 V) | 76.92 | 26.06 / 24.64 | 88.73 / 86.45 | 2.28 |
+| ff (-40 C, 1.26 V) | 85.36 | 32.19 / 30.51 | 72.83 / 70.56 | 2.27 |
+| tt, -40 C, 1.14 V | 79.79 | 28.39 / 26.91 | 80.96 / 78.66 | 2.31 |
+| tt, -40 C, 1.26 V | 83.37 | 31.74 / 29.90 | 80.38 / 78.09 | 2.29 |
+| tt, 85 C, 1.14 V | 81.33 | 25.54 / 24.19 | 74.98 / 72.25 | 2.73 |
+| tt, 85 C, 1.26 V | 85.24 | 27.09 / 25.58 | 75.48 / 72.72 | 2.77 |
+| ss, -40 C, 1.26 V | 80.96 | 31.36 / 29.33 | 86.23 / 84.13 | 2.09 |
+| ss, 85 C, 1.26 V | 83.85 | 27.26 / 25.58 | 81.76 / 79.06 | 2.70 |
+| ff, -40 C, 1.14 V | 82.03 | 29.87 / 28.41 | 72.62 / 70.40 | 2.22 |
+| ff, 85 C, 1.14 V | 82.36 | 26.20 / 24.84 | 66.97 / 64.42 | 2.54 |
+| ff, 85 C, 1.26 V | 85.99 | 27.37 / 25.90 | 67.65 / 65.06 | 2.59 |
 
-The points of ss_cold's at list are those of ss, and the gain is the same on the schematic and the extraction at every point. The extraction takes 2.51 to 3.16 degrees of phase margin and 5.9 to 7.6 % of the unity-gain frequency, within the budget of 5 degrees. The slew bench reads 13.61, 12.08, 10.11 and 17.71 V/us at tt, ss, ss_cold and ff, the falling edge the lower one, and the quiescent current 140.98, 138.51, 123.48 and 141.99 uA. The bounding box misses the 5000 um2 stretch row at 16204 um2: the sinks at L = 4 um take 16 rows, the mirror 6, and the channel's 23 tracks 15.1 um of the width over a height of 258 um.
+The points of ss_cold's at list are those of ss, and the gain is the same on the schematic and the extraction at every point. The extraction takes 2.09 to 2.77 degrees of phase margin and 4.9 to 6.5 % of the unity-gain frequency, within the budget of 5 degrees. The slew bench reads 14.36, 13.63, 10.27 and 15.90 V/us at tt, ss, ss_cold and ff, the falling edge the lower one, and the quiescent current 133.96, 131.76, 117.71 and 134.74 uA. The bounding box misses the 5000 um2 stretch row at 15658 um2: the sinks at L = 4 um take 16 rows, and the channel's 23 tracks 15.1 um of the width over a height of 250 um. The point of d6591e2, with the mirror in 6 rows of 2 x 1.5 um fingers, had read 16204 um2, 3.16 degrees of loss, 64.08 degrees, 10.11 V/us, 1.62 mV, 141.99 uA and 0.408 uA on the same commands.
 
 ### The first cut
 
@@ -233,37 +233,37 @@ The sizing takes the wiring of each net from designs/ota/wiring.toml, a table of
 
 For every net of the cell the table holds its wiring capacitance, its finger terminals, the wiring for each finger terminal and its couplings. Every wiring capacitance (a C line, which the extraction names CwN, with VSS as an ordinary net) is counted once on each of its two nets. The finger terminals are the gate, drain and source terminals on the net of every extracted transistor. Dummies (a transistor with gate, drain and source on one net) are not counted, because the schematic has none and the sizing's model counts the schematic's terminals, and they are given as a count of their own. Each net lists its four largest couplings, and the couplings from INP and INN to fa and fb and from fa to fb are always listed, at zero where the netlist has none. A netlist line that is not a comment, a `.subckt` or `.ends` line, a wiring capacitance or a kit device with its full set of terminals stops the command with the file and line, as does a netlist without any wiring capacitance.
 
-The table committed now was written by `rowgm wiring write --netlist build/signoff/ota/netlists/ota.spice` after `signoff run signoff/ota.toml --only drc,lvs,pex` on a copy of the tree of d6591e2 with the signed-off point's views, the last of the passes that brought the sized point and the table to agree (Amplifier sizing, The sized point). It holds 1288 fF of wiring in 135 capacitances, and 60 dummies beside the 593 transistor fingers of the schematic. The column of the first cut is the table committed at 036d433 (905 fF in 135 capacitances, 36 dummies beside 701 fingers).
+The table committed now was written by `rowgm wiring write --netlist build/signoff/ota/netlists/ota.spice` after `signoff run signoff/ota.toml --only drc,lvs,pex` on a copy of the tree of e40d2b8 with the views of the point of bda04e3, the last of the passes that brought the sized point and the table to agree (Amplifier sizing, The sized point). It holds 1162 fF of wiring in 135 capacitances, and 56 dummies beside the 518 transistor fingers of the schematic. The column of the first cut is the table committed at 036d433 (905 fF in 135 capacitances, 36 dummies beside 701 fingers).
 
 | net | wiring in the first cut (fF) | wiring now (fF) | finger terminals now | dummies now | a terminal now (fF) | largest couplings now (fF) |
 |---|---|---|---|---|---|---|
-| VSS | 538.3 | 836.8 | 123 | 32 | 6.803 | VDD 384.8, vbn 171.5, tail 144.4, OUT 20.8 |
-| VDD | 369.8 | 579.3 | 266 | 12 | 2.178 | VSS 384.8, oa 74.8, vbp 62.8, OUT 8.0 |
-| tail | 220.9 | 250.1 | 191 | 16 | 1.309 | VSS 144.4, INN 36.8, INP 36.5, pdb 6.9 |
-| vbn | 98.5 | 210.2 | 115 | 0 | 1.828 | VSS 171.5, vcn 10.0, fb 8.6, fa 8.4 |
-| vbp | 106.3 | 113.4 | 135 | 0 | 0.840 | VDD 62.8, vcp 11.1, OUT 9.8, VSS 7.9 |
-| oa | 33.0 | 96.3 | 149 | 0 | 0.646 | VDD 74.8, pa 7.3, pb 6.4, VSS 3.7 |
+| VSS | 538.3 | 763.4 | 129 | 32 | 5.918 | VDD 304.6, vbn 179.7, tail 144.4, OUT 21.2 |
+| VDD | 369.8 | 457.7 | 181 | 8 | 2.529 | VSS 304.6, vbp 56.6, oa 44.0, vcp 7.0 |
+| tail | 220.9 | 250.5 | 192 | 16 | 1.305 | VSS 144.4, INN 36.8, INP 36.5, pdb 6.9 |
+| vbn | 98.5 | 219.1 | 123 | 0 | 1.781 | VSS 179.7, vcn 10.0, fb 9.0, fa 8.7 |
+| vbp | 106.3 | 104.6 | 122 | 0 | 0.857 | VDD 56.6, vcp 11.3, OUT 8.4, VSS 7.8 |
+| oa | 33.0 | 58.9 | 79 | 0 | 0.746 | VDD 44.0, pa 4.7, VSS 3.3, pb 3.3 |
 | INP | 52.8 | 51.8 | 80 | 0 | 0.647 | tail 36.5, VSS 5.1, fb 4.6, PD 2.2 |
-| OUT | 50.6 | 51.3 | 108 | 0 | 0.475 | VSS 20.8, vbp 9.8, VDD 8.0, pdb 5.7 |
 | INN | 51.0 | 49.2 | 80 | 0 | 0.615 | tail 36.8, fa 4.6, VSS 4.5, INP 1.6 |
-| vcp | 52.0 | 46.2 | 27 | 0 | 1.710 | vbp 11.1, VSS 8.1, VDD 6.4, tail 5.3 |
-| fb | 34.0 | 42.4 | 134 | 0 | 0.317 | VSS 15.8, vbn 8.6, VDD 6.2, INP 4.6 |
-| vcn | 37.4 | 39.5 | 24 | 0 | 1.645 | VSS 10.3, vbn 10.0, vbp 6.4, PD 4.6 |
-| pdb | 30.9 | 39.4 | 11 | 0 | 3.580 | tail 6.9, PD 6.6, VSS 6.4, OUT 5.7 |
-| fa | 30.9 | 38.3 | 134 | 0 | 0.286 | VSS 17.0, vbn 8.4, tail 5.3, INN 4.6 |
-| pb | 20.9 | 34.1 | 76 | 0 | 0.448 | pa 6.5, oa 6.4, VDD 6.0, VSS 5.0 |
-| pa | 16.3 | 31.1 | 76 | 0 | 0.410 | VDD 7.6, oa 7.3, pb 6.5, vbp 2.9 |
-| PD | 25.4 | 29.0 | 10 | 0 | 2.905 | VSS 11.6, pdb 6.6, vcn 4.6, INP 2.2 |
-| ob | 25.6 | 21.1 | 36 | 0 | 0.586 | VSS 10.2, oa 2.2, pa 1.7, pb 1.5 |
-| cz | 12.4 | 12.2 | 0 | 0 |  | VSS 6.5, OUT 4.9, ob 0.5, VDD 0.2 |
+| OUT | 50.6 | 48.5 | 92 | 0 | 0.527 | VSS 21.2, vbp 8.4, VDD 6.8, cz 5.1 |
+| vcp | 52.0 | 47.6 | 29 | 0 | 1.642 | vbp 11.3, VSS 8.3, VDD 7.0, tail 5.3 |
+| fb | 34.0 | 42.9 | 139 | 0 | 0.309 | VSS 15.8, vbn 9.0, VDD 6.2, INP 4.6 |
+| vcn | 37.4 | 40.5 | 26 | 0 | 1.557 | VSS 10.7, vbn 10.0, vbp 6.4, PD 4.7 |
+| fa | 30.9 | 38.8 | 139 | 0 | 0.279 | VSS 17.0, vbn 8.7, tail 5.3, INN 4.6 |
+| pdb | 30.9 | 38.4 | 11 | 0 | 3.492 | tail 6.9, PD 6.6, VSS 6.2, OUT 4.9 |
+| PD | 25.4 | 29.2 | 10 | 0 | 2.920 | VSS 11.6, pdb 6.6, vcn 4.7, INP 2.2 |
+| pb | 20.9 | 25.1 | 41 | 0 | 0.612 | VSS 4.5, vcp 4.3, VDD 4.3, pa 3.7 |
+| pa | 16.3 | 21.6 | 41 | 0 | 0.527 | VDD 5.0, oa 4.7, pb 3.7, vcp 2.9 |
+| ob | 25.6 | 19.5 | 36 | 0 | 0.541 | VSS 9.4, oa 1.8, pb 1.5, OUT 1.3 |
+| cz | 12.4 | 12.5 | 0 | 0 |  | VSS 6.6, OUT 5.1, ob 0.5, VDD 0.2 |
 | IBIAS | 3.7 | 3.7 | 4 | 0 | 0.934 | vbn 1.6, VSS 0.8, VDD 0.4, pdb 0.3 |
 
-The folding nodes carry 38.3 fF (fa) and 42.4 fF (fb), under the layout budget of 60 fF (rowgm architecture, Layout), against 30.9 and 34.0 fF in the first cut, whose pair had 132 fingers of 2 x 0.35 um. The inputs couple 0.35 fF to fa and 4.58 fF to fb (INP), and 4.65 fF to fa and 0.20 fF to fb (INN), under the budget of 5 fF; each is the device's own gate beside its drains, about 0.05 fF a finger at L = 0.75 um (Amplifier sizing, Status). fa and fb couple 0.66 fF to each other. The mirror's node oa carries 96.3 fF, 74.8 fF of it to VDD, its rails and stripes over the mirror's n-well in six rows of 2 x 1.5 um fingers (33.0 fF in the first cut's two rows), and vbn 210.2 fF, most of it to VSS under the sinks' 16 rows of 2 x 4 um fingers. The first cut's figures, against the one-column layout's, are in the table committed at 036d433.
+The folding nodes carry 38.8 fF (fa) and 42.9 fF (fb), under the layout budget of 60 fF (rowgm architecture, Layout), against 30.9 and 34.0 fF in the first cut, whose pair had 132 fingers of 2 x 0.35 um. The inputs couple 0.35 fF to fa and 4.58 fF to fb (INP), and 4.65 fF to fa and 0.20 fF to fb (INN), under the budget of 5 fF; each is the device's own gate beside its drains, about 0.05 fF a finger at L = 0.75 um (Amplifier sizing, Status). The mirror's node oa carries 58.9 fF, 44.0 fF of it to VDD, its rails and stripes over the mirror's n-well in four rows of 2 x 2 um fingers (96.3 fF with the six rows of d6591e2, 33.0 fF with the first cut's two rows), and vbn 219.1 fF, most of it to VSS under the sinks' 16 rows of 2 x 4 um fingers. The first cut's figures, against the one-column layout's, are in the table committed at 036d433.
 
 ### Check
 
 After the sign-off, the test command runs `rowgm wiring check`, which reads the fresh extracted netlist and the committed table and prints one table of every net's total and every coupling that either side lists, with both figures, the difference and its bound, and then names the largest difference. Each total and each listed coupling must be within 5 % of the committed figure or 2 fF, whichever is larger. A net or a listed coupling that is on one side only fails, and so does a coupling that the table lists and the netlist has not at all. The fresh figure of a coupling is taken from the whole netlist, so a coupling that is listed in the table but has left the netlist's four largest is still compared. A missing or garbled table or netlist stops the check with the file and the line or key. The check exits 1 on a figure that fails, until `make wiring` writes the table afresh from the new layout's extraction.
 
-The same command then holds the fresh netlist to the layout budget: the wiring of fa and of fb must each be under 60 fF, and each input's coupling to each folding node under 5 fF. It prints the six figures with their limits and names the one closest to its limit, and exits 1 when one is at or over its limit, so a layout that misses the budget fails even with a table written afresh. On the tree of d6591e2 the closest is the coupling from INN to fa, 4.65 fF against 5 (93 %), and on that of 036d433 it was INP to fb, 4.54 fF (91 %).
+The same command then holds the fresh netlist to the layout budget: the wiring of fa and of fb must each be under 60 fF, and each input's coupling to each folding node under 5 fF. It prints the six figures with their limits and names the one closest to its limit, and exits 1 when one is at or over its limit, so a layout that misses the budget fails even with a table written afresh. On the tree of bda04e3 the closest is the coupling from INN to fa, 4.65 fF against 5 (93 %), and on that of 036d433 it was INP to fb, 4.54 fF (91 %).
 
 `signoff extract signoff/ota.toml` run again on the tree of c31ca1c, with rowgm/layout and designs/ota/point.toml as at 0f7b208, wrote the netlist of the sign-off byte for byte, and `rowgm wiring check` on the full sign-off of the tree of ea5abc3 passed every figure, the largest difference being 0.00 fF. On the trees of 54e0030 and 036d433 it passed again with a largest difference of 0.00 fF.

@@ -1,6 +1,6 @@
 # Amplifier sizing
 
-`rowgm size` sizes the folded-cascode amplifier of rowgm/circuit.py from the gm/ID tables, the passives table and the integrator's study, and writes build/views/ota/point.toml and predictions.toml. `make accept` copies both into designs/ota/sized/, where the sign-off's rebuilt check holds them equal to a fresh run, and makes the sized point the signed-off one, designs/ota/point.toml, from which the views and the integrator are drawn. The sized point has been signed off since d6591e2: it meets every binding row that has a bench, after extraction, within the layout budget (see Status). The hand-sized first cut is kept in designs/ota/first-cut/.
+`rowgm size` sizes the folded-cascode amplifier of rowgm/circuit.py from the gm/ID tables, the passives table and the integrator's study, and writes build/views/ota/point.toml and predictions.toml. `make accept` copies both into designs/ota/sized/, where the sign-off's rebuilt check holds them equal to a fresh run, and makes the sized point the signed-off one, designs/ota/point.toml, from which the views and the integrator are drawn. The sized point has been signed off since d6591e2, and since bda04e3 it is the point drawn with the matched roles' gm/ID ranges: it meets every binding row that has a bench, after extraction, within the layout budget (see Status). The hand-sized first cut is kept in designs/ota/first-cut/.
 
 ## Model
 
@@ -24,7 +24,7 @@ The resistor is taken both at the model card's value, which the design must meet
 | step | sets | from |
 |---|---|---|
 | load | Cs, CI, Cp and the applied load | the integrator's study at the pass's VICM, with the amplifier's input from the previous pass (the request's 0.57 pF in the first) |
-| offset | pair fingers, the sinks' and the mirror's lengths | the request's shares of a 1.5 mV sigma at tt, the shortest length of each role that meets its share; the pair's fingers rounded up and the sinks' and the mirror's to the nearest multiple of four, which the common-centroid blocks need |
+| offset | pair fingers, the sinks' and the mirror's gm/ID and lengths | the request's shares of a 1.5 mV sigma at tt: at each gm/ID of the role's range the shortest length that meets its share, and of those that leave the pair's devices 20 mV of headroom at ss_cold, the one with the least capacitance on the role's node (fb for the sinks, oa for the mirror), the lower gm/ID on a tie; the pair's fingers rounded up and the sinks' and the mirror's to the nearest multiple of four, which the common-centroid blocks need |
 | standoff lengths | longer roles | while the standoff devices' leakage exceeds the power-down row less the current margin (0.97 uA), the role of the leakiest device that has a longer length in the request takes it; a fixed device or a diode keeps its length and stops the sizing if it alone breaks the row |
 | bias diodes | the lengths of mcnd and mcpd | the most headroom of the devices that they bias at every corner of the specification, a length without any bias at a corner passed over; at hot ff m6a runs in triode at every length of mcpd, so that corner would pull vcp up until m5a starves at ss_cold |
 | sinks over tail | the sinks' fingers | each sink at least 1.02 times the tail at every signed corner |
@@ -36,71 +36,71 @@ The resistor is taken both at the model card's value, which the design must meet
 
 The integrator's study and the sizing run in turn until Cp moves by less than 2 % and VICM stays, at most five passes. When no tail current holds the phase margin at the slew target, the target is lowered in steps and the report says that the slew row is not held.
 
-The search is decomposed. Each role's gm/ID is a constant of the request, each length is taken by its role's own rows (offset share, leakage, headroom, gain), and only the designs of the tail scan are judged on the full model at every corner: at most 17 tail currents (10 to 40 uA in 2 uA steps and the one below the first that holds) at each of at most six slew targets, so no more than 102 designs a pass and 510 in five passes. Every loop inside a design has a count. The request's gm/ID ranges, which the architecture's sizing step 7 asks for, are not searched yet (open under rowgm:sizing:size).
+The search is decomposed. The matched roles' gm/ID and length are taken from their ranges by their own rows (offset share, headroom and the capacitance on their node, as in the table), each other length by its role's own rows (leakage, headroom, gain), and only the designs of the tail scan are judged on the full model at every corner: at most 17 tail currents (10 to 40 uA in 2 uA steps and the one below the first that holds) at each of at most six slew targets, so no more than 102 designs a pass and 510 in five passes. A tail range that would ask for more than 120 designs a pass stops the sizing (MOST_CANDIDATES). Every loop inside a design has a count. The request gives the sinks' role gm/ID 12, 14 and 16 and the mirror's 10, 12 and 14; the other roles give one value each, and the sizing refuses a range for them, because their own rows (the folding pole, the second stage's pole, headroom) are not yet a search of their own (open under rowgm:sizing:size).
 
 The request draws every device at `width` (2 um) and the pair at `pair_width` (4 um), each one of the widths with tables. At 0.75 um each pair finger couples its gate to its own folding node by about 0.05 fF whatever its width (8.36 fF from 160 fingers at 2 um and 4.58 fF from 80 at 4 um, `signoff run signoff/ota.toml --only drc,lvs,pex` and `rowgm wiring write` on copies of 40940fc with the points that `rowgm size` drew at pair_width 2 and 4, against 17.9 fF from 319 at 1 um on the tree of 036d433), so the pair takes 4 um fingers to keep that coupling under the layout budget of 5 fF.
 
 ## Power-down leakage
 
-The sized point's standoff devices leak 0.441 uA at ff_hot by the model (predictions.toml, leakage section), msw 223.5 nA, m5b 143.8 nA and minvp 55.9 nA of it; the nfets leak under 1 nA each. The sign-off reads at most 0.408 uA, at ff, 85 C, 1.26 V, so the model is 8 % above it (`signoff run signoff/ota.toml` on the tree of d6591e2). The schematic of the previous sized point, on 1 um fingers, drew 0.341 uA at ff, 85 C, 1.26 V in the op bench, and the model gave 0.366 uA, 7 % above it (`signoff sim signoff/ota.toml op --schematic` with the views of the sized point of 1ef1290; 0.325 uA at 1.14 V). tests/test_sizing.py holds each device's term to the tables' current at VGS = 0, a pfet finger at L = 2 um to 0.93 nA at 1 um and 1.41 nA at 2 um, a mirror with one finger more than its share of the row failing and one finger fewer holding, and the lengthening order with unequal leakages.
+The sized point's standoff devices leak 0.337 uA at ff_hot by the model (predictions.toml, leakage section), msw 223.5 nA, minvp 55.9 nA and m5b 39.6 nA of it; the nfets leak under 1 nA each. The sign-off reads at most 0.304 uA, at ff, 85 C, 1.26 V, so the model is 11 % above it (`signoff run signoff/ota.toml` on the tree of bda04e3); for the point of d6591e2, whose mirror had 64 fingers of 2 x 1.5 um, it gave 0.441 uA against 0.408. The schematic of the previous sized point, on 1 um fingers, drew 0.341 uA at ff, 85 C, 1.26 V in the op bench, and the model gave 0.366 uA, 7 % above it (`signoff sim signoff/ota.toml op --schematic` with the views of the sized point of 1ef1290; 0.325 uA at 1.14 V). tests/test_sizing.py holds each device's term to the tables' current at VGS = 0, a pfet finger at L = 2 um to 0.93 nA at 1 um and 1.41 nA at 2 um, a mirror with one finger more than its share of the row failing and one finger fewer holding, and the lengthening order with unequal leakages.
 
 ## Second pass
 
 `rowgm differences` (`make differences`, outside CI) reads a point's extracted ac figures from a values file of the sign-off, models the same point at every corner of the sizing with ngspice's resistor, and writes designs/ota/differences.toml: at each corner the extracted gain and phase margin less the model's and the extracted unity-gain frequency over the model's. Each corner is read at the values file's point of the same process, temperature and supply (ff_hot at "ff temp=85 vdd=1.26", ff_1.14v at "ff temp=-40 vdd=1.14" and so on). The table counts its passes and records a digest of the point's sizes: a pass past the request's `second_passes` (3) is refused, and so is a pass whose point has not moved since the last one, which ends the passes. When the request names the table with a `differences` key, `rowgm size` adds the differences to every figure of the model before it judges a row, and writes the model's own gain, unity-gain frequency and phase margin beside the carried ones in predictions.toml, with the differences under `carried`. A table that is missing, garbled or short of a corner stops the sizing.
 
-The committed table is the second pass, of the signed-off point (`rowgm differences`, that is `make differences`, on the tree of cc9fbd4 after the sign-off of d6591e2, the first pass being the previous table): the extraction lies 0.21 to 0.49 dB above the model in gain, 0.967 to 1.017 times its unity-gain frequency, and from 4.52 degrees below (ff_hot) to 4.33 degrees above (ss_cold) its phase margin. Carried into the sizing on a copy whose request names the table, those differences left no tail current that held 65 degrees at hot ff at 9.9 V/us, so the sizing lowered its slew target to 8.8 V/us, with Cc at 25.695 um, and its point would miss the slew row (`rowgm size` on a copy of cc9fbd4). The request therefore does not name the table, and the signed-off point keeps 64.08 degrees at ff, 85 C, 1.14 V after extraction, 4 degrees over the row rather than the request's 5. The first pass was of the sized point of 036d433 on 1 um fingers, whose extraction lay 1.2 to 11.0 degrees below the model's phase margin; carried into the sizing of 1 um fingers it left no design within the quiescent current row (152.2 uA at tt at 17 uA of tail, `rowgm size` on the tree of 1ef1290 with the table named).
+The committed table is the third pass, of the signed-off point of bda04e3 (`rowgm differences` on the tree of bda04e3 after its sign-off, the second pass being the previous table): the extraction lies 0.11 to 0.54 dB above the model in gain, 0.979 to 1.032 times its unity-gain frequency, and from 4.49 degrees below (ff_hot) to 3.51 degrees above (ss_cold) its phase margin. Carried into the sizing on a copy whose request names the table, those differences left no tail current that held 65 degrees at hot ff at 9.9 V/us, so the sizing lowered its slew target to 8.8 V/us, with Cc at 26.65 um and a tail of 27 uA at VICM 0.40 V, and its point would miss the slew row (`rowgm size` on a copy of bda04e3). The request therefore does not name the table, and the signed-off point keeps 64.42 degrees at ff, 85 C, 1.14 V after extraction, 4.4 degrees over the row rather than the request's 5. The second pass, of the point of d6591e2, had put the extraction 4.52 degrees under the model at ff_hot and, carried, had lowered the target to 8.8 V/us in the same way (`rowgm size` on a copy of cc9fbd4). The first pass was of the sized point of 036d433 on 1 um fingers, whose extraction lay 1.2 to 11.0 degrees below the model's phase margin; carried into the sizing of 1 um fingers it left no design within the quiescent current row (152.2 uA at tt at 17 uA of tail, `rowgm size` on the tree of 1ef1290 with the table named). The three passes are the request's count, so a fourth is refused.
 
 ## A request with other rows
 
-The search was run on copies of cc9fbd4 whose limits raise the unity-gain frequency row (and its over_ranges row in signoff/ota.toml) from 10 MHz. At 15 MHz, a target of 19.5 MHz with the request's margin, the sizing drew the signed-off point again, because the slew target already asks for 22.3 MHz; on its schematic (`signoff sim signoff/ota.toml ac --schematic` on that copy) the least unity-gain frequency is 25.35 MHz at ss against 23.79 predicted with ngspice's resistor, 6.2 % under, as at every corner, since the model carries the layout's wiring and the schematic does not, and the gain lies within 0.5 dB. At 20 MHz, a target of 26 MHz, the sizing stopped: no tail current up to 40 uA crossed 26 MHz at every corner (ss read 17.06 MHz at 40 uA with the model card's resistor). The procedure takes the largest Cc that slews at the target and so holds fu at the slew ratio of S3; it does not lower Cc for a unity-gain row above that ratio, which the architecture's sizing step 4 asks for (gm1 = 2 pi fu Cc). That is open under rowgm:sizing:size.
+The search was run on copies of cc9fbd4 whose limits raise the unity-gain frequency row (and its over_ranges row in signoff/ota.toml) from 10 MHz. At 15 MHz, a target of 19.5 MHz with the request's margin, the sizing drew the point of d6591e2, then signed off, again, because the slew target already asks for 22.3 MHz; on its schematic (`signoff sim signoff/ota.toml ac --schematic` on that copy) the least unity-gain frequency is 25.35 MHz at ss against 23.79 predicted with ngspice's resistor, 6.2 % under, as at every corner, since the model carries the layout's wiring and the schematic does not, and the gain lies within 0.5 dB. At 20 MHz, a target of 26 MHz, the sizing stopped: no tail current up to 40 uA crossed 26 MHz at every corner (ss read 17.06 MHz at 40 uA with the model card's resistor). The procedure takes the largest Cc that slews at the target and so holds fu at the slew ratio of S3; it does not lower Cc for a unity-gain row above that ratio, which the architecture's sizing step 4 asks for (gm1 = 2 pi fu Cc). That is open under rowgm:sizing:size.
 
 ## The sized point
 
-The figures of this section are from `rowgm size --request designs/ota.toml` on the tree of d6591e2; the point equals designs/ota/sized/point.toml and designs/ota/point.toml. No tail current from 10 to 40 uA held 65 degrees at every corner at the slew row's target of 11 V/us, so the sizing kept the amplifier stable first and lowered the target to 9.9 V/us. It took a tail of 25 uA at VICM 0.40 V in both passes and settled in two. The pair has 80 fingers of 4 x 0.75 um a side and every other device 2 um fingers: the sinks 44 at L = 4 um, the mirror 64 at L = 1.5 um, m8 91 and m7 15, mtail 30, the cascodes 9 (nfet, L = 0.5 um) and 11 (pfet, L = 0.35 um), and mref 8 at L = 4 um with mcnd at 8 um. Cc is 23.89 um square and Rz 3.84 um. The load from the study at ss is Cs 0.833 pF, CI 1.656 pF and Cp 0.717 pF, of which the amplifier's input is 0.581 pF.
+The figures of this section are from `rowgm size --request designs/ota.toml` on the tree of bda04e3; the point equals designs/ota/sized/point.toml and designs/ota/point.toml. No tail current from 10 to 40 uA held 65 degrees at every corner at the slew row's target of 11 V/us, so the sizing kept the amplifier stable first and lowered the target to 9.9 V/us. Its first pass took a tail of 27 uA at VICM 0.40 V, and the second and third 26 uA at 0.35 V, where it settled. The pair has 80 fingers of 4 x 0.75 um a side and every other device 2 um fingers. Of the ranges the mirror took gm/ID 10, 28 fingers at L = 2 um a side, and the sinks gm/ID 16, 48 fingers at L = 4 um. m8 has 77 fingers and m7 13, mtail 31, the cascodes 10 (nfet, L = 0.5 um) and 12 (pfet, L = 0.35 um), mref 8 at L = 4 um with mcnd at 8 um and mcpd at 3 um. Cc is 25.095 um square and Rz 3.8 um. The load from the study at ss is Cs 0.778 pF, CI 1.545 pF and Cp 0.676 pF, of which the amplifier's input is 0.584 pF.
 
-The point and the wiring table were brought to agree by passes outside CI: each point was drawn, extracted and written into a table with `rowgm wiring write`, and the sizing was run again on that table. With the table of the first cut (036d433) the sizing drew m8 at 84 and m7 at 14 fingers; on that point's table m8 92 and m7 15; on the next one m8 91; and on the table of that last point, which is the committed one, the sizing drew the same point again (`rowgm size` on copies of the tree of d6591e2 with each table in turn). The point of 199344b, with the pair on 2 um fingers, had 160 pair fingers a side and the same tail; the point of 1ef1290, on 1 um fingers, a tail of 15 uA at VICM 0.35 V and 319 pair fingers of 1 x 0.75 um; the point of 036d433, before the leakage and the couplings were modelled, a tail of 14 uA.
+The point and the wiring table were brought to agree by passes outside CI: each point was drawn, extracted and written into a table with `rowgm wiring write`, and the sizing was run again on that table. With the table of d6591e2 the sizing drew m8 at 78 fingers and Rz at 3.795 um; on that point's table m8 77 and Rz 3.8 um; and on the table of that point, the committed one, the same point again (`rowgm size` on copies of the tree of e40d2b8 with the ranges and each table in turn). The point of d6591e2, with the mirror at gm/ID 14, had 64 mirror fingers of 2 x 1.5 um a side, 44 sink fingers, a tail of 25 uA at VICM 0.40 V, m8 91 and m7 15. It had been reached the same way from the first cut's table (m8 84, 92 and 91 in turn). The point of 199344b, with the pair on 2 um fingers, had 160 pair fingers a side; the point of 1ef1290, on 1 um fingers, a tail of 15 uA and 319 pair fingers of 1 x 0.75 um; the point of 036d433, before the leakage and the couplings were modelled, a tail of 14 uA.
 
 | VICM (V) | tail headroom at ss_cold (V) | top-plate fingers | switch charge (fC) | beta | meets |
 |---|---|---|---|---|---|
-| 0.35 | 0.124 | 21 | 2.60 | 0.500 | no |
-| 0.40 | 0.078 | 30 | 8.67 | 0.500 | yes |
-| 0.45 | 0.034 | 120 | 25.69 | 0.500 | no |
-| 0.50 | -0.007 | none | | | no |
+| 0.35 | 0.123 | 21 | 2.60 | 0.500 | yes |
+| 0.40 | 0.077 | 30 | 8.67 | 0.500 | no |
+| 0.45 | 0.032 | 120 | 25.69 | 0.500 | no |
+| 0.50 | -0.008 | none | | | no |
 | 0.55 | no bias | none | | | no |
 
-At 0.35 V the design of the last pass holds 64.86 degrees at ff_hot_1.14v by the model against the 65 that the request's margin asks for, at 0.45 V its slew figure at ss_cold falls to 9.09 V/us against the target of 9.9, at 0.50 V no top-plate switch of 500 fingers or fewer is within 5 % of R1, and at 0.55 V the model finds no bias at ss_cold, where the pair runs out of headroom (the reasons of the sizing's sweep, printed from its result by a script that is not committed, on the tree of d6591e2).
+At 0.40 V the design of the last pass, drawn at 0.35 V, reads 9.43 V/us at ss_cold by the model against the target of 9.9, and at 0.45 V 8.67 V/us, because the tail loses headroom; at 0.50 V no top-plate switch of 500 fingers or fewer is within 5 % of R1, and at 0.55 V the model finds no bias at ss_cold (the reasons of the sizing's sweep, printed from its result by a script that is not committed, on the tree of bda04e3).
 
 ## Slew, unity-gain frequency and current
 
-Slew and unity-gain frequency are one ratio through the pair's gm/ID (S3). At ss_cold the pair runs at gm/ID 20.23 and 71 % of the tail reaches Cc, so the lowered target of 9.9 V/us needs 22.3 MHz, above the row's 13 MHz with margin. The model crosses at 27.9 MHz there with the model card's resistor. More tail current only scales Cc, so the ratio stays; what the full target lacks is phase margin at hot ff, where the second stage's pole falls with gm7. With the model's hot-ff bias mended, holding 65 degrees at ff_hot at 11 V/us took 350 m8 fingers and a quiescent current of 220.9 uA at tt in a trial of the sizing's design steps at a tail of 28 uA with the mirror at gm/ID 12 (Search.design on a copy of the request, with the model of b722f85), against the row's 150 uA. The sized point draws 142.1 uA at ff and 141.0 uA at tt by the model, and 154.7 uA at ff_hot, a corner that the quiescent current row does not hold; the sign-off reads 141.99 uA at ff.
+Slew and unity-gain frequency are one ratio through the pair's gm/ID (S3). At ss_cold the pair runs at gm/ID 20.07 and 73 % of the tail reaches Cc, so the lowered target of 9.9 V/us needs 21.8 MHz, above the row's 13 MHz with margin. The model crosses at 28.5 MHz there with the model card's resistor. More tail current only scales Cc, so the ratio stays; what the full target lacks is phase margin at hot ff, where the second stage's pole falls with gm7. With the model's hot-ff bias mended, holding 65 degrees at ff_hot at 11 V/us took 350 m8 fingers and a quiescent current of 220.9 uA at tt in a trial of the sizing's design steps at a tail of 28 uA with the mirror at gm/ID 12 (Search.design on a copy of the request, with the model of b722f85), against the row's 150 uA. The sized point draws 134.8 uA at ff and 134.0 uA at tt by the model, and 146.5 uA at ff_hot, a corner that the quiescent current row does not hold; the sign-off reads 134.74 uA at ff.
 
 ## Offset budget at tt
 
-| term | devices | area a side (um2) | at the input (mV) |
-|---|---|---|---|
-| pair | m1, m2, 80 x 4/0.75 | 240.0 | 0.882 |
-| sinks | m3a, m3b, 44 x 2/4 | 352.0 | 0.745 |
-| mirror | m5a, m5b, 64 x 2/1.5 | 192.0 | 0.857 |
-| total | | | 1.438 |
+| term | devices | gm/ID | area a side (um2) | at the input (mV) |
+|---|---|---|---|---|
+| pair | m1, m2, 80 x 4/0.75 | 17.8 | 240.0 | 0.882 |
+| sinks | m3a, m3b, 48 x 2/4 | 16 | 384.0 | 0.747 |
+| mirror | m5a, m5b, 28 x 2/2 | 10 | 112.0 | 0.840 |
+| total | | | | 1.429 |
 
-The terms are the predictions' at tt (designs/ota/sized/predictions.toml of d6591e2). One device's sigma is the threshold slope (10.572 mV um for the pfet and 5.297 for the nfet, the same at 1 and 2 um to five digits) times the share of a threshold step that reaches VGS at the device's gm/ID, over the square root of the area; a pair enters as sqrt(2) times one device, and the sinks and the mirror through their gm over gm1. tests/test_sizing.py holds the three terms against this formula. The 40 samples of the sign-off read a standard deviation of 1.62 mV, all within 5 mV (`signoff run signoff/ota.toml` on the tree of d6591e2), against 1.438 mV predicted; `rowgm second-look` holds the two within a factor of 1.4. The point of 036d433 on 1 um fingers had terms of 0.887, 0.616 and 0.831 mV (1.363 mV).
+The terms are the predictions' at tt (designs/ota/sized/predictions.toml of bda04e3); the gm/ID of the sinks and the mirror are their roles' choices and the pair's its own at the bias. One device's sigma is the threshold slope (10.572 mV um for the pfet and 5.297 for the nfet, the same at 1 and 2 um to five digits) times the share of a threshold step that reaches VGS at the device's gm/ID, over the square root of the area; a pair enters as sqrt(2) times one device, and the sinks and the mirror through their gm over gm1. tests/test_sizing.py holds the three terms against this formula. At gm/ID 10 the mirror meets its share with 112 um2 a side, against 192 um2 at gm/ID 14 in the point of d6591e2, and oa carries 58.9 fF of wiring against 96.3 fF. The 40 samples of the sign-off read a standard deviation of 1.65 mV, all within 5 mV (`signoff run signoff/ota.toml` on the tree of bda04e3), against 1.429 mV predicted; `rowgm second-look` holds the two within a factor of 1.4. The point of d6591e2 had terms of 0.882, 0.745 and 0.857 mV (1.438 mV) and read 1.62 mV.
 
 ## Predictions against the extraction
 
 | corner | gain predicted (dB) | extracted | difference | unity-gain frequency predicted (MHz) | extracted | difference % | phase margin predicted (deg) | extracted | schematic |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 81.46 | 81.79 | -0.33 | 27.44 | 27.31 | +0.5 | 75.71 | 74.86 | 77.82 |
-| ss | 78.07 | 78.42 | -0.35 | 23.79 | 23.62 | +0.7 | 79.98 | 78.42 | 81.47 |
-| ss_cold | 74.13 | 74.62 | -0.49 | 24.19 | 24.23 | -0.2 | 82.65 | 86.98 | 89.67 |
-| ff | 83.39 | 83.70 | -0.31 | 31.67 | 31.54 | +0.4 | 69.85 | 70.37 | 73.13 |
+| tt | 83.21 | 83.46 | -0.25 | 26.75 | 26.93 | -0.7 | 76.51 | 75.28 | 77.83 |
+| ss | 79.45 | 79.71 | -0.26 | 23.53 | 23.68 | -0.6 | 80.74 | 79.03 | 81.74 |
+| ss_cold | 76.38 | 76.92 | -0.54 | 24.34 | 24.64 | -1.2 | 82.94 | 86.45 | 88.73 |
+| ff | 85.12 | 85.36 | -0.25 | 30.41 | 30.51 | -0.3 | 70.82 | 70.56 | 72.83 |
 
-The predictions are those of designs/ota/sized/predictions.toml of d6591e2 with ngspice's resistor (the `corner` section), and the extracted and schematic figures those of `signoff run signoff/ota.toml` and `signoff sim signoff/ota.toml ac --schematic` on the tree of d6591e2. The largest differences are 0.49 dB of gain at ss_cold and 0.7 % of unity-gain frequency at ss, within the specification's 3 dB and 20 % and within the goal of 1 dB and 10 %. The model takes the committed table of this layout's own wiring, which is why it lands near the extraction rather than the schematic. For the point of 199344b, whose model took the first cut's table, the differences were 0.51 dB and 3.1 % and the phase margin was predicted up to 5.3 degrees high. No differences of a second pass were carried.
+The predictions are those of designs/ota/sized/predictions.toml of bda04e3 with ngspice's resistor (the `corner` section), and the extracted and schematic figures those of `signoff run signoff/ota.toml` and `signoff sim signoff/ota.toml ac --schematic` on the tree of bda04e3. The largest differences are 0.54 dB of gain and 1.2 % of unity-gain frequency, both at ss_cold, within the specification's 3 dB and 20 % and within the goal of 1 dB and 10 % (0.49 dB and 0.7 % for the point of d6591e2). The model takes the committed table of this layout's own wiring, which is why it lands near the extraction rather than the schematic. For the point of 199344b, whose model took the first cut's table, the differences were 0.51 dB and 3.1 % and the phase margin was predicted up to 5.3 degrees high. No differences of a second pass were carried.
 
 ## Status
 
-The sized point is the signed-off point. `signoff run signoff/ota.toml` on the tree of d6591e2 passes drc, lvs, pex, the lock and the rebuilt check, and every row of the specification that has a bench: slew 10.11 V/us at ss_cold (12.08, 13.61 and 17.71 V/us at ss, tt and ff), all 40 offset samples within 5 mV (standard deviation 1.62 mV, worst -3.95 mV), the least phase margin 64.08 degrees at ff, 85 C, 1.14 V, the least gain 74.62 dB and unity-gain frequency 23.62 MHz, at most 141.99 uA, and in power-down at most 0.408 uA. The spec stays open on the wake row, whose bench is not built, and the bounding box of 16204 um2 misses the 5000 um2 stretch row. The layout budget holds: the extraction takes 2.51 to 3.16 degrees of phase margin from the schematic, fa and fb carry 38.4 and 42.4 fF, and the inputs couple at most 4.65 fF into them (INN to fa), 93 % of the 5 fF limit (`rowgm gap`, `rowgm wiring check` and `rowgm arrangement` after that sign-off). With each res_xhigh_po body lengthened to the model card's resistance, `rowgm tempco` reads 10.09 V/us at ss_cold. The slew row holds by 1 %, against a target of 9.9 V/us that the sizing lowered from 11 because no tail current held the phase margin at hot ff at the full target (S3), so the margin that the request asks for is not there.
+The sized point is the signed-off point. `signoff run signoff/ota.toml` on the tree of bda04e3 passes drc, lvs, pex, the lock and the rebuilt check, and every row of the specification that has a bench: slew 10.27 V/us at ss_cold (13.63, 14.36 and 15.90 V/us at ss, tt and ff), all 40 offset samples within 5 mV (standard deviation 1.65 mV, worst +3.92 mV), the least phase margin 64.42 degrees at ff, 85 C, 1.14 V, the least gain 76.92 dB and unity-gain frequency 23.68 MHz, at most 134.74 uA, and in power-down at most 0.304 uA. The spec stays open on the wake row, whose bench is not built, and the bounding box of 15658 um2 misses the 5000 um2 stretch row. The layout budget holds: the extraction takes 2.09 to 2.77 degrees of phase margin from the schematic, fa and fb carry 38.8 and 42.9 fF, and the inputs couple at most 4.65 fF into them (INN to fa), 93 % of the 5 fF limit (`rowgm gap`, `rowgm wiring check` and `rowgm arrangement` after that sign-off). With each res_xhigh_po body lengthened to the model card's resistance, `rowgm tempco` reads 10.24 V/us at ss_cold. The slew row holds by 2.7 %, against a target of 9.9 V/us that the sizing lowered from 11 because no tail current held the phase margin at hot ff at the full target (S3), so the margin that the request asks for is not there. The point of d6591e2, with the mirror at gm/ID 14, had read 10.11 V/us, 64.08 degrees, 141.99 uA and 0.408 uA.
 
-Three layout changes made the point fit the budget, measured on copies of 199344b with the 2 um point drawn by the layout code of each step (`signoff run signoff/ota.toml --only drc,lvs,pex`, `rowgm wiring write` to a scratch table and `rowgm wiring check` against it, `signoff sim signoff/ota.toml ac` with and without --schematic and `rowgm gap`):
+Three layout changes and the ranges made the point fit the budget, measured on copies of 199344b with the 2 um point drawn by the layout code of each step (`signoff run signoff/ota.toml --only drc,lvs,pex`, `rowgm wiring write` to a scratch table and `rowgm wiring check` against it, `signoff sim signoff/ota.toml ac` with and without --schematic and `rowgm gap`):
 
 | step | change | largest loss of phase margin (deg) | fa / fb wiring (fF) | largest input to folding node (fF) |
 |---|---|---|---|---|
@@ -108,6 +108,7 @@ Three layout changes made the point fit the budget, measured on copies of 199344
 | 1 | the stacked sinks split into quads of whole fours, so that no dummy sits on fa or fb | 3.32 | 44.1 / 48.0 | 8.36 |
 | 2 | the pair at 4 um, 80 fingers a side, sized again | 3.14 | 38.4 / 42.4 | 4.65 (INN to fa) |
 | 3 | the wiring table of the drawn point, sized again until the point stayed (d6591e2) | 3.16 | 38.4 / 42.4 | 4.65 |
+| 4 | the sinks' and the mirror's gm/ID ranges, the mirror at gm/ID 10, sized again until the point stayed (bda04e3) | 2.77 | 38.8 / 42.9 | 4.65 |
 
 At step 0 the 44 sink fingers a side filled two quads of 22, whose rows of odd count ended on a drain with a dummy there, so each folding node carried four nfet dummies of 2 x 4 um, whose gates loaded it. ngspice runs of the ac bench at tt, 85 C, 1.26 V on edited copies of step 0's extracted netlist read 68.63 degrees as extracted, 69.83 with every wiring capacitance removed, 71.25 with the drain and source areas removed, 72.66 with both, and 74.25, the schematic's figure, with the dummies removed as well. The coupling of an input into its own device's drain grows with that device's fingers, about 0.05 fF a finger at L = 0.75 um whatever the finger's width. Of 8.05 fF in a trial with a free slot before the gate rails (not kept), the gates' poly gave 4.0 fF and the poly end caps on the drain side 1.3 fF, and the gate's li and metal 2.8 fF (Magic, run with the sign-off's extraction script on copies of the flat layout with the pair's poly cut into pieces, each piece's coupling to fb read from the netlist). Neither a second free slot before the drain rail (7.37 fF), wider drain columns (8.47 fF) nor rows twice as long (8.36 fF) brought it under 5 fF, and halving the fingers by doubling their width did.
 
@@ -119,8 +120,8 @@ Earlier attempts, on 1 um fingers and the first cut's layout, none of them kept:
 - Source degeneration. An ideal resistor in each input's source, in edited copies of the extracted netlists of the first item's point, raised the margin at ff, 85 C, 1.14 V from 57.0 to 60.8 and 64.6 degrees with 1.5 and 3 kOhm, but the falling edge at ss_cold fell from 10.24 to 9.83 and 9.08 V/us, because on that edge the whole tail runs through one resistor and mtail, with 0.105 V of headroom at ss_cold, loses its current. Degeneration also refers the sinks' and the mirror's offset through a lower Gm, so their areas would grow by (1 + gm1 Rs) squared.
 - The margin. Raising the request's margin_deg from 5 to 8 or 10 degrees, to cover the model's optimism at hot ff, on copies of b722f85: no slew target down to 7.7 V/us then holds within the quiescent current row; the least tail current that holds the other rows, 19 uA, draws 156.3 and 159.4 uA at tt by the model, against the 145.5 uA that the request's current margin allows.
 
-What is left: margin on the slew row and on the phase margin at hot ff together, which the second pass shows the sizing cannot give at 9.9 V/us and which needs a slew-boost path or a second stage whose current is not bound by the quiescent current row at hot ff (S3); Cc set from a unity-gain row above the slew ratio; the gm/ID ranges of the architecture's sizing step 7, which the search does not cover yet; and the wake bench.
+What is left: margin on the slew row and on the phase margin at hot ff together, which the second pass shows the sizing cannot give at 9.9 V/us and which needs a slew-boost path or a second stage whose current is not bound by the quiescent current row at hot ff (S3); Cc set from a unity-gain row above the slew ratio; the gm/ID ranges of the roles that are not matched and the finger widths' ranges, which the search does not cover yet; and the wake bench.
 
 ## Benchmark
 
-`rowgm size` took 3 min 29 s of wall time on this machine (3 cores, `taskset -c 0-2`) on a copy of the tree of d6591e2, in two passes, and its point equals designs/ota/sized/point.toml; 3 min 21 s on 8 cores on the tree of 199344b, on 1 um fingers 5 min 34 s on the tree of 1ef1290 and 6 min 17 s on that of 036d433, 6 min 45 s on that of 54e0030 and 10 min 53 s on that of ea5abc3, and 8 min 31 s on the request of b722f85. In each pass the tail scan is repeated for every slew target that it tries. `bash .ci/run` on a clean clone, with an empty HOME, env -i and taskset on 2 cores, passed in 16 min 5 s at d12d3e0 and in 20 min 10 s at ea5abc3.
+`rowgm size` took 6 min 16 s of wall time on this machine (8 cores, beside a sign-off run) on a copy of the tree of e40d2b8 with the ranges and the committed table of bda04e3, in three passes, and its point equals designs/ota/sized/point.toml; with ranges of five values for the sinks (10 to 18) and the mirror (8 to 16) and no headroom bound on the choice it took 14 min 35 s on 4 cores and found no design, every tail current leaving a device under its headroom at every corner, which is why the choice is now bounded by the pair's headroom at ss_cold (a trial not kept). Without ranges it took 3 min 29 s on 3 cores for the point of d6591e2, 3 min 21 s on 8 cores on the tree of 199344b, on 1 um fingers 5 min 34 s on the tree of 1ef1290 and 6 min 17 s on that of 036d433, 6 min 45 s on that of 54e0030 and 10 min 53 s on that of ea5abc3, and 8 min 31 s on the request of b722f85. In each pass the tail scan is repeated for every slew target that it tries. `bash .ci/run` on a clean clone, with an empty HOME, env -i and taskset on 2 cores, passed in 13 min 34 s at d6591e2, 16 min 5 s at d12d3e0 and 20 min 10 s at ea5abc3.
