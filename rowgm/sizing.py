@@ -646,7 +646,7 @@ class Search(Sizer):
         target = self.share(term)
         devices = TERM_DEVICES[term]
         node = SEARCHED[role][1] if role in SEARCHED else None
-        found = []
+        found, starved = [], []
         for gm_id in self.settings.roles[role].gm_ids:
             for length in self.settings.roles[role].lengths:
                 trial = replace(choice, lengths={**choice.lengths, role: length},
@@ -660,10 +660,17 @@ class Search(Sizer):
                     try:
                         cold = self.bias(point, self.slow_cold)[1]
                     except amplifier.ModelError:
+                        starved.append(gm_id)
                         break
                     if min(cold.margins[name] for name in devices) >= self.settings.least_headroom:
                         found.append((small.node(node, circuit.DEVICES) if node else 0.0, gm_id, trial))
+                    else:
+                        starved.append(gm_id)
                     break
+        if not found and starved:
+            raise SizingError(f"amplifier.role.{role}.gm_id: at {', '.join(f'{value:g}' for value in starved)} the "
+                              f"{term} meet their share but leave {' or '.join(devices)} under "
+                              f"{self.settings.least_headroom:g} V of headroom at {self.slow_cold.name}")
         if not found:
             raise SizingError(f"amplifier.role.{role}: no gm/ID of {list(self.settings.roles[role].gm_ids)} and no "
                               f"length of {list(self.settings.roles[role].lengths)} brings the {term} within "

@@ -502,3 +502,14 @@ def test_a_range_of_one_value_takes_its_shortest_length(monkeypatch):
     monkeypatch.setattr(sizing.amplifier, "offset_terms", lambda small, point, sigma: {"mirror": small.term})
     found = _Matched(settings, table).term_length(_matched_choice(), "mirror", "mirror")
     assert (found.gm_ids["mirror"], found.lengths["mirror"]) == (14.0, 2.0)
+
+
+def test_a_range_whose_shares_all_starve_the_headroom_stops(monkeypatch):
+    settings = sizing.settings(tomllib.loads(changed("gm_id = [10.0, 12.0, 14.0]", "gm_id = [10.0]")))
+    table = {(10.0, length): (0.5, 0.0199, 1e-13) for length in settings.roles["mirror"].lengths}
+    monkeypatch.setattr(sizing.amplifier, "offset_terms", lambda small, point, sigma: {"mirror": small.term})
+    search = _Matched(settings, table)
+    search.slow_cold = type("Corner", (), {"name": "ss_cold"})()
+    with pytest.raises(SizingError, match="mirror.gm_id: at 10 the mirror meet their share but leave m5a or m5b "
+                                          "under 0.02 V of headroom at ss_cold"):
+        search.term_length(_matched_choice(), "mirror", "mirror")
