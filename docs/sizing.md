@@ -15,7 +15,7 @@ Every figure comes from table lookups at each corner's own transistor tables (tt
 | offset | three matched pairs, each sqrt(2) times one device's sigma from the passives table at its own gm/ID and width, the sinks and the mirror referred through their gm over gm1 |
 | power-down leakage | every device that stands off a supply path in power-down (rowgm/circuit.py marks them), its fingers times the drain current of one finger at VGS = 0 with the whole supply across it, from the tables of ff_hot (ff, 85 C, 1.26 V); two off devices in series leak less than either, so the sum bounds the row from above |
 
-The wiring comes from the table that the request's `wiring` key names (designs/ota/wiring.toml, read from the project's root), which gives each net's wiring capacitance over its finger terminals (Amplifier layout, Wiring table). The model takes it on fb, oa, ob and OUT, the nodes of the folding pole, the mirror pole and the two poles of the second stage, so a table that lacks one of them, or a missing or garbled table, stops `rowgm size` with the net or the file, and nothing is written. The couplings from each input to each folding node and from fa to fb are taken out of the nets' wiring a terminal and kept as terms of their own, each as a capacitance for every finger of one input device (the table's terminals on INP). fb takes its couplings to the inputs once, since the inputs are driven or at ac ground, and its coupling to fa twice, since the two folding nodes swing in opposite senses. A table that lacks one of these couplings stops `rowgm size`. The committed table, written by `make wiring` from the sign-off's extracted netlist on the tree of 036d433 (the hand-sized point drawn by signal flow), gives 0.159 fF a terminal on fb with every coupling in it, 0.135 fF without the 4.54 fF from INP, the 0.20 fF from INN and the 0.54 fF from fa, and 0.407 on oa, 0.376 on ob and 0.432 on OUT; the table of the one-column layout at ea5abc3 gave 0.540, 0.907, 0.799 and 1.167 fF, and one figure of 0.8 fF had served every net before that.
+The wiring comes from the table that the request's `wiring` key names (designs/ota/wiring.toml, read from the project's root), which gives each net's wiring capacitance over its finger terminals (Amplifier layout, Wiring table). The model takes it on fb, oa, ob and OUT, the nodes of the folding pole, the mirror pole and the two poles of the second stage, so a table that lacks one of them, or a missing or garbled table, stops `rowgm size` with the net or the file, and nothing is written. The couplings from each input to each folding node and from fa to fb are taken out of the nets' wiring a terminal and kept as terms of their own, each as a capacitance for every finger of one input device (the table's terminals on INP). fb takes its couplings to the inputs once, since the inputs are driven or at ac ground, and its coupling to fa twice, since the two folding nodes swing in opposite senses. A table that lacks one of these couplings stops `rowgm size`. The committed table, written from the extraction of the signed-off point's own layout (bda04e3; Amplifier layout, Wiring table), gives 0.309 fF a terminal on fb with every coupling in it, 0.270 fF without the 4.58 fF from INP, the 0.20 fF from INN and the 0.66 fF from fa, and 0.746 on oa, 0.541 on ob and 0.527 on OUT. The first cut's table at 036d433 gave 0.159 (0.135 without the couplings), 0.407, 0.376 and 0.432 fF, the table of the one-column layout at ea5abc3 0.540, 0.907, 0.799 and 1.167 fF, and one figure of 0.8 fF had served every net before that.
 
 The resistor is taken both at the model card's value, which the design must meet, and at ngspice's, which lacks the body's temperature coefficient; predictions.toml gives the second under `corner` and the first under `model`.
 
@@ -124,4 +124,4 @@ What is left: margin on the slew row and on the phase margin at hot ff together,
 
 ## Benchmark
 
-`rowgm size` took 6 min 16 s of wall time on this machine (8 cores, beside a sign-off run) on a copy of the tree of e40d2b8 with the ranges and the committed table of bda04e3, in three passes, and its point equals designs/ota/sized/point.toml; with ranges of five values for the sinks (10 to 18) and the mirror (8 to 16) and no headroom bound on the choice it took 14 min 35 s on 4 cores and found no design, every tail current leaving a device under its headroom at every corner, which is why the choice is now bounded by the pair's headroom at ss_cold (a trial not kept). Without ranges it took 3 min 29 s on 3 cores for the point of d6591e2, 3 min 21 s on 8 cores on the tree of 199344b, on 1 um fingers 5 min 34 s on the tree of 1ef1290 and 6 min 17 s on that of 036d433, 6 min 45 s on that of 54e0030 and 10 min 53 s on that of ea5abc3, and 8 min 31 s on the request of b722f85. In each pass the tail scan is repeated for every slew target that it tries. `bash .ci/run` on a clean clone, with an empty HOME, env -i and taskset on 2 cores, passed in 13 min 34 s at d6591e2, 16 min 5 s at d12d3e0 and 20 min 10 s at ea5abc3.
+`rowgm size` took 6 min 16 s of wall time on this machine (8 cores) on a copy of the tree of e40d2b8 with the ranges and the committed table of bda04e3, in three passes, and its point equals designs/ota/sized/point.toml; with ranges of five values for the sinks (10 to 18) and the mirror (8 to 16) and no headroom bound on the choice it took 14 min 35 s on 4 cores and found no design, every tail current leaving a device under its headroom at every corner, which is why the choice is now bounded by the pair's headroom at ss_cold (a trial not kept). Without ranges it took 4 min 1 s on 3 cores for the point of d6591e2, 3 min 21 s on 8 cores on the tree of 199344b, on 1 um fingers 5 min 34 s on the tree of 1ef1290 and 6 min 17 s on that of 036d433, 6 min 45 s on that of 54e0030 and 10 min 53 s on that of ea5abc3, and 8 min 31 s on the request of b722f85. In each pass the tail scan is repeated for every slew target that it tries. `bash .ci/run` on a clean clone, with an empty HOME, env -i and taskset on 2 cores, passed in 13 min 34 s at d6591e2, 16 min 5 s at d12d3e0 and 20 min 10 s at ea5abc3.
