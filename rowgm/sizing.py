@@ -107,6 +107,17 @@ def candidates(tail_ua):
     return (len(range(low, high + 1, 2)) + 1) * len(SLEW_STEPS)
 
 
+def folded_gm(small):
+    """gm1 less what the folding node's conductance keeps from the cascode."""
+    cascode = small["m4b"]["GM"] + small["m4b"]["GMB"]
+    return cascode / (cascode + small["m1"]["GDS"] + small["m3b"]["GDS"]) * small["m1"]["GM"]
+
+
+def single_pole_cc(small, frequency):
+    """Cc that puts the single-pole crossing, the folded gm1 over 2 pi Cc, at a frequency in Hz."""
+    return folded_gm(small) / (2 * math.pi * frequency)
+
+
 def least_loaded(found):
     """Of (capacitance, gm/ID, choice) candidates, the choice with the least capacitance, the lower gm/ID on a tie."""
     return min(found, key=lambda entry: (entry[0], entry[1]))[2]
@@ -740,17 +751,22 @@ class Search(Sizer):
                           f"{leaking[worst] * 1e6:.3g} uA of it, against {self.leakage_budget() * 1e6:.3g} uA")
 
     def compensation(self, choice):
-        """The largest Cc that still slews at the target at every corner, then Rz for the zero at the
-        request's ratio of the single-pole crossing at tt."""
+        """The largest Cc that still slews at the target at every corner and puts the single-pole crossing at the
+        unity-gain row with its margin at every corner of the ac rows, then Rz for the zero at the request's ratio
+        of the single-pole crossing at tt. The slew target alone would hold fu at the slew ratio (S3) however high
+        the row."""
         target = self.slew_target() * 1e6
+        row = self.limits["ugf"] * self.settings.ugf_margin * 1e6
         point = self.point(choice)
         sides = []
-        for corner in self.corners.corners:
+        for corner in self.corners.all():
             bias, small = self.bias(point, corner)
-            found = amplifier.slew(bias, small, self.model_corner(point, corner), 1e3)
-            falling = found["fall_drive_ua"] * 1e-6 / target - found["fall_extra_pf"] * 1e-12
-            rising = found["rise_drive_ua"] * 1e-6 / target
-            sides.append(_floor_side(self.corners, corner, min(falling, rising)))
+            if corner in self.corners.corners:
+                found = amplifier.slew(bias, small, self.model_corner(point, corner), 1e3)
+                falling = found["fall_drive_ua"] * 1e-6 / target - found["fall_extra_pf"] * 1e-12
+                rising = found["rise_drive_ua"] * 1e-6 / target
+                sides.append(_floor_side(self.corners, corner, min(falling, rising)))
+            sides.append(_floor_side(self.corners, corner, single_pole_cc(small, row)))
         side = min(sides)
         if side < 2.0:
             raise MarginError(f"the slew row: Cc would be under the kit's least side at "
@@ -763,9 +779,7 @@ class Search(Sizer):
         point = self.point(choice)
         _, small = self.bias(point, self.nominal)
         cc = self.corners.capacitance(self.nominal, choice.cc_side)
-        cascode = small["m4b"]["GM"] + small["m4b"]["GMB"]
-        share = cascode / (cascode + small["m1"]["GDS"] + small["m3b"]["GDS"])
-        crossing = share * small["m1"]["GM"] / (2 * math.pi * cc)
+        crossing = folded_gm(small) / (2 * math.pi * cc)
         resistance = 1 / small["m7"]["GM"] + 1 / (2 * math.pi * cc * self.settings.zero_ratio * crossing)
         length = self.corners.resistor_length(self.nominal, self.settings.resistor_width, resistance)
         return max(length, integrator.LEAST_RESISTOR)

@@ -513,3 +513,11 @@ def test_a_range_whose_shares_all_starve_the_headroom_stops(monkeypatch):
     with pytest.raises(SizingError, match="mirror.gm_id: at 10 the mirror meet their share but leave m5a or m5b "
                                           "under 0.02 V of headroom at ss_cold"):
         search.term_length(_matched_choice(), "mirror", "mirror")
+
+
+def test_single_pole_cc_by_hand():
+    small = {"m4b": {"GM": 1.0e-4, "GMB": 1.0e-5}, "m1": {"GM": 2.0e-4, "GDS": 1.0e-6}, "m3b": {"GDS": 2.0e-6}}
+    # 110 uS of cascode against 3 uS at the folding node keeps 97.35 % of gm1: 194.7 uS, 3.10 pF at 10 MHz
+    assert sizing.folded_gm(small) == pytest.approx(2.0e-4 * 110 / 113, rel=1e-12)
+    assert sizing.single_pole_cc(small, 10e6) == pytest.approx(3.0990e-12, rel=1e-4)
+    assert sizing.single_pole_cc(small, 20e6) == pytest.approx(sizing.single_pole_cc(small, 10e6) / 2, rel=1e-12)
