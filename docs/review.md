@@ -31,7 +31,7 @@ These findings were made by reading the plan after the tables and the integrator
 |---|---|---|---|
 | S1 | the ac and wake benches stay open loop and a follower with max(2 pF, CL), and only the slew bench holds Cs, CI and the rest of Cp | benches/slew.sp and benches/ac.sp read Cs, CI, the rest of Cp, the applied load and the slew bench's own load from the point's load section through the parameter view; the wake bench is open under ota:spec:wake_up | the hand point's slew bench holds Cs 0.511 pF, CI 1.012 pF, 0.197 pF at INN and 1.517 pF on OUT; ss_cold reads 8.86 V/us on the extracted netlist (`signoff sim signoff/ota.toml slew` at 57292f1); the sized point's slew bench holds Cs 0.778 pF, CI 1.545 pF, 0.092 pF at INN and 1.251 pF on OUT (designs/ota/point.toml at bda04e3) |
 | S2 | each matched pair enters the offset budget as sqrt(2) times its single device's sigma | amplifier.offset_terms and tests/test_sizing.py (hand calculation) | 1.40 mV for the sized point at tt (Amplifier sizing, Offset budget at tt); 1.429 mV for the signed-off sized point of bda04e3, against a standard deviation of 1.65 mV over its 40 samples (1.438 and 1.62 mV at d6591e2) |
-| S3 | slew and unity-gain frequency are one ratio through the pair's gm/ID | `rowgm size` sets Cc from the slew bench's model at every corner and reports the ratio at ss_cold (predictions.toml, ratio section) | 11 V/us needs 22.3 MHz at gm/ID 20.4 and eta 0.80; with the model's hot-ff bias mended no tail current holds 65 deg at ff_hot at that target, so the sizing keeps stability first at 8.25 V/us, and its point still read 59.36 deg at ff, 85 C, 1.14 V after extraction; a 3 kOhm source degeneration tried on an extracted netlist cost the falling edge 11 % through mtail's headroom (Amplifier sizing, Status); a slew-boost path is left; the sized point of bda04e3 takes 21.8 MHz at gm/ID 20.07 and eta 0.73 for its lowered target of 9.9 V/us and reads 10.27 V/us at ss_cold, so the slew row holds without the request's margin |
+| S3 | slew and unity-gain frequency are one ratio through the pair's gm/ID | `rowgm size` sets Cc from the slew bench's model at every corner and reports the ratio at ss_cold (predictions.toml, ratio section) | 11 V/us needs 22.3 MHz at gm/ID 20.4 and eta 0.80; with the model's hot-ff bias mended no tail current holds 65 deg at ff_hot at that target, so the sizing keeps stability first at 8.25 V/us, and its point still read 59.36 deg at ff, 85 C, 1.14 V after extraction; a 3 kOhm source degeneration tried on an extracted netlist cost the falling edge 11 % through mtail's headroom (Amplifier sizing, Status); a slew-boost path is left; the sized point of bda04e3 takes 21.8 MHz at gm/ID 20.07 and eta 0.73 for its lowered target of 9.9 V/us and reads 10.27 V/us at ss_cold, so the slew row holds without the request's margin; since fbebe03 Cc is also bounded by the unity-gain row with its margin, and requests with the row at 18 and 20 MHz stop on the quiescent current and phase margin rows (Amplifier sizing, A request with other rows) |
 | S4 | CI cleared by an nfet across it once PD falls, not preset at VDD/2 | open: rowgm:integrator:power_down_preset, whose reason states the plan's new way | not built yet |
 | S5 | the resistor's stand-in runs on every change | `rowgm tempco`, run by `make test` after the sign-off, reruns the ac and slew benches at every point of their rows on the extracted netlist and the branch transient at every corner, each res_xhigh_po body lengthened by the model card's factor; tests/test_tempco.py holds the factor against a hand calculation at -40 and 85 C and refuses a netlist with no resistor, a garbled one, a missing values file and a miss that is not listed | every ac row holds, with the least phase margin at 68.0 deg (ff, 85 C, 1.14 V) and the least unity-gain frequency at 17.7 MHz (ss, 85 C, 1.14 V); the branch residue at ss_cold is 1.019e-4 against the bound of 1e-4, listed as rowgm:tempco:branch_residue (`rowgm tempco` at 8148f6b); the slew figure moves by under 0.01 V/us and misses at ss_cold as in the sign-off, listed as rowgm:tempco:slew_rate (53f7b09) |
 

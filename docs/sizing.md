@@ -28,7 +28,7 @@ The resistor is taken both at the model card's value, which the design must meet
 | standoff lengths | longer roles | while the standoff devices' leakage exceeds the power-down row less the current margin (0.97 uA), the role of the leakiest device that has a longer length in the request takes it; a fixed device or a diode keeps its length and stops the sizing if it alone breaks the row |
 | bias diodes | the lengths of mcnd and mcpd | the most headroom of the devices that they bias at every corner of the specification, a length without any bias at a corner passed over; at hot ff m6a runs in triode at every length of mcpd, so that corner would pull vcp up until m5a starves at ss_cold |
 | sinks over tail | the sinks' fingers | each sink at least 1.02 times the tail at every signed corner |
-| compensation | Cc, then Rz | the largest Cc whose slew figure meets 11 V/us at every corner, Rz for the zero at the single-pole crossing at tt |
+| compensation | Cc, then Rz | the largest Cc whose slew figure meets the target at every corner and whose single-pole crossing reaches the unity-gain row with its margin at every corner of the ac rows, Rz for the zero at the single-pole crossing at tt |
 | second stage | m8 and m7 | the fewest m8 fingers that hold 65 degrees at every corner with both resistor values and the rising edge |
 | lengths | cascodes, then the driver | longer until the gain holds 66 dB at every corner, hot ff among them |
 | tail | the tail current | the least whole uA, scanned upwards, whose design meets every row with margin; the quiescent current is judged at it |
@@ -52,7 +52,7 @@ The committed table is the third pass, of the signed-off point of bda04e3 (`rowg
 
 ## A request with other rows
 
-The search was run on copies of cc9fbd4 whose limits raise the unity-gain frequency row (and its over_ranges row in signoff/ota.toml) from 10 MHz. At 15 MHz, a target of 19.5 MHz with the request's margin, the sizing drew the point of d6591e2, then signed off, again, because the slew target already asks for 22.3 MHz; on its schematic (`signoff sim signoff/ota.toml ac --schematic` on that copy) the least unity-gain frequency is 25.35 MHz at ss against 23.79 predicted with ngspice's resistor, 6.2 % under, as at every corner, since the model carries the layout's wiring and the schematic does not, and the gain lies within 0.5 dB. At 20 MHz, a target of 26 MHz, the sizing stopped: no tail current up to 40 uA crossed 26 MHz at every corner (ss read 17.06 MHz at 40 uA with the model card's resistor). The procedure takes the largest Cc that slews at the target and so holds fu at the slew ratio of S3; it does not lower Cc for a unity-gain row above that ratio, which the architecture's sizing step 4 asks for (gm1 = 2 pi fu Cc). That is open under rowgm:sizing:size.
+The search was run on copies whose limits raise the unity-gain frequency row (and its over_ranges row in signoff/ota.toml) from 10 MHz, the row's target being 1.3 times it. At 15 MHz, a target of 19.5 MHz, the sizing drew the signed-off point again, because the slew target already asks for 21.8 MHz (`rowgm size` on a copy of fbebe03; on a copy of cc9fbd4 it drew the point of d6591e2 again, and `signoff sim signoff/ota.toml ac --schematic` on that copy met the 15 MHz rows with 25.35 MHz at least). Against the schematic of the point of bda04e3 (`signoff sim signoff/ota.toml ac --schematic` on its tree) the predictions with ngspice's resistor are 5.5 to 6.6 % under in unity-gain frequency, because the model carries the layout's wiring and the schematic does not, and within 0.54 dB in gain. Rows above the slew ratio cost the design: Cc is bounded at every corner of the ac rows by the single-pole crossing at the row with its margin as well as by the slew target (fbebe03), and with that bound the sizing stops at 18 MHz, where the least tail current that holds the other rows, 33 uA, draws 190.6 uA at tt against the quiescent current row, and at 20 MHz, where no second stage of 400 m8 fingers or fewer holds 65 degrees at 40 uA (`rowgm size` on copies of fbebe03). Before that bound (cc9fbd4) the 20 MHz request stopped because Cc, taken as the largest that slews at the target, held fu at the slew ratio of S3 (ss read 17.06 MHz at 40 uA).
 
 ## The sized point
 
@@ -120,7 +120,7 @@ Earlier attempts, on 1 um fingers and the first cut's layout, none of them kept:
 - Source degeneration. An ideal resistor in each input's source, in edited copies of the extracted netlists of the first item's point, raised the margin at ff, 85 C, 1.14 V from 57.0 to 60.8 and 64.6 degrees with 1.5 and 3 kOhm, but the falling edge at ss_cold fell from 10.24 to 9.83 and 9.08 V/us, because on that edge the whole tail runs through one resistor and mtail, with 0.105 V of headroom at ss_cold, loses its current. Degeneration also refers the sinks' and the mirror's offset through a lower Gm, so their areas would grow by (1 + gm1 Rs) squared.
 - The margin. Raising the request's margin_deg from 5 to 8 or 10 degrees, to cover the model's optimism at hot ff, on copies of b722f85: no slew target down to 7.7 V/us then holds within the quiescent current row; the least tail current that holds the other rows, 19 uA, draws 156.3 and 159.4 uA at tt by the model, against the 145.5 uA that the request's current margin allows.
 
-What is left: margin on the slew row and on the phase margin at hot ff together, which the second pass shows the sizing cannot give at 9.9 V/us and which needs a slew-boost path or a second stage whose current is not bound by the quiescent current row at hot ff (S3); Cc set from a unity-gain row above the slew ratio; the gm/ID ranges of the roles that are not matched and the finger widths' ranges, which the search does not cover yet; and the wake bench.
+What is left: margin on the slew row and on the phase margin at hot ff together, which the second pass shows the sizing cannot give at 9.9 V/us and which needs a slew-boost path or a second stage whose current is not bound by the quiescent current row at hot ff (S3), and which the held-out requests show costing current and phase margin once the unity-gain row rises above the slew ratio; the gm/ID ranges of the roles that are not matched and the finger widths' ranges, which the search does not cover yet; and the wake bench.
 
 ## Benchmark
 
