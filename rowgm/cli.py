@@ -66,19 +66,10 @@ def size_amplifier(args):
 
 
 def measure_differences(args):
-    settings = sizing.settings(_request_table(args.request))
-    text, shown = differences.measure(args.request, args.point, args.values, args.output, settings.second_passes,
-                                      args.build)
+    text, shown = differences.measure(args.request, args.point, args.values, args.output, args.build)
     _write_all([(Path(args.output), text)])
     print(shown)
     print(f"differences of {args.point} in {args.output}")
-
-
-def _request_table(path):
-    path = Path(path)
-    if not path.is_file():
-        raise sizing.SizingError(f"{path}: no such request")
-    return sizing.keys.load(path.read_text(), str(path), sizing.SizingError)
 
 
 def second_looks(args):

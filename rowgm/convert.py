@@ -181,7 +181,7 @@ def _count(total, per_finger, name):
     if not (per_finger > 0 and math.isfinite(per_finger)):
         raise ConvertError(f"{name}: a finger at the new width carries {per_finger!r} A at the present bias")
     if any(name in pair for pair in circuit.MATCHED):
-        return max(4, 4 * round(total / per_finger / 4))
+        return sizing.matched(total / per_finger)
     return max(1, round(total / per_finger))
 
 

@@ -71,11 +71,15 @@ def extracted(side, corners, named):
     return found
 
 
+def request_of(request_path):
+    """The request and its amplifier settings."""
+    request = requests.read(request_path)
+    return request, sizing.settings(keys.load(Path(request_path).read_text(), str(request_path), DifferenceError))
+
+
 def modelled(request_path, point, build):
     """The sizing's model of a point at every corner, with the resistor as ngspice gives it."""
-    request = requests.read(request_path)
-    table = keys.load(Path(request_path).read_text(), str(request_path), DifferenceError)
-    settings = sizing.settings(table)
+    request, settings = request_of(request_path)
     if point.load is None:
         raise DifferenceError(f"{point.source}: no [load] section, so the model has no bench load")
     if others := sorted(name for name, item in point.transistors.items() if item.width not in request.finger_widths):
@@ -140,9 +144,10 @@ def read(path, needed=()):
     return header, found
 
 
-def measure(request_path, point_path, values_path, previous_path, passes, build="build"):
-    """The next pass's table as text, with the report. Stops once the point no longer moves or the passes are
-    spent."""
+def measure(request_path, point_path, values_path, previous_path, build="build"):
+    """The next pass's table as text, with the report. Stops once the point no longer moves or the request's
+    passes are spent."""
+    passes = request_of(request_path)[1].second_passes
     point = points.read(point_path)
     digest = sizes(point)
     count = 1

@@ -577,7 +577,7 @@ class Sizer:
         bias, small = self.bias(point, corner)
         modelled = self.model_corner(point, corner, model)
         found = amplifier.response(small, modelled, circuit.DEVICES)
-        if self.differences is not None and found["ugf_mhz"] > 0:
+        if self.differences is not None:
             found = carried.carry(found, self.differences[corner.name])
         found.update(amplifier.slew(bias, small, modelled, found["ugf_mhz"]))
         return found

@@ -138,14 +138,14 @@ def test_a_pass_past_the_count_is_refused(tmp_path):
     previous = tmp_path / "differences.toml"
     previous.write_text(table_text(passes=3))
     with pytest.raises(DifferenceError, match="pass 4 would be past the request's 3"):
-        differences.measure(ROOT / "designs/ota.toml", SIZED, tmp_path / "values.csv", previous, 3)
+        differences.measure(ROOT / "designs/ota.toml", SIZED, tmp_path / "values.csv", previous)
 
 
 def test_a_point_that_has_not_moved_ends_the_passes(tmp_path):
     previous = tmp_path / "differences.toml"
     previous.write_text(table_text(passes=1, sizes=differences.sizes(points.read(SIZED))))
     with pytest.raises(DifferenceError, match="has not moved since pass 1"):
-        differences.measure(ROOT / "designs/ota.toml", SIZED, tmp_path / "values.csv", previous, 3)
+        differences.measure(ROOT / "designs/ota.toml", SIZED, tmp_path / "values.csv", previous)
 
 
 def test_the_digest_follows_a_finger(tmp_path):
@@ -199,7 +199,7 @@ def test_a_pass_writes_every_corner_and_reads_back(tmp_path, tables_folder, monk
     figures.update({where: (70.0, 18.0, 60.0) for where in RANGES})
     path = tmp_path / "values.csv"
     path.write_text(values(figures))
-    text, shown = differences.measure(ROOT / "designs/ota.toml", SIZED, path, tmp_path / "none.toml", 3,
+    text, shown = differences.measure(ROOT / "designs/ota.toml", SIZED, path, tmp_path / "none.toml",
                                       tables_folder.parent)
     table = tmp_path / "differences.toml"
     table.write_text(text)

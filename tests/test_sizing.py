@@ -521,3 +521,28 @@ def test_single_pole_cc_by_hand():
     assert sizing.folded_gm(small) == pytest.approx(2.0e-4 * 110 / 113, rel=1e-12)
     assert sizing.single_pole_cc(small, 10e6) == pytest.approx(3.0990e-12, rel=1e-4)
     assert sizing.single_pole_cc(small, 20e6) == pytest.approx(sizing.single_pole_cc(small, 10e6) / 2, rel=1e-12)
+
+
+# the second pass's differences carried into the model
+
+def test_the_model_carries_the_differences(tables_folder):
+    from rowgm import differences
+    request = requests.read(ROOT / "designs/ota.toml", root=ROOT)
+    corners = sizing.Corners(request, tables_folder.parent)
+    settings = sizing.settings(tomllib.loads(REQUEST))
+    limits = sizing.limits(ROOT / "signoff/ota.limits.toml")
+    load = COMMITTED.load
+    bench = differences.Load(load.applied_pf * 1e-12, load.cs_pf * 1e-12, load.ci_pf * 1e-12,
+                             load.cp_rest_pf * 1e-12, load.slew_load_pf * 1e-12)
+    wiring = sizing.wiring(settings.wiring, ROOT)
+    carried = {corner.name: {"gain_db": -0.5, "ugf_ratio": 1.1, "pm_deg": -4.0} for corner in corners.all()}
+    plain = sizing.Sizer(request, settings, limits, corners, bench, wiring=wiring)
+    shifted = sizing.Sizer(request, settings, limits, corners, bench, wiring=wiring, differences=carried)
+    corner = next(corner for corner in corners.all() if corner.name == "ff_hot_1.14v")
+    model = plain.dynamics(COMMITTED, corner)
+    found = shifted.dynamics(COMMITTED, corner)
+    assert found["gain_db"] == pytest.approx(model["gain_db"] - 0.5, abs=1e-12)
+    assert found["ugf_mhz"] == pytest.approx(model["ugf_mhz"] * 1.1, rel=1e-12)
+    assert found["pm_deg"] == pytest.approx(model["pm_deg"] - 4.0, abs=1e-12)
+    assert (found["gain_db_model"], found["ugf_mhz_model"], found["pm_deg_model"]) == \
+        (model["gain_db"], model["ugf_mhz"], model["pm_deg"])
