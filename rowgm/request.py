@@ -38,6 +38,7 @@ class Integrator:
     resistor_width: float
     wiring_pf: float
     top_switch_share: float
+    corners: tuple = ()
 
     @property
     def period_ns(self):
@@ -68,12 +69,12 @@ def _number(table, key, where, whole=False):
     return keys.number(table, key, where, RequestError, whole=whole)
 
 
-def extra_corners(section, limits):
-    """The extra corners of [[tables.corner]], which must not repeat a corner of the limits or one another."""
+def extra_corners(section, limits, where="tables.corner"):
+    """The extra corners of [[tables.corner]] or [[integrator.corner]], which must not repeat a corner of the limits
+    or one another."""
     entries = section.get("corner", [])
-    where = "tables.corner"
     if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
-        raise RequestError(f"{where}: must be a list of [[tables.corner]] entries")
+        raise RequestError(f"{where}: must be a list of [[{where}]] entries")
     for entry in entries:
         name = entry.get("name", "?")
         label = f"{where}: corner {name}: "
@@ -154,14 +155,15 @@ def parse(text, source="design request", root="."):
     tables = Tables(_number(section, "mismatch_pairs", "tables.", True),
                     _number(section, "mismatch_seed", "tables.", True), lengths,
                     extra_corners(section, Path(root) / table["limits"]))
-    return Request(table["kit"], widths, Path(table["limits"]), tables, integrator(table), source)
+    return Request(table["kit"], widths, Path(table["limits"]), tables,
+                   integrator(table, Path(root) / table["limits"]), source)
 
 
 FRACTIONS = ("sampling_to_integrating", "least_feedback", "residue", "gain_error", "halves_difference",
              "top_switch_share")
 
 
-def integrator(table):
+def integrator(table, limits):
     section = table.get("integrator")
     if not isinstance(section, dict):
         raise RequestError("integrator: missing")
@@ -184,6 +186,7 @@ def integrator(table):
     if values["resistor_width"] not in RESISTOR_WIDTHS:
         raise RequestError(f"{where}resistor_width: {values['resistor_width']} is not one of the kit's widths "
                            f"{RESISTOR_WIDTHS}")
+    values["corners"] = extra_corners(section, limits, "integrator.corner")
     found = Integrator(**values)
     if found.window_ns <= 0:
         raise RequestError(f"{where}gap_ns: {found.gap_ns:g} ns and two edges of {found.edge_ns:g} ns leave no "

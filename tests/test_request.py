@@ -10,6 +10,8 @@ from rowgm.request import RequestError
 ROOT = Path(__file__).resolve().parent.parent
 GOOD = (ROOT / "designs/ota.toml").read_text()
 EXTRA = re.search(r"(?m)^\[\[tables\.corner\]\]\n(?:\w+ = .*\n)+", GOOD)[0]
+HOT = re.search(r"(?m)^\[\[integrator\.corner\]\]\n(?:\w+ = .*\n)+(?:\n\[\[integrator\.corner\]\]\n(?:\w+ = .*\n)+)*",
+                GOOD)[0]
 
 
 def test_the_committed_request_reads():
@@ -76,7 +78,8 @@ def test_no_extra_corners():
 
 
 def test_no_extra_corners_read_no_limits_file(tmp_path):
-    assert request.parse(GOOD.replace(EXTRA, ""), root=tmp_path).tables.corners == ()
+    found = request.parse(GOOD.replace(EXTRA, "").replace(HOT, ""), root=tmp_path)
+    assert found.tables.corners == () and found.integrator.corners == ()
 
 
 @pytest.mark.parametrize("text, message", [
@@ -102,6 +105,39 @@ def test_bad_extra_corners(text, message):
 def test_extra_corners_without_the_limits_file(tmp_path):
     with pytest.raises(RequestError, match="tables.corner: can't be checked against the limits' corners"):
         request.parse(GOOD, root=tmp_path)
+
+
+# the branch's hot corners
+
+def test_the_branch_corners():
+    found = request.parse(GOOD, root=ROOT).integrator.corners
+    assert found == (Corner("tt_hot", "tt", 1.2, 85.0, "nominal", "nominal"),
+                     Corner("ff_hot_low", "ff", 1.14, 85.0, "low", "low"),
+                     Corner("ff_hot", "ff", 1.26, 85.0, "low", "low"))
+
+
+def test_no_branch_corners():
+    assert request.parse(GOOD.replace(HOT, ""), root=ROOT).integrator.corners == ()
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('name = "tt_hot"', 'name = "ss"', "integrator.corner: ss repeats a corner of"),
+    ('name = "tt_hot"', 'name = "ff_hot"', "integrator.corner: ff_hot is given twice"),
+    ('name = "tt_hot"\nprocess = "tt"\nvdd = 1.2\n', 'name = "tt_hot"\nprocess = "tt"\n',
+     "integrator.corner: corner tt_hot: vdd missing"),
+    ('name = "tt_hot"\nprocess = "tt"', 'name = "tt_hot"\nprocess = "sff"',
+     "integrator.corner: corner tt_hot: process 'sff' is not one"),
+])
+def test_bad_branch_corners(old, new, message):
+    text = GOOD.replace(HOT, HOT.replace(old, new), 1)
+    assert text != GOOD
+    with pytest.raises(RequestError, match=re.escape(message)):
+        request.parse(text, root=ROOT)
+
+
+def test_branch_corners_without_the_limits_file(tmp_path):
+    with pytest.raises(RequestError, match="integrator.corner: can't be checked against the limits' corners"):
+        request.parse(GOOD.replace(EXTRA, ""), root=tmp_path)
 
 
 @pytest.mark.parametrize("old, new, message", [
