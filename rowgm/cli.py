@@ -186,6 +186,10 @@ def check_arrangement(args):
     return 0
 
 
+# no prediction holds the sampled residue yet
+BRANCH_SHOWN = ("sampled_residue",)
+
+
 def branch(args):
     if args.hold_windows < 1:
         raise settling.SettlingError(f"--hold-windows: {args.hold_windows} must be 1 or more")
@@ -198,9 +202,10 @@ def branch(args):
         simulated = settling.simulate(args.request, ".", args.build, args.jobs, settings, args.corners, label)
     except settling.CornerError as error:
         if error.results:
-            print(settling.table(settling.compare({name: predicted[name] for name in error.results}, error.results)))
+            print(settling.table(settling.compare({name: predicted[name] for name in error.results}, error.results,
+                                                  BRANCH_SHOWN)))
         raise
-    rows = settling.compare(predicted, simulated)
+    rows = settling.compare(predicted, simulated, BRANCH_SHOWN)
     print(settling.table(rows))
     missed = settling.misses(rows)
     if missed:

@@ -60,10 +60,25 @@ FIGURES = (
 # inputs of the prediction that the transient does not give back
 NOT_SIMULATED = ("cs_pf", "ron_sample_ohm")
 
+# measured figures that no prediction holds yet, shown beside the comparison
+SHOWN = (
+    ("sampled_residue", ""),
+    ("sampled_residue_high", ""),
+    ("sampled_residue_low", ""),
+    ("plate_error_n_high_mv", "mV"),
+    ("plate_error_p_high_mv", "mV"),
+    ("plate_error_n_low_mv", "mV"),
+    ("plate_error_p_low_mv", "mV"),
+)
+
 
 
 class SettlingError(ValueError):
     """A branch run, prediction or measurement that can't be used. The message names it."""
+
+
+class UnresolvedError(SettlingError):
+    """A residue whose missing charge is under the bench's resolution."""
 
 
 class CornerError(SettlingError):
@@ -194,7 +209,7 @@ def settling(time, charge, timing, name):
 
     missing = final - end
     if not abs(missing) >= LEAST_MISSING:
-        raise SettlingError(f"{name}: {missing:.3g} V of the charge is missing at the window's end, under the bench's "
+        raise UnresolvedError(f"{name}: {missing:.3g} V of the charge is missing at the window's end, under the bench's "
                             f"resolution of {LEAST_MISSING:g} V, so the residue is undefined")
     drift = final - between(time, charge, time[-1] - timing.window, name)
     if not abs(drift) <= SETTLED * abs(missing):
@@ -213,8 +228,20 @@ def settling(time, charge, timing, name):
     return abs(missing) / abs(step), tau
 
 
-def measure(vectors, timing):
-    """Every figure of one corner from the run's vectors."""
+def sampled(time, error, timing, name):
+    """The sampled residue of one held phase 1. error is the summed plate voltage less its ideal, twice the input
+    over VICM, so that a charge which settles off the ideal is counted too."""
+    start = between(time, error, timing.held, name)
+    end = between(time, error, timing.window_end, name)
+    if not abs(start) > LEAST_STEP:
+        raise SettlingError(f"{name}: the charge starts {start:.3g} V from the ideal in phase 1, under "
+                            f"{LEAST_STEP:g} V, so the sampled residue is undefined")
+    return abs(end) / abs(start)
+
+
+def measure(vectors, timing, resolved=True):
+    """Every figure of one corner from the run's vectors. With resolved false, a residue under the bench's resolution
+    is given as None with its time constant, for a corner that only shows them."""
     time = vector(vectors, "time")
     if time.size < 2 or np.any(np.diff(time) < 0):
         raise SettlingError("time does not rise")
@@ -230,6 +257,7 @@ def measure(vectors, timing):
     if abs(phase1[-1] - vdd) > 1e-6 or abs(between(time, phase1, timing.window_end, "v(ph1)") - vdd) > 1e-6:
         raise SettlingError("v(ph1) is not held at vdd through the last phase 1")
 
+    common = vector(vectors, "v(vcm)")
     cases = {}
     for case in CASES:
         drive = vector(vectors, f"v(drive_{case})")
@@ -246,7 +274,17 @@ def measure(vectors, timing):
         }
         if case != "middle":
             charge = bottom_n + bottom_p - 2 * top
-            cases[case]["residue"], cases[case]["tau"] = settling(time, charge, timing, f"the {case} input")
+            try:
+                cases[case]["residue"], cases[case]["tau"] = settling(time, charge, timing, f"the {case} input")
+            except UnresolvedError:
+                if resolved:
+                    raise
+                cases[case]["residue"] = cases[case]["tau"] = None
+            ideal = 2 * (drive - common)
+            cases[case]["sampled"] = sampled(time, charge - ideal, timing, f"the {case} input")
+            end = timing.window_end
+            cases[case]["plate_n"] = between(time, bottom_n - drive, end, f"v(x{case}.xn)")
+            cases[case]["plate_p"] = between(time, bottom_p - drive, end, f"v(x{case}.xp)")
 
     high, low, middle = cases["high"], cases["low"], cases["middle"]
 
@@ -259,6 +297,7 @@ def measure(vectors, timing):
         raise SettlingError(f"the high input gives a resistor of {r_half:.3g} ohm")
 
     ratio = timing.ratio
+    unresolved = high["residue"] is None or low["residue"] is None
     figures = {
         "vdd": vdd,
         "vin_high": high["vin"],
@@ -266,8 +305,8 @@ def measure(vectors, timing):
         "r_half_ohm": r_half,
         "ron_n_ohm": r_half * high["vx_n"] / (high["node"] - high["vx_n"]),
         "ron_p_ohm": r_half * (vdd - low["vx_p"]) / (low["vx_p"] - low["node"]),
-        "tau_ns": 1e9 * max(high["tau"], low["tau"]),
-        "residue": max(high["residue"], low["residue"]),
+        "tau_ns": None if unresolved else 1e9 * max(high["tau"], low["tau"]),
+        "residue": None if unresolved else max(high["residue"], low["residue"]),
         "vx_n_high": high["vx_n"],
         "vx_n_low": low["vx_n"],
         "vx_p_high": high["vx_p"],
@@ -275,14 +314,21 @@ def measure(vectors, timing):
         "gain_error_n": ratio * high["vx_n"] / high["vin"],
         "gain_error_p": ratio * (vdd - low["vx_p"]) / (vdd - low["vin"]),
         "gain_error_difference": ratio * abs(middle["vx_n"] - (vdd - middle["vx_p"])) / middle["vin"],
+        "sampled_residue": max(high["sampled"], low["sampled"]),
+        "sampled_residue_high": high["sampled"],
+        "sampled_residue_low": low["sampled"],
+        "plate_error_n_high_mv": 1e3 * high["plate_n"],
+        "plate_error_p_high_mv": 1e3 * high["plate_p"],
+        "plate_error_n_low_mv": 1e3 * low["plate_n"],
+        "plate_error_p_low_mv": 1e3 * low["plate_p"],
     }
     for figure, value in figures.items():
-        if not math.isfinite(value):
+        if value is not None and not math.isfinite(value):
             raise SettlingError(f"{figure} is {value}")
     return figures
 
 
-def read_run(folder, timing):
+def read_run(folder, timing, resolved=True):
     path = Path(folder) / RAW
     try:
         plots = rawfile.read(path)
@@ -292,7 +338,7 @@ def read_run(folder, timing):
     if len(transients) != 1:
         raise SettlingError(f"{path}: {len(transients)} transient plots, expected one")
     try:
-        return measure(transients[0], timing)
+        return measure(transients[0], timing, resolved)
     except SettlingError as error:
         raise SettlingError(f"{path}: {error}") from None
 
@@ -315,13 +361,13 @@ def deck(kit, corner, root, settings=BENCH, replaced=None):
     return text
 
 
-def run_corner(kit, corner, root, folder, settings=BENCH, replaced=None):
+def run_corner(kit, corner, root, folder, settings=BENCH, replaced=None, resolved=True):
     for view in VIEWS:
         if not (Path(root) / view).is_file():
             raise SettlingError(f"{Path(root) / view}: missing, so the branch bench cannot run")
     bench_timing = timing(Path(root) / PARAMETERS, settings)
     kits.run(folder, deck(kit, corner, root, settings, replaced))
-    return read_run(folder, bench_timing)
+    return read_run(folder, bench_timing, resolved)
 
 
 def simulate(request_path, root=".", build="build", jobs=None, settings=BENCH, names=None, label="branch"):
@@ -354,9 +400,10 @@ def simulate(request_path, root=".", build="build", jobs=None, settings=BENCH, n
 
 # comparison
 
-def compare(predicted, simulated):
+def compare(predicted, simulated, shown=()):
     """One row a corner and figure: (corner, figure, unit, predicted, simulated, difference, share, limit, relative,
-    miss). simulated is None for a figure that the transient does not give back."""
+    miss). simulated is None for a figure that the transient does not give back. The figures named in shown follow
+    each corner's comparison as rows of their own."""
     rows = []
     for name, expected in predicted.items():
         if name not in simulated:
@@ -377,24 +424,45 @@ def compare(predicted, simulated):
             else:
                 miss = not abs(difference) <= limit
             rows.append((name, figure, unit, expected[figure], value, difference, share, limit, relative, miss))
+        rows += uncompared(name, simulated[name], shown)
+    return rows
+
+
+def uncompared(name, simulated, names):
+    """Rows of measured figures with no prediction, which never miss. A figure given as None is under the bench's
+    resolution."""
+    units = {figure: unit for figure, unit, *_ in (*FIGURES, *SHOWN)}
+    rows = []
+    for figure in names:
+        if figure not in units:
+            raise SettlingError(f"{figure}: not a figure of the branch bench")
+        if figure not in simulated:
+            raise SettlingError(f"corner {name}: {figure} was not measured")
+        rows.append((name, figure, units[figure], None, simulated[figure], None, None, None, False, False))
     return rows
 
 
 def table(rows):
-    lines = [f"{'corner':8} {'figure':22} {'unit':4} {'predicted':>12} {'simulated':>12} {'difference':>12} "
+    width = max([8, *(len(row[0]) for row in rows)])
+    lines = [f"{'corner':{width}} {'figure':22} {'unit':4} {'predicted':>12} {'simulated':>12} {'difference':>12} "
              f"{'share':>9} {'limit':>9}  result"]
     for name, figure, unit, expected, value, difference, share, limit, relative, miss in rows:
-        if value is None:
-            lines.append(f"{name:8} {figure:22} {unit:4} {expected:12.6g} {'-':>12} {'-':>12} {'-':>9} {'-':>9}  "
-                         "not simulated")
+        head = f"{name:{width}} {figure:22} {unit:4}"
+        if value is None and expected is not None:
+            lines.append(f"{head} {expected:12.6g} {'-':>12} {'-':>12} {'-':>9} {'-':>9}  not simulated")
+            continue
+        if expected is None:
+            shown = "-" if value is None else f"{value:.6g}"
+            result = "unresolved" if value is None else "shown"
+            lines.append(f"{head} {'-':>12} {shown:>12} {'-':>12} {'-':>9} {'-':>9}  {result}")
             continue
         if limit is None:
             bound, result = "-", "shown"
         else:
             bound = f"{100 * limit:g} %" if relative else f"{limit:g} {unit}"
             result = "miss" if miss else "within"
-        lines.append(f"{name:8} {figure:22} {unit:4} {expected:12.6g} {value:12.6g} {difference:12.3g} "
-                     f"{100 * share:8.2f}% {bound:>9}  {result}")
+        lines.append(f"{head} {expected:12.6g} {value:12.6g} {difference:12.3g} {100 * share:8.2f}% {bound:>9}  "
+                     f"{result}")
     return "\n".join(lines)
 
 

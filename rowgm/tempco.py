@@ -281,10 +281,10 @@ def bench_point(kit, bench, point, root, folder, netlist, names, body_factor, of
     return figures(kits.run(folder, deck), names, f"{folder}/run.log")
 
 
-def branch_corner(kit, corner, root, folder, body_factor, offset):
+def branch_corner(kit, corner, root, folder, body_factor, offset, resolved=True):
     view = write_scaled(Path(root) / BRANCH, folder, body_factor, offset)
     try:
-        return settling.run_corner(kit, corner, root, folder, settling.BENCH, {BRANCH: view})
+        return settling.run_corner(kit, corner, root, folder, settling.BENCH, {BRANCH: view}, resolved)
     except settling.SettlingError as error:
         raise TempcoError(f"branch at {corner.name}: {error}") from None
 
@@ -296,6 +296,18 @@ class Results:
     missed: list
 
 
+@dataclass(frozen=True)
+class BranchLine:
+    """One corner of the branch. An extra corner of the request has no design table, so compared holds its figures
+    as shown rows, and share and resistance_miss are None."""
+    corner: kits.Corner
+    factor: float
+    compared: list
+    share: float | None
+    resistance_miss: bool | None
+    bounds: list
+
+
 def run(request_path, passives_path, root=".", build="build", jobs=None, unscaled=False, config=CONFIG,
         netlist=EXTRACTED, values_path=VALUES):
     root = Path(root)
@@ -303,8 +315,9 @@ def run(request_path, passives_path, root=".", build="build", jobs=None, unscale
     found = body(request.kit, passives_path)
     bench_rows = [(bench, row) for bench in BENCHES for row in rows(config, root, bench)]
     signoff = signoff_values(root / values_path)
-    branch_corners = kits.corners(root / request.limits)
-    design = settling.predictions(root / settling.PREDICTIONS, [corner.name for corner in branch_corners], "design")
+    limits_corners = kits.corners(root / request.limits)
+    design = settling.predictions(root / settling.PREDICTIONS, [corner.name for corner in limits_corners], "design")
+    branch_corners = [*limits_corners, *request.integrator.corners]
 
     def scale(corner):
         return 1.0 if unscaled else found.factor(corner)
@@ -325,8 +338,10 @@ def run(request_path, passives_path, root=".", build="build", jobs=None, unscale
                                                           runs / bench / point.label, netlist, sorted(names[bench]),
                                                           scale(point.corner), found.offset)
                          for (bench, conditions), point in distinct.items()}
+        # the residue against the held charge is only shown at the extra corners, where it may be unresolved
         branch_futures = {corner.name: pool.submit(branch_corner, request.kit, corner, root,
-                                                   runs / "branch" / corner.name, scale(corner), found.offset)
+                                                   runs / "branch" / corner.name, scale(corner), found.offset,
+                                                   corner.name in design)
                           for corner in branch_corners}
         failures, bench_figures, branch_figures = [], {}, {}
         for key, future in bench_futures.items():
@@ -353,24 +368,55 @@ def run(request_path, passives_path, root=".", build="build", jobs=None, unscale
             if miss and not row.stretch and row.name not in missed:
                 missed.append(row.name)
 
-    branch_lines = []
-    for corner in branch_corners:
-        simulated = branch_figures[corner.name]
-        expected = design[corner.name]
-        compared = settling.compare({corner.name: expected}, {corner.name: simulated})
-        share = simulated["r_half_ohm"] / expected["r_half_ohm"] - 1
-        resistance_miss = not abs(share) <= RESISTANCE
-        bounds = []
-        for figure, key in BOUNDS:
-            bound = getattr(request.integrator, key)
-            miss = not simulated[figure] <= bound
-            bounds.append((figure, key, bound, simulated[figure], miss))
-            if miss and f"branch_{figure}" not in missed:
-                missed.append(f"branch_{figure}")
-        if (resistance_miss or settling.misses(compared)) and "branch_prediction" not in missed:
-            missed.append("branch_prediction")
-        branch_lines.append((corner, scale(corner), compared, share, resistance_miss, bounds))
+    branch_lines, branch_missed = branch_verdict(request.integrator, branch_corners, design, branch_figures, scale)
+    missed += [item for item in branch_missed if item not in missed]
     return Results(bench_lines, branch_lines, missed)
+
+
+def _branch_rows(name, design, simulated):
+    """(rows, share, resistance miss) of one corner, the last two None where no design table holds the corner."""
+    shown = [figure for figure, _ in settling.SHOWN]
+    if name not in design:
+        simulated_names = [figure for figure, *_ in settling.FIGURES if figure not in settling.NOT_SIMULATED]
+        return settling.uncompared(name, simulated, [*simulated_names, *shown]), None, None
+    expected = design[name]
+    compared = settling.compare({name: expected}, {name: simulated}, shown)
+    share = simulated["r_half_ohm"] / expected["r_half_ohm"] - 1
+    return compared, share, not abs(share) <= RESISTANCE
+
+
+def branch_verdict(integrator, corners, design, figures, scale):
+    """(lines, missed items) of the branch at every corner. A corner with a design table is compared with it and held
+    to every bound of BOUNDS; every corner is held to the sampled residue, one item a corner."""
+    lines, missed = [], []
+
+    def miss(item):
+        if item not in missed:
+            missed.append(item)
+
+    for corner in corners:
+        try:
+            compared, share, resistance_miss = _branch_rows(corner.name, design, figures[corner.name])
+        except settling.SettlingError as error:
+            raise TempcoError(f"branch at {corner.name}: {error}") from None
+        simulated = figures[corner.name]
+        bounds = []
+        if share is not None:
+            for figure, key in BOUNDS:
+                bound = getattr(integrator, key)
+                over = not simulated[figure] <= bound
+                bounds.append((figure, key, bound, simulated[figure], over))
+                if over:
+                    miss(f"branch_{figure}")
+            if resistance_miss or settling.misses(compared):
+                miss("branch_prediction")
+        value = simulated["sampled_residue"]
+        over = not value <= integrator.residue
+        bounds.append(("sampled_residue", "residue", integrator.residue, value, over))
+        if over:
+            miss(f"branch_sampled_residue_{corner.name}")
+        lines.append(BranchLine(corner, scale(corner), compared, share, resistance_miss, bounds))
+    return lines, missed
 
 
 # the report
@@ -387,12 +433,18 @@ def bench_table(lines):
 
 def branch_table(lines):
     out = []
-    for corner, body_factor, compared, share, resistance_miss, bounds in lines:
-        out.append(f"branch at {corner.name}, body factor {body_factor:.4f}, against the integrator's model figures")
-        out.append(settling.table(compared))
-        out.append(f"r_half_ohm against the model: {100 * share:+.3f} % (limit {100 * RESISTANCE:g} %)  "
-                   f"{'miss' if resistance_miss else 'within'}")
-        for figure, key, bound, value, miss in bounds:
+    for line in lines:
+        if line.share is None:
+            out.append(f"branch at {line.corner.name}, body factor {line.factor:.4f}, an extra corner of the request "
+                       "with no model figures")
+        else:
+            out.append(f"branch at {line.corner.name}, body factor {line.factor:.4f}, against the integrator's model "
+                       "figures")
+        out.append(settling.table(line.compared))
+        if line.share is not None:
+            out.append(f"r_half_ohm against the model: {100 * line.share:+.3f} % (limit {100 * RESISTANCE:g} %)  "
+                       f"{'miss' if line.resistance_miss else 'within'}")
+        for figure, key, bound, value, miss in line.bounds:
             out.append(f"{figure} = {value:.4g} against integrator.{key} = {bound:g}  {'miss' if miss else 'within'}")
         out.append("")
     return "\n".join(out).rstrip("\n")

@@ -50,13 +50,14 @@ def pulse(time, delay, timing, count):
     return level
 
 
-def waves(timing=TIMING, taus=None, starts=None, creep=0.0):
+def waves(timing=TIMING, taus=None, starts=None, creep=0.0, leaks=None):
     """Vectors as the bench writes them. The last phase 2 holds each input's ends until the transfer switch opens,
     after which the bottom plates jump by 50 mV. In the held phase 1 both bottom plates approach the input from
-    their start with a time constant (19 ns unless given). The top plate stays at VICM, less half the creep spread over
-    the last window."""
+    their start with a time constant (19 ns unless given), xp settling the leak above it. The top plate stays at
+    VICM, less half the creep spread over the last window."""
     taus = taus or {}
     starts = starts or {}
+    leaks = leaks or {}
     time = grid(timing)
     held = timing.held
     vectors = {
@@ -64,13 +65,16 @@ def waves(timing=TIMING, taus=None, starts=None, creep=0.0):
         "v(vdd)": np.full_like(time, VDD),
         "v(ph1)": VDD * (pulse(time, 0.0, timing, timing.clocks) + np.clip((time - held) / timing.edge, 0, 1)),
         "v(ph2)": VDD * pulse(time, timing.period / 2, timing, timing.clocks),
+        "v(vcm)": np.full_like(time, VICM),
     }
     last_transfer = held - timing.period / 2
     for case, (drive, node, bottom_n, bottom_p) in ENDS.items():
         in_transfer = (time >= last_transfer) & (time <= timing.transfer_end)
         gap = (time > timing.transfer_end) & (time < held)
         start = starts.get(case, 0.6)
-        settle = drive - (drive - start) * np.exp(-(time - held) / taus.get(case, 19e-9))
+        decay = np.exp(-(time - held) / taus.get(case, 19e-9))
+        settle = drive - (drive - start) * decay
+        leaky = drive + leaks.get(case, 0.0) - (drive + leaks.get(case, 0.0) - start) * decay
         top = np.full_like(time, VICM)
         tail = time > time[-1] - timing.window
         top[tail] -= creep / 2 * (time[tail] - time[-1] + timing.window) / timing.window
@@ -78,7 +82,7 @@ def waves(timing=TIMING, taus=None, starts=None, creep=0.0):
         vectors[f"v(in_{case})"] = np.where(in_transfer, node, drive)
         phases = [in_transfer, gap, time >= held]
         vectors[f"v(x{case}.xn)"] = np.select(phases, [bottom_n, bottom_n + 0.05, settle], 0.3)
-        vectors[f"v(x{case}.xp)"] = np.select(phases, [bottom_p, bottom_p - 0.05, settle], 0.9)
+        vectors[f"v(x{case}.xp)"] = np.select(phases, [bottom_p, bottom_p - 0.05, leaky], 0.9)
         vectors[f"v(x{case}.top)"] = top
     return vectors
 
@@ -131,6 +135,66 @@ def test_a_start_equal_to_the_final_fails():
         settling.measure(waves(starts={"high": 1.0}), TIMING)
 
 
+# the settling left at the window's end, 190 ns over 19 ns
+SETTLING = math.exp(-10)
+
+
+def test_the_sampled_residue_against_hand():
+    # the high input starts 0.8 V under its ideal and xp settles 2 mV above the drive, so the window ends
+    # 2 mV (1 - e) - 0.8 V e from the ideal
+    figures = settling.measure(waves(leaks={"high": 2e-3}), TIMING)
+    assert figures["sampled_residue_high"] == pytest.approx(2.454487e-3, rel=1e-5)
+    assert figures["sampled_residue_low"] == pytest.approx(SETTLING, rel=1e-3)
+    assert figures["sampled_residue"] == figures["sampled_residue_high"]
+    assert figures["plate_error_p_high_mv"] == pytest.approx(1.981749, rel=1e-5)
+    assert figures["plate_error_n_high_mv"] == pytest.approx(-0.01816, rel=1e-3)
+    assert figures["plate_error_n_low_mv"] == pytest.approx(0.01816, rel=1e-3)
+    assert figures["plate_error_p_low_mv"] == pytest.approx(0.01816, rel=1e-3)
+    # the held charge carries the leak, so the residue against it reads the settling alone
+    assert figures["residue"] == pytest.approx(SETTLING, rel=1e-3)
+
+
+@pytest.mark.parametrize("case, leak, expected", [
+    ("high", 117.1253e-6, 1.01e-4), ("high", 115.5252e-6, 0.99e-4),
+    ("low", 44.48208e-6, 1.01e-4), ("low", 42.88200e-6, 0.99e-4),
+])
+def test_the_sampled_residue_either_side_of_the_bound(case, leak, expected):
+    # leaks that put the window's end 1.01e-4 and 0.99e-4 of the start from the ideal, the settling's sign taken
+    figures = settling.measure(waves(leaks={case: leak}), TIMING)
+    assert figures["sampled_residue"] == pytest.approx(expected, rel=1e-4)
+
+
+@pytest.mark.parametrize("worse", ["high", "low"])
+def test_the_greater_sampled_residue_of_the_two_inputs(worse):
+    other = {"high": "low", "low": "high"}[worse]
+    figures = settling.measure(waves(leaks={worse: 2e-3, other: 1e-3}), TIMING)
+    assert figures["sampled_residue"] == figures[f"sampled_residue_{worse}"]
+    assert figures[f"sampled_residue_{worse}"] > figures[f"sampled_residue_{other}"]
+    # 2 mV (1 - e) / 0.8 V, less e at the high input and more at the low
+    sign = -1 if worse == "high" else 1
+    assert figures["sampled_residue"] == pytest.approx(2.5e-3 * (1 - SETTLING) + sign * SETTLING, rel=1e-5)
+
+
+def test_the_ideal_charge_takes_vicm_from_the_run():
+    vectors = waves()
+    vectors["v(vcm)"] = vectors["v(vcm)"] + 1e-3
+    figures = settling.measure(vectors, TIMING)
+    # 2 mV lower ideal at both inputs, 0.802 V under it at the high input and 0.798 V over it at the low
+    assert figures["sampled_residue_high"] == pytest.approx((2e-3 - 0.8 * SETTLING) / 0.798, rel=1e-4)
+    assert figures["sampled_residue_low"] == pytest.approx((2e-3 + 0.8 * SETTLING) / 0.802, rel=1e-4)
+
+
+@pytest.mark.parametrize("step, fails", [(1.01e-3, False), (0.99e-3, True)])
+def test_the_least_start_error_either_side(step, fails):
+    # the high input starts just under the drive, and a 0.1 V leak keeps the held charge's own step large
+    vectors = waves(starts={"high": 1.0 - step / 2}, leaks={"high": 0.1})
+    if fails:
+        with pytest.raises(SettlingError, match="the high input: the charge starts .* sampled residue is undefined"):
+            settling.measure(vectors, TIMING)
+    else:
+        assert settling.measure(vectors, TIMING)["sampled_residue_high"] == pytest.approx(0.1 / step, rel=1e-3)
+
+
 @pytest.mark.parametrize("step, fails", [(1.01e-3, False), (0.99e-3, True)])
 def test_the_least_step_either_side(step, fails):
     # both bottom plates move, so the summed step is twice each plate's
@@ -153,6 +217,19 @@ def test_the_least_missing_charge_either_side(tau, fails):
         assert settling.measure(vectors, TIMING)["residue"] == pytest.approx(1.275e-10, rel=1e-2)
 
 
+def test_an_unresolved_residue_is_left_out_where_it_is_only_shown():
+    # 0.8 V exp(-190 ns / 8.325 ns) is 0.98e-10 V; the sampled residue needs no settled charge
+    vectors = waves(taus={"high": 8.3250e-9}, leaks={"high": 1e-3})
+    figures = settling.measure(vectors, TIMING, resolved=False)
+    assert figures["residue"] is None and figures["tau_ns"] is None
+    assert figures["sampled_residue_high"] == pytest.approx(1.25e-3, rel=1e-6)
+    text = settling.table(settling.uncompared("ff_hot", figures, ["residue", "sampled_residue"]))
+    assert re.search(r"^ff_hot +residue +- +- .* unresolved$", text, re.MULTILINE)
+    assert re.search(r"^ff_hot +sampled_residue +- +0.00125 .* shown$", text, re.MULTILINE)
+    with pytest.raises(SettlingError, match="the high input: .* under the bench's resolution"):
+        settling.measure(vectors, TIMING)
+
+
 @pytest.mark.parametrize("share, fails", [(0.0102, True), (0.0098, False)])
 def test_a_held_phase_that_still_moves(share, fails):
     # the creep lands on the whole of the last window, so the drift is the creep and the missing charge adds both
@@ -166,7 +243,7 @@ def test_a_held_phase_that_still_moves(share, fails):
         settling.measure(vectors, TIMING)
 
 
-@pytest.mark.parametrize("name", ["v(xlow.xp)", "v(drive_middle)", "v(ph2)", "time"])
+@pytest.mark.parametrize("name", ["v(xlow.xp)", "v(drive_middle)", "v(ph2)", "v(vcm)", "time"])
 def test_a_missing_vector_fails(name):
     vectors = waves()
     del vectors[name]
@@ -296,6 +373,25 @@ def test_shown_figures_never_miss_and_unsimulated_ones_say_so():
     assert "tt       cs_pf                  pF" in text and "not simulated" in text and "shown" in text
 
 
+def test_shown_figures_follow_each_corner_and_never_miss():
+    predicted = settling.predictions(PREDICTIONS, ["tt", "ff"])
+    simulated = {name: simulated_from(predicted[name], sampled_residue=0.5) for name in predicted}
+    rows = settling.compare(predicted, simulated, ["sampled_residue"])
+    assert [row[:2] for row in rows if row[1] == "sampled_residue"] == [("tt", "sampled_residue"),
+                                                                        ("ff", "sampled_residue")]
+    assert rows[len(settling.FIGURES)][:2] == ("tt", "sampled_residue")
+    assert settling.misses(rows) == []
+    assert re.search(r"ff +sampled_residue +- +0.5 +- +- +-  shown", settling.table(rows))
+
+
+def test_a_shown_figure_not_measured_fails():
+    predicted = settling.predictions(PREDICTIONS, ["tt"])
+    with pytest.raises(SettlingError, match="corner tt: sampled_residue was not measured"):
+        settling.compare(predicted, {"tt": simulated_from(predicted["tt"])}, ["sampled_residue"])
+    with pytest.raises(SettlingError, match="leak: not a figure of the branch bench"):
+        settling.uncompared("tt", {"leak": 1.0}, ["leak"])
+
+
 def test_a_corner_or_figure_not_simulated_fails():
     predicted = settling.predictions(PREDICTIONS, ["tt", "ff"])
     with pytest.raises(SettlingError, match="corner ff: predicted but not simulated"):
@@ -334,6 +430,16 @@ def test_unknown_corners_and_jobs_fail():
         settling.simulate("designs/ota.toml", ROOT, names=["tt", "hot"])
     with pytest.raises(SettlingError, match="jobs: 0 must be 1 or more"):
         settling.simulate("designs/ota.toml", ROOT, jobs=0)
+
+
+def test_the_command_shows_the_sampled_residue_without_judging_it(capsys, monkeypatch):
+    predicted = settling.predictions(PREDICTIONS, ["tt", "ss", "ss_cold", "ff"])
+    simulated = {name: simulated_from(figures, sampled_residue=0.25) for name, figures in predicted.items()}
+    monkeypatch.setattr(settling, "simulate", lambda *args: simulated)
+    monkeypatch.chdir(ROOT)
+    assert cli.main(["branch", "--predictions", str(PREDICTIONS)]) == 0
+    shown = re.findall(r"^(\w+) +sampled_residue +- +0.25 .* shown$", capsys.readouterr().out, re.MULTILINE)
+    assert shown == ["tt", "ss", "ss_cold", "ff"]
 
 
 def test_the_command_fails_without_predictions(tmp_path, capsys, monkeypatch):

@@ -1,13 +1,15 @@
 import math
+import re
 from pathlib import Path
 
 import pytest
 
-from rowgm import kit, tempco
+from rowgm import kit, request as requests, settling, tempco
 from rowgm.tempco import Row, TempcoError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path("tests/cases/tempco")
+PREDICTIONS = ROOT / "tests/cases/integrator/branch.toml"
 
 # the model card's body: tc1 = -1.47e-3 - 5e-7 rs, tc2 = 2.7e-6, tnom = 25 C, and leff = l - 0.0592 um
 TC1_HIGH = -1.47e-3 - 5e-7 * 2300
@@ -179,3 +181,125 @@ def test_a_point_missing_from_the_sign_off_values_fails_before_any_run(tmp_path)
     with pytest.raises(TempcoError, match=r"no \w+ at tt"):
         tempco.run("designs/ota.toml", ROOT / "build/tables/passives.toml", ROOT, tmp_path, values_path=values)
     assert not (tmp_path / "tempco").exists()
+
+
+# the branch's verdict
+
+def branch_figures(expected, sampled_residue):
+    figures = {figure: value for figure, value in expected.items() if figure not in settling.NOT_SIMULATED}
+    figures.update({figure: 0.0 for figure, _ in settling.SHOWN}, sampled_residue=sampled_residue)
+    return figures
+
+
+def hot(name="tt_hot"):
+    return kit.Corner(name, "tt", 1.2, 85)
+
+
+@pytest.fixture(scope="module")
+def integrator():
+    return requests.read(ROOT / "designs/ota.toml", ROOT).integrator
+
+
+@pytest.mark.parametrize("sampled_residue, missed", [(1.01e-4, True), (0.99e-4, False)])
+def test_the_sampled_residue_either_side_of_the_bound(integrator, sampled_residue, missed):
+    assert integrator.residue == 1e-4
+    design = settling.predictions(PREDICTIONS, ["tt"])
+    corners = [kit.Corner("tt", "tt", 1.2, 27), hot()]
+    figures = {"tt": branch_figures(design["tt"], sampled_residue), "tt_hot": branch_figures(design["tt"], 0.5)}
+    lines, items = tempco.branch_verdict(integrator, corners, design, figures, lambda corner: 1.0)
+    assert items == (["branch_sampled_residue_tt"] if missed else []) + ["branch_sampled_residue_tt_hot"]
+    assert lines[0].bounds[-1] == ("sampled_residue", "residue", 1e-4, sampled_residue, missed)
+
+
+def test_an_extra_corner_is_judged_on_the_sampled_residue_alone(integrator):
+    design = settling.predictions(PREDICTIONS, ["tt"])
+    # a resistor and gain error far from any prediction or bound, which only a design table would judge, and a
+    # residue under the bench's resolution
+    figures = {"tt_hot": {**branch_figures(design["tt"], 0.99e-4), "r_half_ohm": 1.0, "gain_error_n": 0.5,
+                          "residue": None, "tau_ns": None}}
+    lines, items = tempco.branch_verdict(integrator, [hot()], design, figures, lambda corner: 0.8615)
+    assert items == []
+    (line,) = lines
+    assert line.share is None and line.resistance_miss is None
+    assert [bound[0] for bound in line.bounds] == ["sampled_residue"]
+    assert {row[3] for row in line.compared} == {None} and not settling.misses(line.compared)
+    text = tempco.branch_table(lines)
+    assert "tt_hot, body factor 0.8615, an extra corner of the request with no model figures" in text
+    assert "r_half_ohm against the model" not in text
+    for figure in ("sampled_residue", "plate_error_p_low_mv", "gain_error_n", "r_half_ohm"):
+        assert re.search(rf"^tt_hot +{figure} .* shown$", text, re.MULTILINE)
+    for figure in ("residue", "tau_ns"):
+        assert re.search(rf"^tt_hot +{figure} .* unresolved$", text, re.MULTILINE)
+    assert "sampled_residue = 9.9e-05 against integrator.residue = 0.0001  within" in text
+
+
+def test_a_limits_corner_keeps_its_comparison_and_shows_the_sampled_figures(integrator):
+    design = settling.predictions(PREDICTIONS, ["tt"])
+    figures = {"tt": {**branch_figures(design["tt"], 2e-3), "gain_error_n": 0.006}}
+    lines, items = tempco.branch_verdict(integrator, [kit.Corner("tt", "tt", 1.2, 27)], design, figures,
+                                         lambda corner: 1.0)
+    assert items == ["branch_gain_error_n", "branch_prediction", "branch_sampled_residue_tt"]
+    text = tempco.branch_table(lines)
+    assert "r_half_ohm against the model: +0.000 %" in text
+    assert re.search(r"^tt +plate_error_n_high_mv +mV +- +0 .* shown$", text, re.MULTILINE)
+    assert "sampled_residue = 0.002 against integrator.residue = 0.0001  miss" in text
+
+
+def test_a_corner_without_the_sampled_residue_fails(integrator):
+    design = settling.predictions(PREDICTIONS, ["tt"])
+    figures = branch_figures(design["tt"], 1e-5)
+    del figures["sampled_residue"]
+    for corner in (kit.Corner("tt", "tt", 1.2, 27), hot()):
+        with pytest.raises(TempcoError, match=f"branch at {corner.name}: corner {corner.name}: sampled_residue was "
+                                              "not measured"):
+            tempco.branch_verdict(integrator, [corner], design, {corner.name: figures}, lambda corner: 1.0)
+
+
+def test_the_verdict_on_per_corner_items(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("rowgm:tempco:branch_sampled_residue_ff_hot       0.28 at ff_hot\n"
+                    "rowgm:tempco:branch_sampled_residue_tt_hot       5.6e-2 at tt_hot\n")
+    listed = tempco.pending(path)
+    missed = ["branch_sampled_residue_ff_hot", "branch_sampled_residue_tt_hot"]
+    assert tempco.verdict(missed, listed) == ([], [])
+    # tt_hot's row does not cover tt, nor ff_hot's ff_hot_low
+    assert tempco.verdict(["branch_sampled_residue_tt", *missed, "branch_sampled_residue_ff_hot_low"], listed) == (
+        ["branch_sampled_residue_tt", "branch_sampled_residue_ff_hot_low"], [])
+    assert tempco.verdict(["branch_sampled_residue_ff_hot"], listed) == (
+        [], ["rowgm:tempco:branch_sampled_residue_tt_hot"])
+
+
+def test_the_extra_corners_run_with_their_own_body_factor(tables_folder, tmp_path, monkeypatch):
+    request = requests.read(ROOT / "designs/ota.toml", ROOT)
+    assert [corner.name for corner in request.integrator.corners] == ["tt_hot", "ff_hot_low", "ff_hot"]
+    values = tmp_path / "values.csv"
+    lines = ["row,where,value"]
+    for bench in tempco.BENCHES:
+        for row in tempco.rows(tempco.CONFIG, ROOT, bench):
+            lines += [f"{row.name},{point.where},1" for point in row.points]
+    values.write_text("\n".join(lines) + "\n")
+    design = settling.predictions(ROOT / settling.PREDICTIONS, ["tt", "ss", "ss_cold", "ff"], "design")
+    runs = {}
+
+    def branch_corner(kit_name, corner, root, folder, body_factor, offset, resolved):
+        runs[corner.name] = (body_factor, Path(folder).name, resolved)
+        return branch_figures(design.get(corner.name, design["tt"]), 1e-3 if corner.name == "ff_hot" else 1e-5)
+
+    monkeypatch.setattr(tempco, "branch_corner", branch_corner)
+    monkeypatch.setattr(tempco, "bench_point", lambda *args: {name: 1.0 for name in args[6]})
+    results = tempco.run("designs/ota.toml", tables_folder / "passives.toml", ROOT, tmp_path, jobs=2,
+                         values_path=values)
+    assert sorted(runs) == ["ff", "ff_hot", "ff_hot_low", "ss", "ss_cold", "tt", "tt_hot"]
+    assert all(folder == name for name, (_, folder, _) in runs.items())
+    # the residue against the held charge need be resolved only where the design table compares it
+    assert {name for name, (*_, resolved) in runs.items() if not resolved} == {"tt_hot", "ff_hot_low", "ff_hot"}
+    # tc1 = -1.47e-3 - 5e-7 rs at rs 2000 (nominal) and 1700 (low), 60 K over tnom
+    assert runs["tt_hot"][0] == pytest.approx(1 - 0.00247 * 60 + TC2 * 3600, rel=1e-6)
+    assert runs["ff_hot_low"][0] == pytest.approx(1 - 0.00232 * 60 + TC2 * 3600, rel=1e-6)
+    assert runs["ff_hot"][0] == runs["ff_hot_low"][0]
+    assert runs["ss_cold"][0] == pytest.approx(1.1817075, rel=1e-6)
+    assert [line.corner.name for line in results.branch] == ["tt", "ss", "ss_cold", "ff", "tt_hot", "ff_hot_low",
+                                                            "ff_hot"]
+    extra = ("tt_hot", "ff_hot_low", "ff_hot")
+    assert [line.factor for line in results.branch[4:]] == [runs[name][0] for name in extra]
+    assert [item for item in results.missed if item.startswith("branch")] == ["branch_sampled_residue_ff_hot"]

@@ -42,7 +42,7 @@ xmiddle in_middle vg vcm ph1 ph2 ph2b vdd 0 src_branch
 .control
 set filetype=binary
 tran $&max_step $&stop_time 0 $&max_step
-write branch.raw v(vdd) v(ph1) v(ph2)
+write branch.raw v(vdd) v(ph1) v(ph2) v(vcm)
 + v(drive_high) v(in_high) v(xhigh.xn) v(xhigh.xp) v(xhigh.top)
 + v(drive_low) v(in_low) v(xlow.xn) v(xlow.xp) v(xlow.top)
 + v(drive_middle) v(in_middle) v(xmiddle.xn) v(xmiddle.xp) v(xmiddle.top)
