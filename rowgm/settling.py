@@ -209,8 +209,8 @@ def settling(time, charge, timing, name):
 
     missing = final - end
     if not abs(missing) >= LEAST_MISSING:
-        raise UnresolvedError(f"{name}: {missing:.3g} V of the charge is missing at the window's end, under the bench's "
-                            f"resolution of {LEAST_MISSING:g} V, so the residue is undefined")
+        raise UnresolvedError(f"{name}: {missing:.3g} V of the charge is missing at the window's end, under the "
+                              f"bench's resolution of {LEAST_MISSING:g} V, so the residue is undefined")
     drift = final - between(time, charge, time[-1] - timing.window, name)
     if not abs(drift) <= SETTLED * abs(missing):
         raise SettlingError(f"{name}: the held phase 1 still moves {drift:.3g} V over its last window, against "

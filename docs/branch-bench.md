@@ -18,7 +18,7 @@ The cell under test is `src_branch`, one pseudo-differential half's input branch
 
 The timing (period, edge, window, source_ohm) and the capacitor ratio come from the integrator's branch.params.spice, and vicm from the amplifier's ota.params.spice. `rowgm branch` prepends the corner's model header and sets `clocks = 2`, `hold_windows = 4` and `max_step = 200 ps`. The last phase 1 starts at two periods and is held on for four windows past its normal end, so that the same phase gives both the charge at the end of the window and the settled charge.
 
-The run writes branch.raw with the clocks, the drive and input nodes, and the `xn`, `xp` and `top` nodes of each copy. All measurement is done in rowgm/settling.py on that file.
+The run writes branch.raw with the clocks, VCM, the drive and input nodes, and the `xn`, `xp` and `top` nodes of each copy. All measurement is done in rowgm/settling.py on that file.
 
 ## Figures
 
@@ -33,16 +33,18 @@ The run writes branch.raw with the clocks, the drive and input nodes, and the `x
 | gain_error_difference | (cs_pf/ci_pf) abs(vx_n_middle - (vdd - vx_p_middle)) / (vdd/2) |
 | residue | abs(Q_final - Q(end)) / abs(Q_final - Q(start)) of the held phase 1, the greater of the high and low inputs |
 | tau_ns | the log slope of Q_final - Q over the middle third of the window, the greater of the two inputs |
+| sampled_residue | abs(Q(end) - Q_ideal) / abs(Q(start) - Q_ideal), the greater of the high and low inputs, each also shown as sampled_residue_high and sampled_residue_low |
+| plate_error_n_high_mv, plate_error_p_high_mv, plate_error_n_low_mv, plate_error_p_low_mv | v(xn) - v(drive) and v(xp) - v(drive) where the window ends, in mV |
 
-Q is v(xn) + v(xp) - 2 v(top), which is proportional to the charge on the two sampling capacitors. Q(start) is read where PH1 starts to rise, Q(end) where the window ends (one edge and one window later) and Q_final at the last sample of the run. The middle input is not used for the residue, because its charge step is close to zero by design of the split branch.
+Q is v(xn) + v(xp) - 2 v(top), which is proportional to the charge on the two sampling capacitors. Q(start) is read where PH1 starts to rise, Q(end) where the window ends (one edge and one window later) and Q_final at the last sample of the run. Q_ideal is 2 (v(drive) - v(vcm)), the charge of two plates that settle on the input. The middle input is not used for the residue, because its charge step is close to zero by design of the split branch.
 
-The residue and the gain errors are compared with the predictions within 20 % of the predicted value, and each VX within 5 mV. vdd and both inputs must equal the predictions' within 1 uV, which catches a prediction made at another supply or full scale. The resistor, switch resistances, time constant and gain error difference are shown for diagnosis and carry no limit. cs_pf and ron_sample_ohm are inputs of the prediction that the transient does not give back, and the table says so.
+The residue and the gain errors are compared with the predictions within 20 % of the predicted value, and each VX within 5 mV. vdd and both inputs must equal the predictions' within 1 uV, which catches a prediction made at another supply or full scale. The resistor, switch resistances, time constant and gain error difference are shown for diagnosis and carry no limit. cs_pf and ron_sample_ohm are inputs of the prediction that the transient does not give back, and the table says so. The integrator step predicts neither the sampled residue nor the plate errors, so `rowgm branch` shows the sampled residue without judging it, and `rowgm tempco` holds it to the request's bound.
 
 A measurement that cannot be made stops `rowgm branch` with a message naming the corner, the raw file and the cause. These cases are:
 
 - a failed ngspice run, a missing or garbled raw file, or a missing vector,
 - clocks that are not at their expected level at the measured instants,
-- a charge step under 1 mV in phase 1, or less than 1e-10 V of charge still missing at the end of the window,
+- a charge step under 1 mV in phase 1, a charge that starts less than 1 mV from Q_ideal, or less than 1e-10 V of charge still missing at the end of the window,
 - a held phase 1 that still moves by more than 1 % of the missing charge over its last window (`--hold-windows N` lengthens it),
 - a corner without a prediction, or a prediction that is missing or is not a number.
 
@@ -86,7 +88,7 @@ Before bc5c55e, branch.toml rounded each figure to nine decimal places and wrote
 
 ngspice-45 drops the temperature coefficient of the res_xhigh_po body, so at -40 and 85 C the simulated resistor is the 25 C sheet of its res setting. The predictions of the [prediction] tables of branch.toml are made with the resistor as ngspice simulates it, so that the two agree. The resistors of the Results table are equal at ss and ss_cold for this reason, and that table cannot confirm the model's residue.
 
-`rowgm tempco` runs the same bench with the resistor that the model card means. Each corner gets its own copy of branch.spice in which every res_xhigh_po length l is written as 0.0592 + f (l - 0.0592) um, because the kit takes the body as l - 0.0592 um long. The factor is f = 1 + tc1 (T - 25) + tc2 (T - 25)^2, with tc1 = -1.47e-3 - 5e-7 rs at the corner's res setting and tc2 = 2.7e-6, as the passives table holds them. The heads keep their own coefficients, which ngspice applies. The kit draws the resistor's capacitance to the substrate over l + 2.08 um, so the copy also moves that capacitance, by 17 % at ss_cold for the 30 um halves. It is a few femtofarads against Cs/2 of 225 to 255 fF. The copy is included in place of branch.spice, and the figures are compared with the [design] tables of branch.toml, which the integrator step made with the model sheet. The comparison uses the limits of the Figures section, and r_half_ohm must also be within 0.5 % of the model's value. The run fails the test command when the residue, either gain error or the halves' difference misses its bound in the design request, unless signoff/pending lists the miss under rowgm:tempco.
+`rowgm tempco` runs the same bench with the resistor that the model card means. Each corner gets its own copy of branch.spice in which every res_xhigh_po length l is written as 0.0592 + f (l - 0.0592) um, because the kit takes the body as l - 0.0592 um long. The factor is f = 1 + tc1 (T - 25) + tc2 (T - 25)^2, with tc1 = -1.47e-3 - 5e-7 rs at the corner's res setting and tc2 = 2.7e-6, as the passives table holds them. The heads keep their own coefficients, which ngspice applies. The kit draws the resistor's capacitance to the substrate over l + 2.08 um, so the copy also moves that capacitance, by 17 % at ss_cold for the 30 um halves. It is a few femtofarads against Cs/2 of 225 to 255 fF. The copy is included in place of branch.spice, and the figures are compared with the [design] tables of branch.toml, which the integrator step made with the model sheet. The comparison uses the limits of the Figures section, and r_half_ohm must also be within 0.5 % of the model's value. The run fails the test command when the residue, either gain error or the halves' difference misses its bound in the design request, unless signoff/pending lists the miss under rowgm:tempco. The sampled residue is held to the residue's bound at every corner, each corner a miss of its own (rowgm:tempco:branch_sampled_residue_CORNER). The bench also runs at the design request's extra corners of the integrator, tt_hot, ff_hot_low and ff_hot, each with its own factor. No design table holds them, so there only the sampled residue is judged and the other figures are shown. The residue against the held charge may fall under the bench's resolution at those corners, and the table then shows it as unresolved.
 
 | figure | tt | ss | ss_cold | ff |
 |---|---|---|---|---|
@@ -104,6 +106,22 @@ ngspice-45 drops the temperature coefficient of the res_xhigh_po body, so at -40
 The figures are from `rowgm tempco` at 8148f6b. Every simulated resistor is within 0.03 % of the model's value, every figure with a limit is within it, and both gain errors and the difference stay under their bounds of 0.5 % and 0.1 %. The residue at ss_cold is 1.019e-4, which misses the request's bound of 1e-4 by 1.9 %. The integrator sized R1 to 9.989e-5 by the model with no margin, and the simulated time constant is 0.5 % longer than the model's. The miss is listed as rowgm:tempco:branch_residue until the integrator's resistor search leaves room for that difference.
 
 With every body at its drawn length (`rowgm tempco --unscaled` at 8148f6b), the same runs give the residues of the Results table to six digits, so the copy in place of branch.spice leaves the rest of the bench as it was. r_half_ohm then misses the model's value by 14 to 17 % at ss, ss_cold and ff, which the 0.5 % limit catches.
+
+## Sampled charge
+
+The residue measures the window's end against the held phase 1's own settled charge, so a charge that settles away from the ideal goes unseen. In phase 1 the pfet reset switch Xreset_p of each half is off with its gate at VDD. Its subthreshold current flows from VDD through the half's resistor of 2 R1 into IN, and xp settles above the input by that current times 2 R1. The sampled residue measures the same window against the ideal charge instead.
+
+| corner | factor f | sampled residue, high | sampled residue, low | xp - drive, high (mV) | xp - drive, low (mV) | against 1e-4 |
+|---|---|---|---|---|---|---|
+| tt | 0.9951 | 1.410e-3 | 3.880e-3 | 1.056 | 3.114 | miss |
+| ss | 0.8525 | 2.182e-3 | 5.881e-3 | 1.645 | 4.693 | miss |
+| ss_cold | 1.1817 | 9.402e-5 | 9.767e-5 | -0.017 | 0.061 | within |
+| ff | 1.1622 | 3.420e-4 | 9.765e-4 | 0.255 | 0.786 | miss |
+| tt_hot | 0.8615 | 2.236e-2 | 5.639e-2 | 16.66 | 45.25 | miss |
+| ff_hot_low | 0.8705 | 0.1046 | 0.2789 | 77.37 | 225.0 | miss |
+| ff_hot | 0.8705 | 0.1275 | 0.2904 | 94.01 | 235.0 | miss |
+
+The figures are from the branch part of `rowgm tempco` at eb40564, on the views of designs/integrator at 4b7ba7c. A script ran that part alone, through the same calls, because the build held no sign-off values for the ac and slew benches. The low input reads worse at every corner. xn stays within 1.1 mV of the drive everywhere. Only ss_cold holds the bound, where the leak is under 0.1 mV and the sampled residue is near the residue against the held charge (9.49e-5). At the hot corners the residue against the held charge reads 4.0e-8 at tt_hot and is unresolved at both ff_hot corners, while the charge at the window's end is still up to 29 % as far from the ideal as at the start of phase 1. The six misses are listed in signoff/pending under rowgm:tempco until the branch's sizing deals with the leak.
 
 ## Notes
 
