@@ -28,6 +28,24 @@ SIDE_STEPS = 200
 SEARCH = 500
 STEP = 0.001
 
+# the pfet reset's middle node, held at VICM in phase 1, must stay within this of it against the rail device's
+# leakage, and reach it within this share of the window
+HOLD_DROP = 0.01
+HOLD_SETTLING = 0.1
+
+# R1 and the switches' leakage are sized for the residue less this share of it. The model leaves out the transfer
+# switch's channel charge, which lowers the top plate as phase 2 ends and so shrinks the summed plate error where
+# phase 1 starts at the top of the swing, by 0.08 to 0.1 V of 0.8 V in the branch transient
+RESIDUE_MARGIN = 0.15
+
+# the pfet reset's rail device leaks into VICM through the hold switch in phase 1; at 0.35 um it took 106 uA there at
+# ff, 85 C, ten times the 0.5 um device's
+RAIL_LEAST_LENGTH = 0.5
+
+# the reset switches' leakage may take what the settling leaves of the residue at a corner, and at least this share
+# of it, so that the corner where the settling binds still leaves the switches room; the nfet is sized within half
+LEAKAGE_SHARE = 0.2
+
 
 class IntegratorError(ValueError):
     """A request that the integrator step can't meet, or a view it can't read. The message names the cause."""
@@ -104,6 +122,31 @@ def switch_drop(drains, current, fingers, resistance, driven):
         return 0.0
     low, high = mismatch[k - 1], mismatch[k]
     return float(drains[k - 1] + (drains[k] - drains[k - 1]) * -low / (high - low))
+
+
+def stack_drop(curves, resistance, driven):
+    """VDS across switches in series with a resistance across driven volts, each curve being one switch's (VDS, ID)
+    with its fingers. None when the current runs past a curve."""
+    if driven <= 0:
+        raise IntegratorError(f"the drive across the switch is {driven:g} V, which leaves it nothing to carry")
+
+    def drop(current):
+        return sum(float(np.interp(current, carried, drains)) for drains, carried in curves)
+
+    most = min(float(carried[-1]) for _, carried in curves)
+    if most * resistance + drop(most) < driven:
+        return None
+    low, high = 0.0, min(most, driven / resistance)
+    for _ in range(60):
+        middle = (low + high) / 2
+        low, high = (middle, high) if middle * resistance + drop(middle) < driven else (low, middle)
+    return drop((low + high) / 2)
+
+
+def table_corner(corner, known):
+    """The table of a branch corner: one of the same process and temperature, since the supply sets only the bias.
+    None when there is none."""
+    return next((other for other in known if other.process == corner.process and other.temp == corner.temp), None)
 
 
 # the amplifier's input
@@ -193,20 +236,29 @@ class Sizes:
     reset_n_length: float = LEAST_LENGTH["nfet"]
     reset_p_length: float = LEAST_LENGTH["pfet"]
     top_length: float = LEAST_LENGTH["nfet"]
+    reset_rail: int = 1
+    reset_rail_length: float = LEAST_LENGTH["pfet"]
+    hold: int = 1
+    hold_length: float = LEAST_LENGTH["nfet"]
 
-    def length(self, device):
-        return {"nfet": self.reset_n_length, "pfet": self.reset_p_length}[device]
+    def stages(self, device):
+        """A reset switch as (fingers, length) from its rail to the plate: the nfet alone, the pfet as its rail
+        device from VDD to the middle node and its plate device (reset_p) from there to xp."""
+        if device == "nfet":
+            return ((self.reset_n, self.reset_n_length),)
+        return ((self.reset_rail, self.reset_rail_length), (self.reset_p, self.reset_p_length))
 
 
 class Study:
     """The branch and the load of one request, from the transistor tables, the passives table and the amplifier's
     input capacitance at each corner."""
 
-    def __init__(self, request, corners, devices, passives, amplifier_input, vicm):
+    def __init__(self, request, corners, devices, passives, amplifier_input, vicm, hot=()):
+        """hot: (corner, tables) of the branch corners beyond the limits', where only phase 1 is judged."""
         self.request = request
         self.settings = request.integrator
         self.corners = corners
-        self.devices = devices
+        self.devices = dict(devices)
         self.passives = passives
         self.amplifier_input = amplifier_input
         self.vicm = vicm
@@ -214,6 +266,13 @@ class Study:
         for corner in corners:
             if corner.name not in amplifier_input or corner.name not in devices:
                 raise IntegratorError(f"{corner.name}: no tables or no amplifier input capacitance")
+        self.hot = []
+        for corner, found in hot:
+            if corner.name in self.devices:
+                raise IntegratorError(f"{corner.name}: a branch corner repeats a corner of the study")
+            self.devices[corner.name] = found
+            self.hot.append(corner)
+        self.leaky = (*corners, *self.hot)
         self._curves = {}
         self._looked_up = {}
 
@@ -254,23 +313,34 @@ class Study:
                                              max(high, corner.vdd - low))
         return self._curves[key]
 
-    def reset_drop(self, corner, device, fingers, length, resistance, vin):
-        """VDS of a reset switch at the end of phase 2, after equation (1): the nfet from VX to VSS, the pfet from
-        VDD to VX. None when the drop runs past the table."""
-        drains, current = self.curve(corner, device, length)
+    def reset_drop(self, corner, device, stages, resistance, vin):
+        """VDS of a reset switch at the end of phase 2, after equation (1): the nfet from VX to VSS, the pfet's two
+        devices from VDD to VX. None when the drop runs past the table. The plate device is read at the rail
+        device's VGS, a few millivolts more than its own."""
         driven = vin if device == "nfet" else corner.vdd - vin
-        return switch_drop(drains, current, fingers, resistance, driven)
+        if len(stages) == 1:
+            fingers, length = stages[0]
+            drains, current = self.curve(corner, device, length)
+            return switch_drop(drains, current, fingers, resistance, driven)
+        curves = []
+        for fingers, length in stages:
+            drains, current = self.curve(corner, device, length)
+            curves.append((drains, fingers * current))
+        return stack_drop(curves, resistance, driven)
 
-    def gain_error(self, corner, device, fingers, length, resistance, vin, ratio):
+    def gain_error(self, corner, device, stages, resistance, vin, ratio):
         """Equation (3) for one split half, with Cs/CI as the integrator's coefficient."""
-        drop = self.reset_drop(corner, device, fingers, length, resistance, vin)
+        drop = self.reset_drop(corner, device, stages, resistance, vin)
         if drop is None:
             return math.inf
         return ratio * drop / (vin if device == "nfet" else corner.vdd - vin)
 
-    def reset_resistance(self, corner, device, fingers, length, drop):
-        drains, current = self.curve(corner, device, length)
-        return drop / (fingers * float(np.interp(drop, drains, current)))
+    def reset_resistance(self, corner, device, stages, drop, resistance, driven):
+        if len(stages) == 1:
+            fingers, length = stages[0]
+            drains, current = self.curve(corner, device, length)
+            return drop / (fingers * float(np.interp(drop, drains, current)))
+        return drop * resistance / (driven - drop)
 
     def _lookup(self, corner, device, quantity, length, vgs, vds, vsb):
         key = (corner.name, device, quantity, length, vgs, vds, vsb)
@@ -286,24 +356,62 @@ class Study:
         """A top-plate switch, gate at VDD and source at VICM, near VDS = 0."""
         return self._lookup(corner, "nfet", "RON", length, corner.vdd - self.vicm, tables.STEP, self.vicm) / fingers
 
+    def off_current(self, corner, device, length, vgs, vds, vsb):
+        """One finger's drain current while off, in A. A bias past the table's gate or body axis is read at its
+        edge, which can only overstate the current."""
+        table = self.devices[corner.name][device]
+        return self._lookup(corner, device, "ID", length, max(vgs, float(table.gates[0])), vds,
+                            min(vsb, float(table.bodies[-1])))
+
+    def leakage(self, corner, sizes, vin):
+        """The off reset switches' currents in phase 1 at an input, in A: into xp from the pfet's plate device, whose
+        gate at VDD stands above both its terminals, and out of xn through the nfet."""
+        vdd, vicm = corner.vdd, self.vicm
+        if vin >= vicm:
+            into_p = -sizes.reset_p * self.off_current(corner, "pfet", sizes.reset_p_length, vin - vdd, vin - vicm,
+                                                       vdd - vin)
+        else:
+            into_p = sizes.reset_p * self.off_current(corner, "pfet", sizes.reset_p_length, vicm - vdd, vicm - vin,
+                                                      vdd - vicm)
+        out_of_n = sizes.reset_n * self.off_current(corner, "nfet", sizes.reset_n_length, 0.0, vin, 0.0)
+        return into_p, out_of_n
+
+    def leakage_series(self, corner, length):
+        """What a plate's leakage flows through to the ideal source: its half's resistor, and the source resistance
+        that both halves share, once for each plate."""
+        return self.corner_resistor(corner, length) + 2 * self.settings.source_ohm
+
+    def leakage_error(self, corner, sizes, vin, length):
+        """The error in V that the leakage leaves on the summed plate voltage v(xn) + v(xp) - 2 v(top)."""
+        into_p, out_of_n = self.leakage(corner, sizes, vin)
+        return self.leakage_series(corner, length) * (into_p - out_of_n)
+
+    def sampled_residue(self, corner, sizes, length, top_resistance):
+        """The settling residue and the leakage's error together, each a share of the summed plate error where
+        phase 1 starts, the greater of the two ends of the swing."""
+        return max(settled + abs(self.leakage_error(corner, sizes, vin, length)) / start
+                   for vin, (settled, _, start) in self.input_residues(corner, sizes, length, top_resistance).items())
+
     def lengths(self, device):
         """Switch lengths to try: the table's, up to 1 um, since the kit's shortest devices have the highest
         threshold and longer ones only add area."""
         return [float(length) for length in self.devices[self.corners[0].name][device].lengths if length <= 1.0]
 
-    def parasitics(self, corner, sizes):
+    def parasitics(self, corner, sizes, vin=None):
         """Capacitance in F that the switches add: on the virtual ground in each phase, on the top plate while it
-        samples, and on the two bottom-plate nodes together."""
+        samples, and on the two bottom-plate nodes together, these with the plates at an input (VDD/2 unless one is
+        given)."""
         top = sizes.top_length
         drive = corner.vdd - self.vicm
         on = (self._lookup(corner, "nfet", "CDD", top, drive, tables.STEP, self.vicm)
               + self._lookup(corner, "nfet", "CSS", top, drive, tables.STEP, self.vicm))
         off = self._lookup(corner, "nfet", "CDD", top, 0.0, tables.STEP, self.vicm)
-        middle = corner.vdd / 2
-        bottom = (sizes.reset_n * self._lookup(corner, "nfet", "CDD", sizes.reset_n_length, 0.0, middle, 0.0)
-                  + sizes.reset_p * self._lookup(corner, "pfet", "CDD", sizes.reset_p_length, 0.0, middle, 0.0))
+        plate = corner.vdd / 2 if vin is None else vin
+        bottom_n = sizes.reset_n * self._lookup(corner, "nfet", "CDD", sizes.reset_n_length, 0.0, plate, 0.0)
+        bottom_p = sizes.reset_p * self._lookup(corner, "pfet", "CDD", sizes.reset_p_length, 0.0, corner.vdd - plate,
+                                                0.0)
         return {"phase2": sizes.top * (on + off), "phase1": sizes.top * off, "top": sizes.top * (on / 2 + off),
-                "bottom": bottom}
+                "bottom": bottom_n + bottom_p, "bottom_n": bottom_n, "bottom_p": bottom_p}
 
     # settling
 
@@ -322,11 +430,49 @@ class Study:
         end = modes @ (weights * np.exp(-rates * self.settings.window_ns * 1e-9))
         return abs((end[0] - end[1]) / (start[0] - start[1])), 1 / rates.min()
 
+    def halves_residue(self, resistor, bottom_n, bottom_p, sampling, top_node, switch, drive):
+        """The same share with each half's plate on its own node, for halves that differ, and the slowest time
+        constant: each plate through its own resistor to the input node, which reaches the ideal source through the
+        source resistance. The plates leave phase 2 at VSS and VDD with the top plate at VICM, and follow the input
+        with the top plate floating through the gap and the falling edge before phase 1, whose start the residue is
+        measured from. drive is the input less VICM's share: (vin, VDD - vin) away from the plates' rails. The share
+        is of the summed plate voltage v(xn) + v(xp) - 2 v(top). The sampling switch conducts through about half of
+        phase 1's rising edge, which is counted."""
+        half = sampling / 2
+        own = 1 / resistor
+        shared = own ** 2 / (2 * own + 1 / self.settings.source_ohm) if self.settings.source_ohm > 0 else own / 2
+        capacitance = np.array([[bottom_n + half, 0.0, -half], [0.0, bottom_p + half, -half],
+                                [-half, -half, sampling + top_node]])
+        plates = np.array([[own - shared, -shared, 0.0], [-shared, own - shared, 0.0], [0.0, 0.0, 0.0]])
+
+        def settle(conductance, state, time):
+            rates, modes = np.linalg.eig(np.linalg.solve(capacitance, conductance))
+            if np.any(np.abs(np.imag(rates)) > 0) or np.any(np.real(rates) < -1e-3):
+                raise IntegratorError("the phase 1 network has no decaying time constants")
+            rates, modes = np.real(rates), np.real(modes)
+            return modes @ (np.linalg.solve(modes, state) * np.exp(-rates * time)), rates
+
+        gap = (self.settings.gap_ns + self.settings.edge_ns) * 1e-9
+        start, _ = settle(plates, np.array([-drive[0], drive[1], 0.0]), gap)
+        conductance = plates.copy()
+        conductance[2, 2] = 1 / switch
+        end, rates = settle(conductance, start, (self.settings.window_ns + self.settings.edge_ns / 2) * 1e-9)
+        summed = np.array([1.0, 1.0, -2.0])
+        if not abs(summed @ start) > 0:
+            raise IntegratorError("the summed plate voltage starts phase 1 settled")
+        return abs(summed @ end / (summed @ start)), 1 / rates.min(), abs(summed @ start)
+
     def corner_residue(self, corner, sizes, length, top_resistance, model=True):
+        """The residue and the slowest time constant at the end of the swing that settles slower."""
+        return max(found[:2] for found in self.input_residues(corner, sizes, length, top_resistance, model).values())
+
+    def input_residues(self, corner, sizes, length, top_resistance, model=True):
+        """(residue, slowest time constant, summed plate error where phase 1 starts) at each end of the swing."""
         parasitic = self.parasitics(corner, sizes)
-        series = self.settings.source_ohm + self.corner_resistor(corner, length, model) / 2
-        return self.residue(series, parasitic["bottom"], 2 * self.mim(corner, sizes.cs_side), parasitic["top"],
-                            top_resistance)
+        resistor = self.corner_resistor(corner, length, model)
+        return {vin: self.halves_residue(resistor, parasitic["bottom_n"], parasitic["bottom_p"],
+                                         2 * self.mim(corner, sizes.cs_side), parasitic["top"], top_resistance,
+                                         (vin, corner.vdd - vin)) for vin in self.input_swing(corner)}
 
     # sizing steps
 
@@ -369,18 +515,18 @@ class Study:
                 + self.parasitics(corner, sizes)[phase])
 
     def resistor_length(self, sizes, share=None):
-        """The longest 2 R1 on the grid that settles to the residue at every corner, with the kit's model. With a
-        share, the top-plate switch is taken at that share of R1 instead of its sizes."""
+        """The longest 2 R1 on the grid that settles to the residue at every corner, with the kit's model, the
+        switches' leakage counted. With a share, the top-plate switch is taken at that share of R1 instead of its
+        sizes."""
         def switch(corner, length):
             if share is not None:
                 return share * self.corner_resistor(corner, length) / 2
             return self.top_resistance(corner, sizes.top, sizes.top_length)
 
         def worst(length):
-            return max(self.corner_residue(corner, sizes, length, switch(corner, length))[0]
-                       for corner in self.corners)
+            return max(self.sampled_residue(corner, sizes, length, switch(corner, length)) for corner in self.leaky)
 
-        bound = self.settings.residue
+        bound = self.settings.residue / (1 + RESIDUE_MARGIN)
         if worst(LEAST_RESISTOR) > bound:
             raise IntegratorError(f"integrator.residue: even the least res_xhigh_po ({LEAST_RESISTOR:g} um) "
                                   f"leaves a residue of {worst(LEAST_RESISTOR):.3g}, above {bound:g}")
@@ -420,13 +566,12 @@ class Study:
                                   f"within {share:g} of R1")
         return found
 
-    def worst_gain_error(self, device, fingers, length, least, ratio):
+    def worst_gain_error(self, device, stages, least, ratio):
         """At the smallest resistor, with every corner's switch, at the input that loads the switch most."""
         found = (0.0, None)
         for corner in self.corners:
             low, high = self.input_swing(corner)
-            error = self.gain_error(corner, device, fingers, length, least, high if device == "nfet" else low,
-                                    ratio)
+            error = self.gain_error(corner, device, stages, least, high if device == "nfet" else low, ratio)
             found = max(found, (error, corner.name), key=lambda pair: pair[0])
         return found
 
@@ -434,43 +579,199 @@ class Study:
         """The nfet half's gain error less the pfet half's, at VDD/2, where their difference leaves common-mode
         charge behind every clock."""
         middle = corner.vdd / 2
-        return (self.gain_error(corner, "nfet", sizes.reset_n, sizes.reset_n_length, least, middle, ratio)
-                - self.gain_error(corner, "pfet", sizes.reset_p, sizes.reset_p_length, least, middle, ratio))
+        return (self.gain_error(corner, "nfet", sizes.stages("nfet"), least, middle, ratio)
+                - self.gain_error(corner, "pfet", sizes.stages("pfet"), least, middle, ratio))
 
     def worst_difference(self, sizes, least, ratio):
         return max(((abs(self.difference(corner, sizes, least, ratio)), corner.name) for corner in self.corners),
                    key=lambda pair: pair[0])
 
+    # leakage allowance
+
+    def allowance(self, sizes):
+        """The reset switches' largest off current together in A at every leaky corner and end of the swing: what
+        the settling leaves of the residue, over the resistance that the current flows through."""
+        found = {}
+        bound = self.settings.residue / (1 + RESIDUE_MARGIN)
+        for corner in self.leaky:
+            settling = self.input_residues(corner, sizes, sizes.resistor_length,
+                                           self.top_resistance(corner, sizes.top, sizes.top_length))
+            for vin, (settled, _, start) in settling.items():
+                found[corner.name, vin] = (max(bound - settled, LEAKAGE_SHARE * bound) * start
+                                           / self.leakage_series(corner, sizes.resistor_length))
+        return found
+
+    def leaks_within(self, sizes, allowance, device):
+        """Whether the device's leakage, or with device None both switches' together, fits the allowance."""
+        for corner in self.leaky:
+            for vin in self.input_swing(corner):
+                into_p, out_of_n = self.leakage(corner, sizes, vin)
+                current = {"pfet": abs(into_p), "nfet": abs(out_of_n), None: abs(into_p) + abs(out_of_n)}[device]
+                if current > allowance[corner.name, vin]:
+                    return False
+        return True
+
+    # reset switches
+
+    def left_by(self, sizes, allowance):
+        """What the nfet's own leakage leaves the pfet of the switches' allowance."""
+        return {(corner.name, vin): allowance[corner.name, vin] - self.leakage(corner, sizes, vin)[1]
+                for corner in self.leaky for vin in self.input_swing(corner)}
+
+    def nfet_reset(self, sizes, least, ratio, allowance):
+        """The nfet of least gate area within the gain error, whose leakage fits. Fewest fingers at each length,
+        since added fingers only leak more."""
+        best = None
+        for length in self.lengths("nfet"):
+            fingers = fewest(lambda count: self.worst_gain_error("nfet", ((count, length),), least, ratio)[0]
+                             <= self.settings.gain_error, 1, SEARCH)
+            if fingers > SEARCH or (best is not None and fingers * length >= best[0] * best[1]):
+                continue
+            if self.leaks_within(replace(sizes, reset_n=fingers, reset_n_length=length), allowance, "nfet"):
+                best = (fingers, length)
+        return best
+
+    def pfet_conditions(self, least, ratio, targets):
+        """(corner, drive, largest drop) that the pfet must meet: its gain error at the bottom of the swing, and at
+        VDD/2 its target, within the difference of the nfet half at its fewest fingers."""
+        found = []
+        for corner in self.corners:
+            low, _ = self.input_swing(corner)
+            found.append((corner, corner.vdd - low, self.settings.gain_error * (corner.vdd - low) / ratio))
+            found.append((corner, corner.vdd / 2, targets[corner.name] * (corner.vdd / 2) / ratio))
+        return found
+
+    def meets(self, stages, least, ratio, targets):
+        if self.worst_gain_error("pfet", stages, least, ratio)[0] > self.settings.gain_error:
+            return False
+        return all(self.gain_error(corner, "pfet", stages, least, corner.vdd / 2, ratio) <= targets[corner.name]
+                   for corner in self.corners)
+
+    def rail_fingers(self, plate, plate_length, rail_length, least, conditions):
+        """The fewest rail-device fingers that keep the pfet's drop within each condition with this plate device: at
+        the largest drop the load line gives the current, the plate device takes its drop at that current and the
+        rail device must carry it in what is left. None when no count does."""
+        needed = 0.0
+        for corner, driven, most in conditions:
+            current = (driven - most) / least
+            drains, per_finger = self.curve(corner, "pfet", plate_length)
+            if current / plate > per_finger[-1]:
+                return None
+            left = most - float(np.interp(current / plate, per_finger, drains))
+            if left <= 0:
+                return None
+            drains, per_finger = self.curve(corner, "pfet", rail_length)
+            needed = max(needed, current / float(np.interp(left, drains, per_finger)))
+        fingers = max(1, math.ceil(needed - 1e-9))
+        return fingers if fingers <= SEARCH else None
+
+    def pfet_reset(self, sizes, least, ratio, allowance, targets):
+        """The pfet pair of least gate area within the gain error and its targets at VDD/2, whose plate device's
+        leakage fits: the plate device at any of the table's lengths and up to the fingers that its leakage allows,
+        the rail device at the switch lengths from RAIL_LEAST_LENGTH with its fewest fingers. The smaller plate
+        device wins a tie."""
+        conditions = self.pfet_conditions(least, ratio, targets)
+        candidates = []
+        for plate_length in (float(length) for length in self.devices[self.corners[0].name]["pfet"].lengths):
+            worst = 0.0
+            for corner in self.leaky:
+                for vin in self.input_swing(corner):
+                    into_p, _ = self.leakage(corner, replace(sizes, reset_p=1, reset_p_length=plate_length), vin)
+                    worst = max(worst, abs(into_p) / allowance[corner.name, vin])
+            most = SEARCH if worst == 0 else min(SEARCH, math.floor(1 / worst))
+            for plate in range(1, most + 1):
+                # a plate device alone larger than twice the least pair so far can't come first
+                if candidates and plate * plate_length >= 2 * min(candidates)[0]:
+                    break
+                for rail_length in [length for length in self.lengths("pfet") if length >= RAIL_LEAST_LENGTH]:
+                    rail = self.rail_fingers(plate, plate_length, rail_length, least, conditions)
+                    if rail is not None:
+                        candidates.append((plate * plate_length + rail * rail_length, plate, plate_length, rail,
+                                           rail_length))
+
+        # the drops at the bound are read off the tables' curves, so each candidate is checked in full, in order of
+        # area, with rail fingers added until it meets
+        for _, plate, plate_length, rail, rail_length in sorted(candidates):
+            while rail <= SEARCH and not self.meets(((rail, rail_length), (plate, plate_length)), least, ratio,
+                                                    targets):
+                rail += 1
+            if rail <= SEARCH:
+                return plate, plate_length, rail, rail_length
+        return None
+
     def reset_switches(self, sizes, least, ratio):
-        """The least-area nfet and pfet that keep each half's gain error within the bound, then the fewest added
-        fingers, nfet count first, that bring the halves within their difference."""
+        """The least-area nfet and pfet reset switches that keep each half's gain error within the bound and their
+        leakage within its share, then the fewest added fingers, nfet and then the pfet's rail device, that bring
+        the halves within their difference."""
         settings = self.settings
-        chosen = {}
-        for device in ("nfet", "pfet"):
-            chosen[device] = self.least_area(device, lambda fingers, length, device=device: self.worst_gain_error(
-                device, fingers, length, least, ratio)[0] <= settings.gain_error)
-            if chosen[device] is None:
-                raise IntegratorError(f"integrator.gain_error: no {device} reset switch of {SEARCH} fingers or "
-                                      f"fewer keeps the gain error within {settings.gain_error:g}")
-        (least_n, length_n), (least_p, length_p) = chosen["nfet"], chosen["pfet"]
+        allowance = self.allowance(sizes)
+        found_n = self.nfet_reset(sizes, least, ratio, {key: value / 2 for key, value in allowance.items()})
+        if found_n is None:
+            raise IntegratorError(f"integrator.gain_error: no nfet reset switch of {SEARCH} fingers or fewer keeps "
+                                  f"the gain error within {settings.gain_error:g} and its leakage within the residue")
+        nfet = replace(sizes, reset_n=found_n[0], reset_n_length=found_n[1])
+        targets = {corner.name: self.gain_error(corner, "nfet", nfet.stages("nfet"), least, corner.vdd / 2, ratio)
+                   + settings.halves_difference for corner in self.corners}
+        found_p = self.pfet_reset(sizes, least, ratio, self.left_by(nfet, allowance), targets)
+        if found_p is None:
+            raise IntegratorError(f"integrator.gain_error: no pfet reset switch of {SEARCH} fingers or fewer keeps "
+                                  f"the gain error within {settings.gain_error:g} and its leakage within the residue")
+        (least_n, length_n), (plate, plate_length, least_rail, rail_length) = found_n, found_p
         bound = settings.halves_difference
         for nfets in range(least_n, SEARCH + 1):
-            trial = replace(sizes, reset_n=nfets, reset_n_length=length_n, reset_p_length=length_p)
-            first, last = least_p, SEARCH
+            trial = replace(sizes, reset_n=nfets, reset_n_length=length_n, reset_p=plate,
+                            reset_p_length=plate_length, reset_rail_length=rail_length)
+            if not self.leaks_within(trial, allowance, None):
+                break
+            first, last = least_rail, SEARCH
             for corner in self.corners:
-                target = self.gain_error(corner, "nfet", nfets, length_n, least, corner.vdd / 2, ratio)
-                error = lambda pfets: self.gain_error(corner, "pfet", pfets, length_p, least, corner.vdd / 2, ratio)
-                # the pfet half's error falls as fingers are added, so each corner allows one run of counts
-                first = max(first, fewest(lambda pfets: error(pfets) <= target + bound, first, SEARCH))
-                last = min(last, fewest(lambda pfets: error(pfets) < target - bound, first, SEARCH + 1) - 1)
+                target = self.gain_error(corner, "nfet", trial.stages("nfet"), least, corner.vdd / 2, ratio)
+                error = lambda rails: self.gain_error(corner, "pfet", replace(trial, reset_rail=rails).stages("pfet"),
+                                                      least, corner.vdd / 2, ratio)
+                # the pfet half's error falls as rail fingers are added, so each corner allows one run of counts
+                first = max(first, fewest(lambda rails: error(rails) <= target + bound, first, SEARCH))
+                last = min(last, fewest(lambda rails: error(rails) < target - bound, first, SEARCH + 1) - 1)
             if first <= last:
-                return replace(trial, reset_p=first)
+                return replace(trial, reset_rail=first)
         raise IntegratorError(f"integrator.halves_difference: no reset switches of {SEARCH} fingers or fewer keep "
                               f"the halves within {bound:g}")
 
+    def middle_capacitance(self, corner, sizes):
+        """The pfet reset's middle node in phase 1, both pfets off."""
+        vdd, vicm = corner.vdd, self.vicm
+        return (sizes.reset_rail * self._lookup(corner, "pfet", "CDD", sizes.reset_rail_length, 0.0, vdd - vicm, 0.0)
+                + sizes.reset_p * self._lookup(corner, "pfet", "CDD", sizes.reset_p_length, 0.0, vdd / 2, 0.0))
+
+    def rail_leakage(self, corner, sizes):
+        """The pfet rail device's current from VDD into VICM through the hold switch in phase 1, in A."""
+        return sizes.reset_rail * self.off_current(corner, "pfet", sizes.reset_rail_length, 0.0,
+                                                   corner.vdd - self.vicm, 0.0)
+
+    def hold_resistance(self, corner, fingers, length):
+        return self._lookup(corner, "nfet", "RON", length, corner.vdd - self.vicm, tables.STEP, self.vicm) / fingers
+
+    def hold_switch(self, sizes):
+        """The fewest fingers at the least length that hold the middle node within HOLD_DROP of VICM against the
+        rail device's leakage and bring it there within HOLD_SETTLING of the window, at every leaky corner."""
+        length = LEAST_LENGTH["nfet"]
+        window = self.settings.window_ns * 1e-9
+
+        def holds(fingers):
+            return all(self.hold_resistance(corner, fingers, length) * self.rail_leakage(corner, sizes) <= HOLD_DROP
+                       and self.hold_resistance(corner, fingers, length) * self.middle_capacitance(corner, sizes)
+                       <= HOLD_SETTLING * window for corner in self.leaky)
+
+        fingers = fewest(holds, 1, SEARCH)
+        if fingers > SEARCH:
+            raise IntegratorError(f"no hold switch of {SEARCH} fingers or fewer keeps the pfet reset's middle node "
+                                  f"within {HOLD_DROP:g} V of VICM")
+        return replace(sizes, hold=fingers, hold_length=length)
+
     def size(self):
         """Capacitors, resistor and switches in turn until none changes. Returns the sizes and the passes."""
-        sizes = Sizes(0.0, 0.0, 0.0, 1, 1, 1)
+        # no plate device at first, whose leakage would bound R1 before the switches are sized
+        sizes = Sizes(0.0, 0.0, 0.0, 1, 0, 1)
+        history = []
         for passes in range(1, PASSES + 1):
             cs_side, ci_side = self.capacitors(sizes)
             step = replace(sizes, cs_side=cs_side, ci_side=ci_side)
@@ -480,11 +781,30 @@ class Study:
             step = replace(step, top=top, top_length=top_length)
             step = replace(step, resistor_length=self.resistor_length(step))
             length = step.resistor_length
-            found = self.reset_switches(step, self.least_resistor(length), self.ratio(step))
+            found = self.hold_switch(self.reset_switches(step, self.least_resistor(length), self.ratio(step)))
             if found == sizes:
                 return found, passes
+
+            # R1 and the switches can step between a few grid points, each pass's R1 seeing the last pass's plates;
+            # the cycle's shortest R1 that meets every bound with its own switches is taken
+            if found in history:
+                for candidate in sorted(history[history.index(found):], key=lambda entry: entry.resistor_length):
+                    if self.sizing_holds(candidate):
+                        return candidate, passes
+                raise IntegratorError("integrator: the capacitors, resistor and switches cycle and no size of the "
+                                      "cycle meets every bound")
+            history.append(found)
             sizes = found
         raise IntegratorError(f"integrator: the capacitors, resistor and switches did not settle in {PASSES} passes")
+
+    def sizing_holds(self, sizes):
+        """Every bound of the request, the residue with the sizing's margin."""
+        if judge(self.worst(sizes), self.settings):
+            return False
+        bound = self.settings.residue / (1 + RESIDUE_MARGIN)
+        return all(self.sampled_residue(corner, sizes, sizes.resistor_length,
+                                        self.top_resistance(corner, sizes.top, sizes.top_length)) <= bound
+                   for corner in self.leaky)
 
     # figures
 
@@ -497,9 +817,9 @@ class Study:
         residue, tau = self.corner_residue(corner, sizes, sizes.resistor_length, top_resistance, model)
         low, high = self.input_swing(corner)
         drops = {}
-        for device, fingers in (("nfet", sizes.reset_n), ("pfet", sizes.reset_p)):
+        for device in ("nfet", "pfet"):
             for name, vin in (("high", high), ("low", low), ("middle", corner.vdd / 2)):
-                drops[device, name] = self.reset_drop(corner, device, fingers, sizes.length(device), half, vin)
+                drops[device, name] = self.reset_drop(corner, device, sizes.stages(device), half, vin)
                 if drops[device, name] is None:
                     raise IntegratorError(f"{corner.name}: the {device} reset switch drops more than its table "
                                           f"covers at {vin:g} V")
@@ -512,10 +832,10 @@ class Study:
         return {
             "vdd": corner.vdd, "vin_high": high, "vin_low": low,
             "r_half_ohm": half, "cs_pf": sampling * 1e12, "ci_pf": integrating * 1e12,
-            "ron_n_ohm": self.reset_resistance(corner, "nfet", sizes.reset_n, sizes.reset_n_length,
-                                               drops["nfet", "high"]),
-            "ron_p_ohm": self.reset_resistance(corner, "pfet", sizes.reset_p, sizes.reset_p_length,
-                                               drops["pfet", "low"]),
+            "ron_n_ohm": self.reset_resistance(corner, "nfet", sizes.stages("nfet"), drops["nfet", "high"], half,
+                                               high),
+            "ron_p_ohm": self.reset_resistance(corner, "pfet", sizes.stages("pfet"), drops["pfet", "low"], half,
+                                               corner.vdd - low),
             "ron_sample_ohm": top_resistance, "tau_ns": tau * 1e9, "residue": residue,
             "vx_n_high": drops["nfet", "high"], "vx_n_low": drops["nfet", "low"],
             "vx_p_high": corner.vdd - drops["pfet", "high"], "vx_p_low": corner.vdd - drops["pfet", "low"],
@@ -529,7 +849,35 @@ class Study:
             "phase1_ohm": half / 2,
             "phase1_beta": integrating / (integrating + phase1),
             "phase1_cl_pf": integrating * phase1 / (integrating + phase1) * 1e12,
+            **self.phase1(corner, sizes, model),
         }
+
+    def phase1(self, corner, sizes, model=True):
+        """The sampled charge's figures at a corner, the leakage's error at each end of the swing among them."""
+        length = sizes.resistor_length
+        settling = self.input_residues(corner, sizes, length, self.top_resistance(corner, sizes.top,
+                                                                                  sizes.top_length), model)
+        low, high = self.input_swing(corner)
+        series = self.corner_resistor(corner, length, model) + 2 * self.settings.source_ohm
+        errors, sampled = {}, 0.0
+        for name, vin in (("high", high), ("low", low)):
+            into_p, out_of_n = self.leakage(corner, sizes, vin)
+            errors[name] = series * (into_p - out_of_n)
+            settled, _, start = settling[vin]
+            sampled = max(sampled, settled + abs(errors[name]) / start)
+        return {
+            "leakage_high_mv": 1e3 * errors["high"], "leakage_low_mv": 1e3 * errors["low"],
+            "sampled_residue": sampled, "rail_leakage_ua": 1e6 * self.rail_leakage(corner, sizes),
+        }
+
+    def hot_figures(self, corner, sizes, model=True):
+        """Phase 1 at a branch corner beyond the limits'."""
+        settled, tau = self.corner_residue(corner, sizes, sizes.resistor_length,
+                                           self.top_resistance(corner, sizes.top, sizes.top_length), model)
+        low, high = self.input_swing(corner)
+        return {"vdd": corner.vdd, "vin_high": high, "vin_low": low,
+                "r_half_ohm": self.corner_resistor(corner, sizes.resistor_length, model), "tau_ns": tau * 1e9,
+                "residue": settled, **self.phase1(corner, sizes, model)}
 
     def worst(self, sizes):
         """The figures that the bounds judge, each at its worst corner."""
@@ -538,12 +886,15 @@ class Study:
         least = self.least_resistor(sizes.resistor_length)
         ratio = self.ratio(sizes)
         residue = max((figures["residue"], name) for name, figures in design.items())
+        sampled = max([(figures["sampled_residue"], name) for name, figures in design.items()]
+                      + [(self.phase1(corner, sizes)["sampled_residue"], corner.name) for corner in self.hot])
         beta = min((figures["beta"], name) for name, figures in design.items())
         smallest = min((figures["cs_pf"], name) for name, figures in design.items())
         return {
             "residue": residue,
-            "gain_error_n": self.worst_gain_error("nfet", sizes.reset_n, sizes.reset_n_length, least, ratio),
-            "gain_error_p": self.worst_gain_error("pfet", sizes.reset_p, sizes.reset_p_length, least, ratio),
+            "sampled_residue": sampled,
+            "gain_error_n": self.worst_gain_error("nfet", sizes.stages("nfet"), least, ratio),
+            "gain_error_p": self.worst_gain_error("pfet", sizes.stages("pfet"), least, ratio),
             "gain_error_difference": self.worst_difference(sizes, least, ratio),
             "beta": beta,
             "noise_dbfs": (noise_dbfs(smallest[0] * 1e-12, settings.noise_temperature, settings.oversampling,
@@ -552,7 +903,7 @@ class Study:
         }
 
 
-BOUNDS = (("residue", "residue", max), ("gain_error_n", "gain_error", max), ("gain_error_p", "gain_error", max),
+BOUNDS = (("residue", "residue", max), ("sampled_residue", "residue", max), ("gain_error_n", "gain_error", max), ("gain_error_p", "gain_error", max),
           ("gain_error_difference", "halves_difference", max), ("beta", "least_feedback", min),
           ("noise_dbfs", "noise_dbfs", max))
 
@@ -575,7 +926,8 @@ def judge(worst, settings):
 
 # views
 
-NAMES = {"reset_n": "nfet", "reset_p": "pfet", "sample": "nfet", "transfer": "nfet"}
+NAMES = {"reset_n": "nfet", "reset_p_rail": "pfet", "reset_p": "pfet", "reset_p_hold": "nfet", "sample": "nfet",
+         "transfer": "nfet"}
 
 
 def netlist(kit, sizes, width, source):
@@ -589,7 +941,9 @@ def netlist(kit, sizes, width, source):
              f"Xcs_n top xn {model_name(kit, 'mim')} w={side} l={side}",
              f"Xcs_p top xp {model_name(kit, 'mim')} w={side} l={side}"]
     switches = (("reset_n", sizes.reset_n, sizes.reset_n_length, "xn PH2 VSS VSS"),
-                ("reset_p", sizes.reset_p, sizes.reset_p_length, "xp PH2B VDD VDD"),
+                ("reset_p_rail", sizes.reset_rail, sizes.reset_rail_length, "xm PH2B VDD VDD"),
+                ("reset_p", sizes.reset_p, sizes.reset_p_length, "xp PH2B xm VDD"),
+                ("reset_p_hold", sizes.hold, sizes.hold_length, "xm PH1 VCM VSS"),
                 ("sample", sizes.top, sizes.top_length, "top PH1 VCM VSS"),
                 ("transfer", sizes.top, sizes.top_length, "top PH2 VG VSS"))
     for name, fingers, length, terminals in switches:
@@ -635,6 +989,8 @@ def branch_table(study, sizes, passes, worst, kit, version, sources):
             "resistor_length_um": sizes.resistor_length,
             "reset_n_fingers": sizes.reset_n, "reset_n_length_um": sizes.reset_n_length,
             "reset_p_fingers": sizes.reset_p, "reset_p_length_um": sizes.reset_p_length,
+            "reset_p_rail_fingers": sizes.reset_rail, "reset_p_rail_length_um": sizes.reset_rail_length,
+            "reset_p_hold_fingers": sizes.hold, "reset_p_hold_length_um": sizes.hold_length,
             "top_fingers": sizes.top, "top_length_um": sizes.top_length, "passes": passes,
         },
         "design": {
@@ -643,6 +999,7 @@ def branch_table(study, sizes, passes, worst, kit, version, sources):
             **{corner.name: study.figures(corner, sizes) for corner in study.corners},
         },
         "prediction": {corner.name: study.figures(corner, sizes, model=False) for corner in study.corners},
+        "hot": {corner.name: study.hot_figures(corner, sizes) for corner in study.hot},
     }
 
 
@@ -676,13 +1033,17 @@ def report(table):
         f"{noise['drawn_dbfs']:.2f} dBFS at {noise['drawn_dbfs_corner']}",
         f"Cs {sizes['cs_pf']:.4f} pF (two MIMs of {sizes['cs_side_um']:g} um), CI {sizes['ci_pf']:.4f} pF "
         f"({sizes['ci_side_um']:g} um), 2 R1 {sizes['resistor_length_um']:g} um of {sizes['resistor_model']}, "
-        f"reset {sizes['reset_n_fingers']} nfet and {sizes['reset_p_fingers']} pfet fingers, top-plate switches "
+        f"reset {sizes['reset_n_fingers']} nfet fingers of {sizes['reset_n_length_um']:g} um and pfets of "
+        f"{sizes['reset_p_rail_fingers']} x {sizes['reset_p_rail_length_um']:g} um (rail) and "
+        f"{sizes['reset_p_fingers']} x {sizes['reset_p_length_um']:g} um (plate), held by "
+        f"{sizes['reset_p_hold_fingers']} nfet fingers, top-plate switches "
         f"{sizes['top_fingers']} fingers, {sizes['passes']} passes",
         f"worst: residue {design['residue']:.3g} ({design['residue_corner']}), gain error "
         f"{100 * design['gain_error_n']:.3f} % nfet ({design['gain_error_n_corner']}) and "
         f"{100 * design['gain_error_p']:.3f} % pfet ({design['gain_error_p_corner']}), halves "
         f"{100 * design['gain_error_difference']:.3f} % apart ({design['gain_error_difference_corner']}), beta "
-        f"{design['beta']:.3f} ({design['beta_corner']})",
+        f"{design['beta']:.3f} ({design['beta_corner']}), sampled charge's residue {design['sampled_residue']:.3g} "
+        f"({design['sampled_residue_corner']})",
     ]
     header = f"{'corner':8} {'2R1 kOhm':>9} {'tau ns':>7} {'residue':>9} {'GE n %':>7} {'GE p %':>7} " \
              f"{'beta':>6} {'CL pF':>6} {'Cp pF':>6}"
@@ -693,7 +1054,28 @@ def report(table):
                          f"{figures['residue']:9.3g} {100 * figures['gain_error_n']:7.3f} "
                          f"{100 * figures['gain_error_p']:7.3f} {figures['beta']:6.3f} {figures['cl_pf']:6.3f} "
                          f"{figures['cp_pf']:6.3f}")
+    lines.append(f"{'corner':11} {'2R1 kOhm':>9} {'residue':>9} {'leak high mV':>12} {'leak low mV':>11} "
+                 f"{'sampled':>9} {'to VICM uA':>10}")
+    for name, figures in {**{key: value for key, value in design.items() if isinstance(value, dict)},
+                          **table.get("hot", {})}.items():
+        lines.append(f"{name:11} {figures['r_half_ohm'] / 1e3:9.2f} {figures['residue']:9.3g} "
+                     f"{figures['leakage_high_mv']:12.4f} {figures['leakage_low_mv']:11.4f} "
+                     f"{figures['sampled_residue']:9.3g} {figures['rail_leakage_ua']:10.4f}")
     return "\n".join(lines)
+
+
+def hot_corners(request, device_of):
+    """(corner, tables) of each branch corner beyond the limits' that the request sizes for and that has a table of
+    its process and temperature; device_of(table corner, device) gives the table."""
+    known = (*kits.corners(request.limits), *request.tables.corners)
+    found = []
+    for corner in request.integrator.corners:
+        if corner.name in request.integrator.unsized:
+            continue
+        table = table_corner(corner, known)
+        if table is not None:
+            found.append((corner, {device: device_of(table, device) for device in tables.DEVICES}))
+    return found
 
 
 def study(request, point, build="build", workers=None):
@@ -712,7 +1094,10 @@ def study(request, point, build="build", workers=None):
     views = Path(build) / "views" / point.cell
     amplifier = amplifier_input(request.kit, corners, views / f"{point.cell}.spice",
                                 views / f"{point.cell}.params.spice", Path(build) / "integrator" / "input", workers)
-    the_study = Study(request, corners, devices, found_passives, amplifier, point.vicm)
+    the_study = Study(request, corners, devices, found_passives, amplifier, point.vicm,
+                      hot_corners(request, lambda known, device: lookup.Device(
+                          tables.path_of(build, known.name, device, request.finger_width, request.finger_width),
+                          kit=request.kit, device=device, corner=known.name, finger_width=request.finger_width)))
     sizes, passes = the_study.size()
     worst = the_study.worst(sizes)
     misses = judge(worst, request.integrator)

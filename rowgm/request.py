@@ -39,6 +39,7 @@ class Integrator:
     wiring_pf: float
     top_switch_share: float
     corners: tuple = ()
+    unsized: tuple = ()
 
     @property
     def period_ns(self):
@@ -186,7 +187,21 @@ def integrator(table, limits):
     if values["resistor_width"] not in RESISTOR_WIDTHS:
         raise RequestError(f"{where}resistor_width: {values['resistor_width']} is not one of the kit's widths "
                            f"{RESISTOR_WIDTHS}")
-    values["corners"] = extra_corners(section, limits, "integrator.corner")
+    # sized = false leaves a corner to the bench alone, for a bound that no reset switch within the gain error meets
+    entries = section.get("corner", [])
+    unsized = []
+    if isinstance(entries, list):
+        for entry in entries:
+            if isinstance(entry, dict) and "sized" in entry:
+                if not isinstance(entry["sized"], bool):
+                    raise RequestError(f"{where}corner: corner {entry.get('name', '?')}: sized {entry['sized']!r} "
+                                       "is not true or false")
+                if not entry["sized"]:
+                    unsized.append(entry.get("name", "?"))
+    values["corners"] = extra_corners({"corner": [{key: value for key, value in entry.items() if key != "sized"}
+                                                  if isinstance(entry, dict) else entry for entry in entries]}
+                                      if isinstance(entries, list) else section, limits, "integrator.corner")
+    values["unsized"] = tuple(unsized)
     found = Integrator(**values)
     if found.window_ns <= 0:
         raise RequestError(f"{where}gap_ns: {found.gap_ns:g} ns and two edges of {found.edge_ns:g} ns leave no "

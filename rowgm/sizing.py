@@ -982,10 +982,11 @@ class Flow:
         self.wiring = wiring
         self.differences = differences
         self.devices = study_devices(corners)
+        self.hot = integrator.hot_corners(request, lambda known, kind: corners.devices[known.name].tables[kind])
 
     def study(self, inputs, vicm):
         the_study = integrator.Study(self.request, self.corners.corners, self.devices, self.corners.passives,
-                                     inputs, vicm)
+                                     inputs, vicm, self.hot)
         sizes, _ = the_study.size()
         misses = integrator.judge(the_study.worst(sizes), self.request.integrator)
         figures = {corner.name: the_study.figures(corner, sizes) for corner in self.corners.corners}

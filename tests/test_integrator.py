@@ -56,6 +56,23 @@ def test_a_switch_that_is_a_resistor_divides_by_hand():
         integrator.switch_drop(drains, current, 1, 9e3, 0.0)
 
 
+def test_switches_in_series_divide_by_hand():
+    # 1 kOhm and 2 kOhm fingers against 7 kOhm across 1 V leave 0.3 V on the pair; a curve that stops short fails
+    drains = np.arange(0, 1.0005, 0.001)
+    curves = [(drains, drains / 1e3), (drains, drains / 2e3)]
+    assert integrator.stack_drop(curves, 7e3, 1.0) == pytest.approx(0.3, abs=1e-6)
+    assert integrator.stack_drop(list(reversed(curves)), 7e3, 1.0) == pytest.approx(0.3, abs=1e-6)
+    assert integrator.stack_drop([(drains, drains / 1e3), (drains[:50], drains[:50] / 2e3)], 7e3, 1.0) is None
+    with pytest.raises(IntegratorError, match="nothing to carry"):
+        integrator.stack_drop(curves, 7e3, 0.0)
+
+
+def test_a_branch_corner_takes_the_table_of_its_process_and_temperature():
+    known = [kit.Corner("tt", "tt", 1.2, 27.0), kit.Corner("ff_hot", "ff", 1.26, 85.0, "low", "low")]
+    assert integrator.table_corner(kit.Corner("ff_hot_low", "ff", 1.14, 85.0, "low", "low"), known) == known[1]
+    assert integrator.table_corner(kit.Corner("tt_hot", "tt", 1.2, 85.0), known) is None
+
+
 def study_of(settings=None):
     the_request = request.read(ROOT / "designs/ota.toml")
     if settings:
@@ -81,9 +98,22 @@ def test_the_top_plate_switch_slows_the_residue():
     assert slower > alone
 
 
+def test_equal_halves_settle_as_one_node():
+    # with equal plates the three-node network has the two-node network's slowest time constant; a heavier pfet
+    # plate settles slower, and either end of the swing starts with the whole step less what the gap settled
+    study = study_of()
+    resistor, source = 40e3, study.settings.source_ohm
+    _, lumped = study.residue(source + resistor / 2, 2e-14, 0.6e-12, 2e-14, 500.0)
+    residue, tau, start = study.halves_residue(resistor, 1e-14, 1e-14, 0.6e-12, 2e-14, 500.0, (0.2, 1.0))
+    assert tau == pytest.approx(lumped, rel=1e-6)
+    assert 0 < start < 0.8
+    heavier, slower, _ = study.halves_residue(resistor, 1e-14, 5e-14, 0.6e-12, 2e-14, 500.0, (0.2, 1.0))
+    assert slower > tau and heavier > residue
+
+
 # bounds
 
-WORST = {"residue": (1e-4, "ss_cold"), "gain_error_n": (0.005, "ss"), "gain_error_p": (0.005, "ss"),
+WORST = {"residue": (1e-4, "ss_cold"), "sampled_residue": (1e-4, "ff_hot"), "gain_error_n": (0.005, "ss"), "gain_error_p": (0.005, "ss"),
          "gain_error_difference": (0.001, "ss_cold"), "beta": (0.5, "ff"), "noise_dbfs": (-85.0, "ff")}
 
 
@@ -93,6 +123,7 @@ def test_figures_on_their_bounds_pass():
 
 @pytest.mark.parametrize("figure, value, message", [
     ("residue", 1.0001e-4, "residue: 0.0001 at ss_cold, against the bound integrator.residue"),
+    ("sampled_residue", 1.0001e-4, "sampled_residue: 0.0001 at ff_hot, against the bound integrator.residue"),
     ("gain_error_n", 0.00501, "gain_error_n: 0.00501 at ss, against the bound integrator.gain_error"),
     ("gain_error_p", 0.00501, "gain_error_p"),
     ("gain_error_difference", 0.001001, "against the bound integrator.halves_difference"),
@@ -123,12 +154,13 @@ def test_a_figure_that_was_not_computed_fails():
     ("noise_dbfs = -85.0", "noise_dbfs = 3.0", "must be below 0 dB"),
     ("resistor_width = 1.41", "resistor_width = 1.0", "not one of the kit's widths"),
     ("oversampling = 64", "oversampling = 64.5", "not a whole number"),
-    ("[integrator]", "[integrating]", "integrator: missing"),
+    ("[integrator", "[integrating", "integrator: missing"),
+    ("name = \"tt_hot\"", "name = \"ss\"", "integrator.corner: ss repeats a corner of"),
 ])
 def test_bad_requests_stop_and_write_nothing(tmp_path, capsys, old, new, message):
     assert old in GOOD
     path = tmp_path / "ota.toml"
-    path.write_text(GOOD.replace(old, new, 1))
+    path.write_text(GOOD.replace(old, new))
     with pytest.raises(RequestError, match=message):
         request.read(path)
     build = tmp_path / "build"
@@ -156,31 +188,86 @@ def sized(tables_folder, tmp_path_factory):
     views = build / "views/ota"
     amplifier = integrator.amplifier_input("sky130A", corners, views / "ota.spice", views / "ota.params.spice",
                                            tmp_path_factory.mktemp("input"), 2)
+    hot = integrator.hot_corners(the_request, lambda known, device: lookup.Device(
+        tables.path_of(build, known.name, device, 1.0, 1.0)))
     study = integrator.Study(the_request, corners, devices, passives.read(passives.path_of(build)), amplifier,
-                             the_point.vicm)
+                             the_point.vicm, hot)
     sizes, _ = study.size()
     return study, sizes
+
+
+def test_the_sized_corners_leave_out_the_unsized_one(sized):
+    study, _ = sized
+    assert [corner.name for corner in study.hot] == ["tt_hot", "ff_hot"] or \
+        [corner.name for corner in study.hot] == ["ff_hot"]
+    assert "ff_hot_low" not in [corner.name for corner in study.leaky]
 
 
 def test_the_sized_branch_meets_every_bound(sized):
     study, sizes = sized
     assert integrator.judge(study.worst(sizes), study.settings) == []
-    assert 5 <= sizes.reset_p * sizes.reset_p_length / (sizes.reset_n * sizes.reset_n_length) <= 40
+    assert all(study.phase1(corner, sizes)["sampled_residue"] <= study.settings.residue for corner in study.leaky)
 
 
-def test_one_grid_step_more_resistor_misses_the_residue(sized):
+def test_one_grid_step_more_resistor_misses_the_sizing_residue(sized):
+    # R1 is sized for the residue less its margin, the switches' leakage counted
     study, sizes = sized
-    longer = dataclasses.replace(sizes, resistor_length=round(sizes.resistor_length + point.GRID, 3))
-    misses = integrator.judge(study.worst(longer), study.settings)
-    assert len(misses) == 1 and misses[0].startswith("residue:")
+    bound = study.settings.residue / (1 + integrator.RESIDUE_MARGIN)
+
+    def worst(length):
+        return max(study.sampled_residue(corner, sizes, length, study.top_resistance(corner, sizes.top,
+                                                                                     sizes.top_length))
+                   for corner in study.leaky)
+
+    assert worst(sizes.resistor_length) <= bound < worst(round(sizes.resistor_length + point.GRID, 3))
 
 
 def test_one_finger_less_misses_a_gain_error_or_the_difference(sized):
     study, sizes = sized
-    for field in ("reset_n", "reset_p"):
+    for field in ("reset_n", "reset_rail"):
         fewer = dataclasses.replace(sizes, **{field: getattr(sizes, field) - 1})
         misses = integrator.judge(study.worst(fewer), study.settings)
         assert misses and all(miss.startswith(("gain_error", "beta")) for miss in misses), misses
+
+
+def test_the_pfet_reset_is_a_held_pair(sized):
+    study, sizes = sized
+    assert sizes.stages("pfet") == ((sizes.reset_rail, sizes.reset_rail_length), (sizes.reset_p, sizes.reset_p_length))
+    assert sizes.reset_rail_length >= integrator.RAIL_LEAST_LENGTH
+    text = integrator.netlist("sky130A", sizes, study.width, "a test")
+    assert f"Xreset_p_rail_{sizes.reset_rail - 1} xm PH2B VDD VDD" in text
+    assert f"Xreset_p_{sizes.reset_p - 1} xp PH2B xm VDD" in text
+    assert f"Xreset_p_hold_{sizes.hold - 1} xm PH1 VCM VSS" in text
+    assert f"Xreset_p_{sizes.reset_p} " not in text
+
+
+def test_the_plate_leaks_out_of_xp_above_vicm_and_into_it_below(sized):
+    study, sizes = sized
+    corner = next(corner for corner in study.leaky if corner.name == "ff_hot")
+    low, high = study.input_swing(corner)
+    assert study.leakage(corner, sizes, high)[0] < 0 < study.leakage(corner, sizes, low)[0]
+    assert study.leakage(corner, sizes, high)[1] > study.leakage(corner, sizes, low)[1] > 0
+
+
+def test_one_plate_finger_past_the_leakage_allowance_fails(sized):
+    study, sizes = sized
+    allowance = study.allowance(sizes)
+    within = integrator.fewest(lambda count: not study.leaks_within(
+        dataclasses.replace(sizes, reset_p=count), allowance, None), 1, integrator.SEARCH) - 1
+    assert sizes.reset_p <= within < integrator.SEARCH
+    assert study.leaks_within(dataclasses.replace(sizes, reset_p=within), allowance, None)
+    assert not study.leaks_within(dataclasses.replace(sizes, reset_p=within + 1), allowance, None)
+
+
+def test_one_hold_finger_less_leaves_the_middle_node_unheld(sized):
+    study, sizes = sized
+    assert study.hold_switch(sizes) == sizes
+    if sizes.hold > 1:
+        fewer = sizes.hold - 1
+        assert any(study.hold_resistance(corner, fewer, sizes.hold_length) * max(
+            study.rail_leakage(corner, sizes) / integrator.HOLD_DROP,
+            study.middle_capacitance(corner, sizes) / (integrator.HOLD_SETTLING * study.settings.window_ns * 1e-9))
+            > 1 for corner in study.leaky)
 
 
 def test_the_sizing_rejects_a_difference_it_cannot_reach(sized):
@@ -215,9 +302,6 @@ def test_every_corner_holds_beta_with_its_own_mim(sized):
         assert study.figures(corner, sizes)["beta"] >= study.settings.least_feedback
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss rowgm:integrator:least_sampling_capacitor: Cs and CI are "
-                   "rounded up to the grid and Cs is never stepped back, so with the sized point's input a grid step "
-                   "less still holds beta at every corner")
 def test_one_grid_step_less_sampling_capacitor_misses_beta(sized):
     """Cs is set by the feedback factor at this point; a grid step less, with CI drawn for the same Cs/CI at the
     nominal MIM, falls under the bound at one corner at least."""

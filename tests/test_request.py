@@ -10,7 +10,7 @@ from rowgm.request import RequestError
 ROOT = Path(__file__).resolve().parent.parent
 GOOD = (ROOT / "designs/ota.toml").read_text()
 EXTRA = re.search(r"(?m)^\[\[tables\.corner\]\]\n(?:\w+ = .*\n)+", GOOD)[0]
-HOT = re.search(r"(?m)^\[\[integrator\.corner\]\]\n(?:\w+ = .*\n)+(?:\n\[\[integrator\.corner\]\]\n(?:\w+ = .*\n)+)*",
+HOT = re.search(r"(?m)^\[\[integrator\.corner\]\]\n(?:(?:\w+ = .*|#.*)\n)+(?:\n\[\[integrator\.corner\]\]\n(?:(?:\w+ = .*|#.*)\n)+)*",
                 GOOD)[0]
 
 
