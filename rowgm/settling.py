@@ -22,9 +22,10 @@ CASES = ("high", "low", "middle")
 # the step, far under the residue itself
 BENCH = {"clocks": 2, "hold_windows": 4, "max_step": 200e-12}
 
-# for the tolerance study only: ten times tighter than the deck's .options. With abstol at 1e-15 and half the step,
-# tt stopped on a timestep too small at the PH2B source.
-TIGHTER = {**BENCH, "options": "reltol=1e-7 vntol=1e-10 abstol=1e-15"}
+# for the tolerance study only: reltol and vntol ten times tighter than the deck's .options. abstol stays at the
+# deck's, because at 1e-15 A the operating point before the transient failed on a timestep too small once the pfet
+# reset became a held pair (at 78f39cd).
+TIGHTER = {**BENCH, "options": "reltol=1e-7 vntol=1e-10 abstol=1e-14"}
 
 # a summed plate voltage step under this leaves the residue without a reference
 LEAST_STEP = 1e-3

@@ -421,7 +421,7 @@ def test_the_tighter_deck_sets_its_options_ahead_of_the_transient():
     bench = settling.deck("sky130A", corner, ROOT)
     tighter = settling.deck("sky130A", corner, ROOT, settling.TIGHTER)
     assert "\noption " not in bench and ".param max_step=2e-10\n" in bench
-    assert "\n.control\noption reltol=1e-7 vntol=1e-10 abstol=1e-15\n" in tighter
+    assert "\n.control\noption reltol=1e-7 vntol=1e-10 abstol=1e-14\n" in tighter
     assert tighter.index("\noption ") < tighter.index("\ntran ")
 
 
