@@ -50,7 +50,7 @@ A measurement that cannot be made stops `rowgm branch` with a message naming the
 
 ## Accuracy
 
-The residue at tt is near 1e-6 of the charge step, so the deck sets reltol = 1e-6, vntol = 1e-9 V and abstol = 1e-14 A, with a maximum step of 200 ps. Integration is by Gear's method. With the trapezoidal rule at the same settings, the stiff parasitic modes of the switch junctions rang after the clock edges, and the residue at ff read 2.97e-8 (`rowgm branch` at 7001851). Trapezoidal integration at ten times tighter tolerances and a 100 ps step read 2.80e-9 in the raw file of `rowgm branch --tighter --corners ff` at 7001851, as Gear's method does at the bench's settings. `rowgm branch --tighter` runs the bench with reltol, vntol and abstol ten times tighter at the same step. With Gear's method, abstol at 1e-15 and a 100 ps step, the tt run stopped on a timestep too small at the PH2B source.
+The residue at tt is near 1e-6 of the charge step, so the deck sets reltol = 1e-6, vntol = 1e-9 V and abstol = 1e-14 A, with a maximum step of 200 ps. Integration is by Gear's method. With the trapezoidal rule at the same settings, the stiff parasitic modes of the switch junctions rang after the clock edges, and the residue at ff read 2.97e-8 (`rowgm branch` at 7001851). Trapezoidal integration at ten times tighter tolerances and a 100 ps step read 2.80e-9 in the raw file of `rowgm branch --tighter --corners ff` at 7001851, as Gear's method does at the bench's settings. `rowgm branch --tighter` runs the bench with reltol and vntol ten times tighter at the same step and the deck's abstol, because at an abstol of 1e-15 A the held pair's operating point before the transient stopped on a timestep too small (at 78f39cd). With Gear's method, abstol at 1e-15 and a 100 ps step, the tt run stopped on a timestep too small at the PH2B source.
 
 | corner | residue, bench | residue, tighter | difference |
 |---|---|---|---|
@@ -59,7 +59,7 @@ The residue at tt is near 1e-6 of the charge step, so the deck sets reltol = 1e-
 | ss_cold | 2.09215e-5 | 2.09218e-5 | +0.001 % |
 | ff | 2.80614e-9 | 2.80615e-9 | +0.001 % |
 
-Every VX, gain error and time constant moved by 0.002 % or less between the two runs. The figures are from `rowgm branch` and `rowgm branch --tighter` at ac61f17, on the views that `rowgm integrator` wrote at that commit. In the same runs the charge scatters by about 1e-13 V over the last windows of the held phase, a thousandth of the 1e-10 V floor on the missing charge.
+Every VX, gain error and time constant moved by 0.002 % or less between the two runs. The figures are from `rowgm branch` and `rowgm branch --tighter` at ac61f17, on the views that `rowgm integrator` wrote at that commit, with the single pfet reset and abstol also ten times tighter. On the held pair of 78f39cd at tt, the bench read 4.16220e-7 and the present tighter settings 4.16386e-7 (+0.04 %), each from one call of the bench's own simulate step with its settings. In the same runs the charge scatters by about 1e-13 V over the last windows of the held phase, a thousandth of the 1e-10 V floor on the missing charge.
 
 One tt corner takes about 19 s of one core at the bench's settings and about 32 s at the tighter ones. The four corners take 40 s on two cores.
 
@@ -67,22 +67,20 @@ One tt corner takes about 19 s of one core at the bench's settings and about 32 
 
 | figure | tt predicted | tt simulated | ss predicted | ss simulated | ss_cold predicted | ss_cold simulated | ff predicted | ff simulated |
 |---|---|---|---|---|---|---|---|---|
-| r_half_ohm | 44361.8 | 44360.9 | 51001.6 | 50999.8 | 51008.6 | 51006.8 | 37707.8 | 37707.7 |
-| ron_n_ohm | 180.560 | 180.556 | 284.106 | 284.093 | 196.299 | 196.261 | 113.117 | 113.120 |
-| ron_p_ohm | 209.316 | 209.477 | 280.219 | 280.418 | 260.973 | 261.182 | 152.185 | 152.315 |
-| tau_ns | 10.3426 | 10.4449 | 13.6141 | 13.7203 | 14.0854 | 14.1040 | 7.66659 | 7.74753 |
-| residue | 4.16441e-7 | 4.49600e-7 | 1.42011e-5 | 1.49774e-5 | 2.07357e-5 | 2.09215e-5 | 2.47844e-9 | 2.80614e-9 |
-| vx_n_high (mV) | 4.0537 | 4.0464 | 5.3735 | 5.3648 | 3.7186 | 3.7120 | 3.0806 | 3.0744 |
-| vx_n_low (mV) | 0.8079 | 0.8148 | 0.9369 | 0.9452 | 0.6489 | 0.6542 | 0.6863 | 0.6922 |
-| vx_p_high (V) | 1.199063 | 1.199054 | 1.139074 | 1.139065 | 1.139138 | 1.139130 | 1.259077 | 1.259068 |
-| vx_p_low (V) | 1.195304 | 1.195308 | 1.134700 | 1.134704 | 1.135063 | 1.135066 | 1.255860 | 1.255865 |
-| gain_error_n (%) | 0.20268 | 0.20232 | 0.27698 | 0.27654 | 0.19168 | 0.19134 | 0.14954 | 0.14924 |
-| gain_error_p (%) | 0.23481 | 0.23458 | 0.27321 | 0.27298 | 0.25451 | 0.25431 | 0.20098 | 0.20074 |
-| gain_error_difference (%) | 0.03220 | 0.03242 | 0.00346 | 0.00323 | 0.06279 | 0.06305 | 0.05145 | 0.05161 |
+| r_half_ohm | 26503.6 | 26495.9 | 30464.7 | 30456.1 | 30471.7 | 30463.1 | 22528.3 | 22521.7 |
+| ron_n_ohm | 114.942 | 114.929 | 180.868 | 180.854 | 124.956 | 124.937 | 72.0025 | 71.9969 |
+| ron_p_ohm | 132.194 | 132.559 | 178.048 | 178.607 | 164.748 | 165.405 | 93.0695 | 93.2999 |
+| tau_ns | 10.5447 | 10.4295 | 13.726 | 13.6853 | 13.9111 | 13.8173 | 7.89854 | 7.76209 |
+| residue | 4.36779e-07 | 4.16220e-07 | 1.38810e-05 | 1.38923e-05 | 1.67814e-05 | 1.53978e-05 | 3.00501e-09 | 2.58790e-09 |
+| vx_n_high (mV) | 4.3181 | 4.3060 | 5.7249 | 5.7107 | 3.9615 | 3.9513 | 3.2815 | 3.2710 |
+| vx_n_low (mV) | 0.8603 | 0.8728 | 0.9978 | 1.0128 | 0.6911 | 0.7010 | 0.7309 | 0.7417 |
+| vx_p_high (V) | 1.199010 | 1.198990 | 1.139010 | 1.139000 | 1.139090 | 1.139070 | 1.259060 | 1.259040 |
+| vx_p_low (V) | 1.195040 | 1.195040 | 1.134360 | 1.134360 | 1.134780 | 1.134780 | 1.255760 | 1.255770 |
+| gain_error_n (%) | 0.21583 | 0.21522 | 0.29499 | 0.29426 | 0.20413 | 0.20361 | 0.15924 | 0.15873 |
+| gain_error_p (%) | 0.24806 | 0.24807 | 0.29041 | 0.29063 | 0.26878 | 0.26920 | 0.20564 | 0.20551 |
+| gain_error_difference (%) | 0.03243 | 0.03296 | 0.00406 | 0.00341 | 0.06474 | 0.06554 | 0.04650 | 0.04688 |
 
-The figures are from `rowgm branch` at b09d667 against the branch.toml that `rowgm integrator` wrote at the same commit, and every figure with a limit is within it. Every VX is within 10 uV of its prediction, and every gain error is 0.08 to 0.20 % below its prediction. The simulated time constant is 0.1 to 1.1 % longer than predicted, and because the window is 11 to 20 time constants, the residue comes out 0.9 to 13 % above its prediction. The largest share is at ff, where the window is the most time constants.
-
-Before bc5c55e, branch.toml rounded each figure to nine decimal places and wrote the ff residue as 2e-9, which the simulated 2.806e-9 missed by 40 % (`rowgm branch` at ac61f17).
+The figures are from `rowgm branch` at 78f39cd against the branch.toml that `rowgm integrator` wrote at the same commit, and every figure with a limit is within it. Every VX is within 16 uV of its prediction and every gain error within 0.32 % of it. The predicted time constant, that of the network's slowest mode, is 0.3 to 1.7 % longer than the simulated one, which is the log slope of the summed plate voltage over the middle of the window. The residue comes out 13.9 % under to 0.1 % over its prediction. The model leaves out the middle node of the pfet reset falling from VDD to VICM early in phase 1 and the transfer switch's charge, and counts half of phase 1's rising edge as conducting.
 
 ## With the body's temperature coefficient
 
@@ -93,35 +91,37 @@ ngspice-45 drops the temperature coefficient of the res_xhigh_po body, so at -40
 | figure | tt | ss | ss_cold | ff |
 |---|---|---|---|---|
 | factor f | 0.9951 | 0.8525 | 1.1817 | 1.1622 |
-| r_half_ohm, model | 44143.3 | 43486.1 | 60268.5 | 43817.5 |
-| r_half_ohm, simulated | 44142.8 | 43497.0 | 60250.6 | 43807.4 |
-| tau_ns, model | 10.2924 | 11.6582 | 16.4944 | 8.89483 |
-| tau_ns, simulated | 10.3937 | 11.7333 | 16.5798 | 9.00465 |
-| residue, model | 3.87708e-7 | 2.18984e-6 | 9.98924e-5 | 3.81224e-8 |
-| residue, simulated | 4.18703e-7 | 2.31455e-6 | 1.01864e-4 | 4.21424e-8 |
-| gain_error_n (%), simulated | 0.2033 | 0.3242 | 0.1620 | 0.1285 |
-| gain_error_p (%), simulated | 0.2357 | 0.3199 | 0.2154 | 0.1729 |
-| gain_error_difference (%), simulated | 0.0326 | 0.0039 | 0.0534 | 0.0445 |
+| r_half_ohm, model | 26373.2 | 25977.9 | 35999.8 | 26175.8 |
+| r_half_ohm, simulated | 26365.9 | 25982 | 35975.2 | 26159.1 |
+| tau_ns, model | 10.4934 | 11.7492 | 16.3412 | 9.16601 |
+| tau_ns, simulated | 10.3781 | 11.6863 | 16.2837 | 9.02333 |
+| residue, model | 4.06406e-07 | 2.08801e-06 | 8.69357e-05 | 4.61247e-08 |
+| residue, simulated | 3.86988e-07 | 2.05694e-06 | 8.20846e-05 | 4.13804e-08 |
+| gain_error_n (%), simulated | 0.2163 | 0.3448 | 0.1724 | 0.1367 |
+| gain_error_p (%), simulated | 0.2493 | 0.3405 | 0.2280 | 0.1770 |
+| gain_error_difference (%), simulated | 0.0331 | 0.0041 | 0.0555 | 0.0404 |
 
-The figures are from `rowgm tempco` at 8148f6b. Every simulated resistor is within 0.03 % of the model's value, every figure with a limit is within it, and both gain errors and the difference stay under their bounds of 0.5 % and 0.1 %. The residue at ss_cold is 1.019e-4, which misses the request's bound of 1e-4 by 1.9 %. The integrator sized R1 to 9.989e-5 by the model with no margin, and the simulated time constant is 0.5 % longer than the model's. The miss is listed as rowgm:tempco:branch_residue until the integrator's resistor search leaves room for that difference.
+The figures are from `rowgm tempco` on the tree of 78f39cd. Every simulated resistor is within 0.1 % of the model's value, every figure with a limit is within it, and the residue, both gain errors and the difference stay under their bounds of 1e-4, 0.5 % and 0.1 %. The residue at ss_cold is 8.21e-5, because the integrator sizes R1 for the residue less 15 %.
 
-With every body at its drawn length (`rowgm tempco --unscaled` at 8148f6b), the same runs give the residues of the Results table to six digits, so the copy in place of branch.spice leaves the rest of the bench as it was. r_half_ohm then misses the model's value by 14 to 17 % at ss, ss_cold and ff, which the 0.5 % limit catches.
+With every body at its drawn length (`rowgm tempco --unscaled` at 8148f6b, on the branch of that commit), the same runs gave the residues of the Results table to six digits, so the copy in place of branch.spice leaves the rest of the bench as it was. r_half_ohm then misses the model's value by 14 to 17 % at ss, ss_cold and ff, which the 0.5 % limit catches.
 
 ## Sampled charge
 
-The residue measures the window's end against the held phase 1's own settled charge, so a charge that settles away from the ideal goes unseen. In phase 1 the pfet reset switch Xreset_p of each half is off with its gate at VDD. Its subthreshold current flows from VDD through the half's resistor of 2 R1 into IN, and xp settles above the input by that current times 2 R1. The sampled residue measures the same window against the ideal charge instead.
+The residue measures the window's end against the held phase 1's own settled charge, so a charge that settles away from the ideal goes unseen. The sampled residue measures the same window against the ideal charge 2 (vin - VICM) instead. An off reset switch's current in phase 1 flows through its half's 2 R1, and the plate settles away from the input by that current times 2 R1, which no settling time removes. The pfet reset is therefore a held pair (see the integrator document, Branch), and the integrator sizes both switches for their leakage.
 
-| corner | factor f | sampled residue, high | sampled residue, low | xp - drive, high (mV) | xp - drive, low (mV) | against 1e-4 |
-|---|---|---|---|---|---|---|
-| tt | 0.9951 | 1.410e-3 | 3.880e-3 | 1.056 | 3.114 | miss |
-| ss | 0.8525 | 2.182e-3 | 5.881e-3 | 1.645 | 4.693 | miss |
-| ss_cold | 1.1817 | 9.402e-5 | 9.767e-5 | -0.017 | 0.061 | within |
-| ff | 1.1622 | 3.420e-4 | 9.765e-4 | 0.255 | 0.786 | miss |
-| tt_hot | 0.8615 | 2.236e-2 | 5.639e-2 | 16.66 | 45.25 | miss |
-| ff_hot_low | 0.8705 | 0.1046 | 0.2789 | 77.37 | 225.0 | miss |
-| ff_hot | 0.8705 | 0.1275 | 0.2904 | 94.01 | 235.0 | miss |
+| corner | factor f | sampled residue, high | sampled residue, low | xp - drive, high (mV) | xp - drive, low (mV) | predicted | against 1e-4 |
+|---|---|---|---|---|---|---|---|
+| tt | 0.9951 | 7.687e-07 | 8.041e-06 | 0.0012 | 0.0069 | 6.86e-07 | within |
+| ss | 0.8525 | 5.580e-06 | 8.785e-06 | -0.0016 | 0.0077 | 6.37e-06 | within |
+| ss_cold | 1.1817 | 5.250e-05 | 9.089e-05 | -0.0158 | 0.0641 | 8.69e-05 | within |
+| ff | 1.1622 | 1.774e-06 | 7.817e-06 | 0.0015 | 0.0068 | 4.97e-08 | within |
+| tt_hot | 0.8615 | 2.075e-05 | 3.623e-06 | -0.0072 | 0.0057 | - | within |
+| ff_hot_low | 0.8705 | 2.823e-04 | 5.148e-06 | -0.1669 | 0.0047 | - | miss |
+| ff_hot | 0.8705 | 8.922e-05 | 5.938e-06 | -0.0278 | 0.0050 | 8.02e-05 | within |
 
-The figures are from the branch part of `rowgm tempco` at eb40564, on the views of designs/integrator at 4b7ba7c. A script ran that part alone, through the same calls, because the build held no sign-off values for the ac and slew benches. The low input reads worse at every corner. xn stays within 1.1 mV of the drive everywhere. Only ss_cold holds the bound, where the leak is under 0.1 mV and the sampled residue is near the residue against the held charge (9.49e-5). At the hot corners the residue against the held charge reads 4.0e-8 at tt_hot and is unresolved at both ff_hot corners, while the charge at the window's end is still up to 29 % as far from the ideal as at the start of phase 1. The six misses are listed in signoff/pending under rowgm:tempco until the branch's sizing deals with the leak.
+The figures are from `rowgm tempco` on the tree of 78f39cd, and the predictions from the [design] and [hot] tables of its branch.toml. tt_hot and ff_hot_low have no prediction, because no table of tt at 85 C exists and ff_hot_low is not sized for. Six corners hold the bound. At ff, 85 C, 1.14 V the plate device's leakage leaves xp 0.17 mV low at the top of the swing, and the sampled residue reads 2.82e-4. It is listed in signoff/pending under rowgm:tempco with its analysis. At the low input the transient reads 5 to 7 uV more on xp at every corner, cold ones among them, which the tables' drain current at VGS = 0 does not hold, so the low input's sampled residue is up to 160 times its prediction at ff, where both are under 1e-5.
+
+With the single pfet reset of 52 fingers of 1 x 0.35 um (the views of 4b7ba7c, the branch part of `rowgm tempco` at eb40564) the sampled residue was 3.9e-3 at tt, 5.9e-3 at ss, 9.8e-4 at ff, 5.6e-2 at tt_hot, 0.28 at ff_hot_low and 0.29 at ff_hot, and only ss_cold held.
 
 ## Notes
 
