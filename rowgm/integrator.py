@@ -397,16 +397,15 @@ class Study:
         threshold and longer ones only add area."""
         return [float(length) for length in self.devices[self.corners[0].name][device].lengths if length <= 1.0]
 
-    def parasitics(self, corner, sizes, vin=None):
+    def parasitics(self, corner, sizes):
         """Capacitance in F that the switches add: on the virtual ground in each phase, on the top plate while it
-        samples, and on the two bottom-plate nodes together, these with the plates at an input (VDD/2 unless one is
-        given)."""
+        samples, and on each bottom-plate node, these at VDD/2."""
         top = sizes.top_length
         drive = corner.vdd - self.vicm
         on = (self._lookup(corner, "nfet", "CDD", top, drive, tables.STEP, self.vicm)
               + self._lookup(corner, "nfet", "CSS", top, drive, tables.STEP, self.vicm))
         off = self._lookup(corner, "nfet", "CDD", top, 0.0, tables.STEP, self.vicm)
-        plate = corner.vdd / 2 if vin is None else vin
+        plate = corner.vdd / 2
         bottom_n = sizes.reset_n * self._lookup(corner, "nfet", "CDD", sizes.reset_n_length, 0.0, plate, 0.0)
         bottom_p = sizes.reset_p * self._lookup(corner, "pfet", "CDD", sizes.reset_p_length, 0.0, corner.vdd - plate,
                                                 0.0)

@@ -135,6 +135,19 @@ def test_bad_branch_corners(old, new, message):
         request.parse(text, root=ROOT)
 
 
+def test_a_branch_corner_left_to_the_bench():
+    found = request.parse(GOOD, root=ROOT).integrator
+    assert found.unsized == ("ff_hot_low",) and "ff_hot_low" in [corner.name for corner in found.corners]
+    sized = request.parse(GOOD.replace("sized = false", "sized = true"), root=ROOT).integrator
+    assert sized.unsized == () and len(sized.corners) == 3
+
+
+@pytest.mark.parametrize("value", ['"no"', "0"])
+def test_a_garbled_sized_key_fails(value):
+    with pytest.raises(RequestError, match="integrator.corner: corner ff_hot_low: sized .* is not true or false"):
+        request.parse(GOOD.replace("sized = false", f"sized = {value}"), root=ROOT)
+
+
 def test_branch_corners_without_the_limits_file(tmp_path):
     with pytest.raises(RequestError, match="integrator.corner: can't be checked against the limits' corners"):
         request.parse(GOOD.replace(EXTRA, ""), root=tmp_path)
