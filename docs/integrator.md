@@ -6,7 +6,7 @@ The first integrator of the modulator is a pseudo-differential switched-RC integ
 |---|---|
 | branch.spice | the subcircuit src_branch, one kit instance a finger |
 | branch.params.spice | timing, source resistance, full scale, Cs, CI and the wiring allowance, for the benches |
-| branch.toml | sizes, the figures that the bounds judge, and every figure at each corner |
+| branch.toml | sizes, the figures that the bounds judge, every figure at each corner, and phase 1 at the sized branch corners beyond the limits' |
 | load.toml | the load on the amplifier: feedback factor, phase 2 load and phase 1 resistive load |
 
 Every figure in this document is from `rowgm integrator` at 78f39cd unless another run is named.
