@@ -121,8 +121,6 @@ The residue measures the window's end against the held phase 1's own settled cha
 
 The figures are from `rowgm tempco` on the tree of 78f39cd, and the predictions from the [design] and [hot] tables of its branch.toml. tt_hot and ff_hot_low have no prediction, because no table of tt at 85 C exists and ff_hot_low is not sized for. Six corners hold the bound. At ff, 85 C, 1.14 V the plate device's leakage leaves xp 0.17 mV low at the top of the swing, and the sampled residue reads 2.82e-4. It is listed in signoff/pending under rowgm:tempco with its analysis. At the low input the transient reads 5 to 7 uV more on xp at every corner, cold ones among them, which the tables' drain current at VGS = 0 does not hold, so the low input's sampled residue is up to 160 times its prediction at ff, where both are under 1e-5.
 
-With the single pfet reset of 52 fingers of 1 x 0.35 um (the views of 4b7ba7c, the branch part of `rowgm tempco` at eb40564) the sampled residue was 3.9e-3 at tt, 5.9e-3 at ss, 9.8e-4 at ff, 5.6e-2 at tt_hot, 0.28 at ff_hot_low and 0.29 at ff_hot, and only ss_cold held.
-
 ## Notes
 
 The bench adds no wiring capacitance (wiring_pf of the parameter file) to the branch.

@@ -76,7 +76,7 @@ Cs is the larger of the noise minimum at the low MIM setting and Cp at every cor
 
 R1 is the largest resistor that settles the sampled charge to a residue of 1e-4 within the window at every corner, with the reset switches' leakage counted (see Leakage below) and the kit's model sheet at the corner's res setting and temperature. It is sized for the residue less 15 %, because the model leaves out the transfer switch's channel charge, which lowers the top plate as phase 2 ends and shrinks the charge error where phase 1 starts by 0.08 to 0.1 V of 0.8 V at the top of the swing in the branch transient. The sheet rises in the cold, so ss_cold (res and cap high, -40 C) binds. Note that ngspice-45 drops the body's temperature coefficient (the tool row rowgm:benches:xhigh_po_temperature), so the sizing takes the sheet of the kit's model from the passives table and not the simulated one.
 
-The residue comes from the network of phase 1 with each half's plate on its own node: each plate behind its own 2 R1 to the input node, which reaches the ideal source through the source resistance (100 ohm), the reset switches' drain capacitance on the plates, Cs/2 from each plate to the top plate, and the sampling switch from the top plate to VICM. The plates leave phase 2 at VSS and VDD with the top plate at VICM. Through the falling edge and the gap the top plate floats while the plates follow the input, and phase 1 then lasts the window and half of its rising edge, in which the sampling switch conducts. The residue is the error of the summed plate voltage v(xn) + v(xp) - 2 v(top) left where phase 1 starts to fall, as a share of the error where it starts to rise, the greater of the two ends of the swing. The halves differ because the pfet half carries the plate device's 246 fingers, and a model that lumped both plates on one node read the branch transient's residue 25 to 30 % low.
+The residue comes from the network of phase 1 with each half's plate on its own node: each plate behind its own 2 R1 to the input node, which reaches the ideal source through the source resistance (100 ohm), the reset switches' drain capacitance on the plates, Cs/2 from each plate to the top plate, and the sampling switch from the top plate to VICM. The plates leave phase 2 at VSS and VDD with the top plate at VICM. Through the falling edge and the gap the top plate floats while the plates follow the input, and phase 1 then lasts the window and half of its rising edge, in which the sampling switch conducts. The residue is the error of the summed plate voltage v(xn) + v(xp) - 2 v(top) left where phase 1 starts to fall, as a share of the error where it starts to rise, the greater of the two ends of the swing. The halves differ because the pfet half carries the plate device's 246 fingers.
 
 The sampling switch is the least-area nfet whose on-resistance is within 5 % of R1 at every corner (a key of the request). 23 fingers of 1 x 0.18 um give 885 ohm at ss_cold, where its gate has 0.79 V over a source at VICM = 0.35 V.
 
