@@ -59,6 +59,8 @@ class Request:
     tables: Tables
     integrator: Integrator
     source: str
+    # crossings that `rowgm tempco` holds the amplifier's ac and slew rows at, beyond the limits' corners
+    amplifier_corners: tuple = ()
 
     @property
     def finger_width(self):
@@ -71,8 +73,8 @@ def _number(table, key, where, whole=False):
 
 
 def extra_corners(section, limits, where="tables.corner"):
-    """The extra corners of [[tables.corner]] or [[integrator.corner]], which must not repeat a corner of the limits
-    or one another."""
+    """The extra corners of [[tables.corner]], [[integrator.corner]] or [[amplifier.corner]], which must not repeat a
+    corner of the limits or one another."""
     entries = section.get("corner", [])
     if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
         raise RequestError(f"{where}: must be a list of [[{where}]] entries")
@@ -156,8 +158,12 @@ def parse(text, source="design request", root="."):
     tables = Tables(_number(section, "mismatch_pairs", "tables.", True),
                     _number(section, "mismatch_seed", "tables.", True), lengths,
                     extra_corners(section, Path(root) / table["limits"]))
+    amplifier = table.get("amplifier", {})
+    if not isinstance(amplifier, dict):
+        raise RequestError("amplifier: must be a table")
     return Request(table["kit"], widths, Path(table["limits"]), tables,
-                   integrator(table, Path(root) / table["limits"]), source)
+                   integrator(table, Path(root) / table["limits"]), source,
+                   extra_corners(amplifier, Path(root) / table["limits"], "amplifier.corner"))
 
 
 FRACTIONS = ("sampling_to_integrating", "least_feedback", "residue", "gain_error", "halves_difference",

@@ -73,6 +73,8 @@ def scaled(text, source, body_factor, offset):
 class Point:
     where: str
     corner: kits.Corner
+    # a crossing of the request's [[amplifier.corner]], which the sign-off does not run
+    extra: bool = False
 
     @property
     def conditions(self):
@@ -134,8 +136,9 @@ def _number(entry, key, where):
     return float(value)
 
 
-def rows(config=CONFIG, root=".", bench="ac"):
-    """Every [[spec]] row of the configuration whose figure the bench prints, with the points it holds at."""
+def rows(config=CONFIG, root=".", bench="ac", extra=()):
+    """Every [[spec]] row of the configuration whose figure the bench prints, with the points it holds at. The extra
+    corners join every row that names no corners and no at list."""
     corners, specs = [], []
     for path, table in _tables(config, root):
         try:
@@ -182,6 +185,12 @@ def rows(config=CONFIG, root=".", bench="ac"):
             for combination in itertools.product(*axes):
                 label = " ".join([corner.name, *(f"{key}={value:g}" for key, value in combination)])
                 points.append(Point(label, replace(corner, **dict(combination))))
+        if not at and "corners" not in entry:
+            known = {corner.name for corner in corners}
+            for corner in extra:
+                if corner.name in known:
+                    raise TempcoError(f"{where}: the extra corner {corner.name} repeats a corner of {config}")
+                points.append(Point(corner.name, corner, True))
         found.append(Row(entry["name"], figure, least, most, bool(entry.get("stretch", False)), tuple(points)))
     if not found:
         raise TempcoError(f"{config}: no [[spec]] row of the {bench} bench")
@@ -313,7 +322,7 @@ def run(request_path, passives_path, root=".", build="build", jobs=None, unscale
     root = Path(root)
     request = requests.read(root / request_path, root)
     found = body(request.kit, passives_path)
-    bench_rows = [(bench, row) for bench in BENCHES for row in rows(config, root, bench)]
+    bench_rows = [(bench, row) for bench in BENCHES for row in rows(config, root, bench, request.amplifier_corners)]
     signoff = signoff_values(root / values_path)
     limits_corners = kits.corners(root / request.limits)
     design = settling.predictions(root / settling.PREDICTIONS, [corner.name for corner in limits_corners], "design")
@@ -326,7 +335,7 @@ def run(request_path, passives_path, root=".", build="build", jobs=None, unscale
     for bench, row in bench_rows:
         names[bench].add(row.figure.split(".", 1)[1])
         for point in row.points:
-            if (row.name, point.where) not in signoff:
+            if not point.extra and (row.name, point.where) not in signoff:
                 raise TempcoError(f"{values_path}: no {row.name} at {point.where}")
             distinct.setdefault((bench, point.conditions), point)
     if jobs is not None and jobs < 1:
@@ -364,9 +373,12 @@ def run(request_path, passives_path, root=".", build="build", jobs=None, unscale
         for point in row.points:
             value = bench_figures[(bench, point.conditions)][name]
             miss = row.misses(value)
-            bench_lines.append((row, point, scale(point.corner), signoff[(row.name, point.where)], value, miss))
-            if miss and not row.stretch and row.name not in missed:
-                missed.append(row.name)
+            before = None if point.extra else signoff[(row.name, point.where)]
+            bench_lines.append((row, point, scale(point.corner), before, value, miss))
+            # a crossing's miss is an item of its own, so that listing it leaves the row held at the other points
+            item = f"{row.name}_{point.where}" if point.extra else row.name
+            if miss and not row.stretch and item not in missed:
+                missed.append(item)
 
     branch_lines, branch_missed = branch_verdict(request.integrator, branch_corners, design, branch_figures, scale)
     missed += [item for item in branch_missed if item not in missed]
@@ -426,8 +438,13 @@ def bench_table(lines):
            f"{'change':>9}  result"]
     for row, point, body_factor, before, after, miss in lines:
         result = ("miss, stretch" if row.stretch else "miss") if miss else "within"
-        out.append(f"{row.name:34} {point.where:26} {body_factor:7.4f} {row.limit:>12} {before:10.4g} {after:10.4g} "
-                   f"{after - before:+9.3g}  {result}")
+        if before is None:
+            # a crossing of the request, which the sign-off does not run
+            out.append(f"{row.name:34} {point.where:26} {body_factor:7.4f} {row.limit:>12} {'-':>10} {after:10.4g} "
+                       f"{'-':>9}  {result}, crossing")
+        else:
+            out.append(f"{row.name:34} {point.where:26} {body_factor:7.4f} {row.limit:>12} {before:10.4g} "
+                       f"{after:10.4g} {after - before:+9.3g}  {result}")
     return "\n".join(out)
 
 

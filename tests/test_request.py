@@ -10,6 +10,7 @@ from rowgm.request import RequestError
 ROOT = Path(__file__).resolve().parent.parent
 GOOD = (ROOT / "designs/ota.toml").read_text()
 EXTRA = re.search(r"(?m)^\[\[tables\.corner\]\]\n(?:\w+ = .*\n)+", GOOD)[0]
+CROSSING = re.search(r"(?m)^\[\[amplifier\.corner\]\]\n(?:\w+ = .*\n)+", GOOD)[0]
 HOT = re.search(r"(?m)^\[\[integrator\.corner\]\]\n(?:(?:\w+ = .*|#.*)\n)+(?:\n\[\[integrator\.corner\]\]\n(?:(?:\w+ = .*|#.*)\n)+)*",
                 GOOD)[0]
 
@@ -78,8 +79,8 @@ def test_no_extra_corners():
 
 
 def test_no_extra_corners_read_no_limits_file(tmp_path):
-    found = request.parse(GOOD.replace(EXTRA, "").replace(HOT, ""), root=tmp_path)
-    assert found.tables.corners == () and found.integrator.corners == ()
+    found = request.parse(GOOD.replace(EXTRA, "").replace(HOT, "").replace(CROSSING, ""), root=tmp_path)
+    assert found.tables.corners == () and found.integrator.corners == () and found.amplifier_corners == ()
 
 
 @pytest.mark.parametrize("text, message", [
@@ -151,6 +152,47 @@ def test_a_garbled_sized_key_fails(value):
 def test_branch_corners_without_the_limits_file(tmp_path):
     with pytest.raises(RequestError, match="integrator.corner: can't be checked against the limits' corners"):
         request.parse(GOOD.replace(EXTRA, ""), root=tmp_path)
+
+
+# the amplifier's crossings, which `rowgm tempco` runs
+
+def test_the_amplifier_crossings():
+    found = request.parse(GOOD, root=ROOT).amplifier_corners
+    assert found == (Corner("ss_hot_low", "ss", 1.14, 85.0, "low", "low"),)
+
+
+def test_no_amplifier_crossings():
+    assert request.parse(GOOD.replace(CROSSING, ""), root=ROOT).amplifier_corners == ()
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('name = "ss_hot_low"', 'name = "ss_cold"', "amplifier.corner: ss_cold repeats a corner of"),
+    ('vdd = 1.14\ntemp = 85\nres = "low"', 'temp = 85\nres = "low"', "amplifier.corner: corner ss_hot_low: vdd missing"),
+    ('cap = "low"', 'cap = "lower"', "amplifier.corner: corner ss_hot_low: cap 'lower' is not one"),
+    ('temp = 85\nres = "low"', 'temp = "hot"\nres = "low"',
+     "amplifier.corner: corner ss_hot_low: temp: 'hot' is not a number"),
+])
+def test_bad_amplifier_crossings(old, new, message):
+    text = GOOD.replace(CROSSING, CROSSING.replace(old, new), 1)
+    assert text != GOOD
+    with pytest.raises(RequestError, match=re.escape(message)):
+        request.parse(text, root=ROOT)
+
+
+def test_a_repeated_amplifier_crossing_fails():
+    with pytest.raises(RequestError, match="amplifier.corner: ss_hot_low is given twice"):
+        request.parse(GOOD.replace(CROSSING, CROSSING + "\n" + CROSSING), root=ROOT)
+
+
+def test_an_amplifier_that_is_not_a_table_fails():
+    text = GOOD.split("\n[amplifier]")[0].replace("[tables]\n", 'amplifier = "ota"\n\n[tables]\n', 1)
+    with pytest.raises(RequestError, match="amplifier: must be a table"):
+        request.parse(text, root=ROOT)
+
+
+def test_amplifier_crossings_without_the_limits_file(tmp_path):
+    with pytest.raises(RequestError, match="amplifier.corner: can't be checked against the limits' corners"):
+        request.parse(GOOD.replace(EXTRA, "").replace(HOT, ""), root=tmp_path)
 
 
 @pytest.mark.parametrize("old, new, message", [

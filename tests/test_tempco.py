@@ -89,10 +89,32 @@ def test_rows_and_points_of_a_configuration():
     assert (hot.process, hot.res, hot.temp, hot.vdd) == ("ss", "high", 85, 1.26)
 
 
+CROSSING = kit.Corner("ss_hot_low", "ss", 1.14, 85, "low", "low")
+
+
+def test_a_crossing_joins_the_rows_without_an_at_list():
+    rows = {row.name: row for row in tempco.rows(CASES / "config.toml", ROOT, "ac", (CROSSING,))}
+    assert [(point.where, point.extra) for point in rows["gain"].points] == [("tt", False), ("ss", False),
+                                                                            ("ss_hot_low", True)]
+    assert rows["gain"].points[-1].corner == CROSSING
+    assert not any(point.extra for point in rows["phase_margin_over_ranges"].points)
+    assert len(rows["phase_margin_over_ranges"].points) == 8
+
+
+def test_a_crossing_that_repeats_a_corner_of_the_configuration_fails():
+    with pytest.raises(TempcoError, match="the extra corner ss repeats a corner of"):
+        tempco.rows(CASES / "config.toml", ROOT, "ac", (kit.Corner("ss", "ss", 1.14, 85, "low", "low"),))
+
+
 def test_the_sign_off_configuration_gives_every_ac_point():
     rows = {row.name: row for row in tempco.rows(tempco.CONFIG, ROOT)}
     assert {"gain", "unity_gain_frequency", "phase_margin", "load"} <= set(rows)
     assert len(rows["phase_margin_over_ranges"].points) == 16
+    # the loop through INN, which the integrator's feedback closes, at the same points as the INP drive
+    for name in ("phase_margin", "phase_margin_over_ranges"):
+        inn = rows[name.replace("phase_margin", "phase_margin_inn")]
+        assert inn.figure == "ac.pm_inn_deg" and inn.least == 60
+        assert [point.where for point in inn.points] == [point.where for point in rows[name].points]
     (slew,) = tempco.rows(tempco.CONFIG, ROOT, "slew")
     assert slew.name == "slew_rate" and [point.where for point in slew.points] == ["tt", "ss", "ss_cold", "ff"]
 
@@ -303,3 +325,45 @@ def test_the_extra_corners_run_with_their_own_body_factor(tables_folder, tmp_pat
     extra = ("tt_hot", "ff_hot_low", "ff_hot")
     assert [line.factor for line in results.branch[4:]] == [runs[name][0] for name in extra]
     assert [item for item in results.missed if item.startswith("branch")] == ["branch_sampled_residue_ff_hot"]
+
+
+def test_a_crossing_needs_no_sign_off_figure_and_misses_as_an_item_of_its_own(tables_folder, tmp_path,
+                                                                              monkeypatch):
+    request = requests.read(ROOT / "designs/ota.toml", ROOT)
+    assert request.amplifier_corners == (CROSSING,)
+    values = tmp_path / "values.csv"
+    lines = ["row,where,value"]
+    for bench in tempco.BENCHES:
+        for row in tempco.rows(tempco.CONFIG, ROOT, bench):
+            lines += [f"{row.name},{point.where},70" for point in row.points]
+    values.write_text("\n".join(lines) + "\n")
+    design = settling.predictions(ROOT / settling.PREDICTIONS, ["tt", "ss", "ss_cold", "ff"], "design")
+    monkeypatch.setattr(tempco, "branch_corner", lambda kit_name, corner, *args: branch_figures(
+        design.get(corner.name, design["tt"]), 1e-5))
+    factors = {}
+
+    def bench_point(kit_name, bench, point, root, folder, netlist, names, body_factor, offset):
+        factors[point.where] = body_factor
+        # every figure within its row but the INN drive's margin at the crossing, just under 60 degrees
+        margin = 59.99 if point.where == "ss_hot_low" else 60.01
+        return {name: margin if name == "pm_inn_deg" else 70.0 for name in names}
+
+    monkeypatch.setattr(tempco, "bench_point", bench_point)
+    results = tempco.run("designs/ota.toml", tables_folder / "passives.toml", ROOT, tmp_path, jobs=2,
+                         values_path=values)
+    assert results.missed == ["phase_margin_inn_ss_hot_low"]
+    # tc1 = -1.47e-3 - 5e-7 rs at res low (1700), 60 K over tnom, as at ff, 85 C
+    assert factors["ss_hot_low"] == pytest.approx(1 - 0.00232 * 60 + TC2 * 3600, rel=1e-6)
+    crossing = [line for line in results.benches if line[1].where == "ss_hot_low"]
+    assert sorted(line[0].name for line in crossing) == ["gain", "load", "phase_margin", "phase_margin_inn",
+                                                          "slew_rate", "unity_gain_frequency"]
+    assert all(line[3] is None for line in crossing)
+    text = tempco.bench_table(results.benches)
+    assert re.search(r"^phase_margin_inn +ss_hot_low +0\.8\d+ +at least 60 +- +59\.99 +-  miss, crossing$", text,
+                     re.MULTILINE)
+    assert re.search(r"^phase_margin_inn +ss +0\.8\d+ +at least 60 +70 +60\.01 +-9\.99  within$", text,
+                     re.MULTILINE)
+    # listed, the crossing's item leaves the row itself held at the sign-off's points
+    assert tempco.verdict(results.missed, ["rowgm:tempco:phase_margin_inn_ss_hot_low"]) == ([], [])
+    assert tempco.verdict(["phase_margin_inn"], ["rowgm:tempco:phase_margin_inn_ss_hot_low"]) == (
+        ["phase_margin_inn"], ["rowgm:tempco:phase_margin_inn_ss_hot_low"])
