@@ -48,7 +48,6 @@ let cl_pf = @cload[capacitance] * 1e12
 
 * ugf is the first 0 dB crossing and the margin the least at any downward crossing, so that peaking back
 * above 0 dB is judged; a gain that never crosses, or is above 0 dB at the sweep's end, leaves pm at 0
-let figures = vector(4)
 let drive = 0
 foreach node out out_inn
   let gain = vdb($node)
@@ -77,21 +76,18 @@ foreach node out out_inn
   if gain[points-1] >= 0
     let pm = 0
   end
+  * the gain and unity-gain frequency are the INP drive's; the INN drive gives its phase margin. A run whose
+  * output has no operating point leaves gain_db unset, so that it is not printed
   if drive eq 0
-    let figures[0] = gain[0]
-    let figures[1] = ugf
-    let figures[2] = pm
+    let gain_db = gain[0]
+    let ugf_mhz = ugf
+    let pm_deg = pm
   else
-    let figures[3] = pm
+    let pm_inn_deg = pm
   end
   let drive = drive + 1
 end
 
-* the gain and unity-gain frequency are the INP drive's; the INN drive gives its phase margin
-let gain_db = figures[0]
-let ugf_mhz = figures[1]
-let pm_deg = figures[2]
-let pm_inn_deg = figures[3]
 print gain_db
 print ugf_mhz
 print pm_deg

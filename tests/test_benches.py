@@ -7,7 +7,7 @@ from benchrun import FigureError, deck, figures, running
 FIRST_STAGE_OHMS = 1e6
 LOAD_FARADS = 2e-12
 
-AC_FIGURES = ("gain_db", "ugf_mhz", "pm_deg", "cl_pf")
+AC_FIGURES = ("gain_db", "ugf_mhz", "pm_deg", "pm_inn_deg", "cl_pf")
 OP_FIGURES = ("iq_ua", "ipd_ua")
 
 # gain, first pole and second pole in Hz
@@ -18,6 +18,10 @@ AC_CASES = {
     "ugf_below_10": (3000, 3.4e3, 40e6),
     "gain_below_0db": (0.5, 8e3, 37.5e6),
 }
+
+# the share of the common mode that the first stage turns into output, as in the extracted amplifier, where tail's
+# capacitance lets a single-ended drive move the common mode; with the gain, poles and load of margin_above_60
+COMMON_SHARE = 0.5
 
 # gain, first pole, resonance with the load in Hz and its Q
 PEAKING = (3000, 8e3, 100e6, 6)
@@ -95,6 +99,8 @@ def runs(library, tmp_path_factory):
         "model_lres": inductance,
         "model_rres": math.sqrt(inductance / LOAD_FARADS) / quality,
     })
+    decks["common_mode"] = deck(library, "ac", "common_mode.spice", {
+        **ac_params(*AC_CASES["margin_above_60"]), "model_share": COMMON_SHARE})
     decks["floating_output"] = deck(
         library, "ac", "floating_output.spice", ac_params(*AC_CASES["margin_above_60"])
     )
@@ -117,6 +123,8 @@ def test_ac_matches_hand(runs, name):
     assert values["gain_db"] == pytest.approx(gain_db, abs=0.05)
     assert values["ugf_mhz"] == pytest.approx(ugf_mhz, rel=0.005)
     assert values["pm_deg"] == pytest.approx(pm_deg, abs=0.5)
+    # the model answers the difference alone, so the drive at INN reads the same margin
+    assert values["pm_inn_deg"] == pytest.approx(pm_deg, abs=0.5)
 
     # model_rout and the bench's load set the second pole, so the margin also shows that the load sits on OUT
     assert values["cl_pf"] == pytest.approx(LOAD_FARADS * 1e12, rel=1e-6)
@@ -134,11 +142,24 @@ def test_ugf_side_of_10(runs, name, above):
     assert (measured(runs, name, AC_FIGURES)["ugf_mhz"] > 10) == above
 
 
+def test_each_drive_reads_its_own_loop(runs):
+    # INP driven, the common mode rises with the difference and adds to the gain; INN driven, it falls and takes
+    # from it; a swapped drive or sense would put the lower margin on the other figure
+    gain, first_hz, second_hz = AC_CASES["margin_above_60"]
+    _, _, plus = two_pole(gain * (1 + COMMON_SHARE / 2), first_hz, second_hz)
+    _, _, minus = two_pole(gain * (1 - COMMON_SHARE / 2), first_hz, second_hz)
+    assert minus - plus > 3
+    values = measured(runs, "common_mode", AC_FIGURES)
+    assert values["pm_deg"] == pytest.approx(plus, abs=0.5)
+    assert values["pm_inn_deg"] == pytest.approx(minus, abs=0.5)
+
+
 def test_gain_below_0db_fails_ugf_and_margin(runs):
     values = measured(runs, "gain_below_0db", AC_FIGURES)
     assert values["gain_db"] < 0
     assert values["ugf_mhz"] == 0
     assert values["pm_deg"] == 0
+    assert values["pm_inn_deg"] == 0
 
 
 @pytest.mark.parametrize("name", OP_CASES)
@@ -155,6 +176,7 @@ def test_gain_above_0db_at_the_sweep_end_fails_ugf_and_margin(runs):
     values = measured(runs, "above_0db_at_1ghz", AC_FIGURES)
     assert values["ugf_mhz"] == 0
     assert values["pm_deg"] == 0
+    assert values["pm_inn_deg"] == 0
 
 
 def test_peaking_takes_the_least_margin(runs):
@@ -163,10 +185,11 @@ def test_peaking_takes_the_least_margin(runs):
     values = measured(runs, "peaking", AC_FIGURES)
     assert values["ugf_mhz"] == pytest.approx(crossings[0] / 1e6, rel=0.01)
     assert values["pm_deg"] == pytest.approx(margins[1], abs=3)
+    assert values["pm_inn_deg"] == pytest.approx(margins[1], abs=3)
 
 
 def test_floating_output_raises(runs):
-    # ngspice exits with 0 here and the deck still prints ugf_mhz = 0 and pm_deg = 0, so only the missing
+    # ngspice exits with 0 here and the deck still prints ugf_mhz = 0 and both margins at 0, so only the missing
     # gain_db shows that the run failed
     log = runs["floating_output"].result()
     assert "Error" in log
