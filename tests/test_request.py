@@ -121,16 +121,23 @@ def test_no_branch_corners():
     assert request.parse(GOOD.replace(HOT, ""), root=ROOT).integrator.corners == ()
 
 
-@pytest.mark.parametrize("old, new, message", [
-    ('name = "tt_hot"', 'name = "ss"', "integrator.corner: ss repeats a corner of"),
-    ('name = "tt_hot"', 'name = "ff_hot"', "integrator.corner: ff_hot is given twice"),
-    ('name = "tt_hot"\nprocess = "tt"\nvdd = 1.2\n', 'name = "tt_hot"\nprocess = "tt"\n',
+@pytest.mark.parametrize("section, old, new, message", [
+    ("branch", 'name = "tt_hot"', 'name = "ss"', "integrator.corner: ss repeats a corner of"),
+    ("branch", 'name = "tt_hot"', 'name = "ff_hot"', "integrator.corner: ff_hot is given twice"),
+    ("branch", 'name = "tt_hot"\nprocess = "tt"\nvdd = 1.2\n', 'name = "tt_hot"\nprocess = "tt"\n',
      "integrator.corner: corner tt_hot: vdd missing"),
-    ('name = "tt_hot"\nprocess = "tt"', 'name = "tt_hot"\nprocess = "sff"',
+    ("branch", 'name = "tt_hot"\nprocess = "tt"', 'name = "tt_hot"\nprocess = "sff"',
      "integrator.corner: corner tt_hot: process 'sff' is not one"),
+    ("amplifier", 'name = "ss_hot_low"', 'name = "ss_cold"', "amplifier.corner: ss_cold repeats a corner of"),
+    ("amplifier", 'vdd = 1.14\ntemp = 85\nres = "low"', 'temp = 85\nres = "low"',
+     "amplifier.corner: corner ss_hot_low: vdd missing"),
+    ("amplifier", 'cap = "low"', 'cap = "lower"', "amplifier.corner: corner ss_hot_low: cap 'lower' is not one"),
+    ("amplifier", 'temp = 85\nres = "low"', 'temp = "hot"\nres = "low"',
+     "amplifier.corner: corner ss_hot_low: temp: 'hot' is not a number"),
 ])
-def test_bad_branch_corners(old, new, message):
-    text = GOOD.replace(HOT, HOT.replace(old, new), 1)
+def test_bad_branch_and_amplifier_corners(section, old, new, message):
+    block = {"branch": HOT, "amplifier": CROSSING}[section]
+    text = GOOD.replace(block, block.replace(old, new), 1)
     assert text != GOOD
     with pytest.raises(RequestError, match=re.escape(message)):
         request.parse(text, root=ROOT)
@@ -163,20 +170,6 @@ def test_the_amplifier_crossings():
 
 def test_no_amplifier_crossings():
     assert request.parse(GOOD.replace(CROSSING, ""), root=ROOT).amplifier_corners == ()
-
-
-@pytest.mark.parametrize("old, new, message", [
-    ('name = "ss_hot_low"', 'name = "ss_cold"', "amplifier.corner: ss_cold repeats a corner of"),
-    ('vdd = 1.14\ntemp = 85\nres = "low"', 'temp = 85\nres = "low"', "amplifier.corner: corner ss_hot_low: vdd missing"),
-    ('cap = "low"', 'cap = "lower"', "amplifier.corner: corner ss_hot_low: cap 'lower' is not one"),
-    ('temp = 85\nres = "low"', 'temp = "hot"\nres = "low"',
-     "amplifier.corner: corner ss_hot_low: temp: 'hot' is not a number"),
-])
-def test_bad_amplifier_crossings(old, new, message):
-    text = GOOD.replace(CROSSING, CROSSING.replace(old, new), 1)
-    assert text != GOOD
-    with pytest.raises(RequestError, match=re.escape(message)):
-        request.parse(text, root=ROOT)
 
 
 def test_a_repeated_amplifier_crossing_fails():

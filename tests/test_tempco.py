@@ -291,15 +291,21 @@ def test_the_verdict_on_per_corner_items(tmp_path):
         [], ["rowgm:tempco:branch_sampled_residue_tt_hot"])
 
 
-def test_the_extra_corners_run_with_their_own_body_factor(tables_folder, tmp_path, monkeypatch):
-    request = requests.read(ROOT / "designs/ota.toml", ROOT)
-    assert [corner.name for corner in request.integrator.corners] == ["tt_hot", "ff_hot_low", "ff_hot"]
-    values = tmp_path / "values.csv"
+def sign_off_values(folder, value):
+    """A values file with every point of the sign-off configuration's ac and slew rows at one value."""
+    values = folder / "values.csv"
     lines = ["row,where,value"]
     for bench in tempco.BENCHES:
         for row in tempco.rows(tempco.CONFIG, ROOT, bench):
-            lines += [f"{row.name},{point.where},1" for point in row.points]
+            lines += [f"{row.name},{point.where},{value}" for point in row.points]
     values.write_text("\n".join(lines) + "\n")
+    return values
+
+
+def test_the_extra_corners_run_with_their_own_body_factor(tables_folder, tmp_path, monkeypatch):
+    request = requests.read(ROOT / "designs/ota.toml", ROOT)
+    assert [corner.name for corner in request.integrator.corners] == ["tt_hot", "ff_hot_low", "ff_hot"]
+    values = sign_off_values(tmp_path, 1)
     design = settling.predictions(ROOT / settling.PREDICTIONS, ["tt", "ss", "ss_cold", "ff"], "design")
     runs = {}
 
@@ -331,12 +337,7 @@ def test_a_crossing_needs_no_sign_off_figure_and_misses_as_an_item_of_its_own(ta
                                                                               monkeypatch):
     request = requests.read(ROOT / "designs/ota.toml", ROOT)
     assert request.amplifier_corners == (CROSSING,)
-    values = tmp_path / "values.csv"
-    lines = ["row,where,value"]
-    for bench in tempco.BENCHES:
-        for row in tempco.rows(tempco.CONFIG, ROOT, bench):
-            lines += [f"{row.name},{point.where},70" for point in row.points]
-    values.write_text("\n".join(lines) + "\n")
+    values = sign_off_values(tmp_path, 70)
     design = settling.predictions(ROOT / settling.PREDICTIONS, ["tt", "ss", "ss_cold", "ff"], "design")
     monkeypatch.setattr(tempco, "branch_corner", lambda kit_name, corner, *args: branch_figures(
         design.get(corner.name, design["tt"]), 1e-5))
