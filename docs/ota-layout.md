@@ -99,44 +99,45 @@ Each rail is extended in met1 across the channel to its net's track, with one vi
 
 ## Resistor and capacitor
 
-Rz and Cc sit below the last row of m8, Rz first. Rz is one sky130_fd_pr__res_xhigh_po_1p41 with a vertical body of the point's length (3.8 um, 2.8 um in the first cut) and a 2.16 um head at each end, each head holding two 0.19 x 2 um contact slots. It sits on the substrate, so its third terminal is VSS. Sign-off's LVS compares the resistor by its two ends only and not its body, so `rowgm resistors` compares the third terminal and the length of every poly resistor in Magic's extracted netlist with the schematic. The pending list keeps this open as a tool row.
+Rz and Cc sit below the last row of m8, Rz first. Rz is one sky130_fd_pr__res_xhigh_po_1p41 with a vertical body of the point's length (4.3 um, 2.8 um in the first cut) and a 2.16 um head at each end, each head holding two 0.19 x 2 um contact slots. It sits on the substrate, so its third terminal is VSS. Sign-off's LVS compares the resistor by its two ends only and not its body, so `rowgm resistors` compares the third terminal and the length of every poly resistor in Magic's extracted netlist with the schematic. The pending list keeps this open as a tool row.
 
-Cc is a square cap_mim_m3_1 of the point's side (25.095 um, 25 um in the first cut). Its top plate is contacted by one row of via3 cuts along the capm's lower edge, under a met4 strip 0.405 um tall, and brought down beside the capacitor to met1, at a met3 pad 1.34 um from the capm. The bottom plate is reached through a met3 tab on its left side. Magic's tech file places the capm on a plane of its own and does not take it as a shield between met4 and met3, so a met4 plate over the whole capm, as at 54e0030, was extracted as 55.8 fF of wiring from cz to OUT (designs/ota/wiring.toml at 54e0030) beside the capacitor that the model already gives. In the chip the capm, on cz, lies between the two metals. By hand, Magic's met4-over-met3 figure (84.03 aF/um2) over the 625 um2 plate gives 52.5 fF of that. With the strip the extraction gives 5.1 fF from cz to OUT (036d433). The strip moved the extracted phase margin down by 1.1 to 1.6 degrees, because the false capacitance had lowered the unity-gain frequency (Trials, step 8).
+Cc is a square cap_mim_m3_1 of the point's side (25.09 um, 25 um in the first cut). Its top plate is contacted by one row of via3 cuts along the capm's lower edge, under a met4 strip 0.405 um tall, and brought down beside the capacitor to met1, at a met3 pad 1.34 um from the capm. The bottom plate is reached through a met3 tab on its left side. Magic's tech file places the capm on a plane of its own and does not take it as a shield between met4 and met3, so a met4 plate over the whole capm, as at 54e0030, was extracted as 55.8 fF of wiring from cz to OUT (designs/ota/wiring.toml at 54e0030) beside the capacitor that the model already gives. In the chip the capm, on cz, lies between the two metals. By hand, Magic's met4-over-met3 figure (84.03 aF/um2) over the 625 um2 plate gives 52.5 fF of that. With the strip the extraction gives 5.1 fF from cz to OUT (036d433). The strip moved the extracted phase margin down by 1.1 to 1.6 degrees, because the false capacitance had lowered the unity-gain frequency (Trials, step 8).
 
 ## Results
 
-The signed-off point's figures are from `signoff run signoff/ota.toml` on the tree of bda04e3 and `signoff sim signoff/ota.toml ac --schematic` after it, with `rowgm gap`, `rowgm wiring check` and `rowgm arrangement`. DRC has no marker in the kit's KLayout deck or in Magic's full rules, and LVS matches the 520 devices and the 7 ports (574 transistors in the extraction, 56 of them dummies).
+The signed-off point's figures are from `signoff run signoff/ota.toml` on the tree of d39e1de and `signoff sim signoff/ota.toml ac --schematic` after it, with `rowgm gap`, `rowgm wiring check` and `rowgm arrangement`. DRC has no marker in the kit's KLayout deck or in Magic's full rules, and LVS matches the 530 devices and the 7 ports (584 transistors in the extraction, 56 of them dummies).
 
-| figure | first cut (036d433) | sized point (bda04e3) |
+| figure | first cut (036d433) | sized point (d39e1de) |
 |---|---|---|
-| bounding box | 10364 um2 (56.9 x 182.3 um) | 15658 um2 (62.7 x 249.6 um) |
-| wiring capacitance (Magic, c only) | 905 fF | 1162 fF |
+| bounding box | 10364 um2 (56.9 x 182.3 um) | 15689 um2 (62.7 x 250.1 um) |
+| wiring capacitance (Magic, c only) | 905 fF | 1168 fF |
 | wiring of fa and fb | 31.0 and 34.0 fF | 38.8 and 42.9 fF |
 | largest coupling of an input to a folding node | 4.54 fF (INP to fb) | 4.65 fF (INN to fa) |
-| largest loss of phase margin to the extraction, over the ac rows | 4.72 deg (ff) | 2.77 deg (tt, 85 C, 1.26 V) |
-| least extracted phase margin | 77.71 deg (ff, 85 C, 1.14 V) | 64.42 deg (ff, 85 C, 1.14 V) |
-| slew at ss_cold | 9.26 V/us | 10.27 V/us |
-| offset samples outside 5 mV, standard deviation | 3 of 40, 2.68 mV | 0 of 40, 1.65 mV |
-| quiescent current, largest | 117.26 uA (ff) | 134.74 uA (ff) |
+| largest loss of phase margin to the extraction, over the ac rows driven at INP | 4.72 deg (ff) | 2.54 deg (ff, 85 C, 1.26 V) |
+| the same, driven at INN | not measured | 6.42 deg (ss, 85 C, 1.26 V) |
+| least extracted phase margin | 77.71 deg (ff, 85 C, 1.14 V) | 69.78 deg at INP, 66.67 deg at INN (ff, 85 C, 1.14 V) |
+| slew at ss_cold | 9.26 V/us | 10.28 V/us |
+| offset samples outside 5 mV, standard deviation | 3 of 40, 2.68 mV | 0 of 40, 1.51 mV |
+| quiescent current, largest | 117.26 uA (ff) | 142.75 uA (ff) |
 | power-down current, largest | 0.339 uA | 0.304 uA |
 
-| point | gain (dB) | unity-gain frequency, schematic / extracted (MHz) | phase margin, schematic / extracted (deg) | loss (deg) |
-|---|---|---|---|---|
-| tt (27 C, 1.2 V) | 83.46 | 28.50 / 26.93 | 77.83 / 75.28 | 2.54 |
-| ss (85 C, 1.14 V) | 79.71 | 25.11 / 23.68 | 81.74 / 79.03 | 2.70 |
-| ss_cold (-40 C, 1.14 V) | 76.92 | 26.06 / 24.64 | 88.73 / 86.45 | 2.28 |
-| ff (-40 C, 1.26 V) | 85.36 | 32.19 / 30.51 | 72.83 / 70.56 | 2.27 |
-| tt, -40 C, 1.14 V | 79.79 | 28.39 / 26.91 | 80.96 / 78.66 | 2.31 |
-| tt, -40 C, 1.26 V | 83.37 | 31.74 / 29.90 | 80.38 / 78.09 | 2.29 |
-| tt, 85 C, 1.14 V | 81.33 | 25.54 / 24.19 | 74.98 / 72.25 | 2.73 |
-| tt, 85 C, 1.26 V | 85.24 | 27.09 / 25.58 | 75.48 / 72.72 | 2.77 |
-| ss, -40 C, 1.26 V | 80.96 | 31.36 / 29.33 | 86.23 / 84.13 | 2.09 |
-| ss, 85 C, 1.26 V | 83.85 | 27.26 / 25.58 | 81.76 / 79.06 | 2.70 |
-| ff, -40 C, 1.14 V | 82.03 | 29.87 / 28.41 | 72.62 / 70.40 | 2.22 |
-| ff, 85 C, 1.14 V | 82.36 | 26.20 / 24.84 | 66.97 / 64.42 | 2.54 |
-| ff, 85 C, 1.26 V | 85.99 | 27.37 / 25.90 | 67.65 / 65.06 | 2.59 |
+| point | gain (dB) | unity-gain frequency, schematic / extracted (MHz) | phase margin driven at INP, schematic / extracted (deg) | loss (deg) | driven at INN, schematic / extracted (deg) | loss (deg) |
+|---|---|---|---|---|---|---|
+| tt (27 C, 1.2 V) | 83.37 | 32.69 / 30.54 | 81.37 / 79.15 | 2.22 | 81.58 / 75.70 | 5.88 |
+| ss (85 C, 1.14 V) | 79.57 | 29.65 / 27.57 | 84.17 / 81.92 | 2.25 | 84.54 / 78.50 | 6.04 |
+| ss_cold (-40 C, 1.14 V) | 76.83 | 31.58 / 29.37 | 89.88 / 88.19 | 1.69 | 90.06 / 85.21 | 4.85 |
+| ff (-40 C, 1.26 V) | 85.31 | 35.81 / 33.64 | 77.16 / 75.09 | 2.07 | 77.25 / 71.84 | 5.41 |
+| tt, -40 C, 1.14 V | 79.71 | 32.76 / 30.67 | 84.01 / 82.06 | 1.95 | 84.04 / 78.97 | 5.07 |
+| tt, -40 C, 1.26 V | 83.31 | 37.18 / 34.56 | 82.55 / 80.78 | 1.77 | 82.95 / 77.40 | 5.56 |
+| tt, 85 C, 1.14 V | 81.20 | 28.73 / 26.94 | 79.37 / 76.83 | 2.54 | 79.45 / 73.56 | 5.89 |
+| tt, 85 C, 1.26 V | 85.16 | 30.74 / 28.71 | 79.65 / 77.13 | 2.52 | 79.87 / 73.67 | 6.20 |
+| ss, -40 C, 1.26 V | 80.90 | 38.71 / 35.63 | 85.14 / 83.99 | 1.15 | 86.10 / 80.57 | 5.53 |
+| ss, 85 C, 1.26 V | 83.77 | 32.58 / 30.14 | 83.51 / 81.39 | 2.12 | 84.18 / 77.76 | 6.42 |
+| ff, -40 C, 1.14 V | 81.95 | 32.91 / 31.06 | 77.16 / 75.07 | 2.09 | 77.08 / 72.01 | 5.06 |
+| ff, 85 C, 1.14 V | 82.23 | 28.29 / 26.65 | 72.30 / 69.78 | 2.52 | 72.39 / 66.67 | 5.72 |
+| ff, 85 C, 1.26 V | 85.92 | 29.71 / 27.92 | 72.98 / 70.44 | 2.54 | 73.15 / 67.22 | 5.93 |
 
-The points of ss_cold's at list are those of ss, and the gain is the same on the schematic and the extraction at every point. The extraction takes 2.09 to 2.77 degrees of phase margin and 4.9 to 6.5 % of the unity-gain frequency, within the budget of 5 degrees. The slew bench reads 14.36, 13.63, 10.27 and 15.90 V/us at tt, ss, ss_cold and ff, the falling edge the lower one, and the quiescent current 133.96, 131.76, 117.71 and 134.74 uA. The bounding box misses the 5000 um2 stretch row at 15658 um2: the sinks at L = 4 um take 16 rows, and the channel's 23 tracks 15.1 um of the width over a height of 250 um. The point of d6591e2, with the mirror in 6 rows of 2 x 1.5 um fingers, had read 16204 um2, 3.16 degrees of loss, 64.08 degrees, 10.11 V/us, 1.62 mV, 141.99 uA and 0.408 uA on the same commands.
+The points of ss_cold's at list are those of ss, and the gain is the same on the schematic and the extraction at every point. Driven at INP, the extraction takes 1.15 to 2.54 degrees of phase margin and 5.6 to 8.0 % of the unity-gain frequency, within the budget of 5 degrees that `rowgm gap` holds. Driven at INN, the loop that the integrator closes, it takes 4.85 to 6.42 degrees, over the budget at every point but ss_cold: on the schematic the two drives agree within 1 degree, and in the extraction tail carries 144 fF to VSS through the pair's n-well, so that a single-ended drive also moves the common mode, which the first stage turns partly into output. `rowgm gap` reads the rows driven at INP only. The slew bench reads 13.56, 13.64, 10.28 and 15.01 V/us at tt, ss, ss_cold and ff, the falling edge the lower one, and the quiescent current 141.81, 139.41, 124.50 and 142.75 uA. The bounding box misses the 5000 um2 stretch row at 15689 um2: the sinks at L = 4 um take 16 rows, and the channel's 23 tracks 15.1 um of the width over a height of 250 um. The point of bda04e3, with 77 m8 and 13 m7 fingers and Rz at 3.8 um, had read 15658 um2, 2.77 degrees of loss at INP, 64.42 degrees, 10.27 V/us, 1.65 mV, 134.74 uA and 0.304 uA; the point of d6591e2, with the mirror in 6 rows of 2 x 1.5 um fingers, 16204 um2, 3.16 degrees of loss, 64.08 degrees, 10.11 V/us, 1.62 mV, 141.99 uA and 0.408 uA on the same commands.
 
 ### The first cut
 

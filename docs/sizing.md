@@ -28,8 +28,8 @@ The resistor is taken both at the model card's value, which the design must meet
 | standoff lengths | longer roles | while the standoff devices' leakage exceeds the power-down row less the current margin (0.97 uA), the role of the leakiest device that has a longer length in the request takes it; a fixed device or a diode keeps its length and stops the sizing if it alone breaks the row |
 | bias diodes | the lengths of mcnd and mcpd | the most headroom of the devices that they bias at every corner of the specification, a length without any bias at a corner passed over; at hot ff m6a runs in triode at every length of mcpd, so that corner would pull vcp up until m5a starves at ss_cold |
 | sinks over tail | the sinks' fingers | each sink at least 1.02 times the tail at every signed corner |
-| compensation | Cc, then Rz | the largest Cc whose slew figure meets the target at every corner and whose single-pole crossing reaches the unity-gain row with its margin at every corner of the ac rows, Rz for the zero at the single-pole crossing at tt |
-| second stage | m8 and m7 | the fewest m8 fingers that hold 65 degrees at every corner with both resistor values and the rising edge |
+| compensation | Cc, then Rz | the largest Cc whose slew figure meets the target at every corner and whose single-pole crossing reaches the unity-gain row with its margin at every corner of the ac rows, Rz for the zero at the request's zero_ratio (0.85) of the single-pole crossing at tt |
+| second stage | m8 and m7 | the fewest m8 fingers that hold the row and the request's margin_deg (70 degrees) at every corner with both resistor values, and the rising edge |
 | lengths | cascodes, then the driver | longer until the gain holds 66 dB at every corner, hot ff among them |
 | tail | the tail current | the least whole uA, scanned upwards, whose design meets every row with margin; the quiescent current is judged at it |
 | VICM | the input common mode | the sweep below, keeping the value that meets every row with the least top-plate switch charge |
@@ -42,13 +42,13 @@ The request draws every device at `width` (2 um) and the pair at `pair_width` (4
 
 ## Power-down leakage
 
-The sized point's standoff devices leak 0.337 uA at ff_hot by the model (predictions.toml, leakage section), msw 223.5 nA, minvp 55.9 nA and m5b 39.6 nA of it; the nfets leak under 1 nA each. The sign-off reads at most 0.304 uA, at ff, 85 C, 1.26 V, so the model is 11 % above it (`signoff run signoff/ota.toml` on the tree of bda04e3); for the point of d6591e2, whose mirror had 64 fingers of 2 x 1.5 um, it gave 0.441 uA against 0.408. The schematic of the previous sized point, on 1 um fingers, drew 0.341 uA at ff, 85 C, 1.26 V in the op bench, and the model gave 0.366 uA, 7 % above it (`signoff sim signoff/ota.toml op --schematic` with the views of the sized point of 1ef1290; 0.325 uA at 1.14 V). tests/test_sizing.py holds each device's term to the tables' current at VGS = 0, a pfet finger at L = 2 um to 0.93 nA at 1 um and 1.41 nA at 2 um, a mirror with one finger more than its share of the row failing and one finger fewer holding, and the lengthening order with unequal leakages.
+The sized point's standoff devices leak 0.337 uA at ff_hot by the model (predictions.toml, leakage section), msw 223.5 nA, minvp 55.9 nA and m5b 39.6 nA of it; the nfets leak under 1 nA each. The sign-off reads at most 0.304 uA, at ff, 85 C, 1.26 V, so the model is 11 % above it (`signoff run signoff/ota.toml` on the tree of d39e1de, as on that of bda04e3, whose second stage was smaller); for the point of d6591e2, whose mirror had 64 fingers of 2 x 1.5 um, it gave 0.441 uA against 0.408. The schematic of the previous sized point, on 1 um fingers, drew 0.341 uA at ff, 85 C, 1.26 V in the op bench, and the model gave 0.366 uA, 7 % above it (`signoff sim signoff/ota.toml op --schematic` with the views of the sized point of 1ef1290; 0.325 uA at 1.14 V). tests/test_sizing.py holds each device's term to the tables' current at VGS = 0, a pfet finger at L = 2 um to 0.93 nA at 1 um and 1.41 nA at 2 um, a mirror with one finger more than its share of the row failing and one finger fewer holding, and the lengthening order with unequal leakages.
 
 ## Second pass
 
 `rowgm differences` (`make differences`, outside CI) reads a point's extracted ac figures from a values file of the sign-off, models the same point at every corner of the sizing with ngspice's resistor, and writes designs/ota/differences.toml: at each corner the extracted gain and phase margin less the model's and the extracted unity-gain frequency over the model's. Each corner is read at the values file's point of the same process, temperature and supply (ff_hot at "ff temp=85 vdd=1.26", ff_1.14v at "ff temp=-40 vdd=1.14" and so on). The table counts its passes and records a digest of the point's sizes: a pass past the request's `second_passes` (3) is refused, and so is a pass whose point has not moved since the last one, which ends the passes. When the request names the table with a `differences` key, `rowgm size` adds the differences to every figure of the model before it judges a row, and writes the model's own gain, unity-gain frequency and phase margin beside the carried ones in predictions.toml, with the differences under `carried`. A table that is missing, garbled or short of a corner stops the sizing.
 
-The committed table is the third pass, of the signed-off point of bda04e3 (`rowgm differences` on the tree of bda04e3 after its sign-off, the second pass being the previous table): the extraction lies 0.11 to 0.54 dB above the model in gain, 0.979 to 1.032 times its unity-gain frequency, and from 4.49 degrees below (ff_hot) to 3.51 degrees above (ss_cold) its phase margin. Carried into the sizing on a copy whose request names the table, those differences left no tail current that held 65 degrees at hot ff at 9.9 V/us, so the sizing lowered its slew target to 8.8 V/us, with Cc at 26.65 um and a tail of 27 uA at VICM 0.40 V, and its point would miss the slew row (`rowgm size` on a copy of bda04e3). The request therefore does not name the table, and the signed-off point keeps 64.42 degrees at ff, 85 C, 1.14 V after extraction, 4.4 degrees over the row rather than the request's 5. The second pass, of the point of d6591e2, had put the extraction 4.52 degrees under the model at ff_hot and, carried, had lowered the target to 8.8 V/us in the same way (`rowgm size` on a copy of cc9fbd4). The first pass was of the sized point of 036d433 on 1 um fingers, whose extraction lay 1.2 to 11.0 degrees below the model's phase margin; carried into the sizing of 1 um fingers it left no design within the quiescent current row (152.2 uA at tt at 17 uA of tail, `rowgm size` on the tree of 1ef1290 with the table named). The three passes are the request's count, so a fourth is refused.
+The committed table is the third pass, of the signed-off point of bda04e3 (`rowgm differences` on the tree of bda04e3 after its sign-off, the second pass being the previous table): the extraction lies 0.11 to 0.54 dB above the model in gain, 0.979 to 1.032 times its unity-gain frequency, and from 4.49 degrees below (ff_hot) to 3.51 degrees above (ss_cold) its phase margin. Carried into the sizing on a copy whose request names the table, those differences left no tail current that held 65 degrees at hot ff at 9.9 V/us, so the sizing lowered its slew target to 8.8 V/us, with Cc at 26.65 um and a tail of 27 uA at VICM 0.40 V, and its point would miss the slew row (`rowgm size` on a copy of bda04e3). The request therefore does not name the table, and the point of bda04e3 kept 64.42 degrees at ff, 85 C, 1.14 V after extraction, 4.4 degrees over the row rather than the request's margin of 5 then. The request's margin_deg now stands for what the table measured, and more (The sized point). The second pass, of the point of d6591e2, had put the extraction 4.52 degrees under the model at ff_hot and, carried, had lowered the target to 8.8 V/us in the same way (`rowgm size` on a copy of cc9fbd4). The first pass was of the sized point of 036d433 on 1 um fingers, whose extraction lay 1.2 to 11.0 degrees below the model's phase margin; carried into the sizing of 1 um fingers it left no design within the quiescent current row (152.2 uA at tt at 17 uA of tail, `rowgm size` on the tree of 1ef1290 with the table named). The three passes are the request's count, so a fourth is refused.
 
 ## A request with other rows
 
@@ -56,23 +56,25 @@ The search was run on copies whose limits raise the unity-gain frequency row (an
 
 ## The sized point
 
-The figures of this section are from `rowgm size --request designs/ota.toml` on the tree of bda04e3; the point equals designs/ota/sized/point.toml and designs/ota/point.toml. No tail current from 10 to 40 uA held 65 degrees at every corner at the slew row's target of 11 V/us, so the sizing kept the amplifier stable first and lowered the target to 9.9 V/us. Its first pass took a tail of 27 uA at VICM 0.40 V, and the second and third 26 uA at 0.35 V, where it settled. The pair has 80 fingers of 4 x 0.75 um a side and every other device 2 um fingers. Of the ranges the mirror took gm/ID 10, 28 fingers at L = 2 um a side, and the sinks gm/ID 16, 48 fingers at L = 4 um. m8 has 77 fingers and m7 13, mtail 31, the cascodes 10 (nfet, L = 0.5 um) and 12 (pfet, L = 0.35 um), mref 8 at L = 4 um with mcnd at 8 um and mcpd at 3 um. Cc is 25.095 um square and Rz 3.8 um. The load from the study at ss is Cs 0.778 pF, CI 1.545 pF and Cp 0.676 pF, of which the amplifier's input is 0.584 pF.
+The figures of this section are from `rowgm size --request designs/ota.toml` on the tree of d39e1de; the point equals designs/ota/sized/point.toml and designs/ota/point.toml. No tail current from 10 to 40 uA held 70 degrees at every corner at the slew row's target of 11 V/us, so the sizing kept the amplifier stable first and lowered the target to 9.9 V/us. Both passes took a tail of 26 uA at VICM 0.35 V, where it settled. The pair has 80 fingers of 4 x 0.75 um a side and every other device 2 um fingers. Of the ranges the mirror took gm/ID 10, 28 fingers at L = 2 um a side, and the sinks gm/ID 16, 48 fingers at L = 4 um. m8 has 86 fingers and m7 14, mtail 31, the cascodes 10 (nfet, L = 0.5 um) and 12 (pfet, L = 0.35 um), mref 8 at L = 4 um with mcnd at 8 um and mcpd at 3 um. Cc is 25.09 um square and Rz 4.3 um. The load from the study at ss is Cs 0.782 pF, CI 1.554 pF and Cp 0.680 pF, of which the amplifier's input is 0.584 pF.
 
-The point and the wiring table were brought to agree by passes outside CI: each point was drawn, extracted and written into a table with `rowgm wiring write`, and the sizing was run again on that table. With the table of d6591e2 the sizing drew m8 at 78 fingers and Rz at 3.795 um; on that point's table m8 77 and Rz 3.8 um; and on the table of that point, the committed one, the same point again (`rowgm size` on copies of the tree of e40d2b8 with the ranges and each table in turn). The point of d6591e2, with the mirror at gm/ID 14, had 64 mirror fingers of 2 x 1.5 um a side, 44 sink fingers, a tail of 25 uA at VICM 0.40 V, m8 91 and m7 15. It had been reached the same way from the first cut's table (m8 84, 92 and 91 in turn). The point of 199344b, with the pair on 2 um fingers, had 160 pair fingers a side; the point of 1ef1290, on 1 um fingers, a tail of 15 uA and 319 pair fingers of 1 x 0.75 um; the point of 036d433, before the leakage and the couplings were modelled, a tail of 14 uA.
+Three request keys set the phase margin. margin_deg is 10 degrees, so the model holds 70 degrees at every corner: the extraction takes 1.2 to 2.5 degrees driven at INP (Amplifier layout, Results), and the model sees neither the common mode that a drive at INN moves through tail's 144 fF to VSS, which takes 3.0 to 4.4 degrees more, nor the crossing of ss, 85 C, 1.14 V with res and cap low, which `rowgm tempco` holds and which reads 1.7 degrees under ff, 85 C, 1.14 V. zero_ratio is 0.85, so the zero lies below the single-pole crossing at tt, because at 85 C Rz's body is 13 % lower and moves the zero up. And the first pass starts at VICM 0.35 V. Of the requests tried (`rowgm size` on copies of 7516df4), margin_deg 10 kept the slew target of 9.9 V/us only with zero_ratio 0.85 and the first pass at 0.35 V; with zero_ratio 0.9 to 1 the first pass lowered the target to 9.35 or 8.8 V/us at margins of 7 to 10 degrees (0.9 with 8.5 from 0.35 V kept it), and the later passes do not raise it again (Flow.stable); from 0.40 V, zero_ratio 0.85 with margin_deg 8 drew VICM 0.40 V. With margin_deg 5 and zero_ratio 1 the point of bda04e3 read 56.75 degrees driven at INN at that crossing and 58.28 at ff, 85 C, 1.14 V with Rz's body at the model card's resistance (`rowgm tempco` on the tree of 2d7e5cd); this point reads 61.72 and 63.41 (`rowgm tempco` on the tree of d39e1de). The other requests tried, and the points drawn by hand, are in the message of d39e1de.
+
+The point and the wiring table were brought to agree by passes outside CI: each point was drawn, extracted and written into a table with `rowgm wiring write`, and the sizing was run again on that table. On the table of the point of bda04e3 the sizing drew this point, and on this point's own table, the committed one, the same point again (`make wiring` and `rowgm size` on the tree of d39e1de). With the table of d6591e2 the sizing drew m8 at 78 fingers and Rz at 3.795 um; on that point's table m8 77 and Rz 3.8 um; and on the table of that point the same point again (`rowgm size` on copies of the tree of e40d2b8 with the ranges and each table in turn). The point of d6591e2, with the mirror at gm/ID 14, had 64 mirror fingers of 2 x 1.5 um a side, 44 sink fingers, a tail of 25 uA at VICM 0.40 V, m8 91 and m7 15. It had been reached the same way from the first cut's table (m8 84, 92 and 91 in turn). The point of 199344b, with the pair on 2 um fingers, had 160 pair fingers a side; the point of 1ef1290, on 1 um fingers, a tail of 15 uA and 319 pair fingers of 1 x 0.75 um; the point of 036d433, before the leakage and the couplings were modelled, a tail of 14 uA.
 
 | VICM (V) | tail headroom at ss_cold (V) | top-plate fingers | switch charge (fC) | beta | meets |
 |---|---|---|---|---|---|
-| 0.35 | 0.123 | 21 | 2.60 | 0.500 | yes |
-| 0.40 | 0.077 | 30 | 8.67 | 0.500 | no |
-| 0.45 | 0.032 | 120 | 25.69 | 0.500 | no |
+| 0.35 | 0.123 | 23 | 2.85 | 0.500 | yes |
+| 0.40 | 0.077 | 33 | 9.54 | 0.500 | no |
+| 0.45 | 0.032 | 138 | 29.54 | 0.500 | no |
 | 0.50 | -0.008 | none | | | no |
 | 0.55 | no bias | none | | | no |
 
-At 0.40 V the design of the last pass, drawn at 0.35 V, reads 9.43 V/us at ss_cold by the model against the target of 9.9, and at 0.45 V 8.67 V/us, because the tail loses headroom; at 0.50 V no top-plate switch of 500 fingers or fewer is within 5 % of R1, and at 0.55 V the model finds no bias at ss_cold (the reasons of the sizing's sweep, printed from its result by a script that is not committed, on the tree of bda04e3).
+At 0.40 V the design of the last pass, drawn at 0.35 V, reads 9.43 V/us at ss_cold by the model against the target of 9.9, and at 0.45 V 8.67 V/us, because the tail loses headroom; at 0.50 V no top-plate switch of 500 fingers or fewer is within 5 % of R1, and at 0.55 V the model finds no bias at ss_cold (the reasons of the sizing's sweep, printed by a copy of `rowgm size` that reports them, which is not committed, on the tree of d39e1de; the same figures on that of bda04e3).
 
 ## Slew, unity-gain frequency and current
 
-Slew and unity-gain frequency are one ratio through the pair's gm/ID (S3). At ss_cold the pair runs at gm/ID 20.07 and 73 % of the tail reaches Cc, so the lowered target of 9.9 V/us needs 21.8 MHz, above the row's 13 MHz with margin. The model crosses at 28.5 MHz there with the model card's resistor. More tail current only scales Cc, so the ratio stays; what the full target lacks is phase margin at hot ff, where the second stage's pole falls with gm7. With the model's hot-ff bias mended, holding 65 degrees at ff_hot at 11 V/us took 350 m8 fingers and a quiescent current of 220.9 uA at tt in a trial of the sizing's design steps at a tail of 28 uA with the mirror at gm/ID 12 (Search.design on a copy of the request, with the model of b722f85), against the row's 150 uA. The sized point draws 134.8 uA at ff and 134.0 uA at tt by the model, and 146.5 uA at ff_hot, a corner that the quiescent current row does not hold; the sign-off reads 134.74 uA at ff.
+Slew and unity-gain frequency are one ratio through the pair's gm/ID (S3). At ss_cold the pair runs at gm/ID 20.07 and 73 % of the tail reaches Cc, so the lowered target of 9.9 V/us needs 21.8 MHz, above the row's 13 MHz with margin. The model crosses at 33.6 MHz there with the model card's resistor (predictions.toml of d39e1de). More tail current only scales Cc, so the ratio stays; what the full target lacks is phase margin at hot ff, where the second stage's pole falls with gm7. With the model's hot-ff bias mended, holding 65 degrees at ff_hot at 11 V/us took 350 m8 fingers and a quiescent current of 220.9 uA at tt in a trial of the sizing's design steps at a tail of 28 uA with the mirror at gm/ID 12 (Search.design on a copy of the request, with the model of b722f85), against the row's 150 uA. The sized point draws 142.9 uA at ff and 141.8 uA at tt by the model, and 155.3 uA at ff_hot, a corner that the quiescent current row does not hold; the sign-off reads 142.75 uA at ff (`signoff run signoff/ota.toml` on the tree of d39e1de). The point of bda04e3, with 77 m8 fingers, read 134.74 uA.
 
 ## Offset budget at tt
 
@@ -83,22 +85,22 @@ Slew and unity-gain frequency are one ratio through the pair's gm/ID (S3). At ss
 | mirror | m5a, m5b, 28 x 2/2 | 10 | 112.0 | 0.840 |
 | total | | | | 1.429 |
 
-The terms are the predictions' at tt (designs/ota/sized/predictions.toml of bda04e3); the gm/ID of the sinks and the mirror are their roles' choices and the pair's its own at the bias. One device's sigma is the threshold slope (10.572 mV um for the pfet and 5.297 for the nfet, the same at 1 and 2 um to five digits) times the share of a threshold step that reaches VGS at the device's gm/ID, over the square root of the area; a pair enters as sqrt(2) times one device, and the sinks and the mirror through their gm over gm1. tests/test_sizing.py holds the three terms against this formula. At gm/ID 10 the mirror meets its share with 112 um2 a side, against 192 um2 at gm/ID 14 in the point of d6591e2, and oa carries 58.9 fF of wiring against 96.3 fF. The 40 samples of the sign-off read a standard deviation of 1.65 mV, all within 5 mV (`signoff run signoff/ota.toml` on the tree of bda04e3), against 1.429 mV predicted; `rowgm second-look` holds the two within a factor of 1.4. The point of d6591e2 had terms of 0.882, 0.745 and 0.857 mV (1.438 mV) and read 1.62 mV.
+The terms are the predictions' at tt (designs/ota/sized/predictions.toml of d39e1de, the same as at bda04e3); the gm/ID of the sinks and the mirror are their roles' choices and the pair's its own at the bias. One device's sigma is the threshold slope (10.572 mV um for the pfet and 5.297 for the nfet, the same at 1 and 2 um to five digits) times the share of a threshold step that reaches VGS at the device's gm/ID, over the square root of the area; a pair enters as sqrt(2) times one device, and the sinks and the mirror through their gm over gm1. tests/test_sizing.py holds the three terms against this formula. At gm/ID 10 the mirror meets its share with 112 um2 a side, against 192 um2 at gm/ID 14 in the point of d6591e2, and oa carries 58.9 fF of wiring against 96.3 fF. The 40 samples of the sign-off read a standard deviation of 1.51 mV, all within 5 mV, the worst +3.26 mV (`signoff run signoff/ota.toml` on the tree of d39e1de; 1.65 mV at bda04e3, whose second stage was smaller, one instance's size moving the draws), against 1.429 mV predicted; `rowgm second-look` holds the two within a factor of 1.4. The point of d6591e2 had terms of 0.882, 0.745 and 0.857 mV (1.438 mV) and read 1.62 mV.
 
 ## Predictions against the extraction
 
-| corner | gain predicted (dB) | extracted | difference | unity-gain frequency predicted (MHz) | extracted | difference % | phase margin predicted (deg) | extracted | schematic |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 83.21 | 83.46 | -0.25 | 26.75 | 26.93 | -0.7 | 76.51 | 75.28 | 77.83 |
-| ss | 79.45 | 79.71 | -0.26 | 23.53 | 23.68 | -0.6 | 80.74 | 79.03 | 81.74 |
-| ss_cold | 76.38 | 76.92 | -0.54 | 24.34 | 24.64 | -1.2 | 82.94 | 86.45 | 88.73 |
-| ff | 85.12 | 85.36 | -0.25 | 30.41 | 30.51 | -0.3 | 70.82 | 70.56 | 72.83 |
+| corner | gain predicted (dB) | extracted | difference | unity-gain frequency predicted (MHz) | extracted | difference % | phase margin predicted (deg) | extracted, driven at INP | at INN | schematic, at INP |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 83.13 | 83.37 | -0.24 | 29.80 | 30.54 | -2.4 | 80.01 | 79.15 | 75.70 | 81.37 |
+| ss | 79.34 | 79.57 | -0.23 | 26.77 | 27.57 | -2.9 | 83.59 | 81.92 | 78.50 | 84.17 |
+| ss_cold | 76.24 | 76.83 | -0.59 | 27.97 | 29.37 | -4.8 | 84.33 | 88.19 | 85.21 | 89.88 |
+| ff | 85.07 | 85.31 | -0.24 | 33.11 | 33.64 | -1.6 | 74.68 | 75.09 | 71.84 | 77.16 |
 
-The predictions are those of designs/ota/sized/predictions.toml of bda04e3 with ngspice's resistor (the `corner` section), and the extracted and schematic figures those of `signoff run signoff/ota.toml` and `signoff sim signoff/ota.toml ac --schematic` on the tree of bda04e3. The largest differences are 0.54 dB of gain and 1.2 % of unity-gain frequency, both at ss_cold, within the specification's 3 dB and 20 % and within the goal of 1 dB and 10 % (0.49 dB and 0.7 % for the point of d6591e2). The model takes the committed table of this layout's own wiring, which is why it lands near the extraction rather than the schematic. For the point of 199344b, whose model took the first cut's table, the differences were 0.51 dB and 3.1 % and the phase margin was predicted up to 5.3 degrees high. No differences of a second pass were carried.
+The predictions are those of designs/ota/sized/predictions.toml of d39e1de with ngspice's resistor (the `corner` section), and the extracted and schematic figures those of `signoff run signoff/ota.toml` and `signoff sim signoff/ota.toml ac --schematic` on the tree of d39e1de. The largest differences are 0.59 dB of gain and 4.8 % of unity-gain frequency, both at ss_cold, within the specification's 3 dB and 20 % and within the goal of 1 dB and 10 % (0.54 dB and 1.2 % for the point of bda04e3, 0.49 dB and 0.7 % for that of d6591e2). The model takes the committed table of this layout's own wiring, which is why it lands near the extraction rather than the schematic. It predicts the phase margin through INP within 1.7 degrees at three corners and 3.9 degrees low at ss_cold, and the model has no term for the drive at INN, which the extraction reads 3.0 to 3.5 degrees under INP at these corners (margin_deg covers it, The sized point). For the point of 199344b, whose model took the first cut's table, the differences were 0.51 dB and 3.1 % and the phase margin was predicted up to 5.3 degrees high. No differences of a second pass were carried.
 
 ## Status
 
-The sized point is the signed-off point. `signoff run signoff/ota.toml` on the tree of bda04e3 passes drc, lvs, pex, the lock and the rebuilt check, and every row of the specification that has a bench: slew 10.27 V/us at ss_cold (13.63, 14.36 and 15.90 V/us at ss, tt and ff), all 40 offset samples within 5 mV (standard deviation 1.65 mV, worst +3.92 mV), the least phase margin 64.42 degrees at ff, 85 C, 1.14 V, the least gain 76.92 dB and unity-gain frequency 23.68 MHz, at most 134.74 uA, and in power-down at most 0.304 uA. The spec stays open on the wake row, whose bench is not built, and the bounding box of 15658 um2 misses the 5000 um2 stretch row. The layout budget holds: the extraction takes 2.09 to 2.77 degrees of phase margin from the schematic, fa and fb carry 38.8 and 42.9 fF, and the inputs couple at most 4.65 fF into them (INN to fa), 93 % of the 5 fF limit (`rowgm gap`, `rowgm wiring check` and `rowgm arrangement` after that sign-off). With each res_xhigh_po body lengthened to the model card's resistance, `rowgm tempco` reads 10.24 V/us at ss_cold. The slew row holds by 2.7 %, against a target of 9.9 V/us that the sizing lowered from 11 because no tail current held the phase margin at hot ff at the full target (S3), so the margin that the request asks for is not there. The point of d6591e2, with the mirror at gm/ID 14, had read 10.11 V/us, 64.08 degrees, 141.99 uA and 0.408 uA.
+The sized point is the signed-off point. `signoff run signoff/ota.toml` on the tree of d39e1de passes drc, lvs, pex, the lock and the rebuilt check, and every row of the specification that has a bench: slew 10.28 V/us at ss_cold (13.64, 13.56 and 15.01 V/us at ss, tt and ff), all 40 offset samples within 5 mV (standard deviation 1.51 mV, worst +3.26 mV), the least phase margin 69.78 degrees driven at INP and 66.67 degrees driven at INN, both at ff, 85 C, 1.14 V, the least gain 76.83 dB and unity-gain frequency 26.65 MHz, at most 142.75 uA, and in power-down at most 0.304 uA. The spec stays open on the wake row, whose bench is not built, and the bounding box of 15689 um2 misses the 5000 um2 stretch row. The layout budget holds for the rows that `rowgm gap` reads, those driven at INP: the extraction takes 1.15 to 2.54 degrees of phase margin from the schematic, fa and fb carry 38.8 and 42.9 fF, and the inputs couple at most 4.65 fF into them (INN to fa), 93 % of the 5 fF limit (`rowgm gap`, `rowgm wiring check` and `rowgm arrangement` after that sign-off). Driven at INN the extraction takes 4.85 to 6.42 degrees, over the budget of 5 at 12 of the 13 points (Amplifier layout, Results), which `rowgm gap` does not judge. With each res_xhigh_po body lengthened to the model card's resistance, `rowgm tempco` reads 10.20 V/us at ss_cold, 63.41 degrees driven at INN at ff, 85 C, 1.14 V and 61.72 degrees at the crossing of ss, 85 C, 1.14 V with res and cap low (64.44 driven at INP). The slew row holds by 2.8 %, against a target of 9.9 V/us that the sizing lowered from 11 because no tail current held the phase margin at hot ff at the full target (S3), so the margin that the request asks for is not there. The point of bda04e3, with m8 77, m7 13 and Rz 3.8 um, had read 10.27 V/us, 64.42 degrees through INP, 134.74 uA and 0.304 uA, and with the bodies at the model card's resistance 58.28 degrees through INN at ff, 85 C, 1.14 V and 56.75 at that crossing; the point of d6591e2, with the mirror at gm/ID 14, had read 10.11 V/us, 64.08 degrees, 141.99 uA and 0.408 uA.
 
 Three layout changes and the ranges made the point fit the budget, measured on copies of 199344b with the 2 um point drawn by the layout code of each step (`signoff run signoff/ota.toml --only drc,lvs,pex`, `rowgm wiring write` to a scratch table and `rowgm wiring check` against it, `signoff sim signoff/ota.toml ac` with and without --schematic and `rowgm gap`):
 
@@ -118,7 +120,7 @@ Earlier attempts, on 1 um fingers and the first cut's layout, none of them kept:
 - The model. At hot ff its bias had swung between the rails (m5a at 0.15 uA, m6a at 130 uA), so ff_hot read 84.6 degrees. Solved by bisection on pa, ff_hot reads 61.7 degrees for that point with ngspice's resistor, against 57.2 on the extracted netlist at ff, 85 C, 1.26 V. With it, and with the supply ends as corners, no tail current holds 65 degrees at ff_hot at 11 V/us, and the sizing keeps stability first (The sized point). That point read 59.36 degrees at ff, 85 C, 1.14 V and 7.46 V/us at ss_cold on the extracted netlist, against 65.0 degrees and 8.25 V/us by the model (`signoff run signoff/ota.toml` on a copy of the tree of b722f85, with that point in designs/ota/point.toml); its bounding box is 81255 um2, the sinks and the bias diodes at 6 um.
 - Rz. Chosen by a scan for the most model margin at the worst corner (a trial on a copy of 04bbfc1 with the mended model and the scan, which was not kept), Rz went to 5.51 um; the extracted netlist read 58.5 degrees at ss, -40 C, 1.26 V, where the zero fell below the crossing and the model read 72.3 degrees, and the slew figure fell to 9.60 V/us, because the bench's midpoint then lands in the dip that follows Rz's step. On the extracted netlist of the first item's point, Rz at 5.0 um gave 67.6 degrees at ff and 62.9 at ff, 85 C, 1.14 V, and 6.0 um gave 63.7 and 65.7 (ngspice runs of the ac bench on edited copies); with the body's tc put back (lengths times 1.18 at -40 C and 0.85 at 85 C), interpolating between those runs, no length holds both corners by more than about 2 degrees.
 - Source degeneration. An ideal resistor in each input's source, in edited copies of the extracted netlists of the first item's point, raised the margin at ff, 85 C, 1.14 V from 57.0 to 60.8 and 64.6 degrees with 1.5 and 3 kOhm, but the falling edge at ss_cold fell from 10.24 to 9.83 and 9.08 V/us, because on that edge the whole tail runs through one resistor and mtail, with 0.105 V of headroom at ss_cold, loses its current. Degeneration also refers the sinks' and the mirror's offset through a lower Gm, so their areas would grow by (1 + gm1 Rs) squared.
-- The margin. Raising the request's margin_deg from 5 to 8 or 10 degrees, to cover the model's optimism at hot ff, on copies of b722f85: no slew target down to 7.7 V/us then holds within the quiescent current row; the least tail current that holds the other rows, 19 uA, draws 156.3 and 159.4 uA at tt by the model, against the 145.5 uA that the request's current margin allows.
+- The margin. Raising the request's margin_deg from 5 to 8 or 10 degrees, to cover the model's optimism at hot ff, on copies of b722f85: no slew target down to 7.7 V/us then holds within the quiescent current row; the least tail current that holds the other rows, 19 uA, draws 156.3 and 159.4 uA at tt by the model, against the 145.5 uA that the request's current margin allows. The request of d39e1de takes margin_deg 10 at 9.9 V/us, with the pair on 4 um fingers and the first pass at VICM 0.35 V (The sized point).
 
 What is left: margin on the slew row and on the phase margin at hot ff together, which the second pass shows the sizing cannot give at 9.9 V/us and which needs a slew-boost path or a second stage whose current is not bound by the quiescent current row at hot ff (S3), and which the held-out requests show costing current and phase margin once the unity-gain row rises above the slew ratio; the gm/ID ranges of the roles that are not matched and the finger widths' ranges, which the search does not cover yet; and the wake bench.
 
