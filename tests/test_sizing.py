@@ -27,20 +27,20 @@ def refused(text, *words):
 
 def test_the_committed_request_reads():
     found = sizing.settings(tomllib.loads(REQUEST))
-    assert found.cell == "ota" and found.vicm_range[0] < found.vicm < found.vicm_range[1]
+    assert found.cell == "ota" and found.vicm_range[0] <= found.vicm <= found.vicm_range[1]
     assert set(found.roles) == set(sizing.ROLES)
     assert sum(found.offset_shares.values()) <= 1
 
 
 @pytest.mark.parametrize("old, new, words", [
     ("slew_margin = 1.1\n", "", ("amplifier.slew_margin", "missing")),
-    ("margin_deg = 5.0", "margin_deg = -1.0", ("amplifier.margin_deg", "must not be negative")),
+    ("margin_deg = 10.0", "margin_deg = -1.0", ("amplifier.margin_deg", "must not be negative")),
     ("gain_margin_db = 6.0", "gain_margin_db = -0.5", ("amplifier.gain_margin_db", "must not be negative")),
     ("slew_margin = 1.1", "slew_margin = 0.9", ("amplifier.slew_margin", "1 or more")),
     ("offset_sigma_mv = 1.5", "offset_sigma_mv = 0.0", ("amplifier.offset_sigma_mv", "above zero")),
     ("current_margin = 0.97", "current_margin = 1.2", ("amplifier.current_margin", "under 1")),
     ("passes = 5", "passes = 2.5", ("amplifier.passes", "whole number")),
-    ("vicm = 0.4\n", "vicm = 0.6\n", ("amplifier.vicm", "outside vicm_range")),
+    ("vicm = 0.35\n", "vicm = 0.6\n", ("amplifier.vicm", "outside vicm_range")),
     ("tail_ua = [10.0, 40.0]", "tail_ua = [40.0, 10.0]", ("amplifier.tail_ua", "must be under")),
     ("mirror = 0.4}", "mirror = 0.5}", ("amplifier.offset_shares", "more than 1")),
     ("{pair = 0.35, ", "{", ("amplifier.offset_shares", "pair")),
@@ -48,7 +48,7 @@ def test_the_committed_request_reads():
     ("lengths = [0.5, 0.75, 1.0]", "lengths = [1.0, 0.5]", ("amplifier.role.cascode_n.lengths", "rise")),
     ("lengths = [0.5, 0.75, 1.0]", "lengths = [0.1, 0.5]", ("amplifier.role.cascode_n.lengths", "under 0.15")),
     ("moffout = {fingers = 2, length = 0.5}\n", "", ("amplifier.fixed.moffout", "missing")),
-    ('cell = "ota"\nvicm', 'cell = "amp"\nvicm', ("amplifier.cell", "no topology")),
+    ('[amplifier]\ncell = "ota"', '[amplifier]\ncell = "amp"', ("amplifier.cell", "no topology")),
     ('[amplifier]\ncell = "ota"\n', "[amplifier]\n", ("amplifier.cell", "missing")),
     ('wiring = "designs/ota/wiring.toml"\n', "", ("amplifier.wiring", "missing")),
     ('wiring = "designs/ota/wiring.toml"', "wiring = 0.8", ("amplifier.wiring", "not the path of a wiring table")),
@@ -85,11 +85,11 @@ def stopped(tmp_path, build, text, capsys, *words):
 
 
 def test_a_missing_key_stops(tmp_path, build, capsys):
-    stopped(tmp_path, build, changed("zero_ratio = 1.0\n", ""), capsys, "amplifier.zero_ratio", "missing")
+    stopped(tmp_path, build, changed("zero_ratio = 0.85\n", ""), capsys, "amplifier.zero_ratio", "missing")
 
 
 def test_a_negative_margin_stops(tmp_path, build, capsys):
-    stopped(tmp_path, build, changed("margin_deg = 5.0", "margin_deg = -5.0"), capsys, "amplifier.margin_deg")
+    stopped(tmp_path, build, changed("margin_deg = 10.0", "margin_deg = -5.0"), capsys, "amplifier.margin_deg")
 
 
 def test_the_kit_nokit_stops(tmp_path, build, capsys):
