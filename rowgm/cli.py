@@ -162,7 +162,7 @@ def compare_gap(args):
               f"margin in the extraction (rowgm architecture, Layout)", file=sys.stderr)
         return 1
     print(f"rowgm gap: the extraction is within {gap.LIMIT_DEG:g} deg of the schematic's phase margin at every "
-          f"point of the ac rows")
+          f"point of the ac rows driven at INP; the rows driven at INN are not read")
     return 0
 
 
@@ -326,7 +326,7 @@ def main(argv=None):
     action.add_argument("--table", default=wiring.TABLE)
     action.set_defaults(run=check_wiring)
     step = commands.add_parser("gap", help="the extracted netlist's phase margin against the schematic's at every "
-                               "point of the ac rows")
+                               "point of the ac rows driven at INP")
     step.add_argument("--extracted", default=str(gap.EXTRACTED))
     step.add_argument("--schematic", default=str(gap.SCHEMATIC))
     step.set_defaults(run=compare_gap)

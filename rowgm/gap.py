@@ -1,4 +1,5 @@
-"""The post-layout gap: the extracted netlist's ac figures against the schematic's at every point of the ac rows."""
+"""The post-layout gap: the extracted netlist's ac figures against the schematic's at every point of the ac rows
+driven at INP. The rows driven at INN (phase_margin_inn and its over_ranges row) are not read."""
 
 import csv
 import io

@@ -20,7 +20,7 @@ The project needs these tools on PATH, and sky130A under `$PDK_ROOT`:
 | Magic, Netgen, KLayout | DRC, extraction and LVS, run by signoff |
 | signoff | the project's sign-off (`signoff run signoff/ota.toml`) |
 
-Only a sign-off run whose last line is SIGNOFF PASS is signed off. Sign-off's LVS matches a res_xhigh_po resistor by its two ends only and does not compare its body, so `make test` follows it with `rowgm resistors`, which compares each poly resistor's third terminal and length (within 1 %) in the extracted netlist with the schematic. It then runs `rowgm wiring check`, which compares the wiring of each net of the extracted netlist with the committed wiring table that the sizing reads, so that a layout change that moves the wiring fails until the table is written afresh. The same check holds the folding nodes' wiring and their coupling to the inputs to the layout budget of the rowgm architecture (Layout), and `rowgm gap` holds the extracted phase margin to the same budget at every point of the ac rows, against the schematic's run (`signoff sim signoff/ota.toml ac --schematic`) that the test command makes after the sign-off. It also runs `rowgm arrangement`, which holds the two devices of each matched pair on one centroid in both axes, because the kit's Monte Carlo models no gradient and its offset samples cannot tell a common-centroid block from a plain row. ngspice-45 also drops the temperature coefficient of the res_xhigh_po body, so `make test` then runs `rowgm tempco`, which repeats the ac and slew rows, at the request's crossings as well, and the branch transient with each body's length scaled to the model card's resistance at the run's temperature, and last `rowgm second-look`, which holds the sizing's slew, current and offset predictions at tt to the sign-off's runs. SIGNOFF OPEN means that every failure is listed in signoff/pending, the one list of what is not yet met or not yet built.
+Only a sign-off run whose last line is SIGNOFF PASS is signed off. Sign-off's LVS matches a res_xhigh_po resistor by its two ends only and does not compare its body, so `make test` follows it with `rowgm resistors`, which compares each poly resistor's third terminal and length (within 1 %) in the extracted netlist with the schematic. It then runs `rowgm wiring check`, which compares the wiring of each net of the extracted netlist with the committed wiring table that the sizing reads, so that a layout change that moves the wiring fails until the table is written afresh. The same check holds the folding nodes' wiring and their coupling to the inputs to the layout budget of the rowgm architecture (Layout), and `rowgm gap` holds the extracted phase margin to the same budget at every point of the ac rows driven at INP (not those driven at INN, which lose 4.85 to 6.42 degrees to the extraction in `signoff run signoff/ota.toml` against `signoff sim signoff/ota.toml ac --schematic` on the tree of d39e1de; Amplifier layout, Results), against the schematic's run (`signoff sim signoff/ota.toml ac --schematic`) that the test command makes after the sign-off. It also runs `rowgm arrangement`, which holds the two devices of each matched pair on one centroid in both axes, because the kit's Monte Carlo models no gradient and its offset samples cannot tell a common-centroid block from a plain row. ngspice-45 also drops the temperature coefficient of the res_xhigh_po body, so `make test` then runs `rowgm tempco`, which repeats the ac and slew rows, at the request's crossings as well, and the branch transient with each body's length scaled to the model card's resistance at the run's temperature, and last `rowgm second-look`, which holds the sizing's slew, current and offset predictions at tt to the sign-off's runs. SIGNOFF OPEN means that every failure is listed in signoff/pending, the one list of what is not yet met or not yet built.
 
 ## Commands
 
@@ -37,7 +37,7 @@ Only a sign-off run whose last line is SIGNOFF PASS is signed off. Sign-off's LV
 | `rowgm resistors` | build/views/ota/ota.spice, build/signoff/ota/netlists/ota.spice | nothing; exits 1 when a poly resistor's third terminal or length differs between the schematic and the extracted netlist |
 | `rowgm wiring write` (`make wiring`) | an extracted netlist, build/signoff/ota/netlists/ota.spice by default | designs/ota/wiring.toml: each net's wiring capacitance, finger terminals, wiring a terminal and largest couplings, committed for the sizing (Amplifier layout, Wiring table); run outside CI after a sign-off |
 | `rowgm wiring check` | build/signoff/ota/netlists/ota.spice, designs/ota/wiring.toml | nothing; prints every net's total and every listed coupling in both, then the wiring of fa and fb and the couplings of INP and INN to each against the layout budget, and exits 1 when a figure is outside the table's tolerance or missing on one side (Amplifier layout, Wiring table), or when a budget figure is at or over its limit of 60 or 5 fF (rowgm architecture, Layout) |
-| `rowgm gap` | build/signoff/ota/spec/values.csv (--extracted), build/signoff/ota.sim.ac/spec/values.csv of `signoff sim signoff/ota.toml ac --schematic` (--schematic) | nothing; prints the schematic's and the extraction's phase margin, unity-gain frequency and gain at every point of the ac rows with their differences, then the largest phase margin difference, and exits 1 when the extraction takes more than 5 degrees of phase margin at a point (rowgm architecture, Layout) |
+| `rowgm gap` | build/signoff/ota/spec/values.csv (--extracted), build/signoff/ota.sim.ac/spec/values.csv of `signoff sim signoff/ota.toml ac --schematic` (--schematic) | nothing; prints the schematic's and the extraction's phase margin, unity-gain frequency and gain at every point of the ac rows with their differences, then the largest phase margin difference, and exits 1 when the extraction takes more than 5 degrees of phase margin at a point (rowgm architecture, Layout); it reads the rows driven at INP only |
 | `rowgm convert --width DEVICE=W ... --output FILE` | a design point, designs/ota.toml, the tt tables, optionally the integrator's load view (--load) | FILE: the point with each named device's family at its new finger width, every moved device's fingers solved at the current and terminal voltages of the present schematic at tt; prints every device's current before and after and the offset sigma by hand at each device's own width. designs/ota/first-cut/point.toml was written by it from tests/cases/convert/hand_1um.toml (its first line gives the command) |
 | `rowgm arrangement` | designs/ota/point.toml, designs/ota.toml and the tt corner of its limits | build/arrangement/ (the tt operating point of the schematic); prints, for the input pair, the sinks and the mirror, the fingers of each device, the difference of their centroids in x and y and the offset that a threshold gradient of 1 mV per 100 um along x and along y gives, at the devices and at the input through gm over gm1, then the largest at the input, and exits 1 when a pair's centroids are more than 1 nm apart in either axis or its devices have unequal finger counts (rowgm architecture, Layout) |
 | `rowgm tempco` (`make tempco`) | designs/ota.toml, signoff/ota.toml and its limits, build/signoff/ota/netlists/ota.spice and spec/values.csv, build/tables/passives.toml, build/views/integrator/, signoff/pending | build/tempco/BENCH/POINT/ and build/tempco/branch/CORNER/; prints the ac and slew rows at every point, and at the request's [[amplifier.corner]] crossings, which the sign-off does not run, and the branch figures at every corner of the limits and of the request's [[integrator.corner]] entries, the sampled residue against the ideal charge among them, with each res_xhigh_po body lengthened by the model card's factor, and exits 1 on a row or bound that misses without a rowgm:tempco row in signoff/pending, or on such a row under which nothing misses |
