@@ -250,6 +250,39 @@ class Bias:
         self.currents = {"reference": reference, "bias_p": bias_p, "cascode_p": cascode_p, "cascode_n": cascode_n,
                          "tail": tail_current, "sink": sink, "folded": folded, "second": second}
 
+    def systematic(self, gm1):
+        """The input offset in V that balances the output branch with the pair at rest: the two branches carry
+        unequal currents where ob sits at m7's VGS and oa at the mirror's diode voltage, through m5b's, m6b's,
+        m4b's and m3b's drain voltages and the pair's own. Positive when OUT stands above INP in a follower."""
+        nodes, vdd = self.nodes, self.vdd
+        out_gate, mirror_gate, vcp, vcn = nodes["ob"], nodes["oa"], nodes["vcp"], nodes["vcn"]
+        vbn, tail, vicm = nodes["vbn"], nodes["tail"], self.vicm
+
+        # the mirror's output, by bisection on pb: m5b carries less and m6b more as pb rises
+        low, high = out_gate, vdd
+        for _ in range(BIAS_PASSES):
+            middle = (low + high) / 2
+            upper = self.copy("m5b", "pfet", vdd - mirror_gate, vdd - middle)
+            lower = self.copy("m6b", "pfet", middle - vcp, middle - out_gate, vdd - middle)
+            low, high = (middle, high) if lower < upper else (low, middle)
+        source = (low + high) / 2
+        up = self.copy("m5b", "pfet", vdd - mirror_gate, vdd - source)
+
+        # the folding node under ob, by bisection on fb: the sink carries more and m4b less as fb rises
+        pair_a = self.copy("m2", "pfet", tail - vicm, tail - nodes["fa"], 0.0)
+
+        def down_at(fold):
+            pair_b = self.currents["tail"] / 2 * self.copy("m1", "pfet", tail - vicm, tail - fold, 0.0) / pair_a
+            return self.copy("m3b", "nfet", vbn, fold) - pair_b
+
+        low, high = 0.0, vcn
+        for _ in range(BIAS_PASSES):
+            middle = (low + high) / 2
+            cascode = self.copy("m4b", "nfet", vcn - middle, max(out_gate - middle, 0.0), middle)
+            low, high = (middle, high) if down_at(middle) < cascode else (low, middle)
+        down = down_at((low + high) / 2)
+        return (down - up) / gm1
+
     def terminals(self, device):
         """VGS, VDS and VSB as the tables hold them, magnitudes for a pfet."""
         node = self.nodes

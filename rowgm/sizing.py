@@ -78,6 +78,7 @@ class Settings:
     sink_to_tail: float
     tail_ua: tuple
     offset_sigma_mv: float
+    offset_systematic_mv: float
     offset_shares: dict
     ugf_margin: float
     slew_margin: float
@@ -177,8 +178,8 @@ def settings(table):
     if section["cell"] != "ota":
         raise SizingError(f"amplifier.cell: {section['cell']} has no topology in rowgm (known: ota)")
     values = {"cell": section["cell"]}
-    for key in ("vicm", "vicm_step", "ibias_ua", "sink_to_tail", "offset_sigma_mv", "ugf_margin", "slew_margin",
-                "zero_ratio", "resistor_width"):
+    for key in ("vicm", "vicm_step", "ibias_ua", "sink_to_tail", "offset_sigma_mv", "offset_systematic_mv",
+                "ugf_margin", "slew_margin", "zero_ratio", "resistor_width"):
         values[key] = _number(section, key, where)
     values["first_input_pf"] = _number(section, "first_input_pf", where)
     values["pair_length"] = _number(section, "pair_length", where)
@@ -588,8 +589,9 @@ class Sizer:
         bias, small = self.bias(point, corner)
         modelled = self.model_corner(point, corner, model)
         found = self.dynamics(point, corner, model)
-        follower, _ = self.bias(point, corner, follower=True)
+        follower, follower_small = self.bias(point, corner, follower=True)
         found["iq_ua"] = follower.quiescent() * 1e6
+        found["offset_systematic_mv"] = follower.systematic(follower_small["m1"]["GM"]) * 1e3
         terms = amplifier.offset_terms(small, point, self.sigma)
         found.update({f"offset_{term}_mv": value for term, value in terms.items()})
         found["offset_sigma_mv"] = terms["total"]
@@ -1099,10 +1101,10 @@ class Result:
 
 # the views
 
-PREDICTED = ("gain_db", "ugf_mhz", "pm_deg", "sr_rise_vus", "sr_fall_vus", "sr_vus", "iq_ua", "offset_sigma_mv",
-             "offset_pair_mv", "offset_sinks_mv", "offset_mirror_mv", "cc_pf", "rz_ohm", "second_mhz",
-             "zero_mhz", "resistor_mhz", "mirror_mhz", "folding_mhz", "c1_pf", "c2_pf", "tail_ua", "sink_ua",
-             "folded_ua", "second_ua", "reference_ua", "gm_id_pair", "gm1_us", "gm7_ms", "headroom_v",
+PREDICTED = ("gain_db", "ugf_mhz", "pm_deg", "sr_rise_vus", "sr_fall_vus", "sr_vus", "iq_ua", "offset_systematic_mv",
+             "offset_sigma_mv", "offset_pair_mv", "offset_sinks_mv", "offset_mirror_mv", "cc_pf", "rz_ohm",
+             "second_mhz", "zero_mhz", "resistor_mhz", "mirror_mhz", "folding_mhz", "c1_pf", "c2_pf", "tail_ua",
+             "sink_ua", "folded_ua", "second_ua", "reference_ua", "gm_id_pair", "gm1_us", "gm7_ms", "headroom_v",
              "tail_headroom_v")
 CARRIED = ("gain_db_model", "ugf_mhz_model", "pm_deg_model")
 
@@ -1179,6 +1181,9 @@ def report(result, table):
         lines.append(f"the slew row is not held: no tail current held every other row at {ratio['slew_row_vus']:g} "
                      f"V/us, so the design is kept stable at {ratio['slew_target_vus']:.3g} V/us; only source "
                      f"degeneration or a slew-boost path would hold both")
+    # the offset rows' corners are the specification's
+    lines += offset_misses({corner.name: table["corner"][corner.name] for corner in result.search.corners.corners},
+                           result.search.settings)
     if table["carried"]:
         lines += ["", "the second pass's differences carried, extracted less modelled:",
                   f"{'corner':13} {'gain dB':>8} {'ugf ratio':>9} {'pm deg':>7}"]
@@ -1187,13 +1192,33 @@ def report(result, table):
     else:
         lines += ["", "no differences of a second pass carried"]
     lines += ["", f"{'corner':13} {'resistor':9} {'gain dB':>8} {'ugf MHz':>8} {'pm deg':>7} {'rise':>6} "
-              f"{'fall':>6} {'iq uA':>7} {'vos mV':>7}"]
+              f"{'fall':>6} {'iq uA':>7} {'vos mV':>7} {'sys mV':>7}"]
     for section, label in (("model", "model"), ("corner", "ngspice")):
         for name, figures in table[section].items():
             lines.append(f"{name:13} {label:9} {figures['gain_db']:8.2f} {figures['ugf_mhz']:8.2f} "
                          f"{figures['pm_deg']:7.2f} {figures['sr_rise_vus']:6.2f} {figures['sr_fall_vus']:6.2f} "
-                         f"{figures['iq_ua']:7.2f} {figures['offset_sigma_mv']:7.3f}")
+                         f"{figures['iq_ua']:7.2f} {figures['offset_sigma_mv']:7.3f} "
+                         f"{figures['offset_systematic_mv']:+7.3f}")
     return "\n".join(lines)
+
+
+def offset_misses(figures, settings):
+    """Each corner of the offset rows where the sized point misses the request's offset budget, as report lines:
+    the sigma over offset_sigma_mv or the systematic offset beyond offset_systematic_mv either way. The search
+    holds the sigma at tt only, so these are reported and not searched."""
+    found = []
+    for name, entry in figures.items():
+        for key in ("offset_sigma_mv", "offset_systematic_mv"):
+            if key not in entry:
+                raise SizingError(f"{name}: no {key} among the predictions")
+        sigma, systematic = entry["offset_sigma_mv"], entry["offset_systematic_mv"]
+        if not (math.isfinite(sigma) and math.isfinite(systematic)):
+            raise SizingError(f"{name}: the offset figures are not numbers ({sigma!r}, {systematic!r})")
+        if sigma > settings.offset_sigma_mv or abs(systematic) > settings.offset_systematic_mv:
+            found.append(f"the offset row is not held at {name} by the model: sigma {sigma:.3f} mV against "
+                         f"{settings.offset_sigma_mv:g} and systematic {systematic:+.3f} mV against "
+                         f"{settings.offset_systematic_mv:g} either way")
+    return found
 
 
 @dataclass(frozen=True)

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from rowgm import amplifier, cli, passives, point, request as requests, sizing, wiring
+from rowgm import amplifier, cli, kit as kits, passives, point, request as requests, sizing, wiring
 from rowgm.sizing import SizingError
 from dataclasses import replace
 
@@ -38,6 +38,9 @@ def test_the_committed_request_reads():
     ("gain_margin_db = 6.0", "gain_margin_db = -0.5", ("amplifier.gain_margin_db", "must not be negative")),
     ("slew_margin = 1.1", "slew_margin = 0.9", ("amplifier.slew_margin", "1 or more")),
     ("offset_sigma_mv = 1.5", "offset_sigma_mv = 0.0", ("amplifier.offset_sigma_mv", "above zero")),
+    ("offset_systematic_mv = 0.5\n", "", ("amplifier.offset_systematic_mv", "missing")),
+    ("offset_systematic_mv = 0.5", "offset_systematic_mv = -0.5", ("amplifier.offset_systematic_mv", "above zero")),
+    ("offset_systematic_mv = 0.5", 'offset_systematic_mv = "half"', ("amplifier.offset_systematic_mv",)),
     ("current_margin = 0.97", "current_margin = 1.2", ("amplifier.current_margin", "under 1")),
     ("passes = 5", "passes = 2.5", ("amplifier.passes", "whole number")),
     ("vicm = 0.35\n", "vicm = 0.6\n", ("amplifier.vicm", "outside vicm_range")),
@@ -171,6 +174,93 @@ def test_the_committed_point_meets_its_budget(nominal):
     table, small = nominal
     budget = sizing.settings(tomllib.loads(REQUEST)).offset_sigma_mv
     assert amplifier.offset_terms(small, COMMITTED, table.device_sigma)["total"] <= budget
+
+
+# the offset budget at every corner of the offset rows, which the search does not hold
+
+def _offsets(tables_folder, name):
+    """The committed point's offset sigma and systematic offset at a corner, in mV."""
+    request = requests.read(ROOT / "designs/ota.toml", root=ROOT)
+    corners = sizing.Corners(request, tables_folder.parent)
+    corner = next(corner for corner in corners.all() if corner.name == name)
+    devices = corners.devices[name]
+    bias = amplifier.Bias(devices, COMMITTED, corner.vdd, COMMITTED.vicm, corner.vdd / 2, COMMITTED.ibias_ua * 1e-6)
+    sigma = amplifier.offset_terms(amplifier.SmallSignal(bias, sizing.circuit.DEVICES), COMMITTED,
+                                   corners.passives.device_sigma)["total"]
+    follower = amplifier.Bias(devices, COMMITTED, corner.vdd, COMMITTED.vicm, COMMITTED.vicm,
+                              COMMITTED.ibias_ua * 1e-6)
+    gm1 = amplifier.SmallSignal(follower, sizing.circuit.DEVICES)["m1"]["GM"]
+    return sigma, follower.systematic(gm1) * 1e3, corner
+
+
+@pytest.mark.parametrize("name", ["tt", "ss", "ff"])
+def test_the_committed_point_meets_the_offset_budget_away_from_ss_cold(tables_folder, name):
+    settings = sizing.settings(tomllib.loads(REQUEST))
+    sigma, systematic, _ = _offsets(tables_folder, name)
+    assert sigma <= settings.offset_sigma_mv and abs(systematic) <= settings.offset_systematic_mv
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss ota:spec:offset_over_corners: at ss_cold the committed point's "
+                                       "sigma is 1.74 mV and its systematic offset +1.26 mV by the model")
+def test_the_committed_point_meets_the_offset_budget_at_ss_cold(tables_folder):
+    settings = sizing.settings(tomllib.loads(REQUEST))
+    sigma, systematic, _ = _offsets(tables_folder, "ss_cold")
+    assert sigma <= settings.offset_sigma_mv and abs(systematic) <= settings.offset_systematic_mv
+
+
+# the systematic offset against ngspice: the offset bench without mismatch on the committed schematic, at the slow
+# cold corner and at hot ff, where the second stage's gate stands above and below the mirror's diode
+
+@pytest.mark.parametrize("name", ["ss_cold", "ff_hot"])
+def test_the_systematic_offset_against_the_offset_bench(tables_folder, tmp_path, name):
+    _, model, corner = _offsets(tables_folder, name)
+    deck = kits.bench("sky130A", corner, ROOT / "benches/offset.sp", ROOT, cells=[ROOT / "designs/ota/ota.spice"])
+    simulated = kits.printed(kits.run(tmp_path, deck), ("vos_mv",))["vos_mv"]
+    assert (model > 0) == (simulated > 0) == (name == "ss_cold")
+    assert model == pytest.approx(simulated, rel=0.35)
+
+
+def _settings():
+    return sizing.settings(tomllib.loads(REQUEST))
+
+
+def test_a_point_within_the_offset_budget_reports_nothing():
+    settings = _settings()
+    figures = {"tt": {"offset_sigma_mv": settings.offset_sigma_mv, "offset_systematic_mv": -0.5},
+               "ss_cold": {"offset_sigma_mv": 1.2, "offset_systematic_mv": settings.offset_systematic_mv}}
+    assert sizing.offset_misses(figures, settings) == []
+
+
+@pytest.mark.parametrize("sigma, systematic", [(1.5001, 0.0), (1.0, 0.5001), (1.0, -0.5001)])
+def test_an_offset_just_past_its_budget_is_reported_at_its_corner(sigma, systematic):
+    settings = _settings()
+    assert (settings.offset_sigma_mv, settings.offset_systematic_mv) == (1.5, 0.5)
+    figures = {"tt": {"offset_sigma_mv": 1.0, "offset_systematic_mv": 0.0},
+               "ss_cold": {"offset_sigma_mv": sigma, "offset_systematic_mv": systematic}}
+    found = sizing.offset_misses(figures, settings)
+    assert len(found) == 1 and "at ss_cold" in found[0] and f"{systematic:+.3f} mV" in found[0]
+
+
+@pytest.mark.parametrize("order", [("tt", "ss_cold"), ("ss_cold", "tt")])
+def test_every_corner_past_the_budget_is_reported_in_either_order(order):
+    figures = {name: {"offset_sigma_mv": 1.6, "offset_systematic_mv": value}
+               for name, value in zip(order, (0.2, -0.7))}
+    found = sizing.offset_misses(figures, _settings())
+    assert len(found) == 2
+    for line, name in zip(found, order):
+        assert f"at {name} by the model" in line
+
+
+@pytest.mark.parametrize("entry", [{"offset_sigma_mv": float("nan"), "offset_systematic_mv": 0.0},
+                                   {"offset_sigma_mv": 1.0, "offset_systematic_mv": float("inf")}])
+def test_an_offset_figure_that_is_not_a_number_stops(entry):
+    with pytest.raises(SizingError, match="ss_cold: the offset figures are not numbers"):
+        sizing.offset_misses({"ss_cold": entry}, _settings())
+
+
+def test_a_corner_without_offset_figures_stops():
+    with pytest.raises(SizingError, match="ss_cold: no offset_systematic_mv"):
+        sizing.offset_misses({"ss_cold": {"offset_sigma_mv": 1.0}}, _settings())
 
 
 # the VICM sweep keeps going past a VICM where the model has no bias
