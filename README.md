@@ -29,7 +29,7 @@ Only a sign-off run whose last line is SIGNOFF PASS is signed off. Sign-off's LV
 | `rowgm views` | designs/ota/point.toml | build/views/ota/ota.spice, ota.params.spice, build/gds/ota.gds |
 | `rowgm tables` | designs/ota.toml, signoff/ota.limits.toml, the kit's models | build/tables/CORNER/DEVICE.npz at the request's first finger width and DEVICE_wW.npz at each other width, build/tables/passives.toml with the mismatch pairs at every width |
 | `rowgm integrator` | designs/ota.toml, designs/ota/point.toml, the tables, build/views/ota/ | build/views/integrator/branch.toml, load.toml, branch.spice, branch.params.spice |
-| `rowgm size` (`make size`) | designs/ota.toml, designs/ota/wiring.toml, the tables, the passives table, and designs/ota/differences.toml where the request names it | build/views/ota/point.toml and predictions.toml: the amplifier sized from the tables against the integrator's load, with the integrator's study run in turn on Cp and a VICM sweep; `--trade N` adds N designs from the least tail current up. Its point is kept in designs/ota/sized/ and is the signed-off point, designs/ota/point.toml; the hand-sized first cut is kept in designs/ota/first-cut/ |
+| `rowgm size` (`make size`) | designs/ota.toml, designs/ota/wiring.toml, the tables, the passives table, and designs/ota/differences.toml where the request names it | build/views/ota/point.toml and predictions.toml: the amplifier sized from the tables against the integrator's load, with the integrator's study run in turn on Cp and a VICM sweep, and a line for each corner of the specification where the offset's sigma or its systematic part passes the request's budget; `--trade N` adds N designs from the least tail current up. Its point is kept in designs/ota/sized/ and is the signed-off point, designs/ota/point.toml; the hand-sized first cut is kept in designs/ota/first-cut/ |
 | `rowgm differences` (`make differences`) | a signed-off point, its sign-off's extracted values, designs/ota.toml, the tables | designs/ota/differences.toml: at every corner of the sizing the extracted gain, unity-gain frequency and phase margin against the sizing's model of the same point, for the next `rowgm size`; run outside CI, with a count of passes |
 | `rowgm second-look` | designs/ota/sized/predictions.toml, build/signoff/ota/spec/ | nothing; compares the sizing's slew edges, quiescent current and offset sigma at tt with the sign-off of the sized point, and exits 1 when one is outside its bound |
 | `make accept` | build/views/ota/, build/views/integrator/ | designs/ota/sized/, designs/ota/point.toml (the sized point), then designs/ota/ota.spice and designs/integrator/ drawn from it (committed, held equal by sign-off's rebuilt check) |

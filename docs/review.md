@@ -6,7 +6,7 @@ Each finding of the design review has a row here, with the test or run that cove
 
 | finding | subject | covered by | result |
 |---|---|---|---|
-| R1 | offset sets the pair, sink and mirror areas | `rowgm size` sizes the pair's fingers and the sinks' and mirror's lengths for shares of a 1.5 mV sigma from the passives table at each device's gm/ID; tests/test_sizing.py holds the three terms against a hand calculation; the offset bench runs the 40 samples in every `signoff run` | the sized point of 93a2255 read 40 of 40 within 5 mV on the extracted netlist, 1.43 mV predicted, and again with the layout of 04bbfc1 (worst -3.27 mV); the sized point of b722f85 predicts 1.40 mV (Amplifier sizing, Offset budget at tt); the signed-off hand point had 6 of 40 outside at 0f7b208 (sigma 3.16 mV, `make test` at that commit), and a held-out draw of the same point, run for the design review with 40 seeds that the project does not use, read sigma 2.88 mV with 4 of 40 outside, against 2.81 mV by hand from the pair (1.45 mV), the sinks (1.74 mV) and the mirror (1.66 mV) at 1 um; redrawn at the families' widths it has 5 of 40 outside (sigma 3.29 mV, `signoff run signoff/ota.toml` on the tree of ea5abc3) and 3 of 40 on its schematic (sigma 2.74 mV), against 2.86 mV by hand at the mismatch of each device's own width (pair 1.42, sinks 1.80 and mirror 1.71 mV, `rowgm convert` at ea5abc3); drawn by signal flow with the pair at 132 fingers it has 1 of 40 outside (standard deviation 2.53 mV, `signoff run signoff/ota.toml` on the tree of 54e0030) and 3 of 40 (2.68 mV) with the pair and the sinks stacked (036d433), and 2 of 40 on its schematic (2.57 mV), against 2.87 mV by hand; the sized point, signed off at d6591e2 and drawn with the gm/ID ranges at bda04e3, has all 40 samples within 5 mV on the extracted netlist (standard deviation 1.65 mV at bda04e3, 1.62 mV at d6591e2) against 1.429 mV predicted, and ota:spec:offset is dropped (Amplifier sizing, Offset budget at tt) |
+| R1 | offset sets the pair, sink and mirror areas | `rowgm size` sizes the pair's fingers and the sinks' and mirror's lengths for shares of a 1.5 mV sigma from the passives table at each device's gm/ID; tests/test_sizing.py holds the three terms against a hand calculation; the offset bench runs the 40 samples in every `signoff run` | the sized point of 93a2255 read 40 of 40 within 5 mV on the extracted netlist, 1.43 mV predicted, and again with the layout of 04bbfc1 (worst -3.27 mV); the sized point of b722f85 predicts 1.40 mV (Amplifier sizing, Offset budget); the signed-off hand point had 6 of 40 outside at 0f7b208 (sigma 3.16 mV, `make test` at that commit), and a held-out draw of the same point, run for the design review with 40 seeds that the project does not use, read sigma 2.88 mV with 4 of 40 outside, against 2.81 mV by hand from the pair (1.45 mV), the sinks (1.74 mV) and the mirror (1.66 mV) at 1 um; redrawn at the families' widths it has 5 of 40 outside (sigma 3.29 mV, `signoff run signoff/ota.toml` on the tree of ea5abc3) and 3 of 40 on its schematic (sigma 2.74 mV), against 2.86 mV by hand at the mismatch of each device's own width (pair 1.42, sinks 1.80 and mirror 1.71 mV, `rowgm convert` at ea5abc3); drawn by signal flow with the pair at 132 fingers it has 1 of 40 outside (standard deviation 2.53 mV, `signoff run signoff/ota.toml` on the tree of 54e0030) and 3 of 40 (2.68 mV) with the pair and the sinks stacked (036d433), and 2 of 40 on its schematic (2.57 mV), against 2.87 mV by hand; the sized point, signed off at d6591e2 and drawn with the gm/ID ranges at bda04e3, has all 40 samples within 5 mV on the extracted netlist (standard deviation 1.65 mV at bda04e3, 1.62 mV at d6591e2) against 1.429 mV predicted, and ota:spec:offset is dropped (Amplifier sizing, Offset budget) |
 | R2 | slew read at the midpoint of a 0.7 V step | the slew bench (benches/slew.sp) reads the slope where OUT crosses VDD/2 on both edges and takes the lower; tests/test_slew_bench.py checks it against clamped-current amplifiers by hand, with each edge the slower in turn and 9.9 and 10.1 V/us either side of the row | lower edge 12.73, 11.90, 8.82 and 13.59 V/us at tt, ss, ss_cold and ff (34de3f9), on the first cut; the sized point reads 14.36, 13.63, 10.27 and 15.90 V/us at bda04e3 (10.11 V/us at ss_cold at d6591e2), and ota:spec:slew_rate is dropped |
 | R3 | views built under build/, accepted into designs/, rebuilt pairs, schematic runs | [[rebuilt]] pairs of ota.spice, the integrator's views and the sized point and predictions (designs/ota/sized/) in signoff/ota.toml; the schematic runs are open under rowgm:check:prediction | the pairs pass; `signoff sim signoff/ota.toml ac --schematic` runs in the test command after the sign-off, read by `rowgm gap`; the sized point is the signed-off point since d6591e2, and `make accept` copies it into designs/ota/point.toml, which tests/test_point.py holds equal to designs/ota/sized/point.toml |
 | R4 | one kit instance a finger, nf = 1, no m | tests/test_netlist.py (test_one_instance_a_finger, test_no_multiplier, test_finger_count_follows_the_point); LVS of the layout, one gate a finger | tests pass; LVS matches 707 devices and the 7 ports, one a finger at 1 and 2 um (`signoff run signoff/ota.toml` on the tree of ea5abc3) |
@@ -30,7 +30,7 @@ These findings were made by reading the plan after the tables and the integrator
 | finding | subject | covered by | result |
 |---|---|---|---|
 | S1 | the ac and wake benches stay open loop and a follower with max(2 pF, CL), and only the slew bench holds Cs, CI and the rest of Cp | benches/slew.sp and benches/ac.sp read Cs, CI, the rest of Cp, the applied load and the slew bench's own load from the point's load section through the parameter view; the wake bench is open under ota:spec:wake_up | the hand point's slew bench holds Cs 0.511 pF, CI 1.012 pF, 0.197 pF at INN and 1.517 pF on OUT; ss_cold reads 8.86 V/us on the extracted netlist (`signoff sim signoff/ota.toml slew` at 57292f1); the sized point's slew bench holds Cs 0.778 pF, CI 1.545 pF, 0.092 pF at INN and 1.251 pF on OUT (designs/ota/point.toml at bda04e3) |
-| S2 | each matched pair enters the offset budget as sqrt(2) times its single device's sigma | amplifier.offset_terms and tests/test_sizing.py (hand calculation) | 1.40 mV for the sized point at tt (Amplifier sizing, Offset budget at tt); 1.429 mV for the signed-off sized point of bda04e3, against a standard deviation of 1.65 mV over its 40 samples (1.438 and 1.62 mV at d6591e2) |
+| S2 | each matched pair enters the offset budget as sqrt(2) times its single device's sigma | amplifier.offset_terms and tests/test_sizing.py (hand calculation) | 1.40 mV for the sized point at tt (Amplifier sizing, Offset budget); 1.429 mV for the signed-off sized point of bda04e3, against a standard deviation of 1.65 mV over its 40 samples (1.438 and 1.62 mV at d6591e2) |
 | S3 | slew and unity-gain frequency are one ratio through the pair's gm/ID | `rowgm size` sets Cc from the slew bench's model at every corner and reports the ratio at ss_cold (predictions.toml, ratio section) | 11 V/us needs 22.3 MHz at gm/ID 20.4 and eta 0.80; with the model's hot-ff bias mended no tail current holds 65 deg at ff_hot at that target, so the sizing keeps stability first at 8.25 V/us, and its point still read 59.36 deg at ff, 85 C, 1.14 V after extraction; a 3 kOhm source degeneration tried on an extracted netlist cost the falling edge 11 % through mtail's headroom (Amplifier sizing, Status); a slew-boost path is left; the sized point of bda04e3 takes 21.8 MHz at gm/ID 20.07 and eta 0.73 for its lowered target of 9.9 V/us and reads 10.27 V/us at ss_cold, so the slew row holds without the request's margin; since fbebe03 Cc is also bounded by the unity-gain row with its margin, and requests with the row at 18 and 20 MHz stop on the quiescent current and phase margin rows (Amplifier sizing, A request with other rows) |
 | S4 | CI cleared by an nfet across it once PD falls, not preset at VDD/2 | open: rowgm:integrator:power_down_preset, whose reason states the plan's new way | not built yet |
 | S5 | the resistor's stand-in runs on every change | `rowgm tempco`, run by `make test` after the sign-off, reruns the ac and slew benches at every point of their rows on the extracted netlist and the branch transient at every corner, each res_xhigh_po body lengthened by the model card's factor; tests/test_tempco.py holds the factor against a hand calculation at -40 and 85 C and refuses a netlist with no resistor, a garbled one, a missing values file and a miss that is not listed | every ac row holds, with the least phase margin at 68.0 deg (ff, 85 C, 1.14 V) and the least unity-gain frequency at 17.7 MHz (ss, 85 C, 1.14 V); the branch residue at ss_cold is 1.019e-4 against the bound of 1e-4, listed as rowgm:tempco:branch_residue (`rowgm tempco` at 8148f6b); the slew figure moves by under 0.01 V/us and misses at ss_cold as in the sign-off, listed as rowgm:tempco:slew_rate (53f7b09) |
@@ -68,6 +68,7 @@ These findings were made by reading the plan after the post-layout gap was measu
 | T5 | the offset row cannot see the arrangement, and the wide fingers' mismatch was unmeasured | the mismatch pairs are built at 1, 2 and 4 um and each width has its own second look (the nfet pair slope against the kit's figure and the pfet's device sigma against constant-current pairs, tests/test_passives.py; Amplifier tables, Mismatch, where the slopes of every width are tabled); the matched pairs are drawn as common-centroid blocks, the pair and the sinks stacked in mirrored pairs of single-device rows and the mirror in ABBA groups (Amplifier layout, Matched blocks), and `rowgm arrangement`, which the test command runs, fails a pair whose centroids lie more than 1 nm apart in either axis and reports the offset of a 1 mV per 100 um threshold gradient along x and along y at the input (tests/test_arrangement.py: a finger moved off the centroid in each axis, the tolerance, the sign, a hand figure and the inputs that can't be judged) | device slopes at 2 and 4 um within 0.2 % (nfet) and 1.8 % (pfet) of the 1 um figures (the passives table of `rowgm tables` at 3f74380, Amplifier tables, Mismatch), and their second looks within their bounds (`pytest -s` of tests/test_tables.py and tests/test_passives.py at 3f74380); every pair's centroids 0 nm apart in both axes and no gradient offset (`rowgm arrangement` on the trees of 54e0030, with ABBA blocks, and 036d433, with the pair and the sinks stacked), against 65.37, 170.67 and 512.00 nm in x on the one-column layout (c115c25); the offset samples on the new layout are 3 of 40 outside 5 mV (standard deviation 2.68 mV, `signoff run signoff/ota.toml` on the tree of 036d433; 1 of 40 and 2.53 mV at 54e0030); the signed-off sized point of bda04e3 (pair 80 x 4 um, sinks 48 in two quads, mirror 28) has every centroid 0 nm apart (`rowgm arrangement`) and 0 of 40 samples outside, so ota:spec:offset is dropped |
 | branch leakage | the off reset pfet leaked through 2 R1 | a held pfet pair and the leakage in `rowgm integrator`; the sampled residue in `rowgm tempco` at seven corners | 8.9e-5 or less at six (78f39cd); 2.82e-4 at ff, 85 C, 1.14 V, listed |
 | INN loop | margin through INN with Rz's tc | the ac bench's INN drive; `rowgm tempco` at the ss_hot_low crossing; zero_ratio 0.85, margin_deg 10 | 63.41 deg at ff, 85 C, 1.14 V, 61.72 at ss_hot_low (d39e1de) |
+| ss_cold offset | systematic +1.47 mV at ss_cold | offset rows at ss, ss_cold and ff; the model's systematic offset at every corner | 4 of 40 outside at ss_cold; three mends missed slew, wiring, area or phase margin; open: ota:spec:offset_over_corners |
 
 ## Third mutation draw
 

@@ -1,6 +1,6 @@
 # Amplifier sizing
 
-`rowgm size` sizes the folded-cascode amplifier of rowgm/circuit.py from the gm/ID tables, the passives table and the integrator's study, and writes build/views/ota/point.toml and predictions.toml. `make accept` copies both into designs/ota/sized/, where the sign-off's rebuilt check holds them equal to a fresh run, and makes the sized point the signed-off one, designs/ota/point.toml, from which the views and the integrator are drawn. The sized point has been signed off since d6591e2, and since bda04e3 it is the point drawn with the matched roles' gm/ID ranges: it meets every binding row that has a bench, after extraction, within the layout budget (see Status). The hand-sized first cut is kept in designs/ota/first-cut/.
+`rowgm size` sizes the folded-cascode amplifier of rowgm/circuit.py from the gm/ID tables, the passives table and the integrator's study, and writes build/views/ota/point.toml and predictions.toml. `make accept` copies both into designs/ota/sized/, where the sign-off's rebuilt check holds them equal to a fresh run, and makes the sized point the signed-off one, designs/ota/point.toml, from which the views and the integrator are drawn. The sized point has been signed off since d6591e2, and since bda04e3 it is the point drawn with the matched roles' gm/ID ranges: it meets every binding row that has a bench after extraction, within the layout budget, except the offset row at ss_cold (see Offset budget and Status). The hand-sized first cut is kept in designs/ota/first-cut/.
 
 ## Model
 
@@ -12,7 +12,7 @@ Every figure comes from table lookups at each corner's own transistor tables (tt
 | small signal | gm, gmb, gds and the terminal capacitances of each finger at its bias, from the tables of the finger's own width, times its fingers; each net adds its own wiring for every finger terminal on it, from the committed wiring table, and fb adds its couplings to the inputs and to fa |
 | response | the first cut's model (folding share, DC gain, second pole, zero, pole of Rz, mirror pole and zero, folding pole); the unity-gain frequency is the crossing of the full model, found by bisection |
 | slew | the slew bench itself: on the falling edge the tail less the sinks' difference reaches Cc while the off m2's gate draws CI/Ctotal of the output's slope; on the rising edge the lower of the tail into Cc and m8's current left after the tail for the load and CI; either edge at most 0.35 V times 2 pi beta fu |
-| offset | three matched pairs, each sqrt(2) times one device's sigma from the passives table at its own gm/ID and width, the sinks and the mirror referred through their gm over gm1 |
+| offset | three matched pairs, each sqrt(2) times one device's sigma from the passives table at its own gm/ID and width, the sinks and the mirror referred through their gm over gm1; and the follower's offset without mismatch, with the pair at rest and ob at m7's VGS, the difference of the output branch's two sides (m3b under m4b, and m5b copying oa under m6b, each with its own drain voltages solved by bisection) over gm1 |
 | power-down leakage | every device that stands off a supply path in power-down (rowgm/circuit.py marks them), its fingers times the drain current of one finger at VGS = 0 with the whole supply across it, from the tables of ff_hot (ff, 85 C, 1.26 V); two off devices in series leak less than either, so the sum bounds the row from above |
 
 The wiring comes from the table that the request's `wiring` key names (designs/ota/wiring.toml, read from the project's root), which gives each net's wiring capacitance over its finger terminals (Amplifier layout, Wiring table). The model takes it on fb, oa, ob and OUT, the nodes of the folding pole, the mirror pole and the two poles of the second stage, so a table that lacks one of them, or a missing or garbled table, stops `rowgm size` with the net or the file, and nothing is written. The couplings from each input to each folding node and from fa to fb are taken out of the nets' wiring a terminal and kept as terms of their own, each as a capacitance for every finger of one input device (the table's terminals on INP). fb takes its couplings to the inputs once, since the inputs are driven or at ac ground, and its coupling to fa twice, since the two folding nodes swing in opposite senses. A table that lacks one of these couplings stops `rowgm size`. The committed table, written from the extraction of the signed-off point's own layout (bda04e3; Amplifier layout, Wiring table), gives 0.309 fF a terminal on fb with every coupling in it, 0.270 fF without the 4.58 fF from INP, the 0.20 fF from INN and the 0.66 fF from fa, and 0.746 on oa, 0.541 on ob and 0.527 on OUT. The first cut's table at 036d433 gave 0.159 (0.135 without the couplings), 0.407, 0.376 and 0.432 fF, the table of the one-column layout at ea5abc3 0.540, 0.907, 0.799 and 1.167 fF, and one figure of 0.8 fF had served every net before that.
@@ -24,7 +24,7 @@ The resistor is taken both at the model card's value, which the design must meet
 | step | sets | from |
 |---|---|---|
 | load | Cs, CI, Cp and the applied load | the integrator's study at the pass's VICM, with the amplifier's input from the previous pass (the request's 0.57 pF in the first) |
-| offset | pair fingers, the sinks' and the mirror's gm/ID and lengths | the request's shares of a 1.5 mV sigma at tt: at each gm/ID of the role's range the shortest length that meets its share, and of those that leave the pair's devices 20 mV of headroom at ss_cold, the one with the least capacitance on the role's node (fb for the sinks, oa for the mirror), the lower gm/ID on a tie; the pair's fingers rounded up and the sinks' and the mirror's to the nearest multiple of four, which the common-centroid blocks need |
+| offset | pair fingers, the sinks' and the mirror's gm/ID and lengths | the request's shares of a 1.5 mV sigma at tt: at each gm/ID of the role's range the shortest length that meets its share, and of those that leave the pair's devices 20 mV of headroom at ss_cold, the one with the least capacitance on the role's node (fb for the sinks, oa for the mirror), the lower gm/ID on a tie; the pair's fingers rounded up and the sinks' and the mirror's to the nearest multiple of four, which the common-centroid blocks need; the report names each corner of the specification where the sigma passes 1.5 mV or the systematic offset 0.5 mV either way, which the search does not hold |
 | standoff lengths | longer roles | while the standoff devices' leakage exceeds the power-down row less the current margin (0.97 uA), the role of the leakiest device that has a longer length in the request takes it; a fixed device or a diode keeps its length and stops the sizing if it alone breaks the row |
 | bias diodes | the lengths of mcnd and mcpd | the most headroom of the devices that they bias at every corner of the specification, a length without any bias at a corner passed over; at hot ff m6a runs in triode at every length of mcpd, so that corner would pull vcp up until m5a starves at ss_cold |
 | sinks over tail | the sinks' fingers | each sink at least 1.02 times the tail at every signed corner |
@@ -76,7 +76,7 @@ At 0.40 V the design of the last pass, drawn at 0.35 V, reads 9.43 V/us at ss_co
 
 Slew and unity-gain frequency are one ratio through the pair's gm/ID (S3). At ss_cold the pair runs at gm/ID 20.07 and 73 % of the tail reaches Cc, so the lowered target of 9.9 V/us needs 21.8 MHz, above the row's 13 MHz with margin. The model crosses at 33.6 MHz there with the model card's resistor (predictions.toml of d39e1de). More tail current only scales Cc, so the ratio stays; what the full target lacks is phase margin at hot ff, where the second stage's pole falls with gm7. With the model's hot-ff bias mended, holding 65 degrees at ff_hot at 11 V/us took 350 m8 fingers and a quiescent current of 220.9 uA at tt in a trial of the sizing's design steps at a tail of 28 uA with the mirror at gm/ID 12 (Search.design on a copy of the request, with the model of b722f85), against the row's 150 uA. The sized point draws 142.9 uA at ff and 141.8 uA at tt by the model, and 155.3 uA at ff_hot, a corner that the quiescent current row does not hold; the sign-off reads 142.75 uA at ff (`signoff run signoff/ota.toml` on the tree of d39e1de). The point of bda04e3, with 77 m8 fingers, read 134.74 uA.
 
-## Offset budget at tt
+## Offset budget
 
 | term | devices | gm/ID | area a side (um2) | at the input (mV) |
 |---|---|---|---|---|
@@ -85,7 +85,18 @@ Slew and unity-gain frequency are one ratio through the pair's gm/ID (S3). At ss
 | mirror | m5a, m5b, 28 x 2/2 | 10 | 112.0 | 0.840 |
 | total | | | | 1.429 |
 
-The terms are the predictions' at tt (designs/ota/sized/predictions.toml of d39e1de, the same as at bda04e3); the gm/ID of the sinks and the mirror are their roles' choices and the pair's its own at the bias. One device's sigma is the threshold slope (10.572 mV um for the pfet and 5.297 for the nfet, the same at 1 and 2 um to five digits) times the share of a threshold step that reaches VGS at the device's gm/ID, over the square root of the area; a pair enters as sqrt(2) times one device, and the sinks and the mirror through their gm over gm1. tests/test_sizing.py holds the three terms against this formula. At gm/ID 10 the mirror meets its share with 112 um2 a side, against 192 um2 at gm/ID 14 in the point of d6591e2, and oa carries 58.9 fF of wiring against 96.3 fF. The 40 samples of the sign-off read a standard deviation of 1.51 mV, all within 5 mV, the worst +3.26 mV (`signoff run signoff/ota.toml` on the tree of d39e1de; 1.65 mV at bda04e3, whose second stage was smaller, one instance's size moving the draws), against 1.429 mV predicted; `rowgm second-look` holds the two within a factor of 1.4. The point of d6591e2 had terms of 0.882, 0.745 and 0.857 mV (1.438 mV) and read 1.62 mV.
+The terms are the predictions' at tt (designs/ota/sized/predictions.toml of d39e1de, the same as at bda04e3); the gm/ID of the sinks and the mirror are their roles' choices and the pair's its own at the bias. One device's sigma is the threshold slope (10.572 mV um for the pfet and 5.297 for the nfet, the same at 1 and 2 um to five digits) times the share of a threshold step that reaches VGS at the device's gm/ID, over the square root of the area; a pair enters as sqrt(2) times one device, and the sinks and the mirror through their gm over gm1. tests/test_sizing.py holds the three terms against this formula. At gm/ID 10 the mirror meets its share with 112 um2 a side, against 192 um2 at gm/ID 14 in the point of d6591e2, and oa carries 58.9 fF of wiring against 96.3 fF. At tt the 40 samples of the sign-off read a standard deviation of 1.51 mV, all within 5 mV, the worst +3.26 mV (`signoff run signoff/ota.toml` on the tree of d39e1de; 1.65 mV at bda04e3, whose second stage was smaller, one instance's size moving the draws), against 1.429 mV predicted; `rowgm second-look` holds the two within a factor of 1.4. The point of d6591e2 had terms of 0.882, 0.745 and 0.857 mV (1.438 mV) and read 1.62 mV.
+
+The shares split the budget at tt, and the search holds it there. At the other corners of the offset rows the sign-off runs 40 samples each and the offset without mismatch, and the model gives both figures; `rowgm size` prints each corner where the sigma passes the request's 1.5 mV or the systematic offset its 0.5 mV either way, three sigma and the systematic part together filling the row's 5 mV.
+
+| corner | sigma, model (mV) | systematic, model (mV) | without mismatch, extracted (mV) | samples, mean and standard deviation (mV) | worst (mV) | outside 5 mV |
+|---|---|---|---|---|---|---|
+| tt | 1.429 | -0.075 | -0.043 | +0.34, 1.51 | +3.26 | 0 of 40 |
+| ss | 1.427 | +0.138 | +0.163 | +0.56, 1.53 | +3.52 | 0 of 40 |
+| ss_cold | 1.737 | +1.257 | +1.467 | +1.97, 1.94 | +5.82 | 4 of 40 |
+| ff | 1.475 | -0.153 | -0.112 | +0.27, 1.53 | +3.23 | 0 of 40 |
+
+The model's figures are those of designs/ota/sized/predictions.toml and the others those of `signoff run signoff/ota.toml`, both on the tree of 376ee68. The offset row fails at ss_cold, where 4 of the 40 samples lie outside 5 mV; it is listed as ota:spec:offset_over_corners. There ob sits at m7's VGS, 0.66 V, and oa at VDD less m5's VSG, 0.37 V. The 0.29 V between them moves m5b's drain through m6b, whose intrinsic gain at L = 0.35 um is 8 to 13, and the sinks stand at VDS 0.103 V against a VDSAT of 0.079 V, so that a few millivolts between fa and fb move their currents; the two sides add about equally to the +1.47 mV. The mirror's term also grows at ss_cold, to 1.20 mV. No point within a tenth of the present area holds both budgets at ss_cold, because within that area the mirror stays at L = 2 um, where its term alone is about 1.2 mV there. tests/test_sizing.py holds the model's systematic offset within 35 % of the offset bench without mismatch on the schematic at ss_cold (+1.257 against +1.467 mV) and at ff_hot (-1.200 against -1.157 mV), each in its sign, and keeps the committed point's budget at ss_cold as a listed miss.
 
 ## Predictions against the extraction
 
@@ -100,7 +111,7 @@ The predictions are those of designs/ota/sized/predictions.toml of d39e1de with 
 
 ## Status
 
-The sized point is the signed-off point. `signoff run signoff/ota.toml` on the tree of d39e1de passes drc, lvs, pex, the lock and the rebuilt check, and every row of the specification that has a bench: slew 10.28 V/us at ss_cold (13.64, 13.56 and 15.01 V/us at ss, tt and ff), all 40 offset samples within 5 mV (standard deviation 1.51 mV, worst +3.26 mV), the least phase margin 69.78 degrees driven at INP and 66.67 degrees driven at INN, both at ff, 85 C, 1.14 V, the least gain 76.83 dB and unity-gain frequency 26.65 MHz, at most 142.75 uA, and in power-down at most 0.304 uA. The spec stays open on the wake row, whose bench is not built, and the bounding box of 15689 um2 misses the 5000 um2 stretch row. The layout budget holds for the rows that `rowgm gap` reads, those driven at INP: the extraction takes 1.15 to 2.54 degrees of phase margin from the schematic, fa and fb carry 38.8 and 42.9 fF, and the inputs couple at most 4.65 fF into them (INN to fa), 93 % of the 5 fF limit (`rowgm gap`, `rowgm wiring check` and `rowgm arrangement` after that sign-off). Driven at INN the extraction takes 4.85 to 6.42 degrees, over the budget of 5 at 12 of the 13 points (Amplifier layout, Results), which `rowgm gap` does not judge. With each res_xhigh_po body lengthened to the model card's resistance, `rowgm tempco` reads 10.20 V/us at ss_cold, 63.41 degrees driven at INN at ff, 85 C, 1.14 V and 61.72 degrees at the crossing of ss, 85 C, 1.14 V with res and cap low (64.44 driven at INP). The slew row holds by 2.8 %, against a target of 9.9 V/us that the sizing lowered from 11 because no tail current held the phase margin at hot ff at the full target (S3), so the margin that the request asks for is not there. The point of bda04e3, with m8 77, m7 13 and Rz 3.8 um, had read 10.27 V/us, 64.42 degrees through INP, 134.74 uA and 0.304 uA, and with the bodies at the model card's resistance 58.28 degrees through INN at ff, 85 C, 1.14 V and 56.75 at that crossing; the point of d6591e2, with the mirror at gm/ID 14, had read 10.11 V/us, 64.08 degrees, 141.99 uA and 0.408 uA.
+The sized point is the signed-off point. `signoff run signoff/ota.toml` on the tree of d39e1de passes drc, lvs, pex, the lock and the rebuilt check, and every row of the specification that has a bench: slew 10.28 V/us at ss_cold (13.64, 13.56 and 15.01 V/us at ss, tt and ff), all 40 offset samples within 5 mV (standard deviation 1.51 mV, worst +3.26 mV), the least phase margin 69.78 degrees driven at INP and 66.67 degrees driven at INN, both at ff, 85 C, 1.14 V, the least gain 76.83 dB and unity-gain frequency 26.65 MHz, at most 142.75 uA, and in power-down at most 0.304 uA. The offset rows at ss, ss_cold and ff, which signoff/ota.toml adds, hold at ss and ff and fail at ss_cold, where 4 of 40 samples lie outside 5 mV (Offset budget; `signoff run signoff/ota.toml` on the tree of 376ee68). The spec also stays open on the wake row, whose bench is not built, and the bounding box of 15689 um2 misses the 5000 um2 stretch row. The layout budget holds for the rows that `rowgm gap` reads, those driven at INP: the extraction takes 1.15 to 2.54 degrees of phase margin from the schematic, fa and fb carry 38.8 and 42.9 fF, and the inputs couple at most 4.65 fF into them (INN to fa), 93 % of the 5 fF limit (`rowgm gap`, `rowgm wiring check` and `rowgm arrangement` after that sign-off). Driven at INN the extraction takes 4.85 to 6.42 degrees, over the budget of 5 at 12 of the 13 points (Amplifier layout, Results), which `rowgm gap` does not judge. With each res_xhigh_po body lengthened to the model card's resistance, `rowgm tempco` reads 10.20 V/us at ss_cold, 63.41 degrees driven at INN at ff, 85 C, 1.14 V and 61.72 degrees at the crossing of ss, 85 C, 1.14 V with res and cap low (64.44 driven at INP). The slew row holds by 2.8 %, against a target of 9.9 V/us that the sizing lowered from 11 because no tail current held the phase margin at hot ff at the full target (S3), so the margin that the request asks for is not there. The point of bda04e3, with m8 77, m7 13 and Rz 3.8 um, had read 10.27 V/us, 64.42 degrees through INP, 134.74 uA and 0.304 uA, and with the bodies at the model card's resistance 58.28 degrees through INN at ff, 85 C, 1.14 V and 56.75 at that crossing; the point of d6591e2, with the mirror at gm/ID 14, had read 10.11 V/us, 64.08 degrees, 141.99 uA and 0.408 uA.
 
 Three layout changes and the ranges made the point fit the budget, measured on copies of 199344b with the 2 um point drawn by the layout code of each step (`signoff run signoff/ota.toml --only drc,lvs,pex`, `rowgm wiring write` to a scratch table and `rowgm wiring check` against it, `signoff sim signoff/ota.toml ac` with and without --schematic and `rowgm gap`):
 
@@ -122,7 +133,7 @@ Earlier attempts, on 1 um fingers and the first cut's layout, none of them kept:
 - Source degeneration. An ideal resistor in each input's source, in edited copies of the extracted netlists of the first item's point, raised the margin at ff, 85 C, 1.14 V from 57.0 to 60.8 and 64.6 degrees with 1.5 and 3 kOhm, but the falling edge at ss_cold fell from 10.24 to 9.83 and 9.08 V/us, because on that edge the whole tail runs through one resistor and mtail, with 0.105 V of headroom at ss_cold, loses its current. Degeneration also refers the sinks' and the mirror's offset through a lower Gm, so their areas would grow by (1 + gm1 Rs) squared.
 - The margin. Raising the request's margin_deg from 5 to 8 or 10 degrees, to cover the model's optimism at hot ff, on copies of b722f85: no slew target down to 7.7 V/us then holds within the quiescent current row; the least tail current that holds the other rows, 19 uA, draws 156.3 and 159.4 uA at tt by the model, against the 145.5 uA that the request's current margin allows. The request of d39e1de takes margin_deg 10 at 9.9 V/us, with the pair on 4 um fingers and the first pass at VICM 0.35 V (The sized point).
 
-What is left: margin on the slew row and on the phase margin at hot ff together, which the second pass shows the sizing cannot give at 9.9 V/us and which needs a slew-boost path or a second stage whose current is not bound by the quiescent current row at hot ff (S3), and which the held-out requests show costing current and phase margin once the unity-gain row rises above the slew ratio; the gm/ID ranges of the roles that are not matched and the finger widths' ranges, which the search does not cover yet; and the wake bench.
+What is left: the offset row at ss_cold; margin on the slew row and on the phase margin at hot ff together, which the second pass shows the sizing cannot give at 9.9 V/us and which needs a slew-boost path or a second stage whose current is not bound by the quiescent current row at hot ff (S3), and which the held-out requests show costing current and phase margin once the unity-gain row rises above the slew ratio; the gm/ID ranges of the roles that are not matched and the finger widths' ranges, which the search does not cover yet; and the wake bench.
 
 ## Benchmark
 
