@@ -259,12 +259,17 @@ class Bias:
         vbn, tail, vicm = nodes["vbn"], nodes["tail"], self.vicm
 
         # the mirror's output, by bisection on pb: m5b carries less and m6b more as pb rises
+        def mirror_short(source):
+            return (self.copy("m6b", "pfet", source - vcp, source - out_gate, vdd - source)
+                    < self.copy("m5b", "pfet", vdd - mirror_gate, vdd - source))
+
         low, high = out_gate, vdd
+        if not (mirror_short(low) and not mirror_short(high)):
+            raise ModelError(f"the systematic offset: no pb between ob ({out_gate:.3f} V) and VDD where m6b carries "
+                             f"m5b's current")
         for _ in range(BIAS_PASSES):
             middle = (low + high) / 2
-            upper = self.copy("m5b", "pfet", vdd - mirror_gate, vdd - middle)
-            lower = self.copy("m6b", "pfet", middle - vcp, middle - out_gate, vdd - middle)
-            low, high = (middle, high) if lower < upper else (low, middle)
+            low, high = (middle, high) if mirror_short(middle) else (low, middle)
         source = (low + high) / 2
         up = self.copy("m5b", "pfet", vdd - mirror_gate, vdd - source)
 
@@ -275,11 +280,16 @@ class Bias:
             pair_b = self.currents["tail"] / 2 * self.copy("m1", "pfet", tail - vicm, tail - fold, 0.0) / pair_a
             return self.copy("m3b", "nfet", vbn, fold) - pair_b
 
+        def sink_short(fold):
+            return down_at(fold) < self.copy("m4b", "nfet", vcn - fold, max(out_gate - fold, 0.0), fold)
+
         low, high = 0.0, vcn
+        if not (sink_short(low) and not sink_short(high)):
+            raise ModelError(f"the systematic offset: no fb between VSS and vcn ({vcn:.3f} V) where m4b carries what "
+                             f"the sink leaves of the pair's current")
         for _ in range(BIAS_PASSES):
             middle = (low + high) / 2
-            cascode = self.copy("m4b", "nfet", vcn - middle, max(out_gate - middle, 0.0), middle)
-            low, high = (middle, high) if down_at(middle) < cascode else (low, middle)
+            low, high = (middle, high) if sink_short(middle) else (low, middle)
         down = down_at((low + high) / 2)
         return (down - up) / gm1
 

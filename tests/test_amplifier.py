@@ -102,6 +102,47 @@ def test_the_mirror_settles_at_hot_ff(tables_folder):
     assert small.margins["m5a"] > 0
 
 
+# the systematic offset's bisections stop where no root lies between their ends
+
+def _stand_in_bias(currents):
+    """A bias whose copies carry fixed currents by device in A, or currents of their VDS where a function is
+    given."""
+    bias = amplifier.Bias.__new__(amplifier.Bias)
+    bias.vdd, bias.vicm = 1.2, 0.35
+    bias.nodes = {"ob": 0.6, "oa": 0.62, "vcp": 0.47, "vcn": 0.72, "vbn": 0.5, "tail": 0.71, "fa": 0.16}
+    bias.currents = {"tail": 26e-6}
+    bias.copy = lambda name, kind, vgs, vds, vsb=0.0: (currents[name](vds) if callable(currents[name])
+                                                       else currents[name])
+    return bias
+
+
+def _rising(vds):
+    return 100e-6 * vds
+
+
+@pytest.mark.parametrize("currents, words", [
+    # m6b never carries m5b's current, and then always more than it
+    ({"m5b": 15e-6, "m6b": 14e-6, "m1": 13e-6, "m2": 13e-6, "m3b": 28e-6, "m4b": 15e-6}, "no pb between ob"),
+    ({"m5b": 15e-6, "m6b": 16e-6, "m1": 13e-6, "m2": 13e-6, "m3b": 28e-6, "m4b": 15e-6}, "no pb between ob"),
+    # m6b's current rises with its VDS, so pb is found; the sink leaves 15 uA and m4b takes 14 uA at any fb
+    ({"m5b": 15e-6, "m6b": _rising, "m1": 13e-6, "m2": 13e-6, "m3b": 28e-6, "m4b": 14e-6}, "no fb between VSS"),
+])
+def test_a_systematic_offset_without_a_root_stops(currents, words):
+    with pytest.raises(ModelError, match=words):
+        _stand_in_bias(currents).systematic(200e-6)
+
+
+def test_a_systematic_offset_by_hand():
+    # m6b at 100 uA/V of VDS meets m5b's 15.2 uA at pb = ob + 0.152 V; the sink leaves 28 - 13 = 15 uA for m4b,
+    # whose current falls as fb rises, so the nfet side settles where m4b carries 15 uA; the pfet side sources
+    # 0.2 uA more, which lifts ob and lowers OUT until the pair takes it back at 200 uA/V: -1 mV
+    def cascode(vds):
+        return 30e-6 - 25e-6 * (0.6 - vds) / 0.6
+
+    currents = {"m5b": 15.2e-6, "m6b": _rising, "m1": 13e-6, "m2": 13e-6, "m3b": 28e-6, "m4b": cascode}
+    assert _stand_in_bias(currents).systematic(200e-6) == pytest.approx(-1e-3, rel=1e-6)
+
+
 # each net's wiring, a capacitance for every finger terminal on it
 
 def test_the_wiring_of_each_net(tables_folder):
