@@ -143,6 +143,17 @@ class Corner:
     slew_load: float  # on OUT in the slew bench, the applied load less the network's own term
 
 
+def crossing_of(short, low, high, missing):
+    """The voltage between low and high where short turns false, by bisection in BIAS_PASSES steps; short must
+    hold at low and not at high, or the systematic offset has no solution and missing says why."""
+    if not (short(low) and not short(high)):
+        raise ModelError(f"the systematic offset: {missing}")
+    for _ in range(BIAS_PASSES):
+        middle = (low + high) / 2
+        low, high = (middle, high) if short(middle) else (low, middle)
+    return (low + high) / 2
+
+
 class Bias:
     """The operating point that the mirrors set, with the bench's output at vout and the pair balanced."""
 
@@ -263,14 +274,8 @@ class Bias:
             return (self.copy("m6b", "pfet", source - vcp, source - out_gate, vdd - source)
                     < self.copy("m5b", "pfet", vdd - mirror_gate, vdd - source))
 
-        low, high = out_gate, vdd
-        if not (mirror_short(low) and not mirror_short(high)):
-            raise ModelError(f"the systematic offset: no pb between ob ({out_gate:.3f} V) and VDD where m6b carries "
-                             f"m5b's current")
-        for _ in range(BIAS_PASSES):
-            middle = (low + high) / 2
-            low, high = (middle, high) if mirror_short(middle) else (low, middle)
-        source = (low + high) / 2
+        source = crossing_of(mirror_short, out_gate, vdd, f"no pb between ob ({out_gate:.3f} V) and VDD where m6b "
+                                                         f"carries m5b's current")
         up = self.copy("m5b", "pfet", vdd - mirror_gate, vdd - source)
 
         # the folding node under ob, by bisection on fb: the sink carries more and m4b less as fb rises
@@ -283,15 +288,9 @@ class Bias:
         def sink_short(fold):
             return down_at(fold) < self.copy("m4b", "nfet", vcn - fold, max(out_gate - fold, 0.0), fold)
 
-        low, high = 0.0, vcn
-        if not (sink_short(low) and not sink_short(high)):
-            raise ModelError(f"the systematic offset: no fb between VSS and vcn ({vcn:.3f} V) where m4b carries what "
-                             f"the sink leaves of the pair's current")
-        for _ in range(BIAS_PASSES):
-            middle = (low + high) / 2
-            low, high = (middle, high) if sink_short(middle) else (low, middle)
-        down = down_at((low + high) / 2)
-        return (down - up) / gm1
+        fold = crossing_of(sink_short, 0.0, vcn, f"no fb between VSS and vcn ({vcn:.3f} V) where m4b carries what "
+                                                  f"the sink leaves of the pair's current")
+        return (down_at(fold) - up) / gm1
 
     def terminals(self, device):
         """VGS, VDS and VSB as the tables hold them, magnitudes for a pfet."""
