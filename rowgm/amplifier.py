@@ -280,6 +280,8 @@ class Bias:
 
         # the folding node under ob, by bisection on fb: the sink carries more and m4b less as fb rises
         pair_a = self.copy("m2", "pfet", tail - vicm, tail - nodes["fa"], 0.0)
+        if not pair_a > 0:
+            raise ModelError(f"the systematic offset: m2 carries {pair_a!r} A at the pair's rest")
 
         def down_at(fold):
             pair_b = self.currents["tail"] / 2 * self.copy("m1", "pfet", tail - vicm, tail - fold, 0.0) / pair_a

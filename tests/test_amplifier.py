@@ -126,6 +126,8 @@ def _rising(vds):
     ({"m5b": 15e-6, "m6b": 16e-6, "m1": 13e-6, "m2": 13e-6, "m3b": 28e-6, "m4b": 15e-6}, "no pb between ob"),
     # m6b's current rises with its VDS, so pb is found; the sink leaves 15 uA and m4b takes 14 uA at any fb
     ({"m5b": 15e-6, "m6b": _rising, "m1": 13e-6, "m2": 13e-6, "m3b": 28e-6, "m4b": 14e-6}, "no fb between VSS"),
+    # the pair's side under oa carries nothing, so the other side's share cannot be scaled from it
+    ({"m5b": 15e-6, "m6b": _rising, "m1": 13e-6, "m2": 0.0, "m3b": 28e-6, "m4b": 15e-6}, "m2 carries 0.0 A"),
 ])
 def test_a_systematic_offset_without_a_root_stops(currents, words):
     with pytest.raises(ModelError, match=words):

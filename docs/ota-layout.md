@@ -118,7 +118,7 @@ The signed-off point's figures are from `signoff run signoff/ota.toml` on the tr
 | least extracted phase margin | 77.71 deg (ff, 85 C, 1.14 V) | 69.78 deg at INP, 66.67 deg at INN (ff, 85 C, 1.14 V) |
 | slew at ss_cold | 9.26 V/us | 10.28 V/us |
 | offset samples outside 5 mV at tt, standard deviation | 3 of 40, 2.68 mV | 0 of 40, 1.51 mV |
-| the same at ss_cold | not run | 4 of 40, 1.94 mV (376ee68) |
+| the same at ss_cold | not run | 4 of 40, 1.94 mV (`signoff run signoff/ota.toml` at 376ee68) |
 | quiescent current, largest | 117.26 uA (ff) | 142.75 uA (ff) |
 | power-down current, largest | 0.339 uA | 0.304 uA |
 

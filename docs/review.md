@@ -68,7 +68,7 @@ These findings were made by reading the plan after the post-layout gap was measu
 | T5 | the offset row cannot see the arrangement, and the wide fingers' mismatch was unmeasured | the mismatch pairs are built at 1, 2 and 4 um and each width has its own second look (the nfet pair slope against the kit's figure and the pfet's device sigma against constant-current pairs, tests/test_passives.py; Amplifier tables, Mismatch, where the slopes of every width are tabled); the matched pairs are drawn as common-centroid blocks, the pair and the sinks stacked in mirrored pairs of single-device rows and the mirror in ABBA groups (Amplifier layout, Matched blocks), and `rowgm arrangement`, which the test command runs, fails a pair whose centroids lie more than 1 nm apart in either axis and reports the offset of a 1 mV per 100 um threshold gradient along x and along y at the input (tests/test_arrangement.py: a finger moved off the centroid in each axis, the tolerance, the sign, a hand figure and the inputs that can't be judged) | device slopes at 2 and 4 um within 0.2 % (nfet) and 1.8 % (pfet) of the 1 um figures (the passives table of `rowgm tables` at 3f74380, Amplifier tables, Mismatch), and their second looks within their bounds (`pytest -s` of tests/test_tables.py and tests/test_passives.py at 3f74380); every pair's centroids 0 nm apart in both axes and no gradient offset (`rowgm arrangement` on the trees of 54e0030, with ABBA blocks, and 036d433, with the pair and the sinks stacked), against 65.37, 170.67 and 512.00 nm in x on the one-column layout (c115c25); the offset samples on the new layout are 3 of 40 outside 5 mV (standard deviation 2.68 mV, `signoff run signoff/ota.toml` on the tree of 036d433; 1 of 40 and 2.53 mV at 54e0030); the signed-off sized point of bda04e3 (pair 80 x 4 um, sinks 48 in two quads, mirror 28) has every centroid 0 nm apart (`rowgm arrangement`) and 0 of 40 samples outside, so ota:spec:offset is dropped |
 | branch leakage | the off reset pfet leaked through 2 R1 | a held pfet pair and the leakage in `rowgm integrator`; the sampled residue in `rowgm tempco` at seven corners | 8.9e-5 or less at six (78f39cd); 2.82e-4 at ff, 85 C, 1.14 V, listed |
 | INN loop | margin through INN with Rz's tc | the ac bench's INN drive; `rowgm tempco` at the ss_hot_low crossing; zero_ratio 0.85, margin_deg 10 | 63.41 deg at ff, 85 C, 1.14 V, 61.72 at ss_hot_low (d39e1de) |
-| ss_cold offset | systematic +1.47 mV at ss_cold | offset rows at ss, ss_cold and ff; the model's systematic offset at every corner | 4 of 40 outside at ss_cold; three mends missed slew, wiring, area or phase margin; open: ota:spec:offset_over_corners |
+| ss_cold offset | systematic +1.47 mV at ss_cold | offset rows at ss, ss_cold and ff; the model's systematic offset at every corner | 4 of 40 outside at ss_cold (376ee68); three mends missed slew, wiring, area or phase margin; open: ota:spec:offset_over_corners |
 
 ## Third mutation draw
 

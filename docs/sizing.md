@@ -96,7 +96,7 @@ The shares split the budget at tt, and the search holds it there. At the other c
 | ss_cold | 1.737 | +1.257 | +1.467 | +1.97, 1.94 | +5.82 | 4 of 40 |
 | ff | 1.475 | -0.153 | -0.112 | +0.27, 1.53 | +3.23 | 0 of 40 |
 
-The model's figures are those of designs/ota/sized/predictions.toml and the others those of `signoff run signoff/ota.toml`, both on the tree of 376ee68. The offset row fails at ss_cold, where 4 of the 40 samples lie outside 5 mV; it is listed as ota:spec:offset_over_corners. There ob sits at m7's VGS, 0.66 V, and oa at VDD less m5's VSG, 0.37 V. The 0.29 V between them moves m5b's drain through m6b, whose intrinsic gain at L = 0.35 um is 8 to 13, and the sinks stand at VDS 0.103 V against a VDSAT of 0.079 V, so that a few millivolts between fa and fb move their currents; the two sides add about equally to the +1.47 mV. The mirror's term also grows at ss_cold, to 1.20 mV. No point within a tenth of the present area holds both budgets at ss_cold, because within that area the mirror stays at L = 2 um, where its term alone is about 1.2 mV at ss_cold (the attempts and the runs behind this are in the notes of that pending row). tests/test_sizing.py holds the model's systematic offset within 35 % of the offset bench without mismatch on the schematic at ss_cold (+1.257 against +1.467 mV) and at ff_hot (-1.200 against -1.157 mV), each in its sign, and keeps the committed point's budget at ss_cold as a listed miss.
+The model's figures are those of designs/ota/sized/predictions.toml and the others those of `signoff run signoff/ota.toml`, both on the tree of 376ee68. The offset row fails at ss_cold, where 4 of the 40 samples lie outside 5 mV; it is listed as ota:spec:offset_over_corners. There ob sits at m7's VGS, 0.66 V, and oa at VDD less m5's VSG, 0.37 V (operating points of the schematic of 376ee68 at ss_cold, with every device's VDS, VDSAT, gm and gds printed by a script that is not committed). The 0.29 V between them moves m5b's drain through m6b, whose intrinsic gain at L = 0.35 um is 8 to 13, and the sinks stand at VDS 0.103 V against a VDSAT of 0.079 V, so that a few millivolts between fa and fb move their currents; the two sides add about equally to the +1.47 mV. The mirror's term also grows at ss_cold, to 1.20 mV. No point within a tenth of the present area holds both budgets at ss_cold, because within that area the mirror stays at L = 2 um, where its term alone is about 1.2 mV at ss_cold (the attempts and the runs behind this are in the notes of that pending row). tests/test_sizing.py holds the model's systematic offset within 35 % of the offset bench without mismatch on the schematic at ss_cold (+1.257 against +1.467 mV) and at ff_hot (-1.200 against -1.157 mV), each in its sign (the bench's figures from `signoff sim signoff/ota.toml offset --schematic --corner ss_cold` and `--corner ff --at temp=85 --at vdd=1.26` on the tree of 376ee68, where the schematic's 40 samples at ss_cold also leave 4 outside), and keeps the committed point's budget at ss_cold as a listed miss.
 
 ## Predictions against the extraction
 
